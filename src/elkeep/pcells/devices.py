@@ -1,0 +1,106 @@
+"""Elkeep's devices as typed functions: each returns the segments of a MOS strip
+(see geometry.draw_strip), so a cell can join devices that share a diffusion region,
+and `draw_*` functions draw a device alone (what the PCells in library.py call).
+
+Net names inside a device are its terminals; a cell renames them when it joins strips.
+"""
+from __future__ import annotations
+
+from dataclasses import replace
+
+from elkeep import tech
+from elkeep.pcells.geometry import Gate, LayoutRuleError, Region, check_device
+
+LV_NMOS = "sg13_lv_nmos"
+LV_PMOS = "sg13_lv_pmos"
+
+
+def min_length() -> float:
+    return tech.rule("Gat.a")
+
+
+def mos_stack(count: int, width: float, length: float | None = None,
+              nets: list[str] | None = None, gates: list[str] | None = None,
+              inner_length: float | None = None) -> list:
+    """Series stack: count gates sharing diffusion; only the two ends are contacted.
+
+    nets: count + 1 diffusion nets, left to right (default S, N1.., D);
+    gates: count gate nets (default G1..). inner_length: the uncontacted gap between
+    gates (default: room for a gate contact pad on every gate, Gat.b apart).
+    """
+    length = min_length() if length is None else length
+    if count < 1:
+        raise LayoutRuleError(f"a stack needs at least one device, not {count}")
+    check_device(width, length, "stack")
+    nets = nets or ["S"] + [f"N{i}" for i in range(1, count)] + ["D"]
+    gates = gates or [f"G{i}" for i in range(1, count + 1)]
+    if len(nets) != count + 1 or len(gates) != count:
+        raise ValueError(f"a stack of {count} has {count + 1} diffusion nets and {count} gates")
+    if inner_length is None:
+        inner_length = gate_pad_width() - length + tech.rule("Gat.b")
+    segments: list = [Region(nets[0])]
+    for index in range(count):
+        segments.append(Gate(gates[index], width, length))
+        last = index == count - 1
+        segments.append(Region(nets[index + 1], contact=last, length=None if last else inner_length))
+    return segments
+
+
+def precharge(width: float, length: float | None = None) -> list:
+    """PMOS that pulls the dynamic node high while CLK is low: VDD | CLK | DYN."""
+    length = min_length() if length is None else length
+    check_device(width, length, "precharge")
+    return [Region("VDD"), Gate("CLK", width, length), Region("DYN")]
+
+
+def keeper(width: float, length: float | None = None) -> list:
+    """PMOS that holds the dynamic node high, gated by the output: DYN | Y | VDD."""
+    length = min_length() if length is None else length
+    check_device(width, length, "keeper")
+    return [Region("DYN"), Gate("Y", width, length), Region("VDD")]
+
+
+def skewed_inverter(nmos_width: float, ratio: float, length: float | None = None) -> tuple[list, list]:
+    """High-skew output inverter: (nmos, pmos) strips Y | DYN | VSS/VDD, P:N = ratio by width."""
+    length = min_length() if length is None else length
+    if ratio <= 0:
+        raise LayoutRuleError(f"P:N ratio must be positive, not {ratio}")
+    pmos_width = snap(nmos_width * ratio)
+    check_device(nmos_width, length, "inverter nmos")
+    check_device(pmos_width, length, "inverter pmos")
+    return ([Region("Y"), Gate("A", nmos_width, length), Region("VSS")],
+            [Region("Y"), Gate("A", pmos_width, length), Region("VDD")])
+
+
+def snap(value: float) -> float:
+    step = tech.rule("grid")
+    return round(round(value / step) * step, 6)
+
+
+def gate_pad_width() -> float:
+    """Width of the GatPoly pad under a gate contact: Cnt.a plus Cnt.d on both sides."""
+    return tech.rule("Cnt.a") + 2 * tech.rule("Cnt.d")
+
+
+def reverse(segments: list) -> list:
+    """The same device drawn mirrored left to right."""
+    return list(reversed(segments))
+
+
+def join(*parts: list) -> list:
+    """Join devices into one strip: each part's last region is the next part's first."""
+    joined = list(parts[0])
+    for part in parts[1:]:
+        shared, first = joined[-1], part[0]
+        if shared.net != first.net:
+            raise ValueError(f"cannot share diffusion between nets {shared.net} and {first.net}")
+        lengths = [r.length for r in (shared, first) if r.length is not None]
+        joined[-1] = replace(shared, contact=shared.contact or first.contact,
+                             length=max(lengths) if lengths else None)
+        joined.extend(part[1:])
+    return joined
+
+
+def rename(segments: list, **nets: str) -> list:
+    """Rename terminal nets (gates and regions) to the cell's nets."""
+    return [replace(s, net=nets.get(s.net, s.net)) for s in segments]

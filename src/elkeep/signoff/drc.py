@@ -1,0 +1,63 @@
+"""The kit's KLayout DRC (run_drc.py) on a GDS, extra rules on, density off (a lone cell
+always fails density). Returns the violations by rule; never waives one."""
+from __future__ import annotations
+
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.rdb as rdb
+
+from elkeep import tech
+
+
+@dataclass
+class DrcResult:
+    gds: Path
+    top: str
+    run_dir: Path
+    violations: dict[str, int] = field(default_factory=dict)
+    examples: dict[str, str] = field(default_factory=dict)
+
+    @property
+    def count(self) -> int:
+        return sum(self.violations.values())
+
+    def summary(self) -> str:
+        lines = [f"DRC {self.top}: {self.count} violation(s) ({self.run_dir})"]
+        for name, count in sorted(self.violations.items()):
+            lines.append(f"  {name}: {count}  e.g. {self.examples.get(name, '')}")
+        return "\n".join(lines)
+
+
+def run_drc(gds: Path, top: str, run_dir: Path, threads: int = 1) -> DrcResult:
+    """Run the kit deck; raise if it did not produce a report (a crash is not 'clean')."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob("*.lyrdb"):
+        old.unlink()
+    python = sys.executable
+    command = [python, str(tech.kit_path(tech.RUN_DRC)), f"--path={Path(gds).resolve()}",
+               f"--topcell={top}", "--no_density", f"--mp={threads}", f"--run_dir={run_dir.resolve()}"]
+    proc = subprocess.run(command, capture_output=True, text=True)
+    (run_dir / "run_drc.out").write_text(proc.stdout + proc.stderr)
+    reports = list(run_dir.glob("*_full.lyrdb"))
+    if not reports:
+        raise RuntimeError(f"run_drc.py left no report (exit {proc.returncode}); see {run_dir / 'run_drc.out'}")
+    result = DrcResult(Path(gds), top, run_dir)
+    for report in reports:
+        database = rdb.ReportDatabase("")
+        database.load(str(report))
+        for item in database.each_item():
+            name = database.category_by_id(item.category_id()).name()
+            result.violations[name] = result.violations.get(name, 0) + 1
+            if name not in result.examples:
+                for value in item.each_value():
+                    result.examples[name] = str(value)[:160]
+                    break
+    if proc.returncode not in (0, 1):
+        raise RuntimeError(f"run_drc.py exit {proc.returncode}; see {run_dir / 'run_drc.out'}")
+    if proc.returncode == 1 and not result.count:
+        raise RuntimeError(f"run_drc.py failed without violations; see {run_dir / 'run_drc.out'}")
+    return result
