@@ -1,30 +1,68 @@
-# Elkeep: `make` sets up and builds every cell and view; `make test` runs the tests.
-# Core count for parallel runs (ngspice, DRC); each run is single-threaded.
+# Elkeep: `make` sets up a fresh machine and builds every cell and view;
+# `make test` sets up and runs the tests (what .ci/run calls).
 NPROC ?= $(shell nproc)
 BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
 PY := $(VENV)/bin/python
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+export OMP_NUM_THREADS := 1
 
 CELLS := ek_dand2_r4
+GDS := $(CELLS:%=build/gds/%.gds)
+PEX := $(CELLS:%=build/pex/%.pex.spice)
+LIBS := lib/elkeep_typ_1p20V_25C.lib lib/elkeep_slow_1p08V_125C.lib
 
-.PHONY: all setup gds lef lib verilog reports test clean
-all: setup gds lef lib verilog reports
+.PHONY: all setup gds pex lef lib verilog reports block test clean FORCE
+all: setup gds pex lef lib verilog reports
 
+# A venv on the machine's Python (it has klayout and numpy) with pytest; the package
+# runs from src/ through a .pth file (no build step).
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
 	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --quiet pytest
-	# the package runs from src/ (a .pth file, no build step)
 	$(PY) -c 'import site,sys; open(site.getsitepackages()[0]+"/elkeep.pth","w").write(sys.argv[1]+"\n")' $(CURDIR)/src
 	touch $@
 
 gds: setup
 	$(PY) -m elkeep.cells build --out build/gds $(CELLS)
 
+pex: gds
+	for cell in $(CELLS); do \
+	  $(PY) -m elkeep.signoff.pex build/gds/$$cell.gds $$cell schematics/$$cell.cdl build/pex || exit 1; done
+
+lef: gds
+	$(PY) -m elkeep.views.lef --gds $(GDS) --out lef/elkeep.lef
+
+lib: pex
+	$(PY) -m elkeep.characterization.liberty_char --netlist build/pex/ek_dand2_r4.pex.spice \
+	  --cell ek_dand2_r4 --corner typ --jobs $(NPROC) --out lib/elkeep_typ_1p20V_25C.lib
+	$(PY) -m elkeep.characterization.liberty_char --netlist build/pex/ek_dand2_r4.pex.spice \
+	  --cell ek_dand2_r4 --corner slow --jobs $(NPROC) --out lib/elkeep_slow_1p08V_125C.lib
+
+verilog: setup
+	$(PY) -m elkeep.views.verilog --lib lib/elkeep_typ_1p20V_25C.lib --out verilog/elkeep.v
+
+reports: pex
+	$(PY) -m elkeep.characterization.keeper report --netlist build/pex/ek_dand2_r4.pex.spice \
+	  --cell ek_dand2_r4 --run-dir build/keeper --out reports/keeper.md
+	$(PY) -m elkeep.characterization.compare report --out reports/ek_dand2_r4.md
+
+block: setup gds
+	$(PY) -m elkeep.flow.block run
+
+# CI stages in the order the guide asks: central cells, then the routed block.
+STAGES := cells block
+STAGE_cells := $(sort $(wildcard tests/test_0*.py tests/test_1*.py tests/test_2*.py tests/test_3*.py tests/test_4*.py tests/test_5*.py))
+STAGE_block := $(sort $(wildcard tests/test_6*.py))
+
 test: setup
-	$(PY) -m pytest -x tests
+	@set -e; for stage in $(STAGES); do \
+	  files="$$(case $$stage in cells) echo $(STAGE_cells);; block) echo $(STAGE_block);; esac)"; \
+	  start=$$(date +%s); echo "== stage $$stage: $$files"; \
+	  $(PY) -m pytest -x -q $$files; \
+	  echo "== stage $$stage: $$(( $$(date +%s) - start )) s"; done
 
 clean:
 	rm -rf build

@@ -9,9 +9,9 @@
 MPpre DYN CLK VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MPkeep DYN Y VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
 * evaluation stack: A (top) over B over the CLK foot
-MNa DYN A N1 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MNb N1 B N2 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MNfoot N2 CLK VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MNa DYN A N1 VSS sg13_lv_nmos m=1 w=0.70u l=0.13u ng=1
+MNb N1 B N2 VSS sg13_lv_nmos m=1 w=0.70u l=0.13u ng=1
+MNfoot N2 CLK VSS VSS sg13_lv_nmos m=1 w=0.70u l=0.13u ng=1
 * high-skew output inverter, P:N = 4:1
 MPinv Y DYN VDD VDD sg13_lv_pmos m=1 w=1.20u l=0.13u ng=1
 MNinv Y DYN VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1

@@ -18,3 +18,18 @@ def dand2_gds() -> Path:
 @pytest.fixture(scope="session")
 def dand2_schematic() -> Path:
     return ROOT / "schematics" / "ek_dand2_r4.cdl"
+
+
+# A test never skips: a skip (or xfail) in any run fails the session.
+_not_run: list[str] = []
+
+
+def pytest_runtest_logreport(report):
+    if report.skipped or hasattr(report, "wasxfail"):
+        _not_run.append(report.nodeid)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if _not_run:
+        print("\nSkipped or xfailed tests are not allowed:\n  " + "\n  ".join(_not_run))
+        session.exitstatus = 1

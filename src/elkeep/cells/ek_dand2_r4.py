@@ -28,7 +28,7 @@ class Dand2:
     """Device sizes (um). keeper_width is the narrowest that meets the noise rule on the
     extracted netlist (reports/keeper.md); the hand schematic carries the same values."""
     name: str = "ek_dand2_r4"
-    stack_width: float = 0.50
+    stack_width: float = 0.70
     precharge_width: float = 0.50
     inverter_nmos_width: float = 0.30
     inverter_ratio: float = 4.0
@@ -64,7 +64,10 @@ class Dand2:
         pitch = um(self.input_pitch)
         stack = devices.mos_stack(3, self.stack_width, nets=["VSS", "N2", "N1", "DYN"],
                                   gates=["CLK", "B", "A"], inner_length=self.input_pitch - L)
-        stack[0] = Region("VSS", length=(x_clk - x_inv - um(L)) / 1000)
+        # the VSS contacts stay low: the DYN wire to the inverter gate crosses above them
+        y_lo = y_n + um(self.stack_width) + cnt_poly_to_active
+        stack[0] = Region("VSS", length=(x_clk - x_inv - um(L)) / 1000,
+                          contact_span=(y_n / 1000, (y_lo - m1_space - m1_end) / 1000))
         nmos_segments = devices.join(inv_n, stack)
         nmos_span = probe_geo.gate_x[2] + 2 * pitch + um(L) + (
             rule_dbu("Cnt.f") + cnt + rule_dbu("Cnt.c"))
@@ -89,7 +92,7 @@ class Dand2:
         box(cell, "Metal1", keep_cont, y_hi - m1_end, keep_cont + cnt, y_hi + cnt + m1_end)
 
         # --- DYN: inverter gate contact on the lower band track, M1.b right of the Y strap
-        y_lo = n.region_y[1][1] + cnt_poly_to_active              # Cnt.e above the NMOS source
+        assert y_lo == n.region_y[1][1] + cnt_poly_to_active      # Cnt.e above the NMOS source
         inv_cont = y_strap + cnt + m1_space
         gate_contact(cell, inv_cont, y_lo)
         box(cell, "GatPoly", x_inv, n.gate_y[0][1], x_inv + l_dbu, p.gate_y[0][0])

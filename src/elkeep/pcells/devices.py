@@ -96,7 +96,8 @@ def join(*parts: list) -> list:
             raise ValueError(f"cannot share diffusion between nets {shared.net} and {first.net}")
         lengths = [r.length for r in (shared, first) if r.length is not None]
         joined[-1] = replace(shared, contact=shared.contact or first.contact,
-                             length=max(lengths) if lengths else None)
+                             length=max(lengths) if lengths else None,
+                             contact_span=shared.contact_span or first.contact_span)
         joined.extend(part[1:])
     return joined
 
