@@ -1,6 +1,8 @@
 """Shared fixtures: the built GDS of each cell (built once per session into build/gds)."""
 from __future__ import annotations
 
+import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -13,6 +15,15 @@ BUILD = ROOT / "build"
 def dand2_gds() -> Path:
     from elkeep.cells import build_gds
     return build_gds("ek_dand2_r4", BUILD / "gds")
+
+
+@pytest.fixture
+def run_dir(request: pytest.FixtureRequest) -> Path:
+    """A fresh run folder per test: build/tests/<module>/<test> (brackets made safe for Tcl)."""
+    path = BUILD / "tests" / request.module.__name__.split(".")[-1] / re.sub(r"\W", "_", request.node.name)
+    shutil.rmtree(path, ignore_errors=True)
+    path.mkdir(parents=True)
+    return path
 
 
 @pytest.fixture(scope="session")

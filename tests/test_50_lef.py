@@ -3,7 +3,6 @@ the committed file is the regenerated one; a pin moved off its shape is caught."
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -17,14 +16,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CELL = "ek_dand2_r4"
 COMMITTED = ROOT / "lef" / "elkeep.lef"
 KIT_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1"]
-
-
-@pytest.fixture
-def run_dir(request: pytest.FixtureRequest) -> Path:
-    path = ROOT / "build" / "tests" / "test_50_lef" / re.sub(r"\W", "_", request.node.name)
-    shutil.rmtree(path, ignore_errors=True)
-    path.mkdir(parents=True)
-    return path
 
 
 def our_lef(run_dir: Path) -> tuple[Path, Path]:

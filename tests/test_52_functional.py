@@ -32,11 +32,6 @@ def extracted() -> Path:
     return pex.extract(gds, CELL, SCHEMATIC, work / "pex")
 
 
-@pytest.fixture
-def run_dir(request: pytest.FixtureRequest) -> Path:
-    return fresh(ROOT / "build" / "tests" / "test_52_functional" / re.sub(r"\W", "_", request.node.name))
-
-
 def devices(text: str) -> list[list[str]]:
     """MOS subcircuit calls as [name, drain, gate, source, bulk, model, ...]."""
     return [line.split() for line in text.splitlines()

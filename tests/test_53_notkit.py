@@ -2,8 +2,6 @@
 the check does find a kit cell equal to itself, also moved and mirrored."""
 from __future__ import annotations
 
-import re
-import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -14,14 +12,6 @@ from elkeep.signoff import notkit
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "ek_dand2_r4"
-
-
-@pytest.fixture
-def run_dir(request: pytest.FixtureRequest) -> Path:
-    path = ROOT / "build" / "tests" / "test_53_notkit" / re.sub(r"\W", "_", request.node.name)
-    shutil.rmtree(path, ignore_errors=True)
-    path.mkdir(parents=True)
-    return path
 
 
 def kit_copy(run_dir: Path, name: str, trans: db.Trans, edit_metal1: bool = False) -> Path:

@@ -11,15 +11,14 @@ directions (KIT-NOTES), hence this writer.
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
+from elkeep.files import write_text_atomic
 from elkeep import tech
 
 # LEF layer names (kit tech LEF) of the GDS layers a cell abstract carries.
@@ -241,20 +240,11 @@ def lef_text(gds_paths: list[Path], cells: list[str],
     return "\n".join(parts) + "\n"
 
 
-def _write_atomic(text: str, out: Path) -> None:
-    out.parent.mkdir(parents=True, exist_ok=True)
-    handle, temp = tempfile.mkstemp(dir=out.parent, prefix=f".{out.name}.")
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    os.chmod(temp, 0o644)  # mkstemp makes 0600; the file is committed
-    os.replace(temp, out)
-
-
 def write_lef(gds_paths: list[Path], cells: list[str],
               pin_directions: dict[str, dict[str, str]], out: Path) -> Path:
     """Write one LEF with a MACRO per cell (sorted by name); returns out."""
     out = Path(out)
-    _write_atomic(lef_text(gds_paths, cells, pin_directions), out)
+    write_text_atomic(out, lef_text(gds_paths, cells, pin_directions))
     return out
 
 
