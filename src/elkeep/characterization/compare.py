@@ -13,19 +13,18 @@ delays at the kit's input/output thresholds (50%), transitions between its slew
 thresholds (20-80%), input ramps of full swing slew / (80% - 20%).
 
 The measurement functions (`arc`, `average_power`) take any cell, any stimulus and any
-slew and load: they are the shared bench that keeper.evaluation_time/average_power could
-call (those fix slew, load and the domino stimulus in their own decks).
+slew and load: they are the shared bench, also of keeper.evaluation_time/average_power.
 """
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from elkeep.files import write_text_atomic
 from elkeep import tech
 from elkeep.characterization import ngspice
 from elkeep.signoff.pex import subckt_pins
@@ -617,10 +616,7 @@ def main(argv: list[str]) -> int:
         problems = regeneration_problems(args.report.read_text(), text)
         print("\n".join(problems) or f"{args.report}: figures regenerate within 1%")
         return 1 if problems else 0
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    partial = args.out.with_name(f".{args.out.name}.tmp")
-    partial.write_text(text)
-    os.replace(partial, args.out)
+    write_text_atomic(args.out, text)
     print(f"{args.out} ({time.monotonic() - began:.1f} s)")
     return 0
 

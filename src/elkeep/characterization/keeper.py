@@ -1,10 +1,10 @@
 """The keeper noise rule on the extracted netlist, the keeper width search and its report.
 
 Noise rule (Jung, Kim, Kang, dual-Vt domino, section 2.1, re-run at 1.2 V): the topmost
-evaluation input at 0.24 V (20% of 1.2 V), the other inputs and CLK at logic 1, the
+evaluation input at 0.24 V (20% of 1.2 V), the other inputs and CLK at 1.2 V, the
 dynamic node precharged; the gate fails if Y rises above 0.12 V (10% of 1.2 V). The
-levels are absolute (fractions of the 1.2 V nominal supply); logic 1 is the corner's
-supply (1.08 V at slow: an input cannot sit above the rail that drives it).
+rule runs at a 1.2 V supply at every corner: a corner gives the models and the
+temperature (tt 25 C, ss 125 C), as issue 2 states the rule.
 
 Each check is an operating point with .nodeset of the dynamic node high (the state the
 rule is about), confirmed by a transient that precharges the node with CLK low, raises
@@ -22,16 +22,18 @@ keeper's w=, and its diffusion areas and perimeters, replaced consistently.
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from elkeep.files import write_text_atomic
 from elkeep import tech
-from elkeep.characterization import ngspice
+from elkeep.characterization import compare, ngspice
+from elkeep.signoff.pex import subckt_pins
 
 NOMINAL_VDD = 1.20
+RULE_VDD = NOMINAL_VDD                # the rule's supply, at every corner (models, temperature)
 NOISE_INPUT = 0.20 * NOMINAL_VDD      # 0.24 V on the topmost input
 NOISE_LIMIT = 0.10 * NOMINAL_VDD      # Y above 0.12 V fails
 RULE_CORNERS = ("typ", "slow")
@@ -43,8 +45,7 @@ REPORT_WIDTHS = (0.15, 0.20, 0.25, 0.30, 0.40, 0.50, 0.60, 0.80, 1.00)
 BISECTION_STEPS = 16
 INPUT_SLEW = 0.1e-9                   # 20-80 %; ramp = slew / 0.6 as the kit's Liberty
 LOAD = 10e-15
-CLOCK_PERIOD = 2e-9                   # 500 MHz
-TIME_STEP_MAX = 2e-12                 # KIT-NOTES: min(slew/50, 2 ps)
+CLOCK_PERIOD = compare.CLOCK_PERIOD     # 500 MHz, the report bench's
 
 _SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
        "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -171,25 +172,25 @@ def with_keeper_width(text: str, width: float | None) -> str:
 
 
 def _pins(text: str, cell: str) -> list[str]:
-    for line in _flat_lines(text):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word]
-    raise ValueError(f"netlist has no .subckt {cell}")
+    try:
+        return subckt_pins(text, cell)
+    except KeyError:
+        raise ValueError(f"netlist has no .subckt {cell}") from None
 
 
-def _bench(text: str, cell: str, corner: str, netlist_file: str) -> tuple[str, list[str]]:
-    """Deck head: models, corner, the cell as x1 (VSS on ground), supply; and the inputs."""
+def _bench(text: str, cell: str, corner: str, netlist_file: str, vdd: float) -> tuple[str, list[str]]:
+    """Deck head: the corner's models and temperature, the cell as x1 (VSS on ground), the
+    supply at `vdd`; and the inputs."""
     pins = _pins(text, cell)
     for needed in ("CLK", "Y", "VDD", "VSS"):
         if needed not in pins:
             raise ValueError(f".subckt {cell} has no pin {needed} (pins {pins})")
     inputs = [pin for pin in pins if pin not in ("CLK", "Y", "VDD", "VSS")]
     nets = ["0" if pin == "VSS" else pin for pin in pins]
-    head = (f"* {cell} at {corner}\n" + ngspice.corner_header(corner) +
+    head = (f"* {cell} at {corner}, {vdd} V\n" + ngspice.corner_header(corner, vdd) +
             f".include {netlist_file}\n"
             f"x1 {' '.join(nets)} {cell}\n"
-            f"vdd VDD 0 {tech.CORNERS[corner]['vdd']}\n")
+            f"vdd VDD 0 {vdd}\n")
     return head, inputs
 
 
@@ -226,10 +227,10 @@ def noise_check(text: str, cell: str, corner: str, run_dir: Path, name: str,
     run_dir = Path(run_dir)
     netlist = _write_netlist(text, run_dir, name)
     dyn = dynamic_node(text)
-    head, inputs = _bench(text, cell, corner, netlist)
+    vdd = RULE_VDD
+    head, inputs = _bench(text, cell, corner, netlist, vdd)
     if topmost not in inputs:
         raise ValueError(f"topmost input {topmost} is not an input of {cell} ({inputs})")
-    vdd = tech.CORNERS[corner]["vdd"]
     ramp = INPUT_SLEW / 0.6
     sources = "".join(f"v{pin} {pin} 0 {NOISE_INPUT if pin == topmost else vdd}\n" for pin in inputs)
     sources += f"cload Y 0 {LOAD}\n"
@@ -291,8 +292,8 @@ def lifting_input_level(text: str, cell: str, corner: str, run_dir: Path, name: 
     run_dir = Path(run_dir)
     netlist = _write_netlist(text, run_dir, name)
     dyn = dynamic_node(text)
-    head, inputs = _bench(text, cell, corner, netlist)
-    vdd = tech.CORNERS[corner]["vdd"]
+    vdd = RULE_VDD
+    head, inputs = _bench(text, cell, corner, netlist, vdd)
     deck = head
     for pin in inputs:
         deck += f"v{pin} {pin} 0 {0 if pin == topmost else vdd}\n"
@@ -318,47 +319,33 @@ def lifting_input_level(text: str, cell: str, corner: str, run_dir: Path, name: 
     return results["a_lift"]
 
 
+def _bench_conditions(corner: str):
+    """The report's slew and load with the kit Liberty's thresholds (compare's bench)."""
+    return replace(compare.kit_conditions(corner), slew_ns=INPUT_SLEW * 1e9, load_pf=LOAD * 1e12)
+
+
 def evaluation_time(text: str, cell: str, corner: str, run_dir: Path, name: str) -> float | None:
     """CLK rise 50% to Y rise 50%, all inputs at 1, from precharge; INPUT_SLEW, LOAD.
     None if Y never rises (the keeper wins against the evaluation stack)."""
-    run_dir = Path(run_dir)
-    netlist = _write_netlist(text, run_dir, name)
-    head, inputs = _bench(text, cell, corner, netlist)
-    vdd = tech.CORNERS[corner]["vdd"]
-    ramp = INPUT_SLEW / 0.6
-    deck = head + "".join(f"v{pin} {pin} 0 {vdd}\n" for pin in inputs)
-    deck += f"vclk CLK 0 pwl(0 0 2n 0 {2e-9 + ramp} {vdd})\ncload Y 0 {LOAD}\n"
-    deck += (f".control\ntran 1p 4n 0 {TIME_STEP_MAX}\n"
-             f"meas tran t_eval trig v(clk) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} rise=1\n"
-             ".endc\n.end\n")
-    results = ngspice.run(deck, run_dir, name)
-    return results.get("t_eval")
+    inputs = [pin for pin in _pins(text, cell) if pin not in ("CLK", "Y", "VDD", "VSS")]
+    stimulus = {pin: (1, []) for pin in inputs} | {"CLK": (0, [CLOCK_PERIOD])}
+    try:
+        return compare.arc(text, cell, "Y", stimulus, _bench_conditions(corner),
+                           ("CLK", "rise", CLOCK_PERIOD), "rise", Path(run_dir), name).delay
+    except compare.CompareError:
+        return None
 
 
 def average_power(text: str, cell: str, corner: str, run_dir: Path, name: str) -> float:
     """Average supply power at 500 MHz: CLK 50% duty (low = precharge); all inputs 1 in
-    even cycles and 0 in odd ones, changing 0.4 ns into the precharge half; Y evaluates
-    every other cycle. Averaged over cycles 2..5 (one 2-cycle pattern of warm-up)."""
-    run_dir = Path(run_dir)
-    netlist = _write_netlist(text, run_dir, name)
-    head, inputs = _bench(text, cell, corner, netlist)
-    vdd = tech.CORNERS[corner]["vdd"]
-    ramp = INPUT_SLEW / 0.6
-    half = CLOCK_PERIOD / 2
-    deck = head
-    for pin in inputs:
-        deck += (f"v{pin} {pin} 0 pulse({vdd} 0 {0.4 * half + CLOCK_PERIOD} {ramp} {ramp} "
-                 f"{CLOCK_PERIOD - ramp} {2 * CLOCK_PERIOD})\n")
-    deck += f"vclk CLK 0 pulse(0 {vdd} {half} {ramp} {ramp} {half - ramp} {CLOCK_PERIOD})\n"
-    deck += f"cload Y 0 {LOAD}\n"
-    start, stop = 2 * CLOCK_PERIOD, 6 * CLOCK_PERIOD
-    deck += (f".control\ntran 1p {stop} 0 {TIME_STEP_MAX}\n"
-             f"meas tran i_avg avg i(vdd) from={start} to={stop}\n"
-             ".endc\n.end\n")
-    results = ngspice.run(deck, run_dir, name)
-    if "i_avg" not in results:
-        raise RuntimeError(f"power {name} gave no result: see {run_dir / name}.out")
-    return -results["i_avg"] * vdd
+    even cycles and 0 in odd ones, changing 0.4 of the precharge half into it; Y
+    evaluates every other cycle (compare's bench: one cycle of warm-up, then its average)."""
+    cycles = compare.WARMUP_CYCLES + compare.POWER_CYCLES
+    inputs = [pin for pin in _pins(text, cell) if pin not in ("CLK", "Y", "VDD", "VSS")]
+    changes = [0.4 * CLOCK_PERIOD / 2 + k * CLOCK_PERIOD for k in range(1, cycles)]
+    stimulus = {pin: (1, changes) for pin in inputs} | {"CLK": compare.clocked(0, cycles)}
+    return compare.average_power(text, cell, "Y", stimulus, _bench_conditions(corner),
+                                 Path(run_dir), name).supply
 
 
 def _volts(volts: float) -> str:
@@ -379,13 +366,14 @@ def report(pex_netlist: Path, cell: str, run_dir: Path, topmost: str = "A") -> s
            f"Generated by `python -m elkeep.characterization.keeper report` from the extracted "
            f"netlist `{pex_netlist.name}` (Magic, parasitic C). Do not edit.", "",
            "## Noise rule and search", "",
-           f"{topmost} (topmost) at {NOISE_INPUT:.2f} V, the other inputs and CLK at the corner's "
-           f"supply, dynamic node precharged; fail if Y > {NOISE_LIMIT:.2f} V. Each check: an "
+           f"Supply {RULE_VDD:.2f} V at every corner; {topmost} (topmost) at {NOISE_INPUT:.2f} V, "
+           f"the other inputs and CLK at {RULE_VDD:.2f} V, dynamic node precharged; fail if "
+           f"Y > {NOISE_LIMIT:.2f} V. Each check: an "
            f"operating point with the dynamic node set high (.nodeset), and a transient that "
            f"precharges with CLK low, raises CLK and holds {topmost} for {SETTLE_TIME * 1e6:.0f} us "
-           f"(Y at the end). Corners: " + ", ".join(
-               f"{c} ({tech.CORNERS[c]['model']}, {tech.CORNERS[c]['vdd']:.2f} V, "
-               f"{tech.CORNERS[c]['temp']:.0f} C)" for c in RULE_CORNERS) + ". "
+           f"(Y at the end). Corners (models, temperature): " + ", ".join(
+               f"{c} ({tech.CORNERS[c]['model']}, {tech.CORNERS[c]['temp']:.0f} C)"
+               for c in RULE_CORNERS) + ". "
            f"Widths from Act.a = {min_width:.3f} um up on the {tech.rule('grid'):.3f} um grid.", "",
            "| keeper w (um) | " + " | ".join(f"Y {c} DC / tran (V)" for c in RULE_CORNERS) + " | verdict |",
            "|---|" + "---|" * len(RULE_CORNERS) + "---|"]
@@ -402,13 +390,15 @@ def report(pex_netlist: Path, cell: str, run_dir: Path, topmost: str = "A") -> s
         out.append(f"No keeper width up to {MAX_SEARCH_STEPS} grid steps above Act.a passes.")
     out += ["",
             "## Keeper width against noise margin, speed and power", "",
-            f"Input level: DC level of {topmost} that lifts Y to {NOISE_LIMIT:.2f} V, others at 1, "
-            f"from precharge; bisection over 0..VDD, {BISECTION_STEPS} steps. Evaluation: CLK rise "
+            f"Input level: DC level of {topmost} that lifts Y to {NOISE_LIMIT:.2f} V, supply and "
+            f"others at {RULE_VDD:.2f} V as in the rule, from precharge; bisection over "
+            f"0..{RULE_VDD:.2f} V, {BISECTION_STEPS} steps. Evaluation: CLK rise "
             f"50% to Y rise 50%, all inputs at 1, typ, CLK slew {INPUT_SLEW * 1e9:.1f} ns (20-80%), "
             f"load {LOAD * 1e15:.0f} fF. Power: average supply power at typ, 500 MHz, CLK 50% duty, "
-            f"all inputs 1 in even cycles and 0 in odd ones, changing 0.4 ns into the precharge half "
-            f"(Y evaluates every other cycle), "
-            f"same slew and load, averaged over 4 cycles after 2.", "",
+            f"all inputs 1 in even cycles and 0 in odd ones, changing "
+            f"{0.4 * CLOCK_PERIOD / 2 * 1e9:.1f} ns into the precharge half (Y evaluates every other cycle), "
+            f"same slew and load, averaged over {compare.POWER_CYCLES} cycles after "
+            f"{compare.WARMUP_CYCLES}.", "",
             f"| keeper w (um) | {topmost} lifting Y, typ (V) | {topmost} lifting Y, slow (V) "
             "| evaluation typ (ps) | power typ (uW) |",
             "|---|---|---|---|---|"]
@@ -466,10 +456,7 @@ def main(argv: list[str]) -> int:
         print(f"narrowest {result.width} um, drawn {drawn} um")
         return 0 if result.found and abs(result.width - drawn) < 1e-6 else 1
     text = report(args.netlist, args.cell, args.run_dir, args.topmost)
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    partial = args.out.with_name(f".{args.out.name}.tmp")
-    partial.write_text(text)
-    os.replace(partial, args.out)
+    write_text_atomic(args.out, text)
     print(args.out)
     return 0
 

@@ -13,13 +13,14 @@ from pathlib import Path
 from elkeep import tech
 
 
-def corner_header(corner: str) -> str:
-    """Model library, temperature and supply parameter for one of tech.CORNERS."""
+def corner_header(corner: str, vdd: float | None = None) -> str:
+    """Model library, temperature and supply parameter for one of tech.CORNERS; `vdd`
+    replaces the corner's supply (the keeper noise rule runs at 1.2 V at every corner)."""
     spec = tech.CORNERS[corner]
     return (
         f".lib cornerMOSlv.lib {spec['model']}\n"
         f".temp {spec['temp']}\n"
-        f".param vdd={spec['vdd']}\n"
+        f".param vdd={spec['vdd'] if vdd is None else vdd}\n"
     )
 
 
