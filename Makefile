@@ -1,6 +1,7 @@
 # Elkeep: `make` sets up a fresh machine and builds every cell and view;
 # `make test` sets up and runs the tests (what .ci/run calls).
-NPROC ?= $(shell nproc)
+NPROC ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+export NPROC
 BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
 PY := $(VENV)/bin/python
@@ -35,11 +36,9 @@ pex: gds
 lef: gds
 	$(PY) -m elkeep.views.lef --gds $(GDS) --out lef/elkeep.lef
 
-lib: pex
-	$(PY) -m elkeep.characterization.liberty_char --netlist build/pex/ek_dand2_r4.pex.spice \
-	  --cell ek_dand2_r4 --corner typ --jobs $(NPROC) --out lib/elkeep_typ_1p20V_25C.lib
-	$(PY) -m elkeep.characterization.liberty_char --netlist build/pex/ek_dand2_r4.pex.spice \
-	  --cell ek_dand2_r4 --corner slow --jobs $(NPROC) --out lib/elkeep_slow_1p08V_125C.lib
+lib: gds
+	$(PY) -m elkeep.characterization.liberty_char --cell ek_dand2_r4 --corner typ --corner slow \
+	  --jobs $(NPROC) --out lib
 
 verilog: setup
 	$(PY) -m elkeep.views.verilog --lib lib/elkeep_typ_1p20V_25C.lib --out verilog/elkeep.v
@@ -49,8 +48,8 @@ reports: pex
 	  --cell ek_dand2_r4 --run-dir build/keeper --out reports/keeper.md
 	$(PY) -m elkeep.characterization.compare report --out reports/ek_dand2_r4.md
 
-block: setup gds
-	$(PY) -m elkeep.flow.block run
+block: setup gds lef lib
+	$(PY) -m elkeep.flow.block run --cores $(NPROC)
 
 # CI stages in the order the guide asks: central cells, then the routed block.
 STAGES := cells block

@@ -1,0 +1,37 @@
+# OpenROAD-flow-scripts design: eight ek_dand2_r4 slices between kit flops (issue 2, step 10).
+# Run through `python -m elkeep.flow.block run`, which sets WORK_HOME under build/flow/.
+export DESIGN_NAME     = elkeep_block
+export DESIGN_NICKNAME = elkeep_block
+export PLATFORM        = ihp-sg13g2
+
+ELKEEP_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+ELKEEP_ROOT := $(abspath $(ELKEEP_FLOW)/..)
+
+# Our cell's views. The runner overrides these (one place) to run against a stand-in.
+ELKEEP_LEF      ?= $(ELKEEP_ROOT)/lef/elkeep.lef
+ELKEEP_GDS      ?= $(ELKEEP_ROOT)/build/gds/ek_dand2_r4.gds
+ELKEEP_TYP_LIB  ?= $(ELKEEP_ROOT)/lib/elkeep_typ_1p20V_25C.lib
+ELKEEP_SLOW_LIB ?= $(ELKEEP_ROOT)/lib/elkeep_slow_1p08V_125C.lib
+
+export ADDITIONAL_LEFS      = $(ELKEEP_LEF)
+export ADDITIONAL_GDS       = $(ELKEEP_GDS)
+export ADDITIONAL_TYP_LIBS  = $(ELKEEP_TYP_LIB)
+export ADDITIONAL_SLOW_LIBS = $(ELKEEP_SLOW_LIB)
+# Time (and repair) at both corners of our Liberty.
+export CORNERS = typ slow
+
+export VERILOG_FILES = $(ELKEEP_FLOW)/elkeep_block.v
+export SDC_FILE      = $(ELKEEP_FLOW)/constraint.sdc
+# Keep our gates as drawn: no resizing, no removal, no buffering inside them.
+export PRE_FLOORPLAN_TCL = $(ELKEEP_FLOW)/dont_touch.tcl
+export PRE_CTS_TCL       = $(ELKEEP_FLOW)/cts_clock_pins.tcl
+
+# The platform's power ring wants a core of about 55 um or more, about 18 um inside the die.
+export DIE_AREA  = 0 0 100.8 100.8
+export CORE_AREA = 18.24 18.9 82.56 81.9
+export PLACE_DENSITY = 0.50
+
+# Fill cells only: the kit decaps next to our cells break M1.b.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export TNS_END_PERCENT = 100
+export OR_SEED = 42
