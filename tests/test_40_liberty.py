@@ -58,7 +58,7 @@ def test_sta_check_catches_a_broken_table(tmp_path):
 
 @pytest.mark.parametrize("corner", sorted(tech.CORNERS))
 def test_header_is_the_kits(corner):
-    kit = liberty.kit_header(liberty_char.kit_liberty(corner))
+    kit = liberty.kit_header(tech.kit_liberty(corner))
     ours = liberty.read(LIBS[corner])
     assert ours.args == [liberty_char.library_name(corner)]
     for name in liberty.KIT_HEADER_ATTRIBUTES:
@@ -121,7 +121,7 @@ def clock_report(lib: Path, corner: str, work: Path) -> dict[str, str]:
     """In a flop -> ek_dand2_r4 -> flop design: is Y a clock, is A->Y timed, are the checks on A there."""
     (work / "top.v").write_text(NETLIST)
     lines = run_sta(f"""\
-read_liberty {liberty_char.kit_liberty(corner)}
+read_liberty {tech.kit_liberty(corner)}
 read_liberty {lib}
 read_verilog {work / 'top.v'}
 link_design top

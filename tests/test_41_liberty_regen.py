@@ -79,7 +79,7 @@ def test_damaged_delay_is_caught(regenerated, tmp_path):
 def test_seeded_point_resimulated_alone(corner, signoff):
     netlist, _ = signoff
     tech.kit_root()  # nokit
-    kit = liberty.kit_header(liberty_char.kit_liberty(corner)).template(liberty_char.DELAY_TEMPLATE)
+    kit = liberty.kit_header(tech.kit_liberty(corner)).template(liberty_char.DELAY_TEMPLATE)
     arc, row, column = liberty_char.pick_point(SEED, len(kit.indices[0]), len(kit.indices[1]))
     table = liberty_char.table_value(liberty.read(LIBS[corner]), CELL, *arc, row, column)
     simulated = liberty_char.resimulate_point(netlist, CELL, corner, arc, row, column,

@@ -96,6 +96,11 @@ CORNERS = {
 }
 
 
+def kit_liberty(corner: str) -> Path:
+    """The kit's standard-cell Liberty of one of CORNERS."""
+    return kit_path(KIT_LIB.format(corner=CORNERS[corner]["lib"]))
+
+
 def um(value: float) -> int:
     """um to database units."""
     return round(value / DBU)

@@ -29,6 +29,7 @@ from elkeep import tech
 from elkeep.characterization import ngspice
 from elkeep.signoff.pex import subckt_pins
 from elkeep.views import liberty
+from elkeep.views.lef import outline_area
 
 REPO = Path(__file__).resolve().parents[3]
 KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -83,14 +84,10 @@ class Conditions:
         return min(self.slew_ns * 1e-9 / STEPS_PER_SLEW, TIME_STEP_MAX)
 
 
-def kit_liberty(corner: str) -> Path:
-    return tech.kit_path(tech.KIT_LIB.format(corner=tech.CORNERS[corner]["lib"]))
-
-
 def kit_conditions(corner: str, slew_index: int | None = None,
                    load_index: int | None = None) -> Conditions:
     """The kit Liberty's thresholds and a point of its delay index (middle by default)."""
-    header = liberty.kit_header(kit_liberty(corner))
+    header = liberty.kit_header(tech.kit_liberty(corner))
     slews, loads = header.template(DELAY_TEMPLATE).indices[:2]
     slew_index = len(slews) // 2 if slew_index is None else slew_index
     load_index = len(loads) // 2 if load_index is None else load_index
@@ -136,18 +133,6 @@ def extracted_netlist(cell: str, run_dir: Path) -> Path:
 
 
 # ------------------------------------------------------------------ area
-
-def gds_area(gds: Path, cell: str) -> float:
-    """um2 of the cell's prBoundary box."""
-    import klayout.db as db
-    from elkeep.views.lef import outline
-    layout = db.Layout()
-    layout.read(str(gds))
-    if not layout.has_cell(cell):
-        raise CompareError(f"{gds} has no cell {cell}")
-    box = outline(layout, layout.cell(cell))
-    return box.width() * layout.dbu * box.height() * layout.dbu
-
 
 def kit_lef_area(cell: str = KIT_CELL) -> float:
     """um2 from SIZE of the kit LEF macro."""
@@ -342,7 +327,7 @@ def _liberty_delay(lib: liberty.Group, cell: str, output: str, related: str,
 def liberty_figures(cond: Conditions) -> tuple[dict[str, float], dict[str, float]]:
     """(ours, kit's) delays read from the Liberty tables at the report's slew and load.
     Ours only if lib/elkeep_<corner>.lib exists (another step writes it)."""
-    kit_lib = liberty.parse(_cell_only(kit_liberty(cond.corner).read_text(), KIT_CELL))
+    kit_lib = liberty.parse(_cell_only(tech.kit_liberty(cond.corner).read_text(), KIT_CELL))
     kit = {}
     for key, kind in (("lib_data_rise", "cell_rise"), ("lib_fall", "cell_fall")):
         value = _liberty_delay(kit_lib, KIT_CELL, "X", "A", ("combinational",), kind, cond)
@@ -429,7 +414,7 @@ def figures(corners: tuple[str, ...], run_dir: Path, diagonal: tuple[int, ...] =
     ours_netlist = extracted_netlist(OUR_CELL, run_dir)
     ours_text = ours_netlist.read_text()
     kit_text = kit_netlist(KIT_CELL)
-    fixed = {OUR_CELL: {"area": gds_area(REPO / "build" / "gds" / f"{OUR_CELL}.gds", OUR_CELL),
+    fixed = {OUR_CELL: {"area": outline_area(REPO / "build" / "gds" / f"{OUR_CELL}.gds", OUR_CELL),
                         "devices": device_count(ours_text)},
              KIT_CELL: {"area": kit_lef_area(KIT_CELL), "devices": device_count(kit_text)}}
     result = Figures({}, {}, [])

@@ -54,6 +54,7 @@ from pathlib import Path
 from elkeep import tech
 from elkeep.characterization import ngspice
 from elkeep.views import liberty
+from elkeep.views.lef import outline_area
 
 REPO = Path(__file__).resolve().parents[3]
 SCHEMATICS = REPO / "schematics"
@@ -125,10 +126,6 @@ class Setup:
         return self.kit.pct(name) / 100.0 * self.vdd
 
 
-def kit_liberty(corner: str) -> Path:
-    return tech.kit_path(tech.KIT_LIB.format(corner=tech.CORNERS[corner]["lib"]))
-
-
 def load_setup(netlist: Path, cell: str, corner: str) -> Setup:
     from elkeep.signoff.pex import subckt_pins
     if corner not in tech.CORNERS:
@@ -144,7 +141,7 @@ def load_setup(netlist: Path, cell: str, corner: str) -> Setup:
         raise CharacterizationError(f"netlist {netlist} has no .subckt {cell}") from None
     if sorted(pins) != sorted(CELL_PINS):
         raise CharacterizationError(f".subckt {cell} in {netlist} has pins {pins}, expected {list(CELL_PINS)}")
-    kit = liberty.kit_header(kit_liberty(corner))
+    kit = liberty.kit_header(tech.kit_liberty(corner))
     spec = tech.CORNERS[corner]
     for name in ("slew_lower_threshold_pct", "slew_upper_threshold_pct"):
         if kit.pct(f"{name}_rise") != kit.pct(f"{name}_fall"):
@@ -739,23 +736,6 @@ def build_library(setup: Setup, cells: list[liberty.Cell]) -> liberty.Library:
                            (name, process, voltage, temperature), templates, cells, comment)
 
 
-def cell_area(gds: Path, cell: str) -> float:
-    """Area (um2) of the cell's prBoundary outline."""
-    import klayout.db as kdb
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    top = layout.cell(cell)
-    if top is None:
-        raise CharacterizationError(f"{gds} has no cell {cell}")
-    layer = layout.find_layer(*tech.LAYERS["prBoundary"])
-    if layer is None:
-        raise CharacterizationError(f"{gds} has no prBoundary {tech.LAYERS['prBoundary']}")
-    box = top.bbox_per_layer(layer)
-    if box.empty():
-        raise CharacterizationError(f"{cell} in {gds} has no prBoundary shape")
-    return box.width() * layout.dbu * box.height() * layout.dbu
-
-
 def characterize_corners(netlist: Path, cell: str, outs: dict[str, Path], jobs: int,
                          run_root: Path | None = None, gds: Path | None = None) -> dict[str, Path]:
     """Characterize `cell` from `netlist` at each corner of `outs` ({corner: Liberty path}),
@@ -764,7 +744,7 @@ def characterize_corners(netlist: Path, cell: str, outs: dict[str, Path], jobs: 
         raise ValueError(f"liberty_char knows the arcs of ek_dand2_r4 only, not {cell!r}")
     base = Path(run_root) if run_root else REPO / "build" / "char"
     setups = [(load_setup(netlist, cell, corner), base / corner) for corner in outs]
-    area = cell_area(gds, cell) if gds else None
+    area = outline_area(gds, cell) if gds else None
     written = {}
     for (setup, folder), results in zip(setups, run_all(setups, jobs)):
         cell_group = build_cell(setup, results, folder, area)

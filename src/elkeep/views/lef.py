@@ -104,6 +104,16 @@ def outline(layout: db.Layout, cell: db.Cell) -> db.Box:
     return boundary.bbox()
 
 
+def outline_area(gds: Path, cell: str) -> float:
+    """um2 of the cell's prBoundary box: the LEF SIZE, and the Liberty and report area."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    if not layout.has_cell(cell):
+        raise LefError(f"{gds} has no cell {cell}")
+    box = outline(layout, layout.cell(cell))
+    return box.width() * layout.dbu * box.height() * layout.dbu
+
+
 @dataclass
 class Abstract:
     """Pin regions (by net name) and obstruction regions (by LEF layer) of one cell."""
