@@ -13,6 +13,7 @@ import pytest
 
 from elkeep import tech
 from elkeep.characterization import liberty_char
+from elkeep.signoff import pex
 from elkeep.views import liberty
 
 REPO = Path(__file__).resolve().parents[1]
@@ -28,10 +29,9 @@ def jobs() -> int:
 
 
 @pytest.fixture(scope="module")
-def signoff() -> tuple[Path, Path | None]:
-    """(netlist, gds) as `make lib` uses them: the extracted layout (or the hand schematic)."""
-    path, gds, source = liberty_char.signoff_netlist(CELL, BUILD)
-    print(f"sign-off netlist: {path} ({source})")
+def signoff() -> tuple[Path, Path]:
+    """(netlist, gds) as `make lib` uses them: the layout built and extracted."""
+    gds, path = pex.build_and_extract(CELL, BUILD / "gds", BUILD / "pex")
     return path, gds
 
 

@@ -126,10 +126,8 @@ def kit_netlist(cell: str = KIT_CELL) -> str:
 
 def extracted_netlist(cell: str, run_dir: Path) -> Path:
     """Build the cell's GDS into build/gds and extract it (Magic, C) into run_dir/pex."""
-    from elkeep import cells
     from elkeep.signoff import pex
-    gds = cells.build_gds(cell, REPO / "build" / "gds")
-    return pex.extract(gds, cell, REPO / "schematics" / f"{cell}.cdl", Path(run_dir) / "pex")
+    return pex.build_and_extract(cell, REPO / "build" / "gds", Path(run_dir) / "pex")[1]
 
 
 # ------------------------------------------------------------------ area
@@ -327,7 +325,7 @@ def _liberty_delay(lib: liberty.Group, cell: str, output: str, related: str,
 def liberty_figures(cond: Conditions) -> tuple[dict[str, float], dict[str, float]]:
     """(ours, kit's) delays read from the Liberty tables at the report's slew and load.
     Ours only if lib/elkeep_<corner>.lib exists (another step writes it)."""
-    kit_lib = liberty.parse(_cell_only(tech.kit_liberty(cond.corner).read_text(), KIT_CELL))
+    kit_lib = liberty.parse(liberty.excerpt(tech.kit_liberty(cond.corner).read_text(), KIT_CELL))
     kit = {}
     for key, kind in (("lib_data_rise", "cell_rise"), ("lib_fall", "cell_fall")):
         value = _liberty_delay(kit_lib, KIT_CELL, "X", "A", ("combinational",), kind, cond)
@@ -346,17 +344,6 @@ def liberty_figures(cond: Conditions) -> tuple[dict[str, float], dict[str, float
             if value is not None:
                 ours[key] = value
     return ours, kit
-
-
-def _cell_only(text: str, cell: str) -> str:
-    """The library header and one cell group of a large Liberty text (parse is slow on 33k lines)."""
-    first = re.search(r"^\s*cell\s*\(", text, re.M)
-    start = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", text, re.M)
-    if not first or not start:
-        raise CompareError(f"Liberty has no cell {cell}")
-    following = re.search(r"^\s*cell\s*\(", text[start.end():], re.M)
-    end = start.end() + following.start() if following else text.rstrip().rfind("}")
-    return text[:first.start()] + text[start.start():end] + "\n}\n"
 
 
 # ------------------------------------------------------------------ report

@@ -54,10 +54,10 @@ from pathlib import Path
 from elkeep import tech
 from elkeep.characterization import ngspice
 from elkeep.views import liberty
+from elkeep.signoff import pex
 from elkeep.views.lef import outline_area
 
 REPO = Path(__file__).resolve().parents[3]
-SCHEMATICS = REPO / "schematics"
 
 # Kit template names (identifiers, not values: the indices are read from the kit file).
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
@@ -127,7 +127,6 @@ class Setup:
 
 
 def load_setup(netlist: Path, cell: str, corner: str) -> Setup:
-    from elkeep.signoff.pex import subckt_pins
     if corner not in tech.CORNERS:
         raise ValueError(f"unknown corner {corner!r}; known: {sorted(tech.CORNERS)}")
     netlist = Path(netlist)
@@ -136,7 +135,7 @@ def load_setup(netlist: Path, cell: str, corner: str) -> Setup:
     raw = netlist.read_text()
     text = ngspice.subckt_from_cdl(raw) if netlist.suffix.lower() == ".cdl" else raw
     try:
-        pins = subckt_pins(text, cell)
+        pins = pex.subckt_pins(text, cell)
     except KeyError:
         raise CharacterizationError(f"netlist {netlist} has no .subckt {cell}") from None
     if sorted(pins) != sorted(CELL_PINS):
@@ -758,23 +757,6 @@ def characterize(netlist: Path, cell: str, corner: str, out: Path, jobs: int,
     return characterize_corners(netlist, cell, {corner: out}, jobs, run_root, gds)[corner]
 
 
-# ------------------------------------------------------------------------ the netlist
-
-def signoff_netlist(cell: str, build: Path) -> tuple[Path, Path | None, str]:
-    """The netlist to characterize: (netlist, gds or None, source).
-
-    The extracted netlist of the layout when the layout builder exists; until then the
-    hand schematic, and the returned source says so (it is written into the Liberty).
-    """
-    import elkeep.cells as cells
-    schematic = SCHEMATICS / f"{cell}.cdl"
-    if not hasattr(cells, "build_gds"):
-        return schematic, None, "hand schematic (no layout builder yet)"
-    from elkeep.signoff import pex
-    gds = cells.build_gds(cell, Path(build) / "gds")
-    return pex.extract(gds, cell, schematic, Path(build) / "pex"), gds, "extracted"
-
-
 # ------------------------------------------------------------------------ regeneration check
 
 ARC_TABLES = [("Y", "CLK", "rising_edge", "cell_rise"), ("Y", "CLK", "rising_edge", "rise_transition"),
@@ -847,8 +829,7 @@ def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(prog="python -m elkeep.characterization.liberty_char",
                                      description="Characterize a domino cell into a Liberty file.")
     parser.add_argument("--netlist", type=Path, help="extracted .pex.spice or a .cdl schematic "
-                        "(default: the sign-off netlist: extracted layout, or the hand schematic "
-                        "until the layout builder exists)")
+                        "(default: the sign-off netlist, the layout built and extracted)")
     parser.add_argument("--cell", default="ek_dand2_r4")
     parser.add_argument("--corner", required=True, action="append", choices=sorted(tech.CORNERS),
                         help="repeat for several corners (one pool of processes for all)")
@@ -868,9 +849,9 @@ def main(argv: list[str]) -> int:
     gds = args.gds
     netlist = args.netlist
     if netlist is None:
-        netlist, found_gds, source = signoff_netlist(args.cell, REPO / "build")
+        found_gds, netlist = pex.build_and_extract(args.cell, REPO / "build" / "gds", REPO / "build" / "pex")
         gds = gds or found_gds
-        print(f"netlist: {netlist} ({source})")
+        print(f"netlist: {netlist} (extracted)")
     start = time.monotonic()
     written = characterize_corners(netlist, args.cell, outs, args.jobs, args.run_dir, gds)
     print(f"wrote {', '.join(map(str, written.values()))} in {time.monotonic() - start:.1f} s "

@@ -297,14 +297,26 @@ class KitHeader:
         return self.templates[name]
 
 
+def excerpt(text: str, cell: str | None = None) -> str:
+    """The library header of a large Liberty text, with one cell group if `cell` is given:
+    what parse needs of the kit's files (their cells are 33k lines, slow to parse)."""
+    first = re.search(r"^\s*cell\s*\(", text, re.M)
+    if not first:
+        return text
+    if cell is None:
+        return text[:first.start()] + "}\n"
+    start = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", text, re.M)
+    if not start:
+        raise LibertyError(f"Liberty has no cell {cell}")
+    following = re.search(r"^\s*cell\s*\(", text[start.end():], re.M)
+    end = start.end() + following.start() if following else text.rstrip().rfind("}")
+    return text[:first.start()] + text[start.start():end] + "\n}\n"
+
+
 def kit_header(path: Path) -> KitHeader:
     """Read units, thresholds, nominal conditions and templates from a kit Liberty file."""
     path = Path(path)
-    text = path.read_text()
-    # The header ends where the first cell starts: parse only that (the cells are 33k lines).
-    cut = re.search(r"^\s*cell\s*\(", text, re.M)
-    head = text[:cut.start()] + "}\n" if cut else text
-    library = parse(head)
+    library = parse(excerpt(path.read_text()))
     missing = [name for name in KIT_HEADER_ATTRIBUTES if name not in library.attributes]
     if missing:
         raise LibertyError(f"{path} lacks library attributes {missing}")
