@@ -1,4 +1,5 @@
-"""Shared fixtures: the built GDS of each cell (built once per session into build/gds)."""
+"""Shared fixtures: every cell of the library (from its description), built and extracted
+once per session; one fresh run folder per test; no test may skip."""
 from __future__ import annotations
 
 import re
@@ -7,14 +8,27 @@ from pathlib import Path
 
 import pytest
 
+from elkeep.cells import descriptions
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
+CELLS = list(descriptions())          # parametrize per-cell tests with this
 
 
 @pytest.fixture(scope="session")
-def dand2_gds() -> Path:
-    from elkeep.cells import build_gds
-    return build_gds("ek_dand2_r4", BUILD / "gds")
+def signoff():
+    """signoff(name) -> (gds, extracted netlist) of a cell: built from our generators into
+    build/signoff/<name>/gds and extracted (Magic, C) against its hand schematic, once per
+    session, as `make` does."""
+    from elkeep.signoff import pex
+    cache: dict[str, tuple[Path, Path]] = {}
+
+    def get(name: str) -> tuple[Path, Path]:
+        if name not in cache:
+            folder = BUILD / "signoff" / name
+            cache[name] = pex.build_and_extract(name, folder / "gds", folder / "pex")
+        return cache[name]
+    return get
 
 
 @pytest.fixture
@@ -24,11 +38,6 @@ def run_dir(request: pytest.FixtureRequest) -> Path:
     shutil.rmtree(path, ignore_errors=True)
     path.mkdir(parents=True)
     return path
-
-
-@pytest.fixture(scope="session")
-def dand2_schematic() -> Path:
-    return ROOT / "schematics" / "ek_dand2_r4.cdl"
 
 
 # A test never skips: a skip (or xfail) in any run fails the session.

@@ -21,8 +21,6 @@ from pathlib import Path
 
 from elkeep import tech
 
-SCHEMATICS = Path(__file__).resolve().parents[3] / "schematics"   # hand schematics (LVS references)
-
 # Paths are brace-quoted: Tcl would otherwise substitute '[...]' in a folder name.
 SCRIPT_C = """\
 gds read {{{gds}}}
@@ -146,9 +144,9 @@ def extract(gds: Path, cell: str, schematic: Path, out_dir: Path,
 def build_and_extract(cell: str, gds_dir: Path, pex_dir: Path) -> tuple[Path, Path]:
     """The sign-off netlist: the cell built from our generators into gds_dir, extracted
     into pex_dir against its hand schematic. Returns (gds, netlist)."""
-    from elkeep.cells import build_gds
+    from elkeep.cells import build_gds, description
     gds = build_gds(cell, gds_dir)
-    return gds, extract(gds, cell, SCHEMATICS / f"{cell}.cdl", pex_dir)
+    return gds, extract(gds, cell, description(cell).schematic, pex_dir)
 
 
 def main(argv: list[str]) -> int:

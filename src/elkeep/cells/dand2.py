@@ -1,4 +1,4 @@
-"""ek_dand2_r4: footed domino AND2 with a 4:1 (P:N) output inverter and a PMOS keeper.
+"""The footed domino AND2 with a 4:1 (P:N) output inverter and a PMOS keeper.
 
     Y = CLK & A & B; Y = 0 while CLK = 0 (precharge).
 
@@ -18,6 +18,7 @@ import klayout.db as db
 
 from elkeep import tech
 from elkeep.cells import frame
+from elkeep.cells.description import Domino, DominoSizes, KitGate, SpeedTargets, StaticReference
 from elkeep.pcells import devices
 from elkeep.pcells.geometry import Region, box, draw_strip, gate_contact, grid
 from elkeep.tech import rule_dbu, um
@@ -27,16 +28,14 @@ from elkeep.tech import rule_dbu, um
 class Dand2:
     """Device sizes (um). keeper_width is the narrowest that meets the noise rule on the
     extracted netlist (reports/keeper.md); the hand schematic carries the same values."""
-    name: str = "ek_dand2_r4"
-    stack_width: float = 0.70
-    precharge_width: float = 0.50
-    inverter_nmos_width: float = 0.30
-    inverter_ratio: float = 4.0
-    keeper_width: float = 0.15
+    name: str
+    stack_width: float
+    precharge_width: float
+    inverter_nmos_width: float
+    inverter_ratio: float
+    keeper_width: float
     input_pitch: float = 0.54      # gate pitch of the evaluation stack: room for pin pads
     sites: int = 7
-
-    pins = {"A": "input", "B": "input", "CLK": "input", "Y": "output", "VDD": "inout", "VSS": "inout"}
 
     def draw(self, layout: db.Layout) -> db.Cell:
         """Draw the cell into layout; self.anchors then names key shapes (dbu boxes),
@@ -156,3 +155,27 @@ class Dand2:
         # the gate column runs up from the NMOS end cap to the pad
         box(cell, "GatPoly", gate_x, frame.nmos_bottom(), gate_x + gate_length, pad.top)
         return shape, db.Box(cont_x, cont_y, cont_x + cnt, cont_y + cnt)
+
+
+def draw(cell: Domino, layout: db.Layout) -> tuple[db.Cell, dict[str, db.Box]]:
+    sizes = cell.sizes
+    drawer = Dand2(cell.name, sizes.input_width, sizes.precharge_width, sizes.inverter_nmos_width,
+                   sizes.inverter_ratio, sizes.keeper_width)
+    return drawer.draw(layout), drawer.anchors
+
+
+AND2 = StaticReference("sg13g2_and2_1", (KitGate("sg13g2_and2_1", {"A": "A", "B": "B", "X": "Y"}),),
+                       inputs=("A", "B"), output="Y", timed="A", non_controlling=1)
+
+CELLS = (
+    Domino(
+        name="ek_dand2_r4_1", data_pins=("A", "B"), function="A&B", topmost=("A",),
+        sizes=DominoSizes(input_width=0.70, input_fingers=1, foot_width=0.70, foot_fingers=1,
+                          precharge_width=0.50, keeper_width=0.15, inverter_nmos_width=0.30,
+                          inverter_ratio=4.0),
+        plan="PMOS: Y | inv | VDD | keeper | DYN | precharge | VDD; NMOS: Y | inv | VSS | foot | B | A | DYN",
+        draw=draw, reference=AND2,
+        targets=SpeedTargets(evaluation=(0.90, 0.80, 0.75), data=0.90), max_area=21.8,
+        footprint="ek_dand2", evaluation_state=(1, 1),
+        notes="A is the topmost input (at the dynamic node), B the middle, CLK the foot."),
+)

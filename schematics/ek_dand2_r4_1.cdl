@@ -1,9 +1,9 @@
-* ek_dand2_r4: footed domino AND2, Y = CLK & A & B, with a 4:1 (P:N) output inverter.
+* ek_dand2_r4_1: footed domino AND2, Y = CLK & A & B, with a 4:1 (P:N) output inverter.
 * Hand-written schematic (not extracted from layout); the LVS reference of the cell.
 * Dynamic node DYN precharges high while CLK = 0; A is the topmost input (at DYN).
 * The keeper is the narrowest that meets the noise rule on the extracted netlist
 * (reports/keeper.md); its width here must equal the drawn one.
-.SUBCKT ek_dand2_r4 A B CLK Y VDD VSS
+.SUBCKT ek_dand2_r4_1 A B CLK Y VDD VSS
 *.PININFO A:I B:I CLK:I Y:O VDD:B VSS:B
 * precharge and keeper
 MPpre DYN CLK VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1

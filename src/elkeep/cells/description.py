@@ -1,0 +1,194 @@
+"""One description per cell: what every view and check of that cell reads.
+
+A domino cell is a `Domino`: its pins and their directions, its logic function, the
+clock pin, which data pins are topmost (their devices sit at the dynamic node), the
+device sizes, the floor plan, the class that draws it, and the kit's static cells it is
+measured against. Layout, LVS (the hand schematic must carry the same pins), extraction,
+the keeper rule, the functional check, Liberty, Verilog, LEF, the reports, the damage
+tests and the block all read these fields; none of them names a cell.
+
+Adding a domino cell is a description in a module of elkeep.cells (listed in its
+module-level CELLS) plus its hand schematic schematics/<name>.cdl.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+REPO = Path(__file__).resolve().parents[3]
+SCHEMATICS = REPO / "schematics"
+
+
+class DescriptionError(ValueError):
+    """A cell description that contradicts itself (unknown pin, bad function, ...)."""
+
+
+@dataclass(frozen=True)
+class DominoSizes:
+    """Device sizes in um. Widths are totals; `*_fingers` says how many parallel gates
+    of equal width carry them (a finger is width / fingers wide)."""
+    input_width: float              # each data input's NMOS
+    input_fingers: int
+    foot_width: float               # the CLK NMOS under the evaluation network
+    foot_fingers: int
+    precharge_width: float          # PMOS, gate CLK, pulls the dynamic node to VDD
+    keeper_width: float             # PMOS, gate Y, holds the dynamic node high
+    inverter_nmos_width: float
+    inverter_ratio: float           # P:N by width (the paper's high-skew inverter)
+    inverter_nmos_fingers: int = 1
+    inverter_pmos_fingers: int = 1
+
+    @property
+    def inverter_pmos_width(self) -> float:
+        return round(self.inverter_nmos_width * self.inverter_ratio, 3)
+
+    def finger(self, total: float, fingers: int) -> float:
+        return round(total / fingers, 3)
+
+
+@dataclass(frozen=True)
+class KitGate:
+    """One kit standard cell of a static reference, its pins tied to nets."""
+    cell: str
+    pins: dict[str, str]            # kit pin -> net (inputs, the output; not VDD/VSS)
+
+
+@dataclass(frozen=True)
+class StaticReference:
+    """Kit cells wired as the static gate a domino cell would replace (or sits beside).
+
+    `inputs` are the nets the stimulus drives, in the order of the domino cell's data
+    pins; `output` is the net loaded and measured. `timed` is the input whose rising
+    edge (others at their non-controlling level) gives the reference's rising delay.
+    """
+    label: str
+    gates: tuple[KitGate, ...]
+    inputs: tuple[str, ...]
+    output: str
+    timed: str
+    non_controlling: int            # level of the other inputs while `timed` rises
+
+    @property
+    def cells(self) -> list[str]:
+        return sorted({gate.cell for gate in self.gates})
+
+
+@dataclass(frozen=True)
+class SpeedTargets:
+    """Ratios to the reference's rising delay at the kit index points p0, p1, p3 (the
+    diagonal of the kit's delay table: slew index = load index = 0, 1, 3), every corner
+    of `corners`. `evaluation` bounds CLK->Y rise, `data` every data->Y rise."""
+    evaluation: tuple[float, float, float]
+    data: float
+    points: tuple[int, int, int] = (0, 1, 3)
+    corners: tuple[str, ...] = ("typ", "slow")
+
+
+@dataclass(frozen=True)
+class Domino:
+    """A footed domino gate: Y = CLK & f(data pins); Y = 0 while CLK = 0."""
+    name: str                        # ek_<gate>_r<ratio>_<drive>
+    data_pins: tuple[str, ...]       # schematic order
+    function: str                    # f over the data pins, Liberty syntax: A&B, A|B|...
+    topmost: tuple[str, ...]         # data pins whose devices sit at the dynamic node
+    sizes: DominoSizes
+    plan: str                        # the floor plan, as the drawing class reads it
+    draw: Callable                   # draw(description, layout) -> (cell, anchors)
+    reference: StaticReference       # the speed and area comparison
+    beside: tuple[StaticReference, ...] = ()   # further kit cells the report shows
+    targets: SpeedTargets | None = None
+    max_area: float | None = None    # um2
+    footprint: str = ""              # Liberty cell_footprint (never a kit footprint)
+    evaluation_state: tuple[int, ...] = ()     # data levels of the CLK->Y arc (the slowest)
+    clock: str = "CLK"
+    output: str = "Y"
+    supplies: tuple[str, str] = ("VDD", "VSS")
+    notes: str = ""                  # one paragraph for the README and Verilog comment
+
+    def __post_init__(self) -> None:
+        if len(set(self.pins)) != len(self.pins):
+            raise DescriptionError(f"{self.name}: a pin name repeats in {self.pins}")
+        unknown = [pin for pin in self.topmost if pin not in self.data_pins]
+        if unknown or not self.topmost:
+            raise DescriptionError(f"{self.name}: topmost pins {self.topmost} must be data pins")
+        used = set(re.findall(r"[A-Za-z_]\w*", self.function))
+        if used != set(self.data_pins):
+            raise DescriptionError(f"{self.name}: function {self.function!r} uses {sorted(used)}, "
+                                   f"the data pins are {list(self.data_pins)}")
+        if self.evaluation_state and (len(self.evaluation_state) != len(self.data_pins)
+                                      or not self.logic(dict(zip(self.data_pins, self.evaluation_state)))):
+            raise DescriptionError(f"{self.name}: evaluation_state {self.evaluation_state} "
+                                   "must set f = 1")
+        if len(self.reference.inputs) != len(self.data_pins):
+            raise DescriptionError(f"{self.name}: reference {self.reference.label} has "
+                                   f"{len(self.reference.inputs)} inputs, the cell {len(self.data_pins)}")
+
+    # ------------------------------------------------------------ pins
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        return self.data_pins + (self.clock,)
+
+    @property
+    def pins(self) -> tuple[str, ...]:
+        """Every pin in schematic (.SUBCKT) order: data, clock, output, supplies."""
+        return self.inputs + (self.output,) + self.supplies
+
+    @property
+    def directions(self) -> dict[str, str]:
+        """Pin -> 'input' / 'output' / 'inout'."""
+        out = {pin: "input" for pin in self.inputs}
+        out[self.output] = "output"
+        out.update({pin: "inout" for pin in self.supplies})
+        return out
+
+    # ------------------------------------------------------------ logic
+    def logic(self, levels: dict[str, int]) -> int:
+        """f of the data pins at these 0/1 levels (the evaluate-phase value of Y)."""
+        missing = [pin for pin in self.data_pins if pin not in levels]
+        if missing:
+            raise DescriptionError(f"{self.name}: no level for {missing}")
+        expression = re.sub(r"!", " not ", self.function.replace("&", " and ").replace("|", " or "))
+        return int(bool(eval(expression, {"__builtins__": {}},  # noqa: S307 (pins and operators only)
+                             {pin: bool(levels[pin]) for pin in self.data_pins})))
+
+    def output_level(self, levels: dict[str, int]) -> int:
+        """Y at these levels of the data pins and CLK: CLK & f."""
+        return int(bool(levels[self.clock]) and bool(self.logic(levels)))
+
+    def sensitizing(self, pin: str) -> dict[str, int]:
+        """Levels of the other data pins under which Y follows `pin` (f(pin=0) = 0 and
+        f(pin=1) = 1): the arc and check state of that pin. Among such states the one with
+        the fewest pins at 1 (ties: earliest in pin order), so an OR's others are 0 and
+        an AND's others are 1."""
+        if pin not in self.data_pins:
+            raise DescriptionError(f"{self.name}: {pin} is not a data pin")
+        others = [p for p in self.data_pins if p != pin]
+        best = None
+        for number in range(2 ** len(others)):
+            levels = {p: (number >> i) & 1 for i, p in enumerate(others)}
+            if not self.logic({**levels, pin: 0}) and self.logic({**levels, pin: 1}):
+                key = (sum(levels.values()), [-levels[p] for p in others])
+                if best is None or key < best[0]:
+                    best = (key, levels)
+        if best is None:
+            raise DescriptionError(f"{self.name}: Y never follows {pin}")
+        return best[1]
+
+    @property
+    def liberty_function(self) -> str:
+        return f"({self.clock}&({self.function}))"
+
+    @property
+    def verilog_expression(self) -> str:
+        return f"{self.clock} & ({self.function.replace('&', ' & ').replace('|', ' | ').replace('!', '~')})"
+
+    # ------------------------------------------------------------ files
+    @property
+    def schematic(self) -> Path:
+        return SCHEMATICS / f"{self.name}.cdl"
+
+    @property
+    def keeper_width(self) -> float:
+        return self.sizes.keeper_width
