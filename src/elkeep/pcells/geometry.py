@@ -90,13 +90,14 @@ def contact_column(bottom: int, top: int) -> list[int]:
 
 
 def draw_strip(cell: db.Cell, x0: int, y_edge: int, align: str, mos: str,
-               segments: list) -> StripGeometry:
+               segments: list, metal: bool = True) -> StripGeometry:
     """Draw a strip whose Activ starts at x0 and is aligned to y_edge.
 
     align: 'bottom' (y_edge is the bottom of every device) or 'top'.
     mos: 'n' or 'p' (only the check messages differ: implants and wells are the cell's).
-    Returns the geometry; Activ, GatPoly (channel plus Gat.c end caps), Cont and the
-    Metal1 over each contact column are drawn into cell.
+    Returns the geometry; Activ, GatPoly (channel plus Gat.c end caps), Cont and, if
+    `metal`, the Metal1 over each contact column (M1.c1 end caps above and below) are
+    drawn into cell. A cell that routes Metal1 along the contacts passes metal=False.
     """
     if align not in ("bottom", "top"):
         raise ValueError(f"align must be 'bottom' or 'top', not {align!r}")
@@ -171,8 +172,9 @@ def draw_strip(cell: db.Cell, x0: int, y_edge: int, align: str, mos: str,
                 raise LayoutRuleError(f"region {region.net}: no room for a contact (Cnt.a + 2 Cnt.c)")
             for bottom in bottoms:
                 cell.shapes(layer["Cont"]).insert(db.Box(cx, bottom, cx + cnt_a, bottom + cnt_a))
-            cell.shapes(layer["Metal1"]).insert(
-                db.Box(cx, bottoms[0] - m1_endcap, cx + cnt_a, bottoms[-1] + cnt_a + m1_endcap))
+            if metal:
+                cell.shapes(layer["Metal1"]).insert(
+                    db.Box(cx, bottoms[0] - m1_endcap, cx + cnt_a, bottoms[-1] + cnt_a + m1_endcap))
             geo.contact_x.append(cx)
             geo.contact_y.append(bottoms)
         else:
