@@ -37,6 +37,7 @@ class Region:
     contact: bool = True
     length: float | None = None        # um; None = the rule minimum
     contact_span: tuple[float, float] | None = None  # um, y-window for contacts
+    contact_at: tuple[float, ...] | None = None       # um, the bottoms of its contacts
 
 
 @dataclass
@@ -168,6 +169,13 @@ def draw_strip(cell: db.Cell, x0: int, y_edge: int, align: str, mos: str,
             if region.contact_span is not None:
                 window = (max(y0, tech.um(region.contact_span[0])), min(y1, tech.um(region.contact_span[1])))
             bottoms = contact_column(*window)
+            if region.contact_at is not None:
+                bottoms = [tech.um(y) for y in region.contact_at]
+                low, high = y0 + cnt_c, y1 - cnt_c - cnt_a
+                if any(not low <= y <= high for y in bottoms) or any(
+                        b - a < cnt_a + rule_dbu("Cnt.b") for a, b in zip(bottoms, bottoms[1:])):
+                    raise LayoutRuleError(f"region {region.net}: contacts at {region.contact_at} um "
+                                          "leave its Activ (Cnt.c) or each other (Cnt.b)")
             if not bottoms:
                 raise LayoutRuleError(f"region {region.net}: no room for a contact (Cnt.a + 2 Cnt.c)")
             for bottom in bottoms:
