@@ -9,11 +9,11 @@ SITE CoreSite
   SIZE 0.48 BY 3.78 ;
 END CoreSite
 
-MACRO ek_dand2_r4
+MACRO ek_dand2_r4_1
   CLASS CORE ;
   ORIGIN 0 0 ;
-  FOREIGN ek_dand2_r4 0 0 ;
-  SIZE 3.36 BY 3.78 ;
+  FOREIGN ek_dand2_r4_1 0 0 ;
+  SIZE 5.76 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -21,7 +21,7 @@ MACRO ek_dand2_r4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.545 1.9 2.755 2.4 ;
+        RECT 3.46 1.38 3.72 1.73 ;
     END
   END A
   PIN B
@@ -29,7 +29,7 @@ MACRO ek_dand2_r4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.115 1.27 2.325 1.77 ;
+        RECT 3.94 1.545 4.2 1.895 ;
     END
   END B
   PIN CLK
@@ -37,7 +37,8 @@ MACRO ek_dand2_r4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.685 1.9 1.895 2.4 ;
+        RECT 2.11 2.075 4.625 2.235 ;
+        RECT 3.805 2.235 4.235 2.285 ;
     END
   END CLK
   PIN Y
@@ -45,11 +46,11 @@ MACRO ek_dand2_r4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.265 0.5 0.425 1.8 ;
-        RECT 1.005 1.75 1.165 1.8 ;
-        RECT 0.265 1.8 1.165 1.96 ;
-        RECT 0.265 1.96 0.425 3.17 ;
-        RECT 1.005 1.96 1.165 2.01 ;
+        RECT 0.18 0.58 0.34 1.57 ;
+        RECT 0.13 1.57 0.34 2 ;
+        RECT 0.18 2 0.34 2.075 ;
+        RECT 0.18 2.075 1.59 2.235 ;
+        RECT 0.69 2.235 0.85 3.14 ;
     END
   END Y
   PIN VDD
@@ -58,9 +59,10 @@ MACRO ek_dand2_r4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.775 2.23 0.935 3.56 ;
-        RECT 1.855 2.92 2.015 3.56 ;
-        RECT 0 3.56 3.36 4 ;
+        RECT 0.18 3.02 0.34 3.56 ;
+        RECT 1.2 3.02 1.36 3.56 ;
+        RECT 2.28 3.02 2.44 3.56 ;
+        RECT 0 3.56 5.76 4 ;
     END
   END VDD
   PIN VSS
@@ -69,21 +71,149 @@ MACRO ek_dand2_r4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.36 0.22 ;
-        RECT 0.805 0.22 0.965 0.915 ;
+        RECT 0 -0.22 5.76 0.22 ;
+        RECT 0.69 0.22 0.85 0.76 ;
+        RECT 1.71 0.22 1.87 0.76 ;
+        RECT 4.67 0.22 4.83 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.935 0.53 3.095 2.58 ;
-      RECT 0.605 1.27 0.765 1.32 ;
-      RECT 1.345 1.27 1.505 1.32 ;
-      RECT 0.605 1.32 1.505 1.48 ;
-      RECT 0.605 1.48 0.765 1.53 ;
-      RECT 1.345 1.48 1.505 2.58 ;
-      RECT 1.345 2.58 3.095 2.74 ;
-      RECT 1.345 2.74 1.505 3.18 ;
+      RECT 3.12 0.655 3.28 1.54 ;
+      RECT 1.15 1.2 2.43 1.36 ;
+      RECT 4.11 1.2 5.39 1.36 ;
+      RECT 0.78 1.54 3.28 1.7 ;
+      RECT 1.77 1.7 1.93 3.28 ;
   END
-END ek_dand2_r4
+END ek_dand2_r4_1
+
+MACRO ek_dor8_r4_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ek_dor8_r4_1 0 0 ;
+  SIZE 14.4 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.11 1.545 2.37 1.895 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.13 1.545 3.39 1.895 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.15 1.545 4.41 1.895 ;
+    END
+  END C
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.17 1.545 5.43 1.895 ;
+    END
+  END D
+  PIN E
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.19 1.545 6.45 1.895 ;
+    END
+  END E
+  PIN F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.21 1.545 7.47 1.895 ;
+    END
+  END F
+  PIN G
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.23 1.545 8.49 1.895 ;
+    END
+  END G
+  PIN H
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 9.25 1.545 9.51 1.895 ;
+    END
+  END H
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.11 2.075 10.275 2.235 ;
+        RECT 9.455 2.235 9.885 2.285 ;
+    END
+  END CLK
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.18 0.58 0.34 1.57 ;
+        RECT 0.13 1.57 0.34 2 ;
+        RECT 0.18 2 0.34 2.075 ;
+        RECT 0.18 2.075 1.59 2.235 ;
+        RECT 0.69 2.235 0.85 3.14 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.18 3.02 0.34 3.56 ;
+        RECT 1.2 3.02 1.36 3.56 ;
+        RECT 2.28 3.02 2.44 3.56 ;
+        RECT 0 3.56 14.4 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 14.4 0.22 ;
+        RECT 0.69 0.22 0.85 0.76 ;
+        RECT 10.32 0.22 10.48 0.76 ;
+        RECT 11.34 0.22 11.5 0.76 ;
+        RECT 12.36 0.22 12.52 0.76 ;
+        RECT 13.38 0.22 13.54 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.6 0.55 10.02 0.71 ;
+      RECT 1.6 1.2 9.51 1.36 ;
+      RECT 9.76 1.2 14.1 1.36 ;
+      RECT 1.65 1.36 1.81 1.54 ;
+      RECT 0.81 1.54 1.93 1.7 ;
+      RECT 1.77 1.7 1.93 3.28 ;
+  END
+END ek_dor8_r4_1
 
 END LIBRARY

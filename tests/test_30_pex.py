@@ -9,8 +9,9 @@ from elkeep import tech
 from elkeep.characterization import ngspice
 from elkeep.signoff import pex
 
+from conftest import CELLS
+
 ROOT = Path(__file__).resolve().parents[1]
-CELL = "ek_dand2_r4"
 
 
 def kit_subckt(cell: str, out: Path) -> Path:
@@ -74,12 +75,18 @@ def test_damage_netlist_checks() -> None:
         pex.check_netlist(good, "c", ["Y", "A", "VDD", "VSS"])
 
 
-def test_domino_cell_extracts(tmp_path: Path) -> None:
+@pytest.mark.parametrize("name", CELLS)
+def test_domino_cell_extracts(name, signoff) -> None:
+    """Pins in the description's order; one MOS per device line of the hand schematic,
+    NMOS and PMOS counted apart; parasitic C."""
     from elkeep import cells
-    gds = cells.build_gds(CELL, tmp_path / "gds")
-    netlist = pex.extract(gds, CELL, ROOT / "schematics" / f"{CELL}.cdl", tmp_path / "pex")
+    _, netlist = signoff(name)
     text = netlist.read_text()
-    assert pex.subckt_pins(text, CELL) == ["A", "B", "CLK", "Y", "VDD", "VSS"]
+    description = cells.description(name)
+    assert pex.subckt_pins(text, name) == list(description.pins)
     devices = [l for l in text.splitlines() if l.startswith("X")]
-    assert sum("sg13_lv_nmos" in l for l in devices) == 4
-    assert sum("sg13_lv_pmos" in l for l in devices) == 3
+    schematic = description.schematic.read_text().splitlines()
+    for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        drawn = sum(model in l for l in devices)
+        assert drawn == sum(l.startswith("M") and model in l for l in schematic), model
+    assert any(l.startswith("C") for l in text.splitlines()), "no parasitic capacitance"

@@ -12,16 +12,18 @@ import pytest
 from elkeep import cells, tech
 from elkeep.views import lef
 
+from conftest import CELLS
+
 ROOT = Path(__file__).resolve().parents[1]
-CELL = "ek_dand2_r4"
 COMMITTED = ROOT / "lef" / "elkeep.lef"
 KIT_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1"]
 
 
-def our_lef(run_dir: Path) -> tuple[Path, Path]:
-    gds = cells.build_gds(CELL, run_dir / "gds")
-    directions = {CELL: lef.pin_directions_from_cdl((ROOT / "schematics" / f"{CELL}.cdl").read_text(), CELL)}
-    return lef.write_lef([gds], [CELL], directions, run_dir / "elkeep.lef"), gds
+def our_lef(run_dir: Path) -> tuple[Path, list[Path]]:
+    """The library's LEF written from freshly built GDS of every cell, as `make lef` does."""
+    gds = [cells.build_gds(name, run_dir / "gds") for name in CELLS]
+    directions = {name: lef.description_directions(name) for name in CELLS}
+    return lef.write_lef(gds, CELLS, directions, run_dir / "elkeep.lef"), gds
 
 
 def kit_directions() -> dict[str, dict[str, str]]:
@@ -43,19 +45,21 @@ def test_kit_cells_pins_equal_the_kit_lef(run_dir: Path) -> None:
     assert lef.check_lef(tech.kit_path(tech.KIT_LEF), tech.kit_path(tech.KIT_GDS), KIT_CELLS) == []
 
 
-def test_directions_and_uses_come_from_the_schematic(run_dir: Path) -> None:
+def test_directions_and_uses_come_from_the_description(run_dir: Path) -> None:
     text, _ = our_lef(run_dir)
-    macro = text.read_text()
-    for pin, direction, use in [("A", "INPUT", "SIGNAL"), ("B", "INPUT", "SIGNAL"), ("CLK", "INPUT", "SIGNAL"),
-                                ("Y", "OUTPUT", "SIGNAL"), ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]:
-        block = re.search(rf"  PIN {pin}\n(.*?)  END {pin}\n", macro, re.S)
-        assert block, pin
-        assert f"DIRECTION {direction} ;" in block.group(1)
-        assert f"USE {use} ;" in block.group(1)
-        assert ("SHAPE ABUTMENT ;" in block.group(1)) == (use != "SIGNAL")
-    size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;\n  SYMMETRY X Y ;\n  SITE CoreSite ;", macro)
-    assert size and float(size.group(2)) == tech.CELL_HEIGHT
-    assert tech.um(float(size.group(1))) % tech.um(tech.SITE_WIDTH) == 0
+    macros = text.read_text()
+    for name in CELLS:
+        macro = re.search(rf"MACRO {name}\n(.*?)END {name}\n", macros, re.S).group(1)
+        for pin, direction in cells.description(name).directions.items():
+            use = {"VDD": "POWER", "VSS": "GROUND"}.get(pin, "SIGNAL")
+            block = re.search(rf"  PIN {pin}\n(.*?)  END {pin}\n", macro, re.S)
+            assert block, (name, pin)
+            assert f"DIRECTION {lef.LEF_DIRECTION[direction]} ;" in block.group(1)
+            assert f"USE {use} ;" in block.group(1)
+            assert ("SHAPE ABUTMENT ;" in block.group(1)) == (use != "SIGNAL")
+        size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;\n  SYMMETRY X Y ;\n  SITE CoreSite ;", macro)
+        assert size and float(size.group(2)) == tech.CELL_HEIGHT
+        assert tech.um(float(size.group(1))) % tech.um(tech.SITE_WIDTH) == 0
 
 
 def test_committed_lef_equals_regenerated(run_dir: Path) -> None:
@@ -65,18 +69,25 @@ def test_committed_lef_equals_regenerated(run_dir: Path) -> None:
     assert lef.check_lef(COMMITTED, gds) == []
 
 
-def test_check_catches_a_pin_moved_off_its_shape(run_dir: Path) -> None:
+@pytest.mark.parametrize("name", CELLS)
+def test_check_catches_a_pin_moved_off_its_shape(name: str, run_dir: Path) -> None:
+    """The first data pin's first RECT moved 0.5 um right: off its shape, and its shape
+    left uncovered; both caught."""
     written, gds = our_lef(run_dir)
     text = written.read_text()
-    block = re.search(r"  PIN A\n.*?  END A\n", text, re.S)
+    pin = cells.description(name).data_pins[0]
+    macro_start = text.index(f"MACRO {name}\n")
+    block = re.search(rf"  PIN {pin}\n.*?  END {pin}\n", text[macro_start:], re.S)
+    start, end = macro_start + block.start(), macro_start + block.end()
     rect = re.search(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", block.group(0))
     x1, y1, x2, y2 = (float(v) for v in rect.groups())
     moved = f"RECT {x1 + 0.5:.3f} {y1} {x2 + 0.5:.3f} {y2} ;"
     damaged = run_dir / "moved.lef"
-    damaged.write_text(text[:block.start()] + block.group(0).replace(rect.group(0), moved) + text[block.end():])
+    damaged.write_text(text[:start] + block.group(0).replace(rect.group(0), moved) + text[end:])
     problems = lef.check_lef(damaged, gds)
-    assert any(p.startswith(f"{CELL}/A: RECT") and "not on Metal1 of net A" in p for p in problems), problems
-    assert any(p.startswith(f"{CELL}/A: Metal1 of net A not covered") for p in problems), problems
+    assert any(p.startswith(f"{name}/{pin}: RECT") and f"not on Metal1 of net {pin}" in p
+               for p in problems), problems
+    assert any(p.startswith(f"{name}/{pin}: Metal1 of net {pin} not covered") for p in problems), problems
 
 
 def test_openroad_reads_it_with_the_kit_tech_lef(run_dir: Path) -> None:
@@ -86,23 +97,26 @@ def test_openroad_reads_it_with_the_kit_tech_lef(run_dir: Path) -> None:
         f"read_lef {tech.kit_path(tech.KIT_TECH_LEF)}\nread_lef {written}\n"
         "foreach lib [[ord::get_db] getLibs] { foreach master [$lib getMasters] {\n"
         "  puts \"MASTER [$master getName] [$master getWidth] [$master getHeight] [[$master getSite] getName]\"\n"
-        "  foreach term [$master getMTerms] { puts \"TERM [$term getName] [$term getIoType] [$term getSigType]\" } } }\n")
+        "  foreach term [$master getMTerms] { puts \"TERM [$master getName] [$term getName] [$term getIoType] [$term getSigType]\" } } }\n")
     proc = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)],
                           capture_output=True, text=True, cwd=run_dir)
     output = proc.stdout + proc.stderr
     assert proc.returncode == 0, output
     assert not re.search(r"\[(ERROR|WARNING)", output), output
-    assert re.search(rf"MASTER {CELL} \d+ {tech.um(tech.CELL_HEIGHT)} CoreSite", output), output
-    terms = set(re.findall(r"TERM (\S+) (\S+) (\S+)", output))
-    assert terms == {("A", "INPUT", "SIGNAL"), ("B", "INPUT", "SIGNAL"), ("CLK", "INPUT", "SIGNAL"),
-                     ("Y", "OUTPUT", "SIGNAL"), ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")}
+    for name in CELLS:
+        assert re.search(rf"MASTER {name} \d+ {tech.um(tech.CELL_HEIGHT)} CoreSite", output), output
+        terms = {(pin, io, sig) for master, pin, io, sig in re.findall(r"TERM (\S+) (\S+) (\S+) (\S+)", output)
+                 if master == name}
+        assert terms == {(pin, lef.LEF_DIRECTION[direction], {"VDD": "POWER", "VSS": "GROUND"}.get(pin, "SIGNAL"))
+                         for pin, direction in cells.description(name).directions.items()}
 
 
-def test_klayout_reads_it_back(run_dir: Path) -> None:
+@pytest.mark.parametrize("name", CELLS)
+def test_klayout_reads_it_back(name: str, run_dir: Path) -> None:
     written, gds = our_lef(run_dir)
     layout = db.Layout()
     layout.read(str(written))
-    cell = layout.cell(CELL)
+    cell = layout.cell(name)
     assert cell is not None
     pins = db.Region()
     names = set()
@@ -113,13 +127,13 @@ def test_klayout_reads_it_back(run_dir: Path) -> None:
         if info.name == "Metal1.LABEL":
             names |= {shape.text.string for shape in cell.shapes(index).each() if shape.is_text()}
     source = db.Layout()
-    source.read(str(gds))
-    truth = lef.abstract(source, source.cell(CELL))
+    source.read(str(next(path for path in gds if path.stem == name)))
+    truth = lef.abstract(source, source.cell(name))
     expected = db.Region()
     for region in truth.pins.values():
         expected += region
     assert (pins.merged() ^ expected.merged()).is_empty()
-    assert names == {"A", "B", "CLK", "Y", "VDD", "VSS"}
+    assert names == set(cells.description(name).pins)
 
 
 def test_bad_input_names_its_cause(run_dir: Path) -> None:

@@ -10,8 +10,9 @@ import pytest
 from elkeep import cells, tech
 from elkeep.signoff import notkit
 
+from conftest import CELLS
+
 ROOT = Path(__file__).resolve().parents[1]
-CELL = "ek_dand2_r4"
 
 
 def kit_copy(run_dir: Path, name: str, trans: db.Trans, edit_metal1: bool = False) -> Path:
@@ -34,9 +35,10 @@ def kit_copy(run_dir: Path, name: str, trans: db.Trans, edit_metal1: bool = Fals
     return gds
 
 
-def test_our_cell_equals_no_kit_cell(run_dir: Path) -> None:
-    gds = cells.build_gds(CELL, run_dir / "gds")
-    assert notkit.equal_kit_cells(gds, CELL) == []
+@pytest.mark.parametrize("name", CELLS)
+def test_our_cell_equals_no_kit_cell(name, signoff) -> None:
+    gds, _ = signoff(name)
+    assert notkit.equal_kit_cells(gds, name) == []
 
 
 def test_a_kit_cell_is_reported_equal_to_itself() -> None:
@@ -56,6 +58,6 @@ def test_one_metal1_change_makes_it_unequal(run_dir: Path) -> None:
 
 def test_bad_input_names_its_cause(run_dir: Path) -> None:
     with pytest.raises(notkit.NotKitError, match="does not exist"):
-        notkit.equal_kit_cells(run_dir / "none.gds", CELL)
+        notkit.equal_kit_cells(run_dir / "none.gds", CELLS[0])
     with pytest.raises(notkit.NotKitError, match="is not in"):
         notkit.equal_kit_cells(tech.kit_path(tech.KIT_GDS), "no_such_cell")

@@ -1,6 +1,7 @@
-"""Abutment arrays: the cell beside itself, mirrored, and beside kit cells, in rows that
-share rails. DRC on these proves a cell abuts; the kit cells are read from the kit's GDS
-at run time (nothing of the kit is copied into the repository)."""
+"""Abutment arrays: each cell beside itself, mirrored, beside the other cells and beside kit
+cells at both ends, in rows that share rails. DRC on these proves the cells abut; the kit
+cells are read from the kit's GDS at run time (nothing of the kit is copied into the
+repository)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -10,38 +11,44 @@ import klayout.db as db
 from elkeep import tech
 from elkeep.tech import um
 
-KIT_NEIGHBOUR = "sg13g2_inv_1"
+KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_dfrbp_1")
 
 
-def abutment_layout(cell_gds: Path, cell: str, copies: int = 3, neighbour: str = KIT_NEIGHBOUR) -> db.Layout:
-    """Top cell 'abut_<cell>': three rows (the middle one upright, the others mirrored to
-    share its VSS and VDD rails), each row: kit neighbour | cell x copies | the cell
-    mirrored left-right | kit neighbour."""
+def abutment_layout(gds: list[Path], names: list[str], copies: int = 2,
+                    neighbours: tuple[str, ...] = KIT_NEIGHBOURS, top: str = "abut") -> db.Layout:
+    """Top cell `top`: three rows (the middle one upright, the others mirrored to share its
+    VSS and VDD rails), each row: kit neighbours | for each cell: cell x copies, the cell
+    mirrored left-right | the kit neighbours again, reversed."""
     layout = db.Layout()
-    layout.read(str(cell_gds))
-    layout.read(str(tech.kit_path(tech.KIT_GDS)))
-    ours = layout.cell(cell)
-    kit = layout.cell(neighbour)
-    if ours is None or kit is None:
-        raise KeyError(f"missing cell {cell if ours is None else neighbour}")
-    top = layout.create_cell(f"abut_{cell}")
+    for path in list(gds) + [tech.kit_path(tech.KIT_GDS)]:
+        layout.read(str(path))
+    boundary = layout.layer(*tech.LAYERS["prBoundary"])
+
+    def member(name: str) -> tuple[db.Cell, int]:
+        cell = layout.cell(name)
+        if cell is None:
+            raise KeyError(f"missing cell {name}")
+        return cell, cell.bbox_per_layer(boundary).width()
+
+    row: list[tuple[db.Cell, int, bool]] = [(*member(n), False) for n in neighbours]
+    for name in names:
+        cell, width = member(name)
+        row += [(cell, width, False)] * copies + [(cell, width, True)]
+    row += [(*member(n), True) for n in reversed(neighbours)]
+    array = layout.create_cell(top)
     height = um(tech.CELL_HEIGHT)
-    width = ours.bbox_per_layer(layout.layer(*tech.LAYERS["prBoundary"])).width()
-    kit_width = kit.bbox_per_layer(layout.layer(*tech.LAYERS["prBoundary"])).width()
-    row = [(kit, kit_width, False)] + [(ours, width, False)] * copies + [(ours, width, True), (kit, kit_width, False)]
     for y, mirrored_row in ((0, False), (2 * height, True), (0, True)):
         x = 0
-        for member, member_width, flipped in row:
+        for cell, width, flipped in row:
             if not mirrored_row:
-                trans = db.Trans(db.Trans.M90, x + member_width, y) if flipped else db.Trans(x, y)
+                trans = db.Trans(db.Trans.M90, x + width, y) if flipped else db.Trans(x, y)
             else:
                 # mirrored about the x axis: y=2H shares the VDD rail at H, y=0 the VSS rail at 0
-                trans = (db.Trans(db.Trans.R180, x + member_width, y) if flipped
-                         else db.Trans(db.Trans.M0, x, y))
-            top.insert(db.CellInstArray(member.cell_index(), trans))
-            x += member_width
+                trans = db.Trans(db.Trans.R180, x + width, y) if flipped else db.Trans(db.Trans.M0, x, y)
+            array.insert(db.CellInstArray(cell.cell_index(), trans))
+            x += width
     # keep only what the array uses
     for other in list(layout.top_cells()):
-        if other.cell_index() != top.cell_index():
+        if other.cell_index() != array.cell_index():
             layout.prune_cell(other.cell_index(), -1)
     return layout

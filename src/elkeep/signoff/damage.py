@@ -1,14 +1,14 @@
-"""Damaged copies of a cell, each broken in one known place, for tests that prove a
-check catches its damage. The cell's class records anchors (key shapes) while drawing."""
+"""Damaged copies of a cell, each broken in one known place, for tests that prove a check
+catches its damage. The cell's layout class names key shapes (anchors) while drawing;
+what is broken is read from the cell's description, so every cell gets every damage."""
 from __future__ import annotations
 
 import klayout.db as db
 
-from elkeep import tech
-from elkeep.cells import cell_class
+from elkeep import cells, tech
 from elkeep.tech import rule_dbu
 
-DAMAGES = ("spacing", "contact", "swap_inputs", "inner_cut", "keeper_half")
+DAMAGES = ("spacing", "contact", "swap_inputs", "foot_swap", "inner_cut", "keeper_half")
 
 
 def _layer(layout: db.Layout, name: str) -> int:
@@ -21,41 +21,82 @@ def _replace(cell: db.Cell, layer: int, region: db.Region) -> None:
     cell.shapes(layer).insert(region)
 
 
+def tightest_metal1_gap(cell: db.Cell) -> db.EdgePair:
+    """A pair of facing Metal1 edges exactly M1.b apart (the first by position): where a
+    grid step more Metal1 breaks the rule. A cell with none cannot show the damage."""
+    layer = _layer(cell.layout(), "Metal1")
+    metal = db.Region(cell.begin_shapes_rec(layer)).merged()
+    pairs = sorted(metal.space_check(rule_dbu("M1.b") + 1, False, db.Metrics.Projection).each(),
+                   key=lambda pair: (pair.bbox().left, pair.bbox().bottom))
+    exact = [pair for pair in pairs if pair.distance() == rule_dbu("M1.b")]
+    if not exact:
+        raise ValueError(f"{cell.name}: no two Metal1 shapes are exactly M1.b apart")
+    return exact[0]
+
+
+def _swap_labels(cell: db.Cell, first: str, second: str) -> None:
+    layer = _layer(cell.layout(), "Metal1.text")
+    names = {first: second, second: first}
+    for shape in list(cell.shapes(layer).each()):
+        text = shape.text
+        if text.string in names:
+            shape.text = db.Text(names[text.string], text.trans)
+
+
+def uneven_pair(name: str) -> tuple[str, str] | None:
+    """Two data pins the stack tells apart (a topmost one and one below it), or None when
+    every data pin sits at the dynamic node and any two are interchangeable (the OR8)."""
+    description = cells.description(name)
+    lower = [pin for pin in description.data_pins if pin not in description.topmost]
+    return (description.topmost[0], lower[0]) if lower else None
+
+
+def applicable(name: str) -> list[str]:
+    """The damages that break this cell (swapping interchangeable inputs breaks nothing)."""
+    return [kind for kind in DAMAGES if kind != "swap_inputs" or uneven_pair(name)]
+
+
 def damaged_layout(name: str, damage: str) -> db.Layout:
     """The cell `name` drawn as usual, then broken by `damage`:
-    spacing      Metal1 of pin A widened one grid step toward its neighbour: M1.b - grid
-    contact      the only contact of pin B (its gate contact) removed
-    swap_inputs  the A and B labels swapped (the stack is asymmetric: A is topmost)
-    inner_cut    the inner node DYN cut: its wire over the precharge opened
+    spacing      one Metal1 edge that is exactly M1.b from its neighbour moved one grid
+                 step closer (M1.b - grid)
+    contact      the only contact of the last data pin (its gate contact) removed
+    swap_inputs  the labels of a topmost data pin and one below it swapped (AND2: A, B);
+                 a cell whose data pins are all topmost has no such pair
+    foot_swap    the clock's label swapped with the first data pin's: the foot (and the
+                 precharge) answer to that pin, the input's devices to the clock
+    inner_cut    the dynamic node cut: its Metal1 between the inverter's gate and the
+                 precharge and keeper drain opened
     keeper_half  the keeper's channel cut to half its width
     """
     if damage not in DAMAGES:
         raise ValueError(f"unknown damage {damage!r}; known: {DAMAGES}")
+    description = cells.description(name)
     layout = db.Layout()
     layout.dbu = tech.DBU
-    drawer = cell_class(name)()
-    cell = drawer.draw(layout)
-    anchors = drawer.anchors
+    cell, anchors = cells.draw(name, layout)
     step = rule_dbu("grid")
     if damage == "spacing":
-        pad = anchors["pin_A"]
-        cell.shapes(_layer(layout, "Metal1")).insert(
-            db.Box(pad.right, pad.bottom, pad.right + step, pad.top))
+        pair = tightest_metal1_gap(cell)
+        edge = pair.first
+        # grow the first edge's shape one grid step toward the other edge (between the two)
+        grow = db.Box(edge.p1, edge.p2).enlarged(step if edge.dx() == 0 else 0, step if edge.dy() == 0 else 0)
+        cell.shapes(_layer(layout, "Metal1")).insert(grow & pair.bbox())
     elif damage == "contact":
         layer = _layer(layout, "Cont")
-        _replace(cell, layer, db.Region(cell.shapes(layer)) - db.Region(anchors["contact_B"]))
+        contact = anchors[f"contact_{description.data_pins[-1]}"]
+        _replace(cell, layer, db.Region(cell.shapes(layer)) - db.Region(contact))
     elif damage == "swap_inputs":
-        layer = _layer(layout, "Metal1.text")
-        texts = list(cell.shapes(layer).each())
-        names = {"A": "B", "B": "A"}
-        for shape in texts:
-            text = shape.text
-            if text.string in names:
-                shape.text = db.Text(names[text.string], text.trans)
+        pair = uneven_pair(name)
+        if pair is None:
+            raise ValueError(f"{name}: every data pin is topmost; swapping two breaks nothing")
+        _swap_labels(cell, *pair)
+    elif damage == "foot_swap":
+        _swap_labels(cell, description.clock, description.data_pins[0])
     elif damage == "inner_cut":
         wire = anchors["dyn_wire"]
         middle = wire.center().x
-        gap = db.Box(middle - rule_dbu("M1.b"), wire.bottom, middle + rule_dbu("M1.b"), wire.top)
+        gap = db.Box(middle - rule_dbu("M1.b") // 2, wire.bottom, middle + rule_dbu("M1.b") // 2, wire.top)
         layer = _layer(layout, "Metal1")
         _replace(cell, layer, db.Region(cell.shapes(layer)) - db.Region(gap))
     elif damage == "keeper_half":

@@ -368,21 +368,26 @@ def check_lef(lef: Path, gds: Path | list[Path], cells: list[str] | None = None)
 
 # ---------------------------------------------------------------- command line
 
+LEF_DIRECTION = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+
+
+def description_directions(cell: str) -> dict[str, str]:
+    """Pin -> LEF DIRECTION of one of our cells, from its description (schematic order)."""
+    from elkeep.cells import description
+    return {pin: LEF_DIRECTION[direction] for pin, direction in description(cell).directions.items()}
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m elkeep.views.lef", description=__doc__.splitlines()[0])
     parser.add_argument("--gds", nargs="+", required=True, type=Path, help="GDS file(s)")
     parser.add_argument("--out", required=True, type=Path)
     parser.add_argument("--cells", nargs="*", help="cells (default: the GDS files' stems)")
-    parser.add_argument("--schematics", type=Path, default=Path("schematics"),
-                        help="folder of <cell>.cdl hand schematics with *.PININFO")
     args = parser.parse_args(argv)
     cells = args.cells or [path.stem for path in args.gds]
-    directions = {}
-    for cell in cells:
-        cdl = args.schematics / f"{cell}.cdl"
-        if not cdl.is_file():
-            parser.error(f"no schematic {cdl} for pin directions of {cell}")
-        directions[cell] = pin_directions_from_cdl(cdl.read_text(), cell)
+    try:
+        directions = {cell: description_directions(cell) for cell in cells}
+    except KeyError as error:
+        parser.error(str(error))
     try:
         write_lef(args.gds, cells, directions, args.out)
     except LefError as error:
