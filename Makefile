@@ -9,10 +9,10 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
-CELLS := ek_dand2_r4
-GDS := $(CELLS:%=build/gds/%.gds)
-PEX := $(CELLS:%=build/pex/%.pex.spice)
-LIBS := lib/elkeep_typ_1p20V_25C.lib lib/elkeep_slow_1p08V_125C.lib
+# Every cell of the library, from the cell descriptions (elkeep.cells); evaluated in
+# recipes only, after set-up has made the venv.
+CELLS = $(shell $(PY) -m elkeep.cells list)
+GDS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all setup gds pex lef lib verilog reports block test clean FORCE
 all: setup gds pex lef lib verilog reports
@@ -27,7 +27,7 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 gds: setup
-	$(PY) -m elkeep.cells build --out build/gds $(CELLS)
+	$(PY) -m elkeep.cells build --out build/gds
 
 pex: gds
 	for cell in $(CELLS); do \
@@ -37,16 +37,14 @@ lef: gds
 	$(PY) -m elkeep.views.lef --gds $(GDS) --out lef/elkeep.lef
 
 lib: gds
-	$(PY) -m elkeep.characterization.liberty_char --cell ek_dand2_r4 --corner typ --corner slow \
-	  --jobs $(NPROC) --out lib
+	$(PY) -m elkeep.characterization.liberty_char --jobs $(NPROC) --out lib
 
 verilog: setup
 	$(PY) -m elkeep.views.verilog --lib lib/elkeep_typ_1p20V_25C.lib --out verilog/elkeep.v
 
 reports: pex
-	$(PY) -m elkeep.characterization.keeper report --netlist build/pex/ek_dand2_r4.pex.spice \
-	  --cell ek_dand2_r4 --run-dir build/keeper --out reports/keeper.md
-	$(PY) -m elkeep.characterization.compare report --out reports/ek_dand2_r4.md
+	$(PY) -m elkeep.characterization.keeper report --cell all --run-dir build/keeper --out reports/keeper.md
+	$(PY) -m elkeep.characterization.compare report --jobs $(NPROC) --out-dir reports
 
 block: setup gds lef lib
 	$(PY) -m elkeep.flow.block run --cores $(NPROC)

@@ -36,9 +36,35 @@ Rule values are read from the kit's `sg13g2_tech_mod.json` by DRM name
 
 ## Cells
 
-| cell | function | notes |
-|---|---|---|
-| `ek_dand2_r4` | footed domino AND2, `Y = CLK & A & B`, `Y = 0` while `CLK = 0` | A is the topmost input; output inverter P:N = 4:1; keeper gated by Y |
+| cell | function | sites | notes |
+|---|---|---|---|
+| `ek_dand2_r4_1` | footed domino AND2, `Y = CLK & A & B` | 12 | A topmost (at the dynamic node), B below, 4 CLK foot fingers; inverter P:N = 4:1; keeper gated by Y |
+| `ek_dor8_r4_1` | footed domino OR8, `Y = CLK & (A\|B\|...\|H)` | 30 | all eight inputs topmost over one CLK foot (8 fingers); inverter P:N = 4:1; keeper gated by Y |
+
+`Y = 0` while `CLK = 0` (precharge); names are function, P:N ratio and drive. Sizes,
+speed against the kit's static gates and the figures not yet met: `reports/<cell>.md`,
+`reports/keeper.md`, `UNMET.md`.
+
+### One description per cell
+
+A cell is one `Domino` (`src/elkeep/cells/description.py`) in its module's `CELLS`
+(`src/elkeep/cells/dand2.py`, `dor8.py`): pins and directions, logic function, clock pin,
+topmost data pins, device sizes, floor plan and its drawing class, the kit cells it is
+measured against, its speed targets, area bound and Liberty footprint. Layout, LVS,
+extraction, the keeper rule, the functional check, Liberty, Verilog, LEF, the reports,
+the damage tests and the block read it; no shared code names a cell. A new drive of a
+gate is a description (new sizes) plus its hand schematic `schematics/<name>.cdl`.
+
+### Layout
+
+Both gates share their upper half (`DominoLayout` in `src/elkeep/cells/domino.py`): the
+inverter's NMOS at the left edge, the PMOS row `VDD [inv] Y [inv] VDD [keeper] DYN
+[precharge] VDD` over it; Metal1 level T2 carries the dynamic node to the inverter and the
+precharge and keeper drain, G3 carries Y (left) and the clock (right). The AND2 folds its
+stack around one dynamic node (`n2 [CLK] VSS [CLK] n2 [B] n1 [A] DYN [A] n1 [B] n2 [CLK]
+VSS [CLK] n2`), joining A's and B's fingers in nested poly bridges; the OR8 runs its inputs
+(`X [A] DYN [A] X [B] ...`) and its foot in one strip, DYN and X on the row's two contact
+levels. Metal1 and poly only; every pin holds a Via1.
 
 ## Where things live
 
