@@ -1,86 +1,428 @@
-"""reports/ek_dand2_r4.md: the committed figures equal the regenerated ones within 1%, the
-report has its rows, the bench reproduces the kit's Liberty and keeper.evaluation_time,
-and a changed or missing figure is caught."""
+"""reports/<cell>.md for every cell: the committed figures equal the regenerated ones
+within 1% (a 1.1% change is caught, a 0.9% one is not), the report has its rows, the
+bench reproduces the kit's Liberty on the kit's gates, every figure of the main table and
+its speed ratios agree with an independent simulation (a deck and a measurement written
+here, not the bench's), and the bench is the one keeper.evaluation_time uses.
+
+The figures come from compare.measure on the extracted netlist (conftest signoff), cached
+for the session: tests/test_33_speed.py reads the same runs."""
 from __future__ import annotations
 
+import copy
 import re
+from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from elkeep.characterization import compare, keeper
+from conftest import CELLS
+from elkeep import tech
+from elkeep.cells import description
+from elkeep.cells.description import Domino, StaticReference
+from elkeep.characterization import bench, compare, keeper, ngspice, references
+from elkeep.signoff.pex import subckt_pins
 
 ROOT = Path(__file__).resolve().parents[1]
-REPORT = ROOT / "reports" / "ek_dand2_r4.md"
+RUNS = ROOT / "build" / "tests" / "compare"
+INDEPENDENT_TOLERANCE = 0.02        # relative, of the larger
+# Absolute, uW (100 pW): the supply power with Y held at 0 is a small difference of the
+# clock's coupling currents into and out of the dynamic node (under 1 nW at typ); with
+# the bench's 1 ohm drivers against ideal sources here it came out 6 % (46 pW) apart.
+POWER_FLOOR_UW = 1e-4
+REFERENCES = {ref.label: ref for cell in [*map(description, CELLS)]
+              for ref in (cell.reference, *cell.beside)}
 
 
 @pytest.fixture(scope="module")
-def regenerated(tmp_path_factory: pytest.TempPathFactory) -> str:
-    return compare.regenerate(tmp_path_factory.mktemp("compare"))
+def measured(signoff):
+    """measured(name) -> (compare.Figures, regenerated report text) on the extracted netlist."""
+    def get(name: str) -> tuple[compare.Figures, str]:
+        gds, netlist = signoff(name)
+        fig = compare.measure(description(name), netlist, gds, RUNS / name)
+        return fig, compare.report_text(fig)
+    return get
 
 
-def test_committed_report_regenerates(regenerated: str) -> None:
-    problems = compare.regeneration_problems(REPORT.read_text(), regenerated)
-    assert not problems, "regenerate with `python -m elkeep.characterization.compare report " \
-                         "--out reports/ek_dand2_r4.md`:\n" + "\n".join(problems)
+def _report(name: str) -> Path:
+    return ROOT / "reports" / f"{name}.md"
 
 
-def test_report_has_the_rows() -> None:
-    text = REPORT.read_text()
-    figures = compare.report_figures(text)
-    main = {(row, column) for header, row, column in figures if header == "figure"}
-    columns = [f"{cell} {corner}" for corner in ("typ", "slow")
-               for cell in (compare.OUR_CELL, compare.KIT_CELL)]
-    for row in compare.ROWS:
-        if row.key.startswith("lib_") or row.key == "eval_rise":
-            continue
-        for column in columns:
-            assert (row.label, column) in main, f"report lacks {row.label} for {column}"
-    for column in columns[0::2]:
-        assert ("evaluation CLK->Y rise (ps)", column) in main
-    assert "pre-layout" in text and "500 MHz" in text
+# ------------------------------------------------------------------ regeneration
+
+@pytest.mark.parametrize("name", CELLS)
+def test_committed_report_regenerates(name: str, measured) -> None:
+    fig, text = measured(name)
+    assert _report(name).is_file(), f"no {_report(name)}: run `python -m elkeep.characterization.compare report`"
+    problems = compare.regeneration_problems(_report(name).read_text(), text)
+    assert not problems, (f"regenerate with `python -m elkeep.characterization.compare report "
+                          f"--cell {name}`:\n" + "\n".join(problems))
+    print(f"{name}: figures measured in {fig.seconds:.1f} s")
 
 
-def _kit_row(text: str, label: str, column: str) -> float:
-    return compare.report_figures(text)[("figure", label, column)]
-
-
-def test_bench_reproduces_the_kit_liberty(regenerated: str) -> None:
-    """The kit's cell on our bench lands on the kit's own Liberty (same slew, load, thresholds)."""
-    for corner in ("typ", "slow"):
-        column = f"{compare.KIT_CELL} {corner}"
-        for simulated, table in (("data rise: A->Y (ours), A->X (kit) (ps)", "Liberty: A->Y / A->X rise (ps)"),
-                                 ("fall: CLK->Y precharge (ours), A->X (kit) (ps)", "Liberty: CLK->Y / A->X fall (ps)")):
-            ours, kit = _kit_row(regenerated, simulated, column), _kit_row(regenerated, table, column)
-            assert abs(ours - kit) <= 0.03 * kit, f"{corner} {simulated}: bench {ours} ps, kit Liberty {kit} ps"
-
-
-def test_arc_equals_keeper_evaluation_time(tmp_path: Path) -> None:
-    """compare.arc at keeper's slew and load gives keeper.evaluation_time (one bench, two callers)."""
-    text = compare.extracted_netlist(compare.OUR_CELL, tmp_path).read_text()
-    base = compare.kit_conditions("typ")
-    cond = compare.Conditions("typ", keeper.INPUT_SLEW * 1e9, keeper.LOAD * 1e12, base.delay_threshold,
-                              base.slew_lower, base.slew_upper, -1, -1)
-    edge = 2e-9
-    stimulus = {"A": (1, []), "B": (1, []), "CLK": (0, [edge])}
-    ours = compare.arc(text, compare.OUR_CELL, "Y", stimulus, cond, ("CLK", "rise", edge), "rise",
-                       tmp_path / "arc", "eval").delay
-    theirs = keeper.evaluation_time(text, compare.OUR_CELL, "typ", tmp_path / "keeper", "eval")
-    assert theirs is not None and abs(ours - theirs) <= 0.005 * theirs, (ours, theirs)
-
-
-def test_damage_changed_figure_is_caught() -> None:
-    text = REPORT.read_text()
-    row = next(line for line in text.splitlines() if line.startswith("| supply power, output toggling"))
+@pytest.mark.parametrize("name", CELLS)
+def test_damage_changed_figure_is_caught_at_1_1_percent(name: str) -> None:
+    text = _report(name).read_text()
+    row = next(line for line in text.splitlines() if line.startswith("| evaluation t_E"))
     number = re.findall(r"\| ([0-9.]+) ", row)[0]
-    damaged = text.replace(row, row.replace(f"| {number} ", f"| {float(number) * 1.02:.4g} ", 1))
-    assert damaged != text
-    problems = compare.regeneration_problems(damaged, text)
-    assert len(problems) == 1 and "supply power, output toggling" in problems[0]
+    for factor, caught in ((1.011, True), (0.989, True), (1.009, False), (0.991, False)):
+        damaged = text.replace(row, row.replace(f"| {number} ", f"| {float(number) * factor:.6g} ", 1))
+        assert damaged != text
+        problems = compare.regeneration_problems(damaged, text)
+        if caught:
+            assert len(problems) == 1 and "evaluation t_E" in problems[0], (factor, problems)
+        else:
+            assert not problems, (factor, problems)
 
 
-def test_damage_missing_row_is_caught() -> None:
-    text = REPORT.read_text()
+@pytest.mark.parametrize("name", CELLS)
+def test_damage_missing_row_and_changed_verdict_are_caught(name: str) -> None:
+    text = _report(name).read_text()
     damaged = "\n".join(line for line in text.splitlines() if not line.startswith("| area (um2)"))
     problems = compare.regeneration_problems(damaged, text)
     assert problems and all("area" in problem for problem in problems)
+    verdict = next(line for line in text.splitlines() if line.rstrip().endswith(f"| {compare.MET} |")
+                   or line.rstrip().endswith(f"| {compare.MISSED} |"))
+    flipped = verdict.replace(f"| {compare.MET} |", "| X |").replace(f"| {compare.MISSED} |", f"| {compare.MET} |")
+    flipped = flipped.replace("| X |", f"| {compare.MISSED} |")
+    problems = compare.regeneration_problems(text.replace(verdict, flipped), text)
+    assert len(problems) == 1 and "verdict" in problems[0], problems
+
+
+# ------------------------------------------------------------------ rows
+
+@pytest.mark.parametrize("name", CELLS)
+def test_report_has_the_rows(name: str) -> None:
+    cell = description(name)
+    text = _report(name).read_text()
+    figures = compare.report_figures(text)
+    labels = [name] + [ref.label for ref in (cell.reference, *cell.beside)]
+    corners = cell.targets.corners
+    main = {(row, column) for table, row, column in figures if table == "figure"}
+    for row in ("area (um2)", "transistors", "supply power, output toggling every cycle (uW)",
+                "output swing in the last cycle, same pattern (% VDD)", "supply power, output held at 0 (uW)",
+                "rise: slowest data pin (ours), timed input (kit) (ps)",
+                f"precharge {cell.clock}->{cell.output} fall (ours), timed input fall (kit) (ps)"):
+        for label in labels:
+            for corner in corners:
+                assert (row, f"{label} {corner}") in main, f"{name} report lacks {row} for {label} {corner}"
+    for corner in corners:
+        assert (f"evaluation t_E: {cell.clock}->{cell.output} rise (ps)", f"{name} {corner}") in main
+    speed = {(row, column) for table, row, column in figures if table == "arc, corner"}
+    for corner in corners:
+        for arc in [compare.eval_arc(cell)] + [compare.data_arc(cell, pin) for pin in cell.data_pins]:
+            for index in cell.targets.points:
+                assert (f"{arc}, {corner}", f"p{index}") in speed and (f"{arc}, {corner}", f"p{index} target") in speed
+    delays = {row for table, row, _ in figures if table == "arc"}
+    for ref in (cell.reference, *cell.beside):
+        for net in references.driven_inputs(ref):
+            mark = " (timed)" if net == ref.timed else ""
+            assert f"{ref.label} {net}->{ref.output} rise{mark}" in delays
+    assert "pre-layout" in text and "500 MHz" in text and "Do not edit" in text
+
+
+# ------------------------------------------------------------------ the kit's Liberty
+
+@pytest.mark.parametrize("name", CELLS)
+def test_bench_reproduces_the_kit_liberty(name: str, measured) -> None:
+    """Every input path of every kit gate, all points and corners: the bench lands on the
+    kit's Liberty (a composite: on its path through the Liberty tables)."""
+    fig, _ = measured(name)
+    problems = compare.liberty_problems(fig)
+    assert not problems, "\n".join(problems)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_damage_liberty_check_just_past_its_tolerance(name: str, measured) -> None:
+    fig, _ = measured(name)
+    ref, subject = fig.reference
+    for index, tolerance in ((fig.main, compare.LIBERTY_TOLERANCE_MAIN),
+                             (fig.points[0], compare.LIBERTY_TOLERANCE)):
+        corner = fig.corners[-1]
+        lib = fig.liberty[(subject.label, f"rise_{ref.timed}", corner, index)]
+        for factor, caught in ((1 + tolerance * 1.02, True), (1 + tolerance * 0.98, False)):
+            damaged = copy.deepcopy(fig)
+            arcs = damaged.delays[(subject.label, corner, index)]
+            arcs[f"rise_{ref.timed}"] = replace(arcs[f"rise_{ref.timed}"], delay=lib * factor)
+            problems = compare.liberty_problems(damaged)
+            assert bool(problems) == caught, (index, factor, problems)
+
+
+# ------------------------------------------------------------------ independent simulation
+# A deck written here: its own sources (one PWL per pin, full-swing ramps of slew/0.6),
+# no driver resistor, the kit gates wired from the kit's whole SPICE file, `wrdata` of
+# the waveforms and crossings, averages and extremes taken with numpy.
+
+def _pwl(initial: int, changes: list[float], vdd: float, ramp: float) -> str:
+    points, level = [(0.0, initial)], initial
+    for start in changes:
+        points += [(start, level), (start + ramp, 1 - level)]
+        level = 1 - level
+    return "pwl(" + " ".join(f"{t:.9g} {v * vdd:.6g}" for t, v in points) + ")"
+
+
+def _simulate(netlist: str, instance: str, output: str, drives: dict[str, tuple[int, list[float]]],
+              cond: bench.Conditions, stop: float, folder: Path, name: str) -> dict[str, np.ndarray]:
+    """Waveforms of one transient: time, v(out), i(vdd), and per driven net v and i."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.lib.spice").write_text(netlist)
+    ramp = cond.slew_ns * 1e-9 / 0.6
+    nets = sorted(drives)
+    deck = [f"* independent {name}", ngspice.corner_header(cond.corner).rstrip(),
+            f".include {name}.lib.spice", instance, f"vdd VDD 0 {cond.vdd}", f"cload {output} 0 {cond.load_pf * 1e-12:.6g}"]
+    deck += [f"v_{net} {net} 0 {_pwl(*drives[net], cond.vdd, ramp)}" for net in nets]
+    vectors = [f"v({output})", "i(vdd)"] + [f"v({net})" for net in nets] + [f"i(v_{net})" for net in nets]
+    step = min(cond.slew_ns * 1e-9 / 50, 2e-12)
+    for scale in (0.997, 0.993, 0.989):           # ngspice's step-grid stall: another step
+        text = "\n".join(deck + [".control", "set wr_singlescale", f"tran 1p {stop:.9g} 0 {step * scale:.6g}",
+                                 f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end"]) + "\n"
+        try:
+            ngspice.run(text, folder, name)
+            break
+        except RuntimeError:
+            if "too small" not in (folder / f"{name}.out").read_text():
+                raise
+    else:
+        raise AssertionError(f"ngspice 'timestep too small' at every step tried; see {folder / name}.out")
+    data = np.loadtxt(folder / f"{name}.dat")
+    keys = ["t", "out", "ivdd"] + [f"v_{net}" for net in nets] + [f"i_{net}" for net in nets]
+    return dict(zip(keys, data.T))
+
+
+def _cross(wave: dict[str, np.ndarray], key: str, level: float, after: float, rising: bool) -> float:
+    t, v = wave["t"], wave[key]
+    for i in np.nonzero(t >= after)[0][:-1]:
+        a, b = v[i], v[i + 1]
+        if (a < level <= b) if rising else (a > level >= b):
+            return float(t[i] + (level - a) / (b - a) * (t[i + 1] - t[i]))
+    raise AssertionError(f"{key} never crosses {level:.3f} V {'up' if rising else 'down'} after {after:.3g} s")
+
+
+def _arc(wave, pin: str, start: float, pin_rises: bool, out_rises: bool, vdd: float) -> tuple[float, float]:
+    """(delay, 20-80 transition) of the output's first edge after an input edge at `start`."""
+    t_in = _cross(wave, f"v_{pin}", vdd / 2, start, pin_rises)
+    t_out = _cross(wave, "out", vdd / 2, start, out_rises)
+    low, high = (0.2 * vdd, 0.8 * vdd) if out_rises else (0.8 * vdd, 0.2 * vdd)
+    return t_out - t_in, _cross(wave, "out", high, start, out_rises) - _cross(wave, "out", low, start, out_rises)
+
+
+PERIOD = 2e-9           # 500 MHz
+CYCLES = 5              # one of warm-up, four averaged
+FIRST = 0.2e-9
+WAIT = 2.5e-9           # after an edge's ramp: every output here settles well within it
+PRECHARGE_WAIT = 6e-9   # after the CLK fall: a narrow precharge PMOS charges the node slowly
+
+
+def _power(wave, vdd: float) -> tuple[float, float, float]:
+    """(supply W, input drive W, swing of the last cycle / VDD) over cycles 2..5."""
+    t = wave["t"]
+    window = t >= PERIOD - 1e-15
+    span = t[window][-1] - t[window][0]
+    supply = -vdd * np.trapezoid(wave["ivdd"][window], t[window]) / span
+    drive = sum(vdd * np.trapezoid(np.maximum(-wave[key][window], 0.0), t[window]) / span
+                for key in wave if key.startswith("i_"))
+    last = t >= (CYCLES - 1) * PERIOD - 1e-15
+    return supply, drive, (wave["out"][last].max() - wave["out"][last].min()) / vdd
+
+
+def _square() -> tuple[int, list[float]]:
+    return 0, [k * PERIOD / 2 for k in range(1, 2 * CYCLES)]
+
+
+def _kit_instances(ref: StaticReference) -> str:
+    """The reference's gates as calls of the kit's own subcircuits (pin order read from
+    the kit file's .subckt lines)."""
+    kit = tech.kit_path(references.KIT_SPICE).read_text()
+    lines = []
+    for number, gate in enumerate(ref.gates):
+        pins = re.search(rf"^\.subckt\s+{gate.cell}\s+(.*)$", kit, re.M | re.I).group(1).split()
+        nets = [{"VDD": "VDD", "VSS": "0"}.get(pin) or gate.pins[pin] for pin in pins]
+        lines.append(f"xg{number} {' '.join(nets)} {gate.cell}")
+    return "\n".join(lines)
+
+
+def _independent(cell: Domino, netlist: str, corner: str, index: int, folder: Path) -> dict[tuple[str, str, str], float]:
+    """{(table, row, column): value in report units} of the figures this simulation covers."""
+    cond = bench.point(corner, index)
+    vdd, ramp = cond.vdd, cond.slew_ns * 1e-9 / 0.6
+    clock, out = cell.clock, cell.output
+    text = ngspice.subckt_from_cdl(netlist)
+    pins = [pin for pin in re.search(rf"^\.subckt\s+{cell.name}\s+(.*)$", text, re.M | re.I).group(1).split()
+            if "=" not in pin]
+    ours = f"xdut {' '.join('0' if pin == 'VSS' else pin for pin in pins)} {cell.name}"
+    expected: dict[tuple[str, str, str], float] = {}
+    column = f"{cell.name} {corner}"
+
+    def state(levels: dict[str, int], changes: dict[str, list[float]]) -> dict[str, tuple[int, list[float]]]:
+        return {pin: (levels[pin], changes.get(pin, [])) for pin in levels}
+
+    # evaluation and precharge, the evaluation state (and every data pin at 1: not slower)
+    evaluation = dict(zip(cell.data_pins, cell.evaluation_state))
+    fall_at = FIRST + ramp + WAIT
+    t_e = {}
+    ones = {pin: 1 for pin in cell.data_pins}
+    for tag, levels in (("eval", evaluation), ("ones", ones)):
+        if tag == "ones" and levels == evaluation:
+            t_e[tag] = t_e["eval"]
+            continue
+        wave = _simulate(text, ours, out, state({**levels, clock: 0}, {clock: [FIRST, fall_at]}), cond,
+                         fall_at + ramp + PRECHARGE_WAIT, folder, f"{tag}_{corner}")
+        t_e[tag] = _arc(wave, clock, FIRST, True, True, vdd)
+        if tag == "eval":
+            precharge = _arc(wave, clock, fall_at, False, False, vdd)
+    assert t_e["ones"][0] <= t_e["eval"][0] * (1 + INDEPENDENT_TOLERANCE), \
+        f"{cell.name} {corner}: the evaluation state is not the slowest ({t_e})"
+    data = {}
+    for pin in cell.data_pins:
+        edge = FIRST + ramp + compare.DATA_AFTER_CLOCK
+        levels = {**cell.sensitizing(pin), pin: 0, clock: 0}
+        wave = _simulate(text, ours, out, state(levels, {clock: [FIRST], pin: [edge]}), cond, edge + ramp + WAIT,
+                         folder, f"data_{pin}_{corner}")
+        data[pin] = _arc(wave, pin, edge, True, True, vdd)[0]
+        expected[("arc", f"{cell.name} {compare.data_arc(cell, pin)}", f"{corner} p{index}")] = data[pin] * 1e12
+    expected[("figure", f"evaluation t_E: {clock}->{out} rise (ps)", column)] = t_e["eval"][0] * 1e12
+    expected[("arc", f"{cell.name} {compare.eval_arc(cell)} (t_E)", f"{corner} p{index}")] = t_e["eval"][0] * 1e12
+    expected[("figure", "rise: slowest data pin (ours), timed input (kit) (ps)", column)] = max(data.values()) * 1e12
+    rows_fall = f"precharge {clock}->{out} fall (ours), timed input fall (kit) (ps)"
+    expected[("figure", rows_fall, column)] = precharge[0] * 1e12
+    expected[("arc", f"{cell.name} {clock}->{out} fall (precharge)", f"{corner} p{index}")] = precharge[0] * 1e12
+    expected[("figure", "output rise transition 20-80% (ps)", column)] = t_e["eval"][1] * 1e12
+    expected[("figure", "output fall transition 20-80% (ps)", column)] = precharge[1] * 1e12
+    # power at 500 MHz: toggling (evaluation state), held at 0 (the first pin at 1 off)
+    first = next(pin for pin in cell.data_pins if evaluation[pin])
+    held = {**cell.sensitizing(first), first: 0}
+    for tag, levels in (("toggle", evaluation), ("held", held)):
+        drives = {pin: (level, []) for pin, level in levels.items()} | {clock: _square()}
+        wave = _simulate(text, ours, out, drives, cond, CYCLES * PERIOD, folder, f"power_{tag}_{corner}")
+        _store_power(expected, column, tag, _power(wave, vdd))
+    # the kit gates: timed rise and fall, power
+    for ref in (cell.reference, *cell.beside):
+        instance = _kit_instances(ref)
+        kit = f".include {tech.kit_path(references.KIT_SPICE)}\n"
+        driven = [net for net in ref.inputs if any(net in gate.pins.values() for gate in ref.gates)]
+        quiet = {net: ref.non_controlling for net in driven if net != ref.timed}
+        ref_column = f"{ref.label} {corner}"
+        wave = _simulate(kit, instance, ref.output, state(quiet | {ref.timed: 0}, {ref.timed: [FIRST, fall_at]}),
+                         cond, fall_at + ramp + WAIT, folder, f"ref_{_safe(ref.label)}_{corner}")
+        rise = _arc(wave, ref.timed, FIRST, True, True, vdd)
+        fall = _arc(wave, ref.timed, fall_at, False, False, vdd)
+        expected[("figure", "rise: slowest data pin (ours), timed input (kit) (ps)", ref_column)] = rise[0] * 1e12
+        expected[("figure", rows_fall, ref_column)] = fall[0] * 1e12
+        expected[("figure", "output rise transition 20-80% (ps)", ref_column)] = rise[1] * 1e12
+        expected[("figure", "output fall transition 20-80% (ps)", ref_column)] = fall[1] * 1e12
+        expected[("arc", f"{ref.label} {ref.timed}->{ref.output} rise (timed)", f"{corner} p{index}")] = rise[0] * 1e12
+        if ref is cell.reference:
+            expected[("arc, corner", f"{compare.eval_arc(cell)}, {corner}", f"p{index}")] = t_e["eval"][0] / rise[0]
+            for pin in cell.data_pins:
+                expected[("arc, corner", f"{compare.data_arc(cell, pin)}, {corner}", f"p{index}")] = data[pin] / rise[0]
+        for tag, levels in (("toggle", quiet), ("held", quiet | {ref.timed: 0})):
+            drives = {net: (level, []) for net, level in levels.items()}
+            if tag == "toggle":
+                drives[ref.timed] = _square()
+            wave = _simulate(kit, instance, ref.output, drives, cond, CYCLES * PERIOD, folder,
+                             f"ref_{_safe(ref.label)}_power_{tag}_{corner}")
+            _store_power(expected, ref_column, tag, _power(wave, vdd))
+    return expected
+
+
+def _safe(label: str) -> str:
+    return re.sub(r"\W+", "_", label)
+
+
+def _store_power(expected: dict, column: str, tag: str, power: tuple[float, float, float]) -> None:
+    supply, drive, swing = power
+    if tag == "toggle":
+        expected[("figure", "supply power, output toggling every cycle (uW)", column)] = supply * 1e6
+        expected[("figure", "input drive power, same pattern (uW)", column)] = drive * 1e6
+        expected[("figure", "output swing in the last cycle, same pattern (% VDD)", column)] = swing * 100
+    else:
+        expected[("figure", "supply power, output held at 0 (uW)", column)] = supply * 1e6
+        expected[("figure", "input drive power, output held at 0 (uW)", column)] = drive * 1e6
+
+
+def independent_problems(expected: dict, reported: dict, tolerance: float = INDEPENDENT_TOLERANCE) -> list[str]:
+    """Reported figures that are missing or further than `tolerance` (of the larger; powers
+    within POWER_FLOOR_UW count as equal) from the independent ones."""
+    problems = []
+    for key, value in sorted(expected.items()):
+        if key not in reported:
+            problems.append(f"{key}: not in the report (independent {value:.4g})")
+            continue
+        floor = POWER_FLOOR_UW if "(uW)" in key[1] else 0.0
+        if abs(reported[key] - value) > max(tolerance * max(abs(value), abs(reported[key])), floor):
+            problems.append(f"{key}: report {reported[key]:.4g}, independent {value:.4g}")
+    return problems
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_figures_agree_with_an_independent_simulation(name: str, measured, signoff, run_dir: Path) -> None:
+    """The main table (delays, transitions, power, swing) at p<main>, its delay-table
+    columns and speed ratios, both corners, for ours and every kit gate."""
+    fig, text = measured(name)
+    netlist = signoff(name)[1].read_text()
+    expected = {}
+    for corner in fig.corners:
+        expected |= _independent(description(name), netlist, corner, fig.main, run_dir)
+    problems = independent_problems(expected, compare.report_figures(text))
+    assert not problems, "\n".join(problems)
+
+
+def test_damage_independent_check_just_past_its_tolerance() -> None:
+    key = ("figure", "evaluation t_E: CLK->Y rise (ps)", "cell typ")
+    power = ("figure", "supply power, output held at 0 (uW)", "cell typ")
+    tol = INDEPENDENT_TOLERANCE
+    assert not independent_problems({key: 100.0}, {key: 100.0 / (1 - tol * 0.98)})
+    assert independent_problems({key: 100.0}, {key: 100.0 / (1 - tol * 1.02)})
+    assert not independent_problems({key: 100.0}, {key: 100.0 * (1 - tol * 0.98)})
+    assert independent_problems({key: 100.0}, {key: 100.0 * (1 - tol * 1.02)})
+    assert independent_problems({key: 100.0}, {key: 200.0})           # a factor of 2
+    assert independent_problems({key: 100.0}, {})                     # a missing figure
+    assert not independent_problems({power: 1e-6}, {power: 1e-6 + POWER_FLOOR_UW * 0.98})
+    assert independent_problems({power: 1e-6}, {power: 1e-6 + POWER_FLOOR_UW * 1.02})
+
+
+# ------------------------------------------------------------------ one bench
+
+@pytest.mark.parametrize("name", CELLS)
+def test_arc_equals_keeper_evaluation_time(name: str, signoff, run_dir: Path) -> None:
+    """compare.arc at keeper's slew and load gives keeper.evaluation_time (one bench, two callers)."""
+    cell = description(name)
+    text = signoff(name)[1].read_text()
+    cond = replace(compare.kit_conditions("typ"), slew_ns=keeper.INPUT_SLEW * 1e9, load_pf=keeper.LOAD * 1e12)
+    edge = compare.CLOCK_PERIOD
+    stimulus = {pin: (level, []) for pin, level in zip(cell.data_pins, cell.evaluation_state)}
+    stimulus[cell.clock] = (0, [edge])
+    ours = compare.arc(text, name, cell.output, stimulus, cond, (cell.clock, "rise", edge), "rise",
+                       run_dir / "arc", "eval").delay
+    theirs = keeper.evaluation_time(text, cell, "typ", run_dir / "keeper", "eval")
+    assert theirs is not None and abs(ours - theirs) <= 0.005 * theirs, (ours, theirs)
+
+
+# ------------------------------------------------------------------ references (no simulation)
+
+@pytest.mark.parametrize("label", sorted(REFERENCES))
+def test_reference_netlist_wires_the_kit_gates(label: str) -> None:
+    ref = REFERENCES[label]
+    text, subckt = references.netlist(ref)
+    pins = subckt_pins(text, subckt)
+    assert pins == references.driven_inputs(ref) + [ref.output, "VDD", "VSS"]
+    calls = [line for line in text.split(f".subckt {subckt}")[1].splitlines() if line.startswith("x")]
+    assert sorted(line.split()[-1] for line in calls) == sorted(gate.cell for gate in ref.gates)
+    assert references.transistors(ref) == sum(references.device_count(references.kit_netlist(g.cell)) for g in ref.gates)
+
+
+def test_damage_reference_with_a_wrong_pin_or_timed_input_is_an_error() -> None:
+    ref = next(iter(REFERENCES.values()))
+    gate = ref.gates[0]
+    wrong_pin = replace(ref, gates=(replace(gate, pins={**gate.pins, "Q": "A"}),) + ref.gates[1:])
+    with pytest.raises(compare.CompareError, match=f"kit {gate.cell} has pins"):
+        references.netlist(wrong_pin)
+    with pytest.raises(compare.CompareError, match="timed input Z is not read"):
+        references.netlist(replace(ref, timed="Z"))
+
+
+def test_static_or8_area_is_the_issue_figure() -> None:
+    """The issue's area target of an OR8: 1.4x the nor2 x4 + nand4 of kit cells (55.9 um2)."""
+    for cell in [*map(description, CELLS)]:
+        if len(cell.reference.gates) > 1 and cell.max_area is not None:
+            assert abs(1.4 * references.area(cell.reference) - cell.max_area) < 0.05, cell.name

@@ -1,534 +1,685 @@
-"""Cell report: our footed domino AND2 next to the kit's static AND2 at the same slew and load.
+"""Cell reports and speed targets: each domino cell next to the kit's static gates its
+description names (reference and beside), on one bench (elkeep.characterization.bench).
 
-    python -m elkeep.characterization.compare report --out reports/ek_dand2_r4.md
+    python -m elkeep.characterization.compare report [--cell NAME ...] [--out-dir reports] [--jobs N]
+    python -m elkeep.characterization.compare check [--cell NAME ...] [--reports reports]
 
-Ours is the netlist Magic extracts from the GDS (parasitic C, elkeep.signoff.pex); the
-kit's cell is the kit's own SPICE netlist, which is pre-layout (the kit ships no
-extracted netlist). Both run on the kit's models, one ngspice thread per run, one run
-after the other.
+Ours is the netlist Magic extracts from the GDS (parasitic C, elkeep.signoff.pex) or,
+before a cell has a layout, its hand schematic (`measure` takes a .cdl); the references
+are the kit's own pre-layout SPICE (elkeep.characterization.references). Everything runs
+on the kit's models, one ngspice thread per run, one run at a time unless `jobs` says.
 
-Conditions, read from the kit's Liberty of each corner (nothing retyped): the input slew
-and the output load are the middle entries of the kit's 7x7 delay template indices;
-delays at the kit's input/output thresholds (50%), transitions between its slew
-thresholds (20-80%), input ramps of full swing slew / (80% - 20%).
+What is measured, per corner and per point p<i> of the kit's delay index diagonal
+(slew index = load index = i; the description's target points and the middle one),
+each run starting from its DC operating point:
+- ours: evaluation t_E (CLK rises, the data at the description's evaluation_state, the
+  slowest) then precharge (CLK falls) in one run; per data pin a run in which CLK rises
+  with the pin at 0 and the others at description.sensitizing(pin), and the pin rises
+  DATA_AFTER_CLOCK after the CLK ramp;
+- each kit gate (the description's reference and `beside`): per input it reads a run in
+  which that input rises with the others at the non-controlling level (the timed input
+  then falls too), so the report shows every input path and which one is `timed`.
+At the middle point only (the report's main table), power at 500 MHz with the output
+toggling every cycle and held at 0, and the output swing, for ours and each kit gate.
+The speed table divides our rising delays by the reference's `timed` rise at the same
+corner and point; `speed_table` returns it with the entries that miss the description's
+targets (and its area limit); `liberty_problems` holds the kit gates against the kit's
+Liberty.
 
-The measurement functions (`arc`, `average_power`) take any cell, any stimulus and any
-slew and load: they are the shared bench, also of keeper.evaluation_time/average_power.
+`measure` caches its result per description, netlist content, cell area and corners for
+the life of the process, so the report test and the target test share one set of runs.
 """
 from __future__ import annotations
 
 import argparse
+import concurrent.futures
+import functools
+import hashlib
 import re
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
-from elkeep.files import write_text_atomic
 from elkeep import tech
-from elkeep.characterization import ngspice
-from elkeep.signoff.pex import subckt_pins
+from elkeep.cells import description, descriptions
+from elkeep.cells.description import Domino, SpeedTargets, StaticReference
+from elkeep.characterization import ngspice, references
+from elkeep.characterization.bench import (  # noqa: F401  (keeper and tests use these through compare)
+    CLOCK_PERIOD, DELAY_TEMPLATE, FIRST_EDGE, POWER_CYCLES, SETTLE, WARMUP_CYCLES, Arc,
+    CompareError, Conditions, Edge, Power, Schedule, Stimulus, arc, average_power, clocked,
+    kit_conditions, middle_index, point, run_arcs)
+from elkeep.files import write_text_atomic
 from elkeep.views import liberty
 from elkeep.views.lef import outline_area
 
 REPO = Path(__file__).resolve().parents[3]
-KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"      # the kit template whose indices set slew and load
-
-OUR_CELL = "ek_dand2_r4"
-KIT_CELL = "sg13g2_and2_1"
-CLOCK_PERIOD = 2e-9                          # 500 MHz
-TIME_STEP_MAX = 2e-12                        # KIT-NOTES: tmax = min(slew/50, 2 ps)
-STEPS_PER_SLEW = 50
-FIRST_EDGE = 0.1e-9                          # t = 0 is the DC operating point
-SETTLE = 1.5e-9                              # after an edge's ramp, before the next edge
-DATA_AFTER_CLOCK = 0.3e-9                    # CLK ramp done -> data edge starts (ours, A->Y)
-WARMUP_CYCLES = 1                            # power: cycles skipped, then averaged over
-POWER_CYCLES = 4
+DATA_AFTER_CLOCK = 0.3e-9                    # CLK ramp done -> data edge starts (data arcs)
 REGENERATION_TOLERANCE = 0.01                # committed report vs regenerated: 1%
-
-
-class CompareError(RuntimeError):
-    """A measurement failed (no crossing) or an input is not what the report needs."""
-
-
-# ------------------------------------------------------------------ conditions
-
-@dataclass(frozen=True)
-class Conditions:
-    """Slew (ns), load (pF) and thresholds (fractions of VDD) of one corner's kit Liberty."""
-    corner: str
-    slew_ns: float
-    load_pf: float
-    delay_threshold: float       # input and output, rise and fall (the kit's are all 50%)
-    slew_lower: float
-    slew_upper: float
-    slew_index: int
-    load_index: int
-
-    @property
-    def vdd(self) -> float:
-        return tech.CORNERS[self.corner]["vdd"]
-
-    @property
-    def ramp(self) -> float:
-        """Full-swing time (s) of the linear input ramp with this 20-80% slew."""
-        return self.slew_ns * 1e-9 / (self.slew_upper - self.slew_lower)
-
-    @property
-    def load(self) -> float:
-        return self.load_pf * 1e-12
-
-    @property
-    def time_step(self) -> float:
-        return min(self.slew_ns * 1e-9 / STEPS_PER_SLEW, TIME_STEP_MAX)
-
-
-def kit_conditions(corner: str, slew_index: int | None = None,
-                   load_index: int | None = None) -> Conditions:
-    """The kit Liberty's thresholds and a point of its delay index (middle by default)."""
-    header = liberty.kit_header(tech.kit_liberty(corner))
-    slews, loads = header.template(DELAY_TEMPLATE).indices[:2]
-    slew_index = len(slews) // 2 if slew_index is None else slew_index
-    load_index = len(loads) // 2 if load_index is None else load_index
-    thresholds = {header.pct(f"{kind}_threshold_pct_{edge}")
-                  for kind in ("input", "output") for edge in ("rise", "fall")}
-    if len(thresholds) != 1:
-        raise CompareError(f"kit Liberty thresholds differ by pin and edge: {sorted(thresholds)}")
-    lower = {header.pct(f"slew_lower_threshold_pct_{edge}") for edge in ("rise", "fall")}
-    upper = {header.pct(f"slew_upper_threshold_pct_{edge}") for edge in ("rise", "fall")}
-    if len(lower) != 1 or len(upper) != 1:
-        raise CompareError("kit Liberty slew thresholds differ between rise and fall")
-    return Conditions(corner, slews[slew_index], loads[load_index], thresholds.pop() / 100,
-                      lower.pop() / 100, upper.pop() / 100, slew_index, load_index)
-
-
-# ------------------------------------------------------------------ netlists
-
-def subckt_text(text: str, cell: str) -> str:
-    """The `.subckt cell ... .ends` block of a SPICE text (continuations kept)."""
-    out: list[str] = []
-    for line in text.splitlines():
-        words = line.split()
-        if not out and len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            out.append(line)
-        elif out:
-            out.append(line)
-            if words and words[0].lower() == ".ends":
-                return "\n".join(out) + "\n"
-    raise CompareError(f"no complete .subckt {cell} in the netlist")
-
-
-def kit_netlist(cell: str = KIT_CELL) -> str:
-    """The kit's (pre-layout) SPICE netlist of one standard cell."""
-    return subckt_text(tech.kit_path(KIT_SPICE).read_text(), cell)
-
-
-def extracted_netlist(cell: str, run_dir: Path) -> Path:
-    """Build the cell's GDS into build/gds and extract it (Magic, C) into run_dir/pex."""
-    from elkeep.signoff import pex
-    return pex.build_and_extract(cell, REPO / "build" / "gds", Path(run_dir) / "pex")[1]
-
-
-# ------------------------------------------------------------------ area
-
-def kit_lef_area(cell: str = KIT_CELL) -> float:
-    """um2 from SIZE of the kit LEF macro."""
-    from elkeep.views.lef import read_lef_macros
-    macro = read_lef_macros(tech.kit_path(tech.KIT_LEF).read_text()).get(cell)
-    if macro is None or macro.size is None:
-        raise CompareError(f"the kit LEF has no SIZE for {cell}")
-    return macro.size[0] * macro.size[1]
-
-
-# ------------------------------------------------------------------ bench
-
-# An input: its level at t = 0 (0 or 1) and the start times of its edges, each
-# toggling the level; every edge is a linear ramp of the corner's input ramp time.
-Stimulus = dict[str, tuple[int, list[float]]]
-
-
-def _pwl(initial: int, edges: list[float], vdd: float, ramp: float) -> str:
-    if not edges:
-        return f"{initial * vdd}"
-    level = initial
-    points = [(0.0, level)]
-    for start in sorted(edges):
-        points += [(start, level), (start + ramp, 1 - level)]
-        level = 1 - level
-    return "pwl(" + " ".join(f"{t:.6g} {lvl * vdd:.6g}" for t, lvl in points) + ")"
-
-
-def _deck(text: str, cell: str, output: str, stimulus: Stimulus, cond: Conditions,
-          stop: float, control: list[str], netlist_name: str) -> str:
-    pins = subckt_pins(text, cell)
-    inputs = [pin for pin in pins if pin not in (output, "VDD", "VSS")]
-    missing = sorted(set(inputs) ^ set(stimulus))
-    if "VDD" not in pins or "VSS" not in pins or output not in pins or missing:
-        raise CompareError(f".subckt {cell} pins {pins}: output {output}, stimulus for "
-                           f"{sorted(stimulus)} (unmatched: {missing})")
-    nets = ["0" if pin == "VSS" else pin for pin in pins]
-    deck = (f"* {cell} at {cond.corner}\n" + ngspice.corner_header(cond.corner) +
-            f".include {netlist_name}\nx1 {' '.join(nets)} {cell}\n"
-            f"vdd VDD 0 {cond.vdd}\ncload {output} 0 {cond.load:.6g}\n")
-    for pin in inputs:
-        initial, edges = stimulus[pin]
-        deck += f"v{pin} {pin} 0 {_pwl(initial, edges, cond.vdd, cond.ramp)}\n"
-    return deck + (f".control\ntran 1p {stop:.6g} 0 {cond.time_step:.6g}\n" +
-                   "\n".join(control) + "\n.endc\n.end\n")
-
-
-def _run(text: str, run_dir: Path, name: str, deck: str) -> dict[str, float]:
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / f"{name}.spice").write_text(text)
-    return ngspice.run(deck, run_dir, name)
-
-
-@dataclass(frozen=True)
-class Arc:
-    delay: float          # s, input threshold -> output threshold
-    transition: float     # s, output between the slew thresholds
-
-
-def arc(text: str, cell: str, output: str, stimulus: Stimulus, cond: Conditions,
-        trigger: tuple[str, str, float], target: str, run_dir: Path, name: str) -> Arc:
-    """Delay and output transition of one edge: trigger = (pin, 'rise'|'fall', edge start
-    time); target = 'rise'|'fall' of the output, its first such edge after the trigger."""
-    pin, edge, start = trigger
-    if edge not in ("rise", "fall") or target not in ("rise", "fall"):
-        raise ValueError(f"edges are 'rise' or 'fall', got {edge!r}, {target!r}")
-    vdd = cond.vdd
-    first, second = (cond.slew_lower, cond.slew_upper) if target == "rise" else (cond.slew_upper, cond.slew_lower)
-    td = f"td={start:.6g}"
-    control = [
-        f"meas tran delay trig v({pin}) val={cond.delay_threshold * vdd:.6g} {td} {edge}=1 "
-        f"targ v({output}) val={cond.delay_threshold * vdd:.6g} {td} {target}=1",
-        f"meas tran transition trig v({output}) val={first * vdd:.6g} {td} {target}=1 "
-        f"targ v({output}) val={second * vdd:.6g} {td} {target}=1",
-    ]
-    stop = start + cond.ramp + SETTLE
-    netlist = f"{name}.spice"
-    results = _run(text, run_dir, name, _deck(text, cell, output, stimulus, cond, stop, control, netlist))
-    if "delay" not in results or "transition" not in results:
-        raise CompareError(f"{cell} {pin} {edge} -> {output} {target}: no crossing; see {Path(run_dir) / name}.out")
-    return Arc(results["delay"], results["transition"])
-
-
-@dataclass(frozen=True)
-class Power:
-    supply: float         # W, average VDD * I(VDD) of the cell
-    inputs: float         # W, VDD * average charge the input drivers push into the pins
-    swing: float          # output max - min over the last cycle, fraction of VDD
-
-
-def average_power(text: str, cell: str, output: str, stimulus: Stimulus, cond: Conditions,
-                  run_dir: Path, name: str) -> Power:
-    """Average power over POWER_CYCLES clock periods after WARMUP_CYCLES.
-
-    Input drive: a driver's pull-up takes from its supply the charge it pushes into a pin,
-    so per input VDD * avg(max(current into the pin, 0)); charge flowing back is not
-    credited (an ideal ramp source alone would show the pin capacitance as lossless).
-    """
-    start = WARMUP_CYCLES * CLOCK_PERIOD
-    stop = (WARMUP_CYCLES + POWER_CYCLES) * CLOCK_PERIOD
-    inputs = [pin for pin in subckt_pins(text, cell) if pin not in (output, "VDD", "VSS")]
-    control = [f"meas tran i_supply avg i(vdd) from={start:.6g} to={stop:.6g}",
-               f"meas tran out_min min v({output}) from={stop - CLOCK_PERIOD:.6g} to={stop:.6g}",
-               f"meas tran out_max max v({output}) from={stop - CLOCK_PERIOD:.6g} to={stop:.6g}"]
-    for pin in inputs:
-        current = f"i(v{pin})"
-        control += [f"let push_{pin.lower()} = (abs({current}) - {current}) / 2",
-                    f"meas tran push_{pin.lower()} avg push_{pin.lower()} from={start:.6g} to={stop:.6g}"]
-    netlist = f"{name}.spice"
-    results = _run(text, run_dir, name, _deck(text, cell, output, stimulus, cond, stop, control, netlist))
-    keys = ["i_supply", "out_min", "out_max"] + [f"push_{pin.lower()}" for pin in inputs]
-    if any(key not in results for key in keys):
-        raise CompareError(f"{cell} power {name}: missing {[k for k in keys if k not in results]}; "
-                           f"see {Path(run_dir) / name}.out")
-    vdd = cond.vdd
-    return Power(-results["i_supply"] * vdd, vdd * sum(results[f"push_{pin.lower()}"] for pin in inputs),
-                 (results["out_max"] - results["out_min"]) / vdd)
-
-
-def clocked(first_level: int, cycles: int, period: float = CLOCK_PERIOD) -> tuple[int, list[float]]:
-    """A 50% duty square wave of `period`, starting at first_level, edges every half period."""
-    return first_level, [half * period / 2 for half in range(1, 2 * cycles)]
-
-
-# ------------------------------------------------------------------ the two cells
-
-def domino_figures(text: str, cond: Conditions, run_dir: Path, cell: str = OUR_CELL,
-                   with_power: bool = True) -> dict[str, float]:
-    """Ours: evaluation CLK->Y rise (A=B=1) and precharge CLK->Y fall in one run; data A->Y
-    rise (B=1, CLK risen with A=0, then A rises); power, Y toggling every cycle (A=B=1,
-    CLK 50% duty, low = precharge first) and Y held at 0 (A=0, B=1, CLK running)."""
-    tag = f"{cell}_{cond.corner}_{cond.slew_index}_{cond.load_index}"
-    clk_fall = FIRST_EDGE + cond.ramp + SETTLE
-    both = {"A": (1, []), "B": (1, []), "CLK": (0, [FIRST_EDGE, clk_fall])}
-    evaluate = arc(text, cell, "Y", both, cond, ("CLK", "rise", FIRST_EDGE), "rise", run_dir, f"{tag}_eval")
-    precharge = arc(text, cell, "Y", both, cond, ("CLK", "fall", clk_fall), "fall", run_dir, f"{tag}_pre")
-    a_edge = FIRST_EDGE + cond.ramp + DATA_AFTER_CLOCK
-    data = {"A": (0, [a_edge]), "B": (1, []), "CLK": (0, [FIRST_EDGE])}
-    data_arc = arc(text, cell, "Y", data, cond, ("A", "rise", a_edge), "rise", run_dir, f"{tag}_data")
-    delays = {"eval_rise": evaluate.delay, "data_rise": data_arc.delay, "fall": precharge.delay,
-              "rise_transition": evaluate.transition, "fall_transition": precharge.transition}
-    if not with_power:
-        return delays
-    cycles = WARMUP_CYCLES + POWER_CYCLES
-    clock = clocked(0, cycles)
-    toggling = average_power(text, cell, "Y", {"A": (1, []), "B": (1, []), "CLK": clock},
-                             cond, run_dir, f"{tag}_power_toggle")
-    held = average_power(text, cell, "Y", {"A": (0, []), "B": (1, []), "CLK": clock},
-                         cond, run_dir, f"{tag}_power_held")
-    return {**delays, "power_toggle": toggling.supply, "input_power_toggle": toggling.inputs,
-            "swing_toggle": toggling.swing,
-            "power_held": held.supply, "input_power_held": held.inputs}
-
-
-def static_figures(text: str, cond: Conditions, run_dir: Path, cell: str = KIT_CELL,
-                   with_power: bool = True) -> dict[str, float]:
-    """The kit AND2: A->X rise and fall (B=1) in one run; power, X toggling every cycle
-    (B=1, A a 500 MHz 50% square wave) and X held at 0 (A=0, B=1, nothing switching)."""
-    tag = f"{cell}_{cond.corner}_{cond.slew_index}_{cond.load_index}"
-    a_fall = FIRST_EDGE + cond.ramp + SETTLE
-    stimulus = {"A": (0, [FIRST_EDGE, a_fall]), "B": (1, [])}
-    rise = arc(text, cell, "X", stimulus, cond, ("A", "rise", FIRST_EDGE), "rise", run_dir, f"{tag}_rise")
-    fall = arc(text, cell, "X", stimulus, cond, ("A", "fall", a_fall), "fall", run_dir, f"{tag}_fall")
-    delays = {"data_rise": rise.delay, "fall": fall.delay,
-              "rise_transition": rise.transition, "fall_transition": fall.transition}
-    if not with_power:
-        return delays
-    cycles = WARMUP_CYCLES + POWER_CYCLES
-    toggling = average_power(text, cell, "X", {"A": clocked(0, cycles), "B": (1, [])},
-                             cond, run_dir, f"{tag}_power_toggle")
-    held = average_power(text, cell, "X", {"A": (0, []), "B": (1, [])}, cond, run_dir, f"{tag}_power_held")
-    return {**delays, "power_toggle": toggling.supply, "input_power_toggle": toggling.inputs,
-            "swing_toggle": toggling.swing,
-            "power_held": held.supply, "input_power_held": held.inputs}
-
-
-def _liberty_delay(lib: liberty.Group, cell: str, output: str, related: str,
-                   timing_types: tuple[str, ...], kind: str, cond: Conditions) -> float | None:
-    from elkeep.views.verilog import table_value
-    for cell_group in lib.find("cell", cell):
-        for pin in cell_group.find("pin", output):
-            for timing in pin.find("timing"):
-                if (str(timing.attributes.get("related_pin")) == related and
-                        str(timing.attributes.get("timing_type", "combinational")) in timing_types):
-                    tables = timing.find(kind)
-                    if tables:
-                        return table_value(lib, tables[0], cond.slew_ns, cond.load_pf) * 1e-9
-    return None
-
-
-def liberty_figures(cond: Conditions) -> tuple[dict[str, float], dict[str, float]]:
-    """(ours, kit's) delays read from the Liberty tables at the report's slew and load.
-    Ours only if lib/elkeep_<corner>.lib exists (another step writes it)."""
-    kit_lib = liberty.parse(liberty.excerpt(tech.kit_liberty(cond.corner).read_text(), KIT_CELL))
-    kit = {}
-    for key, kind in (("lib_data_rise", "cell_rise"), ("lib_fall", "cell_fall")):
-        value = _liberty_delay(kit_lib, KIT_CELL, "X", "A", ("combinational",), kind, cond)
-        if value is None:
-            raise CompareError(f"kit Liberty has no A->X {kind} for {KIT_CELL}")
-        kit[key] = value
-    ours: dict[str, float] = {}
-    ours_path = REPO / "lib" / f"elkeep_{tech.CORNERS[cond.corner]['lib']}.lib"
-    if ours_path.is_file():
-        lib = liberty.read(ours_path)
-        for key, related, types, kind in (
-                ("lib_eval_rise", "CLK", ("rising_edge",), "cell_rise"),
-                ("lib_data_rise", "A", ("combinational_rise", "combinational"), "cell_rise"),
-                ("lib_fall", "CLK", ("falling_edge",), "cell_fall")):
-            value = _liberty_delay(lib, OUR_CELL, "Y", related, types, kind, cond)
-            if value is not None:
-                ours[key] = value
-    return ours, kit
-
-
-# ------------------------------------------------------------------ report
-
-@dataclass(frozen=True)
-class Row:
-    key: str
-    label: str
-    unit: str
-    scale: float
-
-
-ROWS = (
-    Row("area", "area (um2)", "um2", 1.0),
-    Row("devices", "transistors", "", 1.0),
-    Row("eval_rise", "evaluation CLK->Y rise (ps)", "ps", 1e12),
-    Row("data_rise", "data rise: A->Y (ours), A->X (kit) (ps)", "ps", 1e12),
-    Row("fall", "fall: CLK->Y precharge (ours), A->X (kit) (ps)", "ps", 1e12),
-    Row("rise_transition", "output rise transition 20-80% (ps)", "ps", 1e12),
-    Row("fall_transition", "output fall transition 20-80% (ps)", "ps", 1e12),
-    Row("power_toggle", "supply power, output toggling every cycle (uW)", "uW", 1e6),
-    Row("input_power_toggle", "input drive power, same pattern (uW)", "uW", 1e6),
-    Row("swing_toggle", "output swing in the last cycle, same pattern (% VDD)", "%", 100.0),
-    Row("power_held", "supply power, output held at 0 (uW)", "uW", 1e6),
-    Row("input_power_held", "input drive power, output held at 0 (uW)", "uW", 1e6),
-    Row("lib_eval_rise", "Liberty: CLK->Y rise (ps)", "ps", 1e12),
-    Row("lib_data_rise", "Liberty: A->Y / A->X rise (ps)", "ps", 1e12),
-    Row("lib_fall", "Liberty: CLK->Y / A->X fall (ps)", "ps", 1e12),
-)
+WINDOW_TRIES = 5                             # runs of an arc, the last window doubled each time
+PRECHARGE_WINDOW = 1e-9                      # added: a narrow precharge PMOS outlasts the load term
+DEFAULT_POINTS = (0, 1, 3)                   # when a description has no targets
 MISSING = "-"
-# Extra delay points at typ along the kit index diagonal, up to the middle (beyond it
-# the fall at 0.1-0.3 pF outlasts SETTLE, and the middle already is the main table).
-DIAGONAL = (0, 1, 2)
+MET, MISSED = "met", "MISSED"
+
+
+# ------------------------------------------------------------------ what is measured
+
+@dataclass
+class Subject:
+    """One circuit on the bench: ours or a reference."""
+    label: str
+    text: str                  # SPICE with the .subckt
+    subckt: str
+    output: str
+    area: float | None         # um2; None before a layout exists
+    transistors: int
 
 
 @dataclass
 class Figures:
-    values: dict[tuple[str, str, str], float]      # (row key, cell, corner): SI value
-    conditions: dict[str, Conditions]
-    diagonal: list[tuple[Conditions, dict[str, float], dict[str, float]]]
+    """Everything the report and the speed table read, in SI units."""
+    cell: Domino
+    netlist: str                                  # what our netlist is, for the report
+    corners: tuple[str, ...]
+    points: tuple[int, ...]
+    main: int                                     # the main table's point
+    ours: Subject
+    references: list[tuple[StaticReference, Subject]]
+    delays: dict[tuple[str, str, int], dict[str, Arc]] = field(default_factory=dict)   # (who, corner, i)
+    power: dict[tuple[str, str], tuple[Power, Power]] = field(default_factory=dict)     # (who, corner): toggle, held
+    liberty: dict[tuple[str, str, str, int], float] = field(default_factory=dict)      # (who, key, corner, i)
+    conditions: dict[tuple[str, int], Conditions] = field(default_factory=dict)
+    seconds: float = 0.0                          # wall time of the runs
 
-    def get(self, key: str, cell: str, corner: str) -> float:
-        return self.values[(key, cell, corner)]
+    @property
+    def reference(self) -> tuple[StaticReference, Subject]:
+        return self.references[0]
+
+    def arc(self, who: str, name: str, corner: str, index: int) -> Arc:
+        return self.delays[(who, corner, index)][name]
 
 
-def device_count(text: str) -> int:
+def figure_points(cell: Domino) -> tuple[int, ...]:
+    return tuple(cell.targets.points) if cell.targets else DEFAULT_POINTS
+
+
+def held_state(cell: Domino) -> dict[str, int]:
+    """Data levels with Y held at 0 that differ from the evaluation state in one pin: the
+    first pin at 1 there goes to 0, the others take its sensitizing levels."""
+    pin = next(p for p, level in zip(cell.data_pins, cell.evaluation_state) if level)
+    return {**cell.sensitizing(pin), pin: 0}
+
+
+def _evaluation_state(cell: Domino) -> dict[str, int]:
+    if not cell.evaluation_state:
+        raise CompareError(f"{cell.name}: the description has no evaluation_state")
+    return dict(zip(cell.data_pins, cell.evaluation_state))
+
+
+# A run: (name, stimulus, edges, stop). Every arc starts from the DC operating point of
+# its own run (CLK low: the node precharged), as a Liberty characterization does; a short
+# run per arc costs less than waiting in one long run for the output to settle.
+Run = tuple[str, Stimulus, list[Edge], float]
+
+
+def domino_runs(cell: Domino, cond: Conditions) -> list[Run]:
+    """Ours: evaluation then precharge from the evaluation state; per data pin, CLK rises
+    with the pin at 0 and the others at its sensitizing levels, and the pin rises
+    DATA_AFTER_CLOCK after the CLK ramp."""
+    clock = cell.clock
+    schedule = Schedule({**_evaluation_state(cell), clock: 0})
+    schedule.measure("eval", clock, FIRST_EDGE, 1, "rise")
+    precharge = FIRST_EDGE + cond.ramp + cond.settle("rise")
+    schedule.measure("precharge", clock, precharge, 0, "fall")
+    stop = precharge + cond.ramp + cond.window("fall") + PRECHARGE_WINDOW
+    runs = [("eval", schedule.stimulus, schedule.edges, stop)]
+    for pin in cell.data_pins:
+        schedule = Schedule({**cell.sensitizing(pin), pin: 0, clock: 0})
+        schedule.change(FIRST_EDGE, {clock: 1})
+        edge = FIRST_EDGE + cond.ramp + DATA_AFTER_CLOCK
+        schedule.measure(f"data_{pin}", pin, edge, 1, "rise")
+        runs.append((f"data_{pin}", schedule.stimulus, schedule.edges, edge + cond.ramp + cond.window("rise")))
+    return runs
+
+
+def reference_runs(reference: StaticReference, cond: Conditions) -> list[Run]:
+    """A reference: each input it reads rises with the others at non-controlling; the
+    timed input then falls too."""
+    inputs = references.driven_inputs(reference)
+    runs = []
+    for net in inputs:
+        schedule = Schedule({other: reference.non_controlling for other in inputs} | {net: 0})
+        schedule.measure(f"rise_{net}", net, FIRST_EDGE, 1, "rise")
+        stop = FIRST_EDGE + cond.ramp + cond.window("rise")
+        if net == reference.timed:
+            fall = FIRST_EDGE + cond.ramp + cond.settle("rise")
+            schedule.measure(f"fall_{net}", net, fall, 0, "fall")
+            stop = fall + cond.ramp + cond.window("fall")
+        runs.append((f"path_{net}", schedule.stimulus, schedule.edges, stop))
+    return runs
+
+
+def _power_patterns(levels_toggle: dict[str, int], levels_held: dict[str, int],
+                    clocked_pin: str, held_clocked: bool) -> tuple[Stimulus, Stimulus]:
+    cycles = WARMUP_CYCLES + POWER_CYCLES
+    toggle = {pin: (level, []) for pin, level in levels_toggle.items()} | {clocked_pin: clocked(0, cycles)}
+    held = {pin: (level, []) for pin, level in levels_held.items()}
+    if held_clocked:
+        held[clocked_pin] = clocked(0, cycles)
+    return toggle, held
+
+
+def our_subject(cell: Domino, netlist: Path, gds: Path | None) -> Subject:
+    raw = Path(netlist).read_text()
+    text = ngspice.subckt_from_cdl(raw) if Path(netlist).suffix.lower() == ".cdl" else raw
+    area = outline_area(gds, cell.name) if gds is not None else None
+    return Subject(cell.name, text, cell.name, cell.output, area, references.device_count(text))
+
+
+def reference_subject(reference: StaticReference) -> Subject:
+    text, name = references.netlist(reference)
+    return Subject(reference.label, text, name, reference.output, references.area(reference),
+                   references.transistors(reference))
+
+
+def _our_liberty(cell: Domino, cond: Conditions) -> dict[str, float]:
+    """Our Liberty rows at this point, from lib/elkeep_<corner>.lib if it has the cell."""
+    path = REPO / "lib" / f"elkeep_{tech.CORNERS[cond.corner]['lib']}.lib"
+    if not path.is_file():
+        return {}
+    from elkeep.views.verilog import table_value
+    text = path.read_text()
+    if not re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell.name)}\"?\s*\)", text, re.M):
+        return {}
+    lib = liberty.parse(liberty.excerpt(text, cell.name))
+    group = lib.one("cell", cell.name)
+    wanted = [("eval", cell.clock, ("rising_edge",), "cell_rise"),
+              ("precharge", cell.clock, ("falling_edge",), "cell_fall")]
+    wanted += [(f"data_{pin}", pin, ("combinational_rise", "combinational"), "cell_rise") for pin in cell.data_pins]
+    out = {}
+    for key, related, types, kind in wanted:
+        table = references.liberty_table(lib, group, cell.output, related, types, kind)
+        if table is not None:
+            out[key] = table_value(lib, table, cond.slew_ns, cond.load_pf) * 1e-9
+    return out
+
+
+_CACHE: dict[tuple, Figures] = {}
+
+
+def _content_key(path: Path) -> str:
+    """A digest of a netlist that ignores element order, names and terminal order: Magic
+    writes the same extraction in another order, numbered anew, from run to run."""
     from elkeep.signoff.pex import joined_lines
-    return sum(1 for line in joined_lines(text)
-               if line[0] in "Xx" and re.search(r"\bsg13_(lv|hv)_[np]mos\b", line))
+    lines = sorted(" ".join(sorted(re.sub(r"^([ap])[ds]=", r"\1=", word) for word in line.split()[1:]))
+                   if line[0] in "XxCcRrMm" else line for line in joined_lines(Path(path).read_text()))
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
 
 
-def figures(corners: tuple[str, ...], run_dir: Path, diagonal: tuple[int, ...] = DIAGONAL) -> Figures:
-    """Everything the report prints, simulated now (one ngspice run at a time)."""
+def measure(cell: Domino, netlist: Path, gds: Path | None, run_dir: Path,
+            corners: tuple[str, ...] = tuple(tech.CORNERS), netlist_label: str = "",
+            jobs: int = 1) -> Figures:
+    """Every figure of a cell and its references (see the module docstring). `gds` gives
+    our area (None: a hand schematic, no layout yet). `jobs` ngspice runs at a time (each
+    one thread). Cached per process."""
+    netlist = Path(netlist)
+    key = (repr(cell), _content_key(netlist), corners,
+           None if gds is None else round(outline_area(gds, cell.name), 6))
+    if key in _CACHE:
+        return _CACHE[key]
+    began = time.monotonic()
     run_dir = Path(run_dir)
-    ours_netlist = extracted_netlist(OUR_CELL, run_dir)
-    ours_text = ours_netlist.read_text()
-    kit_text = kit_netlist(KIT_CELL)
-    fixed = {OUR_CELL: {"area": outline_area(REPO / "build" / "gds" / f"{OUR_CELL}.gds", OUR_CELL),
-                        "devices": device_count(ours_text)},
-             KIT_CELL: {"area": kit_lef_area(KIT_CELL), "devices": device_count(kit_text)}}
-    result = Figures({}, {}, [])
+    points = figure_points(cell)
+    main = middle_index(corners[0])
+    label = netlist_label or ("hand schematic (pre-layout)" if netlist.suffix.lower() == ".cdl"
+                              else "extracted from the GDS (Magic, parasitic C)")
+    fig = Figures(cell, label, corners, points, main, our_subject(cell, netlist, gds),
+                  [(ref, reference_subject(ref)) for ref in (cell.reference, *cell.beside)])
+    labels = [fig.ours.label] + [subject.label for _, subject in fig.references]
+    if len(set(labels)) != len(labels):
+        raise CompareError(f"{cell.name}: references share a label: {labels}")
+    tasks: list[tuple[tuple, Callable[[], object]]] = []     # (where the result goes, run)
+    subjects = [(fig.ours, None)] + [(subject, ref) for ref, subject in fig.references]
     for corner in corners:
-        cond = kit_conditions(corner)
-        result.conditions[corner] = cond
-        ours = domino_figures(ours_text, cond, run_dir / corner)
-        kit = static_figures(kit_text, cond, run_dir / corner)
-        lib_ours, lib_kit = liberty_figures(cond)
-        for cell, values in ((OUR_CELL, {**ours, **lib_ours, **fixed[OUR_CELL]}),
-                             (KIT_CELL, {**kit, **lib_kit, **fixed[KIT_CELL]})):
-            for key, value in values.items():
-                result.values[(key, cell, corner)] = float(value)
-    for index in diagonal:
-        cond = kit_conditions(corners[0], index, index)
-        result.diagonal.append((cond, domino_figures(ours_text, cond, run_dir / "diagonal", with_power=False),
-                                static_figures(kit_text, cond, run_dir / "diagonal", with_power=False)))
-    return result
+        for index in sorted(set(points) | {main}):
+            cond = point(corner, index)
+            fig.conditions[(corner, index)] = cond
+            folder = run_dir / corner / f"p{index}"
+            for number, (subject, ref) in enumerate(subjects):
+                runs = domino_runs(cell, cond) if ref is None else reference_runs(ref, cond)
+                for name, stimulus, edges, stop in runs:
+                    tasks.append((("delay", subject.label, corner, index), functools.partial(
+                        run_arcs, subject.text, subject.subckt, subject.output, stimulus, edges, cond,
+                        stop, folder, f"s{number}_{name}_{corner}_p{index}", WINDOW_TRIES)))
+            for key, value in _our_liberty(cell, cond).items():
+                fig.liberty[(fig.ours.label, key, corner, index)] = value
+            for ref, subject in fig.references:
+                for net in references.driven_inputs(ref):
+                    for edge in ("rise", "fall"):
+                        delay, _ = references.liberty_path(ref, net, edge, cond)
+                        fig.liberty[(subject.label, f"{edge}_{net}", corner, index)] = delay
+        cond = fig.conditions[(corner, main)]
+        folder = run_dir / corner / "power"
+        for number, (subject, ref) in enumerate(subjects):
+            if ref is None:
+                patterns = _power_patterns(_evaluation_state(cell), held_state(cell), cell.clock, True)
+            else:
+                quiet = {net: ref.non_controlling for net in references.driven_inputs(ref) if net != ref.timed}
+                patterns = _power_patterns(quiet, quiet | {ref.timed: 0}, ref.timed, False)
+            for pattern, stimulus in zip(("toggle", "held"), patterns):
+                tasks.append((("power", subject.label, corner, pattern), functools.partial(
+                    average_power, subject.text, subject.subckt, subject.output, stimulus, cond, folder,
+                    f"s{number}_{corner}_{pattern}")))
+    if jobs > 1:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            results = list(pool.map(lambda task: task[1](), tasks))
+    else:
+        results = [task[1]() for task in tasks]
+    powers: dict[tuple[str, str], dict[str, Power]] = {}
+    for (where, result) in zip((task[0] for task in tasks), results):
+        if where[0] == "delay":
+            fig.delays.setdefault(where[1:], {}).update(result)
+        else:
+            powers.setdefault(where[1:3], {})[where[3]] = result
+    fig.power = {key: (value["toggle"], value["held"]) for key, value in powers.items()}
+    fig.seconds = time.monotonic() - began
+    _CACHE[key] = fig
+    return fig
 
 
-def _fmt(value: float | None, row: Row) -> str:
+def extracted(cell: str, run_dir: Path) -> tuple[Path, Path]:
+    """(gds, netlist): the cell built from our generators and extracted into run_dir."""
+    from elkeep.signoff import pex
+    return pex.build_and_extract(cell, Path(run_dir) / "gds", Path(run_dir) / "pex")
+
+
+# ------------------------------------------------------------------ speed table
+
+@dataclass(frozen=True)
+class Entry:
+    """One target: a figure at a corner and point (ratio to the reference's rise), or the
+    area (corner '', point -1)."""
+    figure: str
+    corner: str
+    point: int
+    value: float
+    limit: float
+
+    @property
+    def met(self) -> bool:
+        return self.value <= self.limit
+
+
+def data_arc(cell: Domino, pin: str) -> str:
+    return f"{pin}->{cell.output} rise"
+
+
+def eval_arc(cell: Domino) -> str:
+    return f"{cell.clock}->{cell.output} rise"
+
+
+def ratios(fig: Figures) -> dict[tuple[str, str, int], float]:
+    """{(figure, corner, point): our rising delay / the reference's timed rise}."""
+    ref, subject = fig.reference
+    out = {}
+    for corner in fig.corners:
+        for index in fig.points:
+            base = fig.arc(subject.label, f"rise_{ref.timed}", corner, index).delay
+            out[(eval_arc(fig.cell), corner, index)] = fig.arc(fig.ours.label, "eval", corner, index).delay / base
+            for pin in fig.cell.data_pins:
+                out[(data_arc(fig.cell, pin), corner, index)] = \
+                    fig.arc(fig.ours.label, f"data_{pin}", corner, index).delay / base
+    return out
+
+
+def speed_table(fig: Figures, targets: SpeedTargets | None = None,
+                max_area: float | None = None) -> tuple[list[Entry], list[Entry]]:
+    """(every entry, the entries that miss): speed ratios against `targets` (default the
+    description's) at its points and corners, area against `max_area` (default the
+    description's; no entry while the cell has no layout)."""
+    targets = fig.cell.targets if targets is None else targets
+    max_area = fig.cell.max_area if max_area is None else max_area
+    if targets is None:
+        raise CompareError(f"{fig.cell.name}: the description has no speed targets")
+    if len(targets.evaluation) != len(targets.points):
+        raise CompareError(f"{fig.cell.name}: {len(targets.evaluation)} evaluation targets for "
+                           f"points {targets.points}")
+    measured = ratios(fig)
+    entries = []
+    for corner in targets.corners:
+        for index, limit in zip(targets.points, targets.evaluation):
+            key = (eval_arc(fig.cell), corner, index)
+            if key not in measured:
+                raise CompareError(f"{fig.cell.name}: no {key} measured (corners {fig.corners}, "
+                                   f"points {fig.points})")
+            entries.append(Entry(key[0], corner, index, measured[key], limit))
+            for pin in fig.cell.data_pins:
+                key = (data_arc(fig.cell, pin), corner, index)
+                entries.append(Entry(key[0], corner, index, measured[key], targets.data))
+    if max_area is not None and fig.ours.area is not None:
+        entries.append(Entry("area (um2)", "", -1, fig.ours.area, max_area))
+    return entries, [entry for entry in entries if not entry.met]
+
+
+UNMET = REPO / "UNMET.md"
+ISSUE = "5"                                   # the issue that set the speed targets
+
+
+def unmet_groups(fig: Figures, misses: list[Entry]) -> dict[str, float]:
+    """The misses as UNMET.md figures, worst value per group: the evaluation, the data pins
+    together, the area; each at a corner and point. Figure text -> measured value."""
+    cell, (ref, _) = fig.cell, fig.reference
+    groups: dict[str, float] = {}
+    for entry in misses:
+        if entry.point < 0:
+            key = f"{cell.name} area (um2), at most {entry.limit:.2f}"
+        else:
+            arc = entry.figure if entry.figure == eval_arc(cell) else \
+                f"{'/'.join(cell.data_pins)}->{cell.output} rise (worst)"
+            key = (f"{cell.name} {arc} / {ref.label} {ref.timed} rise, {entry.corner} p{entry.point}, "
+                   f"at most {entry.limit:.2f}")
+        groups[key] = max(groups.get(key, entry.value), entry.value)
+    return groups
+
+
+def unmet_rows(fig: Figures, misses: list[Entry]) -> list[str]:
+    """UNMET.md rows for the misses (see unmet_groups)."""
+    return [f"| {ISSUE} | {key} | {value:.3f} |" for key, value in unmet_groups(fig, misses).items()]
+
+
+def recorded_unmet(cell: str, path: Path = UNMET) -> dict[str, float]:
+    """The rows of UNMET.md about this cell's speed and area: figure text -> the value."""
+    rows = {}
+    for line in Path(path).read_text().splitlines():
+        words = [word.strip() for word in line.strip().strip("|").split("|")]
+        if len(words) == 3 and words[0] == ISSUE and words[1].startswith(f"{cell} "):
+            rows[words[1]] = float(words[2])
+    return rows
+
+
+# ------------------------------------------------------------------ the kit's Liberty
+
+# The bench against the kit's Liberty on the kit's gates: at the middle point as close as
+# today's and2_1 check; at the light points the kit's characterization lands 4-6 % above
+# a linear ramp (its input waveform is not one), so the bound there is wider.
+LIBERTY_TOLERANCE_MAIN = 0.03
+LIBERTY_TOLERANCE = 0.07
+
+
+def liberty_problems(fig: Figures) -> list[str]:
+    """Every input path (rise) and the timed fall of every kit gate at every corner and
+    point, bench against the kit's Liberty (a composite: along its path), relative."""
+    problems = []
+    for ref, subject in fig.references:
+        for (label, corner, index), arcs in sorted(fig.delays.items()):
+            if label != subject.label:
+                continue
+            tolerance = LIBERTY_TOLERANCE_MAIN if index == fig.main else LIBERTY_TOLERANCE
+            names = [f"rise_{net}" for net in references.driven_inputs(ref)] + [f"fall_{ref.timed}"]
+            for name in names:
+                lib = fig.liberty[(label, name, corner, index)]
+                simulated = arcs[name].delay
+                if abs(simulated - lib) > tolerance * lib:
+                    problems.append(f"{label} {name} {corner} p{index}: bench {simulated * 1e12:.1f} ps, "
+                                    f"kit Liberty {lib * 1e12:.1f} ps (more than {tolerance:.0%} apart)")
+    return problems
+
+
+# ------------------------------------------------------------------ report
+
+def _ps(value: float | None) -> str:
+    return MISSING if value is None else (f"{value * 1e12:.4g}" if value * 1e12 < 100 else f"{value * 1e12:.1f}")
+
+
+def _number(value: float | None, scale: float = 1.0) -> str:
     if value is None:
         return MISSING
-    scaled = value * row.scale
-    if row.unit == "um2":
-        return f"{scaled:.2f}"
-    if row.unit == "":
-        return f"{scaled:.0f}"
+    scaled = value * scale
     return f"{scaled:.4g}" if abs(scaled) < 100 else f"{scaled:.1f}"
 
 
-def _times(ratio: float) -> str:
-    return f"{ratio:.2f}x"
+def _pins_text(levels: dict[str, int]) -> str:
+    """'B = 1, A = 0', 'A = 1, the rest 0', 'all at 0'."""
+    ones = [pin for pin, level in levels.items() if level]
+    zeros = [pin for pin, level in levels.items() if not level]
+    if not levels:
+        return "no other inputs"
+    if not ones:
+        return "all at 0"
+    text = ", ".join(f"{pin} = 1" for pin in ones)
+    return text if not zeros else text + (f", {zeros[0]} = 0" if len(zeros) == 1 else ", the rest 0")
+
+
+def _conditions_text(fig: Figures) -> str:
+    corner = fig.corners[0]
+    return "; ".join(f"p{i} {fig.conditions[(corner, i)].label}" for i in sorted(set(fig.points) | {fig.main}))
 
 
 def report_text(fig: Figures) -> str:
-    corners = tuple(fig.conditions)
-    columns = [(cell, corner) for corner in corners for cell in (OUR_CELL, KIT_CELL)]
-    first = fig.conditions[corners[0]]
+    cell, ours = fig.cell, fig.ours
+    ref, ref_subject = fig.reference
+    subjects = [ours] + [subject for _, subject in fig.references]
+    columns = [(subject, corner) for corner in fig.corners for subject in subjects]
+    main = fig.main
+    cond = fig.conditions[(fig.corners[0], main)]
     corner_text = ", ".join(f"{c} ({tech.CORNERS[c]['model']}, {tech.CORNERS[c]['vdd']:.2f} V, "
-                            f"{tech.CORNERS[c]['temp']:.0f} C)" for c in corners)
-    out = [f"# {OUR_CELL} next to the kit's {KIT_CELL}", "",
-           "Generated by `python -m elkeep.characterization.compare report --out "
-           f"reports/{OUR_CELL}.md`. Do not edit.", "",
-           f"- Netlists: ours is extracted from the GDS (Magic, parasitic C); the kit's "
-           f"{KIT_CELL} is the kit's own SPICE netlist, **pre-layout** (the kit ships no "
-           "extracted netlist), so it lacks the wiring capacitance ours carries. Our bench "
-           "reproduces the kit's Liberty on it (Liberty rows).",
-           f"- Corners: {corner_text}. Both cells on the kit's models.",
-           f"- Input slew {first.slew_ns * 1e3:.1f} ps (20-80%, linear ramp of "
-           f"{first.ramp * 1e12:.1f} ps full swing), output load {first.load_pf * 1e3:.1f} fF: "
-           f"entries [{first.slew_index}] and [{first.load_index}] (the middle) of the kit "
-           f"Liberty's {DELAY_TEMPLATE} slew and load indices. Delays at "
-           f"{first.delay_threshold:.0%} VDD, transitions {first.slew_lower:.0%}-"
-           f"{first.slew_upper:.0%}, as the kit's Liberty.",
-           "- Arcs. Ours (Y = CLK & A & B): evaluation, CLK rises with A = B = 1; data, A rises "
-           "with B = 1 after CLK has risen; precharge, CLK falls with A = B = 1. "
-           "The kit's (X = A & B): A rises and falls with B = 1.",
-           f"- Power at 500 MHz ({CLOCK_PERIOD * 1e9:.0f} ns period), averaged over "
-           f"{POWER_CYCLES} cycles after {WARMUP_CYCLES}. Output toggling every cycle: ours "
-           "A = B = 1 with CLK at 50% duty (Y evaluates each cycle and precharges); the kit's "
-           "B = 1 and A a 500 MHz 50% square wave (X rises and falls once a cycle). Output held "
-           "at 0: ours A = 0, B = 1 with CLK running; the kit's A = 0, B = 1 (nothing switches). "
-           "Supply power: VDD * I(VDD) of the cell, load charging included. Input drive power: "
-           "VDD times the charge the input sources push into the pins (a driver's pull-up "
-           "takes it from its supply); for ours mostly the clock.",
-           f"- Liberty rows: the kit's Liberty and ours (`lib/elkeep_*.lib`, if present) "
-           f"read at the same slew and load; {MISSING} where there is no such arc or file.", "",
-           "| figure | " + " | ".join(f"{cell} {corner}" for cell, corner in columns) + " |",
-           "|---|" + "---|" * len(columns)]
-    for row in ROWS:
-        texts = [_fmt(fig.values.get((row.key, cell, corner)), row) for cell, corner in columns]
+                            f"{tech.CORNERS[c]['temp']:.0f} C)" for c in fig.corners)
+    kit_cells = ", ".join(subject.label if r.cells == [subject.label] else f"{subject.label} ({', '.join(r.cells)})"
+                          for r, subject in fig.references)
+    out = [f"# {cell.name} next to the kit's static gates", "",
+           f"Generated by `python -m elkeep.characterization.compare report --cell {cell.name} "
+           "--out-dir reports`. Do not edit.", "",
+           f"- Netlists: ours is {fig.netlist}. The kit's gates, {kit_cells}, are the kit's own "
+           "SPICE netlists, **pre-layout** (the kit ships no extracted netlist), wired as the "
+           "description says; they lack the wiring capacitance ours carries. The bench "
+           "reproduces the kit's Liberty on them (Liberty rows).",
+           f"- Corners: {corner_text}. Everything on the kit's models.",
+           f"- Points of the kit Liberty's {DELAY_TEMPLATE} index diagonal (input slew 20-80%, "
+           f"linear ramp of slew / {cond.slew_upper - cond.slew_lower:.1f}; output load): "
+           f"{_conditions_text(fig)}. The figure table is at p{main}, the middle of the index. "
+           f"Delays at {cond.delay_threshold:.0%} VDD, transitions "
+           f"{cond.slew_lower:.0%}-{cond.slew_upper:.0%}, as the kit's Liberty.",
+           f"- Ours, {cell.output} = {cell.liberty_function}: evaluation t_E, {cell.clock} rises "
+           f"with {_pins_text(_evaluation_state(cell))} (the description's evaluation state, "
+           f"the slowest); precharge, {cell.clock} falls after it; data, each pin rises "
+           f"{DATA_AFTER_CLOCK * 1e9:.1f} ns after the {cell.clock} ramp with the others at "
+           "the levels under which Y follows it (" +
+           "; ".join(f"{pin}: {_pins_text(cell.sensitizing(pin))}" for pin in cell.data_pins) + ").",
+           "- Kit gates: each input they read rises and falls with the others at their "
+           "non-controlling level (" + "; ".join(f"{r.label}: {r.non_controlling}" for r, _ in fig.references) +
+           "). Speed ratios divide our rising delays by the rising delay of "
+           f"{ref.label} from {ref.timed} (its `timed` input).",
+           f"- Power at 500 MHz ({CLOCK_PERIOD * 1e9:.0f} ns period) at p{main}, averaged over "
+           f"{POWER_CYCLES} cycles after {WARMUP_CYCLES}. Output toggling every cycle: ours with "
+           f"the evaluation state and {cell.clock} at 50% duty (Y evaluates and precharges each "
+           f"cycle); the kit gates with their timed input a 500 MHz 50% square wave. Output held "
+           f"at 0: ours with {_pins_text(held_state(cell))} and {cell.clock} running; the kit "
+           "gates with the timed input at 0 (nothing switches). Supply power: VDD * I(VDD), load "
+           "charging included. Input drive power: VDD times the charge the input sources push "
+           "into the pins (a driver's pull-up takes it from its supply); for ours mostly the clock.",
+           f"- Liberty rows: ours from `lib/elkeep_*.lib` if it has the cell; the kit's from its "
+           "Liberty, along the path through each gate for a composite (an STA estimate, not a "
+           f"simulation); {MISSING} where there is none.", ""]
+
+    # ---- the figure table at the main point
+    def value(subject: Subject, corner: str, getter) -> str:
+        try:
+            return getter(subject, corner)
+        except KeyError:
+            return MISSING
+
+    def arc_of(subject: Subject, corner: str, name: str) -> Arc:
+        return fig.arc(subject.label, name, corner, main)
+
+    def slowest_data(corner: str) -> str:
+        return max(cell.data_pins, key=lambda pin: arc_of(ours, corner, f"data_{pin}").delay)
+
+    def rise_name(subject: Subject, corner: str) -> str:
+        return "eval" if subject is ours else f"rise_{_timed(subject)}"
+
+    def fall_name(subject: Subject) -> str:
+        return "precharge" if subject is ours else f"fall_{_timed(subject)}"
+
+    def _timed(subject: Subject) -> str:
+        return next(r.timed for r, s in fig.references if s is subject)
+
+    def ours_only(getter):
+        return lambda subject, corner: getter(subject, corner) if subject is ours else MISSING
+
+    def refs_and_ours(ours_getter, ref_getter):
+        return lambda subject, corner: ours_getter(subject, corner) if subject is ours else ref_getter(subject, corner)
+
+    def power(index: int, field_name: str, scale: float):
+        return lambda subject, corner: _number(getattr(fig.power[(subject.label, corner)][index], field_name), scale)
+
+    def lib(key_ours, key_ref):
+        def get(subject: Subject, corner: str) -> str:
+            key = key_ours(corner) if subject is ours else key_ref(subject)
+            return _ps(fig.liberty.get((subject.label, key, corner, main)))
+        return get
+
+    rows = [
+        ("area (um2)", lambda s, c: MISSING if s.area is None else f"{s.area:.2f}"),
+        ("transistors", lambda s, c: f"{s.transistors}"),
+        (f"evaluation t_E: {cell.clock}->{cell.output} rise (ps)",
+         ours_only(lambda s, c: _ps(arc_of(s, c, "eval").delay))),
+        ("rise: slowest data pin (ours), timed input (kit) (ps)",
+         refs_and_ours(lambda s, c: _ps(arc_of(s, c, f"data_{slowest_data(c)}").delay),
+                       lambda s, c: _ps(arc_of(s, c, rise_name(s, c)).delay))),
+        (f"precharge {cell.clock}->{cell.output} fall (ours), timed input fall (kit) (ps)",
+         lambda s, c: _ps(arc_of(s, c, fall_name(s)).delay)),
+        ("output rise transition 20-80% (ps)", lambda s, c: _ps(arc_of(s, c, rise_name(s, c)).transition)),
+        ("output fall transition 20-80% (ps)", lambda s, c: _ps(arc_of(s, c, fall_name(s)).transition)),
+        ("supply power, output toggling every cycle (uW)", power(0, "supply", 1e6)),
+        ("input drive power, same pattern (uW)", power(0, "inputs", 1e6)),
+        ("output swing in the last cycle, same pattern (% VDD)", power(0, "swing", 100.0)),
+        ("supply power, output held at 0 (uW)", power(1, "supply", 1e6)),
+        ("input drive power, output held at 0 (uW)", power(1, "inputs", 1e6)),
+        (f"Liberty: {cell.clock}->{cell.output} rise (ps)", lib(lambda c: "eval", lambda s: "-")),
+        ("Liberty: rise, slowest data pin (ours), timed input (kit) (ps)",
+         lib(lambda c: f"data_{slowest_data(c)}", lambda s: f"rise_{_timed(s)}")),
+        ("Liberty: precharge fall (ours), timed input fall (kit) (ps)",
+         lib(lambda c: "precharge", lambda s: f"fall_{_timed(s)}")),
+    ]
+    out += [f"## Figures at p{main} ({cond.label})", "",
+            "| figure | " + " | ".join(f"{s.label} {c}" for s, c in columns) + " |",
+            "|---|" + "---|" * len(columns)]
+    for label, getter in rows:
+        texts = [value(s, c, getter) for s, c in columns]
         if any(text != MISSING for text in texts):
-            out.append(f"| {row.label} | " + " | ".join(texts) + " |")
-    if fig.diagonal:
-        corner = fig.diagonal[0][0].corner
-        out += ["", f"Delays at lighter points of the kit index diagonal ({corner}, ps):", "",
-                "| slew / load | ours CLK->Y rise | ours A->Y rise | kit A->X rise "
-                "| ours CLK->Y fall | kit A->X fall |", "|---|---|---|---|---|---|"]
-        for cond, ours, kit in fig.diagonal:
-            numbers = [ours["eval_rise"], ours["data_rise"], kit["data_rise"], ours["fall"], kit["fall"]]
-            out.append(f"| {cond.slew_ns * 1e3:.1f} ps / {cond.load_pf * 1e3:.1f} fF | " +
-                       " | ".join(f"{value * 1e12:.1f}" for value in numbers) + " |")
+            out.append(f"| {label} | " + " | ".join(texts) + " |")
+
+    # ---- the speed table
+    entries, misses = speed_table(fig) if cell.targets else ([], [])
+    if cell.targets:
+        targets = cell.targets
+        out += ["", f"## Speed against the targets (ratio to {ref.label} {ref.timed} rise)", "",
+                "Each ratio: our rising delay over the reference's at the same corner and point; "
+                "the target beside it is the largest ratio allowed.", "",
+                "| arc, corner | " + " | ".join(f"p{i} | p{i} target" for i in targets.points) + " | verdict |",
+                "|---|" + "---|---|" * len(targets.points) + "---|"]
+        for corner in targets.corners:
+            for figure in [eval_arc(cell)] + [data_arc(cell, pin) for pin in cell.data_pins]:
+                row = [e for e in entries if e.figure == figure and e.corner == corner]
+                out.append(f"| {figure}, {corner} | " +
+                           " | ".join(f"{e.value:.3f} | {e.limit:.2f}" for e in row) +
+                           f" | {MET if all(e.met for e in row) else MISSED} |")
+        area = [e for e in entries if e.point < 0]
+        out += ["", "| area | ours (um2) | at most (um2) | verdict |", "|---|---|---|---|"]
+        if area:
+            out.append(f"| {cell.name} | {area[0].value:.2f} | {area[0].limit:.2f} | "
+                       f"{MET if area[0].met else MISSED} |")
+        else:
+            out.append(f"| {cell.name} | {MISSING} | "
+                       f"{MISSING if cell.max_area is None else f'{cell.max_area:.2f}'} | no layout |")
+
+    # ---- every delay along the diagonal
+    keys = [(c, i) for c in fig.corners for i in fig.points]
+    out += ["", "## Rising delays along the kit index diagonal (ps)", "",
+            "Every input path of each kit gate (timed: the reference's `timed` input), its "
+            "Liberty value, and ours.", "",
+            "| arc | " + " | ".join(f"{c} p{i}" for c, i in keys) + " |",
+            "|---|" + "---|" * len(keys)]
+
+    def line(label: str, getter) -> str:
+        return f"| {label} | " + " | ".join(getter(c, i) for c, i in keys) + " |"
+
+    out.append(line(f"{ours.label} {eval_arc(cell)} (t_E)",
+                    lambda c, i: _ps(fig.arc(ours.label, "eval", c, i).delay)))
+    for pin in cell.data_pins:
+        out.append(line(f"{ours.label} {data_arc(cell, pin)}",
+                        lambda c, i, pin=pin: _ps(fig.arc(ours.label, f"data_{pin}", c, i).delay)))
+    out.append(line(f"{ours.label} {cell.clock}->{cell.output} fall (precharge)",
+                    lambda c, i: _ps(fig.arc(ours.label, "precharge", c, i).delay)))
+    for r, subject in fig.references:
+        for net in references.driven_inputs(r):
+            mark = " (timed)" if net == r.timed else ""
+            out.append(line(f"{subject.label} {net}->{r.output} rise{mark}",
+                            lambda c, i, s=subject, n=net: _ps(fig.arc(s.label, f"rise_{n}", c, i).delay)))
+            out.append(line(f"{subject.label} {net}->{r.output} rise{mark}, Liberty",
+                            lambda c, i, s=subject, n=net: _ps(fig.liberty.get((s.label, f"rise_{n}", c, i)))))
+        out.append(line(f"{subject.label} {r.timed}->{r.output} fall",
+                        lambda c, i, s=subject, r=r: _ps(fig.arc(s.label, f"fall_{r.timed}", c, i).delay)))
     out += ["", "## What the numbers show", ""]
-    for corner in corners:
-        ours = {key: fig.values[(key, cell, c)] for (key, cell, c) in fig.values if cell == OUR_CELL and c == corner}
-        kit = {key: fig.values[(key, cell, c)] for (key, cell, c) in fig.values if cell == KIT_CELL and c == corner}
-        total = lambda f, pattern: f[f"power_{pattern}"] + f[f"input_power_{pattern}"]  # noqa: E731
-        sentence = (
-            f"- {corner}: ours takes {_times(ours['area'] / kit['area'])} the kit's area. "
-            f"Evaluation (CLK->Y) is {_times(ours['eval_rise'] / kit['data_rise'])} and the data "
-            f"arc (A->Y) {_times(ours['data_rise'] / kit['data_rise'])} the kit's A->X rise. "
-            f"With the output toggling every cycle ours draws {total(ours, 'toggle') * 1e6:.1f} uW "
-            f"(supply and inputs) against {total(kit, 'toggle') * 1e6:.1f} uW; with the output "
-            f"held at 0 the clock alone costs ours {total(ours, 'held') * 1e6:.2f} uW, where the "
-            f"kit's cell draws only leakage ({total(kit, 'held') * 1e6:.2g} uW).")
-        if ours["swing_toggle"] < 0.9:
-            sentence += (f" Y swings only {ours['swing_toggle']:.0%} of VDD in the last cycle: at "
-                         "this slew and load it does not reach both rails within a 1 ns phase, "
-                         "so ours is not a full-swing 500 MHz gate here and its power figure "
-                         "is not a full-swing one.")
-        out.append(sentence)
-    if fig.diagonal:
-        ratios = [ours["eval_rise"] / kit["data_rise"] for _, ours, kit in fig.diagonal]
-        out.append(f"- Along the lighter diagonal points the evaluation takes {min(ratios):.2f}x to "
-                   f"{max(ratios):.2f}x the kit's A->X rise.")
-    pairs = [(fig.get("eval_rise", OUR_CELL, c), fig.get("data_rise", KIT_CELL, c)) for c in corners]
-    pairs += [(ours["eval_rise"], kit["data_rise"]) for _, ours, kit in fig.diagonal]
-    if all(ours < kit for ours, kit in pairs):
-        verdict = "Here it gets that speed at every point measured."
-    elif all(ours > kit for ours, kit in pairs):
-        verdict = ("At this sizing it pays both and does not get the speed: the kit's static "
-                   "AND2 is faster at every point measured. Whether resizing the evaluation "
-                   "stack and the output inverter recovers it is not measured here.")
-    else:
-        verdict = "It is faster at some of the points measured and slower at others."
-    out += ["", "A domino gate pays area and clock power (in every cycle, whether the output "
-            "switches or not) to get a fast rising-only evaluation through one high-skew "
-            "inverter, with the falling edge moved into precharge. " + verdict]
+    out += _summary(fig, entries, misses)
     return "\n".join(out) + "\n"
+
+
+def _summary(fig: Figures, entries: list[Entry], misses: list[Entry]) -> list[str]:
+    cell, ours = fig.cell, fig.ours
+    ref, subject = fig.reference
+    out = []
+    for corner in fig.corners:
+        toggle, held = fig.power[(ours.label, corner)]
+        ref_toggle, ref_held = fig.power[(subject.label, corner)]
+        base = fig.arc(subject.label, f"rise_{ref.timed}", corner, fig.main).delay
+        evaluation = fig.arc(ours.label, "eval", corner, fig.main).delay
+        area = (f"takes {ours.area / subject.area:.2f}x the area of {subject.label}"
+                if ours.area is not None else "has no layout yet (no area)")
+        sentence = (f"- {corner}, p{fig.main}: ours {area}. Evaluation t_E is "
+                    f"{evaluation / base:.2f}x the reference's {ref.timed} rise. With the output "
+                    f"toggling every cycle ours draws {(toggle.supply + toggle.inputs) * 1e6:.1f} uW "
+                    f"(supply and inputs) against {(ref_toggle.supply + ref_toggle.inputs) * 1e6:.1f} uW; "
+                    f"with the output held at 0 the clock costs ours {(held.supply + held.inputs) * 1e6:.2f} uW, "
+                    f"where the reference draws only leakage ({(ref_held.supply + ref_held.inputs) * 1e6:.2g} uW).")
+        if toggle.swing < 0.9:
+            sentence += (f" Y swings only {toggle.swing:.0%} of VDD in the last cycle: it does not "
+                         "reach both rails within a 1 ns phase here, so ours is not a full-swing "
+                         "500 MHz gate at this slew and load and its power is not a full-swing figure.")
+        out.append(sentence)
+    corner = fig.corners[0]
+    for ref, subject in fig.references:
+        inputs = references.driven_inputs(ref)
+        if len(inputs) < 2:
+            continue
+        parts = []
+        for index in (min(fig.points), fig.main):
+            delays = {net: fig.arc(subject.label, f"rise_{net}", corner, index).delay for net in inputs}
+            order = sorted(inputs, key=lambda net: delays[net], reverse=True)
+            rank = order.index(ref.timed) + 1
+            parts.append(f"at p{index} {min(delays.values()) * 1e12:.1f} to {max(delays.values()) * 1e12:.1f} ps, "
+                         f"the timed {ref.timed} " + ("the slowest" if rank == 1 else
+                                                     f"number {rank} of {len(inputs)} from the slowest ({order[0]}, "
+                                                     f"{delays[order[0]] / delays[ref.timed]:.2f}x its delay)"))
+        out.append(f"- {subject.label}, rising delay of its input paths ({corner}): " + "; ".join(parts) + ".")
+    if entries:
+        speed = [e for e in entries if e.point >= 0]
+        out.append(f"- Speed targets: {len(speed) - len([m for m in misses if m.point >= 0])} of "
+                   f"{len(speed)} ratios met (ratios {min(e.value for e in speed):.2f} to "
+                   f"{max(e.value for e in speed):.2f}). " +
+                   ("Every target is met." if not misses else
+                    f"{len(misses)} entries miss; each is a row of UNMET.md."))
+    return out
 
 
 # ------------------------------------------------------------------ regeneration check
 
-def report_figures(text: str) -> dict[tuple[str, str, str], float]:
-    """Every number of a report's tables: {(table's first header, row label, column): value}."""
-    out: dict[tuple[str, str, str], float] = {}
+def report_figures(text: str) -> dict[tuple[str, str, str], float | str]:
+    """Every entry of a report's tables: {(table's first header, row label, column): value},
+    numbers as floats, words (verdicts) as text; MISSING entries are left out."""
+    out: dict[tuple[str, str, str], float | str] = {}
     header: list[str] | None = None
     for line in text.splitlines():
         if not line.startswith("|"):
@@ -540,13 +691,20 @@ def report_figures(text: str) -> dict[tuple[str, str, str], float]:
             continue
         if set(line) <= set("|-"):
             continue
+        if len(words) != len(header):
+            raise CompareError(f"report row {words[0]!r} has {len(words)} entries, its table {len(header)}")
+        if len(set(header)) != len(header):
+            raise CompareError(f"report table {header[0]!r} repeats a column name: {header}")
         for column, word in zip(header[1:], words[1:]):
             if word == MISSING:
                 continue
+            key = (header[0], words[0], column)
+            if key in out:
+                raise CompareError(f"report repeats {key}")
             try:
-                out[(header[0], words[0], column)] = float(word)
+                out[key] = float(word)
             except ValueError:
-                raise CompareError(f"report cell {word!r} ({words[0]}, {column}) is not a number") from None
+                out[key] = word
     if not out:
         raise CompareError("report has no figure table")
     return out
@@ -554,19 +712,27 @@ def report_figures(text: str) -> dict[tuple[str, str, str], float]:
 
 def regeneration_problems(committed: str, regenerated: str,
                           tolerance: float = REGENERATION_TOLERANCE) -> list[str]:
-    """Differences between two report texts' tables: a figure missing on either side, or
-    one more than `tolerance` (relative; 1% of the larger) apart."""
+    """Differences between two report texts' tables: an entry missing on either side, a
+    number more than `tolerance` (relative; of the larger) apart, a word that differs."""
     old, new = report_figures(committed), report_figures(regenerated)
     problems = [f"{key}: regenerated {new[key]}, not in the committed report" for key in sorted(set(new) - set(old))]
     problems += [f"{key}: in the committed report ({old[key]}), not regenerated" for key in sorted(set(old) - set(new))]
     for key in sorted(set(old) & set(new)):
-        if abs(old[key] - new[key]) > tolerance * max(abs(old[key]), abs(new[key])):
-            problems.append(f"{key}: committed {old[key]}, regenerated {new[key]}")
+        a, b = old[key], new[key]
+        if isinstance(a, str) or isinstance(b, str):
+            if a != b:
+                problems.append(f"{key}: committed {a!r}, regenerated {b!r}")
+        elif abs(a - b) > tolerance * max(abs(a), abs(b)):
+            problems.append(f"{key}: committed {a}, regenerated {b}")
     return problems
 
 
-def regenerate(run_dir: Path, corners: tuple[str, ...] = tuple(tech.CORNERS)) -> str:
-    return report_text(figures(corners, run_dir))
+def regenerate(cell: str, run_dir: Path, corners: tuple[str, ...] = tuple(tech.CORNERS),
+               jobs: int = 1) -> tuple[str, Figures]:
+    """(report text, figures) of a cell of the library, extracted into run_dir."""
+    gds, netlist = extracted(cell, Path(run_dir))
+    fig = measure(description(cell), netlist, gds, Path(run_dir) / "runs", corners, jobs=jobs)
+    return report_text(fig), fig
 
 
 # ------------------------------------------------------------------ command line
@@ -576,21 +742,33 @@ def main(argv: list[str]) -> int:
     sub = parser.add_subparsers(dest="command", required=True)
     for command in ("report", "check"):
         one = sub.add_parser(command)
+        one.add_argument("--cell", action="append", choices=list(descriptions()),
+                         help="a cell of the library (repeatable; default every cell)")
         one.add_argument("--run-dir", type=Path, default=REPO / "build" / "compare")
         one.add_argument("--corners", nargs="+", default=list(tech.CORNERS), choices=list(tech.CORNERS))
-        one.add_argument("--out" if command == "report" else "--report", type=Path, required=True)
+        one.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time (one thread each)")
+        one.add_argument("--out-dir" if command == "report" else "--reports", type=Path,
+                         default=REPO / "reports")
     args = parser.parse_args(argv)
-    if args.command == "check" and not args.report.is_file():
-        parser.error(f"report {args.report} does not exist")
-    began = time.monotonic()
-    text = regenerate(args.run_dir, tuple(args.corners))
-    if args.command == "check":
-        problems = regeneration_problems(args.report.read_text(), text)
-        print("\n".join(problems) or f"{args.report}: figures regenerate within 1%")
-        return 1 if problems else 0
-    write_text_atomic(args.out, text)
-    print(f"{args.out} ({time.monotonic() - began:.1f} s)")
-    return 0
+    failed = 0
+    for cell in args.cell or list(descriptions()):
+        began = time.monotonic()
+        text, fig = regenerate(cell, args.run_dir / cell, tuple(args.corners), args.jobs)
+        _, misses = speed_table(fig) if fig.cell.targets else ([], [])
+        seconds = time.monotonic() - began
+        if args.command == "check":
+            path = args.reports / f"{cell}.md"
+            if not path.is_file():
+                parser.error(f"report {path} does not exist")
+            problems = regeneration_problems(path.read_text(), text)
+            print("\n".join(problems) or f"{path}: figures regenerate within 1% ({seconds:.1f} s)")
+            failed += bool(problems)
+            continue
+        path = write_text_atomic(args.out_dir / f"{cell}.md", text)
+        print(f"{path} ({seconds:.1f} s, {fig.seconds:.1f} s simulating); {len(misses)} targets missed")
+        for row in unmet_rows(fig, misses):
+            print("  " + row)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
