@@ -8,7 +8,7 @@
 .SUBCKT ek_dand2_r4_1 A B CLK Y VDD VSS
 *.PININFO A:I B:I CLK:I Y:O VDD:B VSS:B
 * precharge and keeper
-MPpre DYN CLK VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MPpre DYN CLK VDD VDD sg13_lv_pmos m=1 w=0.40u l=0.13u ng=1
 MPkeep DYN Y VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
 * evaluation stack, left half: A (top) over B over the CLK foot
 MNa0 DYN A N1A VSS sg13_lv_nmos m=1 w=0.95u l=0.13u ng=1

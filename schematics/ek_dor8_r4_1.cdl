@@ -8,7 +8,7 @@
 .SUBCKT ek_dor8_r4_1 A B C D E F G H CLK Y VDD VSS
 *.PININFO A:I B:I C:I D:I E:I F:I G:I H:I CLK:I Y:O VDD:B VSS:B
 * precharge and keeper
-MPpre DYN CLK VDD VDD sg13_lv_pmos m=1 w=0.60u l=0.13u ng=1
+MPpre DYN CLK VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
 MPkeep DYN Y VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
 * evaluation network: eight inputs from DYN to X
 MNa0 DYN A X VSS sg13_lv_nmos m=1 w=0.95u l=0.13u ng=1

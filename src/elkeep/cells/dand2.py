@@ -130,10 +130,12 @@ AND2 = StaticReference("sg13g2_and2_1", (KitGate("sg13g2_and2_1", {"A": "A", "B"
                        inputs=("A", "B"), output="Y", timed="A", non_controlling=1)
 
 CELLS = (
+    # The precharge (0.40 um) brings Y under 10 % VDD 0.85 ns into a 500 MHz precharge at
+    # slow with the specify point's load; the evaluation keeps its targets (reports/).
     Domino(
         name="ek_dand2_r4_1", data_pins=("A", "B"), function="A&B", topmost=("A",),
         sizes=DominoSizes(input_width=1.9, input_fingers=2, foot_width=3.8, foot_fingers=4,
-                          precharge_width=0.30, keeper_width=0.15, inverter_nmos_width=0.46,
+                          precharge_width=0.40, keeper_width=0.15, inverter_nmos_width=0.46,
                           inverter_ratio=4.0, inverter_pmos_fingers=2),
         plan=("NMOS: Y [inv] VSS | n2 [CLK] VSS [CLK] n2 [B] n1 [A] DYN [A] n1 [B] n2 [CLK] VSS [CLK] n2; "
               "PMOS: VDD [inv] Y [inv] VDD [keeper] DYN [precharge] VDD"),

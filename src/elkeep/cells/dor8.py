@@ -131,9 +131,10 @@ OR4 = StaticReference("sg13g2_or4_1", (KitGate("sg13g2_or4_1", {"A": "A", "B": "
 CELLS = (
     Domino(
         name="ek_dor8_r4_1", data_pins=INPUTS, function="|".join(INPUTS), topmost=INPUTS,
-        # the precharge is twice the AND2's: it recharges eight drains within a 500 MHz phase
+        # the precharge recharges DYN and, after a cycle with every input at 1, X with all
+        # sixteen input fingers' diffusions within 0.85 ns of a 500 MHz precharge at slow
         sizes=DominoSizes(input_width=1.9, input_fingers=2, foot_width=7.6, foot_fingers=8,
-                          precharge_width=0.60, keeper_width=0.15, inverter_nmos_width=0.46,
+                          precharge_width=0.90, keeper_width=0.15, inverter_nmos_width=0.46,
                           inverter_ratio=4.0, inverter_pmos_fingers=2),
         plan=("NMOS: Y [inv] VSS | X [A] DYN [A] X [B] DYN [B] X ... [H] DYN [H] X [CLK] VSS [CLK] X ...; "
               "PMOS: VDD [inv] Y [inv] VDD [keeper] DYN [precharge] VDD"),
