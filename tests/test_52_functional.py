@@ -1,125 +1,257 @@
-"""Functional check: ngspice on the extracted netlist against the Verilog model (Icarus),
-typ and slow, one vector file; damaged netlists (A/B swapped, inner node cut) are caught."""
+"""Functional check: ngspice on each cell's netlist against its Verilog model (Icarus), typ
+and slow, one vector file. Drawn cells (conftest.CELLS) run on the extracted netlist
+against the committed verilog/elkeep.v; pending cells on their hand schematic against a
+model from a test Liberty. Damaged netlists are caught: inputs swapped (cells whose
+pins sit at different stack depths), an inner node cut, the foot's gate swapped with an
+input, an input's only contact removed (its gate floating, or tied off)."""
 from __future__ import annotations
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest
 
-from elkeep import cells
-from elkeep.characterization import functional
-from elkeep.signoff import damage, pex
+import liberty_fixture
+from conftest import CELLS
+from elkeep.cells.description import Domino
+from elkeep.characterization import functional, keeper, ngspice
+from elkeep.views import verilog
+from pending_cells import CASE_IDS, CASES, HAND, any_cell
 
 ROOT = Path(__file__).resolve().parents[1]
-CELL = "ek_dand2_r4"
-SCHEMATIC = ROOT / "schematics" / f"{CELL}.cdl"
 MODEL = ROOT / "verilog" / "elkeep.v"
 
 
-def fresh(path: Path) -> Path:
-    shutil.rmtree(path, ignore_errors=True)
-    path.mkdir(parents=True)
-    return path
+# ---------------------------------------------------------------- netlist damage
 
-
-@pytest.fixture(scope="module")
-def extracted() -> Path:
-    """The cell built from our PCells and extracted with parasitic C (Magic)."""
-    work = fresh(ROOT / "build" / "tests" / "test_52_functional" / "extract")
-    gds = cells.build_gds(CELL, work / "gds")
-    return pex.extract(gds, CELL, SCHEMATIC, work / "pex")
-
-
-def devices(text: str) -> list[list[str]]:
+def _devices(text: str) -> list[list[str]]:
     """MOS subcircuit calls as [name, drain, gate, source, bulk, model, ...]."""
     return [line.split() for line in text.splitlines()
             if line[:1] in "Xx" and re.search(r"\bsg13_lv_[np]mos\b", line)]
 
 
-def swap_a_and_b(text: str) -> str:
-    """The cell's A and B exchanged: the top device now listens to the pin named B."""
-    header = re.compile(rf"^(\.subckt\s+{CELL}\s+)(.*)$", re.I | re.M)
-    match = header.search(text)
-    pins = ["B" if pin == "A" else "A" if pin == "B" else pin for pin in match.group(2).split()]
-    return text[:match.start(2)] + " ".join(pins) + text[match.end(2):]
+def _rewrite(text: str, change) -> str:
+    """The netlist (CDL M lines as X calls) with change(words) applied to every NMOS call;
+    change returns the new words or None (unchanged)."""
+    out = []
+    for line in ngspice.subckt_from_cdl(text).splitlines():
+        words = line.split()
+        if line[:1] in "Xx" and len(words) > 5 and words[5] == "sg13_lv_nmos":
+            new = change(list(words))
+            if new is not None:
+                line = " ".join(new)
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
-def cut_inner_node(text: str) -> tuple[str, str]:
-    """The series node between the A and B devices split in two: the A device's side renamed."""
-    nmos = [d for d in devices(text) if d[5] == "sg13_lv_nmos"]
-    a_device = next(d for d in nmos if d[2] == "A")
-    b_device = next(d for d in nmos if d[2] == "B")
-    shared = ({a_device[1], a_device[3]} & {b_device[1], b_device[3]}) - {"VDD", "VSS"}
-    assert len(shared) == 1, (a_device, b_device)
-    node = shared.pop()
-    cut = [f"{node}_cut" if word == node and position in (1, 3) else word
-           for position, word in enumerate(a_device)]
-    lines = [" ".join(cut) if line.split() == a_device else line for line in text.splitlines()]
-    return "\n".join(lines) + "\n", node
+def swap_gates(text: str, first: str, second: str) -> str:
+    """The NMOS gates of `first` and `second` exchanged (pin labels swapped in the layout)."""
+    def change(words: list[str]) -> list[str] | None:
+        if words[2] in (first, second):
+            words[2] = second if words[2] == first else first
+            return words
+        return None
+    return _rewrite(text, change)
 
 
-def test_vectors_cover_every_input_pair_and_late_arrivals() -> None:
-    vectors = functional.vector_sequence()
-    plain = [(v.a, v.b) for v in vectors if v.late == "-"]
-    assert {(plain[i], plain[i + 1]) for i in range(len(plain) - 1)} >= \
-        {((a, b), (c, d)) for a in (0, 1) for b in (0, 1) for c in (0, 1) for d in (0, 1)}
-    assert sorted(v.late for v in vectors if v.late != "-") == ["A", "B"]
-    assert len(vectors) * functional.PERIOD_NS == pytest.approx(42.0)   # 21 cycles at 500 MHz
+def cut_inner_node(text: str, cell: Domino) -> tuple[str, list[str]]:
+    """The channel nodes of the topmost input's NMOS away from the dynamic node (one per
+    parallel stack) split off from the rest of the evaluation network on that input's
+    devices: the input no longer reaches the foot."""
+    pin = cell.topmost[0]
+    dyn = keeper.dynamic_node(text, cell.output)
+    nmos = [d for d in _devices(ngspice.subckt_from_cdl(text)) if d[5] == "sg13_lv_nmos" and d[2] == pin]
+    inner = sorted({net for d in nmos for net in (d[1], d[3]) if net != dyn})
+    assert nmos and inner, (pin, dyn, nmos)
+
+    def change(words: list[str]) -> list[str] | None:
+        if words[2] != pin:
+            return None
+        return [f"{word}_cut" if word in inner and position in (1, 3) else word
+                for position, word in enumerate(words)]
+    return _rewrite(text, change), inner
 
 
-def test_extracted_netlist_matches_the_verilog_model(extracted: Path, run_dir: Path) -> None:
-    result = functional.check(extracted, MODEL, run_dir, ("typ", "slow"))
+def open_input(text: str, pin: str, tie: str | None) -> str:
+    """The only contact of `pin` removed: its NMOS gates on a net of their own (floating)
+    or, if `tie` is given, on that net (tied off)."""
+    def change(words: list[str]) -> list[str] | None:
+        if words[2] != pin:
+            return None
+        words[2] = tie or f"{pin}_open"
+        return words
+    return _rewrite(text, change)
+
+
+# ---------------------------------------------------------------- cases
+
+@pytest.fixture(scope="module")
+def pending_model(tmp_path_factory: pytest.TempPathFactory) -> Path:
+    """The pending cells' Verilog, from a test Liberty (tests/liberty_fixture.py)."""
+    from pending_cells import pending
+    cells = list(pending().values())
+    folder = tmp_path_factory.mktemp("pending_model")
+    if not cells:
+        return MODEL
+    lib = liberty_fixture.write(cells, folder / "pending.lib")
+    return verilog.write_verilog([lib], folder / "pending.v", cells={cell.name: cell for cell in cells})
+
+
+@pytest.fixture(params=CASES, ids=CASE_IDS)
+def case(request: pytest.FixtureRequest, signoff, pending_model: Path):
+    """(description, netlist, model): a drawn cell's extracted netlist and the committed
+    model; a pending cell's hand schematic and the test Liberty's model."""
+    name, source = request.param
+    cell = any_cell(name)
+    if source == HAND:
+        return cell, cell.schematic, pending_model
+    return cell, signoff(name)[1], MODEL
+
+
+def _check(cell: Domino, netlist: Path, model: Path, run_dir: Path, text: str | None = None,
+           corners: tuple[str, ...] = ("typ",)) -> functional.FunctionalResult:
+    if text is not None:
+        netlist = run_dir / "damaged.spice"
+        netlist.write_text(text)
+    return functional.check(netlist, model, run_dir / "check", cell, corners)
+
+
+# ---------------------------------------------------------------- vectors
+
+@pytest.mark.parametrize("name", [name for name, _ in CASES])
+def test_vectors_cover_the_cell(name: str) -> None:
+    cell = any_cell(name)
+    vectors = functional.vector_sequence(cell)
+    plain = [v.levels for v in vectors if v.late == "-"]
+    pins = len(cell.data_pins)
+    if pins <= functional.EXHAUSTIVE_MAX_PINS:
+        combos = {tuple((n >> (pins - 1 - i)) & 1 for i in range(pins)) for n in range(2 ** pins)}
+        pairs = {(plain[i], plain[i + 1]) for i in range(len(plain) - 1)}
+        assert pairs >= {(a, b) for a in combos for b in combos}
+    else:
+        assert (0,) * pins in plain and (1,) * pins in plain
+        assert all(tuple(int(i == j) for j in range(pins)) in plain for i in range(pins))
+        assert len(plain) == 2 + pins + functional.RANDOM_VECTORS
+        assert vectors == functional.vector_sequence(cell)      # fixed seed
+        assert str(functional.RANDOM_SEED) in functional.vector_note(cell)
+    late = [v for v in vectors if v.late != "-"]
+    assert [v.late for v in late] == list(cell.data_pins)
+    for vector in late:       # Y follows the late pin: f = 0 without it, 1 with it
+        levels = vector.evaluate_levels(cell)
+        assert cell.logic(levels) == 1 and cell.logic(levels | {vector.late: 0}) == 0
+
+
+def test_de_bruijn_walk_covers_every_pair() -> None:
+    for k in (2, 4, 8):
+        walk = functional.de_bruijn_pairs(k)
+        assert len(walk) == k * k + 1
+        assert {(walk[i], walk[i + 1]) for i in range(k * k)} == {(a, b) for a in range(k) for b in range(k)}
+
+
+# ---------------------------------------------------------------- the check passes
+
+@pytest.mark.parametrize("name", CELLS)
+def test_extracted_netlist_matches_the_model(name: str, signoff, run_dir: Path) -> None:
+    """Drawn cells: the extracted netlist against verilog/elkeep.v at typ and slow."""
+    cell = any_cell(name)
+    result = functional.check(signoff(name)[1], MODEL, run_dir, cell, ("typ", "slow"))
     assert result.passed, result.mismatches
+    assert [corner.corner for corner in result.corners] == ["typ", "slow"]
     for corner in result.corners:
-        # A is the topmost device: the late A reaches Y sooner than the late B
-        assert corner.late_delays_ns["A"] < corner.late_delays_ns["B"], corner
+        assert set(corner.late_delays_ns) == set(cell.data_pins)
+        for faster, slower in result.ordered_pairs:
+            assert corner.late_delays_ns[faster] < corner.late_delays_ns[slower], corner
     # Icarus reads the vector file the ngspice deck was built from
     assert str((run_dir / "vectors.txt").resolve()) in (run_dir / "icarus" / "functional_tb.v").read_text()
 
 
-def test_hand_schematic_matches_the_verilog_model(run_dir: Path) -> None:
-    result = functional.check(SCHEMATIC, MODEL, run_dir, ("typ",))
+@pytest.mark.parametrize("name", [name for name, _ in CASES])
+def test_hand_schematic_matches_the_model(name: str, pending_model: Path, run_dir: Path) -> None:
+    """Every cell's hand schematic at typ (a pending cell's only netlist), against the
+    committed model (drawn cells) or the test Liberty's (pending ones)."""
+    cell = any_cell(name)
+    model = MODEL if name in CELLS else pending_model
+    result = functional.check(cell.schematic, model, run_dir, cell, ("typ",))
     assert result.passed, result.mismatches
 
 
-def test_damage_a_and_b_swapped_is_caught(extracted: Path, run_dir: Path) -> None:
-    damaged = run_dir / "swapped.spice"
-    damaged.write_text(swap_a_and_b(extracted.read_text()))
-    result = functional.check(damaged, MODEL, run_dir / "check", ("typ", "slow"))
+# ---------------------------------------------------------------- damage
+
+ASYMMETRIC = [(name, source) for name, source in CASES
+              if set(any_cell(name).topmost) != set(any_cell(name).data_pins)]
+
+
+@pytest.mark.parametrize("asymmetric", ASYMMETRIC, ids=[f"{n}-{s}" for n, s in ASYMMETRIC])
+def test_damage_inputs_swapped_is_caught(asymmetric, signoff, pending_model: Path, run_dir: Path) -> None:
+    """A topmost input and a deeper one exchanged: same logic, the arrival order flips."""
+    name, source = asymmetric
+    cell = any_cell(name)
+    netlist, model = (cell.schematic, pending_model) if source == HAND else (signoff(name)[1], MODEL)
+    deeper = next(pin for pin in cell.data_pins if pin not in cell.topmost)
+    text = swap_gates(netlist.read_text(), cell.topmost[0], deeper)
+    result = _check(cell, netlist, model, run_dir, text, ("typ", "slow"))
     for corner in result.corners:
-        assert any(m.startswith("stack order:") for m in corner.mismatches), corner
+        assert any(m.startswith("arrival order:") for m in corner.mismatches), corner
 
 
-def test_damage_inner_node_cut_is_caught(extracted: Path, run_dir: Path) -> None:
-    text, node = cut_inner_node(extracted.read_text())
-    damaged = run_dir / "cut.spice"
-    damaged.write_text(text)
-    assert f"{node}_cut" in text
-    result = functional.check(damaged, MODEL, run_dir / "check", ("typ", "slow"))
-    for corner in result.corners:
-        assert any("evaluate" in m and "netlist Y=0" in m and "model Y=1" in m for m in corner.mismatches), corner
+def test_damage_inner_node_cut_is_caught(case, run_dir: Path) -> None:
+    cell, netlist, model = case
+    text, nodes = cut_inner_node(netlist.read_text(), cell)
+    assert all(f"{node}_cut" in text for node in nodes)
+    result = _check(cell, netlist, model, run_dir, text)
+    assert any("evaluate" in m and "netlist Y=0" in m and "model Y=1" in m for m in result.mismatches), \
+        result.mismatches
 
 
-@pytest.mark.parametrize("layout_damage", ["swap_inputs", "inner_cut"])
-def test_damaged_layouts_are_caught_after_extraction(layout_damage: str, run_dir: Path) -> None:
-    """The layout damages of elkeep.signoff.damage, extracted, fail the check at typ."""
-    gds = cells.write_gds(damage.damaged_layout(CELL, layout_damage), run_dir / "gds" / f"{CELL}.gds")
-    netlist = pex.extract(gds, CELL, SCHEMATIC, run_dir / "pex")
-    result = functional.check(netlist, MODEL, run_dir / "check", ("typ",))
-    expected = "stack order:" if layout_damage == "swap_inputs" else "evaluate"
-    assert any(expected in m for m in result.mismatches), result.mismatches
+def test_damage_foot_swapped_with_an_input_is_caught(case, run_dir: Path) -> None:
+    """The foot's gate and the topmost input's gates exchanged."""
+    cell, netlist, model = case
+    pin = cell.topmost[0]
+    text = swap_gates(netlist.read_text(), cell.clock, pin)
+    result = _check(cell, netlist, model, run_dir, text)
+    assert f"netlist: stack: topmost input {pin}'s NMOS" in "\n".join(result.mismatches), result.mismatches
+    assert any(m.startswith(f"netlist: stack: {cell.clock} NMOS") for m in result.mismatches), result.mismatches
 
 
-def test_bad_input_names_its_cause(run_dir: Path) -> None:
+@pytest.mark.parametrize("tie", ["floats", "tied off"])
+def test_damage_input_contact_removed_is_caught(case, tie: str, run_dir: Path) -> None:
+    """The last data pin's gates lose their contact: floating, or tied to VSS."""
+    cell, netlist, model = case
+    pin = cell.data_pins[-1]
+    text = open_input(netlist.read_text(), pin, None if tie == "floats" else cell.supplies[1])
+    result = _check(cell, netlist, model, run_dir, text)
+    assert any("evaluate" in m and "model Y=1" in m and "netlist Y=1" not in m for m in result.mismatches), \
+        result.mismatches
+    assert any(m.endswith(f"after the late {pin}") for m in result.mismatches), result.mismatches
+    assert f"netlist: stack: no NMOS gate on {pin}" in result.mismatches
+
+
+# ---------------------------------------------------------------- bad input
+
+def test_bad_input_names_its_cause(run_dir: Path, pending_model: Path) -> None:
+    name, _ = CASES[-1]
+    cell = any_cell(name)
+    model = MODEL if name in CELLS else pending_model
     with pytest.raises(functional.FunctionalError, match="does not exist"):
-        functional.check(run_dir / "none.spice", MODEL, run_dir)
+        functional.check(run_dir / "none.spice", model, run_dir, cell)
     other = run_dir / "other.spice"
     other.write_text(".subckt other A B CLK Y VDD VSS\n.ends\n")
-    with pytest.raises(functional.FunctionalError, match=f"no .subckt {CELL}"):
-        functional.check(other, MODEL, run_dir)
+    with pytest.raises(functional.FunctionalError, match=f"no .subckt {cell.name}"):
+        functional.check(other, model, run_dir, cell)
+    short = run_dir / "short.spice"
+    short.write_text(f".subckt {cell.name} {' '.join(cell.pins[1:])}\n.ends\n")
+    with pytest.raises(functional.FunctionalError, match=f"missing \\['{cell.pins[0]}'\\]"):
+        functional.check(short, model, run_dir, cell)
+    empty_model = run_dir / "empty.v"
+    empty_model.write_text("module other; endmodule\n")
+    with pytest.raises(functional.FunctionalError, match=f"has no module {cell.name}"):
+        functional.check(cell.schematic, empty_model, run_dir, cell)
     bad = run_dir / "bad_vectors.txt"
-    bad.write_text("1 1 A\n0 2 -\n")
-    with pytest.raises(functional.FunctionalError, match="is not `A B late`"):
-        functional.read_vectors(bad)
+    levels = " ".join("1" for _ in cell.data_pins)
+    bad.write_text(f"{levels} -\n{levels[:-1]}2 -\n")
+    form = " ".join(cell.data_pins) + " late"
+    with pytest.raises(functional.FunctionalError, match=f"is not `{form}`"):
+        functional.read_vectors(bad, cell)
+    bad.write_text(" ".join("0" for _ in cell.data_pins) + f" {cell.data_pins[0]}\n")
+    with pytest.raises(functional.FunctionalError, match="must be 1 in evaluate"):
+        functional.read_vectors(bad, cell)

@@ -143,5 +143,3 @@ CELLS = (
         footprint="ek_dor8", evaluation_state=(1, 0, 0, 0, 0, 0, 0, 0),
         notes="All eight inputs sit at the dynamic node over one CLK foot."),
 )
-# the name helpers used before the layout landed
-PENDING = CELLS

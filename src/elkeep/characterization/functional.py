@@ -1,27 +1,54 @@
 """Functional check: ngspice on a cell netlist against the Verilog model in Icarus.
 
-One vector file drives both simulators. Each 2 ns cycle (500 MHz) is: CLK falls
-(precharge), the inputs change at INPUT_CHANGE_NS, CLK rises at CLK_RISE_NS (evaluate).
-Y is sampled late in each phase; ngspice levels (above 90% / below 10% of VDD, else x)
-must equal the model's samples at every point, at every corner.
+Generic over cell descriptions (elkeep.cells.description.Domino): the data pins, the
+clock, the output and the logic come from the description, the netlist's pins are
+matched by name. One vector file drives both simulators. Each 2 ns cycle (500 MHz) is:
+CLK falls (precharge), the inputs change at INPUT_CHANGE_NS, CLK rises at CLK_RISE_NS
+(evaluate). Y is sampled late in each phase; ngspice levels (above 90% / below 10% of
+VDD, else x) must equal the model's samples at every point, at every corner.
 
-Logic alone cannot see A and B swapped: AND is symmetric. What tells them apart is the
-stack order (A is the topmost device, at the dynamic node), and that shows in timing:
-when the topmost input arrives last, the series node below it is already discharged
-and only the dynamic node remains to pull down, so A->Y is faster than B->Y (B last
-must also discharge the charge the open A device shared from the dynamic node onto
-N1). The sequence therefore has two late-arrival cycles (one input rises during
-evaluate, as domino inputs may); the check measures arrival->Y delay of both in ngspice
-and requires the same order as the model's A->Y and B->Y specify delays (Liberty arcs).
-Both simulators see the same input slew and load, the point the Verilog delays are
-read at.
+Vectors. A cell with at most EXHAUSTIVE_MAX_PINS data pins (the AND2) gets every input
+combination after every other (a de Bruijn walk over the combinations); a wider one (the
+OR8) gets all-zero, all-one, every one-hot vector and RANDOM_VECTORS random ones from the
+fixed seed RANDOM_SEED (printed by the CLI). Then one late-arrival cycle per data pin:
+that pin stays 0 through the precharge and rises at LATE_ARRIVAL_NS during evaluate (as
+domino inputs may), the others at description.sensitizing(pin), so Y follows that pin.
 
-Vector file rows: `A B late`: A and B are the values during evaluate; `late` is `-`,
-or the input that stays 0 through the precharge and rises at LATE_ARRIVAL_NS.
+Stack order. Logic alone cannot see two inputs of a symmetric function swapped (AND2's A
+and B). What tells them apart is the stack: when the topmost input arrives last the
+series nodes below it are already discharged and only the dynamic node remains to pull
+down, so the topmost input's late arrival reaches Y sooner. The check measures each late
+arrival -> Y delay in ngspice and requires, for every pair of pins whose model (specify)
+delays differ by at least ORDER_MIN_NS, the same order as the model's; both simulators
+see the same input slew and load, the point the Verilog delays are read at. A cell whose
+pins sit at different stack depths but whose model delays do not differ is refused.
+
+Stack. Before the simulators, the netlist's evaluation network is read against the
+description (stack_problems): every topmost input's NMOS at the dynamic node, no other
+data input's NMOS there, every clock NMOS (the foot) on VSS, every input on some gate.
+Timing alone may miss a reordered stack: on a layout whose foot has more fingers than an
+input, the foot's gate swapped with the topmost input's keeps the arrival order (the
+input then sits on the wide fingers at the bottom); the stack check names it.
+
+A cell whose inputs are all topmost (the OR8) has no order to check: every input is the
+same device pair at the same node and the function is symmetric, so two inputs swapped
+are the same circuit, not a fault. What catches a misconnected input there: its one-hot
+vector fails to evaluate (and its late-arrival cycle never lifts Y) if the pin reaches
+no device, another one-hot vector evaluates if it reaches the wrong devices only, the
+all-one vector discharges the dynamic node during precharge if an input sits on the
+foot, and the stack check names each of these.
+
+Vector file rows: the data pins' levels during evaluate, in description order, then
+`late`: `-`, or the data pin that stays 0 through the precharge and rises at
+LATE_ARRIVAL_NS (it must be 1 in the row). E.g. `1 0 -` or, for eight pins,
+`0 0 1 0 0 0 0 0 C`.
+
+    python -m elkeep.characterization.functional --cell NAME --netlist N --verilog V --run-dir D
 """
 from __future__ import annotations
 
 import argparse
+import random
 import re
 import subprocess
 import sys
@@ -29,10 +56,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from elkeep import tech
-from elkeep.characterization import ngspice
+from elkeep.cells.description import Domino
+from elkeep.characterization import keeper, ngspice
+from elkeep.signoff.pex import subckt_pins
 from elkeep.views import verilog as verilog_view
 
-CELL = "ek_dand2_r4"
 PERIOD_NS = 2.0             # 500 MHz
 INPUT_CHANGE_NS = 0.5       # inputs change while CLK = 0
 SAMPLE_PRECHARGE_NS = 0.85  # late in precharge
@@ -44,51 +72,119 @@ LOW_FRACTION = 0.1
 assert 0 < INPUT_CHANGE_NS < SAMPLE_PRECHARGE_NS < CLK_RISE_NS < LATE_ARRIVAL_NS \
     < SAMPLE_EVALUATE_NS < PERIOD_NS
 
+EXHAUSTIVE_MAX_PINS = 3     # up to 8 combinations: 65 cycles of the de Bruijn walk
+RANDOM_VECTORS = 16         # wider cells: this many random vectors ...
+RANDOM_SEED = 20240605      # ... from this fixed seed
+ORDER_MIN_NS = 0.002        # model delays closer than 2 ps set no order
+
 
 class FunctionalError(RuntimeError):
-    """A simulator failed or its output cannot be read."""
+    """A simulator failed, or an input (netlist, model, vectors) is not usable."""
 
 
 @dataclass(frozen=True)
 class Vector:
-    a: int
-    b: int
-    late: str = "-"   # '-', 'A' or 'B'
+    levels: tuple[int, ...]   # data pins during evaluate, in description order
+    late: str = "-"           # '-' or the data pin that rises during evaluate
 
-    def precharge_value(self, pin: str) -> int:
+    def level(self, cell: Domino, pin: str) -> int:
+        return self.levels[cell.data_pins.index(pin)]
+
+    def precharge_value(self, cell: Domino, pin: str) -> int:
         """The input's level from INPUT_CHANGE_NS until CLK rises."""
-        value = self.a if pin == "A" else self.b
-        return 0 if self.late == pin else value
+        return 0 if self.late == pin else self.level(cell, pin)
+
+    def evaluate_levels(self, cell: Domino) -> dict[str, int]:
+        return dict(zip(cell.data_pins, self.levels))
+
+    def row(self) -> str:
+        return " ".join(str(level) for level in self.levels) + f" {self.late}"
 
 
-def vector_sequence() -> list[Vector]:
-    """Every (A, B) after every (A, B) (a de Bruijn walk, 17 cycles), then A late, B late."""
-    combos = [(0, 0), (0, 1), (1, 0), (1, 1)]
-    # de Bruijn sequence B(4, 2): every ordered pair of combos appears once as neighbours
-    order = [0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0]
-    walk = [Vector(*combos[index]) for index in order]
-    pairs = {(walk[i], walk[i + 1]) for i in range(len(walk) - 1)}
-    assert len(pairs) == 16
-    return walk + [Vector(1, 1, "A"), Vector(0, 0), Vector(1, 1, "B"), Vector(0, 0)]
+# ---------------------------------------------------------------- vectors
+
+def de_bruijn_pairs(k: int) -> list[int]:
+    """A walk over 0..k-1 in which every ordered pair (a, b) appears once as neighbours:
+    the de Bruijn sequence B(k, 2) (Lyndon-word construction) closed by its first symbol."""
+    sequence: list[int] = []
+    a = [0] * 3
+
+    def visit(t: int, p: int) -> None:
+        if t > 2:
+            if 2 % p == 0:
+                sequence.extend(a[1:p + 1])
+            return
+        a[t] = a[t - p]
+        visit(t + 1, p)
+        for symbol in range(a[t - p] + 1, k):
+            a[t] = symbol
+            visit(t + 1, t)
+
+    visit(1, 1)
+    return sequence + sequence[:1]
+
+
+def _combination(number: int, pins: int) -> tuple[int, ...]:
+    """Combination `number` with the first pin as the most significant bit."""
+    return tuple((number >> (pins - 1 - i)) & 1 for i in range(pins))
+
+
+def late_vectors(cell: Domino) -> list[Vector]:
+    """One late-arrival cycle per data pin, the others at their sensitizing levels."""
+    out = []
+    for pin in cell.data_pins:
+        levels = cell.sensitizing(pin) | {pin: 1}
+        out.append(Vector(tuple(levels[p] for p in cell.data_pins), pin))
+    return out
+
+
+def vector_sequence(cell: Domino, seed: int = RANDOM_SEED) -> list[Vector]:
+    """The check's vectors (module docstring): the combination set, then the late arrivals."""
+    pins = len(cell.data_pins)
+    if pins <= EXHAUSTIVE_MAX_PINS:
+        plain = [Vector(_combination(n, pins)) for n in de_bruijn_pairs(2 ** pins)]
+    else:
+        generator = random.Random(seed)
+        plain = [Vector((0,) * pins), Vector((1,) * pins)]
+        plain += [Vector(tuple(int(i == j) for j in range(pins))) for i in range(pins)]
+        plain += [Vector(_combination(generator.getrandbits(pins), pins)) for _ in range(RANDOM_VECTORS)]
+    return plain + late_vectors(cell)
+
+
+def vector_note(cell: Domino, seed: int = RANDOM_SEED) -> str:
+    """What vector_sequence(cell) holds, in words (the CLI prints it)."""
+    pins = len(cell.data_pins)
+    if pins <= EXHAUSTIVE_MAX_PINS:
+        head = f"every ordered pair of the {2 ** pins} input combinations (de Bruijn walk)"
+    else:
+        head = (f"all-zero, all-one, {pins} one-hot and {RANDOM_VECTORS} random vectors "
+                f"(random.Random seed {seed})")
+    return f"{head}, then a late arrival of each of {', '.join(cell.data_pins)}"
 
 
 def write_vectors(vectors: list[Vector], path: Path) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(f"{v.a} {v.b} {v.late}\n" for v in vectors))
+    path.write_text("".join(vector.row() + "\n" for vector in vectors))
     return path
 
 
-def read_vectors(path: Path) -> list[Vector]:
+def read_vectors(path: Path, cell: Domino) -> list[Vector]:
+    pins = cell.data_pins
+    form = " ".join(pins) + " late"
     vectors = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
-        if len(words) != 3 or words[0] not in "01" or words[1] not in "01" or words[2] not in ("-", "A", "B"):
-            raise FunctionalError(f"{path}:{number}: {line!r} is not `A B late` (0/1 0/1 -/A/B)")
-        vector = Vector(int(words[0]), int(words[1]), words[2])
-        if vector.late != "-" and vector.precharge_value(vector.late) == (vector.a if vector.late == "A" else vector.b):
+        if len(words) != len(pins) + 1 or any(word not in ("0", "1") for word in words[:-1]) \
+                or words[-1] not in ("-",) + pins:
+            raise FunctionalError(f"{path}:{number}: {line!r} is not `{form}` "
+                                  f"(0/1 for each data pin, then - or a data pin)")
+        vector = Vector(tuple(int(word) for word in words[:-1]), words[-1])
+        if vector.late != "-" and vector.level(cell, vector.late) != 1:
             raise FunctionalError(f"{path}:{number}: late input {vector.late} must be 1 in evaluate")
         vectors.append(vector)
+    if not vectors:
+        raise FunctionalError(f"{path}: no vectors")
     return vectors
 
 
@@ -115,79 +211,105 @@ def _pwl(events: list[tuple[float, int]], vdd: float, ramp_ns: float) -> str:
     return " ".join(f"{t:.4f}n {vdd * v:g}" for t, v in points)
 
 
-def input_events(vectors: list[Vector]) -> dict[str, list[tuple[float, int]]]:
-    """(time ns, level) steps of CLK, A and B: the timing both simulators follow."""
-    events: dict[str, list[tuple[float, int]]] = {"CLK": [(0.0, 0)], "A": [(0.0, 0)], "B": [(0.0, 0)]}
+def input_events(cell: Domino, vectors: list[Vector]) -> dict[str, list[tuple[float, int]]]:
+    """(time ns, level) steps of the clock and every data pin: the timing both simulators follow."""
+    events: dict[str, list[tuple[float, int]]] = {pin: [(0.0, 0)] for pin in cell.inputs}
     for cycle, vector in enumerate(vectors):
         start = cycle * PERIOD_NS
         if cycle:
-            events["CLK"].append((start, 0))
-        events["CLK"].append((start + CLK_RISE_NS, 1))
-        for pin in ("A", "B"):
-            events[pin].append((start + INPUT_CHANGE_NS, vector.precharge_value(pin)))
+            events[cell.clock].append((start, 0))
+        events[cell.clock].append((start + CLK_RISE_NS, 1))
+        for pin in cell.data_pins:
+            events[pin].append((start + INPUT_CHANGE_NS, vector.precharge_value(cell, pin)))
             if vector.late == pin:
                 events[pin].append((start + LATE_ARRIVAL_NS, 1))
     return events
 
 
-def spice_deck(netlist_text: str, vectors: list[Vector], corner: str,
-               slew_ns: float, load_pf: float, cell: str = CELL) -> str:
+def _node(pin: str) -> str:
+    return f"p_{pin.lower()}"
+
+
+def instance_line(netlist_text: str, cell: Domino) -> str:
+    """`Xdut ...` with the netlist's .subckt pins matched to the bench nodes by name."""
+    try:
+        pins = subckt_pins(netlist_text, cell.name)
+    except KeyError:
+        raise FunctionalError(f"netlist has no .subckt {cell.name}") from None
+    missing = [pin for pin in cell.pins if pin not in pins]
+    extra = [pin for pin in pins if pin not in cell.pins]
+    if missing or extra:
+        raise FunctionalError(f".subckt {cell.name} pins {pins} differ from the description's "
+                              f"{list(cell.pins)} (missing {missing}, extra {extra})")
+    vss = cell.supplies[1]
+    return f"Xdut {' '.join('0' if pin == vss else _node(pin) for pin in pins)} {cell.name}"
+
+
+def spice_deck(netlist_text: str, cell: Domino, vectors: list[Vector], corner: str,
+               slew_ns: float, load_pf: float) -> str:
     vdd = tech.CORNERS[corner]["vdd"]
     ramp = slew_ns / 0.6    # 20-80% slew -> full ramp
-    events = input_events(vectors)
+    events = input_events(cell, vectors)
     stop = len(vectors) * PERIOD_NS
-    lines = [f"* functional check of {cell} at {corner}", ngspice.corner_header(corner),
-             ngspice.subckt_from_cdl(netlist_text),
-             f"Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
-    for pin in ("CLK", "A", "B"):
-        lines.append(f"V{pin.lower()} {pin.lower()} 0 PWL({_pwl(events[pin], vdd, ramp)})")
-    lines += [f"Xdut a b clk y vdd vss {cell}", f"Cload y 0 {load_pf}p",
+    out = _node(cell.output)
+    lines = [f"* functional check of {cell.name} at {corner}", ngspice.corner_header(corner),
+             ngspice.subckt_from_cdl(netlist_text), instance_line(netlist_text, cell),
+             f"Vsupply {_node(cell.supplies[0])} 0 {vdd}"]
+    for pin in cell.inputs:
+        lines.append(f"V{_node(pin)} {_node(pin)} 0 PWL({_pwl(events[pin], vdd, ramp)})")
+    lines += [f"Cload {out} 0 {load_pf}p",
               f".tran 1p {stop}n 0 {max_step_ps(slew_ns):.4g}p"]
     for cycle in range(len(vectors)):
         for phase, time in sample_times(cycle).items():
-            lines.append(f".meas tran y_{cycle}_{phase} find v(y) at={time:.4f}n")
+            lines.append(f".meas tran y_{cycle}_{phase} find v({out}) at={time:.4f}n")
     half = vdd / 2
     for cycle, vector in enumerate(vectors):
         if vector.late != "-":
             window = cycle * PERIOD_NS + CLK_RISE_NS
-            pin = vector.late.lower()
-            lines.append(f".meas tran late_{cycle} trig v({pin}) val={half} rise=1 td={window:.4f}n "
-                         f"targ v(y) val={half} rise=1 td={window:.4f}n")
+            lines.append(f".meas tran late_{cycle} trig v({_node(vector.late)}) val={half} rise=1 "
+                         f"td={window:.4f}n targ v({out}) val={half} rise=1 td={window:.4f}n")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
 # ---------------------------------------------------------------- Icarus
 
-def testbench(vectors_name: str, cell: str = CELL) -> str:
+def testbench(cell: Domino, vectors_name: str) -> str:
     """A testbench that reads the vector file and prints samples (S) and Y edges (E)."""
+    data, clock, output = cell.data_pins, cell.clock, cell.output
+    count = len(data) + 1
+    regs = ", ".join(f"{pin} = 0" for pin in cell.inputs)
+    levels = ", ".join(f"v_{pin}" for pin in data)
+    ports = ", ".join(f".{pin}({pin})" for pin in cell.inputs + (output,))
+    width = 8 * max(len(pin) for pin in data + ("-",))
+    scan = f'count = $fscanf(fd, "{" ".join(["%d"] * len(data))} %s\\n", {levels}, late);'
+    assign = "\n".join(f'      {pin} = (late == "{pin}") ? 0 : v_{pin};' for pin in data)
+    rise = "\n".join(f'      if (late == "{pin}") {pin} = 1;' for pin in data)
     return f"""`timescale 1ns/1ps
 module functional_tb;
-  reg A = 0, B = 0, CLK = 0;
-  wire Y;
-  integer fd, count, a, b, cycle;
-  reg [7:0] late;
-  {cell} dut (.A(A), .B(B), .CLK(CLK), .Y(Y));
-  always @(Y) $display("E %0.4f %b", $realtime, Y);
+  reg {regs};
+  wire {output};
+  integer fd, count, cycle, {levels};
+  reg [{width - 1}:0] late;
+  {cell.name} dut ({ports});
+  always @({output}) $display("E %0.4f %b", $realtime, {output});
   initial begin
     fd = $fopen("{vectors_name}", "r");
     if (fd == 0) begin $display("ERROR cannot open {vectors_name}"); $finish; end
     cycle = 0;
-    count = $fscanf(fd, "%d %d %s\\n", a, b, late);
-    while (count == 3) begin
-      if (cycle > 0) CLK = 0;
+    {scan}
+    while (count == {count}) begin
+      if (cycle > 0) {clock} = 0;
       #{INPUT_CHANGE_NS};
-      A = (late == "A") ? 0 : a;
-      B = (late == "B") ? 0 : b;
-      #{SAMPLE_PRECHARGE_NS - INPUT_CHANGE_NS:.4f} $display("S %0d p %b", cycle, Y);
-      #{CLK_RISE_NS - SAMPLE_PRECHARGE_NS:.4f} CLK = 1;
+{assign}
+      #{SAMPLE_PRECHARGE_NS - INPUT_CHANGE_NS:.4f} $display("S %0d p %b", cycle, {output});
+      #{CLK_RISE_NS - SAMPLE_PRECHARGE_NS:.4f} {clock} = 1;
       #{LATE_ARRIVAL_NS - CLK_RISE_NS:.4f};
-      if (late == "A") A = 1;
-      if (late == "B") B = 1;
-      #{SAMPLE_EVALUATE_NS - LATE_ARRIVAL_NS:.4f} $display("S %0d e %b", cycle, Y);
+{rise}
+      #{SAMPLE_EVALUATE_NS - LATE_ARRIVAL_NS:.4f} $display("S %0d e %b", cycle, {output});
       #{PERIOD_NS - SAMPLE_EVALUATE_NS:.4f};
       cycle = cycle + 1;
-      count = $fscanf(fd, "%d %d %s\\n", a, b, late);
+      {scan}
     end
     $finish;
   end
@@ -201,11 +323,11 @@ class ModelRun:
     edges: list[tuple[float, str]]               # (time ns, new Y)
 
 
-def run_icarus(model: Path, vectors_path: Path, run_dir: Path, cell: str = CELL) -> ModelRun:
-    run_dir = Path(run_dir)
+def run_icarus(model: Path, vectors_path: Path, run_dir: Path, cell: Domino) -> ModelRun:
+    run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     bench = run_dir / "functional_tb.v"
-    bench.write_text(testbench(Path(vectors_path).resolve().as_posix(), cell))
+    bench.write_text(testbench(cell, Path(vectors_path).resolve().as_posix()))
     binary = run_dir / "functional_tb.vvp"
     compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(Path(model).resolve()),
                                str(bench)], capture_output=True, text=True)
@@ -251,12 +373,17 @@ class CornerResult:
 
 @dataclass
 class FunctionalResult:
+    cell: str
+    vectors: int
     corners: list[CornerResult]
     model_late_delays_ns: dict[str, float]
+    ordered_pairs: list[tuple[str, str]]          # (faster, slower) in the model
+    stack: list[str] = field(default_factory=list)   # stack_problems of the netlist
 
     @property
     def mismatches(self) -> list[str]:
-        return [f"{result.corner}: {m}" for result in self.corners for m in result.mismatches]
+        return [f"netlist: {m}" for m in self.stack] + \
+            [f"{result.corner}: {m}" for result in self.corners for m in result.mismatches]
 
     @property
     def passed(self) -> bool:
@@ -271,8 +398,79 @@ def _level(volts: float, vdd: float) -> str:
     return "x"
 
 
-def check(netlist: Path, model: Path, run_dir: Path, corners: tuple[str, ...] = ("typ", "slow"),
-          cell: str = CELL, vectors: list[Vector] | None = None) -> FunctionalResult:
+def ordered_pairs(cell: Domino, model: dict[str, float]) -> list[tuple[str, str]]:
+    """(faster, slower) pin pairs whose model late-arrival delays differ by ORDER_MIN_NS or more."""
+    missing = [pin for pin in cell.data_pins if pin not in model]
+    if missing:
+        raise FunctionalError(f"the vectors need a late-arrival cycle of each data pin; none for {missing}")
+    pins = cell.data_pins
+    pairs = []
+    for i, first in enumerate(pins):
+        for second in pins[i + 1:]:
+            if abs(model[first] - model[second]) >= ORDER_MIN_NS:
+                pairs.append((first, second) if model[first] < model[second] else (second, first))
+    if not pairs and set(cell.topmost) != set(pins):
+        raise FunctionalError(f"{cell.name}: the model's late-arrival delays "
+                              f"({', '.join(f'{p} {model[p] * 1e3:.1f} ps' for p in pins)}) differ by less "
+                              f"than {ORDER_MIN_NS * 1e3:.0f} ps, but its pins sit at different stack "
+                              "depths: the model cannot tell the stack order")
+    return pairs
+
+
+def _order_mismatches(spice: dict[str, float], model: dict[str, float],
+                      pairs: list[tuple[str, str]]) -> list[str]:
+    """Every model-ordered pair must keep its order in the netlist's late-arrival delays."""
+    out = []
+    for faster, slower in pairs:
+        if faster not in spice or slower not in spice:
+            continue   # already reported as a missing Y rise
+        if spice[faster] >= spice[slower]:
+            out.append(f"arrival order: netlist late-arrival delays {faster}->Y "
+                       f"{spice[faster] * 1e3:.1f} ps, {slower}->Y {spice[slower] * 1e3:.1f} ps; model "
+                       f"{faster}->Y {model[faster] * 1e3:.1f} ps, {slower}->Y {model[slower] * 1e3:.1f} ps "
+                       f"({faster} and {slower} swapped, or the stack reordered?)")
+    return out
+
+
+def stack_problems(netlist_text: str, cell: Domino) -> list[str]:
+    """The evaluation network against the description: each topmost input's NMOS at the
+    dynamic node, no other data input's NMOS there, each clock NMOS (the foot) on the
+    ground supply, every data input and the clock on at least one NMOS gate."""
+    ground = cell.supplies[1]
+    try:
+        dyn = keeper.net_base(keeper.dynamic_node(netlist_text, cell.output))
+    except keeper.KeeperNotFound as error:
+        return [f"stack: no dynamic node ({error})"]
+    nmos = [mos for mos in keeper.mos_devices(netlist_text) if not mos.is_pmos]
+
+    def ends(mos: keeper.Mos) -> set[str]:
+        return {keeper.net_base(mos.drain), keeper.net_base(mos.source)}
+
+    problems = []
+    for pin in cell.inputs:
+        devices = [mos for mos in nmos if keeper.net_base(mos.gate) == pin]
+        if not devices:
+            problems.append(f"stack: no NMOS gate on {pin}")
+        elif pin == cell.clock:
+            stray = [mos.name for mos in devices if ground not in ends(mos)]
+            if stray:
+                problems.append(f"stack: {pin} NMOS {', '.join(stray)} not on {ground}: "
+                                "the foot is not at the bottom")
+        elif pin in cell.topmost:
+            stray = [mos.name for mos in devices if dyn not in ends(mos)]
+            if stray:
+                problems.append(f"stack: topmost input {pin}'s NMOS {', '.join(stray)} not at the "
+                                f"dynamic node {dyn}")
+        else:
+            stray = [mos.name for mos in devices if dyn in ends(mos)]
+            if stray:
+                problems.append(f"stack: input {pin} (not topmost) has NMOS {', '.join(stray)} at the "
+                                f"dynamic node {dyn}")
+    return problems
+
+
+def check(netlist: Path, model: Path, run_dir: Path, cell: Domino,
+          corners: tuple[str, ...] = ("typ", "slow"), vectors: list[Vector] | None = None) -> FunctionalResult:
     """ngspice on `netlist` (a .subckt of the cell; CDL M lines are accepted) against the
     Verilog `model`, on one vector file, at each corner."""
     netlist, model, run_dir = Path(netlist), Path(model), Path(run_dir)
@@ -280,21 +478,26 @@ def check(netlist: Path, model: Path, run_dir: Path, corners: tuple[str, ...] = 
         if not path.is_file():
             raise FunctionalError(f"{path} does not exist")
     netlist_text = netlist.read_text()
-    if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", netlist_text, re.I | re.M):
-        raise FunctionalError(f"{netlist} has no .subckt {cell}")
-    vectors_path = write_vectors(vectors or vector_sequence(), run_dir / "vectors.txt")
-    vectors = read_vectors(vectors_path)          # both simulators read this one file
+    instance_line(netlist_text, cell)                # the pins, before any simulator runs
+    if not re.search(rf"^\s*module\s+{re.escape(cell.name)}\b", model.read_text(), re.M):
+        raise FunctionalError(f"{model} has no module {cell.name}")
+    vectors_path = write_vectors(vectors or vector_sequence(cell), run_dir / "vectors.txt")
+    vectors = read_vectors(vectors_path, cell)       # both simulators read this one file
     model_run = run_icarus(model, vectors_path, run_dir / "icarus", cell)
-    model_late = model_late_delays(model_run, vectors)
-    late_inputs = {vectors[cycle].late: delay for cycle, delay in model_late.items()}
+    model_late = {vectors[cycle].late: delay
+                  for cycle, delay in model_late_delays(model_run, vectors).items()}
+    pairs = ordered_pairs(cell, model_late)
     results = []
     for corner in corners:
         result = CornerResult(corner)
         vdd = tech.CORNERS[corner]["vdd"]
-        deck = spice_deck(netlist_text, vectors, corner, verilog_view.SPECIFY_SLEW_NS,
-                          verilog_view.SPECIFY_LOAD_PF, cell)
-        measured = ngspice.run(deck, run_dir / f"ngspice_{corner}", "functional")
-        for cycle in range(len(vectors)):
+        deck = spice_deck(netlist_text, cell, vectors, corner, verilog_view.SPECIFY_SLEW_NS,
+                          verilog_view.SPECIFY_LOAD_PF)
+        try:
+            measured = ngspice.run(deck, run_dir / f"ngspice_{corner}", "functional")
+        except RuntimeError as error:
+            raise FunctionalError(str(error)) from None
+        for cycle, vector in enumerate(vectors):
             for phase in ("p", "e"):
                 key = f"y_{cycle}_{phase}"
                 if key not in measured:
@@ -304,7 +507,7 @@ def check(netlist: Path, model: Path, run_dir: Path, corners: tuple[str, ...] = 
                 if spice_level != model_level:
                     phase_name = "precharge" if phase == "p" else "evaluate"
                     result.mismatches.append(
-                        f"cycle {cycle} {phase_name} ({vectors[cycle]}): netlist Y={spice_level} "
+                        f"cycle {cycle} {phase_name} ({vector.row()}): netlist Y={spice_level} "
                         f"({measured[key]:.3f} V), model Y={model_level}")
         for cycle, vector in enumerate(vectors):
             if vector.late != "-":
@@ -313,41 +516,36 @@ def check(netlist: Path, model: Path, run_dir: Path, corners: tuple[str, ...] = 
                     result.mismatches.append(f"cycle {cycle}: Y never rose after the late {vector.late}")
                 else:
                     result.late_delays_ns[vector.late] = measured[key] * 1e9
-        result.mismatches += _stack_order(result.late_delays_ns, late_inputs)
+        result.mismatches += _order_mismatches(result.late_delays_ns, model_late, pairs)
         results.append(result)
-    return FunctionalResult(results, late_inputs)
-
-
-def _stack_order(spice: dict[str, float], model: dict[str, float]) -> list[str]:
-    """The late-arrival delays must rank A and B as the model does (A topmost: faster)."""
-    if set(model) != {"A", "B"}:
-        raise FunctionalError("the vectors need one late-A and one late-B cycle")
-    if model["A"] == model["B"]:
-        raise FunctionalError("the model's A->Y and B->Y delays are equal: it cannot tell the "
-                              "stack order")
-    if set(spice) != {"A", "B"}:
-        return []   # already reported as a missing Y rise
-    model_a_first = model["A"] < model["B"]
-    spice_a_first = spice["A"] < spice["B"]
-    if model_a_first == spice_a_first:
-        return []
-    return [f"stack order: netlist late-arrival delays A->Y {spice['A'] * 1e3:.1f} ps, "
-            f"B->Y {spice['B'] * 1e3:.1f} ps; model A->Y {model['A'] * 1e3:.1f} ps, "
-            f"B->Y {model['B'] * 1e3:.1f} ps (A and B swapped?)"]
+    return FunctionalResult(cell.name, len(vectors), results, model_late, pairs,
+                            stack_problems(netlist_text, cell))
 
 
 def main(argv: list[str] | None = None) -> int:
+    from elkeep.cells import description
     parser = argparse.ArgumentParser(prog="python -m elkeep.characterization.functional",
                                      description=__doc__.splitlines()[0])
+    parser.add_argument("--cell", required=True, help="a cell of elkeep.cells.descriptions()")
     parser.add_argument("--netlist", required=True, type=Path)
     parser.add_argument("--verilog", required=True, type=Path)
     parser.add_argument("--run-dir", required=True, type=Path)
-    parser.add_argument("--cell", default=CELL)
     parser.add_argument("--corners", nargs="+", default=["typ", "slow"], choices=sorted(tech.CORNERS))
     args = parser.parse_args(argv)
-    result = check(args.netlist, args.verilog, args.run_dir, tuple(args.corners), args.cell)
+    try:
+        cell = description(args.cell)
+    except KeyError as error:
+        parser.error(str(error))
+    print(f"{cell.name}: vectors: {vector_note(cell)}")
+    try:
+        result = check(args.netlist, args.verilog, args.run_dir, cell, tuple(args.corners))
+    except FunctionalError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    order = ", ".join(f"{a} before {b}" for a, b in result.ordered_pairs) or "none (symmetric)"
+    print(f"{result.vectors} cycles at {1e3 / PERIOD_NS:.0f} MHz; model arrival order: {order}")
     for corner in result.corners:
-        delays = ", ".join(f"{pin}->Y {value * 1e3:.1f} ps" for pin, value in sorted(corner.late_delays_ns.items()))
+        delays = ", ".join(f"{pin}->Y {value * 1e3:.1f} ps" for pin, value in corner.late_delays_ns.items())
         print(f"{corner.corner}: {'pass' if not corner.mismatches else 'FAIL'}; late arrival {delays}")
     for mismatch in result.mismatches:
         print(f"mismatch: {mismatch}", file=sys.stderr)

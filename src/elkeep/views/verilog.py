@@ -1,14 +1,18 @@
-"""Verilog models of the cells, with specify delays taken from the Liberty file.
+"""Verilog models of the cells: behaviour from each cell's description, specify delays
+from the Liberty file.
 
-Each cell gets a behavioural model and a specify block. Every path delay is a
-specparam named after its Liberty arc and read from that arc's table at one stated
-operating point (SPECIFY_SLEW_NS input slew, SPECIFY_LOAD_PF output load), bilinear
-between table points. No tool turns Liberty into specify blocks (KIT-NOTES), hence this.
+Each Liberty cell must have a description (elkeep.cells.descriptions()); its module has
+the description's pins in schematic order and `assign Y = CLK & (f)` from
+description.verilog_expression, with a comment written from the description. Every path
+delay is a specparam named after its Liberty arc and read from that arc's table at one
+stated operating point (SPECIFY_SLEW_NS input slew, SPECIFY_LOAD_PF output load),
+bilinear between table points. No tool turns Liberty into specify blocks (KIT-NOTES).
 
 Arcs -> paths:  rising_edge / falling_edge         -> (posedge|negedge REL => (Y +: ..))
                 combinational_rise/_fall (unate)    -> (posedge|negedge REL => (Y +: ..))
                 combinational                       -> (REL => Y) = (rise, fall)
-Constraint arcs (setup/hold) carry no delay and are not written.
+Arcs of any number of data pins. Constraint arcs (setup, hold, non_seq_*, min_pulse_width,
+minimum_period, ...) carry no delay and are not written.
 Icarus needs `-gspecify` to apply the specify block.
 """
 from __future__ import annotations
@@ -19,6 +23,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from elkeep.cells.description import Domino
 from elkeep.files import write_text_atomic
 from elkeep.views.liberty import Group, LibertyError, read
 
@@ -118,7 +123,9 @@ _EDGE = {
     ("combinational_fall", "positive_unate"): "negedge",
     ("combinational_fall", "negative_unate"): "posedge",
 }
-_CONSTRAINTS = re.compile(r"setup|hold|recovery|removal|skew|min_pulse|nochange|non_seq")
+# timing_type values that constrain and carry no delay (Liberty's constraint arc types)
+_CONSTRAINTS = re.compile(r"setup|hold|recovery|removal|skew|min_pulse|minimum_period|nochange|"
+                          r"non_seq|clock_tree_path")
 
 
 def cell_paths(library: Group, cell: Group, slew_ns: float, load_pf: float) -> list[SpecifyPath]:
@@ -136,7 +143,8 @@ def cell_paths(library: Group, cell: Group, slew_ns: float, load_pf: float) -> l
                 if table is not None:
                     delays[kind] = table_value(library, table, slew_ns, load_pf)
             if not delays:
-                raise LibertyError(f"Liberty: {cell.args[0]}/{pin.args[0]} arc {timing_type} has no cell_rise/cell_fall")
+                raise LibertyError(f"Liberty: {cell.args[0]}/{pin.args[0]} arc {timing_type} "
+                                   "has no cell_rise/cell_fall")
             for related in str(timing.attributes.get("related_pin", "")).split():
                 if timing_type == "combinational":
                     edge = ""
@@ -159,50 +167,57 @@ def cell_paths(library: Group, cell: Group, slew_ns: float, load_pf: float) -> l
     return paths
 
 
-@dataclass
-class CellModel:
-    """What the Verilog of one cell needs besides its arcs."""
-    inputs: list[str]
-    outputs: list[str]
-    body: list[str]           # behavioural statements
-    comment: str
+def cell_description(name: str) -> Domino:
+    """The description of a Liberty cell; a cell without one is an error that names it."""
+    from elkeep.cells import descriptions
+    cells = descriptions()
+    if name not in cells:
+        raise LibertyError(f"Liberty cell {name} has no description in elkeep.cells "
+                           f"(described: {', '.join(sorted(cells)) or 'none'}): no behavioural model for it")
+    return cells[name]
 
 
-# Behaviour written by hand (the Liberty function of a domino gate is only its logic).
-CELL_MODELS = {
-    "ek_dand2_r4": CellModel(
-        inputs=["A", "B", "CLK"], outputs=["Y"],
-        body=["and g_eval (Y, CLK, A, B);"],
-        comment=("footed domino AND2: Y = CLK & A & B; Y = 0 while CLK = 0 (precharge).\n"
-                 "While CLK = 1 the inputs may rise but not fall (domino); A is the topmost input."),
-    ),
-}
+def model_comment(cell: Domino) -> list[str]:
+    """The module's comment lines, from the description."""
+    lines = [f"{cell.name}: footed domino, {cell.output} = {cell.verilog_expression}; "
+             f"{cell.output} = 0 while {cell.clock} = 0 (precharge).",
+             f"While {cell.clock} = 1 the inputs may rise but not fall (domino); "
+             f"topmost input(s): {', '.join(cell.topmost)}."]
+    if cell.notes:
+        lines.append(cell.notes)
+    return lines
 
 
 def _ns(value: float) -> str:
     return f"{value:.4f}"
 
 
-def module_text(library: Group, cell: Group, slew_ns: float, load_pf: float) -> str:
+def module_text(library: Group, cell: Group, slew_ns: float, load_pf: float,
+                description: Domino | None = None) -> str:
+    """One cell's module; `description` defaults to the cell's in elkeep.cells."""
     name = cell.args[0]
-    if name not in CELL_MODELS:
-        raise LibertyError(f"no behavioural model for cell {name} in elkeep.views.verilog.CELL_MODELS")
-    model = CELL_MODELS[name]
+    model = description or cell_description(name)
+    if model.name != name:
+        raise LibertyError(f"Liberty cell {name} given the description of {model.name}")
     liberty_pins = {pin.args[0] for pin in cell.find("pin")}
-    missing = [pin for pin in model.inputs + model.outputs if pin not in liberty_pins]
+    ports = list(model.inputs) + [model.output]     # the schematic's order, no supplies
+    missing = [pin for pin in ports if pin not in liberty_pins]
     if missing:
-        raise LibertyError(f"Liberty cell {name} lacks pin(s) {', '.join(missing)}")
+        raise LibertyError(f"Liberty cell {name} lacks pin(s) {', '.join(missing)} of its description")
     paths = cell_paths(library, cell, slew_ns, load_pf)
     if not paths:
         raise LibertyError(f"Liberty cell {name} has no delay arcs")
-    ports = model.inputs + model.outputs  # the schematic's order
+    stray = sorted({path.source for path in paths} - set(model.inputs))
+    if stray:
+        raise LibertyError(f"Liberty cell {name} has arcs from {', '.join(stray)}, not an input "
+                           "of its description")
     lines = ["`celldefine"]
-    lines += [f"// {line}" for line in model.comment.splitlines()]
+    lines += [f"// {line}" for line in model_comment(model)]
     lines += [f"module {name} ({', '.join(ports)});",
-              f"  output {', '.join(model.outputs)};",
-              f"  input {', '.join(model.inputs)};", ""]
-    lines += [f"  {statement}" for statement in model.body]
-    lines += ["", "  specify"]
+              f"  output {model.output};",
+              f"  input {', '.join(model.inputs)};", "",
+              f"  assign {model.output} = {model.verilog_expression};",
+              "", "  specify"]
     for path in paths:
         for kind, value in sorted(path.delays.items(), key=lambda item: item[0] != "rise"):
             lines.append(f"    specparam t_{path.arc}_{kind} = {_ns(value)};")
@@ -225,20 +240,29 @@ def module_text(library: Group, cell: Group, slew_ns: float, load_pf: float) -> 
 
 
 def verilog_text(lib_paths: list[Path], slew_ns: float = SPECIFY_SLEW_NS,
-                 load_pf: float = SPECIFY_LOAD_PF) -> str:
-    """Verilog of every cell of the Liberty file(s) (cells sorted by name)."""
+                 load_pf: float = SPECIFY_LOAD_PF, cells: dict[str, Domino] | None = None) -> str:
+    """Verilog of every cell of the Liberty file(s) (cells sorted by name). `cells` gives
+    the descriptions by name (default: elkeep.cells.descriptions())."""
     modules = {}
     sources = []
     for lib_path in lib_paths:
         library = read(Path(lib_path))
         sources.append(f"{Path(lib_path).name} (library {library.args[0]})")
         for cell in library.find("cell"):
-            if cell.args[0] in modules:
-                raise LibertyError(f"cell {cell.args[0]} is in more than one Liberty file")
-            modules[cell.args[0]] = module_text(library, cell, slew_ns, load_pf)
+            name = cell.args[0]
+            if name in modules:
+                raise LibertyError(f"cell {name} is in more than one Liberty file")
+            if cells is not None and name not in cells:
+                raise LibertyError(f"Liberty cell {name} has no description among "
+                                   f"{', '.join(sorted(cells)) or 'none'}: no behavioural model for it")
+            modules[name] = module_text(library, cell, slew_ns, load_pf,
+                                        None if cells is None else cells[name])
+    if not modules:
+        raise LibertyError(f"no cell in {', '.join(str(p) for p in lib_paths)}")
     header = [
         "// Elkeep cell models, written by elkeep.views.verilog. Do not edit.",
-        f"// Specify delays (ns) are the Liberty tables of {', '.join(sources)}",
+        "// Behaviour from each cell's description (elkeep.cells); specify delays (ns) are",
+        f"// the Liberty tables of {', '.join(sources)}",
         f"// read at input slew {slew_ns} ns and output load {load_pf} pF.",
         "// Simulate with Icarus `iverilog -gspecify` to apply them.",
         "`timescale 1ns/1ps",
@@ -248,9 +272,9 @@ def verilog_text(lib_paths: list[Path], slew_ns: float = SPECIFY_SLEW_NS,
 
 
 def write_verilog(lib_paths: list[Path], out: Path, slew_ns: float = SPECIFY_SLEW_NS,
-                  load_pf: float = SPECIFY_LOAD_PF) -> Path:
+                  load_pf: float = SPECIFY_LOAD_PF, cells: dict[str, Domino] | None = None) -> Path:
     out = Path(out)
-    text = verilog_text([Path(p) for p in lib_paths], slew_ns, load_pf)
+    text = verilog_text([Path(p) for p in lib_paths], slew_ns, load_pf, cells)
     return write_text_atomic(out, text)
 
 
@@ -268,7 +292,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         write_verilog(args.lib, args.out)
-    except LibertyError as error:
+    except (LibertyError, FileNotFoundError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
