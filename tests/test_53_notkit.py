@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from elkeep import cells, tech
+from elkeep import tech
 from elkeep.signoff import notkit
 
 from conftest import CELLS

@@ -13,7 +13,7 @@ module-level CELLS) plus its hand schematic schematics/<name>.cdl.
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 

@@ -1,21 +1,8 @@
 """What every footed domino gate's layout shares: the drawing canvas, the heights of the
-rows, contacts and routing levels (all from the kit's rules by name), pin pads and the
-closing steps (frame, rails, labels).
-
-A gate's class (dand2.py, dor8.py) reads as its named steps: place devices, route the
-evaluation network, route the dynamic node, route the output, route the clock, pins,
-frame. Coordinates are integers in database units (1 nm).
-
-Heights of a gate, bottom to top (every one derived from a rule):
-    VSS rail and p+ tie             frame
-    NMOS row                        bottom at frame.nmos_bottom(), as tall as the widest finger
-      N-low contacts                Cnt.c above the row's bottom: sources to VSS, lines
-      N-high contacts               M1.b under the gate pads' Metal1: lines along the row
-    gate pads of the NMOS (G1)      Cont on GatPoly Cnt.e above the NMOS Activ
-    routing levels in the band      M1.b apart (the gate decides what runs where)
-    gate pads of the PMOS (G3)      Cnt.e under the PMOS Activ
-    PMOS row                        top at frame.pmos_top()
-    VDD rail and n+ tie             frame
+NMOS row and its contact levels (from the kit's rules by name), pin pads, the shared upper
+half of the gate (DominoLayout) and the closing steps (frame, rails, labels). A gate's
+class (dand2.py, dor8.py) adds its evaluation network. Coordinates are integers in
+database units (1 nm).
 """
 from __future__ import annotations
 
@@ -25,7 +12,7 @@ import klayout.db as db
 
 from elkeep import tech
 from elkeep.cells import frame
-from elkeep.pcells.geometry import Gate, LayoutRuleError, Region, draw_strip, grid
+from elkeep.pcells.geometry import Gate, LayoutRuleError, Region, draw_strip
 from elkeep.tech import rule_dbu, um
 
 
@@ -111,11 +98,10 @@ def pin_pad() -> tuple[int, int]:
 
 
 def site_width(cells_right: int) -> int:
-    """The narrowest multiple of CoreSite that holds `cells_right` dbu, Act.b / 2 spare
-    at the right edge (the left margin is the caller's)."""
+    """The narrowest multiple of CoreSite that holds `cells_right` dbu and the right
+    margin (the left one is the caller's)."""
     site = um(tech.SITE_WIDTH)
-    need = cells_right + (r("Act.b") + 1) // 2
-    return -(-need // site) * site
+    return -(-(cells_right + margin()) // site) * site
 
 
 def margin() -> int:

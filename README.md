@@ -66,6 +66,36 @@ VSS [CLK] n2`), joining A's and B's fingers in nested poly bridges; the OR8 runs
 (`X [A] DYN [A] X [B] ...`) and its foot in one strip, DYN and X on the row's two contact
 levels. Metal1 and poly only; every pin holds a Via1.
 
+## Using a domino cell: the input discipline
+
+A domino gate precharges while `CLK = 0` (`Y = 0`) and evaluates while `CLK = 1`: during
+the evaluation its data inputs may rise but must not fall. The Liberty constrains every
+data pin against CLK (`non_seq_*` checks, tables by pin slew and clock slew):
+
+| check | what it asks | what goes wrong otherwise |
+|---|---|---|
+| `non_seq_setup_rising` | an input falls (to 0) before CLK rises | the stack discharges DYN: Y rises wrongly |
+| `non_seq_hold_rising` | an input at 1 stays until Y has reached 90 % VDD | Y stops short of full swing |
+| `non_seq_setup_falling` | an input rising during the evaluation (a cascaded domino input) does so early enough for Y to reach 90 % VDD before CLK falls | a runt pulse on Y |
+| `non_seq_hold_falling` | an input rising after CLK falls does so late enough to leave Y under 10 % VDD | a glitch on Y |
+
+CLK carries `min_pulse_width`: high long enough for the evaluation to reach full swing,
+low long enough for the precharge. Every domino cell is `dont_use` with its own
+`cell_footprint`: synthesis never maps static logic onto it; instantiate it. A flop
+that captures Y samples before CLK falls (the end of the evaluation) and holds past the
+precharge delay (`falling_edge` arc). `flow/` shows the constraints in a routed block.
+
+## Speed against the kit's static gates
+
+Each cell's description names the kit cells it replaces (`reference`) and its targets:
+our rising delays over the reference's rising delay from its input A, at the kit's index
+points p0 (18.6 ps, 1.0 fF), p1 (96.6 ps, 23.4 fF) and p3 (329.4 ps, 64.8 fF), typ and
+slow, on the extracted netlist; the kit's gates on the kit's own (pre-layout) netlists.
+The evaluation is CLK->Y with the data at the description's `evaluation_state` (the
+slowest: for the OR8 one input at 1), the data arcs each pin rising during the
+evaluation. `reports/<cell>.md` prints every ratio with its target and every input path
+of the reference; a target not met is a row of `UNMET.md` (a test keeps the two equal).
+
 ## Where things live
 
 | folder | what |
