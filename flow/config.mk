@@ -1,15 +1,19 @@
-# OpenROAD-flow-scripts design: eight ek_dand2_r4 slices between kit flops (issue 2, step 10).
-# Run through `python -m elkeep.flow.block run`, which sets WORK_HOME under build/flow/.
+# OpenROAD-flow-scripts design: every Elkeep domino cell, eight times, between kit flops
+# (issue 5, deliverable 6). Run through `python -m elkeep.flow.block run`, which sets
+# WORK_HOME under build/flow/, the views below and ELKEEP_CELLS (the cells, from their
+# descriptions; flow/elkeep_cells.tcl reads it).
 export DESIGN_NAME     = elkeep_block
 export DESIGN_NICKNAME = elkeep_block
 export PLATFORM        = ihp-sg13g2
 
 ELKEEP_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 ELKEEP_ROOT := $(abspath $(ELKEEP_FLOW)/..)
+# for constraint.sdc, which the flow reads from a copy in its results folder
+export ELKEEP_FLOW_DIR := $(ELKEEP_FLOW)
 
-# Our cell's views. The runner overrides these (one place) to run against a stand-in.
+# Our cells' views. The runner overrides these (one place) to run against a stand-in.
 ELKEEP_LEF      ?= $(ELKEEP_ROOT)/lef/elkeep.lef
-ELKEEP_GDS      ?= $(ELKEEP_ROOT)/build/gds/ek_dand2_r4.gds
+ELKEEP_GDS      ?= $(foreach cell,$(ELKEEP_CELLS),$(ELKEEP_ROOT)/build/gds/$(cell).gds)
 ELKEEP_TYP_LIB  ?= $(ELKEEP_ROOT)/lib/elkeep_typ_1p20V_25C.lib
 ELKEEP_SLOW_LIB ?= $(ELKEEP_ROOT)/lib/elkeep_slow_1p08V_125C.lib
 
@@ -26,9 +30,10 @@ export SDC_FILE      = $(ELKEEP_FLOW)/constraint.sdc
 export PRE_FLOORPLAN_TCL = $(ELKEEP_FLOW)/dont_touch.tcl
 export PRE_CTS_TCL       = $(ELKEEP_FLOW)/cts_clock_pins.tcl
 
-# The platform's power ring wants a core of about 55 um or more, about 18 um inside the die.
-export DIE_AREA  = 0 0 100.8 100.8
-export CORE_AREA = 18.24 18.9 82.56 81.9
+# About 2300 um2 of cells (31 flops, 16 domino gates): a core of 84 um square keeps the
+# utilization near a third. The platform's power ring wants about 18 um around the core.
+export DIE_AREA  = 0 0 120.96 120.96
+export CORE_AREA = 18.24 18.9 102.72 102.06
 export PLACE_DENSITY = 0.50
 
 # Fill cells only: the kit decaps next to our cells break M1.b.

@@ -2,13 +2,19 @@
 # Domino constraints (the checks themselves come from the cells' Liberty):
 #  - evaluate phase = clk high (1.0 ns): CLK->Y rising_edge + capture flop setup must fit
 #    before clk falls, where the y flops (on clk_n) sample;
-#  - a/b are launched on clk falling (flops on clk_n), so they change only in precharge:
-#    non_seq_setup_rising (stable before clk rises) and non_seq_hold_falling (held past
-#    clk falling) on the gate's A/B pins are both timed (OpenSTA needs help placing
-#    their clock edges: see the end of this file);
+#  - the gates' data inputs are launched on clk falling (flops on clk_n), so they change
+#    only in precharge. The Liberty's checks on each data pin against CLK are timed at
+#    the edges around that launch: setup at CLK rising (the next evaluation, T) and at
+#    CLK falling (its end, 3T/2), hold at CLK falling (the launching edge, T/2) and at
+#    CLK rising (the evaluation before, 0). OpenSTA places sequential checks
+#    (setup_/hold_*) there itself; non_seq_* checks need help (end of this file);
 #  - precharge phase = clk low (1.0 ns): CLK->Y falling_edge races the capture flop's
 #    hold at the same edge: a hold check, repaired and signed off like any other.
 current_design elkeep_block
+# elkeep_data_pins, elkeep_nonseq_data_pins (our cells from ELKEEP_CELLS and the Liberty).
+# The flow reads a copy of this file from its results folder: flow/ comes from the
+# environment (config.mk exports ELKEEP_FLOW_DIR).
+source [file join $::env(ELKEEP_FLOW_DIR) elkeep_cells.tcl]
 
 set clk_period 2.0
 set clk_io_pct 0.2
@@ -24,12 +30,17 @@ set_output_delay [expr $clk_period * $clk_io_pct] -clock clk -clock_fall [all_ou
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $non_clock_inputs
 set_load 0.005 [all_outputs]
 
-# OpenSTA 3.1 gives non_seq checks no cycle accounting (required edge = time 0; fixed
-# upstream in parallaxsw/OpenSTA PR #462). The a/b data launch on clk falling (T/2), so:
-#  - non_seq_setup_rising belongs to the next rising edge (T): -setup 2 puts it there;
-#  - non_seq_hold_falling belongs to the launching falling edge (T/2); -hold 1 keeps
-#    OpenSTA's edge at 0 and the runner's sign-off adds the missing T/2
-#    (src/elkeep/flow/block.py, signoff_sta.tcl), so hold is never signed off early.
-set domino_data_pins [get_pins -of_objects [get_cells -filter "ref_name == ek_dand2_r4" *] -filter "direction == input && name != CLK"]
-set_multicycle_path -setup 2 -to $domino_data_pins
-set_multicycle_path -hold 1 -to $domino_data_pins
+# OpenSTA gives non_seq checks no cycle accounting: every one is timed against the clock
+# edge of time 0 (fixed upstream in parallaxsw/OpenSTA PR #462). For data pins whose
+# Liberty checks are non_seq_* (data launched on clk falling, T/2):
+#  - -setup 2 moves the setups to T: right for non_seq_setup_rising, half a period
+#    early (pessimistic) for non_seq_setup_falling;
+#  - -hold 1 keeps the holds at 0: half a period early for non_seq_hold_falling.
+# The sign-off (signoff_sta.tcl) finds the edge OpenSTA used for every check and moves
+# it to the right one, so no non_seq hold is signed off early.
+# Pins with sequential checks get no multicycle: OpenSTA's own edges are right there.
+set domino_nonseq_pins [elkeep_nonseq_data_pins]
+if { [llength $domino_nonseq_pins] > 0 } {
+  set_multicycle_path -setup 2 -to $domino_nonseq_pins
+  set_multicycle_path -hold 1 -to $domino_nonseq_pins
+}

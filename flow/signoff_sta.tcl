@@ -1,16 +1,27 @@
 # Sign-off STA of the routed block at every corner, run by src/elkeep/flow/block.py:
 #   openroad -no_init -exit signoff_sta.tcl   with the environment
 #   ELKEEP_ODB, ELKEEP_SPEF, ELKEEP_SDC, ELKEEP_CORNERS ("typ slow"),
-#   ELKEEP_LIBS_<corner> (Liberty files of that corner).
-# Prints one line per corner:
-#   ELKEEP_STA corner setup hold n_nonseq_setup n_nonseq_hold nonseq_setup nonseq_hold
-# (ns: worst slack over all endpoints, then the count and worst slack of the non_seq
-# checks at our gates' data pins).
+#   ELKEEP_LIBS_<corner> (Liberty files of that corner), ELKEEP_CELLS (elkeep_cells.tcl).
+# Prints, per corner (ns):
+#   ELKEEP_WORST corner setup hold          worst slack over every endpoint that is not a
+#                                           domino data pin
+#   ELKEEP_CHECK corner pin kind edge non_seq slack
+#                                           one line per timed check at a domino data pin:
+#                                           kind setup/hold, edge rise/fall of CLK,
+#                                           non_seq 1 for a non_seq_* check
+#   ELKEEP_MPW corner pin side slack        every min_pulse_width check (high/low)
+# then, over every corner, the design-rule violations (max slew, max capacitance, max
+# fanout: one register bit feeds several gates)
+#   ELKEEP_DRV slew capacitance fanout
+# and ELKEEP_STA_DONE at the end. The runner compares the checks with the Liberty's.
 #
-# Non-sequential checks: OpenSTA 3.1 times them against clock time 0 (no cycle accounting,
-# see constraint.sdc). The SDC moves the setup to the next rising edge; here we find the
-# edge OpenSTA used for each non_seq hold and move it to the falling edge that launched
-# the data (T/2), which is where the fixed OpenSTA puts it. Anything else is an error.
+# Edges. The block launches every domino input on clk falling (T/2, elkeep_block.v), so
+# each check belongs to one edge: setup at CLK rise -> T (the evaluation it feeds), setup
+# at CLK fall -> 3T/2 (that evaluation's end), hold at CLK fall -> T/2 (the launching
+# edge), hold at CLK rise -> 0 (the evaluation before). For every check we find the edge
+# OpenSTA used. A sequential check on another edge is an error. A non_seq check (OpenSTA
+# gives those no cycle accounting, see constraint.sdc) is moved to its edge, which is
+# where a fixed OpenSTA puts it; so no non_seq hold is signed off early.
 read_db $::env(ELKEEP_ODB)
 set corners $::env(ELKEEP_CORNERS)
 define_corners {*}$corners
@@ -24,12 +35,30 @@ set_propagated_clock [all_clocks]
 foreach corner $corners {
   read_spef -corner $corner $::env(ELKEEP_SPEF)
 }
+source [file join [file dirname [info script]] elkeep_cells.tcl]
 
 set clk [get_clocks clk]
 set period [get_property $clk period]
 set half [expr {$period / 2.0}]
+set launch $half
 # OpenSTA reports seconds through the path-end methods.
 proc ns { seconds } { return [expr {$seconds * 1e9}] }
+
+# The edge (ns) a check belongs to, for data launched at $launch.
+proc expected_edge { kind clock_edge } {
+  global period launch
+  if { $kind == "setup" } {
+    # the first edge of that sense after the launch
+    set edge [expr {$clock_edge == "rise" ? $period : $period / 2.0}]
+    while { $edge <= $launch + 1e-6 } { set edge [expr {$edge + $period}] }
+  } else {
+    # the last edge of that sense at or before the launch
+    set edge [expr {$clock_edge == "rise" ? 0.0 : $period / 2.0}]
+    while { $edge > $launch + 1e-6 } { set edge [expr {$edge - $period}] }
+    while { $edge + $period <= $launch + 1e-6 } { set edge [expr {$edge + $period}] }
+  }
+  return $edge
+}
 
 # The clock edge (ns) a check was timed against, rounded to the half period.
 proc applied_edge { path_end kind } {
@@ -45,44 +74,82 @@ proc applied_edge { path_end kind } {
   return [expr {round($edge / $half) * $half}]
 }
 
+set data_pins [elkeep_data_pins]
+if { [llength $data_pins] == 0 } {
+  error "elkeep: no domino data pins in the block (ELKEEP_CELLS: $::env(ELKEEP_CELLS))"
+}
+foreach pin $data_pins {
+  set is_data([get_full_name $pin]) 1
+}
+
 foreach corner $corners {
+  # Every endpoint but the domino data pins.
   set worst(setup) 1e30
   set worst(hold) 1e30
-  set nonseq(setup) 0
-  set nonseq(hold) 0
-  set worst_nonseq(setup) 1e30
-  set worst_nonseq(hold) 1e30
   foreach {kind min_max} {setup max hold min} {
-    set ends [find_timing_paths -path_delay $min_max -corner $corner \
-                -group_path_count 100000 -endpoint_path_count 1]
-    foreach path_end $ends {
-      set slack [ns [$path_end slack]]
-      set role [$path_end check_role]
-      if { [string match "non-sequential*" $role] } {
-        incr nonseq($kind)
-        set edge [applied_edge $path_end $kind]
-        if { $kind == "setup" } {
-          # Next rising edge after the data launch at T/2.
-          if { abs($edge - $period) > 1e-6 } {
-            error "elkeep: non_seq setup timed against $edge ns, expected $period ns\
-                   (did OpenSTA gain cycle accounting? then drop the multicycle in constraint.sdc)"
-          }
-        } else {
-          if { abs($edge) < 1e-6 } {
-            set slack [expr {$slack - $half}]
-          } elseif { abs($edge - $half) > 1e-6 } {
-            error "elkeep: non_seq hold timed against $edge ns, expected 0 or $half ns"
-          }
-        }
-        if { $slack < $worst_nonseq($kind) } {
-          set worst_nonseq($kind) $slack
-        }
+    foreach path_end [find_timing_paths -path_delay $min_max -corner $corner \
+                        -group_path_count 1000000 -endpoint_path_count 1] {
+      if { [info exists is_data([get_full_name [$path_end pin]])] } {
+        continue
       }
+      set slack [ns [$path_end slack]]
       if { $slack < $worst($kind) } {
         set worst($kind) $slack
       }
     }
   }
-  puts [format "ELKEEP_STA %s %.4f %.4f %d %d %.4f %.4f" $corner $worst(setup) $worst(hold) \
-          $nonseq(setup) $nonseq(hold) $worst_nonseq(setup) $worst_nonseq(hold)]
+  puts [format "ELKEEP_WORST %s %.4f %.4f" $corner $worst(setup) $worst(hold)]
+
+  # Every check at every domino data pin: both data edges, every check arc.
+  foreach min_max {max min} {
+    foreach path_end [find_timing_paths -to $data_pins -path_delay $min_max -corner $corner \
+                        -group_path_count 1000000 -endpoint_path_count 1000] {
+      set role [$path_end check_role]
+      if { ![regexp {^(non-sequential )?(setup|hold)$} $role -> non_seq kind] } {
+        error "elkeep: unexpected check role '$role' at [get_full_name [$path_end pin]]"
+      }
+      set non_seq [expr {$non_seq != ""}]
+      set clock_edge [expr {[[$path_end target_clk_edge] transition] == "^" ? "rise" : "fall"}]
+      set slack [ns [$path_end slack]]
+      set edge [applied_edge $path_end $kind]
+      set expected [expected_edge $kind $clock_edge]
+      if { abs($edge - $expected) > 1e-6 } {
+        if { !$non_seq } {
+          error "elkeep: $kind check at [get_full_name [$path_end pin]] (CLK $clock_edge) timed\
+                 against $edge ns, expected $expected ns"
+        }
+        # later setup edge: more time; later hold edge: less
+        set shift [expr {$expected - $edge}]
+        set slack [expr {$kind == "setup" ? $slack + $shift : $slack - $shift}]
+      }
+      puts [format "ELKEEP_CHECK %s %s %s %s %d %.4f" $corner [get_full_name [$path_end pin]] \
+              $kind $clock_edge $non_seq $slack]
+    }
+  }
+
+  # Minimum pulse widths (every clock pin; the runner counts ours).
+  sta::redirect_string_begin
+  report_check_types -min_pulse_width -corner $corner -max_count 1000000 -digits 4
+  set text [sta::redirect_string_end]
+  foreach line [split $text "\n"] {
+    if { [regexp {^(\S+) \((high|low)\)\s+\S+\s+\S+\s+(\S+)} $line -> pin side slack] } {
+      puts [format "ELKEEP_MPW %s %s %s %.4f" $corner $pin $side $slack]
+    }
+  }
 }
+# (the report, not sta::max_fanout_violation_count, which crashes when called first)
+sta::redirect_string_begin
+report_check_types -max_slew -max_capacitance -max_fanout -violators -max_count 1000000
+set text [sta::redirect_string_end]
+array set violations {slew 0 capacitance 0 fanout 0}
+set section ""
+foreach line [split $text "\n"] {
+  if { [regexp {^max (slew|capacitance|fanout)$} $line -> section] } {
+    continue
+  }
+  if { $section != "" && [string match "*(VIOLATED)*" $line] } {
+    incr violations($section)
+  }
+}
+puts "ELKEEP_DRV $violations(slew) $violations(capacitance) $violations(fanout)"
+puts "ELKEEP_STA_DONE"

@@ -1,30 +1,36 @@
-"""Routed block (issue 2, step 10): eight ek_dand2_r4 slices between kit flops through
-OpenROAD-flow-scripts, signed off by OpenSTA (both corners), the kit DRC and the kit LVS.
+"""Routed block (issue 5, deliverable 6): every domino cell of the library at least eight
+times between kit flops, through OpenROAD-flow-scripts, signed off by OpenSTA (both
+corners, every check the Liberty puts on a domino data pin timed), the kit DRC and the
+kit LVS. Cells come from the descriptions (conftest CELLS); none is named here.
 
-The flow runs once per session (about 2 minutes on 2 cores); the damage tests reuse its
-results and prove each check fails on its damage.
+The flow runs once per module (about 2.5 minutes on 2 cores) on the project's views
+(lef/, lib/, the schematics, the GDS drawn now); the damage tests reuse its results and
+prove each check fails on its damage, with a case just inside each limit that passes.
 """
 from __future__ import annotations
 
 import os
 import re
-import shutil
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from conftest import CELLS
 from elkeep import tech
+from elkeep.cells import build_gds, description
 from elkeep.flow import block
 
 RUN_DIR = block.REPO / "build" / "flow" / "test_block"
 
 
 @pytest.fixture(scope="module")
-def views(dand2_gds: Path) -> block.CellViews:
-    views = block.project_views()
-    assert views.gds.resolve() == dand2_gds.resolve()
-    return views
+def views() -> block.CellViews:
+    """The project's views, with every cell's GDS drawn now into the run folder."""
+    gds_dir = RUN_DIR / "gds"
+    for name in CELLS:
+        build_gds(name, gds_dir)
+    return block.project_views(gds_dir=gds_dir)
 
 
 @pytest.fixture(scope="module")
@@ -38,15 +44,68 @@ def results_dir(result: block.BlockResult) -> Path:
     return block.results_dir(RUN_DIR.resolve())
 
 
+def test_verilog_has_every_cell_between_flops() -> None:
+    text = block.VERILOG.read_text()
+    assert text == block.block_verilog(), "flow/elkeep_block.v is stale: python -m elkeep.flow.block verilog"
+    cells = [description(name) for name in CELLS]
+    bits = block.window_bits(cells)
+    offsets = block.window_offsets(cells)
+    assert len(re.findall(rf"^\s*{block.KIT_FLOP} r_reg_\d+ ", text, re.M)) == bits
+    for cell in cells:
+        gates = re.findall(rf"^\s*{cell.name} (\S+) \((.*)\);$", text, re.M)
+        assert len(gates) == block.COPIES
+        for k, (instance, pins) in enumerate(gates):
+            # gate k reads n consecutive register bits (around the register), its Y goes to a flop
+            bits_read = [(offsets[cell.name] + k + i) % bits for i in range(len(cell.data_pins))]
+            assert instance == block.gate_name(cell.name, k)
+            assert pins == ", ".join([f".{pin}(r[{bit}])" for pin, bit in zip(cell.data_pins, bits_read)]
+                                     + [f".{cell.clock}(clk)", f".{cell.output}(y_d_{cell.name}[{k}])"])
+        assert len(re.findall(rf"^\s*{block.KIT_FLOP} y_reg_{cell.name}_\d+ \(.CLK\(clk_n\)", text, re.M)) \
+            == block.COPIES
+    # every register bit read, none by more gates than the kit's max_fanout
+    assert max(register_fanout(text).values()) <= block.kit_max_fanout()
+    assert set(register_fanout(text)) == set(range(bits))
+
+
+def register_fanout(verilog: str) -> dict[int, int]:
+    """Register bit -> gate pins it drives."""
+    fanout: dict[int, int] = {}
+    for bit in re.findall(r"\.[A-Z]\w*\(r\[(\d+)\]\)", verilog):
+        fanout[int(bit)] = fanout.get(int(bit), 0) + 1
+    return {bit: count - 1 for bit, count in fanout.items()}     # minus the flop's own Q
+
+
 def test_timing_met_at_both_corners(result: block.BlockResult) -> None:
     assert result.clock_period_ns == block.CLOCK_PERIOD_NS
     assert set(result.sta) == set(block.CORNERS)
-    for corner, slack in result.sta.items():
-        assert slack["setup"] >= 0, f"setup violated at {corner}: {slack}"
-        assert slack["hold"] >= 0, f"hold violated at {corner}: {slack}"
-        # The domino input checks (A and B of every gate) were timed, not lost.
-        assert slack["nonseq_setup_checks"] == 2 * result.cell_count, slack
-        assert slack["nonseq_hold_checks"] == 2 * result.cell_count, slack
+    for corner, timing in result.sta.items():
+        assert timing.setup >= 0, f"setup violated at {corner}: {timing}"
+        assert timing.hold >= 0, f"hold violated at {corner}: {timing}"
+        assert timing.mpw_slack is not None and timing.mpw_slack >= 0, timing
+        assert timing.met
+
+
+def test_every_liberty_check_is_timed(result: block.BlockResult, views: block.CellViews) -> None:
+    """Each check the Liberty defines on a data pin, on every instance, at every corner."""
+    for corner, timing in result.sta.items():
+        checks = block.liberty_checks(views.lib(corner))
+        assert timing.missing == [], f"{corner}: not timed: {timing.missing[:10]}"
+        expected: dict[str, int] = {}
+        for name in CELLS:
+            assert set(checks[name].pins) == set(description(name).data_pins)
+            for types in checks[name].pins.values():
+                for timing_type in types:
+                    expected[timing_type] = expected.get(timing_type, 0) + result.cell_count[name]
+        assert expected and timing.expected == expected, (corner, timing.expected, expected)
+        assert timing.checks == expected, (corner, timing.checks, expected)
+        assert set(timing.check_slack) == set(expected)
+        mpw = sum(len(checks[name].min_pulse_width) * result.cell_count[name] for name in CELLS)
+        assert timing.mpw_expected == mpw and timing.mpw_checks == mpw
+
+
+def test_design_rules_clean(result: block.BlockResult) -> None:
+    """No max slew, capacitance or fanout violation (the register bits feed several gates)."""
+    assert result.design_rules == {"max_slew": 0, "max_capacitance": 0, "max_fanout": 0}
 
 
 def test_drc_clean(result: block.BlockResult) -> None:
@@ -58,8 +117,10 @@ def test_lvs_match(result: block.BlockResult) -> None:
     assert result.lvs_problems == []
 
 
-def test_our_cells_in_final_netlist(result: block.BlockResult) -> None:
-    assert result.cell_count >= block.MIN_CELLS
+def test_every_cell_in_final_netlist(result: block.BlockResult) -> None:
+    assert set(result.cell_count) == set(CELLS)
+    for name, count in result.cell_count.items():
+        assert count >= block.MIN_CELLS, f"{name}: {count} instances"
 
 
 def test_summary_written(result: block.BlockResult) -> None:
@@ -69,24 +130,68 @@ def test_summary_written(result: block.BlockResult) -> None:
 
 # --- damage: each check must catch its damage ------------------------------------------
 
+def _damage_dir(name: str) -> Path:
+    path = RUN_DIR / "damage" / name
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
 def test_damage_short_clock_fails_setup(result: block.BlockResult, results_dir: Path,
-                                        views: block.CellViews) -> None:
+                                        views: block.CellViews, past: bool) -> None:
+    """Every setup path loses between half and all of a period cut (its capture edge is
+    half a period to one period after its launch), so a cut of twice the worst slack
+    (plus 10 ps) fails setup, and a cut of the worst slack (minus 10 ps) passes."""
+    worst = min(timing.setup for timing in result.sta.values())
+    cut = 2 * (worst + 0.01) if past else worst - 0.01
+    period = block.CLOCK_PERIOD_NS - cut
     sdc = (results_dir / "6_final.sdc").read_text()
-    fast = re.sub(r"-period \S+", f"-period {block.CLOCK_PERIOD_NS / 4}", sdc, count=1)
-    assert fast != sdc
-    damaged = RUN_DIR / "damage" / "fast_clock.sdc"
-    damaged.parent.mkdir(parents=True, exist_ok=True)
-    damaged.write_text(fast)
-    sta = block.signoff_sta(results_dir, views, RUN_DIR / "damage" / "fast_clock_sta.log", sdc=damaged)
-    assert min(corner["setup"] for corner in sta.values()) < 0
+    short = re.sub(r"-period \S+", f"-period {period:.4f}", sdc, count=1)
+    assert short != sdc
+    folder = _damage_dir(f"short_clock_{'past' if past else 'inside'}")
+    damaged = folder / "short_clock.sdc"
+    damaged.write_text(short)
+    sta = block.signoff_sta(results_dir, views, folder / "sta.log", sdc=damaged)
+    assert (min(timing.setup for timing in sta.corners.values()) < 0) == past, sta.corners
 
 
-def _add_to_nonseq_hold(liberty: str, extra_ns: float) -> str:
-    """Every value of every non_seq_hold_falling table, plus extra_ns."""
+@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
+def test_damage_lower_max_fanout(result: block.BlockResult, results_dir: Path, views: block.CellViews,
+                                 past: bool) -> None:
+    """A max_fanout just under the register's largest fanout fails; equal to it passes."""
+    fanout = max(register_fanout(block.VERILOG.read_text()).values())
+    limit = fanout - 1 if past else fanout
+    folder = _damage_dir(f"max_fanout_{limit}")
+    damaged = folder / "fanout.sdc"
+    damaged.write_text((results_dir / "6_final.sdc").read_text() + f"\nset_max_fanout {limit} [current_design]\n")
+    sta = block.signoff_sta(results_dir, views, folder / "sta.log", sdc=damaged)
+    assert (sta.design_rules["max_fanout"] > 0) == past, sta.design_rules
+    assert sta.met != past
+
+
+def test_damage_untimed_check_is_caught(result: block.BlockResult, results_dir: Path,
+                                        views: block.CellViews) -> None:
+    """A data pin whose checks OpenSTA drops (here by a false path) is reported, not passed."""
+    name = CELLS[0]
+    pin = f"{block.gate_name(name, 0)}/{description(name).data_pins[0]}"
+    folder = _damage_dir("untimed")
+    damaged = folder / "untimed.sdc"
+    damaged.write_text((results_dir / "6_final.sdc").read_text() + f"\nset_false_path -to [get_pins {{{pin}}}]\n")
+    sta = block.signoff_sta(results_dir, views, folder / "sta.log", sdc=damaged)
+    per_pin = block.liberty_checks(views.typ_lib)[name].pins[description(name).data_pins[0]]
+    for timing in sta.corners.values():
+        assert sorted(timing.missing) == sorted(f"{pin} {timing_type}" for timing_type in per_pin)
+        assert not timing.met
+
+
+def _add_to_checks(liberty: str, timing_type: re.Pattern, extra_ns: float) -> str:
+    """Every value of every check table whose timing_type matches, plus extra_ns."""
     group_starts = [m.start() for m in re.finditer(r"\btiming\s*\([^)]*\)\s*\{", liberty)]
     number = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")
     out, position = [], 0
-    for match in re.finditer(r"timing_type\s*:\s*\"?non_seq_hold_falling\"?\s*;", liberty):
+    for match in re.finditer(r"timing_type\s*:\s*\"?(\w+)\"?\s*;", liberty):
+        if not timing_type.fullmatch(match.group(1)):
+            continue
         start = max(s for s in group_starts if s < match.start())
         depth = 0
         for end in range(liberty.index("{", start), len(liberty)):
@@ -99,62 +204,180 @@ def _add_to_nonseq_hold(liberty: str, extra_ns: float) -> str:
                        liberty[start:end + 1])
         out += [liberty[position:start], group]
         position = end + 1
-    assert out, "no non_seq_hold_falling arc in the Liberty"
+    assert out, f"no {timing_type.pattern} check in the Liberty"
     return "".join(out) + liberty[position:]
+
+
+# the hold at the falling edge that launches the gates' inputs
+LAUNCH_HOLD = re.compile(r"(non_seq_)?hold_falling")
+
+
+def _late_hold_sta(views: block.CellViews, results_dir: Path, extra_ns: float, name: str) -> block.Timing:
+    folder = _damage_dir(name)
+    damaged = {}
+    for corner in block.CORNERS:
+        path = folder / views.lib(corner).name
+        path.write_text(_add_to_checks(views.lib(corner).read_text(), LAUNCH_HOLD, extra_ns))
+        damaged[corner] = path
+    return block.signoff_sta(results_dir, views.with_libs(damaged["typ"], damaged["slow"]), folder / "sta.log")
 
 
 def test_damage_late_domino_hold_is_caught(result: block.BlockResult, results_dir: Path,
                                            views: block.CellViews) -> None:
-    """A non_seq hold of 0.5 ns more at the gates' inputs violates hold at the falling edge
-    that launches a/b; OpenSTA alone times it half a period early and would pass it."""
-    folder = RUN_DIR / "damage" / "late_hold"
-    folder.mkdir(parents=True, exist_ok=True)
-    damaged = {}
+    """The hold at the launching (falling) edge, raised just past its worst slack, fails;
+    just inside, passes. (A non_seq hold is one OpenSTA alone would time half a period
+    early and pass: the sign-off moves it to its edge.)"""
+    slacks = [slack for timing in result.sta.values() for timing_type, slack in timing.check_slack.items()
+              if LAUNCH_HOLD.fullmatch(timing_type)]
+    assert slacks, "the Liberty has no hold check at the falling edge"
+    worst = min(slacks)
+    past = _late_hold_sta(views, results_dir, worst + 0.01, "late_hold_past")
+    assert min(timing.hold for timing in past.corners.values()) < 0
+    inside = _late_hold_sta(views, results_dir, worst - 0.01, "late_hold_inside")
+    assert all(timing.hold >= 0 for timing in inside.corners.values())
+    assert inside.met and not past.met
+
+
+def _retyped(liberty: str, non_seq: bool) -> str:
+    """Every setup/hold check of the Liberty as a non_seq_* check, or as a sequential one."""
+    return re.sub(r"(timing_type\s*:\s*)(non_seq_)?((?:setup|hold)_(?:rising|falling))",
+                  lambda m: m.group(1) + ("non_seq_" if non_seq else "") + m.group(3), liberty)
+
+
+def _without_command(sdc: str, command: str) -> str:
+    """An SDC text without any `command` (write_sdc continues long commands with a
+    backslash at the end of the line)."""
+    out, current = [], []
+    for line in sdc.splitlines(True):
+        current.append(line)
+        if line.rstrip("\n").endswith("\\"):
+            continue
+        if not "".join(current).lstrip().startswith(command):
+            out += current
+        current = []
+    return "".join(out + current)
+
+
+def test_non_seq_checks_are_timed_at_their_edges(result: block.BlockResult, results_dir: Path,
+                                                 views: block.CellViews) -> None:
+    """The same checks written as non_seq_* (which OpenSTA times against time 0, without
+    cycle accounting) or as sequential ones (which it places itself) sign off alike: the
+    sign-off moves each non_seq check to its edge. No multicycle in either run."""
+    folder = _damage_dir("non_seq")
+    sdc = folder / "no_multicycle.sdc"
+    sdc.write_text(_without_command((results_dir / "6_final.sdc").read_text(), "set_multicycle_path"))
+    runs = {}
+    for non_seq in (False, True):
+        libs = {}
+        for corner in block.CORNERS:
+            libs[corner] = folder / f"{'non_seq' if non_seq else 'seq'}_{views.lib(corner).name}"
+            libs[corner].write_text(_retyped(views.lib(corner).read_text(), non_seq))
+        runs[non_seq] = block.signoff_sta(results_dir, views.with_libs(libs["typ"], libs["slow"]),
+                                          folder / f"sta_{non_seq}.log", sdc=sdc)
     for corner in block.CORNERS:
-        path = folder / views.lib(corner).name
-        path.write_text(_add_to_nonseq_hold(views.lib(corner).read_text(), 0.5))
-        damaged[corner] = path
-    late = block.CellViews(views.lef, views.gds, damaged["typ"], damaged["slow"], views.cdl)
-    sta = block.signoff_sta(results_dir, late, folder / "sta.log")
-    assert min(corner["hold"] for corner in sta.values()) < 0
+        sequential, non_seq = runs[False].corners[corner], runs[True].corners[corner]
+        assert not sequential.missing and not non_seq.missing
+        assert sequential.check_slack and len(non_seq.check_slack) == len(sequential.check_slack)
+        for timing_type, slack in sequential.check_slack.items():
+            assert non_seq.check_slack[f"non_seq_{timing_type}"] == pytest.approx(slack, abs=2e-4)
+        assert (non_seq.setup, non_seq.hold) == pytest.approx((sequential.setup, sequential.hold), abs=2e-4)
+        # and both as the project's own Liberty signs off
+        own = result.sta[corner]
+        assert (own.setup, own.hold) == pytest.approx((sequential.setup, sequential.hold), abs=2e-4)
 
 
 def test_damage_narrow_metal_fails_drc(result: block.BlockResult, results_dir: Path) -> None:
+    """Two Metal1 strips beside the block in one run: one 10 nm under the minimum width
+    (caught), one at the minimum width (passes): exactly one M1.a violation."""
     layout = db.Layout()
     layout.read(str(results_dir / "6_final.gds"))
     top = layout.cell(block.DESIGN_NAME)
     metal1 = layout.layer(*tech.LAYERS["Metal1"])
-    width = tech.um(tech.rule("M1.a")) // 2   # half the minimum Metal1 width
-    top.shapes(metal1).insert(db.Box(tech.um(-5), tech.um(-5), tech.um(-5) + width, tech.um(-3)))
-    damaged = RUN_DIR / "damage" / "narrow_metal" / "6_final.gds"
-    damaged.parent.mkdir(parents=True, exist_ok=True)
+    minimum = tech.um(tech.rule("M1.a"))
+    for x, width in ((-5, minimum - tech.um(0.01)), (-10, minimum)):
+        top.shapes(metal1).insert(db.Box(tech.um(x), tech.um(-5), tech.um(x) + width, tech.um(-3)))
+    damaged = _damage_dir("narrow_metal") / "6_final.gds"
     layout.write(str(damaged))
-    assert "M1.a" in block.run_drc(damaged, block.DESIGN_NAME, damaged.parent / "drc").violations
+    assert block.run_drc(damaged, block.DESIGN_NAME, damaged.parent / "drc").violations == {"M1.a": 1}
 
 
-def test_damage_swapped_pins_fail_lvs(result: block.BlockResult, results_dir: Path) -> None:
+def _swap_nets(netlist: str, cell: str, first: str, second: str) -> str:
+    """The first instance of `cell` in a CDL with the nets on pins `first` and `second`
+    exchanged (pins in the description's schematic order)."""
+    lines = netlist.split("\n")
+    order = list(description(cell).pins)
+    for start, line in enumerate(lines):
+        if not line.startswith("X"):
+            continue
+        end = start + 1
+        while end < len(lines) and lines[end].startswith("+"):
+            end += 1
+        words = " ".join([lines[start]] + [l[1:] for l in lines[start + 1:end]]).split()
+        if words[-1] != cell:
+            continue
+        nets = words[1:-1]
+        assert len(nets) == len(order), words
+        i, j = order.index(first), order.index(second)
+        nets[i], nets[j] = nets[j], nets[i]
+        return "\n".join(lines[:start] + [" ".join([words[0], *nets, cell])] + lines[end:])
+    raise AssertionError(f"no {cell} instance in the block CDL")
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_damage_swapped_pins_fail_lvs(result: block.BlockResult, results_dir: Path, name: str) -> None:
+    """A data pin's net exchanged with the clock's on one instance of the cell."""
+    cell = description(name)
     netlist = (RUN_DIR / "lvs" / f"{block.DESIGN_NAME}.cdl").read_text()
-    # The first of our instances: pins A B CLK Y VDD VSS; exchange the nets on A and CLK.
-    match = re.search(rf"^(X\S+) (\S+) (\S+) (\S+) ((?:.|\n\+)*?{block.CELL})$", netlist, re.M)
-    assert match, "no ek_dand2_r4 instance in the block CDL"
-    swapped = f"{match.group(1)} {match.group(4)} {match.group(3)} {match.group(2)} {match.group(5)}"
-    damaged = RUN_DIR / "damage" / "swapped_pins" / "block.cdl"
-    damaged.parent.mkdir(parents=True, exist_ok=True)
-    damaged.write_text(netlist[:match.start()] + swapped + netlist[match.end():])
-    verdict = block.run_lvs(results_dir / "6_final.gds", damaged, block.DESIGN_NAME, damaged.parent / "lvs",
-                            deep=True)
+    swapped = _swap_nets(netlist, name, cell.data_pins[0], cell.clock)
+    assert swapped != netlist
+    folder = _damage_dir(f"swapped_pins_{name}")
+    damaged = folder / "block.cdl"
+    damaged.write_text(swapped)
+    verdict = block.run_lvs(results_dir / "6_final.gds", damaged, block.DESIGN_NAME, folder / "lvs", deep=True)
     assert not verdict.match, verdict.summary()
 
 
-def test_damage_missing_cells_are_counted(result: block.BlockResult, results_dir: Path, tmp_path: Path) -> None:
+@pytest.mark.parametrize("name", CELLS)
+def test_damage_missing_cells_are_counted(result: block.BlockResult, results_dir: Path, name: str,
+                                          tmp_path: Path) -> None:
     netlist = (results_dir / "6_final.v").read_text()
-    fewer = re.sub(rf"^(\s*){block.CELL}(\s)", r"\1sg13g2_and2_1\2", netlist, count=1, flags=re.M)
+    fewer = re.sub(rf"^(\s*){name}(\s)", r"\1sg13g2_and2_1\2", netlist, count=1, flags=re.M)
+    assert fewer != netlist
     damaged = tmp_path / "fewer.v"
     damaged.write_text(fewer)
-    assert block.count_cells(damaged) == result.cell_count - 1
+    counts = block.count_cells(damaged)
+    assert counts[name] == result.cell_count[name] - 1
+    assert all(counts[other] == result.cell_count[other] for other in CELLS if other != name)
 
+
+# --- bad input: a clear error that names the cause -------------------------------------
 
 def test_missing_view_is_named(tmp_path: Path) -> None:
     views = block.views_in(tmp_path)
     with pytest.raises(block.BlockError, match="elkeep.lef"):
         block.run_flow(views, tmp_path / "run", cores=1)
+
+
+def test_liberty_without_a_cell_is_named(views: block.CellViews, tmp_path: Path) -> None:
+    name = CELLS[-1]
+    text = views.typ_lib.read_text()
+    start = text.index(f"cell ({name})")
+    depth, end = 0, text.index("{", start)
+    for end in range(end, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            break
+    damaged = tmp_path / "fewer_cells.lib"
+    damaged.write_text(text[:start] + text[end + 1:])
+    with pytest.raises(block.BlockError, match=rf"no cell {name}"):
+        block.liberty_checks(damaged)
+
+
+def test_unknown_check_on_a_data_pin_is_named(views: block.CellViews, tmp_path: Path) -> None:
+    text = views.typ_lib.read_text()
+    damaged = tmp_path / "skew.lib"
+    changed = re.sub(r"timing_type\s*:\s*(non_seq_)?setup_rising\s*;", "timing_type : skew_rising;", text, count=1)
+    assert changed != text
+    damaged.write_text(changed)
+    with pytest.raises(block.BlockError, match="skew_rising"):
+        block.liberty_checks(damaged)

@@ -1,27 +1,46 @@
-"""The routed block (issue 2, step 10): eight ek_dand2_r4 slices between kit flops, placed
-and routed by OpenROAD-flow-scripts on ihp-sg13g2, then signed off:
+"""The routed block (issue 5, deliverable 6): every domino cell of the library
+(elkeep.cells.descriptions()) COPIES times between kit flops, placed and routed by
+OpenROAD-flow-scripts on ihp-sg13g2, then signed off:
 
-- OpenSTA setup and hold at every corner (typ, slow) on the final odb with its SPEF,
-  including the gates' non_seq checks (flow/signoff_sta.tcl);
+- OpenSTA setup and hold at every corner (typ, slow) on the final odb with its SPEF
+  (flow/signoff_sta.tcl). Every timing check the Liberty puts on a domino data pin is
+  counted here from the Liberty text, and each of them, on each instance, must come back
+  timed from OpenSTA at each corner (a check that is silently not timed is a failure);
+  so must the clock pins' min_pulse_width where the Liberty defines one. Every
+  min_pulse_width slack >= 0, and no max slew, capacitance or fanout violation;
 - the kit's KLayout DRC (`run_drc.py --no_density`, extra rules on) on the merged GDS;
 - the kit's KLayout LVS (`run_lvs.py --run_mode=deep`) of the merged GDS against
-  `write_cdl -include_fillers` + the kit CDL + our hand schematic; the verdict is read from
-  its log and .lvsdb (it exits 0 on a mismatch), port mismatches count;
+  `write_cdl -include_fillers` + the kit CDL + our hand schematics; the verdict is read
+  from its log and .lvsdb (it exits 0 on a mismatch), port mismatches count;
   both through elkeep.signoff's runners, as for the cells;
-- at least eight ek_dand2_r4 instances in the final netlist.
+- at least COPIES instances of every domino cell in the final netlist.
+
+No cell is named here. The block's Verilog (flow/elkeep_block.v, committed) is written
+from the descriptions by `python -m elkeep.flow.block verilog`: one register of kit flops
+clocked on the falling clock edge, read by COPIES gates of each cell, gate k of a cell
+with n data pins reading n consecutive bits from the cell's offset + k around the register
+(a sliding window, as a rotator's taps), each gate's Y captured by a kit flop. The
+register is as wide as the widest cell's windows need: the cells share it, so the block
+has no more flops than it needs; the offsets keep each bit's fanout within the kit's
+max_fanout. The gates and their input nets are dont_touch in the flow (no resizing, no
+buffering that would rewire a gate). The flow's Tcl hooks and the SDC find the domino
+instances through ELKEEP_CELLS, which the runner sets from the descriptions
+(flow/elkeep_cells.tcl is the one place that reads it).
 
 Design files live in flow/ (config.mk, elkeep_block.v, constraint.sdc, Tcl hooks).
 Everything generated goes under build/flow/.
 
     python -m elkeep.flow.block run [--views DIR] [--cores 2] [--run-dir build/flow/block]
+    python -m elkeep.flow.block verilog [--check]
 
-`--views DIR` runs against a stand-in (DIR holds elkeep.lef, ek_dand2_r4.gds,
-elkeep_typ_1p20V_25C.lib, elkeep_slow_1p08V_125C.lib, ek_dand2_r4.cdl); without it the
-project's own views are used.
+`--views DIR` runs against a stand-in (DIR holds elkeep.lef, <cell>.gds and <cell>.cdl of
+every cell, elkeep_typ_1p20V_25C.lib, elkeep_slow_1p08V_125C.lib); without it the
+project's own views are used (lef/, build/gds/, lib/, schematics/).
 """
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import json
 import os
 import re
@@ -29,64 +48,276 @@ import shutil
 import subprocess
 import sys
 import time
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
+from typing import Sequence
 
-from elkeep.files import write_text_atomic
 from elkeep import tech
+from elkeep.cells import description, descriptions
+from elkeep.cells.description import Domino
+from elkeep.files import write_text_atomic
 from elkeep.signoff.drc import run_drc
 from elkeep.signoff.lvs import run_lvs
+from elkeep.views import liberty
 
 REPO = Path(__file__).resolve().parents[3]
 FLOW_DIR = REPO / "flow"
+VERILOG = FLOW_DIR / "elkeep_block.v"
 DESIGN_NAME = "elkeep_block"
-CELL = "ek_dand2_r4"
-MIN_CELLS = 8
+COPIES = 8                  # instances of every domino cell (issue 5: at least eight)
+MIN_CELLS = COPIES
 CLOCK_PERIOD_NS = 2.0       # stated clock: 500 MHz (flow/constraint.sdc)
 CORNERS = ("typ", "slow")
 PLATFORM = "ihp-sg13g2"
 DEFAULT_RUN_DIR = REPO / "build" / "flow" / "block"
+# The kit cells around our gates (kit cells, instantiated, never copied).
+KIT_FLOP = "sg13g2_dfrbpq_1"          # D, RESET_B, CLK (rising edge), Q
+KIT_INVERTER = "sg13g2_inv_1"         # A, Y
+# Liberty timing checks between a data pin and the clock: (non_seq_)(setup|hold)_(rising|falling).
+CHECK_TYPE = re.compile(r"^(non_seq_)?(setup|hold)_(rising|falling)$")
+EDGE_WORD = {"rise": "rising", "fall": "falling"}     # OpenSTA's edge name -> Liberty's
 
 
 class BlockError(RuntimeError):
     """A step of the block flow could not run (missing input, tool failure)."""
 
 
+def domino_cells() -> list[Domino]:
+    """The cells the block instantiates: every described cell."""
+    return list(descriptions().values())
+
+
+# ---------------------------------------------------------------------------------------
+# Views
+
 @dataclass(frozen=True)
 class CellViews:
-    """Our cell's views as the flow reads them."""
+    """Our cells' views as the flow reads them (GDS and schematic per cell)."""
     lef: Path
-    gds: Path
+    gds: dict[str, Path]
     typ_lib: Path
     slow_lib: Path
-    cdl: Path
+    cdl: dict[str, Path]
+
+    def files(self) -> list[tuple[str, Path]]:
+        return ([("lef", self.lef)] + [(f"gds of {c}", p) for c, p in self.gds.items()]
+                + [("typ Liberty", self.typ_lib), ("slow Liberty", self.slow_lib)]
+                + [(f"schematic of {c}", p) for c, p in self.cdl.items()])
 
     def check(self) -> None:
-        missing = [f"{name} {path}" for name, path in asdict(self).items() if not Path(path).is_file()]
+        missing = [f"{what} {path}" for what, path in self.files() if not Path(path).is_file()]
         if missing:
-            raise BlockError("missing view(s) of " + CELL + ": " + ", ".join(missing)
+            raise BlockError("missing view(s): " + ", ".join(missing)
                              + " (build them with `make gds lef lib`, or pass --views)")
 
     def lib(self, corner: str) -> Path:
         return {"typ": self.typ_lib, "slow": self.slow_lib}[corner]
 
+    def with_libs(self, typ_lib: Path, slow_lib: Path) -> "CellViews":
+        return dataclasses.replace(self, typ_lib=Path(typ_lib), slow_lib=Path(slow_lib))
 
-def project_views(root: Path = REPO) -> CellViews:
-    corner_lib = {c: root / "lib" / f"elkeep_{tech.CORNERS[c]['lib']}.lib" for c in CORNERS}
+
+def lib_name(corner: str) -> str:
+    return f"elkeep_{tech.CORNERS[corner]['lib']}.lib"
+
+
+def project_views(root: Path = REPO, gds_dir: Path | None = None) -> CellViews:
+    """The project's views: lef/elkeep.lef, <gds_dir>/<cell>.gds (default build/gds, what
+    `make gds` writes), lib/, the hand schematics."""
+    gds_dir = Path(gds_dir) if gds_dir else root / "build" / "gds"
+    cells = domino_cells()
     return CellViews(lef=root / "lef" / "elkeep.lef",
-                     gds=root / "build" / "gds" / f"{CELL}.gds",
-                     typ_lib=corner_lib["typ"], slow_lib=corner_lib["slow"],
-                     cdl=root / "schematics" / f"{CELL}.cdl")
+                     gds={c.name: gds_dir / f"{c.name}.gds" for c in cells},
+                     typ_lib=root / "lib" / lib_name("typ"), slow_lib=root / "lib" / lib_name("slow"),
+                     cdl={c.name: root / "schematics" / f"{c.name}.cdl" for c in cells})
 
 
 def views_in(directory: Path) -> CellViews:
     """A stand-in set of views, all in one folder, under the project's file names."""
     directory = Path(directory).resolve()
-    return CellViews(lef=directory / "elkeep.lef", gds=directory / f"{CELL}.gds",
-                     typ_lib=directory / "elkeep_typ_1p20V_25C.lib",
-                     slow_lib=directory / "elkeep_slow_1p08V_125C.lib",
-                     cdl=directory / f"{CELL}.cdl")
+    cells = domino_cells()
+    return CellViews(lef=directory / "elkeep.lef",
+                     gds={c.name: directory / f"{c.name}.gds" for c in cells},
+                     typ_lib=directory / lib_name("typ"), slow_lib=directory / lib_name("slow"),
+                     cdl={c.name: directory / f"{c.name}.cdl" for c in cells})
 
+
+# ---------------------------------------------------------------------------------------
+# The checks the Liberty puts on the domino cells
+
+@dataclass(frozen=True)
+class CellChecks:
+    """One cell's timing checks in one Liberty: data pin -> timing types (against the
+    clock pin), and the clock pin's min_pulse_width sides ('high', 'low')."""
+    pins: dict[str, tuple[str, ...]]
+    min_pulse_width: tuple[str, ...]
+
+    @property
+    def count(self) -> int:
+        return sum(len(types) for types in self.pins.values())
+
+
+def _unquoted(value: str | None) -> str:
+    return (value or "").strip('"')
+
+
+def liberty_checks(path: Path, cells: Sequence[Domino] | None = None) -> dict[str, CellChecks]:
+    """Every cell's data-pin checks and clock min_pulse_width, read from the Liberty text.
+
+    Each described cell must be in the file, its clock pin must be `clock : true`, and
+    each of its data pins must carry at least one check against the clock."""
+    cells = list(cells) if cells is not None else domino_cells()
+    try:
+        library = liberty.read(path)
+    except (FileNotFoundError, liberty.LibertyError) as error:
+        raise BlockError(str(error)) from None
+    found: dict[str, CellChecks] = {}
+    for cell in cells:
+        groups = library.find("cell", cell.name)
+        if len(groups) != 1:
+            present = [g.args[0] for g in library.find("cell")]
+            raise BlockError(f"{path}: no cell {cell.name} (it has {present}); "
+                             "regenerate the Liberty (`make lib`)")
+        group = groups[0]
+        clock = group.find("pin", cell.clock)
+        if len(clock) != 1 or _unquoted(clock[0].attributes.get("clock")) != "true":
+            raise BlockError(f"{path}: {cell.name} pin {cell.clock} is not `clock : true`")
+        # rise_constraint / min_pulse_width_high: the high pulse; fall / low: the low one
+        sides = {side for side in ("high", "low") if f"min_pulse_width_{side}" in clock[0].attributes}
+        for timing in clock[0].find("timing"):
+            if _unquoted(timing.attributes.get("timing_type")) == "min_pulse_width":
+                sides |= {side for side, table in (("high", "rise_constraint"), ("low", "fall_constraint"))
+                          if timing.find(table)}
+        pins: dict[str, tuple[str, ...]] = {}
+        for pin in cell.data_pins:
+            pin_groups = group.find("pin", pin)
+            if len(pin_groups) != 1:
+                raise BlockError(f"{path}: {cell.name} has no pin {pin}")
+            types = []
+            for timing in pin_groups[0].find("timing"):
+                timing_type = _unquoted(timing.attributes.get("timing_type"))
+                if _unquoted(timing.attributes.get("related_pin")) != cell.clock:
+                    raise BlockError(f"{path}: {cell.name}/{pin} has a {timing_type} check against "
+                                     f"{timing.attributes.get('related_pin')}, not {cell.clock}")
+                if not CHECK_TYPE.match(timing_type):
+                    raise BlockError(f"{path}: {cell.name}/{pin}: timing_type {timing_type!r} is not "
+                                     "a setup or hold check the block signs off")
+                types.append(timing_type)
+            if not types:
+                raise BlockError(f"{path}: {cell.name}/{pin} carries no timing check against {cell.clock}")
+            if len(set(types)) != len(types):
+                raise BlockError(f"{path}: {cell.name}/{pin} repeats a check: {types}")
+            pins[pin] = tuple(sorted(types))
+        found[cell.name] = CellChecks(pins, tuple(sorted(sides)))
+    return found
+
+
+def check_key(timing_type: str) -> tuple[str, str]:
+    """'non_seq_setup_rising' -> ('setup', 'rise'): the kind and the clock edge as OpenSTA
+    reports them (signoff_sta.tcl prints the same)."""
+    match = CHECK_TYPE.match(timing_type)
+    if not match:
+        raise BlockError(f"not a setup or hold check: {timing_type}")
+    return match.group(2), {word: edge for edge, word in EDGE_WORD.items()}[match.group(3)]
+
+
+# ---------------------------------------------------------------------------------------
+# The block's Verilog
+
+def window_bits(cells: Sequence[Domino], copies: int = COPIES) -> int:
+    """Width of the shared register: the widest cell's gate k reads bits k..k+n-1, k < copies."""
+    return max(len(cell.data_pins) for cell in cells) + copies - 1
+
+
+def window_offsets(cells: Sequence[Domino], copies: int = COPIES) -> dict[str, int]:
+    """Where each cell's windows start on the register (which they read circularly, as a
+    rotator's taps would): the widest cell at bit 0, each further one where the register
+    bits' fanout stays lowest (then most even, then the lowest offset). The widest cell
+    alone gives the middle bit `copies` loads, the kit's max_fanout (8) for eight copies."""
+    bits = window_bits(cells, copies)
+    fanout = [0] * bits
+    offsets: dict[str, int] = {}
+    for cell in sorted(cells, key=lambda c: (-len(c.data_pins), c.name)):
+        def loaded(offset: int) -> list[int]:
+            out = list(fanout)
+            for k in range(copies):
+                for i in range(len(cell.data_pins)):
+                    out[(offset + k + i) % bits] += 1
+            return out
+        offset = min(range(bits) if offsets else [0],
+                     key=lambda o: (max(loaded(o)), sum(f * f for f in loaded(o)), o))
+        fanout = loaded(offset)
+        offsets[cell.name] = offset
+    return offsets
+
+
+def window(cell: Domino, k: int, offsets: dict[str, int], bits: int) -> list[int]:
+    """The register bits gate k of the cell reads, in data-pin order."""
+    return [(offsets[cell.name] + k + i) % bits for i in range(len(cell.data_pins))]
+
+
+def gate_name(cell: str, k: int) -> str:
+    """Instance name of gate k of a cell in the block."""
+    return f"g_{cell}_{k}"
+
+
+def block_verilog(cells: Sequence[Domino] | None = None, copies: int = COPIES) -> str:
+    """flow/elkeep_block.v: `copies` gates of every cell between kit flops."""
+    cells = list(cells) if cells is not None else domino_cells()
+    bits = window_bits(cells, copies)
+    offsets = window_offsets(cells, copies)
+    lines = [
+        "// Routed test block: every Elkeep domino cell, " + str(copies) + " times between kit flops.",
+        "// Written by `python -m elkeep.flow.block verilog` from the cell descriptions; do not edit.",
+        "//",
+        f"// One register r[{bits - 1}:0] of kit flops; gate k of a cell with n data pins reads",
+        "// n consecutive bits from the cell's offset + k, around the register (a sliding",
+        "// window, as a rotator's taps), and each gate's Y is captured by a kit flop. The",
+        "// offsets keep every register bit's fanout within the kit's max_fanout.",
+        "// Domino timing: a gate precharges while clk = 0 and evaluates while clk = 1, so its",
+        "// inputs must be stable through the whole evaluate phase. The kit has rising-edge",
+        "// flops only, so every flop is clocked by clk_n (the falling edge of clk):",
+        "//   - r changes just after clk falls, i.e. during precharge (the hold checks at the",
+        "//     falling edge that launches it), and settles half a cycle before the next",
+        "//     rising edge (the setup checks at that edge);",
+        "//   - Y rises during evaluate and is captured at the end of evaluate (the next clk",
+        "//     fall) before precharge pulls it back to 0 (hold at the capture flop).",
+        "module elkeep_block (",
+        "  input  wire clk,",
+        "  input  wire rst_n,",
+        f"  input  wire [{bits - 1}:0] d,",
+    ]
+    lines += [f"  output wire [{copies - 1}:0] y_{cell.name}" + ("," if i < len(cells) - 1 else "")
+              for i, cell in enumerate(cells)]
+    lines += [");",
+              "  wire clk_n;",
+              f"  wire [{bits - 1}:0] r;",
+              f"  {KIT_INVERTER} clk_inv (.A(clk), .Y(clk_n));",
+              "",
+              f"  // the shared register, launched on clk falling"]
+    lines += [f"  {KIT_FLOP} r_reg_{bit} (.CLK(clk_n), .RESET_B(rst_n), .D(d[{bit}]), .Q(r[{bit}]));"
+              for bit in range(bits)]
+    for cell in cells:
+        n = len(cell.data_pins)
+        lines += ["", f"  // {cell.name}: Y = {cell.verilog_expression}, gate k over the {n} bits from "
+                      f"{offsets[cell.name]} + k (mod {bits})",
+                  f"  wire [{copies - 1}:0] y_d_{cell.name};"]
+        for k in range(copies):
+            pins = [f".{pin}(r[{bit}])" for pin, bit in zip(cell.data_pins, window(cell, k, offsets, bits))]
+            pins += [f".{cell.clock}(clk)", f".{cell.output}(y_d_{cell.name}[{k}])"]
+            lines.append(f"  {cell.name} {gate_name(cell.name, k)} ({', '.join(pins)});")
+            lines.append(f"  {KIT_FLOP} y_reg_{cell.name}_{k} (.CLK(clk_n), .RESET_B(rst_n), "
+                         f".D(y_d_{cell.name}[{k}]), .Q(y_{cell.name}[{k}]));")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+def write_verilog(path: Path = VERILOG) -> Path:
+    return write_text_atomic(path, block_verilog())
+
+
+# ---------------------------------------------------------------------------------------
+# Place and route
 
 def flow_home() -> Path:
     home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -108,19 +339,29 @@ def _tool_env(cores: int) -> dict[str, str]:
     env["OMP_NUM_THREADS"] = str(cores)
     # Yosys' abc hangs with a long TMPDIR.
     env["TMPDIR"] = "/tmp"
+    # The domino cells, for flow/elkeep_cells.tcl (the SDC and every hook).
+    env["ELKEEP_CELLS"] = " ".join(cell.name for cell in domino_cells())
+    env["ELKEEP_COPIES"] = str(COPIES)
     return env
 
-
-# ---------------------------------------------------------------------------------------
-# Place and route
 
 def results_dir(run_dir: Path) -> Path:
     return run_dir / "orfs" / "results" / PLATFORM / DESIGN_NAME / "base"
 
 
+def check_inputs(views: CellViews) -> dict[str, dict[str, CellChecks]]:
+    """Every view present, the committed Verilog up to date, every cell's checks in both
+    Liberty files; returns the checks by corner."""
+    views.check()
+    if not VERILOG.is_file() or VERILOG.read_text() != block_verilog():
+        raise BlockError(f"{VERILOG} is not what the descriptions give: "
+                         "run `python -m elkeep.flow.block verilog`")
+    return {corner: liberty_checks(views.lib(corner)) for corner in CORNERS}
+
+
 def run_flow(views: CellViews, run_dir: Path, cores: int) -> Path:
     """Synthesis to final GDS from scratch; returns the flow's results folder."""
-    views.check()
+    check_inputs(views)
     work = run_dir / "orfs"
     if work.exists():
         shutil.rmtree(work)
@@ -129,8 +370,10 @@ def run_flow(views: CellViews, run_dir: Path, cores: int) -> Path:
     command = ["make", "-f", str(home / "Makefile"),
                f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}", f"WORK_HOME={work}",
                f"NUM_CORES={cores}",
-               f"ELKEEP_LEF={views.lef}", f"ELKEEP_GDS={views.gds}",
-               f"ELKEEP_TYP_LIB={views.typ_lib}", f"ELKEEP_SLOW_LIB={views.slow_lib}"]
+               # absolute: make runs in the flow's folder
+               f"ELKEEP_LEF={views.lef.resolve()}",
+               f"ELKEEP_GDS={' '.join(str(p.resolve()) for p in views.gds.values())}",
+               f"ELKEEP_TYP_LIB={views.typ_lib.resolve()}", f"ELKEEP_SLOW_LIB={views.slow_lib.resolve()}"]
     env = _tool_env(cores)
     env["FLOW_HOME"] = str(home)
     log = run_dir / "flow.log"
@@ -150,10 +393,64 @@ def kit_lib(corner: str) -> Path:
     return flow_home() / "platforms" / PLATFORM / "lib" / f"sg13g2_stdcell_{tech.CORNERS[corner]['lib']}.lib"
 
 
-def signoff_sta(results: Path, views: CellViews, log: Path, sdc: Path | None = None) -> dict[str, dict[str, float]]:
-    """Worst setup and hold slack (ns) per corner on the final odb + SPEF.
+def kit_max_fanout() -> int:
+    """The kit Liberty's default_max_fanout (typ corner), the limit the block's register meets."""
+    match = re.search(r"^\s*default_max_fanout\s*:\s*([\d.]+)\s*;", kit_lib("typ").read_text(), re.M)
+    if not match:
+        raise BlockError(f"{kit_lib('typ')} has no default_max_fanout")
+    return int(float(match.group(1)))
 
-    `sdc` replaces the flow's final SDC (the damage test tightens the clock with it)."""
+
+@dataclass
+class CornerTiming:
+    """One corner's sign-off (ns). setup/hold: worst slack over every endpoint, the
+    domino checks included. `checks`: timed checks at domino data pins by timing type;
+    `missing`: checks the Liberty defines that OpenSTA did not time (min_pulse_width
+    ones too). mpw_slack: worst minimum pulse width slack over every clock pin."""
+    setup: float
+    hold: float
+    checks: dict[str, int]                  # timing type -> timed (instance, pin) count
+    expected: dict[str, int]                # timing type -> count the Liberty asks for
+    check_slack: dict[str, float]           # timing type -> worst slack
+    missing: list[str]
+    mpw_checks: int
+    mpw_expected: int
+    mpw_slack: float | None
+
+    @property
+    def met(self) -> bool:
+        return (self.setup >= 0 and self.hold >= 0 and not self.missing
+                and (self.mpw_slack is None or self.mpw_slack >= 0))
+
+
+def expected_checks(netlist_cells: dict[str, list[str]], checks: dict[str, CellChecks]) -> set[tuple[str, str]]:
+    """(instance/pin, timing type) of every check the Liberty puts on the instances."""
+    out = set()
+    for cell, instances in netlist_cells.items():
+        for instance in instances:
+            for pin, types in checks[cell].pins.items():
+                out |= {(f"{instance}/{pin}", timing_type) for timing_type in types}
+    return out
+
+
+@dataclass
+class Timing:
+    """Sign-off timing: per corner, and the design-rule violations over all corners
+    (max slew, max capacitance, max fanout)."""
+    corners: dict[str, CornerTiming]
+    design_rules: dict[str, int]
+
+    @property
+    def met(self) -> bool:
+        return all(c.met for c in self.corners.values()) and not any(self.design_rules.values())
+
+
+def signoff_sta(results: Path, views: CellViews, log: Path, sdc: Path | None = None) -> Timing:
+    """Sign-off timing per corner on the final odb + SPEF, and the design rules.
+
+    `sdc` replaces the flow's final SDC (the damage tests change it)."""
+    checks = {corner: liberty_checks(views.lib(corner)) for corner in CORNERS}
+    instances = domino_instances(results / "6_final.v")
     env = _tool_env(1)
     env.update(ELKEEP_ODB=str(results / "6_final.odb"), ELKEEP_SPEF=str(results / "6_final.spef"),
                ELKEEP_SDC=str(sdc or results / "6_final.sdc"), ELKEEP_CORNERS=" ".join(CORNERS))
@@ -161,36 +458,82 @@ def signoff_sta(results: Path, views: CellViews, log: Path, sdc: Path | None = N
         env[f"ELKEEP_LIBS_{corner}"] = f"{kit_lib(corner)} {views.lib(corner)}"
     code = _run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "signoff_sta.tcl")], log, env=env)
     text = log.read_text()
-    corners: dict[str, dict[str, float]] = {}
-    for match in re.finditer(r"^ELKEEP_STA (\S+) (\S+) (\S+) (\d+) (\d+) (\S+) (\S+)$", text, re.M):
-        corners[match.group(1)] = {"setup": float(match.group(2)), "hold": float(match.group(3)),
-                                   "nonseq_setup_checks": int(match.group(4)),
-                                   "nonseq_hold_checks": int(match.group(5)),
-                                   "nonseq_setup": float(match.group(6)),
-                                   "nonseq_hold": float(match.group(7))}
-    if code != 0 or set(corners) != set(CORNERS):
+    if code != 0 or "ELKEEP_STA_DONE" not in text:
         raise BlockError(f"sign-off STA failed: see {log}")
-    return corners
+    corners = {corner: _corner_timing(text, corner, instances, checks[corner], log) for corner in CORNERS}
+    rules = re.search(r"^ELKEEP_DRV (\d+) (\d+) (\d+)$", text, re.M)
+    if not rules:
+        raise BlockError(f"sign-off STA printed no design-rule counts: see {log}")
+    return Timing(corners, dict(zip(("max_slew", "max_capacitance", "max_fanout"), map(int, rules.groups()))))
+
+
+def _corner_timing(text: str, corner: str, instances: dict[str, list[str]], checks: dict[str, CellChecks],
+                   log: Path) -> CornerTiming:
+    """One corner's figures from signoff_sta.tcl's lines, checked against the Liberty's."""
+    worst = re.search(rf"^ELKEEP_WORST {corner} (\S+) (\S+)$", text, re.M)
+    if not worst:
+        raise BlockError(f"sign-off STA printed no worst slack for {corner}: see {log}")
+    timed: dict[tuple[str, str], float] = {}      # (instance/pin, timing type) -> worst slack
+    for match in re.finditer(rf"^ELKEEP_CHECK {corner} (\S+) (setup|hold) (rise|fall) ([01]) (\S+)$", text, re.M):
+        pin, kind, edge, non_seq, slack = match.groups()
+        key = (pin, ("non_seq_" if non_seq == "1" else "") + f"{kind}_{EDGE_WORD[edge]}")
+        timed[key] = min(timed.get(key, float("inf")), float(slack))
+    expected = expected_checks(instances, checks)
+    extra = sorted(f"{pin} {timing_type}" for pin, timing_type in set(timed) - expected)
+    if extra:
+        raise BlockError(f"sign-off STA timed checks the Liberty does not define at {corner}: {extra[:5]}; see {log}")
+    missing = sorted(f"{pin} {timing_type}" for pin, timing_type in expected - set(timed))
+    mpw = {(m.group(1), m.group(2)): float(m.group(3))
+           for m in re.finditer(rf"^ELKEEP_MPW {corner} (\S+) (high|low) (\S+)$", text, re.M)}
+    mpw_expected = {(f"{instance}/{description(cell).clock}", side)
+                    for cell, names in instances.items() for instance in names
+                    for side in checks[cell].min_pulse_width}
+    missing += sorted(f"{pin} min_pulse_width ({side})" for pin, side in mpw_expected - set(mpw))
+    types = sorted({timing_type for _, timing_type in expected})
+
+    def worst_of(kind: str, found: float) -> float:
+        return min([found] + [slack for (_, t), slack in timed.items() if check_key(t)[0] == kind])
+
+    return CornerTiming(
+        setup=worst_of("setup", float(worst.group(1))),
+        hold=worst_of("hold", float(worst.group(2))),
+        checks={t: sum(1 for _, tt in timed if tt == t) for t in types},
+        expected={t: sum(1 for _, tt in expected if tt == t) for t in types},
+        check_slack={t: min(s for (_, tt), s in timed.items() if tt == t) for t in types
+                     if any(tt == t for _, tt in timed)},
+        missing=missing,
+        mpw_checks=len(mpw_expected & set(mpw)),
+        mpw_expected=len(mpw_expected),
+        mpw_slack=min(mpw.values()) if mpw else None)
 
 
 def write_block_cdl(results: Path, views: CellViews, out: Path) -> Path:
-    """The block's LVS netlist: write_cdl of the final odb + kit CDL + our hand schematic."""
+    """The block's LVS netlist: write_cdl of the final odb + kit CDL + our hand schematics."""
     kit_cdl = tech.kit_path(tech.KIT_CDL)
     out.parent.mkdir(parents=True, exist_ok=True)
     top = out.with_name("top.cdl")
     script = out.with_name("write_cdl.tcl")
+    masters = " ".join(f"{{{path}}}" for path in [kit_cdl, *views.cdl.values()])
     script.write_text(f"read_db {{{results / '6_final.odb'}}}\n"
-                      f"write_cdl -include_fillers -masters {{{{{kit_cdl}}} {{{views.cdl}}}}} {{{top}}}\n")
+                      f"write_cdl -include_fillers -masters {{{masters}}} {{{top}}}\n")
     if _run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], out.with_name("write_cdl.log")) != 0 \
             or not top.is_file():
         raise BlockError(f"write_cdl failed: see {out.with_name('write_cdl.log')}")
-    text = kit_cdl.read_text() + "\n" + views.cdl.read_text() + "\n" + top.read_text()
+    text = "\n".join([kit_cdl.read_text()] + [path.read_text() for path in views.cdl.values()]
+                     + [top.read_text()])
     return write_text_atomic(out, text)
 
 
-def count_cells(netlist: Path, cell: str = CELL) -> int:
-    """Instances of `cell` in a structural Verilog netlist."""
-    return len(re.findall(rf"^\s*{re.escape(cell)}\s+\S+\s*\(", netlist.read_text(), re.M))
+def domino_instances(netlist: Path) -> dict[str, list[str]]:
+    """Instances of every domino cell in a structural Verilog netlist, by cell."""
+    text = netlist.read_text()
+    return {cell.name: re.findall(rf"^\s*{re.escape(cell.name)}\s+(\S+)\s*\(", text, re.M)
+            for cell in domino_cells()}
+
+
+def count_cells(netlist: Path) -> dict[str, int]:
+    """Instances of every domino cell in a structural Verilog netlist."""
+    return {cell: len(names) for cell, names in domino_instances(netlist).items()}
 
 
 # ---------------------------------------------------------------------------------------
@@ -198,20 +541,22 @@ def count_cells(netlist: Path, cell: str = CELL) -> int:
 @dataclass
 class BlockResult:
     clock_period_ns: float
-    sta: dict[str, dict[str, float]]
+    sta: dict[str, CornerTiming]
+    design_rules: dict[str, int]        # max slew / capacitance / fanout violations
     drc_violations: dict[str, int]      # by kit rule
     lvs_match: bool                     # log verdict and a clean, same-named cross-reference
     lvs_problems: list[str]
-    cell_count: int
-    seconds: dict[str, float]
+    cell_count: dict[str, int]          # by domino cell
+    seconds: dict[str, float] = field(default_factory=dict)
 
     @property
     def timing_met(self) -> bool:
-        return all(c["setup"] >= 0 and c["hold"] >= 0 for c in self.sta.values())
+        return all(corner.met for corner in self.sta.values()) and not any(self.design_rules.values())
 
     @property
     def clean(self) -> bool:
-        return self.timing_met and not self.drc_violations and self.lvs_match and self.cell_count >= MIN_CELLS
+        return (self.timing_met and not self.drc_violations and self.lvs_match
+                and all(count >= MIN_CELLS for count in self.cell_count.values()))
 
 
 def run(views: CellViews | None = None, run_dir: Path = DEFAULT_RUN_DIR, cores: int = 2, drc_mp: int = 1) -> BlockResult:
@@ -235,10 +580,32 @@ def run(views: CellViews | None = None, run_dir: Path = DEFAULT_RUN_DIR, cores: 
                                        deep=True))
     cells = count_cells(results / "6_final.v")
     seconds["total"] = round(sum(seconds.values()), 1)
-    result = BlockResult(CLOCK_PERIOD_NS, sta, drc.violations, lvs.match, lvs.problems, cells, seconds)
-    summary = asdict(result) | {"views": {k: str(v) for k, v in asdict(views).items()}, "clean": result.clean}
-    write_text_atomic(run_dir / "summary.json", json.dumps(summary, indent=2) + "\n")
+    result = BlockResult(CLOCK_PERIOD_NS, sta.corners, sta.design_rules, drc.violations, lvs.match, lvs.problems, cells, seconds)
+    summary = asdict(result) | {"views": asdict(views), "clean": result.clean}
+    write_text_atomic(run_dir / "summary.json", json.dumps(summary, indent=2, default=str) + "\n")
     return result
+
+
+def report(result: BlockResult) -> str:
+    lines = []
+    for corner, timing in result.sta.items():
+        lines.append(f"STA {corner}: setup {timing.setup:+.3f} ns, hold {timing.hold:+.3f} ns at "
+                     f"{result.clock_period_ns} ns")
+        for timing_type, expected in timing.expected.items():
+            slack = timing.check_slack.get(timing_type)
+            lines.append(f"  {timing_type}: {timing.checks.get(timing_type, 0)} of {expected} timed"
+                         + (f", worst {slack:+.3f} ns" if slack is not None else ""))
+        lines.append(f"  min_pulse_width: {timing.mpw_checks} of {timing.mpw_expected} timed"
+                     + (f", worst {timing.mpw_slack:+.3f} ns" if timing.mpw_slack is not None else ""))
+        lines += [f"  NOT TIMED: {check}" for check in timing.missing[:20]]
+    lines.append("design-rule violations: " + ", ".join(f"{k} {v}" for k, v in result.design_rules.items()))
+    lines.append(f"DRC violations: {sum(result.drc_violations.values())} {result.drc_violations}")
+    lines.append(f"LVS: {'match' if result.lvs_match else 'MISMATCH'}"
+                 + "".join(f"\n  {problem}" for problem in result.lvs_problems[:20]))
+    lines.append("instances: " + ", ".join(f"{cell} {count}" for cell, count in result.cell_count.items()))
+    lines.append("seconds: " + ", ".join(f"{k} {v}" for k, v in result.seconds.items()))
+    lines.append("block: " + ("CLEAN" if result.clean else "FAILED"))
+    return "\n".join(lines)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -249,24 +616,23 @@ def main(argv: list[str] | None = None) -> int:
     run_parser.add_argument("--cores", type=int, default=2, help="NUM_CORES of the flow")
     run_parser.add_argument("--drc-mp", type=int, default=1, help="--mp of the kit DRC")
     run_parser.add_argument("--run-dir", type=Path, default=DEFAULT_RUN_DIR)
+    verilog_parser = sub.add_parser("verilog", help=f"write {VERILOG.relative_to(REPO)} from the descriptions")
+    verilog_parser.add_argument("--check", action="store_true", help="only say whether the file is up to date")
     args = parser.parse_args(argv)
+    if args.command == "verilog":
+        if args.check:
+            current = VERILOG.is_file() and VERILOG.read_text() == block_verilog()
+            print(f"{VERILOG}: {'up to date' if current else 'STALE'}")
+            return 0 if current else 1
+        print(write_verilog())
+        return 0
     try:
         views = views_in(args.views) if args.views else project_views()
         result = run(views, args.run_dir, args.cores, args.drc_mp)
     except (BlockError, tech.NoKitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    for corner, slack in result.sta.items():
-        print(f"STA {corner}: setup {slack['setup']:+.3f} ns, hold {slack['hold']:+.3f} ns "
-              f"(non_seq at A/B: {slack['nonseq_setup_checks']} setup {slack['nonseq_setup']:+.3f}, "
-              f"{slack['nonseq_hold_checks']} hold {slack['nonseq_hold']:+.3f}) "
-              f"at {result.clock_period_ns} ns")
-    print(f"DRC violations: {sum(result.drc_violations.values())} {result.drc_violations}")
-    print(f"LVS: {'match' if result.lvs_match else 'MISMATCH'}"
-          + "".join(f"\n  {problem}" for problem in result.lvs_problems[:20]))
-    print(f"{CELL} instances: {result.cell_count}")
-    print("seconds: " + ", ".join(f"{k} {v}" for k, v in result.seconds.items()))
-    print("block: " + ("CLEAN" if result.clean else "FAILED"))
+    print(report(result))
     return 0 if result.clean else 1
 
 

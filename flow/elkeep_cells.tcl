@@ -1,0 +1,57 @@
+# The one place the Tcl side (constraint.sdc, the flow hooks, signoff_sta.tcl) finds our
+# domino cells. Their names come from ELKEEP_CELLS, which src/elkeep/flow/block.py sets
+# from the cell descriptions (elkeep.cells.descriptions()); nothing here names a cell.
+# What a pin is (data or clock) and which checks it carries come from the Liberty.
+
+proc elkeep_masters {} {
+  if { ![info exists ::env(ELKEEP_CELLS)] || [llength $::env(ELKEEP_CELLS)] == 0 } {
+    error "elkeep: ELKEEP_CELLS is not set: run the flow through `python -m elkeep.flow.block run`"
+  }
+  return $::env(ELKEEP_CELLS)
+}
+
+# Instances of one domino cell.
+proc elkeep_instances_of { master } {
+  return [get_cells -quiet -filter "ref_name == $master" *]
+}
+
+# Instances of every domino cell.
+proc elkeep_cells {} {
+  set found {}
+  foreach master [elkeep_masters] {
+    foreach instance [elkeep_instances_of $master] {
+      lappend found $instance
+    }
+  }
+  return $found
+}
+
+# The data pins of our instances: inputs whose Liberty port is not `clock : true`.
+proc elkeep_data_pins {} {
+  set found {}
+  foreach instance [elkeep_cells] {
+    foreach pin [get_pins -of_objects $instance -filter "direction == input"] {
+      if { ![get_property [$pin liberty_port] is_clock] } {
+        lappend found $pin
+      }
+    }
+  }
+  return $found
+}
+
+# Data pins whose Liberty checks are non-sequential (non_seq_*): OpenSTA times those
+# against the clock edge of time 0, with no cycle accounting (see constraint.sdc).
+proc elkeep_nonseq_data_pins {} {
+  set found {}
+  foreach pin [elkeep_data_pins] {
+    set port [[$pin liberty_port] name]
+    set cell [get_lib_cells -of_objects [get_cells -of_objects $pin]]
+    foreach arc_set [$cell timing_arc_sets] {
+      if { [[$arc_set to] name] == $port && [string match "non-sequential*" [$arc_set role]] } {
+        lappend found $pin
+        break
+      }
+    }
+  }
+  return $found
+}
