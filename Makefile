@@ -14,8 +14,8 @@ export OMP_NUM_THREADS := 1
 CELLS = $(shell $(PY) -m elkeep.cells list)
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup gds pex lef lib verilog reports block test clean FORCE
-all: setup gds pex lef lib verilog reports
+.PHONY: all setup gds pex lef lib verilog reports block-verilog block test clean FORCE
+all: setup gds pex lef lib verilog reports block-verilog
 
 # A venv on the machine's Python (it has klayout and numpy) with pytest; the package
 # runs from src/ through a .pth file (no build step).
@@ -45,6 +45,9 @@ verilog: setup
 reports: pex
 	$(PY) -m elkeep.characterization.keeper report --cell all --run-dir build/keeper --out reports/keeper.md
 	$(PY) -m elkeep.characterization.compare report --jobs $(NPROC) --out-dir reports
+
+block-verilog: setup
+	$(PY) -m elkeep.flow.block verilog
 
 block: setup gds lef lib
 	$(PY) -m elkeep.flow.block run --cores $(NPROC)

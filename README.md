@@ -102,14 +102,14 @@ of the reference; a target not met is a row of `UNMET.md` (a test keeps the two 
 |---|---|
 | `src/elkeep/tech.py` | rules read from the kit, layer map, library grid, corners |
 | `src/elkeep/pcells/` | device generators (`devices.py`, `geometry.py`) and the KLayout PCell library "Elkeep" (`library.py`) |
-| `src/elkeep/cells/` | one class per cell, the shared frame (rails, ties, wells) |
+| `src/elkeep/cells/` | the cell descriptions (`description.py`), one module per gate (`dand2.py`, `dor8.py`: its descriptions and its network's layout class), the shared domino layout (`domino.py`), the frame (rails, ties, wells) |
 | `schematics/` | hand-written CDL schematics (the LVS references) |
 | `src/elkeep/signoff/` | DRC, LVS, extraction (Magic), abutment arrays, damaged copies, not-a-kit-cell check |
-| `src/elkeep/characterization/` | ngspice runner, keeper noise rule, Liberty characterizer, functional check, cell report |
+| `src/elkeep/characterization/` | ngspice runner, keeper noise rule, Liberty characterizer and its independent re-check, functional check, the report bench (`bench.py`), the kit's gates as references (`references.py`), cell reports (`compare.py`) |
 | `src/elkeep/views/` | LEF, Liberty and Verilog writers |
-| `src/elkeep/flow/`, `flow/` | the routed block (OpenROAD-flow-scripts) |
+| `src/elkeep/flow/`, `flow/` | the routed block (OpenROAD-flow-scripts): its Verilog is written from the descriptions (`python -m elkeep.flow.block verilog`) |
 | `lef/`, `lib/`, `verilog/`, `reports/` | the committed views and reports |
-| `tests/` | tests numbered by level; `tests/cases/` our own inputs, `tests/fixtures/` inputs from elsewhere |
+| `tests/` | tests numbered by level, parametrized over every described cell; `tests/cases/` our own inputs, `tests/fixtures/` inputs from elsewhere |
 
 ## PCells in the KLayout GUI
 
