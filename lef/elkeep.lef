@@ -83,7 +83,7 @@ MACRO ek_dand2_r4_1
       RECT 1.15 1.2 2.43 1.36 ;
       RECT 4.11 1.2 5.39 1.36 ;
       RECT 0.78 1.54 3.28 1.7 ;
-      RECT 1.77 1.7 1.93 3.28 ;
+      RECT 1.77 1.7 1.93 3.23 ;
   END
 END ek_dand2_r4_1
 
@@ -212,7 +212,7 @@ MACRO ek_dor8_r4_1
       RECT 9.76 1.2 14.1 1.36 ;
       RECT 1.65 1.36 1.81 1.54 ;
       RECT 0.81 1.54 1.93 1.7 ;
-      RECT 1.77 1.7 1.93 3.28 ;
+      RECT 1.77 1.7 1.93 3.15 ;
   END
 END ek_dor8_r4_1
 
