@@ -1,15 +1,25 @@
 """Writing files so that nothing is lost: write a temporary file beside the target, then
-rename it over the target (a crash leaves the old file, never half a new one)."""
+rename it over the target (a crash leaves the old file, never half a new one; a reader
+running beside the writer sees the old file or the new one, never a partial one)."""
 from __future__ import annotations
 
 import os
+import tempfile
 from pathlib import Path
 
 
 def write_text_atomic(path: Path, text: str) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(f".{path.name}.tmp")
-    partial.write_text(text)
-    os.replace(partial, path)
+    # a temporary name of its own: two writers of one target never share a partial file
+    handle, partial = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        # mkstemp makes the file private (0600): give it the target's mode, or 0644
+        os.chmod(partial, path.stat().st_mode & 0o777 if path.exists() else 0o644)
+        os.replace(partial, path)
+    finally:
+        if os.path.exists(partial):
+            os.unlink(partial)
     return path

@@ -11,6 +11,7 @@ import subprocess
 from pathlib import Path
 
 from elkeep import tech
+from elkeep.files import write_text_atomic
 
 
 def corner_header(corner: str, vdd: float | None = None) -> str:
@@ -37,8 +38,12 @@ def subckt_from_cdl(cdl_text: str) -> str:
 
 def _prepare(run_dir: Path) -> dict:
     run_dir.mkdir(parents=True, exist_ok=True)
-    init = tech.kit_path(tech.SPICEINIT).read_text()
-    (run_dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    init = tech.kit_path(tech.SPICEINIT).read_text() + "\nset num_threads=1\n"
+    # runs of one folder start side by side: a .spiceinit rewritten in place could be read
+    # half written (ngspice then misses the model path), so it is renamed into place
+    target = run_dir / ".spiceinit"
+    if not target.is_file() or target.read_text() != init:
+        write_text_atomic(target, init)
     env = dict(os.environ)
     env["PDK"] = "ihp-sg13g2"
     env["PDK_ROOT"] = str(tech.kit_root().parent)
