@@ -2,6 +2,7 @@
 once per session; one fresh run folder per test; no test may skip."""
 from __future__ import annotations
 
+import os
 import re
 import shutil
 from pathlib import Path
@@ -13,6 +14,11 @@ from elkeep.cells import descriptions
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 CELLS = list(descriptions())          # parametrize per-cell tests with this
+
+
+def jobs() -> int:
+    """Parallel ngspice processes of a test: $NPROC (the Makefile's core count), else 2."""
+    return int(os.environ.get("NPROC") or 2)
 
 
 @pytest.fixture(scope="session")

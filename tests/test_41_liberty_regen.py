@@ -1,9 +1,32 @@
-"""Regeneration (issue 2 step 8): the committed Liberty equals a fresh characterization
-within 1% (0.5 ps for times); one table point, chosen by a fixed seed, simulated alone on
-the sign-off netlist lies within 5% or 2 ps of the table; a halved delay is caught."""
+"""Regeneration check of the committed Liberty, affordable in CI.
+
+A full characterization of every cell at every corner costs tens of minutes on 8 cores
+(the OR8 alone loops 256 states per pin and 128 check rows per corner), so CI checks the
+committed files in four parts, each with a damaged copy it must catch:
+
+1. Provenance: each cell records the SHA-256 of the canonical netlist it came from, of
+   the characterizer (sources, the description fields it reads, the corner) and of the
+   kit inputs, and the simulator. CI re-extracts the layout and recomputes them: a
+   layout, schematic, extraction, characterizer, kit or simulator change since the file
+   was written makes it stale (`make lib`). Magic's element order does not.
+2. Seal: the file's last line holds the SHA-256 of the text above it: any edit of any
+   figure (a delay halved, a figure 0.9% off) breaks it.
+3. Reproduction: one seeded job of each kind (an arc row, a check row, a pulse-width job,
+   a pin's capacitance states, CLK's power, a leakage chunk) of every cell, each at a
+   seeded corner, is rerun by the characterizer itself (one pool for all); its figures
+   must equal the committed ones byte for byte (the figures are rounded to 4 digits:
+   determinism), and the comparator used for it catches a figure 1.1% off and lets 0.9%
+   pass.
+4. Physics: every kind of entry (delay, transition, power, capacitance, leakage, the four
+   checks, both pulse widths) is re-simulated at seeded points of every cell and corner
+   by liberty_recheck's own decks: a factor of 2, a swapped edge or sense, min for max
+   are caught. And on the extracted cells, a data rise inside the window the checks
+   forbid gives a runt on Y, outside it does not.
+"""
 from __future__ import annotations
 
-import os
+import concurrent.futures
+import random
 import re
 import shutil
 import time
@@ -11,79 +34,327 @@ from pathlib import Path
 
 import pytest
 
+from conftest import BUILD, CELLS, jobs
 from elkeep import tech
-from elkeep.characterization import liberty_char
-from elkeep.signoff import pex
+from elkeep.cells import description
+from elkeep.characterization import liberty_char, liberty_recheck
 from elkeep.views import liberty
 
 REPO = Path(__file__).resolve().parents[1]
-CELL = "ek_dand2_r4"
-BUILD = REPO / "build" / "test_41"
 SEED = 41
+CORNERS = sorted(tech.CORNERS)
+CELL_CORNERS = [(name, corner) for name in CELLS for corner in CORNERS]
 LIBS = {corner: REPO / "lib" / f"{liberty_char.library_name(corner)}.lib" for corner in tech.CORNERS}
-
-
-def jobs() -> int:
-    """Parallel ngspice processes: $NPROC (the Makefile's core count), else all cores."""
-    return int(os.environ.get("NPROC") or os.cpu_count() or 1)
+WORK = BUILD / "tests" / "test_41_liberty_regen"
 
 
 @pytest.fixture(scope="module")
-def signoff() -> tuple[Path, Path]:
-    """(netlist, gds) as `make lib` uses them: the layout built and extracted."""
-    gds, path = pex.build_and_extract(CELL, BUILD / "gds", BUILD / "pex")
-    return path, gds
+def inputs(signoff):
+    """inputs(name) -> CellInput of the sign-off netlist (the layout built and extracted)."""
+    def get(name: str) -> liberty_char.CellInput:
+        gds, netlist = signoff(name)
+        return liberty_char.CellInput(description(name), netlist, gds)
+    return get
 
 
-@pytest.fixture(scope="module")
-def regenerated(signoff) -> dict[str, Path]:
-    netlist, gds = signoff
+def text(corner: str) -> str:
+    assert LIBS[corner].is_file(), f"{LIBS[corner]} is not committed"
+    return LIBS[corner].read_text()
+
+
+def scaled(source: str, key_pattern: str, factor: float) -> str:
+    """source with the first number after key_pattern (a regex) times factor."""
+    match = re.search(key_pattern + r"[^0-9-]*(-?[0-9.]+(?:e-?[0-9]+)?)", source, re.S)
+    assert match, key_pattern
+    return source[:match.start(1)] + f"{float(match.group(1)) * factor:.6g}" + source[match.end(1):]
+
+
+# -------------------------------------------------------------------- 1. provenance
+
+@pytest.mark.parametrize("name,corner", CELL_CORNERS)
+def test_liberty_comes_from_the_sign_off_netlist_and_this_characterizer(name, corner, inputs):
     tech.kit_root()  # nokit
-    shutil.rmtree(BUILD / "char", ignore_errors=True)
+    assert liberty_char.stale(text(corner), inputs(name), corner) == [], "regenerate lib/ (make lib)"
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_staleness_check_catches_changes_but_not_the_element_order(name, inputs, run_dir, monkeypatch):
+    item = inputs(name)
+    lines = item.netlist.read_text().splitlines()
+    elements = [n for n, line in enumerate(lines) if line and line[0] in "CcXx"]
+    # just inside: the same netlist, elements in another order (as Magic writes them)
+    shuffled = list(lines)
+    order = [lines[n] for n in elements]
+    random.Random(SEED).shuffle(order)
+    for n, line in zip(elements, order):
+        shuffled[n] = line
+    copy = run_dir / item.netlist.name
+    copy.write_text("\n".join(shuffled) + "\n")
+    assert liberty_char.stale(text("typ"), liberty_char.CellInput(item.cell, copy), "typ") == []
+    # past it: one parasitic capacitance 1% larger
+    capacitor = next(n for n in elements if lines[n][:1] in "Cc" and not lines[n].endswith(" 0"))
+    changed = list(lines)
+    words = changed[capacitor].split()
+    value = re.match(r"([0-9.]+)(\w*)", words[-1])
+    words[-1] = f"{float(value.group(1)) * 1.01:.6g}{value.group(2)}"
+    changed[capacitor] = " ".join(words)
+    copy.write_text("\n".join(changed) + "\n")
+    problems = liberty_char.stale(text("typ"), liberty_char.CellInput(item.cell, copy), "typ")
+    assert [p for p in problems if "netlist was" in p] and len(problems) == 1, problems
+    # past it: the characterizer's source changed by one comment
+    sources = run_dir / "repo"
+    for source in liberty_char.SOURCES:
+        (sources / source).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(REPO / source, sources / source)
+    monkeypatch.setattr(liberty_char, "REPO", sources)
+    assert liberty_char.stale(text("typ"), item, "typ") == []
+    path = sources / liberty_char.SOURCES[0]
+    path.write_text(path.read_text() + "# changed\n")
+    problems = liberty_char.stale(text("typ"), item, "typ")
+    assert len(problems) == 1 and "characterizer was" in problems[0], problems
+
+
+# -------------------------------------------------------------------- 2. seal
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_seal_is_intact(corner):
+    assert liberty.seal_problem(text(corner)) is None, f"{LIBS[corner]} was edited: regenerate it (make lib)"
+
+
+def test_seal_catches_any_edit():
+    original = text("typ")
+    for pattern, factor in ((r"timing_type : rising_edge;\s*cell_rise", 0.5), (r"cell_fall", 1.011),
+                            (r"rise_capacitance :", 1.009), (r"leakage_power \(\) \{\s*value :", 1.0001)):
+        edited = scaled(original, pattern, factor)
+        assert edited != original
+        assert "edited" in liberty.seal_problem(edited), pattern
+
+
+# -------------------------------------------------------------------- 3. reproduction
+
+KINDS = {   # kind of entry -> what its figure keys look like
+    "delay": r"/cell_(rise|fall)\(", "transition": r"/(rise|fall)_transition\(",
+    "constraint": r"timing_type=(setup|hold)_(rising|falling)\)/", "min_pulse_width": r"timing_type=min_pulse_width\)/",
+    "capacitance": r"/pin\(\w+\)/(rise_|fall_)?capacitance", "power": r"/(rise|fall)_power\(",
+    "leakage": r"leakage_power\(|cell_leakage_power",
+}
+
+
+def figures_of(kind: str, figures: dict[str, float]) -> list[str]:
+    return sorted(key for key in figures if "/cell(" in key and re.search(KINDS[kind], key) and figures[key] != 0)
+
+
+@pytest.mark.parametrize("kind", sorted(KINDS))
+def test_comparator_catches_1p1_percent_not_0p9(kind):
+    """The comparator of the reproduction check, on a seeded figure of each kind: 1.1% off
+    is caught, 0.9% off is not, a halved figure is caught."""
+    reference = liberty.figures(liberty.parse(text("typ")))
+    keys = figures_of(kind, reference)
+    assert keys, kind
+    key = random.Random(f"{SEED}/{kind}").choice(keys)
+    for factor, caught in ((1.011, True), (0.989, True), (1.009, False), (0.991, False), (0.5, True)):
+        damaged = dict(reference, **{key: reference[key] * factor})
+        problems = liberty_char.compare_figures(reference, damaged)
+        assert (problems != []) == caught, (key, factor, problems)
+        assert not caught or (len(problems) == 1 and problems[0].startswith(key))
+
+
+def reproduction_plan(setups: dict[tuple[str, str], liberty_char.Setup]) -> dict[tuple[str, str], list[str]]:
+    """Jobs to rerun by (cell, corner): of each cell, each kind of job once, at a seeded
+    corner (its seeded job there): every kind of every cell, half the cost of every corner."""
+    plan: dict[tuple[str, str], list[str]] = {key: [] for key in setups}
+    for name in CELLS:
+        for corner in CORNERS:
+            for job in liberty_char.seeded_jobs(setups[(name, corner)], SEED):
+                family = next(j.family for j in liberty_char.all_jobs(setups[(name, corner)]) if j.name == job)
+                if random.Random(f"{SEED}/{name}/{family}").choice(CORNERS) == corner:
+                    plan[(name, corner)].append(job)
+    return plan
+
+
+@pytest.fixture(scope="module")
+def reproduced(inputs) -> dict[tuple[str, str], dict[str, float]]:
+    """The planned jobs rerun by the characterizer (looped decks, as `make lib`), all in
+    one pool of jobs() processes; their figures by (cell, corner)."""
+    tech.kit_root()  # nokit
+    items = {name: inputs(name) for name in CELLS}
+    setups = {(name, corner): liberty_char.load_setup(items[name].netlist, items[name].cell, corner)
+              for name, corner in CELL_CORNERS}
+    plan = reproduction_plan(setups)
+    runs = []
+    for key, setup in setups.items():
+        every = {job.name: job for job in liberty_char.all_jobs(setup)}
+        runs.append((setup, WORK / "regen" / key[0] / key[1], [every[n] for n in plan[key]]))
+    cost = liberty_char.Cost()
+    results = liberty_char.run_all(runs, jobs(), progress=False, cost=cost)
+    print(f"\nreproduction: {plan}\n{cost.report()}")
+    out = {}
+    for (setup, folder, _), result in zip(runs, results):
+        cell = liberty_char.build_cell(setup, result, folder, liberty_char._area(items[setup.name]))
+        text_ = liberty.library_text(liberty_char.build_library(setup.corner, [cell]), partial=True)
+        out[(setup.name, setup.corner)] = {key: value for key, value in liberty.figures(liberty.parse(text_)).items()
+                                           if f"/cell({setup.name})/" in key and value == value}
+    return out
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_seeded_jobs_reproduce_byte_for_byte(name, reproduced):
+    every_kind = set()
+    for corner in CORNERS:
+        ours = reproduced[(name, corner)]
+        committed = liberty.figures(liberty.parse(text(corner)))
+        differing = [f"{key}: committed {committed.get(key)}, regenerated {value}" for key, value in ours.items()
+                     if committed.get(key) != value]
+        assert differing == [], "\n".join(differing[:20])
+        assert liberty_char.compare_figures(committed, ours, subset=True) == []
+        every_kind |= {kind for kind in KINDS if figures_of(kind, ours)}
+        if ours:
+            # the comparison catches a regenerated figure that moved by 1.1%, not one by 0.9%
+            key = random.Random(SEED).choice(sorted(k for k, v in ours.items() if v != 0))
+            assert liberty_char.compare_figures(committed, dict(ours, **{key: ours[key] * 1.011}), subset=True) != []
+            assert liberty_char.compare_figures(committed, dict(ours, **{key: ours[key] * 1.009}), subset=True) == []
+    assert every_kind == set(KINDS), every_kind
+
+
+# -------------------------------------------------------------------- 4. physics
+
+def recheck(name: str, corner: str, source: str, item, rechecker=None):
+    return liberty_recheck.recheck(source, item.cell, corner, item.netlist, WORK / "recheck" / name / corner,
+                                   SEED, 1, rechecker)
+
+
+@pytest.fixture(scope="module")
+def rechecked(inputs) -> dict[tuple[str, str], tuple[list, liberty_recheck.Rechecker]]:
+    """The committed files rechecked at every cell and corner, jobs() at a time."""
+    tech.kit_root()  # nokit
     start = time.monotonic()
-    outs = {corner: BUILD / f"{corner}.lib" for corner in sorted(tech.CORNERS)}
-    written = liberty_char.characterize_corners(netlist, CELL, outs, jobs(), BUILD / "char", gds)
-    print(f"regenerated {sorted(written)} in {time.monotonic() - start:.0f} s with {jobs()} jobs")
-    return written
+    items = {name: inputs(name) for name in CELLS}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futures = {(name, corner): pool.submit(recheck, name, corner, text(corner), items[name])
+                   for name, corner in CELL_CORNERS}
+        out = {key: future.result() for key, future in futures.items()}
+    print(f"\nrecheck of {len(out)} cells x corners in {time.monotonic() - start:.0f} s with {jobs()} processes")
+    return out
 
 
-def netlist_source(lib: Path) -> str:
-    """The netlist file name the cell comment records (the source, not its hash)."""
-    match = re.search(r"characterized by \S+ from (\S+)", lib.read_text())
-    assert match, f"{lib} does not say which netlist it was characterized from"
-    return match.group(1)
+@pytest.mark.parametrize("name,corner", CELL_CORNERS)
+def test_independent_resimulation_of_every_kind(name, corner, rechecked):
+    findings, _ = rechecked[(name, corner)]
+    print("\n".join(map(str, findings)))
+    kinds = {finding.kind for finding in findings}
+    assert kinds == {"delay", "transition", "power", "capacitance", "leakage", "constraint", "min_pulse_width"}
+    assert [str(f) for f in findings if not f.ok] == []
 
 
-@pytest.mark.parametrize("corner", sorted(tech.CORNERS))
-def test_committed_liberty_equals_regenerated(corner, regenerated):
-    assert netlist_source(LIBS[corner]) == netlist_source(regenerated[corner]), (
-        f"{LIBS[corner]} was characterized from another netlist than the sign-off one: regenerate it")
-    problems = liberty_char.compare(LIBS[corner], regenerated[corner])
-    assert problems == [], "\n".join(problems[:20])
+def damage(source: str, name: str, how: str) -> str:
+    """A copy of a Liberty text with one kind of error in cell `name`."""
+    cell = description(name)
+    start = source.index(f"  cell ({name}) {{")
+    end = source.find("\n  cell (", start + 1)
+    end = len(source) if end < 0 else end
+    body = source[start:end]
+
+    def tables(text_: str, kind: str, fn) -> str:
+        def one(match: re.Match) -> str:
+            rows = re.sub(r"-?[0-9.]+(?:e-?[0-9]+)?", lambda m: f"{fn(float(m.group())):.6g}", match.group(2))
+            return match.group(1) + rows
+        return re.sub(rf"({kind} \(\w+\) {{.*?values \( \\\n)(.*?\);)", one, text_, flags=re.S)
+
+    def in_timing(timing_type: str, fn) -> str:
+        def one(match: re.Match) -> str:
+            return fn(match.group())
+        return re.sub(rf"timing \(\) {{\n\s*related_pin : \"{cell.clock}\";\n\s*timing_type : {timing_type};.*?\n      }}",
+                      one, body, flags=re.S)
+
+    if how == "delay x2":
+        body = in_timing("rising_edge", lambda t: tables(t, "cell_rise", lambda v: 2 * v))
+        body = re.sub(r"(timing_type : combinational_rise;.*?)(?=timing \(\)|internal_power)",
+                      lambda m: tables(m.group(1), "cell_rise", lambda v: 2 * v), body, flags=re.S)
+    elif how == "edges swapped":
+        body = in_timing("rising_edge", lambda t: t.replace("cell_rise", "cell_FALL").replace("rise_transition", "FALL_transition"))
+        body = in_timing("falling_edge", lambda t: t.replace("cell_fall", "cell_rise").replace("fall_transition", "rise_transition"))
+        body = body.replace("cell_FALL", "cell_fall").replace("FALL_transition", "fall_transition")
+        body = body.replace("timing_type : rising_edge;", "timing_type : RISING;").replace(
+            "timing_type : falling_edge;", "timing_type : rising_edge;").replace("timing_type : RISING;", "timing_type : falling_edge;")
+    elif how == "min for max":
+        body = re.sub(r"(rise|fall)_capacitance_range \(([0-9.e-]+), ([0-9.e-]+)\)",
+                      lambda m: f"{m.group(1)}_capacitance_range ({m.group(3)}, {m.group(2)})", body)
+    elif how == "sense":
+        for timing_type in ("setup_rising", "hold_rising", "setup_falling", "hold_falling"):
+            body = in_timing(timing_type, lambda t: tables(t, "(?:rise|fall)_constraint", lambda v: -v - 0.01))
+    elif how == "constraint x2":
+        for timing_type in ("setup_rising", "hold_rising", "setup_falling", "hold_falling"):
+            body = in_timing(timing_type, lambda t: tables(t, "(?:rise|fall)_constraint", lambda v: 2 * v + 0.01))
+    elif how == "pulse widths halved":
+        body = in_timing("min_pulse_width", lambda t: tables(t, "(?:rise|fall)_constraint", lambda v: v / 2))
+    elif how == "power x2":
+        body = tables(body, "(?:rise|fall)_power", lambda v: 2 * v)
+    elif how == "leakage x2":
+        body = re.sub(r"(value : )([0-9.e-]+);", lambda m: f"{m.group(1)}{2 * float(m.group(2)):.6g};", body)
+    else:
+        raise ValueError(how)
+    return source[:start] + body + source[end:]
 
 
-def test_damaged_delay_is_caught(regenerated, tmp_path):
-    damaged = tmp_path / "halved.lib"
-    text = LIBS["typ"].read_text()
-    # halve the first value of the CLK->Y evaluate delay table
-    pattern = re.compile(r'(timing_type : rising_edge;\s*cell_rise \(\w+\) \{[^}]*?values \( \\\s*")([-0-9.e]+)')
-    match = pattern.search(text)
-    assert match
-    halved = float(match.group(2)) / 2
-    damaged.write_text(text[:match.start(2)] + f"{halved:.6g}" + text[match.end(2):])
-    problems = liberty_char.compare(damaged, regenerated["typ"])
-    assert len(problems) == 1 and "timing_type=rising_edge" in problems[0] and "cell_rise" in problems[0], problems
+DAMAGES = {"delay x2": "delay", "edges swapped": "delay", "min for max": "capacitance", "sense": "constraint",
+           "constraint x2": "constraint", "pulse widths halved": "min_pulse_width", "power x2": "power",
+           "leakage x2": "leakage"}
 
 
-@pytest.mark.parametrize("corner", sorted(tech.CORNERS))
-def test_seeded_point_resimulated_alone(corner, signoff):
-    netlist, _ = signoff
-    tech.kit_root()  # nokit
-    kit = liberty.kit_header(tech.kit_liberty(corner)).template(liberty_char.DELAY_TEMPLATE)
-    arc, row, column = liberty_char.pick_point(SEED, len(kit.indices[0]), len(kit.indices[1]))
-    table = liberty_char.table_value(liberty.read(LIBS[corner]), CELL, *arc, row, column)
-    simulated = liberty_char.resimulate_point(netlist, CELL, corner, arc, row, column,
-                                              BUILD / "recheck" / corner)
-    tolerance = max(0.05 * abs(table), 0.002)
-    assert abs(simulated - table) <= tolerance, (
-        f"{arc} [{row}][{column}]: table {table} ns, simulated {simulated} ns")
+@pytest.mark.parametrize("name", CELLS)
+def test_independent_resimulation_catches_damaged_copies(name, inputs, rechecked):
+    """Each kind of error in a copy makes a finding of its kind fail (the runs of the
+    committed file are reused; only the pass/fail runs at moved values are new)."""
+    item = inputs(name)
+    source = text("typ")
+    findings, rechecker = rechecked[(name, "typ")]
+    assert all(f.ok for f in findings), [str(f) for f in findings if not f.ok]
+    for how, kind in DAMAGES.items():
+        damaged = damage(source, name, how)
+        assert damaged != source, how
+        findings, _ = recheck(name, "typ", damaged, item, rechecker)
+        assert [f for f in findings if f.kind == kind and not f.ok], (how, [str(f) for f in findings])
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_a_rise_inside_the_forbidden_window_gives_a_runt(name, inputs):
+    """Typ, fastest slews, the first topmost data pin and the last data pin (the AND2's A
+    and B; the OR8's A and H): a rise before -setup_falling gives Y full swing at Y's
+    rated load (max_capacitance, and so at the smallest), a rise after +hold_falling leaves
+    Y below 10% at the smallest load (and so at larger ones); in between, at the smallest
+    load, Y passes through every level: a search finds a rise time that gives a runt
+    (Y peaks between 10% and 90%) - the window the two checks forbid."""
+    item = inputs(name)
+    lib = liberty.parse(text("typ"))
+    cell = item.cell
+    rechecker = liberty_recheck.Rechecker(cell, "typ", item.netlist, lib, WORK / "runt" / name)
+    group = lib.one("cell", name)
+    loads = liberty.numbers(group.one("pin", cell.output).find("timing")[0].groups[0].complex["index_2"][0][0])
+    rated = float(group.one("pin", cell.output).attributes["max_capacitance"])
+    vdd = rechecker.vdd
+    for pin in dict.fromkeys((cell.topmost[0], cell.data_pins[-1])):
+        timings = {t.attributes["timing_type"]: t for t in group.one("pin", pin).find("timing")}
+        setup = liberty.numbers(timings["setup_falling"].groups[0].complex["values"][0][0])[0] * 1e-9
+        hold = liberty.numbers(timings["hold_falling"].groups[0].complex["values"][0][0])[0] * 1e-9
+        slew = liberty.numbers(timings["setup_falling"].groups[0].complex["index_1"][0][0])[0]
+        margin = 3e-12
+
+        def peak(before_fall: float, load: float) -> float:
+            """Peak of Y (V) for a rise `before_fall` seconds before CLK falls."""
+            return rechecker.check_peak("setup_f", pin, before_fall, slew, slew, load)
+
+        assert peak(setup + margin, rated) >= 0.9 * vdd
+        assert peak(-(hold + margin), loads[0]) <= 0.1 * vdd
+        early, late = setup + margin, -(hold + margin)        # full swing .. no swing at the smallest load
+        runt = None
+        for _ in range(12):
+            middle = (early + late) / 2
+            value = peak(middle, loads[0])
+            if 0.1 * vdd < value < 0.9 * vdd:
+                runt = (middle, value)
+                break
+            early, late = (middle, late) if value >= 0.9 * vdd else (early, middle)
+        assert runt, f"{pin}: no runt between {setup * 1e12:.1f} ps before and {hold * 1e12:.1f} ps after CLK falls"
+        assert -hold < runt[0] < setup
+        print(f"{name} {pin}: rise {runt[0] * 1e12:.1f} ps before CLK falls -> Y peaks at {runt[1]:.3f} V "
+              f"(forbidden: {setup * 1e12:.1f} ps before to {hold * 1e12:.1f} ps after)")

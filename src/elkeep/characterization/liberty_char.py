@@ -1,60 +1,142 @@
-"""Liberty characterization of the footed domino AND2 (ek_dand2_r4) with ngspice.
+"""Liberty characterization of Elkeep's footed domino cells with ngspice, from their
+descriptions (elkeep.cells.description.Domino): no cell is named here.
 
-Inputs: a netlist of the cell (the extracted `<cell>.pex.spice`, or a CDL schematic which
-is turned into ngspice `X` devices), a corner of `tech.CORNERS`. Table indices, the
-thresholds and the templates are read from the kit's Liberty of the same corner.
+Inputs: per cell a description and a netlist (the extracted `<cell>.pex.spice`, or the
+hand CDL schematic, whose `M` lines become ngspice `X` calls), the corners of
+`tech.CORNERS`. Table indices, thresholds and templates are read from the kit's Liberty
+of the same corner. Output: one Liberty per corner holding every cell asked for.
 
-Measurement recipes (all with linear input ramps of full-swing time slew / (upper - lower
-slew threshold), delays at the kit's input/output thresholds, transitions between the
-kit's slew thresholds, time step tmax = min(slew / 50, 2 ps) as in KIT-NOTES):
+What the description gives: the pins and their order, the clock, the output, the data
+pins, the Liberty function (`liberty_function`), the CLK->Y arc state
+(`evaluation_state`: data levels under which CLK evaluates Y to 1, the slowest such
+state), each data pin's arc and check state (`sensitizing(pin)`: the other data pins
+under which Y follows the pin), `max_load` (Y's rated load: its max_capacitance and the
+load of every check that asks for full swing) and `footprint`. The area is the GDS
+outline's.
 
-- CLK->Y `rising_edge` (evaluate) and `falling_edge` (precharge): A = B = 1, CLK rises
-  (Y rises) and after Y has settled CLK falls (Y falls); one transient gives both arcs.
-- A->Y, B->Y `combinational_rise` (positive_unate): CLK has risen (fast edge, DYN held by
-  the keeper), the other input is 1, the input rises, Y rises.
+Measurement recipes. Input edges are linear ramps of full-swing time slew / (upper - lower
+slew threshold); delays at the kit's input/output thresholds, transitions between its
+slew thresholds; time step tmax = min(slew / 50, 2 ps) (KIT-NOTES). Inputs are ideal PWL
+sources behind 1 ohm (DRIVER_OHMS); the measured pin voltage is the cell side.
+
+- CLK->Y `rising_edge` (evaluate, cell_rise) and `falling_edge` (precharge, cell_fall):
+  data at evaluation_state, CLK rises, Y rises; after Y settles CLK falls, Y falls.
+- data->Y `combinational_rise` positive_unate: CLK has risen (fastest slew), the other
+  data pins at sensitizing(pin), the pin rises, Y rises.
 - Internal energy per arc point: supply energy over the event window, minus C_load*VDD^2
   when Y rises (that part charges the load: the 1/2 C V^2 per toggle that STA counts as
   switching power, twice per cycle); a falling Y draws no load charge from VDD.
-- CLK pin internal energy while Y stays 0 (states !A&!B, A&!B, !A&B).
-- Pin capacitance: charge delivered by the input source over a full rising (falling)
-  edge divided by VDD, in each state where Y does not switch; capacitance = mean of rise
-  and fall, ranges over the states.
-- Leakage: DC operating point per input state (8 states), VDD * I(VDD). The dynamic node is
-  bistable when CLK = 1 and the stack is off; `.nodeset v(y)=0` selects the precharged
-  branch (the state a real cycle reaches), checked from Y.
-- Domino timing checks on A and B relative to CLK (a 0 on a data input must be valid
-  through the whole evaluate phase; a rising input during evaluate is the timed A->Y arc):
-  * `non_seq_setup_rising` (fall_constraint): the input falls 1->0 before CLK rises.
-    setup = t50(CLK rise) - t50(input fall) at the pass/fail boundary.
-  * `non_seq_hold_falling` (rise_constraint): in an evaluate with the input 0 (the run
-    starts from the DC point with CLK = 1 on the precharged branch), the input rises 0->1
-    after CLK falls. hold = t50(input rise) - t50(CLK fall) at the boundary.
-  Fail criterion, fixed: the peak of Y over the window exceeds 10% VDD (the noise-rule
-  threshold of issue 2). Bisection over [-W, W], W = (ramp_c + ramp_r)/2 + 0.5 ns, with a
-  fixed 12 iterations; the reported value is the passing end. Output load: the smallest
-  load index (the most sensitive Y). Each point checks it saw both a pass and a fail.
+- CLK pin internal energy in every state of the data pins where Y stays 0 (f = 0).
+- Pin capacitance (fix a): for each input pin, the charge its source delivers over a
+  whole rising (falling) edge, divided by VDD, in EVERY state of the other inputs (data
+  and CLK), including the states where the edge switches Y (the Miller charge of the
+  dynamic node is then counted). rise_capacitance_range / fall_capacitance_range are
+  min..max over the states; rise_capacitance and fall_capacitance are the MAXIMA (a tool
+  that ignores the ranges never under-counts a load); capacitance = the larger of the two.
+  The pin's comment names the states of each range end. One ngspice process per pin
+  loops the states (2^(inputs-1): 256 for a pin of the OR8) with alterparam. The charge
+  is integrated from the start of the edge to CAP_SETTLE (2 ns) after its end, edges of
+  the kit's slew index 1 (0.0966 ns), 1 fF on Y. The window is part of the figure: the
+  stack's inner nodes go on charging through subthreshold conduction for nanoseconds,
+  so the window moves the figure (0.5 ns against 1 ns: up to 1.7%, slew index 4 against
+  1: up to 1.5%, extracted AND2, slow corner). 2 ns holds the whole Miller charge of an
+  edge that switches Y: each state checks that Y has settled (2%) at its end (the OR8's
+  precharge with two inputs on takes more than 1 ns at the slow corner).
+- Leakage: DC operating point in every state of the inputs, VDD * I(VDD). The dynamic node
+  is bistable when CLK = 1 and f = 0; `.nodeset v(y)=0` selects the precharged branch
+  (the state a real cycle reaches), checked from Y.
+- Timing checks on each data pin relative to CLK, data at sensitizing(pin) (fix c). They
+  are sequential checks (setup_/hold_rising/falling), not non_seq_*: OpenSTA's cycle
+  accounting gives non-sequential checks no target edge (their required time is 0 in the
+  launch cycle, whatever the clock's waveform), while a sequential check is timed against
+  the right CLK edge (setup: the next edge after the launch; hold: the edge at or before
+  it). They leave no time of a data edge unconstrained: a fall is forbidden between
+  -setup_rising and +hold_rising around the CLK rise, a rise between -setup_falling and
+  +hold_falling around the CLK fall.
+  * `setup_rising` (fall_constraint): a 0 must be valid before the evaluation: the input
+    falls 1->0 before CLK rises. setup = t50(CLK rise) - t50(input fall). Fails when the
+    peak of Y exceeds GLITCH_FRACTION (10%) VDD. Smallest load (the most sensitive Y).
+  * `hold_rising` (fall_constraint): a 1 must stay until the evaluation is done: the input
+    falls after CLK rises. hold = t50(input fall) - t50(CLK rise). Passes when Y reaches
+    SWING_FRACTION (90%) VDD (its peak until it settles after the last edge). Rated load.
+  * `setup_falling` (rise_constraint): a rise during the evaluation (a cascaded domino
+    input) must come early enough for Y to reach full swing before CLK falls.
+    setup = t50(CLK fall) - t50(input rise). Passes when the peak of Y reaches 90% VDD.
+    At Y's rated load (description.max_load, Y's max_capacitance), so Y reaches full
+    swing at every legal load.
+  * `hold_falling` (rise_constraint): a rise after the evaluation (for the next one) must
+    come late enough: in an evaluation with the input at 0 the input rises after CLK
+    falls. hold = t50(input rise) - t50(CLK fall). Fails when the peak of Y exceeds 10%
+    VDD. Smallest load.
+- CLK `min_pulse_width` (fix b; the kit's mpw_CONSTRAINT_4x4, indexed by the CLK slew,
+  widths between the 50% points, at Y's rated load):
+  * rise_constraint (high pulse): data at evaluation_state, CLK pulses high; the pulse
+    passes when Y reaches 90% VDD (full swing of the evaluation).
+  * fall_constraint (low pulse): evaluated (Y = 1), data then go to a state with f = 0,
+    CLK pulses low; the pulse passes when Y ends below 10% VDD in the next evaluation
+    (the precharge brought the dynamic node back above the inverter's trip, so the
+    keeper restores it). The largest over every f = 0 state.
+  A width is at least one ramp (the pulse reaches the rail); the search starts there.
+- Every check is a bisection of a fixed number of steps (at least BISECTION_STEPS, more
+  for wide windows so the resolution is at most RESOLUTION); the reported value is the
+  passing end. Check and pulse-width runs use tmax = CHECK_STEP (2 ps) whatever the
+  slews: on the extracted AND2 the bounds at the fastest slews equal those with
+  tmax = slew / 50 (0.37 ps) to within 0.6 ps, at a quarter of the cost. Each point
+  checks it saw both a pass and a fail (a minimum pulse width may pass at its lower end,
+  one ramp).
+- dont_use : true and the description's cell_footprint on every cell (fix d), so that
+  synthesis never maps static logic onto a domino cell and no resizer swaps one for a
+  kit cell.
 
-Inputs are ideal PWL sources behind 1 ohm (see DRIVER_OHMS); the measured pin voltage is
-the cell side of that resistor.
+Rounding (determinism): every figure is rounded to SIGNIFICANT_DIGITS = 4 significant
+digits before it is written. On one machine ngspice gives bit-identical results run to
+run, whatever order Magic writes the netlist in; across machines the time grid can
+differ: moving it (tmax x (1 - 3e-7)) moved figures by at most 1.1e-5 relative, and an
+energy that is a difference (supply energy minus C*VDD^2) by more, which with six digits
+flipped a last digit (issue 6: 0.0096921 vs 0.00969211). Four digits put the quantum at
+1e-4..1e-3 relative, 10-100 times above that noise.
 
-One ngspice process per (arc, input slew row): the process loops the points of its row
-with alterparam/reset/tran. Processes run in parallel up to `jobs`, each in its own run
-folder build/char/<corner>/<job>/ (concurrent.futures over subprocesses).
+Provenance (for the regeneration check): each cell's comment records the SHA-256 of the
+canonical netlist (elements sorted, instance names dropped: Magic orders its elements
+differently from run to run), of the characterizer (the sources of this module, the
+Liberty writer and the ngspice runner, the cell's description fields it reads, the corner
+spec), of the kit inputs (model files, .spiceinit, the kit Liberty's header) and the
+ngspice version, all read when the run starts. The file ends with a seal
+(elkeep.views.liberty).
+
+Running: one ngspice process per job (a table row, a check row, a pin's capacitance
+states, ...), looping its points with alterparam/reset; every job of every cell and
+corner in one pool of `jobs` processes, the longest first, each in its own run folder
+<run_root>/<cell>/<corner>/<job>/, where it keeps its results with the hash of its deck
+(--resume reuses them: a stopped run goes on where it was). Progress lines name the
+cell, the corner and the jobs done of the total; the end prints the cost per cell,
+corner and kind of job.
 """
 from __future__ import annotations
 
 import argparse
 import concurrent.futures
+import functools
+import hashlib
+import importlib
+import json
+import math
+import pkgutil
 import random
+import re
+import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from elkeep import tech
+from elkeep.cells.description import Domino
+from elkeep.files import write_text_atomic
 from elkeep.characterization import ngspice
-from elkeep.views import liberty
 from elkeep.signoff import pex
+from elkeep.views import liberty
 from elkeep.views.lef import outline_area
 
 REPO = Path(__file__).resolve().parents[3]
@@ -63,14 +145,20 @@ REPO = Path(__file__).resolve().parents[3]
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
 CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+MPW_TEMPLATE = "mpw_CONSTRAINT_4x4"
 PASSIVE_POWER_TEMPLATE = "passive_POWER_7x1ds1"
+TEMPLATES = (DELAY_TEMPLATE, POWER_TEMPLATE, CONSTRAINT_TEMPLATE, MPW_TEMPLATE, PASSIVE_POWER_TEMPLATE)
 
-CELL_PINS = ("A", "B", "CLK", "Y", "VDD", "VSS")
-DATA_PINS = ("A", "B")
+SIGNIFICANT_DIGITS = 4      # every figure is rounded to this many (see the docstring)
 MAX_STEP = 2e-12            # tmax cap (KIT-NOTES)
 STEPS_PER_SLEW = 50         # tmax = slew / 50
-BISECTION_STEPS = 12        # fixed count, not a tolerance
-GLITCH_FRACTION = 0.10      # Y above 10% VDD = fail (noise rule of issue 2)
+BISECTION_STEPS = 10        # at least this many halvings (a count, not a tolerance) ...
+RESOLUTION = 1e-12          # ... and more until the bracket is at most this wide
+GLITCH_FRACTION = 0.10      # Y above 10% VDD = a glitch (noise rule of issue 2)
+SWING_FRACTION = 0.90       # Y at 90% VDD = full swing
+CHECK_STEP = MAX_STEP       # tmax of the check and pulse-width runs (see the docstring)
+CAP_SLEW_INDEX = 1          # capacitance edges: the kit's slew index 1 (0.0966 ns)
+CAP_SETTLE = 2e-9           # after each capacitance edge (Y settled, checked; see the docstring)
 START = 50e-12              # first edge; t = 0 is the DC operating point
 CLOCK_SETTLE = 200e-12      # after the fast CLK edge, before a data edge
 CHECK_SETTLE = 0.5e-9       # after the last edge of a timing-check run (Y peaks within ~0.1 ns)
@@ -84,10 +172,128 @@ SETTLE_FALL_PER_FARAD = 25e-9 / 1e-12
 CHECK_MARGIN = 0.5e-9       # bisection window beyond the two half ramps
 SETTLED_FRACTION = 0.02     # Y within 2% of its rail before the next edge
 END_FRACTION = 0.10         # and past the lower slew threshold at the end of a run
+LEAKAGE_CHUNK = 128         # operating points per leakage job
+# A run ends so many time steps after its last judged instant. ngspice-45 now and then
+# aborts a transient right at its stop time ("timestep too small" on a supply branch,
+# after every measured window): the job is then run again with the next padding, which
+# moves nothing inside the windows (the failing job's bounds came out identical).
+END_PADS = (10.0, 18.5, 27.3)
+# Each input source drives its pin through 1 ohm: the extracted netlist couples the pins
+# to each other, and a loop of ideal sources and capacitors stalled ngspice at a PWL corner
+# ("timestep too small"). 1 ohm times a few fF is femtoseconds: no measurable delay.
+DRIVER_OHMS = 1.0
+# Sources whose text is part of the characterizer (their hash goes into the provenance).
+SOURCES = ("src/elkeep/characterization/liberty_char.py", "src/elkeep/views/liberty.py",
+           "src/elkeep/characterization/ngspice.py")
 
 
 class CharacterizationError(RuntimeError):
     """A measurement failed or its result is not physical."""
+
+
+def rounded(value: float) -> float:
+    """A figure as written: SIGNIFICANT_DIGITS significant digits."""
+    return float(f"{value:.{SIGNIFICANT_DIGITS - 1}e}")
+
+
+# ------------------------------------------------------------------------ cells and netlists
+
+def find_description(name: str) -> Domino:
+    """A cell's description: one of elkeep.cells.descriptions(), or a cell still PENDING
+    its layout in a module of elkeep.cells (characterized on its hand schematic)."""
+    from elkeep import cells
+    known = cells.descriptions()
+    if name in known:
+        return known[name]
+    for module in pkgutil.iter_modules(cells.__path__):
+        if module.name.startswith("_") or module.name in ("description", "frame"):
+            continue
+        for cell in getattr(importlib.import_module(f"elkeep.cells.{module.name}"), "PENDING", ()):
+            if cell.name == name:
+                return cell
+    raise KeyError(f"unknown cell {name!r}; Elkeep has {sorted(known)} (and pending cells)")
+
+
+def canonical_netlist(text: str, cell: str) -> str:
+    """The .subckt of `cell` in a form that does not depend on the order an extractor
+    writes elements in: continuations joined, comments dropped, instance names dropped
+    (they number elements in writing order), the two nodes of a C or R sorted, elements
+    sorted, then renamed <letter><index>. ngspice-ready (CDL `M` lines become `X` calls)."""
+    lines = pex.joined_lines(ngspice.subckt_from_cdl(text))
+    start = next((n for n, line in enumerate(lines)
+                  if line.split()[0].lower() == ".subckt" and line.split()[1:2] == [cell]), None)
+    if start is None:
+        raise CharacterizationError(f"netlist has no .subckt {cell}")
+    end = next((n for n in range(start + 1, len(lines)) if lines[n].split()[0].lower() == ".ends"), None)
+    if end is None:
+        raise CharacterizationError(f".subckt {cell} has no .ends")
+    header = " ".join(lines[start].split())
+    header = ".subckt " + " ".join(header.split()[1:])
+    bodies = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        kind = words[0][0].upper()
+        if kind == ".":
+            raise CharacterizationError(f".subckt {cell}: control line {line!r} inside the subckt")
+        rest = words[1:]
+        if kind in "CR" and len(rest) >= 3:
+            rest = sorted(rest[:2]) + rest[2:]
+        bodies.append((kind, " ".join(rest)))
+    bodies.sort()
+    counts: dict[str, int] = {}
+    out = [header]
+    for kind, rest in bodies:
+        number = counts.get(kind, 0)
+        counts[kind] = number + 1
+        out.append(f"{kind}{number} {rest}")
+    out.append(".ends")
+    return "\n".join(out) + "\n"
+
+
+def _sha(text: str | bytes) -> str:
+    return hashlib.sha256(text.encode() if isinstance(text, str) else text).hexdigest()
+
+
+def description_fields(cell: Domino) -> dict:
+    """What the characterizer reads of a description (its hash is part of the provenance)."""
+    return {"name": cell.name, "pins": list(cell.pins), "inputs": list(cell.inputs),
+            "data": list(cell.data_pins), "clock": cell.clock, "output": cell.output,
+            "supplies": list(cell.supplies), "function": cell.liberty_function,
+            "evaluation_state": list(cell.evaluation_state), "footprint": cell.footprint,
+            "max_load": cell.max_load,
+            "sensitizing": {pin: cell.sensitizing(pin) for pin in cell.data_pins}}
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version() -> str:
+    proc = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    match = re.search(r"ngspice-\S+", proc.stdout + proc.stderr)
+    if not match:
+        raise CharacterizationError(f"cannot read the ngspice version from `ngspice -v`: {proc.stdout!r}")
+    return match.group()
+
+
+@functools.lru_cache(maxsize=None)
+def kit_fingerprint(corner: str) -> str:
+    """SHA-256 of the kit inputs of a characterization: the low-voltage MOS model files,
+    the PSP model code, the kit's .spiceinit and the header of the kit Liberty."""
+    models = tech.kit_path("libs.tech/ngspice/models")
+    files = sorted(p for p in models.iterdir() if "moslv" in p.name.lower())
+    files += [tech.kit_path(tech.SPICEINIT), tech.kit_path("libs.tech/ngspice/osdi/psp103.osdi")]
+    digest = hashlib.sha256()
+    for path in files:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    digest.update(liberty.excerpt(tech.kit_liberty(corner).read_text()).encode())
+    return digest.hexdigest()
+
+
+def characterizer_fingerprint(cell: Domino, corner: str) -> str:
+    digest = hashlib.sha256()
+    for source in SOURCES:
+        digest.update(source.encode() + b"\0" + (REPO / source).read_bytes() + b"\0")
+    digest.update(json.dumps(description_fields(cell), sort_keys=True).encode())
+    digest.update(json.dumps(tech.CORNERS[corner], sort_keys=True).encode())
+    return digest.hexdigest()
 
 
 # ------------------------------------------------------------------------ setup
@@ -95,13 +301,17 @@ class CharacterizationError(RuntimeError):
 @dataclass
 class Setup:
     """Everything a characterization run needs, read once from the kit and the netlist."""
-    cell: str
+    cell: Domino
     corner: str
     vdd: float
-    netlist_text: str          # ngspice-ready subckt text
-    pin_order: list[str]
+    netlist_text: str          # canonical subckt text (ngspice-ready)
+    netlist_label: str         # the netlist's file name
     kit: liberty.KitHeader
-    netlist_label: str
+    provenance: dict[str, str] = field(default_factory=dict)   # the sums, read at the start
+
+    @property
+    def name(self) -> str:
+        return self.cell.name
 
     @property
     def slews(self) -> list[float]:            # ns
@@ -115,6 +325,14 @@ class Setup:
     def check_slews(self) -> list[float]:      # ns, constrained and related
         return self.kit.template(CONSTRAINT_TEMPLATE).indices[0]
 
+    @property
+    def mpw_slews(self) -> list[float]:        # ns, the CLK's
+        return self.kit.template(MPW_TEMPLATE).indices[0]
+
+    @property
+    def swing_load(self) -> float:             # pF, Y's rated load (checked in load_setup)
+        return self.cell.max_load
+
     def ramp(self, slew_ns: float) -> float:
         """Full-swing time (s) of a linear ramp with this 20-80 (kit thresholds) slew (ns).
         One ramp for both edges: load_setup checks the kit's rise and fall thresholds agree."""
@@ -125,21 +343,28 @@ class Setup:
     def level(self, name: str) -> float:
         return self.kit.pct(name) / 100.0 * self.vdd
 
+    def __post_init__(self) -> None:
+        self.provenance = {"netlist": _sha(self.netlist_text),
+                           "characterizer": characterizer_fingerprint(self.cell, self.corner),
+                           "kit": kit_fingerprint(self.corner), "simulator": ngspice_version()}
 
-def load_setup(netlist: Path, cell: str, corner: str) -> Setup:
+
+def load_setup(netlist: Path, cell: Domino, corner: str) -> Setup:
     if corner not in tech.CORNERS:
         raise ValueError(f"unknown corner {corner!r}; known: {sorted(tech.CORNERS)}")
     netlist = Path(netlist)
     if not netlist.is_file():
         raise FileNotFoundError(f"netlist {netlist} does not exist")
     raw = netlist.read_text()
-    text = ngspice.subckt_from_cdl(raw) if netlist.suffix.lower() == ".cdl" else raw
     try:
-        pins = pex.subckt_pins(text, cell)
+        pins = pex.subckt_pins(ngspice.subckt_from_cdl(raw), cell.name)
     except KeyError:
-        raise CharacterizationError(f"netlist {netlist} has no .subckt {cell}") from None
-    if sorted(pins) != sorted(CELL_PINS):
-        raise CharacterizationError(f".subckt {cell} in {netlist} has pins {pins}, expected {list(CELL_PINS)}")
+        raise CharacterizationError(f"netlist {netlist} has no .subckt {cell.name}") from None
+    if pins != list(cell.pins):
+        raise CharacterizationError(f".subckt {cell.name} in {netlist} has pins {pins}, "
+                                    f"its description {list(cell.pins)}")
+    if not cell.evaluation_state:
+        raise CharacterizationError(f"{cell.name}: the description has no evaluation_state")
     kit = liberty.kit_header(tech.kit_liberty(corner))
     spec = tech.CORNERS[corner]
     for name in ("slew_lower_threshold_pct", "slew_upper_threshold_pct"):
@@ -147,12 +372,86 @@ def load_setup(netlist: Path, cell: str, corner: str) -> Setup:
             raise CharacterizationError(f"kit {name}_rise != _fall: input ramps would need two slopes")
     if abs(kit.operating_conditions[2] - spec["vdd"]) > 1e-9 or abs(kit.operating_conditions[3] - spec["temp"]) > 1e-9:
         raise CharacterizationError(f"kit Liberty {kit.operating_conditions} does not match corner {corner} {spec}")
-    # The file name says which netlist (extracted or hand schematic); no hash: Magic writes
-    # the same netlist with its elements in a different order from run to run.
-    return Setup(cell, corner, spec["vdd"], text, pins, kit, netlist.name)
+    for name in TEMPLATES:
+        kit.template(name)
+    loads = kit.template(DELAY_TEMPLATE).indices[1]
+    if cell.max_load not in loads:
+        raise CharacterizationError(f"{cell.name}: max_load {cell.max_load} pF is not a load index of the kit's "
+                                    f"{DELAY_TEMPLATE} {loads}")
+    return Setup(cell, corner, spec["vdd"], canonical_netlist(raw, cell.name), netlist.name, kit)
+
+
+# ------------------------------------------------------------------------ states
+
+def node(pin: str) -> str:
+    return f"n_{pin.lower()}"
+
+
+def source(pin: str) -> str:
+    """The name of the voltage source that drives an input pin (for i(...))."""
+    return f"v{node(pin)}"
+
+
+def when_text(state: dict[str, int]) -> str:
+    return "&".join(name if level else f"!{name}" for name, level in state.items())
+
+
+def all_states(pins: list[str] | tuple[str, ...]) -> list[dict[str, int]]:
+    """Every 0/1 assignment of pins, the first pin changing fastest."""
+    return [{pin: (number >> i) & 1 for i, pin in enumerate(pins)} for number in range(2 ** len(pins))]
+
+
+def quiet_states(cell: Domino) -> list[dict[str, int]]:
+    """States of the data pins where f = 0 (Y stays 0 whatever CLK does)."""
+    return [state for state in all_states(cell.data_pins) if not cell.logic(state)]
+
+
+def evaluation_levels(cell: Domino) -> dict[str, int]:
+    return dict(zip(cell.data_pins, cell.evaluation_state))
+
+
+def cap_states(cell: Domino, pin: str) -> list[dict[str, int]]:
+    """Every state of the inputs other than pin (data and CLK), in pin order."""
+    return all_states([p for p in cell.inputs if p != pin])
+
+
+def leakage_states(cell: Domino) -> list[dict[str, int]]:
+    return all_states(cell.inputs)
+
+
+def expected_after(cell: Domino, pin: str, state: dict[str, int]) -> tuple[int, int]:
+    """Y after `pin` rises, then after it falls again, the others at `state`: a domino
+    cell's Y stays high through the evaluation once the dynamic node has discharged."""
+    high = cell.output_level({**state, pin: 1})
+    if pin == cell.clock:
+        return high, 0
+    low = cell.output_level({**state, pin: 0})
+    return high, int(high or low)
 
 
 # ------------------------------------------------------------------------ decks
+
+@dataclass
+class Bisection:
+    """Search of the parameter `off` between a failing and a passing end, `steps` halvings.
+
+    `timing` holds control lines that, from `mid` (the value tried), set the vectors `tclk`
+    (the parameter t_clk), `from` and `stop` (the window in which Y is judged). The value
+    judged is the peak of Y in the window (`end` False) or Y at `stop` (`end` True); the
+    point passes when it is at least `threshold` (`above`) or at most `threshold`.
+    """
+    low: float                     # fails here (the search never runs it)
+    high: float                    # passes here
+    timing: list[str]
+    threshold: float
+    above: bool
+    end: bool = False
+    may_pass_low: bool = False     # a pulse width may pass at its lower end
+
+    @property
+    def steps(self) -> int:
+        return max(BISECTION_STEPS, math.ceil(math.log2((self.high - self.low) / RESOLUTION)))
+
 
 @dataclass
 class Point:
@@ -162,30 +461,27 @@ class Point:
     stop: float
     step: float
     measures: list[str]            # ngspice control lines run after the tran
-    bisection: "Bisection | None" = None
-
-
-@dataclass
-class Bisection:
-    """Search of the offset `off` between the pass/fail ends, BISECTION_STEPS iterations.
-
-    `timing` holds control lines that, from `mid` (the offset tried), set the vectors
-    `tclk` (the CLK edge time, so the run starts just before the earlier edge), `from`
-    and `stop` (the window in which the peak of Y is taken).
-    """
-    low: float                     # fails here (offset too small)
-    high: float                    # passes here
-    timing: list[str]
-    threshold: float
+    bisection: Bisection | None = None
 
 
 @dataclass
 class Job:
-    name: str
-    sources: str                   # source and load lines using the params
+    name: str                      # unique within a cell and corner; also its run folder
+    family: str                    # arc, check, mpw, cap, power, leakage (cost report)
+    sources: list[str]             # source and load lines using the params
     points: list[Point]
     analysis: str = "tran"         # or "op"
     params: dict[str, float] = field(default_factory=dict)   # defaults for .param
+
+    @property
+    def weight(self) -> float:
+        """A rough cost (transients x simulated steps) to start the longest jobs first."""
+        total = 0.0
+        for point in self.points:
+            runs = point.bisection.steps if point.bisection else 1
+            length = (point.bisection.high - point.bisection.low + 2e-9) if point.bisection else point.stop
+            total += runs * (length / point.step if point.step else 1.0)
+        return total
 
 
 def time_step(slew_ns: float) -> float:
@@ -196,25 +492,54 @@ def _value(x: float) -> str:
     return f"{x:.9g}"
 
 
-def deck_text(setup: Setup, job: Job, looped: bool = True) -> str:
-    """A batch deck for a job. looped: alterparam/reset per point; else one point, .param only."""
+def drive(pin: str, wave: str) -> list[str]:
+    """A source for an input pin behind DRIVER_OHMS."""
+    n = node(pin)
+    return [f"{source(pin)} {n}_drv 0 {wave}", f"r{n} {n}_drv {n} {DRIVER_OHMS:g}"]
+
+
+def level_of(level: int) -> str:
+    return "{vdd}" if level else "0"
+
+
+def ramp_wave(start: str, ramp: str, rising: bool) -> str:
+    """A linear edge: the PWL corners are param expressions, so alterparam moves them."""
+    v0, v1 = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    return f"pwl(0 {v0} {{{start}}} {v0} {{{start}+{ramp}}} {v1})"
+
+
+def pulse_wave(rise: str, fall: str, ramp: str, high: bool = True) -> str:
+    """high: 0 -> VDD at `rise`, VDD -> 0 at `fall` (ramp starts); else VDD -> 0 -> VDD."""
+    a, b = ("0", "{vdd}") if high else ("{vdd}", "0")
+    return f"pwl(0 {a} {{{rise}}} {a} {{{rise}+{ramp}}} {b} {{{fall}}} {b} {{{fall}+{ramp}}} {a})"
+
+
+def deck_text(setup: Setup, job: Job, looped: bool = True, pad: float = END_PADS[0]) -> str:
+    """A batch deck for a job. looped: alterparam/reset per point; else one point, .param
+    only. pad: time steps run past each judged stop (see END_PADS)."""
     defaults = dict(job.params)
     defaults.update(job.points[0].params)
     if not looped and len(job.points) != 1:
         raise ValueError("an unlooped deck holds exactly one point")
-    connection = " ".join(pin.lower() for pin in setup.pin_order)
+    connection = " ".join(node(pin) for pin in setup.cell.pins)
     lines = [
-        f"* {setup.cell} {setup.corner} {job.name}",
+        f"* {setup.name} {setup.corner} {job.name}",
         ngspice.corner_header(setup.corner).rstrip(),
         setup.netlist_text.rstrip(),
-        ".param " + " ".join(f"{name}={_value(value)}" for name, value in defaults.items()),
-        "Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        f"X1 {connection} {setup.cell}",
-        _with_driver_resistance(job.sources.rstrip()),
-        ".nodeset v(y)=0",
-        ".control",
     ]
+    if defaults:
+        lines.append(".param " + " ".join(f"{name}={_value(value)}" for name, value in defaults.items()))
+    vdd, vss = setup.cell.supplies
+    lines += [
+        f"Vdd {node(vdd)} 0 {{vdd}}",
+        f"Vss {node(vss)} 0 0",
+        f"X1 {connection} {setup.name}",
+        *job.sources,
+        f".nodeset v({node(setup.cell.output)})=0",
+        ".control",
+        "set numdgt=12",
+    ]
+    y = node(setup.cell.output)
     for point in job.points:
         if looped:
             for name, value in point.params.items():
@@ -225,73 +550,43 @@ def deck_text(setup: Setup, job: Job, looped: bool = True) -> str:
                 lines.append("op")
             else:
                 # a few steps past `stop`, so `find ... at=stop` has both neighbours
-                lines.append(f"tran {_value(point.step)} {_value(point.stop + 10 * point.step)} 0 {_value(point.step)}")
+                lines.append(f"tran {_value(point.step)} {_value(point.stop + pad * point.step)} 0 {_value(point.step)}")
             lines += point.measures
             continue
         b = point.bisection
+        judge = (f"meas tran judged find v({y}) at=$&stop" if b.end
+                 else f"meas tran judged max v({y}) from=$&from to=$&stop")
+        passes = f"judged {'>' if b.above else '<'} {_value(b.threshold)}"
         lines += [
             f"let low = {_value(b.low)}",
             f"let high = {_value(b.high)}",
             "let sawpass = 0",
             "let sawfail = 0",
-            f"repeat {BISECTION_STEPS}",
+            f"repeat {b.steps}",
             "  let mid = (low + high) / 2",
         ] + [f"  {line}" for line in b.timing] + [
             "  alterparam off = $&mid",
             "  alterparam t_clk = $&tclk",
             "  reset",
-            f"  tran {_value(point.step)} $&stop 0 {_value(point.step)}",
-            "  meas tran peak max v(y) from=$&from to=$&stop",
-            f"  if peak > {_value(b.threshold)}",
-            "    let low = mid",
-            "    let sawfail = 1",
-            "  else",
+            # the stop time a few steps past the judged instant (`find at=stop` needs both neighbours)
+            f"  let runstop = stop + {_value(pad * point.step)}",
+            f"  tran {_value(point.step)} $&runstop 0 {_value(point.step)}",
+            f"  {judge}",
+            f"  if {passes}",
             "    let high = mid",
             "    let sawpass = 1",
+            "  else",
+            "    let low = mid",
+            "    let sawfail = 1",
             "  end",
             "end",
-            f'echo "bound_{point.key} = $&high"',
-            f'echo "sawpass_{point.key} = $&sawpass"',
-            f'echo "sawfail_{point.key} = $&sawfail"',
+            f"let bound_{point.key} = high",
+            f"let sawpass_{point.key} = sawpass",
+            f"let sawfail_{point.key} = sawfail",
+            f"print bound_{point.key} sawpass_{point.key} sawfail_{point.key}",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-# Each input source drives its pin through 1 ohm: the extracted netlist couples the pins
-# to each other, and a loop of ideal sources and capacitors stalled ngspice at a PWL corner
-# ("timestep too small"). 1 ohm times a few fF is femtoseconds: no measurable delay.
-DRIVER_OHMS = 1.0
-INPUT_NODES = ("a", "b", "clk")
-
-
-def _with_driver_resistance(sources: str) -> str:
-    out = []
-    for line in sources.splitlines():
-        words = line.split()
-        if len(words) > 3 and words[0].lower() == f"v{words[1]}" and words[1] in INPUT_NODES:
-            node = words[1]
-            out.append(" ".join([words[0], f"{node}_drv"] + words[2:]))
-            out.append(f"R{node}_drv {node}_drv {node} {DRIVER_OHMS:g}")
-        else:
-            out.append(line)
-    return "\n".join(out)
-
-
-def _ramp_source(name: str, node: str, start: str, ramp: str, rising: bool) -> str:
-    """A linear edge: the PWL corners are param expressions, so alterparam moves them."""
-    v0, v1 = ("0", "{vdd}") if rising else ("{vdd}", "0")
-    return f"{name} {node} 0 pwl(0 {v0} {{{start}}} {v0} {{{start}+{ramp}}} {v1})"
-
-
-def _pulse_source(name: str, node: str, rise: str, fall: str, ramp: str) -> str:
-    """0 -> VDD at `rise`, VDD -> 0 at `fall` (ramp starts)."""
-    return (f"{name} {node} 0 pwl(0 0 {{{rise}}} 0 {{{rise}+{ramp}}} {{vdd}} "
-            f"{{{fall}}} {{vdd}} {{{fall}+{ramp}}} 0)")
-
-
-def _dc(name: str, node: str, level: str) -> str:
-    return f"{name} {node} 0 {level}"
 
 
 def settle_time(load_pf: float, rising: bool) -> float:
@@ -299,10 +594,16 @@ def settle_time(load_pf: float, rising: bool) -> float:
     return SETTLE_BASE + per_farad * load_pf * 1e-12
 
 
+def _dc_sources(levels: dict[str, int]) -> list[str]:
+    return [line for pin, level in levels.items() for line in drive(pin, level_of(level))]
+
+
 # --- CLK->Y: evaluate (rise) and precharge (fall) in one transient per point.
 def clock_arc_job(setup: Setup, row: int) -> Job:
+    cell = setup.cell
     slew = setup.slews[row]
     ramp = setup.ramp(slew)
+    clk, y = node(cell.clock), node(cell.output)
     vin, vout = setup.level("input_threshold_pct_rise"), setup.level("output_threshold_pct_rise")
     low, high = setup.level("slew_lower_threshold_pct_rise"), setup.level("slew_upper_threshold_pct_rise")
     vin_f, vout_f = setup.level("input_threshold_pct_fall"), setup.level("output_threshold_pct_fall")
@@ -315,32 +616,29 @@ def clock_arc_job(setup: Setup, row: int) -> Job:
         stop = fall_at + ramp + settle_time(load, rising=False)
         points.append(Point(key, {"ramp": ramp, "cload": load * 1e-12, "t_rise": rise_at, "t_fall": fall_at},
                             stop, time_step(slew), [
-            f"meas tran cr_{key} trig v(clk) val={_value(vin)} rise=1 targ v(y) val={_value(vout)} rise=1",
-            f"meas tran tr_{key} trig v(y) val={_value(low)} rise=1 targ v(y) val={_value(high)} rise=1",
-            f"meas tran cf_{key} trig v(clk) val={_value(vin_f)} fall=1 targ v(y) val={_value(vout_f)} fall=1",
-            f"meas tran tf_{key} trig v(y) val={_value(high_f)} fall=1 targ v(y) val={_value(low_f)} fall=1",
+            f"meas tran cr_{key} trig v({clk}) val={_value(vin)} rise=1 targ v({y}) val={_value(vout)} rise=1",
+            f"meas tran tr_{key} trig v({y}) val={_value(low)} rise=1 targ v({y}) val={_value(high)} rise=1",
+            f"meas tran cf_{key} trig v({clk}) val={_value(vin_f)} fall=1 targ v({y}) val={_value(vout_f)} fall=1",
+            f"meas tran tf_{key} trig v({y}) val={_value(high_f)} fall=1 targ v({y}) val={_value(low_f)} fall=1",
             f"meas tran qr_{key} integ i(vdd) from={_value(rise_at)} to={_value(fall_at)}",
             f"meas tran qf_{key} integ i(vdd) from={_value(fall_at)} to={_value(stop)}",
-            f"meas tran yhigh_{key} find v(y) at={_value(fall_at)}",
-            f"meas tran ylow_{key} find v(y) at={_value(stop)}",
+            f"meas tran yhigh_{key} find v({y}) at={_value(fall_at)}",
+            f"meas tran ylow_{key} find v({y}) at={_value(stop)}",
         ]))
-    sources = "\n".join([
-        _dc("Va", "a", "{vdd}"), _dc("Vb", "b", "{vdd}"),
-        _pulse_source("Vclk", "clk", "t_rise", "t_fall", "ramp"),
-        "Cload y 0 {cload}",
-    ])
-    return Job(f"clk_y_row{row}", sources, points)
+    sources = _dc_sources(evaluation_levels(cell)) + drive(cell.clock, pulse_wave("t_rise", "t_fall", "ramp")) + [
+        f"Cload {y} 0 {{cload}}"]
+    return Job(f"clk_row{row}", "arc", sources, points)
 
 
-# --- A->Y / B->Y combinational_rise.
+# --- data->Y combinational_rise, the other data pins at sensitizing(pin).
 def data_arc_job(setup: Setup, pin: str, row: int) -> Job:
+    cell = setup.cell
     slew = setup.slews[row]
     ramp = setup.ramp(slew)
     clock_ramp = setup.ramp(setup.slews[0])
     vin, vout = setup.level("input_threshold_pct_rise"), setup.level("output_threshold_pct_rise")
     low, high = setup.level("slew_lower_threshold_pct_rise"), setup.level("slew_upper_threshold_pct_rise")
-    node = pin.lower()
-    other = "b" if pin == "A" else "a"
+    n, y = node(pin), node(cell.output)
     points = []
     for column, load in enumerate(setup.loads):
         key = f"{row}_{column}"
@@ -348,186 +646,344 @@ def data_arc_job(setup: Setup, pin: str, row: int) -> Job:
         stop = data_at + ramp + settle_time(load, rising=True)
         points.append(Point(key, {"ramp": ramp, "cload": load * 1e-12, "t_data": data_at},
                             stop, time_step(slew), [
-            f"meas tran cr_{key} trig v({node}) val={_value(vin)} rise=1 targ v(y) val={_value(vout)} rise=1",
-            f"meas tran tr_{key} trig v(y) val={_value(low)} rise=1 targ v(y) val={_value(high)} rise=1",
+            f"meas tran cr_{key} trig v({n}) val={_value(vin)} rise=1 targ v({y}) val={_value(vout)} rise=1",
+            f"meas tran tr_{key} trig v({y}) val={_value(low)} rise=1 targ v({y}) val={_value(high)} rise=1",
             f"meas tran qr_{key} integ i(vdd) from={_value(data_at)} to={_value(stop)}",
-            f"meas tran ybefore_{key} find v(y) at={_value(data_at)}",
-            f"meas tran yhigh_{key} find v(y) at={_value(stop)}",
+            f"meas tran ybefore_{key} find v({y}) at={_value(data_at)}",
+            f"meas tran yhigh_{key} find v({y}) at={_value(stop)}",
         ]))
-    sources = "\n".join([
-        _dc(f"V{other}", other, "{vdd}"),
-        _ramp_source(f"V{node}", node, "t_data", "ramp", rising=True),
-        f"Vclk clk 0 pwl(0 0 {_value(START)} 0 {_value(START + clock_ramp)} {{vdd}})",
-        "Cload y 0 {cload}",
-    ])
-    return Job(f"{pin.lower()}_y_row{row}", sources, points)
+    sources = (_dc_sources(cell.sensitizing(pin)) + drive(pin, ramp_wave("t_data", "ramp", rising=True))
+               + drive(cell.clock, f"pwl(0 0 {_value(START)} 0 {_value(START + clock_ramp)} {{vdd}})")
+               + [f"Cload {y} 0 {{cload}}"])
+    return Job(f"data_{pin.lower()}_row{row}", "arc", sources, points)
 
 
-# States in which an input toggles and Y stays 0: (pin, {other pin: level}).
-def quiet_states(pin: str) -> list[dict[str, int]]:
-    others = [p for p in ("A", "B", "CLK") if p != pin]
-    return [{others[0]: 0, others[1]: 0}, {others[0]: 1, others[1]: 0}, {others[0]: 0, others[1]: 1}]
-
-
-def when_text(state: dict[str, int]) -> str:
-    return "&".join(name if level else f"!{name}" for name, level in state.items())
-
-
-# --- pin capacitance (and CLK pin energy while Y stays 0): one pulse per state.
-def pulse_job(setup: Setup, pin: str, slews: list[float], name: str) -> Job:
-    node = pin.lower()
+# --- pin capacitance (every state of the other inputs) and CLK energy while Y stays 0.
+def _pulse_points(setup: Setup, pin: str, states: list[dict[str, int]], slews: list[float],
+                  what: str) -> list[Point]:
+    cell = setup.cell
+    y, src = node(cell.output), source(pin)
+    settle = CAP_SETTLE if what == "cap" else SETTLE_BASE
     points = []
-    for state_number, state in enumerate(quiet_states(pin)):
+    for state_number, state in enumerate(states):
         for slew_number, slew in enumerate(slews):
             key = f"{state_number}_{slew_number}"
             ramp = setup.ramp(slew)
             rise_at = START
-            fall_at = rise_at + ramp + SETTLE_BASE
-            stop = fall_at + ramp + SETTLE_BASE
+            fall_at = rise_at + ramp + settle
+            stop = fall_at + ramp + settle
             params = {"ramp": ramp, "t_rise": rise_at, "t_fall": fall_at}
-            params.update({f"lvl_{other.lower()}": level * setup.vdd for other, level in state.items()})
-            points.append(Point(key, params, stop, time_step(slew), [
-                f"meas tran qin_r_{key} integ i(v{node}) from={_value(rise_at)} to={_value(fall_at)}",
-                f"meas tran qin_f_{key} integ i(v{node}) from={_value(fall_at)} to={_value(stop)}",
-                f"meas tran qr_{key} integ i(vdd) from={_value(rise_at)} to={_value(fall_at)}",
-                f"meas tran qf_{key} integ i(vdd) from={_value(fall_at)} to={_value(stop)}",
-                f"meas tran ypeak_{key} max v(y) from=0 to={_value(stop)}",
-            ]))
-    others = [p for p in ("A", "B", "CLK") if p != pin]
-    sources = "\n".join(
-        [_dc(f"V{other.lower()}", other.lower(), f"{{lvl_{other.lower()}}}") for other in others]
-        + [_pulse_source(f"V{node}", node, "t_rise", "t_fall", "ramp"), "Cload y 0 1e-15"])
-    job = Job(name, sources, points)
-    job.params = {f"lvl_{other.lower()}": 0.0 for other in others}
+            params.update({f"l_{other.lower()}": level * setup.vdd for other, level in state.items()})
+            if what == "cap":
+                measures = [f"meas tran qin_r_{key} integ i({src}) from={_value(rise_at)} to={_value(fall_at)}",
+                            f"meas tran qin_f_{key} integ i({src}) from={_value(fall_at)} to={_value(stop)}"]
+            else:
+                measures = [f"meas tran qr_{key} integ i(vdd) from={_value(rise_at)} to={_value(fall_at)}",
+                            f"meas tran qf_{key} integ i(vdd) from={_value(fall_at)} to={_value(stop)}",
+                            f"meas tran ypeak_{key} max v({y}) from=0 to={_value(stop)}"]
+            measures += [f"meas tran yr_{key} find v({y}) at={_value(fall_at)}",
+                         f"meas tran yf_{key} find v({y}) at={_value(stop)}"]
+            points.append(Point(key, params, stop, time_step(slew), measures))
+    return points
+
+
+def _pulse_sources(setup: Setup, pin: str, others: list[str]) -> list[str]:
+    lines = [line for other in others for line in drive(other, f"{{l_{other.lower()}}}")]
+    return lines + drive(pin, pulse_wave("t_rise", "t_fall", "ramp")) + [f"Cload {node(setup.cell.output)} 0 {_value(setup.loads[0] * 1e-12)}"]
+
+
+def cap_job(setup: Setup, pin: str) -> Job:
+    states = cap_states(setup.cell, pin)
+    others = [p for p in setup.cell.inputs if p != pin]
+    job = Job(f"cap_{pin.lower()}", "cap", _pulse_sources(setup, pin, others),
+              _pulse_points(setup, pin, states, [setup.slews[CAP_SLEW_INDEX]], "cap"))
+    job.params = {f"l_{other.lower()}": 0.0 for other in others}
     return job
 
 
-LEAKAGE_STATES = [{"A": a, "B": b, "CLK": clk} for clk in (0, 1) for b in (0, 1) for a in (0, 1)]
+def clock_power_job(setup: Setup) -> Job:
+    cell = setup.cell
+    job = Job("clk_power", "power", _pulse_sources(setup, cell.clock, list(cell.data_pins)),
+              _pulse_points(setup, cell.clock, quiet_states(cell), setup.slews, "power"))
+    job.params = {f"l_{pin.lower()}": 0.0 for pin in cell.data_pins}
+    return job
 
 
-def leakage_job(setup: Setup) -> Job:
-    points = []
-    for number, state in enumerate(LEAKAGE_STATES):
-        key = str(number)
-        params = {f"lvl_{pin.lower()}": level * setup.vdd for pin, level in state.items()}
-        points.append(Point(key, params, 0.0, 0.0, [
-            f"let ivdd_{key} = i(vdd)",
-            f'echo "ivdd_{key} = $&ivdd_{key}"',
-            f"let y_{key} = v(y)",
-            f'echo "yop_{key} = $&y_{key}"',
-        ]))
-    sources = "\n".join(_dc(f"V{pin.lower()}", pin.lower(), f"{{lvl_{pin.lower()}}}") for pin in ("A", "B", "CLK"))
-    return Job("leakage", sources + "\nCload y 0 1e-15", points, analysis="op")
+def leakage_jobs(setup: Setup) -> list[Job]:
+    cell = setup.cell
+    states = leakage_states(cell)
+    jobs = []
+    for chunk, first in enumerate(range(0, len(states), LEAKAGE_CHUNK)):
+        points = []
+        for number in range(first, min(first + LEAKAGE_CHUNK, len(states))):
+            params = {f"l_{pin.lower()}": level * setup.vdd for pin, level in states[number].items()}
+            points.append(Point(str(number), params, 0.0, 0.0, [
+                f"let ivdd_{number} = i(vdd)", f"let yop_{number} = v({node(cell.output)})",
+                f"print ivdd_{number} yop_{number}"]))
+        sources = [line for pin in cell.inputs for line in drive(pin, f"{{l_{pin.lower()}}}")]
+        job = Job(f"leakage{chunk}", "leakage", sources + [f"Cload {node(cell.output)} 0 1e-15"], points, analysis="op")
+        job.params = {f"l_{pin.lower()}": 0.0 for pin in cell.inputs}
+        jobs.append(job)
+    return jobs
 
 
-# --- timing checks on a data pin relative to CLK.
+# --- timing checks on a data pin relative to CLK, and CLK's minimum pulse widths.
 def _later(name: str, first: str, second: str) -> list[str]:
     """Control lines: let name = the larger of two expressions."""
     return [f"let {name} = {first}", f"if {second} > {name}", f"  let {name} = {second}", "end"]
 
 
+CHECK_KINDS = {
+    # kind: (timing_type, table); see the docstring
+    "setup_r": ("setup_rising", "fall_constraint"),      # a 0 valid before CLK rises (glitch, smallest load)
+    "hold_r": ("hold_rising", "fall_constraint"),        # a 1 kept until Y's full swing (largest load)
+    "setup_f": ("setup_falling", "rise_constraint"),     # a rise early enough for full swing (largest load)
+    "hold_f": ("hold_falling", "rise_constraint"),       # a rise after CLK falls leaves Y low (smallest load)
+}
+SWING_CHECKS = ("hold_r", "setup_f")                     # judged on full swing at the largest load
+
+
 def check_job(setup: Setup, pin: str, kind: str, row: int) -> Job:
-    """kind 'setup' (input falls before CLK rises) or 'hold' (input rises after CLK falls).
+    """One row (constrained slew) of a check table, see CHECK_KINDS and the docstring.
 
     Each run starts just before its earlier edge, so a run lasts |offset| + the ramps +
     CHECK_SETTLE instead of the whole window.
     """
-    node = pin.lower()
-    other = "b" if pin == "A" else "a"
+    if kind not in CHECK_KINDS:
+        raise ValueError(f"unknown check kind {kind!r}")
+    cell = setup.cell
+    n, clk = node(pin), cell.clock
     constrained_slew = setup.check_slews[row]
     ramp_c = setup.ramp(constrained_slew)
-    load = setup.loads[0] * 1e-12
+    load = setup.swing_load if kind in SWING_CHECKS else setup.loads[0]
     points = []
+    first = _value(START)
     for column, related_slew in enumerate(setup.check_slews):
         key = f"{row}_{column}"
         ramp_r = setup.ramp(related_slew)
-        window = (ramp_c + ramp_r) / 2 + CHECK_MARGIN
-        step = time_step(min(constrained_slew, related_slew))
         half_c, half_r = _value(ramp_c / 2), _value(ramp_r / 2)
+        step = CHECK_STEP
         settle = _value(CHECK_SETTLE)
-        if kind == "setup":
-            # CLK 50% at tclk; the input's 50% at tclk - off; earlier edge starts at START.
-            first = _value(START)
+        window = (ramp_c + ramp_r) / 2 + CHECK_MARGIN
+        if kind.startswith("setup"):
+            # CLK 50% at tclk; the input's 50% at tclk - off; the earlier edge starts at START.
             timing = (_later("tclk", f"{first} + {half_r}", f"{first} + mid + {half_c}")
-                      + _later("last", f"tclk + {half_r}", f"tclk - mid + {half_c}")
-                      + [f"let stop = last + {settle}", "let from = 0"])
+                      + _later("last", f"tclk + {half_r}", f"tclk - mid + {half_c}"))
         else:
-            # Evaluate with the input 0: CLK = 1 from t = 0, DYN on its precharged branch
-            # (.nodeset v(y)=0; a wrong branch would fail every offset and be reported).
-            # CLK falls with 50% at tclk, the input rises with 50% at tclk + off.
-            first = _value(START)
+            # CLK 50% at tclk, the input's 50% at tclk + off.
             timing = (_later("tclk", f"{first} + {half_r}", f"{first} + {half_c} - mid")
-                      + _later("last", f"tclk + {half_r}", f"tclk + mid + {half_c}")
-                      + [f"let stop = last + {settle}", "let from = 0"])
+                      + _later("last", f"tclk + {half_r}", f"tclk + mid + {half_c}"))
+        # the peak of Y is judged until 0.5 ns after the last edge; hold_rising waits for Y
+        # to settle (after the input falls late, Y may still be rising at the largest load)
+        if kind == "hold_r":
+            settle = _value(settle_time(load, rising=True))
+        timing += [f"let stop = last + {settle}", "let from = 0"]
+        if kind in SWING_CHECKS:
+            high = (ramp_c + ramp_r) / 2 + settle_time(load, rising=True)
+            search = Bisection(-window, high, timing, SWING_FRACTION * setup.vdd, above=True)
+        else:
+            search = Bisection(-window, window, timing, GLITCH_FRACTION * setup.vdd, above=False)
         params = {"ramp_c": ramp_c, "ramp_r": ramp_r, "t_clk": START + window, "off": 0.0}
-        points.append(Point(key, params, 0.0, step, [],
-                            Bisection(-window, window, timing, GLITCH_FRACTION * setup.vdd)))
-    if kind == "setup":
-        sources = [
-            f"V{node} {node} 0 pwl(0 {{vdd}} {{t_clk-off-ramp_c/2}} {{vdd}} {{t_clk-off+ramp_c/2}} 0)",
-            "Vclk clk 0 pwl(0 0 {t_clk-ramp_r/2} 0 {t_clk+ramp_r/2} {vdd})",
-        ]
-    elif kind == "hold":
-        sources = [
-            f"V{node} {node} 0 pwl(0 0 {{t_clk+off-ramp_c/2}} 0 {{t_clk+off+ramp_c/2}} {{vdd}})",
-            "Vclk clk 0 pwl(0 {vdd} {t_clk-ramp_r/2} {vdd} {t_clk+ramp_r/2} 0)",
-        ]
+        points.append(Point(key, params, 0.0, step, [], search))
+    if kind in ("setup_r", "hold_r"):
+        # precharged (CLK = 0, Y = 0 at t = 0); the input falls 1 -> 0 at tclk - off (setup)
+        # or tclk + off (hold), CLK rises at tclk
+        sign = "-" if kind == "setup_r" else "+"
+        sources = drive(pin, f"pwl(0 {{vdd}} {{t_clk{sign}off-ramp_c/2}} {{vdd}} {{t_clk{sign}off+ramp_c/2}} 0)")
+        sources += drive(clk, "pwl(0 0 {t_clk-ramp_r/2} 0 {t_clk+ramp_r/2} {vdd})")
     else:
-        raise ValueError(f"unknown check kind {kind!r}")
-    sources += [_dc(f"V{other}", other, "{vdd}"), f"Cload y 0 {_value(load)}"]
-    return Job(f"{kind}_{node}_row{row}", "\n".join(sources), points)
+        # an evaluation with the input at 0: CLK = 1 from t = 0, the dynamic node on its
+        # precharged branch (.nodeset; a wrong branch would fail every offset and be
+        # reported); CLK falls at tclk, the input rises at tclk + off (hold) / - off (setup)
+        sign = "+" if kind == "hold_f" else "-"
+        sources = drive(pin, f"pwl(0 0 {{t_clk{sign}off-ramp_c/2}} 0 {{t_clk{sign}off+ramp_c/2}} {{vdd}})")
+        sources += drive(clk, "pwl(0 {vdd} {t_clk-ramp_r/2} {vdd} {t_clk+ramp_r/2} 0)")
+    sources += _dc_sources(cell.sensitizing(pin)) + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"]
+    return Job(f"{kind}_{n[2:]}_row{row}", "check", sources, points)
+
+
+def mpw_high_job(setup: Setup) -> Job:
+    """CLK high pulses, data at evaluation_state: Y must reach 90% VDD (rated load)."""
+    cell = setup.cell
+    load = setup.swing_load
+    points = []
+    for column, slew in enumerate(setup.mpw_slews):
+        ramp = setup.ramp(slew)
+        half = _value(ramp / 2)
+        timing = [f"let tclk = {_value(START + ramp / 2)}",
+                  f"let stop = tclk + mid + {half} + {_value(CHECK_SETTLE)}", "let from = 0"]
+        search = Bisection(ramp, ramp + settle_time(load, rising=True), timing,
+                           SWING_FRACTION * setup.vdd, above=True, may_pass_low=True)
+        points.append(Point(str(column), {"ramp_r": ramp, "t_clk": START + ramp / 2, "off": 2 * ramp},
+                            0.0, CHECK_STEP, [], search))
+    sources = _dc_sources(evaluation_levels(cell)) + drive(
+        cell.clock, "pwl(0 0 {t_clk-ramp_r/2} 0 {t_clk+ramp_r/2} {vdd} {t_clk+off-ramp_r/2} {vdd} {t_clk+off+ramp_r/2} 0)")
+    return Job("mpw_high", "mpw", sources + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"], points)
+
+
+def mpw_low_job(setup: Setup, state_number: int) -> Job:
+    """CLK low pulses: from an evaluated Y = 1 the data go to an f = 0 state (the
+    state_number-th of quiet_states) while CLK is still high; after the low pulse Y must
+    end below 10% VDD (rated load)."""
+    cell = setup.cell
+    load = setup.swing_load
+    begin = evaluation_levels(cell)
+    state = quiet_states(cell)[state_number]
+    points = []
+    for column, slew in enumerate(setup.mpw_slews):
+        ramp = setup.ramp(slew)
+        # the data edges take the CLK's ramp (they only set the state: the dynamic
+        # node is low and stays so)
+        t_clk = START + ramp + CLOCK_SETTLE + ramp / 2
+        timing = [f"let tclk = {_value(t_clk)}",
+                  f"let stop = tclk + mid + {_value(ramp / 2)} + {_value(settle_time(load, rising=False))}",
+                  "let from = 0"]
+        search = Bisection(ramp, ramp + 2 * CHECK_MARGIN, timing, GLITCH_FRACTION * setup.vdd,
+                           above=False, end=True, may_pass_low=True)
+        params = {"ramp_r": ramp, "t_clk": t_clk, "off": 2 * ramp}
+        params.update({f"l_{pin.lower()}": level * setup.vdd for pin, level in state.items()})
+        points.append(Point(f"{state_number}_{column}", params, 0.0, CHECK_STEP, [], search))
+    sources = []
+    for pin in cell.data_pins:
+        # from its evaluation level to the state's level (a param) at START
+        sources += drive(pin, f"pwl(0 {level_of(begin[pin])} {_value(START)} {level_of(begin[pin])} "
+                              f"{{{_value(START)}+ramp_r}} {{l_{pin.lower()}}})")
+    sources += drive(cell.clock, "pwl(0 {vdd} {t_clk-ramp_r/2} {vdd} {t_clk+ramp_r/2} 0 "
+                                 "{t_clk+off-ramp_r/2} 0 {t_clk+off+ramp_r/2} {vdd})")
+    job = Job(f"mpw_low{state_number}", "mpw", sources + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"], points)
+    job.params = {f"l_{pin.lower()}": 0.0 for pin in cell.data_pins}
+    return job
+
+
+def all_jobs(setup: Setup) -> list[Job]:
+    """Every job of a cell at one corner."""
+    cell = setup.cell
+    jobs: list[Job] = []
+    for kind in CHECK_KINDS:
+        for pin in cell.data_pins:
+            for row in range(len(setup.check_slews)):
+                jobs.append(check_job(setup, pin, kind, row))
+    jobs.append(mpw_high_job(setup))
+    jobs += [mpw_low_job(setup, number) for number in range(len(quiet_states(cell)))]
+    for row in range(len(setup.slews)):
+        jobs.append(clock_arc_job(setup, row))
+        for pin in cell.data_pins:
+            jobs.append(data_arc_job(setup, pin, row))
+    for pin in cell.inputs:
+        jobs.append(cap_job(setup, pin))
+    jobs.append(clock_power_job(setup))
+    jobs += leakage_jobs(setup)
+    names = [job.name for job in jobs]
+    if len(set(names)) != len(names):
+        raise CharacterizationError(f"{cell.name}: two jobs share a name (pin names differing only in case?)")
+    return jobs
 
 
 # ------------------------------------------------------------------------ running
 
-def run_job(setup: Setup, job: Job, run_root: Path, looped: bool = True) -> dict[str, float]:
-    results = ngspice.run(deck_text(setup, job, looped), Path(run_root) / job.name, job.name)
+def run_job(setup: Setup, job: Job, run_root: Path, looped: bool = True, reuse: bool = False) -> dict[str, float]:
+    """Run a job in run_root/<job>/. Its results are kept there with the SHA-256 of the
+    deck, the kit inputs and the simulator; reuse: take them instead of simulating when
+    that matches (a run that was stopped resumes; tests and checks never reuse)."""
+    deck = deck_text(setup, job, looped)
+    folder = Path(run_root) / job.name
+    kept = folder / f"{job.name}.results.json"
+    digest = _sha(deck + kit_fingerprint(setup.corner) + ngspice_version())
+    if reuse and kept.is_file():
+        saved = json.loads(kept.read_text())
+        if saved.get("digest") == digest:
+            return saved["results"]
+    for attempt, pad in enumerate(END_PADS):
+        try:
+            results = ngspice.run(deck_text(setup, job, looped, pad), folder, job.name)
+            break
+        except RuntimeError:
+            out = folder / f"{job.name}.out"
+            if attempt + 1 == len(END_PADS) or "Timestep too small" not in (out.read_text() if out.is_file() else ""):
+                raise
+    write_text_atomic(kept, json.dumps({"digest": digest, "pad": pad, "results": results}, sort_keys=True))
     return results
 
 
-def all_jobs(setup: Setup) -> list[Job]:
-    """Every job of a cell, the longest first (the timing checks), so the pool stays busy."""
-    jobs: list[Job] = []
-    for kind in ("setup", "hold"):
-        for pin in DATA_PINS:
-            for row in range(len(setup.check_slews)):
-                jobs.append(check_job(setup, pin, kind, row))
-    for row in range(len(setup.slews)):
-        jobs.append(clock_arc_job(setup, row))
-        for pin in DATA_PINS:
-            jobs.append(data_arc_job(setup, pin, row))
-    for pin in ("A", "B", "CLK"):
-        jobs.append(pulse_job(setup, pin, [setup.slews[0]], f"cap_{pin.lower()}"))
-    jobs.append(pulse_job(setup, "CLK", setup.slews, "clk_power"))
-    jobs.append(leakage_job(setup))
-    return jobs
+@dataclass
+class Cost:
+    """ngspice seconds per (cell, corner, family), and the wall time of the pool."""
+    seconds: dict[tuple[str, str, str], float] = field(default_factory=dict)
+    counts: dict[tuple[str, str, str], int] = field(default_factory=dict)
+    wall: float = 0.0
+    jobs: int = 1
+
+    def add(self, cell: str, corner: str, family: str, seconds: float) -> None:
+        key = (cell, corner, family)
+        self.seconds[key] = self.seconds.get(key, 0.0) + seconds
+        self.counts[key] = self.counts.get(key, 0) + 1
+
+    def report(self) -> str:
+        lines = [f"ngspice seconds per cell, corner and kind of job ({self.jobs} parallel processes):"]
+        for cell, corner in sorted({key[:2] for key in self.seconds}):
+            parts = [f"{family} {self.seconds[(cell, corner, family)]:.0f} s/{self.counts[(cell, corner, family)]}"
+                     for family in ("check", "mpw", "arc", "cap", "power", "leakage")
+                     if (cell, corner, family) in self.seconds]
+            total = sum(v for k, v in self.seconds.items() if k[:2] == (cell, corner))
+            lines.append(f"  {cell} {corner}: {total:.0f} s ({', '.join(parts)})")
+        busy = sum(self.seconds.values())
+        lines.append(f"  all: {busy:.0f} ngspice seconds in {self.wall:.0f} s wall with {self.jobs} processes")
+        return "\n".join(lines)
 
 
-def run_all(runs: list[tuple[Setup, Path]], jobs: int) -> list[dict[str, dict[str, float]]]:
-    """Run every job of every (setup, run folder) in one pool of at most `jobs` ngspice
-    processes (one pool for all corners, so no core idles at the end of a corner).
-    Returns, per run, the results by job name."""
+def run_all(runs: list[tuple[Setup, Path, list[Job]]], jobs: int, progress: bool = True,
+            cost: Cost | None = None, reuse: bool = False) -> list[dict[str, dict[str, float]]]:
+    """Run the jobs of every (setup, run folder, jobs) in one pool of at most `jobs` ngspice
+    processes, the heaviest first (so no core idles at the end). Returns, per run, the
+    results by job name. reuse: see run_job."""
     if jobs < 1:
         raise ValueError(f"jobs must be at least 1, got {jobs}")
-    work = [(number, setup, run_root, job) for number, (setup, run_root) in enumerate(runs)
-            for job in all_jobs(setup)]
-    # the timing checks of every corner first: they are the longest jobs
-    work.sort(key=lambda item: not item[3].name.startswith(("setup", "hold")))
+    work = [(number, setup, run_root, job) for number, (setup, run_root, run_jobs) in enumerate(runs)
+            for job in run_jobs]
+    work.sort(key=lambda item: -item[3].weight)
+    totals = [len(run_jobs) for _, _, run_jobs in runs]
+    done = [0 for _ in runs]
     results: list[dict[str, dict[str, float]]] = [{} for _ in runs]
+    lock = threading.Lock()
+    cost = cost if cost is not None else Cost()
+    cost.jobs = jobs
+    start = time.monotonic()
+
+    def one(setup: Setup, run_root: Path, job: Job) -> tuple[dict[str, float], float]:
+        begin = time.monotonic()
+        return run_job(setup, job, run_root, reuse=reuse), time.monotonic() - begin
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(run_job, setup, job, run_root): (number, job)
+        futures = {pool.submit(one, setup, run_root, job): (number, setup, job)
                    for number, setup, run_root, job in work}
         for future in concurrent.futures.as_completed(futures):
-            number, job = futures[future]
-            results[number][job.name] = future.result()
+            number, setup, job = futures[future]
+            try:
+                results[number][job.name], seconds = future.result()
+            except Exception:
+                # fail fast: the jobs not started yet are cancelled (an hour-long run
+                # does not go on after one of its jobs broke)
+                pool.shutdown(wait=True, cancel_futures=True)
+                raise
+            with lock:
+                done[number] += 1
+                cost.add(setup.name, setup.corner, job.family, seconds)
+                if progress:
+                    print(f"{setup.name} {setup.corner}: {done[number]}/{totals[number]} jobs "
+                          f"({job.name} {seconds:.1f} s; all {sum(done)}/{len(work)}, "
+                          f"{time.monotonic() - start:.0f} s)", flush=True)
+    cost.wall += time.monotonic() - start
     return results
 
 
-def _get(results: dict[str, float], name: str, job: str, run_root: Path) -> float:
-    if name not in results:
+def _get(results: dict[str, dict[str, float]], job: str, name: str, run_root: Path) -> float:
+    """A measurement of a job; NaN if the job did not run (a partial regeneration)."""
+    if job not in results:
+        return math.nan
+    if name not in results[job]:
         raise CharacterizationError(
             f"measurement {name} failed in job {job}: see {Path(run_root) / job / (job + '.out')}")
-    return results[name]
+    return results[job][name]
 
 
 # ------------------------------------------------------------------------ assembling
@@ -535,137 +991,206 @@ def _get(results: dict[str, float], name: str, job: str, run_root: Path) -> floa
 def _settled(setup: Setup, value: float, high: bool, what: str,
              fraction: float = SETTLED_FRACTION) -> None:
     limit = fraction * setup.vdd
+    if math.isnan(value):
+        return
     if (high and value < setup.vdd - limit) or (not high and value > limit):
-        raise CharacterizationError(f"{what}: Y = {value:.4g} V has not settled to its rail")
+        raise CharacterizationError(f"{setup.name} {setup.corner} {what}: Y = {value:.4g} V has not settled to its rail")
+
+
+def _grid(rows: int, columns: int) -> list[list[float]]:
+    return [[math.nan] * columns for _ in range(rows)]
 
 
 def arc_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, list[list[float]]]:
-    """Delay, transition and energy tables (ns, pJ) keyed 'clk.cell_rise', 'a.rise_power' ..."""
+    """Delay, transition and energy tables (ns, pJ) keyed 'CLK.cell_rise', 'A.rise_power' ..."""
+    cell = setup.cell
     rows, columns = len(setup.slews), len(setup.loads)
     tables: dict[str, list[list[float]]] = {}
 
     def table(name: str) -> list[list[float]]:
-        return tables.setdefault(name, [[0.0] * columns for _ in range(rows)])
+        return tables.setdefault(name, _grid(rows, columns))
 
     v2 = setup.vdd ** 2
+    clk = cell.clock
     for row in range(rows):
-        job = f"clk_y_row{row}"
-        res = results[job]
+        job = f"clk_row{row}"
         for column, load in enumerate(setup.loads):
             key = f"{row}_{column}"
-            g = lambda name: _get(res, f"{name}_{key}", job, run_root)
+            g = lambda name: _get(results, job, f"{name}_{key}", run_root)
             _settled(setup, g("yhigh"), True, f"{job} point {key} after CLK rise")
             _settled(setup, g("ylow"), False, f"{job} point {key} after CLK fall", END_FRACTION)
-            table("clk.cell_rise")[row][column] = g("cr") * 1e9
-            table("clk.rise_transition")[row][column] = g("tr") * 1e9
-            table("clk.cell_fall")[row][column] = g("cf") * 1e9
-            table("clk.fall_transition")[row][column] = g("tf") * 1e9
+            table(f"{clk}.cell_rise")[row][column] = g("cr") * 1e9
+            table(f"{clk}.rise_transition")[row][column] = g("tr") * 1e9
+            table(f"{clk}.cell_fall")[row][column] = g("cf") * 1e9
+            table(f"{clk}.fall_transition")[row][column] = g("tf") * 1e9
             # -integral of i(vdd) is the charge the supply delivers; energy in pJ.
-            table("clk.rise_power")[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
-            table("clk.fall_power")[row][column] = (-g("qf") * setup.vdd) * 1e12
-        for pin in DATA_PINS:
-            job = f"{pin.lower()}_y_row{row}"
-            res = results[job]
+            table(f"{clk}.rise_power")[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
+            table(f"{clk}.fall_power")[row][column] = (-g("qf") * setup.vdd) * 1e12
+        for pin in cell.data_pins:
+            job = f"data_{pin.lower()}_row{row}"
             for column, load in enumerate(setup.loads):
                 key = f"{row}_{column}"
-                g = lambda name: _get(res, f"{name}_{key}", job, run_root)
+                g = lambda name: _get(results, job, f"{name}_{key}", run_root)
                 _settled(setup, g("ybefore"), False, f"{job} point {key} before the input edge")
                 _settled(setup, g("yhigh"), True, f"{job} point {key} after the input edge", END_FRACTION)
-                table(f"{pin.lower()}.cell_rise")[row][column] = g("cr") * 1e9
-                table(f"{pin.lower()}.rise_transition")[row][column] = g("tr") * 1e9
-                table(f"{pin.lower()}.rise_power")[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
+                table(f"{pin}.cell_rise")[row][column] = g("cr") * 1e9
+                table(f"{pin}.rise_transition")[row][column] = g("tr") * 1e9
+                table(f"{pin}.rise_power")[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
     for name, values in tables.items():
         if name.endswith(("cell_rise", "cell_fall", "transition")):
-            if min(min(row) for row in values) <= 0:
-                raise CharacterizationError(f"{name}: a delay or transition is not positive: {values}")
+            if any(value <= 0 for row in values for value in row):
+                raise CharacterizationError(f"{setup.name} {name}: a delay or transition is not positive: {values}")
     return tables
+
+
+def _bound(setup: Setup, results: dict, job: str, key: str, run_root: Path, may_pass_low: bool) -> float:
+    sawpass = _get(results, job, f"sawpass_{key}", run_root)
+    sawfail = _get(results, job, f"sawfail_{key}", run_root)
+    if not math.isnan(sawpass) and (sawpass != 1 or (sawfail != 1 and not may_pass_low)):
+        raise CharacterizationError(f"{setup.name} {setup.corner} {job} point {key}: the search window "
+                                    "did not bracket pass and fail")
+    return _get(results, job, f"bound_{key}", run_root) * 1e9
 
 
 def check_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, list[list[float]]]:
-    """Setup/hold tables (ns), rows by constrained slew, columns by related slew."""
+    """Check tables (ns) keyed '<kind>.<pin>', rows by constrained slew, columns by related slew."""
     tables = {}
     size = len(setup.check_slews)
-    for kind in ("setup", "hold"):
-        for pin in DATA_PINS:
-            values = [[0.0] * size for _ in range(size)]
+    for kind in CHECK_KINDS:
+        for pin in setup.cell.data_pins:
+            values = _grid(size, size)
             for row in range(size):
-                job = f"{kind}_{pin.lower()}_row{row}"
-                res = results[job]
                 for column in range(size):
-                    key = f"{row}_{column}"
-                    if _get(res, f"sawpass_{key}", job, run_root) != 1 or _get(res, f"sawfail_{key}", job, run_root) != 1:
-                        raise CharacterizationError(
-                            f"{job} point {key}: the bisection window did not bracket pass and fail")
-                    values[row][column] = _get(res, f"bound_{key}", job, run_root) * 1e9
-            tables[f"{kind}.{pin.lower()}"] = values
+                    values[row][column] = _bound(setup, results, f"{kind}_{pin.lower()}_row{row}",
+                                                 f"{row}_{column}", run_root, False)
+            tables[f"{kind}.{pin}"] = values
     return tables
 
 
-def pin_capacitances(setup: Setup, results: dict, run_root: Path) -> dict[str, dict[str, float]]:
-    """Per input pin: rise/fall capacitance (pF) per quiet state."""
-    out = {}
-    for pin in ("A", "B", "CLK"):
-        job = f"cap_{pin.lower()}"
-        res = results[job]
-        rises, falls = [], []
-        for state_number, _ in enumerate(quiet_states(pin)):
-            key = f"{state_number}_0"
-            if _get(res, f"ypeak_{key}", job, run_root) > GLITCH_FRACTION * setup.vdd:
-                raise CharacterizationError(f"{job} state {key}: Y switched in a quiet state")
-            rises.append(-_get(res, f"qin_r_{key}", job, run_root) / setup.vdd * 1e12)
-            falls.append(_get(res, f"qin_f_{key}", job, run_root) / setup.vdd * 1e12)
-        if min(rises + falls) <= 0:
-            raise CharacterizationError(f"pin {pin}: a capacitance is not positive: {rises} {falls}")
-        out[pin] = {"rise": rises, "fall": falls}
-    return out
+def mpw_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, list[float]]:
+    """Minimum pulse widths (ns) by CLK slew: 'high' and 'low' (the largest over the f = 0 states)."""
+    size = len(setup.mpw_slews)
+    high = [_bound(setup, results, "mpw_high", str(column), run_root, True) for column in range(size)]
+    states = quiet_states(setup.cell)
+    low = []
+    for column in range(size):
+        values = [_bound(setup, results, f"mpw_low{number}", f"{number}_{column}", run_root, True)
+                  for number in range(len(states))]
+        low.append(max(values) if not any(math.isnan(v) for v in values) else math.nan)
+    return {"high": high, "low": low}
+
+
+@dataclass
+class PinCapacitance:
+    """Rise and fall capacitance (pF) per state of the other inputs, and the states' names."""
+    states: list[str]
+    rise: list[float]
+    fall: list[float]
+
+
+def pin_capacitance(setup: Setup, pin: str, results: dict, run_root: Path) -> PinCapacitance:
+    """A pin's rise and fall capacitance in every state of the other inputs."""
+    cell = setup.cell
+    job = f"cap_{pin.lower()}"
+    states = cap_states(cell, pin)
+    rises, falls = [], []
+    for number, state in enumerate(states):
+        key = f"{number}_0"
+        after_rise, after_fall = expected_after(cell, pin, state)
+        what = f"{job} state {when_text(state)}"
+        _settled(setup, _get(results, job, f"yr_{key}", run_root), bool(after_rise), what + " after the rise")
+        _settled(setup, _get(results, job, f"yf_{key}", run_root), bool(after_fall), what + " after the fall")
+        rises.append(-_get(results, job, f"qin_r_{key}", run_root) / setup.vdd * 1e12)
+        falls.append(_get(results, job, f"qin_f_{key}", run_root) / setup.vdd * 1e12)
+    if any(value <= 0 for value in rises + falls):
+        raise CharacterizationError(f"{setup.name} pin {pin}: a capacitance is not positive: {rises} {falls}")
+    return PinCapacitance([when_text(state) for state in states], rises, falls)
 
 
 def clock_pin_power(setup: Setup, results: dict, run_root: Path) -> list[tuple[str, list[float], list[float]]]:
     """(when, rise energies, fall energies) of CLK toggling while Y stays 0, pJ per slew."""
     job = "clk_power"
-    res = results[job]
     out = []
-    for state_number, state in enumerate(quiet_states("CLK")):
+    for number, state in enumerate(quiet_states(setup.cell)):
         rises, falls = [], []
         for slew_number in range(len(setup.slews)):
-            key = f"{state_number}_{slew_number}"
-            if _get(res, f"ypeak_{key}", job, run_root) > GLITCH_FRACTION * setup.vdd:
-                raise CharacterizationError(f"{job} {key}: Y switched in a quiet state")
-            rises.append(-_get(res, f"qr_{key}", job, run_root) * setup.vdd * 1e12)
-            falls.append(-_get(res, f"qf_{key}", job, run_root) * setup.vdd * 1e12)
+            key = f"{number}_{slew_number}"
+            if _get(results, job, f"ypeak_{key}", run_root) > GLITCH_FRACTION * setup.vdd:
+                raise CharacterizationError(f"{setup.name} {job} {key}: Y switched in a quiet state")
+            rises.append(-_get(results, job, f"qr_{key}", run_root) * setup.vdd * 1e12)
+            falls.append(-_get(results, job, f"qf_{key}", run_root) * setup.vdd * 1e12)
         out.append((when_text(state), rises, falls))
     return out
 
 
 def leakage(setup: Setup, results: dict, run_root: Path) -> list[tuple[str, float]]:
-    """(when, pW) per input state."""
-    res = results["leakage"]
+    """(when, pW) per input state (NaN where the job did not run)."""
+    cell = setup.cell
     out = []
-    for number, state in enumerate(LEAKAGE_STATES):
-        y = _get(res, f"yop_{number}", "leakage", run_root)
-        expect_high = bool(state["A"] and state["B"] and state["CLK"])
-        _settled(setup, y, expect_high, f"leakage state {when_text(state)}")
-        current = _get(res, f"ivdd_{number}", "leakage", run_root)
-        out.append((when_text(state), -current * setup.vdd * 1e12))
+    for number, state in enumerate(leakage_states(cell)):
+        job = f"leakage{number // LEAKAGE_CHUNK}"
+        y = _get(results, job, f"yop_{number}", run_root)
+        _settled(setup, y, bool(cell.output_level(state)), f"leakage state {when_text(state)}")
+        out.append((when_text(state), -_get(results, job, f"ivdd_{number}", run_root) * setup.vdd * 1e12))
     return out
 
 
-# Y as a function: CLK&A&B is what the cell computes; OpenSTA must not treat Y as a clock
-# (tests/test_40_liberty.py checks `sta::is_clock` on Y and that paths through A are timed).
-Y_FUNCTION = "(CLK&A&B)"
+def _round_table(values: list[list[float]]) -> list[list[float]]:
+    return [[rounded(v) if math.isfinite(v) else v for v in row] for row in values]
+
+
+def _range_ends(values: list[float], states: list[str]) -> tuple[float, float, str, str]:
+    """min, max (rounded) and the first state reaching each."""
+    values = [rounded(v) for v in values]
+    low, high = min(values), max(values)
+    return low, high, states[values.index(low)], states[values.index(high)]
+
+
+def provenance_comment(setup: Setup) -> str:
+    sums = setup.provenance
+    return "\n".join([
+        f"characterized by elkeep.characterization.liberty_char from {setup.netlist_label}",
+        f"netlist sha256 {sums['netlist']} (canonical: elements sorted, instance names dropped)",
+        f"characterizer sha256 {sums['characterizer']}",
+        f"kit sha256 {sums['kit']}",
+        f"simulator {sums['simulator']}",
+    ])
+
+
+def recorded_provenance(text: str, cell: str) -> dict[str, str]:
+    """The provenance a Liberty text records for a cell: netlist file name, the sums, simulator."""
+    start = re.search(rf"^\s*cell \({re.escape(cell)}\) {{\s*/\*(.*?)\*/", text, re.M | re.S)
+    if not start:
+        raise CharacterizationError(f"the Liberty has no cell {cell} with a provenance comment")
+    body = start.group(1)
+    out = {key: value for key, value in re.findall(r"(\w+) sha256 ([0-9a-f]{64})", body)}
+    label = re.search(r"characterized by \S+ from (\S+)", body)
+    simulator = re.search(r"simulator (\S+)", body)
+    if not label or not simulator or set(out) != {"netlist", "characterizer", "kit"}:
+        raise CharacterizationError(f"cell {cell}: incomplete provenance comment: {body!r}")
+    out["netlist_label"] = label.group(1)
+    out["simulator"] = simulator.group(1)
+    return out
 
 
 def build_cell(setup: Setup, results: dict, run_root: Path, area: float | None) -> liberty.Cell:
-    kit = setup.kit
+    """The Liberty cell from the results of every job (a partial regeneration leaves NaN
+    where a job did not run)."""
+    cell, kit = setup.cell, setup.kit
     delay, power = kit.template(DELAY_TEMPLATE), kit.template(POWER_TEMPLATE)
     constraint, passive = kit.template(CONSTRAINT_TEMPLATE), kit.template(PASSIVE_POWER_TEMPLATE)
+    mpw = kit.template(MPW_TEMPLATE)
     if power.indices != delay.indices or passive.indices[0] != delay.indices[0]:
         raise CharacterizationError("the kit's power templates do not share the delay template's indices")
     if constraint.variables != ["constrained_pin_transition", "related_pin_transition"]:
         raise CharacterizationError(f"unexpected variables of {CONSTRAINT_TEMPLATE}: {constraint.variables}")
-    arcs = arc_tables(setup, results, run_root)
-    checks = check_tables(setup, results, run_root)
-    caps = pin_capacitances(setup, results, run_root)
+    if mpw.variables != ["constrained_pin_transition"]:
+        raise CharacterizationError(f"unexpected variables of {MPW_TEMPLATE}: {mpw.variables}")
+    arcs = {k: _round_table(v) for k, v in arc_tables(setup, results, run_root).items()}
+    checks = {k: _round_table(v) for k, v in check_tables(setup, results, run_root).items()}
+    widths = {k: _round_table([v])[0] for k, v in mpw_tables(setup, results, run_root).items()}
+    caps = {pin: pin_capacitance(setup, pin, results, run_root) for pin in cell.inputs
+            if f"cap_{pin.lower()}" in results}
 
     def t(name: str) -> liberty.Table:
         return liberty.Table(DELAY_TEMPLATE, delay.indices, arcs[name])
@@ -673,190 +1198,263 @@ def build_cell(setup: Setup, results: dict, run_root: Path, area: float | None) 
     def p(name: str) -> liberty.Table:
         return liberty.Table(POWER_TEMPLATE, power.indices, arcs[name])
 
+    clk = cell.clock
     max_slew, loads = max(setup.slews), setup.loads
-    y = liberty.Pin("Y", "output", function=Y_FUNCTION, min_capacitance=loads[0], max_capacitance=max(loads))
-    y.timings.append(liberty.Timing("CLK", "rising_edge", None, {
-        "cell_rise": t("clk.cell_rise"), "rise_transition": t("clk.rise_transition")}))
-    y.timings.append(liberty.Timing("CLK", "falling_edge", None, {
-        "cell_fall": t("clk.cell_fall"), "fall_transition": t("clk.fall_transition")}))
-    for pin in DATA_PINS:
+    y = liberty.Pin(cell.output, "output", function=cell.liberty_function,
+                    min_capacitance=loads[0], max_capacitance=setup.swing_load)
+    y.timings.append(liberty.Timing(clk, "rising_edge", None, {
+        "cell_rise": t(f"{clk}.cell_rise"), "rise_transition": t(f"{clk}.rise_transition")}))
+    y.timings.append(liberty.Timing(clk, "falling_edge", None, {
+        "cell_fall": t(f"{clk}.cell_fall"), "fall_transition": t(f"{clk}.fall_transition")}))
+    for pin in cell.data_pins:
         y.timings.append(liberty.Timing(pin, "combinational_rise", "positive_unate", {
-            "cell_rise": t(f"{pin.lower()}.cell_rise"),
-            "rise_transition": t(f"{pin.lower()}.rise_transition")}))
-    y.powers.append(liberty.InternalPower("CLK", None, {
-        "rise_power": p("clk.rise_power"), "fall_power": p("clk.fall_power")}))
-    for pin in DATA_PINS:
-        y.powers.append(liberty.InternalPower(pin, None, {"rise_power": p(f"{pin.lower()}.rise_power")}))
+            "cell_rise": t(f"{pin}.cell_rise"), "rise_transition": t(f"{pin}.rise_transition")}))
+    y.powers.append(liberty.InternalPower(clk, None, {
+        "rise_power": p(f"{clk}.rise_power"), "fall_power": p(f"{clk}.fall_power")}))
+    for pin in cell.data_pins:
+        y.powers.append(liberty.InternalPower(pin, None, {"rise_power": p(f"{pin}.rise_power")}))
 
     def input_pin(name: str) -> liberty.Pin:
-        rises, falls = caps[name]["rise"], caps[name]["fall"]
-        rise, fall = sum(rises) / len(rises), sum(falls) / len(falls)
-        return liberty.Pin(name, "input", capacitance=(rise + fall) / 2, rise_capacitance=rise,
-                           fall_capacitance=fall, rise_capacitance_range=(min(rises), max(rises)),
-                           fall_capacitance_range=(min(falls), max(falls)), max_transition=max_slew)
+        measured = caps.get(name)
+        if measured is None:
+            nan = math.nan
+            return liberty.Pin(name, "input", capacitance=nan, rise_capacitance=nan, fall_capacitance=nan,
+                               rise_capacitance_range=(nan, nan), fall_capacitance_range=(nan, nan),
+                               max_transition=max_slew)
+        rise_low, rise_high, rise_low_at, rise_high_at = _range_ends(measured.rise, measured.states)
+        fall_low, fall_high, fall_low_at, fall_high_at = _range_ends(measured.fall, measured.states)
+        notes = [f'rise_capacitance_range: min when "{rise_low_at}", max when "{rise_high_at}" '
+                 f"({len(measured.states)} states)",
+                 f'fall_capacitance_range: min when "{fall_low_at}", max when "{fall_high_at}" '
+                 f"({len(measured.states)} states)"]
+        return liberty.Pin(name, "input", capacitance=max(rise_high, fall_high), rise_capacitance=rise_high,
+                           fall_capacitance=fall_high, rise_capacitance_range=(rise_low, rise_high),
+                           fall_capacitance_range=(fall_low, fall_high), max_transition=max_slew, notes=notes)
 
     pins = []
-    for name in DATA_PINS:
+    for name in cell.data_pins:
         pin = input_pin(name)
-        pin.timings.append(liberty.Timing("CLK", "non_seq_setup_rising", None, {
-            "fall_constraint": liberty.Table(CONSTRAINT_TEMPLATE, constraint.indices, checks[f"setup.{name.lower()}"])}))
-        pin.timings.append(liberty.Timing("CLK", "non_seq_hold_falling", None, {
-            "rise_constraint": liberty.Table(CONSTRAINT_TEMPLATE, constraint.indices, checks[f"hold.{name.lower()}"])}))
+        for kind, (timing_type, table) in CHECK_KINDS.items():
+            pin.timings.append(liberty.Timing(clk, timing_type, None, {
+                table: liberty.Table(CONSTRAINT_TEMPLATE, constraint.indices, checks[f"{kind}.{name}"])}))
         pins.append(pin)
-    clock = input_pin("CLK")
+    clock = input_pin(clk)
     clock.clock = True
+    clock.timings.append(liberty.Timing(clk, "min_pulse_width", None, {
+        "rise_constraint": liberty.Table(MPW_TEMPLATE, mpw.indices, [widths["high"]]),
+        "fall_constraint": liberty.Table(MPW_TEMPLATE, mpw.indices, [widths["low"]])}))
     for when, rises, falls in clock_pin_power(setup, results, run_root):
         clock.powers.append(liberty.InternalPower(None, when, {
-            "rise_power": liberty.Table(PASSIVE_POWER_TEMPLATE, passive.indices, [rises]),
-            "fall_power": liberty.Table(PASSIVE_POWER_TEMPLATE, passive.indices, [falls])}))
+            "rise_power": liberty.Table(PASSIVE_POWER_TEMPLATE, passive.indices, _round_table([rises])),
+            "fall_power": liberty.Table(PASSIVE_POWER_TEMPLATE, passive.indices, _round_table([falls]))}))
     pins.append(clock)
     pins.append(y)
-    comment = f"characterized by elkeep.characterization.liberty_char from {setup.netlist_label}"
-    return liberty.Cell(setup.cell, area, leakage(setup, results, run_root), pins, comment)
+    leak = [(when, rounded(value) if math.isfinite(value) else value)
+            for when, value in leakage(setup, results, run_root)]
+    if not cell.footprint:
+        raise CharacterizationError(f"{cell.name}: the description has no footprint (cell_footprint)")
+    # the area is geometry (sites x height), exact: not rounded
+    return liberty.Cell(cell.name, area, leak, pins, provenance_comment(setup),
+                        footprint=cell.footprint, dont_use=True)
 
 
 def library_name(corner: str) -> str:
     return f"elkeep_{tech.CORNERS[corner]['lib']}"
 
 
-def build_library(setup: Setup, cells: list[liberty.Cell]) -> liberty.Library:
-    kit = setup.kit
-    name = library_name(setup.corner)
-    attributes = [(key, value) for key, value in kit.attributes.items()]
+def build_library(corner: str, cells: list[liberty.Cell]) -> liberty.Library:
+    kit = liberty.kit_header(tech.kit_liberty(corner))
+    name = library_name(corner)
     # nominal conditions are ours (equal to the kit's corner, checked in load_setup)
     process, voltage, temperature = kit.operating_conditions[1:]
-    templates = [kit.template(n) for n in (DELAY_TEMPLATE, POWER_TEMPLATE, CONSTRAINT_TEMPLATE, PASSIVE_POWER_TEMPLATE)]
-    comment = (f"Elkeep domino cells, corner {setup.corner}: {tech.CORNERS[setup.corner]['model']} "
+    comment = (f"Elkeep domino cells, corner {corner}: {tech.CORNERS[corner]['model']} "
                f"{voltage:g} V {temperature:g} C.\n"
-               "Generated by `python -m elkeep.characterization.liberty_char`; do not edit.\n"
+               "Generated by `python -m elkeep.characterization.liberty_char`; do not edit (the seal\n"
+               "on the last line breaks).\n"
                "Units, thresholds and table indices are the kit's (sg13g2_stdcell "
-               f"{tech.CORNERS[setup.corner]['lib']}).")
-    return liberty.Library(name, attributes, list(kit.complex_attributes.items()),
-                           (name, process, voltage, temperature), templates, cells, comment)
+               f"{tech.CORNERS[corner]['lib']}).\n"
+               "Domino cells are dont_use: instantiate them; synthesis must not map static logic on them.\n"
+               "Checks on each data pin, relative to CLK (the input discipline): setup_rising (a 0\n"
+               "valid before CLK rises), hold_rising (a 1 kept until Y reaches 90% VDD),\n"
+               "setup_falling (a rise during the evaluation early enough for Y to reach 90% VDD),\n"
+               "hold_falling (a rise after CLK falls late enough to leave Y below 10% VDD); full\n"
+               "swing at Y's max_capacitance, glitches at the smallest load. CLK carries\n"
+               "min_pulse_width.")
+    templates = [kit.template(n) for n in TEMPLATES]
+    return liberty.Library(name, list(kit.attributes.items()), list(kit.complex_attributes.items()),
+                           (name, process, voltage, temperature), templates,
+                           sorted(cells, key=lambda c: c.name), comment)
 
 
-def characterize_corners(netlist: Path, cell: str, outs: dict[str, Path], jobs: int,
-                         run_root: Path | None = None, gds: Path | None = None) -> dict[str, Path]:
-    """Characterize `cell` from `netlist` at each corner of `outs` ({corner: Liberty path}),
-    all corners' runs in one pool; run folders under run_root/<corner> (default build/char)."""
-    if cell != "ek_dand2_r4":
-        raise ValueError(f"liberty_char knows the arcs of ek_dand2_r4 only, not {cell!r}")
+# ------------------------------------------------------------------------ API
+
+@dataclass
+class CellInput:
+    """A cell to characterize: its description, netlist and (for the area) GDS."""
+    cell: Domino
+    netlist: Path
+    gds: Path | None = None
+
+
+def sign_off_input(name: str, build: Path | None = None) -> CellInput:
+    """The cell built from its generator and extracted (Magic, C), as `make` does."""
+    build = Path(build) if build else REPO / "build"
+    cell = find_description(name)
+    try:
+        gds, netlist = pex.build_and_extract(name, build / "gds", build / "pex")
+    except NotImplementedError as error:
+        raise CharacterizationError(f"{name} has no layout yet ({error}): characterize its hand "
+                                    f"schematic with --netlist {name}={cell.schematic}") from None
+    return CellInput(cell, netlist, gds)
+
+
+def _area(item: CellInput) -> float | None:
+    return outline_area(item.gds, item.cell.name) if item.gds else None
+
+
+def characterize(inputs: list[CellInput], outs: dict[str, Path], jobs: int, run_root: Path | None = None,
+                 progress: bool = True, cost: Cost | None = None, reuse: bool = False) -> dict[str, Path]:
+    """Characterize every cell of `inputs` at each corner of `outs` ({corner: Liberty path})
+    in one pool of `jobs` ngspice processes; write one Liberty per corner holding every cell.
+    Run folders under run_root/<cell>/<corner> (default build/char); reuse: see run_job."""
+    if not inputs:
+        raise ValueError("no cells to characterize")
     base = Path(run_root) if run_root else REPO / "build" / "char"
-    setups = [(load_setup(netlist, cell, corner), base / corner) for corner in outs]
-    area = outline_area(gds, cell) if gds else None
-    written = {}
-    for (setup, folder), results in zip(setups, run_all(setups, jobs)):
-        cell_group = build_cell(setup, results, folder, area)
-        written[setup.corner] = liberty.write(build_library(setup, [cell_group]), outs[setup.corner])
-    return written
+    runs = []
+    for item in inputs:
+        for corner in outs:
+            setup = load_setup(item.netlist, item.cell, corner)
+            runs.append((setup, base / item.cell.name / corner, all_jobs(setup)))
+    results = run_all(runs, jobs, progress, cost, reuse)
+    areas = {item.cell.name: _area(item) for item in inputs}
+    cells: dict[str, list[liberty.Cell]] = {corner: [] for corner in outs}
+    for (setup, folder, _), result in zip(runs, results):
+        cells[setup.corner].append(build_cell(setup, result, folder, areas[setup.name]))
+    return {corner: liberty.write(build_library(corner, cells[corner]), out) for corner, out in outs.items()}
 
 
-def characterize(netlist: Path, cell: str, corner: str, out: Path, jobs: int,
-                 run_root: Path | None = None, gds: Path | None = None) -> Path:
-    """Characterize `cell` from `netlist` at one corner; write Liberty to `out`; return it."""
-    return characterize_corners(netlist, cell, {corner: out}, jobs, run_root, gds)[corner]
+def seeded_jobs(setup: Setup, seed: int) -> list[str]:
+    """One job of each family (arc, check, mpw, cap, power, leakage), chosen by a seed
+    and the cell and corner: what a partial regeneration reruns."""
+    chooser = random.Random(f"{seed}/{setup.name}/{setup.corner}")
+    families: dict[str, list[str]] = {}
+    for job in all_jobs(setup):
+        families.setdefault(job.family, []).append(job.name)
+    return [chooser.choice(families[family]) for family in sorted(families)]
+
+
+def regenerate(item: CellInput, corner: str, names: list[str], jobs: int, run_root: Path,
+               progress: bool = False, cost: Cost | None = None) -> dict[str, float]:
+    """Rerun some jobs of a cell with the characterizer (looped decks, as `make lib`);
+    returns the figures they give, keyed as liberty.figures() keys a library's."""
+    setup = load_setup(item.netlist, item.cell, corner)
+    every = {job.name: job for job in all_jobs(setup)}
+    unknown = [name for name in names if name not in every]
+    if unknown:
+        raise KeyError(f"{item.cell.name}: no jobs {unknown}")
+    folder = Path(run_root) / item.cell.name / corner
+    results = run_all([(setup, folder, [every[name] for name in names])], jobs, progress, cost)[0]
+    cell = build_cell(setup, results, folder, _area(item))
+    text = liberty.library_text(build_library(corner, [cell]), partial=True)
+    return {key: value for key, value in liberty.figures(liberty.parse(text)).items() if not math.isnan(value)}
 
 
 # ------------------------------------------------------------------------ regeneration check
 
-ARC_TABLES = [("Y", "CLK", "rising_edge", "cell_rise"), ("Y", "CLK", "rising_edge", "rise_transition"),
-              ("Y", "CLK", "falling_edge", "cell_fall"), ("Y", "CLK", "falling_edge", "fall_transition"),
-              ("Y", "A", "combinational_rise", "cell_rise"), ("Y", "A", "combinational_rise", "rise_transition"),
-              ("Y", "B", "combinational_rise", "cell_rise"), ("Y", "B", "combinational_rise", "rise_transition")]
-
-
-def table_value(lib: liberty.Group, cell: str, pin: str, related: str, timing_type: str,
-                table: str, row: int, column: int) -> float:
-    cell_group = lib.one("cell", cell)
-    pin_group = cell_group.one("pin", pin)
-    for timing in pin_group.find("timing"):
-        if timing.attributes.get("related_pin") == related and timing.attributes.get("timing_type") == timing_type:
-            rows = timing.one(table, DELAY_TEMPLATE).complex["values"][0]
-            return liberty.numbers(rows[row])[column]
-    raise CharacterizationError(f"{cell}/{pin}: no timing {related} {timing_type}")
-
-
-def resimulate_point(netlist: Path, cell: str, corner: str, arc: tuple[str, str, str, str],
-                     row: int, column: int, run_root: Path) -> float:
-    """One table point simulated alone (its own deck, .param values, no alterparam): ns."""
-    setup = load_setup(netlist, cell, corner)
-    _, related, timing_type, table = arc
-    if related == "CLK":
-        job = clock_arc_job(setup, row)
-        names = {"cell_rise": "cr", "rise_transition": "tr", "cell_fall": "cf", "fall_transition": "tf"}
-    else:
-        job = data_arc_job(setup, related, row)
-        names = {"cell_rise": "cr", "rise_transition": "tr"}
-    job.points = [job.points[column]]
-    job.name = f"recheck_{job.name}_{column}"
-    results = run_job(setup, job, run_root, looped=False)
-    return _get(results, f"{names[table]}_{row}_{column}", job.name, run_root) * 1e9
-
-
-def pick_point(seed: int, rows: int, columns: int) -> tuple[tuple[str, str, str, str], int, int]:
-    chooser = random.Random(seed)
-    arc = chooser.choice(ARC_TABLES)
-    return arc, chooser.randrange(rows), chooser.randrange(columns)
-
-
-TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-               "rise_constraint", "fall_constraint")
-
-
-def compare(reference: Path, candidate: Path, relative: float = 0.01, time_floor_ns: float = 0.0005,
-            other_floor: float = 1e-9) -> list[str]:
-    """Figures of `candidate` that differ from `reference` beyond tolerance (empty: equal).
-
-    Times (delays, transitions, constraints, in ns) within `relative` or `time_floor_ns`,
-    whichever is larger; every other figure within `relative` (or `other_floor`, for zeros).
-    """
-    ref = liberty.figures(liberty.read(reference))
-    new = liberty.figures(liberty.read(candidate))
-    problems = [f"missing in {candidate}: {key}" for key in ref if key not in new]
-    problems += [f"not in {reference}: {key}" for key in new if key not in ref]
-    for key in ref.keys() & new.keys():
-        a, b = ref[key], new[key]
-        is_time = "/timing(" in key and any(f"/{t}(" in key for t in TIME_TABLES) and "/values[" in key
-        floor = time_floor_ns if is_time else other_floor
-        if abs(a - b) > max(relative * abs(a), floor):
-            problems.append(f"{key}: committed {a:g}, regenerated {b:g}")
+def compare_figures(reference: dict[str, float], candidate: dict[str, float], relative: float = 0.01,
+                    subset: bool = False) -> list[str]:
+    """Figures of `candidate` that differ from `reference` by more than `relative` of the
+    reference (a zero must stay zero). subset: candidate holds only some of the figures."""
+    problems = [f"not in the reference: {key}" for key in candidate if key not in reference]
+    if not subset:
+        problems += [f"missing: {key}" for key in reference if key not in candidate]
+    for key in candidate.keys() & reference.keys():
+        a, b = reference[key], candidate[key]
+        if abs(a - b) > relative * abs(a) or (a == 0) != (b == 0):
+            problems.append(f"{key}: reference {a:g}, candidate {b:g}")
     return sorted(problems)
+
+
+def compare(reference: Path, candidate: Path, relative: float = 0.01) -> list[str]:
+    """Figures of two Liberty files that differ by more than `relative` (empty: equal)."""
+    return compare_figures(liberty.figures(liberty.read(reference)),
+                           liberty.figures(liberty.read(candidate)), relative)
+
+
+def stale(text: str, item: CellInput, corner: str) -> list[str]:
+    """Why a Liberty text's cell does not come from this netlist, characterizer, kit and
+    simulator (empty: it does)."""
+    recorded = recorded_provenance(text, item.cell.name)
+    setup = load_setup(item.netlist, item.cell, corner)
+    now = dict(setup.provenance, netlist_label=setup.netlist_label)
+    return [f"{item.cell.name} {corner}: {key} was {recorded[key]}, is now {now[key]}"
+            for key in sorted(now) if recorded.get(key) != now[key]]
 
 
 # ------------------------------------------------------------------------ CLI
 
+def _named_paths(values: list[str], what: str) -> dict[str, Path]:
+    out = {}
+    for value in values:
+        name, sep, path = value.partition("=")
+        if not sep or not name or not path:
+            raise SystemExit(f"--{what} wants CELL=PATH, got {value!r}")
+        out[name] = Path(path)
+    return out
+
+
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(prog="python -m elkeep.characterization.liberty_char",
-                                     description="Characterize a domino cell into a Liberty file.")
-    parser.add_argument("--netlist", type=Path, help="extracted .pex.spice or a .cdl schematic "
-                        "(default: the sign-off netlist, the layout built and extracted)")
-    parser.add_argument("--cell", default="ek_dand2_r4")
-    parser.add_argument("--corner", required=True, action="append", choices=sorted(tech.CORNERS),
-                        help="repeat for several corners (one pool of processes for all)")
+                                     description="Characterize Elkeep's domino cells into one Liberty per corner.")
+    parser.add_argument("--cell", action="append", help="repeat; default every cell of elkeep.cells.descriptions()")
+    parser.add_argument("--corner", action="append", choices=sorted(tech.CORNERS),
+                        help="repeat; default every corner")
     parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice processes")
-    parser.add_argument("--out", type=Path, required=True,
-                        help="Liberty file; with several corners a folder for elkeep_<corner>.lib")
-    parser.add_argument("--gds", type=Path, help="GDS for the cell area (prBoundary)")
-    parser.add_argument("--run-dir", type=Path, help="run folders (default build/char, one per corner)")
+    parser.add_argument("--out", type=Path, default=REPO / "lib", help="folder for elkeep_<corner>.lib")
+    parser.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
+                        help="a netlist (.pex.spice or hand .cdl) for a cell; default: the layout "
+                             "built and extracted (build/gds, build/pex)")
+    parser.add_argument("--gds", action="append", default=[], metavar="CELL=PATH", help="GDS for a cell's area")
+    parser.add_argument("--run-dir", type=Path, help="run folders (default build/char)")
+    parser.add_argument("--verify", action="store_true",
+                        help="characterize into the run folder and compare byte for byte with --out")
+    parser.add_argument("--resume", action="store_true",
+                        help="reuse the results of jobs a stopped run finished (same deck, kit, simulator)")
     args = parser.parse_args(argv)
-    corners = list(dict.fromkeys(args.corner))
-    if len(corners) == 1 and args.out.suffix == ".lib":
-        outs = {corners[0]: args.out}
-    elif args.out.suffix == ".lib":
-        parser.error("--out must be a folder when several corners are given")
-    else:
-        outs = {corner: args.out / f"{library_name(corner)}.lib" for corner in corners}
-    gds = args.gds
-    netlist = args.netlist
-    if netlist is None:
-        found_gds, netlist = pex.build_and_extract(args.cell, REPO / "build" / "gds", REPO / "build" / "pex")
-        gds = gds or found_gds
-        print(f"netlist: {netlist} (extracted)")
-    start = time.monotonic()
-    written = characterize_corners(netlist, args.cell, outs, args.jobs, args.run_dir, gds)
-    print(f"wrote {', '.join(map(str, written.values()))} in {time.monotonic() - start:.1f} s "
-          f"with {args.jobs} jobs")
-    return 0
+    from elkeep.cells import descriptions
+    names = list(dict.fromkeys(args.cell or descriptions()))
+    corners = list(dict.fromkeys(args.corner or sorted(tech.CORNERS)))
+    netlists, gdses = _named_paths(args.netlist, "netlist"), _named_paths(args.gds, "gds")
+    for name in set(netlists) | set(gdses):
+        if name not in names:
+            parser.error(f"--netlist/--gds name {name}, which is not among the cells {names}")
+    inputs = []
+    for name in names:
+        if name in netlists:
+            inputs.append(CellInput(find_description(name), netlists[name], gdses.get(name)))
+        else:
+            item = sign_off_input(name)
+            inputs.append(CellInput(item.cell, item.netlist, gdses.get(name, item.gds)))
+            print(f"{name}: netlist {item.netlist} (extracted)")
+    run_root = args.run_dir or REPO / "build" / "char"
+    out_dir = run_root / "verify" if args.verify else args.out
+    outs = {corner: out_dir / f"{library_name(corner)}.lib" for corner in corners}
+    cost = Cost()
+    written = characterize(inputs, outs, args.jobs, run_root, cost=cost, reuse=args.resume and not args.verify)
+    print(f"wrote {', '.join(map(str, written.values()))} in {cost.wall:.1f} s with {args.jobs} jobs")
+    print(cost.report())
+    if not args.verify:
+        return 0
+    differing = []
+    for corner, path in written.items():
+        committed = args.out / path.name
+        if not committed.is_file() or committed.read_bytes() != path.read_bytes():
+            differing.append(corner)
+            if committed.is_file():
+                for line in compare(committed, path, relative=0.0)[:20]:
+                    print(f"  {corner}: {line}")
+    print("byte for byte: " + ("identical" if not differing else f"DIFFERENT at {differing}"))
+    return 1 if differing else 0
 
 
 if __name__ == "__main__":

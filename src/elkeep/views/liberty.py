@@ -3,15 +3,23 @@
 The writer takes a `Library` (header modelled on the kit's Liberty: units, thresholds,
 nominal conditions and the table templates, all read from the kit file) and our own cell
 groups, and writes Liberty text to a temp file that is then renamed over the target.
+Numbers are written as given with at most six significant digits (the characterizer
+rounds its figures first, so the text does not carry numerical noise).
+
+The last line of a written file is a seal: the SHA-256 of all the text above it. Any
+edit of a committed file (a figure changed by hand, a table pasted from elsewhere)
+breaks the seal; `seal_problem()` says so. Regeneration writes a new seal.
 
 The reader parses Liberty into nested `Group`s; `figures()` flattens a file into
 {path: number} so two files can be compared figure by figure (the regeneration check).
 """
 from __future__ import annotations
 
-from elkeep.files import write_text_atomic
+import hashlib
 import math
 import re
+
+from elkeep.files import write_text_atomic
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -191,7 +199,7 @@ class Table:
     indices: list[list[float]]
     values: list[list[float]]
 
-    def check(self, where: str) -> None:
+    def check(self, where: str, partial: bool = False) -> None:
         if len(self.indices) == 1:
             shape_ok = len(self.values) == 1 and len(self.values[0]) == len(self.indices[0])
         else:
@@ -201,7 +209,7 @@ class Table:
             raise LibertyError(f"{where}: table values do not match its indices")
         for row in self.values:
             for value in row:
-                if not math.isfinite(value):
+                if not math.isfinite(value) and not (partial and math.isnan(value)):
                     raise LibertyError(f"{where}: table holds a non-finite value {value}")
 
 
@@ -236,6 +244,7 @@ class Pin:
     max_capacitance: float | None = None
     timings: list[Timing] = field(default_factory=list)
     powers: list[InternalPower] = field(default_factory=list)
+    notes: list[str] = field(default_factory=list)   # comment lines inside the pin group
 
 
 @dataclass
@@ -244,7 +253,9 @@ class Cell:
     area: float | None
     leakage: list[tuple[str, float]]   # (when, pW)
     pins: list[Pin]
-    comment: str = ""
+    comment: str = ""                  # may hold several lines
+    footprint: str | None = None       # cell_footprint
+    dont_use: bool = False
 
     @property
     def cell_leakage_power(self) -> float:
@@ -346,6 +357,16 @@ def _number(value: float) -> str:
     return f"{value:.6g}"
 
 
+def _comment(text: str, indent: str) -> list[str]:
+    """A /* */ comment, one line or several (a '*/' inside would end it early)."""
+    if "*/" in text:
+        raise LibertyError(f"comment text holds '*/': {text!r}")
+    lines = text.splitlines()
+    if len(lines) == 1:
+        return [f"{indent}/* {lines[0]} */"]
+    return [f"{indent}/*"] + [f"{indent}   {line}".rstrip() for line in lines] + [f"{indent}*/"]
+
+
 def _attribute_value(value: str) -> str:
     """Numbers and plain words bare (`table_lookup`), anything else quoted (`"1uA"`)."""
     try:
@@ -373,9 +394,11 @@ def _table_text(kind: str, table: Table, indent: str) -> list[str]:
     return lines
 
 
-def _pin_text(pin: Pin, cell: str) -> list[str]:
+def _pin_text(pin: Pin, cell: str, partial: bool = False) -> list[str]:
     i = "    "
     lines = [f"{i}pin ({pin.name}) {{"]
+    for note in pin.notes:
+        lines += _comment(note, i + "  ")
     if pin.clock:
         lines.append(f"{i}  clock : true;")
     lines.append(f'{i}  direction : "{pin.direction}";')
@@ -399,7 +422,7 @@ def _pin_text(pin: Pin, cell: str) -> list[str]:
             lines.append(f"{i}    timing_sense : {timing.timing_sense};")
         lines.append(f"{i}    timing_type : {timing.timing_type};")
         for kind, table in timing.tables.items():
-            table.check(f"{cell}/{pin.name}/{timing.related_pin}/{timing.timing_type}/{kind}")
+            table.check(f"{cell}/{pin.name}/{timing.related_pin}/{timing.timing_type}/{kind}", partial)
             lines += _table_text(kind, table, i + "    ")
         lines.append(f"{i}  }}")
     for power in pin.powers:
@@ -409,14 +432,16 @@ def _pin_text(pin: Pin, cell: str) -> list[str]:
         if power.when:
             lines.append(f'{i}    when : "{power.when}";')
         for kind, table in power.tables.items():
-            table.check(f"{cell}/{pin.name}/power/{kind}")
+            table.check(f"{cell}/{pin.name}/power/{kind}", partial)
             lines += _table_text(kind, table, i + "    ")
         lines.append(f"{i}  }}")
     lines.append(f"{i}}}")
     return lines
 
 
-def library_text(library: Library) -> str:
+def library_text(library: Library, partial: bool = False) -> str:
+    """The library as Liberty text (without the seal). partial: tables may hold NaN for
+    points that were not computed (a partial regeneration, never written to lib/)."""
     lines = []
     if library.comment:
         lines += ["/*"] + [f" {line}".rstrip() for line in library.comment.splitlines()] + ["*/", ""]
@@ -441,23 +466,53 @@ def library_text(library: Library) -> str:
             raise LibertyError(f"cell {cell.name} has no leakage states")
         lines.append(f"  cell ({cell.name}) {{")
         if cell.comment:
-            lines.append(f'    /* {cell.comment} */')
+            lines += _comment(cell.comment, "    ")
         if cell.area is not None:
             lines.append(f"    area : {_number(cell.area)};")
+        if cell.footprint:
+            lines.append(f'    cell_footprint : "{cell.footprint}";')
         lines.append(f"    cell_leakage_power : {_number(cell.cell_leakage_power)};")
+        if cell.dont_use:
+            lines.append("    dont_use : true;")
         for when, value in cell.leakage:
             lines += ["    leakage_power () {", f"      value : {_number(value)};",
                       f'      when : "{when}";', "    }"]
         for pin in cell.pins:
-            lines += _pin_text(pin, cell.name)
+            lines += _pin_text(pin, cell.name, partial)
         lines.append("  }")
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
+# ---------------------------------------------------------------------------- seal
+
+_SEAL = re.compile(r"/\* seal: sha256 ([0-9a-f]{64}) of the text above \*/\n\Z")
+
+
+def _digest(text: str) -> str:
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def sealed(text: str) -> str:
+    """text with a last line holding the SHA-256 of text."""
+    return text + f"/* seal: sha256 {_digest(text)} of the text above */\n"
+
+
+def seal_problem(text: str) -> str | None:
+    """None if the last line is a seal that matches the text above it, else what is wrong."""
+    match = _SEAL.search(text)
+    if not match:
+        return "no seal line at the end (not written by elkeep.views.liberty, or cut short)"
+    body = text[:match.start()]
+    if _digest(body) != match.group(1):
+        return "the seal does not match the text: the file was edited after it was written"
+    return None
+
+
 def write(library: Library, path: Path) -> Path:
-    """Write the library to path through a temp file and a rename (nothing lost on a crash)."""
+    """Write the library to path, sealed, through a temp file and a rename (nothing lost
+    on a crash)."""
     path = Path(path)
     text = library_text(library)
     parse(text)  # what we write must read back
-    return write_text_atomic(path, text)
+    return write_text_atomic(path, sealed(text))

@@ -1,0 +1,560 @@
+"""Independent re-simulation of a Liberty file's figures, at seeded points.
+
+The characterizer (liberty_char) runs looped decks: parameterized sources moved by
+alterparam, ngspice `meas` lines, bisections in ngspice's control language. This module
+checks what it wrote with decks of its own: one deck per simulation, sources with
+absolute PWL times (and edges placed at other times than the characterizer's), the
+waveforms written out and every figure computed here with numpy (crossings by linear
+interpolation, charges by the trapezoid rule). It shares only the definitions of the
+figures (thresholds and indices read from the Liberty under test, the ramp and time-step
+rules, the states of the cell's description, the 10% / 90% criteria, the windows, and
+which load each check uses: full swing at Y's max_capacitance as the file states it,
+glitches at the smallest load; see liberty_char's docstring) and the netlist.
+
+For each cell and corner, a seed picks, for every kind of entry:
+- delay and transition: one point of the CLK->Y table (rise and fall from one transient)
+  and one point of one data pin's table; internal power at the same points;
+- capacitance: one input pin; the states the pin's comment names for the ends of its
+  rise and fall ranges, and one more state at random (it must lie inside the ranges);
+- leakage: one input state; CLK's internal power: one f = 0 state and one slew;
+- constraints: one point of each check (non_seq_setup_rising, non_seq_hold_falling,
+  non_seq_setup_falling) of one data pin; min_pulse_width high and low at one slew.
+Value figures must agree within a relative tolerance; a constraint or pulse width v is
+checked by simulating v + margin (must pass) and v - margin (must fail), so a value
+twice too large, half too small, of the wrong sign or from the wrong load is caught.
+Simulations are cached by deck text, so a damaged copy of a file is rechecked with the
+same runs and only the constraint runs it moves.
+"""
+from __future__ import annotations
+
+import concurrent.futures
+import hashlib
+import math
+import random
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from elkeep.cells.description import Domino
+from elkeep.characterization import ngspice
+from elkeep.views import liberty
+
+# Tolerances (relative to the table's value) of the value figures; a floor for the few
+# figures that are differences of larger terms (energies: supply energy - C VDD^2).
+RELATIVE = {"delay": 0.01, "transition": 0.01, "power": 0.02, "capacitance": 0.01, "leakage": 0.01}
+ENERGY_FLOOR = 1e-4          # of the gross supply energy of the window
+# Constraint margin: table value +/- (MARGIN_ABS + MARGIN_REL * |value|).
+MARGIN_ABS = 2e-12
+MARGIN_REL = 0.002
+DRIVER_OHMS = 1.0
+FIRST_EDGE = 0.1e-9          # edges start here (the characterizer: 50 ps)
+SETTLE = 1.5e-9              # runs go on so long (plus so much per farad of load) after
+SETTLE_PER_FARAD = 30e-9 / 1e-12   # each edge: longer than the characterizer's
+# The windows that define the figures (liberty_char's docstring): energies from an edge's
+# start to 1 ns (+15 ns/pF rising, +25 ns/pF falling) after its end, capacitance charge to
+# 2 ns after it; a check's peak of Y until 0.5 ns after the last edge (hold_rising:
+# until Y settles, the energy window), the low pulse's Y where the falling window ends.
+WINDOW = 1e-9
+WINDOW_RISE_PER_FARAD = 15e-9 / 1e-12
+WINDOW_FALL_PER_FARAD = 25e-9 / 1e-12
+JUDGE_AFTER = 0.5e-9
+CAP_SLEW_INDEX = 1           # capacitance: edges of slew index 1, the charge from the
+CAP_WINDOW = 2e-9            # edge's start to 2 ns after its end (the figure's definition)
+
+
+# The checks of a data pin (see liberty_char): full swing (90%) at the largest load, or
+# no glitch (10%) at the smallest.
+CHECKS = (("setup_r", "setup_rising", "fall_constraint"), ("hold_r", "hold_rising", "fall_constraint"),
+          ("setup_f", "setup_falling", "rise_constraint"), ("hold_f", "hold_falling", "rise_constraint"))
+SWING = ("hold_r", "setup_f")
+
+
+class RecheckError(RuntimeError):
+    """A re-simulation that could not be judged (no crossing, unsettled output...)."""
+
+
+@dataclass
+class Finding:
+    kind: str                  # delay, transition, power, capacitance, leakage, constraint, min_pulse_width
+    where: str
+    table: float
+    simulated: float | str     # a value, or what the pass/fail runs gave
+    limit: str
+    ok: bool
+
+    def __str__(self) -> str:
+        return (f"{'ok  ' if self.ok else 'FAIL'} {self.kind} {self.where}: table {self.table:.6g}, "
+                f"simulated {self.simulated if isinstance(self.simulated, str) else f'{self.simulated:.6g}'} ({self.limit})")
+
+
+# ---------------------------------------------------------------------------- Liberty access
+
+def _timing(pin: liberty.Group, related: str, timing_type: str) -> liberty.Group:
+    for timing in pin.find("timing"):
+        if timing.attributes.get("related_pin") == related and timing.attributes.get("timing_type") == timing_type:
+            return timing
+    raise RecheckError(f"pin {pin.args[0]}: no timing {related} {timing_type}")
+
+
+def _table(group: liberty.Group, kind: str) -> tuple[list[list[float]], list[list[float]]]:
+    """(indices, values) of a table subgroup."""
+    found = group.find(kind)
+    if len(found) != 1:
+        raise RecheckError(f"expected one {kind} table, found {len(found)}")
+    table = found[0]
+    indices = [liberty.numbers(table.complex[f"index_{n}"][0][0]) for n in (1, 2) if f"index_{n}" in table.complex]
+    values = [liberty.numbers(row) for row in table.complex["values"][0]]
+    return indices, values
+
+
+def _power(pin: liberty.Group, related: str | None, when: str | None) -> liberty.Group:
+    for group in pin.find("internal_power"):
+        if group.attributes.get("related_pin") == related and group.attributes.get("when") == when:
+            return group
+    raise RecheckError(f"pin {pin.args[0]}: no internal_power related {related} when {when}")
+
+
+# ---------------------------------------------------------------------------- waveforms
+
+@dataclass
+class Wave:
+    time: np.ndarray
+    columns: dict[str, np.ndarray]
+
+    def __getitem__(self, name: str) -> np.ndarray:
+        return self.columns[name]
+
+    def crossing(self, name: str, level: float, rising: bool, after: float = 0.0) -> float:
+        """First time after `after` at which the signal crosses level in that direction."""
+        t, v = self.time, self.columns[name]
+        above = v >= level
+        for i in np.nonzero(above[1:] != above[:-1])[0]:
+            if t[i + 1] <= after or bool(above[i + 1]) != rising:
+                continue
+            return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+        raise RecheckError(f"{name} never crosses {level:.4g} V {'rising' if rising else 'falling'} after {after:.4g} s")
+
+    def at(self, name: str, when: float) -> float:
+        return float(np.interp(when, self.time, self.columns[name]))
+
+    def integral(self, name: str, start: float, stop: float) -> float:
+        inside = (self.time > start) & (self.time < stop)
+        t = np.concatenate([[start], self.time[inside], [stop]])
+        v = np.concatenate([[self.at(name, start)], self.columns[name][inside], [self.at(name, stop)]])
+        return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+
+    def peak(self, name: str, until: float | None = None) -> float:
+        values = self.columns[name] if until is None else self.columns[name][self.time <= until]
+        return float(np.max(values))
+
+
+def pwl(points: list[tuple[float, float]]) -> str:
+    return "pwl(" + " ".join(f"{t:.12g} {v:.12g}" for t, v in points) + ")"
+
+
+def edge(start: float, ramp: float, v0: float, v1: float) -> list[tuple[float, float]]:
+    return [(0.0, v0), (start, v0), (start + ramp, v1)]
+
+
+# ---------------------------------------------------------------------------- the rechecker
+
+class Rechecker:
+    """Re-simulates the figures of one cell at one corner from its netlist."""
+
+    def __init__(self, cell: Domino, corner: str, netlist: Path, lib: liberty.Group, run_dir: Path,
+                 jobs: int = 1):
+        self.cell, self.corner, self.run_dir, self.jobs = cell, corner, Path(run_dir), jobs
+        self.netlist = ngspice.subckt_from_cdl(Path(netlist).read_text())
+        self.vdd = float(lib.one("operating_conditions", lib.attributes["default_operating_conditions"])
+                         .attributes["voltage"])
+        pct = lambda name: float(lib.attributes[name]) / 100.0
+        self.vin, self.vout = pct("input_threshold_pct_rise") * self.vdd, pct("output_threshold_pct_rise") * self.vdd
+        self.low, self.high = pct("slew_lower_threshold_pct_rise") * self.vdd, pct("slew_upper_threshold_pct_rise") * self.vdd
+        self.ramp_factor = 1.0 / (pct("slew_upper_threshold_pct_rise") - pct("slew_lower_threshold_pct_rise"))
+        self.cache: dict[str, Wave] = {}
+
+    # -- decks
+    def ramp(self, slew_ns: float) -> float:
+        return slew_ns * 1e-9 * self.ramp_factor
+
+    @staticmethod
+    def step(slew_ns: float) -> float:
+        return min(slew_ns * 1e-9 / 50, 2e-12)
+
+    def _deck(self, drives: dict[str, str], load_pf: float, stop: float, step: float, op: bool = False) -> str:
+        cell = self.cell
+        nodes = {pin: f"w_{pin.lower()}" for pin in cell.pins}
+        lines = [f"* recheck {cell.name} {self.corner}", ngspice.corner_header(self.corner).rstrip(),
+                 self.netlist.rstrip(),
+                 f"X1 {' '.join(nodes[p] for p in cell.pins)} {cell.name}",
+                 f"Vsup {nodes[cell.supplies[0]]} 0 {self.vdd:.12g}", f"Vgnd {nodes[cell.supplies[1]]} 0 0",
+                 f"Cl {nodes[cell.output]} 0 {load_pf * 1e-12:.12g}"]
+        for pin, wave in drives.items():
+            lines += [f"Vs_{pin.lower()} d_{pin.lower()} 0 {wave}", f"Rs_{pin.lower()} d_{pin.lower()} {nodes[pin]} {DRIVER_OHMS:g}"]
+        lines += [f".nodeset v({nodes[cell.output]})=0", ".control", "set wr_singlescale", "set wr_vecnames"]
+        saved = [f"v({nodes[cell.output]})", "i(vsup)"] + [f"v({nodes[p]})" for p in drives] + [f"i(vs_{p.lower()})" for p in drives]
+        if op:
+            lines += ["op", f"wrdata wave.txt {' '.join(saved)}"]
+        else:
+            lines += [f"tran {step:.12g} {stop + 10 * step:.12g} 0 {step:.12g}", f"wrdata wave.txt {' '.join(saved)}"]
+        return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+
+    def _run(self, deck: str) -> Wave:
+        key = hashlib.sha256(deck.encode()).hexdigest()[:16]
+        if key in self.cache:
+            return self.cache[key]
+        folder = self.run_dir / key
+        try:
+            ngspice.run(deck, folder, "recheck")
+        except RuntimeError:
+            # ngspice-45 now and then aborts right at the stop time ("timestep too small",
+            # after everything judged): run once more ending a few steps later
+            if "Timestep too small" not in (folder / "recheck.out").read_text():
+                raise
+            tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", deck, re.M)
+            later = f"tran {tran.group(1)} {float(tran.group(2)) + 8.5 * float(tran.group(3)):.12g} 0 {tran.group(3)}"
+            ngspice.run(deck.replace(tran.group(0), later), folder, "recheck")
+        path = folder / "wave.txt"
+        if not path.is_file():
+            raise RecheckError(f"ngspice wrote no waveform: see {folder / 'recheck.out'}")
+        header = path.read_text().splitlines()[0].split()
+        data = np.atleast_2d(np.loadtxt(path, skiprows=1))
+        columns = {}
+        for number, name in enumerate(header[1:], start=1):
+            columns[self._column_name(name)] = data[:, number]
+        wave = Wave(data[:, 0], columns)
+        self.cache[key] = wave
+        return wave
+
+    def _column_name(self, name: str) -> str:
+        """'v(w_y)' -> 'Y', 'i(vsup)' -> 'IDD', 'i(vs_a)' -> 'I:A'."""
+        name = name.lower()
+        for pin in self.cell.pins:
+            if name == f"v(w_{pin.lower()})":
+                return pin
+            if name in (f"i(vs_{pin.lower()})", f"vs_{pin.lower()}#branch"):
+                return f"I:{pin}"
+        if name in ("i(vsup)", "vsup#branch"):
+            return "IDD"
+        return name
+
+    def run_many(self, decks: list[str]) -> list[Wave]:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            return list(pool.map(self._run, decks))
+
+    def _dc(self, levels: dict[str, int]) -> dict[str, str]:
+        return {pin: f"{self.vdd * level:.12g}" for pin, level in levels.items()}
+
+    def _settle(self, load_pf: float) -> float:
+        return SETTLE + SETTLE_PER_FARAD * load_pf * 1e-12
+
+    @staticmethod
+    def window(load_pf: float, rising: bool) -> float:
+        """How long after an edge's end its energy is counted (and Y judged settled)."""
+        return WINDOW + (WINDOW_RISE_PER_FARAD if rising else WINDOW_FALL_PER_FARAD) * load_pf * 1e-12
+
+    def _settled(self, wave: Wave, when: float, high: bool, what: str) -> None:
+        value = wave.at(self.cell.output, when)
+        if (high and value < 0.98 * self.vdd) or (not high and value > 0.1 * self.vdd):
+            raise RecheckError(f"{self.cell.name} {self.corner} {what}: Y = {value:.4g} V has not settled")
+
+    # -- value figures
+    def clock_arc(self, slew: float, load: float) -> dict[str, float]:
+        cell, ramp = self.cell, self.ramp(slew)
+        t1 = FIRST_EDGE
+        # CLK falls where the rise's energy window ends (what happens in a window depends
+        # on how long the previous edge is past: inner nodes settle for nanoseconds)
+        t2 = t1 + ramp + self.window(load, True)
+        stop = t2 + ramp + self._settle(load)
+        drives = self._dc(dict(zip(cell.data_pins, cell.evaluation_state)))
+        drives[cell.clock] = pwl(edge(t1, ramp, 0, self.vdd) + [(t2, self.vdd), (t2 + ramp, 0)])
+        wave = self._run(self._deck(drives, load, stop, self.step(slew)))
+        self._settled(wave, t2, True, "CLK->Y before CLK falls")
+        self._settled(wave, stop, False, "CLK->Y at the end")
+        y, clk = cell.output, cell.clock
+        rise_in = wave.crossing(clk, self.vin, True)
+        fall_in = wave.crossing(clk, self.vin, False, t2)
+        gross_rise = -wave.integral("IDD", t1, t1 + ramp + self.window(load, True)) * self.vdd * 1e12
+        gross_fall = -wave.integral("IDD", t2, t2 + ramp + self.window(load, False)) * self.vdd * 1e12
+        return {
+            "cell_rise": (wave.crossing(y, self.vout, True, t1) - rise_in) * 1e9,
+            "rise_transition": (wave.crossing(y, self.high, True, t1) - wave.crossing(y, self.low, True, t1)) * 1e9,
+            "cell_fall": (wave.crossing(y, self.vout, False, t2) - fall_in) * 1e9,
+            "fall_transition": (wave.crossing(y, self.low, False, t2) - wave.crossing(y, self.high, False, t2)) * 1e9,
+            "rise_power": gross_rise - load * 1e-12 * self.vdd ** 2 * 1e12, "rise_gross": gross_rise,
+            "fall_power": gross_fall, "fall_gross": gross_fall,
+        }
+
+    def data_arc(self, pin: str, slew: float, load: float, clock_slew: float) -> dict[str, float]:
+        cell, ramp = self.cell, self.ramp(slew)
+        t_clock = FIRST_EDGE
+        t_data = t_clock + self.ramp(clock_slew) + 0.4e-9
+        stop = t_data + ramp + self._settle(load)
+        drives = self._dc(cell.sensitizing(pin))
+        drives[cell.clock] = pwl(edge(t_clock, self.ramp(clock_slew), 0, self.vdd))
+        drives[pin] = pwl(edge(t_data, ramp, 0, self.vdd))
+        wave = self._run(self._deck(drives, load, stop, self.step(slew)))
+        self._settled(wave, t_data, False, f"{pin}->Y before the edge")
+        self._settled(wave, stop, True, f"{pin}->Y at the end")
+        y = cell.output
+        gross = -wave.integral("IDD", t_data, t_data + ramp + self.window(load, True)) * self.vdd * 1e12
+        return {"cell_rise": (wave.crossing(y, self.vout, True, t_data) - wave.crossing(pin, self.vin, True)) * 1e9,
+                "rise_transition": (wave.crossing(y, self.high, True, t_data) - wave.crossing(y, self.low, True, t_data)) * 1e9,
+                "rise_power": gross - load * 1e-12 * self.vdd ** 2 * 1e12, "rise_gross": gross}
+
+    def pulse(self, pin: str, state: dict[str, int], slew: float, load: float, window: float) -> dict[str, float]:
+        """pin rises, falls `window` after the rise's end, the other inputs at state; input
+        charges (as capacitance, pF) and supply energies (pJ) over each edge and `window`
+        after it (CAP_WINDOW for capacitance, WINDOW for CLK's energy), the peak of Y."""
+        ramp = self.ramp(slew)
+        t1 = FIRST_EDGE
+        t2 = t1 + ramp + window
+        stop = t2 + ramp + window
+        drives = self._dc(state)
+        drives[pin] = pwl(edge(t1, ramp, 0, self.vdd) + [(t2, self.vdd), (t2 + ramp, 0)])
+        wave = self._run(self._deck(drives, load, stop, self.step(slew)))
+        return {"rise_capacitance": -wave.integral(f"I:{pin}", t1, t2) / self.vdd * 1e12,
+                "fall_capacitance": wave.integral(f"I:{pin}", t2, stop) / self.vdd * 1e12,
+                "rise_power": -wave.integral("IDD", t1, t2) * self.vdd * 1e12,
+                "fall_power": -wave.integral("IDD", t2, stop) * self.vdd * 1e12,
+                "peak": wave.peak(self.cell.output)}
+
+    def leakage(self, state: dict[str, int]) -> float:
+        wave = self._run(self._deck(self._dc(state), 0.001, 0, 0, op=True))
+        return float(-wave["IDD"][0] * self.vdd * 1e12)
+
+    # -- pass/fail runs
+    def check_passes(self, kind: str, pin: str, offset: float, slew_c: float, slew_r: float, load: float) -> bool:
+        """One run of a check at an offset (s): True when it passes (see liberty_char)."""
+        peak = self.check_peak(kind, pin, offset, slew_c, slew_r, load)
+        return peak >= 0.9 * self.vdd if kind in ("setup_f", "hold_r") else peak <= 0.1 * self.vdd
+
+    def check_peak(self, kind: str, pin: str, offset: float, slew_c: float, slew_r: float, load: float) -> float:
+        """The peak of Y (V) in one run of a check at an offset (s)."""
+        cell = self.cell
+        ramp_c, ramp_r = self.ramp(slew_c), self.ramp(slew_r)
+        tc = FIRST_EDGE + 0.1e-9 + abs(offset) + ramp_c / 2 + ramp_r / 2
+        drives = self._dc(cell.sensitizing(pin))
+        if kind in ("setup_r", "hold_r"):   # input falls at tc -/+ offset, CLK rises at tc
+            t_in = tc - offset if kind == "setup_r" else tc + offset
+            drives[pin] = pwl(edge(t_in - ramp_c / 2, ramp_c, self.vdd, 0))
+            drives[cell.clock] = pwl(edge(tc - ramp_r / 2, ramp_r, 0, self.vdd))
+        elif kind == "hold_f":        # CLK falls at tc, input rises at tc + offset
+            t_in = tc + offset
+            drives[pin] = pwl(edge(t_in - ramp_c / 2, ramp_c, 0, self.vdd))
+            drives[cell.clock] = pwl(edge(tc - ramp_r / 2, ramp_r, self.vdd, 0))
+        elif kind == "setup_f":       # input rises at tc - offset, CLK falls at tc
+            t_in = tc - offset
+            drives[pin] = pwl(edge(t_in - ramp_c / 2, ramp_c, 0, self.vdd))
+            drives[cell.clock] = pwl(edge(tc - ramp_r / 2, ramp_r, self.vdd, 0))
+        else:
+            raise ValueError(kind)
+        last = max(tc + ramp_r / 2, t_in + ramp_c / 2)
+        judged = last + (self.window(load, True) if kind == "hold_r" else JUDGE_AFTER)
+        wave = self._run(self._deck(drives, load, judged + 0.3e-9, self.step(min(slew_c, slew_r))))
+        return wave.peak(cell.output, judged)
+
+    def pulse_passes(self, high: bool, width: float, slew: float, load: float, state: dict[str, int] | None = None) -> bool:
+        """A CLK pulse of this width (50% to 50%): high, data at evaluation_state, passes
+        when Y reaches 90%; low, from an evaluated Y = 1 with the data moved to `state`,
+        passes when Y ends below 10%."""
+        cell, ramp = self.cell, self.ramp(slew)
+        begin = dict(zip(cell.data_pins, cell.evaluation_state))
+        if high:
+            tc = FIRST_EDGE + ramp / 2
+            drives = self._dc(begin)
+            drives[cell.clock] = pwl(edge(tc - ramp / 2, ramp, 0, self.vdd)
+                                     + [(tc + width - ramp / 2, self.vdd), (tc + width + ramp / 2, 0)])
+            judged = tc + width + ramp / 2 + JUDGE_AFTER
+            stop = judged + 0.3e-9
+        else:
+            tc = FIRST_EDGE + ramp + 0.3e-9 + ramp / 2
+            drives = {pin: pwl(edge(FIRST_EDGE, ramp, self.vdd * begin[pin], self.vdd * state[pin]))
+                      for pin in cell.data_pins}
+            drives[cell.clock] = pwl(edge(tc - ramp / 2, ramp, self.vdd, 0)
+                                     + [(tc + width - ramp / 2, 0), (tc + width + ramp / 2, self.vdd)])
+            judged = tc + width + ramp / 2 + self.window(load, False)
+            stop = judged + 0.3e-9
+        wave = self._run(self._deck(drives, load, stop, self.step(slew)))
+        if high:
+            return wave.peak(cell.output, judged) >= 0.9 * self.vdd
+        return wave.at(cell.output, judged) <= 0.1 * self.vdd
+
+    # -- the seeded recheck
+    def check(self, lib: liberty.Group, seed: int) -> list[Finding]:
+        cell, name = self.cell, self.cell.name
+        group = lib.one("cell", name)
+        chooser = random.Random(f"{seed}/{name}/{self.corner}")
+        findings: list[Finding] = []
+        y = group.one("pin", cell.output)
+        clk = cell.clock
+
+        def value(kind: str, where: str, table: float, simulated: float, floor: float = 0.0) -> None:
+            limit = RELATIVE[kind] * abs(table) + floor
+            findings.append(Finding(kind, where, table, simulated, f"within {limit:.3g}",
+                                    abs(simulated - table) <= limit))
+
+        # delay, transition, power: CLK->Y (rise and fall) and one data pin
+        indices, _ = _table(_timing(y, clk, "rising_edge"), "cell_rise")
+        row, column = chooser.randrange(len(indices[0])), chooser.randrange(len(indices[1]))
+        slew, load = indices[0][row], indices[1][column]
+        got = self.clock_arc(slew, load)
+        for timing_type, kinds in (("rising_edge", ("cell_rise", "rise_transition")),
+                                   ("falling_edge", ("cell_fall", "fall_transition"))):
+            timing = _timing(y, clk, timing_type)
+            for kind in kinds:
+                value("delay" if kind.startswith("cell") else "transition", f"{clk}->{cell.output} {kind}[{row}][{column}]",
+                      _table(timing, kind)[1][row][column], got[kind])
+        power = _power(y, clk, None)
+        for kind in ("rise_power", "fall_power"):
+            gross = got[kind.replace("power", "gross")]
+            value("power", f"{clk}->{cell.output} {kind}[{row}][{column}]", _table(power, kind)[1][row][column],
+                  got[kind], ENERGY_FLOOR * abs(gross))
+        pin = chooser.choice(cell.data_pins)
+        timing = _timing(y, pin, "combinational_rise")
+        indices, _ = _table(timing, "cell_rise")
+        row, column = chooser.randrange(len(indices[0])), chooser.randrange(len(indices[1]))
+        got = self.data_arc(pin, indices[0][row], indices[1][column], indices[0][0])
+        for kind in ("cell_rise", "rise_transition"):
+            value("delay" if kind == "cell_rise" else "transition", f"{pin}->{cell.output} {kind}[{row}][{column}]",
+                  _table(timing, kind)[1][row][column], got[kind])
+        value("power", f"{pin}->{cell.output} rise_power[{row}][{column}]",
+              _table(_power(y, pin, None), "rise_power")[1][row][column], got["rise_power"],
+              ENERGY_FLOOR * abs(got["rise_gross"]))
+
+        # capacitance: the range ends' states and one more
+        pin = chooser.choice(cell.inputs)
+        group_pin = group.one("pin", pin)
+        others = [p for p in cell.inputs if p != pin]
+        notes = _range_states(getattr(group_pin, "raw_notes", ""))
+        cap_slew = indices[0][CAP_SLEW_INDEX]
+        load = _table(_timing(y, clk, "rising_edge"), "cell_rise")[0][1][0]
+        for edge_kind in ("rise", "fall"):
+            low, high = (liberty.numbers(v)[0] for v in group_pin.complex[f"{edge_kind}_capacitance_range"][0])
+            for end, table_value in (("min", low), ("max", high)):
+                state = _parse_when(notes[(edge_kind, end)], others)
+                got = self.pulse(pin, state, cap_slew, load, CAP_WINDOW)
+                value("capacitance", f"{pin} {edge_kind}_capacitance_range {end} when {notes[(edge_kind, end)]}",
+                      table_value, got[f"{edge_kind}_capacitance"])
+        state = {p: chooser.randrange(2) for p in others}
+        got = self.pulse(pin, state, cap_slew, load, CAP_WINDOW)
+        for edge_kind in ("rise", "fall"):
+            low, high = (liberty.numbers(v)[0] for v in group_pin.complex[f"{edge_kind}_capacitance_range"][0])
+            simulated = got[f"{edge_kind}_capacitance"]
+            inside = low * (1 - RELATIVE["capacitance"]) <= simulated <= high * (1 + RELATIVE["capacitance"])
+            findings.append(Finding("capacitance", f"{pin} {edge_kind} when {_when(state)} inside the range",
+                                    high, simulated, f"in [{low:.4g}, {high:.4g}] +/- 1%", inside))
+
+        # leakage
+        state = {p: chooser.randrange(2) for p in cell.inputs}
+        when = _when(state)
+        leak = [g for g in group.find("leakage_power") if g.attributes.get("when") == when]
+        if len(leak) != 1:
+            raise RecheckError(f"{name}: no leakage_power when {when}")
+        value("leakage", f"when {when}", float(leak[0].attributes["value"]), self.leakage(state))
+
+        # CLK internal power while Y stays 0
+        clock_pin = group.one("pin", clk)
+        quiet = [s for s in _states(cell.data_pins) if not cell.logic(s)]
+        state = chooser.choice(quiet)
+        power = _power(clock_pin, None, _when(state))
+        passive_indices, _ = _table(power, "rise_power")
+        column = chooser.randrange(len(passive_indices[0]))
+        got = self.pulse(clk, state, passive_indices[0][column], load, WINDOW)
+        for kind in ("rise_power", "fall_power"):
+            value("power", f"{clk} {kind} when {_when(state)} [{column}]", _table(power, kind)[1][0][column],
+                  got[kind], ENERGY_FLOOR * 10 * abs(got[kind]) + 2e-6)
+
+        # constraints: one point of each check of one data pin
+        pin = chooser.choice(cell.data_pins)
+        data_pin = group.one("pin", pin)
+        loads = _table(_timing(y, clk, "rising_edge"), "cell_rise")[0][1]
+        rated = float(y.attributes["max_capacitance"])     # full swing is asked at Y's rated load
+        for kind, timing_type, table in CHECKS:
+            indices, values = _table(_timing(data_pin, clk, timing_type), table)
+            row, column = chooser.randrange(len(indices[0])), chooser.randrange(len(indices[1]))
+            v = values[row][column] * 1e-9
+            margin = MARGIN_ABS + MARGIN_REL * abs(v)
+            load = rated if kind in SWING else loads[0]
+            after = self.check_passes(kind, pin, v + margin, indices[0][row], indices[1][column], load)
+            before = self.check_passes(kind, pin, v - margin, indices[0][row], indices[1][column], load)
+            findings.append(Finding("constraint", f"{pin} {timing_type} {table}[{row}][{column}]", values[row][column],
+                                    f"{'pass' if after else 'fail'} at +{margin * 1e12:.1f} ps, "
+                                    f"{'pass' if before else 'fail'} at -{margin * 1e12:.1f} ps",
+                                    "pass after, fail before", after and not before))
+
+        # min_pulse_width, high and low, at one CLK slew
+        timing = _timing(clock_pin, clk, "min_pulse_width")
+        indices, _ = _table(timing, "rise_constraint")
+        column = chooser.randrange(len(indices[0]))
+        slew = indices[0][column]
+        ramp = self.ramp(slew)
+        for table, high in (("rise_constraint", True), ("fall_constraint", False)):
+            v = _table(timing, table)[1][0][column] * 1e-9
+            margin = MARGIN_ABS + MARGIN_REL * abs(v)
+            states = [None] if high else quiet
+            after = all(self.pulse_passes(high, v + margin, slew, rated, s) for s in states)
+            if v - margin > ramp:
+                before = all(self.pulse_passes(high, v - margin, slew, rated, s) for s in states)
+                detail = f"{'pass' if after else 'fail'} at +{margin * 1e12:.1f} ps, {'pass' if before else 'fail'} at -{margin * 1e12:.1f} ps"
+                ok = after and not before
+            else:       # at the floor: one ramp, the shortest pulse that reaches the rail
+                detail = f"{'pass' if after else 'fail'} at +{margin * 1e12:.1f} ps; table at the floor (one ramp {ramp * 1e9:.4g} ns)"
+                ok = after and v >= ramp - margin
+            findings.append(Finding("min_pulse_width", f"{clk} {'high' if high else 'low'} [{column}]",
+                                    v * 1e9, detail, "pass after, fail before", ok))
+        return findings
+
+
+def _range_states(text: str) -> dict[tuple[str, str], str]:
+    out = {}
+    for edge_kind, low, high in re.findall(r'(rise|fall)_capacitance_range: min when "([^"]*)", max when "([^"]*)"', text):
+        out[(edge_kind, "min")], out[(edge_kind, "max")] = low, high
+    if len(out) != 4:
+        raise RecheckError(f"the pin's comment does not name the states of its capacitance ranges: {text!r}")
+    return out
+
+
+def _parse_when(when: str, pins: list[str]) -> dict[str, int]:
+    levels = {}
+    for term in when.split("&"):
+        term = term.strip()
+        levels[term.lstrip("!")] = 0 if term.startswith("!") else 1
+    if sorted(levels) != sorted(pins):
+        raise RecheckError(f"state {when!r} does not name exactly {pins}")
+    return {pin: levels[pin] for pin in pins}
+
+
+def _when(state: dict[str, int]) -> str:
+    return "&".join(name if level else f"!{name}" for name, level in state.items())
+
+
+def _states(pins: tuple[str, ...]) -> list[dict[str, int]]:
+    return [{pin: (number >> i) & 1 for i, pin in enumerate(pins)} for number in range(2 ** len(pins))]
+
+
+def pin_notes(text: str, cell: str) -> dict[str, str]:
+    """The comments inside each pin group of a cell, from Liberty text."""
+    match = re.search(rf"^\s*cell \({re.escape(cell)}\) {{", text, re.M)
+    if not match:
+        raise RecheckError(f"no cell {cell} in the Liberty text")
+    following = re.search(r"^\s*cell \(", text[match.end():], re.M)
+    body = text[match.end(): match.end() + following.start() if following else len(text)]
+    notes = {}
+    for pin_match in re.finditer(r"^\s*pin \((\w+)\) {((?:\s*/\*.*?\*/)*)", body, re.M | re.S):
+        notes[pin_match.group(1)] = pin_match.group(2)
+    return notes
+
+
+def recheck(text: str, cell: Domino, corner: str, netlist: Path, run_dir: Path, seed: int,
+            jobs: int = 1, rechecker: Rechecker | None = None) -> tuple[list[Finding], Rechecker]:
+    """Recheck a Liberty text's cell at seeded points; returns the findings and the
+    rechecker (pass it back to recheck a damaged copy with the same runs)."""
+    lib = liberty.parse(text)
+    notes = pin_notes(text, cell.name)
+    for pin in lib.one("cell", cell.name).find("pin"):
+        pin.raw_notes = notes.get(pin.args[0], "")   # type: ignore[attr-defined]
+    rechecker = rechecker or Rechecker(cell, corner, netlist, lib, run_dir, jobs)
+    return rechecker.check(lib, seed), rechecker
