@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import CELLS
+from conftest import CELLS, jobs
 from elkeep import tech
 from elkeep.cells import description
 from elkeep.cells.description import Domino, StaticReference
@@ -39,7 +39,7 @@ def measured(signoff):
     """measured(name) -> (compare.Figures, regenerated report text) on the extracted netlist."""
     def get(name: str) -> tuple[compare.Figures, str]:
         gds, netlist = signoff(name)
-        fig = compare.measure(description(name), netlist, gds, RUNS / name)
+        fig = compare.measure(description(name), netlist, gds, RUNS / name, jobs=jobs())
         return fig, compare.report_text(fig)
     return get
 
@@ -162,8 +162,9 @@ def _pwl(initial: int, changes: list[float], vdd: float, ramp: float) -> str:
 
 
 def _simulate(netlist: str, instance: str, output: str, drives: dict[str, tuple[int, list[float]]],
-              cond: bench.Conditions, stop: float, folder: Path, name: str) -> dict[str, np.ndarray]:
-    """Waveforms of one transient: time, v(out), i(vdd), and per driven net v and i."""
+              cond: bench.Conditions, stop: float, folder: Path, name: str, options: str = "") -> dict[str, np.ndarray]:
+    """Waveforms of one transient: time, v(out), i(vdd), and per driven net v and i;
+    `options` a control line before the transient (the power runs' tolerances)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.lib.spice").write_text(netlist)
     ramp = cond.slew_ns * 1e-9 / 0.6
@@ -174,7 +175,8 @@ def _simulate(netlist: str, instance: str, output: str, drives: dict[str, tuple[
     vectors = [f"v({output})", "i(vdd)"] + [f"v({net})" for net in nets] + [f"i(v_{net})" for net in nets]
     step = min(cond.slew_ns * 1e-9 / 50, 2e-12)
     for scale in (0.997, 0.993, 0.989):           # ngspice's step-grid stall: another step
-        text = "\n".join(deck + [".control", "set wr_singlescale", f"tran 1p {stop:.9g} 0 {step * scale:.6g}",
+        text = "\n".join(deck + [".control", "set wr_singlescale"] + ([options] if options else [])
+                         + [f"tran 1p {stop:.9g} 0 {step * scale:.6g}",
                                  f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end"]) + "\n"
         try:
             ngspice.run(text, folder, name)
@@ -293,7 +295,8 @@ def _independent(cell: Domino, netlist: str, corner: str, index: int, folder: Pa
     held = {**cell.sensitizing(first), first: 0}
     for tag, levels in (("toggle", evaluation), ("held", held)):
         drives = {pin: (level, []) for pin, level in levels.items()} | {clock: _square()}
-        wave = _simulate(text, ours, out, drives, cond, CYCLES * PERIOD, folder, f"power_{tag}_{corner}")
+        wave = _simulate(text, ours, out, drives, cond, CYCLES * PERIOD, folder, f"power_{tag}_{corner}",
+                         bench.POWER_OPTIONS)
         _store_power(expected, column, tag, _power(wave, vdd))
     # the kit gates: timed rise and fall, power
     for ref in (cell.reference, *cell.beside):
@@ -320,7 +323,7 @@ def _independent(cell: Domino, netlist: str, corner: str, index: int, folder: Pa
             if tag == "toggle":
                 drives[ref.timed] = _square()
             wave = _simulate(kit, instance, ref.output, drives, cond, CYCLES * PERIOD, folder,
-                             f"ref_{_safe(ref.label)}_power_{tag}_{corner}")
+                             f"ref_{_safe(ref.label)}_power_{tag}_{corner}", bench.POWER_OPTIONS)
             _store_power(expected, ref_column, tag, _power(wave, vdd))
     return expected
 

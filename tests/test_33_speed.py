@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CELLS
+from conftest import CELLS, jobs
 from elkeep.cells import description
 from elkeep.characterization import bench, compare
 
@@ -24,7 +24,7 @@ MARGIN = 1e-3            # relative: just under / just above a measured value
 def measured(signoff):
     def get(name: str) -> compare.Figures:
         gds, netlist = signoff(name)
-        return compare.measure(description(name), netlist, gds, RUNS / name)
+        return compare.measure(description(name), netlist, gds, RUNS / name, jobs=jobs())
     return get
 
 

@@ -54,6 +54,10 @@ SETTLED_FRACTION = 0.02                      # output within 2 % VDD of its rail
 DRIVER_OHMS = 1.0
 WARMUP_CYCLES = 1                            # power: cycles skipped, then averaged over
 POWER_CYCLES = 4
+# Power runs at tight tolerances. The supply power with Y held at 0 is a few nW left over
+# from clock-coupling charges of ~1 fC an edge: at ngspice's defaults it moved by 8 %
+# between tmax = 2 ps and 1 ps (OR8, typ); with these options by 0.002 %.
+POWER_OPTIONS = "option reltol=1e-5 trtol=1 chgtol=1e-18"
 
 
 class CompareError(RuntimeError):
@@ -206,7 +210,7 @@ def cell_inputs(text: str, cell: str, output: str) -> list[str]:
 
 
 def _deck(text: str, cell: str, output: str, stimulus: Stimulus, cond: Conditions,
-          stop: float, control: list[str], netlist_name: str) -> str:
+          stop: float, control: list[str], netlist_name: str, options: str = "") -> str:
     try:
         pins = subckt_pins(text, cell)
     except KeyError:
@@ -224,7 +228,7 @@ def _deck(text: str, cell: str, output: str, stimulus: Stimulus, cond: Condition
         initial, edges = stimulus[pin]
         deck += (f"v{pin} {pin}_drv 0 {_pwl(initial, edges, cond.vdd, cond.ramp)}\n"
                  f"r{pin}_drv {pin}_drv {pin} {DRIVER_OHMS:g}\n")
-    return deck + (f".control\ntran 1p {stop:.9g} 0 {TIME_STEP_TAG}\n" +
+    return deck + (".control\n" + (f"{options}\n" if options else "") + f"tran 1p {stop:.9g} 0 {TIME_STEP_TAG}\n" +
                    "\n".join(control) + "\n.endc\n.end\n")
 
 
@@ -338,7 +342,8 @@ def average_power(text: str, cell: str, output: str, stimulus: Stimulus, cond: C
         control += [f"let push_{pin.lower()} = (abs({current}) - {current}) / 2",
                     f"meas tran push_{pin.lower()} avg push_{pin.lower()} from={start:.6g} to={stop:.6g}"]
     netlist = f"{name}.spice"
-    results = _run(text, run_dir, name, _deck(text, cell, output, stimulus, cond, stop, control, netlist), cond)
+    results = _run(text, run_dir, name, _deck(text, cell, output, stimulus, cond, stop, control, netlist,
+                                              POWER_OPTIONS), cond)
     keys = ["i_supply", "out_min", "out_max"] + [f"push_{pin.lower()}" for pin in inputs]
     if any(key not in results for key in keys):
         raise CompareError(f"{cell} power {name}: missing {[k for k in keys if k not in results]}; "
