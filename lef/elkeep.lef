@@ -212,7 +212,9 @@ MACRO ek_dor8_r4_1
       RECT 9.76 1.2 14.1 1.36 ;
       RECT 1.65 1.36 1.81 1.54 ;
       RECT 0.81 1.54 1.93 1.7 ;
-      RECT 1.77 1.7 1.93 3.15 ;
+      RECT 1.77 1.7 1.93 2.67 ;
+      RECT 1.72 2.67 3 2.83 ;
+      RECT 1.77 2.83 1.93 3.25 ;
   END
 END ek_dor8_r4_1
 

@@ -2,13 +2,14 @@
 * Hand-written schematic (not extracted from layout); the LVS reference of the cell.
 * Dynamic node DYN precharges high while CLK = 0; every input is topmost (at DYN), over the
 * common node X and one CLK foot. Each input is two fingers of 0.95 um, the foot eight, the
-* inverter's PMOS two: one device line per finger, as the layout draws them.
+* inverter's PMOS two, the precharge two: one device line per finger, as the layout draws them.
 * The keeper is the narrowest that meets the noise rule on the extracted netlist
 * (reports/keeper.md); its width here must equal the drawn one.
 .SUBCKT ek_dor8_r4_1 A B C D E F G H CLK Y VDD VSS
 *.PININFO A:I B:I C:I D:I E:I F:I G:I H:I CLK:I Y:O VDD:B VSS:B
 * precharge and keeper
-MPpre DYN CLK VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+MPpre0 DYN CLK VDD VDD sg13_lv_pmos m=1 w=0.70u l=0.13u ng=1
+MPpre1 DYN CLK VDD VDD sg13_lv_pmos m=1 w=0.70u l=0.13u ng=1
 MPkeep DYN Y VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
 * evaluation network: eight inputs from DYN to X
 MNa0 DYN A X VSS sg13_lv_nmos m=1 w=0.95u l=0.13u ng=1

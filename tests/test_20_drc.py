@@ -1,7 +1,10 @@
 """Level 2: every cell is clean in the kit's DRC alone and in an abutment array (beside
 itself, mirrored, the other cells and kit cells, rows mirrored to share rails); its
-outline sits on the library grid; a Metal1 spacing one grid step under M1.b is caught."""
+outline sits on the library grid; a Metal1 spacing one grid step under M1.b is caught; a
+generator sizing one grid step past what the floor plan draws is refused by its rule."""
 from __future__ import annotations
+
+from dataclasses import replace
 
 import klayout.db as db
 import pytest
@@ -9,6 +12,7 @@ import pytest
 from elkeep import cells, tech
 from elkeep.cells import write_gds
 from elkeep.signoff import abutment, damage
+from elkeep.pcells.geometry import LayoutRuleError
 from elkeep.signoff.drc import run_drc
 
 from conftest import BUILD, CELLS
@@ -53,3 +57,29 @@ def test_damage_spacing_is_caught(name):
     gds = write_gds(damage.damaged_layout(name, "spacing"), folder / f"{name}.gds")
     result = run_drc(gds, name, folder)
     assert set(result.violations) == {"M1.b"}, result.summary()
+
+
+def _two_finger_precharge(width: float) -> cells.Domino:
+    """A described cell whose precharge is two fingers of `width` um each."""
+    cell = next(cells.description(name) for name in CELLS
+                if cells.description(name).sizes.precharge_fingers == 2)
+    return replace(cell, sizes=replace(cell.sizes, precharge_width=round(2 * width, 3)))
+
+
+def test_precharge_fingers_at_their_limit():
+    """Two precharge fingers join their DYN along their bottom contacts, M1.b under the
+    VDD contact between them: a finger one grid step narrower than that allows is
+    refused naming M1.b; one at the limit draws DRC-clean."""
+    step = tech.rule("grid")
+    # the link's top and the VDD contact's end cap: w - 2 (Cnt.a + Cnt.c) - M1.c1 >= M1.b
+    limit = round(tech.rule("M1.b") + 2 * (tech.rule("Cnt.a") + tech.rule("Cnt.c")) + tech.rule("M1.c1"), 3)
+    narrow = _two_finger_precharge(limit - step)
+    with pytest.raises(LayoutRuleError, match=r"M1\.b"):
+        narrow.draw(narrow, db.Layout())
+    inside = _two_finger_precharge(limit)
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    inside.draw(inside, layout)
+    folder = BUILD / "tests" / "drc" / "precharge_limit"
+    result = run_drc(write_gds(layout, folder / f"{inside.name}.gds"), inside.name, folder)
+    assert result.count == 0, result.summary()

@@ -39,6 +39,7 @@ class DominoSizes:
     inverter_ratio: float           # P:N by width (the paper's high-skew inverter)
     inverter_nmos_fingers: int = 1
     inverter_pmos_fingers: int = 1
+    precharge_fingers: int = 1
 
     @property
     def inverter_pmos_width(self) -> float:

@@ -137,8 +137,12 @@ class DominoLayout:
     the gate's evaluation network right of it; the PMOS row over the inverter:
 
         PMOS:  VDD [inv] Y [inv] VDD [keeper] DYN [precharge] VDD
+    or, with a precharge of two fingers,
+        PMOS:  VDD [inv] Y [inv] VDD [keeper] DYN [precharge] VDD [precharge] DYN
 
-    the inverter's first finger straight over its NMOS. Levels in the band, bottom up:
+    the inverter's first finger straight over its NMOS. A second precharge finger's DYN is
+    contacted along the fingers' bottom and joined to the first DYN there, under the VDD
+    region (contacted on P-high); its gate joins the first finger's in poly over the row. Levels in the band, bottom up:
         T2   Metal1, N-high contacts + M1.b: the dynamic node, from where the network
              hands it up (`dyn_exit`) left to the precharge and keeper drain and the
              inverter's gate (a contact on its second PMOS finger; the fingers join in
@@ -156,6 +160,7 @@ class DominoLayout:
     INPUT_FINGERS: tuple[int, ...] = ()
     FOOT_FINGERS: tuple[int, ...] = ()
     INVERTER_PMOS_FINGERS: tuple[int, ...] = (2, 3)
+    PRECHARGE_FINGERS: tuple[int, ...] = (1, 2)
 
     def __init__(self, cell):
         self.cell = cell
@@ -163,15 +168,17 @@ class DominoLayout:
         for name, fingers, allowed in (("input", sizes.input_fingers, self.INPUT_FINGERS),
                                        ("foot", sizes.foot_fingers, self.FOOT_FINGERS),
                                        ("inverter PMOS", sizes.inverter_pmos_fingers,
-                                        self.INVERTER_PMOS_FINGERS)):
+                                        self.INVERTER_PMOS_FINGERS),
+                                       ("precharge", sizes.precharge_fingers, self.PRECHARGE_FINGERS)):
             if fingers not in allowed:
                 raise LayoutRuleError(f"{cell.name}: this floor plan draws {' or '.join(map(str, allowed))} "
                                       f"{name} fingers, the sizes ask for {fingers}")
         self.w_in = sizes.finger(sizes.input_width, sizes.input_fingers)
         self.w_foot = sizes.finger(sizes.foot_width, sizes.foot_fingers)
         self.w_invp = sizes.finger(sizes.inverter_pmos_width, sizes.inverter_pmos_fingers)
+        self.w_pre = sizes.finger(sizes.precharge_width, sizes.precharge_fingers)
         self.lv = Levels.of(um(max(self.w_in, self.w_foot, sizes.inverter_nmos_width)))
-        self.p_height = um(max(self.w_invp, sizes.precharge_width, sizes.keeper_width))
+        self.p_height = um(max(self.w_invp, self.w_pre, sizes.keeper_width))
         self.L = um(tech.rule("Gat.a"))
         self.pad_length = pad_length(r("Cnt.a") + 2 * r("M1.c1"))
         self.anchors: dict[str, db.Box] = {}
@@ -211,6 +218,15 @@ class DominoLayout:
         need = max(self.g3 + cnt + r("Cnt.e"), self.poly_top() + r("Gat.d"),
                    um(frame.NWELL_BOTTOM) + r("NW.c"))
         self.p_bottom, self.p_low, self.p_high = lv.p_levels(self.p_height)
+        # a second precharge finger's DYN joins the first at the fingers' lowest contact,
+        # M1.b under the VDD region's (on P-high, its end cap below)
+        self.pre_link = lv.p_top - um(self.w_pre) + r("Cnt.c")
+        if (self.cell.sizes.precharge_fingers == 2
+                and self.pre_link + r("Cnt.a") + r("M1.b") > self.p_high - r("M1.c1")):
+            raise LayoutRuleError(
+                f"{self.cell.name}: precharge fingers of {self.w_pre:g} um leave no M1.b "
+                f"({tech.rule('M1.b'):g} um) between the DYN link along their bottom contacts and "
+                "the VDD contact between them")
         if self.p_bottom < need:
             raise LayoutRuleError(
                 f"{self.cell.name}: the PMOS row ({self.p_height / 1000:g} um: inverter finger "
@@ -235,8 +251,10 @@ class DominoLayout:
         for finger in range(fingers):
             net = nets[(finger + 1) % 2]
             segments += [Gate("DYN", self.w_invp, L), Region(net, contact_span=ph if net == "VDD" else None)]
-        segments += [Gate("Y", s.keeper_width, L), Region("DYN"), Gate("CLK", s.precharge_width, L),
+        segments += [Gate("Y", s.keeper_width, L), Region("DYN"), Gate("CLK", self.w_pre, L),
                      Region("VDD", contact_span=ph)]
+        if s.precharge_fingers == 2:
+            segments += [Gate("CLK", self.w_pre, L), Region("DYN", contact_span=Levels.span(self.pre_link))]
         self.pmos = draw_strip(cell, x0, lv.p_top, "top", "p", segments, metal=False)
         self.p_nets = [segment.net for segment in segments[0::2]]
         self.keeper_gate, self.precharge_gate = fingers, fingers + 1
@@ -276,6 +294,10 @@ class DominoLayout:
         right = max(exit_x, drain_x) + cnt
         c.m1(inv_cont - end, t2, right, t2 + cnt)
         self.anchors["dyn_wire"] = db.Box(inv_cont + cnt, t2, drain_x, t2 + cnt)
+        if self.cell.sizes.precharge_fingers == 2:
+            # the second finger's DYN, along the fingers' bottom under the VDD region between them
+            far = len(self.p_nets) - 1
+            c.m1(drain_x - end, self.pre_link, p.contact_x[far] + cnt + end, self.pre_link + cnt)
 
     def route_output(self) -> None:
         """Y: the inverter's drains and the keeper's gate on G3; the pin on the NMOS
@@ -333,6 +355,14 @@ class DominoLayout:
         for gate in self.clock_column:
             c.poly(gate, lv.n_top, gate + L, pad.top)
         c.poly(pre, pad.bottom, pre + L, p.gate_y[self.precharge_gate][0])
+        if self.cell.sizes.precharge_fingers == 2:
+            # the fingers join in poly over the row, Gat.d above its Activ
+            top = p.gate_y[self.precharge_gate][1]
+            second = p.gate_x[self.precharge_gate + 1]
+            bridge = (top + r("Gat.d"), top + r("Gat.d") + L)
+            for gate in (pre, second):
+                c.poly(gate, top, gate + L, bridge[1])
+            c.poly(pre, bridge[0], second + L, bridge[1])
         right_cont = self.clock_right + L // 2 - cnt // 2
         right_pad = c.poly_contact(right_cont, self.g3)
         c.poly(self.clock_right, lv.n_top, self.clock_right + L, right_pad.top)

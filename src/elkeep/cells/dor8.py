@@ -7,7 +7,7 @@ eight inputs sit at the dynamic node: all are topmost. Each input is two fingers
 DYN region; neighbouring inputs share an X region, and the last X is the foot's drain:
 
     NMOS:  Y [inv] VSS | X [A] DYN [A] X [B] DYN [B] X ... [H] DYN [H] X [CLK] VSS [CLK] X ...
-    PMOS:  VDD [inv] Y [inv] VDD [keeper] DYN [precharge] VDD
+    PMOS:  VDD [inv] Y [inv] VDD [keeper] DYN [precharge] VDD [precharge] DYN
 
 Along the inputs DYN runs on the N-high contacts and X on the N-low ones; over the foot X
 runs on the N-high contacts over the sources, which drop to VSS. An input's fingers join
@@ -131,13 +131,15 @@ OR4 = StaticReference("sg13g2_or4_1", (KitGate("sg13g2_or4_1", {"A": "A", "B": "
 CELLS = (
     Domino(
         name="ek_dor8_r4_1", data_pins=INPUTS, function="|".join(INPUTS), topmost=INPUTS,
-        # the precharge recharges DYN and, after a cycle with every input at 1, X with all
-        # sixteen input fingers' diffusions within 0.85 ns of a 500 MHz precharge at slow
+        # the precharge recharges DYN and, after a cycle with every input at 1 (the inputs
+        # still at 1 early in the precharge), X with all sixteen input fingers' diffusions:
+        # Y under 10 % VDD 0.85 ns into a 500 MHz precharge at slow with Y's rated load
+        # takes two fingers (one of 0.90 um, the most the row holds, leaves Y at 0.36 V)
         sizes=DominoSizes(input_width=1.9, input_fingers=2, foot_width=7.6, foot_fingers=8,
-                          precharge_width=0.90, keeper_width=0.15, inverter_nmos_width=0.46,
-                          inverter_ratio=4.0, inverter_pmos_fingers=2),
+                          precharge_width=1.40, precharge_fingers=2, keeper_width=0.15,
+                          inverter_nmos_width=0.46, inverter_ratio=4.0, inverter_pmos_fingers=2),
         plan=("NMOS: Y [inv] VSS | X [A] DYN [A] X [B] DYN [B] X ... [H] DYN [H] X [CLK] VSS [CLK] X ...; "
-              "PMOS: VDD [inv] Y [inv] VDD [keeper] DYN [precharge] VDD"),
+              "PMOS: VDD [inv] Y [inv] VDD [keeper] DYN [precharge] VDD [precharge] DYN"),
         draw=draw, reference=STATIC_OR8, beside=(OR4,),
         targets=SpeedTargets(evaluation=(0.90, 0.75, 0.70), data=0.90), max_area=55.9,
         footprint="ek_dor8", evaluation_state=(1, 0, 0, 0, 0, 0, 0, 0),
