@@ -39,7 +39,7 @@ Rule values are read from the kit's `sg13g2_tech_mod.json` by DRM name
 | cell | function | sites | notes |
 |---|---|---|---|
 | `ek_dand2_r4_1` | footed domino AND2, `Y = CLK & A & B` | 12 | A topmost (at the dynamic node), B below, 4 CLK foot fingers; inverter P:N = 4:1; keeper gated by Y |
-| `ek_dor8_r4_1` | footed domino OR8, `Y = CLK & (A\|B\|...\|H)` | 30 | all eight inputs topmost over one CLK foot (8 fingers); inverter P:N = 4:1; keeper gated by Y |
+| `ek_dor8_r4_1` | footed domino OR8, `Y = CLK & (A\|B\|...\|H)` | 30 | all eight inputs topmost over one CLK foot (8 fingers); precharge in two fingers; inverter P:N = 4:1; keeper gated by Y |
 
 `Y = 0` while `CLK = 0` (precharge); names are function, P:N ratio and drive. Sizes,
 speed against the kit's static gates and the figures not yet met: `reports/<cell>.md`,
@@ -64,20 +64,31 @@ precharge and keeper drain, G3 carries Y (left) and the clock (right). The AND2 
 stack around one dynamic node (`n2 [CLK] VSS [CLK] n2 [B] n1 [A] DYN [A] n1 [B] n2 [CLK]
 VSS [CLK] n2`), joining A's and B's fingers in nested poly bridges; the OR8 runs its inputs
 (`X [A] DYN [A] X [B] ...`) and its foot in one strip, DYN and X on the row's two contact
-levels. Metal1 and poly only; every pin holds a Via1.
+levels, and adds a second precharge finger (`... [precharge] VDD [precharge] DYN`, its DYN
+joined along the fingers' bottom): after an all-one evaluation it recharges X as well as
+DYN within a 500 MHz precharge at slow. Metal1 and poly only; every pin holds a Via1.
 
 ## Using a domino cell: the input discipline
 
 A domino gate precharges while `CLK = 0` (`Y = 0`) and evaluates while `CLK = 1`: during
 the evaluation its data inputs may rise but must not fall. The Liberty constrains every
-data pin against CLK (`non_seq_*` checks, tables by pin slew and clock slew):
+data pin against CLK with four checks, tables by pin slew and clock slew. They are
+sequential checks (`setup_*` / `hold_*`), not `non_seq_*`: OpenSTA times a sequential
+check against the right CLK edge (setup: the next edge after the launch; hold: the edge
+at or before it), while it gives a non-sequential one no cycle accounting.
 
 | check | what it asks | what goes wrong otherwise |
 |---|---|---|
-| `non_seq_setup_rising` | an input falls (to 0) before CLK rises | the stack discharges DYN: Y rises wrongly |
-| `non_seq_hold_rising` | an input at 1 stays until Y has reached 90 % VDD | Y stops short of full swing |
-| `non_seq_setup_falling` | an input rising during the evaluation (a cascaded domino input) does so early enough for Y to reach 90 % VDD before CLK falls | a runt pulse on Y |
-| `non_seq_hold_falling` | an input rising after CLK falls does so late enough to leave Y under 10 % VDD | a glitch on Y |
+| `setup_rising` | an input falls (to 0) before CLK rises | the stack discharges DYN: Y rises wrongly |
+| `hold_rising` | an input at 1 stays until Y has reached 90 % VDD (at Y's rated load) | Y stops short of full swing |
+| `setup_falling` | an input rising during the evaluation (a cascaded domino input) does so early enough for Y to reach 90 % VDD before CLK falls (at Y's rated load) | a runt pulse on Y |
+| `hold_falling` | an input rising after CLK falls does so late enough to leave Y under 10 % VDD | a glitch on Y |
+
+Between them no time of a data edge is left unconstrained: a fall is forbidden from
+`-setup_rising` to `+hold_rising` around the CLK rise, a rise from `-setup_falling` to
+`+hold_falling` around the CLK fall. Y's rated load (the description's `max_load`, the
+Liberty's `max_capacitance`) is the largest kit load index at which the cell evaluates to
+and precharges from full swing within a 500 MHz half period at the slow corner.
 
 CLK carries `min_pulse_width`: high long enough for the evaluation to reach full swing,
 low long enough for the precharge. Every domino cell is `dont_use` with its own
@@ -95,6 +106,17 @@ The evaluation is CLK->Y with the data at the description's `evaluation_state` (
 slowest: for the OR8 one input at 1), the data arcs each pin rising during the
 evaluation. `reports/<cell>.md` prints every ratio with its target and every input path
 of the reference; a target not met is a row of `UNMET.md` (a test keeps the two equal).
+
+The OR8 misses its light-load targets (p0 about 1.07 for the evaluation, 0.93 for the
+data arcs) and, by a few percent, the evaluation at p1 and p3; a sizing study on the
+extracted layout found no sizing inside the cell's 55.9 um2 bound that meets them. The
+eight input drains load the dynamic node whichever input switches, so wider inputs buy
+little (1.5x: 0.95 at p0 on the pre-layout schematic), and the NMOS row already is as
+tall as the NWell allows (NW.d). The foot is the strongest knob, but even 3x today's (24
+fingers, about 1.5x the area) gives only 0.895 at p0 pre-layout. The inverter is at its
+best at today's size (N of 0.36 or 0.60 um: 1.06 at p0, against 1.04, all with a
+one-finger precharge). The two-finger precharge the 500 MHz precharge at slow needs costs
+2.6% at p0 against one finger of 0.90 um.
 
 ## Where things live
 

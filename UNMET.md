@@ -5,11 +5,11 @@ No release is cut while a row remains.
 
 | issue | figure or check | state |
 |---|---|---|
-| 5 | ek_dor8_r4_1 CLK->Y rise / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, typ p0, at most 0.90 | 1.044 |
-| 5 | ek_dor8_r4_1 CLK->Y rise / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, typ p1, at most 0.75 | 0.820 |
-| 5 | ek_dor8_r4_1 CLK->Y rise / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, typ p3, at most 0.70 | 0.702 |
-| 5 | ek_dor8_r4_1 CLK->Y rise / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, slow p0, at most 0.90 | 1.056 |
-| 5 | ek_dor8_r4_1 CLK->Y rise / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, slow p1, at most 0.75 | 0.851 |
-| 5 | ek_dor8_r4_1 CLK->Y rise / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, slow p3, at most 0.70 | 0.728 |
-| 5 | ek_dor8_r4_1 A/B/C/D/E/F/G/H->Y rise (worst) / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, typ p0, at most 0.90 | 0.913 |
-| 5 | ek_dor8_r4_1 A/B/C/D/E/F/G/H->Y rise (worst) / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, slow p0, at most 0.90 | 0.923 |
+| 5 | ek_dor8_r4_1 CLK->Y rise / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, typ p0, at most 0.90 | 1.071 |
+| 5 | ek_dor8_r4_1 CLK->Y rise / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, typ p1, at most 0.75 | 0.830 |
+| 5 | ek_dor8_r4_1 CLK->Y rise / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, typ p3, at most 0.70 | 0.708 |
+| 5 | ek_dor8_r4_1 CLK->Y rise / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, slow p0, at most 0.90 | 1.085 |
+| 5 | ek_dor8_r4_1 CLK->Y rise / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, slow p1, at most 0.75 | 0.862 |
+| 5 | ek_dor8_r4_1 CLK->Y rise / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, slow p3, at most 0.70 | 0.733 |
+| 5 | ek_dor8_r4_1 A/B/C/D/E/F/G/H->Y rise (worst) / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, typ p0, at most 0.90 | 0.929 |
+| 5 | ek_dor8_r4_1 A/B/C/D/E/F/G/H->Y rise (worst) / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, slow p0, at most 0.90 | 0.943 |
