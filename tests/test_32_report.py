@@ -25,11 +25,11 @@ from elkeep.signoff.pex import subckt_pins
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "tests" / "compare"
-INDEPENDENT_TOLERANCE = 0.02        # relative, of the larger
-# Absolute, uW (100 pW): the supply power with Y held at 0 is a small difference of the
-# clock's coupling currents into and out of the dynamic node (under 1 nW at typ); with
-# the bench's 1 ohm drivers against ideal sources here it came out 6 % (46 pW) apart.
-POWER_FLOOR_UW = 1e-4
+# Relative, of the larger, for every figure. The supply power with Y held at 0 is a few
+# nW left over from ~1 fC clock-coupling charges an edge: the power runs here and in the
+# bench take bench.POWER_OPTIONS, under which the two agree to 0.01% (at ngspice's default
+# tolerances they were 2-6% apart, and each moved 8% with the time step).
+INDEPENDENT_TOLERANCE = 0.02
 REFERENCES = {ref.label: ref for cell in [*map(description, CELLS)]
               for ref in (cell.reference, *cell.beside)}
 
@@ -344,15 +344,14 @@ def _store_power(expected: dict, column: str, tag: str, power: tuple[float, floa
 
 
 def independent_problems(expected: dict, reported: dict, tolerance: float = INDEPENDENT_TOLERANCE) -> list[str]:
-    """Reported figures that are missing or further than `tolerance` (of the larger; powers
-    within POWER_FLOOR_UW count as equal) from the independent ones."""
+    """Reported figures that are missing or further than `tolerance` (of the larger) from
+    the independent ones."""
     problems = []
     for key, value in sorted(expected.items()):
         if key not in reported:
             problems.append(f"{key}: not in the report (independent {value:.4g})")
             continue
-        floor = POWER_FLOOR_UW if "(uW)" in key[1] else 0.0
-        if abs(reported[key] - value) > max(tolerance * max(abs(value), abs(reported[key])), floor):
+        if abs(reported[key] - value) > tolerance * max(abs(value), abs(reported[key])):
             problems.append(f"{key}: report {reported[key]:.4g}, independent {value:.4g}")
     return problems
 
@@ -380,8 +379,9 @@ def test_damage_independent_check_just_past_its_tolerance() -> None:
     assert independent_problems({key: 100.0}, {key: 100.0 * (1 - tol * 1.02)})
     assert independent_problems({key: 100.0}, {key: 200.0})           # a factor of 2
     assert independent_problems({key: 100.0}, {})                     # a missing figure
-    assert not independent_problems({power: 1e-6}, {power: 1e-6 + POWER_FLOOR_UW * 0.98})
-    assert independent_problems({power: 1e-6}, {power: 1e-6 + POWER_FLOOR_UW * 1.02})
+    # a power a few nW small is held to the same tolerance
+    assert not independent_problems({power: 0.005}, {power: 0.005 / (1 - tol * 0.98)})
+    assert independent_problems({power: 0.005}, {power: 0.005 / (1 - tol * 1.02)})
 
 
 # ------------------------------------------------------------------ one bench
