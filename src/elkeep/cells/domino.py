@@ -142,7 +142,8 @@ class DominoLayout:
 
     the inverter's first finger straight over its NMOS. A second precharge finger's DYN is
     contacted along the fingers' bottom and joined to the first DYN there, under the VDD
-    region (contacted on P-high); its gate joins the first finger's in poly over the row. Levels in the band, bottom up:
+    region (contacted on P-high); its gate joins the first finger's in poly over the row.
+    Levels in the band, bottom up:
         T2   Metal1, N-high contacts + M1.b: the dynamic node, from where the network
              hands it up (`dyn_exit`) left to the precharge and keeper drain and the
              inverter's gate (a contact on its second PMOS finger; the fingers join in

@@ -228,8 +228,8 @@ def _deck(text: str, cell: str, output: str, stimulus: Stimulus, cond: Condition
         initial, edges = stimulus[pin]
         deck += (f"v{pin} {pin}_drv 0 {_pwl(initial, edges, cond.vdd, cond.ramp)}\n"
                  f"r{pin}_drv {pin}_drv {pin} {DRIVER_OHMS:g}\n")
-    return deck + (".control\n" + (f"{options}\n" if options else "") + f"tran 1p {stop:.9g} 0 {TIME_STEP_TAG}\n" +
-                   "\n".join(control) + "\n.endc\n.end\n")
+    lines = [".control"] + ([options] if options else []) + [f"tran 1p {stop:.9g} 0 {TIME_STEP_TAG}"]
+    return deck + "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
 def _run(text: str, run_dir: Path, name: str, deck: str, cond: Conditions) -> dict[str, float]:
