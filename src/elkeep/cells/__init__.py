@@ -5,14 +5,13 @@ from __future__ import annotations
 
 import functools
 import importlib
-import os
 import pkgutil
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
 from elkeep.cells.description import Domino
+from elkeep.files import replacing
 
 # modules of this package that hold no cells
 _NOT_CELLS = {"description", "frame", "domino", "__main__"}
@@ -39,6 +38,31 @@ def description(name: str) -> Domino:
     return cells[name]
 
 
+@functools.lru_cache(maxsize=None)
+def pending() -> dict[str, Domino]:
+    """Cells described but not yet drawn, by name: a module of this package may list
+    descriptions in a module-level PENDING until the cell's layout lands and it joins
+    CELLS (then it is left out here). Their paths run on the hand schematic."""
+    drawn = descriptions()
+    found: dict[str, Domino] = {}
+    for module in pkgutil.iter_modules(__path__):
+        if module.name in _NOT_CELLS:
+            continue
+        for cell in getattr(importlib.import_module(f"{__name__}.{module.name}"), "PENDING", ()):
+            if cell.name not in drawn:
+                found[cell.name] = cell
+    return dict(sorted(found.items()))
+
+
+def any_description(name: str) -> Domino:
+    """A cell's description, drawn or pending."""
+    cells = descriptions() | pending()
+    if name not in cells:
+        raise KeyError(f"unknown cell {name!r}; Elkeep has {sorted(descriptions())} "
+                       f"and pending {sorted(pending())}")
+    return cells[name]
+
+
 def draw(name: str, layout: db.Layout) -> tuple[db.Cell, dict[str, db.Box]]:
     """Draw a cell into layout; returns it and its anchors (named shapes, dbu) that the
     damage tests break."""
@@ -55,17 +79,9 @@ def layout_of(name: str) -> db.Layout:
 
 def write_gds(layout: db.Layout, path: Path) -> Path:
     """Write through a temporary file and rename, so a crash never leaves half a GDS."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(suffix=".gds", dir=path.parent)
-    os.close(handle)
-    try:
-        layout.write(temporary)
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-    return path
+    with replacing(path) as partial:
+        layout.write(str(partial))
+    return Path(path)
 
 
 def build_gds(name: str, out_dir: Path) -> Path:
