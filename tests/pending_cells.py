@@ -4,34 +4,7 @@ Until then tests exercise their paths on the hand schematic (schematics/<name>.c
 cell that has landed is left out here, so the tests over conftest.CELLS take it over."""
 from __future__ import annotations
 
-import importlib
-import pkgutil
-
-import elkeep.cells
-from elkeep.cells import descriptions
-from elkeep.cells.description import Domino
-
-
-def pending() -> dict[str, Domino]:
-    """Pending descriptions by name (those not in descriptions())."""
-    drawn = descriptions()
-    found: dict[str, Domino] = {}
-    for module in pkgutil.iter_modules(elkeep.cells.__path__):
-        if module.name.startswith("_"):
-            continue
-        for cell in getattr(importlib.import_module(f"elkeep.cells.{module.name}"), "PENDING", ()):
-            if cell.name not in drawn:
-                found[cell.name] = cell
-    return dict(sorted(found.items()))
-
-
-def any_cell(name: str) -> Domino:
-    """A cell's description, drawn or pending."""
-    cells = descriptions() | pending()
-    if name not in cells:
-        raise KeyError(f"no description of {name}")
-    return cells[name]
-
+from elkeep.cells import any_description as any_cell, descriptions, pending
 
 # Test cases: every drawn cell on its extracted netlist, every pending one on its hand schematic.
 EXTRACTED = "extracted"

@@ -15,7 +15,7 @@ import pytest
 
 from conftest import CELLS
 from elkeep import tech
-from elkeep.cells import description
+from elkeep.cells import any_description, description
 from elkeep.characterization import liberty_char
 from elkeep.views import liberty
 
@@ -125,8 +125,7 @@ def structure_problems(lib: liberty.Group, name: str) -> list[str]:
         problems.append("CLK is not clock : true")
     if timing_types(clock) != {(clk, "min_pulse_width", None, ("fall_constraint", "rise_constraint"))}:
         problems.append(f"CLK timing {timing_types(clock)}")
-    quiet = [s for s in liberty_char.all_states(cell.data_pins) if not cell.logic(s)]
-    if len(clock.find("internal_power")) != len(quiet):
+    if len(clock.find("internal_power")) != len(liberty_char.quiet_states(cell)):
         problems.append("CLK internal power states")
     for pin in cell.inputs:
         attributes, ranges = group.one("pin", pin).attributes, group.one("pin", pin).complex
@@ -460,4 +459,4 @@ def test_characterizer_refuses_bad_input(tmp_path):
     with pytest.raises(ValueError, match="unknown corner"):
         liberty_char.load_setup(netlist, cell, "hot")
     with pytest.raises(KeyError, match="unknown cell"):
-        liberty_char.find_description("ek_nothing")
+        any_description("ek_nothing")

@@ -118,10 +118,8 @@ import argparse
 import concurrent.futures
 import functools
 import hashlib
-import importlib
 import json
 import math
-import pkgutil
 import random
 import re
 import subprocess
@@ -132,6 +130,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from elkeep import tech
+from elkeep.cells import any_description
 from elkeep.cells.description import Domino
 from elkeep.files import write_text_atomic
 from elkeep.characterization import ngspice
@@ -197,22 +196,6 @@ def rounded(value: float) -> float:
 
 
 # ------------------------------------------------------------------------ cells and netlists
-
-def find_description(name: str) -> Domino:
-    """A cell's description: one of elkeep.cells.descriptions(), or a cell still PENDING
-    its layout in a module of elkeep.cells (characterized on its hand schematic)."""
-    from elkeep import cells
-    known = cells.descriptions()
-    if name in known:
-        return known[name]
-    for module in pkgutil.iter_modules(cells.__path__):
-        if module.name.startswith("_") or module.name in ("description", "frame"):
-            continue
-        for cell in getattr(importlib.import_module(f"elkeep.cells.{module.name}"), "PENDING", ()):
-            if cell.name == name:
-                return cell
-    raise KeyError(f"unknown cell {name!r}; Elkeep has {sorted(known)} (and pending cells)")
-
 
 def canonical_netlist(text: str, cell: str) -> str:
     """The .subckt of `cell` in a form that does not depend on the order an extractor
@@ -1299,7 +1282,7 @@ class CellInput:
 def sign_off_input(name: str, build: Path | None = None) -> CellInput:
     """The cell built from its generator and extracted (Magic, C), as `make` does."""
     build = Path(build) if build else REPO / "build"
-    cell = find_description(name)
+    cell = any_description(name)
     try:
         gds, netlist = pex.build_and_extract(name, build / "gds", build / "pex")
     except NotImplementedError as error:
@@ -1431,7 +1414,7 @@ def main(argv: list[str]) -> int:
     inputs = []
     for name in names:
         if name in netlists:
-            inputs.append(CellInput(find_description(name), netlists[name], gdses.get(name)))
+            inputs.append(CellInput(any_description(name), netlists[name], gdses.get(name)))
         else:
             item = sign_off_input(name)
             inputs.append(CellInput(item.cell, item.netlist, gdses.get(name, item.gds)))
