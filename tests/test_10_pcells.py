@@ -7,10 +7,11 @@ import pytest
 from elkeep import tech
 from elkeep.cells import write_gds
 from elkeep.pcells import devices
-from elkeep.pcells.geometry import LayoutRuleError, box
-from elkeep.pcells.library import LIBRARY_NAME, Keeper, register
+from elkeep.pcells.geometry import LayoutRuleError
+from elkeep.pcells.library import LIBRARY_NAME, Keeper, place, register
 from elkeep.signoff.drc import run_drc
-from elkeep.tech import rule_dbu, um
+from elkeep.tech import um
+from pcell_frame import with_ties
 
 BUILD = Path(__file__).resolve().parents[1] / "build" / "tests" / "pcells"
 
@@ -60,35 +61,6 @@ def test_pcell_channels(name, params, expected):
     assert _gates(cell) == expected
 
 
-def _with_ties(layout: db.Layout, top: db.Cell, device: db.Cell, x: int) -> int:
-    """Place a device with a p+ tie below it and an n+ tie in its well, if it has one
-    (LU.a/LU.b want ties near every device; cells carry their own, a lone device gets
-    them here). Returns the next free x."""
-    top.insert(db.CellInstArray(device.cell_index(), db.Trans(x, 0)))
-    bbox = device.bbox().moved(x, 0)
-    well = device.bbox_per_layer(layout.layer(*tech.LAYERS["NWell"])).moved(x, 0)
-    psd = device.bbox_per_layer(layout.layer(*tech.LAYERS["pSD"])).moved(x, 0)
-    tie = rule_dbu("Cnt.a") + 2 * rule_dbu("Cnt.c")
-    enclosure, cnt = rule_dbu("Cnt.c"), rule_dbu("Cnt.a")
-
-    def tie_strip(y: int) -> None:
-        box(top, "Activ", bbox.left, y, bbox.right, y + tie)
-        box(top, "Cont", bbox.left + enclosure, y + enclosure, bbox.left + enclosure + cnt, y + enclosure + cnt)
-        box(top, "Metal1", bbox.left + enclosure, y, bbox.left + enclosure + cnt, y + tie + 300)
-
-    y = bbox.bottom - rule_dbu("pSD.j") - rule_dbu("pSD.c1") - tie - um(0.5)
-    tie_strip(y)
-    c1 = rule_dbu("pSD.c1")
-    box(top, "pSD", bbox.left - c1, y - c1, bbox.right + c1, y + tie + c1)
-    if not well.empty():
-        ytop = max(psd.top, bbox.top) + rule_dbu("pSD.d1") + rule_dbu("Act.b")
-        tie_strip(ytop)
-        nw_e = rule_dbu("NW.e")
-        box(top, "NWell", min(well.left, bbox.left - nw_e), well.bottom,
-            max(well.right, bbox.right + nw_e), ytop + tie + nw_e)
-    return bbox.right + um(3)
-
-
 def test_pcells_drc_clean():
     register()
     layout = db.Layout()
@@ -99,7 +71,46 @@ def test_pcells_drc_clean():
                          ("MosStack", {"mos": "p", "count": 2, "width": 0.8}),
                          ("Precharge", {"width": 0.5}), ("Keeper", {"width": 0.15}),
                          ("Keeper", {"width": 0.4}), ("SkewedInverter", {"nmos_width": 0.3, "ratio": 4.0})]:
-        x = _with_ties(layout, top, layout.create_cell(name, LIBRARY_NAME, params), x)
+        x = with_ties(top, layout.create_cell(name, LIBRARY_NAME, params), x, 0).right + um(3)
     gds = write_gds(layout, BUILD / "pcells.gds")
     result = run_drc(gds, "pcells", BUILD / "drc")
     assert result.count == 0, result.summary()
+
+
+# Each PCell in a tied frame against a netlist written from its terminals' names: the
+# labels name the nets, the ties the bodies (pcell_frame).
+LABELLED = [
+    ("MosStack", {"mos": "n", "count": 1, "width": 0.5}, ["D G S B sg13_lv_nmos w=0.5u l=0.13u"]),
+    ("MosStack", {"mos": "n", "count": 3, "width": 0.5},
+     ["S G1 N1 B sg13_lv_nmos w=0.5u l=0.13u", "N1 G2 N2 B sg13_lv_nmos w=0.5u l=0.13u",
+      "N2 G3 D B sg13_lv_nmos w=0.5u l=0.13u"]),
+    ("MosStack", {"mos": "p", "count": 2, "width": 0.8, "length": 0.2},
+     ["S G1 N1 BW sg13_lv_pmos w=0.8u l=0.2u", "N1 G2 D BW sg13_lv_pmos w=0.8u l=0.2u"]),
+    ("Precharge", {"width": 0.5}, ["DYN CLK VDD BW sg13_lv_pmos w=0.5u l=0.13u"]),
+    ("Keeper", {"width": 0.15}, ["DYN Y VDD BW sg13_lv_pmos w=0.15u l=0.13u"]),
+    ("SkewedInverter", {"nmos_width": 0.3, "ratio": 4.0},
+     ["Y A VSS B sg13_lv_nmos w=0.3u l=0.13u", "Y A VDD BW sg13_lv_pmos w=1.2u l=0.13u"]),
+]
+
+
+@pytest.mark.parametrize("name,params,devices_", LABELLED, ids=[f"{n}-{i}" for i, (n, _, _) in enumerate(LABELLED)])
+def test_pcell_labels_pass_lvs(name, params, devices_, run_dir):
+    """A device placed by hand goes through the kit's LVS by its terminal labels; the same
+    netlist with two terminals swapped does not match."""
+    from elkeep.signoff.lvs import run_lvs
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top = layout.create_cell("device")
+    with_ties(top, place(layout, name, **params), 0, 0)
+    gds = write_gds(layout, run_dir / "device.gds")
+    nets = sorted({net for line in devices_ for net in line.split()[:4]} - {"N1", "N2"})
+    lines = [f"M{i} {line}" for i, line in enumerate(devices_)]
+    netlist = run_dir / "device.cdl"
+    netlist.write_text("\n".join([f".SUBCKT device {' '.join(nets)}", *lines, ".ENDS", ""]))
+    result = run_lvs(gds, netlist, "device", run_dir / "lvs")
+    assert result.match, result.summary()
+    # the first device's drain and gate swapped: a label on the wrong terminal would match
+    first = devices_[0].split()
+    swapped = " ".join([first[1], first[0]] + first[2:])
+    netlist.write_text("\n".join([f".SUBCKT device {' '.join(nets)}", f"M0 {swapped}", *lines[1:], ".ENDS", ""]))
+    assert not run_lvs(gds, netlist, "device", run_dir / "lvs_swapped").match

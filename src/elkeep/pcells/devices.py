@@ -9,7 +9,8 @@ from __future__ import annotations
 from dataclasses import replace
 
 from elkeep import tech
-from elkeep.pcells.geometry import Gate, LayoutRuleError, Region, check_device
+from elkeep.pcells.geometry import (Gate, LayoutRuleError, Region, check_count, check_length, check_number,
+                                    check_width, plan_region)
 
 LV_NMOS = "sg13_lv_nmos"
 LV_PMOS = "sg13_lv_pmos"
@@ -25,19 +26,20 @@ def mos_stack(count: int, width: float, length: float | None = None,
     """Series stack: count gates sharing diffusion; only the two ends are contacted.
 
     nets: count + 1 diffusion nets, left to right (default S, N1.., D);
-    gates: count gate nets (default G1..). inner_length: the uncontacted gap between
-    gates (default: room for a gate contact pad on every gate, Gat.b apart).
+    gates: count gate nets (default G, or G1.. for more than one). inner_length: the
+    uncontacted gap between gates (default: room for a gate contact pad on every gate,
+    Gat.b apart, and never under Gat.b itself).
     """
-    length = min_length() if length is None else length
-    if count < 1:
-        raise LayoutRuleError(f"a stack needs at least one device, not {count}")
-    check_device(width, length, "stack")
+    count = check_count("count", count)
+    width = check_width("width", width)
+    length = check_length("length", min_length() if length is None else length)
     nets = nets or ["S"] + [f"N{i}" for i in range(1, count)] + ["D"]
-    gates = gates or [f"G{i}" for i in range(1, count + 1)]
+    gates = gates or (["G"] if count == 1 else [f"G{i}" for i in range(1, count + 1)])
     if len(nets) != count + 1 or len(gates) != count:
         raise ValueError(f"a stack of {count} has {count + 1} diffusion nets and {count} gates")
     if inner_length is None:
-        inner_length = gate_pad_width() - length + tech.rule("Gat.b")
+        pads_apart = gate_pad_width() - length + tech.rule("Gat.b")
+        inner_length = round(max(pads_apart, tech.rule("Gat.b")), 6)
     segments: list = [Region(nets[0])]
     for index in range(count):
         segments.append(Gate(gates[index], width, length))
@@ -48,28 +50,43 @@ def mos_stack(count: int, width: float, length: float | None = None,
 
 def precharge(width: float, length: float | None = None) -> list:
     """PMOS that pulls the dynamic node high while CLK is low: VDD | CLK | DYN."""
-    length = min_length() if length is None else length
-    check_device(width, length, "precharge")
+    width = check_width("width", width)
+    length = check_length("length", min_length() if length is None else length)
     return [Region("VDD"), Gate("CLK", width, length), Region("DYN")]
 
 
 def keeper(width: float, length: float | None = None) -> list:
     """PMOS that holds the dynamic node high, gated by the output: DYN | Y | VDD."""
-    length = min_length() if length is None else length
-    check_device(width, length, "keeper")
+    width = check_width("width", width)
+    length = check_length("length", min_length() if length is None else length)
     return [Region("DYN"), Gate("Y", width, length), Region("VDD")]
 
 
-def skewed_inverter(nmos_width: float, ratio: float, length: float | None = None) -> tuple[list, list]:
-    """High-skew output inverter: (nmos, pmos) strips Y | DYN | VSS/VDD, P:N = ratio by width."""
-    length = min_length() if length is None else length
+def inverter_pmos_width(nmos_width: float, ratio: float) -> float:
+    """The PMOS width of a P:N = ratio inverter, nmos_width x ratio on the grid; refused
+    (naming ratio) where that falls under Act.a."""
+    nmos_width = check_width("nmos_width", nmos_width)
+    ratio = check_number("ratio", ratio)
     if ratio <= 0:
-        raise LayoutRuleError(f"P:N ratio must be positive, not {ratio}")
+        raise LayoutRuleError(f"ratio = {ratio:g} is not positive (P:N by width)")
     pmos_width = snap(nmos_width * ratio)
-    check_device(nmos_width, length, "inverter nmos")
-    check_device(pmos_width, length, "inverter pmos")
-    return ([Region("Y"), Gate("A", nmos_width, length), Region("VSS")],
-            [Region("Y"), Gate("A", pmos_width, length), Region("VDD")])
+    if pmos_width < tech.rule("Act.a") - 1e-9:
+        raise LayoutRuleError(
+            f"ratio = {ratio:g} gives a PMOS of nmos_width x ratio = {pmos_width:g} um, under "
+            f"Act.a = {tech.rule('Act.a'):g} um (minimum Activ width)")
+    return pmos_width
+
+
+def skewed_inverter(nmos_width: float, ratio: float, length: float | None = None) -> tuple[list, list]:
+    """High-skew output inverter: (nmos, pmos) strips Y | A | VSS/VDD, P:N = ratio by
+    width. Both Y regions are as long as the longer one needs, so the two gates line up
+    (a device narrower than a contact needs a longer end region)."""
+    pmos_width = inverter_pmos_width(nmos_width, ratio)
+    nmos_width = float(nmos_width)
+    length = check_length("length", min_length() if length is None else length)
+    y_length = max(plan_region(Region("Y"), None, tech.um(w)).minimum for w in (nmos_width, pmos_width))
+    return ([Region("Y", length=y_length / 1000), Gate("A", nmos_width, length), Region("VSS")],
+            [Region("Y", length=y_length / 1000), Gate("A", pmos_width, length), Region("VDD")])
 
 
 def snap(value: float) -> float:

@@ -12,6 +12,8 @@ Coordinates are integers in database units (1 nm); rules come from elkeep.tech.
 """
 from __future__ import annotations
 
+import math
+import numbers
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -59,18 +61,61 @@ def grid(value: int) -> int:
     return (value // step) * step
 
 
+def check_number(name: str, value) -> float:
+    """A finite real number (an int is one; a bool or a string is not)."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise LayoutRuleError(f"{name} = {value!r} is not a number (a {type(value).__name__})")
+    if not math.isfinite(value):
+        raise LayoutRuleError(f"{name} = {value!r} is not a finite number")
+    return float(value)
+
+
+def on_grid(value: float) -> bool:
+    step = tech.rule("grid")
+    return abs(round(value / step) * step - value) < 1e-9
+
+
+def _dimension(name: str, value, rule_name: str, what: str) -> float:
+    value = check_number(name, value)
+    least = tech.rule(rule_name)
+    if value < least - 1e-9:
+        raise LayoutRuleError(f"{name} = {value:g} um is under {rule_name} = {least:g} um ({what})")
+    if not on_grid(value):
+        raise LayoutRuleError(f"{name} = {value:g} um is off the {tech.rule('grid'):g} um grid (rule grid)")
+    return value
+
+
+def check_width(name: str, value) -> float:
+    """A channel width: at least Act.a, on the grid. Returns it as a float."""
+    return _dimension(name, value, "Act.a", "minimum Activ width")
+
+
+def check_length(name: str, value) -> float:
+    """A channel length: at least Gat.a, on the grid. Returns it as a float."""
+    return _dimension(name, value, "Gat.a", "minimum GatPoly width")
+
+
+def check_count(name: str, value, least: int = 1) -> int:
+    """A whole number (an int, not 2.0 or True) of at least `least`."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise LayoutRuleError(f"{name} = {value!r} is not a whole number (an int)")
+    if value < least:
+        raise LayoutRuleError(f"{name} = {value} is under {least}")
+    return int(value)
+
+
+def check_choice(name: str, value, choices: dict[str, str]) -> str:
+    """One of `choices` (value -> what it means), exactly as spelled."""
+    if not isinstance(value, str) or value not in choices:
+        allowed = ", ".join(f"{key!r} ({meaning})" for key, meaning in choices.items())
+        raise LayoutRuleError(f"{name} = {value!r} is not one of {allowed}")
+    return value
+
+
 def check_device(width: float, length: float, kind: str = "device") -> None:
-    """Raise LayoutRuleError naming the rule a width or length breaks."""
-    if width < tech.rule("Act.a") - 1e-9:
-        raise LayoutRuleError(
-            f"{kind} width {width:g} um < Act.a {tech.rule('Act.a'):g} um (minimum Activ width)")
-    if length < tech.rule("Gat.a") - 1e-9:
-        raise LayoutRuleError(
-            f"{kind} length {length:g} um < Gat.a {tech.rule('Gat.a'):g} um (minimum GatPoly width)")
-    for name, value in (("width", width), ("length", length)):
-        if abs(round(value / tech.rule("grid")) * tech.rule("grid") - value) > 1e-9:
-            raise LayoutRuleError(
-                f"{kind} {name} {value:g} um is off the {tech.rule('grid'):g} um grid (rule 'grid')")
+    """Raise LayoutRuleError naming the rule a gate's width or length breaks."""
+    check_width(f"{kind} width", width)
+    check_length(f"{kind} length", length)
 
 
 def contact_height() -> int:
@@ -88,6 +133,47 @@ def contact_column(bottom: int, top: int) -> list[int]:
     used = count * size + (count - 1) * space
     first = grid(bottom + enclosure + (room - used) // 2)
     return [first + i * (size + space) for i in range(count)]
+
+
+@dataclass(frozen=True)
+class RegionPlan:
+    """How a region between two gates (widths in dbu, None at an end) is drawn: its
+    height, the Gat.d necks toward narrower gates, the contact's distance from each
+    side, the least length and the rule that sets it."""
+    height: int
+    neck_left: int
+    neck_right: int
+    off_left: int
+    off_right: int
+    minimum: int
+    rule: str
+
+
+def plan_region(region: Region, left_w: int | None, right_w: int | None) -> RegionPlan:
+    cnt_a, cnt_f, cnt_c = rule_dbu("Cnt.a"), rule_dbu("Cnt.f"), rule_dbu("Cnt.c")
+    gat_d, gat_b = rule_dbu("Gat.d"), rule_dbu("Gat.b")
+    height = max(w for w in (left_w, right_w) if w is not None)
+    if region.contact:
+        height = max(height, contact_height())
+    # a neck of Gat.d keeps a step in Activ away from a narrower gate's poly
+    neck_left = gat_d if left_w is not None and left_w < height else 0
+    neck_right = gat_d if right_w is not None and right_w < height else 0
+    off_left = off_right = 0
+    end = left_w is None or right_w is None
+    if region.contact:
+        # Cnt.f from a gate, or Cnt.c inside the wide part past a neck; Cnt.c at an end
+        off_left = max(cnt_f, neck_left + cnt_c) if left_w is not None else cnt_c
+        off_right = max(cnt_f, neck_right + cnt_c) if right_w is not None else cnt_c
+        uses_f = cnt_f in (off_left, off_right)
+        bounds = [(off_left + cnt_a + off_right, "Cnt.f" if uses_f else "Cnt.c")]
+        if end:
+            bounds.append((rule_dbu("Act.c"), "Act.c"))
+    elif end:
+        raise LayoutRuleError(f"region {region.net}: an end region must be contacted")
+    else:
+        bounds = [(gat_b, "Gat.b"), (neck_left + neck_right, "Gat.d")]
+    minimum, rule_name = max(bounds)
+    return RegionPlan(height, neck_left, neck_right, off_left, off_right, minimum, rule_name)
 
 
 def draw_strip(cell: db.Cell, x0: int, y_edge: int, align: str, mos: str,
@@ -113,9 +199,10 @@ def draw_strip(cell: db.Cell, x0: int, y_edge: int, align: str, mos: str,
 
     layout = cell.layout()
     layer = {name: layout.layer(*tech.LAYERS[name]) for name in ("Activ", "GatPoly", "Cont", "Metal1")}
-    cnt_a, cnt_f, cnt_c = rule_dbu("Cnt.a"), rule_dbu("Cnt.f"), rule_dbu("Cnt.c")
-    gat_d, gat_b, gat_c, act_c = rule_dbu("Gat.d"), rule_dbu("Gat.b"), rule_dbu("Gat.c"), rule_dbu("Act.c")
+    cnt_a, cnt_c, gat_c = rule_dbu("Cnt.a"), rule_dbu("Cnt.c"), rule_dbu("Gat.c")
     m1_endcap = rule_dbu("M1.c1")
+    # shapes wait here until every region is planned: a refused strip draws nothing
+    pending: list[tuple[int, db.Box]] = []
 
     widths = [tech.um(g.width) for g in gates]
     lengths = [tech.um(g.length) for g in gates]
@@ -129,28 +216,14 @@ def draw_strip(cell: db.Cell, x0: int, y_edge: int, align: str, mos: str,
     for index, region in enumerate(regions):
         left_w = widths[index - 1] if index > 0 else None
         right_w = widths[index] if index < len(gates) else None
-        neighbours = [w for w in (left_w, right_w) if w is not None]
-        height = max(neighbours)
-        if region.contact:
-            height = max(height, contact_height())
-        # a neck of Gat.d keeps a step in Activ away from a narrower gate's poly
-        neck_left = gat_d if left_w is not None and left_w < height else 0
-        neck_right = gat_d if right_w is not None and right_w < height else 0
-        if region.contact:
-            off_left = max(cnt_f, neck_left + cnt_c) if left_w is not None else cnt_c
-            off_right = max(cnt_f, neck_right + cnt_c) if right_w is not None else cnt_c
-            minimum = off_left + cnt_a + off_right
-            if left_w is None or right_w is None:   # an end region: Act.c extension
-                minimum = max(minimum, act_c)
-        elif left_w is None or right_w is None:
-            raise LayoutRuleError(f"region {region.net}: an end region must be contacted")
-        else:
-            minimum = max(gat_b, neck_left + neck_right)
-        length = minimum if region.length is None else tech.um(region.length)
-        if length < minimum:
+        plan = plan_region(region, left_w, right_w)
+        height, neck_left, neck_right = plan.height, plan.neck_left, plan.neck_right
+        off_left, off_right = plan.off_left, plan.off_right
+        length = plan.minimum if region.length is None else tech.um(region.length)
+        if length < plan.minimum:
             raise LayoutRuleError(
-                f"region {region.net}: length {length / 1000:g} um < {minimum / 1000:g} um "
-                f"(Cnt.f/Cnt.a/Cnt.c/Gat.d/Gat.b/Act.c)")
+                f"region {region.net}: length {length / 1000:g} um is under {plan.minimum / 1000:g} um, "
+                f"the least {plan.rule} allows")
         y0, y1 = span(height)
         wide_x0, wide_x1 = x + neck_left, x + length - neck_right
         active.insert(db.Box(wide_x0, y0, wide_x1, y1))
@@ -179,10 +252,10 @@ def draw_strip(cell: db.Cell, x0: int, y_edge: int, align: str, mos: str,
             if not bottoms:
                 raise LayoutRuleError(f"region {region.net}: no room for a contact (Cnt.a + 2 Cnt.c)")
             for bottom in bottoms:
-                cell.shapes(layer["Cont"]).insert(db.Box(cx, bottom, cx + cnt_a, bottom + cnt_a))
+                pending.append((layer["Cont"], db.Box(cx, bottom, cx + cnt_a, bottom + cnt_a)))
             if metal:
-                cell.shapes(layer["Metal1"]).insert(
-                    db.Box(cx, bottoms[0] - m1_endcap, cx + cnt_a, bottoms[-1] + cnt_a + m1_endcap))
+                pending.append((layer["Metal1"],
+                                db.Box(cx, bottoms[0] - m1_endcap, cx + cnt_a, bottoms[-1] + cnt_a + m1_endcap)))
             geo.contact_x.append(cx)
             geo.contact_y.append(bottoms)
         else:
@@ -192,12 +265,14 @@ def draw_strip(cell: db.Cell, x0: int, y_edge: int, align: str, mos: str,
         if index < len(gates):
             y0, y1 = span(widths[index])
             active.insert(db.Box(x, y0, x + lengths[index], y1))
-            cell.shapes(layer["GatPoly"]).insert(db.Box(x, y0 - gat_c, x + lengths[index], y1 + gat_c))
+            pending.append((layer["GatPoly"], db.Box(x, y0 - gat_c, x + lengths[index], y1 + gat_c)))
             geo.gate_x.append(x)
             geo.gate_y.append((y0, y1))
             x += lengths[index]
     active.merge()
     cell.shapes(layer["Activ"]).insert(active)
+    for index, shape in pending:
+        cell.shapes(index).insert(shape)
     geo.active = active
     geo.right = x
     return geo

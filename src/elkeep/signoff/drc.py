@@ -7,6 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as db
 import klayout.rdb as rdb
 
 from elkeep import tech
@@ -19,6 +20,7 @@ class DrcResult:
     run_dir: Path
     violations: dict[str, int] = field(default_factory=dict)
     examples: dict[str, str] = field(default_factory=dict)
+    markers: list[tuple[str, db.DBox]] = field(default_factory=list)   # (rule, where in um, top cell)
 
     @property
     def count(self) -> int:
@@ -29,6 +31,24 @@ class DrcResult:
         for name, count in sorted(self.violations.items()):
             lines.append(f"  {name}: {count}  e.g. {self.examples.get(name, '')}")
         return "\n".join(lines)
+
+
+def _where(value) -> db.DBox | None:
+    """The bounding box (um) of a marker's shape."""
+    for test, shape in (("is_box", "box"), ("is_polygon", "polygon"), ("is_edge_pair", "edge_pair"),
+                        ("is_edge", "edge"), ("is_path", "path")):
+        if getattr(value, test)():
+            return getattr(value, shape)().bbox()
+    return None
+
+
+def _placements(database, cell_id: int) -> list:
+    """A marker in a subcell is in that cell's coordinates: the transformations that
+    carry them into the top cell, one per placement (the report's references)."""
+    refs = list(database.cell_by_id(cell_id).each_reference())
+    if not refs:
+        return [db.DCplxTrans()]
+    return [up * ref.trans for ref in refs for up in _placements(database, ref.parent_cell_id)]
 
 
 def run_drc(gds: Path, top: str, run_dir: Path, threads: int = 1) -> DrcResult:
@@ -52,6 +72,9 @@ def run_drc(gds: Path, top: str, run_dir: Path, threads: int = 1) -> DrcResult:
         for item in database.each_item():
             name = database.category_by_id(item.category_id()).name()
             result.violations[name] = result.violations.get(name, 0) + 1
+            moves = _placements(database, item.cell_id())
+            for place in filter(None, map(_where, item.each_value())):
+                result.markers += [(name, place.transformed(move)) for move in moves]
             if name not in result.examples:
                 for value in item.each_value():
                     result.examples[name] = str(value)[:160]

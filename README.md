@@ -133,10 +133,31 @@ one-finger precharge). The two-finger precharge the 500 MHz precharge at slow ne
 | `lef/`, `lib/`, `verilog/`, `reports/` | the committed views and reports |
 | `tests/` | tests numbered by level, parametrized over every described cell; `tests/cases/` our own inputs, `tests/fixtures/` inputs from elsewhere |
 
-## PCells in the KLayout GUI
+## PCells
 
     KLAYOUT_PYTHONPATH=src klayout -rm src/elkeep/pcells/library.py
 
 then place `MosStack`, `Precharge`, `Keeper` or `SkewedInverter` from the library "Elkeep".
-A parameter that breaks a kit rule raises an error that names it
-(`keeper width 0.1 um < Act.a 0.15 um`).
+Every parameter set inside the kit's rules draws a DRC-clean device (widths at least
+`Act.a`, lengths at least `Gat.a`, both on the 0.005 um grid; a stack of one or more
+devices; a positive P:N ratio whose PMOS, `nmos_width x ratio` put on the grid, is at
+least `Act.a`); any other set is refused with a message that names the parameter and the
+rule, type or choice it breaks, with both values (`width = 0.1 um is under Act.a = 0.15 um
+(minimum Activ width)`, `count = 2.0 is not a whole number (an int)`, `mos = 'P' is not one
+of 'n' (NMOS), 'p' (PMOS)`), and the refused cell stays empty. Each device carries a
+label on every terminal it contacts (a stack's `S`, `G` or `G1`.., `D`; a precharge's `VDD`,
+`CLK`, `DYN`; a keeper's `DYN`, `Y`, `VDD`; the inverter's `A`, `Y`, `VDD`, `VSS`), so a
+device placed by hand goes through LVS; its body is the substrate or its NWell, which the
+user ties.
+
+KLayout keeps a PCell's error to itself (`layout.create_cell` prints it and returns the
+empty cell), so a script places PCells through `place`, which checks the parameters the
+same way and raises:
+
+    from elkeep.pcells.library import place
+    cell = place(layout, "MosStack", mos="n", count=2, width=0.5)   # LayoutRuleError if refused
+
+`tests/test_11_pcell_fuzz.py` holds the PCells to this: 200 seeded random parameter sets
+(seed printed) and the fixed cases of `tests/cases/pcell_cases.json`, each judged legal or
+not from the kit's rule values (not from the PCells' checks), each legal one drawn alone and
+in a frame with substrate and well ties through the kit's DRC.
