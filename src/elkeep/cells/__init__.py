@@ -14,7 +14,7 @@ from elkeep.cells.description import Domino
 from elkeep.files import replacing
 
 # modules of this package that hold no cells
-_NOT_CELLS = {"description", "frame", "domino", "__main__"}
+_NOT_CELLS = {"description", "frame", "domino", "schematic", "__main__"}
 
 
 @functools.lru_cache(maxsize=None)

@@ -36,6 +36,8 @@ class Dand2Layout(DominoLayout):
     INPUT_FINGERS = (2,)
     FOOT_FINGERS = (4,)
     INVERTER_PMOS_FINGERS = (2,)       # a third finger would put the keeper over the clock's column
+    FULL_ROW = ("foot_width",)         # n2 is contacted on N-high beside the foot's fingers
+    SECOND_PRECHARGE_OVER_BRIDGE = True    # Gat.b right of the clock's pad, like B's left finger
 
     def pin_top(self) -> int:
         return self.standing_pin_top()              # B's pin stands on G1
@@ -60,9 +62,16 @@ class Dand2Layout(DominoLayout):
         scratch = db.Layout()
         probe = draw_strip(scratch.create_cell("probe"), self.network_x, lv.n_bottom, "bottom", "n",
                            self._chain(None), metal=False)
+        # the left pair's inner finger rises into the clock's contact pad: where Gat.d necks
+        # in the PMOS row put the pad past it, the stack moves right under the pad
+        pad_left, x = self.clock_contact - r("Cnt.d"), self.network_x
+        if probe.gate_x[1] + L <= pad_left:
+            x += pad_left - probe.gate_x[1]
+            probe = draw_strip(scratch.create_cell("probe"), x, lv.n_bottom, "bottom", "n",
+                               self._chain(None), metal=False)
         b_left = self.clock_contact + r("Cnt.a") + r("Cnt.d") + r("Gat.b")
         n2a = max(probe.region_x[2][1] - probe.region_x[2][0], b_left - (probe.gate_x[1] + L))
-        self.stack = draw_strip(self.canvas.cell, self.network_x, lv.n_bottom, "bottom", "n",
+        self.stack = draw_strip(self.canvas.cell, x, lv.n_bottom, "bottom", "n",
                                 self._chain(n2a / 1000), metal=False)
         self.width = site_width(self.stack.right)
         st = self.stack
@@ -109,12 +118,12 @@ class Dand2Layout(DominoLayout):
         a_left, a_right, b_left, b_right = g[3], g[4], g[2], g[5]
         bridge_a, bridge_b = self.bridge_a(), self.bridge_b()
         c.poly(a_left, bridge_a[0], a_right + L, bridge_a[1])
-        c.poly(a_left, lv.n_top, a_left + L, bridge_a[1])
+        c.poly(a_left, self.channel_top(a_left), a_left + L, bridge_a[1])
         # A's pin hangs from its contact over n1 (nothing else is drawn there)
         a_contact = st.contact_x[4] + cnt + r("M1.b") + end
         self.pins["A"], self.anchors["contact_A"] = self.pin(a_right, a_contact, up=False)
         for gate in (b_left, b_right):
-            c.poly(gate, lv.n_top, gate + L, bridge_b[1])
+            c.poly(gate, self.channel_top(gate), gate + L, bridge_b[1])
         c.poly(b_left, bridge_b[0], b_right + L, bridge_b[1])
         # B's pin stands on its contact (its poly pad flush with B's left edge): the n2
         # line right of B runs along the row's top

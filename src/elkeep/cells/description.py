@@ -9,6 +9,10 @@ tests and the block all read these fields; none of them names a cell.
 
 Adding a domino cell is a description in a module of elkeep.cells (listed in its
 module-level CELLS) plus its hand schematic schematics/<name>.cdl.
+
+Other sizes: `dataclasses.replace(description, sizes=...)` and its `draw` draw the cell
+with them (or raise a SizingError naming the field and kit rule they break), and
+elkeep.cells.schematic.resized gives the hand schematic with the same sizes for LVS.
 """
 from __future__ import annotations
 
@@ -16,6 +20,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
+
+from elkeep.pcells.devices import snap
 
 REPO = Path(__file__).resolve().parents[3]
 SCHEMATICS = REPO / "schematics"
@@ -43,7 +49,11 @@ class DominoSizes:
 
     @property
     def inverter_pmos_width(self) -> float:
-        return round(self.inverter_nmos_width * self.inverter_ratio, 3)
+        """inverter_nmos_width x inverter_ratio, each finger snapped to the grid: with one
+        finger the width devices.skewed_inverter draws, with more every finger on the grid,
+        so any positive ratio has a drawable width (the floor plan still bounds it)."""
+        fingers = self.inverter_pmos_fingers
+        return round(snap(self.inverter_nmos_width * self.inverter_ratio / fingers) * fingers, 3)
 
     def finger(self, total: float, fingers: int) -> float:
         return round(total / fingers, 3)

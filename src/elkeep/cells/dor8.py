@@ -33,6 +33,7 @@ class Dor8Layout(DominoLayout):
 
     INPUT_FINGERS = (2,)
     FOOT_FINGERS = tuple(range(2, 13))
+    FULL_ROW = ("input_width", "foot_width")   # DYN and the foot's X are contacted on N-high
 
     def pin_top(self) -> int:
         return self.standing_pin_top()              # the inputs' pins stand on G1
@@ -106,7 +107,7 @@ class Dor8Layout(DominoLayout):
             first, second = st.gate_x[2 * index], st.gate_x[2 * index + 1]
             c.poly(first, bridge[0], second + L, bridge[1])
             for gate in (first, second):
-                c.poly(gate, lv.n_top, gate + L, bridge[1])
+                c.poly(gate, self.channel_top(gate), gate + L, bridge[1])
             self.pins[pin], self.anchors[f"contact_{pin}"] = self.pin(
                 first, self._pin_contact(st, index), up=True, bridged=True)
         self.anchors["dyn_line"] = db.Box(st.contact_x[0], lv.n_high, st.contact_x[boundary - 1] + cnt,

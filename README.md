@@ -68,6 +68,23 @@ levels, and adds a second precharge finger (`... [precharge] VDD [precharge] DYN
 joined along the fingers' bottom): after an all-one evaluation it recharges X as well as
 DYN within a 500 MHz precharge at slow. Metal1 and poly only; every pin holds a Via1.
 
+A gate drawn with other sizes (`dataclasses.replace(description, sizes=...)`) is checked
+before anything is drawn; sizes the floor plan cannot draw clean raise a `SizingError`
+that names the one `DominoSizes` field and the kit rule it breaks, with both values
+(`ek_dand2_r4_1: foot_width = 3.86: its 0.965 um fingers set the NMOS row, whose top then
+reaches NW.d (0.31 um) of the NWell ...`). The limits: every width and finger on the grid
+and at least `Act.a`; the NMOS row (its widest finger) from 0.69 um (`M1.b`: two Metal1
+lines along its contacts) to 0.96 um (`NW.d` under the NWell), the fingers the network
+contacts beside (the AND2's foot, the OR8's inputs and foot) as wide as the row; the
+inverter's NMOS `Cnt.e` under its gate contact; the widest PMOS finger up to 1.875 um less
+the row (`Cnt.e` over the band's contacts); two precharge fingers at least 0.69 um each
+(`M1.b`), and on the AND2 at most 0.82 um over a 0.96 um row (`Gat.b` to B's bridge);
+finger counts the floor plan draws (a floor-plan limit, no kit rule).
+`elkeep.cells.schematic.resized` gives the hand schematic with the same sizes, and
+`tests/test_22_sizing_fuzz.py` draws the fixed corners of `tests/cases/domino_sizings.json`
+(one grid step inside and outside each limit) and seeded random sizings: every accepted
+one is DRC-clean and matches its resized schematic in LVS.
+
 ## Using a domino cell: the input discipline
 
 A domino gate precharges while `CLK = 0` (`Y = 0`) and evaluates while `CLK = 1`: during
