@@ -13,7 +13,7 @@ import klayout.db as db
 
 from elkeep import tech
 from elkeep.cells import frame
-from elkeep.pcells.geometry import Gate, LayoutRuleError, Region, draw_strip
+from elkeep.pcells.geometry import Gate, LayoutRuleError, Region, draw_strip, on_grid
 from elkeep.tech import rule_dbu, um
 
 
@@ -274,7 +274,7 @@ class DominoLayout:
             if count not in allowed:
                 self.refuse(field, None, f"this floor plan draws {counts_text(allowed)} "
                                          "(a floor plan limit, no kit rule)")
-        act_a, step = tech.rule("Act.a"), tech.rule("grid")
+        act_a = tech.rule("Act.a")
         for field in [width for width, _ in WIDTH_FINGERS] + ["inverter_ratio"]:
             value = getattr(s, field)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -283,15 +283,12 @@ class DominoLayout:
                 what = "the inverter's PMOS would have no width" if field == "inverter_ratio" else "no width"
                 self.refuse(field, "Act.a", f"{what}: a device is at least {rule_text('Act.a')} wide")
 
-        def off_grid(value: float) -> bool:
-            return abs(value / step - round(value / step)) > 1e-6
-
         for field, count_field in WIDTH_FINGERS:
             total = getattr(s, field)
             count = getattr(s, count_field) if count_field else 1
-            if off_grid(total):
+            if not on_grid(total):
                 self.refuse(field, "grid", f"off {rule_text('grid')}")
-            if off_grid(total / count):
+            if not on_grid(total / count):
                 self.refuse(field, "grid", f"its {count} fingers of {total / count:g} um are off "
                                            f"{rule_text('grid')}")
             if total / count < act_a - 1e-9:
