@@ -7,7 +7,7 @@ from __future__ import annotations
 import klayout.db as db
 
 from elkeep import tech
-from elkeep.pcells.geometry import box
+from elkeep.pcells.geometry import box, grid
 from elkeep.pcells.library import label
 from elkeep.tech import rule_dbu, um
 
@@ -34,7 +34,7 @@ def with_ties(top: db.Cell, device: db.Cell, x: int, y: int = 0) -> db.Box:
         low, high = (strip.left, strip.right) if along else (strip.bottom, strip.top)
         first, last = low + enclosure, high - enclosure - cnt
         steps = max(1, -(-(last - first) // rule_dbu("LU.d")))
-        spots = sorted({first + (last - first) * i // steps // 5 * 5 for i in range(steps)} | {last})
+        spots = sorted({grid(first + (last - first) * i // steps) for i in range(steps)} | {last})
         if len(spots) == 2 and spots[1] - spots[0] < cnt + rule_dbu("Cnt.b"):
             spots = spots[:1]
         across = (strip.bottom if along else strip.left) + enclosure

@@ -13,7 +13,7 @@ import klayout.db as db
 
 from elkeep import tech
 from elkeep.cells import frame
-from elkeep.pcells.geometry import Gate, LayoutRuleError, Region, draw_strip, on_grid
+from elkeep.pcells.geometry import Gate, LayoutRuleError, Region, draw_strip, grid_up, on_grid, pad_length
 from elkeep.tech import rule_dbu, um
 
 
@@ -146,19 +146,6 @@ def margin() -> int:
     step = r("grid")
     half = -(-r("Act.b") // (2 * step)) * step
     return max(half, r("pSD.c") - um(frame.PSD_OVERHANG))
-
-
-def grid_up(value: float) -> int:
-    """dbu rounded up onto the manufacturing grid."""
-    step = r("grid")
-    return -(-math.ceil(value) // step) * step
-
-
-def pad_length(across: int) -> int:
-    """The length a Metal1 pad `across` wide needs for M1.d (minimum area), on the grid."""
-    step = r("grid")
-    need = -(-round(tech.rule("M1.d") * 1e6) // across)
-    return -(-need // step) * step
 
 
 def finish(canvas: Canvas, width: int, pins: dict[str, db.Box]) -> None:

@@ -61,6 +61,17 @@ def grid(value: int) -> int:
     return (value // step) * step
 
 
+def grid_up(value: float) -> int:
+    """dbu rounded up onto the manufacturing grid."""
+    step = rule_dbu("grid")
+    return -(-math.ceil(value) // step) * step
+
+
+def pad_length(across: int) -> int:
+    """The length a Metal1 pad `across` wide (dbu) needs for M1.d (minimum area), on the grid."""
+    return grid_up(-(-round(tech.rule("M1.d") * 1e6) // across))
+
+
 def check_number(name: str, value) -> float:
     """A finite real number (an int is one; a bool or a string is not)."""
     if isinstance(value, bool) or not isinstance(value, numbers.Real):

@@ -24,7 +24,7 @@ import klayout.db as db
 from elkeep import tech
 from elkeep.pcells import devices
 from elkeep.pcells.geometry import (LayoutRuleError, box, check_choice, contact_height, draw_strip,
-                                    gate_contact, grid)
+                                    gate_contact, grid, grid_up, pad_length)
 from elkeep.tech import rule_dbu, um
 
 LIBRARY_NAME = "Elkeep"
@@ -50,7 +50,7 @@ def _gate_contacts(cell: db.Cell, geo, mos: str) -> list[db.Box]:
         else:
             box(cell, "GatPoly", x, pad.bottom, x + length, y0)
         # Metal1 over the contact, long enough for M1.d (minimum area)
-        m1_length = max(cnt + 2 * m1_end, m1_min_length())
+        m1_length = max(cnt + 2 * m1_end, pad_length(cnt))
         y_m1 = cont_y - m1_end if mos == "n" else cont_y + cnt + m1_end - m1_length
         box(cell, "Metal1", cont_x, y_m1, cont_x + cnt, y_m1 + m1_length)
         contacts.append(db.Box(cont_x, cont_y, cont_x + cnt, cont_y + cnt))
@@ -62,17 +62,11 @@ def geo_length(geo, x: int) -> int:
     return geo.region_x[index + 1][0] - x
 
 
-def m1_min_length() -> int:
-    """Length of a Cnt.a-wide Metal1 strip that meets M1.d (minimum area)."""
-    cnt = rule_dbu("Cnt.a")
-    return grid(-(-round(tech.rule("M1.d") * 1e6) // cnt) + rule_dbu("grid") - 1)
-
-
 def _diffusion_metal_area(cell: db.Cell, geo, mos: str) -> None:
     """Stretch each contact column's Metal1 to M1.d (one contact alone is too small),
     away from the gate contacts: down under an NMOS, up over a PMOS."""
     cnt, m1_end = rule_dbu("Cnt.a"), rule_dbu("M1.c1")
-    need = m1_min_length()
+    need = pad_length(cnt)
     for x, bottoms in zip(geo.contact_x, geo.contact_y):
         if x is None:
             continue
@@ -126,7 +120,7 @@ def draw_skewed_inverter(cell: db.Cell, nmos_width: float, ratio: float, length:
     nmos, pmos = devices.skewed_inverter(nmos_width, ratio, length)
     n = draw_strip(cell, 0, 0, "bottom", "n", nmos)
     cnt, m1_end, m1_space = rule_dbu("Cnt.a"), rule_dbu("M1.c1"), rule_dbu("M1.b")
-    pad_length = m1_min_length()
+    pad_metal = pad_length(cnt)
     n_top = n.active.bbox().top
     # the gap between the two Activs (a device narrower than a contact has taller contact
     # regions, so the Activ's extent counts, not the gate's) holds the well edge (NW.c +
@@ -135,10 +129,10 @@ def draw_skewed_inverter(cell: db.Cell, nmos_width: float, ratio: float, length:
     # the Activ)
     edge_metal = rule_dbu("Cnt.c") - m1_end
     gap = max(rule_dbu("NW.c") + rule_dbu("NW.d"),
-              pad_length + 2 * (m1_space - edge_metal),
+              pad_metal + 2 * (m1_space - edge_metal),
               cnt + 2 * rule_dbu("Cnt.d") + 2 * rule_dbu("Gat.d"),
               cnt + 2 * rule_dbu("Cnt.e"))
-    gap = -(-gap // rule_dbu("grid")) * rule_dbu("grid")
+    gap = grid_up(gap)
     p_bottom = n_top + gap
     pmos_width = um(pmos[1].width)
     p_top = p_bottom + max(pmos_width, contact_height())
@@ -156,8 +150,8 @@ def draw_skewed_inverter(cell: db.Cell, nmos_width: float, ratio: float, length:
     pad = gate_contact(cell, cont_x, cont_y)
     if pad.left >= gate_x + gate_length or pad.right <= gate_x:
         raise LayoutRuleError("the inverter's input contact misses its gate")  # a bug
-    pad_bottom = grid((n_top + p_bottom - pad_length) // 2)
-    box(cell, "Metal1", cont_x, pad_bottom, cont_x + cnt, pad_bottom + pad_length)
+    pad_bottom = grid((n_top + p_bottom - pad_metal) // 2)
+    box(cell, "Metal1", cont_x, pad_bottom, cont_x + cnt, pad_bottom + pad_metal)
     box(cell, "Metal1", strap_left, n.contact_y[0][0] - m1_end, strap_right, p.contact_y[0][-1] + cnt + m1_end)
     label(cell, "A", db.Box(cont_x, cont_y, cont_x + cnt, cont_y + cnt))
     _diffusion_labels(cell, n, nmos)
