@@ -1,17 +1,20 @@
 """Elkeep's PCells, registered as the KLayout library "Elkeep".
 
-In the KLayout GUI: `KLAYOUT_PYTHONPATH=src klayout -rm src/elkeep/pcells/library.py`,
-then place MosStack, Precharge, Keeper or SkewedInverter from the library browser.
-Each PCell draws one device alone with its gate contacts, implant and well, and a label
-on every terminal it contacts (its net names: S, G, D of a stack; VDD, CLK, DYN of a
-precharge; ...) so that a device placed by hand can be checked by LVS; the body is the
-substrate or the NWell, which the user ties.
+In the KLayout GUI (the macro klayout/pymacros/elkeep.lym imports this module and registers
+the library; see the README):
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:$PWD/klayout klayout -e
+then place MosStack, Precharge, Keeper or SkewedInverter, or one of the built cells (static
+cells of the same library), from the library browser. Each PCell draws one device alone
+with its gate contacts, implant and well, and a label on every terminal it contacts (its
+net names: S, G, D of a stack; VDD, CLK, DYN of a precharge; ...) so that a device placed
+by hand can be checked by LVS; the body is the substrate or the NWell, which the user ties.
 
 Every parameter set inside the kit's rules draws a DRC-clean device; any other is refused
 with a LayoutRuleError naming the parameter and the rule (or the type or choice) it
-breaks, both values, and the refused cell is left empty. KLayout keeps a PCell's error to
-itself (it prints it and marks the cell), so a script places PCells with `place()`, which
-checks the parameters the same way and raises:
+breaks, both values: KLayout's parameter page marks that parameter with the rule, and the
+variant is left empty with the rule (no traceback) as its error text. KLayout keeps that error
+to itself, so a script places PCells with `place()`, which checks the parameters the same way
+and raises:
 
     cell = place(layout, "MosStack", mos="n", count=2, width=0.5)
 """
@@ -188,8 +191,32 @@ class ElkeepPCell(db.PCellDeclarationHelper):
     def values(self) -> dict:
         return {name: getattr(self, name) for name, *_ in self.PARAMS}
 
+    def callback_impl(self, name):
+        """KLayout's parameter page (called on every edit): the refused parameter gets the
+        error icon and the rule as its tooltip, the others none."""
+        states = {param: getattr(self, param) for param, *_ in self.PARAMS}  # PCellParameterStates
+        message = refused = ""
+        try:
+            self.plan(**{param: state.value for param, state in states.items()})
+        except LayoutRuleError as error:
+            message = str(error)
+            # a refusal starts with the parameter's name ("width = 0.1 um is under ...")
+            refused = message.split(" = ", 1)[0]
+            refused = refused if refused in states else next(iter(states))
+        for param, state in states.items():
+            state.icon = db.PCellParameterState.ErrorIcon if param == refused else db.PCellParameterState.NoIcon
+            state.tooltip = message if param == refused else ""
+
     def produce_impl(self):
-        draw = self.plan(**self.values())
+        try:
+            draw = self.plan(**self.values())
+        except LayoutRuleError as error:
+            if self.layout.library() is None:
+                raise  # a caller's own produce()
+            # KLayout evaluating one of the library's variants would draw the exception with
+            # its traceback into the cell: the rule alone becomes the cell's error text instead
+            self.cell.shapes(self.layout.error_layer()).insert(db.Text(str(error), db.Trans()))
+            return
         try:
             draw(self.cell)
         except BaseException:
@@ -289,11 +316,19 @@ def place(layout: db.Layout, name: str, **params) -> db.Cell:
 
 
 class ElkeepLibrary(db.Library):
+    """The PCells, and every built cell (elkeep.cells) as a static cell, so the GUI places
+    both from one library."""
+
     def __init__(self):
+        from elkeep import cells  # the cells draw with this package's devices
         super().__init__()
-        self.description = "Elkeep domino devices (IHP SG13G2)"
+        self.description = "Elkeep domino devices and cells (IHP SG13G2)"
+        layout = self.layout()
+        layout.dbu = tech.DBU
         for name, declaration in PCELLS.items():
-            self.layout().register_pcell(name, declaration())
+            layout.register_pcell(name, declaration())
+        for name in cells.descriptions():
+            cells.draw(name, layout)
         self.register(LIBRARY_NAME)
 
 
@@ -306,7 +341,3 @@ def register() -> ElkeepLibrary:
     if _library is None:
         _library = ElkeepLibrary()
     return _library
-
-
-if __name__ == "__main__":
-    register()
