@@ -1,5 +1,10 @@
 """The kit's KLayout DRC (run_drc.py) on a GDS, extra rules on, density off (a lone cell
-always fails density). Returns the violations by rule; never waives one."""
+always fails density). Returns the violations by rule; never waives one.
+
+    python -m elkeep.signoff.drc CELL_OR_GDS [--topcell X] [--run-dir D]
+
+prints the verdict (CLEAN or N violations) and each violation's rule and place (um, top
+cell coordinates); exit codes as elkeep.signoff.target says (0 clean, 1 violations)."""
 from __future__ import annotations
 
 import subprocess
@@ -21,6 +26,7 @@ class DrcResult:
     violations: dict[str, int] = field(default_factory=dict)
     examples: dict[str, str] = field(default_factory=dict)
     markers: list[tuple[str, db.DBox]] = field(default_factory=list)   # (rule, where in um, top cell)
+    rules: dict[str, str] = field(default_factory=dict)                # rule -> the deck's description
 
     @property
     def count(self) -> int:
@@ -70,7 +76,9 @@ def run_drc(gds: Path, top: str, run_dir: Path, threads: int = 1) -> DrcResult:
         database = rdb.ReportDatabase("")
         database.load(str(report))
         for item in database.each_item():
-            name = database.category_by_id(item.category_id()).name()
+            category = database.category_by_id(item.category_id())
+            name = category.name()
+            result.rules[name] = category.description
             result.violations[name] = result.violations.get(name, 0) + 1
             moves = _placements(database, item.cell_id())
             for place in filter(None, map(_where, item.each_value())):
@@ -84,3 +92,44 @@ def run_drc(gds: Path, top: str, run_dir: Path, threads: int = 1) -> DrcResult:
     if proc.returncode == 1 and not result.count:
         raise RuntimeError(f"run_drc.py failed without violations; see {run_dir / 'run_drc.out'}")
     return result
+
+
+def report(result: DrcResult) -> str:
+    """The verdict, then per rule its description and every marker's box (um)."""
+    if not result.count:
+        return f"DRC {result.top}: CLEAN ({result.gds}; run folder {result.run_dir})"
+    lines = [f"DRC {result.top}: {result.count} violation(s) ({result.gds}; run folder {result.run_dir})"]
+    for name, count in sorted(result.violations.items()):
+        lines.append(f"  {name}: {count}  {result.rules.get(name, '')}".rstrip())
+        places = sorted({(b.left, b.bottom, b.right, b.top) for rule, b in result.markers if rule == name})
+        lines += [f"    {name} at ({l:.3f}, {b:.3f}) - ({r:.3f}, {t:.3f}) um" for l, b, r, t in places]
+        if not places:
+            lines.append(f"    {name}: the report gives no place")
+    return "\n".join(lines)
+
+
+def main(argv: list[str] | None = None) -> int:
+    import argparse
+    from elkeep.signoff import target
+    prog = "python -m elkeep.signoff.drc"
+    parser = argparse.ArgumentParser(prog=prog, description=__doc__.splitlines()[0])
+    parser.add_argument("what", metavar="CELL_OR_GDS", help="a cell of the library (built from its "
+                        "description into the run folder) or a GDS file (checked as given)")
+    parser.add_argument("--topcell", help="the GDS's cell to check (default: its only top cell)")
+    parser.add_argument("--run-dir", type=Path, help="default build/drc/<top cell> in the repository")
+    args = parser.parse_args(argv)
+    try:
+        checked = target.resolve(args.what, args.topcell, args.run_dir, "drc")
+    except (target.BadInput, KeyError) as error:
+        return target.fail(error, prog)
+    try:
+        result = run_drc(checked.gds, checked.top, checked.run_dir)
+    except RuntimeError as error:
+        print(f"{prog}: no verdict: {error}", file=sys.stderr)
+        return target.NO_VERDICT
+    print(report(result))
+    return target.CLEAN if not result.count else target.FAILED
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,11 +1,19 @@
 """The kit's KLayout LVS (run_lvs.py) against a hand schematic.
 
 run_lvs.py exits 0 on a mismatch, so the verdict is read from its log and from the
-.lvsdb cross-reference: every circuit, pin, net and device pair must match, and every
-pin pair must carry the same name (swapped pin labels match topologically otherwise).
+.lvsdb cross-reference: every circuit, pin, net and device pair must match, every pin
+pair must carry the same name (swapped pin labels match topologically otherwise) and
+have both sides, and the comparer's log holds no error (a port mismatch shows only there).
+
+    python -m elkeep.signoff.lvs CELL_OR_GDS [--netlist CDL] [--topcell X] [--run-dir D] [--deep]
+
+prints the verdict (MATCH or MISMATCH) and what does not match; exit codes as
+elkeep.signoff.target says (0 match, 1 mismatch). The netlist defaults to the cell's
+hand schematic.
 """
 from __future__ import annotations
 
+import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -30,7 +38,7 @@ class LvsResult:
         return self.log_match and not self.problems
 
     def summary(self) -> str:
-        verdict = "match" if self.match else "MISMATCH"
+        verdict = "MATCH" if self.match else "MISMATCH"
         lines = [f"LVS {self.top}: {verdict} ({self.run_dir})"]
         if not self.log_match:
             lines.append(f"  log lacks '{MATCH_LINE}'")
@@ -43,6 +51,17 @@ def _name(obj) -> str | None:
         return None
     name = obj.name() if callable(getattr(obj, "name", None)) else obj.name
     return name
+
+
+def _net_place(lvs: db.LayoutVsSchematic, net) -> str:
+    """Where a layout net lies (the box of its shapes on every layer, um): an unlabelled
+    net has only a number for a name."""
+    if net is None:
+        return ""
+    box = db.Box()
+    for name in lvs.layer_names():
+        box += lvs.shapes_of_net(net, lvs.layer_by_name(name), True).bbox()
+    return "" if box.empty() else f" (layout net at {box.to_dtype(lvs.internal_layout().dbu)} um)"
 
 
 def cross_reference_problems(lvsdb: Path) -> list[str]:
@@ -60,15 +79,32 @@ def cross_reference_problems(lvsdb: Path) -> list[str]:
             names = (_name(pin.first()), _name(pin.second()))
             if pin.status() not in ok:
                 problems.append(f"pin {names}: {pin.status()}")
-            elif names[0] is not None and names[1] is not None and names[0].upper() != names[1].upper():
+            elif names[0] is None or names[1] is None:
+                problems.append(f"pin {names}: no {'layout' if names[0] is None else 'schematic'} pin")
+            elif names[0].upper() != names[1].upper():
                 problems.append(f"pin {names}: layout and schematic names differ")
         for net in xref.each_net_pair(circuit):
             if net.status() not in ok:
-                problems.append(f"net {(_name(net.first()), _name(net.second()))}: {net.status()}")
+                problems.append(f"net {(_name(net.first()), _name(net.second()))}"
+                                f"{_net_place(lvs, net.first())}: {net.status()}")
         for device in xref.each_device_pair(circuit):
             if device.status() not in ok:
-                problems.append(f"device {(_name(device.first()), _name(device.second()))}: {device.status()}")
+                layout = device.first()
+                where = "" if layout is None else \
+                    f" (layout {layout.device_class().name} at {layout.trans.disp.x:.3f}, {layout.trans.disp.y:.3f} um)"
+                problems.append(f"device {(_name(layout), _name(device.second()))}{where}: {device.status()}")
+    problems += [f"comparer: {message}" for message in comparer_errors(lvsdb)]
     return problems
+
+
+# an error entry of the comparer's log in the .lvsdb (short form): M(E B('message'))
+_ERROR_ENTRY = re.compile(r"\bM\(E B\('((?:[^'\\]|\\.)*)'\)")
+
+
+def comparer_errors(lvsdb: Path) -> list[str]:
+    """The comparer's error messages (e.g. `Port mismatch 'A' vs. 'B'`): KLayout's Python
+    API does not expose the log, so they are read from the file."""
+    return [re.sub(r"\\(.)", r"\1", message) for message in _ERROR_ENTRY.findall(Path(lvsdb).read_text())]
 
 
 def run_lvs(gds: Path, netlist: Path, top: str, run_dir: Path, deep: bool = False) -> LvsResult:
@@ -92,3 +128,46 @@ def run_lvs(gds: Path, netlist: Path, top: str, run_dir: Path, deep: bool = Fals
     result.log_match = MATCH_LINE in log.read_text()
     result.problems += cross_reference_problems(lvsdb)
     return result
+
+
+def main(argv: list[str] | None = None) -> int:
+    import argparse
+    from elkeep import cells
+    from elkeep.signoff import target
+    from elkeep.signoff.pex import joined_lines
+    prog = "python -m elkeep.signoff.lvs"
+    parser = argparse.ArgumentParser(prog=prog, description=__doc__.splitlines()[0])
+    parser.add_argument("what", metavar="CELL_OR_GDS", help="a cell of the library (built from its "
+                        "description into the run folder) or a GDS file (checked as given)")
+    parser.add_argument("--netlist", type=Path, help="CDL with a .SUBCKT named like the top cell "
+                        "(default: the cell's hand schematic)")
+    parser.add_argument("--topcell", help="the GDS's cell to check (default: its only top cell)")
+    parser.add_argument("--run-dir", type=Path, help="default build/lvs/<top cell> in the repository")
+    parser.add_argument("--deep", action="store_true", help="hierarchical run (arrays, blocks)")
+    args = parser.parse_args(argv)
+    try:
+        checked = target.resolve(args.what, args.topcell, args.run_dir, "lvs")
+        netlist = args.netlist
+        if netlist is None:
+            if checked.cell is None:
+                raise target.BadInput(f"top cell {checked.top} is no Elkeep cell: give --netlist")
+            netlist = cells.description(checked.cell).schematic
+        if not Path(netlist).is_file():
+            raise target.BadInput(f"netlist {netlist} does not exist")
+        subckts = [line.split()[1] for line in joined_lines(Path(netlist).read_text())
+                   if line.split()[0].lower() == ".subckt" and len(line.split()) > 1]
+        if checked.top.upper() not in (name.upper() for name in subckts):
+            shown = ", ".join(subckts[:5]) + (f" and {len(subckts) - 5} more" if len(subckts) > 5 else "")
+            raise target.BadInput(f"netlist {netlist} has no .SUBCKT {checked.top} (has {shown or 'none'})")
+    except (target.BadInput, KeyError) as error:
+        return target.fail(error, prog)
+    result = run_lvs(checked.gds, netlist, checked.top, checked.run_dir, deep=args.deep)
+    if not (checked.run_dir / f"{checked.gds.stem}.lvsdb").is_file():
+        print(f"{prog}: no verdict: {result.problems[0]}", file=sys.stderr)
+        return target.NO_VERDICT
+    print(result.summary())
+    return target.CLEAN if result.match else target.FAILED
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+"""What a sign-off command checks: a cell of the library, built from its description into
+the run folder, or a GDS file as given (its top cell, or the one named).
+
+Exit codes of the sign-off commands (`python -m elkeep.signoff.drc|lvs`, `make drc|lvs`):
+0 clean / matching, 1 a violation / a mismatch, 2 bad input (the cause printed), 3 the
+kit's deck ran but left no verdict (its output file named).
+"""
+from __future__ import annotations
+
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+CLEAN, FAILED, BAD_INPUT, NO_VERDICT = 0, 1, 2, 3
+
+
+class BadInput(ValueError):
+    """An argument a sign-off command cannot check: unknown cell, missing or unreadable
+    file, a top cell the GDS lacks."""
+
+
+@dataclass
+class Target:
+    gds: Path
+    top: str
+    run_dir: Path
+    cell: str | None        # the library cell of that name, if the top cell is one
+
+
+def _looks_like_a_file(text: str) -> bool:
+    return "/" in text or Path(text).suffix.lower() in (".gds", ".gds2", ".gdsii", ".oas")
+
+
+def resolve(what: str, topcell: str | None, run_dir: Path | None, check: str) -> Target:
+    """A cell name: the cell built into run_dir (default build/<check>/<cell> of the
+    repository, wherever the command runs). A GDS path: read as given, its only top cell
+    or `topcell`. Raises BadInput naming the cause."""
+    from elkeep import cells
+    from elkeep.cells.description import REPO
+    described = cells.descriptions()
+    if what in described and not Path(what).exists():
+        if topcell not in (None, what):
+            raise BadInput(f"--topcell {topcell}: a cell built from its description has top cell {what}")
+        folder = Path(run_dir or REPO / "build" / check / what)
+        return Target(cells.build_gds(what, folder), what, folder, what)
+    gds = Path(what)
+    if not gds.exists():
+        if _looks_like_a_file(what):
+            raise BadInput(f"GDS file {what} does not exist")
+        raise BadInput(f"unknown cell {what!r} (and no file of that name); Elkeep has {sorted(described)}")
+    if not gds.is_file():
+        raise BadInput(f"{what} is not a file")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise BadInput(f"cannot read {what} as a layout: {str(error).splitlines()[0]}") from None
+    if topcell is None:
+        tops = [cell.name for cell in layout.top_cells()]
+        if len(tops) != 1:
+            raise BadInput(f"{what} has {len(tops)} top cells {sorted(tops)}: name one with --topcell")
+        topcell = tops[0]
+    elif not layout.has_cell(topcell):
+        raise BadInput(f"{what} has no cell {topcell!r}")
+    folder = Path(run_dir or REPO / "build" / check / topcell)
+    return Target(gds, topcell, folder, topcell if topcell in described else None)
+
+
+def fail(error: Exception, prog: str) -> int:
+    print(f"{prog}: error: {error}", file=sys.stderr)
+    return BAD_INPUT
