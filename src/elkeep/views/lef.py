@@ -2,8 +2,18 @@
 
 A pin is all the Metal1 connected to a Metal1 text label (8/25) of its name: touching
 Metal1 shapes are merged and a label names the merged shape under its point. The rest
-of Metal1 (and any Via1/Metal2) goes to OBS. Polygons are cut into horizontal slabs
-(RECTs), sorted, with fixed number formatting, so the same GDS gives the same text.
+of Metal1 (and any Via1/Metal2) goes to OBS. Each shape is written as maximal rectangles
+that cover it (overlapping, as the kit's LEF does), so no RECT is a thin leftover of a
+cut (check_lef refuses one narrower than its layer's minimum width); sorted, with fixed
+number formatting, so the same GDS gives the same text.
+
+Antenna data per signal pin, in the kit LEF's syntax and by its count (the kit's own
+figures come out of the kit GDS the same way): ANTENNAGATEAREA = GatPoly over Activ on
+the pin's net, ANTENNADIFFAREA = Activ outside GatPoly on it, the net traced through
+GatPoly, Activ, Cont, Metal1, Via1 and Metal2 (klayout.db.LayoutToNetlist).
+
+The file defines no SITE: CoreSite is the kit's (sg13g2_stdcell.lef), read before this
+file in every flow; a second definition makes OpenROAD say `Duplicate site CoreSite`.
 
 klayout.db reads LEF but does not write it, and Magic's `lef write` drops signal pin
 directions (KIT-NOTES), hence this writer.
@@ -27,6 +37,15 @@ OBS_LAYERS = ("Metal1", "Via1", "Metal2")
 # Supply pins by name: LEF USE and SHAPE ABUTMENT (the rails run edge to edge).
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 PININFO_DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+# The kit LEF's oxide model for thin-oxide gates, and the layer its antenna areas name.
+ANTENNA_MODEL = "OXIDE1"
+ANTENNA_LAYER = "Metal1"
+# A written antenna area may differ from the GDS by the kit LEF's rounding (4 decimals).
+ANTENNA_TOLERANCE = 1e-4    # um2
+# Layers whose connectivity carries a pin's net down to its gates and diffusion, in order.
+NET_LAYERS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2")
+# Narrowest RECT side allowed per LEF layer (a kit rule, by name): narrower is a sliver.
+MIN_RECT_RULE = {"Metal1": "M1.a", "Metal2": "Mn.a"}
 
 
 class LefError(ValueError):
@@ -114,13 +133,54 @@ def outline_area(gds: Path, cell: str) -> float:
     return box.width() * layout.dbu * box.height() * layout.dbu
 
 
+@dataclass(frozen=True)
+class Antenna:
+    """Gate and diffusion area (dbu2) on one net."""
+    gate: int = 0
+    diff: int = 0
+
+
 @dataclass
 class Abstract:
-    """Pin regions (by net name) and obstruction regions (by LEF layer) of one cell."""
+    """Pin regions (by net name), obstruction regions (by LEF layer) and antenna areas
+    (by net name) of one cell."""
     name: str
     outline: db.Box
     pins: dict[str, db.Region] = field(default_factory=dict)
     obstructions: dict[str, db.Region] = field(default_factory=dict)
+    antenna: dict[str, Antenna] = field(default_factory=dict)
+
+
+def antenna_areas(layout: db.Layout, cell: db.Cell) -> dict[str, Antenna]:
+    """Gate area (GatPoly & Activ) and diffusion area (Activ - GatPoly) on every
+    labelled net, from the layout's connectivity."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(name: str) -> db.Region:
+        return l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
+
+    activ = layer("Activ")
+    conductors = {name: layer(name) for name in NET_LAYERS}
+    diffusion = activ - conductors["GatPoly"]
+    l2n.register(diffusion, "diffusion")
+    labels = l2n.make_text_layer(layout.layer(*tech.LAYERS["Metal1.text"]), "Metal1.text")
+    for region in [*conductors.values(), diffusion]:
+        l2n.connect(region)
+    for lower, upper in zip(NET_LAYERS, NET_LAYERS[1:]):
+        l2n.connect(conductors[lower], conductors[upper])
+    l2n.connect(diffusion, conductors["Cont"])
+    l2n.connect(conductors["Metal1"], labels)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(cell.name)
+    areas: dict[str, Antenna] = {}
+    for net in circuit.each_net() if circuit else ():
+        if not net.name:
+            continue
+        gate = (l2n.shapes_of_net(net, conductors["GatPoly"], True) & activ).area()
+        diff = l2n.shapes_of_net(net, diffusion, True).area()
+        old = areas.get(net.name, Antenna())
+        areas[net.name] = Antenna(old.gate + gate, old.diff + diff)
+    return areas
 
 
 def abstract(layout: db.Layout, cell: db.Cell) -> Abstract:
@@ -151,6 +211,7 @@ def abstract(layout: db.Layout, cell: db.Cell) -> Abstract:
     result.obstructions["Metal2"] = _region(layout, cell, "Metal2").merged()
     for region in result.pins.values():
         region.merge()
+    result.antenna = antenna_areas(layout, cell)
     return result
 
 
@@ -162,19 +223,92 @@ def _number(dbu: int) -> str:
     return "0" if text in ("-0", "") else text
 
 
-def rects(region: db.Region) -> list[db.Box]:
-    """A Manhattan region as horizontal slabs, sorted bottom-up then left-right."""
+def _slabs(region: db.Region, mode: int) -> list[db.Box]:
     boxes = []
-    for polygon in region.merged().decompose_trapezoids_to_region(0).each():  # TD_simple
+    for polygon in region.decompose_trapezoids_to_region(mode).each():
         if not polygon.is_box():
             raise LefError(f"non-Manhattan shape {polygon} cannot be written as RECTs")
         boxes.append(polygon.bbox())
-    return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
+    return boxes
+
+
+def _grown(box: db.Box, region: db.Region, vertical: bool) -> db.Box:
+    """box stretched up and down (vertical) or left and right as far as it stays inside
+    region. What region lacks in the box's strip lies wholly before or after the box,
+    since the box spans the strip's full width."""
+    bound = region.bbox()
+    strip = (db.Box(box.left, bound.bottom, box.right, bound.top) if vertical
+             else db.Box(bound.left, box.bottom, bound.right, box.top))
+    low, high = (bound.bottom, bound.top) if vertical else (bound.left, bound.right)
+    start, end = (box.bottom, box.top) if vertical else (box.left, box.right)
+    for gap in (db.Region(strip) - region).each():
+        edge = gap.bbox()
+        first, last = (edge.bottom, edge.top) if vertical else (edge.left, edge.right)
+        if last <= start:
+            low = max(low, last)
+        elif first >= end:
+            high = min(high, first)
+    return (db.Box(box.left, low, box.right, high) if vertical
+            else db.Box(low, box.bottom, high, box.top))
+
+
+def _order(box: db.Box) -> tuple[int, int, int, int]:
+    return (box.bottom, box.left, box.top, box.right)
+
+
+def rects(region: db.Region) -> list[db.Box]:
+    """A Manhattan region as maximal rectangles that cover it, sorted bottom-up then
+    left-right. Candidates are the horizontal and vertical slabs, each grown in both
+    directions until it can grow no more; the one covering most of what is left is taken
+    first, and one the others cover is dropped, so a thin slab between two wide ones
+    never stays."""
+    region = region.merged()
+    candidates = set()
+    for mode, vertical in ((db.Polygon.TD_htrapezoids, True), (db.Polygon.TD_vtrapezoids, False)):
+        for box in _slabs(region, mode):
+            while True:
+                bigger = _grown(_grown(box, region, vertical), region, not vertical)
+                if bigger == box:
+                    break
+                box = bigger
+            candidates.add(box)
+    candidates = sorted(candidates, key=_order)
+    chosen: list[db.Box] = []
+    left = region.dup()
+    while not left.is_empty():
+        best = max(candidates, key=lambda b: ((left & db.Region(b)).area(), b.area(), [-v for v in _order(b)]))
+        chosen.append(best)
+        left -= db.Region(best)
+    # a box the others cover whole is dropped (smallest first)
+    for box in sorted(chosen, key=lambda b: (b.area(), _order(b))):
+        others = db.Region()
+        for other in chosen:
+            if other is not box:
+                others.insert(other)
+        if (db.Region(box) - others).is_empty():
+            chosen.remove(box)
+    return sorted(chosen, key=_order)
 
 
 def _rect_lines(region: db.Region, indent: str) -> list[str]:
     return [f"{indent}RECT {_number(b.left)} {_number(b.bottom)} {_number(b.right)} {_number(b.top)} ;"
             for b in rects(region)]
+
+
+def _area(dbu2: int) -> str:
+    """dbu2 as um2, exact (6 decimals at most), no trailing zeros."""
+    return f"{dbu2 * tech.DBU * tech.DBU:.6f}".rstrip("0").rstrip(".")
+
+
+def antenna_lines(antenna: Antenna) -> list[str]:
+    """A signal pin's antenna statements, as the kit LEF writes them."""
+    lines = []
+    if antenna.diff:
+        lines.append(f"    ANTENNADIFFAREA {_area(antenna.diff)} LAYER {ANTENNA_LAYER} ;")
+    if antenna.gate:
+        lines += [f"    ANTENNAMODEL {ANTENNA_MODEL} ;",
+                  f"      ANTENNAGATEAREA {_area(antenna.gate)} LAYER {ANTENNA_LAYER} ;"]
+    return lines
 
 
 def macro_text(cell_abstract: Abstract, directions: dict[str, str]) -> str:
@@ -203,6 +337,8 @@ def macro_text(cell_abstract: Abstract, directions: dict[str, str]) -> str:
                   f"    USE {SUPPLY_USE.get(pin, 'SIGNAL')} ;"]
         if pin in SUPPLY_USE:
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            lines += antenna_lines(cell_abstract.antenna.get(pin, Antenna()))
         lines += ["    PORT", f"      LAYER {PIN_LAYER} ;"]
         lines += _rect_lines(cell_abstract.pins[pin], "        ")
         lines += ["    END", f"  END {pin}"]
@@ -223,17 +359,10 @@ def lef_text(gds_paths: list[Path], cells: list[str],
     site_width = tech.um(tech.SITE_WIDTH)
     parts = [
         "# Elkeep cell abstracts, written from the GDS by elkeep.views.lef. Do not edit.",
+        f"# SITE {tech.SITE_NAME} is the kit's: read sg13g2_tech.lef and sg13g2_stdcell.lef first.",
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
-        "",
-        # The site is the kit's CoreSite; OpenROAD reports a duplicate next to the kit LEF
-        # only as INFO, and this file then reads on its own with the tech LEF.
-        f"SITE {tech.SITE_NAME}",
-        "  CLASS CORE ;",
-        "  SYMMETRY Y ;",
-        f"  SIZE {_number(site_width)} BY {_number(tech.um(tech.CELL_HEIGHT))} ;",
-        f"END {tech.SITE_NAME}",
         "",
     ]
     for name in sorted(cells):
@@ -266,10 +395,12 @@ class LefMacro:
     size: tuple[float, float] | None = None
     pins: dict[str, list[tuple[str, tuple[float, float, float, float]]]] = field(default_factory=dict)
     obstructions: list[tuple[str, tuple[float, float, float, float]]] = field(default_factory=list)
+    # pin -> {"gate": um2, "diff": um2} of its ANTENNAGATEAREA / ANTENNADIFFAREA on ANTENNA_LAYER
+    antenna: dict[str, dict[str, float]] = field(default_factory=dict)
 
 
 def read_lef_macros(text: str) -> dict[str, LefMacro]:
-    """MACRO name, SIZE, PIN RECTs (layer, rect) and OBS RECTs of a LEF text."""
+    """MACRO name, SIZE, PIN RECTs (layer, rect), OBS RECTs and pin antenna areas of a LEF text."""
     macros: dict[str, LefMacro] = {}
     tokens = re.sub(r"#[^\n]*", "", text).replace(";", " ; ").split()
     macro: LefMacro | None = None
@@ -279,6 +410,11 @@ def read_lef_macros(text: str) -> dict[str, LefMacro]:
     position = 0
     while position < len(tokens):
         word = tokens[position]
+        if word == "PROPERTYDEFINITIONS" and macro is None:    # names MACRO as an object type
+            while position < len(tokens) and tokens[position:position + 2] != ["END", word]:
+                position += 1
+            position += 2
+            continue
         if word == "MACRO":
             macro = macros.setdefault(tokens[position + 1], LefMacro(tokens[position + 1]))
             position += 2
@@ -293,6 +429,14 @@ def read_lef_macros(text: str) -> dict[str, LefMacro]:
                 continue
             elif word == "OBS":
                 in_obs = True
+            elif word in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin is not None:
+                # `ANTENNA...AREA value [LAYER name] ;`
+                on = tokens[position + 3] if tokens[position + 2] == "LAYER" else ANTENNA_LAYER
+                if on == ANTENNA_LAYER:
+                    kind = "gate" if word == "ANTENNAGATEAREA" else "diff"
+                    macro.antenna.setdefault(pin, {})[kind] = float(tokens[position + 1])
+                position += 4 if tokens[position + 2] == "LAYER" else 2
+                continue
             elif word == "LAYER":
                 layer = tokens[position + 1]
             elif word == "RECT":
@@ -324,12 +468,47 @@ def lef_pin_region(macro: LefMacro, pin: str, layer: str = PIN_LAYER) -> db.Regi
     return region.merged()
 
 
+def slivers(macro: LefMacro) -> list[str]:
+    """Pin and OBS RECTs narrower than their layer's minimum width (MIN_RECT_RULE)."""
+    found = []
+    shapes = [(f"{macro.name}/{pin}", layer, rect) for pin, items in sorted(macro.pins.items())
+              for layer, rect in items]
+    shapes += [(f"{macro.name} OBS", layer, rect) for layer, rect in macro.obstructions]
+    for where, layer, (x1, y1, x2, y2) in shapes:
+        if layer not in MIN_RECT_RULE:
+            continue
+        minimum = tech.rule_dbu(MIN_RECT_RULE[layer])
+        narrow = min(tech.um(x2) - tech.um(x1), tech.um(y2) - tech.um(y1))
+        if narrow < minimum:
+            found.append(f"{where}: RECT {x1} {y1} {x2} {y2} on {layer} is a sliver: {narrow * tech.DBU:.3f} um "
+                         f"across, under {MIN_RECT_RULE[layer]} ({minimum * tech.DBU:.3f} um)")
+    return found
+
+
+def antenna_problems(name: str, macro: LefMacro, truth: Abstract) -> list[str]:
+    """Antenna figures of every signal pin against the GDS's (supply pins carry none)."""
+    problems = []
+    for pin in sorted(set(truth.pins) | set(macro.pins)):
+        written = macro.antenna.get(pin, {})
+        actual = truth.antenna.get(pin, Antenna())
+        for kind, dbu2 in (("gate", actual.gate), ("diff", actual.diff)):
+            expected = 0.0 if pin in SUPPLY_USE else dbu2 * tech.DBU * tech.DBU
+            value = written.get(kind, 0.0)
+            if abs(value - expected) > ANTENNA_TOLERANCE:
+                keyword = "ANTENNAGATEAREA" if kind == "gate" else "ANTENNADIFFAREA"
+                problems.append(f"{name}/{pin}: {keyword} {value:g} um2 differs from the GDS's "
+                                f"{expected:g} um2")
+    return problems
+
+
 def check_lef(lef: Path, gds: Path | list[Path], cells: list[str] | None = None) -> list[str]:
     """Problems of a LEF against its GDS (empty list = consistent).
 
     Every pin RECT must lie on Metal1 of the GDS, on shapes labelled with the pin's
-    name; every labelled shape must be covered by its pin; SIZE must equal prBoundary.
-    `cells` limits the check to those macros (for a library LEF like the kit's).
+    name; every labelled shape must be covered by its pin; SIZE must equal prBoundary;
+    no pin or OBS RECT may be a sliver (narrower than its layer's minimum width); every
+    signal pin's ANTENNAGATEAREA / ANTENNADIFFAREA must equal the GDS's (none on supply
+    pins). `cells` limits the check to those macros (for a library LEF like the kit's).
     """
     macros = read_lef_macros(Path(lef).read_text())
     names = sorted(macros) if cells is None else cells
@@ -363,6 +542,8 @@ def check_lef(lef: Path, gds: Path | list[Path], cells: list[str] | None = None)
                                 f"{uncovered.bbox()}")
         for pin in sorted(set(truth.pins) - set(macro.pins)):
             problems.append(f"{name}: labelled net {pin} has no PIN")
+        problems += slivers(macro)
+        problems += antenna_problems(name, macro, truth)
     return problems
 
 

@@ -265,6 +265,9 @@ def verilog_text(lib_paths: list[Path], slew_ns: float = SPECIFY_SLEW_NS,
         f"// the Liberty tables of {', '.join(sources)}",
         f"// read at input slew {slew_ns} ns and output load {load_pf} pF.",
         "// Simulate with Icarus `iverilog -gspecify` to apply them.",
+        # LibreLane's STA reads EXTRA_VERILOG_MODELS as netlists unless they carry this
+        # marker; the cells are timed from their Liberty.
+        "/// sta-blackbox (LibreLane: OpenSTA times these cells from their Liberty)",
         "`timescale 1ns/1ps",
         "",
     ]
