@@ -16,19 +16,25 @@ ELKEEP_LEF      ?= $(ELKEEP_ROOT)/lef/elkeep.lef
 ELKEEP_GDS      ?= $(foreach cell,$(ELKEEP_CELLS),$(ELKEEP_ROOT)/build/gds/$(cell).gds)
 ELKEEP_TYP_LIB  ?= $(ELKEEP_ROOT)/lib/elkeep_typ_1p20V_25C.lib
 ELKEEP_SLOW_LIB ?= $(ELKEEP_ROOT)/lib/elkeep_slow_1p08V_125C.lib
+ELKEEP_FAST_LIB ?= $(ELKEEP_ROOT)/lib/elkeep_fast_1p32V_m40C.lib
 
 export ADDITIONAL_LEFS      = $(ELKEEP_LEF)
 export ADDITIONAL_GDS       = $(ELKEEP_GDS)
 export ADDITIONAL_TYP_LIBS  = $(ELKEEP_TYP_LIB)
 export ADDITIONAL_SLOW_LIBS = $(ELKEEP_SLOW_LIB)
-# Time (and repair) at both corners of our Liberty.
-export CORNERS = typ slow
+export ADDITIONAL_FAST_LIBS = $(ELKEEP_FAST_LIB)
+# Time (and repair) at every corner of our Liberty: setup is signed off at typ and slow,
+# hold at fast (and typ, slow); block.SIGNOFF.
+export CORNERS = typ slow fast
 
 export VERILOG_FILES = $(ELKEEP_FLOW)/elkeep_block.v
 export SDC_FILE      = $(ELKEEP_FLOW)/constraint.sdc
 # Keep our gates as drawn: no resizing, no removal, no buffering inside them.
 export PRE_FLOORPLAN_TCL = $(ELKEEP_FLOW)/dont_touch.tcl
 export PRE_CTS_TCL       = $(ELKEEP_FLOW)/cts_clock_pins.tcl
+# The flow's CTS arguments without dummy loads: a dummy buffer's output floats, and the
+# kit's LVS then finds that pin in the schematic only.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
 # About 2300 um2 of cells (31 flops, 16 domino gates): a core of 84 um square keeps the
 # utilization near a third. The platform's power ring wants about 18 um around the core.

@@ -39,8 +39,4 @@ set_load 0.005 [all_outputs]
 # The sign-off (signoff_sta.tcl) finds the edge OpenSTA used for every check and moves
 # it to the right one, so no non_seq hold is signed off early.
 # Pins with sequential checks get no multicycle: OpenSTA's own edges are right there.
-set domino_nonseq_pins [elkeep_nonseq_data_pins]
-if { [llength $domino_nonseq_pins] > 0 } {
-  set_multicycle_path -setup 2 -to $domino_nonseq_pins
-  set_multicycle_path -hold 1 -to $domino_nonseq_pins
-}
+elkeep_nonseq_multicycle

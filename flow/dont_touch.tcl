@@ -2,10 +2,14 @@
 # (repair and resizing must not swap, remove or rewire them). The dont_touch flag is kept
 # in the odb, so it holds through every later step.
 source [file join [file dirname [info script]] elkeep_cells.tcl]
-foreach master [elkeep_masters] {
-  set count [llength [elkeep_instances_of $master]]
-  if { $count < $::env(ELKEEP_COPIES) } {
-    error "elkeep: expected at least $::env(ELKEEP_COPIES) $master instances, found $count"
+# The routed block (elkeep.flow.block) holds every cell ELKEEP_COPIES times; a design that
+# uses some of the cells (examples/orfs) does not set it.
+if { [info exists ::env(ELKEEP_COPIES)] } {
+  foreach master [elkeep_masters] {
+    set count [llength [elkeep_instances_of $master]]
+    if { $count < $::env(ELKEEP_COPIES) } {
+      error "elkeep: expected at least $::env(ELKEEP_COPIES) $master instances, found $count"
+    }
   }
 }
 # global_connect skips dont_touch instances (ODB-0383): tie the supply pins first, or

@@ -5,7 +5,8 @@
 
 proc elkeep_masters {} {
   if { ![info exists ::env(ELKEEP_CELLS)] || [llength $::env(ELKEEP_CELLS)] == 0 } {
-    error "elkeep: ELKEEP_CELLS is not set: run the flow through `python -m elkeep.flow.block run`"
+    error "elkeep: ELKEEP_CELLS is not set: run the flow through `python -m elkeep.flow.block run`\
+           (or set it in the design's config.mk, as examples/orfs/config.mk does)"
   }
   return $::env(ELKEEP_CELLS)
 }
@@ -54,4 +55,15 @@ proc elkeep_nonseq_data_pins {} {
     }
   }
   return $found
+}
+
+# The multicycle the non_seq data pins need (constraint.sdc says why): their setups moved
+# to the next rising edge, their holds kept. Returns how many pins it constrained.
+proc elkeep_nonseq_multicycle {} {
+  set pins [elkeep_nonseq_data_pins]
+  if { [llength $pins] > 0 } {
+    set_multicycle_path -setup 2 -to $pins
+    set_multicycle_path -hold 1 -to $pins
+  }
+  return [llength $pins]
 }

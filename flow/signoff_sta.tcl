@@ -1,6 +1,6 @@
 # Sign-off STA of the routed block at every corner, run by src/elkeep/flow/block.py:
 #   openroad -no_init -exit signoff_sta.tcl   with the environment
-#   ELKEEP_ODB, ELKEEP_SPEF, ELKEEP_SDC, ELKEEP_CORNERS ("typ slow"),
+#   ELKEEP_ODB, ELKEEP_SPEF, ELKEEP_SDC, ELKEEP_CORNERS ("typ slow fast"),
 #   ELKEEP_LIBS_<corner> (Liberty files of that corner), ELKEEP_CELLS (elkeep_cells.tcl).
 # Prints, per corner (ns):
 #   ELKEEP_WORST corner setup hold          worst slack over every endpoint that is not a
@@ -13,7 +13,9 @@
 # then, over every corner, the design-rule violations (max slew, max capacitance, max
 # fanout: one register bit feeds several gates)
 #   ELKEEP_DRV slew capacitance fanout
-# and ELKEEP_STA_DONE at the end. The runner compares the checks with the Liberty's.
+# and ELKEEP_STA_DONE at the end. The runner compares the checks with the Liberty's and
+# decides what each corner signs off (block.SIGNOFF: setup at typ and slow, hold at fast
+# and at typ and slow); this script times setup and hold at every corner alike.
 #
 # Edges. The block launches every domino input on clk falling (T/2, elkeep_block.v), so
 # each check belongs to one edge: setup at CLK rise -> T (the evaluation it feeds), setup
@@ -43,6 +45,8 @@ set half [expr {$period / 2.0}]
 set launch $half
 # OpenSTA reports seconds through the path-end methods.
 proc ns { seconds } { return [expr {$seconds * 1e9}] }
+# the period of the SDC, which the runner reports
+puts [format "ELKEEP_PERIOD %.6f" $period]
 
 # The edge (ns) a check belongs to, for data launched at $launch.
 proc expected_edge { kind clock_edge } {
@@ -149,6 +153,13 @@ foreach line [split $text "\n"] {
   }
   if { $section != "" && [string match "*(VIOLATED)*" $line] } {
     incr violations($section)
+  }
+}
+# The violators report leaves out a pin whose load is just over its limit (OpenSTA 26Q2:
+# a clock buffer 1 fF over its max_capacitance went uncounted); the worst slack shows it.
+foreach kind {slew capacitance fanout} {
+  if { [sta::max_${kind}_check_slack] < 0 } {
+    set violations($kind) [expr {max($violations($kind), 1)}]
   }
 }
 puts "ELKEEP_DRV $violations(slew) $violations(capacitance) $violations(fanout)"

@@ -1,47 +1,44 @@
 """Routed block (issue 5, deliverable 6): every domino cell of the library at least eight
-times between kit flops, through OpenROAD-flow-scripts, signed off by OpenSTA (both
-corners, every check the Liberty puts on a domino data pin timed), the kit DRC and the
-kit LVS. Cells come from the descriptions (conftest CELLS); none is named here.
+times between kit flops, through OpenROAD-flow-scripts, signed off by OpenSTA (setup at
+typ and slow, hold at fast and at typ and slow: block.SIGNOFF; every check the Liberty
+puts on a domino data pin timed at every corner), the kit DRC and the kit LVS. Cells come
+from the descriptions (conftest CELLS); none is named here.
 
-The flow runs once per module (about 2.5 minutes on 2 cores) on the project's views
-(lef/, lib/, the schematics, the GDS drawn now); the damage tests reuse its results and
-prove each check fails on its damage, with a case just inside each limit that passes.
+The flow runs once per session (about 2.5 minutes on 2 cores; conftest, shared with
+test_61_block_spec.py) on the project's views (lef/, lib/, the schematics, the GDS drawn
+now); the damage tests reuse its results and prove each check fails on its damage, with a
+case just inside each limit that passes.
 """
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from conftest import CELLS
+from conftest import BLOCK_RUN_DIR, CELLS
 from elkeep import tech
-from elkeep.cells import build_gds, description
-from elkeep.flow import block
+from elkeep.cells import description
+from elkeep.flow import block, spec
+from elkeep.signoff.damage import width_strips
 
-RUN_DIR = block.REPO / "build" / "flow" / "test_block"
-
-
-@pytest.fixture(scope="module")
-def views() -> block.CellViews:
-    """The project's views, with every cell's GDS drawn now into the run folder."""
-    gds_dir = RUN_DIR / "gds"
-    for name in CELLS:
-        build_gds(name, gds_dir)
-    return block.project_views(gds_dir=gds_dir)
+RUN_DIR = BLOCK_RUN_DIR
 
 
-@pytest.fixture(scope="module")
-def result(views: block.CellViews) -> block.BlockResult:
-    # all the cores this run was given (make exports NPROC)
-    return block.run(views, RUN_DIR, cores=int(os.environ.get("NPROC", os.cpu_count())))
+# The block runs once per session (conftest), shared with test_61_block_spec.py.
+@pytest.fixture
+def views(block_views: block.CellViews) -> block.CellViews:
+    return block_views
 
 
-@pytest.fixture(scope="module")
-def results_dir(result: block.BlockResult) -> Path:
-    return block.results_dir(RUN_DIR.resolve())
+@pytest.fixture
+def result(block_result: block.BlockResult) -> block.BlockResult:
+    return block_result
+
+
+@pytest.fixture
+def results_dir(block_results_dir: Path) -> Path:
+    return block_results_dir
 
 
 def test_verilog_has_every_cell_between_flops() -> None:
@@ -75,12 +72,21 @@ def register_fanout(verilog: str) -> dict[int, int]:
     return {bit: count - 1 for bit, count in fanout.items()}     # minus the flop's own Q
 
 
-def test_timing_met_at_both_corners(result: block.BlockResult) -> None:
-    assert result.clock_period_ns == block.CLOCK_PERIOD_NS
+def test_signoff_covers_every_corner() -> None:
+    """Setup at typ and slow, hold at fast (the issue), every corner of tech.CORNERS timed."""
+    assert block.CORNERS == tuple(tech.CORNERS) and set(block.SIGNOFF) == set(block.CORNERS)
+    assert {corner for corner, kinds in block.SIGNOFF.items() if "setup" in kinds} >= {"typ", "slow"}
+    assert "hold" in block.SIGNOFF["fast"]
+
+
+def test_timing_met_at_every_corner(result: block.BlockResult) -> None:
+    # the period the sign-off timed is the one the block's table states
+    assert spec._same(spec.stated()["clock period"], f"{result.clock_period_ns} ns"), result.clock_period_ns
     assert set(result.sta) == set(block.CORNERS)
     for corner, timing in result.sta.items():
-        assert timing.setup >= 0, f"setup violated at {corner}: {timing}"
-        assert timing.hold >= 0, f"hold violated at {corner}: {timing}"
+        assert timing.signed == block.SIGNOFF[corner]
+        for kind in timing.signed:
+            assert getattr(timing, kind) >= 0, f"{kind} violated at {corner}: {timing}"
         assert timing.mpw_slack is not None and timing.mpw_slack >= 0, timing
         assert timing.met
 
@@ -141,10 +147,12 @@ def test_damage_short_clock_fails_setup(result: block.BlockResult, results_dir: 
                                         views: block.CellViews, past: bool) -> None:
     """Every setup path loses between half and all of a period cut (its capture edge is
     half a period to one period after its launch), so a cut of twice the worst slack
-    (plus 10 ps) fails setup, and a cut of the worst slack (minus 10 ps) passes."""
-    worst = min(timing.setup for timing in result.sta.values())
+    (plus 10 ps) fails setup, and a cut of the worst slack (minus 10 ps) passes; at the
+    corners that sign off setup."""
+    signing = [corner for corner, kinds in block.SIGNOFF.items() if "setup" in kinds]
+    worst = min(result.sta[corner].setup for corner in signing)
     cut = 2 * (worst + 0.01) if past else worst - 0.01
-    period = block.CLOCK_PERIOD_NS - cut
+    period = result.clock_period_ns - cut
     sdc = (results_dir / "6_final.sdc").read_text()
     short = re.sub(r"-period \S+", f"-period {period:.4f}", sdc, count=1)
     assert short != sdc
@@ -152,7 +160,8 @@ def test_damage_short_clock_fails_setup(result: block.BlockResult, results_dir: 
     damaged = folder / "short_clock.sdc"
     damaged.write_text(short)
     sta = block.signoff_sta(results_dir, views, folder / "sta.log", sdc=damaged)
-    assert (min(timing.setup for timing in sta.corners.values()) < 0) == past, sta.corners
+    assert (min(sta.corners[corner].setup for corner in signing) < 0) == past, sta.corners
+    assert sta.met != past
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
@@ -178,7 +187,7 @@ def test_damage_untimed_check_is_caught(result: block.BlockResult, results_dir: 
     damaged = folder / "untimed.sdc"
     damaged.write_text((results_dir / "6_final.sdc").read_text() + f"\nset_false_path -to [get_pins {{{pin}}}]\n")
     sta = block.signoff_sta(results_dir, views, folder / "sta.log", sdc=damaged)
-    per_pin = block.liberty_checks(views.typ_lib)[name].pins[description(name).data_pins[0]]
+    per_pin = block.liberty_checks(views.lib("typ"))[name].pins[description(name).data_pins[0]]
     for timing in sta.corners.values():
         assert sorted(timing.missing) == sorted(f"{pin} {timing_type}" for timing_type in per_pin)
         assert not timing.met
@@ -212,14 +221,16 @@ def _add_to_checks(liberty: str, timing_type: re.Pattern, extra_ns: float) -> st
 LAUNCH_HOLD = re.compile(r"(non_seq_)?hold_falling")
 
 
-def _late_hold_sta(views: block.CellViews, results_dir: Path, extra_ns: float, name: str) -> block.Timing:
+def _late_hold_sta(views: block.CellViews, results_dir: Path, extra_ns: float, name: str,
+                   corners: tuple[str, ...] = block.CORNERS, checks: re.Pattern = LAUNCH_HOLD) -> block.Timing:
+    """Sign-off with our Liberty of `corners` damaged: every `checks` table plus extra_ns."""
     folder = _damage_dir(name)
     damaged = {}
-    for corner in block.CORNERS:
+    for corner in corners:
         path = folder / views.lib(corner).name
-        path.write_text(_add_to_checks(views.lib(corner).read_text(), LAUNCH_HOLD, extra_ns))
+        path.write_text(_add_to_checks(views.lib(corner).read_text(), checks, extra_ns))
         damaged[corner] = path
-    return block.signoff_sta(results_dir, views.with_libs(damaged["typ"], damaged["slow"]), folder / "sta.log")
+    return block.signoff_sta(results_dir, views.with_libs(damaged), folder / "sta.log")
 
 
 def test_damage_late_domino_hold_is_caught(result: block.BlockResult, results_dir: Path,
@@ -227,15 +238,39 @@ def test_damage_late_domino_hold_is_caught(result: block.BlockResult, results_di
     """The hold at the launching (falling) edge, raised just past its worst slack, fails;
     just inside, passes. (A non_seq hold is one OpenSTA alone would time half a period
     early and pass: the sign-off moves it to its edge.)"""
-    slacks = [slack for timing in result.sta.values() for timing_type, slack in timing.check_slack.items()
+    signing = [corner for corner, kinds in block.SIGNOFF.items() if "hold" in kinds]
+    slacks = [slack for corner in signing for timing_type, slack in result.sta[corner].check_slack.items()
               if LAUNCH_HOLD.fullmatch(timing_type)]
     assert slacks, "the Liberty has no hold check at the falling edge"
     worst = min(slacks)
     past = _late_hold_sta(views, results_dir, worst + 0.01, "late_hold_past")
-    assert min(timing.hold for timing in past.corners.values()) < 0
+    assert min(past.corners[corner].hold for corner in signing) < 0
     inside = _late_hold_sta(views, results_dir, worst - 0.01, "late_hold_inside")
-    assert all(timing.hold >= 0 for timing in inside.corners.values())
+    assert all(inside.corners[corner].hold >= 0 for corner in signing)
     assert inside.met and not past.met
+
+
+HOLD = re.compile(r"(non_seq_)?hold_(rising|falling)")
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
+def test_damage_hold_only_at_fast_is_caught(result: block.BlockResult, results_dir: Path,
+                                            views: block.CellViews, past: bool) -> None:
+    """Hold at fast is signed off on its own: our fast Liberty alone with every hold check
+    later by the worst hold-check slack at fast plus 10 ps fails hold at fast, while typ
+    and slow (read unchanged) time as before; minus 10 ps passes."""
+    fast = result.sta["fast"]
+    worst = min(slack for timing_type, slack in fast.check_slack.items() if HOLD.fullmatch(timing_type))
+    extra = worst + 0.01 if past else worst - 0.01
+    sta = _late_hold_sta(views, results_dir, extra, f"fast_hold_{'past' if past else 'inside'}", ("fast",), HOLD)
+    assert (sta.corners["fast"].hold < 0) == past, sta.corners["fast"]
+    assert min(s for t, s in sta.corners["fast"].check_slack.items() if HOLD.fullmatch(t)) == \
+        pytest.approx(-0.01 if past else 0.01, abs=2e-4)
+    for corner in set(block.CORNERS) - {"fast"}:
+        before, after = result.sta[corner], sta.corners[corner]
+        assert (after.setup, after.hold) == pytest.approx((before.setup, before.hold), abs=2e-4)
+        assert after.met
+    assert sta.met != past
 
 
 def _retyped(liberty: str, non_seq: bool) -> str:
@@ -272,7 +307,7 @@ def test_non_seq_checks_are_timed_at_their_edges(result: block.BlockResult, resu
         for corner in block.CORNERS:
             libs[corner] = folder / f"{'non_seq' if non_seq else 'seq'}_{views.lib(corner).name}"
             libs[corner].write_text(_retyped(views.lib(corner).read_text(), non_seq))
-        runs[non_seq] = block.signoff_sta(results_dir, views.with_libs(libs["typ"], libs["slow"]),
+        runs[non_seq] = block.signoff_sta(results_dir, views.with_libs(libs),
                                           folder / f"sta_{non_seq}.log", sdc=sdc)
     for corner in block.CORNERS:
         sequential, non_seq = runs[False].corners[corner], runs[True].corners[corner]
@@ -289,15 +324,8 @@ def test_non_seq_checks_are_timed_at_their_edges(result: block.BlockResult, resu
 def test_damage_narrow_metal_fails_drc(result: block.BlockResult, results_dir: Path) -> None:
     """Two Metal1 strips beside the block in one run: one 10 nm under the minimum width
     (caught), one at the minimum width (passes): exactly one M1.a violation."""
-    layout = db.Layout()
-    layout.read(str(results_dir / "6_final.gds"))
-    top = layout.cell(block.DESIGN_NAME)
-    metal1 = layout.layer(*tech.LAYERS["Metal1"])
-    minimum = tech.um(tech.rule("M1.a"))
-    for x, width in ((-5, minimum - tech.um(0.01)), (-10, minimum)):
-        top.shapes(metal1).insert(db.Box(tech.um(x), tech.um(-5), tech.um(x) + width, tech.um(-3)))
     damaged = _damage_dir("narrow_metal") / "6_final.gds"
-    layout.write(str(damaged))
+    width_strips(results_dir / "6_final.gds", block.DESIGN_NAME, damaged)
     assert block.run_drc(damaged, block.DESIGN_NAME, damaged.parent / "drc").violations == {"M1.a": 1}
 
 
@@ -360,7 +388,7 @@ def test_missing_view_is_named(tmp_path: Path) -> None:
 
 def test_liberty_without_a_cell_is_named(views: block.CellViews, tmp_path: Path) -> None:
     name = CELLS[-1]
-    text = views.typ_lib.read_text()
+    text = views.lib("typ").read_text()
     start = text.index(f"cell ({name})")
     depth, end = 0, text.index("{", start)
     for end in range(end, len(text)):
@@ -374,7 +402,7 @@ def test_liberty_without_a_cell_is_named(views: block.CellViews, tmp_path: Path)
 
 
 def test_unknown_check_on_a_data_pin_is_named(views: block.CellViews, tmp_path: Path) -> None:
-    text = views.typ_lib.read_text()
+    text = views.lib("typ").read_text()
     damaged = tmp_path / "skew.lib"
     changed = re.sub(r"timing_type\s*:\s*(non_seq_)?setup_rising\s*;", "timing_type : skew_rising;", text, count=1)
     assert changed != text

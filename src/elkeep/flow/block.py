@@ -2,12 +2,16 @@
 (elkeep.cells.descriptions()) COPIES times between kit flops, placed and routed by
 OpenROAD-flow-scripts on ihp-sg13g2, then signed off:
 
-- OpenSTA setup and hold at every corner (typ, slow) on the final odb with its SPEF
-  (flow/signoff_sta.tcl). Every timing check the Liberty puts on a domino data pin is
-  counted here from the Liberty text, and each of them, on each instance, must come back
-  timed from OpenSTA at each corner (a check that is silently not timed is a failure);
-  so must the clock pins' min_pulse_width where the Liberty defines one. Every
-  min_pulse_width slack >= 0, and no max slew, capacitance or fanout violation;
+- OpenSTA on the final odb with its SPEF at every corner (typ, slow, fast; the flow
+  repairs over the same three), signing off what SIGNOFF says: setup at typ and slow,
+  hold at fast (the fast corner is where a gate's precharge races its capture flop and
+  the register races the gates' hold checks) and, as before fast existed, at typ and
+  slow; setup at fast is reported, not signed off (flow/signoff_sta.tcl). Every timing
+  check the Liberty puts on a domino data pin is counted here from the Liberty text, and
+  each of them, on each instance, must come back timed from OpenSTA at each corner (a
+  check that is silently not timed is a failure); so must the clock pins'
+  min_pulse_width where the Liberty defines one. Every min_pulse_width slack >= 0, and no
+  max slew, capacitance or fanout violation;
 - the kit's KLayout DRC (`run_drc.py --no_density`, extra rules on) on the merged GDS;
 - the kit's KLayout LVS (`run_lvs.py --run_mode=deep`) of the merged GDS against
   `write_cdl -include_fillers` + the kit CDL + our hand schematics; the verdict is read
@@ -28,13 +32,16 @@ instances through ELKEEP_CELLS, which the runner sets from the descriptions
 (flow/elkeep_cells.tcl is the one place that reads it).
 
 Design files live in flow/ (config.mk, elkeep_block.v, constraint.sdc, Tcl hooks).
-Everything generated goes under build/flow/.
+Everything generated goes under build/flow/. `--example` takes the example a user copies
+(examples/orfs/: a few gates, its own config.mk, Verilog and SDC, the same hooks) through
+the same flow and sign-off.
 
-    python -m elkeep.flow.block run [--views DIR] [--cores 2] [--run-dir build/flow/block]
+    python -m elkeep.flow.block run [--views DIR] [--cores 2] [--run-dir build/flow/block] [--example]
     python -m elkeep.flow.block verilog [--check]
 
 `--views DIR` runs against a stand-in (DIR holds elkeep.lef, <cell>.gds and <cell>.cdl of
-every cell, elkeep_typ_1p20V_25C.lib, elkeep_slow_1p08V_125C.lib); without it the
+every cell, elkeep_typ_1p20V_25C.lib, elkeep_slow_1p08V_125C.lib,
+elkeep_fast_1p32V_m40C.lib); without it the
 project's own views are used (lef/, build/gds/, lib/, schematics/).
 """
 from __future__ import annotations
@@ -50,7 +57,7 @@ import sys
 import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
-from typing import Sequence
+from typing import Any, Callable, Sequence
 
 from elkeep import tech
 from elkeep.cells import description, descriptions
@@ -58,7 +65,7 @@ from elkeep.cells.description import Domino
 from elkeep.files import write_text_atomic
 from elkeep.signoff.drc import run_drc
 from elkeep.signoff.lvs import run_lvs
-from elkeep.views import liberty
+from elkeep.views import lef, liberty
 
 REPO = Path(__file__).resolve().parents[3]
 FLOW_DIR = REPO / "flow"
@@ -66,8 +73,11 @@ VERILOG = FLOW_DIR / "elkeep_block.v"
 DESIGN_NAME = "elkeep_block"
 COPIES = 8                  # instances of every domino cell (issue 5: at least eight)
 MIN_CELLS = COPIES
-CLOCK_PERIOD_NS = 2.0       # stated clock: 500 MHz (flow/constraint.sdc)
-CORNERS = ("typ", "slow")
+CORNERS = tuple(tech.CORNERS)          # the flow repairs, the sign-off times every one
+# What the sign-off holds each corner to (the rest is reported): setup at typ and slow,
+# hold at fast, where the flops and the gates' precharge are quickest, and still at typ
+# and slow.
+SIGNOFF = {"typ": ("setup", "hold"), "slow": ("setup", "hold"), "fast": ("hold",)}
 PLATFORM = "ihp-sg13g2"
 DEFAULT_RUN_DIR = REPO / "build" / "flow" / "block"
 # The kit cells around our gates (kit cells, instantiated, never copied).
@@ -92,16 +102,15 @@ def domino_cells() -> list[Domino]:
 
 @dataclass(frozen=True)
 class CellViews:
-    """Our cells' views as the flow reads them (GDS and schematic per cell)."""
+    """Our cells' views as the flow reads them (GDS and schematic per cell, Liberty per corner)."""
     lef: Path
     gds: dict[str, Path]
-    typ_lib: Path
-    slow_lib: Path
+    libs: dict[str, Path]
     cdl: dict[str, Path]
 
     def files(self) -> list[tuple[str, Path]]:
         return ([("lef", self.lef)] + [(f"gds of {c}", p) for c, p in self.gds.items()]
-                + [("typ Liberty", self.typ_lib), ("slow Liberty", self.slow_lib)]
+                + [(f"{corner} Liberty", self.lib(corner)) for corner in CORNERS]
                 + [(f"schematic of {c}", p) for c, p in self.cdl.items()])
 
     def check(self) -> None:
@@ -111,10 +120,13 @@ class CellViews:
                              + " (build them with `make gds lef lib`, or pass --views)")
 
     def lib(self, corner: str) -> Path:
-        return {"typ": self.typ_lib, "slow": self.slow_lib}[corner]
+        if corner not in self.libs:
+            raise BlockError(f"no {corner} Liberty among the views (corners {sorted(self.libs)})")
+        return self.libs[corner]
 
-    def with_libs(self, typ_lib: Path, slow_lib: Path) -> "CellViews":
-        return dataclasses.replace(self, typ_lib=Path(typ_lib), slow_lib=Path(slow_lib))
+    def with_libs(self, libs: dict[str, Path]) -> "CellViews":
+        """The same views with the Liberty of the corners in `libs` replaced."""
+        return dataclasses.replace(self, libs={**self.libs, **{c: Path(p) for c, p in libs.items()}})
 
 
 def lib_name(corner: str) -> str:
@@ -128,7 +140,7 @@ def project_views(root: Path = REPO, gds_dir: Path | None = None) -> CellViews:
     cells = domino_cells()
     return CellViews(lef=root / "lef" / "elkeep.lef",
                      gds={c.name: gds_dir / f"{c.name}.gds" for c in cells},
-                     typ_lib=root / "lib" / lib_name("typ"), slow_lib=root / "lib" / lib_name("slow"),
+                     libs={corner: root / "lib" / lib_name(corner) for corner in CORNERS},
                      cdl={c.name: root / "schematics" / f"{c.name}.cdl" for c in cells})
 
 
@@ -138,7 +150,7 @@ def views_in(directory: Path) -> CellViews:
     cells = domino_cells()
     return CellViews(lef=directory / "elkeep.lef",
                      gds={c.name: directory / f"{c.name}.gds" for c in cells},
-                     typ_lib=directory / lib_name("typ"), slow_lib=directory / lib_name("slow"),
+                     libs={corner: directory / lib_name(corner) for corner in CORNERS},
                      cdl={c.name: directory / f"{c.name}.cdl" for c in cells})
 
 
@@ -332,7 +344,9 @@ def _run(command: list[str], log: Path, env: dict[str, str] | None = None, cwd: 
         return subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env, cwd=cwd).returncode
 
 
-def _tool_env(cores: int) -> dict[str, str]:
+def _tool_env(cores: int, copies: int | None = COPIES) -> dict[str, str]:
+    """The tools' environment; `copies`: how often flow/dont_touch.tcl wants every cell
+    (None: not checked)."""
     env = dict(os.environ)
     # Without passive waiting, OpenMP threads spin and global placement crawls.
     env["OMP_WAIT_POLICY"] = "passive"
@@ -341,45 +355,69 @@ def _tool_env(cores: int) -> dict[str, str]:
     env["TMPDIR"] = "/tmp"
     # The domino cells, for flow/elkeep_cells.tcl (the SDC and every hook).
     env["ELKEEP_CELLS"] = " ".join(cell.name for cell in domino_cells())
-    env["ELKEEP_COPIES"] = str(COPIES)
+    env.pop("ELKEEP_COPIES", None)
+    if copies is not None:
+        env["ELKEEP_COPIES"] = str(copies)
     return env
 
 
-def results_dir(run_dir: Path) -> Path:
-    return run_dir / "orfs" / "results" / PLATFORM / DESIGN_NAME / "base"
+@dataclass(frozen=True)
+class Design:
+    """A design this runner takes through the flow and signs off: its config.mk (which
+    reads our views from ELKEEP_LEF, ELKEEP_GDS and ELKEEP_<CORNER>_LIB), its top module,
+    its Verilog (the final netlist must keep every domino instance of it) and `copies`,
+    how often flow/dont_touch.tcl wants every cell (None: a design using some of them)."""
+    config: Path
+    name: str
+    verilog: Path
+    copies: int | None = None
 
 
-def check_inputs(views: CellViews) -> dict[str, dict[str, CellChecks]]:
-    """Every view present, the committed Verilog up to date, every cell's checks in both
-    Liberty files; returns the checks by corner."""
+BLOCK = Design(FLOW_DIR / "config.mk", DESIGN_NAME, VERILOG, COPIES)
+# The example a user copies (examples/orfs/, README "Using the cells in a block").
+EXAMPLE = Design(REPO / "examples" / "orfs" / "config.mk", "elkeep_example",
+                 REPO / "examples" / "orfs" / "elkeep_example.v")
+
+
+def results_dir(run_dir: Path, design: Design = BLOCK) -> Path:
+    return run_dir / "orfs" / "results" / PLATFORM / design.name / "base"
+
+
+def check_inputs(views: CellViews, design: Design = BLOCK) -> dict[str, dict[str, CellChecks]]:
+    """Every view present, the LEF true to the GDS (elkeep.views.lef.check_lef: pins,
+    antenna figures, no slivers), the block's committed Verilog up to date, every cell's
+    checks in every corner's Liberty; returns the checks by corner."""
     views.check()
-    if not VERILOG.is_file() or VERILOG.read_text() != block_verilog():
+    problems = lef.check_lef(views.lef, list(views.gds.values()), list(views.gds))
+    if problems:
+        raise BlockError(f"{views.lef} does not match the GDS: " + "; ".join(problems[:5]))
+    if design == BLOCK and (not VERILOG.is_file() or VERILOG.read_text() != block_verilog()):
         raise BlockError(f"{VERILOG} is not what the descriptions give: "
                          "run `python -m elkeep.flow.block verilog`")
     return {corner: liberty_checks(views.lib(corner)) for corner in CORNERS}
 
 
-def run_flow(views: CellViews, run_dir: Path, cores: int) -> Path:
+def run_flow(views: CellViews, run_dir: Path, cores: int, design: Design = BLOCK) -> Path:
     """Synthesis to final GDS from scratch; returns the flow's results folder."""
-    check_inputs(views)
+    check_inputs(views, design)
     work = run_dir / "orfs"
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
     home = flow_home()
     command = ["make", "-f", str(home / "Makefile"),
-               f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}", f"WORK_HOME={work}",
+               f"DESIGN_CONFIG={design.config}", f"WORK_HOME={work}",
                f"NUM_CORES={cores}",
                # absolute: make runs in the flow's folder
                f"ELKEEP_LEF={views.lef.resolve()}",
                f"ELKEEP_GDS={' '.join(str(p.resolve()) for p in views.gds.values())}",
-               f"ELKEEP_TYP_LIB={views.typ_lib.resolve()}", f"ELKEEP_SLOW_LIB={views.slow_lib.resolve()}"]
-    env = _tool_env(cores)
+               *(f"ELKEEP_{corner.upper()}_LIB={views.lib(corner).resolve()}" for corner in CORNERS)]
+    env = _tool_env(cores, design.copies)
     env["FLOW_HOME"] = str(home)
     log = run_dir / "flow.log"
     if _run(command, log, env=env, cwd=home) != 0:
         raise BlockError(f"the flow failed: see {log}")
-    results = results_dir(run_dir)
+    results = results_dir(run_dir, design)
     for name in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef", "6_final.sdc"):
         if not (results / name).is_file():
             raise BlockError(f"the flow left no {results / name}: see {log}")
@@ -404,9 +442,12 @@ def kit_max_fanout() -> int:
 @dataclass
 class CornerTiming:
     """One corner's sign-off (ns). setup/hold: worst slack over every endpoint, the
-    domino checks included. `checks`: timed checks at domino data pins by timing type;
-    `missing`: checks the Liberty defines that OpenSTA did not time (min_pulse_width
-    ones too). mpw_slack: worst minimum pulse width slack over every clock pin."""
+    domino checks included; `signed`: which of the two this corner signs off (SIGNOFF),
+    the other is reported only. `checks`: timed checks at domino data pins by timing
+    type; `missing`: checks the Liberty defines that OpenSTA did not time
+    (min_pulse_width ones too). mpw_slack: worst minimum pulse width slack over every
+    clock pin."""
+    signed: tuple[str, ...]
     setup: float
     hold: float
     checks: dict[str, int]                  # timing type -> timed (instance, pin) count
@@ -419,7 +460,7 @@ class CornerTiming:
 
     @property
     def met(self) -> bool:
-        return (self.setup >= 0 and self.hold >= 0 and not self.missing
+        return (all(getattr(self, kind) >= 0 for kind in self.signed) and not self.missing
                 and (self.mpw_slack is None or self.mpw_slack >= 0))
 
 
@@ -439,6 +480,7 @@ class Timing:
     (max slew, max capacitance, max fanout)."""
     corners: dict[str, CornerTiming]
     design_rules: dict[str, int]
+    period_ns: float               # the clock period of the SDC timed
 
     @property
     def met(self) -> bool:
@@ -464,7 +506,11 @@ def signoff_sta(results: Path, views: CellViews, log: Path, sdc: Path | None = N
     rules = re.search(r"^ELKEEP_DRV (\d+) (\d+) (\d+)$", text, re.M)
     if not rules:
         raise BlockError(f"sign-off STA printed no design-rule counts: see {log}")
-    return Timing(corners, dict(zip(("max_slew", "max_capacitance", "max_fanout"), map(int, rules.groups()))))
+    period = re.search(r"^ELKEEP_PERIOD (\S+)$", text, re.M)
+    if not period:
+        raise BlockError(f"sign-off STA printed no clock period: see {log}")
+    return Timing(corners, dict(zip(("max_slew", "max_capacitance", "max_fanout"), map(int, rules.groups()))),
+                  float(period.group(1)))
 
 
 def _corner_timing(text: str, corner: str, instances: dict[str, list[str]], checks: dict[str, CellChecks],
@@ -495,6 +541,7 @@ def _corner_timing(text: str, corner: str, instances: dict[str, list[str]], chec
         return min([found] + [slack for (_, t), slack in timed.items() if check_key(t)[0] == kind])
 
     return CornerTiming(
+        signed=SIGNOFF[corner],
         setup=worst_of("setup", float(worst.group(1))),
         hold=worst_of("hold", float(worst.group(2))),
         checks={t: sum(1 for _, tt in timed if tt == t) for t in types},
@@ -548,6 +595,7 @@ class BlockResult:
     lvs_problems: list[str]
     cell_count: dict[str, int]          # by domino cell
     seconds: dict[str, float] = field(default_factory=dict)
+    expected_cells: dict[str, int] = field(default_factory=dict)    # by cell, in the design's Verilog
 
     @property
     def timing_met(self) -> bool:
@@ -556,10 +604,11 @@ class BlockResult:
     @property
     def clean(self) -> bool:
         return (self.timing_met and not self.drc_violations and self.lvs_match
-                and all(count >= MIN_CELLS for count in self.cell_count.values()))
+                and all(count >= self.expected_cells.get(cell, MIN_CELLS) for cell, count in self.cell_count.items()))
 
 
-def run(views: CellViews | None = None, run_dir: Path = DEFAULT_RUN_DIR, cores: int = 2, drc_mp: int = 1) -> BlockResult:
+def run(views: CellViews | None = None, run_dir: Path = DEFAULT_RUN_DIR, cores: int = 2, drc_mp: int = 1,
+        design: Design = BLOCK) -> BlockResult:
     views = views or project_views()
     tech.kit_root()
     run_dir = Path(run_dir).resolve()
@@ -572,15 +621,16 @@ def run(views: CellViews | None = None, run_dir: Path = DEFAULT_RUN_DIR, cores: 
         seconds[name] = round(time.monotonic() - start, 1)
         return value
 
-    results = timed("flow", lambda: run_flow(views, run_dir, cores))
+    results = timed("flow", lambda: run_flow(views, run_dir, cores, design))
     sta = timed("sta", lambda: signoff_sta(results, views, run_dir / "sta.log"))
-    drc = timed("drc", lambda: run_drc(results / "6_final.gds", DESIGN_NAME, run_dir / "drc", drc_mp))
-    cdl = timed("cdl", lambda: write_block_cdl(results, views, run_dir / "lvs" / f"{DESIGN_NAME}.cdl"))
-    lvs = timed("lvs", lambda: run_lvs(results / "6_final.gds", cdl, DESIGN_NAME, run_dir / "lvs" / "run",
+    drc = timed("drc", lambda: run_drc(results / "6_final.gds", design.name, run_dir / "drc", drc_mp))
+    cdl = timed("cdl", lambda: write_block_cdl(results, views, run_dir / "lvs" / f"{design.name}.cdl"))
+    lvs = timed("lvs", lambda: run_lvs(results / "6_final.gds", cdl, design.name, run_dir / "lvs" / "run",
                                        deep=True))
     cells = count_cells(results / "6_final.v")
     seconds["total"] = round(sum(seconds.values()), 1)
-    result = BlockResult(CLOCK_PERIOD_NS, sta.corners, sta.design_rules, drc.violations, lvs.match, lvs.problems, cells, seconds)
+    result = BlockResult(sta.period_ns, sta.corners, sta.design_rules, drc.violations, lvs.match, lvs.problems, cells,
+                         seconds, count_cells(design.verilog))
     summary = asdict(result) | {"views": asdict(views), "clean": result.clean}
     write_text_atomic(run_dir / "summary.json", json.dumps(summary, indent=2, default=str) + "\n")
     return result
@@ -590,7 +640,7 @@ def report(result: BlockResult) -> str:
     lines = []
     for corner, timing in result.sta.items():
         lines.append(f"STA {corner}: setup {timing.setup:+.3f} ns, hold {timing.hold:+.3f} ns at "
-                     f"{result.clock_period_ns} ns")
+                     f"{result.clock_period_ns} ns (signs off {' and '.join(timing.signed)})")
         for timing_type, expected in timing.expected.items():
             slack = timing.check_slack.get(timing_type)
             lines.append(f"  {timing_type}: {timing.checks.get(timing_type, 0)} of {expected} timed"
@@ -616,6 +666,8 @@ def main(argv: list[str] | None = None) -> int:
     run_parser.add_argument("--cores", type=int, default=2, help="NUM_CORES of the flow")
     run_parser.add_argument("--drc-mp", type=int, default=1, help="--mp of the kit DRC")
     run_parser.add_argument("--run-dir", type=Path, default=DEFAULT_RUN_DIR)
+    run_parser.add_argument("--example", action="store_true",
+                            help=f"the example a user copies ({EXAMPLE.config.parent.relative_to(REPO)}), not the block")
     verilog_parser = sub.add_parser("verilog", help=f"write {VERILOG.relative_to(REPO)} from the descriptions")
     verilog_parser.add_argument("--check", action="store_true", help="only say whether the file is up to date")
     args = parser.parse_args(argv)
@@ -626,13 +678,25 @@ def main(argv: list[str] | None = None) -> int:
             return 0 if current else 1
         print(write_verilog())
         return 0
+    return command(lambda: run(cli_views(args.views), args.run_dir, args.cores, args.drc_mp,
+                               EXAMPLE if args.example else BLOCK), report)
+
+
+def cli_views(folder: Path | None) -> CellViews:
+    """`--views DIR`: the stand-in views in DIR, else the project's."""
+    return views_in(folder) if folder else project_views()
+
+
+def command(action: Callable[[], Any], describe: Callable[[Any], str],
+            errors: tuple[type[Exception], ...] = (BlockError, tech.NoKitError)) -> int:
+    """A flow run from the command line: its report printed; exit 0 when clean, 1 when
+    not, 2 when it could not run (the cause printed)."""
     try:
-        views = views_in(args.views) if args.views else project_views()
-        result = run(views, args.run_dir, args.cores, args.drc_mp)
-    except (BlockError, tech.NoKitError) as error:
+        result = action()
+    except errors as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    print(report(result))
+    print(describe(result))
     return 0 if result.clean else 1
 
 
