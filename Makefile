@@ -9,13 +9,25 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
-# Every cell of the library, from the cell descriptions (elkeep.cells); evaluated in
-# recipes only, after set-up has made the venv.
-CELLS = $(shell $(PY) -m elkeep.cells list)
-GDS = $(CELLS:%=build/gds/%.gds)
-
 .PHONY: all setup gds pex lef lib verilog reports block-verilog block test clean FORCE
-all: setup gds pex lef lib verilog reports block-verilog
+all: setup gds pex spice lef lib verilog reports block-verilog
+
+# What is built from what comes from the package (python -m elkeep.makerules): the cells
+# (elkeep.cells.descriptions()), each cell's GDS prerequisites (the modules that draw it,
+# so a change to one cell's module rebuilds that cell only), the corners (tech.CORNERS)
+# and the sources of each step. build/rules.mk is remade, and make restarted, when a
+# source changes; it sets CELLS GDS PEX SCHEMATICS REPORTS CORNERS LIBS TYP_LIB
+# CELL_SOURCES and SOURCES_<step>. A second `make` finds every file up to date and does nothing.
+RULES := build/rules.mk
+STEPS := pex=elkeep.signoff.pex lef=elkeep.views.lef lib=elkeep.characterization.liberty_update \
+  verilog=elkeep.views.verilog report=elkeep.characterization.compare \
+  keeper=elkeep.characterization.keeper block=elkeep.flow.block \
+  schematic_spice=elkeep.views.schematic_spice extracted=elkeep.views.extracted
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+include $(RULES)
+endif
+$(RULES): $(VENV)/.done $(wildcard src/elkeep/*.py src/elkeep/*/*.py)
+	$(PY) -m elkeep.makerules --out $@ $(STEPS)
 
 # A venv on the machine's Python (it has klayout and numpy) with pytest; the package
 # runs from src/ through a .pth file (no build step).
@@ -26,27 +38,42 @@ $(VENV)/.done: pyproject.toml
 	$(PY) -c 'import site,sys; open(site.getsitepackages()[0]+"/elkeep.pth","w").write(sys.argv[1]+"\n")' $(CURDIR)/src
 	touch $@
 
-gds: setup
-	$(PY) -m elkeep.cells build --out build/gds
+# Progress: each cell's steps say which cell of how many.
+gds: $(GDS)
+build/gds/%.gds:
+	@echo "== gds $* ($(INDEX_$*)/$(words $(CELLS)))"
+	$(PY) -m elkeep.cells build --out build/gds $*
 
-pex: gds
-	for cell in $(CELLS); do \
-	  $(PY) -m elkeep.signoff.pex build/gds/$$cell.gds $$cell schematics/$$cell.cdl build/pex || exit 1; done
+pex: $(PEX)
+build/pex/%.pex.spice: build/gds/%.gds $(SOURCES_pex)
+	@echo "== pex $* ($(INDEX_$*)/$(words $(CELLS)))"
+	$(PY) -m elkeep.signoff.pex $< $* $(filter %.cdl,$^) build/pex
 
-lef: gds
-	$(PY) -m elkeep.views.lef --gds $(GDS) --out lef/elkeep.lef
+lef: lef/elkeep.lef
+lef/elkeep.lef: $(GDS) $(SOURCES_lef)
+	$(PY) -m elkeep.views.lef --gds $(GDS) --out $@
 
-lib: gds
-	$(PY) -m elkeep.characterization.liberty_char --jobs $(NPROC) --out lib
+# Every corner's Liberty: a cell whose committed figures come from these netlists, this
+# characterizer, kit and simulator (its recorded provenance) is kept, the others are
+# characterized, resuming jobs already run (elkeep.characterization.liberty_update).
+lib: $(LIBS)
+$(LIBS) &: $(GDS) $(PEX) $(SOURCES_lib)
+	$(PY) -m elkeep.characterization.liberty_update --jobs $(NPROC) --out lib --build build
 
-verilog: setup
-	$(PY) -m elkeep.views.verilog --lib lib/elkeep_typ_1p20V_25C.lib --out verilog/elkeep.v
+verilog: verilog/elkeep.v
+verilog/elkeep.v: $(TYP_LIB) $(SOURCES_verilog) $(CELL_SOURCES)
+	$(PY) -m elkeep.views.verilog --lib $(TYP_LIB) --out $@
 
-reports: pex
-	$(PY) -m elkeep.characterization.keeper report --cell all --run-dir build/keeper --out reports/keeper.md
-	$(PY) -m elkeep.characterization.compare report --jobs $(NPROC) --out-dir reports
+reports: $(REPORTS) reports/keeper.md
+# (a report sets our Liberty's figures beside the kit's: it reads every corner's file)
+$(REPORTS): reports/%.md: build/gds/%.gds build/pex/%.pex.spice $(LIBS) $(SOURCES_report)
+	@echo "== report $* ($(INDEX_$*)/$(words $(CELLS)))"
+	$(PY) -m elkeep.characterization.compare report --cell $* --jobs $(NPROC) --build build --out-dir reports
+reports/keeper.md: $(PEX) $(SOURCES_keeper)
+	$(PY) -m elkeep.characterization.keeper report --cell all --build build --run-dir build/keeper --out $@
 
-block-verilog: setup
+block-verilog: flow/elkeep_block.v
+flow/elkeep_block.v: $(SOURCES_block) $(CELL_SOURCES)
 	$(PY) -m elkeep.flow.block verilog
 
 block: setup gds lef lib
@@ -61,8 +88,45 @@ test: setup
 	@set -e; for stage in $(STAGES); do \
 	  files="$$(case $$stage in cells) echo $(STAGE_cells);; block) echo $(STAGE_block);; esac)"; \
 	  start=$$(date +%s); echo "== stage $$stage: $$files"; \
-	  $(PY) -m pytest -x -q $$files; \
+	  $(PY) -m pytest -x -q --junitxml=build/test-results/$$stage.xml $$files; \
 	  echo "== stage $$stage: $$(( $$(date +%s) - start )) s"; done
 
 clean:
 	rm -rf build
+
+# Sign-off of one cell from the command line (elkeep.signoff.drc / .lvs): CELL is a cell
+# of the library (built into build/drc|lvs/<cell>) or a GDS file; prints the verdict and
+# each violation or mismatch, fails on one.
+.PHONY: drc lvs spice
+drc lvs: setup
+	@test -n "$(CELL)" || { echo "usage: make $@ CELL=<cell or GDS>; cells: $(CELLS)" >&2; exit 2; }
+	$(PY) -m elkeep.signoff.$@ $(CELL)
+
+# The extracted-netlist view: build/spice/<cell>.spice, Magic's extraction with the hand
+# schematic's net names (elkeep.views.extracted), and the schematic beside it (<cell>.cdl).
+spice: $(CELLS:%=build/spice/%.spice)
+build/spice/%.spice: build/pex/%.pex.spice schematics/%.cdl $(SOURCES_extracted)
+	$(PY) -m elkeep.views.extracted --pex build/pex --out build/spice $*
+
+# LibreLane for examples/librelane (tests/test_62_examples.py): its own venv on
+# $(BASE_PYTHON) (3.11), the version elkeep.flow.librelane runs. The schematics as
+# SPICE for its Netgen LVS: spice/elkeep.spice (elkeep.views.schematic_spice).
+LIBRELANE_VENV := build/librelane/venv
+.PHONY: schematic-spice
+setup: $(LIBRELANE_VENV)/.done
+$(LIBRELANE_VENV)/.done:
+	$(BASE_PYTHON) -m venv $(LIBRELANE_VENV)
+	$(LIBRELANE_VENV)/bin/pip install --quiet librelane==3.0.12
+	touch $@
+all: schematic-spice
+schematic-spice: spice/elkeep.spice
+spice/elkeep.spice: $(SCHEMATICS) $(SOURCES_schematic_spice) $(CELL_SOURCES)
+	$(PY) -m elkeep.views.schematic_spice --out $@
+
+# Characterization speed (elkeep.characterization.charbench), a benchmark, not a test:
+# seconds per 7x7 delay table and per 4x4 constraint table on one core, the largest
+# difference from a reference at a 10x finer time step (kept in build/bench/reference),
+# PASS or MISS against the target; then the CI projection if build/test-results/*.xml exist.
+.PHONY: bench
+bench: setup
+	$(PY) -m elkeep.characterization.charbench --jobs $(NPROC)

@@ -1,7 +1,7 @@
-"""Functional check: ngspice on each cell's netlist against its Verilog model (Icarus), typ
-and slow, one vector file. Drawn cells (conftest.CELLS) run on the extracted netlist
-against the committed verilog/elkeep.v; pending cells on their hand schematic against a
-model from a test Liberty. Damaged netlists are caught: inputs swapped (cells whose
+"""Functional check: ngspice on each cell's netlist against its Verilog model (Icarus), one
+vector file. Drawn cells (conftest.CELLS) run on the extracted netlist against the
+committed verilog/elkeep.v at every corner (typ, slow, fast); pending cells on their hand
+schematic against a model from a test Liberty. Damaged netlists are caught: inputs swapped (cells whose
 pins sit at different stack depths), an inner node cut, the foot's gate swapped with an
 input, an input's only contact removed (its gate floating, or tied off)."""
 from __future__ import annotations
@@ -12,7 +12,8 @@ from pathlib import Path
 import pytest
 
 import liberty_fixture
-from conftest import CELLS
+from conftest import CELLS, jobs
+from elkeep import tech
 from elkeep.cells.description import Domino
 from elkeep.characterization import functional, keeper, ngspice
 from elkeep.views import verilog
@@ -113,7 +114,7 @@ def _check(cell: Domino, netlist: Path, model: Path, run_dir: Path, text: str | 
     if text is not None:
         netlist = run_dir / "damaged.spice"
         netlist.write_text(text)
-    return functional.check(netlist, model, run_dir / "check", cell, corners)
+    return functional.check(netlist, model, run_dir / "check", cell, corners, jobs=jobs())
 
 
 # ---------------------------------------------------------------- vectors
@@ -152,11 +153,11 @@ def test_de_bruijn_walk_covers_every_pair() -> None:
 
 @pytest.mark.parametrize("name", CELLS)
 def test_extracted_netlist_matches_the_model(name: str, signoff, run_dir: Path) -> None:
-    """Drawn cells: the extracted netlist against verilog/elkeep.v at typ and slow."""
+    """Drawn cells: the extracted netlist against verilog/elkeep.v at every corner."""
     cell = any_cell(name)
-    result = functional.check(signoff(name)[1], MODEL, run_dir, cell, ("typ", "slow"))
+    result = functional.check(signoff(name)[1], MODEL, run_dir, cell, jobs=jobs())
     assert result.passed, result.mismatches
-    assert [corner.corner for corner in result.corners] == ["typ", "slow"]
+    assert [corner.corner for corner in result.corners] == list(tech.CORNERS)
     for corner in result.corners:
         assert set(corner.late_delays_ns) == set(cell.data_pins)
         for faster, slower in result.ordered_pairs:
@@ -189,7 +190,7 @@ def test_damage_inputs_swapped_is_caught(asymmetric, signoff, pending_model: Pat
     netlist, model = (cell.schematic, pending_model) if source == HAND else (signoff(name)[1], MODEL)
     deeper = next(pin for pin in cell.data_pins if pin not in cell.topmost)
     text = swap_gates(netlist.read_text(), cell.topmost[0], deeper)
-    result = _check(cell, netlist, model, run_dir, text, ("typ", "slow"))
+    result = _check(cell, netlist, model, run_dir, text, tuple(tech.CORNERS))
     for corner in result.corners:
         assert any(m.startswith("arrival order:") for m in corner.mismatches), corner
 

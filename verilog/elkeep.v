@@ -3,6 +3,7 @@
 // the Liberty tables of elkeep_typ_1p20V_25C.lib (library elkeep_typ_1p20V_25C)
 // read at input slew 0.0966 ns and output load 0.0234 pF.
 // Simulate with Icarus `iverilog -gspecify` to apply them.
+/// sta-blackbox (LibreLane: OpenSTA times these cells from their Liberty)
 `timescale 1ns/1ps
 `celldefine
 // ek_dand2_r4_1: footed domino, Y = CLK & (A & B); Y = 0 while CLK = 0 (precharge).
@@ -16,9 +17,9 @@ module ek_dand2_r4_1 (A, B, CLK, Y);
 
   specify
     specparam t_CLK_Y_rise = 0.1226;
-    specparam t_CLK_Y_fall = 0.3607;
+    specparam t_CLK_Y_fall = 0.3608;
     specparam t_A_Y_rise = 0.1200;
-    specparam t_B_Y_rise = 0.1252;
+    specparam t_B_Y_rise = 0.1251;
     (posedge CLK => (Y +: 1'b1)) = t_CLK_Y_rise;
     (negedge CLK => (Y +: 1'b0)) = t_CLK_Y_fall;
     (posedge A => (Y +: 1'b1)) = t_A_Y_rise;
@@ -40,14 +41,14 @@ module ek_dor8_r4_1 (A, B, C, D, E, F, G, H, CLK, Y);
   specify
     specparam t_CLK_Y_rise = 0.1282;
     specparam t_CLK_Y_fall = 0.2889;
-    specparam t_A_Y_rise = 0.1311;
-    specparam t_B_Y_rise = 0.1309;
-    specparam t_C_Y_rise = 0.1309;
-    specparam t_D_Y_rise = 0.1309;
-    specparam t_E_Y_rise = 0.1309;
-    specparam t_F_Y_rise = 0.1309;
-    specparam t_G_Y_rise = 0.1309;
-    specparam t_H_Y_rise = 0.1309;
+    specparam t_A_Y_rise = 0.1309;
+    specparam t_B_Y_rise = 0.1307;
+    specparam t_C_Y_rise = 0.1307;
+    specparam t_D_Y_rise = 0.1307;
+    specparam t_E_Y_rise = 0.1307;
+    specparam t_F_Y_rise = 0.1307;
+    specparam t_G_Y_rise = 0.1307;
+    specparam t_H_Y_rise = 0.1307;
     (posedge CLK => (Y +: 1'b1)) = t_CLK_Y_rise;
     (negedge CLK => (Y +: 1'b0)) = t_CLK_Y_fall;
     (posedge A => (Y +: 1'b1)) = t_A_Y_rise;

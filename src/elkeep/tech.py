@@ -93,6 +93,7 @@ VDD = 1.20                  # typical supply
 CORNERS = {
     "typ": {"model": "mos_tt", "vdd": 1.20, "temp": 25.0, "lib": "typ_1p20V_25C"},
     "slow": {"model": "mos_ss", "vdd": 1.08, "temp": 125.0, "lib": "slow_1p08V_125C"},
+    "fast": {"model": "mos_ff", "vdd": 1.32, "temp": -40.0, "lib": "fast_1p32V_m40C"},
 }
 
 

@@ -37,6 +37,7 @@ import functools
 import hashlib
 import re
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -60,6 +61,9 @@ REGENERATION_TOLERANCE = 0.01                # committed report vs regenerated: 
 WINDOW_TRIES = 5                             # runs of an arc, the last window doubled each time
 PRECHARGE_WINDOW = 1e-9                      # added: a narrow precharge PMOS outlasts the load term
 DEFAULT_POINTS = (0, 1, 3)                   # when a description has no targets
+# The reports' corners: those of the speed targets. The fast corner is in the Liberty, the
+# functional check and the block's hold sign-off, not in the reports.
+REPORT_CORNERS = ("typ", "slow")
 MISSING = "-"
 MET, MISSED = "met", "MISSED"
 
@@ -219,11 +223,12 @@ def _content_key(path: Path) -> str:
 
 
 def measure(cell: Domino, netlist: Path, gds: Path | None, run_dir: Path,
-            corners: tuple[str, ...] = tuple(tech.CORNERS), netlist_label: str = "",
-            jobs: int = 1) -> Figures:
+            corners: tuple[str, ...] = REPORT_CORNERS, netlist_label: str = "",
+            jobs: int = 1, progress: bool = False) -> Figures:
     """Every figure of a cell and its references (see the module docstring). `gds` gives
     our area (None: a hand schematic, no layout yet). `jobs` ngspice runs at a time (each
-    one thread). Cached per process."""
+    one thread); progress: a line per run done (cell, corner, runs done of the total).
+    Cached per process."""
     netlist = Path(netlist)
     key = (repr(cell), _content_key(netlist), corners,
            None if gds is None else round(outline_area(gds, cell.name), 6))
@@ -253,8 +258,8 @@ def measure(cell: Domino, netlist: Path, gds: Path | None, run_dir: Path,
                     tasks.append((("delay", subject.label, corner, index), functools.partial(
                         run_arcs, subject.text, subject.subckt, subject.output, stimulus, edges, cond,
                         stop, folder, f"s{number}_{name}_{corner}_p{index}", WINDOW_TRIES)))
-            for key, value in _our_liberty(cell, cond).items():
-                fig.liberty[(fig.ours.label, key, corner, index)] = value
+            for arc_name, value in _our_liberty(cell, cond).items():     # not `key`: the cache's
+                fig.liberty[(fig.ours.label, arc_name, corner, index)] = value
             for ref, subject in fig.references:
                 for net in references.driven_inputs(ref):
                     for edge in ("rise", "fall"):
@@ -272,11 +277,25 @@ def measure(cell: Domino, netlist: Path, gds: Path | None, run_dir: Path,
                 tasks.append((("power", subject.label, corner, pattern), functools.partial(
                     average_power, subject.text, subject.subckt, subject.output, stimulus, cond, folder,
                     f"s{number}_{corner}_{pattern}")))
+    totals = {corner: sum(task[0][2] == corner for task in tasks) for corner in corners}
+    done = dict.fromkeys(corners, 0)
+    lock = threading.Lock()
+
+    def run(task: tuple[tuple, Callable[[], object]]) -> object:
+        result = task[1]()
+        corner = task[0][2]
+        with lock:
+            done[corner] += 1
+            if progress:
+                print(f"{cell.name} {corner}: {done[corner]}/{totals[corner]} runs (all "
+                      f"{sum(done.values())}/{len(tasks)}, {time.monotonic() - began:.0f} s)", flush=True)
+        return result
+
     if jobs > 1:
         with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-            results = list(pool.map(lambda task: task[1](), tasks))
+            results = list(pool.map(run, tasks))
     else:
-        results = [task[1]() for task in tasks]
+        results = [run(task) for task in tasks]
     powers: dict[tuple[str, str], dict[str, Power]] = {}
     for (where, result) in zip((task[0] for task in tasks), results):
         if where[0] == "delay":
@@ -727,11 +746,15 @@ def regeneration_problems(committed: str, regenerated: str,
     return problems
 
 
-def regenerate(cell: str, run_dir: Path, corners: tuple[str, ...] = tuple(tech.CORNERS),
-               jobs: int = 1) -> tuple[str, Figures]:
-    """(report text, figures) of a cell of the library, extracted into run_dir."""
-    gds, netlist = extracted(cell, Path(run_dir))
-    fig = measure(description(cell), netlist, gds, Path(run_dir) / "runs", corners, jobs=jobs)
+def regenerate(cell: str, run_dir: Path, corners: tuple[str, ...] = REPORT_CORNERS,
+               jobs: int = 1, build: Path | None = None, progress: bool = False) -> tuple[str, Figures]:
+    """(report text, figures) of a cell of the library, extracted into run_dir, or from
+    make's build folder (build/gds/<cell>.gds, build/pex/<cell>.pex.spice) if given."""
+    if build is None:
+        gds, netlist = extracted(cell, Path(run_dir))
+    else:
+        gds, netlist = Path(build) / "gds" / f"{cell}.gds", Path(build) / "pex" / f"{cell}.pex.spice"
+    fig = measure(description(cell), netlist, gds, Path(run_dir) / "runs", corners, jobs=jobs, progress=progress)
     return report_text(fig), fig
 
 
@@ -745,15 +768,17 @@ def main(argv: list[str]) -> int:
         one.add_argument("--cell", action="append", choices=list(descriptions()),
                          help="a cell of the library (repeatable; default every cell)")
         one.add_argument("--run-dir", type=Path, default=REPO / "build" / "compare")
-        one.add_argument("--corners", nargs="+", default=list(tech.CORNERS), choices=list(tech.CORNERS))
+        one.add_argument("--corners", nargs="+", default=list(REPORT_CORNERS), choices=list(tech.CORNERS))
         one.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time (one thread each)")
+        one.add_argument("--build", type=Path, help="make's build folder: the cell's GDS and extracted "
+                                                   "netlist from there (default: built and extracted anew)")
         one.add_argument("--out-dir" if command == "report" else "--reports", type=Path,
                          default=REPO / "reports")
     args = parser.parse_args(argv)
     failed = 0
     for cell in args.cell or list(descriptions()):
         began = time.monotonic()
-        text, fig = regenerate(cell, args.run_dir / cell, tuple(args.corners), args.jobs)
+        text, fig = regenerate(cell, args.run_dir / cell, tuple(args.corners), args.jobs, args.build, progress=True)
         _, misses = speed_table(fig) if fig.cell.targets else ([], [])
         seconds = time.monotonic() - began
         if args.command == "check":

@@ -48,6 +48,7 @@ LATE_ARRIVAL_NS (it must be 1 in the row). E.g. `1 0 -` or, for eight pins,
 from __future__ import annotations
 
 import argparse
+import concurrent.futures
 import random
 import re
 import subprocess
@@ -470,9 +471,10 @@ def stack_problems(netlist_text: str, cell: Domino) -> list[str]:
 
 
 def check(netlist: Path, model: Path, run_dir: Path, cell: Domino,
-          corners: tuple[str, ...] = ("typ", "slow"), vectors: list[Vector] | None = None) -> FunctionalResult:
+          corners: tuple[str, ...] = tuple(tech.CORNERS), vectors: list[Vector] | None = None,
+          jobs: int = 1) -> FunctionalResult:
     """ngspice on `netlist` (a .subckt of the cell; CDL M lines are accepted) against the
-    Verilog `model`, on one vector file, at each corner."""
+    Verilog `model`, on one vector file, at each corner (`jobs` corners at a time)."""
     netlist, model, run_dir = Path(netlist), Path(model), Path(run_dir)
     for path in (netlist, model):
         if not path.is_file():
@@ -487,16 +489,21 @@ def check(netlist: Path, model: Path, run_dir: Path, cell: Domino,
     model_late = {vectors[cycle].late: delay
                   for cycle, delay in model_late_delays(model_run, vectors).items()}
     pairs = ordered_pairs(cell, model_late)
-    results = []
-    for corner in corners:
-        result = CornerResult(corner)
-        vdd = tech.CORNERS[corner]["vdd"]
+
+    def simulate(corner: str) -> dict[str, float]:
         deck = spice_deck(netlist_text, cell, vectors, corner, verilog_view.SPECIFY_SLEW_NS,
                           verilog_view.SPECIFY_LOAD_PF)
         try:
-            measured = ngspice.run(deck, run_dir / f"ngspice_{corner}", "functional")
+            return ngspice.run(deck, run_dir / f"ngspice_{corner}", "functional")
         except RuntimeError as error:
             raise FunctionalError(str(error)) from None
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = list(pool.map(simulate, corners))
+    results = []
+    for corner, measured in zip(corners, runs):
+        result = CornerResult(corner)
+        vdd = tech.CORNERS[corner]["vdd"]
         for cycle, vector in enumerate(vectors):
             for phase in ("p", "e"):
                 key = f"y_{cycle}_{phase}"
@@ -530,7 +537,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--netlist", required=True, type=Path)
     parser.add_argument("--verilog", required=True, type=Path)
     parser.add_argument("--run-dir", required=True, type=Path)
-    parser.add_argument("--corners", nargs="+", default=["typ", "slow"], choices=sorted(tech.CORNERS))
+    parser.add_argument("--corners", nargs="+", default=list(tech.CORNERS), choices=list(tech.CORNERS))
+    parser.add_argument("--jobs", type=int, default=1, help="corners simulated at a time (one ngspice thread each)")
     args = parser.parse_args(argv)
     try:
         cell = description(args.cell)
@@ -538,7 +546,7 @@ def main(argv: list[str] | None = None) -> int:
         parser.error(str(error))
     print(f"{cell.name}: vectors: {vector_note(cell)}")
     try:
-        result = check(args.netlist, args.verilog, args.run_dir, cell, tuple(args.corners))
+        result = check(args.netlist, args.verilog, args.run_dir, cell, tuple(args.corners), jobs=args.jobs)
     except FunctionalError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -31,6 +31,7 @@ from __future__ import annotations
 import argparse
 import re
 import sys
+import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -445,17 +446,22 @@ class CellKeeper:
 
 
 def measure(cell: Domino, netlist: Path, run_dir: Path,
-            widths: tuple[float, ...] = REPORT_WIDTHS) -> CellKeeper:
-    """The search, the keeper-less check and the curve of one cell."""
+            widths: tuple[float, ...] = REPORT_WIDTHS, progress: bool = False) -> CellKeeper:
+    """The search, the keeper-less check and the curve of one cell; progress: a line per
+    step (the search, each width of the curve)."""
     netlist, run_dir = Path(netlist), Path(run_dir)
+    began = time.monotonic()
     text = netlist_text(netlist)
     drawn = drawn_keeper_width(netlist, cell.output, cell.supplies[0])
     search = narrowest_keeper(netlist, cell, run_dir / "search")
     none = with_keeper_width(text, None, cell.output, cell.supplies[0])
     no_keeper = {corner: noise_check(none, cell, corner, run_dir / "search", f"noise_none_{corner}")
                  for corner in RULE_CORNERS}
+    if progress:
+        print(f"{cell.name}: search done, {len(search.tried)} widths tried "
+              f"({time.monotonic() - began:.0f} s)", flush=True)
     curve = []
-    for width in widths:
+    for number, width in enumerate(widths, start=1):
         trial = with_keeper_width(text, width, cell.output, cell.supplies[0])
         tag = f"{width:.3f}"
         lifting = {corner: lifting_input_level(trial, cell, corner, run_dir / "curve", f"lift_{tag}_{corner}")
@@ -463,6 +469,8 @@ def measure(cell: Domino, netlist: Path, run_dir: Path,
         curve.append(CurvePoint(width, lifting,
                                 evaluation_time(trial, cell, "typ", run_dir / "curve", f"eval_{tag}"),
                                 average_power(trial, cell, "typ", run_dir / "curve", f"power_{tag}")))
+        if progress:
+            print(f"{cell.name}: curve {number}/{len(widths)} widths ({time.monotonic() - began:.0f} s)", flush=True)
     return CellKeeper(cell, netlist, drawn, search, no_keeper, curve)
 
 
@@ -618,6 +626,8 @@ def main(argv: list[str]) -> int:
         one.add_argument("--netlist", type=Path,
                          help="netlist of the one cell (default: built and extracted into the run folder)")
         one.add_argument("--run-dir", type=Path, required=True)
+        one.add_argument("--build", type=Path, help="make's build folder: netlists from its "
+                                                   "pex/<cell>.pex.spice (default: built and extracted anew)")
         if command == "report":
             one.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
@@ -629,7 +639,10 @@ def main(argv: list[str]) -> int:
         parser.error("--netlist needs one --cell")
     if args.netlist is not None and not args.netlist.is_file():
         parser.error(f"netlist {args.netlist} does not exist")
-    netlists = {cell.name: args.netlist or signoff_netlist(cell.name, args.run_dir) for cell in cells}
+    if args.netlist is not None and args.build is not None:
+        parser.error("--netlist or --build, not both")
+    netlists = {cell.name: args.netlist or (args.build / "pex" / f"{cell.name}.pex.spice" if args.build
+                                            else signoff_netlist(cell.name, args.run_dir)) for cell in cells}
     if args.command == "search":
         status = 0
         for cell in cells:
@@ -639,7 +652,10 @@ def main(argv: list[str]) -> int:
             print(f"{cell.name}: narrowest {result.width} um, drawn {drawn} um: {'pass' if equal else 'FAIL'}")
             status |= not equal
         return status
-    results = [measure(cell, netlists[cell.name], args.run_dir / cell.name) for cell in cells]
+    results = []
+    for number, cell in enumerate(cells, start=1):
+        print(f"keeper {number}/{len(cells)}: {cell.name}", flush=True)
+        results.append(measure(cell, netlists[cell.name], args.run_dir / cell.name, progress=True))
     write_text_atomic(args.out, report_text(results))
     print(args.out)
     return 0 if all(result.equal for result in results) else 1

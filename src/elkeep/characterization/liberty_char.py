@@ -16,13 +16,32 @@ outline's.
 
 Measurement recipes. Input edges are linear ramps of full-swing time slew / (upper - lower
 slew threshold); delays at the kit's input/output thresholds, transitions between its
-slew thresholds; time step tmax = min(slew / 50, 2 ps) (KIT-NOTES). Inputs are ideal PWL
-sources behind 1 ohm (DRIVER_OHMS); the measured pin voltage is the cell side.
+slew thresholds. Inputs are ideal PWL sources behind 1 ohm (DRIVER_OHMS); the measured
+pin voltage is the cell side.
+
+Time step. Every transient but the capacitance and CLK-energy ones runs under ngspice's
+local truncation error control (STEP_OPTIONS, tmax CONTROLLED_TMAX): small steps where
+something moves, long ones where nothing does. It needs the charge tolerance chgtol at
+1e-18 C: at ngspice's default (1e-14 C) the fF nodes of a cell never limit the step, so
+the step is tmax everywhere (at 20 ps: 24% off, KIT-NOTES). The figures were taken at
+tmax = min(slew / 50, 2 ps) and CHECK_STEP before (issue 6): against the same decks at a
+fixed step 10x finer than that, the benchmark (`make bench`,
+elkeep.characterization.charbench) finds every delay and transition of its tables within
+DELAY_FIGURE and every constraint within CONSTRAINT_FIGURE at every corner, at
+SPEED_FIGURE. The former fixed step stays as each point's `step`: ngspice's first step,
+the unit of END_PADS, and what the reference divides by 10.
 
 - CLK->Y `rising_edge` (evaluate, cell_rise) and `falling_edge` (precharge, cell_fall):
   data at evaluation_state, CLK rises, Y rises; after Y settles CLK falls, Y falls.
-- data->Y `combinational_rise` positive_unate: CLK has risen (fastest slew), the other
-  data pins at sensitizing(pin), the pin rises, Y rises.
+- data->Y `combinational_rise` positive_unate: CLK high from t = 0 (the DC operating
+  point, the dynamic node on its precharged branch: .nodeset v(y) = 0, checked from Y),
+  the other data pins at sensitizing(pin), the pin rises, Y rises. (Until issue 6 CLK
+  rose 200 ps before the data edge. Starting from the operating point skips that edge;
+  at the reference step it moved the AND2's A arc by at most 0.012% (typ, slew rows 0
+  and 6), while the OR8's inner nodes had not settled in 200 ps: its F arc at slow moved
+  by up to 1.3% (cell_rise, fastest slew, 1 fF) and 3.9% (rise_power, 1 fF).
+  liberty_recheck's data arc, 0.4 ns after CLK, lies between: within 0.51% (delay) and
+  1.5% (energy) of the new figures there.)
 - Internal energy per arc point: supply energy over the event window, minus C_load*VDD^2
   when Y rises (that part charges the load: the 1/2 C V^2 per toggle that STA counts as
   switching power, twice per cycle); a falling Y draws no load charge from VDD.
@@ -79,11 +98,15 @@ sources behind 1 ohm (DRIVER_OHMS); the measured pin voltage is the cell side.
   A width is at least one ramp (the pulse reaches the rail); the search starts there.
 - Every check is a bisection of a fixed number of steps (at least BISECTION_STEPS, more
   for wide windows so the resolution is at most RESOLUTION); the reported value is the
-  passing end. Check and pulse-width runs use tmax = CHECK_STEP (2 ps) whatever the
-  slews: on the extracted AND2 the bounds at the fastest slews equal those with
-  tmax = slew / 50 (0.37 ps) to within 0.6 ps, at a quarter of the cost. Each point
-  checks it saw both a pass and a fail (a minimum pulse width may pass at its lower end,
-  one ramp).
+  passing end. Check and pulse-width runs run under step control like the arcs, their
+  first step CHECK_STEP (2 ps) whatever the slews. (Before, at a fixed tmax = CHECK_STEP,
+  the check bounds at the fastest slews of the extracted AND2 equalled those with
+  tmax = slew / 50 (0.37 ps) to within 0.6 ps; under step control the checks of both
+  cells at every corner moved by at most one bracket from the fixed 2 ps ones. The low
+  pulse width at 2 ps came out up to 0.76 ns too long at slew index 2 (a spurious
+  failing run): at 0.5 ps, and under step control, the pulse passes at one ramp.)
+  Each point checks it saw both a pass and a fail (a minimum pulse width may pass at
+  its lower end, one ramp).
 - dont_use : true and the description's cell_footprint on every cell (fix d), so that
   synthesis never maps static logic onto a domino cell and no resizer swaps one for a
   kit cell.
@@ -91,10 +114,14 @@ sources behind 1 ohm (DRIVER_OHMS); the measured pin voltage is the cell side.
 Rounding (determinism): every figure is rounded to SIGNIFICANT_DIGITS = 4 significant
 digits before it is written. On one machine ngspice gives bit-identical results run to
 run, whatever order Magic writes the netlist in; across machines the time grid can
-differ: moving it (tmax x (1 - 3e-7)) moved figures by at most 1.1e-5 relative, and an
-energy that is a difference (supply energy minus C*VDD^2) by more, which with six digits
-flipped a last digit (issue 6: 0.0096921 vs 0.00969211). Four digits put the quantum at
-1e-4..1e-3 relative, 10-100 times above that noise.
+differ. At fixed steps, moving it (tmax x (1 - 3e-7)) moved figures by at most 1.1e-5
+relative, and an energy that is a difference (supply energy minus C*VDD^2) by more,
+which with six digits flipped a last digit (issue 6: 0.0096921 vs 0.00969211). Four
+digits put the quantum at 1e-4..1e-3 relative. Under step control the grid follows the
+waveforms, so a perturbation moves it more: a load 1e-8 larger moved arc figures by at
+most 7e-5 relative, the grid moved as above by at most 3e-4 (a last digit flipped in 1
+of 441 figures, the AND2's arcs at fast): another machine's floating point may now and
+then flip a last digit.
 
 Provenance (for the regeneration check): each cell's comment records the SHA-256 of the
 canonical netlist (elements sorted, instance names dropped: Magic orders its elements
@@ -104,8 +131,11 @@ spec), of the kit inputs (model files, .spiceinit, the kit Liberty's header) and
 ngspice version, all read when the run starts. The file ends with a seal
 (elkeep.views.liberty).
 
-Running: one ngspice process per job (a table row, a check row, a pin's capacitance
-states, ...), looping its points with alterparam/reset; every job of every cell and
+Running: one ngspice process per job (an arc's whole 7x7 table, a check row, a pin's
+capacitance states, ...), looping its points. An arc job alters its sources and load in
+place (`alter`, Job.alter) and drops each point's plot: a `reset` re-parses the deck with
+the kit's model library (about 0.05 s a point); the other jobs move .param values with
+alterparam/reset. Every job of every cell and
 corner in one pool of `jobs` processes, the longest first, each in its own run folder
 <run_root>/<cell>/<corner>/<job>/, where it keeps its results with the hash of its deck
 (--resume reuses them: a stopped run goes on where it was). Progress lines name the
@@ -115,11 +145,13 @@ corner and kind of job.
 from __future__ import annotations
 
 import argparse
+import ast
 import concurrent.futures
 import functools
 import hashlib
 import json
 import math
+import operator
 import random
 import re
 import subprocess
@@ -156,10 +188,17 @@ RESOLUTION = 1e-12          # ... and more until the bracket is at most this wid
 GLITCH_FRACTION = 0.10      # Y above 10% VDD = a glitch (noise rule of issue 2)
 SWING_FRACTION = 0.90       # Y at 90% VDD = full swing
 CHECK_STEP = MAX_STEP       # tmax of the check and pulse-width runs (see the docstring)
+# Arc, check and pulse-width transients run under ngspice's local truncation error control
+# (see the docstring): the charge tolerance and truncation factor of STEP_OPTIONS, tmax
+# CONTROLLED_TMAX; a point's step (slew / 50 at most 2 ps, CHECK_STEP) is then ngspice's
+# first step and the unit of END_PADS.
+STEP_OPTIONS = [".option chgtol=1e-18 trtol=0.1"]
+CONTROLLED_TMAX = 100e-12
+CONTROLLED_STEPS = 400      # about so many steps a transient under step control takes (Job.weight)
 CAP_SLEW_INDEX = 1          # capacitance edges: the kit's slew index 1 (0.0966 ns)
 CAP_SETTLE = 2e-9           # after each capacitance edge (Y settled, checked; see the docstring)
 START = 50e-12              # first edge; t = 0 is the DC operating point
-CLOCK_SETTLE = 200e-12      # after the fast CLK edge, before a data edge
+CLOCK_SETTLE = 200e-12      # after the data edges that set a low pulse's state, before CLK falls
 CHECK_SETTLE = 0.5e-9       # after the last edge of a timing-check run (Y peaks within ~0.1 ns)
 # Y must have settled before the next edge: 1 ns plus so much per pF of load (the
 # high-skew inverter falls slower than it rises). Each point checks Y reached its rail
@@ -173,10 +212,18 @@ SETTLED_FRACTION = 0.02     # Y within 2% of its rail before the next edge
 END_FRACTION = 0.10         # and past the lower slew threshold at the end of a run
 LEAKAGE_CHUNK = 128         # operating points per leakage job
 # A run ends so many time steps after its last judged instant. ngspice-45 now and then
-# aborts a transient right at its stop time ("timestep too small" on a supply branch,
-# after every measured window): the job is then run again with the next padding, which
-# moves nothing inside the windows (the failing job's bounds came out identical).
+# aborts a transient ("Timestep too small" on the VSS source's branch), at its stop time
+# or in the middle, and then goes on: the measures that follow read a cut waveform (a
+# window's integral stops at the abort, a bisection judges a missing value as a pass).
+# Any abort in a job's output fails that run, and the job runs again as ATTEMPTS say:
+# the cell's VSS on ground itself and VDD through SUPPLY_OHMS (no 0 V source whose
+# branch ngspice cannot solve; on decks that ran clean both ways the bounds came out
+# identical), then with longer paddings (they move nothing inside the windows). A job
+# that aborts in every attempt is an error.
 END_PADS = (10.0, 18.5, 27.3)
+SUPPLY_OHMS = 0.01
+ATTEMPTS = ((END_PADS[0], False), (END_PADS[0], True), (END_PADS[1], True), (END_PADS[2], True))
+ABORT = "Timestep too small"
 # Each input source drives its pin through 1 ohm: the extracted netlist couples the pins
 # to each other, and a loop of ideal sources and capacitors stalled ngspice at a PWL corner
 # ("timestep too small"). 1 ohm times a few fF is femtoseconds: no measurable delay.
@@ -445,6 +492,7 @@ class Point:
     step: float
     measures: list[str]            # ngspice control lines run after the tran
     bisection: Bisection | None = None
+    max_step: float | None = None  # tmax (None: the step; see STEP_OPTIONS)
 
 
 @dataclass
@@ -455,6 +503,8 @@ class Job:
     points: list[Point]
     analysis: str = "tran"         # or "op"
     params: dict[str, float] = field(default_factory=dict)   # defaults for .param
+    options: list[str] = field(default_factory=list)         # .option lines (STEP_OPTIONS)
+    alter: bool = False            # points move only sources and loads: altered in place, no reset
 
     @property
     def weight(self) -> float:
@@ -463,7 +513,14 @@ class Job:
         for point in self.points:
             runs = point.bisection.steps if point.bisection else 1
             length = (point.bisection.high - point.bisection.low + 2e-9) if point.bisection else point.stop
-            total += runs * (length / point.step if point.step else 1.0)
+            if not point.step:
+                steps = 1.0
+            elif point.max_step:
+                # under step control: the edges take a few hundred steps, the rest tmax each
+                steps = CONTROLLED_STEPS + length / point.max_step
+            else:
+                steps = length / point.step
+            total += runs * steps
         return total
 
 
@@ -497,14 +554,17 @@ def pulse_wave(rise: str, fall: str, ramp: str, high: bool = True) -> str:
     return f"pwl(0 {a} {{{rise}}} {a} {{{rise}+{ramp}}} {b} {{{fall}}} {b} {{{fall}+{ramp}}} {a})"
 
 
-def deck_text(setup: Setup, job: Job, looped: bool = True, pad: float = END_PADS[0]) -> str:
+def deck_text(setup: Setup, job: Job, looped: bool = True, pad: float = END_PADS[0],
+              grounded: bool = False) -> str:
     """A batch deck for a job. looped: alterparam/reset per point; else one point, .param
-    only. pad: time steps run past each judged stop (see END_PADS)."""
+    only. pad: time steps run past each judged stop; grounded: VSS on ground, VDD through
+    SUPPLY_OHMS (see END_PADS)."""
     defaults = dict(job.params)
     defaults.update(job.points[0].params)
     if not looped and len(job.points) != 1:
         raise ValueError("an unlooped deck holds exactly one point")
-    connection = " ".join(node(pin) for pin in setup.cell.pins)
+    vdd, vss = setup.cell.supplies
+    connection = " ".join("0" if grounded and pin == vss else node(pin) for pin in setup.cell.pins)
     lines = [
         f"* {setup.name} {setup.corner} {job.name}",
         ngspice.corner_header(setup.corner).rstrip(),
@@ -512,19 +572,22 @@ def deck_text(setup: Setup, job: Job, looped: bool = True, pad: float = END_PADS
     ]
     if defaults:
         lines.append(".param " + " ".join(f"{name}={_value(value)}" for name, value in defaults.items()))
-    vdd, vss = setup.cell.supplies
+    supplies = ([f"Vdd {node(vdd)}_source 0 {{vdd}}", f"Rvdd {node(vdd)}_source {node(vdd)} {_value(SUPPLY_OHMS)}"]
+                if grounded else [f"Vdd {node(vdd)} 0 {{vdd}}", f"Vss {node(vss)} 0 0"])
     lines += [
-        f"Vdd {node(vdd)} 0 {{vdd}}",
-        f"Vss {node(vss)} 0 0",
+        *supplies,
         f"X1 {connection} {setup.name}",
         *job.sources,
         f".nodeset v({node(setup.cell.output)})=0",
+        *job.options,
         ".control",
         "set numdgt=12",
     ]
     y = node(setup.cell.output)
     for point in job.points:
-        if looped:
+        if looped and job.alter:
+            lines += _alters(job.sources, point.params, setup.vdd)
+        elif looped:
             for name, value in point.params.items():
                 lines.append(f"alterparam {name}={_value(value)}")
             lines.append("reset")
@@ -533,8 +596,10 @@ def deck_text(setup: Setup, job: Job, looped: bool = True, pad: float = END_PADS
                 lines.append("op")
             else:
                 # a few steps past `stop`, so `find ... at=stop` has both neighbours
-                lines.append(f"tran {_value(point.step)} {_value(point.stop + pad * point.step)} 0 {_value(point.step)}")
-            lines += point.measures
+                lines.append(f"tran {_value(point.step)} {_value(point.stop + pad * point.step)} 0 "
+                             f"{_value(point.max_step or point.step)}")
+            # the measures are printed: drop the plot (a job's plots would pile up in memory)
+            lines += point.measures + ["destroy all"]
             continue
         b = point.bisection
         judge = (f"meas tran judged find v({y}) at=$&stop" if b.end
@@ -553,7 +618,7 @@ def deck_text(setup: Setup, job: Job, looped: bool = True, pad: float = END_PADS
             "  reset",
             # the stop time a few steps past the judged instant (`find at=stop` needs both neighbours)
             f"  let runstop = stop + {_value(pad * point.step)}",
-            f"  tran {_value(point.step)} $&runstop 0 {_value(point.step)}",
+            f"  tran {_value(point.step)} $&runstop 0 {_value(point.max_step or point.step)}",
             f"  {judge}",
             f"  if {passes}",
             "    let high = mid",
@@ -572,6 +637,44 @@ def deck_text(setup: Setup, job: Job, looped: bool = True, pad: float = END_PADS
     return "\n".join(lines) + "\n"
 
 
+_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def _evaluate(text: str, values: dict[str, float]) -> float:
+    """A {param} expression of a source line (names, numbers, + - * /)."""
+    def walk(n):
+        if isinstance(n, ast.Expression):
+            return walk(n.body)
+        if isinstance(n, ast.BinOp) and type(n.op) in _OPERATORS:
+            return _OPERATORS[type(n.op)](walk(n.left), walk(n.right))
+        if isinstance(n, ast.UnaryOp) and isinstance(n.op, ast.USub):
+            return -walk(n.operand)
+        if isinstance(n, ast.Constant):
+            return float(n.value)
+        if isinstance(n, ast.Name):
+            return values[n.id]
+        raise ValueError(f"cannot evaluate {text!r}")
+    return walk(ast.parse(text, mode="eval"))
+
+
+def _alters(sources: list[str], params: dict[str, float], vdd: float) -> list[str]:
+    """Control lines that set every source and load line using a parameter to its value
+    at `params` (alter in place: no reset, so no re-parsing of the deck per point)."""
+    values = dict(params, vdd=vdd)
+    out = []
+    for line in sources:
+        expressions = re.findall(r"\{([^}]*)\}", line)
+        if not any(set(re.findall(r"[a-z_]\w*", text, re.I)) & params.keys() for text in expressions):
+            continue
+        name, body = line.split()[0], line.split(None, 3)[3]
+        body = re.sub(r"\{([^}]*)\}", lambda m: _value(_evaluate(m.group(1), values)), body)
+        if body.lower().startswith("pwl("):
+            out.append(f"alter @{name}[pwl] = [ {body[4:-1]} ]")
+        else:
+            out.append(f"alter {name} = {body}")
+    return out
+
+
 def settle_time(load_pf: float, rising: bool) -> float:
     per_farad = SETTLE_RISE_PER_FARAD if rising else SETTLE_FALL_PER_FARAD
     return SETTLE_BASE + per_farad * load_pf * 1e-12
@@ -582,63 +685,60 @@ def _dc_sources(levels: dict[str, int]) -> list[str]:
 
 
 # --- CLK->Y: evaluate (rise) and precharge (fall) in one transient per point.
-def clock_arc_job(setup: Setup, row: int) -> Job:
+def clock_arc_job(setup: Setup) -> Job:
     cell = setup.cell
-    slew = setup.slews[row]
-    ramp = setup.ramp(slew)
     clk, y = node(cell.clock), node(cell.output)
     vin, vout = setup.level("input_threshold_pct_rise"), setup.level("output_threshold_pct_rise")
     low, high = setup.level("slew_lower_threshold_pct_rise"), setup.level("slew_upper_threshold_pct_rise")
     vin_f, vout_f = setup.level("input_threshold_pct_fall"), setup.level("output_threshold_pct_fall")
     low_f, high_f = setup.level("slew_lower_threshold_pct_fall"), setup.level("slew_upper_threshold_pct_fall")
     points = []
-    for column, load in enumerate(setup.loads):
-        key = f"{row}_{column}"
-        rise_at = START
-        fall_at = rise_at + ramp + settle_time(load, rising=True)
-        stop = fall_at + ramp + settle_time(load, rising=False)
-        points.append(Point(key, {"ramp": ramp, "cload": load * 1e-12, "t_rise": rise_at, "t_fall": fall_at},
-                            stop, time_step(slew), [
-            f"meas tran cr_{key} trig v({clk}) val={_value(vin)} rise=1 targ v({y}) val={_value(vout)} rise=1",
-            f"meas tran tr_{key} trig v({y}) val={_value(low)} rise=1 targ v({y}) val={_value(high)} rise=1",
-            f"meas tran cf_{key} trig v({clk}) val={_value(vin_f)} fall=1 targ v({y}) val={_value(vout_f)} fall=1",
-            f"meas tran tf_{key} trig v({y}) val={_value(high_f)} fall=1 targ v({y}) val={_value(low_f)} fall=1",
-            f"meas tran qr_{key} integ i(vdd) from={_value(rise_at)} to={_value(fall_at)}",
-            f"meas tran qf_{key} integ i(vdd) from={_value(fall_at)} to={_value(stop)}",
-            f"meas tran yhigh_{key} find v({y}) at={_value(fall_at)}",
-            f"meas tran ylow_{key} find v({y}) at={_value(stop)}",
-        ]))
+    for row, slew in enumerate(setup.slews):
+        ramp = setup.ramp(slew)
+        for column, load in enumerate(setup.loads):
+            key = f"{row}_{column}"
+            rise_at = START
+            fall_at = rise_at + ramp + settle_time(load, rising=True)
+            stop = fall_at + ramp + settle_time(load, rising=False)
+            points.append(Point(key, {"ramp": ramp, "cload": load * 1e-12, "t_rise": rise_at, "t_fall": fall_at},
+                                stop, time_step(slew), [
+                f"meas tran cr_{key} trig v({clk}) val={_value(vin)} rise=1 targ v({y}) val={_value(vout)} rise=1",
+                f"meas tran tr_{key} trig v({y}) val={_value(low)} rise=1 targ v({y}) val={_value(high)} rise=1",
+                f"meas tran cf_{key} trig v({clk}) val={_value(vin_f)} fall=1 targ v({y}) val={_value(vout_f)} fall=1",
+                f"meas tran tf_{key} trig v({y}) val={_value(high_f)} fall=1 targ v({y}) val={_value(low_f)} fall=1",
+                f"meas tran qr_{key} integ i(vdd) from={_value(rise_at)} to={_value(fall_at)}",
+                f"meas tran qf_{key} integ i(vdd) from={_value(fall_at)} to={_value(stop)}",
+                f"meas tran yhigh_{key} find v({y}) at={_value(fall_at)}",
+                f"meas tran ylow_{key} find v({y}) at={_value(stop)}",
+            ], max_step=CONTROLLED_TMAX))
     sources = _dc_sources(evaluation_levels(cell)) + drive(cell.clock, pulse_wave("t_rise", "t_fall", "ramp")) + [
         f"Cload {y} 0 {{cload}}"]
-    return Job(f"clk_row{row}", "arc", sources, points)
+    return Job("clk_arc", "arc", sources, points, options=list(STEP_OPTIONS), alter=True)
 
 
-# --- data->Y combinational_rise, the other data pins at sensitizing(pin).
-def data_arc_job(setup: Setup, pin: str, row: int) -> Job:
+def data_arc_job(setup: Setup, pin: str) -> Job:
     cell = setup.cell
-    slew = setup.slews[row]
-    ramp = setup.ramp(slew)
-    clock_ramp = setup.ramp(setup.slews[0])
     vin, vout = setup.level("input_threshold_pct_rise"), setup.level("output_threshold_pct_rise")
     low, high = setup.level("slew_lower_threshold_pct_rise"), setup.level("slew_upper_threshold_pct_rise")
     n, y = node(pin), node(cell.output)
     points = []
-    for column, load in enumerate(setup.loads):
-        key = f"{row}_{column}"
-        data_at = START + clock_ramp + CLOCK_SETTLE
-        stop = data_at + ramp + settle_time(load, rising=True)
-        points.append(Point(key, {"ramp": ramp, "cload": load * 1e-12, "t_data": data_at},
-                            stop, time_step(slew), [
-            f"meas tran cr_{key} trig v({n}) val={_value(vin)} rise=1 targ v({y}) val={_value(vout)} rise=1",
-            f"meas tran tr_{key} trig v({y}) val={_value(low)} rise=1 targ v({y}) val={_value(high)} rise=1",
-            f"meas tran qr_{key} integ i(vdd) from={_value(data_at)} to={_value(stop)}",
-            f"meas tran ybefore_{key} find v({y}) at={_value(data_at)}",
-            f"meas tran yhigh_{key} find v({y}) at={_value(stop)}",
-        ]))
+    for row, slew in enumerate(setup.slews):
+        ramp = setup.ramp(slew)
+        for column, load in enumerate(setup.loads):
+            key = f"{row}_{column}"
+            data_at = START
+            stop = data_at + ramp + settle_time(load, rising=True)
+            points.append(Point(key, {"ramp": ramp, "cload": load * 1e-12, "t_data": data_at},
+                                stop, time_step(slew), [
+                f"meas tran cr_{key} trig v({n}) val={_value(vin)} rise=1 targ v({y}) val={_value(vout)} rise=1",
+                f"meas tran tr_{key} trig v({y}) val={_value(low)} rise=1 targ v({y}) val={_value(high)} rise=1",
+                f"meas tran qr_{key} integ i(vdd) from={_value(data_at)} to={_value(stop)}",
+                f"meas tran ybefore_{key} find v({y}) at={_value(data_at)}",
+                f"meas tran yhigh_{key} find v({y}) at={_value(stop)}",
+            ], max_step=CONTROLLED_TMAX))
     sources = (_dc_sources(cell.sensitizing(pin)) + drive(pin, ramp_wave("t_data", "ramp", rising=True))
-               + drive(cell.clock, f"pwl(0 0 {_value(START)} 0 {_value(START + clock_ramp)} {{vdd}})")
-               + [f"Cload {y} 0 {{cload}}"])
-    return Job(f"data_{pin.lower()}_row{row}", "arc", sources, points)
+               + drive(cell.clock, "{vdd}") + [f"Cload {y} 0 {{cload}}"])
+    return Job(f"data_{pin.lower()}_arc", "arc", sources, points, options=list(STEP_OPTIONS), alter=True)
 
 
 # --- pin capacitance (every state of the other inputs) and CLK energy while Y stays 0.
@@ -767,7 +867,7 @@ def check_job(setup: Setup, pin: str, kind: str, row: int) -> Job:
         else:
             search = Bisection(-window, window, timing, GLITCH_FRACTION * setup.vdd, above=False)
         params = {"ramp_c": ramp_c, "ramp_r": ramp_r, "t_clk": START + window, "off": 0.0}
-        points.append(Point(key, params, 0.0, step, [], search))
+        points.append(Point(key, params, 0.0, step, [], search, max_step=CONTROLLED_TMAX))
     if kind in ("setup_r", "hold_r"):
         # precharged (CLK = 0, Y = 0 at t = 0); the input falls 1 -> 0 at tclk - off (setup)
         # or tclk + off (hold), CLK rises at tclk
@@ -782,7 +882,7 @@ def check_job(setup: Setup, pin: str, kind: str, row: int) -> Job:
         sources = drive(pin, f"pwl(0 0 {{t_clk{sign}off-ramp_c/2}} 0 {{t_clk{sign}off+ramp_c/2}} {{vdd}})")
         sources += drive(clk, "pwl(0 {vdd} {t_clk-ramp_r/2} {vdd} {t_clk+ramp_r/2} 0)")
     sources += _dc_sources(cell.sensitizing(pin)) + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"]
-    return Job(f"{kind}_{n[2:]}_row{row}", "check", sources, points)
+    return Job(f"{kind}_{n[2:]}_row{row}", "check", sources, points, options=list(STEP_OPTIONS))
 
 
 def mpw_high_job(setup: Setup) -> Job:
@@ -798,10 +898,11 @@ def mpw_high_job(setup: Setup) -> Job:
         search = Bisection(ramp, ramp + settle_time(load, rising=True), timing,
                            SWING_FRACTION * setup.vdd, above=True, may_pass_low=True)
         points.append(Point(str(column), {"ramp_r": ramp, "t_clk": START + ramp / 2, "off": 2 * ramp},
-                            0.0, CHECK_STEP, [], search))
+                            0.0, CHECK_STEP, [], search, max_step=CONTROLLED_TMAX))
     sources = _dc_sources(evaluation_levels(cell)) + drive(
         cell.clock, "pwl(0 0 {t_clk-ramp_r/2} 0 {t_clk+ramp_r/2} {vdd} {t_clk+off-ramp_r/2} {vdd} {t_clk+off+ramp_r/2} 0)")
-    return Job("mpw_high", "mpw", sources + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"], points)
+    return Job("mpw_high", "mpw", sources + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"], points,
+               options=list(STEP_OPTIONS))
 
 
 def mpw_low_job(setup: Setup, state_number: int) -> Job:
@@ -825,7 +926,8 @@ def mpw_low_job(setup: Setup, state_number: int) -> Job:
                            above=False, end=True, may_pass_low=True)
         params = {"ramp_r": ramp, "t_clk": t_clk, "off": 2 * ramp}
         params.update({f"l_{pin.lower()}": level * setup.vdd for pin, level in state.items()})
-        points.append(Point(f"{state_number}_{column}", params, 0.0, CHECK_STEP, [], search))
+        points.append(Point(f"{state_number}_{column}", params, 0.0, CHECK_STEP, [], search,
+                            max_step=CONTROLLED_TMAX))
     sources = []
     for pin in cell.data_pins:
         # from its evaluation level to the state's level (a param) at START
@@ -833,9 +935,20 @@ def mpw_low_job(setup: Setup, state_number: int) -> Job:
                               f"{{{_value(START)}+ramp_r}} {{l_{pin.lower()}}})")
     sources += drive(cell.clock, "pwl(0 {vdd} {t_clk-ramp_r/2} {vdd} {t_clk+ramp_r/2} 0 "
                                  "{t_clk+off-ramp_r/2} 0 {t_clk+off+ramp_r/2} {vdd})")
-    job = Job(f"mpw_low{state_number}", "mpw", sources + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"], points)
+    job = Job(f"mpw_low{state_number}", "mpw", sources + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"], points,
+              options=list(STEP_OPTIONS))
     job.params = {f"l_{pin.lower()}": 0.0 for pin in cell.data_pins}
     return job
+
+
+def arc_jobs(setup: Setup, pin: str) -> list[Job]:
+    """The jobs of the 7x7 tables of the arc from `pin` (CLK: rising_edge and falling_edge)."""
+    return [clock_arc_job(setup)] if pin == setup.cell.clock else [data_arc_job(setup, pin)]
+
+
+def check_jobs(setup: Setup, pin: str, kind: str) -> list[Job]:
+    """The jobs (rows) of one 4x4 check table of a data pin."""
+    return [check_job(setup, pin, kind, row) for row in range(len(setup.check_slews))]
 
 
 def all_jobs(setup: Setup) -> list[Job]:
@@ -844,14 +957,11 @@ def all_jobs(setup: Setup) -> list[Job]:
     jobs: list[Job] = []
     for kind in CHECK_KINDS:
         for pin in cell.data_pins:
-            for row in range(len(setup.check_slews)):
-                jobs.append(check_job(setup, pin, kind, row))
+            jobs += check_jobs(setup, pin, kind)
     jobs.append(mpw_high_job(setup))
     jobs += [mpw_low_job(setup, number) for number in range(len(quiet_states(cell)))]
-    for row in range(len(setup.slews)):
-        jobs.append(clock_arc_job(setup, row))
-        for pin in cell.data_pins:
-            jobs.append(data_arc_job(setup, pin, row))
+    for pin in (cell.clock, *cell.data_pins):
+        jobs += arc_jobs(setup, pin)
     for pin in cell.inputs:
         jobs.append(cap_job(setup, pin))
     jobs.append(clock_power_job(setup))
@@ -876,15 +986,21 @@ def run_job(setup: Setup, job: Job, run_root: Path, looped: bool = True, reuse: 
         saved = json.loads(kept.read_text())
         if saved.get("digest") == digest:
             return saved["results"]
-    for attempt, pad in enumerate(END_PADS):
+    out = folder / f"{job.name}.out"
+    for attempt, (pad, grounded) in enumerate(ATTEMPTS):
         try:
-            results = ngspice.run(deck_text(setup, job, looped, pad), folder, job.name)
-            break
+            results = ngspice.run(deck_text(setup, job, looped, pad, grounded), folder, job.name)
         except RuntimeError:
-            out = folder / f"{job.name}.out"
-            if attempt + 1 == len(END_PADS) or "Timestep too small" not in (out.read_text() if out.is_file() else ""):
+            if ABORT not in (out.read_text() if out.is_file() else ""):
                 raise
-    write_text_atomic(kept, json.dumps({"digest": digest, "pad": pad, "results": results}, sort_keys=True))
+        else:
+            if ABORT not in out.read_text():
+                break
+        if attempt + 1 == len(ATTEMPTS):
+            raise CharacterizationError(f"{setup.name} {setup.corner} {job.name}: ngspice aborted a transient "
+                                        f"({ABORT!r}) in every attempt: see {out}")
+    write_text_atomic(kept, json.dumps({"digest": digest, "pad": pad, "grounded": grounded, "results": results},
+                                       sort_keys=True))
     return results
 
 
@@ -996,7 +1112,7 @@ def arc_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, list[li
     v2 = setup.vdd ** 2
     clk = cell.clock
     for row in range(rows):
-        job = f"clk_row{row}"
+        job = "clk_arc"
         for column, load in enumerate(setup.loads):
             key = f"{row}_{column}"
             g = lambda name: _get(results, job, f"{name}_{key}", run_root)
@@ -1010,7 +1126,7 @@ def arc_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, list[li
             table(f"{clk}.rise_power")[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
             table(f"{clk}.fall_power")[row][column] = (-g("qf") * setup.vdd) * 1e12
         for pin in cell.data_pins:
-            job = f"data_{pin.lower()}_row{row}"
+            job = f"data_{pin.lower()}_arc"
             for column, load in enumerate(setup.loads):
                 key = f"{row}_{column}"
                 g = lambda name: _get(results, job, f"{name}_{key}", run_root)
@@ -1020,9 +1136,14 @@ def arc_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, list[li
                 table(f"{pin}.rise_transition")[row][column] = g("tr") * 1e9
                 table(f"{pin}.rise_power")[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
     for name, values in tables.items():
-        if name.endswith(("cell_rise", "cell_fall", "transition")):
-            if any(value <= 0 for row in values for value in row):
-                raise CharacterizationError(f"{setup.name} {name}: a delay or transition is not positive: {values}")
+        if name.endswith("transition") and any(value <= 0 for row in values for value in row):
+            raise CharacterizationError(f"{setup.name} {name}: a transition is not positive: {values}")
+        # a delay may be negative: on a slow ramp the high-skew inverter can switch before
+        # the input's 50% point (CLK->Y, fast corner, 2.5 ns, 1 fF: -60 ps), but Y never
+        # moves before the input starts to
+        if name.endswith(("cell_rise", "cell_fall")) and any(
+                value <= -setup.ramp(slew) * 1e9 / 2 for slew, row in zip(setup.slews, values) for value in row):
+            raise CharacterizationError(f"{setup.name} {name}: a delay before the input edge began: {values}")
     return tables
 
 

@@ -1,0 +1,626 @@
+"""Characterization speed: a benchmark (`make bench`), not a timed test.
+
+`python -m elkeep.characterization.charbench [bench]` characterizes, on the extracted
+netlist of every described cell (elkeep.cells.descriptions(), built and extracted as
+`make` does) at every corner of tech.CORNERS, full tables with the characterizer's own
+jobs (liberty_char's job builders and run_job, nothing of its own):
+
+- 7x7 delay tables: the CLK->Y arc (its transients give the rising_edge cell_rise and the
+  falling_edge cell_fall tables with their transitions and energies) and the data arc of
+  one seeded pin (cell_rise, rise_transition, rise_power);
+- 4x4 constraint tables: one seeded check kind (setup_rising, hold_rising, setup_falling,
+  hold_falling) of the same pin, the kinds dealt in turn over the cells and corners.
+
+Each job runs alone on one core (the process pinned; one ngspice at a time), so its
+seconds are per core. The same jobs run again with every transient at a fixed time step
+10x finer than the characterizer's former one (tmax = min(slew / 500, 0.2 ps); checks
+CHECK_STEP / 10) and no step-control options: the reference, kept under
+<run-dir>/reference and reused while its decks stay the same (the first run costs about an
+hour on two cores). It prints seconds per 7x7 delay table per core (a CLK->Y job counts as
+its two delay tables), seconds per 4x4 constraint table per core, the largest differences
+from the reference (which table and point) and PASS or MISS against the target:
+
+- at most TARGET_SECONDS (5 s) per 7x7 delay table per core;
+- every delay and transition within 1% or 0.5 ps of the reference, whichever is larger
+  (DELAY);
+- every constraint within 1% or 0.5 ps plus one bisection bracket (CONSTRAINT: both runs
+  report the passing end of their last bracket, at most liberty_char.RESOLUTION wide, so
+  two equal boundaries can come out one bracket apart);
+- every arc energy within ENERGY of the reference (printed, not part of the target).
+
+`python -m elkeep.characterization.charbench project [junit.xml ...]` reads the JUnit
+files `make test` writes (build/test-results/<stage>.xml), gives each test's seconds to
+the described cell and the corner its id is parametrized by (the rest is fixed cost) and
+prints the measured CI seconds per stage, per cell and cell-corner, and a projection for
+the library with flops and a datapath column added (see `project`).
+"""
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import math
+import os
+import random
+import re
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from elkeep import tech
+from elkeep.characterization import liberty_char
+from elkeep.views import liberty
+
+REPO = liberty_char.REPO
+SEED = 34
+REFERENCE_FACTOR = 10         # the reference's time step: this much finer
+REFERENCE_CHUNK = 7           # points per reference job (they run in parallel)
+TARGET_SECONDS = 5.0          # per 7x7 delay table per core
+CI_BUDGET = 3600.0            # s: .ci/run on 2 cores
+
+
+@dataclass(frozen=True)
+class Criterion:
+    """|candidate - reference| <= max(relative * |reference|, absolute) + allowance."""
+    relative: float
+    absolute: float           # in the table's unit (ns, pJ)
+    allowance: float = 0.0
+
+    def limit(self, reference: float) -> float:
+        return max(self.relative * abs(reference), self.absolute) + self.allowance
+
+
+DELAY = Criterion(0.01, 0.5e-3)
+CONSTRAINT = Criterion(0.01, 0.5e-3, liberty_char.RESOLUTION * 1e9)
+ENERGY = Criterion(0.01, 1e-4)
+
+
+@dataclass
+class Difference:
+    table: str
+    row: int
+    column: int
+    reference: float
+    candidate: float
+    limit: float
+
+    @property
+    def ratio(self) -> float:
+        """The difference over its limit: above 1 fails."""
+        if math.isnan(self.candidate) or math.isnan(self.reference):
+            return math.inf
+        return abs(self.candidate - self.reference) / self.limit
+
+    def text(self, unit: str = "ns", scale: float = 1e3, small: str = "ps") -> str:
+        d = self.candidate - self.reference
+        relative = abs(d) / abs(self.reference) * 100 if self.reference else math.inf
+        return (f"{self.table}[{self.row}][{self.column}]: {self.candidate:.6g} against {self.reference:.6g} {unit} "
+                f"({relative:.2f}%, {abs(d) * scale:.3g} {small}; {self.ratio:.2f} of its limit)")
+
+
+def differences(reference: dict[str, list[list[float]]], candidate: dict[str, list[list[float]]],
+                criterion: Criterion | dict[str, Criterion]) -> list[Difference]:
+    """Every point of the tables both hold (a NaN in the reference: not measured there),
+    the worst first. criterion: one for all, or per table name; a point the candidate
+    lacks counts as infinitely off."""
+    out = []
+    for name in sorted(reference.keys() & candidate.keys()):
+        rule = criterion[name] if isinstance(criterion, dict) else criterion
+        for row, values in enumerate(reference[name]):
+            for column, value in enumerate(values):
+                if math.isnan(value):
+                    continue
+                got = candidate[name][row][column]
+                out.append(Difference(name, row, column, value, got, rule.limit(value)))
+    return sorted(out, key=lambda d: -d.ratio)
+
+
+def within(found: list[Difference]) -> bool:
+    return all(d.ratio <= 1.0 for d in found)
+
+
+DELAY_KINDS = (".cell_rise", ".cell_fall")
+
+
+# ------------------------------------------------------------------------ the benchmark
+
+@dataclass
+class Bench:
+    """The tables benchmarked of one cell at one corner, their seconds and differences."""
+    setup: liberty_char.Setup
+    pin: str                       # the data pin of the data arc and the checks
+    check: str                     # the check kind (liberty_char.CHECK_KINDS)
+    seconds: dict[str, float] = field(default_factory=dict)    # job -> wall s on one core
+    cpu: dict[str, float] = field(default_factory=dict)        # job -> ngspice CPU s
+    found: dict[str, list[Difference]] = field(default_factory=dict)   # delay, energy, constraint
+    delay_tables: dict[str, int] = field(default_factory=dict)  # arc label -> 7x7 delay tables
+    committed: dict[str, list[Difference]] = field(default_factory=dict)   # against lib/ (printed)
+    committed_note: str = ""
+
+    def arcs(self) -> dict[str, list[liberty_char.Job]]:
+        cell = self.setup.cell
+        return {f"{pin}->{cell.output}": liberty_char.arc_jobs(self.setup, pin) for pin in (cell.clock, self.pin)}
+
+    def checks(self) -> dict[str, list[liberty_char.Job]]:
+        name = liberty_char.CHECK_KINDS[self.check][0]
+        return {f"{name} {self.pin}": liberty_char.check_jobs(self.setup, self.pin, self.check)}
+
+    def jobs(self) -> list[liberty_char.Job]:
+        return [job for group in (self.arcs(), self.checks()) for jobs in group.values() for job in jobs]
+
+
+def plan(setups: list[liberty_char.Setup]) -> list[Bench]:
+    """A seeded data pin per cell and corner; the check kinds dealt in turn."""
+    kinds = list(liberty_char.CHECK_KINDS)
+    out = []
+    for number, setup in enumerate(setups):
+        pin = random.Random(f"{SEED}/{setup.name}/{setup.corner}").choice(setup.cell.data_pins)
+        out.append(Bench(setup, pin, kinds[(number + SEED) % len(kinds)]))
+    return out
+
+
+def reference_jobs(job: liberty_char.Job) -> list[liberty_char.Job]:
+    """The job at a fixed step REFERENCE_FACTOR finer than its step (tmax = step) and
+    without its step-control options, in chunks of REFERENCE_CHUNK points (run side by side)."""
+    points = [dataclasses.replace(point, step=point.step / REFERENCE_FACTOR, max_step=None) for point in job.points]
+    return [dataclasses.replace(job, name=f"{job.name}_ref{first // REFERENCE_CHUNK}", options=[],
+                                points=points[first:first + REFERENCE_CHUNK])
+            for first in range(0, len(points), REFERENCE_CHUNK)]
+
+
+def _pinned(core: int):
+    """Run the block on one core (ngspice, a child, inherits it)."""
+    class Pin:
+        def __enter__(self):
+            self.before = os.sched_getaffinity(0)
+            os.sched_setaffinity(0, {core})
+
+        def __exit__(self, *exc):
+            os.sched_setaffinity(0, self.before)
+    return Pin()
+
+
+def run_timed(benches: list[Bench], run_root: Path, core: int, progress: bool = True) -> dict[int, dict]:
+    """Every job of every bench, one at a time on `core`; results per bench."""
+    results = {}
+    with _pinned(core):
+        for number, bench in enumerate(benches):
+            folder = run_root / "timed" / bench.setup.name / bench.setup.corner
+            results[number] = {}
+            for job in bench.jobs():
+                cpu0, wall0 = os.times(), time.monotonic()
+                results[number][job.name] = liberty_char.run_job(bench.setup, job, folder)
+                cpu1 = os.times()
+                bench.seconds[job.name] = time.monotonic() - wall0
+                bench.cpu[job.name] = (cpu1.children_user - cpu0.children_user
+                                       + cpu1.children_system - cpu0.children_system)
+                if progress:
+                    print(f"  {bench.setup.name} {bench.setup.corner}: {job.name} {bench.seconds[job.name]:.2f} s "
+                          f"on core {core}", flush=True)
+    return results
+
+
+def run_reference(benches: list[Bench], run_root: Path, jobs: int, progress: bool = True) -> dict[int, dict]:
+    """The reference of every job (kept under run_root/reference and reused while the
+    decks are the same), `jobs` ngspice processes side by side; results per bench, keyed
+    by the characterizer's job names."""
+    runs, owners = [], []
+    for number, bench in enumerate(benches):
+        folder = run_root / "reference" / bench.setup.name / bench.setup.corner
+        for job in bench.jobs():
+            runs.append((bench.setup, folder, reference_jobs(job)))
+            owners.append((number, job.name))
+    cost = liberty_char.Cost()
+    done = liberty_char.run_all(runs, jobs, progress=progress, cost=cost, reuse=True)
+    results: dict[int, dict] = {number: {} for number in range(len(benches))}
+    for (number, name), parts in zip(owners, done):
+        merged: dict[str, float] = {}
+        for part in parts.values():
+            merged.update(part)
+        results[number][name] = merged
+    return results
+
+
+def _split(tables: dict[str, list[list[float]]]) -> tuple[dict, dict]:
+    energy = {k: v for k, v in tables.items() if k.endswith("_power")}
+    return {k: v for k, v in tables.items() if k not in energy}, energy
+
+
+def compare(bench: Bench, timed: dict, reference: dict, run_root: Path) -> None:
+    """Fill bench.found (worst first per kind) and bench.delay_tables."""
+    setup, folder = bench.setup, run_root / "timed" / bench.setup.name / bench.setup.corner
+    ours = liberty_char.arc_tables(setup, timed, folder)
+    theirs = liberty_char.arc_tables(setup, reference, run_root / "reference" / setup.name / setup.corner)
+    delays, energies = _split(ours)
+    reference_delays, reference_energies = _split(theirs)
+    bench.found["delay"] = differences(reference_delays, delays, DELAY)
+    bench.found["energy"] = differences(reference_energies, energies, ENERGY)
+    bench.found["constraint"] = differences(
+        liberty_char.check_tables(setup, reference, run_root / "reference" / setup.name / setup.corner),
+        liberty_char.check_tables(setup, timed, folder), CONSTRAINT)
+    for label, jobs in bench.arcs().items():
+        names = {job.name for job in jobs}
+        alone = liberty_char.arc_tables(setup, {name: timed[name] for name in names}, folder)
+        bench.delay_tables[label] = sum(1 for name, values in alone.items() if name.endswith(DELAY_KINDS)
+                                        and all(math.isfinite(v) for row in values for v in row))
+
+
+def _kind(key: str) -> str | None:
+    """delay, energy or constraint for a key of liberty.figures (None: another figure)."""
+    if re.search(r"/(cell_rise|cell_fall|rise_transition|fall_transition)\(", key):
+        return "delay"
+    if re.search(r"/pin\([^)]*\)/internal_power\(related_pin=", key):
+        return "energy"
+    if "/timing(" in key and "_constraint(CONSTRAINT" in key:
+        return "constraint"
+    return None
+
+
+def against_committed(bench: Bench, timed: dict, run_root: Path) -> None:
+    """bench.committed: the timed tables against the committed Liberty of the corner (4
+    digits, written by the characterizer of its provenance), per kind; printed, not judged."""
+    setup = bench.setup
+    path = REPO / "lib" / f"{liberty_char.library_name(setup.corner)}.lib"
+    text = path.read_text() if path.is_file() else ""
+    if not re.search(rf"^\s*cell \({re.escape(setup.name)}\)", text, re.M):
+        bench.committed_note = f"{path.name}: no {setup.name}"
+        return
+    cell = liberty_char.build_cell(setup, timed, run_root / "timed" / setup.name / setup.corner, None)
+    ours = liberty.figures(liberty.parse(liberty.library_text(liberty_char.build_library(setup.corner, [cell]),
+                                                               partial=True)))
+    theirs = liberty.figures(liberty.parse(text))
+    for key, value in ours.items():
+        kind = _kind(key)
+        place = re.match(r"(.*)/values\[(\d+)\]\[(\d+)\]$", key)
+        if kind and place and key in theirs and math.isfinite(value):
+            table = re.sub(r"^library\([^)]*\)/cell\([^)]*\)/", "", place.group(1))
+            rule = ENERGY if kind == "energy" else CONSTRAINT if kind == "constraint" else DELAY
+            bench.committed.setdefault(kind, []).append(Difference(
+                table, int(place.group(2)), int(place.group(3)), theirs[key], value, rule.limit(theirs[key])))
+    for found in bench.committed.values():
+        found.sort(key=lambda d: -d.ratio)
+    recorded = liberty_char.recorded_provenance(text, setup.name)
+    same = recorded["netlist"] == setup.provenance["netlist"]
+    bench.committed_note = f"{path.name} ({'same' if same else 'another'} netlist)"
+
+
+def _worst(benches: list[Bench], kind: str) -> tuple[Bench | None, Difference | None]:
+    pairs = [(bench, bench.found[kind][0]) for bench in benches if bench.found.get(kind)]
+    return max(pairs, key=lambda pair: pair[1].ratio) if pairs else (None, None)
+
+
+def report(benches: list[Bench], core: int) -> tuple[str, bool]:
+    """The printed figures and whether the target is met."""
+    lines = [f"Characterization speed: each job alone on core {core} (seconds per core); reference: the "
+             f"same jobs at a {REFERENCE_FACTOR}x finer fixed time step"]
+    per_table, per_check = [], []
+    for bench in benches:
+        setup = bench.setup
+        lines.append(f"{setup.name} {setup.corner}:")
+        for label, jobs in bench.arcs().items():
+            seconds = sum(bench.seconds[job.name] for job in jobs)
+            cpu = sum(bench.cpu[job.name] for job in jobs)
+            count = bench.delay_tables[label]
+            per_table.append((seconds / count, f"{setup.name} {setup.corner} {label}"))
+            points = sum(len(job.points) for job in jobs)
+            lines.append(f"  {label:<18} {points} points in {len(jobs)} job(s): {seconds:6.2f} s ({cpu:.2f} s CPU), "
+                         f"{count} delay table(s): {seconds / count:.2f} s per 7x7 delay table")
+        for label, jobs in bench.checks().items():
+            seconds = sum(bench.seconds[job.name] for job in jobs)
+            per_check.append((seconds, f"{setup.name} {setup.corner} {label}"))
+            lines.append(f"  {label:<18} 4x4 in {len(jobs)} job(s): {seconds:6.2f} s per 4x4 constraint table")
+        for kind in ("delay", "energy", "constraint"):
+            if bench.found.get(kind):
+                unit = ("pJ", 1e3, "fJ") if kind == "energy" else ("ns", 1e3, "ps")
+                lines.append(f"  worst {kind:<10} {bench.found[kind][0].text(*unit)}")
+        if bench.committed_note:
+            lines.append(f"  against the committed {bench.committed_note}, printed only:")
+            for kind, found in bench.committed.items():
+                unit = ("pJ", 1e3, "fJ") if kind == "energy" else ("ns", 1e3, "ps")
+                lines.append(f"    {kind:<10} {found[0].text(*unit)}")
+    mean = lambda pairs: sum(p[0] for p in pairs) / len(pairs)
+    speed_ok = max(per_table)[0] <= TARGET_SECONDS
+    lines.append(f"Summary over {len(benches)} cell-corners:")
+    lines.append(f"  s per 7x7 delay table per core: mean {mean(per_table):.2f}, max {max(per_table)[0]:.2f} "
+                 f"({max(per_table)[1]}); target <= {TARGET_SECONDS:g} s: {'PASS' if speed_ok else 'MISS'}")
+    if per_check:
+        lines.append(f"  s per 4x4 constraint table per core: mean {mean(per_check):.2f}, max {max(per_check)[0]:.2f} "
+                     f"({max(per_check)[1]})")
+    ok = speed_ok
+    for kind, criterion, judged in (("delay", DELAY, True), ("constraint", CONSTRAINT, True), ("energy", ENERGY, False)):
+        bench, worst = _worst(benches, kind)
+        if worst is None:
+            continue
+        unit = ("pJ", 1e3, "fJ") if kind == "energy" else ("ns", 1e3, "ps")
+        passed = within([d for b in benches for d in b.found.get(kind, [])])
+        if judged:
+            ok = ok and passed
+        lines.append(f"  largest {kind} difference: {bench.setup.name} {bench.setup.corner} {worst.text(*unit)}: "
+                     f"{'PASS' if passed else 'MISS'} ({describe(criterion, unit)}"
+                     f"{'' if judged else '; printed, not judged'})")
+    lines.append(f"RESULT: {'PASS' if ok else 'MISS'} (<= {TARGET_SECONDS:g} s per 7x7 delay table per core, every delay "
+                 "and transition within 1% or 0.5 ps of the reference, every constraint within 1% or 0.5 ps plus "
+                 "one bisection bracket)")
+    return "\n".join(lines), ok
+
+
+def describe(criterion: Criterion, unit: tuple[str, float, str]) -> str:
+    text = f"within {criterion.relative * 100:g}% or {criterion.absolute * unit[1]:g} {unit[2]}"
+    if criterion.allowance:
+        text += f" + {criterion.allowance * unit[1]:g} {unit[2]}"
+    return text
+
+
+def bench(names: list[str], corners: list[str], run_root: Path, core: int, jobs: int) -> tuple[list[Bench], str, bool]:
+    setups = []
+    for name in names:
+        item = liberty_char.sign_off_input(name, run_root)
+        for corner in corners:
+            setups.append(liberty_char.load_setup(item.netlist, item.cell, corner))
+    benches = plan(setups)
+    print(f"reference ({jobs} ngspice processes; reused while the decks are the same):", flush=True)
+    reference = run_reference(benches, run_root, jobs)
+    print(f"timed (one job at a time on core {core}):", flush=True)
+    timed = run_timed(benches, run_root, core)
+    for number, bench_ in enumerate(benches):
+        compare(bench_, timed[number], reference[number], run_root)
+        against_committed(bench_, timed[number], run_root)
+    text, ok = report(benches, core)
+    return benches, text, ok
+
+
+# ------------------------------------------------------------------------ CI projection
+
+FLOP_REFERENCE = "sg13g2_dfrbp_1"   # the kit flop whose Liberty table count stands for a flop's
+FLOPS = 4                           # flops the projection adds
+COLUMN_BITS = 8                     # bits of the datapath column it adds
+
+
+@dataclass
+class Case:
+    """One test of a JUnit file: its stage (the file's name), id and seconds."""
+    stage: str
+    name: str
+    seconds: float
+
+
+def read_junit(paths: list[Path]) -> tuple[dict[str, float], list[Case]]:
+    """Stage seconds (each file's test suites' time) and every test case of JUnit files
+    as pytest writes them (--junitxml); the stage is the file's stem."""
+    stages: dict[str, float] = {}
+    cases = []
+    for path in paths:
+        path = Path(path)
+        try:
+            root = ElementTree.parse(path).getroot()
+        except (OSError, ElementTree.ParseError) as error:
+            raise ValueError(f"{path}: not a readable JUnit XML file ({error})") from None
+        suites = [root] if root.tag == "testsuite" else root.findall("testsuite")
+        if root.tag not in ("testsuite", "testsuites"):
+            raise ValueError(f"{path}: root element <{root.tag}>, not <testsuites> or <testsuite>")
+        stage = path.stem
+        stages[stage] = stages.get(stage, 0.0) + sum(float(suite.get("time") or 0.0) for suite in suites)
+        for suite in suites:
+            for case in suite.iter("testcase"):
+                name = f"{case.get('classname', '')}::{case.get('name', '')}"
+                cases.append(Case(stage, name, float(case.get("time") or 0.0)))
+    return stages, cases
+
+
+def parameters(name: str, cells: list[str], corners: list[str]) -> tuple[list[str], list[str]]:
+    """The described cells and the corners a test id is parametrized by: whole words of
+    its [...] part ('test_x[ek_a-typ]' -> ['ek_a'], ['typ'])."""
+    match = re.search(r"\[(.*)\]$", name)
+    words = set(re.split(r"[^\w.]+", match.group(1))) if match else set()
+    return [c for c in cells if c in words], [c for c in corners if c in words]
+
+
+@dataclass
+class Costs:
+    """Measured CI seconds, attributed."""
+    stages: dict[str, float]
+    fixed: float = 0.0                                    # no cell, no corner (and suite overhead)
+    corner: dict[str, float] = field(default_factory=dict)             # a corner, no cell
+    cell: dict[str, float] = field(default_factory=dict)               # a cell, no corner
+    cell_corner: dict[tuple[str, str], float] = field(default_factory=dict)
+
+    @property
+    def total(self) -> float:
+        return sum(self.stages.values())
+
+    def of_cell(self, name: str) -> float:
+        return self.cell.get(name, 0.0) + sum(v for (c, _), v in self.cell_corner.items() if c == name)
+
+
+def attribute(stages: dict[str, float], cases: list[Case], cells: list[str], corners: list[str]) -> Costs:
+    """Each test's seconds to the cells and corners its id names (shared equally when it
+    names several); the rest, and each stage's time outside its tests (collection,
+    session fixtures), to fixed cost."""
+    costs = Costs(dict(stages))
+    costs.fixed = sum(stages.values()) - sum(case.seconds for case in cases)
+    for case in cases:
+        named_cells, named_corners = parameters(case.name, cells, corners)
+        share = case.seconds / (max(len(named_cells), 1) * max(len(named_corners), 1))
+        for cell in named_cells or [None]:
+            for corner in named_corners or [None]:
+                if cell and corner:
+                    costs.cell_corner[(cell, corner)] = costs.cell_corner.get((cell, corner), 0.0) + share
+                elif cell:
+                    costs.cell[cell] = costs.cell.get(cell, 0.0) + share
+                elif corner:
+                    costs.corner[corner] = costs.corner.get(corner, 0.0) + share
+                else:
+                    costs.fixed += share
+    return costs
+
+
+def table_count(text: str, cell: str) -> int:
+    """Lookup tables (groups with `values`) of a cell in a Liberty text."""
+    def count(group: liberty.Group) -> int:
+        return int("values" in group.complex) + sum(count(child) for child in group.groups)
+    return count(liberty.parse(liberty.excerpt(text, cell)))
+
+
+@dataclass
+class Projection:
+    costs: Costs
+    corners: list[str]                 # the corners projected (tech.CORNERS)
+    measured_corners: list[str]
+    cells: list[str]
+    domino_tables: dict[str, int]
+    flop_tables: int
+    flops: int = FLOPS
+    column_bits: int = COLUMN_BITS
+    extra: float = 0.0                 # CI seconds outside the JUnit stages (set-up)
+
+    @property
+    def corner_scale(self) -> float:
+        """Corner-parametrized seconds scale by projected / measured corners."""
+        return len(self.corners) / len(self.measured_corners) if self.measured_corners else 1.0
+
+    def cell_cost(self, name: str) -> float:
+        corners = sum(v for (c, _), v in self.costs.cell_corner.items() if c == name)
+        return self.costs.cell.get(name, 0.0) + corners * self.corner_scale
+
+    @property
+    def domino(self) -> float:
+        """A domino cell's projected cost: the mean over the described cells."""
+        return sum(self.cell_cost(c) for c in self.cells) / len(self.cells)
+
+    @property
+    def domino_table_mean(self) -> float:
+        return sum(self.domino_tables.values()) / len(self.domino_tables)
+
+    @property
+    def flop(self) -> float:
+        return self.flop_tables / self.domino_table_mean * self.domino
+
+    @property
+    def column(self) -> float:
+        return self.column_bits * self.domino
+
+    @property
+    def fixed(self) -> float:
+        return self.costs.fixed + self.extra + sum(self.costs.corner.values()) * self.corner_scale
+
+    @property
+    def total(self) -> float:
+        return self.fixed + sum(self.cell_cost(c) for c in self.cells) + self.flops * self.flop + self.column
+
+    def text(self) -> str:
+        c = self.costs
+        lines = ["CI as measured (JUnit, wall seconds of the run):"]
+        lines += [f"  stage {stage}: {seconds:.0f} s" for stage, seconds in c.stages.items()]
+        if self.extra:
+            lines.append(f"  outside the stages (set-up): {self.extra:.0f} s")
+        lines.append(f"  all: {c.total + self.extra:.0f} s ({(c.total + self.extra) / 60:.1f} min)")
+        lines.append(f"  fixed (no cell in the test id): {c.fixed + self.extra:.0f} s" + "".join(
+            f"; {corner} (no cell) {seconds:.0f} s" for corner, seconds in sorted(c.corner.items())))
+        for name in self.cells:
+            parts = [f"{corner} {c.cell_corner[(name, corner)]:.0f} s" for corner in self.measured_corners
+                     if (name, corner) in c.cell_corner]
+            lines.append(f"  {name}: {c.of_cell(name):.0f} s (no corner {c.cell.get(name, 0.0):.0f} s"
+                         + "".join(f", {p}" for p in parts) + ")")
+        lines.append(f"Projection: {len(self.corners)} corners ({', '.join(self.corners)}), the {len(self.cells)} "
+                     f"described cells, {self.flops} flops and one {self.column_bits}-bit column:")
+        lines.append(f"  corners: seconds parametrized by a corner x {len(self.corners)}/{len(self.measured_corners) or 1}"
+                     f" (measured {', '.join(self.measured_corners) or 'none'})")
+        lines.append(f"  a domino cell: {self.domino:.0f} s (the mean of "
+                     + ", ".join(f"{n} {self.cell_cost(n):.0f} s" for n in self.cells) + ")")
+        lines.append(f"  a flop: {self.flop:.0f} s = {FLOP_REFERENCE}'s {self.flop_tables} Liberty tables (kit, typ) / "
+                     f"a domino cell's {self.domino_table_mean:.0f} (" + ", ".join(
+                         f"{n} {k}" for n, k in self.domino_tables.items()) + f") x a domino cell's {self.domino:.0f} s")
+        lines.append(f"  a column: {self.column:.0f} s = {self.column_bits} bit slices x a domino cell's {self.domino:.0f} s")
+        lines.append(f"  projected CI: fixed {self.fixed:.0f} + cells {sum(self.cell_cost(n) for n in self.cells):.0f} "
+                     f"+ flops {self.flops * self.flop:.0f} + column {self.column:.0f} = {self.total:.0f} s "
+                     f"({self.total / 60:.1f} min) of {CI_BUDGET / 60:.0f} min on 2 cores: "
+                     + ("fits" if self.total <= CI_BUDGET else f"OVER by {(self.total - CI_BUDGET) / 60:.1f} min"))
+        return "\n".join(lines)
+
+
+def project(paths: list[Path], extra: float = 0.0, domino_lib: Path | None = None) -> Projection:
+    """The projection from JUnit files; domino table counts from our typ Liberty (default
+    lib/), the flop's from the kit's typ Liberty."""
+    from elkeep.cells import descriptions
+    if not paths:
+        raise ValueError("no JUnit files (make test writes build/test-results/<stage>.xml)")
+    cells, corners = list(descriptions()), list(tech.CORNERS)
+    stages, cases = read_junit(paths)
+    costs = attribute(stages, cases, cells, corners)
+    measured = [corner for corner in corners if any(k[1] == corner for k in costs.cell_corner) or corner in costs.corner]
+    ours = Path(domino_lib) if domino_lib else REPO / "lib" / f"{liberty_char.library_name('typ')}.lib"
+    text = ours.read_text()
+    domino_tables = {name: table_count(text, name) for name in cells
+                     if re.search(rf"^\s*cell \({re.escape(name)}\)", text, re.M)}
+    if not domino_tables:
+        raise ValueError(f"{ours} holds none of the described cells {cells}")
+    flop_tables = table_count(tech.kit_liberty("typ").read_text(), FLOP_REFERENCE)
+    return Projection(costs, corners, measured, cells, domino_tables, flop_tables, extra=extra)
+
+
+# ------------------------------------------------------------------------ CLI
+
+RESULTS = REPO / "build" / "test-results"
+
+
+def main_project(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(prog="python -m elkeep.characterization.charbench project",
+                                     description="CI seconds per stage, cell and corner from JUnit files, and the "
+                                                 "projection with flops and a column added.")
+    parser.add_argument("junit", nargs="*", type=Path, help=f"JUnit files (default {RESULTS}/*.xml)")
+    parser.add_argument("--ci-seconds", type=float,
+                        help="the whole CI's wall seconds (what lies outside the stages counts as fixed)")
+    parser.add_argument("--lib", type=Path, help="our typ Liberty for the cells' table counts (default lib/)")
+    args = parser.parse_args(argv)
+    paths = args.junit or sorted(RESULTS.glob("*.xml"))
+    if not paths:
+        parser.error(f"no JUnit files given and none in {RESULTS} (make test writes them)")
+    missing = [str(p) for p in paths if not Path(p).is_file()]
+    if missing:
+        parser.error(f"no such JUnit file(s): {', '.join(missing)}")
+    try:
+        projection = project(paths, domino_lib=args.lib)
+    except ValueError as error:
+        parser.error(str(error))
+    if args.ci_seconds is not None:
+        projection.extra = max(0.0, args.ci_seconds - projection.costs.total)
+    print(projection.text())
+    return 0
+
+
+def main(argv: list[str]) -> int:
+    if argv[:1] == ["project"]:
+        return main_project(argv[1:])
+    if argv[:1] == ["bench"]:
+        argv = argv[1:]
+    parser = argparse.ArgumentParser(prog="python -m elkeep.characterization.charbench [bench]",
+                                     description=__doc__.split("\n\n")[0])
+    parser.add_argument("--cell", action="append", help="repeat; default every described cell")
+    parser.add_argument("--corner", action="append", help="repeat; default every corner of tech.CORNERS")
+    parser.add_argument("--run-dir", type=Path, default=REPO / "build" / "bench")
+    parser.add_argument("--core", type=int, help="the core of the timed runs (default: the first this process may use)")
+    parser.add_argument("--jobs", type=int, help="reference processes (default: the cores this process may use)")
+    args = parser.parse_args(argv)
+    from elkeep.cells import descriptions
+    cores = sorted(os.sched_getaffinity(0))
+    names = list(dict.fromkeys(args.cell or descriptions()))
+    corners = list(dict.fromkeys(args.corner or tech.CORNERS))
+    unknown = [c for c in corners if c not in tech.CORNERS]
+    if unknown:
+        parser.error(f"unknown corner(s) {unknown}; known: {sorted(tech.CORNERS)}")
+    core = cores[0] if args.core is None else args.core
+    if core not in cores:
+        parser.error(f"--core {core} is not among the cores this process may use {cores}")
+    _, text, ok = bench(names, corners, args.run_dir, core, args.jobs or len(cores))
+    print(text)
+    results = sorted(RESULTS.glob("*.xml"))
+    if results:
+        print(project(results).text())
+    else:
+        print(f"(no {RESULTS}/*.xml: run make test for the CI projection)")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -3,17 +3,37 @@
 Layout kit for domino datapaths on the IHP SG13G2 130 nm open PDK: our own PCells
 (straight-gate MOS stacks of `sg13_lv_nmos` / `sg13_lv_pmos`, precharge and keeper
 devices, a high-skew output inverter), cells drawn from them with `klayout.db`, and
-every view a block needs: GDS, LEF, Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C),
-Verilog with delays from the Liberty, hand-written SPICE schematics and short reports.
+every view a block needs: GDS, LEF, Liberty (the kit's three corners: typ 1.20 V 25 C,
+slow 1.08 V 125 C, fast 1.32 V -40 C), Verilog with delays from the Liberty,
+hand-written SPICE schematics and short reports.
 
 ## Two commands
 
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`) and the tools on PATH
 (KLayout, Magic, ngspice, OpenROAD-flow-scripts at `$FLOW_HOME`, OpenSTA, Icarus):
 
-    make          # set-up, then every cell's GDS (build/gds/<cell>.gds), extraction, LEF,
-                  # Liberty, Verilog and reports
+    make          # set-up, then every cell's GDS (build/gds/<cell>.gds), extraction
+                  # (build/pex/<cell>.pex.spice), LEF, the Liberty of every corner,
+                  # Verilog, reports and the block's Verilog
     make test     # set-up, then all tests, stage by stage (what .ci/run calls)
+
+Every step is a file target with its real prerequisites: `build/rules.mk`, which
+`python -m elkeep.makerules` writes from the cell descriptions, `tech.CORNERS` and the
+import statements of each module, gives the cells, the Liberty files and the sources each
+file is made from. A second `make` does nothing (`make -q` exits 0). A change to one cell's
+module (`src/elkeep/cells/dand2.py`) rebuilds that cell's GDS, extraction and report, and
+rewrites the files that hold every cell (LEF, Verilog, `reports/keeper.md`, the block's
+Verilog) and checks the Liberty; a change to a module every cell imports (`domino.py`,
+`pcells/`, `tech.py`) rebuilds every cell. The Liberty step
+(`python -m elkeep.characterization.liberty_update`) keeps each cell whose recorded
+provenance (canonical netlist, characterizer, kit, simulator) and area equal what was
+just built, and characterizes only the others, resuming jobs already run, into the file;
+the reports record no provenance and are simulated again whenever an input changes. Long
+steps print progress: `== gds|pex|report <cell> (i/n)`, the characterizer's
+`<cell> <corner>: done/total jobs`, the report's `<cell> <corner>: done/total runs` and
+the keeper's search and curve widths done of the total. On a fresh clone `make` took
+3.5 minutes on one shared core (9.5 under heavy load): the reports' simulations, nothing
+characterized; it leaves `git status` clean.
 
 Set-up makes `build/venv` on `$PYTHON_EXE` (which carries klayout) and installs pytest.
 `make gds` builds only the GDS. Everything generated goes under `build/`; GDS and
@@ -113,6 +133,81 @@ low long enough for the precharge. Every domino cell is `dont_use` with its own
 that captures Y samples before CLK falls (the end of the evaluation) and holds past the
 precharge delay (`falling_edge` arc). `flow/` shows the constraints in a routed block.
 
+The routed block (`python -m elkeep.flow.block run`) is repaired by the flow and timed
+at all three corners, and signs off (`SIGNOFF` in `src/elkeep/flow/block.py`) setup at
+typ and slow and hold at fast, where the flops and a gate's precharge are quickest and
+so race their capture flops and the gates' hold checks hardest (the block's tightest
+hold is at fast); hold stays signed off at typ and slow as well, and setup at fast is
+reported only. The Liberty, its independent re-check and the functional check on the
+extracted netlist cover all three corners; the keeper rule and the cell reports stay at
+typ and slow.
+
+## Using the cells in a block
+
+Copy `examples/orfs/` (OpenROAD-flow-scripts) or `examples/librelane/` (LibreLane
+3.0.12): three domino gates between kit flops (`examples/orfs/elkeep_example.v` and its
+`constraint.sdc`, which the LibreLane config reads too). Build the views first (`make`:
+`build/gds/`; `lef/`, `lib/`, `verilog/`, `spice/` are committed). `tests/test_62_examples.py`
+runs both in CI, each with its flow's sign-off.
+
+| view | file | OpenROAD-flow-scripts | LibreLane |
+|---|---|---|---|
+| abstracts | `lef/elkeep.lef` | `ADDITIONAL_LEFS` | `EXTRA_LEFS` |
+| layouts | `build/gds/<cell>.gds` | `ADDITIONAL_GDS` | `EXTRA_GDS` |
+| timing | `lib/elkeep_<corner>.lib` | `ADDITIONAL_TYP_LIBS`, `_SLOW_LIBS`, `_FAST_LIBS`, `CORNERS = typ slow fast` (`ADDITIONAL_LIBS` alone is never read) | `LIB`: the kit's corner map again, ours added per corner (`EXTRA_LIBS` reads one file at every corner) |
+| models | `verilog/elkeep.v` | - | `EXTRA_VERILOG_MODELS`, for the linter; its `/// sta-blackbox` line keeps STA on the Liberty |
+| LVS netlists | `schematics/<cell>.cdl` | `write_cdl -masters` with the kit's CDL, the kit's `run_lvs.py` (`python -m elkeep.flow.block run --example`) | `EXTRA_SPICE_MODELS: spice/elkeep.spice` (the schematics with `X` device lines, as Magic extracts them; `make schematic-spice`) and `MAGIC_EXT_USE_GDS: true`, so Netgen compares our cells' transistors, not black boxes |
+
+The LEF gives every signal pin the kit LEF's antenna data, counted as the kit counts it
+(the same count on the kit's GDS gives the kit LEF's figures): `ANTENNAGATEAREA`, the gate
+poly over Activ on the pin's net, `ANTENNADIFFAREA`, the diffusion on it. Pin shapes are
+overlapping maximal rectangles, none narrower than `M1.a`. It defines no site: `CoreSite`
+is the kit's, so read the kit's `sg13g2_stdcell.lef` first (every flow does; a second
+definition makes OpenROAD say `Duplicate site CoreSite`).
+
+**Don't use, don't touch.** Instantiate the domino cells: they are `dont_use` in their
+Liberty with footprints of their own, and the examples exclude them by name as well
+(`DONT_USE_CELLS = $(ELKEEP_CELLS)`; LibreLane `EXTRA_EXCLUDED_CELLS: ["ek_*"]`). In
+OpenROAD-flow-scripts, `flow/dont_touch.tcl` (`PRE_FLOORPLAN_TCL`) ties our instances'
+VDD/VSS (`global_connect` skips dont_touch instances) and makes them and their input nets
+`dont_touch`: the resizer would otherwise buffer a register bit by rewiring a gate's pin.
+`flow/cts_clock_pins.tcl` (`PRE_CTS_TCL`) lifts the flag for `clock_tree_synthesis` alone,
+which must reconnect the CLK pins, and sets it again before any repair. The hooks and the
+SDC find our cells through `ELKEEP_CELLS`, which the example's `config.mk` reads from the
+LEF's macros. Its `CTS_ARGS` adds `-dont_use_dummy_load`: a dummy load's output floats,
+and the kit's LVS then finds that pin in the schematic only.
+
+**Clocking.** The gates evaluate while `clk = 1`; the flops that feed them and capture Y
+fire on the falling edge (kit flops on `clk_n`), and inputs and outputs are timed from
+that edge. The Liberty's data-pin checks are sequential (`setup_*`, `hold_*`): OpenSTA
+times each at its own CLK edge and no multicycle is needed. A Liberty with `non_seq_*`
+checks instead needs two fixes, because OpenSTA times a non_seq check against the clock
+edge at time 0 with no cycle accounting. `elkeep_nonseq_multicycle` (`flow/elkeep_cells.tcl`,
+called by both SDCs where the flow gives Elkeep's Tcl) sets `-setup 2`, moving the
+setups to the next rise T (half a period pessimistic for `setup_falling`), and `-hold 1`,
+keeping the holds at 0. The hold at the launching fall belongs at T/2, so at 0 it would
+pass half a period early: the block's sign-off (`flow/signoff_sta.tcl`) finds the edge
+OpenSTA used for every check and moves it to its own, T/2 for that hold. LibreLane has
+neither fix, so there use a Liberty with sequential checks (the test checks that ours is).
+
+**Fill and corners.** Fill cells only (`FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2`;
+LibreLane also `DECAP_CELLS: []`): the kit's decap cells next to ours break `M1.b`. Both
+flows repair and time typ (1.20 V, 25 C), slow (1.08 V, 125 C) and fast (1.32 V, -40 C);
+the ORFS runner signs off setup at typ and slow and hold at all three, LibreLane checks
+setup and hold at all three. The platform's power grid wants a core of about 55 um or
+more and about 18 um around it.
+
+**Running.** `python -m elkeep.flow.block run --example` (the flow, then OpenSTA at every
+corner, the kit's DRC and LVS) and `python -m elkeep.flow.librelane` (LibreLane's Classic
+flow with its Magic and KLayout DRC and Netgen LVS, from `build/librelane/venv`, which
+`make setup` installs) run the examples from a folder laid out like a checkout under
+`build/flow/`. By hand: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/config.mk` in a
+copy of `examples/orfs/` (set `ELKEEP_ROOT` to the checkout), and
+`librelane --manual-pdk --pdk-root $PDK_ROOT --pdk ihp-sg13g2 config.yaml` in
+`examples/librelane/`. On 2 cores the ORFS example takes about 150 s with its sign-off,
+LibreLane about 70 s (its config skips Magic's stream-out and block LEF, 90 s that check
+nothing a block needs).
+
 ## Speed against the kit's static gates
 
 Each cell's description names the kit cells it replaces (`reference`) and its targets:
@@ -140,36 +235,62 @@ one-finger precharge). The two-finger precharge the 500 MHz precharge at slow ne
 | folder | what |
 |---|---|
 | `src/elkeep/tech.py` | rules read from the kit, layer map, library grid, corners |
+| `src/elkeep/makerules.py` | what `make` builds from what (`build/rules.mk`): cells, corners, each file's sources |
 | `src/elkeep/pcells/` | device generators (`devices.py`, `geometry.py`) and the KLayout PCell library "Elkeep" (`library.py`) |
+| `klayout/` | KLayout's macro folder for `KLAYOUT_PATH`: `pymacros/elkeep.lym` registers the library "Elkeep" in the GUI |
 | `src/elkeep/cells/` | the cell descriptions (`description.py`), one module per gate (`dand2.py`, `dor8.py`: its descriptions and its network's layout class), the shared domino layout (`domino.py`), the frame (rails, ties, wells) |
 | `schematics/` | hand-written CDL schematics (the LVS references) |
 | `src/elkeep/signoff/` | DRC, LVS, extraction (Magic), abutment arrays, damaged copies, not-a-kit-cell check |
-| `src/elkeep/characterization/` | ngspice runner, keeper noise rule, Liberty characterizer and its independent re-check, functional check, the report bench (`bench.py`), the kit's gates as references (`references.py`), cell reports (`compare.py`) |
+| `src/elkeep/characterization/` | ngspice runner, keeper noise rule, Liberty characterizer and its independent re-check, functional check, the report bench (`bench.py`), the kit's gates as references (`references.py`), cell reports (`compare.py`), `make`'s Liberty update (`liberty_update.py`: keeps cells by their provenance, characterizes the rest) |
 | `src/elkeep/views/` | LEF, Liberty and Verilog writers |
-| `src/elkeep/flow/`, `flow/` | the routed block (OpenROAD-flow-scripts): its Verilog is written from the descriptions (`python -m elkeep.flow.block verilog`) |
+| `src/elkeep/flow/`, `flow/` | the routed block (OpenROAD-flow-scripts): its Verilog is written from the descriptions (`python -m elkeep.flow.block verilog`); its constraints, limits and corners are one table, `flow/README.md`, which `python -m elkeep.flow.spec` compares with what the tools apply |
 | `lef/`, `lib/`, `verilog/`, `reports/` | the committed views and reports |
+| `spice/` | the schematics as SPICE for Netgen (LibreLane's LVS), written by `python -m elkeep.views.schematic_spice` |
+| `examples/` | the examples a user copies: `orfs/` (OpenROAD-flow-scripts, run by `python -m elkeep.flow.block run --example`), `librelane/` (LibreLane, run by `python -m elkeep.flow.librelane`); "Using the cells in a block" above |
 | `tests/` | tests numbered by level, parametrized over every described cell; `tests/cases/` our own inputs, `tests/fixtures/` inputs from elsewhere |
+
+Sign-off of one cell: `make drc CELL=<cell>` and `make lvs CELL=<cell>` (the same as
+`python -m elkeep.signoff.drc|lvs CELL_OR_GDS [--topcell X] [--netlist CDL] [--run-dir D]`)
+build the cell from its description into `build/drc|lvs/<cell>`, or check a GDS file as
+given, and print the verdict: `CLEAN` or the count with each rule and its box (um, top
+cell), `MATCH` or `MISMATCH` with each pin, net, device and port that does not match.
+The Python commands exit 0 only when clean, 1 on a violation or mismatch, 2 on bad input
+(the cause named), 3 when the kit's deck left no verdict; make fails on any of these.
+`make spice` builds the extracted-netlist view: `build/spice/<cell>.spice`, Magic's
+extraction with every internal net under its hand-schematic name (`DYN`, `N1A`, `X`, ...
+found by comparing the netlist with the schematic in KLayout's LVS comparer, not by hand;
+the header lists Magic's names), and `build/spice/<cell>.cdl`, the hand schematic, beside
+it. It is extraction output, so it is built, never committed.
 
 ## PCells
 
-    KLAYOUT_PYTHONPATH=src klayout -rm src/elkeep/pcells/library.py
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:$PWD/klayout klayout -e
 
-then place `MosStack`, `Precharge`, `Keeper` or `SkewedInverter` from the library "Elkeep".
+opens the editor with the kit's technology (File > New Layout: `sg13g2`) and the library
+"Elkeep": the macro `klayout/pymacros/elkeep.lym` imports the package
+`elkeep.pcells.library` from `src/` and registers it, so the library keeps its own names
+(a macro's top-level `tech = ""` in KLayout's shared namespace changes nothing). Place
+`MosStack`, `Precharge`, `Keeper` or `SkewedInverter`, or any built cell of the table above
+(static cells of the same library), from it; `tests/test_12_gui.py` does so under Xvfb and
+checks the screenshot's pixels in the kit's layer colours.
+
 Every parameter set inside the kit's rules draws a DRC-clean device (widths at least
 `Act.a`, lengths at least `Gat.a`, both on the 0.005 um grid; a stack of one or more
 devices; a positive P:N ratio whose PMOS, `nmos_width x ratio` put on the grid, is at
 least `Act.a`); any other set is refused with a message that names the parameter and the
 rule, type or choice it breaks, with both values (`width = 0.1 um is under Act.a = 0.15 um
 (minimum Activ width)`, `count = 2.0 is not a whole number (an int)`, `mos = 'P' is not one
-of 'n' (NMOS), 'p' (PMOS)`), and the refused cell stays empty. Each device carries a
+of 'n' (NMOS), 'p' (PMOS)`): the PCell page marks that parameter (error icon, the message as
+its tooltip), and the refused cell stays empty with the message alone (no traceback) as its
+error, which KLayout draws on the canvas. Each device carries a
 label on every terminal it contacts (a stack's `S`, `G` or `G1`.., `D`; a precharge's `VDD`,
 `CLK`, `DYN`; a keeper's `DYN`, `Y`, `VDD`; the inverter's `A`, `Y`, `VDD`, `VSS`), so a
 device placed by hand goes through LVS; its body is the substrate or its NWell, which the
 user ties.
 
-KLayout keeps a PCell's error to itself (`layout.create_cell` prints it and returns the
-empty cell), so a script places PCells through `place`, which checks the parameters the
-same way and raises:
+KLayout keeps a PCell's error to itself (`layout.create_cell` returns the empty cell), so
+a script places PCells through `place`, which checks the parameters the same way and
+raises:
 
     from elkeep.pcells.library import place
     cell = place(layout, "MosStack", mos="n", count=2, width=0.5)   # LayoutRuleError if refused
