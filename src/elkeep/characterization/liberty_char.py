@@ -24,12 +24,12 @@ local truncation error control (STEP_OPTIONS, tmax CONTROLLED_TMAX): small steps
 something moves, long ones where nothing does. It needs the charge tolerance chgtol at
 1e-18 C: at ngspice's default (1e-14 C) the fF nodes of a cell never limit the step, so
 the step is tmax everywhere (at 20 ps: 24% off, KIT-NOTES). The figures were taken at
-tmax = min(slew / 50, 2 ps) and CHECK_STEP before (issue 6): against the same decks at a
-fixed step 10x finer than that, the benchmark (`make bench`,
-elkeep.characterization.charbench) finds every delay and transition of its tables within
-DELAY_FIGURE and every constraint within CONSTRAINT_FIGURE at every corner, at
-SPEED_FIGURE. The former fixed step stays as each point's `step`: ngspice's first step,
-the unit of END_PADS, and what the reference divides by 10.
+tmax = min(slew / 50, 2 ps) and CHECK_STEP before (issue 6). The benchmark (`make bench`,
+elkeep.characterization.charbench) runs the same decks at a fixed step 10x finer than
+that and prints the seconds per table per core and the largest difference of every
+delay, transition and constraint, against the target (1% or 0.5 ps, a constraint one
+bisection bracket more). The former fixed step stays as each point's `step`: ngspice's
+first step, the unit of END_PADS, and what the reference divides by 10.
 
 - CLK->Y `rising_edge` (evaluate, cell_rise) and `falling_edge` (precharge, cell_fall):
   data at evaluation_state, CLK rises, Y rises; after Y settles CLK falls, Y falls.

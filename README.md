@@ -208,6 +208,31 @@ copy of `examples/orfs/` (set `ELKEEP_ROOT` to the checkout), and
 LibreLane about 70 s (its config skips Magic's stream-out and block LEF, 90 s that check
 nothing a block needs).
 
+## Characterization speed (`make bench`)
+
+`make bench` (`python -m elkeep.characterization.charbench`) is a benchmark, not a test. On
+every described cell at every corner it runs the characterizer's own jobs, one ngspice at
+a time on one core: the CLK->Y 7x7 tables (one transient a point gives cell_rise and
+cell_fall, their transitions and energies: two delay tables), a seeded data pin's 7x7
+tables and one seeded 4x4 check table. It runs the same jobs again at a fixed time step
+10x finer than the characterizer's former `tmax = min(slew/50, 2 ps)` (kept in
+`build/bench/reference` and reused: the first run takes about two hours on two cores) and
+prints seconds per 7x7 delay table per core, seconds per 4x4 constraint table per core,
+the largest differences from that reference (table, point, relative and absolute) and
+PASS or MISS against the target: at most 5 s per 7x7 delay table per core, every delay and
+transition within 1% or 0.5 ps of the reference (whichever is larger), every constraint
+within the same plus one bisection bracket (1 ps). After `make test` it also prints the CI
+projection (`python -m elkeep.characterization.charbench project [build/test-results/*.xml]`):
+seconds per stage, per cell and cell-corner, and the CI with four flops (each counted as
+its Liberty table count, the kit's `sg13g2_dfrbp_1`, over a domino cell's, times a domino
+cell's seconds) and an 8-bit column (8 domino cells' seconds) added, against 60 minutes.
+
+The characterizer runs its arc, check and pulse-width transients under ngspice's
+truncation-error control (`.option chgtol=1e-18 trtol=0.1`, tmax 100 ps; at the default
+chgtol the fF nodes never limit the step), one ngspice per arc table with its sources
+altered in place (no `reset` per point), and data arcs from the DC operating point with CLK
+high. `make bench` prints the measured figures.
+
 ## Speed against the kit's static gates
 
 Each cell's description names the kit cells it replaces (`reference`) and its targets:
