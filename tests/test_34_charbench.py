@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from elkeep.characterization import charbench
+from elkeep import tech
+from elkeep.cells import descriptions
+from elkeep.characterization import charbench, liberty_char
 
 CASES = Path(__file__).resolve().parent / "cases" / "charbench"
 JUNIT = [CASES / "cells.xml", CASES / "block.xml"]
@@ -98,7 +100,9 @@ def test_projection_arithmetic():
     assert projection.total == pytest.approx(77 + 33 + 64 + 4 * 72.75 + 388)
     text = projection.text()
     assert "projected CI" in text and "853 s" in text and "fits" in text
-    projection.extra = charbench.CI_BUDGET        # a set-up that alone fills the hour
+    projection.extra = charbench.CI_BUDGET - 853          # exactly the hour
+    assert "fits" in projection.text()
+    projection.extra += 1                                 # a second past it
     assert "OVER by" in projection.text()
 
 
@@ -110,3 +114,25 @@ def test_bad_junit_is_named(tmp_path):
     bad.write_text("<report/>")
     with pytest.raises(ValueError, match="root element <report>"):
         charbench.read_junit([bad])
+
+
+def test_arc_tables_take_a_negative_delay_but_none_before_the_input_edge():
+    """With a slow ramp Y may cross 50% before the input does (a negative delay, kept),
+    never before the input edge starts (half a ramp before its 50% point: refused), and a
+    transition is positive. Measurements made up, no simulation."""
+    tech.kit_root()  # nokit
+    cell = next(iter(descriptions().values()))
+    setup = liberty_char.load_setup(cell.schematic, cell, "typ")
+    half_ramp = setup.ramp(setup.slews[6]) / 2
+    base = {f"{name}_{row}_{column}": value for row in range(7) for column in range(7)
+            for name, value in (("cr", 50e-12), ("tr", 40e-12), ("cf", 60e-12), ("tf", 30e-12), ("qr", -1e-14),
+                                ("qf", -1e-14), ("yhigh", setup.vdd), ("ylow", 0.0))}
+
+    def tables(**moved: float) -> dict:
+        return liberty_char.arc_tables(setup, {"clk_arc": dict(base, **moved)}, Path("."))
+
+    assert tables(cr_6_0=-0.999 * half_ramp)[f"{cell.clock}.cell_rise"][6][0] < 0
+    with pytest.raises(liberty_char.CharacterizationError, match="before the input edge began"):
+        tables(cr_6_0=-1.001 * half_ramp)
+    with pytest.raises(liberty_char.CharacterizationError, match="transition is not positive"):
+        tables(tf_2_3=0.0)

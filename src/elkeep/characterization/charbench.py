@@ -15,8 +15,8 @@ Each job runs alone on one core (the process pinned; one ngspice at a time), so 
 seconds are per core. The same jobs run again with every transient at a fixed time step
 10x finer than the characterizer's former one (tmax = min(slew / 500, 0.2 ps); checks
 CHECK_STEP / 10) and no step-control options: the reference, kept under
-<run-dir>/reference and reused while its decks stay the same (the first run costs about an
-hour on two cores). It prints seconds per 7x7 delay table per core (a CLK->Y job counts as
+<run-dir>/reference and reused while its decks stay the same (the first run costs two to
+three hours on two cores). It prints seconds per 7x7 delay table per core (a CLK->Y job counts as
 its two delay tables), seconds per 4x4 constraint table per core, the largest differences
 from the reference (which table and point) and PASS or MISS against the target:
 
@@ -32,7 +32,14 @@ from the reference (which table and point) and PASS or MISS against the target:
 files `make test` writes (build/test-results/<stage>.xml), gives each test's seconds to
 the described cell and the corner its id is parametrized by (the rest is fixed cost) and
 prints the measured CI seconds per stage, per cell and cell-corner, and a projection for
-the library with flops and a datapath column added (see `project`).
+the library with FLOPS flops and a COLUMN_BITS-bit column added, on these assumptions:
+corner-parametrized seconds scale with the number of corners (tech.CORNERS over the
+corners measured); a domino cell costs the mean of the described cells' projected
+seconds; a flop costs (the Liberty table count of the kit's FLOP_REFERENCE / a domino
+cell's mean table count in our typ Liberty) x a domino cell; a column costs COLUMN_BITS
+domino cells (each bit slice characterized and checked like one cell); the rest is
+fixed. A module fixture's seconds land on the test that first uses it (pytest's JUnit
+times): the per-cell split can be off, their sum is not.
 """
 from __future__ import annotations
 
@@ -318,7 +325,8 @@ def report(benches: list[Bench], core: int) -> tuple[str, bool]:
             lines.append(f"  against the committed {bench.committed_note}, printed only:")
             for kind, found in bench.committed.items():
                 unit = ("pJ", 1e3, "fJ") if kind == "energy" else ("ns", 1e3, "ps")
-                lines.append(f"    {kind:<10} {found[0].text(*unit)}")
+                same = all(d.candidate == d.reference for d in found)
+                lines.append(f"    {kind:<10} " + (f"all {len(found)} figures equal" if same else found[0].text(*unit)))
     mean = lambda pairs: sum(p[0] for p in pairs) / len(pairs)
     speed_ok = max(per_table)[0] <= TARGET_SECONDS
     lines.append(f"Summary over {len(benches)} cell-corners:")
@@ -328,7 +336,8 @@ def report(benches: list[Bench], core: int) -> tuple[str, bool]:
         lines.append(f"  s per 4x4 constraint table per core: mean {mean(per_check):.2f}, max {max(per_check)[0]:.2f} "
                      f"({max(per_check)[1]})")
     ok = speed_ok
-    for kind, criterion, judged in (("delay", DELAY, True), ("constraint", CONSTRAINT, True), ("energy", ENERGY, False)):
+    for kind, criterion, judged in (("delay", DELAY, True), ("constraint", CONSTRAINT, True),
+                                    ("energy", ENERGY, False)):
         bench, worst = _worst(benches, kind)
         if worst is None:
             continue
@@ -339,9 +348,9 @@ def report(benches: list[Bench], core: int) -> tuple[str, bool]:
         lines.append(f"  largest {kind} difference: {bench.setup.name} {bench.setup.corner} {worst.text(*unit)}: "
                      f"{'PASS' if passed else 'MISS'} ({describe(criterion, unit)}"
                      f"{'' if judged else '; printed, not judged'})")
-    lines.append(f"RESULT: {'PASS' if ok else 'MISS'} (<= {TARGET_SECONDS:g} s per 7x7 delay table per core, every delay "
-                 "and transition within 1% or 0.5 ps of the reference, every constraint within 1% or 0.5 ps plus "
-                 "one bisection bracket)")
+    lines.append(f"RESULT: {'PASS' if ok else 'MISS'} (<= {TARGET_SECONDS:g} s per 7x7 delay table per core, "
+                 "every delay and transition within 1% or 0.5 ps of the reference, every constraint within "
+                 "1% or 0.5 ps plus one bisection bracket)")
     return "\n".join(lines), ok
 
 
@@ -524,14 +533,17 @@ class Projection:
                          + "".join(f", {p}" for p in parts) + ")")
         lines.append(f"Projection: {len(self.corners)} corners ({', '.join(self.corners)}), the {len(self.cells)} "
                      f"described cells, {self.flops} flops and one {self.column_bits}-bit column:")
-        lines.append(f"  corners: seconds parametrized by a corner x {len(self.corners)}/{len(self.measured_corners) or 1}"
+        lines.append(f"  corners: seconds parametrized by a corner x "
+                     f"{len(self.corners)}/{len(self.measured_corners) or 1}"
                      f" (measured {', '.join(self.measured_corners) or 'none'})")
         lines.append(f"  a domino cell: {self.domino:.0f} s (the mean of "
                      + ", ".join(f"{n} {self.cell_cost(n):.0f} s" for n in self.cells) + ")")
         lines.append(f"  a flop: {self.flop:.0f} s = {FLOP_REFERENCE}'s {self.flop_tables} Liberty tables (kit, typ) / "
                      f"a domino cell's {self.domino_table_mean:.0f} (" + ", ".join(
-                         f"{n} {k}" for n, k in self.domino_tables.items()) + f") x a domino cell's {self.domino:.0f} s")
-        lines.append(f"  a column: {self.column:.0f} s = {self.column_bits} bit slices x a domino cell's {self.domino:.0f} s")
+                         f"{n} {k}" for n, k in self.domino_tables.items())
+                     + f") x a domino cell's {self.domino:.0f} s")
+        lines.append(f"  a column: {self.column:.0f} s = {self.column_bits} bit slices x a domino cell's "
+                     f"{self.domino:.0f} s")
         lines.append(f"  projected CI: fixed {self.fixed:.0f} + cells {sum(self.cell_cost(n) for n in self.cells):.0f} "
                      f"+ flops {self.flops * self.flop:.0f} + column {self.column:.0f} = {self.total:.0f} s "
                      f"({self.total / 60:.1f} min) of {CI_BUDGET / 60:.0f} min on 2 cores: "
@@ -548,7 +560,8 @@ def project(paths: list[Path], extra: float = 0.0, domino_lib: Path | None = Non
     cells, corners = list(descriptions()), list(tech.CORNERS)
     stages, cases = read_junit(paths)
     costs = attribute(stages, cases, cells, corners)
-    measured = [corner for corner in corners if any(k[1] == corner for k in costs.cell_corner) or corner in costs.corner]
+    measured = [corner for corner in corners
+                if any(k[1] == corner for k in costs.cell_corner) or corner in costs.corner]
     ours = Path(domino_lib) if domino_lib else REPO / "lib" / f"{liberty_char.library_name('typ')}.lib"
     text = ours.read_text()
     domino_tables = {name: table_count(text, name) for name in cells

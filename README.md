@@ -216,7 +216,7 @@ a time on one core: the CLK->Y 7x7 tables (one transient a point gives cell_rise
 cell_fall, their transitions and energies: two delay tables), a seeded data pin's 7x7
 tables and one seeded 4x4 check table. It runs the same jobs again at a fixed time step
 10x finer than the characterizer's former `tmax = min(slew/50, 2 ps)` (kept in
-`build/bench/reference` and reused: the first run takes about two hours on two cores) and
+`build/bench/reference` and reused: the first run takes two to three hours on two cores) and
 prints seconds per 7x7 delay table per core, seconds per 4x4 constraint table per core,
 the largest differences from that reference (table, point, relative and absolute) and
 PASS or MISS against the target: at most 5 s per 7x7 delay table per core, every delay and
@@ -231,7 +231,13 @@ The characterizer runs its arc, check and pulse-width transients under ngspice's
 truncation-error control (`.option chgtol=1e-18 trtol=0.1`, tmax 100 ps; at the default
 chgtol the fF nodes never limit the step), one ngspice per arc table with its sources
 altered in place (no `reset` per point), and data arcs from the DC operating point with CLK
-high. `make bench` prints the measured figures.
+high. Measured (issue 6, one core; before -> after, typ): a CLK->Y 7x7 job of the AND2 57 s
+-> 8.6 s (4.3 s per delay table; 2.3-4.1 s at slow and fast), its data arc 30 s -> 2.4 s,
+a 4x4 check table 61 s -> 21 s; the OR8's CLK->Y 116 s -> 14.6 s (7.3 s per delay table;
+5.3-6.0 s at slow and fast), data arc 53 s -> 5.6 s, check table 167 s -> 40 s. Every
+delay and transition stays within 0.71% (0.65 ps) of the reference, every constraint
+within 0.93 ps (one bracket is 1 ps), energies within 0.41%. The AND2 meets the 5 s, the
+OR8 (30 devices to the AND2's 13, about 0.8 ms a time step) misses it: UNMET.md.
 
 ## Speed against the kit's static gates
 
