@@ -109,14 +109,9 @@ def report(result: DrcResult) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    import argparse
     from elkeep.signoff import target
-    prog = "python -m elkeep.signoff.drc"
-    parser = argparse.ArgumentParser(prog=prog, description=__doc__.splitlines()[0])
-    parser.add_argument("what", metavar="CELL_OR_GDS", help="a cell of the library (built from its "
-                        "description into the run folder) or a GDS file (checked as given)")
-    parser.add_argument("--topcell", help="the GDS's cell to check (default: its only top cell)")
-    parser.add_argument("--run-dir", type=Path, help="default build/drc/<top cell> in the repository")
+    parser = target.parser("drc", __doc__.splitlines()[0])
+    prog = parser.prog
     args = parser.parse_args(argv)
     try:
         checked = target.resolve(args.what, args.topcell, args.run_dir, "drc")

@@ -131,18 +131,13 @@ def run_lvs(gds: Path, netlist: Path, top: str, run_dir: Path, deep: bool = Fals
 
 
 def main(argv: list[str] | None = None) -> int:
-    import argparse
     from elkeep import cells
     from elkeep.signoff import target
     from elkeep.signoff.pex import joined_lines
-    prog = "python -m elkeep.signoff.lvs"
-    parser = argparse.ArgumentParser(prog=prog, description=__doc__.splitlines()[0])
-    parser.add_argument("what", metavar="CELL_OR_GDS", help="a cell of the library (built from its "
-                        "description into the run folder) or a GDS file (checked as given)")
+    parser = target.parser("lvs", __doc__.splitlines()[0])
+    prog = parser.prog
     parser.add_argument("--netlist", type=Path, help="CDL with a .SUBCKT named like the top cell "
                         "(default: the cell's hand schematic)")
-    parser.add_argument("--topcell", help="the GDS's cell to check (default: its only top cell)")
-    parser.add_argument("--run-dir", type=Path, help="default build/lvs/<top cell> in the repository")
     parser.add_argument("--deep", action="store_true", help="hierarchical run (arrays, blocks)")
     args = parser.parse_args(argv)
     try:

@@ -7,6 +7,7 @@ kit's deck ran but left no verdict (its output file named).
 """
 from __future__ import annotations
 
+import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -66,6 +67,17 @@ def resolve(what: str, topcell: str | None, run_dir: Path | None, check: str) ->
         raise BadInput(f"{what} has no cell {topcell!r}")
     folder = Path(run_dir or REPO / "build" / check / topcell)
     return Target(gds, topcell, folder, topcell if topcell in described else None)
+
+
+def parser(check: str, description: str) -> argparse.ArgumentParser:
+    """The command line of `python -m elkeep.signoff.<check>` with the arguments every
+    sign-off command takes: CELL_OR_GDS, --topcell, --run-dir (see resolve)."""
+    parser = argparse.ArgumentParser(prog=f"python -m elkeep.signoff.{check}", description=description)
+    parser.add_argument("what", metavar="CELL_OR_GDS", help="a cell of the library (built from its "
+                        "description into the run folder) or a GDS file (checked as given)")
+    parser.add_argument("--topcell", help="the GDS's cell to check (default: its only top cell)")
+    parser.add_argument("--run-dir", type=Path, help=f"default build/{check}/<top cell> in the repository")
+    return parser
 
 
 def fail(error: Exception, prog: str) -> int:
