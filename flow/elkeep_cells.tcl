@@ -67,3 +67,37 @@ proc elkeep_nonseq_multicycle {} {
   }
   return [llength $pins]
 }
+
+# Loads a design into OpenSTA as the runner (src/elkeep/flow/block.py, sta_env) describes
+# it in the environment: the routed block ELKEEP_ODB, or ELKEEP_LEFS and the netlist
+# ELKEEP_VERILOG of top module ELKEEP_TOP; every corner of ELKEEP_CORNERS with its Liberty
+# files ELKEEP_LIBS_<corner>; the SDC ELKEEP_SDC; with ELKEEP_SPEF, that SPEF at every
+# corner and the clocks propagated through the routed tree. Returns the corners.
+proc elkeep_read_design {} {
+  if { [info exists ::env(ELKEEP_ODB)] } {
+    read_db $::env(ELKEEP_ODB)
+  } else {
+    foreach lef $::env(ELKEEP_LEFS) {
+      read_lef $lef
+    }
+  }
+  set corners $::env(ELKEEP_CORNERS)
+  define_corners {*}$corners
+  foreach corner $corners {
+    foreach lib $::env(ELKEEP_LIBS_$corner) {
+      read_liberty -corner $corner $lib
+    }
+  }
+  if { ![info exists ::env(ELKEEP_ODB)] } {
+    read_verilog $::env(ELKEEP_VERILOG)
+    link_design $::env(ELKEEP_TOP)
+  }
+  read_sdc $::env(ELKEEP_SDC)
+  if { [info exists ::env(ELKEEP_SPEF)] } {
+    set_propagated_clock [all_clocks]
+    foreach corner $corners {
+      read_spef -corner $corner $::env(ELKEEP_SPEF)
+    }
+  }
+  return $corners
+}

@@ -1,10 +1,10 @@
 # The constraints OpenSTA applies to the block, for src/elkeep/flow/spec.py, which compares
 # them with the table in flow/README.md. Run by spec.py:
 #   openroad -no_init -exit report_constraints.tcl   with the environment
-#   ELKEEP_SDC, ELKEEP_CORNERS, ELKEEP_LIBS_<corner> (Liberty files of that corner),
+#   elkeep_read_design reads (elkeep_cells.tcl: the corners, their Liberty files, the SDC
+#   and the design: the block's netlist, or the routed block with its SPEF),
 #   ELKEEP_SDC_OUT (where the SDC is written back), ELKEEP_CELLS and ELKEEP_FLOW_DIR (the
-#   SDC reads elkeep_cells.tcl), and the design: ELKEEP_LEFS + ELKEEP_VERILOG (the block's
-#   netlist), or ELKEEP_ODB + ELKEEP_SPEF (the routed block).
+#   SDC reads elkeep_cells.tcl).
 # The values are read back from OpenSTA, not from the SDC's text: the clocks through their
 # getters, the rest from the SDC OpenSTA writes of what it holds (every Tcl expression
 # evaluated, every object named), each command of which is read here by a stub of the
@@ -23,31 +23,8 @@
 # limits set to 0, so that each check's worst slack is minus its worst value):
 #   ELKEEP_WORST slew capacitance
 # then ELKEEP_CONSTRAINTS_DONE.
-set corners $::env(ELKEEP_CORNERS)
-if { [info exists ::env(ELKEEP_ODB)] } {
-  read_db $::env(ELKEEP_ODB)
-} else {
-  foreach lef $::env(ELKEEP_LEFS) {
-    read_lef $lef
-  }
-}
-define_corners {*}$corners
-foreach corner $corners {
-  foreach lib $::env(ELKEEP_LIBS_$corner) {
-    read_liberty -corner $corner $lib
-  }
-}
-if { ![info exists ::env(ELKEEP_ODB)] } {
-  read_verilog $::env(ELKEEP_VERILOG)
-  link_design elkeep_block
-}
-read_sdc $::env(ELKEEP_SDC)
-if { [info exists ::env(ELKEEP_SPEF)] } {
-  set_propagated_clock [all_clocks]
-  foreach corner $corners {
-    read_spef -corner $corner $::env(ELKEEP_SPEF)
-  }
-}
+source [file join [file dirname [info script]] elkeep_cells.tcl]
+elkeep_read_design
 
 proc ns { seconds } { return [format %.6f [expr {$seconds * 1e9}]] }
 

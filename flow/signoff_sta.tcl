@@ -1,7 +1,7 @@
 # Sign-off STA of the routed block at every corner, run by src/elkeep/flow/block.py:
 #   openroad -no_init -exit signoff_sta.tcl   with the environment
-#   ELKEEP_ODB, ELKEEP_SPEF, ELKEEP_SDC, ELKEEP_CORNERS ("typ slow fast"),
-#   ELKEEP_LIBS_<corner> (Liberty files of that corner), ELKEEP_CELLS (elkeep_cells.tcl).
+#   elkeep_read_design reads (elkeep_cells.tcl): ELKEEP_ODB, ELKEEP_SPEF, ELKEEP_SDC,
+#   ELKEEP_CORNERS ("typ slow fast"), ELKEEP_LIBS_<corner>; and ELKEEP_CELLS.
 # Prints, per corner (ns):
 #   ELKEEP_WORST corner setup hold          worst slack over every endpoint that is not a
 #                                           domino data pin
@@ -24,20 +24,8 @@
 # OpenSTA used. A sequential check on another edge is an error. A non_seq check (OpenSTA
 # gives those no cycle accounting, see constraint.sdc) is moved to its edge, which is
 # where a fixed OpenSTA puts it; so no non_seq hold is signed off early.
-read_db $::env(ELKEEP_ODB)
-set corners $::env(ELKEEP_CORNERS)
-define_corners {*}$corners
-foreach corner $corners {
-  foreach lib $::env(ELKEEP_LIBS_$corner) {
-    read_liberty -corner $corner $lib
-  }
-}
-read_sdc $::env(ELKEEP_SDC)
-set_propagated_clock [all_clocks]
-foreach corner $corners {
-  read_spef -corner $corner $::env(ELKEEP_SPEF)
-}
 source [file join [file dirname [info script]] elkeep_cells.tcl]
+set corners [elkeep_read_design]
 
 set clk [get_clocks clk]
 set period [get_property $clk period]

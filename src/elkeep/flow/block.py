@@ -338,13 +338,14 @@ def flow_home() -> Path:
     return home
 
 
-def _run(command: list[str], log: Path, env: dict[str, str] | None = None, cwd: Path | None = None) -> int:
+def run_logged(command: list[str], log: Path, env: dict[str, str] | None = None, cwd: Path | None = None) -> int:
+    """Run a tool with its output in `log`; its exit code."""
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as handle:
         return subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env, cwd=cwd).returncode
 
 
-def _tool_env(cores: int, copies: int | None = COPIES) -> dict[str, str]:
+def tool_env(cores: int, copies: int | None = COPIES) -> dict[str, str]:
     """The tools' environment; `copies`: how often flow/dont_touch.tcl wants every cell
     (None: not checked)."""
     env = dict(os.environ)
@@ -358,6 +359,17 @@ def _tool_env(cores: int, copies: int | None = COPIES) -> dict[str, str]:
     env.pop("ELKEEP_COPIES", None)
     if copies is not None:
         env["ELKEEP_COPIES"] = str(copies)
+    return env
+
+
+def sta_env(libs: dict[str, Sequence[Path]], sdc: Path, **design: Path | str) -> dict[str, str]:
+    """The environment of an OpenSTA script that loads its design with elkeep_read_design
+    (flow/elkeep_cells.tcl): the corners with their Liberty files, the SDC and the design
+    (odb=, spef= for the routed block; lefs=, verilog=, top= for a netlist)."""
+    env = tool_env(1)
+    env.update(ELKEEP_SDC=str(sdc), ELKEEP_CORNERS=" ".join(libs))
+    env.update({f"ELKEEP_LIBS_{corner}": " ".join(map(str, files)) for corner, files in libs.items()})
+    env.update({f"ELKEEP_{key.upper()}": str(value) for key, value in design.items()})
     return env
 
 
@@ -412,10 +424,10 @@ def run_flow(views: CellViews, run_dir: Path, cores: int, design: Design = BLOCK
                f"ELKEEP_LEF={views.lef.resolve()}",
                f"ELKEEP_GDS={' '.join(str(p.resolve()) for p in views.gds.values())}",
                *(f"ELKEEP_{corner.upper()}_LIB={views.lib(corner).resolve()}" for corner in CORNERS)]
-    env = _tool_env(cores, design.copies)
+    env = tool_env(cores, design.copies)
     env["FLOW_HOME"] = str(home)
     log = run_dir / "flow.log"
-    if _run(command, log, env=env, cwd=home) != 0:
+    if run_logged(command, log, env=env, cwd=home) != 0:
         raise BlockError(f"the flow failed: see {log}")
     results = results_dir(run_dir, design)
     for name in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef", "6_final.sdc"):
@@ -493,12 +505,9 @@ def signoff_sta(results: Path, views: CellViews, log: Path, sdc: Path | None = N
     `sdc` replaces the flow's final SDC (the damage tests change it)."""
     checks = {corner: liberty_checks(views.lib(corner)) for corner in CORNERS}
     instances = domino_instances(results / "6_final.v")
-    env = _tool_env(1)
-    env.update(ELKEEP_ODB=str(results / "6_final.odb"), ELKEEP_SPEF=str(results / "6_final.spef"),
-               ELKEEP_SDC=str(sdc or results / "6_final.sdc"), ELKEEP_CORNERS=" ".join(CORNERS))
-    for corner in CORNERS:
-        env[f"ELKEEP_LIBS_{corner}"] = f"{kit_lib(corner)} {views.lib(corner)}"
-    code = _run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "signoff_sta.tcl")], log, env=env)
+    env = sta_env({corner: [kit_lib(corner), views.lib(corner)] for corner in CORNERS}, sdc or results / "6_final.sdc",
+                  odb=results / "6_final.odb", spef=results / "6_final.spef")
+    code = run_logged(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "signoff_sta.tcl")], log, env=env)
     text = log.read_text()
     if code != 0 or "ELKEEP_STA_DONE" not in text:
         raise BlockError(f"sign-off STA failed: see {log}")
@@ -563,7 +572,7 @@ def write_block_cdl(results: Path, views: CellViews, out: Path) -> Path:
     masters = " ".join(f"{{{path}}}" for path in [kit_cdl, *views.cdl.values()])
     script.write_text(f"read_db {{{results / '6_final.odb'}}}\n"
                       f"write_cdl -include_fillers -masters {{{masters}}} {{{top}}}\n")
-    if _run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], out.with_name("write_cdl.log")) != 0 \
+    if run_logged(["openroad", "-no_init", "-no_splash", "-exit", str(script)], out.with_name("write_cdl.log")) != 0 \
             or not top.is_file():
         raise BlockError(f"write_cdl failed: see {out.with_name('write_cdl.log')}")
     text = "\n".join([kit_cdl.read_text()] + [path.read_text() for path in views.cdl.values()]

@@ -118,11 +118,7 @@ class LibreLaneResult:
 def _librelane(config: Path, tag: str, log: Path, cores: int, *extra: str) -> int:
     command = [str(librelane_bin()), "--manual-pdk", "--pdk-root", str(tech.kit_root().parent),
                "--pdk", "ihp-sg13g2", "-j", str(cores), "--hide-progress-bar", "--run-tag", tag, *extra, str(config)]
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_WAIT_POLICY="passive", OMP_NUM_THREADS=str(cores), TMPDIR="/tmp")
-    log.parent.mkdir(parents=True, exist_ok=True)
-    with open(log, "w") as handle:
-        return subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env,
-                              cwd=config.parent).returncode
+    return block.run_logged(command, log, env=block.tool_env(cores, None) | {"PDK": "ihp-sg13g2"}, cwd=config.parent)
 
 
 def _result(config: Path, tag: str, returncode: int, seconds: float) -> LibreLaneResult:

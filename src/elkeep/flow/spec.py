@@ -185,7 +185,7 @@ def _print_variables(config: Path, names: list[str], overrides: dict[str, str], 
     command = ["make", "--no-print-directory", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={config}",
                f"WORK_HOME={run_dir / 'orfs'}", *(f"{k}={v}" for k, v in overrides.items()),
                *(f"print-{name}" for name in names)]
-    env = block._tool_env(1) | {"FLOW_HOME": str(home)}
+    env = block.tool_env(1) | {"FLOW_HOME": str(home)}
     done = subprocess.run(command, capture_output=True, text=True, env=env, cwd=home)
     found = {}
     for line in done.stdout.splitlines():
@@ -323,18 +323,14 @@ def applied_sdc(sdc: Path, settings: FlowSettings, run_dir: Path, routed: Path |
     flow's corners with their Liberty files."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    env = block._tool_env(1)
-    env.update(ELKEEP_SDC=str(Path(sdc).resolve()), ELKEEP_SDC_OUT=str(run_dir / "applied.sdc"),
-               ELKEEP_FLOW_DIR=str(block.FLOW_DIR), ELKEEP_CORNERS=" ".join(settings.corners))
-    for corner in settings.corners:
-        env[f"ELKEEP_LIBS_{corner}"] = " ".join(str(p) for p in settings.libs(corner))
-    if routed:
-        env.update(ELKEEP_ODB=str(Path(routed) / "6_final.odb"), ELKEEP_SPEF=str(Path(routed) / "6_final.spef"))
-    else:
-        env.update(ELKEEP_LEFS=" ".join(str(p) for p in settings.lefs()),
-                   ELKEEP_VERILOG=settings.variables["VERILOG_FILES"])
+    design = (dict(odb=Path(routed) / "6_final.odb", spef=Path(routed) / "6_final.spef") if routed else
+              dict(lefs=" ".join(map(str, settings.lefs())), verilog=settings.variables["VERILOG_FILES"],
+                   top=block.DESIGN_NAME))
+    env = block.sta_env({corner: settings.libs(corner) for corner in settings.corners}, Path(sdc).resolve(),
+                        **design)
+    env.update(ELKEEP_SDC_OUT=str(run_dir / "applied.sdc"), ELKEEP_FLOW_DIR=str(block.FLOW_DIR))
     log = run_dir / "constraints.log"
-    code = block._run(["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPT)], log, env=env)
+    code = block.run_logged(["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPT)], log, env=env)
     text = log.read_text()
     if code != 0 or "ELKEEP_CONSTRAINTS_DONE" not in text:
         raise SpecError(f"OpenSTA could not read {sdc}: see {log}")
