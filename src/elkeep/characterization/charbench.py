@@ -170,8 +170,8 @@ def plan(setups: list[liberty_char.Setup]) -> list[Bench]:
 def reference_jobs(job: liberty_char.Job) -> list[liberty_char.Job]:
     """The job at a fixed step REFERENCE_FACTOR finer than its step (tmax = step) and
     without its step-control options, in chunks of REFERENCE_CHUNK points (run side by side)."""
-    points = [dataclasses.replace(point, step=point.step / REFERENCE_FACTOR, max_step=None) for point in job.points]
-    return [dataclasses.replace(job, name=f"{job.name}_ref{first // REFERENCE_CHUNK}", options=[],
+    points = [dataclasses.replace(point, step=point.step / REFERENCE_FACTOR) for point in job.points]
+    return [dataclasses.replace(job, name=f"{job.name}_ref{first // REFERENCE_CHUNK}", controlled=False,
                                 points=points[first:first + REFERENCE_CHUNK])
             for first in range(0, len(points), REFERENCE_CHUNK)]
 

@@ -492,7 +492,6 @@ class Point:
     step: float
     measures: list[str]            # ngspice control lines run after the tran
     bisection: Bisection | None = None
-    max_step: float | None = None  # tmax (None: the step; see STEP_OPTIONS)
 
 
 @dataclass
@@ -503,7 +502,7 @@ class Job:
     points: list[Point]
     analysis: str = "tran"         # or "op"
     params: dict[str, float] = field(default_factory=dict)   # defaults for .param
-    options: list[str] = field(default_factory=list)         # .option lines (STEP_OPTIONS)
+    controlled: bool = False       # under ngspice's step control (STEP_OPTIONS, tmax CONTROLLED_TMAX)
     alter: bool = False            # points move only sources and loads: altered in place, no reset
 
     @property
@@ -515,9 +514,9 @@ class Job:
             length = (point.bisection.high - point.bisection.low + 2e-9) if point.bisection else point.stop
             if not point.step:
                 steps = 1.0
-            elif point.max_step:
+            elif self.controlled:
                 # under step control: the edges take a few hundred steps, the rest tmax each
-                steps = CONTROLLED_STEPS + length / point.max_step
+                steps = CONTROLLED_STEPS + length / CONTROLLED_TMAX
             else:
                 steps = length / point.step
             total += runs * steps
@@ -579,7 +578,7 @@ def deck_text(setup: Setup, job: Job, looped: bool = True, pad: float = END_PADS
         f"X1 {connection} {setup.name}",
         *job.sources,
         f".nodeset v({node(setup.cell.output)})=0",
-        *job.options,
+        *(STEP_OPTIONS if job.controlled else []),
         ".control",
         "set numdgt=12",
     ]
@@ -597,7 +596,7 @@ def deck_text(setup: Setup, job: Job, looped: bool = True, pad: float = END_PADS
             else:
                 # a few steps past `stop`, so `find ... at=stop` has both neighbours
                 lines.append(f"tran {_value(point.step)} {_value(point.stop + pad * point.step)} 0 "
-                             f"{_value(point.max_step or point.step)}")
+                             f"{_value(CONTROLLED_TMAX if job.controlled else point.step)}")
             # the measures are printed: drop the plot (a job's plots would pile up in memory)
             lines += point.measures + ["destroy all"]
             continue
@@ -618,7 +617,7 @@ def deck_text(setup: Setup, job: Job, looped: bool = True, pad: float = END_PADS
             "  reset",
             # the stop time a few steps past the judged instant (`find at=stop` needs both neighbours)
             f"  let runstop = stop + {_value(pad * point.step)}",
-            f"  tran {_value(point.step)} $&runstop 0 {_value(point.max_step or point.step)}",
+            f"  tran {_value(point.step)} $&runstop 0 {_value(CONTROLLED_TMAX if job.controlled else point.step)}",
             f"  {judge}",
             f"  if {passes}",
             "    let high = mid",
@@ -710,10 +709,10 @@ def clock_arc_job(setup: Setup) -> Job:
                 f"meas tran qf_{key} integ i(vdd) from={_value(fall_at)} to={_value(stop)}",
                 f"meas tran yhigh_{key} find v({y}) at={_value(fall_at)}",
                 f"meas tran ylow_{key} find v({y}) at={_value(stop)}",
-            ], max_step=CONTROLLED_TMAX))
+            ]))
     sources = _dc_sources(evaluation_levels(cell)) + drive(cell.clock, pulse_wave("t_rise", "t_fall", "ramp")) + [
         f"Cload {y} 0 {{cload}}"]
-    return Job("clk_arc", "arc", sources, points, options=list(STEP_OPTIONS), alter=True)
+    return Job("clk_arc", "arc", sources, points, controlled=True, alter=True)
 
 
 def data_arc_job(setup: Setup, pin: str) -> Job:
@@ -735,10 +734,10 @@ def data_arc_job(setup: Setup, pin: str) -> Job:
                 f"meas tran qr_{key} integ i(vdd) from={_value(data_at)} to={_value(stop)}",
                 f"meas tran ybefore_{key} find v({y}) at={_value(data_at)}",
                 f"meas tran yhigh_{key} find v({y}) at={_value(stop)}",
-            ], max_step=CONTROLLED_TMAX))
+            ]))
     sources = (_dc_sources(cell.sensitizing(pin)) + drive(pin, ramp_wave("t_data", "ramp", rising=True))
                + drive(cell.clock, "{vdd}") + [f"Cload {y} 0 {{cload}}"])
-    return Job(f"data_{pin.lower()}_arc", "arc", sources, points, options=list(STEP_OPTIONS), alter=True)
+    return Job(f"data_{pin.lower()}_arc", "arc", sources, points, controlled=True, alter=True)
 
 
 # --- pin capacitance (every state of the other inputs) and CLK energy while Y stays 0.
@@ -867,7 +866,7 @@ def check_job(setup: Setup, pin: str, kind: str, row: int) -> Job:
         else:
             search = Bisection(-window, window, timing, GLITCH_FRACTION * setup.vdd, above=False)
         params = {"ramp_c": ramp_c, "ramp_r": ramp_r, "t_clk": START + window, "off": 0.0}
-        points.append(Point(key, params, 0.0, step, [], search, max_step=CONTROLLED_TMAX))
+        points.append(Point(key, params, 0.0, step, [], search))
     if kind in ("setup_r", "hold_r"):
         # precharged (CLK = 0, Y = 0 at t = 0); the input falls 1 -> 0 at tclk - off (setup)
         # or tclk + off (hold), CLK rises at tclk
@@ -882,7 +881,7 @@ def check_job(setup: Setup, pin: str, kind: str, row: int) -> Job:
         sources = drive(pin, f"pwl(0 0 {{t_clk{sign}off-ramp_c/2}} 0 {{t_clk{sign}off+ramp_c/2}} {{vdd}})")
         sources += drive(clk, "pwl(0 {vdd} {t_clk-ramp_r/2} {vdd} {t_clk+ramp_r/2} 0)")
     sources += _dc_sources(cell.sensitizing(pin)) + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"]
-    return Job(f"{kind}_{n[2:]}_row{row}", "check", sources, points, options=list(STEP_OPTIONS))
+    return Job(f"{kind}_{n[2:]}_row{row}", "check", sources, points, controlled=True)
 
 
 def mpw_high_job(setup: Setup) -> Job:
@@ -898,11 +897,11 @@ def mpw_high_job(setup: Setup) -> Job:
         search = Bisection(ramp, ramp + settle_time(load, rising=True), timing,
                            SWING_FRACTION * setup.vdd, above=True, may_pass_low=True)
         points.append(Point(str(column), {"ramp_r": ramp, "t_clk": START + ramp / 2, "off": 2 * ramp},
-                            0.0, CHECK_STEP, [], search, max_step=CONTROLLED_TMAX))
+                            0.0, CHECK_STEP, [], search))
     sources = _dc_sources(evaluation_levels(cell)) + drive(
         cell.clock, "pwl(0 0 {t_clk-ramp_r/2} 0 {t_clk+ramp_r/2} {vdd} {t_clk+off-ramp_r/2} {vdd} {t_clk+off+ramp_r/2} 0)")
     return Job("mpw_high", "mpw", sources + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"], points,
-               options=list(STEP_OPTIONS))
+               controlled=True)
 
 
 def mpw_low_job(setup: Setup, state_number: int) -> Job:
@@ -926,8 +925,7 @@ def mpw_low_job(setup: Setup, state_number: int) -> Job:
                            above=False, end=True, may_pass_low=True)
         params = {"ramp_r": ramp, "t_clk": t_clk, "off": 2 * ramp}
         params.update({f"l_{pin.lower()}": level * setup.vdd for pin, level in state.items()})
-        points.append(Point(f"{state_number}_{column}", params, 0.0, CHECK_STEP, [], search,
-                            max_step=CONTROLLED_TMAX))
+        points.append(Point(f"{state_number}_{column}", params, 0.0, CHECK_STEP, [], search))
     sources = []
     for pin in cell.data_pins:
         # from its evaluation level to the state's level (a param) at START
@@ -936,7 +934,7 @@ def mpw_low_job(setup: Setup, state_number: int) -> Job:
     sources += drive(cell.clock, "pwl(0 {vdd} {t_clk-ramp_r/2} {vdd} {t_clk+ramp_r/2} 0 "
                                  "{t_clk+off-ramp_r/2} 0 {t_clk+off+ramp_r/2} {vdd})")
     job = Job(f"mpw_low{state_number}", "mpw", sources + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"], points,
-              options=list(STEP_OPTIONS))
+              controlled=True)
     job.params = {f"l_{pin.lower()}": 0.0 for pin in cell.data_pins}
     return job
 
