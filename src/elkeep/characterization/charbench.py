@@ -81,6 +81,11 @@ class Criterion:
 DELAY = Criterion(0.01, 0.5e-3)
 CONSTRAINT = Criterion(0.01, 0.5e-3, liberty_char.RESOLUTION * 1e9)
 ENERGY = Criterion(0.01, 1e-4)
+# Per kind of figure: its criterion, whether the target judges it, its unit as printed
+# (the table's unit, the scale to the small unit, the small unit).
+CRITERIA = {"delay": DELAY, "constraint": CONSTRAINT, "energy": ENERGY}
+JUDGED = ("delay", "constraint")
+UNITS = {"delay": ("ns", 1e3, "ps"), "constraint": ("ns", 1e3, "ps"), "energy": ("pJ", 1e3, "fJ")}
 
 
 @dataclass
@@ -282,7 +287,7 @@ def against_committed(bench: Bench, timed: dict, run_root: Path) -> None:
         place = re.match(r"(.*)/values\[(\d+)\]\[(\d+)\]$", key)
         if kind and place and key in theirs and math.isfinite(value):
             table = re.sub(r"^library\([^)]*\)/cell\([^)]*\)/", "", place.group(1))
-            rule = ENERGY if kind == "energy" else CONSTRAINT if kind == "constraint" else DELAY
+            rule = CRITERIA[kind]
             bench.committed.setdefault(kind, []).append(Difference(
                 table, int(place.group(2)), int(place.group(3)), theirs[key], value, rule.limit(theirs[key])))
     for found in bench.committed.values():
@@ -319,14 +324,13 @@ def report(benches: list[Bench], core: int) -> tuple[str, bool]:
             lines.append(f"  {label:<18} 4x4 in {len(jobs)} job(s): {seconds:6.2f} s per 4x4 constraint table")
         for kind in ("delay", "energy", "constraint"):
             if bench.found.get(kind):
-                unit = ("pJ", 1e3, "fJ") if kind == "energy" else ("ns", 1e3, "ps")
-                lines.append(f"  worst {kind:<10} {bench.found[kind][0].text(*unit)}")
+                lines.append(f"  worst {kind:<10} {bench.found[kind][0].text(*UNITS[kind])}")
         if bench.committed_note:
             lines.append(f"  against the committed {bench.committed_note}, printed only:")
             for kind, found in bench.committed.items():
-                unit = ("pJ", 1e3, "fJ") if kind == "energy" else ("ns", 1e3, "ps")
                 same = all(d.candidate == d.reference for d in found)
-                lines.append(f"    {kind:<10} " + (f"all {len(found)} figures equal" if same else found[0].text(*unit)))
+                lines.append(f"    {kind:<10} " + (f"all {len(found)} figures equal" if same
+                                                     else found[0].text(*UNITS[kind])))
     mean = lambda pairs: sum(p[0] for p in pairs) / len(pairs)
     speed_ok = max(per_table)[0] <= TARGET_SECONDS
     lines.append(f"Summary over {len(benches)} cell-corners:")
@@ -336,12 +340,11 @@ def report(benches: list[Bench], core: int) -> tuple[str, bool]:
         lines.append(f"  s per 4x4 constraint table per core: mean {mean(per_check):.2f}, max {max(per_check)[0]:.2f} "
                      f"({max(per_check)[1]})")
     ok = speed_ok
-    for kind, criterion, judged in (("delay", DELAY, True), ("constraint", CONSTRAINT, True),
-                                    ("energy", ENERGY, False)):
+    for kind, criterion in CRITERIA.items():
         bench, worst = _worst(benches, kind)
         if worst is None:
             continue
-        unit = ("pJ", 1e3, "fJ") if kind == "energy" else ("ns", 1e3, "ps")
+        unit, judged = UNITS[kind], kind in JUDGED
         passed = within([d for b in benches for d in b.found.get(kind, [])])
         if judged:
             ok = ok and passed
