@@ -11,7 +11,8 @@ import pytest
 
 from elkeep import cells, tech
 from elkeep.cells import write_gds
-from elkeep.signoff import abutment, damage
+import damage
+from elkeep.signoff import abutment
 from elkeep.pcells.geometry import LayoutRuleError
 from elkeep.signoff.drc import run_drc
 

@@ -8,7 +8,7 @@ import pytest
 
 from elkeep import cells
 from elkeep.cells import write_gds
-from elkeep.signoff import damage
+import damage
 from elkeep.signoff.lvs import run_lvs
 
 from conftest import BUILD, CELLS

@@ -13,7 +13,7 @@ import pytest
 
 from elkeep import cells, tech
 from elkeep.cells import write_gds
-from elkeep.signoff import damage
+import damage
 
 from conftest import BUILD, CELLS, ROOT
 

@@ -20,7 +20,7 @@ from conftest import BLOCK_RUN_DIR, CELLS
 from elkeep import tech
 from elkeep.cells import description
 from elkeep.flow import block, spec
-from elkeep.signoff.damage import width_strips
+from damage import width_strips
 
 RUN_DIR = BLOCK_RUN_DIR
 

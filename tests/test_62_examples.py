@@ -28,7 +28,7 @@ from conftest import CELLS
 from elkeep import tech
 from elkeep.cells import description
 from elkeep.flow import block, librelane
-from elkeep.signoff.damage import width_strips
+from damage import width_strips
 from elkeep.views import lef, schematic_spice
 
 RUN_DIR = block.REPO / "build" / "flow" / "test_examples"
