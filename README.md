@@ -65,6 +65,34 @@ Rule values are read from the kit's `sg13g2_tech_mod.json` by DRM name
 speed against the kit's static gates and the figures not yet met: `reports/<cell>.md`,
 `reports/keeper.md`, `UNMET.md`.
 
+### Releases
+
+What the first release and the next hold, by cell function and by check. A part is built
+when the code holds it (`tests/test_01_release.py` decides each row from the cell
+descriptions, the damage list, the Liberty and the block's Verilog); every part not yet
+built is a row of `UNMET.md`, and the test fails when a built part keeps its row there, an
+unbuilt part has none, or this table and `UNMET.md` disagree. No release is cut while a
+row of `UNMET.md` remains.
+
+| part | release | kind | state |
+|---|---|---|---|
+| domino AND2, 4:1 inverter | first | cell | built |
+| domino OR8, 4:1 inverter | first | cell | built |
+| D flop with async reset | first | cell | not built |
+| D flop with async set and reset | first | cell | not built |
+| D flop with enable | first | cell | not built |
+| scan flop with async reset | first | cell | not built |
+| one-bit slice: AND2 and the scan flop | first | cell | not built |
+| one-bit slice: OR8 and the scan flop | first | cell | not built |
+| 8-bit column of AND2 slices | first | cell | not built |
+| 8-bit column of OR8 slices | first | cell | not built |
+| routed block with every cell of the library | first | check | not built |
+| flops' sequential Liberty arcs at every corner | first | check | not built |
+| damage: the scan flop's D and SI swapped | first | check | not built |
+| domino gates with an 8:1 inverter | next | cell | not built |
+| domino OR wider than 8 inputs | next | cell | not built |
+| 16-bit columns | next | cell | not built |
+
 ### One description per cell
 
 A cell is one `Domino` (`src/elkeep/cells/description.py`) in its module's `CELLS`

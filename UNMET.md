@@ -1,7 +1,9 @@
-# Figures not yet met
+# Not yet met: figures, checks and parts of a release
 
-Each row is a figure or check of an open issue that is not yet met. `.ci/run` prints this file.
-No release is cut while a row remains.
+Each row is a figure or check of an open issue that is not yet met, or a part of a release
+not yet built. `.ci/run` prints this file. No release is cut while a row remains.
+
+## Figures and checks
 
 | issue | figure or check | state |
 |---|---|---|
@@ -15,3 +17,25 @@ No release is cut while a row remains.
 | 5 | ek_dor8_r4_1 A/B/C/D/E/F/G/H->Y rise (worst) / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, slow p0, at most 0.90 | 0.943 |
 | 6 | characterization speed (`make bench`): ek_dor8_r4_1 seconds per 7x7 delay table per core, at most 5 s | 7.3 s (typ CLK->Y; 5.1-6.0 s at slow and fast, data arcs 5.1-5.9 s) |
 | 6 | CI on 2 cores with three corners plus four flops and an 8-bit column, at most 60 min (the projection `.ci/run` prints) | 134 min projected (33 min today; a flop counted as 61/47 of a domino cell's CI seconds, the column as eight domino cells) |
+
+## Parts of a release not yet built
+
+The README's release table (section "Releases") lists every part; each one not yet built
+is a row here (`tests/test_01_release.py` holds the two equal).
+
+| release | part | kind | state |
+|---|---|---|---|
+| first | D flop with async reset | cell | not built |
+| first | D flop with async set and reset | cell | not built |
+| first | D flop with enable | cell | not built |
+| first | scan flop with async reset | cell | not built |
+| first | one-bit slice: AND2 and the scan flop | cell | not built |
+| first | one-bit slice: OR8 and the scan flop | cell | not built |
+| first | 8-bit column of AND2 slices | cell | not built |
+| first | 8-bit column of OR8 slices | cell | not built |
+| first | routed block with every cell of the library | check | not built (the block has the domino gates and the kit's flops) |
+| first | flops' sequential Liberty arcs at every corner | check | not built |
+| first | damage: the scan flop's D and SI swapped | check | not built |
+| next | domino gates with an 8:1 inverter | cell | not built |
+| next | domino OR wider than 8 inputs | cell | not built |
+| next | 16-bit columns | cell | not built |
