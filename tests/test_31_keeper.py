@@ -5,6 +5,12 @@ topmost inputs just past the level the rule tolerates are caught; reports/keeper
 covers every cell with the widths of today's netlists."""
 from __future__ import annotations
 
+import json
+import math
+import os
+import re
+import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -103,19 +109,6 @@ def test_damage_no_keeper_fails_the_rule(case, run_dir: Path) -> None:
         assert not check.passed, f"{cell.name}: no keeper passes at {corner}: {check}"
 
 
-def test_rule_limit_is_enforced(case, run_dir: Path) -> None:
-    """With the drawn keeper, the topmost inputs 10 mV below the level that lifts Y to 10%
-    of VDD pass the rule's check and 10 mV above it fail (at typ)."""
-    cell, netlist = case
-    text = keeper.netlist_text(netlist)
-    level = keeper.lifting_input_level(text, cell, "typ", run_dir, "lift")
-    assert level is not None and keeper.NOISE_INPUT < level < keeper.RULE_VDD
-    inside = keeper.noise_check(text, cell, "typ", run_dir, "inside", level - 0.01)
-    past = keeper.noise_check(text, cell, "typ", run_dir, "past", level + 0.01)
-    assert inside.passed, inside
-    assert not past.passed, past
-
-
 @pytest.mark.parametrize("name", CELLS)
 def test_report_covers_the_cell(name: str, signoff) -> None:
     """reports/keeper.md has the cell, with today's drawn keeper as the narrowest passing."""
@@ -138,3 +131,285 @@ def test_damage_report_without_a_cell_or_with_a_failed_verdict_is_caught() -> No
     assert keeper.report_problems(text.replace(row + "\n", ""), widths)
     assert keeper.report_problems(text.replace(row, row.replace("| pass |", "| FAIL |")), widths)
     assert keeper.report_problems(text, {name: float(drawn) + 0.005})
+
+
+@pytest.mark.parametrize("corner", keeper.RULE_CORNERS)
+def test_rule_limit_is_enforced(case, corner: str, run_dir: Path) -> None:
+    """With the drawn keeper, at each corner: the topmost inputs 10 mV below the level that
+    lifts Y to 10% of VDD there pass that corner's check, 10 mV above it fail."""
+    cell, netlist = case
+    text = keeper.netlist_text(netlist)
+    level = keeper.lifting_input_level(text, cell, corner, run_dir, "lift")
+    assert level is not None and keeper.NOISE_INPUT < level < keeper.RULE_VDD
+    inside = keeper.noise_check(text, cell, corner, run_dir, "inside", level - 0.01)
+    past = keeper.noise_check(text, cell, corner, run_dir, "past", level + 0.01)
+    assert inside.passed, inside
+    assert not past.passed, past
+
+
+# A keeper wide enough that one grid step more raises the level lifting Y (below 0.20 um
+# the kit's PMOS model gives the same drive at neighbouring widths; reports/keeper.md).
+WIDE_KEEPER = 0.300
+
+
+def test_one_grid_step_narrower_fails_at_slow_alone(case, run_dir: Path) -> None:
+    """The rule made to bind above Act.a: the topmost inputs at the level halfway between
+    the levels lifting Y to 10% of VDD at slow with the keeper at WIDE_KEEPER and one grid
+    step narrower (lifting_input_level). At that level WIDE_KEEPER passes at slow; one grid
+    step narrower fails at slow and passes at typ."""
+    cell, netlist = case
+    text = keeper.netlist_text(netlist)
+    step = tech.rule("grid")
+    wide = keeper.with_keeper_width(text, WIDE_KEEPER, cell.output, cell.supplies[0])
+    narrow = keeper.with_keeper_width(text, round(WIDE_KEEPER - step, 3), cell.output, cell.supplies[0])
+    lift_wide = keeper.lifting_input_level(wide, cell, "slow", run_dir, "lift_wide")
+    lift_narrow = keeper.lifting_input_level(narrow, cell, "slow", run_dir, "lift_narrow")
+    resolution = keeper.RULE_VDD / 2 ** keeper.BISECTION_STEPS
+    assert lift_wide is not None and lift_narrow is not None
+    assert lift_wide - lift_narrow > 4 * resolution, (lift_narrow, lift_wide)
+    level = (lift_wide + lift_narrow) / 2
+    passing = keeper.noise_check(wide, cell, "slow", run_dir, "wide_slow", level)
+    failing = keeper.noise_check(narrow, cell, "slow", run_dir, "narrow_slow", level)
+    other = keeper.noise_check(narrow, cell, "typ", run_dir, "narrow_typ", level)
+    assert passing.passed, passing
+    assert not failing.passed, failing
+    assert other.passed, other
+
+
+# ------------------------------------------------ verdicts on planted measurement values
+
+LIMIT = keeper.NOISE_LIMIT
+PAST = math.nextafter(LIMIT, math.inf)          # one representable step above the limit
+ACT_A = tech.rule("Act.a")
+GRID = tech.rule("grid")
+SEARCH_CELL = any_cell(CASES[0][0])             # only its output and supply pins are read
+
+
+def planted_search(monkeypatch: pytest.MonkeyPatch, tmp_path: Path, values, max_steps: int = 6):
+    """narrowest_keeper on EXTRACTED with noise_check planted: values(width, corner) ->
+    (y_dc, y_tran), width read from the keeper's w= in the netlist each check is given."""
+    def planted(text, cell, corner, run_dir, name, level=keeper.NOISE_INPUT):
+        width = round(keeper.spice_number(keeper.find_keeper(text)[0].params["w"]) * 1e6, 3)
+        return keeper.NoiseResult(corner, *values(width, corner))
+    monkeypatch.setattr(keeper, "noise_check", planted)
+    netlist = tmp_path / "dut.spice"
+    netlist.write_text(EXTRACTED)
+    return keeper.narrowest_keeper(netlist, SEARCH_CELL, tmp_path, max_steps)
+
+
+def test_noise_result_fails_one_step_past_the_limit_on_each_term() -> None:
+    assert keeper.NoiseResult("typ", LIMIT, LIMIT).passed
+    assert not keeper.NoiseResult("typ", PAST, LIMIT).passed
+    assert not keeper.NoiseResult("typ", LIMIT, PAST).passed
+
+
+@pytest.mark.parametrize("term", ["dc", "tran"])
+@pytest.mark.parametrize("corner", keeper.RULE_CORNERS)
+def test_search_fails_a_width_on_one_corner_and_one_term_alone(
+        monkeypatch: pytest.MonkeyPatch, tmp_path: Path, corner: str, term: str) -> None:
+    """Planted: at Act.a one corner's DC or transient Y one step past 0.12 V, every other
+    Y at exactly 0.12 V; one grid step wider everything at 0.12 V. The search must reject
+    Act.a and stop at the next step; the report's row for Act.a says FAIL."""
+    def values(width, at):
+        if width == ACT_A and at == corner:
+            return (PAST, LIMIT) if term == "dc" else (LIMIT, PAST)
+        return LIMIT, LIMIT
+    result = planted_search(monkeypatch, tmp_path, values)
+    assert result.width == round(ACT_A + GRID, 3)
+    assert [width for width, _ in result.tried] == [ACT_A, result.width]
+    failing = result.tried[0][1]
+    assert [c for c in keeper.RULE_CORNERS if not failing[c].passed] == [corner]
+    lines = keeper._cell_section(planted_keeper(result))
+    assert f"| {ACT_A:.3f} |" in next(line for line in lines if "| FAIL |" in line)
+    assert f"| {result.width:.3f} |" in next(line for line in lines if "| pass |" in line)
+
+
+@pytest.mark.parametrize("binding", keeper.RULE_CORNERS)
+def test_narrowest_is_the_first_width_passing_at_every_corner(
+        monkeypatch: pytest.MonkeyPatch, tmp_path: Path, binding: str) -> None:
+    """Planted: one corner passes from Act.a + 1 step, the other (either order) from
+    Act.a + 3 steps; the narrowest is Act.a + 3 steps whichever corner binds."""
+    def values(width, corner):
+        first = ACT_A + (3 if corner == binding else 1) * GRID
+        return (LIMIT, LIMIT) if width >= first - 1e-9 else (PAST, PAST)
+    result = planted_search(monkeypatch, tmp_path, values)
+    assert result.width == round(ACT_A + 3 * GRID, 3)
+    assert len(result.tried) == 4
+
+
+def test_narrowest_is_the_first_passing_not_a_later_one(
+        monkeypatch: pytest.MonkeyPatch, tmp_path: Path) -> None:
+    """Planted: Act.a + 1 step passes, + 2 steps fails, wider passes: Act.a + 1 step."""
+    fails = {ACT_A, round(ACT_A + 2 * GRID, 3)}
+    result = planted_search(monkeypatch, tmp_path,
+                            lambda width, corner: (PAST, LIMIT) if width in fails else (LIMIT, LIMIT))
+    assert result.width == round(ACT_A + GRID, 3)
+
+
+@pytest.mark.parametrize("steps", [0, 6])
+def test_search_keeps_its_first_and_last_width(
+        monkeypatch: pytest.MonkeyPatch, tmp_path: Path, steps: int) -> None:
+    """Planted: only Act.a + `steps` grid steps passes; with max_steps 6 that is the first
+    (0) or the last (6) width the search may try."""
+    only = round(ACT_A + steps * GRID, 3)
+    result = planted_search(monkeypatch, tmp_path,
+                            lambda width, corner: (LIMIT, LIMIT) if width == only else (LIMIT, PAST))
+    assert result.width == only
+    assert len(result.tried) == steps + 1
+
+
+def test_search_with_no_passing_width_finds_none(monkeypatch: pytest.MonkeyPatch, tmp_path: Path) -> None:
+    result = planted_search(monkeypatch, tmp_path, lambda width, corner: (PAST, LIMIT))
+    assert not result.found
+    assert [width for width, _ in result.tried] == [round(ACT_A + k * GRID, 3) for k in range(7)]
+
+
+def planted_keeper(search: keeper.KeeperResult, ys: list[float] | None = None) -> keeper.CellKeeper:
+    """A CellKeeper of SEARCH_CELL around `search`; ys, if given: Y typ DC, typ tran, slow
+    DC, slow tran at its narrowest width (replacing that width's checks)."""
+    tried = [(width, checks) for width, checks in search.tried]
+    if ys is not None:
+        index = [width for width, _ in tried].index(search.width)
+        tried[index] = (search.width, {"typ": keeper.NoiseResult("typ", ys[0], ys[1]),
+                                       "slow": keeper.NoiseResult("slow", ys[2], ys[3])})
+    none = {corner: keeper.NoiseResult(corner, 1.2, 1.2) for corner in keeper.RULE_CORNERS}
+    curve = [keeper.CurvePoint(0.15, {"typ": 0.6, "slow": 0.5}, 100e-12, 12e-6),
+             keeper.CurvePoint(0.2, {"typ": 0.7, "slow": None}, 110e-12, 13e-6)]
+    return keeper.CellKeeper(SEARCH_CELL, Path("dut.spice"), search.width or 0.15,
+                             replace(search, tried=tried), none, curve)
+
+
+@pytest.mark.parametrize("position", range(4))
+def test_worst_y_is_the_greatest_at_the_narrowest_width(position: int) -> None:
+    """Unequal Ys at the narrowest width, the greatest at each of the four places (typ DC,
+    typ tran, slow DC, slow tran: first to last); a failing narrower width with greater Ys
+    before it. worst and the report's summary give the greatest of the four."""
+    ys = [1e-6, 2e-6, 3e-6, 4e-6]
+    ys[position], ys[3] = ys[3], ys[position]
+    failing = {corner: keeper.NoiseResult(corner, 0.5, 0.6) for corner in keeper.RULE_CORNERS}
+    passing = {corner: keeper.NoiseResult(corner, 0.0, 0.0) for corner in keeper.RULE_CORNERS}
+    search = keeper.KeeperResult(0.155, [(0.150, failing), (0.155, passing)])
+    result = planted_keeper(search, ys)
+    assert result.worst == 4e-6
+    assert result.worst == max(ys) != min(ys)
+    row = keeper.summary(keeper.report_text([result]))[SEARCH_CELL.name]
+    assert row == ("0.155", "0.155", "pass")
+    line = next(line for line in keeper.report_text([result]).splitlines()
+                if line.startswith(f"| {SEARCH_CELL.name} |"))
+    assert "| 4e-06 |" in line
+
+
+def test_worst_y_needs_every_corner_at_the_narrowest_width() -> None:
+    checks = {"typ": keeper.NoiseResult("typ", 0.0, 0.0)}
+    result = planted_keeper(keeper.KeeperResult(0.15, [(0.15, checks)]))
+    with pytest.raises(ValueError, match=r"no check at \['slow'\]"):
+        result.worst
+
+
+# ------------------------------------------------ checks that cannot run
+
+FAKE_NGSPICE = """#!{python}
+# Stands in for ngspice: prints the reply planted for the deck's name and exits with its code.
+import json, os, pathlib, sys
+replies = json.loads(pathlib.Path(os.environ["KEEPER_REPLIES"]).read_text())
+text, code = replies[pathlib.Path(sys.argv[-1]).stem]
+sys.stdout.write(text)
+sys.exit(code)
+"""
+DC_OK = "No. of Data Rows : 1\ny_dc = 0.00354522\n"
+TRAN_OK = "No. of Data Rows : 1020\ny_tran              =  3.548878e-03\n"
+LIFT_OK = "y_at_vdd = 1.2\na_lift = 0.616992\n"
+
+
+def fake_ngspice(monkeypatch: pytest.MonkeyPatch, tmp_path: Path, replies: dict[str, tuple[str, int]]) -> None:
+    """An `ngspice` first on PATH that answers each deck (by name) with planted output."""
+    folder = tmp_path / "bin"
+    folder.mkdir(parents=True)
+    script = folder / "ngspice"
+    script.write_text(FAKE_NGSPICE.replace("{python}", sys.executable))
+    script.chmod(0o755)
+    (tmp_path / "replies.json").write_text(json.dumps(replies))
+    monkeypatch.setenv("KEEPER_REPLIES", str(tmp_path / "replies.json"))
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def fake_noise_check(monkeypatch, tmp_path: Path, dc: tuple[str, int], tran: tuple[str, int]):
+    fake_ngspice(monkeypatch, tmp_path, {"n_dc": dc, "n_tran": tran})
+    return keeper.noise_check(DUT_TEXT, DUT, "typ", tmp_path / "run", "n")
+
+
+def fake_lifting_level(monkeypatch, tmp_path: Path, reply: tuple[str, int]):
+    fake_ngspice(monkeypatch, tmp_path, {"lift": reply})
+    return keeper.lifting_input_level(DUT_TEXT, DUT, "typ", tmp_path / "run", "lift")
+
+
+# EXTRACTED with a domino cell's name and pins (only the bench reads them; ngspice is planted).
+DUT = SEARCH_CELL
+DUT_TEXT = EXTRACTED.replace(".subckt dut A B CLK Y VDD VSS", f".subckt {DUT.name} {' '.join(DUT.pins)}")
+
+
+def test_planted_replies_are_read(monkeypatch: pytest.MonkeyPatch, tmp_path: Path) -> None:
+    """The fake's well-formed replies give their numbers (the cases below differ in one line)."""
+    assert fake_noise_check(monkeypatch, tmp_path, (DC_OK, 0), (TRAN_OK, 0)) == \
+        keeper.NoiseResult("typ", 0.00354522, 3.548878e-03)
+    assert fake_lifting_level(monkeypatch, tmp_path / "lift", (LIFT_OK, 0)) == 0.616992
+    held = fake_lifting_level(monkeypatch, tmp_path / "held", (LIFT_OK.replace("1.2", "0.12"), 0))
+    assert held is None
+
+
+GARBLES = {"missing": lambda line: "", "not a number": lambda line: line.split("=")[0] + "= 1.2.3",
+           "trailing text": lambda line: line + "x", "nan": lambda line: line.split("=")[0] + "= nan",
+           "twice": lambda line: line + "\n" + line}
+CAUSES = {"missing": "made no {key}", "not a number": "is not a number", "trailing text": "is not a number",
+          "nan": "is not a finite number", "twice": "printed {key} 2 times"}
+
+
+@pytest.mark.parametrize("garble", GARBLES)
+@pytest.mark.parametrize("key", ["y_dc", "y_tran"])
+def test_noise_check_without_a_y_fails_naming_it(monkeypatch: pytest.MonkeyPatch, tmp_path: Path,
+                                                  key: str, garble: str) -> None:
+    dc, tran = DC_OK, TRAN_OK
+    if key == "y_dc":
+        dc = dc.replace("y_dc = 0.00354522", GARBLES[garble]("y_dc = 0.00354522"))
+    else:
+        tran = tran.replace("y_tran              =  3.548878e-03",
+                            GARBLES[garble]("y_tran              =  3.548878e-03"))
+    with pytest.raises(keeper.CheckNotRun, match=re.escape(CAUSES[garble].format(key=key))):
+        fake_noise_check(monkeypatch, tmp_path, (dc, 0), (tran, 0))
+
+
+@pytest.mark.parametrize("garble", GARBLES)
+@pytest.mark.parametrize("key", ["y_at_vdd", "a_lift"])
+def test_lifting_level_without_a_measurement_fails_naming_it(
+        monkeypatch: pytest.MonkeyPatch, tmp_path: Path, key: str, garble: str) -> None:
+    """The Y at VDD that decides 'held at VDD', and the bisection's result."""
+    line = next(line for line in LIFT_OK.splitlines() if line.startswith(key))
+    with pytest.raises(keeper.CheckNotRun, match=re.escape(CAUSES[garble].format(key=key))):
+        fake_lifting_level(monkeypatch, tmp_path, (LIFT_OK.replace(line, GARBLES[garble](line)), 0))
+
+
+def test_crashed_or_warned_runs_fail_naming_it(monkeypatch: pytest.MonkeyPatch, tmp_path: Path) -> None:
+    """ngspice exiting 139 (with its output complete), and a .nodeset ngspice ignored."""
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        fake_noise_check(monkeypatch, tmp_path / "a", (DC_OK, 139), (TRAN_OK, 0))
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        fake_lifting_level(monkeypatch, tmp_path / "b", (LIFT_OK, 139))
+    ignored = "Warning: Nodeset on non-existent node x1.dyn\n"
+    with pytest.raises(keeper.CheckNotRun, match="ignored the .nodeset"):
+        fake_noise_check(monkeypatch, tmp_path / "c", (ignored + DC_OK, 0), (TRAN_OK, 0))
+
+
+def test_evaluation_time_without_a_crossing_fails_naming_it(monkeypatch: pytest.MonkeyPatch,
+                                                             tmp_path: Path) -> None:
+    """A run that prints no delay raises with the bench's cause, not a 'does not evaluate'."""
+    fake_ngspice(monkeypatch, tmp_path, {"eval": ("No. of Data Rows : 300\n", 0)})
+    with pytest.raises(keeper.CheckNotRun, match="evaluation time eval at typ: .*no crossing"):
+        keeper.evaluation_time(DUT_TEXT, DUT, "typ", tmp_path / "run", "eval")
+
+
+def test_garbled_netlist_fails_naming_it(tmp_path: Path) -> None:
+    """A netlist whose .subckt has other pins than the description's, or no .subckt of the cell."""
+    with pytest.raises(ValueError, match="differ from the description's"):
+        keeper.noise_check(DUT_TEXT.replace(" CLK ", " CK "), DUT, "typ", tmp_path, "pins")
+    with pytest.raises(ValueError, match=f"no .subckt {DUT.name}"):
+        keeper.noise_check(EXTRACTED, DUT, "typ", tmp_path, "name")

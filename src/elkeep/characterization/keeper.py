@@ -29,6 +29,7 @@ one level) that lifts Y to 0.12 V, the evaluation time and the average power.
 from __future__ import annotations
 
 import argparse
+import math
 import re
 import sys
 import time
@@ -230,13 +231,47 @@ def _others(cell: Domino, vdd: float) -> str:
     return "".join(f"v{pin} {pin} 0 {vdd}\n" for pin in cell.data_pins if pin not in cell.topmost)
 
 
-def _run(deck: str, run_dir: Path, name: str) -> dict[str, float]:
-    """ngspice.run, refusing a .nodeset that ngspice ignored (it only warns)."""
-    results = ngspice.run(deck, run_dir, name)
-    log = (run_dir / f"{name}.out").read_text()
+class CheckNotRun(RuntimeError):
+    """A keeper measurement ngspice did not make, or printed in a form not read as one
+    finite number, or a run whose state is not the rule's (the .nodeset ignored)."""
+
+
+_MEASURED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=(.*)$", re.I)
+
+
+def measurements(log: str, keys: tuple[str, ...], where: str) -> dict[str, float]:
+    """Each of `keys` from an ngspice log: exactly one line 'key = number', the number the
+    whole rest of the line and finite. Anything else raises CheckNotRun naming the key."""
+    found: dict[str, list[str]] = {key: [] for key in keys}
+    for line in log.splitlines():
+        match = _MEASURED.match(line)
+        if match and match.group(1).lower() in found:
+            found[match.group(1).lower()].append(match.group(2).strip())
+    values = {}
+    for key, texts in found.items():
+        if not texts:
+            raise CheckNotRun(f"{where}: ngspice made no {key}")
+        if len(texts) > 1:
+            raise CheckNotRun(f"{where}: ngspice printed {key} {len(texts)} times: {texts}")
+        try:
+            value = float(texts[0])
+        except ValueError:
+            raise CheckNotRun(f"{where}: {key} = {texts[0]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise CheckNotRun(f"{where}: {key} = {texts[0]!r} is not a finite number")
+        values[key] = value
+    return values
+
+
+def _run(deck: str, run_dir: Path, name: str, keys: tuple[str, ...]) -> dict[str, float]:
+    """ngspice.run (a failed run raises), then `keys` read from its log (measurements);
+    a .nodeset that ngspice ignored (it only warns) raises."""
+    ngspice.run(deck, run_dir, name)
+    log_path = run_dir / f"{name}.out"
+    log = log_path.read_text()
     if "Nodeset on non-existent node" in log:
-        raise RuntimeError(f"{name}: ngspice ignored the .nodeset of the dynamic node: see {run_dir / name}.out")
-    return results
+        raise CheckNotRun(f"{name}: ngspice ignored the .nodeset of the dynamic node: see {log_path}")
+    return measurements(log, keys, f"{name} (see {log_path})")
 
 
 def _write_netlist(text: str, run_dir: Path, name: str) -> str:
@@ -264,7 +299,9 @@ class NoiseResult:
 def noise_check(text: str, cell: Domino, corner: str, run_dir: Path, name: str,
                 level: float = NOISE_INPUT) -> NoiseResult:
     """Y under the noise rule at one corner, the topmost inputs at `level` (the rule's
-    0.24 V unless given): DC from precharge (.nodeset) and transient."""
+    0.24 V unless given): DC from precharge (.nodeset) and transient. A run that fails, or
+    a Y that ngspice did not measure or print as one finite number, raises (CheckNotRun or
+    ngspice's RuntimeError) naming it."""
     run_dir = Path(run_dir)
     netlist = _write_netlist(text, run_dir, name)
     dyn = dynamic_node(text, cell.output)
@@ -280,12 +317,9 @@ def noise_check(text: str, cell: Domino, corner: str, run_dir: Path, name: str,
     stop = SETTLE_TIME + 2e-9
     tran_deck = (head + sources + f"v{cell.clock} {cell.clock} 0 pwl(0 0 2n 0 {2e-9 + ramp} {vdd})\n"
                  f".control\ntran 1n {stop}\nmeas tran y_tran find {out} at={stop}\n.endc\n.end\n")
-    results = _run(dc_deck, run_dir, f"{name}_dc")
-    results.update(ngspice.run(tran_deck, run_dir, f"{name}_tran"))
-    for key in ("y_dc", "y_tran"):
-        if key not in results:
-            raise RuntimeError(f"noise check {name} gave no {key}: see {run_dir / name}.out")
-    return NoiseResult(corner, results["y_dc"], results["y_tran"])
+    y_dc = _run(dc_deck, run_dir, f"{name}_dc", ("y_dc",))["y_dc"]
+    y_tran = _run(tran_deck, run_dir, f"{name}_tran", ("y_tran",))["y_tran"]
+    return NoiseResult(corner, y_dc, y_tran)
 
 
 @dataclass
@@ -326,7 +360,9 @@ def narrowest_keeper(netlist: Path, cell: Domino, run_dir: Path,
 def lifting_input_level(text: str, cell: Domino, corner: str, run_dir: Path, name: str) -> float | None:
     """DC level of the topmost inputs (all at one level) that lifts Y to 0.12 V, the other
     data inputs and CLK at VDD: bisection over 0..VDD with a fixed step count, each an
-    operating point from precharge (.nodeset). None if even VDD leaves Y below 0.12 V."""
+    operating point from precharge (.nodeset). None if Y, measured with the topmost inputs
+    at VDD, stays at or below 0.12 V; a missing or garbled measurement of that Y or of the
+    result raises CheckNotRun naming it."""
     run_dir = Path(run_dir)
     netlist = _write_netlist(text, run_dir, name)
     dyn = dynamic_node(text, cell.output)
@@ -348,10 +384,8 @@ def lifting_input_level(text: str, cell: Domino, corner: str, run_dir: Path, nam
              "  else\n    let const.lo = const.mid\n  end\n"
              "  let const.k = const.k + 1\nend\n"
              'echo "a_lift = $&const.hi"\n.endc\n.end\n')
-    results = _run(deck, run_dir, name)
-    if "a_lift" not in results:
-        raise RuntimeError(f"bisection {name} gave no result: see {run_dir / name}.out")
-    if results.get("y_at_vdd", 0.0) <= NOISE_LIMIT:
+    results = _run(deck, run_dir, name, ("y_at_vdd", "a_lift"))
+    if results["y_at_vdd"] <= NOISE_LIMIT:
         return None
     return results["a_lift"]
 
@@ -379,9 +413,10 @@ def evaluation_levels(text: str, cell: Domino | str) -> tuple[str, str, dict[str
     return cell, "CLK", {pin: 1 for pin in _pins(text, cell) if pin not in ("CLK", "Y", "VDD", "VSS")}
 
 
-def evaluation_time(text: str, cell: Domino | str, corner: str, run_dir: Path, name: str) -> float | None:
+def evaluation_time(text: str, cell: Domino | str, corner: str, run_dir: Path, name: str) -> float:
     """CLK rise 50% to Y rise 50% at the evaluation levels, from precharge; INPUT_SLEW, LOAD.
-    None if Y never rises (the keeper wins against the evaluation network)."""
+    A delay the bench could not measure (no crossing, Y not settled before the edge, a
+    failed run) raises CheckNotRun with the bench's cause."""
     compare = _report_bench()
     period = compare.CLOCK_PERIOD
     text = ngspice.subckt_from_cdl(text)
@@ -391,8 +426,8 @@ def evaluation_time(text: str, cell: Domino | str, corner: str, run_dir: Path, n
     try:
         return compare.arc(text, subckt, output, stimulus, _bench_conditions(corner),
                            (clock, "rise", period), "rise", Path(run_dir), name).delay
-    except compare.CompareError:
-        return None
+    except compare.CompareError as error:
+        raise CheckNotRun(f"evaluation time {name} at {corner}: {error}") from error
 
 
 def average_power(text: str, cell: Domino | str, corner: str, run_dir: Path, name: str) -> float:
@@ -419,7 +454,7 @@ def average_power(text: str, cell: Domino | str, corner: str, run_dir: Path, nam
 class CurvePoint:
     width: float
     lifting: dict[str, float | None]     # corner -> topmost input level lifting Y to 0.12 V
-    evaluation: float | None             # s, typ
+    evaluation: float                    # s, typ
     power: float                         # W, typ
 
 
@@ -439,10 +474,19 @@ class CellKeeper:
 
     @property
     def worst(self) -> float | None:
-        """Worst Y (V) over the corners and both checks at the narrowest passing width."""
+        """Worst Y (V) over the corners and both checks at the narrowest passing width, None
+        if no width passed. The width's checks must be in the search's tries, at every
+        corner of RULE_CORNERS."""
         if not self.search.found:
             return None
-        return max(check.worst for check in self.search.tried[-1][1].values())
+        checks = [checks for width, checks in self.search.tried if width == self.search.width]
+        if len(checks) != 1:
+            raise ValueError(f"{self.cell.name}: the search tried the narrowest width "
+                             f"{self.search.width} um {len(checks)} times")
+        missing = [corner for corner in RULE_CORNERS if corner not in checks[0]]
+        if missing:
+            raise ValueError(f"{self.cell.name}: no check at {missing} for {self.search.width} um")
+        return max(checks[0][corner].worst for corner in RULE_CORNERS)
 
 
 def measure(cell: Domino, netlist: Path, run_dir: Path,
@@ -514,11 +558,10 @@ def _cell_section(result: CellKeeper) -> list[str]:
     for point in result.curve:
         levels = ["held at VDD" if point.lifting[c] is None else f"{point.lifting[c]:.3f}"
                   for c in RULE_CORNERS]
-        evaluation = "does not evaluate" if point.evaluation is None else f"{point.evaluation * 1e12:.1f}"
-        out.append(f"| {point.width:.3f} | {levels[0]} | {levels[1]} | {evaluation} | {point.power * 1e6:.2f} |")
+        out.append(f"| {point.width:.3f} | {levels[0]} | {levels[1]} | {point.evaluation * 1e12:.1f} "
+                   f"| {point.power * 1e6:.2f} |")
     first = result.curve[:2]
-    if len(first) == 2 and None not in (first[0].evaluation, first[1].evaluation) and \
-            abs(first[1].evaluation - first[0].evaluation) < 0.005 * first[0].evaluation:
+    if len(first) == 2 and abs(first[1].evaluation - first[0].evaluation) < 0.005 * first[0].evaluation:
         out += ["", f"The {first[0].width:.2f} and {first[1].width:.2f} um keepers behave alike: "
                 "the kit's PMOS model gives the same drive at both widths (narrow-width effect)."]
     out += ["", "### What binds the keeper", ""]
