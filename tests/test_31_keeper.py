@@ -1,8 +1,18 @@
 """The keeper noise rule on every domino cell: on the extracted netlist of each drawn cell
-(conftest.CELLS) and on the hand schematic of each pending one. The drawn keeper is the
-narrowest passing width at typ and slow; a halved keeper, a missing keeper and the
-topmost inputs just past the level the rule tolerates are caught; reports/keeper.md
-covers every cell with the widths of today's netlists."""
+(conftest.CELLS) and on the hand schematic of each pending one. Simulated: the drawn keeper
+is the narrowest width passing at typ and slow; a halved keeper is not found narrowest; no
+keeper fails at each corner; at each corner the topmost inputs 10 mV below the level lifting
+Y to 10% of VDD pass and 10 mV above it fail; with the topmost inputs at a level between
+the levels lifting Y at slow with a 0.300 um keeper and one grid step narrower, the
+narrower fails at slow alone. reports/keeper.md covers every cell with the widths of
+today's netlists.
+
+On planted measurement values (noise_check replaced): the search rejects a width where one
+corner's DC or transient Y alone is one step past 0.12 V, takes the first width passing at
+every corner, and keeps its first and last width; the worst Y is the greatest of four
+unequal values wherever it stands. On planted ngspice output (a fake `ngspice` on PATH): a
+missing, garbled or repeated measurement, a crash, an ignored .nodeset and a delay the bench
+could not measure each fail naming the cause."""
 from __future__ import annotations
 
 import json
@@ -89,8 +99,9 @@ def test_drawn_keeper_is_narrowest_passing(case, run_dir: Path) -> None:
 
 
 def test_damage_half_keeper_is_caught(case, run_dir: Path) -> None:
-    """Keeper cut to half: below Act.a the search (from Act.a) no longer equals the drawn
-    width; at or above it the noise rule must fail at half width. Either way: caught."""
+    """Keeper cut to half: the search on the damaged netlist must not find the halved width
+    the narrowest passing (with every drawn keeper at Act.a today the half is below Act.a,
+    where the search does not start)."""
     cell, netlist = case
     drawn = keeper.drawn_keeper_width(netlist)
     half = round(drawn / 2, 3)

@@ -12,7 +12,10 @@ Each check is an operating point with .nodeset of the dynamic node high (the sta
 rule is about), confirmed by a transient that precharges the node with CLK low, raises
 CLK and runs 1 us with the noisy inputs held: the check passes only if Y stays at or
 below 0.12 V in both. The DC point alone could in principle be a state the gate never
-reaches from precharge; the transient shows it is the one reached.
+reaches from precharge; the transient checks Y in the state reached from precharge too.
+A failed ngspice run raises (ngspice.run's RuntimeError); a Y that ngspice did not
+measure or print as one finite number, and a .nodeset that ngspice ignored, raise
+CheckNotRun naming it: never a default value.
 
 The keeper is the PMOS whose gate is Y and whose drain is the dynamic node (the net that
 drives the output inverter), both found in the netlist. Widths are tried in a copy of
@@ -233,7 +236,8 @@ def _others(cell: Domino, vdd: float) -> str:
 
 class CheckNotRun(RuntimeError):
     """A keeper measurement ngspice did not make, or printed in a form not read as one
-    finite number, or a run whose state is not the rule's (the .nodeset ignored)."""
+    finite number; a run whose state is not the rule's (the .nodeset ignored); an
+    evaluation delay the bench could not measure."""
 
 
 _MEASURED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=(.*)$", re.I)
@@ -415,8 +419,9 @@ def evaluation_levels(text: str, cell: Domino | str) -> tuple[str, str, dict[str
 
 def evaluation_time(text: str, cell: Domino | str, corner: str, run_dir: Path, name: str) -> float:
     """CLK rise 50% to Y rise 50% at the evaluation levels, from precharge; INPUT_SLEW, LOAD.
-    A delay the bench could not measure (no crossing, Y not settled before the edge, a
-    failed run) raises CheckNotRun with the bench's cause."""
+    A delay the bench could not measure (its CompareError: no crossing, Y not settled
+    before the edge, ngspice's time step too small at every retry) raises CheckNotRun with
+    the bench's cause; a failed ngspice run raises ngspice.run's RuntimeError."""
     compare = _report_bench()
     period = compare.CLOCK_PERIOD
     text = ngspice.subckt_from_cdl(text)
