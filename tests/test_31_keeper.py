@@ -158,8 +158,8 @@ def test_rule_limit_is_enforced(case, corner: str, run_dir: Path) -> None:
     assert not past.passed, past
 
 
-# A keeper wide enough that one grid step more raises the level lifting Y (below 0.20 um
-# the kit's PMOS model gives the same drive at neighbouring widths; reports/keeper.md).
+# A keeper wide enough that one grid step more raises the level lifting Y (reports/keeper.md:
+# from 0.15 to 0.20 um that level barely moves, at typ it falls; from 0.25 um up it rises).
 WIDE_KEEPER = 0.300
 
 
@@ -193,7 +193,7 @@ LIMIT = keeper.NOISE_LIMIT
 PAST = math.nextafter(LIMIT, math.inf)          # one representable step above the limit
 ACT_A = tech.rule("Act.a")
 GRID = tech.rule("grid")
-SEARCH_CELL = any_cell(CASES[0][0])             # only its output and supply pins are read
+SEARCH_CELL = any_cell(CASES[0][0])             # a description; its own netlist is not used
 
 
 def planted_search(monkeypatch: pytest.MonkeyPatch, tmp_path: Path, values, max_steps: int = 6):
