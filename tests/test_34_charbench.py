@@ -1,9 +1,18 @@
-"""The characterization benchmark's arithmetic (elkeep.characterization.charbench): the
-accuracy comparator against the reference, and the CI projection from JUnit files (the
-made-up stages of tests/cases/charbench/). No timing: `make bench` prints the speed."""
+"""The characterization benchmark's arithmetic (elkeep.characterization.charbench), on
+made-up numbers, no simulation, no timing: the accuracy comparator against the reference
+(each side of the relative limit and of the absolute floor, one femtosecond past and
+inside; a point or table not measured fails with its cause); the comparison of a bench's
+tables from made-up measurements (a reference measurement removed or garbled, a reference
+job missing); the report's 5 s per 7x7 delay table verdict (at the limit and one float
+step over, the CLK and the data arc each) and its worst and slowest figures on unequal
+inputs in both orders; the CI projection from JUnit files (the made-up stages of
+tests/cases/charbench/): its arithmetic, the hour exactly and one second past (a MISS
+printed, exit 0), and `project` exiting 2 with the cause when an input is removed or
+garbled. `make bench` prints the speed."""
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -12,10 +21,12 @@ from elkeep import tech
 from elkeep.cells import descriptions
 from elkeep.characterization import charbench, liberty_char
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "charbench"
 JUNIT = [CASES / "cells.xml", CASES / "block.xml"]
 CELLS = ["ek_fix_a_1", "ek_fix_b_1"]          # the fixture's cells (not the library's)
 CORNERS = ["typ", "slow", "fast"]
+FS = 1e-6                                     # one femtosecond in ns: the least step a delay is judged at
 
 
 def table(value: float) -> list[list[float]]:
@@ -47,8 +58,30 @@ def test_delay_comparator(value, moved, caught):
         assert found[0].ratio > 1 and all(d.ratio <= 1 for d in found[1:])
 
 
+@pytest.mark.parametrize("criterion,reference,limit", [
+    ("DELAY", 0.100, 1e-3),            # relative: 1% of 100 ps
+    ("DELAY", -0.100, 1e-3),           # relative, a negative delay: 1% of its size
+    ("DELAY", 0.020, 0.5e-3),          # the absolute floor: 0.5 ps over 1% of 20 ps
+    ("DELAY", 0.0, 0.5e-3),            # the floor at 0
+    ("CONSTRAINT", 0.200, 2e-3 + 1e-3),     # relative, plus one bisection bracket (1 ps)
+    ("CONSTRAINT", 0.0, 0.5e-3 + 1e-3),     # the floor, plus one bracket
+], ids=["delay-relative", "delay-relative-negative", "delay-floor", "delay-floor-zero",
+        "constraint-relative", "constraint-floor"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+def test_accuracy_one_femtosecond_past_fails_inside_passes(criterion, reference, limit, sign):
+    """Each kind of limit, each side: the limit plus 1 fs fails, minus 1 fs passes."""
+    rule = getattr(charbench, criterion)
+    assert rule.limit(reference) == pytest.approx(limit, rel=1e-12)
+    for distance, passes in ((limit - FS, True), (limit + FS, False)):
+        candidate = table(reference)
+        candidate[6][6] = reference + sign * distance
+        found = charbench.differences({"t": table(reference)}, {"t": candidate}, rule)
+        assert len(found) == 49 and charbench.within(found) is passes, (distance, found[0])
+
+
 def test_constraint_comparator_allows_one_bisection_bracket():
-    """0.5 ps (or 1%) plus one bracket (RESOLUTION): 1.4 ps passes at 0, 1.6 ps does not."""
+    """0.5 ps (or 1%) plus one bracket (RESOLUTION): 1.4 ps passes at 0, 1.6 ps does not;
+    the delay criterion (no bracket) refuses 1.4 ps."""
     limit = 0.5e-3 + charbench.liberty_char.RESOLUTION * 1e9
     assert charbench.CONSTRAINT.limit(0.0) == pytest.approx(limit)
     for moved, caught in ((limit + 0.1e-3, True), (limit - 0.1e-3, False)):
@@ -56,16 +89,211 @@ def test_constraint_comparator_allows_one_bisection_bracket():
                                       {"setup_r.A": [[0.0, moved, 0.0, 0.0]] + [[0.0] * 4] * 3},
                                       charbench.CONSTRAINT)
         assert charbench.within(found) is not caught
+    found = charbench.differences({"t": [[0.0]]}, {"t": [[limit - 0.1e-3]]}, charbench.DELAY)
+    assert not charbench.within(found)
 
 
-def test_comparator_points_missing_or_unmeasured():
-    """A NaN in the reference was not measured (skipped); one in the candidate fails."""
+@pytest.mark.parametrize("side", ["reference", "candidate"])
+def test_comparator_point_not_measured_fails_with_its_cause(side):
+    """A NaN on either side is a difference of its own, infinitely off, that names the
+    side: never skipped."""
     reference, candidate = table(0.1), table(0.1)
-    reference[0][0] = math.nan
-    assert len(charbench.differences({"t": reference}, {"t": candidate}, charbench.DELAY)) == 48
-    candidate[1][1] = math.nan
+    (reference if side == "reference" else candidate)[1][1] = math.nan
     found = charbench.differences({"t": reference}, {"t": candidate}, charbench.DELAY)
-    assert not charbench.within(found) and (found[0].row, found[0].column) == (1, 1)
+    assert len(found) == 49 and not charbench.within(found)
+    assert (found[0].row, found[0].column, found[0].ratio) == (1, 1, math.inf)
+    assert found[0].text() == f"t[1][1]: the {side}'s point is nan, not a measured number"
+    assert all(d.ratio == 0 for d in found[1:])
+
+
+def test_comparator_table_missing_or_misshapen_fails():
+    """A table named but held by one side only, or of another shape, fails; nothing
+    compared is not a pass."""
+    found = charbench.differences({"a": table(0.1)}, {"a": table(0.1)}, charbench.DELAY, ["a", "b"])
+    assert not charbench.within(found)
+    assert found[0].text() == "b: no such table in the reference and the candidate"
+    found = charbench.differences({"a": table(0.1)}, {"a": table(0.1), "b": table(0.1)}, charbench.DELAY)
+    assert found[0].text() == "b: no such table in the reference" and not charbench.within(found)
+    found = charbench.differences({"a": table(0.1)}, {"a": table(0.1)[:6]}, charbench.DELAY)
+    assert "differ" in found[0].text() and not charbench.within(found)
+    assert charbench.within([]) is False
+
+
+@pytest.mark.parametrize("order", ["worst-first", "worst-last"])
+def test_comparator_worst_first_in_both_orders(order):
+    """Unequal differences, the worst at the first point of the first table and the least
+    at the last point of the last, then the other way round: the worst leads the list,
+    the least ends it, no point is dropped."""
+    ends = [("a", 0, 0), ("b", 6, 6)]
+    worst, least = ends if order == "worst-first" else ends[::-1]
+    reference = {"a": table(0.1), "b": table(0.1)}
+    candidate = {name: [[0.1 + 1e-4 + (row * 7 + column + 49 * (name == "b")) * 1e-6 for column in range(7)]
+                        for row in range(7)] for name in reference}
+    candidate[worst[0]][worst[1]][worst[2]] = 0.1 + 3e-3
+    candidate[least[0]][least[1]][least[2]] = 0.1
+    found = charbench.differences(reference, candidate, charbench.DELAY)
+    assert len(found) == 98
+    assert (found[0].table, found[0].row, found[0].column) == worst and found[0].ratio > 1
+    assert (found[-1].table, found[-1].row, found[-1].column) == least and found[-1].ratio == 0
+    assert [d.ratio for d in found] == sorted((d.ratio for d in found), reverse=True)
+
+
+# ---------------------------------------------------------------- a bench from made-up measurements
+
+def a_setup() -> liberty_char.Setup:
+    tech.kit_root()  # nokit
+    cell = next(iter(descriptions().values()))
+    return liberty_char.load_setup(cell.schematic, cell, "typ")
+
+
+def measurements(bench: charbench.Bench, delay: float = 50e-12) -> dict[str, dict[str, float]]:
+    """Made-up results of every job of a bench that arc_tables and check_tables accept."""
+    setup, out = bench.setup, {}
+    for job in bench.jobs():
+        values = {}
+        if job.name == "clk_arc" or job.name.endswith("_arc"):
+            for row in range(7):
+                for column in range(7):
+                    key = f"{row}_{column}"
+                    values.update({f"cr_{key}": delay, f"tr_{key}": 40e-12, f"cf_{key}": 60e-12,
+                                   f"tf_{key}": 30e-12, f"qr_{key}": -1e-14, f"qf_{key}": -1e-14,
+                                   f"yhigh_{key}": setup.vdd, f"ylow_{key}": 0.0, f"ybefore_{key}": 0.0})
+        else:
+            row = int(re.search(r"_row(\d+)$", job.name).group(1))
+            for column in range(len(setup.check_slews)):
+                key = f"{row}_{column}"
+                values.update({f"sawpass_{key}": 1.0, f"sawfail_{key}": 1.0, f"bound_{key}": 20e-12})
+        out[job.name] = values
+    return out
+
+
+def a_bench() -> charbench.Bench:
+    return charbench.plan([a_setup()])[0]
+
+
+def test_compare_a_bench_against_its_reference(tmp_path):
+    """The same made-up measurements on both sides: every table of the bench's jobs
+    compared (CLK's six, the data pin's three, the check's one), all within."""
+    bench = a_bench()
+    results = measurements(bench)
+    charbench.compare(bench, results, measurements(bench), tmp_path)
+    cell = bench.setup.cell
+    assert {d.table for d in bench.found["delay"]} == {
+        f"{cell.clock}.cell_rise", f"{cell.clock}.cell_fall", f"{cell.clock}.rise_transition",
+        f"{cell.clock}.fall_transition", f"{bench.pin}.cell_rise", f"{bench.pin}.rise_transition"}
+    assert {d.table for d in bench.found["energy"]} == {f"{cell.clock}.rise_power", f"{cell.clock}.fall_power",
+                                                      f"{bench.pin}.rise_power"}
+    assert {d.table for d in bench.found["constraint"]} == {f"{bench.check}.{bench.pin}"}
+    assert [len(bench.found[kind]) for kind in ("delay", "energy", "constraint")] == [6 * 49, 3 * 49, 16]
+    assert all(charbench.within(found) for found in bench.found.values())
+    assert bench.delay_tables == {f"{cell.clock}->{cell.output}": 2, f"{bench.pin}->{cell.output}": 1}
+
+
+@pytest.mark.parametrize("damage", ["point garbled", "job removed", "check garbled"])
+def test_compare_reference_not_measured_fails_with_its_cause(damage, tmp_path):
+    """A reference point that is NaN (a measurement garbled), a reference job missing
+    (its tables all NaN), a check bound garbled: the comparison fails and names it."""
+    bench = a_bench()
+    reference = measurements(bench)
+    if damage == "point garbled":
+        reference["clk_arc"]["cr_3_5"] = math.nan
+        kind, text = "delay", f"{bench.setup.cell.clock}.cell_rise[3][5]: the reference's point is nan"
+    elif damage == "job removed":
+        del reference[f"data_{bench.pin.lower()}_arc"]
+        kind, text = "delay", f"{bench.pin}.cell_rise[0][0]: the reference's point is nan"
+    else:
+        reference[f"{bench.check}_{bench.pin.lower()}_row2"]["bound_2_1"] = math.nan
+        kind, text = "constraint", f"{bench.check}.{bench.pin}[2][1]: the reference's point is nan"
+    charbench.compare(bench, measurements(bench), reference, tmp_path)
+    assert not charbench.within(bench.found[kind])
+    assert text + ", not a measured number" in [d.text() for d in bench.found[kind]]
+    flagged = [d for d in bench.found[kind] if d.cause]
+    assert len(flagged) == (2 * 49 if damage == "job removed" else 1)     # cell_rise and rise_transition
+    assert bench.found[kind][:len(flagged)] == flagged                     # worst first
+    timed(bench)
+    text_out, ok = charbench.report([bench], 0)
+    assert not ok and "RESULT: MISS" in text_out and "the reference's point is nan" in text_out
+
+
+def test_compare_reference_measurement_removed_raises(tmp_path):
+    """A measurement missing from a reference job that ran: the characterizer's error,
+    naming it (main exits 2 with it)."""
+    bench = a_bench()
+    reference = measurements(bench)
+    del reference["clk_arc"]["cf_4_2"]
+    with pytest.raises(liberty_char.CharacterizationError, match="measurement cf_4_2 failed in job clk_arc"):
+        charbench.compare(bench, measurements(bench), reference, tmp_path)
+
+
+# ---------------------------------------------------------------- the report: 5 s per table, worst and slowest
+
+def timed(bench: charbench.Bench, clock: float = 6.0, data: float = 3.0, check: float = 20.0,
+          ratio: float = 0.5) -> charbench.Bench:
+    """Made-up seconds (CLK arc, data arc, a whole check table) and one point of each
+    judged kind at `ratio` of its limit (energy too)."""
+    for label, jobs in bench.arcs().items():
+        seconds = clock if label.startswith(bench.setup.cell.clock) else data
+        for number, job in enumerate(jobs):
+            bench.seconds[job.name] = seconds if number == 0 else 0.0
+            bench.cpu[job.name] = 0.0
+        bench.delay_tables.setdefault(label, 2 if label.startswith(bench.setup.cell.clock) else 1)
+    for jobs in bench.checks().values():
+        for number, job in enumerate(jobs):
+            bench.seconds[job.name] = check if number == 0 else 0.0
+    if not bench.found:
+        for kind, rule in charbench.CRITERIA.items():
+            limit = rule.limit(0.1)
+            bench.found[kind] = [charbench.Difference("t", 0, 0, 0.1, 0.1 + ratio * limit, limit)]
+    return bench
+
+
+@pytest.mark.parametrize("arc", ["clock", "data"])
+def test_five_seconds_per_table_at_the_limit_passes_one_step_over_fails(arc):
+    """The CLK arc (two delay tables) and the data arc (one), each alone at exactly 5 s a
+    table passes; one float step over fails."""
+    for per_table, passes in ((5.0, True), (math.nextafter(5.0, math.inf), False)):
+        bench = a_bench()
+        if arc == "clock":
+            timed(bench, clock=per_table * 2)
+        else:
+            timed(bench, data=per_table)
+        text, ok = charbench.report([bench], 0)
+        assert ok is passes, text
+        assert f"target <= 5 s: {'PASS' if passes else 'MISS'}" in text
+
+
+@pytest.mark.parametrize("order", ["slowest-first", "slowest-last"])
+def test_report_slowest_and_worst_in_both_orders(order):
+    """Three corners of unequal seconds and differences, the slowest (and furthest off)
+    listed first, then last: the max of seconds per delay table and per check table names
+    it, the largest difference of each kind is its, the means count every corner."""
+    cell = next(iter(descriptions().values()))
+    tech.kit_root()  # nokit
+    benches = []
+    for number, corner in enumerate(["slow", "typ", "fast"]):      # slowest first
+        bench = charbench.plan([liberty_char.load_setup(cell.schematic, cell, corner)])[0]
+        benches.append(timed(bench, clock=8.0 - 2 * number, data=1.0, check=30.0 - 5 * number,
+                             ratio=0.9 - 0.3 * number))
+    if order == "slowest-last":
+        benches.reverse()
+    for kind in charbench.CRITERIA:
+        assert charbench._worst(benches, kind)[0].setup.corner == "slow"
+    text, ok = charbench.report(benches, 0)
+    assert ok
+    summary = text.split("Summary")[1]
+    # per delay table: CLK 4, 3, 2 s (two tables each), data 1 s: max 4, mean 2
+    assert f"mean 2.00, max 4.00 ({cell.name} slow {cell.clock}->{cell.output})" in summary
+    assert f"mean 25.00, max 30.00 ({cell.name} slow " in summary
+    for kind in charbench.CRITERIA:
+        assert re.search(rf"largest {kind} difference: {cell.name} slow .*0\.90 of its limit", summary), summary
+
+
+# ---------------------------------------------------------------- the CI projection
+
+def test_stages_are_make_tests():
+    """charbench.STAGES is the Makefile's STAGES, in its order."""
+    line = re.search(r"^STAGES := (.*)$", (ROOT / "Makefile").read_text(), re.M).group(1)
+    assert tuple(line.split()) == charbench.STAGES
 
 
 def test_junit_attribution():
@@ -86,7 +314,8 @@ def test_junit_attribution():
 
 def test_projection_arithmetic():
     """Three corners from two measured (x 3/2), four flops of 60 tables against domino
-    cells of 20 and 60 (mean 40), an 8-bit column of domino cells."""
+    cells of 20 and 60 (mean 40), an 8-bit column of domino cells; exactly the hour fits,
+    a second past it is a MISS."""
     stages, cases = charbench.read_junit(JUNIT)
     costs = charbench.attribute(stages, cases, CELLS, CORNERS)
     projection = charbench.Projection(costs, CORNERS, ["typ", "slow"], CELLS,
@@ -101,19 +330,118 @@ def test_projection_arithmetic():
     text = projection.text()
     assert "projected CI" in text and "853 s" in text and "fits" in text
     projection.extra = charbench.CI_BUDGET - 853          # exactly the hour
-    assert "fits" in projection.text()
+    assert projection.fits and "fits" in projection.text()
     projection.extra += 1                                 # a second past it
-    assert "OVER by" in projection.text()
+    assert not projection.fits and "MISS, OVER by" in projection.text()
 
 
-def test_bad_junit_is_named(tmp_path):
-    bad = tmp_path / "cells.xml"
-    bad.write_text("not xml")
-    with pytest.raises(ValueError, match="cells.xml: not a readable JUnit XML"):
-        charbench.read_junit([bad])
-    bad.write_text("<report/>")
-    with pytest.raises(ValueError, match="root element <report>"):
-        charbench.read_junit([bad])
+def test_projection_domino_mean_counts_every_cell_in_both_orders():
+    """The domino cell's cost is the mean over the described cells and the flop scales by
+    the mean table count: unequal cells given in either order, none dropped."""
+    stages, cases = charbench.read_junit(JUNIT)
+    costs = charbench.attribute(stages, cases, CELLS, CORNERS)
+    for cells in (CELLS, CELLS[::-1]):
+        tables = {name: {"ek_fix_a_1": 20, "ek_fix_b_1": 60}[name] for name in cells}
+        projection = charbench.Projection(costs, CORNERS, ["typ", "slow"], cells, tables, 60)
+        assert projection.domino == pytest.approx(48.5) and projection.domino_table_mean == 40
+
+
+def run_project(capsys, *argv) -> tuple[int, str, str]:
+    """main_project's exit code, stdout and stderr (argparse's error exits 2)."""
+    try:
+        code = charbench.main_project([str(a) for a in argv])
+    except SystemExit as exit_:
+        code = exit_.code
+    out = capsys.readouterr()
+    return code, out.out, out.err
+
+
+def test_project_prints_a_miss_and_exits_0(capsys):
+    """The projection over the hour is printed as a MISS (a row of UNMET.md) and the
+    command exits 0, as under the hour."""
+    projection = charbench.project(JUNIT)
+    assert projection.extra == 0
+    code, out, _ = run_project(capsys, *JUNIT, "--ci-seconds", projection.costs.total)
+    assert code == 0 and ": fits" in out
+    code, out, _ = run_project(capsys, *JUNIT, "--ci-seconds", 10 * charbench.CI_BUDGET)
+    assert code == 0 and "MISS, OVER by" in out and "not a failure" in out
+
+
+JUNIT_DAMAGE = {
+    # name: (what cells.xml becomes, the cause printed)
+    "empty": ("", "cells.xml: not a readable JUnit XML file"),
+    "not xml": ("not xml", "cells.xml: not a readable JUnit XML file"),
+    "cut short": (None, "cells.xml: not a readable JUnit XML file"),
+    "other root": ("<report/>", "root element <report>"),
+    "no suite": ("<testsuites/>", "cells.xml: no <testsuite>"),
+    "no case": ('<testsuites><testsuite time="5"/></testsuites>', "cells.xml: no <testcase>"),
+    "suite time missing": ('<testsuites><testsuite><testcase name="t" time="1"/></testsuite></testsuites>',
+                           "time None is not a number"),
+    "case time garbled": ('<testsuites><testsuite time="5"><testcase name="t" time="1,5"/></testsuite>'
+                          '</testsuites>', "test ::t: time '1,5' is not a number"),
+    "case time negative": ('<testsuites><testsuite time="5"><testcase name="t" time="-1"/></testsuite>'
+                           '</testsuites>', "time '-1' is not a number"),
+}
+
+
+@pytest.mark.parametrize("damage", list(JUNIT_DAMAGE))
+def test_project_garbled_junit_exits_2_with_its_cause(damage, capsys, tmp_path):
+    good = (CASES / "cells.xml").read_text()
+    text, cause = JUNIT_DAMAGE[damage]
+    (tmp_path / "cells.xml").write_text(good[:len(good) // 2] if text is None else text)
+    with pytest.raises(charbench.BenchError, match=re.escape(cause)):
+        charbench.read_junit([tmp_path / "cells.xml", CASES / "block.xml"])
+    code, out, err = run_project(capsys, tmp_path / "cells.xml", CASES / "block.xml")
+    assert code == 2 and cause in err and "projected CI" not in out
+
+
+@pytest.mark.parametrize("damage", ["file removed", "stage missing", "stage unknown", "stage twice"])
+def test_project_missing_or_unknown_stage_exits_2(damage, capsys, tmp_path):
+    """A JUnit file given but absent, a stage of make test with no file, a file of no such
+    stage, two files of one stage."""
+    paths = list(JUNIT)
+    if damage == "file removed":
+        paths[1] = tmp_path / "block.xml"
+        cause = f"no such JUnit file(s): {paths[1]}"
+    elif damage == "stage missing":
+        paths = paths[:1]
+        cause = "no JUnit file of stage(s) block"
+    elif damage == "stage unknown":
+        paths.append(tmp_path / "other.xml")
+        paths[-1].write_text((CASES / "block.xml").read_text())
+        cause = "JUnit file(s) of other: not a stage of make test"
+    else:
+        paths.append(tmp_path / "block.xml")
+        paths[-1].write_text((CASES / "block.xml").read_text())
+        cause = "a second JUnit file of stage block"
+    code, out, err = run_project(capsys, *paths)
+    assert code == 2 and cause in err and "projected CI" not in out
+
+
+@pytest.mark.parametrize("damage", ["lib removed", "lib garbled", "kit removed", "kit without the flop",
+                                    "ci seconds under the stages"])
+def test_project_other_inputs_exit_2(damage, capsys, tmp_path, monkeypatch):
+    """Our typ Liberty removed or without the cells, the kit's Liberty removed or without
+    FLOP_REFERENCE, --ci-seconds under the stages' own seconds: exit 2, the cause named."""
+    argv: list = list(JUNIT)
+    if damage == "lib removed":
+        argv += ["--lib", tmp_path / "none.lib"]
+        cause = "our typ Liberty"
+    elif damage == "lib garbled":
+        (tmp_path / "other.lib").write_text("library (x) {\n  cell (other) {\n  }\n}\n")
+        argv += ["--lib", tmp_path / "other.lib"]
+        cause = "no lookup table of the described cell(s)"
+    elif damage in ("kit removed", "kit without the flop"):
+        kit = tmp_path / "kit.lib"
+        if damage == "kit without the flop":
+            kit.write_text("library (kit) {\n  cell (sg13g2_inv_1) {\n  }\n}\n")
+        monkeypatch.setattr(charbench.tech, "kit_liberty", lambda corner: kit)
+        cause = "the kit's typ Liberty" if damage == "kit removed" else f"no cell {charbench.FLOP_REFERENCE}"
+    else:
+        argv += ["--ci-seconds", 148]       # the stages hold 150 s
+        cause = "--ci-seconds 148 is less than the JUnit stages' 150 s"
+    code, out, err = run_project(capsys, *argv)
+    assert code == 2 and cause in err and "projected CI" not in out, err
 
 
 def test_arc_tables_take_a_negative_delay_but_none_before_the_input_edge():

@@ -28,6 +28,11 @@ from the reference (which table and point) and PASS or MISS against the target:
   two equal boundaries can come out one bracket apart);
 - every arc energy within ENERGY of the reference (printed, not part of the target).
 
+A point of a compared table that the reference or the timed run did not measure (a NaN,
+or a table one side lacks) fails the comparison with its cause, as does a judged kind with
+no point compared. It exits 0 on PASS, 1 on MISS, and 2 with the cause when it cannot run
+(a job's measurement missing, a job untimed, an arc without a measured delay table).
+
 `python -m elkeep.characterization.charbench project [junit.xml ...]` reads the JUnit
 files `make test` writes (build/test-results/<stage>.xml), gives each test's seconds to
 the described cell and the corner its id is parametrized by (the rest is fixed cost) and
@@ -40,6 +45,14 @@ cell's mean table count in our typ Liberty) x a domino cell; a column costs COLU
 domino cells (each bit slice characterized and checked like one cell); the rest is
 fixed. A module fixture's seconds land on the test that first uses it (pytest's JUnit
 times): the per-cell split can be off, their sum is not.
+
+The projection over CI_BUDGET (60 min) is a figure of UNMET.md, not a CI failure: `project`
+prints it as `MISS, OVER by ...` and exits 0 (.ci/run calls it after `make test`). It exits
+2, naming the cause, when it cannot run: a JUnit file missing, empty, garbled (not XML,
+another root element, no test suite or test case, a time that is not a number), a stage of
+STAGES with no file or a file of no such stage, our typ Liberty or the kit's unreadable
+or without the cells' tables, `--ci-seconds` under the stages' own seconds. `make bench`
+prints the projection after its own verdict and does not judge it.
 """
 from __future__ import annotations
 
@@ -88,23 +101,33 @@ JUDGED = ("delay", "constraint")
 UNITS = {"delay": ("ns", 1e3, "ps"), "constraint": ("ns", 1e3, "ps"), "energy": ("pJ", 1e3, "fJ")}
 
 
+class BenchError(ValueError):
+    """The benchmark or the projection cannot run (an input missing, empty or garbled)."""
+
+
 @dataclass
 class Difference:
+    """One point of a table against the reference; `cause` names a point (row and column
+    -1: a whole table) that could not be compared, which counts as infinitely off."""
     table: str
     row: int
     column: int
     reference: float
     candidate: float
     limit: float
+    cause: str = ""
 
     @property
     def ratio(self) -> float:
         """The difference over its limit: above 1 fails."""
-        if math.isnan(self.candidate) or math.isnan(self.reference):
+        if self.cause or not (math.isfinite(self.candidate) and math.isfinite(self.reference)):
             return math.inf
         return abs(self.candidate - self.reference) / self.limit
 
     def text(self, unit: str = "ns", scale: float = 1e3, small: str = "ps") -> str:
+        if self.cause:
+            place = f"[{self.row}][{self.column}]" if self.row >= 0 else ""
+            return f"{self.table}{place}: {self.cause}"
         d = self.candidate - self.reference
         relative = abs(d) / abs(self.reference) * 100 if self.reference else math.inf
         return (f"{self.table}[{self.row}][{self.column}]: {self.candidate:.6g} against {self.reference:.6g} {unit} "
@@ -112,24 +135,40 @@ class Difference:
 
 
 def differences(reference: dict[str, list[list[float]]], candidate: dict[str, list[list[float]]],
-                criterion: Criterion | dict[str, Criterion]) -> list[Difference]:
-    """Every point of the tables both hold (a NaN in the reference: not measured there),
-    the worst first. criterion: one for all, or per table name; a point the candidate
-    lacks counts as infinitely off."""
+                criterion: Criterion | dict[str, Criterion], names: list[str] | None = None) -> list[Difference]:
+    """Every point of the tables `names` (default: every table either side holds), the
+    worst first. criterion: one for all, or per table name. A table one side lacks, tables
+    of different shapes, or a point that is not a finite number on either side (a NaN: not
+    measured) is a Difference with its cause, infinitely off."""
     out = []
-    for name in sorted(reference.keys() & candidate.keys()):
+    for name in sorted(reference.keys() | candidate.keys()) if names is None else names:
         rule = criterion[name] if isinstance(criterion, dict) else criterion
+        lacking = [side for side, tables in (("reference", reference), ("candidate", candidate))
+                   if name not in tables]
+        if lacking:
+            out.append(Difference(name, -1, -1, math.nan, math.nan, math.nan,
+                                  f"no such table in the {' and the '.join(lacking)}"))
+            continue
+        shape = lambda values: [len(row) for row in values]
+        if shape(reference[name]) != shape(candidate[name]):
+            out.append(Difference(name, -1, -1, math.nan, math.nan, math.nan,
+                                  f"the reference's rows {shape(reference[name])} and the candidate's "
+                                  f"{shape(candidate[name])} differ"))
+            continue
         for row, values in enumerate(reference[name]):
             for column, value in enumerate(values):
-                if math.isnan(value):
-                    continue
                 got = candidate[name][row][column]
-                out.append(Difference(name, row, column, value, got, rule.limit(value)))
+                cause = " and ".join(f"the {side}'s point is {number!r}, not a measured number"
+                                     for side, number in (("reference", value), ("candidate", got))
+                                     if not math.isfinite(number))
+                limit = rule.limit(value) if math.isfinite(value) else math.nan
+                out.append(Difference(name, row, column, value, got, limit, cause))
     return sorted(out, key=lambda d: -d.ratio)
 
 
 def within(found: list[Difference]) -> bool:
-    return all(d.ratio <= 1.0 for d in found)
+    """Every difference within its limit; nothing compared is not a pass."""
+    return bool(found) and all(d.ratio <= 1.0 for d in found)
 
 
 DELAY_KINDS = (".cell_rise", ".cell_fall")
@@ -240,20 +279,26 @@ def _split(tables: dict[str, list[list[float]]]) -> tuple[dict, dict]:
 
 
 def compare(bench: Bench, timed: dict, reference: dict, run_root: Path) -> None:
-    """Fill bench.found (worst first per kind) and bench.delay_tables."""
+    """Fill bench.found (worst first per kind) and bench.delay_tables. The tables compared
+    are those of the bench's jobs (the CLK and data arcs' tables, the check's table), each
+    named whether or not either side holds it: a table or point the reference or the timed
+    run lacks is a Difference with its cause (differences). A measurement missing from a
+    job that ran raises liberty_char's CharacterizationError naming it."""
     setup, folder = bench.setup, run_root / "timed" / bench.setup.name / bench.setup.corner
     ours = liberty_char.arc_tables(setup, timed, folder)
     theirs = liberty_char.arc_tables(setup, reference, run_root / "reference" / setup.name / setup.corner)
     delays, energies = _split(ours)
     reference_delays, reference_energies = _split(theirs)
-    bench.found["delay"] = differences(reference_delays, delays, DELAY)
-    bench.found["energy"] = differences(reference_energies, energies, ENERGY)
+    pins = (setup.cell.clock, bench.pin)
+    mine = lambda *sides: sorted({name for side in sides for name in side if name.split(".")[0] in pins})
+    bench.found["delay"] = differences(reference_delays, delays, DELAY, mine(delays, reference_delays))
+    bench.found["energy"] = differences(reference_energies, energies, ENERGY, mine(energies, reference_energies))
     bench.found["constraint"] = differences(
         liberty_char.check_tables(setup, reference, run_root / "reference" / setup.name / setup.corner),
-        liberty_char.check_tables(setup, timed, folder), CONSTRAINT)
+        liberty_char.check_tables(setup, timed, folder), CONSTRAINT, [f"{bench.check}.{bench.pin}"])
     for label, jobs in bench.arcs().items():
         names = {job.name for job in jobs}
-        alone = liberty_char.arc_tables(setup, {name: timed[name] for name in names}, folder)
+        alone = liberty_char.arc_tables(setup, {name: timed[name] for name in names if name in timed}, folder)
         bench.delay_tables[label] = sum(1 for name, values in alone.items() if name.endswith(DELAY_KINDS)
                                         and all(math.isfinite(v) for row in values for v in row))
 
@@ -298,12 +343,26 @@ def against_committed(bench: Bench, timed: dict, run_root: Path) -> None:
 
 
 def _worst(benches: list[Bench], kind: str) -> tuple[Bench | None, Difference | None]:
+    """The bench and point furthest over its limit (ratio) of one kind over all benches;
+    each bench's list is worst first (differences); on a tie the earlier bench."""
     pairs = [(bench, bench.found[kind][0]) for bench in benches if bench.found.get(kind)]
     return max(pairs, key=lambda pair: pair[1].ratio) if pairs else (None, None)
 
 
+def _seconds(bench: Bench, jobs: list[liberty_char.Job], what: str) -> float:
+    missing = [job.name for job in jobs if job.name not in bench.seconds]
+    if missing:
+        raise BenchError(f"{bench.setup.name} {bench.setup.corner} {what}: no time for job(s) {missing}")
+    return sum(bench.seconds[job.name] for job in jobs)
+
+
 def report(benches: list[Bench], core: int) -> tuple[str, bool]:
-    """The printed figures and whether the target is met."""
+    """The printed figures and whether the target is met: the slowest arc (the most
+    seconds per 7x7 delay table) at most TARGET_SECONDS, and every judged kind (JUDGED)
+    within its criterion at every point, a kind with no point compared failing. Raises
+    BenchError when a job has no time or an arc no finite delay table."""
+    if not benches:
+        raise BenchError("no cell-corner benchmarked")
     lines = [f"Characterization speed: each job alone on core {core} (seconds per core); reference: the "
              f"same jobs at a {REFERENCE_FACTOR}x finer fixed time step"]
     per_table, per_check = [], []
@@ -311,15 +370,18 @@ def report(benches: list[Bench], core: int) -> tuple[str, bool]:
         setup = bench.setup
         lines.append(f"{setup.name} {setup.corner}:")
         for label, jobs in bench.arcs().items():
-            seconds = sum(bench.seconds[job.name] for job in jobs)
-            cpu = sum(bench.cpu[job.name] for job in jobs)
-            count = bench.delay_tables[label]
+            seconds = _seconds(bench, jobs, label)
+            cpu = sum(bench.cpu.get(job.name, math.nan) for job in jobs)
+            count = bench.delay_tables.get(label, 0)
+            if not count:
+                raise BenchError(f"{setup.name} {setup.corner} {label}: no delay table with every point "
+                                 "measured: nothing to time per table")
             per_table.append((seconds / count, f"{setup.name} {setup.corner} {label}"))
             points = sum(len(job.points) for job in jobs)
             lines.append(f"  {label:<18} {points} points in {len(jobs)} job(s): {seconds:6.2f} s ({cpu:.2f} s CPU), "
                          f"{count} delay table(s): {seconds / count:.2f} s per 7x7 delay table")
         for label, jobs in bench.checks().items():
-            seconds = sum(bench.seconds[job.name] for job in jobs)
+            seconds = _seconds(bench, jobs, label)
             per_check.append((seconds, f"{setup.name} {setup.corner} {label}"))
             lines.append(f"  {label:<18} 4x4 in {len(jobs)} job(s): {seconds:6.2f} s per 4x4 constraint table")
         for kind in ("delay", "energy", "constraint"):
@@ -332,22 +394,26 @@ def report(benches: list[Bench], core: int) -> tuple[str, bool]:
                 lines.append(f"    {kind:<10} " + (f"all {len(found)} figures equal" if same
                                                      else found[0].text(*UNITS[kind])))
     mean = lambda pairs: sum(p[0] for p in pairs) / len(pairs)
-    speed_ok = max(per_table)[0] <= TARGET_SECONDS
+    slowest = max(per_table, key=lambda pair: pair[0])
+    speed_ok = slowest[0] <= TARGET_SECONDS
     lines.append(f"Summary over {len(benches)} cell-corners:")
-    lines.append(f"  s per 7x7 delay table per core: mean {mean(per_table):.2f}, max {max(per_table)[0]:.2f} "
-                 f"({max(per_table)[1]}); target <= {TARGET_SECONDS:g} s: {'PASS' if speed_ok else 'MISS'}")
+    lines.append(f"  s per 7x7 delay table per core: mean {mean(per_table):.2f}, max {slowest[0]:.2f} "
+                 f"({slowest[1]}); target <= {TARGET_SECONDS:g} s: {'PASS' if speed_ok else 'MISS'}")
     if per_check:
-        lines.append(f"  s per 4x4 constraint table per core: mean {mean(per_check):.2f}, max {max(per_check)[0]:.2f} "
-                     f"({max(per_check)[1]})")
+        slowest_check = max(per_check, key=lambda pair: pair[0])
+        lines.append(f"  s per 4x4 constraint table per core: mean {mean(per_check):.2f}, max {slowest_check[0]:.2f} "
+                     f"({slowest_check[1]})")
     ok = speed_ok
     for kind, criterion in CRITERIA.items():
-        bench, worst = _worst(benches, kind)
-        if worst is None:
-            continue
         unit, judged = UNITS[kind], kind in JUDGED
+        bench, worst = _worst(benches, kind)
         passed = within([d for b in benches for d in b.found.get(kind, [])])
         if judged:
             ok = ok and passed
+        if worst is None:
+            lines.append(f"  largest {kind} difference: none, no point compared: "
+                         f"{'MISS' if judged else 'printed, not judged'}")
+            continue
         lines.append(f"  largest {kind} difference: {bench.setup.name} {bench.setup.corner} {worst.text(*unit)}: "
                      f"{'PASS' if passed else 'MISS'} ({describe(criterion, unit)}"
                      f"{'' if judged else '; printed, not judged'})")
@@ -397,27 +463,64 @@ class Case:
     seconds: float
 
 
-def read_junit(paths: list[Path]) -> tuple[dict[str, float], list[Case]]:
+STAGES = ("cells", "block")          # make test's stages (the Makefile's STAGES), one JUnit file each
+
+
+def _seconds_of(element: ElementTree.Element, what: str) -> float:
+    text = element.get("time")
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        value = math.nan
+    if not (math.isfinite(value) and value >= 0):
+        raise BenchError(f"{what}: time {text!r} is not a number of seconds")
+    return value
+
+
+def read_junit(paths: list[Path], stages: tuple[str, ...] | None = STAGES) -> tuple[dict[str, float], list[Case]]:
     """Stage seconds (each file's test suites' time) and every test case of JUnit files
-    as pytest writes them (--junitxml); the stage is the file's stem."""
-    stages: dict[str, float] = {}
+    as pytest writes them (--junitxml); the stage is the file's stem. Raises BenchError
+    naming the file and cause for a file that cannot be read or parsed, another root
+    element, no test suite, no test case, a time that is missing or not a number, two
+    files of one stage, and (unless stages is None) a stage of `stages` with no file or a
+    file of no such stage."""
+    stages_read: dict[str, float] = {}
     cases = []
     for path in paths:
         path = Path(path)
         try:
             root = ElementTree.parse(path).getroot()
         except (OSError, ElementTree.ParseError) as error:
-            raise ValueError(f"{path}: not a readable JUnit XML file ({error})") from None
-        suites = [root] if root.tag == "testsuite" else root.findall("testsuite")
+            raise BenchError(f"{path}: not a readable JUnit XML file ({error})") from None
         if root.tag not in ("testsuite", "testsuites"):
-            raise ValueError(f"{path}: root element <{root.tag}>, not <testsuites> or <testsuite>")
+            raise BenchError(f"{path}: root element <{root.tag}>, not <testsuites> or <testsuite>")
+        suites = [root] if root.tag == "testsuite" else root.findall("testsuite")
+        if not suites:
+            raise BenchError(f"{path}: no <testsuite>")
         stage = path.stem
-        stages[stage] = stages.get(stage, 0.0) + sum(float(suite.get("time") or 0.0) for suite in suites)
+        if stage in stages_read:
+            raise BenchError(f"{path}: a second JUnit file of stage {stage}")
+        stages_read[stage] = sum(_seconds_of(suite, f"{path}: <testsuite {suite.get('name', '')}>")
+                                 for suite in suites)
+        found = 0
         for suite in suites:
             for case in suite.iter("testcase"):
                 name = f"{case.get('classname', '')}::{case.get('name', '')}"
-                cases.append(Case(stage, name, float(case.get("time") or 0.0)))
-    return stages, cases
+                cases.append(Case(stage, name, _seconds_of(case, f"{path}: test {name}")))
+                found += 1
+        if not found:
+            raise BenchError(f"{path}: no <testcase>")
+    if stages is not None:
+        missing = [stage for stage in stages if stage not in stages_read]
+        if missing:
+            raise BenchError(f"no JUnit file of stage(s) {', '.join(missing)} among "
+                             f"{', '.join(str(p) for p in paths) or 'none'} (make test writes "
+                             f"build/test-results/<stage>.xml for each of {', '.join(stages)})")
+        unknown = [stage for stage in stages_read if stage not in stages]
+        if unknown:
+            raise BenchError(f"JUnit file(s) of {', '.join(unknown)}: not a stage of make test "
+                             f"({', '.join(stages)})")
+    return stages_read, cases
 
 
 def parameters(name: str, cells: list[str], corners: list[str]) -> tuple[list[str], list[str]]:
@@ -520,6 +623,17 @@ class Projection:
     def total(self) -> float:
         return self.fixed + sum(self.cell_cost(c) for c in self.cells) + self.flops * self.flop + self.column
 
+    @property
+    def fits(self) -> bool:
+        return self.total <= CI_BUDGET
+
+    def verdict(self) -> str:
+        """fits, or MISS: a row of UNMET.md, printed (the command still exits 0)."""
+        if self.fits:
+            return "fits"
+        return (f"MISS, OVER by {(self.total - CI_BUDGET) / 60:.1f} min (a figure of UNMET.md: printed, "
+                "not a failure)")
+
     def text(self) -> str:
         c = self.costs
         lines = ["CI as measured (JUnit, wall seconds of the run):"]
@@ -549,29 +663,48 @@ class Projection:
                      f"{self.domino:.0f} s")
         lines.append(f"  projected CI: fixed {self.fixed:.0f} + cells {sum(self.cell_cost(n) for n in self.cells):.0f} "
                      f"+ flops {self.flops * self.flop:.0f} + column {self.column:.0f} = {self.total:.0f} s "
-                     f"({self.total / 60:.1f} min) of {CI_BUDGET / 60:.0f} min on 2 cores: "
-                     + ("fits" if self.total <= CI_BUDGET else f"OVER by {(self.total - CI_BUDGET) / 60:.1f} min"))
+                     f"({self.total / 60:.1f} min) of {CI_BUDGET / 60:.0f} min on 2 cores: " + self.verdict())
         return "\n".join(lines)
 
 
-def project(paths: list[Path], extra: float = 0.0, domino_lib: Path | None = None) -> Projection:
-    """The projection from JUnit files; domino table counts from our typ Liberty (default
-    lib/), the flop's from the kit's typ Liberty."""
+def _read(path: Path, what: str) -> str:
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{what} {path} cannot be read ({error})") from None
+
+
+def project(paths: list[Path], extra: float = 0.0, domino_lib: Path | None = None,
+            stages: tuple[str, ...] | None = STAGES) -> Projection:
+    """The projection from JUnit files (one per stage of `stages`, read_junit); domino
+    table counts from our typ Liberty (default lib/), the flop's from the kit's typ
+    Liberty. Raises BenchError naming its cause when an input is missing, unreadable or
+    holds none of what it needs."""
     from elkeep.cells import descriptions
     if not paths:
-        raise ValueError("no JUnit files (make test writes build/test-results/<stage>.xml)")
+        raise BenchError("no JUnit files (make test writes build/test-results/<stage>.xml)")
     cells, corners = list(descriptions()), list(tech.CORNERS)
-    stages, cases = read_junit(paths)
-    costs = attribute(stages, cases, cells, corners)
+    stages_read, cases = read_junit(paths, stages)
+    costs = attribute(stages_read, cases, cells, corners)
     measured = [corner for corner in corners
                 if any(k[1] == corner for k in costs.cell_corner) or corner in costs.corner]
     ours = Path(domino_lib) if domino_lib else REPO / "lib" / f"{liberty_char.library_name('typ')}.lib"
-    text = ours.read_text()
-    domino_tables = {name: table_count(text, name) for name in cells
-                     if re.search(rf"^\s*cell \({re.escape(name)}\)", text, re.M)}
-    if not domino_tables:
-        raise ValueError(f"{ours} holds none of the described cells {cells}")
-    flop_tables = table_count(tech.kit_liberty("typ").read_text(), FLOP_REFERENCE)
+    text = _read(ours, "our typ Liberty")
+    try:
+        domino_tables = {name: table_count(text, name) for name in cells
+                         if re.search(rf"^\s*cell \({re.escape(name)}\)", text, re.M)}
+    except liberty.LibertyError as error:
+        raise BenchError(f"{ours}: {error}") from None
+    empty = [name for name, count in domino_tables.items() if not count]
+    if not domino_tables or empty:
+        raise BenchError(f"{ours}: no lookup table of the described cell(s) {empty or cells}")
+    kit = tech.kit_liberty("typ")
+    try:
+        flop_tables = table_count(_read(kit, "the kit's typ Liberty"), FLOP_REFERENCE)
+    except liberty.LibertyError as error:
+        raise BenchError(f"{kit}: {error}") from None
+    if not flop_tables:
+        raise BenchError(f"{kit}: no lookup table of {FLOP_REFERENCE}")
     return Projection(costs, corners, measured, cells, domino_tables, flop_tables, extra=extra)
 
 
@@ -581,6 +714,8 @@ RESULTS = REPO / "build" / "test-results"
 
 
 def main_project(argv: list[str]) -> int:
+    """Exit 0 with the projection printed, a MISS of the hour included (.ci/run: a figure
+    of UNMET.md, not a CI failure); exit 2 with the cause when it cannot run."""
     parser = argparse.ArgumentParser(prog="python -m elkeep.characterization.charbench project",
                                      description="CI seconds per stage, cell and corner from JUnit files, and the "
                                                  "projection with flops and a column added.")
@@ -597,9 +732,13 @@ def main_project(argv: list[str]) -> int:
         parser.error(f"no such JUnit file(s): {', '.join(missing)}")
     try:
         projection = project(paths, domino_lib=args.lib)
-    except ValueError as error:
+    except BenchError as error:
         parser.error(str(error))
     if args.ci_seconds is not None:
+        # .ci/run's whole seconds (date +%s) may lie up to 1 s under the stages' JUnit sum
+        if not math.isfinite(args.ci_seconds) or args.ci_seconds + 1 < projection.costs.total:
+            parser.error(f"--ci-seconds {args.ci_seconds:g} is less than the JUnit stages' "
+                         f"{projection.costs.total:.0f} s it includes")
         projection.extra = max(0.0, args.ci_seconds - projection.costs.total)
     print(projection.text())
     return 0
@@ -628,11 +767,19 @@ def main(argv: list[str]) -> int:
     core = cores[0] if args.core is None else args.core
     if core not in cores:
         parser.error(f"--core {core} is not among the cores this process may use {cores}")
-    _, text, ok = bench(names, corners, args.run_dir, core, args.jobs or len(cores))
+    try:
+        _, text, ok = bench(names, corners, args.run_dir, core, args.jobs or len(cores))
+    except (BenchError, liberty_char.CharacterizationError) as error:
+        print(f"error: the benchmark cannot run: {error}", file=sys.stderr)
+        return 2
     print(text)
+    # the projection is printed here, not judged (.ci/run runs `project` itself)
     results = sorted(RESULTS.glob("*.xml"))
     if results:
-        print(project(results).text())
+        try:
+            print(project(results).text())
+        except BenchError as error:
+            print(f"(no CI projection: {error})")
     else:
         print(f"(no {RESULTS}/*.xml: run make test for the CI projection)")
     return 0 if ok else 1
