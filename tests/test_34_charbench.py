@@ -4,8 +4,9 @@ made-up numbers, no simulation, no timing: the accuracy comparator against the r
 inside; a point or table not measured fails with its cause); the comparison of a bench's
 tables from made-up measurements (a reference measurement removed or garbled, a reference
 job missing); the report's 5 s per 7x7 delay table verdict (at the limit and one float
-step over, the CLK and the data arc each) and its worst and slowest figures on unequal
-inputs in both orders; the CI projection from JUnit files (the made-up stages of
+step over, the CLK and the data arc each), its worst and slowest figures on unequal
+inputs in both orders, its error on a job untimed or an arc without a delay table, and
+main's exit 2 when the run raises (the run replaced by one that raises); the CI projection from JUnit files (the made-up stages of
 tests/cases/charbench/): its arithmetic, the hour exactly and one second past (a MISS
 printed, exit 0), and `project` exiting 2 with the cause when an input is removed or
 garbled. `make bench` prints the speed."""
@@ -260,6 +261,32 @@ def test_five_seconds_per_table_at_the_limit_passes_one_step_over_fails(arc):
         text, ok = charbench.report([bench], 0)
         assert ok is passes, text
         assert f"target <= 5 s: {'PASS' if passes else 'MISS'}" in text
+
+
+@pytest.mark.parametrize("damage", ["job untimed", "no delay table"])
+def test_report_cannot_run_names_its_cause(damage):
+    """A job with no seconds, an arc with no measured delay table: BenchError, named."""
+    bench = timed(a_bench())
+    label = next(iter(bench.arcs()))
+    if damage == "job untimed":
+        del bench.seconds["clk_arc"]
+        cause = f"{label}: no time for job(s) ['clk_arc']"
+    else:
+        bench.delay_tables[label] = 0
+        cause = f"{label}: no delay table with every point measured"
+    with pytest.raises(charbench.BenchError, match=re.escape(cause)):
+        charbench.report([bench], 0)
+
+
+def test_bench_cannot_run_exits_2(monkeypatch, capsys):
+    """make bench's exit code when the benchmark raises (the run itself replaced here)."""
+    for error in (charbench.BenchError("no time for job(s)"),
+                  liberty_char.CharacterizationError("measurement cr_0_0 failed in job clk_arc")):
+        def broken(*args, error=error):
+            raise error
+        monkeypatch.setattr(charbench, "bench", broken)
+        assert charbench.main(["--cell", next(iter(descriptions())), "--corner", "typ"]) == 2
+        assert f"the benchmark cannot run: {error}" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("order", ["slowest-first", "slowest-last"])
