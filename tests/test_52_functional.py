@@ -1,9 +1,17 @@
 """Functional check: ngspice on each cell's netlist against its Verilog model (Icarus), one
 vector file. Drawn cells (conftest.CELLS) run on the extracted netlist against the
 committed verilog/elkeep.v at every corner (typ, slow, fast); pending cells on their hand
-schematic against a model from a test Liberty. Damaged netlists are caught: inputs swapped (cells whose
-pins sit at different stack depths), an inner node cut, the foot's gate swapped with an
-input, an input's only contact removed (its gate floating, or tied off)."""
+schematic against a model from a test Liberty. Damaged netlists are caught: inputs
+swapped (cells whose pins sit at different stack depths; at every corner), and at typ an
+inner node cut, the foot's gate swapped with an input, an input's only contact removed
+(its gate floating, or tied off).
+
+The verdict (functional.corner_result) on made-up ngspice measurements, no simulation:
+one corner failing while the others pass, for each corner and each term (a 1 under 90%
+of that corner's VDD, a 0 over 10%, a late arrival not measured, an arrival order
+swapped); each level one microvolt inside its limit passing, at it and one microvolt past
+failing, at each corner; a sample removed or a measurement NaN raising with its name; an
+x failing where the model is x too. Bad input (files, corners, vectors) names its cause."""
 from __future__ import annotations
 
 import re
@@ -227,6 +235,151 @@ def test_damage_input_contact_removed_is_caught(case, tie: str, run_dir: Path) -
     assert f"netlist: stack: no NMOS gate on {pin}" in result.mismatches
 
 
+# ---------------------------------------------------------------- the verdict on made-up measurements
+
+STEP_V = 1e-6      # one microvolt: ngspice prints a measurement to 7 digits, 1 uV near 1 V
+NAMES = [name for name, _ in CASES]
+
+
+def verdict_inputs(cell: Domino) -> tuple[list[functional.Vector], dict, dict, list]:
+    """The cell's vectors, model samples from its logic (precharge 0, evaluate f) and
+    made-up model late-arrival delays 10 ps apart in pin order, with their ordered pairs."""
+    vectors = functional.vector_sequence(cell)
+    samples = {}
+    for cycle, vector in enumerate(vectors):
+        samples[(cycle, "p")] = "0"
+        samples[(cycle, "e")] = str(cell.logic(vector.evaluate_levels(cell)))
+    model_late = {pin: 0.050 + 0.010 * number for number, pin in enumerate(cell.data_pins)}
+    return vectors, samples, model_late, functional.ordered_pairs(cell, model_late)
+
+
+def measured_levels(corner: str, vectors: list[functional.Vector], samples: dict,
+                    model_late: dict) -> dict[str, float]:
+    """ngspice's measurements as the model wants them: 1 at 95% of the corner's VDD, 0 at
+    5%, each late arrival the model's delay (seconds)."""
+    vdd = tech.CORNERS[corner]["vdd"]
+    out = {f"y_{cycle}_{phase}": (0.95 if level == "1" else 0.05) * vdd for (cycle, phase), level in samples.items()}
+    out.update({f"late_{cycle}": model_late[vector.late] * 1e-9
+                for cycle, vector in enumerate(vectors) if vector.late != "-"})
+    return out
+
+
+def verdict(cell: Domino, measured: dict[str, dict[str, float]]) -> functional.FunctionalResult:
+    vectors, samples, model_late, pairs = verdict_inputs(cell)
+    corners = [functional.corner_result(corner, vectors, values, samples, model_late, pairs)
+               for corner, values in measured.items()]
+    return functional.FunctionalResult(cell.name, len(vectors), corners, model_late, pairs)
+
+
+def every_corner(cell: Domino) -> dict[str, dict[str, float]]:
+    vectors, samples, model_late, _ = verdict_inputs(cell)
+    return {corner: measured_levels(corner, vectors, samples, model_late) for corner in tech.CORNERS}
+
+
+def first_cycle(cell: Domino, phase: str, level: str, late: bool = False) -> int:
+    vectors, samples, _, _ = verdict_inputs(cell)
+    return next(cycle for cycle, vector in enumerate(vectors)
+                if samples[(cycle, phase)] == level and (vector.late != "-") == late)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_verdict_passes_at_every_corner(name: str) -> None:
+    cell = any_cell(name)
+    result = verdict(cell, every_corner(cell))
+    assert result.passed and [c.corner for c in result.corners] == list(tech.CORNERS)
+    assert functional.FunctionalResult(cell.name, 0, [], {}, []).passed is False    # no corner: no pass
+
+
+@pytest.mark.parametrize("term", ["high level", "low level", "late arrival", "arrival order"])
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+@pytest.mark.parametrize("name", NAMES)
+def test_verdict_one_corner_fails_the_others_pass(name: str, corner: str, term: str) -> None:
+    """One term of the verdict broken at one corner alone: that corner fails, the others
+    pass, the check fails. A 1 one microvolt under 90% of that corner's VDD, a 0 one
+    microvolt over 10%, a late arrival's Y rise not measured, two ordered pins' delays
+    exchanged."""
+    cell = any_cell(name)
+    measured = every_corner(cell)
+    vdd = tech.CORNERS[corner]["vdd"]
+    values = measured[corner]
+    if term == "high level":
+        values[f"y_{first_cycle(cell, 'e', '1')}_e"] = functional.HIGH_FRACTION * vdd - STEP_V
+        expected = "netlist Y=x"
+    elif term == "low level":
+        values[f"y_{first_cycle(cell, 'p', '0')}_p"] = functional.LOW_FRACTION * vdd + STEP_V
+        expected = "netlist Y=x"
+    elif term == "late arrival":
+        cycle = first_cycle(cell, "e", "1", late=True)
+        del values[f"late_{cycle}"]
+        expected = f"cycle {cycle}: Y never rose after the late"
+    else:
+        vectors = functional.vector_sequence(cell)
+        faster, slower = verdict_inputs(cell)[3][0]
+        cycles = {vector.late: cycle for cycle, vector in enumerate(vectors) if vector.late != "-"}
+        values[f"late_{cycles[faster]}"], values[f"late_{cycles[slower]}"] = \
+            values[f"late_{cycles[slower]}"], values[f"late_{cycles[faster]}"]
+        expected = "arrival order:"
+    result = verdict(cell, measured)
+    assert not result.passed
+    for other in result.corners:
+        if other.corner == corner:
+            assert other.mismatches and all(expected in m for m in other.mismatches), other
+            assert len(other.mismatches) == 1 or term == "arrival order", other
+        else:
+            assert not other.mismatches, other
+    assert all(m.startswith(f"{corner}: ") for m in result.mismatches)
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+@pytest.mark.parametrize("side", ["90%", "10%"])
+def test_levels_just_past_and_just_inside(corner: str, side: str) -> None:
+    """At each corner's VDD: a 1 one microvolt above 90% passes, at 90% or one microvolt
+    under fails; a 0 one microvolt under 10% passes, at 10% or one microvolt over fails."""
+    cell = any_cell(NAMES[0])
+    vdd = tech.CORNERS[corner]["vdd"]
+    if side == "90%":
+        key, limit, inside = f"y_{first_cycle(cell, 'e', '1')}_e", functional.HIGH_FRACTION * vdd, 1
+    else:
+        key, limit, inside = f"y_{first_cycle(cell, 'p', '0')}_p", functional.LOW_FRACTION * vdd, -1
+    for volts, passes in ((limit + inside * STEP_V, True), (limit, False), (limit - inside * STEP_V, False)):
+        measured = every_corner(cell)
+        measured[corner][key] = volts
+        result = verdict(cell, measured)
+        assert result.passed is passes, (volts, result.mismatches)
+
+
+@pytest.mark.parametrize("damage", ["sample removed", "sample garbled", "late garbled"])
+def test_verdict_measurement_missing_or_garbled_names_its_cause(damage: str) -> None:
+    """A sample ngspice did not measure, a sample or a late arrival that is not a number
+    (NaN, even where the model's sample is x): FunctionalError naming it, at one corner."""
+    cell = any_cell(NAMES[0])
+    vectors, samples, model_late, pairs = verdict_inputs(cell)
+    values = every_corner(cell)["slow"]
+    if damage == "sample removed":
+        del values["y_3_e"]
+        cause = "ngspice gave no y_3_e at slow"
+    elif damage == "sample garbled":
+        values["y_3_e"] = float("nan")
+        samples[(3, "e")] = "x"
+        cause = "ngspice gave y_3_e = nan at slow, not a number"
+    else:
+        cycle = first_cycle(cell, "e", "1", late=True)
+        values[f"late_{cycle}"] = float("nan")
+        cause = f"ngspice gave late_{cycle} = nan at slow, not a number"
+    with pytest.raises(functional.FunctionalError, match=re.escape(cause)):
+        functional.corner_result("slow", vectors, values, samples, model_late, pairs)
+
+
+def test_undecided_level_fails_where_the_model_is_x_too() -> None:
+    cell = any_cell(NAMES[0])
+    vectors, samples, model_late, pairs = verdict_inputs(cell)
+    values = every_corner(cell)["typ"]
+    values["y_2_p"] = 0.5 * tech.CORNERS["typ"]["vdd"]
+    samples[(2, "p")] = "x"
+    result = functional.corner_result("typ", vectors, values, samples, model_late, pairs)
+    assert result.mismatches and "netlist Y=x" in result.mismatches[0] and "model Y=x" in result.mismatches[0]
+
+
 # ---------------------------------------------------------------- bad input
 
 def test_bad_input_names_its_cause(run_dir: Path, pending_model: Path) -> None:
@@ -235,6 +388,10 @@ def test_bad_input_names_its_cause(run_dir: Path, pending_model: Path) -> None:
     model = MODEL if name in CELLS else pending_model
     with pytest.raises(functional.FunctionalError, match="does not exist"):
         functional.check(run_dir / "none.spice", model, run_dir, cell)
+    with pytest.raises(functional.FunctionalError, match="none"):
+        functional.check(cell.schematic, model, run_dir, cell, ())
+    with pytest.raises(functional.FunctionalError, match=r"unknown \['nokit'\]"):
+        functional.check(cell.schematic, model, run_dir, cell, ("typ", "nokit"))
     other = run_dir / "other.spice"
     other.write_text(".subckt other A B CLK Y VDD VSS\n.ends\n")
     with pytest.raises(functional.FunctionalError, match=f"no .subckt {cell.name}"):

@@ -5,7 +5,11 @@ clock, the output and the logic come from the description, the netlist's pins ar
 matched by name. One vector file drives both simulators. Each 2 ns cycle (500 MHz) is:
 CLK falls (precharge), the inputs change at INPUT_CHANGE_NS, CLK rises at CLK_RISE_NS
 (evaluate). Y is sampled late in each phase; ngspice levels (above 90% / below 10% of
-VDD, else x) must equal the model's samples at every point, at every corner.
+the corner's VDD, else x, 90% and 10% themselves x) must equal the model's samples at
+every point, at every corner (tech.CORNERS unless fewer are asked for); an x fails even
+where the model's sample is x. A sample ngspice did not measure, or one that is not a
+number, stops the check with FunctionalError naming it; a late arrival whose Y rise
+ngspice did not measure is a mismatch (corner_result).
 
 Vectors. A cell with at most EXHAUSTIVE_MAX_PINS data pins (the AND2) gets every input
 combination after every other (a de Bruijn walk over the combinations); a wider one (the
@@ -49,6 +53,7 @@ from __future__ import annotations
 
 import argparse
 import concurrent.futures
+import math
 import random
 import re
 import subprocess
@@ -388,10 +393,12 @@ class FunctionalResult:
 
     @property
     def passed(self) -> bool:
-        return not self.mismatches
+        """No mismatch at any corner nor in the stack, and at least one corner checked."""
+        return bool(self.corners) and not self.mismatches
 
 
 def _level(volts: float, vdd: float) -> str:
+    """1 above HIGH_FRACTION of VDD, 0 below LOW_FRACTION, x between (each limit itself x)."""
     if volts > HIGH_FRACTION * vdd:
         return "1"
     if volts < LOW_FRACTION * vdd:
@@ -476,6 +483,10 @@ def check(netlist: Path, model: Path, run_dir: Path, cell: Domino,
     """ngspice on `netlist` (a .subckt of the cell; CDL M lines are accepted) against the
     Verilog `model`, on one vector file, at each corner (`jobs` corners at a time)."""
     netlist, model, run_dir = Path(netlist), Path(model), Path(run_dir)
+    unknown = [corner for corner in corners if corner not in tech.CORNERS]
+    if not corners or unknown:
+        raise FunctionalError(f"corners {list(corners)}: {'unknown ' + str(unknown) if unknown else 'none'} "
+                              f"(known: {list(tech.CORNERS)})")
     for path in (netlist, model):
         if not path.is_file():
             raise FunctionalError(f"{path} does not exist")
@@ -500,33 +511,53 @@ def check(netlist: Path, model: Path, run_dir: Path, cell: Domino,
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         runs = list(pool.map(simulate, corners))
-    results = []
-    for corner, measured in zip(corners, runs):
-        result = CornerResult(corner)
-        vdd = tech.CORNERS[corner]["vdd"]
-        for cycle, vector in enumerate(vectors):
-            for phase in ("p", "e"):
-                key = f"y_{cycle}_{phase}"
-                if key not in measured:
-                    raise FunctionalError(f"ngspice gave no {key} at {corner}: see {run_dir}")
-                spice_level = _level(measured[key], vdd)
-                model_level = model_run.samples.get((cycle, phase), "missing")
-                if spice_level != model_level:
-                    phase_name = "precharge" if phase == "p" else "evaluate"
-                    result.mismatches.append(
-                        f"cycle {cycle} {phase_name} ({vector.row()}): netlist Y={spice_level} "
-                        f"({measured[key]:.3f} V), model Y={model_level}")
-        for cycle, vector in enumerate(vectors):
-            if vector.late != "-":
-                key = f"late_{cycle}"
-                if key not in measured:
-                    result.mismatches.append(f"cycle {cycle}: Y never rose after the late {vector.late}")
-                else:
-                    result.late_delays_ns[vector.late] = measured[key] * 1e9
-        result.mismatches += _order_mismatches(result.late_delays_ns, model_late, pairs)
-        results.append(result)
+    results = [corner_result(corner, vectors, measured, model_run.samples, model_late, pairs,
+                             f"see {run_dir / f'ngspice_{corner}'}")
+               for corner, measured in zip(corners, runs)]
     return FunctionalResult(cell.name, len(vectors), results, model_late, pairs,
                             stack_problems(netlist_text, cell))
+
+
+def corner_result(corner: str, vectors: list[Vector], measured: dict[str, float],
+                  samples: dict[tuple[int, str], str], model_late: dict[str, float],
+                  pairs: list[tuple[str, str]], where: str = "") -> CornerResult:
+    """The verdict at one corner from ngspice's measurements (y_<cycle>_<p|e> in volts,
+    late_<cycle> in seconds) and the model's samples and late-arrival delays: every sample
+    a level (_level, at the corner's VDD) equal to the model's, a netlist x (between 10%
+    and 90% of VDD) a mismatch even where the model's is x too; every late arrival lifting
+    Y; every model-ordered pair in its order. A sample ngspice did not measure, or a
+    measurement that is not a finite number, raises FunctionalError naming it."""
+    result = CornerResult(corner)
+    vdd = tech.CORNERS[corner]["vdd"]
+
+    def value(key: str) -> float:
+        number = measured[key]
+        if not math.isfinite(number):
+            raise FunctionalError(f"ngspice gave {key} = {number!r} at {corner}, not a number ({where})")
+        return number
+
+    for cycle, vector in enumerate(vectors):
+        for phase in ("p", "e"):
+            key = f"y_{cycle}_{phase}"
+            if key not in measured:
+                raise FunctionalError(f"ngspice gave no {key} at {corner} ({where})")
+            volts = value(key)
+            spice_level = _level(volts, vdd)
+            model_level = samples.get((cycle, phase), "missing")
+            if spice_level != model_level or spice_level == "x":
+                phase_name = "precharge" if phase == "p" else "evaluate"
+                result.mismatches.append(
+                    f"cycle {cycle} {phase_name} ({vector.row()}): netlist Y={spice_level} "
+                    f"({volts:.6f} V), model Y={model_level}")
+    for cycle, vector in enumerate(vectors):
+        if vector.late != "-":
+            key = f"late_{cycle}"
+            if key not in measured:
+                result.mismatches.append(f"cycle {cycle}: Y never rose after the late {vector.late}")
+            else:
+                result.late_delays_ns[vector.late] = value(key) * 1e9
+    result.mismatches += _order_mismatches(result.late_delays_ns, model_late, pairs)
+    return result
 
 
 def main(argv: list[str] | None = None) -> int:
