@@ -139,6 +139,15 @@ def test_comparator_worst_first_in_both_orders(order):
     assert [d.ratio for d in found] == sorted((d.ratio for d in found), reverse=True)
 
 
+def test_worst_first_in_both_orders():
+    """worst_first (the comparison's and the committed figures' order): unequal ratios
+    given ascending and descending, the largest first, the least last, none dropped."""
+    found = [charbench.Difference("t", 0, column, 0.1, 0.1 + column * 1e-4, 1e-3) for column in range(5)]
+    for given in (found, found[::-1]):
+        ordered = charbench.worst_first(given)
+        assert [d.column for d in ordered] == [4, 3, 2, 1, 0]
+
+
 # ---------------------------------------------------------------- a bench from made-up measurements
 
 def a_setup() -> liberty_char.Setup:

@@ -163,7 +163,12 @@ def differences(reference: dict[str, list[list[float]]], candidate: dict[str, li
                                      if not math.isfinite(number))
                 limit = rule.limit(value) if math.isfinite(value) else math.nan
                 out.append(Difference(name, row, column, value, got, limit, cause))
-    return sorted(out, key=lambda d: -d.ratio)
+    return worst_first(out)
+
+
+def worst_first(found: list[Difference]) -> list[Difference]:
+    """The differences by ratio, the furthest over its limit first (ties in their order)."""
+    return sorted(found, key=lambda d: -d.ratio)
 
 
 def within(found: list[Difference]) -> bool:
@@ -335,8 +340,7 @@ def against_committed(bench: Bench, timed: dict, run_root: Path) -> None:
             rule = CRITERIA[kind]
             bench.committed.setdefault(kind, []).append(Difference(
                 table, int(place.group(2)), int(place.group(3)), theirs[key], value, rule.limit(theirs[key])))
-    for found in bench.committed.values():
-        found.sort(key=lambda d: -d.ratio)
+    bench.committed = {kind: worst_first(found) for kind, found in bench.committed.items()}
     recorded = liberty_char.recorded_provenance(text, setup.name)
     same = recorded["netlist"] == setup.provenance["netlist"]
     bench.committed_note = f"{path.name} ({'same' if same else 'another'} netlist)"
