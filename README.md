@@ -31,8 +31,8 @@ just built, and characterizes only the others, resuming jobs already run, into t
 the reports record no provenance and are simulated again whenever an input changes. Long
 steps print progress: `== gds|pex|report <cell> (i/n)`, the characterizer's
 `<cell> <corner>: done/total jobs`, the report's `<cell> <corner>: done/total runs` and
-the keeper's search and curve widths done of the total. On a fresh clone `make` took
-3.5 minutes on one shared core (9.5 under heavy load): the reports' simulations, nothing
+the keeper's search and curve widths done of the total. On a fresh clone of commit
+7c76a49 `make` took 3.5 minutes on one shared core (9.5 under heavy load): the reports' simulations, nothing
 characterized; it leaves `git status` clean.
 
 Set-up makes `build/venv` on `$PYTHON_EXE` (which carries klayout) and installs pytest.
@@ -223,7 +223,8 @@ LibreLane also `DECAP_CELLS: []`): the kit's decap cells next to ours break `M1.
 flows repair and time typ (1.20 V, 25 C), slow (1.08 V, 125 C) and fast (1.32 V, -40 C);
 the ORFS runner signs off setup at typ and slow and hold at all three, LibreLane checks
 setup and hold at all three. The platform's power grid wants a core of about 55 um or
-more and about 18 um around it.
+more and about 18 um around it (a figure the README has carried since commit 7c76a49;
+the runs that found it are not recorded, and it is not re-measured).
 
 **Running.** `python -m elkeep.flow.block run --example` (the flow, then OpenSTA at every
 corner, the kit's DRC and LVS) and `python -m elkeep.flow.librelane` (LibreLane's Classic
@@ -233,7 +234,8 @@ flow with its Magic and KLayout DRC and Netgen LVS, from `build/librelane/venv`,
 copy of `examples/orfs/` (set `ELKEEP_ROOT` to the checkout), and
 `librelane --manual-pdk --pdk-root $PDK_ROOT --pdk ihp-sg13g2 config.yaml` in
 `examples/librelane/`. On 2 cores the ORFS example takes about 150 s with its sign-off,
-LibreLane about 70 s (its config skips Magic's stream-out and block LEF, 90 s that check
+LibreLane about 70 s (JUnit seconds of `tests/test_62_examples.py` in `bash .ci/run`
+@@EXAMPLES@@; its config skips Magic's stream-out and block LEF, 90 s that check
 nothing a block needs).
 
 ## Characterization speed (`make bench`)
@@ -254,15 +256,22 @@ projection (`python -m elkeep.characterization.charbench project [build/test-res
 seconds per stage, per cell and cell-corner, and the CI with four flops (each counted as
 its Liberty table count, the kit's `sg13g2_dfrbp_1`, over a domino cell's, times a domino
 cell's seconds) and an 8-bit column (8 domino cells' seconds) added, against 60 minutes.
+Over the hour it prints a MISS (a row of `UNMET.md`) and exits 0; it fails (exit 2, the
+cause named) when the projection cannot run: a stage's JUnit file missing, empty or
+garbled, a file of no stage, a time missing or negative.
 
 The characterizer runs its arc, check and pulse-width transients under ngspice's
 truncation-error control (`.option chgtol=1e-18 trtol=0.1`, tmax 100 ps; at the default
 chgtol the fF nodes never limit the step), one ngspice per arc table with its sources
 altered in place (no `reset` per point), and data arcs from the DC operating point with CLK
-high. Measured (issue 6, one core; before -> after, typ): a CLK->Y 7x7 job of the AND2 57 s
+high. Measured by `make bench` (one core per timed job) in issue 6's session, on the
+sources of commit d31f2d5 (the runs' output is not committed; the figures are those of that
+issue's closing note; before -> after, typ): a CLK->Y 7x7 job of the AND2 57 s
 -> 8.6 s (4.3 s per delay table; 2.3-4.1 s at slow and fast), its data arc 30 s -> 2.4 s,
 a 4x4 check table 61 s -> 21 s; the OR8's CLK->Y 116 s -> 14.6 s (7.3 s per delay table;
-5.3-6.0 s at slow and fast), data arc 53 s -> 5.6 s, check table 167 s -> 40 s. Every
+5.1-6.0 s at slow and fast), data arcs 53 s -> 5.1-5.9 s, check table 167 s -> 40 s (a
+second run, whose figures this README carried from commit ce9b26c, gave 5.3-6.0 s at slow
+and fast and 5.6 s for a data arc at typ: the seconds move with the machine's load). Every
 delay and transition stays within 0.71% (0.65 ps) of the reference, every constraint
 within 0.93 ps (one bracket is 1 ps), energies within 0.41%. The AND2 meets the 5 s, the
 OR8 (30 devices to the AND2's 13, about 0.8 ms a time step) misses it: UNMET.md.
@@ -279,8 +288,10 @@ evaluation. `reports/<cell>.md` prints every ratio with its target and every inp
 of the reference; a target not met is a row of `UNMET.md` (a test keeps the two equal).
 
 The OR8 misses its light-load targets (p0 about 1.07 for the evaluation, 0.93 for the
-data arcs) and, by a few percent, the evaluation at p1 and p3; a sizing study on the
-extracted layout found no sizing inside the cell's 55.9 um2 bound that meets them. The
+data arcs: `reports/ek_dor8_r4_1.md`, `make reports`) and, by a few percent, the evaluation
+at p1 and p3. The figures in the rest of this paragraph come from a sizing study run at
+commit ff6510b whose scripts are not in the repository (so no command of ours remakes
+them; issue 26's study supersedes it): on the extracted layout it found no sizing inside the cell's 55.9 um2 bound that meets them. The
 eight input drains load the dynamic node whichever input switches, so wider inputs buy
 little (1.5x: 0.95 at p0 on the pre-layout schematic), and the NMOS row already is as
 tall as the NWell allows (NW.d). The foot is the strongest knob, but even 3x today's (24
