@@ -24,7 +24,14 @@ toggling every cycle and held at 0, and the output swing, for ours and each kit 
 The speed table divides our rising delays by the reference's `timed` rise at the same
 corner and point; `speed_table` returns it with the entries that miss the description's
 targets (and its area limit); `liberty_problems` holds the kit gates against the kit's
-Liberty.
+Liberty. The report's Liberty rows of ours are read from lib/elkeep_<corner>.lib
+(`our_liberty`).
+
+A figure that cannot be measured or read (a run without its measurement, a Liberty file,
+cell or table missing or unreadable, a value that is not a number) is a CompareError
+naming it, in the report, the speed table and the Liberty check alike; the report writes
+`-` only where a figure does not exist (the kit gates have no clock; our area before a
+layout; an area limit the description does not set).
 
 `measure` caches its result per description, netlist content, cell area and corners for
 the life of the process, so the report test and the target test share one set of runs.
@@ -35,6 +42,7 @@ import argparse
 import concurrent.futures
 import functools
 import hashlib
+import math
 import re
 import sys
 import threading
@@ -102,7 +110,24 @@ class Figures:
         return self.references[0]
 
     def arc(self, who: str, name: str, corner: str, index: int) -> Arc:
-        return self.delays[(who, corner, index)][name]
+        try:
+            return self.delays[(who, corner, index)][name]
+        except KeyError:
+            raise CompareError(f"no measurement of {who} {name} at {corner} p{index}") from None
+
+    def power_of(self, who: str, corner: str) -> tuple[Power, Power]:
+        """(output toggling, output held at 0) of `who` at `corner`."""
+        try:
+            return self.power[(who, corner)]
+        except KeyError:
+            raise CompareError(f"no power measurement of {who} at {corner}") from None
+
+    def liberty_delay(self, who: str, key: str, corner: str, index: int) -> float:
+        """The Liberty delay (s) of `who`'s arc `key` at a corner and point."""
+        try:
+            return self.liberty[(who, key, corner, index)]
+        except KeyError:
+            raise CompareError(f"no Liberty figure of {who} {key} at {corner} p{index}") from None
 
 
 def figure_points(cell: Domino) -> tuple[int, ...]:
@@ -188,25 +213,39 @@ def reference_subject(reference: StaticReference) -> Subject:
                    references.transistors(reference))
 
 
-def _our_liberty(cell: Domino, cond: Conditions) -> dict[str, float]:
-    """Our Liberty rows at this point, from lib/elkeep_<corner>.lib if it has the cell."""
-    path = REPO / "lib" / f"elkeep_{tech.CORNERS[cond.corner]['lib']}.lib"
-    if not path.is_file():
-        return {}
+LIBERTY_DIR = REPO / "lib"
+
+
+def our_liberty(cell: Domino, cond: Conditions, lib_dir: Path = LIBERTY_DIR) -> dict[str, float]:
+    """Our Liberty rows at this point (s), from <lib_dir>/elkeep_<corner>.lib: CLK->Y rise,
+    the precharge fall and each data pin's rise. A file that is missing, edited after it
+    was sealed or unparsed, a cell or table it lacks, is an error naming it."""
     from elkeep.views.verilog import table_value
+    path = Path(lib_dir) / f"elkeep_{tech.CORNERS[cond.corner]['lib']}.lib"
+    if not path.is_file():
+        raise CompareError(f"{cell.name}: no Liberty {path} for the report's Liberty rows (`make lib`)")
     text = path.read_text()
-    if not re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell.name)}\"?\s*\)", text, re.M):
-        return {}
-    lib = liberty.parse(liberty.excerpt(text, cell.name))
-    group = lib.one("cell", cell.name)
+    problem = liberty.seal_problem(text)
+    if problem:
+        raise CompareError(f"{cell.name}: Liberty {path}: {problem}")
+    try:
+        lib = liberty.parse(liberty.excerpt(text, cell.name))
+        group = lib.one("cell", cell.name)
+    except liberty.LibertyError as error:
+        raise CompareError(f"{cell.name}: Liberty {path}: {error}") from None
     wanted = [("eval", cell.clock, ("rising_edge",), "cell_rise"),
               ("precharge", cell.clock, ("falling_edge",), "cell_fall")]
     wanted += [(f"data_{pin}", pin, ("combinational_rise", "combinational"), "cell_rise") for pin in cell.data_pins]
     out = {}
     for key, related, types, kind in wanted:
         table = references.liberty_table(lib, group, cell.output, related, types, kind)
-        if table is not None:
+        if table is None:
+            raise CompareError(f"{cell.name}: Liberty {path} has no {kind} table of {cell.output} "
+                               f"from {related} ({' or '.join(types)})")
+        try:
             out[key] = table_value(lib, table, cond.slew_ns, cond.load_pf) * 1e-9
+        except liberty.LibertyError as error:
+            raise CompareError(f"{cell.name}: Liberty {path}, {kind} from {related}: {error}") from None
     return out
 
 
@@ -224,14 +263,14 @@ def _content_key(path: Path) -> str:
 
 def measure(cell: Domino, netlist: Path, gds: Path | None, run_dir: Path,
             corners: tuple[str, ...] = REPORT_CORNERS, netlist_label: str = "",
-            jobs: int = 1, progress: bool = False) -> Figures:
+            jobs: int = 1, progress: bool = False, lib_dir: Path = LIBERTY_DIR) -> Figures:
     """Every figure of a cell and its references (see the module docstring). `gds` gives
     our area (None: a hand schematic, no layout yet). `jobs` ngspice runs at a time (each
-    one thread); progress: a line per run done (cell, corner, runs done of the total).
-    Cached per process."""
+    one thread); progress: a line per run done (cell, corner, runs done of the total);
+    lib_dir: our Liberty files (our_liberty). Cached per process."""
     netlist = Path(netlist)
     key = (repr(cell), _content_key(netlist), corners,
-           None if gds is None else round(outline_area(gds, cell.name), 6))
+           None if gds is None else round(outline_area(gds, cell.name), 6), str(lib_dir))
     if key in _CACHE:
         return _CACHE[key]
     began = time.monotonic()
@@ -258,7 +297,7 @@ def measure(cell: Domino, netlist: Path, gds: Path | None, run_dir: Path,
                     tasks.append((("delay", subject.label, corner, index), functools.partial(
                         run_arcs, subject.text, subject.subckt, subject.output, stimulus, edges, cond,
                         stop, folder, f"s{number}_{name}_{corner}_p{index}", WINDOW_TRIES)))
-            for arc_name, value in _our_liberty(cell, cond).items():     # not `key`: the cache's
+            for arc_name, value in our_liberty(cell, cond, lib_dir).items():     # not `key`: the cache's
                 fig.liberty[(fig.ours.label, arc_name, corner, index)] = value
             for ref, subject in fig.references:
                 for net in references.driven_inputs(ref):
@@ -339,6 +378,11 @@ def eval_arc(cell: Domino) -> str:
     return f"{cell.clock}->{cell.output} rise"
 
 
+def slowest_data_pin(fig: Figures, corner: str, index: int) -> str:
+    """Our data pin with the largest rising delay at a corner and point (the first of equals)."""
+    return max(fig.cell.data_pins, key=lambda pin: fig.arc(fig.ours.label, f"data_{pin}", corner, index).delay)
+
+
 def ratios(fig: Figures) -> dict[tuple[str, str, int], float]:
     """{(figure, corner, point): our rising delay / the reference's timed rise}."""
     ref, subject = fig.reference
@@ -346,6 +390,9 @@ def ratios(fig: Figures) -> dict[tuple[str, str, int], float]:
     for corner in fig.corners:
         for index in fig.points:
             base = fig.arc(subject.label, f"rise_{ref.timed}", corner, index).delay
+            if not base > 0:
+                raise CompareError(f"{subject.label} rise_{ref.timed} at {corner} p{index}: delay {base!r}, "
+                                   "not a positive number to divide by")
             out[(eval_arc(fig.cell), corner, index)] = fig.arc(fig.ours.label, "eval", corner, index).delay / base
             for pin in fig.cell.data_pins:
                 out[(data_arc(fig.cell, pin), corner, index)] = \
@@ -376,6 +423,8 @@ def speed_table(fig: Figures, targets: SpeedTargets | None = None,
             entries.append(Entry(key[0], corner, index, measured[key], limit))
             for pin in fig.cell.data_pins:
                 key = (data_arc(fig.cell, pin), corner, index)
+                if key not in measured:
+                    raise CompareError(f"{fig.cell.name}: no {key} measured")
                 entries.append(Entry(key[0], corner, index, measured[key], targets.data))
     if max_area is not None and fig.ours.area is not None:
         entries.append(Entry("area (um2)", "", -1, fig.ours.area, max_area))
@@ -384,6 +433,7 @@ def speed_table(fig: Figures, targets: SpeedTargets | None = None,
 
 UNMET = REPO / "UNMET.md"
 ISSUE = "5"                                   # the issue that set the speed targets
+UNMET_TOLERANCE = 0.01                        # a row's value vs the measured one, of the measured
 
 
 def unmet_groups(fig: Figures, misses: list[Entry]) -> dict[str, float]:
@@ -409,13 +459,45 @@ def unmet_rows(fig: Figures, misses: list[Entry]) -> list[str]:
 
 
 def recorded_unmet(cell: str, path: Path = UNMET) -> dict[str, float]:
-    """The rows of UNMET.md about this cell's speed and area: figure text -> the value."""
+    """The rows of UNMET.md about this cell's speed and area: figure text -> the value. A
+    missing file, a row of this cell whose value is not a number or that comes twice is
+    an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"no {path}")
     rows = {}
-    for line in Path(path).read_text().splitlines():
+    for line in path.read_text().splitlines():
+        if not line.startswith("|"):
+            continue
         words = [word.strip() for word in line.strip().strip("|").split("|")]
-        if len(words) == 3 and words[0] == ISSUE and words[1].startswith(f"{cell} "):
+        if len(words) < 2 or words[0] != ISSUE or not words[1].startswith(f"{cell} "):
+            continue
+        if len(words) != 3:
+            raise CompareError(f"{path}: row {line!r} has {len(words)} entries, not 3")
+        if words[1] in rows:
+            raise CompareError(f"{path}: {words[1]!r} has two rows")
+        try:
             rows[words[1]] = float(words[2])
+        except ValueError:
+            raise CompareError(f"{path}: row {words[1]!r} holds {words[2]!r}, not a number") from None
+        if not math.isfinite(rows[words[1]]):
+            raise CompareError(f"{path}: row {words[1]!r} holds {words[2]!r}, not a number")
     return rows
+
+
+def unmet_problems(measured: dict[str, float], recorded: dict[str, float],
+                   tolerance: float = UNMET_TOLERANCE) -> list[str]:
+    """A miss (unmet_groups) with no row of UNMET.md, a row whose figure is met (stale), a
+    row whose value is more than `tolerance` (relative, of the measured value) off."""
+    problems = [f"{key}: measured {measured[key]:.3f}, no row in UNMET.md"
+                for key in sorted(set(measured) - set(recorded))]
+    problems += [f"{key}: a row of UNMET.md ({recorded[key]}), the figure is met"
+                 for key in sorted(set(recorded) - set(measured))]
+    for key in sorted(set(measured) & set(recorded)):
+        if not abs(recorded[key] - measured[key]) <= tolerance * abs(measured[key]):
+            problems.append(f"{key}: UNMET.md holds {recorded[key]}, measured {measured[key]:.4f} "
+                            f"(more than {tolerance:.0%} apart)")
+    return problems
 
 
 # ------------------------------------------------------------------ the kit's Liberty
@@ -429,33 +511,39 @@ LIBERTY_TOLERANCE = 0.07
 
 def liberty_problems(fig: Figures) -> list[str]:
     """Every input path (rise) and the timed fall of every kit gate at every corner and
-    point, bench against the kit's Liberty (a composite: along its path), relative."""
+    point, bench against the kit's Liberty (a composite: along its path), relative to the
+    Liberty's value. A figure missing on either side is an error (CompareError)."""
     problems = []
     for ref, subject in fig.references:
-        for (label, corner, index), arcs in sorted(fig.delays.items()):
-            if label != subject.label:
-                continue
-            tolerance = LIBERTY_TOLERANCE_MAIN if index == fig.main else LIBERTY_TOLERANCE
-            names = [f"rise_{net}" for net in references.driven_inputs(ref)] + [f"fall_{ref.timed}"]
-            for name in names:
-                lib = fig.liberty[(label, name, corner, index)]
-                simulated = arcs[name].delay
-                if abs(simulated - lib) > tolerance * lib:
-                    problems.append(f"{label} {name} {corner} p{index}: bench {simulated * 1e12:.1f} ps, "
-                                    f"kit Liberty {lib * 1e12:.1f} ps (more than {tolerance:.0%} apart)")
+        names = [f"rise_{net}" for net in references.driven_inputs(ref)] + [f"fall_{ref.timed}"]
+        for corner in fig.corners:
+            for index in sorted(set(fig.points) | {fig.main}):
+                tolerance = LIBERTY_TOLERANCE_MAIN if index == fig.main else LIBERTY_TOLERANCE
+                for name in names:
+                    lib = fig.liberty_delay(subject.label, name, corner, index)
+                    simulated = fig.arc(subject.label, name, corner, index).delay
+                    if not abs(simulated - lib) <= tolerance * abs(lib):
+                        problems.append(f"{subject.label} {name} {corner} p{index}: bench "
+                                        f"{simulated * 1e12:.1f} ps, kit Liberty {lib * 1e12:.1f} ps "
+                                        f"(more than {tolerance:.0%} apart)")
     return problems
 
 
 # ------------------------------------------------------------------ report
 
-def _ps(value: float | None) -> str:
-    return MISSING if value is None else (f"{value * 1e12:.4g}" if value * 1e12 < 100 else f"{value * 1e12:.1f}")
+def _finite(value: float, scale: float) -> float:
+    if not isinstance(value, (int, float)) or not math.isfinite(value * scale):
+        raise CompareError(f"the figure is {value!r}, not a number")
+    return value * scale
 
 
-def _number(value: float | None, scale: float = 1.0) -> str:
-    if value is None:
-        return MISSING
-    scaled = value * scale
+def _ps(value: float) -> str:
+    scaled = _finite(value, 1e12)
+    return f"{scaled:.4g}" if scaled < 100 else f"{scaled:.1f}"
+
+
+def _number(value: float, scale: float = 1.0) -> str:
+    scaled = _finite(value, scale)
     return f"{scaled:.4g}" if abs(scaled) < 100 else f"{scaled:.1f}"
 
 
@@ -487,9 +575,21 @@ def report_text(fig: Figures) -> str:
                             f"{tech.CORNERS[c]['temp']:.0f} C)" for c in fig.corners)
     kit_cells = ", ".join(subject.label if r.cells == [subject.label] else f"{subject.label} ({', '.join(r.cells)})"
                           for r, subject in fig.references)
+    absent = ["the kit gates have no clock, so they have no evaluation t_E and no Liberty "
+              f"{cell.clock}->{cell.output} arc"]
+    if ours.area is None:
+        absent.append("ours has no area (and no area verdict) before it has a layout")
+    if cell.max_area is None:
+        absent.append("the description sets no area limit")
     out = [f"# {cell.name} next to the kit's static gates", "",
-           f"Generated by `python -m elkeep.characterization.compare report --cell {cell.name} "
-           "--out-dir reports`. Do not edit.", "",
+           f"Made by `make reports`, which runs `python -m elkeep.characterization.compare report "
+           f"--cell {cell.name} --build build --out-dir reports` (`--jobs N` only sets how many "
+           "runs go at once) on the cell's GDS and extraction that `make` builds and on the "
+           "committed `lib/elkeep_*.lib`, at the commit that holds this file. No commit hash is "
+           "written here (it would change the file at every commit): tests/test_54_rebuild.py "
+           "writes the report again from that commit's sources and fails on any byte that "
+           "differs, and tests/test_32_report.py measures it again and fails on any table entry "
+           "more than 1% off. Do not edit.", "",
            f"- Netlists: ours is {fig.netlist}. The kit's gates, {kit_cells}, are the kit's own "
            "SPICE netlists, **pre-layout** (the kit ships no extracted netlist), wired as the "
            "description says; they lack the wiring capacitance ours carries. The bench "
@@ -518,22 +618,25 @@ def report_text(fig: Figures) -> str:
            "gates with the timed input at 0 (nothing switches). Supply power: VDD * I(VDD), load "
            "charging included. Input drive power: VDD times the charge the input sources push "
            "into the pins (a driver's pull-up takes it from its supply); for ours mostly the clock.",
-           f"- Liberty rows: ours from `lib/elkeep_*.lib` if it has the cell; the kit's from its "
-           "Liberty, along the path through each gate for a composite (an STA estimate, not a "
-           f"simulation); {MISSING} where there is none.", ""]
+           "- Liberty rows: ours from `lib/elkeep_*.lib`; the kit's from its Liberty, along the "
+           "path through each gate for a composite (an STA estimate, not a simulation).",
+           f"- `{MISSING}` stands only where a figure does not exist: " + "; ".join(absent) + ". "
+           "Every other figure is measured or read; one that cannot be (a run without its "
+           "measurement, a Liberty file or table missing or unreadable, a value that is not a "
+           "number) stops the report with its cause, and no report is written.", ""]
 
     # ---- the figure table at the main point
-    def value(subject: Subject, corner: str, getter) -> str:
+    def value(label: str, subject: Subject, corner: str, getter) -> str:
         try:
             return getter(subject, corner)
-        except KeyError:
-            return MISSING
+        except CompareError as error:
+            raise CompareError(f"{cell.name} report, {label!r} of {subject.label} {corner}: {error}") from None
 
     def arc_of(subject: Subject, corner: str, name: str) -> Arc:
         return fig.arc(subject.label, name, corner, main)
 
     def slowest_data(corner: str) -> str:
-        return max(cell.data_pins, key=lambda pin: arc_of(ours, corner, f"data_{pin}").delay)
+        return slowest_data_pin(fig, corner, main)
 
     def rise_name(subject: Subject, corner: str) -> str:
         return "eval" if subject is ours else f"rise_{_timed(subject)}"
@@ -551,16 +654,21 @@ def report_text(fig: Figures) -> str:
         return lambda subject, corner: ours_getter(subject, corner) if subject is ours else ref_getter(subject, corner)
 
     def power(index: int, field_name: str, scale: float):
-        return lambda subject, corner: _number(getattr(fig.power[(subject.label, corner)][index], field_name), scale)
+        return lambda subject, corner: _number(getattr(fig.power_of(subject.label, corner)[index], field_name), scale)
 
     def lib(key_ours, key_ref):
         def get(subject: Subject, corner: str) -> str:
             key = key_ours(corner) if subject is ours else key_ref(subject)
-            return _ps(fig.liberty.get((subject.label, key, corner, main)))
+            return _ps(fig.liberty_delay(subject.label, key, corner, main))
         return get
 
+    def area(subject: Subject, corner: str) -> str:
+        if subject is ours and subject.area is None:
+            return MISSING                            # no layout yet
+        return f"{_finite(subject.area, 1.0):.2f}"
+
     rows = [
-        ("area (um2)", lambda s, c: MISSING if s.area is None else f"{s.area:.2f}"),
+        ("area (um2)", area),
         ("transistors", lambda s, c: f"{s.transistors}"),
         (f"evaluation t_E: {cell.clock}->{cell.output} rise (ps)",
          ours_only(lambda s, c: _ps(arc_of(s, c, "eval").delay))),
@@ -576,7 +684,7 @@ def report_text(fig: Figures) -> str:
         ("output swing in the last cycle, same pattern (% VDD)", power(0, "swing", 100.0)),
         ("supply power, output held at 0 (uW)", power(1, "supply", 1e6)),
         ("input drive power, output held at 0 (uW)", power(1, "inputs", 1e6)),
-        (f"Liberty: {cell.clock}->{cell.output} rise (ps)", lib(lambda c: "eval", lambda s: "-")),
+        (f"Liberty: {cell.clock}->{cell.output} rise (ps)", ours_only(lib(lambda c: "eval", None))),
         ("Liberty: rise, slowest data pin (ours), timed input (kit) (ps)",
          lib(lambda c: f"data_{slowest_data(c)}", lambda s: f"rise_{_timed(s)}")),
         ("Liberty: precharge fall (ours), timed input fall (kit) (ps)",
@@ -586,9 +694,7 @@ def report_text(fig: Figures) -> str:
             "| figure | " + " | ".join(f"{s.label} {c}" for s, c in columns) + " |",
             "|---|" + "---|" * len(columns)]
     for label, getter in rows:
-        texts = [value(s, c, getter) for s, c in columns]
-        if any(text != MISSING for text in texts):
-            out.append(f"| {label} | " + " | ".join(texts) + " |")
+        out.append(f"| {label} | " + " | ".join(value(label, s, c, getter) for s, c in columns) + " |")
 
     # ---- the speed table
     entries, misses = speed_table(fig) if cell.targets else ([], [])
@@ -602,17 +708,22 @@ def report_text(fig: Figures) -> str:
         for corner in targets.corners:
             for figure in [eval_arc(cell)] + [data_arc(cell, pin) for pin in cell.data_pins]:
                 row = [e for e in entries if e.figure == figure and e.corner == corner]
+                if [e.point for e in row] != list(targets.points):
+                    raise CompareError(f"{cell.name}: speed entries of {figure}, {corner} at points "
+                                       f"{[e.point for e in row]}, not {list(targets.points)}")
                 out.append(f"| {figure}, {corner} | " +
                            " | ".join(f"{e.value:.3f} | {e.limit:.2f}" for e in row) +
                            f" | {MET if all(e.met for e in row) else MISSED} |")
-        area = [e for e in entries if e.point < 0]
+        area_entries = [e for e in entries if e.point < 0]
         out += ["", "| area | ours (um2) | at most (um2) | verdict |", "|---|---|---|---|"]
-        if area:
-            out.append(f"| {cell.name} | {area[0].value:.2f} | {area[0].limit:.2f} | "
-                       f"{MET if area[0].met else MISSED} |")
-        else:
+        if area_entries:
+            entry = area_entries[0]
+            out.append(f"| {cell.name} | {entry.value:.2f} | {entry.limit:.2f} | {MET if entry.met else MISSED} |")
+        elif ours.area is None:
             out.append(f"| {cell.name} | {MISSING} | "
                        f"{MISSING if cell.max_area is None else f'{cell.max_area:.2f}'} | no layout |")
+        else:
+            out.append(f"| {cell.name} | {ours.area:.2f} | {MISSING} | no limit |")
 
     # ---- every delay along the diagonal
     keys = [(c, i) for c in fig.corners for i in fig.points]
@@ -623,7 +734,10 @@ def report_text(fig: Figures) -> str:
             "|---|" + "---|" * len(keys)]
 
     def line(label: str, getter) -> str:
-        return f"| {label} | " + " | ".join(getter(c, i) for c, i in keys) + " |"
+        try:
+            return f"| {label} | " + " | ".join(getter(c, i) for c, i in keys) + " |"
+        except CompareError as error:
+            raise CompareError(f"{cell.name} report, {label!r}: {error}") from None
 
     out.append(line(f"{ours.label} {eval_arc(cell)} (t_E)",
                     lambda c, i: _ps(fig.arc(ours.label, "eval", c, i).delay)))
@@ -638,7 +752,7 @@ def report_text(fig: Figures) -> str:
             out.append(line(f"{subject.label} {net}->{r.output} rise{mark}",
                             lambda c, i, s=subject, n=net: _ps(fig.arc(s.label, f"rise_{n}", c, i).delay)))
             out.append(line(f"{subject.label} {net}->{r.output} rise{mark}, Liberty",
-                            lambda c, i, s=subject, n=net: _ps(fig.liberty.get((s.label, f"rise_{n}", c, i)))))
+                            lambda c, i, s=subject, n=net: _ps(fig.liberty_delay(s.label, f"rise_{n}", c, i))))
         out.append(line(f"{subject.label} {r.timed}->{r.output} fall",
                         lambda c, i, s=subject, r=r: _ps(fig.arc(s.label, f"fall_{r.timed}", c, i).delay)))
     out += ["", "## What the numbers show", ""]
@@ -651,8 +765,8 @@ def _summary(fig: Figures, entries: list[Entry], misses: list[Entry]) -> list[st
     ref, subject = fig.reference
     out = []
     for corner in fig.corners:
-        toggle, held = fig.power[(ours.label, corner)]
-        ref_toggle, ref_held = fig.power[(subject.label, corner)]
+        toggle, held = fig.power_of(ours.label, corner)
+        ref_toggle, ref_held = fig.power_of(subject.label, corner)
         base = fig.arc(subject.label, f"rise_{ref.timed}", corner, fig.main).delay
         evaluation = fig.arc(ours.label, "eval", corner, fig.main).delay
         area = (f"takes {ours.area / subject.area:.2f}x the area of {subject.label}"
@@ -721,9 +835,13 @@ def report_figures(text: str) -> dict[tuple[str, str, str], float | str]:
             if key in out:
                 raise CompareError(f"report repeats {key}")
             try:
-                out[key] = float(word)
+                number = float(word)
             except ValueError:
                 out[key] = word
+                continue
+            if not math.isfinite(number):
+                raise CompareError(f"report entry {key} is {word!r}, not a number")
+            out[key] = number
     if not out:
         raise CompareError("report has no figure table")
     return out
@@ -741,7 +859,7 @@ def regeneration_problems(committed: str, regenerated: str,
         if isinstance(a, str) or isinstance(b, str):
             if a != b:
                 problems.append(f"{key}: committed {a!r}, regenerated {b!r}")
-        elif abs(a - b) > tolerance * max(abs(a), abs(b)):
+        elif not abs(a - b) <= tolerance * max(abs(a), abs(b)):
             problems.append(f"{key}: committed {a}, regenerated {b}")
     return problems
 
