@@ -1,17 +1,27 @@
-"""reports/<cell>.md for every cell: the committed figures equal the regenerated ones
-within 1% (a 1.1% change is caught, a 0.9% one is not), the report has its rows, the
-bench reproduces the kit's Liberty on the kit's gates, every figure of the main table and
-its speed ratios agree with an independent simulation (a deck and a measurement written
-here, not the bench's), and the bench is the one keeper.evaluation_time uses.
+"""reports/<cell>.md for every cell: the committed table entries equal the regenerated
+ones within 1% (a 1.1% change is caught, a 0.9% one is not), the report has its rows, the
+bench reproduces the kit's Liberty on the kit's gates (within 3% at the main point, 7% at
+the others), the simulated figures of the main table (delays, transitions, power, swing)
+and the speed ratios at the main point agree with an independent simulation (a deck and a
+measurement written here, not the bench's), and the bench is the one
+keeper.evaluation_time uses.
 
-The figures come from compare.measure on the extracted netlist (conftest signoff), cached
-for the session: tests/test_33_speed.py reads the same runs."""
+On made-up figures (`synthetic`, no simulation): `-` only where a figure does not exist;
+a figure removed or not a number, and our Liberty missing or garbled, stop the report
+with their cause; the slowest data pin, a group's worst UNMET.md value and the summary's
+ranges come out the same in both orders of their inputs; the Liberty check fails one
+least step past each side of its tolerance and passes one step inside.
+
+The measured figures come from compare.measure on the extracted netlist (conftest
+signoff), cached for the session: tests/test_33_speed.py reads the same runs."""
 from __future__ import annotations
 
 import copy
+import functools
 import re
 from dataclasses import replace
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 import pytest
@@ -21,6 +31,7 @@ from elkeep import tech
 from elkeep.cells import description
 from elkeep.cells.description import Domino, StaticReference
 from elkeep.characterization import bench, compare, keeper, ngspice, references
+from elkeep.views import liberty
 from elkeep.signoff.pex import subckt_pins
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -140,12 +151,13 @@ def test_damage_liberty_check_just_past_its_tolerance(name: str, measured) -> No
                              (fig.points[0], compare.LIBERTY_TOLERANCE)):
         corner = fig.corners[-1]
         lib = fig.liberty[(subject.label, f"rise_{ref.timed}", corner, index)]
-        for factor, caught in ((1 + tolerance * 1.02, True), (1 + tolerance * 0.98, False)):
+        for factor, caught in ((1 + tolerance * 1.02, True), (1 + tolerance * 0.98, False),
+                               (1 - tolerance * 1.02, True), (1 - tolerance * 0.98, False)):
             damaged = copy.deepcopy(fig)
             arcs = damaged.delays[(subject.label, corner, index)]
             arcs[f"rise_{ref.timed}"] = replace(arcs[f"rise_{ref.timed}"], delay=lib * factor)
             problems = compare.liberty_problems(damaged)
-            assert bool(problems) == caught, (index, factor, problems)
+            assert len(problems) == caught, (index, factor, problems)
 
 
 # ------------------------------------------------------------------ independent simulation
@@ -351,15 +363,17 @@ def independent_problems(expected: dict, reported: dict, tolerance: float = INDE
         if key not in reported:
             problems.append(f"{key}: not in the report (independent {value:.4g})")
             continue
-        if abs(reported[key] - value) > tolerance * max(abs(value), abs(reported[key])):
+        if not abs(reported[key] - value) <= tolerance * max(abs(value), abs(reported[key])):
             problems.append(f"{key}: report {reported[key]:.4g}, independent {value:.4g}")
     return problems
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_figures_agree_with_an_independent_simulation(name: str, measured, signoff, run_dir: Path) -> None:
-    """The main table (delays, transitions, power, swing) at p<main>, its delay-table
-    columns and speed ratios, both corners, for ours and every kit gate."""
+    """At p<main>, both corners: the main table's delays, transitions, power and swing of
+    ours and of every kit gate (their timed input); the delay table's p<main> columns for
+    our arcs and each kit gate's timed rise; the speed ratios at p<main>. Not the Liberty
+    rows, the kit gates' other inputs, nor the points p0 and p1."""
     fig, text = measured(name)
     netlist = signoff(name)[1].read_text()
     expected = {}
@@ -379,6 +393,8 @@ def test_damage_independent_check_just_past_its_tolerance() -> None:
     assert independent_problems({key: 100.0}, {key: 100.0 * (1 - tol * 1.02)})
     assert independent_problems({key: 100.0}, {key: 200.0})           # a factor of 2
     assert independent_problems({key: 100.0}, {})                     # a missing figure
+    assert independent_problems({key: 100.0}, {key: float("nan")})    # not a number
+    assert independent_problems({key: float("nan")}, {key: 100.0})
     # a power a few nW small is held to the same tolerance
     assert not independent_problems({power: 0.005}, {power: 0.005 / (1 - tol * 0.98)})
     assert independent_problems({power: 0.005}, {power: 0.005 / (1 - tol * 1.02)})
@@ -429,3 +445,360 @@ def test_static_or8_area_is_the_issue_figure() -> None:
     for cell in [*map(description, CELLS)]:
         if len(cell.reference.gates) > 1 and cell.max_area is not None:
             assert abs(1.4 * references.area(cell.reference) - cell.max_area) < 0.05, cell.name
+
+
+# ------------------------------------------------------------------ made-up measurements (no simulation)
+# A compare.Figures holding every figure the report, the speed table and the Liberty check
+# read, made up here (distinct per arc so a wrong pick shows): what they do with a missing,
+# garbled or reordered figure is tested without running ngspice.
+
+@functools.cache
+def _point(corner: str, index: int) -> bench.Conditions:
+    return bench.point(corner, index)
+
+
+def synthetic(name: str) -> compare.Figures:
+    """Made-up figures of a cell (s, W): the reference's timed rise `base` = 100 ps x (1 +
+    index), x1.5 at slow; its other inputs 2% slower each in input order, its timed fall
+    0.9 base; ours: evaluation 0.5 base, data pin k (from 0) 0.5 base x (1 + 0.01 (k + 1)),
+    precharge 2 base; transitions 0.7 x the delay; every Liberty figure equal to its arc."""
+    cell = description(name)
+    refs = [(ref, compare.Subject(ref.label, "", references.subckt_name(ref), ref.output, 10.0 + number, 6))
+            for number, ref in enumerate((cell.reference, *cell.beside))]
+    ours = compare.Subject(name, "", name, cell.output, 20.0, 13)
+    main = bench.middle_index("typ")
+    fig = compare.Figures(cell, "made up (test)", compare.REPORT_CORNERS, compare.figure_points(cell), main, ours, refs)
+    for corner in fig.corners:
+        for index in sorted(set(fig.points) | {main}):
+            fig.conditions[(corner, index)] = _point(corner, index)
+            base = 100e-12 * (1 + index) * (1.5 if corner == "slow" else 1.0)
+            delays = {"eval": 0.5 * base, "precharge": 2 * base}
+            delays |= {f"data_{pin}": 0.5 * base * (1 + 0.01 * (k + 1)) for k, pin in enumerate(cell.data_pins)}
+            fig.delays[(name, corner, index)] = {key: bench.Arc(d, 0.7 * d) for key, d in delays.items()}
+            fig.liberty |= {(name, key, corner, index): d for key, d in delays.items()}
+            for ref, subject in refs:
+                delays = {f"rise_{net}": base * (1 + 0.02 * k) for k, net in enumerate(references.driven_inputs(ref))}
+                delays[f"fall_{ref.timed}"] = 0.9 * base
+                fig.delays[(subject.label, corner, index)] = {key: bench.Arc(d, 0.7 * d) for key, d in delays.items()}
+                fig.liberty |= {(subject.label, key, corner, index): d for key, d in delays.items()}
+        for subject in [ours] + [s for _, s in refs]:
+            fig.power[(subject.label, corner)] = (bench.Power(50e-6, 5e-6, 0.99), bench.Power(1e-9, 4e-6, 0.0))
+    return fig
+
+
+def missing_entries(text: str) -> set[tuple[str, str, str]]:
+    """(table's first header, row label, column) of every MISSING entry of a report."""
+    out, header = set(), None
+    for line in text.splitlines():
+        if not line.startswith("|"):
+            header = None
+            continue
+        words = [word.strip() for word in line.strip().strip("|").split("|")]
+        if header is None:
+            header = words
+        elif not set(line) <= set("|-"):
+            out |= {(header[0], words[0], column)
+                    for column, word in zip(header[1:], words[1:]) if word == compare.MISSING}
+    return out
+
+
+def absent_by_definition(fig: compare.Figures) -> set[tuple[str, str, str]]:
+    """The entries that do not exist: a kit gate's evaluation and Liberty CLK arc; our area
+    (figure table and area table) with no layout."""
+    cell = fig.cell
+    out = {("figure", row, f"{subject.label} {corner}") for _, subject in fig.references for corner in fig.corners
+           for row in (f"evaluation t_E: {cell.clock}->{cell.output} rise (ps)",
+                       f"Liberty: {cell.clock}->{cell.output} rise (ps)")}
+    if fig.ours.area is None:
+        out |= {("figure", "area (um2)", f"{cell.name} {corner}") for corner in fig.corners}
+        out |= {("area", cell.name, "ours (um2)")}
+    return out
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_dash_only_where_a_figure_does_not_exist(name: str) -> None:
+    """The committed report and one of made-up figures (with and without a layout) hold `-`
+    at exactly the entries that do not exist, and say why."""
+    fig = synthetic(name)
+    committed = _report(name).read_text()
+    assert missing_entries(committed) == absent_by_definition(fig)
+    assert "the kit gates have no clock" in committed
+    text = compare.report_text(fig)
+    assert missing_entries(text) == absent_by_definition(fig) and "no layout" not in text
+    fig.ours.area = None
+    text = compare.report_text(fig)
+    assert missing_entries(text) == absent_by_definition(fig)
+    assert "ours has no area (and no area verdict) before it has a layout" in text and "| no layout |" in text
+
+
+def _damages(fig: compare.Figures) -> list[tuple[str, Callable[[compare.Figures], None], str]]:
+    """(what, damage in place, words of the error) for each kind of figure the report reads."""
+    cell, ours = fig.cell, fig.ours.label
+    last_ref, last_subject = fig.references[-1]
+    ref, subject = fig.reference
+    last_pin = cell.data_pins[-1]
+    last_net = references.driven_inputs(last_ref)[-1]
+    main = fig.main
+
+    def delete(mapping: dict, *keys) -> Callable[[compare.Figures], None]:
+        def apply(damaged: compare.Figures) -> None:
+            target = getattr(damaged, mapping)
+            for key in keys[:-1]:
+                target = target[key]
+            del target[keys[-1]]
+        return apply
+
+    def garble(key: tuple, arc: str, value: float) -> Callable[[compare.Figures], None]:
+        def apply(damaged: compare.Figures) -> None:
+            damaged.delays[key][arc] = replace(damaged.delays[key][arc], delay=value)
+        return apply
+
+    def garble_power(key: tuple, value: float) -> Callable[[compare.Figures], None]:
+        def apply(damaged: compare.Figures) -> None:
+            toggle, held = damaged.power[key]
+            damaged.power[key] = (replace(toggle, supply=value), held)
+        return apply
+
+    return [
+        ("our evaluation at slow p0", delete("delays", (ours, "slow", 0), "eval"),
+         f"no measurement of {ours} eval at slow p0"),
+        ("our last data pin at typ main", delete("delays", (ours, "typ", main), f"data_{last_pin}"),
+         f"no measurement of {ours} data_{last_pin} at typ p{main}"),
+        ("a kit gate's last input at typ p1", delete("delays", (last_subject.label, "typ", 1), f"rise_{last_net}"),
+         f"no measurement of {last_subject.label} rise_{last_net} at typ p1"),
+        ("a kit gate's whole point", delete("delays", (subject.label, "slow", 3)), f"no measurement of {subject.label}"),
+        ("the reference's timed fall at slow main", delete("delays", (subject.label, "slow", main), f"fall_{ref.timed}"),
+         f"no measurement of {subject.label} fall_{ref.timed} at slow p{main}"),
+        ("our power at typ", delete("power", (ours, "typ")), f"no power measurement of {ours} at typ"),
+        ("a kit gate's power at slow", delete("power", (last_subject.label, "slow")),
+         f"no power measurement of {last_subject.label} at slow"),
+        ("our Liberty evaluation at slow main", delete("liberty", (ours, "eval", "slow", main)),
+         f"no Liberty figure of {ours} eval at slow p{main}"),
+        ("a kit gate's Liberty at typ p0", delete("liberty", (subject.label, f"rise_{ref.timed}", "typ", 0)),
+         f"no Liberty figure of {subject.label} rise_{ref.timed} at typ p0"),
+        ("our precharge not a number", garble((ours, "typ", 3), "precharge", float("nan")), "not a number"),
+        ("a kit delay infinite", garble((last_subject.label, "slow", 0), f"rise_{last_net}", float("inf")),
+         "not a number"),
+        ("a power not a number", garble_power((ours, "slow"), float("nan")), "not a number"),
+    ]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_damage_missing_or_garbled_figure_stops_the_report(name: str) -> None:
+    """Each figure the report reads, removed or made not a number: the report is an error
+    naming it, never a `-`."""
+    fig = synthetic(name)
+    compare.report_text(fig)
+    for what, damage, words in _damages(fig):
+        damaged = copy.deepcopy(fig)
+        damage(damaged)
+        with pytest.raises(compare.CompareError, match=re.escape(words)):
+            compare.report_text(damaged)
+        print(f"{what}: error")
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_damage_missing_figure_fails_the_speed_table_and_the_liberty_check(name: str) -> None:
+    fig = synthetic(name)
+    assert not compare.liberty_problems(fig)
+    compare.speed_table(fig)
+    ref, subject = fig.reference
+    cell = fig.cell
+    for where in ("delays", "liberty"):       # a whole point, or one figure, of a kit gate
+        damaged = copy.deepcopy(fig)
+        if where == "delays":
+            del damaged.delays[(subject.label, "slow", 0)]
+        else:
+            del damaged.liberty[(subject.label, f"fall_{ref.timed}", "slow", 1)]
+        with pytest.raises(compare.CompareError, match=f"no (measurement|Liberty figure) of {re.escape(subject.label)}"):
+            compare.liberty_problems(damaged)
+    damaged = copy.deepcopy(fig)
+    damaged.delays[(subject.label, "typ", 1)][f"rise_{ref.timed}"] = bench.Arc(float("nan"), 1e-12)
+    assert len(compare.liberty_problems(damaged)) == 1           # not a number: a problem, not a pass
+    for key in ((fig.ours.label, "slow", 0), (subject.label, "typ", 3)):
+        damaged = copy.deepcopy(fig)
+        arc = f"data_{cell.data_pins[-1]}" if key[0] == fig.ours.label else f"rise_{ref.timed}"
+        del damaged.delays[key][arc]
+        with pytest.raises(compare.CompareError, match="no measurement"):
+            compare.speed_table(damaged)
+
+
+def _resealed(text: str) -> str:
+    """The text with its seal line (if any) replaced by one that matches: only the seal
+    check passes, whatever the text holds."""
+    return liberty.sealed(text[:text.rindex("/* seal:")] if "/* seal:" in text else text)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_damage_missing_or_garbled_liberty_stops_the_report(name: str, tmp_path: Path) -> None:
+    """Our Liberty rows: read from the committed files; a file missing, edited after its
+    seal, cut short (resealed), without the cell, or without a data pin's table, is an
+    error naming its cause."""
+    cell = description(name)
+    cond = _point("slow", bench.middle_index("slow"))
+    rows = compare.our_liberty(cell, cond)
+    assert set(rows) == {"eval", "precharge"} | {f"data_{pin}" for pin in cell.data_pins}
+    assert all(0 < value < 1e-8 for value in rows.values()), rows
+    source = compare.LIBERTY_DIR / f"elkeep_{tech.CORNERS['slow']['lib']}.lib"
+    text = source.read_text()
+    copy_path = tmp_path / source.name
+    number = re.search(r'values \( \\\s*"(\d+\.\d+)', text)          # a table's first value
+    edited = number.group(1)[:-1] + str((int(number.group(1)[-1]) + 1) % 10)
+    pin = cell.data_pins[-1]
+    start = re.search(rf'^\s*cell \("?{name}"?\)', text, re.M).end()
+    inside = text.index("\n", text.index("cell_rise", start)) + 1    # a line inside the cell's first table
+    cases = [
+        (None, "no Liberty"),
+        (text[:number.start(1)] + edited + text[number.end(1):], "the seal does not match"),
+        (_resealed(text[:inside]), "ends inside a group"),                   # cut short in the cell
+        (_resealed(text[:inside] + "@" + text[inside:]), r"expected .\(., got"),     # a stray token
+        (_resealed(text.replace(f'related_pin : "{pin}";', 'related_pin : "NOPIN";')),
+         f"no cell_rise table of {cell.output} from {pin}"),
+    ]
+    for damaged, words in cases:
+        if copy_path.exists():
+            copy_path.unlink()
+        if damaged is not None:
+            assert damaged != text
+            copy_path.write_text(damaged)
+        with pytest.raises(compare.CompareError, match=words):
+            compare.our_liberty(cell, cond, tmp_path)
+    copy_path.write_text(text)
+    assert compare.our_liberty(cell, cond, tmp_path) == rows
+    with pytest.raises(compare.CompareError, match="no cell ek_absent_1"):
+        compare.our_liberty(replace(cell, name="ek_absent_1"), cond, tmp_path)
+
+
+def test_damage_committed_report_not_a_number_is_an_error() -> None:
+    text = _report(CELLS[0]).read_text()
+    row = next(line for line in text.splitlines() if line.startswith("| evaluation t_E"))
+    number = re.findall(r"\| ([0-9.]+) ", row)[0]
+    for word in ("nan", "inf"):
+        with pytest.raises(compare.CompareError, match="not a number"):
+            compare.regeneration_problems(text.replace(row, row.replace(f"| {number} ", f"| {word} ", 1)), text)
+
+
+# ------------------------------------------------------------------ worst and least, both orders
+
+@pytest.mark.parametrize("name", CELLS)
+def test_slowest_data_pin_in_both_orders(name: str) -> None:
+    """The slowest data pin first, then last, then the order reversed: the report's row
+    and its Liberty row show that pin's delay, never the fastest's or a dropped end's."""
+    cell = description(name)
+    pins = cell.data_pins
+    for order in (pins, pins[::-1]):
+        fig = synthetic(name)
+        main = fig.main
+        for corner in fig.corners:
+            for k, pin in enumerate(order):        # order[-1] the slowest, order[0] the fastest
+                fig.delays[(name, corner, main)][f"data_{pin}"] = bench.Arc((200 + 10 * k) * 1e-12, 100e-12)
+                fig.liberty[(name, f"data_{pin}", corner, main)] = (300 + 10 * k) * 1e-12
+        figures = compare.report_figures(compare.report_text(fig))
+        top = len(order) - 1
+        for corner in fig.corners:
+            assert compare.slowest_data_pin(fig, corner, main) == order[-1]
+            column = f"{name} {corner}"
+            assert figures[("figure", "rise: slowest data pin (ours), timed input (kit) (ps)", column)] == 200 + 10 * top
+            assert figures[("figure", "Liberty: rise, slowest data pin (ours), timed input (kit) (ps)", column)] == \
+                300 + 10 * top
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_unmet_worst_per_group_in_both_orders(name: str) -> None:
+    """A group's UNMET.md value is its largest miss, whether it comes first or last, and the
+    evaluation, the data pins and the area are groups apart."""
+    fig = synthetic(name)
+    cell = fig.cell
+    pins = cell.data_pins
+    evaluation = compare.Entry(compare.eval_arc(cell), "typ", 0, 0.95, 0.90)
+    area = compare.Entry("area (um2)", "", -1, 30.0, 21.8)
+    for values in ([0.91, 0.97, 0.93], [0.97, 0.93, 0.91], [0.93, 0.91, 0.97]):
+        data = [compare.Entry(compare.data_arc(cell, pins[k % len(pins)]), "typ", 0, value, 0.90)
+                for k, value in enumerate(values)]
+        for misses in ([evaluation, *data, area], [area, *data[::-1], evaluation]):
+            groups = compare.unmet_groups(fig, misses)
+            data_key = next(key for key in groups if "(worst)" in key)
+            assert groups[data_key] == 0.97, (values, groups)
+            assert sorted(groups.values()) == [0.95, 0.97, 30.0], groups
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_summary_ranges_in_both_orders(name: str) -> None:
+    """'ratios lo to hi' of the speed entries and each kit gate's 'lo to hi ps' of its input
+    paths: the least and greatest whether they come first or last; the timed input named
+    the slowest or ranked below the slowest."""
+    fig0 = synthetic(name)
+    ref, subject = fig0.reference
+    first = ("typ", fig0.cell.targets.points[0], "eval")
+    last = ("slow", fig0.cell.targets.points[-1], f"data_{fig0.cell.data_pins[-1]}")
+    for low, high in ((first, last), (last, first)):
+        fig = synthetic(name)
+        for (corner, index, arc), ratio in ((low, 0.31), (high, 0.97)):
+            base = fig.arc(subject.label, f"rise_{ref.timed}", corner, index).delay
+            fig.delays[(name, corner, index)][arc] = bench.Arc(ratio * base, 1e-12)
+        assert "(ratios 0.31 to 0.97)" in compare.report_text(fig)
+    for r, s in fig0.references:
+        nets = references.driven_inputs(r)
+        if len(nets) < 2:
+            continue
+        others = [net for net in nets if net != r.timed]
+        for slowest_first in (True, False):
+            fig = synthetic(name)
+            order = [r.timed] + others if slowest_first else others + [r.timed]
+            for k, net in enumerate(order):              # order[0] the slowest
+                fig.delays[(s.label, "typ", 0)][f"rise_{net}"] = bench.Arc((500 - 10 * k) * 1e-12, 1e-12)
+            text = compare.report_text(fig)
+            least = 500 - 10 * (len(order) - 1)
+            if slowest_first:
+                expected = f"at p0 {least:.1f} to 500.0 ps, the timed {r.timed} the slowest;"
+            else:
+                expected = (f"at p0 {least:.1f} to 500.0 ps, the timed {r.timed} number {len(nets)} of {len(nets)} "
+                            f"from the slowest ({order[0]}, {500 / least:.2f}x its delay);")
+            assert f"- {s.label}, rising delay of its input paths (typ): {expected}" in text, (expected, text)
+
+
+def test_time_step_is_the_least_of_its_two_bounds() -> None:
+    """tmax = min(slew / 50, 2 ps): slew / 50 at p0 (18.6 ps), 2 ps at p3 (329.4 ps)."""
+    light, heavy = _point("typ", 0), _point("typ", 3)
+    assert light.time_step == pytest.approx(light.slew_ns * 1e-9 / bench.STEPS_PER_SLEW) and light.time_step < 2e-12
+    assert heavy.time_step == bench.TIME_STEP_MAX and heavy.slew_ns * 1e-9 / bench.STEPS_PER_SLEW > 2e-12
+
+
+def test_inner_slew_held_inside_the_index_on_both_ends() -> None:
+    """references._clamped: under the slew index its first value, over it its last, inside unchanged."""
+    lib, group = references.kit_liberty_cell("typ", "sg13g2_nand4_1")
+    table = references.liberty_table(lib, group, "Y", "A", ("combinational",), "cell_fall")
+    template = lib.one("lu_table_template", table.args[0])
+    index = liberty.numbers(template.complex["index_1"][0][0])
+    assert index[0] < index[-1]
+    assert references._clamped(lib, table, index[0] / 2) == index[0]
+    assert references._clamped(lib, table, index[-1] * 2) == index[-1]
+    middle = (index[0] + index[1]) / 2
+    assert references._clamped(lib, table, middle) == middle
+
+
+# ------------------------------------------------------------------ the kit's Liberty check, each side
+
+@pytest.mark.parametrize("name", CELLS)
+def test_damage_liberty_check_each_side_one_item(name: str) -> None:
+    """One kit figure (an input's rise, or the timed fall) one least step past the
+    tolerance (1e-6 of it) above or below the kit's Liberty fails alone, with every other
+    figure at the Liberty value; one least step inside passes: 3% at the main point, 7% at
+    a light point."""
+    fig = synthetic(name)
+    last_ref, last_subject = fig.references[-1]
+    nets = references.driven_inputs(last_ref)
+    for index, tolerance in ((fig.main, compare.LIBERTY_TOLERANCE_MAIN), (0, compare.LIBERTY_TOLERANCE)):
+        for arc in (f"rise_{nets[-1]}", f"fall_{last_ref.timed}"):
+            lib = fig.liberty[(last_subject.label, arc, "slow", index)]
+            for sign in (1, -1):
+                for margin, caught in ((1 + 1e-6, True), (1 - 1e-6, False)):
+                    damaged = copy.deepcopy(fig)
+                    damaged.delays[(last_subject.label, "slow", index)][arc] = \
+                        bench.Arc(lib * (1 + sign * tolerance * margin), 1e-12)
+                    problems = compare.liberty_problems(damaged)
+                    where = f"{last_subject.label} {arc} slow p{index}:"
+                    if caught:
+                        assert len(problems) == 1 and problems[0].startswith(where), (arc, index, sign, problems)
+                    else:
+                        assert not problems, (arc, index, sign, problems)

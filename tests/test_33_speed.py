@@ -1,19 +1,25 @@
 """Speed and area targets of every cell (issue 5): each rising delay of ours over the
 reference's rising delay from its `timed` input, at the kit index points and corners the
-description names, is at most its target; the area at most max_area. The table comes
-from compare.speed_table on the extracted netlist (the runs of tests/test_32_report.py,
-cached for the session). A target tightened just under a measured ratio must miss, one
-just above it must pass."""
+description names, is at most its target, and the area at most max_area, or the miss is a
+row of UNMET.md holding the measured value within 1% (compare.unmet_problems). The table
+comes from compare.speed_table on the extracted netlist (the runs of
+tests/test_32_report.py, cached for the session). On the measured table, a target 0.1%
+under a measured ratio misses and one 0.1% above it is met; on made-up figures
+(test_32_report.synthetic), a ratio or area one float step over its limit misses and one
+at it is met, and an UNMET.md value 1.1% off either way fails while 0.9% passes."""
 from __future__ import annotations
 
 from dataclasses import replace
 from pathlib import Path
+
+import math
 
 import pytest
 
 from conftest import CELLS, jobs
 from elkeep.cells import description
 from elkeep.characterization import bench, compare
+from test_32_report import synthetic
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "tests" / "compare"
@@ -48,22 +54,78 @@ def test_targets_are_met_or_recorded(name: str, measured) -> None:
     table = "\n".join(f"  {e.figure} {e.corner} p{e.point}: {e.value:.3f} (at most {e.limit:.2f})"
                       for e in entries)
     print(f"{name} speed table:\n{table}")
-    measured_groups = compare.unmet_groups(fig, misses)
-    recorded = compare.recorded_unmet(name)
+    problems = compare.unmet_problems(compare.unmet_groups(fig, misses), compare.recorded_unmet(name))
     rows = "\n".join(compare.unmet_rows(fig, misses))
-    assert set(recorded) == set(measured_groups), f"UNMET.md rows for {name} should be:\n{rows}"
-    for key, value in measured_groups.items():
-        assert recorded[key] == pytest.approx(value, rel=0.01), f"{key}: measured {value:.3f}; rows:\n{rows}"
+    assert not problems, "\n".join(problems) + f"\nUNMET.md rows for {name} should be:\n{rows}"
 
 
-def test_damage_unrecorded_miss_and_stale_row_are_caught(tmp_path: Path) -> None:
-    """A miss without its row, or a row whose figure is met, fails the comparison above."""
+def _unmet(path: Path, rows: dict[str, str]) -> Path:
+    path.write_text("| issue | figure or check | state |\n|---|---|---|\n" +
+                    "".join(f"| {compare.ISSUE} | {key} | {value} |\n" for key, value in rows.items()) +
+                    "| 6 | ek_x characterization speed, at most 5 s | 7.3 s (not this table's) |\n")
+    return path
+
+
+def test_damage_unrecorded_miss_stale_row_and_drifted_value_are_caught(tmp_path: Path) -> None:
+    """UNMET.md against the measured misses (compare.unmet_problems, as read by
+    recorded_unmet): a miss without its row, a row whose figure is met, a value 1.1% above
+    or below the measured one each fail alone; 0.9% either way and the exact value pass; a
+    row whose value is not a number, or a missing file, is an error."""
+    evaluation = "ek_x CLK->Y rise / ref A rise, typ p0, at most 0.90"
+    data = "ek_x A/B->Y rise (worst) / ref A rise, slow p1, at most 0.90"
+    measured = {evaluation: 1.034, data: 0.95}
     unmet = tmp_path / "UNMET.md"
-    unmet.write_text("| issue | figure or check | state |\n|---|---|---|\n"
-                     "| 5 | ek_x CLK->Y rise / ref A rise, typ p0, at most 0.90 | 1.034 |\n")
-    recorded = compare.recorded_unmet("ek_x", unmet)
-    assert recorded == {"ek_x CLK->Y rise / ref A rise, typ p0, at most 0.90": 1.034}
-    assert compare.recorded_unmet("ek_y", unmet) == {}
+    recorded = compare.recorded_unmet("ek_x", _unmet(unmet, {evaluation: "1.034", data: "0.950"}))
+    assert recorded == measured and compare.recorded_unmet("ek_y", unmet) == {}
+    assert not compare.unmet_problems(measured, recorded)
+    missing = compare.unmet_problems(measured, compare.recorded_unmet("ek_x", _unmet(unmet, {data: "0.950"})))
+    assert len(missing) == 1 and missing[0].startswith(evaluation) and "no row" in missing[0], missing
+    stale = compare.unmet_problems({data: 0.95}, recorded)
+    assert len(stale) == 1 and stale[0].startswith(evaluation) and "met" in stale[0], stale
+    for factor, caught in ((1.011, True), (0.989, True), (1.009, False), (0.991, False)):
+        rows = {evaluation: "1.034", data: f"{0.95 * factor:.6f}"}
+        problems = compare.unmet_problems(measured, compare.recorded_unmet("ek_x", _unmet(unmet, rows)))
+        assert (problems and len(problems) == 1 and problems[0].startswith(data)) if caught else not problems, \
+            (factor, problems)
+    with pytest.raises(compare.CompareError, match="not a number"):
+        compare.recorded_unmet("ek_x", _unmet(unmet, {evaluation: "1.034 (typ)"}))
+    with pytest.raises(compare.CompareError, match="not a number"):
+        compare.recorded_unmet("ek_x", _unmet(unmet, {evaluation: "nan"}))
+    with pytest.raises(compare.CompareError, match="no "):
+        compare.recorded_unmet("ek_x", tmp_path / "none.md")
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_damage_ratio_one_step_over_its_target_misses(name: str) -> None:
+    """Made-up figures with the reference's timed rise 1 s at one corner and point, so a
+    ratio is our delay exactly: the evaluation at its target, a data pin (first, then
+    last) at the data target and the area at max_area are met; each one float step over
+    is the only miss."""
+    cell = description(name)
+    targets = cell.targets
+    for corner, position in (("typ", 0), ("slow", len(targets.points) - 1)):
+        index = targets.points[position]
+        for arc, limit in [("eval", targets.evaluation[position])] + \
+                [(f"data_{pin}", targets.data) for pin in (cell.data_pins[0], cell.data_pins[-1])]:
+            for value, missed in ((limit, False), (math.nextafter(limit, 2.0), True)):
+                fig = synthetic(name)
+                ref, subject = fig.reference
+                scale = 1.0 / fig.arc(subject.label, f"rise_{ref.timed}", corner, index).delay
+                for key, arcs in fig.delays.items():       # every ratio as before, the base 1 s here
+                    if key[1:] == (corner, index) and key[0] in (fig.ours.label, subject.label):
+                        arcs.update({n: bench.Arc(a.delay * scale, a.transition) for n, a in arcs.items()})
+                fig.delays[(subject.label, corner, index)][f"rise_{ref.timed}"] = bench.Arc(1.0, 1e-12)
+                fig.delays[(name, corner, index)][arc] = bench.Arc(value, 1e-12)
+                entries, misses = compare.speed_table(fig)
+                figure = compare.eval_arc(cell) if arc == "eval" else compare.data_arc(cell, arc[5:])
+                entry = next(e for e in entries if (e.figure, e.corner, e.point) == (figure, corner, index))
+                assert entry.value == value and entry.limit == limit
+                assert misses == ([entry] if missed else []), (arc, corner, index, value, misses)
+    fig = synthetic(name)
+    for area, missed in ((cell.max_area, False), (math.nextafter(cell.max_area, 1e3), True)):
+        fig.ours.area = area
+        _, misses = compare.speed_table(fig)
+        assert [(m.figure, m.value) for m in misses] == ([("area (um2)", area)] if missed else []), misses
 
 
 @pytest.mark.parametrize("name", CELLS)
