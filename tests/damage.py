@@ -126,3 +126,63 @@ def damaged_layout(name: str, damage: str) -> db.Layout:
         layer = _layer(layout, "Activ")
         _replace(cell, layer, db.Region(cell.shapes(layer)) - db.Region(cut))
     return layout
+
+
+# --- damaged copies of a hand schematic (the layout unchanged) ---------------------------
+
+def swapped_ports(name: str) -> str:
+    """The cell's hand schematic with the first two ports of its `.SUBCKT` line swapped and
+    every other line (the body) unchanged: the same circuit, bound differently by position."""
+    text = cells.description(name).schematic.read_text()
+    lines = text.split("\n")
+    heads = [i for i, line in enumerate(lines) if line.split()[:2] == [".SUBCKT", name]]
+    if len(heads) != 1:
+        raise ValueError(f"{name}: the schematic has {len(heads)} '.SUBCKT {name}' lines, not one")
+    words = lines[heads[0]].split()
+    words[2], words[3] = words[3], words[2]
+    lines[heads[0]] = " ".join(words)
+    return "\n".join(lines)
+
+
+def device_roles(name: str) -> dict[str, str]:
+    """Role -> the name of the first hand-schematic device line of that role, for the roles
+    LVS must tell apart by size: the topmost input (the first topmost data pin), the lower
+    input (the first data pin below the topmost ones, where there is one), foot, precharge,
+    keeper, inverter NMOS and PMOS. Roles come from elkeep.cells.schematic, which reads
+    each device's type and gate net against the description (no cell name)."""
+    from elkeep.cells import schematic
+    description = cells.description(name)
+    found = schematic._devices(description, description.schematic.read_text().split("\n"))
+    schematic._assign_roles(description, found)
+    first: dict[str, str] = {}
+    for device in found:
+        first.setdefault(device.role, device.name)
+    wanted = {"input_topmost": f"input:{description.topmost[0]}"}
+    lower = [pin for pin in description.data_pins if pin not in description.topmost]
+    if lower:
+        wanted["input_lower"] = f"input:{lower[0]}"
+    wanted.update({role: role for role in ("foot", "precharge", "keeper", "inverter_nmos", "inverter_pmos")})
+    missing = [role for role, key in wanted.items() if key not in first]
+    if missing:
+        raise ValueError(f"{name}: the schematic has no device of role {missing}")
+    return {role: first[key] for role, key in wanted.items()}
+
+
+def resized_device(name: str, device: str, parameter: str, change: float) -> str:
+    """The cell's hand schematic with one device line's `w` or `l` (um) changed by `change`
+    and every other character unchanged."""
+    import re
+    from elkeep.cells.schematic import width_text
+    if parameter not in ("w", "l"):
+        raise ValueError(f"parameter {parameter!r}: 'w' or 'l'")
+    lines = cells.description(name).schematic.read_text().split("\n")
+    index = [i for i, line in enumerate(lines) if line.split()[:1] == [device]]
+    if len(index) != 1:
+        raise ValueError(f"{name}: {len(index)} device lines named {device}, not one")
+    pattern = re.compile(rf"(?<=\s){parameter}=([0-9.]+)u(?=\s|$)")
+    values = pattern.findall(lines[index[0]])
+    if len(values) != 1:
+        raise ValueError(f"{name}: {device} has {len(values)} '{parameter}=...u', not one")
+    changed = round(float(values[0]) + change, 6)
+    lines[index[0]] = pattern.sub(f"{parameter}={width_text(changed)}u", lines[index[0]])
+    return "\n".join(lines)

@@ -1,26 +1,45 @@
-"""Level 2: every cell matches its hand schematic in the kit's LVS, port names included;
-damaged copies are caught."""
+"""Level 2: every cell matches its hand schematic in the kit's LVS, port names and the
+.SUBCKT port order included; damaged layouts are caught; so are damaged copies of the
+hand schematic: two ports swapped in the .SUBCKT line (body unchanged), and one device's
+W or L one grid step over or under, for each device role of each cell. A run of the kit
+that leaves no verdict (non-zero exit, a log or .lvsdb missing or garbled) is no match."""
 from __future__ import annotations
 
 import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from elkeep import cells
+from elkeep import cells, tech
 from elkeep.cells import write_gds
 import damage
+from elkeep.signoff import lvs
 from elkeep.signoff.lvs import run_lvs
 
-from conftest import BUILD, CELLS
+from conftest import BUILD, CELLS, jobs
 
 LVS_DAMAGES = ("contact", "swap_inputs", "foot_swap", "inner_cut", "keeper_half")
 
 
+_exact: dict[str, lvs.LvsResult] = {}
+
+
+def exact_lvs(name: str, signoff) -> lvs.LvsResult:
+    """The kit's LVS of the cell against its hand schematic, run once per session."""
+    if name not in _exact:
+        gds, _ = signoff(name)
+        _exact[name] = run_lvs(gds, cells.description(name).schematic, name, BUILD / "tests" / "lvs" / name)
+    return _exact[name]
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_lvs_matches_hand_schematic(name, signoff):
-    gds, _ = signoff(name)
-    result = run_lvs(gds, cells.description(name).schematic, name, BUILD / "tests" / "lvs" / name)
+    result = exact_lvs(name, signoff)
     assert result.match, result.summary()
+    assert result.ports == "the description's order", result.summary()
+    assert result.summary().startswith(f"LVS {name}: MATCH (")
 
 
 @pytest.mark.parametrize("name,kind", [(name, kind) for name in CELLS for kind in LVS_DAMAGES
@@ -70,3 +89,172 @@ def test_schematic_pins_are_the_descriptions():
         lef_direction = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
         assert pin_directions_from_cdl(text, name) == {
             pin: lef_direction[direction] for pin, direction in description.directions.items()}
+
+
+# --- damaged copies of the hand schematic -------------------------------------------------
+
+def _schematic_lvs(job: tuple[str, str, str, object]) -> tuple[str, lvs.LvsResult]:
+    """One LVS run of a schematic text against the cell's GDS, in a run folder of its own."""
+    case, name, text, gds = job
+    folder = BUILD / "tests" / "lvs" / "schematic_damage" / name / case
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    netlist = folder / f"{name}.cdl"
+    netlist.write_text(text)
+    return case, run_lvs(gds, netlist, name, folder / "run")
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_lvs_catches_each_schematic_change(name, signoff):
+    """Each a copy of the hand schematic changed in one place, all run in parallel (NPROC
+    workers): the first two .SUBCKT ports swapped with the body unchanged (a mismatch that
+    names the port order); for each device role, its first device line's W one grid step
+    (rule 'grid') over and one under, and its L one step over and one under (a mismatch
+    each: the kit's deck sets no MOS tolerance, so the exact size, matched by
+    test_lvs_matches_hand_schematic, is the only one inside)."""
+    gds, _ = signoff(name)
+    step = tech.rule("grid")
+    description = cells.description(name)
+    jobs_ = [("ports_swapped", name, damage.swapped_ports(name), gds)]
+    roles = damage.device_roles(name)
+    for role, device in roles.items():
+        for parameter in ("w", "l"):
+            for sign, change in (("over", step), ("under", -step)):
+                jobs_.append((f"{role}_{device}_{parameter.upper()}_{sign}", name,
+                              damage.resized_device(name, device, parameter, change), gds))
+    assert len(jobs_) == 1 + 4 * len(roles)
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        results = dict(pool.map(_schematic_lvs, jobs_))
+    missed = []
+    swapped = results.pop("ports_swapped")
+    first, second = description.pins[:2]
+    order = [p for p in swapped.problems if p.startswith("port order:")]
+    if swapped.match or swapped.error or len(order) != 1 or f"position 1: {second} for {first}; 2: {first} for {second}" not in order[0]:
+        missed.append(f"ports {first} and {second} swapped in the .SUBCKT line: {swapped.summary()}")
+    for case, result in results.items():
+        role, device, parameter, sign = case.rsplit("_", 3)
+        if result.match or result.error or not result.problems:
+            missed.append(f"{role} ({device}) {parameter} one grid step {sign}: {result.summary()}")
+        elif any(p.startswith("port order:") for p in result.problems):
+            missed.append(f"{role} ({device}) {parameter} {sign}: a port order problem, yet the ports are "
+                          f"unchanged: {result.summary()}")
+    assert not missed, "\n".join(missed)
+
+
+def test_port_order_problems():
+    """The .SUBCKT order against the expected one: equal (names case-insensitive) is no
+    problem; two ports swapped, the first or the last moved, one missing or one extra is
+    one problem naming both orders."""
+    pins = ["A", "B", "CLK", "Y", "VDD", "VSS"]
+    assert lvs.port_order_problems(pins, pins, "the description's order", "c") == []
+    assert lvs.port_order_problems([p.lower() for p in pins], pins, "the description's order", "c") == []
+    cases = {"swapped": ["B", "A", "CLK", "Y", "VDD", "VSS"],
+             "first moved last": ["B", "CLK", "Y", "VDD", "VSS", "A"],
+             "last moved first": ["VSS", "A", "B", "CLK", "Y", "VDD"],
+             "one missing": pins[:-1], "one extra": pins + ["X"]}
+    for case, found in cases.items():
+        problems = lvs.port_order_problems(found, pins, "the description's order", "c")
+        assert len(problems) == 1, (case, problems)
+        assert problems[0].startswith(f"port order: .SUBCKT c {' '.join(found)} is not the description's "
+                                      f"order {' '.join(pins)}"), (case, problems)
+
+
+def test_subckt_ports_reads_one_subckt(tmp_path):
+    """The port list of the named .SUBCKT (continuation lines joined, parameters dropped);
+    none or two of that name is no verdict."""
+    netlist = tmp_path / "x.cdl"
+    netlist.write_text(".SUBCKT other Q\n.ENDS\n.subckt C A B\n+ CLK Y w=1\nM1 a b c d n\n.ENDS\n")
+    assert lvs.subckt_ports(netlist, "c") == ["A", "B", "CLK", "Y"]
+    for text, count in ((".SUBCKT other Q\n.ENDS\n", 0), (".SUBCKT c A\n.ENDS\n.SUBCKT c A\n.ENDS\n", 2)):
+        netlist.write_text(text)
+        with pytest.raises(lvs.NoVerdict, match=f"has {count} .SUBCKT c lines, not one"):
+            lvs.subckt_ports(netlist, "c")
+
+
+def test_unchecked_port_order_is_said():
+    """A top cell that is no Elkeep cell, given no port order: its port order is not
+    compared, and its verdict says so instead of a plain MATCH."""
+    assert lvs.expected_ports("not_elkeep", None) == (None, "")
+    assert lvs.expected_ports("not_elkeep", ["A", "B"]) == (["A", "B"], "the given order")
+    assert lvs.expected_ports(CELLS[0], None) == (list(cells.description(CELLS[0]).pins),
+                                                  "the description's order")
+    result = lvs.LvsResult("not_elkeep", BUILD, log_match=True)
+    assert result.match
+    assert result.summary().startswith("LVS not_elkeep: MATCH BY NAME, PORT ORDER NOT CHECKED (")
+    assert "port order not checked" in result.summary()
+
+
+# --- a run that leaves no verdict ----------------------------------------------------------
+
+def _replayed(run: lvs.LvsResult, folder, change=None):
+    """A copy of a real run folder (its log and .lvsdb), changed by `change(log, lvsdb)`."""
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(run.run_dir, folder)
+    log, lvsdb = lvs.kit_outputs(BUILD / f"{run.top}.gds", folder)
+    if change:
+        change(log, lvsdb)
+    return log, lvsdb
+
+
+def test_no_verdict_when_a_run_output_is_missing_or_garbled(signoff):
+    """The first cell's real matching run read again from a copy of its folder: as it is
+    (exit 0) a match; with exit 1, the log or the .lvsdb removed, the log's verdict line
+    garbled, or the .lvsdb garbled (junk, cut in half, or its top circuit renamed), no
+    verdict naming that cause."""
+    name = CELLS[0]
+    run = exact_lvs(name, signoff)
+    assert run.match, run.summary()
+    output = (run.run_dir / lvs.KIT_OUTPUT).read_text()
+    folder = BUILD / "tests" / "lvs" / "no_verdict"
+
+    def garble_log(log, lvsdb):
+        log.write_text(log.read_text().replace(lvs.MATCH_LINE, "Congratulations! Netlists m"))
+
+    def junk(log, lvsdb):
+        lvsdb.write_text("not an lvsdb\n")
+
+    def halve(log, lvsdb):
+        text = lvsdb.read_text()
+        lvsdb.write_text(text[:len(text) // 2])
+
+    def rename_top(log, lvsdb):
+        lvsdb.write_text(re.sub(re.escape(name), "renamed_top", lvsdb.read_text(), flags=re.I))
+
+    cases = {
+        "as run": (0, None, None),
+        "exit 1": (1, None, "run_lvs.py exit 1: "),
+        "log removed": (0, lambda log, lvsdb: log.unlink(), f"run_lvs.py (exit 0) left no {name}.log"),
+        "lvsdb removed": (0, lambda log, lvsdb: lvsdb.unlink(), f"run_lvs.py (exit 0) left no {name}.lvsdb"),
+        "log garbled": (0, garble_log, "holds neither of"),
+        "lvsdb junk": (0, junk, "holds no cross-reference"),
+        "lvsdb halved": (0, halve, "cannot read"),
+        "top renamed": (0, rename_top, f"has no circuit {name} in its cross-reference"),
+    }
+    for case, (code, change, cause) in cases.items():
+        where = folder / re.sub(r"\W", "_", case)
+        log, lvsdb = _replayed(run, where, change)
+        result = lvs.read_run(lvs.LvsResult(name, where), log, lvsdb, code, output)
+        if cause is None:
+            assert result.match and result.error is None, (case, result.summary())
+        else:
+            assert not result.match and result.error and cause in result.error, (case, result.summary())
+            assert result.summary().startswith(f"LVS {name}: NO VERDICT"), (case, result.summary())
+
+
+def test_run_lvs_takes_a_non_zero_exit_as_no_verdict(signoff, monkeypatch):
+    """run_lvs with the kit's run replaced by a copy of a real matching run's log and
+    .lvsdb and a non-zero exit: no verdict naming the exit and the kit's error line."""
+    name = CELLS[0]
+    run = exact_lvs(name, signoff)
+    output = "ERROR: planted: the deck stopped\n"
+
+    def replay(command, **kwargs):
+        folder = next(arg.split("=", 1)[1] for arg in command if arg.startswith("--run_dir="))
+        shutil.copytree(run.run_dir, folder, dirs_exist_ok=True)
+        return subprocess.CompletedProcess(command, 2, output, "")
+
+    monkeypatch.setattr(lvs.subprocess, "run", replay)
+    gds, _ = signoff(name)
+    result = run_lvs(gds, cells.description(name).schematic, name, BUILD / "tests" / "lvs" / "nonzero_exit")
+    assert not result.match
+    assert result.error and result.error.startswith("run_lvs.py exit 2: planted: the deck stopped"), result.summary()

@@ -1,10 +1,20 @@
-"""The kit's KLayout DRC (run_drc.py) on a GDS, extra rules on, density off (a lone cell
-always fails density). Returns the violations by rule; never waives one.
+"""The kit's KLayout DRC (run_drc.py) on a GDS, extra rules on, density off (`--no_density`:
+the density rules are chip-level minimum and maximum coverages, and a lone cell's own area
+always fails them). Returns the violations by rule; never waives one.
+
+The kit's run_drc.py exits 0 with "Check Passed" and 1 with "Check Failed" (violations),
+and 1 too when KLayout or the runner fails; with --mp above 1 a table that fails is only
+logged ("generated an exception") and the others merged. So a run gives a verdict only
+when it exits 0 or 1, its output holds no such exception, it leaves one readable
+*_full.lyrdb, and the exit code, the output's verdict line and the report's violation
+count agree; otherwise run_drc raises DrcNoVerdict naming the cause (exit code 3 of the
+command).
 
     python -m elkeep.signoff.drc CELL_OR_GDS [--topcell X] [--run-dir D]
 
 prints the verdict (CLEAN or N violations) and each violation's rule and place (um, top
-cell coordinates); exit codes as elkeep.signoff.target says (0 clean, 1 violations)."""
+cell coordinates); exit codes as elkeep.signoff.target says (0 clean, 1 violations,
+2 bad input, 3 no verdict)."""
 from __future__ import annotations
 
 import subprocess
@@ -16,6 +26,14 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from elkeep import tech
+from elkeep.signoff.target import kit_errors
+
+KIT_OUTPUT = "run_drc.out"      # run_drc.py's stdout and stderr, in the run folder
+PASSED, FAILED = "DRC Check Passed", "DRC Check Failed"   # the runner's verdict lines
+
+
+class DrcNoVerdict(RuntimeError):
+    """The kit's DRC run gave no verdict (the message names the cause)."""
 
 
 @dataclass
@@ -58,39 +76,60 @@ def _placements(database, cell_id: int) -> list:
 
 
 def run_drc(gds: Path, top: str, run_dir: Path, threads: int = 1) -> DrcResult:
-    """Run the kit deck; raise if it did not produce a report (a crash is not 'clean')."""
+    """Run the kit deck and read its verdict (read_run); raise DrcNoVerdict if there is
+    none (a crash is not 'clean')."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
-    python = sys.executable
-    command = [python, str(tech.kit_path(tech.RUN_DRC)), f"--path={Path(gds).resolve()}",
+    try:
+        deck = tech.kit_path(tech.RUN_DRC)
+    except tech.NoKitError as error:
+        raise DrcNoVerdict(f"cannot run the kit's DRC: {error}") from None
+    command = [sys.executable, str(deck), f"--path={Path(gds).resolve()}",
                f"--topcell={top}", "--no_density", f"--mp={threads}", f"--run_dir={run_dir.resolve()}"]
     proc = subprocess.run(command, capture_output=True, text=True)
-    (run_dir / "run_drc.out").write_text(proc.stdout + proc.stderr)
-    reports = list(run_dir.glob("*_full.lyrdb"))
-    if not reports:
-        raise RuntimeError(f"run_drc.py left no report (exit {proc.returncode}); see {run_dir / 'run_drc.out'}")
-    result = DrcResult(Path(gds), top, run_dir)
-    for report in reports:
-        database = rdb.ReportDatabase("")
-        database.load(str(report))
-        for item in database.each_item():
-            category = database.category_by_id(item.category_id())
-            name = category.name()
-            result.rules[name] = category.description
-            result.violations[name] = result.violations.get(name, 0) + 1
-            moves = _placements(database, item.cell_id())
-            for place in filter(None, map(_where, item.each_value())):
-                result.markers += [(name, place.transformed(move)) for move in moves]
-            if name not in result.examples:
-                for value in item.each_value():
-                    result.examples[name] = str(value)[:160]
-                    break
-    if proc.returncode not in (0, 1):
-        raise RuntimeError(f"run_drc.py exit {proc.returncode}; see {run_dir / 'run_drc.out'}")
-    if proc.returncode == 1 and not result.count:
-        raise RuntimeError(f"run_drc.py failed without violations; see {run_dir / 'run_drc.out'}")
+    output = proc.stdout + proc.stderr
+    (run_dir / KIT_OUTPUT).write_text(output)
+    return read_run(gds, top, run_dir, proc.returncode, output)
+
+
+def read_run(gds: Path, top: str, run_dir: Path, returncode: int, output: str) -> DrcResult:
+    """The violations of a finished run_drc.py from its exit code, output and report in
+    run_dir; DrcNoVerdict naming the cause when they give no verdict or disagree."""
+    see = f"see {Path(run_dir) / KIT_OUTPUT}"
+    if "generated an exception" in output:
+        raise DrcNoVerdict(f"a run_drc.py table failed: {kit_errors(output)}; {see}")
+    if returncode not in (0, 1):
+        raise DrcNoVerdict(f"run_drc.py exit {returncode}: {kit_errors(output)}; {see}")
+    reports = sorted(Path(run_dir).glob("*_full.lyrdb"))
+    if len(reports) != 1:
+        raise DrcNoVerdict(f"run_drc.py (exit {returncode}) left {len(reports)} *_full.lyrdb reports, "
+                           f"not one: {kit_errors(output)}; {see}")
+    result = DrcResult(Path(gds), top, Path(run_dir))
+    database = rdb.ReportDatabase("")
+    try:
+        database.load(str(reports[0]))
+    except RuntimeError as error:
+        raise DrcNoVerdict(f"cannot read {reports[0]}: {str(error).splitlines()[0]}") from None
+    for item in database.each_item():
+        category = database.category_by_id(item.category_id())
+        name = category.name()
+        result.rules[name] = category.description
+        result.violations[name] = result.violations.get(name, 0) + 1
+        moves = _placements(database, item.cell_id())
+        for place in filter(None, map(_where, item.each_value())):
+            result.markers += [(name, place.transformed(move)) for move in moves]
+        if name not in result.examples:
+            for value in item.each_value():
+                result.examples[name] = str(value)[:160]
+                break
+    said = (PASSED in output, FAILED in output)
+    expected = (returncode == 0 and not result.count, returncode == 1 and bool(result.count))
+    if said != expected:
+        lines = " and ".join(line for line, there in zip((PASSED, FAILED), said) if there) or "no verdict line"
+        raise DrcNoVerdict(f"run_drc.py exit {returncode}, {result.count} violation(s) in {reports[0].name}, "
+                           f"its output holds {lines}: these disagree; {see}")
     return result
 
 

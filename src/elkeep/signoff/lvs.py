@@ -1,29 +1,46 @@
-"""The kit's KLayout LVS (run_lvs.py) against a hand schematic.
+"""The kit's KLayout LVS (run_lvs.py) against a hand schematic, and the schematic's port order.
 
-run_lvs.py exits 0 on a mismatch, so the verdict is read from its log and from the
-.lvsdb cross-reference: every circuit, pin, net and device pair must match, every pin
-pair must carry the same name (swapped pin labels match topologically otherwise) and
-have both sides, and the comparer's log holds no error (a port mismatch shows only there).
+The kit's run_lvs.py exits 0 on a mismatch (and on a match), and non-zero when KLayout
+or the script itself fails. The verdict is read from its log and from the .lvsdb
+cross-reference: every circuit, pin, net and device pair must match, every pin pair must
+carry the same name (swapped pin labels match topologically otherwise) and have both
+sides, and the comparer's log holds no error (a port mismatch shows only there).
 
-    python -m elkeep.signoff.lvs CELL_OR_GDS [--netlist CDL] [--topcell X] [--run-dir D] [--deep]
+The kit matches pins by name and ignores their order, so the netlist's `.SUBCKT <top>`
+port list is compared here with the expected order, names case-insensitive as SPICE
+reads them: for an Elkeep cell the description's pins (elkeep.cells.description(name)
+.pins), or the order given as `ports`. A top cell that is neither an Elkeep cell nor
+given `ports` has its port order unchecked, and its verdict says so ("MATCH BY NAME,
+PORT ORDER NOT CHECKED"); the command line refuses such a top cell without `--ports`.
+
+No verdict (LvsResult.error, exit code 3 of the command): run_lvs.py exits non-zero,
+or leaves no log or no .lvsdb, or its log holds neither the match nor the mismatch line,
+or the .lvsdb cannot be read or lacks the top cell's circuit. The cause is named.
+
+    python -m elkeep.signoff.lvs CELL_OR_GDS [--netlist CDL] [--ports A,B,...] [--topcell X]
+                                 [--run-dir D] [--deep]
 
 prints the verdict (MATCH or MISMATCH) and what does not match; exit codes as
-elkeep.signoff.target says (0 match, 1 mismatch). The netlist defaults to the cell's
-hand schematic.
+elkeep.signoff.target says (0 match, 1 mismatch, 2 bad input, 3 no verdict). The
+netlist defaults to the cell's hand schematic.
 """
 from __future__ import annotations
 
 import re
 import subprocess
 import sys
+from collections.abc import Sequence
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from elkeep import tech
+from elkeep.signoff.target import kit_errors
 
 MATCH_LINE = "Congratulations! Netlists match."
+MISMATCH_LINE = "ERROR : Netlists don't match"
+KIT_OUTPUT = "run_lvs.out"       # run_lvs.py's stdout and stderr, in the run folder
 
 
 @dataclass
@@ -32,17 +49,31 @@ class LvsResult:
     run_dir: Path
     log_match: bool = False
     problems: list[str] = field(default_factory=list)
+    error: str | None = None        # why the kit's run gave no verdict
+    ports: str = ""                 # what the .SUBCKT port order was compared with; "" not compared
 
     @property
     def match(self) -> bool:
-        return self.log_match and not self.problems
+        return self.error is None and self.log_match and not self.problems
+
+    @property
+    def verdict(self) -> str:
+        if self.error is not None:
+            return "NO VERDICT"
+        if not self.match:
+            return "MISMATCH"
+        return "MATCH" if self.ports else "MATCH BY NAME, PORT ORDER NOT CHECKED"
 
     def summary(self) -> str:
-        verdict = "MATCH" if self.match else "MISMATCH"
-        lines = [f"LVS {self.top}: {verdict} ({self.run_dir})"]
+        lines = [f"LVS {self.top}: {self.verdict} ({self.run_dir})"]
+        if self.error is not None:
+            return "\n".join(lines + [f"  {self.error}"])
         if not self.log_match:
             lines.append(f"  log lacks '{MATCH_LINE}'")
         lines += [f"  {p}" for p in self.problems[:40]]
+        if not self.ports:
+            lines.append(f"  .SUBCKT {self.top} port order not checked: no Elkeep cell of that name and no "
+                         "port order given")
         return "\n".join(lines)
 
 
@@ -64,14 +95,29 @@ def _net_place(lvs: db.LayoutVsSchematic, net) -> str:
     return "" if box.empty() else f" (layout net at {box.to_dtype(lvs.internal_layout().dbu)} um)"
 
 
-def cross_reference_problems(lvsdb: Path) -> list[str]:
-    """Everything in the .lvsdb cross-reference that is not a clean, same-named match."""
+class NoVerdict(RuntimeError):
+    """The kit's run left nothing to read a verdict from (the message names the cause)."""
+
+
+def cross_reference_problems(lvsdb: Path, top: str | None = None) -> list[str]:
+    """Everything in the .lvsdb cross-reference that is not a clean, same-named match.
+    Raises NoVerdict when the file cannot be read, holds no cross-reference, or (given
+    `top`) has no circuit pair of that name."""
     lvs = db.LayoutVsSchematic()
-    lvs.read(str(lvsdb))
+    try:
+        lvs.read(str(lvsdb))
+    except RuntimeError as error:
+        raise NoVerdict(f"cannot read {lvsdb}: {str(error).splitlines()[0]}") from None
     xref = lvs.xref()
+    if xref is None:
+        raise NoVerdict(f"{lvsdb} holds no cross-reference")
     problems = []
     ok = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
-    for circuit in xref.each_circuit_pair():
+    circuits = list(xref.each_circuit_pair())
+    if top is not None and not any((_name(side) or "").upper() == top.upper()
+                                   for circuit in circuits for side in (circuit.first(), circuit.second())):
+        raise NoVerdict(f"{lvsdb} has no circuit {top} in its cross-reference")
+    for circuit in circuits:
         cname = (_name(circuit.first()), _name(circuit.second()))
         if circuit.status() not in ok:
             problems.append(f"circuit {cname}: {circuit.status()}")
@@ -107,37 +153,115 @@ def comparer_errors(lvsdb: Path) -> list[str]:
     return [re.sub(r"\\(.)", r"\1", message) for message in _ERROR_ENTRY.findall(Path(lvsdb).read_text())]
 
 
-def run_lvs(gds: Path, netlist: Path, top: str, run_dir: Path, deep: bool = False) -> LvsResult:
+def subckt_ports(netlist: Path, top: str) -> list[str]:
+    """The port list of `.SUBCKT top` in a SPICE/CDL file (name case-insensitive, as the
+    kit reads it); NoVerdict if the file has none or more than one."""
+    from elkeep.signoff.pex import joined_lines
+    found = [line.split()[2:] for line in joined_lines(Path(netlist).read_text())
+             if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"
+             and line.split()[1].upper() == top.upper()]
+    if len(found) != 1:
+        raise NoVerdict(f"{netlist} has {len(found)} .SUBCKT {top} lines, not one")
+    return [word for word in found[0] if "=" not in word]
+
+
+def port_order_problems(found: Sequence[str], expected: Sequence[str], source: str, top: str) -> list[str]:
+    """The .SUBCKT port list against the expected order (names case-insensitive): one
+    problem naming both orders and each position that differs, or none."""
+    if [p.upper() for p in found] == [p.upper() for p in expected]:
+        return []
+    differ = [f"{index + 1}: {have} for {want}" for index, (have, want) in enumerate(zip(found, expected))
+              if have.upper() != want.upper()]
+    if len(found) != len(expected):
+        differ.append(f"{len(found)} ports for {len(expected)}")
+    return [f"port order: .SUBCKT {top} {' '.join(found)} is not {source} {' '.join(expected)} "
+            f"(position {'; '.join(differ)})"]
+
+
+def expected_ports(top: str, ports: Sequence[str] | None) -> tuple[list[str] | None, str]:
+    """(expected .SUBCKT order, where it comes from): `ports` as given, else an Elkeep
+    cell's description; (None, "") for another top cell (its order is not checked)."""
+    if ports is not None:
+        return list(ports), "the given order"
+    from elkeep import cells
+    described = cells.descriptions()
+    if top in described:
+        return list(described[top].pins), "the description's order"
+    return None, ""
+
+
+def kit_outputs(gds: Path, run_dir: Path) -> tuple[Path, Path]:
+    """(log, lvsdb) run_lvs.py writes: named after the layout file up to its first dot."""
+    stem = Path(gds).name.split(".")[0]
+    return Path(run_dir) / f"{stem}.log", Path(run_dir) / f"{stem}.lvsdb"
+
+
+def read_run(result: LvsResult, log: Path, lvsdb: Path, returncode: int, output: str) -> LvsResult:
+    """Fill `result` from a finished run of run_lvs.py: its exit code, log and .lvsdb.
+    Any of them missing, unread or non-zero sets result.error (no verdict)."""
+    out = result.run_dir / KIT_OUTPUT
+    try:
+        if returncode != 0:
+            raise NoVerdict(f"run_lvs.py exit {returncode}: {kit_errors(output)}; see {out}")
+        for path in (log, lvsdb):
+            if not path.is_file():
+                raise NoVerdict(f"run_lvs.py (exit 0) left no {path.name}; see {out}")
+        text = log.read_text(errors="replace")
+        said = (MATCH_LINE in text, MISMATCH_LINE in text)
+        if said[0] == said[1]:
+            raise NoVerdict(f"{log} holds {'both' if said[0] else 'neither'} of '{MATCH_LINE}' "
+                            f"and '{MISMATCH_LINE}'")
+        result.log_match = said[0]
+        result.problems += cross_reference_problems(lvsdb, result.top)
+    except NoVerdict as error:
+        result.error = str(error)
+    return result
+
+
+def run_lvs(gds: Path, netlist: Path, top: str, run_dir: Path, deep: bool = False,
+            ports: Sequence[str] | None = None) -> LvsResult:
+    """The kit's LVS of `top` in `gds` against `netlist`, and the netlist's `.SUBCKT top`
+    port order against `ports` (default: an Elkeep cell's description; another top cell
+    without `ports` is left unchecked and its verdict says so)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    stem = Path(gds).stem   # run_lvs.py names its log and database after the layout file
-    for old in (run_dir / f"{stem}.log", run_dir / f"{stem}.lvsdb"):
+    log, lvsdb = kit_outputs(gds, run_dir)
+    for old in (log, lvsdb):
         old.unlink(missing_ok=True)
-    command = [sys.executable, str(tech.kit_path(tech.RUN_LVS)), f"--layout={Path(gds).resolve()}",
+    result = LvsResult(top, run_dir)
+    try:
+        deck = tech.kit_path(tech.RUN_LVS)
+    except tech.NoKitError as error:
+        result.error = f"cannot run the kit's LVS: {error}"
+        return result
+    command = [sys.executable, str(deck), f"--layout={Path(gds).resolve()}",
                f"--netlist={Path(netlist).resolve()}", f"--topcell={top}", f"--run_dir={run_dir.resolve()}"]
     if deep:
         command.append("--run_mode=deep")
     proc = subprocess.run(command, capture_output=True, text=True)
-    (run_dir / "run_lvs.out").write_text(proc.stdout + proc.stderr)
-    result = LvsResult(top, run_dir)
-    log = run_dir / f"{stem}.log"
-    lvsdb = run_dir / f"{stem}.lvsdb"
-    if not log.exists() or not lvsdb.exists():
-        result.problems.append(f"run_lvs.py left no log/lvsdb (exit {proc.returncode}); see {run_dir / 'run_lvs.out'}")
-        return result
-    result.log_match = MATCH_LINE in log.read_text()
-    result.problems += cross_reference_problems(lvsdb)
+    output = proc.stdout + proc.stderr
+    (run_dir / KIT_OUTPUT).write_text(output)
+    read_run(result, log, lvsdb, proc.returncode, output)
+    if result.error is None:
+        expected, source = expected_ports(top, ports)
+        if expected is not None:
+            try:
+                result.problems += port_order_problems(subckt_ports(netlist, top), expected, source, top)
+                result.ports = source
+            except NoVerdict as error:
+                result.error = str(error)
     return result
 
 
 def main(argv: list[str] | None = None) -> int:
     from elkeep import cells
     from elkeep.signoff import target
-    from elkeep.signoff.pex import joined_lines
     parser = target.parser("lvs", __doc__.splitlines()[0])
     prog = parser.prog
     parser.add_argument("--netlist", type=Path, help="CDL with a .SUBCKT named like the top cell "
                         "(default: the cell's hand schematic)")
+    parser.add_argument("--ports", help="the .SUBCKT port order to check, comma-separated: required "
+                        "for a top cell that is no Elkeep cell; an Elkeep cell's is its description's")
     parser.add_argument("--deep", action="store_true", help="hierarchical run (arrays, blocks)")
     args = parser.parse_args(argv)
     try:
@@ -145,10 +269,24 @@ def main(argv: list[str] | None = None) -> int:
         netlist = args.netlist
         if netlist is None:
             if checked.cell is None:
-                raise target.BadInput(f"top cell {checked.top} is no Elkeep cell: give --netlist")
+                raise target.BadInput(f"top cell {checked.top} is no Elkeep cell: give --netlist "
+                                      "and --ports")
             netlist = cells.description(checked.cell).schematic
+        ports = None if args.ports is None else [port.strip() for port in args.ports.split(",")]
+        if ports is not None and (not all(ports) or len(set(ports)) != len(ports)):
+            raise target.BadInput(f"--ports {args.ports}: give each port once, comma-separated")
+        if checked.cell is not None:
+            pins = list(cells.description(checked.cell).pins)
+            if ports is not None and [p.upper() for p in ports] != [p.upper() for p in pins]:
+                raise target.BadInput(f"--ports {args.ports}: {checked.cell} is an Elkeep cell; its port "
+                                      f"order is its description's, {','.join(pins)}")
+            ports = pins
+        elif ports is None:
+            raise target.BadInput(f"top cell {checked.top} is no Elkeep cell: give --ports with the "
+                                  ".SUBCKT port order to check (the kit's LVS does not check it)")
         if not Path(netlist).is_file():
             raise target.BadInput(f"netlist {netlist} does not exist")
+        from elkeep.signoff.pex import joined_lines
         subckts = [line.split()[1] for line in joined_lines(Path(netlist).read_text())
                    if line.split()[0].lower() == ".subckt" and len(line.split()) > 1]
         if checked.top.upper() not in (name.upper() for name in subckts):
@@ -156,9 +294,9 @@ def main(argv: list[str] | None = None) -> int:
             raise target.BadInput(f"netlist {netlist} has no .SUBCKT {checked.top} (has {shown or 'none'})")
     except (target.BadInput, KeyError) as error:
         return target.fail(error, prog)
-    result = run_lvs(checked.gds, netlist, checked.top, checked.run_dir, deep=args.deep)
-    if not (checked.run_dir / f"{checked.gds.stem}.lvsdb").is_file():
-        print(f"{prog}: no verdict: {result.problems[0]}", file=sys.stderr)
+    result = run_lvs(checked.gds, netlist, checked.top, checked.run_dir, deep=args.deep, ports=ports)
+    if result.error is not None:
+        print(f"{prog}: no verdict: {result.error}", file=sys.stderr)
         return target.NO_VERDICT
     print(result.summary())
     return target.CLEAN if result.match else target.FAILED

@@ -8,6 +8,7 @@ kit's deck ran but left no verdict (its output file named).
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -83,3 +84,18 @@ def parser(check: str, description: str) -> argparse.ArgumentParser:
 def fail(error: Exception, prog: str) -> int:
     print(f"{prog}: error: {error}", file=sys.stderr)
     return BAD_INPUT
+
+
+def kit_errors(output: str, count: int = 2) -> str:
+    """The first distinct error messages in a kit deck's output (KLayout's and the
+    runner's 'ERROR: ...' lines), else its last line: the cause a no-verdict names."""
+    errors: list[str] = []
+    for line in output.splitlines():
+        found = re.search(r"\bERROR\b\s*\|?\s*:?\s*(.*)", line)
+        message = found.group(1).strip() if found else ""
+        if message and message not in errors:
+            errors.append(message)
+    if errors:
+        return "; ".join(errors[:count])
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    return lines[-1] if lines else "no output"
