@@ -84,3 +84,62 @@ def test_precharge_fingers_at_their_limit():
     folder = BUILD / "tests" / "drc" / "precharge_limit"
     result = run_drc(write_gds(layout, folder / f"{inside.name}.gds"), inside.name, folder)
     assert result.count == 0, result.summary()
+
+
+# --- a run that leaves no verdict ----------------------------------------------------------
+
+def _report(folder, violations: int):
+    """A report database as run_drc.py merges it (<gds>_<top>_full.lyrdb) with
+    `violations` M1.b items, written with KLayout's own API."""
+    import klayout.rdb as rdb
+    database = rdb.ReportDatabase("drc")
+    category = database.create_category("M1.b")
+    category.description = "Min. Metal1 space"
+    cell = database.create_cell("top")
+    for number in range(violations):
+        item = database.create_item(cell.rdb_id(), category.rdb_id())
+        item.add_value(db.DBox(number, 0, number + 0.1, 0.1))
+    path = folder / "top_top_full.lyrdb"
+    database.save(str(path))
+    return path
+
+
+def test_drc_verdict_needs_exit_code_output_and_report_to_agree(tmp_path):
+    """read_run on synthetic run folders: a clean and a failing run (exit, verdict line and
+    report agreeing) read as such; a missing, a second or a garbled report, an exit code
+    other than 0 or 1, a table that failed, and each disagreement of exit code, verdict
+    line and report (one item off at a time) is no verdict naming that cause."""
+    from elkeep.signoff import drc
+    passed, failed = f"INFO | {drc.PASSED}: ...\n", f"ERROR | {drc.FAILED}: ...\n"
+    cases = {                    # name: (exit, output, violations in the report or None, cause)
+        "clean": (0, passed, 0, None),
+        "violation": (1, failed, 1, None),
+        "no report": (1, "ERROR: klayout stopped\n", None, "exit 1, 0 *_full.lyrdb reports (not one): klayout stopped"),
+        "two reports": (0, passed, "two", "exit 0, 2 *_full.lyrdb reports (not one)"),
+        "garbled report": (0, passed, "junk", "cannot read"),
+        "exit 2": (2, failed, 1, "run_drc.py exit 2"),
+        "table failed": (0, passed + "ERROR | main generated an exception: boom\n", 0, "a run_drc.py table failed"),
+        "exit 1, clean report": (1, failed, 0, "exit 1, 0 violation(s)"),
+        "exit 0, a violation": (0, passed, 1, "exit 0, 1 violation(s)"),
+        "passed, a violation": (1, passed, 1, f"its output holds {drc.PASSED}: these disagree"),
+        "failed, clean": (0, failed, 0, f"its output holds {drc.FAILED}: these disagree"),
+        "no verdict line": (0, "INFO | done\n", 0, "its output holds no verdict line"),
+    }
+    for case, (code, output, violations, cause) in cases.items():
+        folder = tmp_path / case.replace(" ", "_").replace(",", "")
+        folder.mkdir()
+        if violations == "two":
+            _report(folder, 0)
+            _report(folder, 0).rename(folder / "other_full.lyrdb")
+            _report(folder, 0)
+        elif violations == "junk":
+            (folder / "top_top_full.lyrdb").write_text("not a report\n")
+        elif violations is not None:
+            _report(folder, violations)
+        if cause is None:
+            result = drc.read_run(folder / "top.gds", "top", folder, code, output)
+            assert result.count == violations, (case, result.summary())
+        else:
+            with pytest.raises(drc.DrcNoVerdict) as caught:
+                drc.read_run(folder / "top.gds", "top", folder, code, output)
+            assert cause in str(caught.value), (case, str(caught.value))

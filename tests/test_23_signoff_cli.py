@@ -1,7 +1,9 @@
 """Level 2: sign-off from the command line. `python -m elkeep.signoff.drc|lvs CELL_OR_GDS`
 (what `make drc|lvs CELL=x` runs) prints the verdict and what fails, and exits 0 when
-clean or matching, 1 on a violation or a mismatch, 2 on bad input naming the cause.
-One kit run per verdict: a clean cell, and damaged copies one step past their check."""
+clean or matching, 1 on a violation or a mismatch, 2 on bad input naming the cause, 3
+when the kit's deck leaves no verdict (missing, failing, silent, or failing on a garbled
+netlist), naming the cause. One kit run per verdict: a clean cell, and damaged copies one
+step past their check."""
 from __future__ import annotations
 
 import re
@@ -92,6 +94,8 @@ def test_bad_input_names_the_cause(tmp_path, capsys):
     from elkeep.signoff import drc, lvs
     name = CELLS[0]
     gds = cells.build_gds(name, tmp_path)
+    pins = list(cells.description(name).pins)
+    swapped = [pins[1], pins[0], *pins[2:]]
     other = db.Layout()
     other.create_cell("not_elkeep")
     foreign = write_gds(other, tmp_path / "foreign.gds")
@@ -106,6 +110,10 @@ def test_bad_input_names_the_cause(tmp_path, capsys):
         (("lvs", gds, "--netlist", tmp_path / "missing.cdl"), "missing.cdl does not exist"),
         (("lvs", gds, "--netlist", tech.kit_path(tech.KIT_CDL)), f"has no .SUBCKT {name}"),
         (("lvs", foreign), "not_elkeep is no Elkeep cell: give --netlist"),
+        (("lvs", foreign, "--netlist", cells.description(name).schematic),
+         "not_elkeep is no Elkeep cell: give --ports"),
+        (("lvs", gds, "--ports", ",".join(swapped)), f"{name} is an Elkeep cell; its port order is its description's"),
+        (("lvs", gds, "--ports", "A,A"), "give each port once"),
     ]
     for (check, *args), cause in cases:
         main = {"drc": drc.main, "lvs": lvs.main}[check]
@@ -122,3 +130,49 @@ def test_lvs_reads_comparer_errors(tmp_path, entry, caught):
     lvsdb = tmp_path / "x.lvsdb"
     lvsdb.write_text(f"Z(\n X(a A 1\n  L(\n   M({entry} B('Port mismatch \\'A\\' vs. \\'B\\''))\n  )\n )\n)\n")
     assert comparer_errors(lvsdb) == (["Port mismatch 'A' vs. 'B'"] if caught else [])
+
+
+STAND_INS = ROOT / "tests" / "cases" / "stand_in_decks"
+
+
+@pytest.mark.parametrize("check", ["drc", "lvs"])
+@pytest.mark.parametrize("deck,cause", [
+    ("missing", "is missing from the kit"),
+    ("deck_fails", "planted: this stand-in deck fails"),
+    ("deck_silent", None),
+])
+def test_no_verdict_exit_3(check, deck, cause, tmp_path, capsys, monkeypatch):
+    """The kit's deck replaced (tech.RUN_DRC / RUN_LVS) by a path that does not exist, a
+    stand-in that prints an error and exits 1, or one that exits 0 and writes nothing:
+    exit 3 and the cause printed, no verdict line."""
+    from elkeep.signoff import drc, lvs
+    name = CELLS[0]
+    gds = cells.build_gds(name, tmp_path)
+    path = "libs.tech/klayout/tech/no_such_deck.py" if deck == "missing" else str(STAND_INS / f"{deck}.py")
+    monkeypatch.setattr(tech, "RUN_DRC" if check == "drc" else "RUN_LVS", path)
+    if cause is None:
+        cause = ("run_drc.py exit 0, 0 *_full.lyrdb reports (not one)" if check == "drc"
+                 else f"run_lvs.py (exit 0) left no {name}.log")
+    elif deck == "deck_fails":
+        cause = f"run_{check}.py exit 1" + (", 0 *_full.lyrdb reports (not one): " if check == "drc" else ": ") + cause
+    main = {"drc": drc.main, "lvs": lvs.main}[check]
+    assert main([str(gds), "--run-dir", str(tmp_path / "run")]) == 3
+    out, err = capsys.readouterr()
+    assert f"python -m elkeep.signoff.{check}: no verdict: " in err, err
+    assert cause in err, err
+    assert f"{check.upper()} {name}:" not in out, out
+
+
+def test_lvs_no_verdict_on_a_garbled_netlist(tmp_path, capsys):
+    """The kit's own deck on a netlist whose device line has three nodes: it exits 1
+    without an lvsdb; exit 3 and KLayout's reading error printed."""
+    from elkeep.signoff import lvs
+    name = CELLS[0]
+    pins = " ".join(cells.description(name).pins)
+    netlist = tmp_path / "garbled.cdl"
+    netlist.write_text(f".SUBCKT {name} {pins}\nM1 DYN CLK VDD\n.ENDS\n")
+    gds = cells.build_gds(name, tmp_path)
+    assert lvs.main([str(gds), "--netlist", str(netlist), "--run-dir", str(tmp_path / "run")]) == 3
+    out, err = capsys.readouterr()
+    assert "no verdict: run_lvs.py exit 1: " in err and "element must have four nodes" in err, err
+    assert f"LVS {name}:" not in out, out

@@ -1,7 +1,8 @@
 """LEF from the GDS: kit cells' pins and antenna figures equal the kit LEF; ours reads in
 OpenROAD beside the kit's LEF (no second CoreSite) and in KLayout; its antenna figures
 equal an independent count; no RECT is a sliver; the committed file is the regenerated
-one; a pin moved off its shape, a wrong antenna figure and a sliver are caught."""
+one, its pins in the schematic's order; a pin moved off its shape, a wrong antenna
+figure and a sliver are caught."""
 from __future__ import annotations
 
 import re
@@ -65,6 +66,18 @@ def test_directions_and_uses_come_from_the_description(run_dir: Path) -> None:
         size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;\n  SYMMETRY X Y ;\n  SITE CoreSite ;", macro)
         assert size and float(size.group(2)) == tech.CELL_HEIGHT
         assert tech.um(float(size.group(1))) % tech.um(tech.SITE_WIDTH) == 0
+
+
+def test_lef_pin_order_is_the_schematics() -> None:
+    """The committed LEF's MACRO pin order equals the description's pins and the hand
+    schematic's .SUBCKT port order, for every cell (a tool that binds pins by position
+    reads the same order from each view)."""
+    from elkeep.signoff.pex import subckt_pins
+    macros = lef.read_lef_macros(COMMITTED.read_text())
+    for name in CELLS:
+        description = cells.description(name)
+        assert list(macros[name].pins) == list(description.pins), name
+        assert subckt_pins(description.schematic.read_text(), name) == list(description.pins), name
 
 
 def test_committed_lef_equals_regenerated(run_dir: Path) -> None:

@@ -1,5 +1,7 @@
 """Not a kit cell: XOR of Activ, GatPoly, Metal1 against every kit cell finds no equal;
-the check does find a kit cell equal to itself, also moved and mirrored."""
+the check does find a kit cell equal to itself, also moved and mirrored; a copy that
+differs from the kit cell on one of the three layers alone (the other two equal) is not
+equal, for each layer."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -15,8 +17,23 @@ from conftest import CELLS
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def kit_copy(run_dir: Path, name: str, trans: db.Trans, edit_metal1: bool = False) -> Path:
-    """A flat copy of a kit cell (read from the kit at test time) under a new name, transformed."""
+def free_spot(region: db.Region, inside: db.Box, size: int = 160) -> db.Box:
+    """The first square (by x, then y, in 10 nm steps) of `size` dbu inside `inside` that
+    neither overlaps nor touches `region`: a shape added there changes that layer alone
+    and leaves the cell's joint bounding box (and so its origin) as it is."""
+    for x in range(inside.left, inside.right - size, 10):
+        for y in range(inside.bottom, inside.top - size, 10):
+            spot = db.Box(x, y, x + size, y + size)
+            if not region.interacting(db.Region(spot.enlarged(1, 1))).count():
+                return spot
+    raise AssertionError(f"no free {size} dbu square inside {inside}")
+
+
+def kit_copy(run_dir: Path, name: str, trans: db.Trans, edit_metal1: bool = False,
+             edit: str | None = None) -> Path:
+    """A flat copy of a kit cell (read from the kit at test time) under a new name,
+    transformed; `edit` a compared layer: one square added on that layer alone, where
+    the cell has none of it."""
     kit = db.Layout()
     kit.read(str(tech.kit_path(tech.KIT_GDS)))
     source = kit.cell("sg13g2_inv_1")
@@ -30,6 +47,12 @@ def kit_copy(run_dir: Path, name: str, trans: db.Trans, edit_metal1: bool = Fals
     if edit_metal1:
         copy.shapes(layout.layer(*tech.LAYERS["Metal1"])).insert(
             db.Box(0, 0, 160, 160).transformed(trans * db.Trans(1200, 1500)))
+    if edit is not None:
+        regions = notkit.cell_layers(layout, copy)
+        joint = db.Box()
+        for region in regions.values():
+            joint += region.bbox()
+        copy.shapes(layout.layer(*tech.LAYERS[edit])).insert(free_spot(regions[edit], joint))
     gds = run_dir / f"{name}.gds"
     layout.write(str(gds))
     return gds
@@ -61,3 +84,18 @@ def test_bad_input_names_its_cause(run_dir: Path) -> None:
         notkit.equal_kit_cells(run_dir / "none.gds", CELLS[0])
     with pytest.raises(notkit.NotKitError, match="is not in"):
         notkit.equal_kit_cells(tech.kit_path(tech.KIT_GDS), "no_such_cell")
+
+
+@pytest.mark.parametrize("layer", notkit.COMPARED_LAYERS)
+def test_one_layer_alone_differs(layer: str, run_dir: Path) -> None:
+    """A copy of a kit cell with a square added on `layer` alone: that layer's XOR is not
+    empty, the other two layers' are, and the cell equals no kit cell (each term of the
+    verdict caught alone). The unedited copy equals the kit cell."""
+    plain = kit_copy(run_dir, "plain_inverter", db.Trans())
+    assert notkit.equal_kit_cells(plain, "plain_inverter") == ["sg13g2_inv_1 r0"]
+    gds = kit_copy(run_dir, "edited_inverter", db.Trans(), edit=layer)
+    ours = notkit.at_origin(notkit.read_cell(gds, "edited_inverter"))
+    theirs = notkit.at_origin(notkit.read_cell(plain, "plain_inverter"))
+    differing = [name for name in notkit.COMPARED_LAYERS if not (ours[name] ^ theirs[name]).is_empty()]
+    assert differing == [layer]
+    assert notkit.equal_kit_cells(gds, "edited_inverter") == []

@@ -104,8 +104,8 @@ def read_run(gds: Path, top: str, run_dir: Path, returncode: int, output: str) -
         raise DrcNoVerdict(f"run_drc.py exit {returncode}: {kit_errors(output)}; {see}")
     reports = sorted(Path(run_dir).glob("*_full.lyrdb"))
     if len(reports) != 1:
-        raise DrcNoVerdict(f"run_drc.py (exit {returncode}) left {len(reports)} *_full.lyrdb reports, "
-                           f"not one: {kit_errors(output)}; {see}")
+        raise DrcNoVerdict(f"run_drc.py exit {returncode}, {len(reports)} *_full.lyrdb reports (not one): "
+                           f"{kit_errors(output)}; {see}")
     result = DrcResult(Path(gds), top, Path(run_dir))
     database = rdb.ReportDatabase("")
     try:

@@ -6,10 +6,12 @@
 calls and every coupling and ground capacitance (`ext2spice cthresh 0`).
 
 Capacitance only is the sign-off netlist. R+C (`resistance=True`, Magic's extresist) runs
-and simulates, but on a cell a few um across the wire resistances are 5-20 ohms against
-kilo-ohm devices, and Magic then writes the internal nets' capacitance as lumped ground
-capacitance on the `net.tN` pieces, dropping couplings such as the dynamic node to Y
-(Miller) and to CLK that matter more to a domino gate than the resistance does.
+and simulates (test_30 on a kit inverter), but Magic then writes the internal nets'
+capacitance as capacitance to ground on their `.tN`/`.nN` pieces, without the couplings
+between nets: extracted with --rc, a cell's dynamic node carried capacitance to VSS
+only, where the C-only netlist has its couplings to Y and CLK, which a domino gate's
+timing depends on. That comparison was read from one run of this module on one cell with
+and without --rc; no test holds it.
 """
 from __future__ import annotations
 
