@@ -1,8 +1,9 @@
 """Abutment arrays: each cell beside itself, mirrored, beside the other cells and beside kit
 cells at both ends, in rows that share rails. test_20 runs the kit's DRC on one such array
-(every cell, two copies and one mirrored, between the KIT_NEIGHBOURS, three rows) and expects no violation: that is what it checks of abutment; other neighbours and
-orders are not run. The kit cells are read from the kit's GDS at run time (nothing of the
-kit is copied into the repository)."""
+(every cell, two copies and one mirrored, between the KIT_NEIGHBOURS, three rows) and
+expects no violation: that is what it checks of abutment; other neighbours and orders
+are not run. The kit cells are read from the kit's GDS at run time (nothing of the kit
+is copied into the repository)."""
 from __future__ import annotations
 
 from pathlib import Path
