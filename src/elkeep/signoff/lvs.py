@@ -246,7 +246,8 @@ def run_lvs(gds: Path, netlist: Path, top: str, run_dir: Path, deep: bool = Fals
         expected, source = expected_ports(top, ports)
         if expected is not None:
             try:
-                result.problems += port_order_problems(subckt_ports(netlist, top), expected, source, top)
+                # first: the summary shows the first 40 problems
+                result.problems[:0] = port_order_problems(subckt_ports(netlist, top), expected, source, top)
                 result.ports = source
             except NoVerdict as error:
                 result.error = str(error)
