@@ -89,6 +89,22 @@ def test_lvs_removed_contact():
     assert f"pin (None, '{pin}'): no layout pin" in proc.stdout
 
 
+def test_lvs_swapped_schematic_ports():
+    """The cell against a copy of its hand schematic with the first two .SUBCKT ports
+    swapped, body unchanged (the kit's LVS alone matches it): exit 1, MISMATCH and the
+    port order printed."""
+    name = CELLS[0]
+    first, second = cells.description(name).pins[:2]
+    netlist = FOLDER / "ports_swapped" / f"{name}.cdl"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(damage.swapped_ports(name))
+    proc = command("lvs", name, "--netlist", netlist, "--run-dir", netlist.parent / "run")
+    assert proc.returncode == 1
+    assert f"LVS {name}: MISMATCH" in proc.stdout
+    assert f"port order: .SUBCKT {name} {second} {first} " in proc.stdout
+    assert f"(position 1: {second} for {first}; 2: {first} for {second})" in proc.stdout
+
+
 def test_bad_input_names_the_cause(tmp_path, capsys):
     """Exit 2 and the cause, before any kit run (the commands' main, in this process)."""
     from elkeep.signoff import drc, lvs
