@@ -300,6 +300,31 @@ best at today's size (N of 0.36 or 0.60 um: 1.06 at p0, against 1.04, all with a
 one-finger precharge). The two-finger precharge the 500 MHz precharge at slow needs costs
 2.6% at p0 against one finger of 0.90 um.
 
+## What the checks leave out: filters and exemptions
+
+Every check that is filtered, skipped, printed without a verdict or narrower than the
+specification, with its reason. Rows of `UNMET.md` are the figures and parts not met.
+
+| what | where | why |
+|---|---|---|
+| DRC density rules off (`run_drc.py --no_density`) | every run of the kit's DRC by the project: `make drc`, the tests, the routed block | the density rules (`AFil.g`.., `GFil.g`, `Mn.j`/`Mn.k`, `TM1.c`/`d`, `TM2.c`/`d`, `LBE.i`) are coverages over a chip or 800 um windows, met on a chip by fill; a cell, an abutment array or the test block has no fill and is no chip, so they would fail whatever the layout. Density is the chip's fill and sign-off, not checked here |
+| `LU.a`, `LU.b` left out for a PCell device drawn alone | `tests/test_11_pcell_fuzz.py` | a lone device has no tie; the latch-up rules ask for one within 20 um. The same device in a frame with its ties (`tests/pcell_frame.py`) is checked with nothing left out, and the library cells (their own ties) filter nothing |
+| the kit's LVS matches pins by name, not order | `elkeep.signoff.lvs` | the project compares the `.SUBCKT` port order with the description's for every Elkeep cell (`make lvs`); a top cell that is no Elkeep cell needs `--ports` on the command line. Called from Python without `ports` (the routed block's LVS, the PCells' LVS in `tests/test_10_pcells.py`) the verdict says `MATCH BY NAME, PORT ORDER NOT CHECKED`: the block's netlist is written by the flow (`write_cdl`), not a hand view a bench binds by position, and a lone PCell has no ports of its own |
+| OR8 not in the synthesis damage test (a cell without `dont_use` is mapped) | `tests/test_40_liberty.py` | abc's mapper matches cuts of at most 6 inputs; the OR8 with its clock has 9, so abc never picks it, `dont_use` or not. Its `dont_use` and footprint are checked in its Liberty text |
+| power and energy in the reports printed, not judged | `reports/<cell>.md` | no description sets a power target; the figures are held to an independent simulation (2%, `tests/test_32_report.py`) and to the committed report (byte for byte, `tests/test_54_rebuild.py`) |
+| "Y swings only N% of VDD" in a report, and the summary comparisons (area and power against the kit, the kit gates' input ranking) | `reports/<cell>.md` | printed, not judged; held only byte for byte by `tests/test_54_rebuild.py`. Full swing at the rated load is the `max_capacitance` check (`tests/test_42_max_capacitance.py`) |
+| speed ratios divide by the reference's `timed` input, not its slowest | `reports/<cell>.md`, `UNMET.md` | the targets were set against input A; the report prints each input's delay and rank (on `sg13g2_and2_1` B is 1.01-1.09x slower than A) |
+| reports and the keeper rule at typ and slow only | `reports/`, `reports/keeper.md` | the speed targets and the keeper rule name typ and slow; the Liberty, its re-check and the functional check cover fast too |
+| the independent simulation of a report at p3 and the timed input only | `tests/test_32_report.py` | p0 and p1 and the other inputs rest on the bench, and the kit gates' figures on the 3% / 7% check against the kit's Liberty |
+| 7% (not 3%) between the bench and the kit's Liberty at p0 and p1 | `compare.LIBERTY_TOLERANCE` | the kit's characterization input is not a linear ramp and lands 4-6% above one at the light points |
+| each committed Liberty figure within 1% or 0.5 ps of a regeneration: only one seeded job of each kind per cell, at one seeded corner, is rerun in CI; the rest is trusted by provenance and seal | `tests/test_41_liberty_regen.py` | a full regeneration is `make lib` after any change to the characterizer (a row of `UNMET.md`, with its cost) |
+| the independent Liberty re-check at one seeded point per kind of entry, cell and corner | `tests/test_41_liberty_regen.py` | cost; its limits are `liberty_recheck.within` and `margin` (1% for delays, transitions, capacitance and leakage, 2% and a floor for power, 2 ps + 0.2% for constraints and pulse widths) |
+| a pulse width at its floor (one ramp) re-checked on its passing side only | `elkeep.characterization.liberty_recheck` | a pulse shorter than its own ramp cannot be simulated; the table value must then be at least one ramp |
+| energies of `make bench` printed, not judged | `elkeep.characterization.charbench` (`JUDGED`) | the benchmark's target is delays, transitions and constraints; the Liberty re-check judges energies |
+| the CI projection over 60 minutes prints MISS and exits 0 | `.ci/run`, `charbench project` | it is a figure of `UNMET.md`; it fails when it cannot run |
+| keeper: one grid step narrower than the narrowest passing keeper is shown at slow with raised inputs, and at typ alone on planted values | `tests/test_31_keeper.py` | every drawn keeper is at `Act.a` (0.150 um) and holds Y at about 2 uV at the rule's 0.24 V: the rule's width limit lies under the narrowest drawable keeper. The test raises the topmost inputs to a level between the lifting levels of 0.300 and 0.295 um keepers at slow (one level for both corners, so slow binds first and a real typ-alone case cannot be drawn) |
+| setup at fast reported, not signed off; hold signed off at every corner | `elkeep.flow.block.SIGNOFF` | the corners' roles in the specification (`flow/README.md`) |
+
 ## Where things live
 
 | folder | what |
