@@ -19,9 +19,11 @@
 #     max_transition|max_capacitance|max_fanout object value
 #     derate|multicycle - <the command's arguments>
 #     other - <command>                                 a command none of the above reads
-# and with a SPEF, the largest slew and load capacitance over every pin and corner (both
-# limits set to 0, so that each check's worst slack is minus its worst value):
-#   ELKEEP_WORST slew capacitance
+# and with a SPEF, every pin's slew and every driver's load at every corner, of which
+# spec.py takes the largest (the figures OpenSTA's max slew and max capacitance checks
+# judge; no worst is taken here):
+#   ELKEEP_SLEW pin corner rise fall                  ns, each vertex of the pin
+#   ELKEEP_LOAD pin corner capacitance                pF, the net a driver pin drives
 # then ELKEEP_CONSTRAINTS_DONE.
 source [file join [file dirname [info script]] elkeep_cells.tcl]
 elkeep_read_design
@@ -168,9 +170,25 @@ foreach line [split [read $handle] "\n"] {
 close $handle
 
 if { [info exists ::env(ELKEEP_SPEF)] } {
-  set_max_transition 0 [current_design]
-  set_max_capacitance 0 [current_design]
-  puts [format "ELKEEP_WORST %.9f %.9f" [expr {-[sta::max_slew_check_slack]}] \
-          [expr {-[sta::max_capacitance_check_slack]}]]
+  set pins [get_pins -hierarchical *]
+  foreach port [get_ports *] {
+    lappend pins [sta::get_port_pin $port]
+  }
+  foreach corner [sta::scenes] {
+    set scene [sta::find_scene $corner]
+    foreach pin $pins {
+      set name [get_full_name $pin]
+      foreach vertex [sta::Pin_vertices $pin] {
+        puts "ELKEEP_SLEW $name $corner [$vertex slew_scenes_string rise [list $scene] max 0 9]\
+              [$vertex slew_scenes_string fall [list $scene] max 0 9]"
+      }
+      if { [sta::Pin_is_driver $pin] } {
+        set net [get_nets -quiet -of_objects $pin]
+        if { $net != "" } {
+          puts [format "ELKEEP_LOAD %s %s %.9f" $name $corner [expr {[sta::Net_capacitance $net $scene max] * 1e12}]]
+        }
+      }
+    }
+  }
 }
 puts "ELKEEP_CONSTRAINTS_DONE"

@@ -2,17 +2,20 @@
 #   openroad -no_init -exit signoff_sta.tcl   with the environment
 #   elkeep_read_design reads (elkeep_cells.tcl): ELKEEP_ODB, ELKEEP_SPEF, ELKEEP_SDC,
 #   ELKEEP_CORNERS ("typ slow fast"), ELKEEP_LIBS_<corner>; and ELKEEP_CELLS.
-# Prints, per corner (ns):
-#   ELKEEP_WORST corner setup hold          worst slack over every endpoint that is not a
-#                                           domino data pin
+# It prints what OpenSTA found and judges nothing: the runner (block.read_signoff) takes
+# every worst value, and fails on a line it cannot parse, a corner with no path or no
+# pulse-width check, and a missing count. Per corner (ns):
+#   ELKEEP_END corner kind pin slack        kind setup/hold: the worst path to every
+#                                           endpoint that is not a domino data pin
 #   ELKEEP_CHECK corner pin kind edge non_seq slack
 #                                           one line per timed check at a domino data pin:
 #                                           kind setup/hold, edge rise/fall of CLK,
 #                                           non_seq 1 for a non_seq_* check
-#   ELKEEP_MPW corner pin side slack        every min_pulse_width check (high/low)
-# then, over every corner, the design-rule violations (max slew, max capacitance, max
-# fanout: one register bit feeds several gates)
-#   ELKEEP_DRV slew capacitance fanout
+#   ELKEEP_MPW_REPORT corner |line          every line of OpenSTA's min_pulse_width report
+#                                           (every clock pin, high and low)
+# then, over every corner, the design-rule checks (max slew, max capacitance, max fanout:
+# one register bit feeds several gates): OpenSTA's violation count and worst slack
+#   ELKEEP_DRV slew|capacitance|fanout count slack
 # and ELKEEP_STA_DONE at the end. The runner compares the checks with the Liberty's and
 # decides what each corner signs off (block.SIGNOFF: setup at typ and slow, hold at fast
 # and at typ and slow); this script times setup and hold at every corner alike.
@@ -52,18 +55,22 @@ proc expected_edge { kind clock_edge } {
   return $edge
 }
 
-# The clock edge (ns) a check was timed against, rounded to the half period.
+# The clock edge (ns) a check was timed against: its target edge's time in the waveform
+# plus the whole periods that bring it nearest to the required time less the clock
+# latency and the check's margin. The clock uncertainty (no path-end method gives it)
+# moves that time by less than half a period.
 proc applied_edge { path_end kind } {
-  global half
+  global period
   set required [ns [$path_end data_required_time]]
   set latency [ns [$path_end target_clk_delay]]
   set margin [ns [$path_end margin]]
+  set base [ns [[$path_end target_clk_edge] time]]
   if { $kind == "setup" } {
     set edge [expr {$required - $latency + $margin}]
   } else {
     set edge [expr {$required - $latency - $margin}]
   }
-  return [expr {round($edge / $half) * $half}]
+  return [expr {$base + round(($edge - $base) / $period) * $period}]
 }
 
 set data_pins [elkeep_data_pins]
@@ -76,21 +83,16 @@ foreach pin $data_pins {
 
 foreach corner $corners {
   # Every endpoint but the domino data pins.
-  set worst(setup) 1e30
-  set worst(hold) 1e30
   foreach {kind min_max} {setup max hold min} {
     foreach path_end [find_timing_paths -path_delay $min_max -corner $corner \
                         -group_path_count 1000000 -endpoint_path_count 1] {
-      if { [info exists is_data([get_full_name [$path_end pin]])] } {
+      set pin [get_full_name [$path_end pin]]
+      if { [info exists is_data($pin)] } {
         continue
       }
-      set slack [ns [$path_end slack]]
-      if { $slack < $worst($kind) } {
-        set worst($kind) $slack
-      }
+      puts [format "ELKEEP_END %s %s %s %.4f" $corner $kind $pin [ns [$path_end slack]]]
     }
   }
-  puts [format "ELKEEP_WORST %s %.4f %.4f" $corner $worst(setup) $worst(hold)]
 
   # Every check at every domino data pin: both data edges, every check arc.
   foreach min_max {max min} {
@@ -119,36 +121,23 @@ foreach corner $corners {
     }
   }
 
-  # Minimum pulse widths (every clock pin; the runner counts ours).
+  # Minimum pulse widths (every clock pin; the runner parses the report and counts ours).
   sta::redirect_string_begin
   report_check_types -min_pulse_width -corner $corner -max_count 1000000 -digits 4
   set text [sta::redirect_string_end]
   foreach line [split $text "\n"] {
-    if { [regexp {^(\S+) \((high|low)\)\s+\S+\s+\S+\s+(\S+)} $line -> pin side slack] } {
-      puts [format "ELKEEP_MPW %s %s %s %.4f" $corner $pin $side $slack]
+    if { [string trim $line] != "" } {
+      puts "ELKEEP_MPW_REPORT $corner |$line"
     }
   }
 }
-# (the report, not sta::max_fanout_violation_count, which crashes when called first)
-sta::redirect_string_begin
-report_check_types -max_slew -max_capacitance -max_fanout -violators -max_count 1000000
-set text [sta::redirect_string_end]
-array set violations {slew 0 capacitance 0 fanout 0}
-set section ""
-foreach line [split $text "\n"] {
-  if { [regexp {^max (slew|capacitance|fanout)$} $line -> section] } {
-    continue
-  }
-  if { $section != "" && [string match "*(VIOLATED)*" $line] } {
-    incr violations($section)
-  }
-}
-# The violators report leaves out a pin whose load is just over its limit (OpenSTA 26Q2:
-# a clock buffer 1 fF over its max_capacitance went uncounted); the worst slack shows it.
+# Design rules from OpenSTA's counts, not its violators report, whose rows 26Q2 garbles
+# at times (a row's end written twice, a fanout slack of -1 left blank). Each count is
+# asked after its worst slack (the fanout count asked first crashes). The violators report
+# once left out a pin whose load was just over its limit (26Q2: a clock buffer 1 fF over
+# its max_capacitance); the runner counts a negative worst slack as one violation at least.
 foreach kind {slew capacitance fanout} {
-  if { [sta::max_${kind}_check_slack] < 0 } {
-    set violations($kind) [expr {max($violations($kind), 1)}]
-  }
+  set slack [sta::max_${kind}_check_slack]
+  puts [format "ELKEEP_DRV %s %d %.6f" $kind [sta::max_${kind}_violation_count] $slack]
 }
-puts "ELKEEP_DRV $violations(slew) $violations(capacitance) $violations(fanout)"
 puts "ELKEEP_STA_DONE"

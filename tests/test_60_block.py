@@ -4,13 +4,23 @@ typ and slow, hold at fast and at typ and slow: block.SIGNOFF; every check the L
 puts on a domino data pin timed at every corner), the kit DRC and the kit LVS. Cells come
 from the descriptions (conftest CELLS); none is named here.
 
-The flow runs once per session (about 2.5 minutes on 2 cores; conftest, shared with
-test_61_block_spec.py) on the project's views (lef/, lib/, the schematics, the GDS drawn
-now); the damage tests reuse its results and prove each check fails on its damage, with a
-case just inside each limit that passes.
+The flow runs once per session (conftest, shared with test_61_block_spec.py) on the
+project's views (lef/, lib/, the schematics, the GDS drawn now); the damage tests reuse its
+results. Setup has a case one least step past its limit that fails and one at the limit
+that passes; the max fanout, one fanout either side; the hold at the launching edge and
+the hold at fast, 10 ps either side; the DRC, a strip 10 nm under the width that fails
+beside one at it that passes. An untimed check, a swapped pin in the LVS netlist and a
+missing instance each fail.
+
+The sign-off's reader (block.read_signoff) is tested on synthetic signoff_sta.tcl output,
+without the flow: a removed or garbled line or report section fails naming its cause;
+each worst slack is the least of unequal inputs given in both orders; each corner and
+term of the verdict, and each term of the block's verdict, fails alone while the rest
+pass.
 """
 from __future__ import annotations
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -142,26 +152,40 @@ def _damage_dir(name: str) -> Path:
     return path
 
 
-@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
-def test_damage_short_clock_fails_setup(result: block.BlockResult, results_dir: Path,
-                                        views: block.CellViews, past: bool) -> None:
-    """Every setup path loses between half and all of a period cut (its capture edge is
-    half a period to one period after its launch), so a cut of twice the worst slack
-    (plus 10 ps) fails setup, and a cut of the worst slack (minus 10 ps) passes; at the
-    corners that sign off setup."""
+STEP_NS = 0.0001          # the least step of a slack signoff_sta.tcl prints (%.4f ns)
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["past", "at_limit"])
+def test_setup_one_step_past_fails(result: block.BlockResult, results_dir: Path, views: block.CellViews,
+                                   past: bool) -> None:
+    """The setup uncertainty raised by the worst setup slack of the corners that sign off
+    setup (every setup slack falls by exactly that: a shorter period would take half of a
+    cut from half-period paths and all of it from full-period ones) passes at the limit;
+    raised one least step more, it fails. Hold is unchanged."""
     signing = [corner for corner, kinds in block.SIGNOFF.items() if "setup" in kinds]
     worst = min(result.sta[corner].setup for corner in signing)
-    cut = 2 * (worst + 0.01) if past else worst - 0.01
-    period = result.clock_period_ns - cut
+    assert worst > 0, result.sta
+    extra = round(worst + (STEP_NS if past else 0), 4)
     sdc = (results_dir / "6_final.sdc").read_text()
-    short = re.sub(r"-period \S+", f"-period {period:.4f}", sdc, count=1)
-    assert short != sdc
-    folder = _damage_dir(f"short_clock_{'past' if past else 'inside'}")
-    damaged = folder / "short_clock.sdc"
-    damaged.write_text(short)
+    found = re.findall(r"^set_clock_uncertainty (\S+) clk$", sdc, re.M)
+    assert len(found) == 1, "6_final.sdc no longer sets one clock uncertainty: update this case"
+    folder = _damage_dir(f"setup_{'past' if past else 'at_limit'}")
+    damaged = folder / "setup_uncertainty.sdc"
+    damaged.write_text(sdc + f"\nset_clock_uncertainty -setup {float(found[0]) + extra:.4f} [get_clocks clk]\n")
     sta = block.signoff_sta(results_dir, views, folder / "sta.log", sdc=damaged)
+    for corner in block.CORNERS:
+        before, after = result.sta[corner], sta.corners[corner]
+        assert after.setup == pytest.approx(before.setup - extra, abs=1.5 * STEP_NS), (corner, before, after)
+        assert after.hold == pytest.approx(before.hold, abs=1.5 * STEP_NS), (corner, before, after)
+        for timing_type, slack in before.check_slack.items():
+            moved = extra if check_kind(timing_type) == "setup" else 0
+            assert after.check_slack[timing_type] == pytest.approx(slack - moved, abs=1.5 * STEP_NS), (corner, timing_type)
     assert (min(sta.corners[corner].setup for corner in signing) < 0) == past, sta.corners
     assert sta.met != past
+
+
+def check_kind(timing_type: str) -> str:
+    return block.check_key(timing_type)[0]
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
@@ -409,3 +433,246 @@ def test_unknown_check_on_a_data_pin_is_named(views: block.CellViews, tmp_path: 
     damaged.write_text(changed)
     with pytest.raises(block.BlockError, match="skew_rising"):
         block.liberty_checks(damaged)
+
+
+# --- the sign-off's reader on synthetic signoff_sta.tcl output (no flow) ----------------
+
+CELL = description(CELLS[0])
+GATE = block.gate_name(CELL.name, 0)
+SYNTHETIC_INSTANCES = {CELL.name: [GATE]}
+MPW_HEADER = ["                                      Required    Actual",
+              "Pin                                      Width     Width     Slack",
+              "------------------------------------------------------------------"]
+
+
+def synthetic_checks() -> dict[str, dict[str, block.CellChecks]]:
+    """Every corner: each data pin of the cell with a setup and a hold check, the clock
+    pin with a high and a low pulse width."""
+    pins = {pin: ("hold_falling", "setup_rising") for pin in CELL.data_pins}
+    return {corner: {CELL.name: block.CellChecks(pins, ("high", "low"))} for corner in block.CORNERS}
+
+
+def mpw_row(pin: str, side: str, slack: float, required: float = 0.2) -> str:
+    verdict = "VIOLATED" if slack < 0 else "MET"
+    return f"{pin} ({side})".ljust(38) + f"{required:10.4f}{required + slack:10.4f}{slack:10.4f} ({verdict})"
+
+
+def synthetic_lines(corner_slacks: dict[str, dict[str, float]] | None = None) -> list[str]:
+    """signoff_sta.tcl's output for one gate between two flops, every corner met. Per
+    corner: the flops' setup and hold paths (0.5, 0.7; 0.3, 0.4 ns), the gate's checks
+    (setup 0.9, hold 0.6), the pulse widths (0.8, 0.85, the flop 0.9); `corner_slacks`
+    sets any of these ('setup', 'hold', 'check_setup', 'check_hold', 'mpw') at a corner."""
+    lines = ["ELKEEP_PERIOD 2.000000"]
+    for corner in block.CORNERS:
+        slack = {"setup": 0.5, "hold": 0.3, "check_setup": 0.9, "check_hold": 0.6, "mpw": 0.8}
+        slack |= (corner_slacks or {}).get(corner, {})
+        lines += [f"ELKEEP_END {corner} setup y_reg_0/D {slack['setup']:.4f}",
+                  f"ELKEEP_END {corner} setup r_reg_0/D 0.7000",
+                  f"ELKEEP_END {corner} hold y_reg_0/D {slack['hold']:.4f}",
+                  f"ELKEEP_END {corner} hold r_reg_0/D 0.4000"]
+        for pin in CELL.data_pins:
+            lines += [f"ELKEEP_CHECK {corner} {GATE}/{pin} setup rise 0 {slack['check_setup']:.4f}",
+                      f"ELKEEP_CHECK {corner} {GATE}/{pin} hold fall 0 {slack['check_hold']:.4f}"]
+        rows = [mpw_row(f"{GATE}/{CELL.clock}", "high", slack["mpw"]),
+                mpw_row(f"{GATE}/{CELL.clock}", "low", 0.85), mpw_row("y_reg_0/CLK", "low", 0.9)]
+        lines += [f"ELKEEP_MPW_REPORT {corner} |{line}" for line in MPW_HEADER + rows]
+    lines += ["ELKEEP_DRV slew 0 2.179847", "ELKEEP_DRV capacitance 0 0.018143", "ELKEEP_DRV fanout 0 2.000000",
+              "ELKEEP_STA_DONE"]
+    return lines
+
+
+def read(lines: list[str]) -> block.Timing:
+    return block.read_signoff("\n".join(lines) + "\n", SYNTHETIC_INSTANCES, synthetic_checks(), Path("sta.log"))
+
+
+def test_reader_takes_the_synthetic_signoff() -> None:
+    timing = read(synthetic_lines())
+    assert timing.met and timing.period_ns == 2.0
+    assert timing.design_rules == {"max_slew": 0, "max_capacitance": 0, "max_fanout": 0}
+    for corner, found in timing.corners.items():
+        assert (found.setup, found.hold, found.mpw_slack) == (0.5, 0.3, 0.8), corner
+        assert found.check_slack == {"setup_rising": 0.9, "hold_falling": 0.6}
+        assert found.checks == found.expected == {"setup_rising": len(CELL.data_pins),
+                                                  "hold_falling": len(CELL.data_pins)}
+        assert (found.mpw_checks, found.mpw_expected, found.missing) == (2, 2, [])
+
+
+def _drop(pattern: str):
+    return lambda lines: [line for line in lines if not re.search(pattern, line)]
+
+
+def _edit(pattern: str, new: str, count: int = 1):
+    def change(lines: list[str]) -> list[str]:
+        text = "\n".join(lines)
+        changed = re.sub(pattern, new, text, count=count, flags=re.M)
+        assert changed != text, pattern
+        return changed.split("\n")
+    return change
+
+
+# case -> (the damage to the lines, the cause the error must name)
+CANNOT_RUN = {
+    "no_setup_path": (_drop(r"^ELKEEP_END typ setup "), "timed no setup path at typ"),
+    "no_hold_path": (_drop(r"^ELKEEP_END fast hold "), "timed no hold path at fast"),
+    "end_unbounded": (_edit(r"^(ELKEEP_END slow setup y_reg_0/D) \S+$", r"\1 1000000000000000019884624838656.0000"),
+                      "the setup path to y_reg_0/D at slow has no bound"),
+    "end_garbled": (_edit(r"^(ELKEEP_END typ hold r_reg_0/D) \S+$", r"\1 0.4(MET)"), "unparsed line"),
+    "check_garbled": (_edit(r"^(ELKEEP_CHECK typ \S+ setup rise) 0 ", r"\1 "), "unparsed line"),
+    "unknown_line": (lambda lines: lines + ["ELKEEP_WORST typ 0.5 0.3"], "unparsed line 'ELKEEP_WORST"),
+    "other_corner": (lambda lines: lines + ["ELKEEP_END other setup y_reg_0/D 0.5000"],
+                     "corners it was not given: ['other']"),
+    "mpw_report_removed": (_drop(r"^ELKEEP_MPW_REPORT slow "), "the slow min_pulse_width report lists no check"),
+    "mpw_rows_removed": (_drop(r"^ELKEEP_MPW_REPORT fast \|\S+ \("), "the fast min_pulse_width report lists no check"),
+    # as OpenSTA 26Q2 garbled a row of another report: its end written twice
+    "mpw_row_garbled": (_edit(r"\(MET\)$", "(MET)ET)"), "unparsed line in the typ min_pulse_width report"),
+    "mpw_slack_unlike_widths": (_edit(r"0\.8000 \(MET\)$", "0.7000 (MET)"), "inconsistent row"),
+    "mpw_verdict_unlike_slack": (_edit(r"0\.8000 \(MET\)$", "0.8000 (VIOLATED)"), "inconsistent row"),
+    "drv_removed": (_drop(r"^ELKEEP_DRV capacitance "), "printed 0 max_capacitance counts"),
+    "drv_twice": (lambda lines: lines + ["ELKEEP_DRV slew 0 2.179847"], "printed 2 max_slew counts"),
+    "drv_count_garbled": (_edit(r"^ELKEEP_DRV fanout 0 ", "ELKEEP_DRV fanout - "), "unparsed line"),
+    "drv_unbounded": (_edit(r"^ELKEEP_DRV slew 0 \S+$", "ELKEEP_DRV slew 0 1e+30"), "the worst max_slew slack has no bound"),
+    "period_removed": (_drop(r"^ELKEEP_PERIOD "), "printed 0 clock periods"),
+    "check_not_in_liberty": (_edit(r"^(ELKEEP_CHECK typ \S+) setup rise 0 ", r"\1 setup fall 0 "),
+                             "checks the Liberty does not define at typ"),
+}
+
+
+@pytest.mark.parametrize("case", CANNOT_RUN)
+def test_reader_fails_naming_its_cause(case: str) -> None:
+    """A removed or garbled line or report section of signoff_sta.tcl's output is no pass:
+    the reader fails and names it."""
+    damage, cause = CANNOT_RUN[case]
+    lines = damage(synthetic_lines())
+    assert lines != synthetic_lines()
+    with pytest.raises(block.BlockError, match=re.escape(cause)):
+        read(lines)
+
+
+def test_no_pulse_width_is_not_met() -> None:
+    """A corner with no pulse-width slack (None) is not met, whatever else it has."""
+    timing = read(synthetic_lines()).corners["typ"]
+    assert timing.met
+    timing.mpw_slack = None
+    assert not timing.met
+
+
+# Unequal slacks, min first in one order and last in the other: taking the max, or
+# dropping the first or last item, gives another value.
+UNEQUAL = (0.1, 0.3, 0.2)
+
+
+def _ordered(lines: list[str], pattern: str, values: tuple[float, ...], form) -> list[str]:
+    """`lines` with the first line matching `pattern` replaced by one line per value."""
+    at = next(i for i, line in enumerate(lines) if re.search(pattern, line))
+    return lines[:at] + [form(value) for value in values] + lines[at + 1:]
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_reader_takes_the_least_slack_in_either_order(order: str) -> None:
+    """Each worst value is the least of unequal inputs, in both orders: the endpoints'
+    setup and hold, one check timed more than once (two data edges), one check type over
+    pins, the pulse widths over rows of one pin and over pins."""
+    values = UNEQUAL if order == "forward" else tuple(reversed(UNEQUAL))
+    pin = f"{GATE}/{CELL.data_pins[0]}"
+    lines = synthetic_lines({corner: {"setup": 0.8, "hold": 0.8, "check_setup": 0.8, "check_hold": 0.8,
+                                      "mpw": 0.8} for corner in block.CORNERS})
+    lines = _ordered(lines, r"^ELKEEP_END typ setup y_reg_0/D ", values,
+                     lambda v: f"ELKEEP_END typ setup y{v}/D {v:.4f}")
+    lines = _ordered(lines, r"^ELKEEP_END slow hold y_reg_0/D ", values,
+                     lambda v: f"ELKEEP_END slow hold y{v}/D {v:.4f}")
+    lines = _ordered(lines, rf"^ELKEEP_CHECK fast {re.escape(pin)} hold ", values,
+                     lambda v: f"ELKEEP_CHECK fast {pin} hold fall 0 {v:.4f}")
+    # over pins: the first two data pins' setup at slow, the least first, then last
+    pair = (min(UNEQUAL), max(UNEQUAL)) if order == "forward" else (max(UNEQUAL), min(UNEQUAL))
+    for data_pin, value in zip(CELL.data_pins, pair):
+        lines = _edit(rf"^(ELKEEP_CHECK slow {re.escape(GATE)}/{data_pin} setup rise 0) \S+$", rf"\g<1> {value:.4f}")(lines)
+    lines = _ordered(lines, rf"^ELKEEP_MPW_REPORT typ \|{re.escape(GATE)}/\S+ \(high\)", values,
+                     lambda v: f"ELKEEP_MPW_REPORT typ |{mpw_row(f'{GATE}/{CELL.clock}', 'high', v)}")
+    lines = _ordered(lines, r"^ELKEEP_MPW_REPORT fast \|y_reg_0/CLK ", values,
+                     lambda v: f"ELKEEP_MPW_REPORT fast |{mpw_row(f'f{v}/CLK', 'low', v)}")
+    corners = read(lines).corners
+    least = min(UNEQUAL)
+    assert corners["typ"].setup == least and corners["slow"].hold == least
+    assert corners["fast"].check_slack["hold_falling"] == least and corners["fast"].hold == least
+    assert corners["slow"].check_slack["setup_rising"] == least and corners["slow"].setup == least
+    assert corners["typ"].mpw_slack == least and corners["fast"].mpw_slack == least
+    # the rest as given (synthetic_lines: the flops' other endpoints at 0.7 and 0.4 ns)
+    assert (corners["typ"].hold, corners["fast"].setup, corners["slow"].mpw_slack) == (0.4, 0.7, 0.8)
+
+
+@pytest.mark.parametrize("lower", ["end", "check"])
+def test_worst_slack_is_over_endpoints_and_checks(lower: str) -> None:
+    """A corner's setup and hold are the least over the flops' endpoints and the domino
+    checks: whichever of the two is lower."""
+    slacks = {"setup": 0.2, "check_setup": 0.4, "hold": 0.2, "check_hold": 0.4} if lower == "end" else \
+        {"setup": 0.4, "check_setup": 0.2, "hold": 0.4, "check_hold": 0.2}
+    timing = read(synthetic_lines({"slow": slacks})).corners["slow"]
+    assert (timing.setup, timing.hold) == (0.2, 0.2)
+
+
+# One item fails, the rest pass: each corner and term of the sign-off's verdict alone,
+# one least step past (fails) and at the limit (passes).
+TERMS = [(corner, term) for corner in block.CORNERS
+         for term in [*block.SIGNOFF[corner], *(f"check_{kind}" for kind in block.SIGNOFF[corner]), "mpw"]]
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["past", "at_limit"])
+@pytest.mark.parametrize("corner,term", TERMS, ids=[f"{c}-{t}" for c, t in TERMS])
+def test_one_corner_term_alone_decides(corner: str, term: str, past: bool) -> None:
+    timing = read(synthetic_lines({corner: {term: -STEP_NS if past else 0.0}}))
+    assert timing.corners[corner].met != past
+    assert all(found.met for other, found in timing.corners.items() if other != corner)
+    assert timing.met != past and not any(timing.design_rules.values())
+
+
+def test_unsigned_kind_is_reported_not_judged() -> None:
+    """A kind a corner does not sign off (block.SIGNOFF) fails nothing there."""
+    for corner, kinds in block.SIGNOFF.items():
+        for kind in {"setup", "hold"} - set(kinds):
+            timing = read(synthetic_lines({corner: {kind: -0.5, f"check_{kind}": -0.5}}))
+            assert timing.met and getattr(timing.corners[corner], kind) == -0.5
+
+
+# each design rule alone: by its count, or by its worst slack when the count is 0
+DRV_CASES = {f"{kind}_{by}": (kind, line) for kind in block.DESIGN_RULES
+             for by, line in (("count", f"ELKEEP_DRV {kind} 1 -0.000001"), ("slack", f"ELKEEP_DRV {kind} 0 -0.000001"),
+                              ("at_limit", f"ELKEEP_DRV {kind} 0 0.000000"))}
+
+
+@pytest.mark.parametrize("case", DRV_CASES)
+def test_one_design_rule_alone_decides(case: str) -> None:
+    kind, line = DRV_CASES[case]
+    timing = read(_edit(rf"^ELKEEP_DRV {kind} .*$", line)(synthetic_lines()))
+    rule = block.DESIGN_RULES[kind]
+    violated = not case.endswith("at_limit")
+    assert timing.design_rules == {other: int(violated and other == rule) for other in block.DESIGN_RULES.values()}
+    assert all(found.met for found in timing.corners.values())
+    assert timing.met != violated
+
+
+def _block_result(**changes) -> block.BlockResult:
+    """A clean block from the synthetic sign-off, with `changes`."""
+    timing = read(synthetic_lines())
+    result = block.BlockResult(timing.period_ns, timing.corners, timing.design_rules, {}, True, [],
+                               {name: block.COPIES for name in CELLS},
+                               expected_cells={name: block.COPIES for name in CELLS})
+    return dataclasses.replace(result, **changes)
+
+
+def test_block_verdict_pulse_width_alone() -> None:
+    """The block's verdict with one corner's pulse width one step under zero fails, every
+    other term passing; at zero it passes."""
+    for slack, clean in ((-STEP_NS, False), (0.0, True)):
+        result = _block_result()
+        result.sta["slow"].mpw_slack = slack
+        assert result.timing_met == clean and result.clean == clean
+        assert all(timing.met for corner, timing in result.sta.items() if corner != "slow")
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_block_verdict_cell_count_alone(name: str) -> None:
+    """One cell one instance short of the design's count fails the block, timing and
+    every other term passing; the count itself passes."""
+    assert _block_result().clean
+    short = _block_result(cell_count={other: block.COPIES - (other == name) for other in CELLS})
+    assert short.timing_met and not short.clean

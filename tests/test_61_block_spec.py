@@ -5,12 +5,15 @@ flow's configuration, the sign-off or a Liberty file with one value moved by one
 step fails, naming that value; the unchanged copy passes.
 
 On the routed block (run once per session, shared with test_60_block.py): the SDC the
-flow signed off with is the stated one, and a max slew or load limit just under the
-block's worst fails the sign-off while one at its worst passes.
+flow signed off with is the stated one; a max slew limit or a max load limit one least
+step under the block's worst fails the sign-off alone (the other at its worst), and both
+at their worst pass. The worst slew and load are the largest of report_constraints.tcl's
+figures, tested on synthetic lines: unequal ones in both orders, removed and garbled ones.
 """
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -235,22 +238,75 @@ def test_signed_off_sdc_is_the_stated_one(table: dict[str, str], routed: spec.Ap
     judge(spec.differences(table, routed.values, "final SDC"), None)
 
 
-@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
+# which limit is one least step (1 ps / 1 fF) under the routed block's worst; the other
+# is at its worst
+LIMIT_CASES = {"slew_past": ("slew",), "capacitance_past": ("capacitance",), "both_at_worst": ()}
+
+
+@pytest.mark.parametrize("case", LIMIT_CASES)
 def test_limits_just_under_the_worst_fail(block_results_dir: Path, block_views: block.CellViews,
-                                          routed: spec.Applied, run_dir: Path, past: bool) -> None:
-    """A max transition and a max capacitance 1 ps / 1 fF under the routed block's worst
-    slew and load (over every pin and corner) are each violated; at the worst (rounded up
-    to the 6 digits OpenSTA prints), neither is (max fanout: test_60_block.py)."""
+                                          routed: spec.Applied, run_dir: Path, case: str) -> None:
+    """A max transition or a max capacitance 1 ps / 1 fF under the routed block's worst
+    slew or load (over every pin and corner, spec.worst_slew_and_load), the other limit at
+    its worst (rounded up to the 6 digits OpenSTA prints), fails that rule alone; both at
+    their worst pass (max fanout: test_60_block.py)."""
     step = 0.001
     worst = {kind: math.ceil(routed.worst[kind] * 10 ** spec.DIGITS) / 10 ** spec.DIGITS
              for kind in ("slew", "capacitance")}
     assert worst["slew"] > step and worst["capacitance"] > step, routed.worst
-    limit = {kind: value - step if past else value for kind, value in worst.items()}
+    past = LIMIT_CASES[case]
+    limit = {kind: value - step if kind in past else value for kind, value in worst.items()}
     sdc = run_dir / "limits.sdc"
     sdc.write_text((block_results_dir / "6_final.sdc").read_text()
                    + f"\nset_max_transition {limit['slew']:.6f} [current_design]"
                    + f"\nset_max_capacitance {limit['capacitance']:.6f} [current_design]\n")
     sta = block.signoff_sta(block_results_dir, block_views, run_dir / "sta.log", sdc=sdc)
-    assert (sta.design_rules["max_slew"] > 0) == past, (limit, sta.design_rules)
-    assert (sta.design_rules["max_capacitance"] > 0) == past, (limit, sta.design_rules)
-    assert sta.met != past
+    assert (sta.design_rules["max_slew"] > 0) == ("slew" in past), (limit, sta.design_rules)
+    assert (sta.design_rules["max_capacitance"] > 0) == ("capacitance" in past), (limit, sta.design_rules)
+    assert sta.design_rules["max_fanout"] == 0
+    assert all(timing.met for timing in sta.corners.values())
+    assert sta.met == (not past)
+
+
+# --- the worst slew and load, from report_constraints.tcl's lines (no OpenSTA) -----------
+
+def _figure_lines(slews: list[float], loads: list[float]) -> list[str]:
+    """ELKEEP_SLEW lines (one pin per slew, its fall 0.01 ns) and ELKEEP_LOAD lines, in
+    the given order, among other lines."""
+    return (["ELKEEP_PORT clk input"]
+            + [f"ELKEEP_SLEW u{i}/A slow {slew:.9f} 0.010000000" for i, slew in enumerate(slews)]
+            + [f"ELKEEP_LOAD u{i}/X fast {load:.9f}" for i, load in enumerate(loads)]
+            + ["ELKEEP_CONSTRAINTS_DONE"])
+
+
+# unequal, the largest first in one order and last in the other
+UNEQUAL = (0.3, 0.1, 0.2)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_worst_slew_and_load_is_the_largest(order: str) -> None:
+    """The largest of unequal slews (rise or fall) and loads, given in both orders: a
+    smallest taken for the largest, or the first or last dropped, gives another value."""
+    values = list(UNEQUAL if order == "forward" else reversed(UNEQUAL))
+    worst = spec.worst_slew_and_load(_figure_lines(values, [v / 10 for v in values]), Path("constraints.log"))
+    assert worst == {"slew": 0.3, "capacitance": pytest.approx(0.03, abs=1e-12)}
+    # a fall slew larger than every rise counts too
+    lines = _figure_lines(values, [0.01]) + ["ELKEEP_SLEW u9/Y typ 0.050000000 0.400000000"]
+    assert spec.worst_slew_and_load(lines, Path("constraints.log"))["slew"] == 0.4
+
+
+@pytest.mark.parametrize("case", ["slew_removed", "load_removed", "slew_garbled", "load_garbled"])
+def test_worst_slew_and_load_cannot_be_read(case: str) -> None:
+    """No slew line, no load line, or a line of either that does not parse: the reader
+    fails naming it."""
+    lines = _figure_lines([0.3, 0.1], [0.03, 0.01])
+    kind = "ELKEEP_SLEW" if case.startswith("slew") else "ELKEEP_LOAD"
+    if case.endswith("removed"):
+        lines = [line for line in lines if not line.startswith(kind)]
+        cause = f"no {'slew' if kind == 'ELKEEP_SLEW' else 'capacitance'} of the routed block"
+    else:
+        at = next(i for i, line in enumerate(lines) if line.startswith(kind))
+        lines[at] = lines[at].rsplit(" ", 1)[0] + " -"
+        cause = f"unparsed line {lines[at]!r}"
+    with pytest.raises(spec.SpecError, match=re.escape(cause)):
+        spec.worst_slew_and_load(lines, Path("constraints.log"))

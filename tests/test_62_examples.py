@@ -11,8 +11,11 @@ Each flow runs once per module on the project's views (lef/, lib/, spice/ and th
 schematics, the GDS drawn now); the damage cases reuse the runs: a schematic with one
 gate moved fails both LVS and an equivalent one (its devices reordered) passes; a Metal1
 strip 10 nm under M1.a fails LibreLane's two DRCs and one at M1.a passes; a pin moved in
-the LEF stops either example before its flow. The ORFS runner's own damage cases (a
-short clock, a late hold, a narrow strip in its DRC) are the block's, test_60.
+the LEF stops either example before its flow. The ORFS runner's own damage cases (setup
+one step past, a late hold, a narrow strip in its DRC) are the block's, test_60.
+LibreLane's timing verdict is tested on synthetic metrics: each corner's setup and hold
+slack one least step under zero fails alone, at zero passes; a missing, non-numeric or
+unbounded slack fails.
 """
 from __future__ import annotations
 
@@ -221,3 +224,38 @@ def test_librelane_drc_catches_a_narrow_strip(lane: librelane.LibreLaneResult) -
     zone = narrow.to_dtype(tech.DBU).enlarged(tech.rule("M1.a"))
     assert all(zone.contains(db.DPoint(x1, y1)) and zone.contains(db.DPoint(x2, y2)) for x1, y1, x2, y2 in boxes), \
         (boxes, zone)
+
+
+# --- LibreLane's timing verdict on synthetic metrics (no run) -----------------------------
+
+STEP_NS = 0.0001          # the least step of a slack this verdict is tested at
+
+
+def synthetic_lane(slacks: dict[tuple[str, str], object] | None = None) -> librelane.LibreLaneResult:
+    """A finished run: every zero metric 0, every corner's setup and hold slack at its
+    limit (0.0) but those in `slacks` ((kind, corner) -> value; None leaves it out)."""
+    metrics: dict[str, object] = {name: 0 for name in librelane.ZERO_METRICS}
+    for kind in ("setup", "hold"):
+        for corner in block.CORNERS:
+            value = (slacks or {}).get((kind, corner), 0.0)
+            if value is not None:
+                metrics[f"timing__{kind}__ws__corner:nom_{corner}_synthetic"] = value
+    return librelane.LibreLaneResult(Path("runs/synthetic"), 0, metrics, 0.0)
+
+
+ITEMS = [(kind, corner) for kind in ("setup", "hold") for corner in block.CORNERS]
+
+
+@pytest.mark.parametrize("kind,corner", ITEMS, ids=[f"{k}-{c}" for k, c in ITEMS])
+def test_librelane_slack_one_step_past_fails_alone(kind: str, corner: str) -> None:
+    """Every slack at 0 passes; one slack one least step under 0, the rest at 0, fails and
+    is named; a slack that is missing, not a number or OpenSTA's infinity fails too."""
+    assert synthetic_lane().problems() == []
+    assert synthetic_lane({(kind, corner): -STEP_NS}).problems() == [f"{kind} slack -0.0001 ns at nom_{corner}_synthetic"]
+    assert synthetic_lane({(kind, corner): STEP_NS}).clean
+    assert synthetic_lane({(kind, corner): None}).problems() == \
+        [f"{kind} slack of {len(block.CORNERS) - 1} corners only: "
+         f"{sorted(f'nom_{c}_synthetic' for c in block.CORNERS if c != corner)}"]
+    for value in (float("inf"), float("nan"), 1e30, "0.1", True):
+        problems = synthetic_lane({(kind, corner): value}).problems()
+        assert problems == [f"{kind} slack at nom_{corner}_synthetic is not a timed figure: {value!r}"], value

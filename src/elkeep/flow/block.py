@@ -458,7 +458,7 @@ class CornerTiming:
     the other is reported only. `checks`: timed checks at domino data pins by timing
     type; `missing`: checks the Liberty defines that OpenSTA did not time
     (min_pulse_width ones too). mpw_slack: worst minimum pulse width slack over every
-    clock pin."""
+    clock pin (None: no pulse width timed, which is not met)."""
     signed: tuple[str, ...]
     setup: float
     hold: float
@@ -473,7 +473,7 @@ class CornerTiming:
     @property
     def met(self) -> bool:
         return (all(getattr(self, kind) >= 0 for kind in self.signed) and not self.missing
-                and (self.mpw_slack is None or self.mpw_slack >= 0))
+                and self.mpw_slack is not None and self.mpw_slack >= 0)
 
 
 def expected_checks(netlist_cells: dict[str, list[str]], checks: dict[str, CellChecks]) -> set[tuple[str, str]]:
@@ -502,7 +502,8 @@ class Timing:
 def signoff_sta(results: Path, views: CellViews, log: Path, sdc: Path | None = None) -> Timing:
     """Sign-off timing per corner on the final odb + SPEF, and the design rules.
 
-    `sdc` replaces the flow's final SDC (the damage tests change it)."""
+    `sdc`: the constraints to time the routed block with; by default the flow's
+    6_final.sdc, which is what the block signs off."""
     checks = {corner: liberty_checks(views.lib(corner)) for corner in CORNERS}
     instances = domino_instances(results / "6_final.v")
     env = sta_env({corner: [kit_lib(corner), views.lib(corner)] for corner in CORNERS}, sdc or results / "6_final.sdc",
@@ -511,48 +512,126 @@ def signoff_sta(results: Path, views: CellViews, log: Path, sdc: Path | None = N
     text = log.read_text()
     if code != 0 or "ELKEEP_STA_DONE" not in text:
         raise BlockError(f"sign-off STA failed: see {log}")
-    corners = {corner: _corner_timing(text, corner, instances, checks[corner], log) for corner in CORNERS}
-    rules = re.search(r"^ELKEEP_DRV (\d+) (\d+) (\d+)$", text, re.M)
-    if not rules:
-        raise BlockError(f"sign-off STA printed no design-rule counts: see {log}")
-    period = re.search(r"^ELKEEP_PERIOD (\S+)$", text, re.M)
-    if not period:
-        raise BlockError(f"sign-off STA printed no clock period: see {log}")
-    return Timing(corners, dict(zip(("max_slew", "max_capacitance", "max_fanout"), map(int, rules.groups()))),
-                  float(period.group(1)))
+    return read_signoff(text, instances, checks, log)
 
 
-def _corner_timing(text: str, corner: str, instances: dict[str, list[str]], checks: dict[str, CellChecks],
-                   log: Path) -> CornerTiming:
+# signoff_sta.tcl's lines; a line that starts with ELKEEP_ and is none of these fails.
+_NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+SIGNOFF_LINES = {
+    "ELKEEP_PERIOD": re.compile(rf"ELKEEP_PERIOD {_NUMBER}"),
+    "ELKEEP_END": re.compile(rf"ELKEEP_END (\S+) (setup|hold) (\S+) {_NUMBER}"),
+    "ELKEEP_CHECK": re.compile(rf"ELKEEP_CHECK (\S+) (\S+) (setup|hold) (rise|fall) ([01]) {_NUMBER}"),
+    "ELKEEP_MPW_REPORT": re.compile(r"ELKEEP_MPW_REPORT (\S+) \|(.*)"),
+    "ELKEEP_DRV": re.compile(rf"ELKEEP_DRV (slew|capacitance|fanout) (\d+) {_NUMBER}"),
+    "ELKEEP_STA_DONE": re.compile("ELKEEP_STA_DONE"),
+}
+# OpenSTA's report_check_types -min_pulse_width -digits 4: its header, and one row per check
+MPW_HEADER = re.compile(r"\s*Required\s+Actual|Pin\s+Width\s+Width\s+Slack|-+")
+MPW_ROW = re.compile(r"(\S+) \((high|low)\)\s+(-?\d+\.\d{4})\s+(-?\d+\.\d{4})\s+(-?\d+\.\d{4}) \((MET|VIOLATED)\)")
+# OpenSTA's slack when nothing constrains a check (INF, 1e30): never a figure
+UNBOUNDED = 1e29
+DESIGN_RULES = {"slew": "max_slew", "capacitance": "max_capacitance", "fanout": "max_fanout"}
+
+
+def _slack(text: str, what: str, log: Path) -> float:
+    value = float(text)
+    if not abs(value) < UNBOUNDED:
+        raise BlockError(f"sign-off STA: {what} has no bound (slack {text}): nothing was timed; see {log}")
+    return value
+
+
+def mpw_rows(lines: Sequence[str], corner: str, log: Path) -> dict[tuple[str, str], float]:
+    """(pin, 'high'|'low') -> worst slack from OpenSTA's min_pulse_width report lines.
+    Every line must be the header or a row whose slack is its actual minus its required
+    width and whose verdict is its slack's sign."""
+    rows: dict[tuple[str, str], float] = {}
+    for line in lines:
+        if not line.strip() or MPW_HEADER.fullmatch(line.rstrip()):
+            continue
+        match = MPW_ROW.fullmatch(line.rstrip())
+        if not match:
+            raise BlockError(f"sign-off STA: unparsed line in the {corner} min_pulse_width report: {line!r}; "
+                             f"see {log}")
+        pin, side, required, actual, slack, verdict = match.groups()
+        value = float(slack)
+        if abs(float(actual) - float(required) - value) > 1.5e-4 or (verdict == "VIOLATED") != (value < 0):
+            raise BlockError(f"sign-off STA: inconsistent row in the {corner} min_pulse_width report: {line!r}; "
+                             f"see {log}")
+        rows[pin, side] = min(rows.get((pin, side), value), value)
+    if not rows:
+        raise BlockError(f"sign-off STA: the {corner} min_pulse_width report lists no check: see {log}")
+    return rows
+
+
+def read_signoff(text: str, instances: dict[str, list[str]], checks: dict[str, dict[str, CellChecks]],
+                 log: Path) -> Timing:
+    """The sign-off from signoff_sta.tcl's output, at the corners of `checks` (each
+    corner's Liberty checks). Every ELKEEP_ line must parse; each corner must have a
+    setup and a hold path, a min_pulse_width report with rows, and no check the Liberty
+    does not define; the period and each design-rule count must be there once."""
+    found: dict[str, list[tuple[str, ...]]] = {name: [] for name in SIGNOFF_LINES}
+    for line in text.splitlines():
+        if not line.startswith("ELKEEP_"):
+            continue
+        name = line.split(" ", 1)[0]
+        match = SIGNOFF_LINES[name].fullmatch(line) if name in SIGNOFF_LINES else None
+        if not match:
+            raise BlockError(f"sign-off STA: unparsed line {line!r}: see {log}")
+        found[name].append(match.groups())
+    corners = {corner: _corner_timing(found, corner, instances, checks[corner], log) for corner in checks}
+    unknown = sorted({groups[0] for name in ("ELKEEP_END", "ELKEEP_CHECK", "ELKEEP_MPW_REPORT")
+                      for groups in found[name]} - set(checks))
+    if unknown:
+        raise BlockError(f"sign-off STA timed corners it was not given: {unknown}; see {log}")
+    rules = {}
+    for kind, rule in DESIGN_RULES.items():
+        lines = [groups for groups in found["ELKEEP_DRV"] if groups[0] == kind]
+        if len(lines) != 1:
+            raise BlockError(f"sign-off STA printed {len(lines)} {rule} counts, not one: see {log}")
+        count, slack = int(lines[0][1]), _slack(lines[0][2], f"the worst {rule} slack", log)
+        rules[rule] = max(count, 1 if slack < 0 else 0)
+    if len(found["ELKEEP_PERIOD"]) != 1:
+        raise BlockError(f"sign-off STA printed {len(found['ELKEEP_PERIOD'])} clock periods, not one: see {log}")
+    return Timing(corners, rules, float(found["ELKEEP_PERIOD"][0][0]))
+
+
+def _corner_timing(found: dict[str, list[tuple[str, ...]]], corner: str, instances: dict[str, list[str]],
+                   checks: dict[str, CellChecks], log: Path) -> CornerTiming:
     """One corner's figures from signoff_sta.tcl's lines, checked against the Liberty's."""
-    worst = re.search(rf"^ELKEEP_WORST {corner} (\S+) (\S+)$", text, re.M)
-    if not worst:
-        raise BlockError(f"sign-off STA printed no worst slack for {corner}: see {log}")
+    ends: dict[str, list[float]] = {"setup": [], "hold": []}
+    for end_corner, kind, pin, slack in found["ELKEEP_END"]:
+        if end_corner == corner:
+            ends[kind].append(_slack(slack, f"the {kind} path to {pin} at {corner}", log))
+    for kind, slacks in ends.items():
+        if not slacks:
+            raise BlockError(f"sign-off STA timed no {kind} path at {corner} (to an endpoint other than a "
+                             f"domino data pin): see {log}")
     timed: dict[tuple[str, str], float] = {}      # (instance/pin, timing type) -> worst slack
-    for match in re.finditer(rf"^ELKEEP_CHECK {corner} (\S+) (setup|hold) (rise|fall) ([01]) (\S+)$", text, re.M):
-        pin, kind, edge, non_seq, slack = match.groups()
+    for check_corner, pin, kind, edge, non_seq, slack in found["ELKEEP_CHECK"]:
+        if check_corner != corner:
+            continue
         key = (pin, ("non_seq_" if non_seq == "1" else "") + f"{kind}_{EDGE_WORD[edge]}")
-        timed[key] = min(timed.get(key, float("inf")), float(slack))
+        value = _slack(slack, f"the {key[1]} check at {pin} at {corner}", log)
+        timed[key] = min(timed.get(key, value), value)
     expected = expected_checks(instances, checks)
     extra = sorted(f"{pin} {timing_type}" for pin, timing_type in set(timed) - expected)
     if extra:
         raise BlockError(f"sign-off STA timed checks the Liberty does not define at {corner}: {extra[:5]}; see {log}")
     missing = sorted(f"{pin} {timing_type}" for pin, timing_type in expected - set(timed))
-    mpw = {(m.group(1), m.group(2)): float(m.group(3))
-           for m in re.finditer(rf"^ELKEEP_MPW {corner} (\S+) (high|low) (\S+)$", text, re.M)}
+    mpw = mpw_rows([line for mpw_corner, line in found["ELKEEP_MPW_REPORT"] if mpw_corner == corner], corner, log)
     mpw_expected = {(f"{instance}/{description(cell).clock}", side)
                     for cell, names in instances.items() for instance in names
                     for side in checks[cell].min_pulse_width}
     missing += sorted(f"{pin} min_pulse_width ({side})" for pin, side in mpw_expected - set(mpw))
     types = sorted({timing_type for _, timing_type in expected})
 
-    def worst_of(kind: str, found: float) -> float:
-        return min([found] + [slack for (_, t), slack in timed.items() if check_key(t)[0] == kind])
+    def worst_of(kind: str) -> float:
+        return min(ends[kind] + [slack for (_, t), slack in timed.items() if check_key(t)[0] == kind])
 
     return CornerTiming(
         signed=SIGNOFF[corner],
-        setup=worst_of("setup", float(worst.group(1))),
-        hold=worst_of("hold", float(worst.group(2))),
+        setup=worst_of("setup"),
+        hold=worst_of("hold"),
         checks={t: sum(1 for _, tt in timed if tt == t) for t in types},
         expected={t: sum(1 for _, tt in expected if tt == t) for t in types},
         check_slack={t: min(s for (_, tt), s in timed.items() if tt == t) for t in types
@@ -560,7 +639,7 @@ def _corner_timing(text: str, corner: str, instances: dict[str, list[str]], chec
         missing=missing,
         mpw_checks=len(mpw_expected & set(mpw)),
         mpw_expected=len(mpw_expected),
-        mpw_slack=min(mpw.values()) if mpw else None)
+        mpw_slack=min(mpw.values()))
 
 
 def write_block_cdl(results: Path, views: CellViews, out: Path) -> Path:

@@ -19,6 +19,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -107,7 +108,14 @@ class LibreLaneResult:
             slacks = self.corner_slacks(kind)
             if len(slacks) < len(block.CORNERS):
                 found.append(f"{kind} slack of {len(slacks)} corners only: {sorted(slacks)}")
-            found += [f"{kind} slack {slack:+.3f} ns at {corner}" for corner, slack in slacks.items() if slack < 0]
+            for corner, slack in slacks.items():
+                # a slack that is no finite number (None, text, OpenSTA's INF when no path
+                # was timed) is no pass
+                if not isinstance(slack, (int, float)) or isinstance(slack, bool) or not math.isfinite(slack) \
+                        or abs(slack) >= block.UNBOUNDED:
+                    found.append(f"{kind} slack at {corner} is not a timed figure: {slack!r}")
+                elif slack < 0:
+                    found.append(f"{kind} slack {slack:+.4f} ns at {corner}")
         return found
 
     @property

@@ -9,7 +9,8 @@ limits or a corner's Liberty or RC fails, naming the value.
 - signoff_values(): the Liberty files the sign-off (block.py) reads and what it holds each
   corner to (block.SIGNOFF);
 - applied_sdc(): the SDC as OpenSTA holds it (flow/report_constraints.tcl), on the
-  block's netlist or on the routed block, where it also finds the worst slew and load;
+  block's netlist or on the routed block, where it also takes the largest slew and load
+  (worst_slew_and_load) of every pin's at every corner;
 - liberty_limits(): the max transition, capacitance and fanout the Liberty files state
   (OpenSTA applies them but has no command that lists them);
 - differences(): one line per value that differs from the table, naming it.
@@ -338,10 +339,32 @@ def applied_sdc(sdc: Path, settings: FlowSettings, run_dir: Path, routed: Path |
     ports = {words[1]: words[2] for words in lines if words[0] == "ELKEEP_PORT"}
     clocks = [words[1:] for words in lines if words[0] == "ELKEEP_CLOCK"]
     records = [words[1:] for words in lines if words[0] == "ELKEEP_SDC"]
-    worst = next(({"slew": float(w[1]), "capacitance": float(w[2])} for w in lines if w[0] == "ELKEEP_WORST"), None)
-    if routed and worst is None:
-        raise SpecError(f"no worst slew and load of the routed block: see {log}")
+    worst = worst_slew_and_load(text.splitlines(), log) if routed else None
     return Applied(sdc_values(ports, clocks, records), worst, log)
+
+
+# report_constraints.tcl's figures of the routed block (ns, pF)
+SLEW_LINE = re.compile(r"ELKEEP_SLEW (\S+) (\S+) (\d+\.\d+) (\d+\.\d+)")
+LOAD_LINE = re.compile(r"ELKEEP_LOAD (\S+) (\S+) (\d+\.\d+)")
+
+
+def worst_slew_and_load(lines: list[str], log: Path) -> dict[str, float]:
+    """The largest slew (rise or fall, every pin) and the largest load (every driver) over
+    every corner, from report_constraints.tcl's ELKEEP_SLEW and ELKEEP_LOAD lines. A
+    line of either kind that does not parse, or no line of a kind, fails."""
+    values: dict[str, list[float]] = {"slew": [], "capacitance": []}
+    for line in lines:
+        kind = {"ELKEEP_SLEW": "slew", "ELKEEP_LOAD": "capacitance"}.get(line.split(" ", 1)[0])
+        if kind is None:
+            continue
+        match = (SLEW_LINE if kind == "slew" else LOAD_LINE).fullmatch(line.rstrip())
+        if not match:
+            raise SpecError(f"unparsed line {line!r}: see {log}")
+        values[kind] += [float(value) for value in match.groups()[2:]]
+    for kind, found in values.items():
+        if not found:
+            raise SpecError(f"no {kind} of the routed block: see {log}")
+    return {kind: max(found) for kind, found in values.items()}
 
 
 # ---------------------------------------------------------------------------------------
