@@ -55,21 +55,27 @@ proc expected_edge { kind clock_edge } {
   return $edge
 }
 
-# The clock edge (ns) a check was timed against: its target edge's time in the waveform
-# plus the whole periods that bring it nearest to the required time less the clock
-# latency and the check's margin. The clock uncertainty (no path-end method gives it)
-# moves that time by less than half a period.
-proc applied_edge { path_end kind } {
-  global period
+# The clock edge (ns) a check was timed against, from the required time less the clock
+# latency and the check's margin; the clock uncertainty (no path-end method gives it)
+# moves that time. A sequential check: its target edge's time in the waveform plus the
+# whole periods nearest (right for any uncertainty under half a period). A non_seq check
+# (timed without cycle accounting, elkeep_cells.tcl), whose edge need not fall at its
+# target edge's time: that time rounded to the half period (right for an uncertainty
+# under a quarter period).
+proc applied_edge { path_end kind non_seq } {
+  global period half
   set required [ns [$path_end data_required_time]]
   set latency [ns [$path_end target_clk_delay]]
   set margin [ns [$path_end margin]]
-  set base [ns [[$path_end target_clk_edge] time]]
   if { $kind == "setup" } {
     set edge [expr {$required - $latency + $margin}]
   } else {
     set edge [expr {$required - $latency - $margin}]
   }
+  if { $non_seq } {
+    return [expr {round($edge / $half) * $half}]
+  }
+  set base [ns [[$path_end target_clk_edge] time]]
   return [expr {$base + round(($edge - $base) / $period) * $period}]
 }
 
@@ -105,7 +111,7 @@ foreach corner $corners {
       set non_seq [expr {$non_seq != ""}]
       set clock_edge [expr {[[$path_end target_clk_edge] transition] == "^" ? "rise" : "fall"}]
       set slack [ns [$path_end slack]]
-      set edge [applied_edge $path_end $kind]
+      set edge [applied_edge $path_end $kind $non_seq]
       set expected [expected_edge $kind $clock_edge]
       if { abs($edge - $expected) > 1e-6 } {
         if { !$non_seq } {
