@@ -38,14 +38,15 @@ def tightest_metal1_gap(cell: db.Cell) -> db.EdgePair:
 
 def width_strips(gds: Path, top: str, out: Path) -> db.Box:
     """A copy of a block's GDS (out) with two Metal1 strips beside it, left of and below
-    the origin: one 10 nm under M1.a, which a DRC must flag, and one exactly M1.a wide,
-    which it must pass. Returns the narrow strip's box (dbu)."""
+    the origin: one a grid step (the kit's `grid` rule) under M1.a, which a DRC must
+    flag, and one exactly M1.a wide, which it must pass. Returns the narrow strip's box
+    (dbu)."""
     layout = db.Layout()
     layout.read(str(gds))
     metal1 = _layer(layout, "Metal1")
     minimum = rule_dbu("M1.a")
     strips = [db.Box(tech.um(x), tech.um(-5), tech.um(x) + width, tech.um(-3))
-              for x, width in ((-5, minimum - tech.um(0.01)), (-10, minimum))]
+              for x, width in ((-5, minimum - rule_dbu("grid")), (-10, minimum))]
     for strip in strips:
         layout.cell(top).shapes(metal1).insert(strip)
     Path(out).parent.mkdir(parents=True, exist_ok=True)

@@ -8,7 +8,7 @@ The flow runs once per session (conftest, shared with test_61_block_spec.py) on 
 project's views (lef/, lib/, the schematics, the GDS drawn now); the damage tests reuse its
 results. Setup has a case one least step past its limit that fails and one at the limit
 that passes; the max fanout, one fanout either side; the hold at the launching edge and
-the hold at fast, 10 ps either side; the DRC, a strip 10 nm under the width that fails
+the hold at fast, at the limit and one least step past; the DRC, a strip one grid step under the width that fails
 beside one at it that passes. An untimed check, a swapped pin in the LVS netlist and a
 missing instance each fail.
 
@@ -259,37 +259,40 @@ def _late_hold_sta(views: block.CellViews, results_dir: Path, extra_ns: float, n
 
 def test_damage_late_domino_hold_is_caught(result: block.BlockResult, results_dir: Path,
                                            views: block.CellViews) -> None:
-    """The hold at the launching (falling) edge, raised just past its worst slack, fails;
-    just inside, passes. (A non_seq hold is one OpenSTA alone would time half a period
-    early and pass: the sign-off moves it to its edge.)"""
+    """The hold at the launching (falling) edge raised by its worst slack (at the limit)
+    passes; one least step (STEP_NS) more fails. (A non_seq hold is one OpenSTA alone would
+    time half a period early and pass: the sign-off moves it to its edge.)"""
     signing = [corner for corner, kinds in block.SIGNOFF.items() if "hold" in kinds]
     slacks = [slack for corner in signing for timing_type, slack in result.sta[corner].check_slack.items()
               if LAUNCH_HOLD.fullmatch(timing_type)]
     assert slacks, "the Liberty has no hold check at the falling edge"
     worst = min(slacks)
-    past = _late_hold_sta(views, results_dir, worst + 0.01, "late_hold_past")
+    assert worst > 0, slacks
+    past = _late_hold_sta(views, results_dir, round(worst + STEP_NS, 4), "late_hold_past")
     assert min(past.corners[corner].hold for corner in signing) < 0
-    inside = _late_hold_sta(views, results_dir, worst - 0.01, "late_hold_inside")
-    assert all(inside.corners[corner].hold >= 0 for corner in signing)
-    assert inside.met and not past.met
+    at_limit = _late_hold_sta(views, results_dir, round(worst, 4), "late_hold_at_limit")
+    assert all(at_limit.corners[corner].hold >= 0 for corner in signing)
+    assert at_limit.met and not past.met
 
 
 HOLD = re.compile(r"(non_seq_)?hold_(rising|falling)")
 
 
-@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
+@pytest.mark.parametrize("past", [True, False], ids=["past", "at_limit"])
 def test_damage_hold_only_at_fast_is_caught(result: block.BlockResult, results_dir: Path,
                                             views: block.CellViews, past: bool) -> None:
     """Hold at fast is signed off on its own: our fast Liberty alone with every hold check
-    later by the worst hold-check slack at fast plus 10 ps fails hold at fast, while typ
-    and slow (read unchanged) time as before; minus 10 ps passes."""
+    later by the worst hold-check slack at fast plus one least step (STEP_NS) fails hold
+    at fast, while typ and slow (read unchanged) time as before; later by the worst slack
+    itself (at the limit) passes."""
     fast = result.sta["fast"]
     worst = min(slack for timing_type, slack in fast.check_slack.items() if HOLD.fullmatch(timing_type))
-    extra = worst + 0.01 if past else worst - 0.01
-    sta = _late_hold_sta(views, results_dir, extra, f"fast_hold_{'past' if past else 'inside'}", ("fast",), HOLD)
+    assert worst > 0, fast.check_slack
+    extra = round(worst + STEP_NS if past else worst, 4)
+    sta = _late_hold_sta(views, results_dir, extra, f"fast_hold_{'past' if past else 'at_limit'}", ("fast",), HOLD)
     assert (sta.corners["fast"].hold < 0) == past, sta.corners["fast"]
     assert min(s for t, s in sta.corners["fast"].check_slack.items() if HOLD.fullmatch(t)) == \
-        pytest.approx(-0.01 if past else 0.01, abs=2e-4)
+        pytest.approx(-STEP_NS if past else 0.0, abs=1.5 * STEP_NS)
     for corner in set(block.CORNERS) - {"fast"}:
         before, after = result.sta[corner], sta.corners[corner]
         assert (after.setup, after.hold) == pytest.approx((before.setup, before.hold), abs=2e-4)
@@ -346,7 +349,7 @@ def test_non_seq_checks_are_timed_at_their_edges(result: block.BlockResult, resu
 
 
 def test_damage_narrow_metal_fails_drc(result: block.BlockResult, results_dir: Path) -> None:
-    """Two Metal1 strips beside the block in one run: one 10 nm under the minimum width
+    """Two Metal1 strips beside the block in one run: one a grid step under the minimum width
     (caught), one at the minimum width (passes): exactly one M1.a violation."""
     damaged = _damage_dir("narrow_metal") / "6_final.gds"
     width_strips(results_dir / "6_final.gds", block.DESIGN_NAME, damaged)

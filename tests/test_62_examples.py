@@ -10,7 +10,7 @@ them, each signed off by its flow's own checks.
 Each flow runs once per module on the project's views (lef/, lib/, spice/ and the
 schematics, the GDS drawn now); the damage cases reuse the runs: a schematic with one
 gate moved fails both LVS and an equivalent one (its devices reordered) passes; a Metal1
-strip 10 nm under M1.a fails LibreLane's two DRCs and one at M1.a passes; a pin moved in
+strip a grid step under M1.a fails LibreLane's two DRCs and one at M1.a passes; a pin moved in
 the LEF stops either example before its flow. The ORFS runner's own damage cases (setup
 one step past, a late hold, a narrow strip in its DRC) are the block's, test_60.
 LibreLane's timing verdict is tested on synthetic metrics: each corner's setup and hold
@@ -206,7 +206,7 @@ def test_librelane_lvs_catches_a_damaged_schematic(lane: librelane.LibreLaneResu
 
 
 def test_librelane_drc_catches_a_narrow_strip(lane: librelane.LibreLaneResult) -> None:
-    """Two Metal1 strips beside the block, one 10 nm under M1.a, one at M1.a, through
+    """Two Metal1 strips beside the block, one a grid step under M1.a, one at M1.a, through
     LibreLane's Magic and KLayout DRC: each flags the narrow one, and only it."""
     damaged = RUN_DIR / "librelane_damage" / "narrow_strip.gds"
     narrow = width_strips(lane.run_dir / "final" / "gds" / f"{librelane.DESIGN_NAME}.gds", librelane.DESIGN_NAME,
