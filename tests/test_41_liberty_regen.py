@@ -22,6 +22,18 @@ committed files in four parts, each with a damaged copy it must catch:
    by liberty_recheck's own decks: a factor of 2, a swapped edge or sense, min for max
    are caught. And on the extracted cells, a data rise inside the window the checks
    forbid gives a runt on Y, outside it does not.
+   The recheck's limits, on its cached runs: at typ, the seeded CLK->Y cell_rise (1%)
+   and rise_power (2% plus its floor) with the table 1.1x the limit from the simulated
+   value fail and 0.9x pass, above and below; for the first cell, the seeded constraint
+   with its table 1.1x the margin from the pass/fail boundary (found by bisection in the
+   rechecker's deck) fails and 0.9x passes, on both sides. A damage (delay x2, leakage
+   x2, constraint x2) at slow alone and at fast alone fails that corner only.
+
+What CI does not do here: it regenerates one seeded job of each kind per cell at one
+seeded corner (test 3) and trusts the rest of each Liberty by provenance and seal (tests
+1 and 2); the whole of a file is regenerated only by `make lib` (`--verify` compares
+byte for byte). The recheck (test 4) re-simulates one point of each kind per cell and
+corner, seeded.
 """
 from __future__ import annotations
 
@@ -358,3 +370,117 @@ def test_a_rise_inside_the_forbidden_window_gives_a_runt(name, inputs):
         assert -hold < runt[0] < setup
         print(f"{name} {pin}: rise {runt[0] * 1e12:.1f} ps before CLK falls -> Y peaks at {runt[1]:.3f} V "
               f"(forbidden: {setup * 1e12:.1f} ps before to {hold * 1e12:.1f} ps after)")
+
+
+# -------------------------------------------------------------------- 4b. the recheck's limits, one corner alone
+
+def set_entry(source: str, name: str, pin: str, anchor: str, kind: str, row: int, column: int, value: float) -> str:
+    """A copy of a Liberty text with one entry of one table of cell `name` set to value:
+    the `kind` table after the first `anchor` (a regex) inside pin `pin`."""
+    start = source.index(f"  cell ({name}) {{")
+    at = source.index(f"    pin ({pin}) {{", start)
+    at = re.compile(anchor).search(source, at).end()
+    at = source.index(f"{kind} (", at)
+    at = source.index("values ( \\\n", at) + len("values ( \\\n")
+    lines = source[at:].split("\n")
+    numbers = re.findall(r"-?[0-9.]+(?:e-?[0-9]+)?", lines[row])
+    assert len(numbers) > column, lines[row]
+    numbers[column] = f"{value:.10g}"
+    lines[row] = re.sub(r'"[^"]*"', '"' + ", ".join(numbers) + '"', lines[row], count=1)
+    return source[:at] + "\n".join(lines)
+
+
+def finding_at(findings: list, where: str):
+    found = [f for f in findings if f.where == where]
+    assert len(found) == 1, (where, [str(f) for f in findings])
+    return found[0]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_recheck_value_limits_just_inside_and_past_both_signs(name, inputs, rechecked):
+    """The seeded CLK->Y point at typ (its simulations reused): cell_rise (a relative
+    limit, 1%) and rise_power (2% plus the floor, 1e-4 of the gross supply energy) moved
+    so that the table lies 1.1x the limit from the simulated value fail, 0.9x pass,
+    with the table above and below it."""
+    item, source = inputs(name), text("typ")
+    findings, rechecker = rechecked[(name, "typ")]
+    cell = item.cell
+    where = next(f.where for f in findings if f.where.startswith(f"{cell.clock}->{cell.output} cell_rise["))
+    row, column = map(int, re.findall(r"\[(\d+)\]", where))
+    y = liberty.parse(source).one("cell", name).one("pin", cell.output)
+    indices, _ = liberty_recheck._table(liberty_recheck._timing(y, cell.clock, "rising_edge"), "cell_rise")
+    got = rechecker.clock_arc(indices[0][row], indices[1][column])       # cached
+    cases = (("delay", "cell_rise", r"timing_type : rising_edge;", 0.0),
+             ("power", "rise_power", rf'internal_power \(\) {{\s*related_pin : "{cell.clock}";',
+              liberty_recheck.ENERGY_FLOOR * abs(got["rise_gross"])))
+    for kind, table, anchor, floor in cases:
+        simulated, relative = got[table], liberty_recheck.RELATIVE[kind]
+        assert simulated > 0, (table, simulated)
+        print(f"{name} {table}[{row}][{column}]: simulated {simulated:.6g}, floor {floor:.3g} "
+              f"({floor / (relative * simulated):.2f} of the relative part)")
+        for sign in (1, -1):
+            for factor, ok in ((0.9, True), (1.1, False)):
+                # |table - simulated| = factor * (relative * table + floor), table on the sign's side
+                value = (simulated + sign * factor * floor) / (1 - sign * factor * relative)
+                damaged = set_entry(source, name, cell.output, anchor, table, row, column, value)
+                found = finding_at(recheck(name, "typ", damaged, item, rechecker)[0],
+                                   f"{cell.clock}->{cell.output} {table}[{row}][{column}]")
+                assert found.table == pytest.approx(value, rel=1e-9)
+                assert found.ok is ok, (sign, factor, str(found))
+
+
+def test_recheck_constraint_margin_just_inside_and_past_both_sides(inputs, rechecked):
+    """The first cell's seeded setup check at typ: its pass/fail boundary in the
+    rechecker's deck found to 1/256 of the margin window; a table value 1.1x the margin
+    (2 ps + 0.2%) above or below it fails, 0.9x passes."""
+    name = CELLS[0]
+    item, source = inputs(name), text("typ")
+    findings, rechecker = rechecked[(name, "typ")]
+    cell = item.cell
+    found = next(f for f in findings if f.kind == "constraint")
+    pin, timing_type, rest = found.where.split(" ")
+    table = rest.split("[")[0]
+    row, column = map(int, re.findall(r"\[(\d+)\]", rest))
+    kind = next(k for k, t, _ in liberty_recheck.CHECKS if t == timing_type)
+    group = liberty.parse(source).one("cell", name)
+    indices, values = liberty_recheck._table(liberty_recheck._timing(group.one("pin", pin), cell.clock, timing_type), table)
+    y = group.one("pin", cell.output)
+    loads = liberty_recheck._table(liberty_recheck._timing(y, cell.clock, "rising_edge"), "cell_rise")[0][1]
+    load = float(y.attributes["max_capacitance"]) if kind in liberty_recheck.SWING else min(loads)
+
+    def passes(offset: float) -> bool:
+        return rechecker.check_passes(kind, pin, offset, indices[0][row], indices[1][column], load)
+
+    v = values[row][column] * 1e-9
+    low, high = v - liberty_recheck.margin(v), v + liberty_recheck.margin(v)
+    assert passes(high) and not passes(low)          # the committed value passes (cached runs)
+    for _ in range(8):
+        middle = (low + high) / 2
+        low, high = (low, middle) if passes(middle) else (middle, high)
+    boundary = (low + high) / 2
+    for sign in (1, -1):
+        for factor, ok in ((0.9, True), (1.1, False)):
+            value = boundary
+            for _ in range(5):       # value = boundary + sign * factor * margin(value)
+                value = boundary + sign * factor * liberty_recheck.margin(value)
+            damaged = set_entry(source, name, pin, rf"timing_type : {timing_type};", table, row, column, value * 1e9)
+            result = finding_at(recheck(name, "typ", damaged, item, rechecker)[0], found.where)
+            assert result.ok is ok, (sign, factor, boundary, str(result))
+
+
+ONE_CORNER = {"delay x2": "delay", "leakage x2": "leakage", "constraint x2": "constraint"}
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_recheck_catches_a_damage_at_one_corner_alone(name, inputs, rechecked):
+    """A damaged copy at slow alone, then at fast alone: that corner's finding of the
+    damaged kind fails and no finding of the other corners does (their runs reused)."""
+    item = inputs(name)
+    for corner in ("slow", "fast"):
+        for how, kind in ONE_CORNER.items():
+            failing = {}
+            for other in CORNERS:
+                source = damage(text(other), name, how) if other == corner else text(other)
+                findings, _ = recheck(name, other, source, item, rechecked[(name, other)][1])
+                failing[other] = sorted({f.kind for f in findings if not f.ok})
+            assert failing == {c: [kind] if c == corner else [] for c in CORNERS}, (corner, how, failing)

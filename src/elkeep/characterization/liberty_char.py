@@ -140,7 +140,9 @@ corner in one pool of `jobs` processes, the longest first, each in its own run f
 <run_root>/<cell>/<corner>/<job>/, where it keeps its results with the hash of its deck
 (--resume reuses them: a stopped run goes on where it was). Progress lines name the
 cell, the corner and the jobs done of the total; the end prints the cost per cell,
-corner and kind of job.
+corner and kind of job. A measurement ngspice did not make (a `meas` that failed, a
+result line that does not parse, a bisection's judged value in any of its runs) fails
+its job with ngspice's lines (elkeep.characterization.ngspice.Measurements).
 """
 from __future__ import annotations
 
@@ -403,7 +405,11 @@ def load_setup(netlist: Path, cell: Domino, corner: str) -> Setup:
     if abs(kit.operating_conditions[2] - spec["vdd"]) > 1e-9 or abs(kit.operating_conditions[3] - spec["temp"]) > 1e-9:
         raise CharacterizationError(f"kit Liberty {kit.operating_conditions} does not match corner {corner} {spec}")
     for name in TEMPLATES:
-        kit.template(name)
+        for axis, values in enumerate(kit.template(name).indices, start=1):
+            # the decks take the smallest load as loads[0] (glitch checks, capacitance, CLK power)
+            if any(b <= a for a, b in zip(values, values[1:])):
+                raise CharacterizationError(f"kit template {name} index_{axis} {values} does not "
+                                            "strictly ascend")
     loads = kit.template(DELAY_TEMPLATE).indices[1]
     if cell.max_load not in loads:
         raise CharacterizationError(f"{cell.name}: max_load {cell.max_load} pF is not a load index of the kit's "
@@ -997,6 +1003,12 @@ def run_job(setup: Setup, job: Job, run_root: Path, looped: bool = True, reuse: 
         if attempt + 1 == len(ATTEMPTS):
             raise CharacterizationError(f"{setup.name} {setup.corner} {job.name}: ngspice aborted a transient "
                                         f"({ABORT!r}) in every attempt: see {out}")
+    if results.failed:
+        # every measure of a job is read or judged (a bisection's `judged` in every run):
+        # one ngspice did not make fails the job, and nothing is kept for --resume
+        raise CharacterizationError(f"{setup.name} {setup.corner} {job.name}: ngspice did not make "
+                                    + "; ".join(f"{key}: {why}" for key, why in sorted(results.failed.items()))
+                                    + f": see {out}")
     write_text_atomic(kept, json.dumps({"digest": digest, "pad": pad, "grounded": grounded, "results": results},
                                        sort_keys=True))
     return results
@@ -1248,6 +1260,34 @@ def _range_ends(values: list[float], states: list[str]) -> tuple[float, float, s
     return low, high, states[values.index(low)], states[values.index(high)]
 
 
+def input_pin(name: str, measured: PinCapacitance | None, slews: list[float]) -> liberty.Pin:
+    """An input pin's capacitances from its states (NaN when its job did not run): the
+    ranges min..max over the states, rise_ and fall_capacitance their maxima,
+    capacitance the larger of the two; max_transition the largest of the kit's slews."""
+    max_slew = max(slews)
+    if measured is None:
+        nan = math.nan
+        return liberty.Pin(name, "input", capacitance=nan, rise_capacitance=nan, fall_capacitance=nan,
+                           rise_capacitance_range=(nan, nan), fall_capacitance_range=(nan, nan),
+                           max_transition=max_slew)
+    rise_low, rise_high, rise_low_at, rise_high_at = _range_ends(measured.rise, measured.states)
+    fall_low, fall_high, fall_low_at, fall_high_at = _range_ends(measured.fall, measured.states)
+    notes = [f'rise_capacitance_range: min when "{rise_low_at}", max when "{rise_high_at}" '
+             f"({len(measured.states)} states)",
+             f'fall_capacitance_range: min when "{fall_low_at}", max when "{fall_high_at}" '
+             f"({len(measured.states)} states)"]
+    return liberty.Pin(name, "input", capacitance=max(rise_high, fall_high), rise_capacitance=rise_high,
+                       fall_capacitance=fall_high, rise_capacitance_range=(rise_low, rise_high),
+                       fall_capacitance_range=(fall_low, fall_high), max_transition=max_slew, notes=notes)
+
+
+def output_pin(cell: Domino, loads: list[float]) -> liberty.Pin:
+    """Y without its arcs: min_capacitance the smallest of the kit's loads,
+    max_capacitance Y's rated load (description.max_load)."""
+    return liberty.Pin(cell.output, "output", function=cell.liberty_function,
+                       min_capacitance=min(loads), max_capacitance=cell.max_load)
+
+
 def provenance_comment(setup: Setup) -> str:
     sums = setup.provenance
     return "\n".join([
@@ -1301,9 +1341,7 @@ def build_cell(setup: Setup, results: dict, run_root: Path, area: float | None) 
         return liberty.Table(POWER_TEMPLATE, power.indices, arcs[name])
 
     clk = cell.clock
-    max_slew, loads = max(setup.slews), setup.loads
-    y = liberty.Pin(cell.output, "output", function=cell.liberty_function,
-                    min_capacitance=loads[0], max_capacitance=setup.swing_load)
+    y = output_pin(cell, setup.loads)
     y.timings.append(liberty.Timing(clk, "rising_edge", None, {
         "cell_rise": t(f"{clk}.cell_rise"), "rise_transition": t(f"{clk}.rise_transition")}))
     y.timings.append(liberty.Timing(clk, "falling_edge", None, {
@@ -1316,31 +1354,14 @@ def build_cell(setup: Setup, results: dict, run_root: Path, area: float | None) 
     for pin in cell.data_pins:
         y.powers.append(liberty.InternalPower(pin, None, {"rise_power": p(f"{pin}.rise_power")}))
 
-    def input_pin(name: str) -> liberty.Pin:
-        measured = caps.get(name)
-        if measured is None:
-            nan = math.nan
-            return liberty.Pin(name, "input", capacitance=nan, rise_capacitance=nan, fall_capacitance=nan,
-                               rise_capacitance_range=(nan, nan), fall_capacitance_range=(nan, nan),
-                               max_transition=max_slew)
-        rise_low, rise_high, rise_low_at, rise_high_at = _range_ends(measured.rise, measured.states)
-        fall_low, fall_high, fall_low_at, fall_high_at = _range_ends(measured.fall, measured.states)
-        notes = [f'rise_capacitance_range: min when "{rise_low_at}", max when "{rise_high_at}" '
-                 f"({len(measured.states)} states)",
-                 f'fall_capacitance_range: min when "{fall_low_at}", max when "{fall_high_at}" '
-                 f"({len(measured.states)} states)"]
-        return liberty.Pin(name, "input", capacitance=max(rise_high, fall_high), rise_capacitance=rise_high,
-                           fall_capacitance=fall_high, rise_capacitance_range=(rise_low, rise_high),
-                           fall_capacitance_range=(fall_low, fall_high), max_transition=max_slew, notes=notes)
-
     pins = []
     for name in cell.data_pins:
-        pin = input_pin(name)
+        pin = input_pin(name, caps.get(name), setup.slews)
         for kind, (timing_type, table) in CHECK_KINDS.items():
             pin.timings.append(liberty.Timing(clk, timing_type, None, {
                 table: liberty.Table(CONSTRAINT_TEMPLATE, constraint.indices, checks[f"{kind}.{name}"])}))
         pins.append(pin)
-    clock = input_pin(clk)
+    clock = input_pin(clk, caps.get(clk), setup.slews)
     clock.clock = True
     clock.timings.append(liberty.Timing(clk, "min_pulse_width", None, {
         "rise_constraint": liberty.Table(MPW_TEMPLATE, mpw.indices, [widths["high"]]),

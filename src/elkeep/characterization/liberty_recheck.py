@@ -17,11 +17,15 @@ For each cell and corner, a seed picks, for every kind of entry:
 - capacitance: one input pin; the states the pin's comment names for the ends of its
   rise and fall ranges, and one more state at random (it must lie inside the ranges);
 - leakage: one input state; CLK's internal power: one f = 0 state and one slew;
-- constraints: one point of each check (non_seq_setup_rising, non_seq_hold_falling,
-  non_seq_setup_falling) of one data pin; min_pulse_width high and low at one slew.
-Value figures must agree within a relative tolerance; a constraint or pulse width v is
-checked by simulating v + margin (must pass) and v - margin (must fail), so a value
-twice too large, half too small, of the wrong sign or from the wrong load is caught.
+- constraints: one point of each of the four checks (setup_rising, hold_rising,
+  setup_falling, hold_falling) of one data pin; min_pulse_width high and low at one slew.
+Value figures must agree within `within`: RELATIVE of the table's value (1% delay,
+transition, capacitance, leakage; 2% power) plus, for energies, a floor (ENERGY_FLOOR of
+the gross supply energy of the window; CLK's internal power 10 x ENERGY_FLOOR of the
+simulated value plus 2e-6 pJ). A constraint or pulse width v is checked by simulating
+v + margin(v) (must pass) and v - margin(v) (must fail), margin(v) = 2 ps + 0.2% of |v|:
+a boundary more than the margin away on either side fails the finding (a value twice
+too large, half too small, of the wrong sign or from the wrong load is caught).
 Simulations are cached by deck text, so a damaged copy of a file is rechecked with the
 same runs and only the constraint runs it moves.
 """
@@ -69,6 +73,19 @@ CAP_WINDOW = 2e-9            # edge's start to 2 ns after its end (the figure's 
 CHECKS = (("setup_r", "setup_rising", "fall_constraint"), ("hold_r", "hold_rising", "fall_constraint"),
           ("setup_f", "setup_falling", "rise_constraint"), ("hold_f", "hold_falling", "rise_constraint"))
 SWING = ("hold_r", "setup_f")
+
+
+def within(kind: str, table: float, simulated: float, floor: float = 0.0) -> tuple[bool, float]:
+    """A value figure's verdict and limit: |simulated - table| at most RELATIVE[kind] of
+    the table's value plus `floor` (energies: ENERGY_FLOOR of the gross supply energy)."""
+    limit = RELATIVE[kind] * abs(table) + floor
+    return abs(simulated - table) <= limit, limit
+
+
+def margin(value: float) -> float:
+    """How far (s) on each side of a constraint or pulse width v the pass/fail runs go:
+    MARGIN_ABS + MARGIN_REL * |v|; v + margin must pass, v - margin must fail."""
+    return MARGIN_ABS + MARGIN_REL * abs(value)
 
 
 class RecheckError(RuntimeError):
@@ -392,9 +409,8 @@ class Rechecker:
         clk = cell.clock
 
         def value(kind: str, where: str, table: float, simulated: float, floor: float = 0.0) -> None:
-            limit = RELATIVE[kind] * abs(table) + floor
-            findings.append(Finding(kind, where, table, simulated, f"within {limit:.3g}",
-                                    abs(simulated - table) <= limit))
+            ok, limit = within(kind, table, simulated, floor)
+            findings.append(Finding(kind, where, table, simulated, f"within {limit:.3g}", ok))
 
         # delay, transition, power: CLK->Y (rise and fall) and one data pin
         indices, _ = _table(_timing(y, clk, "rising_edge"), "cell_rise")
@@ -476,13 +492,13 @@ class Rechecker:
             indices, values = _table(_timing(data_pin, clk, timing_type), table)
             row, column = chooser.randrange(len(indices[0])), chooser.randrange(len(indices[1]))
             v = values[row][column] * 1e-9
-            margin = MARGIN_ABS + MARGIN_REL * abs(v)
+            step = margin(v)
             load = rated if kind in SWING else loads[0]
-            after = self.check_passes(kind, pin, v + margin, indices[0][row], indices[1][column], load)
-            before = self.check_passes(kind, pin, v - margin, indices[0][row], indices[1][column], load)
+            after = self.check_passes(kind, pin, v + step, indices[0][row], indices[1][column], load)
+            before = self.check_passes(kind, pin, v - step, indices[0][row], indices[1][column], load)
             findings.append(Finding("constraint", f"{pin} {timing_type} {table}[{row}][{column}]", values[row][column],
-                                    f"{'pass' if after else 'fail'} at +{margin * 1e12:.1f} ps, "
-                                    f"{'pass' if before else 'fail'} at -{margin * 1e12:.1f} ps",
+                                    f"{'pass' if after else 'fail'} at +{step * 1e12:.1f} ps, "
+                                    f"{'pass' if before else 'fail'} at -{step * 1e12:.1f} ps",
                                     "pass after, fail before", after and not before))
 
         # min_pulse_width, high and low, at one CLK slew
@@ -493,16 +509,16 @@ class Rechecker:
         ramp = self.ramp(slew)
         for table, high in (("rise_constraint", True), ("fall_constraint", False)):
             v = _table(timing, table)[1][0][column] * 1e-9
-            margin = MARGIN_ABS + MARGIN_REL * abs(v)
+            step = margin(v)
             states = [None] if high else quiet
-            after = all(self.pulse_passes(high, v + margin, slew, rated, s) for s in states)
-            if v - margin > ramp:
-                before = all(self.pulse_passes(high, v - margin, slew, rated, s) for s in states)
-                detail = f"{'pass' if after else 'fail'} at +{margin * 1e12:.1f} ps, {'pass' if before else 'fail'} at -{margin * 1e12:.1f} ps"
+            after = all(self.pulse_passes(high, v + step, slew, rated, s) for s in states)
+            if v - step > ramp:
+                before = all(self.pulse_passes(high, v - step, slew, rated, s) for s in states)
+                detail = f"{'pass' if after else 'fail'} at +{step * 1e12:.1f} ps, {'pass' if before else 'fail'} at -{step * 1e12:.1f} ps"
                 ok = after and not before
             else:       # at the floor: one ramp, the shortest pulse that reaches the rail
-                detail = f"{'pass' if after else 'fail'} at +{margin * 1e12:.1f} ps; table at the floor (one ramp {ramp * 1e9:.4g} ns)"
-                ok = after and v >= ramp - margin
+                detail = f"{'pass' if after else 'fail'} at +{step * 1e12:.1f} ps; table at the floor (one ramp {ramp * 1e9:.4g} ns)"
+                ok = after and v >= ramp - step
             findings.append(Finding("min_pulse_width", f"{clk} {'high' if high else 'low'} [{column}]",
                                     v * 1e9, detail, "pass after, fail before", ok))
         return findings

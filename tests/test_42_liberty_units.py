@@ -1,0 +1,279 @@
+"""Unit tests of the Liberty characterizer's aggregations and of the ngspice runner's
+results, on made-up inputs (parsed text, small tables, fake measure output): no cell is
+simulated here, save one tiny RC deck that shows ngspice's own words for a failed
+measure.
+
+- ngspice.parse / run: a measure ngspice did not make ('failed'), one never printed, a
+  line with no number, a non-finite number, a name that failed in one iteration of a loop
+  and was printed in another: each raises MeasurementError naming its cause when read.
+- liberty_char.run_job: a job with a measure ngspice did not make fails and keeps nothing.
+- liberty_char.load_setup: a kit index that does not ascend is refused (the decks take the
+  smallest load as the first); the kit's own indices pass.
+- Every min / max the characterizer writes to Liberty, on unequal inputs in both orders,
+  the extreme first and last: the capacitance ranges and the states named for their ends
+  (_range_ends), rise_/fall_capacitance (the maxima over the states), capacitance (the
+  larger of the two), max_transition (the largest slew), min_capacitance (the smallest
+  load), the low min_pulse_width (the largest over the f = 0 states).
+"""
+from __future__ import annotations
+
+import copy
+import itertools
+import json
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from conftest import CELLS
+from elkeep import tech
+from elkeep.cells import description
+from elkeep.characterization import liberty_char, liberty_recheck, ngspice
+from elkeep.views import liberty
+
+CELL = description(CELLS[0])
+
+
+# -------------------------------------------------------------------- ngspice results
+
+GOOD = """
+No. of Data Rows : 511
+  Measurements for Transient Analysis
+cr_0_0              =  1.234500e-11 targ=  1.5e-10 trig=  1.3e-10
+bound_0_0 = 2.500000e-10
+"""
+
+
+def test_parse_reads_printed_measurements():
+    results = ngspice.parse(GOOD)
+    assert results == {"cr_0_0": 1.2345e-11, "bound_0_0": 2.5e-10}
+    assert results.failed == {}
+    assert results["cr_0_0"] == 1.2345e-11 and results.get("bound_0_0") == 2.5e-10
+    assert json.loads(json.dumps(results)) == dict(results)     # run_job keeps them as JSON
+
+
+@pytest.mark.parametrize("stdout,stderr,name,cause", [
+    # ngspice's words for a meas it did not make (control section), cause on stderr
+    (GOOD + " meas tran tr_0_0 trig v(y) val=0.2 rise=1 targ v(y) val=0.8 rise=1 failed!\n",
+     "Error: measure  tr_0_0  trig(TARG) : out of interval\n", "tr_0_0", "out of interval"),
+    # a .meas line of the netlist that failed (stderr only)
+    (GOOD, " .meas tran dotbad when v(b)=5 failed!\n", "dotbad", "failed"),
+    # a vector a print asked for that does not exist (a broken bisection)
+    (GOOD, "Warning from checkvalid: vector sawpass_0_0 is not available or has zero length.\n",
+     "sawpass_0_0", "not available"),
+    # garbled result lines
+    (GOOD + "ylow_0_0 = 1.2.3e-4\n", "", "ylow_0_0", "gives no number"),
+    (GOOD + "y_at_vdd = \n", "Error: &v(y): no such variable.\n", "y_at_vdd", "gives no number"),
+    (GOOD + "qr_0_0 = nan\n", "", "qr_0_0", "not a finite number"),
+    (GOOD + "qr_0_0 = -inf\n", "", "qr_0_0", "not a finite number"),
+    # a bisection's judged value: failed in one run, printed in a later one
+    (" meas tran judged when v(b)=5 failed!\njudged = 3.6e-01\n", "", "judged", "failed"),
+    ("judged = 3.6e-01\n meas tran judged when v(b)=5 failed!\n", "", "judged", "failed"),
+])
+def test_a_measurement_ngspice_did_not_make_fails_with_its_cause(stdout, stderr, name, cause):
+    results = ngspice.parse(stdout, stderr, "run/x.out")
+    assert name in results.failed and cause in results.failed[name], results.failed
+    assert name not in results
+    for read in (lambda: results[name], lambda: results.get(name), lambda: results.get(name, 0.0)):
+        with pytest.raises(ngspice.MeasurementError, match=rf"{name} failed: .*{cause}.*run/x.out"):
+            read()
+    # the good ones of the same run are still there
+    assert {"cr_0_0", "bound_0_0"} & set(results) <= {"cr_0_0", "bound_0_0"}
+
+
+def test_a_measurement_never_printed_raises_with_the_runs_errors():
+    results = ngspice.parse(GOOD, "Error: no such vector foo\n", "run/x.out")
+    with pytest.raises(ngspice.MeasurementError, match="yhigh_0_0 was not printed.*no such vector foo"):
+        results["yhigh_0_0"]
+    with pytest.raises(KeyError):           # callers catching KeyError still do
+        results["yhigh_0_0"]
+    assert results.get("yhigh_0_0", 1.0) == 1.0     # never named by ngspice: the caller's default
+    assert "yhigh_0_0" not in results
+
+
+def test_update_keeps_the_failures_of_both_runs():
+    first = ngspice.parse("y_dc = 0.01\n")
+    first.update(ngspice.parse(" meas tran y_tran find v(y) at=1e-8 failed!\n"))
+    assert first["y_dc"] == 0.01 and "y_tran" in first.failed
+    with pytest.raises(ngspice.MeasurementError, match="y_tran failed"):
+        first["y_tran"]
+
+
+def test_run_reports_ngspices_own_failed_measure(tmp_path):
+    """A tiny RC deck: ngspice's real output for a meas it cannot make."""
+    tech.kit_root()  # nokit
+    deck = ("* rc\nV1 a 0 pwl(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 10p 3n\n"
+            "meas tran ok find v(b) at=1n\nmeas tran never when v(b)=5\n"
+            'echo "empty = $&nothing"\n.endc\n.end\n')
+    results = ngspice.run(deck, tmp_path, "rc")
+    assert results["ok"] == pytest.approx(0.3679, rel=1e-3)
+    assert set(results.failed) == {"never", "empty"}, results.failed
+    with pytest.raises(ngspice.MeasurementError, match="never failed: .*out of interval"):
+        results["never"]
+    with pytest.raises(ngspice.MeasurementError, match="empty failed"):
+        results["empty"]
+
+
+def stand_in(corner: str = "typ") -> SimpleNamespace:
+    """What deck_text and run_job read of a Setup, without the kit's Liberty or a netlist."""
+    return SimpleNamespace(cell=CELL, corner=corner, name=CELL.name,
+                           netlist_text=f".subckt {CELL.name} {' '.join(CELL.pins)}\n.ends\n")
+
+
+def test_run_job_fails_on_a_measure_ngspice_did_not_make(tmp_path, monkeypatch):
+    tech.kit_root()  # nokit
+    job = liberty_char.Job("one", "arc", ["Cload n_y 0 1e-15"], [liberty_char.Point(
+        "0", {}, 1e-9, 1e-12, ["meas tran cr_0 find v(n_y) at=1e-9", "meas tran tr_0 find v(n_y) at=1e-9"])])
+
+    def fake(output: str):
+        def run(deck, run_dir, name):
+            Path(run_dir).mkdir(parents=True, exist_ok=True)
+            (Path(run_dir) / f"{name}.out").write_text(output)
+            return ngspice.parse(output, "", str(Path(run_dir) / f"{name}.out"))
+        return run
+
+    monkeypatch.setattr(ngspice, "run", fake("cr_0 = 1e-11\n meas tran tr_0 find v(n_y) at=1e-9 failed!\n"))
+    with pytest.raises(liberty_char.CharacterizationError, match="did not make tr_0: .*failed"):
+        liberty_char.run_job(stand_in(), job, tmp_path)
+    assert not (tmp_path / "one" / "one.results.json").exists()
+    monkeypatch.setattr(ngspice, "run", fake("cr_0 = 1e-11\ntr_0 = 1..2\n"))
+    with pytest.raises(liberty_char.CharacterizationError, match="did not make tr_0: .*no number"):
+        liberty_char.run_job(stand_in(), job, tmp_path)
+    # just inside: both made
+    monkeypatch.setattr(ngspice, "run", fake("cr_0 = 1e-11\ntr_0 = 2e-11\n"))
+    assert liberty_char.run_job(stand_in(), job, tmp_path) == {"cr_0": 1e-11, "tr_0": 2e-11}
+
+
+def test_load_setup_refuses_a_kit_index_that_does_not_ascend(tmp_path, monkeypatch):
+    tech.kit_root()  # nokit
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt {CELL.name} {' '.join(CELL.pins)}\nR1 {CELL.pins[0]} {CELL.pins[1]} 1\n.ends\n")
+    header = copy.deepcopy(liberty.kit_header(tech.kit_liberty("typ")))
+    # just inside: the kit's own (ascending) indices
+    assert liberty_char.load_setup(netlist, CELL, "typ").loads == header.template(liberty_char.DELAY_TEMPLATE).indices[1]
+    for name, axis, order in ((liberty_char.DELAY_TEMPLATE, 1, "reversed"), (liberty_char.DELAY_TEMPLATE, 0, "repeat"),
+                              (liberty_char.CONSTRAINT_TEMPLATE, 0, "swap last")):
+        kit = copy.deepcopy(header)          # kit_header may hand out one shared object
+        values = kit.template(name).indices[axis]
+        changed = {"reversed": values[::-1], "repeat": [values[0]] + values[:-1],
+                   "swap last": values[:-2] + [values[-1], values[-2]]}[order]
+        values[:] = changed
+        monkeypatch.setattr(liberty, "kit_header", lambda path, kit=kit: kit)
+        with pytest.raises(liberty_char.CharacterizationError, match=rf"{name} index_{axis + 1} .* strictly ascend"):
+            liberty_char.load_setup(netlist, CELL, "typ")
+
+
+# -------------------------------------------------------------------- min and max, both orders
+
+def orders(values: list[float]) -> list[list[float]]:
+    """Every order of a few unequal values (the extremes first, last and inside)."""
+    assert len(set(values)) == len(values) >= 3
+    return [list(p) for p in itertools.permutations(values)]
+
+
+def test_range_ends_min_and_max_in_every_order():
+    values = [0.00111, 0.00153, 0.00127, 0.00142]
+    for order in orders(values):
+        states = [f"s{i}" for i in range(len(order))]
+        low, high, low_at, high_at = liberty_char._range_ends(order, states)
+        assert (low, high) == (min(values), max(values)), order
+        assert low_at == states[order.index(min(values))] and high_at == states[order.index(max(values))], order
+    # rounded to four digits first; of two equal ends the first state is named
+    assert liberty_char._range_ends([1.00001, 2.0, 0.99999], ["a", "b", "c"]) == (1.0, 2.0, "a", "b")
+
+
+def capacitances(rise: list[float], fall: list[float]) -> liberty_char.PinCapacitance:
+    return liberty_char.PinCapacitance([f"s{i}" for i in range(len(rise))], rise, fall)
+
+
+def test_pin_capacitance_maxima_over_states_and_of_rise_and_fall():
+    slews = [0.0186, 0.0966, 0.174]
+    rise_values, fall_values = [0.0021, 0.0034, 0.0027], [0.0019, 0.0029, 0.0025]
+    for rise in orders(rise_values):
+        for fall in orders(fall_values):
+            pin = liberty_char.input_pin("A", capacitances(rise, fall), slews)
+            attributes = pin_attributes(pin)
+            assert attributes["rise_capacitance"] == max(rise_values) and attributes["fall_capacitance"] == max(fall_values)
+            assert attributes["rise_capacitance_range"] == (min(rise_values), max(rise_values))
+            assert attributes["fall_capacitance_range"] == (min(fall_values), max(fall_values))
+            assert attributes["capacitance"] == max(rise_values)           # rise is the larger here
+    # the larger of rise and fall, whichever it is
+    for rise, fall in (([0.002, 0.004, 0.003], [0.001, 0.005, 0.002]), ([0.001, 0.005, 0.002], [0.002, 0.004, 0.003])):
+        assert pin_attributes(liberty_char.input_pin("A", capacitances(rise, fall), slews))["capacitance"] == 0.005
+
+
+def pin_attributes(pin: liberty.Pin) -> dict:
+    return {name: getattr(pin, name) for name in ("capacitance", "rise_capacitance", "fall_capacitance",
+                                                  "rise_capacitance_range", "fall_capacitance_range",
+                                                  "max_transition", "min_capacitance", "max_capacitance")}
+
+
+def test_max_transition_is_the_largest_slew_and_min_capacitance_the_smallest_load():
+    slews, loads = [0.0186, 0.0966, 0.6408, 2.5074], [0.001, 0.0234, 0.108, 0.3]
+    for order in orders(slews):
+        assert liberty_char.input_pin("A", None, order).max_transition == 2.5074, order
+        assert liberty_char.input_pin("A", capacitances([1e-3] * 3, [1e-3] * 3), order).max_transition == 2.5074
+    for order in orders(loads):
+        y = liberty_char.output_pin(CELL, order)
+        assert (y.min_capacitance, y.max_capacitance) == (0.001, CELL.max_load), order
+
+
+def mpw_results(high: list[float], lows: list[list[float]]) -> dict[str, dict[str, float]]:
+    """Fake results of mpw_high and mpw_low<state> jobs: bound (s) per slew column."""
+    results = {"mpw_high": {}}
+    for column, value in enumerate(high):
+        results["mpw_high"].update({f"bound_{column}": value * 1e-9, f"sawpass_{column}": 1, f"sawfail_{column}": 1})
+    for number, row in enumerate(lows):
+        job = results.setdefault(f"mpw_low{number}", {})
+        for column, value in enumerate(row):
+            key = f"{number}_{column}"
+            job.update({f"bound_{key}": value * 1e-9, f"sawpass_{key}": 1, f"sawfail_{key}": 0})
+    return results
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_low_pulse_width_is_the_largest_over_the_quiet_states(name, tmp_path):
+    cell = description(name)
+    states = len(liberty_char.quiet_states(cell))
+    setup = SimpleNamespace(cell=cell, corner="typ", name=name, mpw_slews=[0.0186, 0.0966, 0.174, 0.3294])
+    high = [0.11, 0.12, 0.13, 0.14]
+    # per slew column, unequal widths over the states; the largest moves through every state
+    base = [0.2 + 0.01 * n for n in range(max(states, 1))]
+    for shift in range(max(states, 1)):
+        lows = [[base[(n + shift + column) % states] for column in range(4)] for n in range(states)]
+        for order in (lows, lows[::-1]):
+            widths = liberty_char.mpw_tables(setup, mpw_results(high, order), tmp_path)
+            assert widths["high"] == pytest.approx(high)
+            assert widths["low"] == pytest.approx([max(row[c] for row in order) for c in range(4)]), order
+            if states > 1:
+                assert widths["low"] != pytest.approx([min(row[c] for row in order) for c in range(4)])
+    if states > 1:
+        # a state's job missing (a partial regeneration): NaN, not the largest of the others
+        partial = mpw_results(high, [[0.3] * 4 for _ in range(states)])
+        del partial[f"mpw_low{states - 1}"]
+        assert all(math.isnan(v) for v in liberty_char.mpw_tables(setup, partial, tmp_path)["low"])
+
+
+# -------------------------------------------------------------------- the rechecker's limits
+
+@pytest.mark.parametrize("kind", sorted(liberty_recheck.RELATIVE))
+def test_recheck_value_limit_just_inside_and_past_both_signs(kind):
+    """Relative limit alone, and relative plus an absolute floor that dominates: a figure
+    1.1x the limit off fails, 0.9x passes, above and below."""
+    relative = liberty_recheck.RELATIVE[kind]
+    for table, floor in ((0.25, 0.0), (-0.004, 0.0), (0.25, 0.0003), (2e-5, 0.0003)):
+        limit = relative * abs(table) + floor
+        for sign in (1, -1):
+            for factor, ok in ((0.9, True), (1.1, False)):
+                got, reported = liberty_recheck.within(kind, table, table + sign * factor * limit, floor)
+                assert got is ok and reported == pytest.approx(limit), (table, floor, sign, factor)
+    # the floor counts: where it is most of the limit, dropping it fails a figure 0.9x off
+    assert liberty_recheck.within(kind, 2e-5, 2e-5 + 0.9 * (relative * 2e-5 + 3e-4), 3e-4)[0]
+    assert not liberty_recheck.within(kind, 2e-5, 2e-5 + 0.9 * (relative * 2e-5 + 3e-4))[0]
+
+
+def test_recheck_margin_absolute_and_relative_parts():
+    assert liberty_recheck.margin(0.0) == liberty_recheck.MARGIN_ABS == 2e-12
+    for value in (1e-9, -1e-9, 5e-9):
+        assert liberty_recheck.margin(value) == pytest.approx(2e-12 + 0.002 * abs(value))
