@@ -67,28 +67,62 @@ def test_sta_check_catches_a_broken_table(run_dir):
     assert any("columns" in line for line in sta_problems(damaged(broken, run_dir, "broken.lib"), run_dir))
 
 
+def cell_names(lib: liberty.Group) -> list[str]:
+    return [group.args[0] for group in lib.find("cell")]
+
+
 def test_library_holds_every_cell_and_no_other():
     for corner, path in LIBS.items():
-        names = [group.args[0] for group in liberty.read(path).find("cell")]
+        names = cell_names(liberty.read(path))
         assert names == CELLS, f"{path} holds {names}, the library {CELLS}: regenerate it (make lib)"
+
+
+def test_cell_list_check_catches_a_missing_and_an_extra_cell():
+    text = LIBS["typ"].read_text()
+    start = text.index(f"  cell ({CELLS[-1]}) {{")
+    end = text.find("\n  cell (", start + 1)
+    end = text.rindex("\n}") if end < 0 else end
+    body = text[start:end]
+    assert cell_names(liberty.parse(text[:start] + text[end:])) != CELLS
+    assert cell_names(liberty.parse(text[:end] + "\n" + body.replace(CELLS[-1], "ek_extra", 1) + text[end:])) != CELLS
+
+
+def header_problems(ours: liberty.Group, corner: str) -> list[str]:
+    """How a library's header differs from the kit's of the corner (empty: it does not)."""
+    kit = liberty.kit_header(tech.kit_liberty(corner))
+    problems = [] if ours.args == [liberty_char.library_name(corner)] else [f"library name {ours.args}"]
+    problems += [name for name in liberty.KIT_HEADER_ATTRIBUTES if ours.attributes.get(name) != kit.attributes[name]]
+    for name in liberty_char.TEMPLATES:
+        group = [g for g in ours.groups if g.args == [name]]
+        if len(group) != 1:
+            problems.append(f"template {name}: {len(group)} groups")
+            continue
+        indices = [liberty.numbers(group[0].complex[f"index_{n}"][0][0])
+                   for n in (1, 2) if f"index_{n}" in group[0].complex]
+        if indices != kit.template(name).indices:
+            problems.append(f"template {name} indices {indices}")
+    conditions = ours.one("operating_conditions", liberty_char.library_name(corner))
+    if float(conditions.attributes["voltage"]) != tech.CORNERS[corner]["vdd"]:
+        problems.append(f"voltage {conditions.attributes['voltage']}")
+    if float(conditions.attributes["temperature"]) != tech.CORNERS[corner]["temp"]:
+        problems.append(f"temperature {conditions.attributes['temperature']}")
+    return problems
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_header_is_the_kits(corner):
-    kit = liberty.kit_header(tech.kit_liberty(corner))
-    ours = liberty.read(LIBS[corner])
-    assert ours.args == [liberty_char.library_name(corner)]
-    for name in liberty.KIT_HEADER_ATTRIBUTES:
-        assert ours.attributes[name] == kit.attributes[name], name
-    for name in liberty_char.TEMPLATES:
-        group = [g for g in ours.groups if g.args == [name]]
-        assert len(group) == 1, name
-        indices = [liberty.numbers(group[0].complex[f"index_{n}"][0][0])
-                   for n in (1, 2) if f"index_{n}" in group[0].complex]
-        assert indices == kit.template(name).indices, name
-    conditions = ours.one("operating_conditions", liberty_char.library_name(corner))
-    assert float(conditions.attributes["voltage"]) == tech.CORNERS[corner]["vdd"]
-    assert float(conditions.attributes["temperature"]) == tech.CORNERS[corner]["temp"]
+    assert header_problems(liberty.read(LIBS[corner]), corner) == []
+
+
+def test_header_check_catches_a_changed_unit_index_and_condition():
+    text = LIBS["typ"].read_text()
+    index = re.search(r"lu_table_template \(TIMING_DELAY_7x7ds1\) \{.*?index_2 \(\"([0-9.]+)", text, re.S)
+    for old, new in (('time_unit : "1ns";', 'time_unit : "1ps";'),
+                     (index.group(0), index.group(0)[:-len(index.group(1))] + "0.002"),
+                     ("    voltage : 1.2;", "    voltage : 1.1;"),
+                     ("    temperature : 25;", "    temperature : 26;")):
+        assert old in text, old
+        assert header_problems(liberty.parse(text.replace(old, new, 1)), "typ") != [], new
 
 
 # -------------------------------------------------------------------- structure

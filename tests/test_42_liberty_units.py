@@ -5,7 +5,8 @@ measure.
 
 - ngspice.parse / run: a measure ngspice did not make ('failed'), one never printed, a
   line with no number, a non-finite number, a name that failed in one iteration of a loop
-  and was printed in another: each raises MeasurementError naming its cause when read.
+  and was printed in another: each raises MeasurementError naming its cause when read
+  (`[]` or `get`, with or without a default).
 - liberty_char.run_job: a job with a measure ngspice did not make fails and keeps nothing.
 - liberty_char.load_setup: a kit index that does not ascend is refused (the decks take the
   smallest load as the first); the kit's own indices pass.
@@ -14,6 +15,9 @@ measure.
   (_range_ends), rise_/fall_capacitance (the maxima over the states), capacitance (the
   larger of the two), max_transition (the largest slew), min_capacitance (the smallest
   load), the low min_pulse_width (the largest over the f = 0 states).
+- liberty_recheck's limits on made-up numbers: a value figure 1.1x its limit off fails and
+  0.9x passes, above and below, with a relative limit alone and with a floor that is most
+  of the limit; the constraint margin's absolute and relative parts.
 """
 from __future__ import annotations
 
@@ -88,7 +92,8 @@ def test_a_measurement_never_printed_raises_with_the_runs_errors():
         results["yhigh_0_0"]
     with pytest.raises(KeyError):           # callers catching KeyError still do
         results["yhigh_0_0"]
-    assert results.get("yhigh_0_0", 1.0) == 1.0     # never named by ngspice: the caller's default
+    with pytest.raises(ngspice.MeasurementError, match="yhigh_0_0 was not printed"):
+        results.get("yhigh_0_0", 0.0)          # no default stands in for it
     assert "yhigh_0_0" not in results
 
 

@@ -24,8 +24,8 @@ transition, capacitance, leakage; 2% power) plus, for energies, a floor (ENERGY_
 the gross supply energy of the window; CLK's internal power 10 x ENERGY_FLOOR of the
 simulated value plus 2e-6 pJ). A constraint or pulse width v is checked by simulating
 v + margin(v) (must pass) and v - margin(v) (must fail), margin(v) = 2 ps + 0.2% of |v|:
-a boundary more than the margin away on either side fails the finding (a value twice
-too large, half too small, of the wrong sign or from the wrong load is caught).
+a boundary more than the margin away on either side fails the finding (test_41's
+damaged copies: constraints twice too large or of the wrong sense, pulse widths halved).
 Simulations are cached by deck text, so a damaged copy of a file is rechecked with the
 same runs and only the constraint runs it moves.
 """
@@ -432,7 +432,7 @@ class Rechecker:
         timing = _timing(y, pin, "combinational_rise")
         indices, _ = _table(timing, "cell_rise")
         row, column = chooser.randrange(len(indices[0])), chooser.randrange(len(indices[1]))
-        got = self.data_arc(pin, indices[0][row], indices[1][column], indices[0][0])
+        got = self.data_arc(pin, indices[0][row], indices[1][column], min(indices[0]))
         for kind in ("cell_rise", "rise_transition"):
             value("delay" if kind == "cell_rise" else "transition", f"{pin}->{cell.output} {kind}[{row}][{column}]",
                   _table(timing, kind)[1][row][column], got[kind])
@@ -446,7 +446,7 @@ class Rechecker:
         others = [p for p in cell.inputs if p != pin]
         notes = _range_states(getattr(group_pin, "raw_notes", ""))
         cap_slew = indices[0][CAP_SLEW_INDEX]
-        load = _table(_timing(y, clk, "rising_edge"), "cell_rise")[0][1][0]
+        load = min(_table(_timing(y, clk, "rising_edge"), "cell_rise")[0][1])     # the smallest
         for edge_kind in ("rise", "fall"):
             low, high = (liberty.numbers(v)[0] for v in group_pin.complex[f"{edge_kind}_capacitance_range"][0])
             for end, table_value in (("min", low), ("max", high)):
@@ -493,7 +493,7 @@ class Rechecker:
             row, column = chooser.randrange(len(indices[0])), chooser.randrange(len(indices[1]))
             v = values[row][column] * 1e-9
             step = margin(v)
-            load = rated if kind in SWING else loads[0]
+            load = rated if kind in SWING else min(loads)
             after = self.check_passes(kind, pin, v + step, indices[0][row], indices[1][column], load)
             before = self.check_passes(kind, pin, v - step, indices[0][row], indices[1][column], load)
             findings.append(Finding("constraint", f"{pin} {timing_type} {table}[{row}][{column}]", values[row][column],

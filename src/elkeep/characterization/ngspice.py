@@ -66,8 +66,9 @@ class Measurements(dict):
     ngspice printed as `name = number`. `failed` maps each name ngspice reported failed
     (`meas ... failed!`, `vector ... is not available`) or printed with no number to the
     output lines that say so; a name that failed once in a run is failed, whatever else
-    was printed under it. Reading a failed name (`[]`, `get`) raises MeasurementError
-    with those lines; `in` is False for it, as before."""
+    was printed under it. Reading a name that was not measured, with `[]` or `get`,
+    raises MeasurementError (with those lines, or the run's error lines): no default
+    stands in for a measurement. `in` is False for it, as before."""
 
     def __init__(self, values: dict[str, float] | None = None, failed: dict[str, str] | None = None,
                  errors: list[str] | None = None, source: str = "") -> None:
@@ -87,9 +88,10 @@ class Measurements(dict):
         raise self._error(name)
 
     def get(self, name, default=None):
-        if name in self.failed:
+        """The value; a name not measured raises MeasurementError whatever `default` is."""
+        if name not in self:
             raise self._error(name)
-        return super().get(name, default)
+        return super().get(name)
 
     def update(self, other=(), **extra) -> None:
         super().update(other, **extra)
