@@ -476,11 +476,20 @@ def test_recheck_catches_a_damage_at_one_corner_alone(name, inputs, rechecked):
     """A damaged copy at slow alone, then at fast alone: that corner's finding of the
     damaged kind fails and no finding of the other corners does (their runs reused)."""
     item = inputs(name)
-    for corner in ("slow", "fast"):
-        for how, kind in ONE_CORNER.items():
-            failing = {}
-            for other in CORNERS:
-                source = damage(text(other), name, how) if other == corner else text(other)
-                findings, _ = recheck(name, other, source, item, rechecked[(name, other)][1])
-                failing[other] = sorted({f.kind for f in findings if not f.ok})
-            assert failing == {c: [kind] if c == corner else [] for c in CORNERS}, (corner, how, failing)
+
+    def failing_kinds(corner: str, how: str) -> dict[str, list[str]]:
+        """Per corner, the kinds of failing findings with `how` applied at `corner` alone."""
+        out = {}
+        for other in CORNERS:
+            source = damage(text(other), name, how) if other == corner else text(other)
+            findings, _ = recheck(name, other, source, item, rechecked[(name, other)][1])
+            out[other] = sorted({f.kind for f in findings if not f.ok})
+        return out
+
+    # the damaged corner's new runs, slow and fast side by side (each its own rechecker)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futures = {(corner, how): pool.submit(failing_kinds, corner, how)
+                   for how in ONE_CORNER for corner in ("slow", "fast")}
+        for (corner, how), future in futures.items():
+            failing = future.result()
+            assert failing == {c: [ONE_CORNER[how]] if c == corner else [] for c in CORNERS}, (corner, how, failing)

@@ -88,6 +88,12 @@ def margin(value: float) -> float:
     return MARGIN_ABS + MARGIN_REL * abs(value)
 
 
+def in_every_state(passes) -> bool:
+    """A pulse width over the f = 0 states (the Liberty's low width is the largest over
+    them): it passes only when it passes in every state; the runs stop at the first fail."""
+    return all(passes)
+
+
 class RecheckError(RuntimeError):
     """A re-simulation that could not be judged (no crossing, unsettled output...)."""
 
@@ -511,9 +517,9 @@ class Rechecker:
             v = _table(timing, table)[1][0][column] * 1e-9
             step = margin(v)
             states = [None] if high else quiet
-            after = all(self.pulse_passes(high, v + step, slew, rated, s) for s in states)
+            after = in_every_state(self.pulse_passes(high, v + step, slew, rated, s) for s in states)
             if v - step > ramp:
-                before = all(self.pulse_passes(high, v - step, slew, rated, s) for s in states)
+                before = in_every_state(self.pulse_passes(high, v - step, slew, rated, s) for s in states)
                 detail = f"{'pass' if after else 'fail'} at +{step * 1e12:.1f} ps, {'pass' if before else 'fail'} at -{step * 1e12:.1f} ps"
                 ok = after and not before
             else:       # at the floor: one ramp, the shortest pulse that reaches the rail
