@@ -146,9 +146,20 @@ def test_run_job_fails_on_a_measure_ngspice_did_not_make(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run", fake("cr_0 = 1e-11\ntr_0 = 1..2\n"))
     with pytest.raises(liberty_char.CharacterizationError, match="did not make tr_0: .*no number"):
         liberty_char.run_job(stand_in(), job, tmp_path)
-    # just inside: both made
-    monkeypatch.setattr(ngspice, "run", fake("cr_0 = 1e-11\ntr_0 = 2e-11\n"))
+    # just inside: both made (a garbled line of a name the deck does not measure is not its failure)
+    monkeypatch.setattr(ngspice, "run", fake("cr_0 = 1e-11\ntr_0 = 2e-11\nstack = lots\n"))
     assert liberty_char.run_job(stand_in(), job, tmp_path) == {"cr_0": 1e-11, "tr_0": 2e-11}
+
+
+def test_measured_names_of_a_bisection_deck():
+    """The names run_job holds a job to: its meas lines, and what its bisections print
+    and judge (`judged` in every run)."""
+    search = liberty_char.Bisection(0.0, 1e-9, ["let tclk = 1e-10", "let stop = 1e-9", "let from = 0"], 0.1, True)
+    job = liberty_char.Job("check", "check", ["Cload n_y 0 1e-15"], [
+        liberty_char.Point("0_0", {}, 0.0, 1e-12, [], search),
+        liberty_char.Point("0_1", {}, 1e-9, 1e-12, ["meas tran yhigh_0_1 find v(n_y) at=1e-9"])])
+    deck = liberty_char.deck_text(stand_in(), job)
+    assert liberty_char.measured_names(deck) == {"judged", "bound_0_0", "sawpass_0_0", "sawfail_0_0", "yhigh_0_1"}
 
 
 def test_load_setup_refuses_a_kit_index_that_does_not_ascend(tmp_path, monkeypatch):

@@ -140,9 +140,10 @@ corner in one pool of `jobs` processes, the longest first, each in its own run f
 <run_root>/<cell>/<corner>/<job>/, where it keeps its results with the hash of its deck
 (--resume reuses them: a stopped run goes on where it was). Progress lines name the
 cell, the corner and the jobs done of the total; the end prints the cost per cell,
-corner and kind of job. A measurement ngspice did not make (a `meas` that failed, a
-result line that does not parse, a bisection's judged value in any of its runs) fails
-its job with ngspice's lines (elkeep.characterization.ngspice.Measurements).
+corner and kind of job. A measurement ngspice did not make, of the names a job's deck
+measures or prints (a `meas` that failed, a result line that does not parse, a
+bisection's judged value in any of its runs), fails its job with ngspice's lines
+(elkeep.characterization.ngspice.Measurements).
 """
 from __future__ import annotations
 
@@ -978,6 +979,14 @@ def all_jobs(setup: Setup) -> list[Job]:
 
 # ------------------------------------------------------------------------ running
 
+def measured_names(deck: str) -> set[str]:
+    """The names a deck measures (`meas`) or prints (`print`), lower case."""
+    names = set(re.findall(r"^\s*meas\s+\w+\s+(\w+)", deck, re.M | re.I))
+    for line in re.findall(r"^\s*print\s+(.*)$", deck, re.M | re.I):
+        names.update(line.split())
+    return {name.lower() for name in names}
+
+
 def run_job(setup: Setup, job: Job, run_root: Path, looped: bool = True, reuse: bool = False) -> dict[str, float]:
     """Run a job in run_root/<job>/. Its results are kept there with the SHA-256 of the
     deck, the kit inputs and the simulator; reuse: take them instead of simulating when
@@ -1003,11 +1012,12 @@ def run_job(setup: Setup, job: Job, run_root: Path, looped: bool = True, reuse: 
         if attempt + 1 == len(ATTEMPTS):
             raise CharacterizationError(f"{setup.name} {setup.corner} {job.name}: ngspice aborted a transient "
                                         f"({ABORT!r}) in every attempt: see {out}")
-    if results.failed:
+    failed = {key: why for key, why in results.failed.items() if key in measured_names(deck)}
+    if failed:
         # every measure of a job is read or judged (a bisection's `judged` in every run):
         # one ngspice did not make fails the job, and nothing is kept for --resume
         raise CharacterizationError(f"{setup.name} {setup.corner} {job.name}: ngspice did not make "
-                                    + "; ".join(f"{key}: {why}" for key, why in sorted(results.failed.items()))
+                                    + "; ".join(f"{key}: {why}" for key, why in sorted(failed.items()))
                                     + f": see {out}")
     write_text_atomic(kept, json.dumps({"digest": digest, "pad": pad, "grounded": grounded, "results": results},
                                        sort_keys=True))
