@@ -3,16 +3,20 @@ definition, with a deck of its own (not the characterizer's nor the rechecker's)
 extracted netlist at the slow corner: the largest kit load index at which the gate
 evaluates to and precharges from full swing within a 500 MHz half period.
 
-The run: data at the description's evaluation_state, CLK a 500 MHz square wave (50% points
+The run: the data inputs held at one of two states, CLK a 500 MHz square wave (50% points
 at T0, T0 + 1 ns, T0 + 2 ns), Y loaded with one capacitor, the cell's supplies ideal, the
 operating point at t = 0 with CLK low (precharged). Evaluation passes when Y is at least
 90% VDD at the CLK fall's 50% point; precharge passes when Y is at most 10% VDD at the
 next CLK rise's 50% point (the project's full-swing and low levels). The clock's slew:
 the kit's delay-table slews whose full ramp fits in a half period, the fastest and the
-slowest of them; each load is judged at both (4 transients per cell).
+slowest of them. The data states: the description's evaluation_state (the slowest
+evaluation) and every data input at 1 (the slowest precharge: inputs still high when CLK
+falls are legal, and the precharge then recharges the stack's inner nodes through them as
+well); one state where the two are the same. Each load is judged at every slew and state
+(4 or 8 transients per cell).
 
-- At the rated load both pass at both slews.
-- At the kit's next load index above it, at least one of its two runs fails; otherwise
+- At the rated load every run (each slew and state) passes.
+- At the kit's next load index above it, at least one of its runs fails; otherwise
   the rated load is not the largest, and UNMET.md must hold the row `rated_load_row`
   writes (the measured levels, within 0.002 VDD), as for every target not met; a cell
   whose next index fails has no such row.
@@ -44,6 +48,7 @@ DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 class Swing:
     slew: float             # ns, CLK
     load: float             # pF
+    state: str              # the data inputs' levels, as in data_states
     evaluated: float        # Y / VDD at the CLK fall
     precharged: float       # Y / VDD at the next CLK rise
 
@@ -52,7 +57,8 @@ class Swing:
         return self.evaluated >= FULL and self.precharged <= LOW
 
     def __str__(self) -> str:
-        return (f"slew {self.slew:g} ns, load {self.load:g} pF: Y {self.evaluated:.3f} VDD at the CLK fall, "
+        return (f"data {self.state}, slew {self.slew:g} ns, load {self.load:g} pF: "
+                f"Y {self.evaluated:.3f} VDD at the CLK fall, "
                 f"{self.precharged:.3f} VDD at the next rise")
 
 
@@ -65,7 +71,16 @@ def kit_indices() -> tuple[list[float], list[float]]:
     return [min(fitting), max(fitting)], sorted(loads)
 
 
-def deck(netlist: str, name: str, slew: float, load: float, vdd: float, ramp_factor: float) -> str:
+def data_states(name: str) -> dict[str, tuple[int, ...]]:
+    """The data levels each load is judged at: the evaluation_state and every input at 1
+    (one entry when they are the same), labelled by their levels."""
+    cell = description(name)
+    states = [tuple(cell.evaluation_state), (1,) * len(cell.data_pins)]
+    return {"".join(map(str, state)): state for state in states}
+
+
+def deck(netlist: str, name: str, slew: float, load: float, vdd: float, ramp_factor: float,
+         state: tuple[int, ...]) -> str:
     cell = description(name)
     nodes = {pin: f"q_{pin.lower()}" for pin in cell.pins}
     ramp = slew * 1e-9 * ramp_factor
@@ -76,14 +91,14 @@ def deck(netlist: str, name: str, slew: float, load: float, vdd: float, ramp_fac
     clock = "pwl(" + " ".join(f"{t:.12g} {v:.12g}" for t, v in corners) + ")"
     step = min(slew * 1e-9 / 50, 2e-12)
     y = nodes[cell.output]
-    lines = [f"* rated load of {name} at {CORNER}: {slew} ns clock, {load} pF",
+    lines = [f"* rated load of {name} at {CORNER}: {slew} ns clock, {load} pF, data {state}",
              ngspice.corner_header(CORNER).rstrip(), netlist.rstrip(),
              f"Xdut {' '.join(nodes[p] for p in cell.pins)} {name}",
              f"Vpower {nodes[cell.supplies[0]]} 0 {vdd:.12g}", f"Vground {nodes[cell.supplies[1]]} 0 0",
              f"Cy {y} 0 {load * 1e-12:.12g}",
              f"Vclock clock_drv 0 {clock}", f"Rclock clock_drv {nodes[cell.clock]} {DRIVER_OHMS:g}"]
     lines += [f"Vdata_{pin.lower()} {nodes[pin]} 0 {vdd * level:.12g}"
-              for pin, level in zip(cell.data_pins, cell.evaluation_state)]
+              for pin, level in zip(cell.data_pins, state, strict=True)]
     lines += [".control", f"tran {step:.12g} {T0 + 2 * HALF_PERIOD + 0.2e-9:.12g} 0 {step:.12g}",
               f"meas tran evaluated find v({y}) at={T0 + HALF_PERIOD:.12g}",
               f"meas tran precharged find v({y}) at={T0 + 2 * HALF_PERIOD:.12g}", ".endc", ".end"]
@@ -98,10 +113,11 @@ def swings(name: str, netlist: Path, loads: list[float], run_dir: Path) -> list[
     out = []
     slews, _ = kit_indices()
     for load in loads:
-        for slew in slews:
-            label = f"{slew:g}ns_{load:g}pF"
-            results = ngspice.run(deck(text, name, slew, load, vdd, ramp_factor), run_dir / label, "swing")
-            out.append(Swing(slew, load, results["evaluated"] / vdd, results["precharged"] / vdd))
+        for label, state in data_states(name).items():
+            for slew in slews:
+                folder = run_dir / f"{slew:g}ns_{load:g}pF_{label}"
+                results = ngspice.run(deck(text, name, slew, load, vdd, ramp_factor, state), folder, "swing")
+                out.append(Swing(slew, load, label, results["evaluated"] / vdd, results["precharged"] / vdd))
     return out
 
 
@@ -150,8 +166,8 @@ def test_rated_load_swings_fully_within_a_half_period_and_the_next_index_does_no
 
 
 def test_swing_verdict_just_inside_and_past_each_level():
-    assert Swing(0.1, 0.02, FULL, LOW).passed
-    assert not Swing(0.1, 0.02, FULL - 0.001, LOW).passed
-    assert not Swing(0.1, 0.02, FULL, LOW + 0.001).passed
-    assert not Swing(0.1, 0.02, FULL - 0.001, LOW + 0.001).passed
-    assert Swing(0.1, 0.02, 1.0, 0.0).passed
+    assert Swing(0.1, 0.02, "1", FULL, LOW).passed
+    assert not Swing(0.1, 0.02, "1", FULL - 0.001, LOW).passed
+    assert not Swing(0.1, 0.02, "1", FULL, LOW + 0.001).passed
+    assert not Swing(0.1, 0.02, "1", FULL - 0.001, LOW + 0.001).passed
+    assert Swing(0.1, 0.02, "1", 1.0, 0.0).passed
