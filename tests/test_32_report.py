@@ -488,18 +488,8 @@ def synthetic(name: str) -> compare.Figures:
 
 def missing_entries(text: str) -> set[tuple[str, str, str]]:
     """(table's first header, row label, column) of every MISSING entry of a report."""
-    out, header = set(), None
-    for line in text.splitlines():
-        if not line.startswith("|"):
-            header = None
-            continue
-        words = [word.strip() for word in line.strip().strip("|").split("|")]
-        if header is None:
-            header = words
-        elif not set(line) <= set("|-"):
-            out |= {(header[0], words[0], column)
-                    for column, word in zip(header[1:], words[1:]) if word == compare.MISSING}
-    return out
+    return {(table, label, column) for table, label, column, word in compare.table_entries(text)
+            if word == compare.MISSING}
 
 
 def absent_by_definition(fig: compare.Figures) -> set[tuple[str, str, str]]:

@@ -809,10 +809,10 @@ def _summary(fig: Figures, entries: list[Entry], misses: list[Entry]) -> list[st
 
 # ------------------------------------------------------------------ regeneration check
 
-def report_figures(text: str) -> dict[tuple[str, str, str], float | str]:
-    """Every entry of a report's tables: {(table's first header, row label, column): value},
-    numbers as floats, words (verdicts) as text; MISSING entries are left out."""
-    out: dict[tuple[str, str, str], float | str] = {}
+def table_entries(text: str):
+    """Every entry of a report's Markdown tables, in order: (table's first header, row
+    label, column, text). A row whose entry count is not its table's, or a table that
+    repeats a column name, is an error."""
     header: list[str] | None = None
     for line in text.splitlines():
         if not line.startswith("|"):
@@ -829,19 +829,27 @@ def report_figures(text: str) -> dict[tuple[str, str, str], float | str]:
         if len(set(header)) != len(header):
             raise CompareError(f"report table {header[0]!r} repeats a column name: {header}")
         for column, word in zip(header[1:], words[1:]):
-            if word == MISSING:
-                continue
-            key = (header[0], words[0], column)
-            if key in out:
-                raise CompareError(f"report repeats {key}")
-            try:
-                number = float(word)
-            except ValueError:
-                out[key] = word
-                continue
-            if not math.isfinite(number):
-                raise CompareError(f"report entry {key} is {word!r}, not a number")
-            out[key] = number
+            yield header[0], words[0], column, word
+
+
+def report_figures(text: str) -> dict[tuple[str, str, str], float | str]:
+    """Every entry of a report's tables: {(table's first header, row label, column): value},
+    numbers as floats, words (verdicts) as text; MISSING entries are left out."""
+    out: dict[tuple[str, str, str], float | str] = {}
+    for table, label, column, word in table_entries(text):
+        if word == MISSING:
+            continue
+        key = (table, label, column)
+        if key in out:
+            raise CompareError(f"report repeats {key}")
+        try:
+            number = float(word)
+        except ValueError:
+            out[key] = word
+            continue
+        if not math.isfinite(number):
+            raise CompareError(f"report entry {key} is {word!r}, not a number")
+        out[key] = number
     if not out:
         raise CompareError("report has no figure table")
     return out

@@ -318,6 +318,7 @@ specification, with its reason. Rows of `UNMET.md` are the figures and parts not
 | the independent simulation of a report at p3 and the timed input only | `tests/test_32_report.py` | p0 and p1 and the other inputs rest on the bench, and the kit gates' figures on the 3% / 7% check against the kit's Liberty |
 | 7% (not 3%) between the bench and the kit's Liberty at p0 and p1 | `compare.LIBERTY_TOLERANCE` | the kit's characterization input is not a linear ramp and lands 4-6% above one at the light points |
 | each committed Liberty figure within 1% or 0.5 ps of a regeneration: only one seeded job of each kind per cell, at one seeded corner, is rerun in CI; the rest is trusted by provenance and seal | `tests/test_41_liberty_regen.py` | a full regeneration is `make lib` after any change to the characterizer (a row of `UNMET.md`, with its cost) |
+| the regeneration comparator (`liberty_char`'s) has a 1% limit and no 0.5 ps floor, stricter than the specification for figures under 50 ps; the reproduction asks byte equality | `tests/test_41_liberty_regen.py` | the characterizer is deterministic to the 4 digits it writes |
 | the independent Liberty re-check at one seeded point per kind of entry, cell and corner | `tests/test_41_liberty_regen.py` | cost; its limits are `liberty_recheck.within` and `margin` (1% for delays, transitions, capacitance and leakage, 2% and a floor for power, 2 ps + 0.2% for constraints and pulse widths) |
 | a pulse width at its floor (one ramp) re-checked on its passing side only | `elkeep.characterization.liberty_recheck` | a pulse shorter than its own ramp cannot be simulated; the table value must then be at least one ramp |
 | energies of `make bench` printed, not judged | `elkeep.characterization.charbench` (`JUDGED`) | the benchmark's target is delays, transitions and constraints; the Liberty re-check judges energies |
@@ -335,14 +336,14 @@ specification, with its reason. Rows of `UNMET.md` are the figures and parts not
 | `klayout/` | KLayout's macro folder for `KLAYOUT_PATH`: `pymacros/elkeep.lym` registers the library "Elkeep" in the GUI |
 | `src/elkeep/cells/` | the cell descriptions (`description.py`), one module per gate (`dand2.py`, `dor8.py`: its descriptions and its network's layout class), the shared domino layout (`domino.py`), the frame (rails, ties, wells) |
 | `schematics/` | hand-written CDL schematics (the LVS references) |
-| `src/elkeep/signoff/` | DRC, LVS, extraction (Magic), abutment arrays, damaged copies, not-a-kit-cell check |
+| `src/elkeep/signoff/` | DRC, LVS (with the `.SUBCKT` port order), extraction (Magic), abutment arrays, not-a-kit-cell check |
 | `src/elkeep/characterization/` | ngspice runner, keeper noise rule, Liberty characterizer and its independent re-check, functional check, the report bench (`bench.py`), the kit's gates as references (`references.py`), cell reports (`compare.py`), `make`'s Liberty update (`liberty_update.py`: keeps cells by their provenance, characterizes the rest) |
 | `src/elkeep/views/` | LEF, Liberty and Verilog writers |
 | `src/elkeep/flow/`, `flow/` | the routed block (OpenROAD-flow-scripts): its Verilog is written from the descriptions (`python -m elkeep.flow.block verilog`); its constraints, limits and corners are one table, `flow/README.md`, which `python -m elkeep.flow.spec` compares with what the tools apply |
 | `lef/`, `lib/`, `verilog/`, `reports/` | the committed views and reports |
 | `spice/` | the schematics as SPICE for Netgen (LibreLane's LVS), written by `python -m elkeep.views.schematic_spice` |
 | `examples/` | the examples a user copies: `orfs/` (OpenROAD-flow-scripts, run by `python -m elkeep.flow.block run --example`), `librelane/` (LibreLane, run by `python -m elkeep.flow.librelane`); "Using the cells in a block" above |
-| `tests/` | tests numbered by level, parametrized over every described cell; `tests/cases/` our own inputs, `tests/fixtures/` inputs from elsewhere |
+| `tests/` | tests numbered by level, parametrized over every described cell; the damaged copies they check (`tests/damage.py`: nothing in `src/` exists to make a fault); `tests/cases/` our own inputs (among them stand-in kit decks that fail or say nothing, for the no-verdict cases), `tests/fixtures/` inputs from elsewhere |
 
 Sign-off of one cell: `make drc CELL=<cell>` and `make lvs CELL=<cell>` (the same as
 `python -m elkeep.signoff.drc|lvs CELL_OR_GDS [--topcell X] [--netlist CDL] [--run-dir D]`)
