@@ -317,7 +317,7 @@ specification, with its reason. Rows of `UNMET.md` are the figures and parts not
 | reports and the keeper rule at typ and slow only | `reports/`, `reports/keeper.md` | the speed targets and the keeper rule name typ and slow; the Liberty, its re-check and the functional check cover fast too |
 | the independent simulation of a report at p3 and the timed input only | `tests/test_32_report.py` | p0 and p1 and the other inputs rest on the bench, and the kit gates' figures on the 3% / 7% check against the kit's Liberty |
 | 7% (not 3%) between the bench and the kit's Liberty at p0 and p1 | `compare.LIBERTY_TOLERANCE` | the kit's characterization input is not a linear ramp and lands 4-6% above one at the light points |
-| each committed Liberty figure within 1% or 0.5 ps of a regeneration: only one seeded job of each kind per cell, at one seeded corner, is rerun in CI; the rest is trusted by provenance and seal | `tests/test_41_liberty_regen.py` | a full regeneration is `make lib` after any change to the characterizer (a row of `UNMET.md`, with its cost) |
+| each committed Liberty figure within 1% or 0.5 ps of a regeneration: only one seeded job of each kind per cell, at one seeded corner, is rerun in CI; the rest is trusted by provenance and seal | `tests/test_41_liberty_regen.py` | a full regeneration (`make lib` after any change to the characterizer) costs about 102 minutes on 2 cores: a row of `UNMET.md`, with its measured cost |
 | the regeneration comparator (`liberty_char`'s) has a 1% limit and no 0.5 ps floor, stricter than the specification for figures under 50 ps; the reproduction asks byte equality | `tests/test_41_liberty_regen.py` | the characterizer is deterministic to the 4 digits it writes |
 | the independent Liberty re-check at one seeded point per kind of entry, cell and corner | `tests/test_41_liberty_regen.py` | cost; its limits are `liberty_recheck.within` and `margin` (1% for delays, transitions, capacitance and leakage, 2% and a floor for power, 2 ps + 0.2% for constraints and pulse widths) |
 | a pulse width at its floor (one ramp) re-checked on its passing side only | `elkeep.characterization.liberty_recheck` | a pulse shorter than its own ramp cannot be simulated; the table value must then be at least one ramp |
