@@ -32,8 +32,8 @@ the reports record no provenance and are simulated again whenever an input chang
 steps print progress: `== gds|pex|report <cell> (i/n)`, the characterizer's
 `<cell> <corner>: done/total jobs`, the report's `<cell> <corner>: done/total runs` and
 the keeper's search and curve widths done of the total. On a fresh clone of commit
-7c76a49 `make` took 3.5 minutes on one shared core (9.5 under heavy load): the reports' simulations, nothing
-characterized; it leaves `git status` clean.
+7c76a49 `make` took 3.5 minutes on one shared core (9.5 under heavy load): the reports'
+simulations, nothing characterized; it leaves `git status` clean.
 
 Set-up makes `build/venv` on `$PYTHON_EXE` (which carries klayout) and installs pytest.
 `make gds` builds only the GDS. Everything generated goes under `build/`; GDS and
@@ -288,17 +288,18 @@ evaluation. `reports/<cell>.md` prints every ratio with its target and every inp
 of the reference; a target not met is a row of `UNMET.md` (a test keeps the two equal).
 
 The OR8 misses its light-load targets (p0 about 1.07 for the evaluation, 0.93 for the
-data arcs: `reports/ek_dor8_r4_1.md`, `make reports`) and, by a few percent, the evaluation
-at p1 and p3. The figures in the rest of this paragraph come from a sizing study run at
-commit ff6510b whose scripts are not in the repository (so no command of ours remakes
-them; issue 26's study supersedes it): on the extracted layout it found no sizing inside the cell's 55.9 um2 bound that meets them. The
-eight input drains load the dynamic node whichever input switches, so wider inputs buy
-little (1.5x: 0.95 at p0 on the pre-layout schematic), and the NMOS row already is as
-tall as the NWell allows (NW.d). The foot is the strongest knob, but even 3x today's (24
-fingers, about 1.5x the area) gives only 0.895 at p0 pre-layout. The inverter is at its
-best at today's size (N of 0.36 or 0.60 um: 1.06 at p0, against 1.04, all with a
-one-finger precharge). The two-finger precharge the 500 MHz precharge at slow needs costs
-2.6% at p0 against one finger of 0.90 um.
+data arcs: `reports/ek_dor8_r4_1.md`, `make reports`) and, by a few percent, the
+evaluation at p1 and p3. The figures in the rest of this paragraph come from a sizing
+study run at commit ff6510b whose scripts are not in the repository (so no command of
+ours remakes them; issue 26 reports a newer pre-layout study): on the extracted layout it
+found no sizing inside the cell's 55.9 um2 bound that meets them. The eight input drains
+load the dynamic node whichever input switches, so wider inputs buy little (1.5x: 0.95 at
+p0 on the pre-layout schematic), and the NMOS row already is as tall as the NWell allows
+(NW.d). The foot is the strongest knob, but even 3x today's (24 fingers, about 1.5x the
+area) gives only 0.895 at p0 pre-layout. The inverter is at its best at today's size (N
+of 0.36 or 0.60 um: 1.06 at p0, against 1.04, all with a one-finger precharge). The
+two-finger precharge the 500 MHz precharge at slow needs costs 2.6% at p0 against one finger
+of 0.90 um.
 
 ## What the checks leave out: filters and exemptions
 
