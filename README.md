@@ -233,10 +233,10 @@ flow with its Magic and KLayout DRC and Netgen LVS, from `build/librelane/venv`,
 `build/flow/`. By hand: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/config.mk` in a
 copy of `examples/orfs/` (set `ELKEEP_ROOT` to the checkout), and
 `librelane --manual-pdk --pdk-root $PDK_ROOT --pdk ihp-sg13g2 config.yaml` in
-`examples/librelane/`. On 2 cores the ORFS example takes about 150 s with its sign-off,
-LibreLane about 70 s (JUnit seconds of `tests/test_62_examples.py` in `bash .ci/run`
-@@EXAMPLES@@; its config skips Magic's stream-out and block LEF, 90 s that check
-nothing a block needs).
+`examples/librelane/`. On 2 cores the ORFS example took 101 s with its sign-off,
+LibreLane 51 s (JUnit seconds of `tests/test_62_examples.py` in
+`CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 2858e9d; LibreLane's
+config skips Magic's stream-out and block LEF, which check nothing a block needs).
 
 ## Characterization speed (`make bench`)
 
