@@ -111,9 +111,11 @@ class Domino:
     beside: tuple[StaticReference, ...] = ()   # further kit cells the report shows
     targets: SpeedTargets | None = None
     max_area: float | None = None    # um2
-    # Y's rated load (pF, a kit index value): the largest at which the gate evaluates to and
-    # precharges from full swing within a 500 MHz half period at every corner. The Liberty's
-    # max_capacitance, and the load of the checks that ask for full swing.
+    # Y's rated load (pF, a kit index value): meant as the largest at which the gate evaluates
+    # to and precharges from full swing within a 500 MHz half period at the slow corner
+    # (tests/test_42_max_capacitance.py; a cell where it is not the largest is a row of
+    # UNMET.md). The Liberty's max_capacitance, and the load of the checks that ask for full
+    # swing.
     max_load: float = 0.0234
     footprint: str = ""              # Liberty cell_footprint (never a kit footprint)
     evaluation_state: tuple[int, ...] = ()     # data levels of the CLK->Y arc (the slowest)

@@ -152,8 +152,12 @@ at or before it), while it gives a non-sequential one no cycle accounting.
 Between them no time of a data edge is left unconstrained: a fall is forbidden from
 `-setup_rising` to `+hold_rising` around the CLK rise, a rise from `-setup_falling` to
 `+hold_falling` around the CLK fall. Y's rated load (the description's `max_load`, the
-Liberty's `max_capacitance`) is the largest kit load index at which the cell evaluates to
-and precharges from full swing within a 500 MHz half period at the slow corner.
+Liberty's `max_capacitance`) is meant as the largest kit load index at which the cell
+evaluates to and precharges from full swing within a 500 MHz half period at the slow
+corner. `tests/test_42_max_capacitance.py` simulates that on the extracted cell, with the
+data at the evaluation state and with every input at 1 (the slowest precharge): the
+AND2's 23.4 fF is the largest index that passes; the OR8's is not (39 fF passes too, 0.086
+VDD left at the next rise), a row of `UNMET.md`.
 
 CLK carries `min_pulse_width`: high long enough for the evaluation to reach full swing,
 low long enough for the precharge. Every domino cell is `dont_use` with its own
