@@ -134,19 +134,17 @@ def built_parts(described: list, damages: tuple, block_verilog: str) -> dict[str
         "domino OR wider than 8 inputs": some(lambda d: gate_is(d, "or", more_than=8)),
         "16-bit columns": some(lambda d: kind(d) == "column" and getattr(d, "bits", None) == 16),
     }
-    first_cells = [part for part, state in built.items() if part in FIRST_RELEASE_CELLS]
     in_block = set(re.findall(r"^\s*(\w+)\s+\w+\s*\(", block_verilog, re.M))
     built["routed block with every cell of the library"] = (
-        all(built[part] for part in first_cells)
+        all(built.get(part, False) for part in first_release_cells())
         and all(getattr(d, "name", None) in in_block for d in described))
     return built
 
 
-FIRST_RELEASE_CELLS = (
-    "domino AND2, 4:1 inverter", "domino OR8, 4:1 inverter", "D flop with async reset",
-    "D flop with async set and reset", "D flop with enable", "scan flop with async reset",
-    "one-bit slice: AND2 and the scan flop", "one-bit slice: OR8 and the scan flop",
-    "8-bit column of AND2 slices", "8-bit column of OR8 slices")
+def first_release_cells() -> list[str]:
+    """The README's parts of the first release whose kind is a cell."""
+    return [part for part, (release, what, _) in readme_parts(README.read_text()).items()
+            if (release, what) == ("first", "cell")]
 
 
 # ------------------------------------------------------------------ the two tables
