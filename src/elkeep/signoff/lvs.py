@@ -281,7 +281,7 @@ def main(argv: list[str] | None = None) -> int:
             if ports is not None and [p.upper() for p in ports] != [p.upper() for p in pins]:
                 raise target.BadInput(f"--ports {args.ports}: {checked.cell} is an Elkeep cell; its port "
                                       f"order is its description's, {','.join(pins)}")
-            ports = pins
+            ports = None        # run_lvs takes the description's order (expected_ports)
         elif ports is None:
             raise target.BadInput(f"top cell {checked.top} is no Elkeep cell: give --ports with the "
                                   ".SUBCKT port order to check (the kit's LVS does not check it)")
