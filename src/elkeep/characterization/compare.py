@@ -477,11 +477,12 @@ def recorded_unmet(cell: str, path: Path = UNMET) -> dict[str, float]:
         if words[1] in rows:
             raise CompareError(f"{path}: {words[1]!r} has two rows")
         try:
-            rows[words[1]] = float(words[2])
+            value = float(words[2])
         except ValueError:
-            raise CompareError(f"{path}: row {words[1]!r} holds {words[2]!r}, not a number") from None
-        if not math.isfinite(rows[words[1]]):
+            value = math.nan
+        if not math.isfinite(value):
             raise CompareError(f"{path}: row {words[1]!r} holds {words[2]!r}, not a number")
+        rows[words[1]] = value
     return rows
 
 

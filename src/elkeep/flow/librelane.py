@@ -19,7 +19,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import math
 import os
 import shutil
 import subprocess
@@ -111,8 +110,8 @@ class LibreLaneResult:
             for corner, slack in slacks.items():
                 # a slack that is no finite number (None, text, OpenSTA's INF when no path
                 # was timed) is no pass
-                if not isinstance(slack, (int, float)) or isinstance(slack, bool) or not math.isfinite(slack) \
-                        or abs(slack) >= block.UNBOUNDED:
+                if not isinstance(slack, (int, float)) or isinstance(slack, bool) \
+                        or not abs(slack) < block.UNBOUNDED:      # nan and inf fail it too
                     found.append(f"{kind} slack at {corner} is not a timed figure: {slack!r}")
                 elif slack < 0:
                     found.append(f"{kind} slack {slack:+.4f} ns at {corner}")
