@@ -294,7 +294,7 @@ def description_fields(cell: Domino) -> dict:
             "supplies": list(cell.supplies), "function": cell.liberty_function,
             "evaluation_state": list(cell.evaluation_state), "footprint": cell.footprint,
             "max_load": cell.max_load,
-            "sensitizing": {pin: cell.sensitizing(pin) for pin in cell.data_pins}}
+            "sensitizing_states": {pin: sensitizing_states(cell, pin) for pin in cell.data_pins}}
 
 
 @functools.lru_cache(maxsize=None)
@@ -441,6 +441,34 @@ def all_states(pins: list[str] | tuple[str, ...]) -> list[dict[str, int]]:
 def quiet_states(cell: Domino) -> list[dict[str, int]]:
     """States of the data pins where f = 0 (Y stays 0 whatever CLK does)."""
     return [state for state in all_states(cell.data_pins) if not cell.logic(state)]
+
+
+def evaluating_states(cell: Domino) -> list[dict[str, int]]:
+    """States of the data pins where f = 1: CLK's rising_edge arc occurs in each (and the
+    precharge after it, the inputs held or falling)."""
+    return [state for state in all_states(cell.data_pins) if cell.logic(state)]
+
+
+def sensitizing_states(cell: Domino, pin: str) -> list[dict[str, int]]:
+    """States of the other data pins under which Y follows `pin` (f(pin=0) = 0, f(pin=1)
+    = 1): the data arc of the pin and its checks occur in each."""
+    others = [p for p in cell.data_pins if p != pin]
+    out = [state for state in all_states(others)
+           if not cell.logic({**state, pin: 0}) and cell.logic({**state, pin: 1})]
+    if not out:
+        raise CharacterizationError(f"{cell.name}: Y never follows {pin}")
+    return out
+
+
+FALLING = "f"       # in a state label: the pin is 1 and falls with CLK (the precharge)
+ARC_PIN = "x"       # in a state label: the arc's own pin
+
+
+def state_label(cell: Domino, levels: dict[str, int], arc_pin: str | None = None, falling: bool = False) -> str:
+    """A state as one character per data pin in pin order: 0 or 1 held, `f` a 1 that
+    falls with CLK's falling edge, `x` the arc's own pin."""
+    return "".join(ARC_PIN if pin == arc_pin else FALLING if falling and levels[pin] else str(levels[pin])
+                   for pin in cell.data_pins)
 
 
 def evaluation_levels(cell: Domino) -> dict[str, int]:
@@ -690,8 +718,12 @@ def _dc_sources(levels: dict[str, int]) -> list[str]:
     return [line for pin, level in levels.items() for line in drive(pin, level_of(level))]
 
 
-# --- CLK->Y: evaluate (rise) and precharge (fall) in one transient per point.
-def clock_arc_job(setup: Setup) -> Job:
+# --- CLK->Y: evaluate (rise) and precharge (fall) in one transient per point, one job per state.
+def clock_arc_job(setup: Setup, levels: dict[str, int], falling: bool = False) -> Job:
+    """The CLK->Y tables in one state of the data pins (f = 1): CLK rises, Y rises; after Y
+    settles CLK falls, Y falls. falling: the pins at 1 fall with CLK's falling edge (same
+    start and ramp; the fastest the input discipline lets a previous stage precharge them)
+    and only the precharge is measured (the evaluation is the held state's)."""
     cell = setup.cell
     clk, y = node(cell.clock), node(cell.output)
     vin, vout = setup.level("input_threshold_pct_rise"), setup.level("output_threshold_pct_rise")
@@ -706,23 +738,36 @@ def clock_arc_job(setup: Setup) -> Job:
             rise_at = START
             fall_at = rise_at + ramp + settle_time(load, rising=True)
             stop = fall_at + ramp + settle_time(load, rising=False)
-            points.append(Point(key, {"ramp": ramp, "cload": load * 1e-12, "t_rise": rise_at, "t_fall": fall_at},
-                                stop, time_step(slew), [
+            evaluation = [] if falling else [
                 f"meas tran cr_{key} trig v({clk}) val={_value(vin)} rise=1 targ v({y}) val={_value(vout)} rise=1",
                 f"meas tran tr_{key} trig v({y}) val={_value(low)} rise=1 targ v({y}) val={_value(high)} rise=1",
+                f"meas tran qr_{key} integ i(vdd) from={_value(rise_at)} to={_value(fall_at)}"]
+            points.append(Point(key, {"ramp": ramp, "cload": load * 1e-12, "t_rise": rise_at, "t_fall": fall_at},
+                                stop, time_step(slew), evaluation + [
                 f"meas tran cf_{key} trig v({clk}) val={_value(vin_f)} fall=1 targ v({y}) val={_value(vout_f)} fall=1",
                 f"meas tran tf_{key} trig v({y}) val={_value(high_f)} fall=1 targ v({y}) val={_value(low_f)} fall=1",
-                f"meas tran qr_{key} integ i(vdd) from={_value(rise_at)} to={_value(fall_at)}",
                 f"meas tran qf_{key} integ i(vdd) from={_value(fall_at)} to={_value(stop)}",
                 f"meas tran yhigh_{key} find v({y}) at={_value(fall_at)}",
                 f"meas tran ylow_{key} find v({y}) at={_value(stop)}",
             ]))
-    sources = _dc_sources(evaluation_levels(cell)) + drive(cell.clock, pulse_wave("t_rise", "t_fall", "ramp")) + [
-        f"Cload {y} 0 {{cload}}"]
-    return Job("clk_arc", "arc", sources, points, controlled=True, alter=True)
+    sources = []
+    for pin, level in levels.items():
+        wave = "pwl(0 {vdd} {t_fall} {vdd} {t_fall+ramp} 0)" if falling and level else level_of(level)
+        sources += drive(pin, wave)
+    sources += drive(cell.clock, pulse_wave("t_rise", "t_fall", "ramp")) + [f"Cload {y} 0 {{cload}}"]
+    return Job(f"clk_arc_{state_label(cell, levels, falling=falling)}", "arc", sources, points,
+               controlled=True, alter=True)
 
 
-def data_arc_job(setup: Setup, pin: str) -> Job:
+def clock_arc_states(cell: Domino) -> list[tuple[dict[str, int], bool]]:
+    """(levels, falling) of every CLK->Y job: each f = 1 state held, then each with its
+    1s falling with CLK."""
+    states = evaluating_states(cell)
+    return [(levels, False) for levels in states] + [(levels, True) for levels in states]
+
+
+def data_arc_job(setup: Setup, pin: str, levels: dict[str, int]) -> Job:
+    """The pin's rise with the other data pins at `levels` (Y follows the pin), CLK high."""
     cell = setup.cell
     vin, vout = setup.level("input_threshold_pct_rise"), setup.level("output_threshold_pct_rise")
     low, high = setup.level("slew_lower_threshold_pct_rise"), setup.level("slew_upper_threshold_pct_rise")
@@ -742,9 +787,10 @@ def data_arc_job(setup: Setup, pin: str) -> Job:
                 f"meas tran ybefore_{key} find v({y}) at={_value(data_at)}",
                 f"meas tran yhigh_{key} find v({y}) at={_value(stop)}",
             ]))
-    sources = (_dc_sources(cell.sensitizing(pin)) + drive(pin, ramp_wave("t_data", "ramp", rising=True))
+    sources = (_dc_sources(levels) + drive(pin, ramp_wave("t_data", "ramp", rising=True))
                + drive(cell.clock, "{vdd}") + [f"Cload {y} 0 {{cload}}"])
-    return Job(f"data_{pin.lower()}_arc", "arc", sources, points, controlled=True, alter=True)
+    return Job(f"data_{pin.lower()}_arc_{state_label(cell, {**levels, pin: 0}, arc_pin=pin)}", "arc",
+               sources, points, controlled=True, alter=True)
 
 
 # --- pin capacitance (every state of the other inputs) and CLK energy while Y stays 0.
@@ -832,8 +878,9 @@ CHECK_KINDS = {
 SWING_CHECKS = ("hold_r", "setup_f")                     # judged on full swing at the largest load
 
 
-def check_job(setup: Setup, pin: str, kind: str, row: int) -> Job:
-    """One row (constrained slew) of a check table, see CHECK_KINDS and the docstring.
+def check_job(setup: Setup, pin: str, kind: str, row: int, levels: dict[str, int]) -> Job:
+    """One row (constrained slew) of a check table with the other data pins at `levels`
+    (a state of sensitizing_states), see CHECK_KINDS and the docstring.
 
     Each run starts just before its earlier edge, so a run lasts |offset| + the ramps +
     CHECK_SETTLE instead of the whole window.
@@ -887,12 +934,13 @@ def check_job(setup: Setup, pin: str, kind: str, row: int) -> Job:
         sign = "+" if kind == "hold_f" else "-"
         sources = drive(pin, f"pwl(0 0 {{t_clk{sign}off-ramp_c/2}} 0 {{t_clk{sign}off+ramp_c/2}} {{vdd}})")
         sources += drive(clk, "pwl(0 {vdd} {t_clk-ramp_r/2} {vdd} {t_clk+ramp_r/2} 0)")
-    sources += _dc_sources(cell.sensitizing(pin)) + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"]
-    return Job(f"{kind}_{n[2:]}_row{row}", "check", sources, points, controlled=True)
+    sources += _dc_sources(levels) + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"]
+    label = state_label(cell, {**levels, pin: 0}, arc_pin=pin)
+    return Job(f"{kind}_{n[2:]}_row{row}_{label}", "check", sources, points, controlled=True)
 
 
-def mpw_high_job(setup: Setup) -> Job:
-    """CLK high pulses, data at evaluation_state: Y must reach 90% VDD (rated load)."""
+def mpw_high_job(setup: Setup, levels: dict[str, int]) -> Job:
+    """CLK high pulses, the data pins at `levels` (f = 1): Y must reach 90% VDD (rated load)."""
     cell = setup.cell
     load = setup.swing_load
     points = []
@@ -905,10 +953,10 @@ def mpw_high_job(setup: Setup) -> Job:
                            SWING_FRACTION * setup.vdd, above=True, may_pass_low=True)
         points.append(Point(str(column), {"ramp_r": ramp, "t_clk": START + ramp / 2, "off": 2 * ramp},
                             0.0, CHECK_STEP, [], search))
-    sources = _dc_sources(evaluation_levels(cell)) + drive(
+    sources = _dc_sources(levels) + drive(
         cell.clock, "pwl(0 0 {t_clk-ramp_r/2} 0 {t_clk+ramp_r/2} {vdd} {t_clk+off-ramp_r/2} {vdd} {t_clk+off+ramp_r/2} 0)")
-    return Job("mpw_high", "mpw", sources + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"], points,
-               controlled=True)
+    return Job(f"mpw_high_{state_label(cell, levels)}", "mpw",
+               sources + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"], points, controlled=True)
 
 
 def mpw_low_job(setup: Setup, state_number: int) -> Job:
@@ -947,13 +995,19 @@ def mpw_low_job(setup: Setup, state_number: int) -> Job:
 
 
 def arc_jobs(setup: Setup, pin: str) -> list[Job]:
-    """The jobs of the 7x7 tables of the arc from `pin` (CLK: rising_edge and falling_edge)."""
-    return [clock_arc_job(setup)] if pin == setup.cell.clock else [data_arc_job(setup, pin)]
+    """The jobs of the 7x7 tables of the arc from `pin`, one per state in which the arc
+    occurs (CLK: rising_edge and falling_edge, clock_arc_states; a data pin:
+    sensitizing_states)."""
+    cell = setup.cell
+    if pin == cell.clock:
+        return [clock_arc_job(setup, levels, falling) for levels, falling in clock_arc_states(cell)]
+    return [data_arc_job(setup, pin, levels) for levels in sensitizing_states(cell, pin)]
 
 
 def check_jobs(setup: Setup, pin: str, kind: str) -> list[Job]:
-    """The jobs (rows) of one 4x4 check table of a data pin."""
-    return [check_job(setup, pin, kind, row) for row in range(len(setup.check_slews))]
+    """The jobs (rows x states of sensitizing_states) of one 4x4 check table of a data pin."""
+    return [check_job(setup, pin, kind, row, levels) for levels in sensitizing_states(setup.cell, pin)
+            for row in range(len(setup.check_slews))]
 
 
 def all_jobs(setup: Setup) -> list[Job]:
@@ -963,7 +1017,7 @@ def all_jobs(setup: Setup) -> list[Job]:
     for kind in CHECK_KINDS:
         for pin in cell.data_pins:
             jobs += check_jobs(setup, pin, kind)
-    jobs.append(mpw_high_job(setup))
+    jobs += [mpw_high_job(setup, levels) for levels in evaluating_states(cell)]
     jobs += [mpw_low_job(setup, number) for number in range(len(quiet_states(cell)))]
     for pin in (cell.clock, *cell.data_pins):
         jobs += arc_jobs(setup, pin)
@@ -1120,51 +1174,96 @@ def _grid(rows: int, columns: int) -> list[list[float]]:
     return [[math.nan] * columns for _ in range(rows)]
 
 
-def arc_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, list[list[float]]]:
-    """Delay, transition and energy tables (ns, pJ) keyed 'CLK.cell_rise', 'A.rise_power' ..."""
+@dataclass
+class Extremes:
+    """A table over states, point by point: the largest (what the Liberty holds), the
+    state at the largest and at the smallest (first in state order on a tie)."""
+    values: list[list[float]]      # NaN where a state's job did not run (a partial regeneration)
+    largest: list[list[str]]       # state labels; "-" where values is NaN
+    smallest: list[list[str]]
+    states: list[str]              # every state label, in order
+
+
+def extremes(per_state: dict[str, list[list[float]]]) -> Extremes:
+    """The largest of every point over the states of per_state ({state label: grid})."""
+    labels = list(per_state)
+    if not labels:
+        raise CharacterizationError("a table over no state")
+    grids = [per_state[label] for label in labels]
+    values, largest, smallest = [], [], []
+    for row in range(len(grids[0])):
+        values.append([]), largest.append([]), smallest.append([])
+        for column in range(len(grids[0][row])):
+            column_values = [grid[row][column] for grid in grids]
+            if any(math.isnan(v) for v in column_values):
+                values[-1].append(math.nan), largest[-1].append("-"), smallest[-1].append("-")
+                continue
+            high, low = max(column_values), min(column_values)
+            values[-1].append(high)
+            largest[-1].append(labels[column_values.index(high)])
+            smallest[-1].append(labels[column_values.index(low)])
+    return Extremes(values, largest, smallest, labels)
+
+
+def arc_state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, dict[str, list[list[float]]]]:
+    """Delay, transition and energy tables (ns, pJ) keyed 'CLK.cell_rise', 'A.rise_power' ...,
+    each per state label (clock_arc_states, sensitizing_states): rise tables of CLK from the
+    held states, fall tables from the held and the falling ones."""
     cell = setup.cell
     rows, columns = len(setup.slews), len(setup.loads)
-    tables: dict[str, list[list[float]]] = {}
+    tables: dict[str, dict[str, list[list[float]]]] = {}
 
-    def table(name: str) -> list[list[float]]:
-        return tables.setdefault(name, _grid(rows, columns))
+    def table(name: str, label: str) -> list[list[float]]:
+        return tables.setdefault(name, {}).setdefault(label, _grid(rows, columns))
 
     v2 = setup.vdd ** 2
     clk = cell.clock
-    for row in range(rows):
-        job = "clk_arc"
-        for column, load in enumerate(setup.loads):
-            key = f"{row}_{column}"
-            g = lambda name: _get(results, job, f"{name}_{key}", run_root)
-            _settled(setup, g("yhigh"), True, f"{job} point {key} after CLK rise")
-            _settled(setup, g("ylow"), False, f"{job} point {key} after CLK fall", END_FRACTION)
-            table(f"{clk}.cell_rise")[row][column] = g("cr") * 1e9
-            table(f"{clk}.rise_transition")[row][column] = g("tr") * 1e9
-            table(f"{clk}.cell_fall")[row][column] = g("cf") * 1e9
-            table(f"{clk}.fall_transition")[row][column] = g("tf") * 1e9
-            # -integral of i(vdd) is the charge the supply delivers; energy in pJ.
-            table(f"{clk}.rise_power")[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
-            table(f"{clk}.fall_power")[row][column] = (-g("qf") * setup.vdd) * 1e12
-        for pin in cell.data_pins:
-            job = f"data_{pin.lower()}_arc"
+    for levels, falling in clock_arc_states(cell):
+        label = state_label(cell, levels, falling=falling)
+        job = f"clk_arc_{label}"
+        for row in range(rows):
             for column, load in enumerate(setup.loads):
                 key = f"{row}_{column}"
                 g = lambda name: _get(results, job, f"{name}_{key}", run_root)
-                _settled(setup, g("ybefore"), False, f"{job} point {key} before the input edge")
-                _settled(setup, g("yhigh"), True, f"{job} point {key} after the input edge", END_FRACTION)
-                table(f"{pin}.cell_rise")[row][column] = g("cr") * 1e9
-                table(f"{pin}.rise_transition")[row][column] = g("tr") * 1e9
-                table(f"{pin}.rise_power")[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
-    for name, values in tables.items():
-        if name.endswith("transition") and any(value <= 0 for row in values for value in row):
-            raise CharacterizationError(f"{setup.name} {name}: a transition is not positive: {values}")
-        # a delay may be negative: on a slow ramp the high-skew inverter can switch before
-        # the input's 50% point (CLK->Y, fast corner, 2.5 ns, 1 fF: -60 ps), but Y never
-        # moves before the input starts to
-        if name.endswith(("cell_rise", "cell_fall")) and any(
-                value <= -setup.ramp(slew) * 1e9 / 2 for slew, row in zip(setup.slews, values) for value in row):
-            raise CharacterizationError(f"{setup.name} {name}: a delay before the input edge began: {values}")
+                _settled(setup, g("yhigh"), True, f"{job} point {key} after CLK rise")
+                _settled(setup, g("ylow"), False, f"{job} point {key} after CLK fall", END_FRACTION)
+                if not falling:
+                    table(f"{clk}.cell_rise", label)[row][column] = g("cr") * 1e9
+                    table(f"{clk}.rise_transition", label)[row][column] = g("tr") * 1e9
+                    # -integral of i(vdd) is the charge the supply delivers; energy in pJ.
+                    table(f"{clk}.rise_power", label)[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
+                table(f"{clk}.cell_fall", label)[row][column] = g("cf") * 1e9
+                table(f"{clk}.fall_transition", label)[row][column] = g("tf") * 1e9
+                table(f"{clk}.fall_power", label)[row][column] = (-g("qf") * setup.vdd) * 1e12
+    for pin in cell.data_pins:
+        for levels in sensitizing_states(cell, pin):
+            label = state_label(cell, {**levels, pin: 0}, arc_pin=pin)
+            job = f"data_{pin.lower()}_arc_{label}"
+            for row in range(rows):
+                for column, load in enumerate(setup.loads):
+                    key = f"{row}_{column}"
+                    g = lambda name: _get(results, job, f"{name}_{key}", run_root)
+                    _settled(setup, g("ybefore"), False, f"{job} point {key} before the input edge")
+                    _settled(setup, g("yhigh"), True, f"{job} point {key} after the input edge", END_FRACTION)
+                    table(f"{pin}.cell_rise", label)[row][column] = g("cr") * 1e9
+                    table(f"{pin}.rise_transition", label)[row][column] = g("tr") * 1e9
+                    table(f"{pin}.rise_power", label)[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
+    for name, per_state in tables.items():
+        for label, values in per_state.items():
+            if name.endswith("transition") and any(value <= 0 for row in values for value in row):
+                raise CharacterizationError(f"{setup.name} {name} {label}: a transition is not positive: {values}")
+            # a delay may be negative: on a slow ramp the high-skew inverter can switch before
+            # the input's 50% point (CLK->Y, fast corner, 2.5 ns, 1 fF: -60 ps), but Y never
+            # moves before the input starts to
+            if name.endswith(("cell_rise", "cell_fall")) and any(
+                    value <= -setup.ramp(slew) * 1e9 / 2 for slew, row in zip(setup.slews, values) for value in row):
+                raise CharacterizationError(f"{setup.name} {name} {label}: a delay before the input edge began: {values}")
     return tables
+
+
+def arc_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, list[list[float]]]:
+    """The arc tables as the Liberty holds them: the largest over the states at each point."""
+    return {name: extremes(per_state).values for name, per_state in arc_state_tables(setup, results, run_root).items()}
 
 
 def _bound(setup: Setup, results: dict, job: str, key: str, run_root: Path, may_pass_low: bool) -> float:
@@ -1176,32 +1275,131 @@ def _bound(setup: Setup, results: dict, job: str, key: str, run_root: Path, may_
     return _get(results, job, f"bound_{key}", run_root) * 1e9
 
 
-def check_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, list[list[float]]]:
-    """Check tables (ns) keyed '<kind>.<pin>', rows by constrained slew, columns by related slew."""
-    tables = {}
+def check_state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, dict[str, list[list[float]]]]:
+    """Check tables (ns) keyed '<kind>.<pin>', rows by constrained slew, columns by related
+    slew, each per state label of sensitizing_states."""
+    tables: dict[str, dict[str, list[list[float]]]] = {}
     size = len(setup.check_slews)
+    cell = setup.cell
     for kind in CHECK_KINDS:
-        for pin in setup.cell.data_pins:
-            values = _grid(size, size)
-            for row in range(size):
-                for column in range(size):
-                    values[row][column] = _bound(setup, results, f"{kind}_{pin.lower()}_row{row}",
-                                                 f"{row}_{column}", run_root, False)
-            tables[f"{kind}.{pin}"] = values
+        for pin in cell.data_pins:
+            for levels in sensitizing_states(cell, pin):
+                label = state_label(cell, {**levels, pin: 0}, arc_pin=pin)
+                values = _grid(size, size)
+                for row in range(size):
+                    for column in range(size):
+                        values[row][column] = _bound(setup, results, f"{kind}_{pin.lower()}_row{row}_{label}",
+                                                     f"{row}_{column}", run_root, False)
+                tables.setdefault(f"{kind}.{pin}", {})[label] = values
     return tables
 
 
-def mpw_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, list[float]]:
-    """Minimum pulse widths (ns) by CLK slew: 'high' and 'low' (the largest over the f = 0 states)."""
+def check_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, list[list[float]]]:
+    """Check tables as the Liberty holds them: the largest over the states (a larger setup
+    or hold asks more of the data)."""
+    return {name: extremes(per_state).values for name, per_state in check_state_tables(setup, results, run_root).items()}
+
+
+def mpw_state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, dict[str, list[list[float]]]]:
+    """Minimum pulse widths (ns) by CLK slew, one row per state label: 'mpw.high' over the
+    f = 1 states, 'mpw.low' over the f = 0 states (quiet_states)."""
     size = len(setup.mpw_slews)
-    high = [_bound(setup, results, "mpw_high", str(column), run_root, True) for column in range(size)]
-    states = quiet_states(setup.cell)
-    low = []
-    for column in range(size):
-        values = [_bound(setup, results, f"mpw_low{number}", f"{number}_{column}", run_root, True)
-                  for number in range(len(states))]
-        low.append(max(values) if not any(math.isnan(v) for v in values) else math.nan)
-    return {"high": high, "low": low}
+    cell = setup.cell
+    high = {}
+    for levels in evaluating_states(cell):
+        label = state_label(cell, levels)
+        high[label] = [[_bound(setup, results, f"mpw_high_{label}", str(column), run_root, True)
+                        for column in range(size)]]
+    low = {}
+    for number, levels in enumerate(quiet_states(cell)):
+        low[state_label(cell, levels)] = [[_bound(setup, results, f"mpw_low{number}", f"{number}_{column}",
+                                                  run_root, True) for column in range(size)]]
+    return {"mpw.high": high, "mpw.low": low}
+
+
+def mpw_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, list[float]]:
+    """Minimum pulse widths (ns) by CLK slew as the Liberty holds them: 'high' and 'low',
+    each the largest over its states."""
+    tables = mpw_state_tables(setup, results, run_root)
+    return {"high": extremes(tables["mpw.high"]).values[0], "low": extremes(tables["mpw.low"]).values[0]}
+
+
+def state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, dict[str, list[list[float]]]]:
+    """Every arc, check and pulse-width table of the cell per state label."""
+    return {**arc_state_tables(setup, results, run_root), **check_state_tables(setup, results, run_root),
+            **mpw_state_tables(setup, results, run_root)}
+
+
+def _grid_text(grid: list[list[str]]) -> str:
+    labels = {label for row in grid for label in row}
+    if len(labels) == 1:
+        return f"{labels.pop()} (every point)"
+    return " | ".join(" ".join(row) for row in grid)
+
+
+def state_notes(cell: Domino, kinds: dict[str, Extremes], arc_pin: str | None = None) -> list[str]:
+    """The comment of a timing or internal_power group: per table, how many states its
+    values are the largest over, and the state at the largest and the smallest of each
+    point (rows by index_1 split by |)."""
+    lines = [f"states: one character per data pin {' '.join(cell.data_pins)}: 0 or 1 held"
+             + (f", {FALLING} a 1 falling with {cell.clock}" if any(FALLING in label for e in kinds.values()
+                                                                    for label in e.states) else "")
+             + (f", {ARC_PIN} this arc's pin" if arc_pin else "")
+             + "; each value is the largest over the table's states"]
+    for kind, found in kinds.items():
+        lines.append(f"{kind} over {len(found.states)} states, largest at: {_grid_text(found.largest)}")
+        lines.append(f"{kind} smallest at: {_grid_text(found.smallest)}")
+    return ["\n".join(lines)]
+
+
+def recorded_states(text: str, cell: str) -> dict[tuple[str, str, str, str], dict]:
+    """The states a Liberty text's cell names for its tables (state_notes): keyed (pin,
+    related pin, timing_type or 'internal_power', table) -> {'states': count, 'largest':
+    grid, 'smallest': grid}: a grid is rows of labels, or one label for every point (state_at)."""
+    start = re.search(rf"^\s*cell \({re.escape(cell)}\) {{", text, re.M)
+    if not start:
+        raise CharacterizationError(f"the Liberty has no cell {cell}")
+    following = re.search(r"^\s*cell \(", text[start.end():], re.M)
+    body = text[start.end(): start.end() + following.start() if following else len(text)]
+    out: dict[tuple[str, str, str, str], dict] = {}
+    pins = list(re.finditer(r"^\s*pin \((\w+)\) {", body, re.M))
+    for number, pin_match in enumerate(pins):
+        end = pins[number + 1].start() if number + 1 < len(pins) else len(body)
+        span = body[pin_match.end():end]
+        for group in re.finditer(r"(timing|internal_power) \(\) {\s*/\*(.*?)\*/\s*related_pin : \"(\w+)\";"
+                                 r"(?:\s*timing_sense : \w+;)?(?:\s*timing_type : (\w+);)?", span, re.S):
+            kind_of_group = group.group(4) if group.group(1) == "timing" else "internal_power"
+            if not kind_of_group:
+                raise CharacterizationError(f"{cell} pin {pin_match.group(1)}: a timing group without timing_type")
+            lines = [line.strip() for line in group.group(2).splitlines() if line.strip()]
+            for line in lines:
+                largest = re.fullmatch(r"(\w+) over (\d+) states, largest at: (.*)", line)
+                smallest = re.fullmatch(r"(\w+) smallest at: (.*)", line)
+                if largest:
+                    entry = out.setdefault((pin_match.group(1), group.group(3), kind_of_group, largest.group(1)), {})
+                    entry["states"] = int(largest.group(2))
+                    entry["largest"] = _parse_grid(largest.group(3))
+                elif smallest:
+                    entry = out.setdefault((pin_match.group(1), group.group(3), kind_of_group, smallest.group(1)), {})
+                    entry["smallest"] = _parse_grid(smallest.group(2))
+                elif not line.startswith("states: "):
+                    raise CharacterizationError(f"{cell} pin {pin_match.group(1)}: unparsed state note {line!r}")
+    for key, entry in out.items():
+        if set(entry) != {"states", "largest", "smallest"}:
+            raise CharacterizationError(f"{cell} {key}: incomplete state note {entry}")
+    return out
+
+
+def _parse_grid(text: str) -> list[list[str]] | str:
+    every = re.fullmatch(r"(\S+) \(every point\)", text.strip())
+    if every:
+        return every.group(1)
+    return [row.split() for row in text.split("|")]
+
+
+def state_at(grid: list[list[str]] | str, row: int, column: int) -> str:
+    """The label of a point in a recorded grid (one label: every point)."""
+    return grid if isinstance(grid, str) else grid[row][column]
 
 
 @dataclass
@@ -1338,44 +1536,55 @@ def build_cell(setup: Setup, results: dict, run_root: Path, area: float | None) 
         raise CharacterizationError(f"unexpected variables of {CONSTRAINT_TEMPLATE}: {constraint.variables}")
     if mpw.variables != ["constrained_pin_transition"]:
         raise CharacterizationError(f"unexpected variables of {MPW_TEMPLATE}: {mpw.variables}")
-    arcs = {k: _round_table(v) for k, v in arc_tables(setup, results, run_root).items()}
-    checks = {k: _round_table(v) for k, v in check_tables(setup, results, run_root).items()}
-    widths = {k: _round_table([v])[0] for k, v in mpw_tables(setup, results, run_root).items()}
+    # every table is the largest over the states in which its arc or check occurs, the
+    # states at the largest and the smallest of each point in the group's comment
+    found = {k: extremes(v) for k, v in state_tables(setup, results, run_root).items()}
+    values = {k: _round_table(v.values) for k, v in found.items()}
     caps = {pin: pin_capacitance(setup, pin, results, run_root) for pin in cell.inputs
             if f"cap_{pin.lower()}" in results}
 
     def t(name: str) -> liberty.Table:
-        return liberty.Table(DELAY_TEMPLATE, delay.indices, arcs[name])
+        return liberty.Table(DELAY_TEMPLATE, delay.indices, values[name])
 
     def p(name: str) -> liberty.Table:
-        return liberty.Table(POWER_TEMPLATE, power.indices, arcs[name])
+        return liberty.Table(POWER_TEMPLATE, power.indices, values[name])
+
+    def notes(kinds: dict[str, str], arc_pin: str | None = None) -> list[str]:
+        return state_notes(cell, {kind: found[name] for kind, name in kinds.items()}, arc_pin)
 
     clk = cell.clock
     y = output_pin(cell, setup.loads)
     y.timings.append(liberty.Timing(clk, "rising_edge", None, {
-        "cell_rise": t(f"{clk}.cell_rise"), "rise_transition": t(f"{clk}.rise_transition")}))
+        "cell_rise": t(f"{clk}.cell_rise"), "rise_transition": t(f"{clk}.rise_transition")},
+        notes({"cell_rise": f"{clk}.cell_rise", "rise_transition": f"{clk}.rise_transition"})))
     y.timings.append(liberty.Timing(clk, "falling_edge", None, {
-        "cell_fall": t(f"{clk}.cell_fall"), "fall_transition": t(f"{clk}.fall_transition")}))
+        "cell_fall": t(f"{clk}.cell_fall"), "fall_transition": t(f"{clk}.fall_transition")},
+        notes({"cell_fall": f"{clk}.cell_fall", "fall_transition": f"{clk}.fall_transition"})))
     for pin in cell.data_pins:
         y.timings.append(liberty.Timing(pin, "combinational_rise", "positive_unate", {
-            "cell_rise": t(f"{pin}.cell_rise"), "rise_transition": t(f"{pin}.rise_transition")}))
+            "cell_rise": t(f"{pin}.cell_rise"), "rise_transition": t(f"{pin}.rise_transition")},
+            notes({"cell_rise": f"{pin}.cell_rise", "rise_transition": f"{pin}.rise_transition"}, pin)))
     y.powers.append(liberty.InternalPower(clk, None, {
-        "rise_power": p(f"{clk}.rise_power"), "fall_power": p(f"{clk}.fall_power")}))
+        "rise_power": p(f"{clk}.rise_power"), "fall_power": p(f"{clk}.fall_power")},
+        notes({"rise_power": f"{clk}.rise_power", "fall_power": f"{clk}.fall_power"})))
     for pin in cell.data_pins:
-        y.powers.append(liberty.InternalPower(pin, None, {"rise_power": p(f"{pin}.rise_power")}))
+        y.powers.append(liberty.InternalPower(pin, None, {"rise_power": p(f"{pin}.rise_power")},
+                                              notes({"rise_power": f"{pin}.rise_power"}, pin)))
 
     pins = []
     for name in cell.data_pins:
         pin = input_pin(name, caps.get(name), setup.slews)
         for kind, (timing_type, table) in CHECK_KINDS.items():
             pin.timings.append(liberty.Timing(clk, timing_type, None, {
-                table: liberty.Table(CONSTRAINT_TEMPLATE, constraint.indices, checks[f"{kind}.{name}"])}))
+                table: liberty.Table(CONSTRAINT_TEMPLATE, constraint.indices, values[f"{kind}.{name}"])},
+                notes({table: f"{kind}.{name}"}, name)))
         pins.append(pin)
     clock = input_pin(clk, caps.get(clk), setup.slews)
     clock.clock = True
     clock.timings.append(liberty.Timing(clk, "min_pulse_width", None, {
-        "rise_constraint": liberty.Table(MPW_TEMPLATE, mpw.indices, [widths["high"]]),
-        "fall_constraint": liberty.Table(MPW_TEMPLATE, mpw.indices, [widths["low"]])}))
+        "rise_constraint": liberty.Table(MPW_TEMPLATE, mpw.indices, values["mpw.high"]),
+        "fall_constraint": liberty.Table(MPW_TEMPLATE, mpw.indices, values["mpw.low"])},
+        notes({"rise_constraint": "mpw.high", "fall_constraint": "mpw.low"})))
     for when, rises, falls in clock_pin_power(setup, results, run_root):
         clock.powers.append(liberty.InternalPower(None, when, {
             "rise_power": liberty.Table(PASSIVE_POWER_TEMPLATE, passive.indices, _round_table([rises])),

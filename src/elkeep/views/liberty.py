@@ -219,6 +219,7 @@ class Timing:
     timing_type: str
     timing_sense: str | None
     tables: dict[str, Table]           # cell_rise, rise_transition, rise_constraint ...
+    notes: list[str] = field(default_factory=list)   # comments inside the timing group
 
 
 @dataclass
@@ -226,6 +227,7 @@ class InternalPower:
     related_pin: str | None
     when: str | None
     tables: dict[str, Table]           # rise_power, fall_power
+    notes: list[str] = field(default_factory=list)   # comments inside the internal_power group
 
 
 @dataclass
@@ -417,6 +419,8 @@ def _pin_text(pin: Pin, cell: str, partial: bool = False) -> list[str]:
             lines.append(f"{i}  fall_capacitance_range ({_number(low)}, {_number(high)});")
     for timing in pin.timings:
         lines.append(f"{i}  timing () {{")
+        for note in timing.notes:
+            lines += _comment(note, i + "    ")
         lines.append(f'{i}    related_pin : "{timing.related_pin}";')
         if timing.timing_sense:
             lines.append(f"{i}    timing_sense : {timing.timing_sense};")
@@ -427,6 +431,8 @@ def _pin_text(pin: Pin, cell: str, partial: bool = False) -> list[str]:
         lines.append(f"{i}  }}")
     for power in pin.powers:
         lines.append(f"{i}  internal_power () {{")
+        for note in power.notes:
+            lines += _comment(note, i + "    ")
         if power.related_pin:
             lines.append(f'{i}    related_pin : "{power.related_pin}";')
         if power.when:
