@@ -204,6 +204,83 @@ def test_structure_check_catches_missing_and_wrong_entries():
     assert any("capacitance" in p for p in structure_problems(liberty.parse(changed), name))
 
 
+# -------------------------------------------------------------------- the states of each table
+
+def expected_states(name: str) -> dict[tuple[str, str, str, str], set[str]]:
+    """Every table's legal states (labels), from the description alone: CLK's rise tables
+    over the f = 1 states held, its fall tables over them held and with their 1s falling
+    with CLK; a data pin's arc and checks over the states of the others under which Y
+    follows it; the high pulse width over the f = 1 states, the low over the f = 0 ones."""
+    cell = description(name)
+    clk, y = cell.clock, cell.output
+    ones = [s for s in liberty_char.all_states(cell.data_pins) if cell.logic(s)]
+    held = {"".join(str(s[p]) for p in cell.data_pins) for s in ones}
+    falling = {label.replace("1", liberty_char.FALLING) for label in held}
+    quiet = {"".join(str(s[p]) for p in cell.data_pins) for s in liberty_char.all_states(cell.data_pins)
+             if not cell.logic(s)}
+    out = {(y, clk, "rising_edge", t): held for t in ("cell_rise", "rise_transition")}
+    out |= {(y, clk, "falling_edge", t): held | falling for t in ("cell_fall", "fall_transition")}
+    out |= {(y, clk, "internal_power", "rise_power"): held, (y, clk, "internal_power", "fall_power"): held | falling}
+    out |= {(clk, clk, "min_pulse_width", "rise_constraint"): held, (clk, clk, "min_pulse_width", "fall_constraint"): quiet}
+    for pin in cell.data_pins:
+        others = [p for p in cell.data_pins if p != pin]
+        follows = {"".join(liberty_char.ARC_PIN if p == pin else str(s[p]) for p in cell.data_pins)
+                   for s in liberty_char.all_states(others)
+                   if not cell.logic({**s, pin: 0}) and cell.logic({**s, pin: 1})}
+        out |= {(y, pin, "combinational_rise", t): follows for t in ("cell_rise", "rise_transition")}
+        out[(y, pin, "internal_power", "rise_power")] = follows
+        out |= {(pin, clk, timing_type, table): follows for timing_type, table in liberty_char.CHECK_KINDS.values()}
+    return out
+
+
+def state_note_problems(text: str, name: str) -> list[str]:
+    """How the state comments of a cell differ from its legal states: a table without
+    one, a count that is not the number of legal states, a point naming a state that is
+    not one of them (empty: none)."""
+    try:
+        recorded = liberty_char.recorded_states(text, name)
+    except liberty_char.CharacterizationError as error:
+        return [str(error)]
+    problems = []
+    for where, legal in expected_states(name).items():
+        if where not in recorded:
+            problems.append(f"{where}: no states named")
+            continue
+        entry = recorded[where]
+        if entry["states"] != len(legal):
+            problems.append(f"{where}: over {entry['states']} states, {len(legal)} are legal")
+        for end in ("largest", "smallest"):
+            grid = entry[end]
+            named = {grid} if isinstance(grid, str) else {label for row in grid for label in row}
+            if named - legal:
+                problems.append(f"{where}: {end} at {sorted(named - legal)}, not a legal state")
+    problems += [f"{where}: not a table of the cell" for where in set(recorded) - set(expected_states(name))]
+    return problems
+
+
+@pytest.mark.parametrize("name,corner", CELL_CORNERS)
+def test_every_table_names_the_states_of_its_largest_and_smallest(name, corner):
+    assert state_note_problems(LIBS[corner].read_text(), name) == []
+
+
+def test_state_note_check_catches_a_missing_note_a_short_count_and_an_illegal_state():
+    text = LIBS["typ"].read_text()
+    for name in CELLS:
+        cell = description(name)
+        quiet = "0" * len(cell.data_pins)                  # f = 0: never an evaluation state
+        start = text.index(f"cell ({name})")
+        note = re.compile(r"cell_rise over (\d+) states?, largest at: (\S+)")
+        match = note.search(text, start)
+        count, first = match.group(1), match.group(2)
+        for old, new in ((match.group(0), match.group(0).replace(f"over {count} ", f"over {int(count) - 1} ")),
+                         (match.group(0), match.group(0).replace(f"largest at: {first}", f"largest at: {quiet}", 1))):
+            changed = text[:match.start()] + match.group(0).replace(old, new) + text[match.end():]
+            assert changed != text
+            assert state_note_problems(changed, name) != [], new
+        comment = re.compile(r"/\*\s*states: .*?\*/\n", re.S).search(text, start)
+        assert any("no states named" in p for p in state_note_problems(text[:comment.start()] + text[comment.end():], name))
+
+
 # -------------------------------------------------------------------- dont_use, footprint, synthesis
 
 def marking_problems(lib: liberty.Group, name: str, corner: str) -> list[str]:

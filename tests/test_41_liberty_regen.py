@@ -11,12 +11,16 @@ committed files in four parts, each with a damaged copy it must catch:
    was written makes it stale (`make lib`). Magic's element order does not.
 2. Seal: the file's last line holds the SHA-256 of the text above it: any edit of any
    figure (a delay halved, a figure 0.9% off) breaks it.
-3. Reproduction: one seeded job of each kind (an arc row, a check row, a pulse-width job,
-   a pin's capacitance states, CLK's power, a leakage chunk) of every cell, each at a
-   seeded corner, is rerun by the characterizer itself (one pool for all); its figures
-   must equal the committed ones byte for byte (the figures are rounded to 4 digits:
-   determinism), and the comparator used for it catches a figure 1.1% off and lets 0.9%
-   pass.
+3. Reproduction: one seeded job of each kind (an arc in one state, a check row, a
+   pulse-width job, a pin's capacitance states, CLK's power, a leakage chunk) of every
+   cell, each at a seeded corner, is rerun by the characterizer itself (one pool for all);
+   its figures must equal the committed ones byte for byte (the figures are rounded to 4
+   digits: determinism), and the comparator used for it catches a figure 1.1% off and
+   lets 0.9% pass. A table that is the largest over several states (CLK->Y of the OR8,
+   its high pulse width) is checked on the rerun state: at most the table at every point,
+   equal where the file's comment names that state the largest (the job is chosen among
+   such states); that comparison catches a figure one step of the fourth digit over the
+   table or off it where it is named.
 4. Physics: every kind of entry (delay, transition, power, capacitance, leakage, the four
    checks, both pulse widths) is re-simulated at seeded points of every cell and corner
    by liberty_recheck's own decks: a factor of 2, a swapped edge or sense, min for max
@@ -171,23 +175,49 @@ def test_comparator_catches_1p1_percent_not_0p9(kind):
         assert not caught or (len(problems) == 1 and problems[0].startswith(key))
 
 
+def job_label(cell, job: str) -> str | None:
+    """The state label a job's name ends with (liberty_char.state_label), None for a job
+    over no single state (capacitance, CLK power, leakage, a low pulse's quiet state)."""
+    suffix = job.rsplit("_", 1)[-1]
+    return suffix if re.fullmatch(rf"[01{liberty_char.FALLING}{liberty_char.ARC_PIN}]{{{len(cell.data_pins)}}}",
+                                  suffix) else None
+
+
+def named_largest(name: str, corner: str) -> set[str]:
+    """Every state label the committed Liberty names as the largest at some point."""
+    out = set()
+    for entry in liberty_char.recorded_states(text(corner), name).values():
+        grid = entry["largest"]
+        out |= {grid} if isinstance(grid, str) else {label for row in grid for label in row}
+    return out
+
+
 def reproduction_plan(setups: dict[tuple[str, str], liberty_char.Setup]) -> dict[tuple[str, str], list[str]]:
     """Jobs to rerun by (cell, corner): of each cell, each kind of job once, at a seeded
-    corner (its seeded job there): every kind of every cell, half the cost of every corner."""
+    corner: every kind of every cell, half the cost of every corner. A job of one state
+    is chosen among the states the committed file names as the largest somewhere (its
+    figures are then the table's there, not only under it)."""
     plan: dict[tuple[str, str], list[str]] = {key: [] for key in setups}
     for name in CELLS:
         for corner in CORNERS:
-            for job in liberty_char.seeded_jobs(setups[(name, corner)], SEED):
-                family = next(j.family for j in liberty_char.all_jobs(setups[(name, corner)]) if j.name == job)
+            named = named_largest(name, corner)
+            families: dict[str, list[str]] = {}
+            for job in liberty_char.all_jobs(setups[(name, corner)]):
+                label = job_label(setups[(name, corner)].cell, job.name)
+                if label is None or label in named:
+                    families.setdefault(job.family, []).append(job.name)
+            for family in sorted(families):
                 if random.Random(f"{SEED}/{name}/{family}").choice(CORNERS) == corner:
-                    plan[(name, corner)].append(job)
+                    plan[(name, corner)].append(
+                        random.Random(f"{SEED}/{name}/{corner}/{family}").choice(families[family]))
     return plan
 
 
 @pytest.fixture(scope="module")
-def reproduced(inputs) -> dict[tuple[str, str], dict[str, float]]:
+def reproduced(inputs) -> dict[tuple[str, str], tuple[dict[str, float], dict]]:
     """The planned jobs rerun by the characterizer (looped decks, as `make lib`), all in
-    one pool of jobs() processes; their figures by (cell, corner)."""
+    one pool of jobs() processes; by (cell, corner) the figures of the tables whose every
+    state ran, and every table per state (liberty_char.state_tables) of the states that ran."""
     tech.kit_root()  # nokit
     items = {name: inputs(name) for name in CELLS}
     setups = {(name, corner): liberty_char.load_setup(items[name].netlist, items[name].cell, corner)
@@ -204,16 +234,86 @@ def reproduced(inputs) -> dict[tuple[str, str], dict[str, float]]:
     for (setup, folder, _), result in zip(runs, results):
         cell = liberty_char.build_cell(setup, result, folder, liberty_char._area(items[setup.name]))
         text_ = liberty.library_text(liberty_char.build_library(setup.corner, [cell]), partial=True)
-        out[(setup.name, setup.corner)] = {key: value for key, value in liberty.figures(liberty.parse(text_)).items()
-                                           if f"/cell({setup.name})/" in key and value == value}
+        figures = {key: value for key, value in liberty.figures(liberty.parse(text_)).items()
+                   if f"/cell({setup.name})/" in key and value == value}
+        per_state = {key: {label: grid for label, grid in states.items()
+                           if any(v == v for row in grid for v in row)}
+                     for key, states in liberty_char.state_tables(setup, result, folder).items()}
+        out[(setup.name, setup.corner)] = (figures, {key: states for key, states in per_state.items() if states})
     return out
+
+
+def place(cell, key: str) -> tuple[str, str, str, str]:
+    """Where a table of liberty_char.state_tables sits in the Liberty: (pin, related pin,
+    timing_type or internal_power, table), as build_cell writes it."""
+    first, table = key.split(".")
+    if first == "mpw":
+        return cell.clock, cell.clock, "min_pulse_width", "rise_constraint" if table == "high" else "fall_constraint"
+    if first in liberty_char.CHECK_KINDS:
+        timing_type, kind = liberty_char.CHECK_KINDS[first]
+        return table, cell.clock, timing_type, kind
+    if table.endswith("_power"):
+        return cell.output, first, "internal_power", table
+    if first == cell.clock:
+        return cell.output, first, "rising_edge" if "rise" in table else "falling_edge", table
+    return cell.output, first, "combinational_rise", table
+
+
+def committed_values(lib, cell, where: tuple[str, str, str, str]) -> list[list[float]]:
+    pin, related, group_type, table = where
+    group = lib.one("cell", cell.name).one("pin", pin)
+    owner = (liberty_recheck._power(group, related, None) if group_type == "internal_power"
+             else liberty_recheck._timing(group, related, group_type))
+    return liberty_recheck._table(owner, table)[1]
+
+
+def kind_of(key: str) -> str:
+    table = key.split(".")[1]
+    if key.startswith("mpw."):
+        return "min_pulse_width"
+    if key.split(".")[0] in liberty_char.CHECK_KINDS:
+        return "constraint"
+    return "power" if table.endswith("_power") else "delay" if table.startswith("cell_") else "transition"
+
+
+def state_problems(cell, per_state: dict, source: str) -> tuple[list[str], set[str]]:
+    """Rerun states' tables (liberty_char.state_tables of the states that ran) against a
+    Liberty text: at each point the state's figure (rounded as written) at most the table,
+    and equal to it where the comment names that state the largest. Returns the problems
+    and the kinds of entry compared where the state is the named largest."""
+    lib, named = liberty.parse(source), liberty_char.recorded_states(source, cell.name)
+    problems, kinds = [], set()
+    for key, states in per_state.items():
+        where = place(cell, key)
+        if where not in named:
+            problems.append(f"{key}: the file names no states for {where}")
+            continue
+        table = committed_values(lib, cell, where)
+        for label, grid in states.items():
+            for row, values in enumerate(grid):
+                for column, value in enumerate(values):
+                    value, written = liberty_char.rounded(value), table[row][column]
+                    largest = liberty_char.state_at(named[where]["largest"], row, column)
+                    if value > written:
+                        problems.append(f"{key}[{row}][{column}] {label}: {value} over the table's {written}")
+                    elif largest == label and value != written:
+                        problems.append(f"{key}[{row}][{column}] {label}: named the largest, {value} "
+                                        f"is not the table's {written}")
+                    elif largest == label:
+                        kinds.add(kind_of(key))
+    return problems, kinds
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_seeded_jobs_reproduce_byte_for_byte(name, reproduced):
+    """The rerun jobs' figures equal the committed ones byte for byte where the table is
+    the rerun state's alone (or every state of it ran); a table over several states holds,
+    at each point, at least the rerun state's figure, and exactly it where the file's
+    comment names that state the largest (state_problems)."""
     every_kind = set()
+    cell = description(name)
     for corner in CORNERS:
-        ours = reproduced[(name, corner)]
+        ours, per_state = reproduced[(name, corner)]
         committed = liberty.figures(liberty.parse(text(corner)))
         differing = [f"{key}: committed {committed.get(key)}, regenerated {value}" for key, value in ours.items()
                      if committed.get(key) != value]
@@ -225,7 +325,43 @@ def test_seeded_jobs_reproduce_byte_for_byte(name, reproduced):
             key = random.Random(SEED).choice(sorted(k for k, v in ours.items() if v != 0))
             assert liberty_char.compare_figures(committed, dict(ours, **{key: ours[key] * 1.011}), subset=True) != []
             assert liberty_char.compare_figures(committed, dict(ours, **{key: ours[key] * 1.009}), subset=True) == []
+        problems, kinds = state_problems(cell, per_state, text(corner))
+        assert problems == [], "\n".join(problems[:20])
+        every_kind |= kinds
     assert every_kind == set(KINDS), every_kind
+
+
+def test_state_comparison_catches_a_figure_over_the_table_and_a_wrong_name(reproduced):
+    """state_problems on a rerun state of a table over several states: the state's
+    figure one step of the fourth digit over the table fails; named the largest where it
+    is one step under the table fails; the comment naming another state there fails too
+    (the rerun figure is then only under the table: a problem only if it is over it);
+    the rerun as it is passes."""
+    def named_points(name: str, corner: str, key: str, label: str) -> list[tuple[int, int]]:
+        entry = liberty_char.recorded_states(text(corner), name)[place(description(name), key)]
+        grid = reproduced[(name, corner)][1][key][label]
+        return [(r, c) for r, row in enumerate(grid) for c, _ in enumerate(row)
+                if entry["states"] > 1 and liberty_char.state_at(entry["largest"], r, c) == label]
+
+    found = [(name, corner, key, label) for name in CELLS for corner in CORNERS
+             for key, states in reproduced[(name, corner)][1].items() for label in states
+             if named_points(name, corner, key, label)]
+    assert found, "no table over several states was rerun in a state it names the largest"
+    name, corner, key, label = found[0]
+    cell = description(name)
+    per_state = reproduced[(name, corner)][1]
+    grids = {key: {label: per_state[key][label]}}
+    assert state_problems(cell, grids, text(corner))[0] == []
+    where = place(cell, key)
+    point = named_points(name, corner, key, label)[0]
+    written = committed_values(liberty.parse(text(corner)), cell, where)[point[0]][point[1]]
+    for factor, cause in ((1.001, "over the table"), (0.999, "is not the table's")):
+        moved = [list(row) for row in per_state[key][label]]
+        moved[point[0]][point[1]] = written * factor
+        problems = state_problems(cell, {key: {label: moved}}, text(corner))[0]
+        assert len(problems) == 1 and cause in problems[0], (factor, problems)
+    missing = state_problems(cell, {"setup_r.NOPIN": {label: per_state[key][label]}}, text(corner))[0]
+    assert missing and "names no states" in missing[0]
 
 
 # -------------------------------------------------------------------- 4. physics

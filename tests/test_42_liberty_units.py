@@ -236,11 +236,14 @@ def test_max_transition_is_the_largest_slew_and_min_capacitance_the_smallest_loa
         assert (y.min_capacitance, y.max_capacitance) == (0.001, CELL.max_load), order
 
 
-def mpw_results(high: list[float], lows: list[list[float]]) -> dict[str, dict[str, float]]:
-    """Fake results of mpw_high and mpw_low<state> jobs: bound (s) per slew column."""
-    results = {"mpw_high": {}}
-    for column, value in enumerate(high):
-        results["mpw_high"].update({f"bound_{column}": value * 1e-9, f"sawpass_{column}": 1, f"sawfail_{column}": 1})
+def mpw_results(cell, high: list[float], lows: list[list[float]]) -> dict[str, dict[str, float]]:
+    """Fake results of the mpw_high_<label> jobs (every f = 1 state: `high` per slew column,
+    the same in each) and of the mpw_low<state> jobs: bound (s) per slew column."""
+    results = {}
+    for levels in liberty_char.evaluating_states(cell):
+        job = results.setdefault(f"mpw_high_{liberty_char.state_label(cell, levels)}", {})
+        for column, value in enumerate(high):
+            job.update({f"bound_{column}": value * 1e-9, f"sawpass_{column}": 1, f"sawfail_{column}": 1})
     for number, row in enumerate(lows):
         job = results.setdefault(f"mpw_low{number}", {})
         for column, value in enumerate(row):
@@ -260,16 +263,153 @@ def test_low_pulse_width_is_the_largest_over_the_quiet_states(name, tmp_path):
     for shift in range(max(states, 1)):
         lows = [[base[(n + shift + column) % states] for column in range(4)] for n in range(states)]
         for order in (lows, lows[::-1]):
-            widths = liberty_char.mpw_tables(setup, mpw_results(high, order), tmp_path)
+            widths = liberty_char.mpw_tables(setup, mpw_results(cell, high, order), tmp_path)
             assert widths["high"] == pytest.approx(high)
             assert widths["low"] == pytest.approx([max(row[c] for row in order) for c in range(4)]), order
             if states > 1:
                 assert widths["low"] != pytest.approx([min(row[c] for row in order) for c in range(4)])
     if states > 1:
         # a state's job missing (a partial regeneration): NaN, not the largest of the others
-        partial = mpw_results(high, [[0.3] * 4 for _ in range(states)])
+        partial = mpw_results(cell, high, [[0.3] * 4 for _ in range(states)])
         del partial[f"mpw_low{states - 1}"]
         assert all(math.isnan(v) for v in liberty_char.mpw_tables(setup, partial, tmp_path)["low"])
+
+
+# -------------------------------------------------------------------- the largest over the states
+
+def test_extremes_largest_and_smallest_in_every_order():
+    """Per point the largest over the states and the states at the largest and the
+    smallest, whatever order the states come in (the extreme first, inside, last)."""
+    grids = {"s0": [[1.0, 7.0]], "s1": [[4.0, 2.0]], "s2": [[9.0, 3.0]], "s3": [[2.5, 5.0]]}
+    for order in itertools.permutations(grids):
+        found = liberty_char.extremes({label: grids[label] for label in order})
+        assert found.values == [[9.0, 7.0]], order
+        assert found.largest == [["s2", "s0"]] and found.smallest == [["s0", "s1"]], order
+        assert found.states == list(order)
+    # a state whose job did not run (NaN): the point is NaN, not the largest of the others
+    partial = liberty_char.extremes({"s0": [[1.0, math.nan]], "s1": [[2.0, 3.0]]})
+    assert partial.values[0][0] == 2.0 and math.isnan(partial.values[0][1])
+    assert partial.largest == [["s1", "-"]]
+    with pytest.raises(liberty_char.CharacterizationError, match="no state"):
+        liberty_char.extremes({})
+
+
+def clock_arc_results(cell, fall_of, rise_of, points: int = 2) -> dict[str, dict[str, float]]:
+    """Fake results of every clk_arc_<label> job on a points x points table: cf from
+    fall_of(label), cr from rise_of(label) (held jobs only), settled Y."""
+    results = {}
+    for levels, falling in liberty_char.clock_arc_states(cell):
+        label = liberty_char.state_label(cell, levels, falling=falling)
+        job = results.setdefault(f"clk_arc_{label}", {})
+        for row in range(points):
+            for column in range(points):
+                key = f"{row}_{column}"
+                job.update({f"cf_{key}": fall_of(label) * 1e-12, f"tf_{key}": 20e-12, f"qf_{key}": -1e-15,
+                            f"yhigh_{key}": 1.2, f"ylow_{key}": 0.0})
+                if not falling:
+                    job.update({f"cr_{key}": rise_of(label) * 1e-12, f"tr_{key}": 20e-12, f"qr_{key}": -2e-15})
+    return results
+
+
+def arc_setup(cell, points: int = 2) -> SimpleNamespace:
+    return SimpleNamespace(cell=cell, corner="typ", name=cell.name, vdd=1.2, slews=[0.0186, 0.0966][:points],
+                           loads=[0.001, 0.0234][:points], ramp=lambda slew: slew * 1e-9 / 0.6)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_clock_arc_tables_are_the_largest_over_the_states(name, tmp_path):
+    """CLK->Y: the precharge (cell_fall) is the largest over every f = 1 state held and
+    falling, the evaluation (cell_rise) over the held ones alone; with the slowest state
+    first and last in the cell's state order, the table holds it and the comment's grid
+    names it (and the fastest as the smallest)."""
+    cell = description(name)
+    setup = arc_setup(cell)
+    labels = [liberty_char.state_label(cell, levels, falling=falling)
+              for levels, falling in liberty_char.clock_arc_states(cell)]
+    held = [label for label in labels if liberty_char.FALLING not in label]
+    assert len(labels) == 2 * len(held) == 2 * len(liberty_char.evaluating_states(cell))
+    for slowest in (labels[0], labels[-1], held[-1]):
+        for fastest in (labels[-1], labels[0]):
+            if slowest == fastest:
+                continue
+            fall = lambda label: 300.0 if label == slowest else 100.0 if label == fastest else 200.0
+            rise = lambda label: 80.0 if label == slowest else 20.0 if label == fastest else 50.0
+            per_state = liberty_char.arc_state_tables(setup, clock_arc_results(cell, fall, rise), tmp_path)
+            assert set(per_state[f"{cell.clock}.cell_fall"]) == set(labels)
+            assert set(per_state[f"{cell.clock}.cell_rise"]) == set(held)      # a falling state has no rise
+            found = liberty_char.extremes(per_state[f"{cell.clock}.cell_fall"])
+            assert found.values == [[0.3, 0.3], [0.3, 0.3]], (slowest, fastest)
+            assert found.largest == [[slowest] * 2] * 2 and found.smallest == [[fastest] * 2] * 2
+            rise_found = liberty_char.extremes(per_state[f"{cell.clock}.cell_rise"])
+            expected = max(rise(label) for label in held) / 1e3
+            assert rise_found.values == [[expected] * 2] * 2, (slowest, fastest)
+            assert liberty_char.arc_tables(setup, clock_arc_results(cell, fall, rise), tmp_path)[
+                f"{cell.clock}.cell_fall"] == found.values
+    # one state's job missing: every point of the precharge is NaN (never the largest of the rest)
+    partial = clock_arc_results(cell, lambda label: 100.0, lambda label: 50.0)
+    del partial[f"clk_arc_{labels[-1]}"]
+    tables = liberty_char.arc_tables(setup, partial, tmp_path)
+    assert all(math.isnan(v) for row in tables[f"{cell.clock}.cell_fall"] for v in row)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_high_pulse_width_is_the_largest_over_the_evaluating_states(name, tmp_path):
+    cell = description(name)
+    setup = SimpleNamespace(cell=cell, corner="typ", name=name, mpw_slews=[0.0186, 0.0966, 0.174, 0.3294])
+    labels = [liberty_char.state_label(cell, levels) for levels in liberty_char.evaluating_states(cell)]
+    lows = [[0.3] * 4 for _ in liberty_char.quiet_states(cell)]
+    for slowest in dict.fromkeys((labels[0], labels[-1])):
+        results = mpw_results(cell, [0.1, 0.1, 0.1, 0.1], lows)
+        results[f"mpw_high_{slowest}"].update({"bound_2": 0.25e-9})
+        widths = liberty_char.mpw_tables(setup, results, tmp_path)
+        assert widths["high"] == pytest.approx([0.1, 0.1, 0.25, 0.1]), slowest
+        found = liberty_char.extremes(liberty_char.mpw_state_tables(setup, results, tmp_path)["mpw.high"])
+        assert found.largest[0][2] == slowest
+
+
+NOTED = """library (x) {
+  cell (ek_x) {
+    pin (Y) {
+      timing () {
+%s
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_fall (T) { values ("1, 2", "3, 4"); }
+      }
+    }
+  }
+}
+"""
+
+
+def noted(cell, kinds) -> str:
+    lines = []
+    for note in liberty_char.state_notes(cell, kinds):
+        lines += liberty._comment(note, "        ")
+    return NOTED % "\n".join(lines)
+
+
+def test_state_notes_read_back_and_a_garbled_note_is_an_error():
+    """The states a group's comment names for each point come back from the Liberty text
+    (a grid, or one label for every point); a comment line that does not parse, or a
+    table with its largest but not its smallest, is an error naming it."""
+    cell = description(CELLS[0])
+    grid = liberty_char.Extremes([[1.0, 2.0], [3.0, 4.0]], [["a1", "a2"], ["a3", "a4"]], [["b1"] * 2] * 2,
+                                 ["a1", "a2", "a3", "a4", "b1"])
+    text = noted(cell, {"cell_fall": grid})
+    found = liberty_char.recorded_states(text, "ek_x")[("Y", "CLK", "falling_edge", "cell_fall")]
+    assert found["states"] == 5
+    assert [liberty_char.state_at(found["largest"], r, c) for r in (0, 1) for c in (0, 1)] == ["a1", "a2", "a3", "a4"]
+    assert liberty_char.state_at(found["smallest"], 1, 0) == "b1"
+    assert liberty.parse(text).one("cell", "ek_x")        # still Liberty
+    garbled = text.replace("smallest at:", "smalest at:")
+    with pytest.raises(liberty_char.CharacterizationError, match="unparsed state note"):
+        liberty_char.recorded_states(garbled, "ek_x")
+    cut = "\n".join(line for line in text.splitlines() if "smallest at:" not in line)
+    with pytest.raises(liberty_char.CharacterizationError, match="incomplete state note"):
+        liberty_char.recorded_states(cut, "ek_x")
+    with pytest.raises(liberty_char.CharacterizationError, match="no cell ek_y"):
+        liberty_char.recorded_states(text, "ek_y")
 
 
 # -------------------------------------------------------------------- the rechecker's limits

@@ -40,7 +40,7 @@ module ek_dor8_r4_1 (A, B, C, D, E, F, G, H, CLK, Y);
 
   specify
     specparam t_CLK_Y_rise = 0.1282;
-    specparam t_CLK_Y_fall = 0.2889;
+    specparam t_CLK_Y_fall = 0.3242;
     specparam t_A_Y_rise = 0.1309;
     specparam t_B_Y_rise = 0.1307;
     specparam t_C_Y_rise = 0.1307;

@@ -118,7 +118,9 @@ class Domino:
     # swing.
     max_load: float = 0.0234
     footprint: str = ""              # Liberty cell_footprint (never a kit footprint)
-    evaluation_state: tuple[int, ...] = ()     # data levels of the CLK->Y arc (the slowest)
+    # data levels (f = 1) of the reports' evaluation, the keeper rule and the low pulse
+    # width's start; the Liberty's tables are the largest over every state (liberty_char)
+    evaluation_state: tuple[int, ...] = ()
     clock: str = "CLK"
     output: str = "Y"
     supplies: tuple[str, str] = ("VDD", "VSS")

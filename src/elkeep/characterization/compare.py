@@ -12,8 +12,9 @@ on the kit's models, one ngspice thread per run, one run at a time unless `jobs`
 What is measured, per corner and per point p<i> of the kit's delay index diagonal
 (slew index = load index = i; the description's target points and the middle one),
 each run starting from its DC operating point:
-- ours: evaluation t_E (CLK rises, the data at the description's evaluation_state, the
-  slowest) then precharge (CLK falls) in one run; per data pin a run in which CLK rises
+- ours: evaluation t_E (CLK rises, the data at the description's evaluation_state) then
+  precharge (CLK falls) in one run (the Liberty's tables are the largest over every state:
+  liberty_char); per data pin a run in which CLK rises
   with the pin at 0 and the others at description.sensitizing(pin), and the pin rises
   DATA_AFTER_CLOCK after the CLK ramp;
 - each kit gate (the description's reference and `beside`): per input it reads a run in
@@ -602,8 +603,11 @@ def report_text(fig: Figures) -> str:
            f"Delays at {cond.delay_threshold:.0%} VDD, transitions "
            f"{cond.slew_lower:.0%}-{cond.slew_upper:.0%}, as the kit's Liberty.",
            f"- Ours, {cell.output} = {cell.liberty_function}: evaluation t_E, {cell.clock} rises "
-           f"with {_pins_text(_evaluation_state(cell))} (the description's evaluation state, "
-           f"the slowest); precharge, {cell.clock} falls after it; data, each pin rises "
+           f"with {_pins_text(_evaluation_state(cell))} (the description's evaluation state); "
+           f"precharge, {cell.clock} falls after it, the data held. The Liberty rows are the "
+           "largest over every state in which the arc occurs (the precharge is slowest with "
+           "every input held at 1; the file's comments name the state of each point); data, "
+           "each pin rises "
            f"{DATA_AFTER_CLOCK * 1e9:.1f} ns after the {cell.clock} ramp with the others at "
            "the levels under which Y follows it (" +
            "; ".join(f"{pin}: {_pins_text(cell.sensitizing(pin))}" for pin in cell.data_pins) + ").",

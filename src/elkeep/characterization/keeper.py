@@ -409,7 +409,7 @@ def _bench_conditions(corner: str):
 
 def evaluation_levels(text: str, cell: Domino | str) -> tuple[str, str, dict[str, int]]:
     """(subckt name, clock, data pin -> level) of the evaluation: a description's
-    evaluation_state (the CLK->Y arc's, the slowest), else every data input at 1; a bare
+    evaluation_state, else every data input at 1; a bare
     subckt name means every pin but CLK, Y, VDD and VSS is a data input at 1."""
     if isinstance(cell, Domino):
         state = cell.evaluation_state or (1,) * len(cell.data_pins)

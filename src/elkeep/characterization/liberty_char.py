@@ -7,12 +7,30 @@ hand CDL schematic, whose `M` lines become ngspice `X` calls), the corners of
 of the same corner. Output: one Liberty per corner holding every cell asked for.
 
 What the description gives: the pins and their order, the clock, the output, the data
-pins, the Liberty function (`liberty_function`), the CLK->Y arc state
-(`evaluation_state`: data levels under which CLK evaluates Y to 1, the slowest such
-state), each data pin's arc and check state (`sensitizing(pin)`: the other data pins
-under which Y follows the pin), `max_load` (Y's rated load: its max_capacitance and the
-load of every check that asks for full swing) and `footprint`. The area is the GDS
-outline's.
+pins, the Liberty function (`liberty_function`; the states below follow from it), the
+evaluation state the low pulse width starts from (`evaluation_state`), `max_load` (Y's
+rated load: its max_capacitance and the load of every check that asks for full swing)
+and `footprint`. The area is the GDS outline's.
+
+States (issue 16). Every arc, check and pulse-width table is the largest, point by point,
+over every state of the other pins in which it occurs, each state its own job:
+- CLK->Y rising_edge (the evaluation): every state of the data pins with f = 1
+  (evaluating_states), held;
+- CLK->Y falling_edge (the precharge): every f = 1 state at the end of the evaluation,
+  its inputs held through the precharge, and the same state with its 1s falling with
+  CLK's falling edge (same start and ramp: the earliest a previous stage's precharge
+  brings them down). An input falling at another time is not simulated. Held is the slow
+  case: the inputs that stay on connect the stack's inner nodes to the dynamic node,
+  which the precharge must then charge too (each table's comment names the state of
+  its largest and smallest value at every point);
+- data->Y: every state of the other data pins under which Y follows the pin
+  (sensitizing_states; one for an AND or an OR); the checks of a pin the same;
+- min_pulse_width: high over the f = 1 states, low over the f = 0 states.
+Rise tables and energies of CLK come from the held states, fall tables from held and
+falling ones. Each timing and internal_power group's comment names, per table and point,
+the state at the largest and at the smallest (state_notes; a state is one character per
+data pin: 0 or 1 held, f a 1 falling with CLK, x the arc's own pin; recorded_states reads
+them back).
 
 Measurement recipes. Input edges are linear ramps of full-swing time slew / (upper - lower
 slew threshold); delays at the kit's input/output thresholds, transitions between its
@@ -32,10 +50,10 @@ bisection bracket more). The former fixed step stays as each point's `step`: ngs
 first step, the unit of END_PADS, and what the reference divides by 10.
 
 - CLK->Y `rising_edge` (evaluate, cell_rise) and `falling_edge` (precharge, cell_fall):
-  data at evaluation_state, CLK rises, Y rises; after Y settles CLK falls, Y falls.
+  data at one state, CLK rises, Y rises; after Y settles CLK falls, Y falls.
 - data->Y `combinational_rise` positive_unate: CLK high from t = 0 (the DC operating
   point, the dynamic node on its precharged branch: .nodeset v(y) = 0, checked from Y),
-  the other data pins at sensitizing(pin), the pin rises, Y rises. (Until issue 6 CLK
+  the other data pins at one sensitizing state, the pin rises, Y rises. (Until issue 6 CLK
   rose 200 ps before the data edge. Starting from the operating point skips that edge;
   at the reference step it moved the AND2's A arc by at most 0.012% (typ, slew rows 0
   and 6), while the OR8's inner nodes had not settled in 200 ps: its F arc at slow moved
@@ -64,7 +82,8 @@ first step, the unit of END_PADS, and what the reference divides by 10.
 - Leakage: DC operating point in every state of the inputs, VDD * I(VDD). The dynamic node
   is bistable when CLK = 1 and f = 0; `.nodeset v(y)=0` selects the precharged branch
   (the state a real cycle reaches), checked from Y.
-- Timing checks on each data pin relative to CLK, data at sensitizing(pin) (fix c). They
+- Timing checks on each data pin relative to CLK, the other data pins at one sensitizing
+  state (fix c). They
   are sequential checks (setup_/hold_rising/falling), not non_seq_*: OpenSTA's cycle
   accounting gives non-sequential checks no target edge (their required time is 0 in the
   launch cycle, whatever the clock's waveform), while a sequential check is timed against
@@ -89,9 +108,10 @@ first step, the unit of END_PADS, and what the reference divides by 10.
     VDD. Smallest load.
 - CLK `min_pulse_width` (fix b; the kit's mpw_CONSTRAINT_4x4, indexed by the CLK slew,
   widths between the 50% points, at Y's rated load):
-  * rise_constraint (high pulse): data at evaluation_state, CLK pulses high; the pulse
-    passes when Y reaches 90% VDD (full swing of the evaluation).
-  * fall_constraint (low pulse): evaluated (Y = 1), data then go to a state with f = 0,
+  * rise_constraint (high pulse): data at one f = 1 state, CLK pulses high; the pulse
+    passes when Y reaches 90% VDD (full swing of the evaluation). The largest over them.
+  * fall_constraint (low pulse): evaluated (Y = 1, data at evaluation_state: the state
+    before the pulse is not varied), data then go to a state with f = 0,
     CLK pulses low; the pulse passes when Y ends below 10% VDD in the next evaluation
     (the precharge brought the dynamic node back above the inverter's trip, so the
     keeper restores it). The largest over every f = 0 state.
@@ -1347,7 +1367,8 @@ def state_notes(cell: Domino, kinds: dict[str, Extremes], arc_pin: str | None = 
              + (f", {ARC_PIN} this arc's pin" if arc_pin else "")
              + "; each value is the largest over the table's states"]
     for kind, found in kinds.items():
-        lines.append(f"{kind} over {len(found.states)} states, largest at: {_grid_text(found.largest)}")
+        count = len(found.states)
+        lines.append(f"{kind} over {count} state{'' if count == 1 else 's'}, largest at: {_grid_text(found.largest)}")
         lines.append(f"{kind} smallest at: {_grid_text(found.smallest)}")
     return ["\n".join(lines)]
 
@@ -1373,7 +1394,7 @@ def recorded_states(text: str, cell: str) -> dict[tuple[str, str, str, str], dic
                 raise CharacterizationError(f"{cell} pin {pin_match.group(1)}: a timing group without timing_type")
             lines = [line.strip() for line in group.group(2).splitlines() if line.strip()]
             for line in lines:
-                largest = re.fullmatch(r"(\w+) over (\d+) states, largest at: (.*)", line)
+                largest = re.fullmatch(r"(\w+) over (\d+) states?, largest at: (.*)", line)
                 smallest = re.fullmatch(r"(\w+) smallest at: (.*)", line)
                 if largest:
                     entry = out.setdefault((pin_match.group(1), group.group(3), kind_of_group, largest.group(1)), {})

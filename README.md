@@ -165,6 +165,20 @@ low long enough for the precharge. Every domino cell is `dont_use` with its own
 that captures Y samples before CLK falls (the end of the evaluation) and holds past the
 precharge delay (`falling_edge` arc). `flow/` shows the constraints in a routed block.
 
+Every table of the Liberty is the largest, point by point, over every state of the other
+pins in which its arc or check occurs, each state simulated on its own: the evaluation
+(`rising_edge`) over every data state with f = 1; the precharge (`falling_edge`) over
+every such state with its inputs held through the precharge, and with its inputs at 1
+falling with CLK's falling edge; a data pin's arc and its four checks over every state of
+the other inputs under which Y follows it; the high pulse width over the f = 1 states, the
+low over the f = 0 states. The slowest precharge is the one with inputs still high: an
+input that stays on connects the stack's inner nodes to the dynamic node, which the
+precharge then charges as well, so the OR8's precharge is slowest with all eight inputs at
+1 while its evaluation is slowest with one. Each timing and `internal_power` group's
+comment names, for every point of each table, the state at its largest and at its
+smallest value (one character per data pin: `0`/`1` held, `f` a 1 falling with CLK, `x`
+the arc's own pin).
+
 The routed block (`python -m elkeep.flow.block run`) is repaired by the flow and timed
 at all three corners, and signs off (`SIGNOFF` in `src/elkeep/flow/block.py`) setup at
 typ and slow and hold at fast, where the flops and a gate's precharge are quickest and
@@ -324,6 +338,9 @@ specification, with its reason. Rows of `UNMET.md` are the figures and parts not
 | 7% (not 3%) between the bench and the kit's Liberty at p0 and p1 | `compare.LIBERTY_TOLERANCE` | the kit's characterization input is not a linear ramp and lands 4-6% above one at the light points |
 | each committed Liberty figure within 1% or 0.5 ps of a regeneration: only one seeded job of each kind per cell, at one seeded corner, is rerun in CI; the rest is trusted by provenance and seal | `tests/test_41_liberty_regen.py` | a full regeneration (`make lib` after any change to the characterizer) costs about 102 minutes on 2 cores: a row of `UNMET.md`, with its measured cost |
 | the regeneration comparator (`liberty_char`'s) has a 1% limit and no 0.5 ps floor, stricter than the specification for figures under 50 ps; the reproduction asks byte equality | `tests/test_41_liberty_regen.py` | the characterizer is deterministic to the 4 digits it writes |
+| a precharge whose inputs fall: simulated only with the inputs falling together with CLK's falling edge (same start and ramp) | `elkeep.characterization.liberty_char` | the held inputs and the fall with CLK are the two ends the characterizer simulates for every f = 1 state; an input falling at another time, or some inputs held and others falling, is not simulated |
+| the low pulse width starts from the description's `evaluation_state` only | `liberty_char.mpw_low_job` | the state before the pulse is not varied (for the OR8 it would be 255 more jobs per corner); the data go to each f = 0 state 200 ps before CLK falls, and that state is varied |
+| a table that is the largest over several states (CLK->Y and the high pulse width of the OR8): CI reruns one state's job, not the maximum | `tests/test_41_liberty_regen.py` | cost; the rerun state is one the file names the largest somewhere, and its figures must be at most the table everywhere and equal to it where named; the maximum over every state is rerun only by `make lib` |
 | the independent Liberty re-check at one seeded point per kind of entry, cell and corner | `tests/test_41_liberty_regen.py` | cost; its limits are `liberty_recheck.within` and `margin` (1% for delays, transitions, capacitance and leakage, 2% and a floor for power, 2 ps + 0.2% for constraints and pulse widths) |
 | a pulse width at its floor (one ramp) re-checked on its passing side only | `elkeep.characterization.liberty_recheck` | a pulse shorter than its own ramp cannot be simulated; the table value must then be at least one ramp |
 | energies of `make bench` printed, not judged | `elkeep.characterization.charbench` (`JUDGED`) | the benchmark's target is delays, transitions and constraints; the Liberty re-check judges energies |

@@ -5,7 +5,7 @@ Made by `make reports`, which runs `python -m elkeep.characterization.compare re
 - Netlists: ours is extracted from the GDS (Magic, parasitic C). The kit's gates, sg13g2_nor2_1 x4 + sg13g2_nand4_1 (sg13g2_nand4_1, sg13g2_nor2_1), sg13g2_or4_1, are the kit's own SPICE netlists, **pre-layout** (the kit ships no extracted netlist), wired as the description says; they lack the wiring capacitance ours carries. The bench reproduces the kit's Liberty on them (Liberty rows).
 - Corners: typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C). Everything on the kit's models.
 - Points of the kit Liberty's TIMING_DELAY_7x7ds1 index diagonal (input slew 20-80%, linear ramp of slew / 0.6; output load): p0 18.6 ps / 1.0 fF; p1 96.6 ps / 23.4 fF; p3 329.4 ps / 64.8 fF. The figure table is at p3, the middle of the index. Delays at 50% VDD, transitions 20%-80%, as the kit's Liberty.
-- Ours, Y = (CLK&(A|B|C|D|E|F|G|H)): evaluation t_E, CLK rises with A = 1, the rest 0 (the description's evaluation state, the slowest); precharge, CLK falls after it; data, each pin rises 0.3 ns after the CLK ramp with the others at the levels under which Y follows it (A: all at 0; B: all at 0; C: all at 0; D: all at 0; E: all at 0; F: all at 0; G: all at 0; H: all at 0).
+- Ours, Y = (CLK&(A|B|C|D|E|F|G|H)): evaluation t_E, CLK rises with A = 1, the rest 0 (the description's evaluation state); precharge, CLK falls after it, the data held. The Liberty rows are the largest over every state in which the arc occurs (the precharge is slowest with every input held at 1; the file's comments name the state of each point); data, each pin rises 0.3 ns after the CLK ramp with the others at the levels under which Y follows it (A: all at 0; B: all at 0; C: all at 0; D: all at 0; E: all at 0; F: all at 0; G: all at 0; H: all at 0).
 - Kit gates: each input they read rises and falls with the others at their non-controlling level (sg13g2_nor2_1 x4 + sg13g2_nand4_1: 0; sg13g2_or4_1: 0). Speed ratios divide our rising delays by the rising delay of sg13g2_nor2_1 x4 + sg13g2_nand4_1 from A (its `timed` input).
 - Power at 500 MHz (2 ns period) at p3, averaged over 4 cycles after 1. Output toggling every cycle: ours with the evaluation state and CLK at 50% duty (Y evaluates and precharges each cycle); the kit gates with their timed input a 500 MHz 50% square wave. Output held at 0: ours with all at 0 and CLK running; the kit gates with the timed input at 0 (nothing switches). Supply power: VDD * I(VDD), load charging included. Input drive power: VDD times the charge the input sources push into the pins (a driver's pull-up takes it from its supply); for ours mostly the clock.
 - Liberty rows: ours from `lib/elkeep_*.lib`; the kit's from its Liberty, along the path through each gate for a composite (an STA estimate, not a simulation).
@@ -29,7 +29,7 @@ Made by `make reports`, which runs `python -m elkeep.characterization.compare re
 | input drive power, output held at 0 (uW) | 13.22 | 0 | 0 | 10.2 | 0 | 0 |
 | Liberty: CLK->Y rise (ps) | 234.8 | - | - | 358.1 | - | - |
 | Liberty: rise, slowest data pin (ours), timed input (kit) (ps) | 276.9 | 332.2 | 374.2 | 391.8 | 492.1 | 548.1 |
-| Liberty: precharge fall (ours), timed input fall (kit) (ps) | 546.9 | 697.4 | 454.2 | 811.6 | 1123.2 | 695.8 |
+| Liberty: precharge fall (ours), timed input fall (kit) (ps) | 582.4 | 697.4 | 454.2 | 859.2 | 1123.2 | 695.8 |
 
 ## Speed against the targets (ratio to sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise)
 
