@@ -12,6 +12,7 @@ printed, exit 0), and `project` exiting 2 with the cause when an input is remove
 garbled. `make bench` prints the speed."""
 from __future__ import annotations
 
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -150,42 +151,115 @@ def test_worst_first_in_both_orders():
 
 # ---------------------------------------------------------------- a bench from made-up measurements
 
-def a_setup() -> liberty_char.Setup:
-    tech.kit_root()  # nokit
-    cell = next(iter(descriptions().values()))
-    return liberty_char.load_setup(cell.schematic, cell, "typ")
+def arc_values(setup: liberty_char.Setup, delay: float = 50e-12, fall: float = 60e-12,
+               fall_transition: float = 30e-12) -> dict[str, float]:
+    """Made-up measurements of one arc job (every key a CLK or data arc job measures)."""
+    values = {}
+    for row in range(7):
+        for column in range(7):
+            key = f"{row}_{column}"
+            values.update({f"cr_{key}": delay, f"tr_{key}": 40e-12, f"cf_{key}": fall,
+                           f"tf_{key}": fall_transition, f"qr_{key}": -1e-14, f"qf_{key}": -1e-14,
+                           f"yhigh_{key}": setup.vdd, f"ylow_{key}": 0.0, f"ybefore_{key}": 0.0})
+    return values
+
+
+def bound_values(job: liberty_char.Job, bound: float = 20e-12) -> dict[str, float]:
+    """Made-up measurements of a check or pulse-width job (every point bracketed)."""
+    values = {}
+    for point in job.points:
+        values.update({f"sawpass_{point.key}": 1.0, f"sawfail_{point.key}": 1.0, f"bound_{point.key}": bound})
+    return values
 
 
 def measurements(bench: charbench.Bench, delay: float = 50e-12) -> dict[str, dict[str, float]]:
-    """Made-up results of every job of a bench that arc_tables and check_tables accept."""
-    setup, out = bench.setup, {}
-    for job in bench.jobs():
-        values = {}
-        if job.name == "clk_arc" or job.name.endswith("_arc"):
-            for row in range(7):
-                for column in range(7):
-                    key = f"{row}_{column}"
-                    values.update({f"cr_{key}": delay, f"tr_{key}": 40e-12, f"cf_{key}": 60e-12,
-                                   f"tf_{key}": 30e-12, f"qr_{key}": -1e-14, f"qf_{key}": -1e-14,
-                                   f"yhigh_{key}": setup.vdd, f"ylow_{key}": 0.0, f"ybefore_{key}": 0.0})
-        else:
-            row = int(re.search(r"_row(\d+)$", job.name).group(1))
-            for column in range(len(setup.check_slews)):
-                key = f"{row}_{column}"
-                values.update({f"sawpass_{key}": 1.0, f"sawfail_{key}": 1.0, f"bound_{key}": 20e-12})
-        out[job.name] = values
-    return out
+    """Made-up results of every job of a bench (and of no other) that arc_state_tables and
+    check_state_tables accept."""
+    return {job.name: arc_values(bench.setup, delay) if job.family == "arc" else bound_values(job)
+            for job in bench.jobs()}
 
 
-def a_bench() -> charbench.Bench:
-    return charbench.plan([a_setup()])[0]
+def a_bench(cell=None) -> charbench.Bench:
+    tech.kit_root()  # nokit
+    cell = cell or next(iter(descriptions().values()))
+    return charbench.plan([liberty_char.load_setup(cell.schematic, cell, "typ")])[0]
 
 
-def test_compare_a_bench_against_its_reference(tmp_path):
-    """The same made-up measurements on both sides: every table of the bench's jobs
-    compared (CLK's six, the data pin's three, the check's one), all within."""
-    bench = a_bench()
+def names(bench: charbench.Bench) -> dict[str, str]:
+    """The job names of the bench's states: clk (CLK->Y), data (the pin's arc), check (row 2)."""
+    states, pin = bench.states(), bench.pin.lower()
+    return {"clk": f"clk_arc_{states[bench.setup.cell.clock]}", "data": f"data_{pin}_arc_{states[bench.pin]}",
+            "check": f"{bench.check}_{pin}_row2_{states[bench.pin]}"}
+
+
+def variant():
+    """The OR8 described as A&B | C&D | E | F | G | H, evaluated with H alone at 1: every
+    pin has several sensitizing states, and the evaluation state is not the first f = 1
+    state (a bench that took the first job of a list would pick another)."""
+    cell = descriptions()["ek_dor8_r4_1"]
+    return dataclasses.replace(cell, function="A&B|C&D|E|F|G|H", evaluation_state=(0, 0, 0, 0, 0, 0, 0, 1))
+
+
+CELL_CASES = [*descriptions(), "variant"]
+
+
+def cell_of(case: str):
+    return variant() if case == "variant" else descriptions()[case]
+
+
+@pytest.mark.parametrize("case", CELL_CASES)
+def test_bench_picks_one_state_of_each_arc_and_check(case):
+    """Of liberty_char's job builders, the bench takes exactly one job per arc and one per
+    check row: CLK->Y in the description's evaluation state held, the seeded pin's data arc
+    and check in its first sensitizing state, named by label and equal to the builders' own
+    job of that state."""
+    cell = cell_of(case)
+    bench = a_bench(cell)
+    setup, pin = bench.setup, bench.pin
+    evaluation = liberty_char.evaluation_levels(cell)
+    sensitizing = liberty_char.sensitizing_states(cell, pin)
+    clock_label = liberty_char.state_label(cell, evaluation)
+    data_label = liberty_char.state_label(cell, {**sensitizing[0], pin: 0}, arc_pin=pin)
+    assert bench.states() == {cell.clock: clock_label, pin: data_label}
+    assert len(clock_label) == len(data_label) == len(cell.data_pins) and "x" in data_label
+    arcs = bench.arcs()
+    assert list(arcs) == [f"{cell.clock}->{cell.output}", f"{pin}->{cell.output}"]
+    assert [job.name for job in arcs[f"{cell.clock}->{cell.output}"]] == [f"clk_arc_{clock_label}"]
+    assert [job.name for job in arcs[f"{pin}->{cell.output}"]] == [f"data_{pin.lower()}_arc_{data_label}"]
+    assert arcs[f"{cell.clock}->{cell.output}"] == [liberty_char.clock_arc_job(setup, evaluation)]
+    assert arcs[f"{pin}->{cell.output}"] == [liberty_char.data_arc_job(setup, pin, sensitizing[0])]
+    rows = range(len(setup.check_slews))
+    (label, jobs), = bench.checks().items()
+    assert label == f"{liberty_char.CHECK_KINDS[bench.check][0]} {pin}"
+    assert [job.name for job in jobs] == [f"{bench.check}_{pin.lower()}_row{row}_{data_label}" for row in rows]
+    assert jobs == [liberty_char.check_job(setup, pin, bench.check, row, sensitizing[0]) for row in rows]
+    assert len(bench.jobs()) == 2 + len(rows)
+    assert all(job in liberty_char.arc_jobs(setup, job_pin) for job_pin in (cell.clock, pin)
+               for job in arcs[f"{job_pin}->{cell.output}"])
+    if case == "variant":
+        # the choice is made among several: other f = 1 states and sensitizing states exist
+        assert len(sensitizing) >= 3 and liberty_char.evaluating_states(cell)[0] != evaluation
+
+
+def test_bench_without_one_job_of_its_state_cannot_run(monkeypatch):
+    """liberty_char's builders giving no job, or two, of the bench's state: BenchError named."""
+    for broken in (lambda setup, pin: [], lambda setup, pin: [liberty_char.clock_arc_job(
+            setup, liberty_char.evaluation_levels(setup.cell))] * 2):
+        monkeypatch.setattr(liberty_char, "arc_jobs", broken)
+        bench = a_bench()
+        with pytest.raises(charbench.BenchError, match=re.escape(f"are of state {bench.states()[bench.setup.cell.clock]}")):
+            bench.jobs()
+
+
+@pytest.mark.parametrize("case", CELL_CASES)
+def test_compare_a_bench_against_its_reference(case, tmp_path):
+    """The same made-up measurements on both sides, of the bench's jobs only (every other
+    state absent, its points NaN in liberty_char's tables over all states): every table of
+    the bench's jobs compared in the bench's state (CLK's six, the data pin's three, the
+    check's one), all within, no NaN among them."""
+    bench = a_bench(cell_of(case))
     results = measurements(bench)
+    assert len(liberty_char.arc_jobs(bench.setup, bench.setup.cell.clock)) > 1   # states the bench does not run
     charbench.compare(bench, results, measurements(bench), tmp_path)
     cell = bench.setup.cell
     assert {d.table for d in bench.found["delay"]} == {
@@ -196,7 +270,34 @@ def test_compare_a_bench_against_its_reference(tmp_path):
     assert {d.table for d in bench.found["constraint"]} == {f"{bench.check}.{bench.pin}"}
     assert [len(bench.found[kind]) for kind in ("delay", "energy", "constraint")] == [6 * 49, 3 * 49, 16]
     assert all(charbench.within(found) for found in bench.found.values())
+    assert not any(d.cause for found in bench.found.values() for d in found)
     assert bench.delay_tables == {f"{cell.clock}->{cell.output}": 2, f"{bench.pin}->{cell.output}": 1}
+
+
+def test_compare_takes_the_bench_state_not_the_largest(tmp_path):
+    """Another state's results on the timed side only, slower at every point (the OR8's
+    precharge with every input falling, a second held state, the pin's arc in another
+    sensitizing state): the comparison stays in the bench's states and passes; over every
+    state (the Liberty's largest) it would be 2x off."""
+    bench = a_bench(variant())
+    setup, cell, pin = bench.setup, bench.setup.cell, bench.pin
+    timed = measurements(bench)
+    clock_jobs = liberty_char.arc_jobs(setup, cell.clock)
+    slow = [clock_jobs[0], clock_jobs[-1], liberty_char.arc_jobs(setup, pin)[1]]
+    assert {job.name for job in slow}.isdisjoint(job.name for job in bench.jobs())
+    assert "f" in slow[1].name.split("_")[-1] and "f" not in slow[0].name.split("_")[-1]
+    for job in slow:
+        timed[job.name] = arc_values(setup, delay=100e-12, fall=120e-12)
+    for job in liberty_char.check_jobs(setup, pin, bench.check)[len(setup.check_slews):][:len(setup.check_slews)]:
+        timed[job.name] = bound_values(job, bound=40e-12)
+    per_state = liberty_char.arc_state_tables(setup, timed, tmp_path)
+    slower = slow[2].name.rsplit("_", 1)[-1]
+    assert per_state[f"{pin}.cell_rise"][slower][0][0] == pytest.approx(0.1)       # twice the bench's state
+    assert per_state[f"{pin}.cell_rise"][bench.states()[pin]][0][0] == pytest.approx(0.05)
+    charbench.compare(bench, timed, measurements(bench), tmp_path)
+    assert all(charbench.within(found) for found in bench.found.values()), [
+        found[0].text() for found in bench.found.values()]
+    assert [len(bench.found[kind]) for kind in ("delay", "energy", "constraint")] == [6 * 49, 3 * 49, 16]
 
 
 @pytest.mark.parametrize("damage", ["point garbled", "job removed", "check garbled"])
@@ -204,15 +305,16 @@ def test_compare_reference_not_measured_fails_with_its_cause(damage, tmp_path):
     """A reference point that is NaN (a measurement garbled), a reference job missing
     (its tables all NaN), a check bound garbled: the comparison fails and names it."""
     bench = a_bench()
+    job = names(bench)
     reference = measurements(bench)
     if damage == "point garbled":
-        reference["clk_arc"]["cr_3_5"] = math.nan
+        reference[job["clk"]]["cr_3_5"] = math.nan
         kind, text = "delay", f"{bench.setup.cell.clock}.cell_rise[3][5]: the reference's point is nan"
     elif damage == "job removed":
-        del reference[f"data_{bench.pin.lower()}_arc"]
+        del reference[job["data"]]
         kind, text = "delay", f"{bench.pin}.cell_rise[0][0]: the reference's point is nan"
     else:
-        reference[f"{bench.check}_{bench.pin.lower()}_row2"]["bound_2_1"] = math.nan
+        reference[job["check"]]["bound_2_1"] = math.nan
         kind, text = "constraint", f"{bench.check}.{bench.pin}[2][1]: the reference's point is nan"
     charbench.compare(bench, measurements(bench), reference, tmp_path)
     assert not charbench.within(bench.found[kind])
@@ -229,9 +331,10 @@ def test_compare_reference_measurement_removed_raises(tmp_path):
     """A measurement missing from a reference job that ran: the characterizer's error,
     naming it (main exits 2 with it)."""
     bench = a_bench()
+    job = names(bench)["clk"]
     reference = measurements(bench)
-    del reference["clk_arc"]["cf_4_2"]
-    with pytest.raises(liberty_char.CharacterizationError, match="measurement cf_4_2 failed in job clk_arc"):
+    del reference[job]["cf_4_2"]
+    with pytest.raises(liberty_char.CharacterizationError, match=f"measurement cf_4_2 failed in job {job}"):
         charbench.compare(bench, measurements(bench), reference, tmp_path)
 
 
@@ -278,8 +381,9 @@ def test_report_cannot_run_names_its_cause(damage):
     bench = timed(a_bench())
     label = next(iter(bench.arcs()))
     if damage == "job untimed":
-        del bench.seconds["clk_arc"]
-        cause = f"{label}: no time for job(s) ['clk_arc']"
+        job = names(bench)["clk"]
+        del bench.seconds[job]
+        cause = f"{label}: no time for job(s) ['{job}']"
     else:
         bench.delay_tables[label] = 0
         cause = f"{label}: no delay table with every point measured"
@@ -493,7 +597,8 @@ def test_arc_tables_take_a_negative_delay_but_none_before_the_input_edge():
                                 ("qf", -1e-14), ("yhigh", setup.vdd), ("ylow", 0.0))}
 
     def tables(**moved: float) -> dict:
-        return liberty_char.arc_tables(setup, {"clk_arc": dict(base, **moved)}, Path("."))
+        job = f"clk_arc_{liberty_char.state_label(cell, liberty_char.evaluation_levels(cell))}"
+        return liberty_char.arc_tables(setup, {job: dict(base, **moved)}, Path("."))
 
     assert tables(cr_6_0=-0.999 * half_ramp)[f"{cell.clock}.cell_rise"][6][0] < 0
     with pytest.raises(liberty_char.CharacterizationError, match="before the input edge began"):

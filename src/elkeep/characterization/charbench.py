@@ -11,6 +11,21 @@ jobs (liberty_char's job builders and run_job, nothing of its own):
 - 4x4 constraint tables: one seeded check kind (setup_rising, hold_rising, setup_falling,
   hold_falling) of the same pin, the kinds dealt in turn over the cells and corners.
 
+The characterizer runs one job per state of the other data pins and writes the largest
+over the states (liberty_char.arc_jobs, check_jobs); the bench runs one state of each,
+the jobs of the same kind and cost as one table of each arc and check (Bench.states):
+
+- CLK->Y, every table (the rise and the fall ones): the description's evaluation state
+  held (liberty_char.evaluation_levels; job clk_arc_<label>), whose transients give the
+  rising_edge and the falling_edge tables; the states with the 1s falling with CLK and the
+  other f = 1 states are not run;
+- the data arc of the seeded pin and its check: the pin's first sensitizing state
+  (liberty_char.sensitizing_states(cell, pin)[0]; jobs data_<p>_arc_<label> and
+  <kind>_<p>_row<r>_<label>, one per row).
+
+Both runs are compared per state (liberty_char.arc_state_tables, check_state_tables, at
+the bench's labels), so a state the bench did not run never reaches the comparison.
+
 Each job runs alone on one core (the process pinned; one ngspice at a time), so its
 seconds are per core. The same jobs run again with every transient at a fixed time step
 10x finer than the characterizer's former one (tmax = min(slew / 500, 0.2 ps); checks
@@ -31,7 +46,14 @@ from the reference (which table and point) and PASS or MISS against the target:
 A point of a compared table that the reference or the timed run did not measure (a NaN,
 or a table one side lacks) fails the comparison with its cause, as does a judged kind with
 no point compared. It exits 0 on PASS, 1 on MISS, and 2 with the cause when it cannot run
-(a job's measurement missing, a job untimed, an arc without a measured delay table).
+(a job's measurement missing, a job untimed, an arc without a measured delay table,
+liberty_char's builders without exactly one job of the bench's state per arc and row).
+
+It also prints, not judged, the timed tables against the committed Liberty of the corner
+(lib/): a committed value is the largest over its table's states, so a point is compared
+only where the Liberty's comment (liberty_char.recorded_states) names the bench's state as
+the largest there; the points whose largest is another state, and the tables without a
+comment, are counted as not compared.
 
 `python -m elkeep.characterization.charbench project [junit.xml ...]` reads the JUnit
 files `make test` writes (build/test-results/<stage>.xml), gives each test's seconds to
@@ -193,17 +215,63 @@ class Bench:
     delay_tables: dict[str, int] = field(default_factory=dict)  # arc label -> 7x7 delay tables
     committed: dict[str, list[Difference]] = field(default_factory=dict)   # against lib/ (printed)
     committed_note: str = ""
+    committed_skipped: dict[str, int] = field(default_factory=dict)   # kind -> points not compared
+    committed_missing: list[str] = field(default_factory=list)        # tables not compared, why
+    _chosen: tuple | None = field(default=None, repr=False, compare=False)
+
+    def states(self) -> dict[str, str]:
+        """The state label of the bench's tables per arc pin: CLK's (rise and fall) the
+        description's evaluation state held; the seeded pin's (data arc and check) its
+        first sensitizing state."""
+        cell = self.setup.cell
+        levels = liberty_char.sensitizing_states(cell, self.pin)[0]
+        return {cell.clock: liberty_char.state_label(cell, liberty_char.evaluation_levels(cell)),
+                self.pin: liberty_char.state_label(cell, {**levels, self.pin: 0}, arc_pin=self.pin)}
+
+    def _select(self) -> tuple[dict[str, list[liberty_char.Job]], dict[str, list[liberty_char.Job]]]:
+        """The jobs of the bench's states among liberty_char's own (built once)."""
+        if self._chosen is None:
+            cell, states = self.setup.cell, self.states()
+            arcs = {f"{pin}->{cell.output}": _of_state(liberty_char.arc_jobs(self.setup, pin), states[pin], 1,
+                                                       f"{self.setup.name} {pin}->{cell.output}")
+                    for pin in (cell.clock, self.pin)}
+            name = f"{liberty_char.CHECK_KINDS[self.check][0]} {self.pin}"
+            checks = {name: _of_state(liberty_char.check_jobs(self.setup, self.pin, self.check), states[self.pin],
+                                      len(self.setup.check_slews), f"{self.setup.name} {name}")}
+            self._chosen = (arcs, checks)
+        return self._chosen
 
     def arcs(self) -> dict[str, list[liberty_char.Job]]:
-        cell = self.setup.cell
-        return {f"{pin}->{cell.output}": liberty_char.arc_jobs(self.setup, pin) for pin in (cell.clock, self.pin)}
+        """'CLK->Y' and '<pin>->Y': the one job of each arc in the bench's state."""
+        return self._select()[0]
 
     def checks(self) -> dict[str, list[liberty_char.Job]]:
-        name = liberty_char.CHECK_KINDS[self.check][0]
-        return {f"{name} {self.pin}": liberty_char.check_jobs(self.setup, self.pin, self.check)}
+        """'<timing_type> <pin>': the check's jobs (one per row) in the bench's state."""
+        return self._select()[1]
 
     def jobs(self) -> list[liberty_char.Job]:
         return [job for group in (self.arcs(), self.checks()) for jobs in group.values() for job in jobs]
+
+    def arc_tables(self, per_state: dict[str, dict[str, list[list[float]]]]) -> dict[str, list[list[float]]]:
+        """Of liberty_char.arc_state_tables: the tables of the bench's two arcs, each in
+        its state (a table whose state is absent is left out: differences names it)."""
+        states = self.states()
+        return {name: grids[states[_pin_of(name)]] for name, grids in per_state.items()
+                if _pin_of(name) in states and states[_pin_of(name)] in grids}
+
+    def check_tables(self, per_state: dict[str, dict[str, list[list[float]]]]) -> dict[str, list[list[float]]]:
+        """Of liberty_char.check_state_tables: the bench's check table in its state."""
+        name, label = f"{self.check}.{self.pin}", self.states()[self.pin]
+        return {name: per_state[name][label]} if label in per_state.get(name, {}) else {}
+
+
+def _of_state(jobs: list[liberty_char.Job], label: str, count: int, what: str) -> list[liberty_char.Job]:
+    """The jobs of one state (the label ends each name), exactly `count` of them."""
+    found = [job for job in jobs if job.name.rsplit("_", 1)[-1] == label]
+    if len(found) != count:
+        raise BenchError(f"{what}: {len(found)} of liberty_char's {len(jobs)} job(s) are of state {label} "
+                         f"({[job.name for job in found]}), not {count}")
+    return found
 
 
 def plan(setups: list[liberty_char.Setup]) -> list[Bench]:
@@ -286,63 +354,117 @@ def _split(tables: dict[str, list[list[float]]]) -> tuple[dict, dict]:
 def compare(bench: Bench, timed: dict, reference: dict, run_root: Path) -> None:
     """Fill bench.found (worst first per kind) and bench.delay_tables. The tables compared
     are those of the bench's jobs (the CLK and data arcs' tables, the check's table), each
-    named whether or not either side holds it: a table or point the reference or the timed
-    run lacks is a Difference with its cause (differences). A measurement missing from a
-    job that ran raises liberty_char's CharacterizationError naming it."""
+    in the bench's state (Bench.states) on both sides, so the states it did not run (NaN
+    in liberty_char's tables over every state) are not compared; each is named whether or
+    not either side holds it: a table or point the reference or the timed run lacks is a
+    Difference with its cause (differences). A measurement missing from a job that ran
+    raises liberty_char's CharacterizationError naming it."""
     setup, folder = bench.setup, run_root / "timed" / bench.setup.name / bench.setup.corner
-    ours = liberty_char.arc_tables(setup, timed, folder)
-    theirs = liberty_char.arc_tables(setup, reference, run_root / "reference" / setup.name / setup.corner)
+    reference_folder = run_root / "reference" / setup.name / setup.corner
+    ours = bench.arc_tables(liberty_char.arc_state_tables(setup, timed, folder))
+    theirs = bench.arc_tables(liberty_char.arc_state_tables(setup, reference, reference_folder))
     delays, energies = _split(ours)
     reference_delays, reference_energies = _split(theirs)
-    pins = (setup.cell.clock, bench.pin)
-    mine = lambda *sides: sorted({name for side in sides for name in side if name.split(".")[0] in pins})
-    bench.found["delay"] = differences(reference_delays, delays, DELAY, mine(delays, reference_delays))
-    bench.found["energy"] = differences(reference_energies, energies, ENERGY, mine(energies, reference_energies))
+    both = lambda *sides: sorted({name for side in sides for name in side})
+    bench.found["delay"] = differences(reference_delays, delays, DELAY, both(delays, reference_delays))
+    bench.found["energy"] = differences(reference_energies, energies, ENERGY, both(energies, reference_energies))
     bench.found["constraint"] = differences(
-        liberty_char.check_tables(setup, reference, run_root / "reference" / setup.name / setup.corner),
-        liberty_char.check_tables(setup, timed, folder), CONSTRAINT, [f"{bench.check}.{bench.pin}"])
+        bench.check_tables(liberty_char.check_state_tables(setup, reference, reference_folder)),
+        bench.check_tables(liberty_char.check_state_tables(setup, timed, folder)), CONSTRAINT,
+        [f"{bench.check}.{bench.pin}"])
     for label, jobs in bench.arcs().items():
         names = {job.name for job in jobs}
-        alone = liberty_char.arc_tables(setup, {name: timed[name] for name in names if name in timed}, folder)
-        bench.delay_tables[label] = sum(1 for name, values in alone.items() if name.endswith(DELAY_KINDS)
+        alone = bench.arc_tables(liberty_char.arc_state_tables(
+            setup, {name: timed[name] for name in names if name in timed}, folder))
+        pin = label.split("->")[0]
+        bench.delay_tables[label] = sum(1 for name, values in alone.items()
+                                        if name.split(".")[0] == pin and name.endswith(DELAY_KINDS)
                                         and all(math.isfinite(v) for row in values for v in row))
 
 
-def _kind(key: str) -> str | None:
-    """delay, energy or constraint for a key of liberty.figures (None: another figure)."""
-    if re.search(r"/(cell_rise|cell_fall|rise_transition|fall_transition)\(", key):
-        return "delay"
-    if re.search(r"/pin\([^)]*\)/internal_power\(related_pin=", key):
+def _kind_of(name: str) -> str:
+    """delay, energy or constraint for a table name of arc_state_tables / check_state_tables."""
+    table = name.split(".")[1]
+    if table.endswith("_power"):
         return "energy"
-    if "/timing(" in key and "_constraint(CONSTRAINT" in key:
-        return "constraint"
-    return None
+    return "delay" if table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition") else "constraint"
 
 
-def against_committed(bench: Bench, timed: dict, run_root: Path) -> None:
-    """bench.committed: the timed tables against the committed Liberty of the corner (4
-    digits, written by the characterizer of its provenance), per kind; printed, not judged."""
+def committed_tables(text: str, cell: str) -> dict[tuple[str, str, str, str], dict[tuple[int, int], float]]:
+    """The timing and internal_power tables with a related pin of a cell in a Liberty
+    text, keyed as liberty_char.recorded_states keys them (pin, related pin, timing_type or
+    'internal_power', table): {(row, column): value}."""
+    place = re.compile(rf"^library\([^)]*\)/cell\({re.escape(cell)}\)/pin\((\w+)\)/(timing|internal_power)"
+                       r"\(related_pin=(\w+)(?:,timing_type=(\w+))?\)/(\w+)\([^)]*\)/values\[(\d+)\]\[(\d+)\]$")
+    out: dict[tuple[str, str, str, str], dict[tuple[int, int], float]] = {}
+    for key, value in liberty.figures(liberty.parse(text)).items():
+        found = place.match(key)
+        if found:
+            pin, group, related, timing_type, table, row, column = found.groups()
+            kind = timing_type if group == "timing" else "internal_power"
+            out.setdefault((pin, related, kind, table), {})[(int(row), int(column))] = value
+    return out
+
+
+def _pin_of(name: str) -> str:
+    """The arc or checked pin of a table name: 'CLK.cell_rise' -> CLK, 'setup_r.A' -> A."""
+    first, second = name.split(".")
+    return second if first in liberty_char.CHECK_KINDS else first
+
+
+def _committed_key(cell, name: str, keys) -> tuple[str, str, str, str] | None:
+    """The committed table of a bench table name ('CLK.cell_rise', 'setup_r.A'): an arc's
+    by Y, its pin and the table (one group holds it); a check's by liberty_char.CHECK_KINDS."""
+    first, second = name.split(".")
+    if first in liberty_char.CHECK_KINDS:
+        timing_type, table = liberty_char.CHECK_KINDS[first]
+        key = (second, cell.clock, timing_type, table)
+        return key if key in keys else None
+    found = [key for key in keys if key[0] == cell.output and key[1] == first and key[3] == second]
+    return found[0] if len(found) == 1 else None
+
+
+def against_committed(bench: Bench, timed: dict, run_root: Path, lib: Path | None = None) -> None:
+    """bench.committed: the timed tables against the committed Liberty of the corner
+    (default lib/; 4 digits, written by the characterizer of its provenance), per kind;
+    printed, not judged. A committed value is the largest over its table's states: a
+    point is compared only where the Liberty's comment (liberty_char.recorded_states)
+    names the bench's state as the largest there; the others are counted per kind in
+    bench.committed_skipped, a table without a comment or absent in bench.committed_missing."""
     setup = bench.setup
-    path = REPO / "lib" / f"{liberty_char.library_name(setup.corner)}.lib"
+    path = Path(lib) if lib else REPO / "lib" / f"{liberty_char.library_name(setup.corner)}.lib"
     text = path.read_text() if path.is_file() else ""
     if not re.search(rf"^\s*cell \({re.escape(setup.name)}\)", text, re.M):
         bench.committed_note = f"{path.name}: no {setup.name}"
         return
-    cell = liberty_char.build_cell(setup, timed, run_root / "timed" / setup.name / setup.corner, None)
-    ours = liberty.figures(liberty.parse(liberty.library_text(liberty_char.build_library(setup.corner, [cell]),
-                                                               partial=True)))
-    theirs = liberty.figures(liberty.parse(text))
-    for key, value in ours.items():
-        kind = _kind(key)
-        place = re.match(r"(.*)/values\[(\d+)\]\[(\d+)\]$", key)
-        if kind and place and key in theirs and math.isfinite(value):
-            table = re.sub(r"^library\([^)]*\)/cell\([^)]*\)/", "", place.group(1))
-            rule = CRITERIA[kind]
-            bench.committed.setdefault(kind, []).append(Difference(
-                table, int(place.group(2)), int(place.group(3)), theirs[key], value, rule.limit(theirs[key])))
+    recorded = liberty_char.recorded_states(text, setup.name)
+    theirs = committed_tables(text, setup.name)
+    folder = run_root / "timed" / setup.name / setup.corner
+    ours = {**bench.arc_tables(liberty_char.arc_state_tables(setup, timed, folder)),
+            **bench.check_tables(liberty_char.check_state_tables(setup, timed, folder))}
+    states = bench.states()
+    for name, values in sorted(ours.items()):
+        kind, rule = _kind_of(name), CRITERIA[_kind_of(name)]
+        label = states[_pin_of(name)]
+        key = _committed_key(setup.cell, name, theirs)
+        if key is None or key not in recorded:
+            bench.committed_missing.append(f"{name}: " + ("no such table" if key is None else
+                                                          "no state comment (its state is unknown)"))
+            continue
+        for row, line in enumerate(values):
+            for column, value in enumerate(line):
+                committed = theirs[key].get((row, column), math.nan)
+                if not math.isfinite(committed):
+                    bench.committed_missing.append(f"{name}[{row}][{column}]: no such point")
+                    continue
+                if liberty_char.state_at(recorded[key]["largest"], row, column) != label:
+                    bench.committed_skipped[kind] = bench.committed_skipped.get(kind, 0) + 1
+                    continue
+                bench.committed.setdefault(kind, []).append(Difference(
+                    f"{name} in {label}", row, column, committed, liberty_char.rounded(value), rule.limit(committed)))
     bench.committed = {kind: worst_first(found) for kind, found in bench.committed.items()}
-    recorded = liberty_char.recorded_provenance(text, setup.name)
-    same = recorded["netlist"] == setup.provenance["netlist"]
+    recorded_provenance = liberty_char.recorded_provenance(text, setup.name)
+    same = recorded_provenance["netlist"] == setup.provenance["netlist"]
     bench.committed_note = f"{path.name} ({'same' if same else 'another'} netlist)"
 
 
@@ -371,8 +493,9 @@ def report(benches: list[Bench], core: int) -> tuple[str, bool]:
              f"same jobs at a {REFERENCE_FACTOR}x finer fixed time step"]
     per_table, per_check = [], []
     for bench in benches:
-        setup = bench.setup
-        lines.append(f"{setup.name} {setup.corner}:")
+        setup, states = bench.setup, bench.states()
+        lines.append(f"{setup.name} {setup.corner} (states: one character per data pin "
+                     f"{' '.join(setup.cell.data_pins)}, {liberty_char.ARC_PIN} the arc's pin):")
         for label, jobs in bench.arcs().items():
             seconds = _seconds(bench, jobs, label)
             cpu = sum(bench.cpu.get(job.name, math.nan) for job in jobs)
@@ -382,21 +505,29 @@ def report(benches: list[Bench], core: int) -> tuple[str, bool]:
                                  "measured: nothing to time per table")
             per_table.append((seconds / count, f"{setup.name} {setup.corner} {label}"))
             points = sum(len(job.points) for job in jobs)
-            lines.append(f"  {label:<18} {points} points in {len(jobs)} job(s): {seconds:6.2f} s ({cpu:.2f} s CPU), "
+            lines.append(f"  {label:<18} state {states[label.split('->')[0]]}: {points} points in {len(jobs)} job(s): "
+                         f"{seconds:6.2f} s ({cpu:.2f} s CPU), "
                          f"{count} delay table(s): {seconds / count:.2f} s per 7x7 delay table")
         for label, jobs in bench.checks().items():
             seconds = _seconds(bench, jobs, label)
             per_check.append((seconds, f"{setup.name} {setup.corner} {label}"))
-            lines.append(f"  {label:<18} 4x4 in {len(jobs)} job(s): {seconds:6.2f} s per 4x4 constraint table")
+            lines.append(f"  {label:<18} state {states[bench.pin]}: 4x4 in {len(jobs)} job(s): {seconds:6.2f} s per "
+                         "4x4 constraint table")
         for kind in ("delay", "energy", "constraint"):
             if bench.found.get(kind):
                 lines.append(f"  worst {kind:<10} {bench.found[kind][0].text(*UNITS[kind])}")
         if bench.committed_note:
-            lines.append(f"  against the committed {bench.committed_note}, printed only:")
-            for kind, found in bench.committed.items():
+            lines.append(f"  against the committed {bench.committed_note}, printed only (a committed value is "
+                         "the largest over its table's states; compared where its comment names the bench's "
+                         "state as the largest, elsewhere the bench's state may lie below it):")
+            for kind in [k for k in CRITERIA if k in bench.committed or k in bench.committed_skipped]:
+                found, skipped = bench.committed.get(kind, []), bench.committed_skipped.get(kind, 0)
                 same = all(d.candidate == d.reference for d in found)
-                lines.append(f"    {kind:<10} " + (f"all {len(found)} figures equal" if same
-                                                     else found[0].text(*UNITS[kind])))
+                lines.append(f"    {kind:<10} " + ("none compared" if not found else f"all {len(found)} figures equal"
+                                                     if same else found[0].text(*UNITS[kind]))
+                             + (f"; {skipped} point(s) not compared (the largest at another state)" if skipped else ""))
+            for missing in bench.committed_missing:
+                lines.append(f"    not compared: {missing}")
     mean = lambda pairs: sum(p[0] for p in pairs) / len(pairs)
     slowest = max(per_table, key=lambda pair: pair[0])
     speed_ok = slowest[0] <= TARGET_SECONDS
@@ -575,7 +706,8 @@ def attribute(stages: dict[str, float], cases: list[Case], cells: list[str], cor
 
 
 def table_count(text: str, cell: str) -> int:
-    """Lookup tables (groups with `values`) of a cell in a Liberty text."""
+    """Lookup tables (groups with `values`) of a cell in a Liberty text; comments (the
+    tables' state notes among them) are skipped by the parser, so they count nothing."""
     def count(group: liberty.Group) -> int:
         return int("values" in group.complex) + sum(count(child) for child in group.groups)
     return count(liberty.parse(liberty.excerpt(text, cell)))
