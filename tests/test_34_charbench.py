@@ -22,6 +22,7 @@ import pytest
 from elkeep import tech
 from elkeep.cells import descriptions
 from elkeep.characterization import charbench, liberty_char
+from elkeep.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "charbench"
@@ -193,11 +194,15 @@ def names(bench: charbench.Bench) -> dict[str, str]:
 
 
 def variant():
-    """The OR8 described as A&B | C&D | E | F | G | H, evaluated with H alone at 1: every
-    pin has several sensitizing states, and the evaluation state is not the first f = 1
-    state (a bench that took the first job of a list would pick another)."""
-    cell = descriptions()["ek_dor8_r4_1"]
-    return dataclasses.replace(cell, function="A&B|C&D|E|F|G|H", evaluation_state=(0, 0, 0, 0, 0, 0, 0, 1))
+    """The described cell with the most data pins (at least 5: p0..pn) described as
+    p0&p1 | p2&p3 | p4 | ... | pn, evaluated with pn alone at 1: every pin has several
+    sensitizing states, and the evaluation state is not the first f = 1 state (a bench that
+    took the first job of a list would pick another). Its netlist is the cell's own."""
+    cell = max(descriptions().values(), key=lambda c: len(c.data_pins))
+    pins = cell.data_pins
+    assert len(pins) >= 5
+    return dataclasses.replace(cell, function=f"{pins[0]}&{pins[1]}|{pins[2]}&{pins[3]}|" + "|".join(pins[4:]),
+                               evaluation_state=(0,) * (len(pins) - 1) + (1,))
 
 
 CELL_CASES = [*descriptions(), "variant"]
@@ -336,6 +341,109 @@ def test_compare_reference_measurement_removed_raises(tmp_path):
     del reference[job]["cf_4_2"]
     with pytest.raises(liberty_char.CharacterizationError, match=f"measurement cf_4_2 failed in job {job}"):
         charbench.compare(bench, measurements(bench), reference, tmp_path)
+
+
+# ---------------------------------------------------------------- against the committed Liberty
+
+def committed_liberty(bench: charbench.Bench, path: Path, slower_rows: range) -> Path:
+    """A Liberty written by the characterizer (build_cell, library_text) from made-up
+    results of every arc, check and pulse-width job of the bench's cell (no capacitance,
+    CLK power or leakage: NaN): every state as measurements(bench) gives the bench's,
+    but CLK's precharge with the 1s falling with CLK 2x slower (cell_fall) at slower_rows,
+    0.5x at the others: the comment names a falling state as the largest at slower_rows,
+    the held evaluation state elsewhere."""
+    setup, results = bench.setup, {}
+    for job in liberty_char.all_jobs(setup):
+        if job.family == "arc":
+            results[job.name] = arc_values(setup)
+            if "f" in job.name.rsplit("_", 1)[-1]:
+                results[job.name].update({f"cf_{row}_{column}": (120e-12 if row in slower_rows else 30e-12)
+                                          for row in range(7) for column in range(7)})
+        elif job.family in ("check", "mpw"):
+            results[job.name] = bound_values(job)
+    cell = liberty_char.build_cell(setup, results, path.parent, 10.0)
+    path.write_text(liberty.library_text(liberty_char.build_library(setup.corner, [cell]), partial=True))
+    return path
+
+
+@pytest.mark.parametrize("slower_rows", [range(0, 3), range(3, 7)], ids=["first-rows", "last-rows"])
+def test_against_committed_only_where_the_bench_state_is_the_largest(slower_rows, tmp_path):
+    """The committed cell_fall is the largest over CLK's states, a falling state's at some
+    rows (first rows, then last rows), the bench's held state's at the others: only the
+    latter are compared and the former counted as not compared; a timed point moved where
+    the bench's state is the largest is the worst difference, one moved where another
+    state is the largest is not compared; every other figure equal (4 digits)."""
+    bench = a_bench()
+    clock, label = bench.setup.cell.clock, bench.states()[bench.setup.cell.clock]
+    path = committed_liberty(bench, tmp_path / "committed.lib", slower_rows)
+    recorded = liberty_char.recorded_states(path.read_text(), bench.setup.name)
+    grid = recorded[(bench.setup.cell.output, clock, "falling_edge", "cell_fall")]["largest"]
+    assert {liberty_char.state_at(grid, row, 0) == label for row in range(7)} == {True, False}
+    results = measurements(bench)
+    job = names(bench)["clk"]
+    inside, outside = next(r for r in range(7) if r not in slower_rows), slower_rows[0]
+    results[job][f"cf_{inside}_2"] = 66e-12          # 10% over the committed 60 ps
+    results[job][f"cf_{outside}_4"] = 90e-12         # under the committed 120 ps of a falling state
+    charbench.against_committed(bench, results, tmp_path, lib=path)
+    skipped = 7 * len(slower_rows)
+    assert bench.committed_skipped == {"delay": skipped}
+    assert bench.committed_missing == []
+    assert [len(bench.committed.get(kind, [])) for kind in ("delay", "energy", "constraint")] == [
+        6 * 49 - skipped, 3 * 49, 16]
+    worst = bench.committed["delay"][0]
+    assert (worst.table, worst.row, worst.column) == (f"{clock}.cell_fall in {label}", inside, 2)
+    assert (worst.reference, worst.candidate) == (0.06, 0.066) and worst.ratio > 1
+    assert all(d.candidate == d.reference for d in bench.committed["delay"][1:])
+    assert not any(d.row == outside and d.table.startswith(f"{clock}.cell_fall") for d in bench.committed["delay"])
+    assert all(d.candidate == d.reference for kind in ("energy", "constraint") for d in bench.committed[kind])
+    text, _ = charbench.report([timed(bench)], 0)
+    assert "the largest over its table's states" in text
+    assert f"{skipped} point(s) not compared (the largest at another state)" in text
+    assert f"{clock}.cell_fall in {label}[{inside}][2]: 0.066 against 0.06 ns" in text
+
+
+@pytest.mark.parametrize("damage", ["no state comments", "comment garbled", "cell removed"])
+def test_against_committed_without_its_states(damage, tmp_path):
+    """A committed Liberty whose tables carry no state comment: nothing compared, each table
+    named as such; a garbled comment: liberty_char's error (main exits 2); no such cell: noted."""
+    bench = a_bench()
+    path = committed_liberty(bench, tmp_path / "committed.lib", range(0, 3))
+    text = path.read_text()
+    if damage == "no state comments":
+        path.write_text(re.sub(r"/\*\s*states:.*?\*/", "", text, flags=re.S))
+    elif damage == "comment garbled":
+        path.write_text(text.replace("largest at:", "largest in:", 1))
+    else:
+        path.write_text(text.replace(f"cell ({bench.setup.name})", "cell (other)"))
+    if damage == "comment garbled":
+        with pytest.raises(liberty_char.CharacterizationError, match="unparsed state note"):
+            charbench.against_committed(bench, measurements(bench), tmp_path, lib=path)
+        return
+    charbench.against_committed(bench, measurements(bench), tmp_path, lib=path)
+    assert bench.committed == {} and bench.committed_skipped == {}
+    if damage == "cell removed":
+        assert bench.committed_note == f"committed.lib: no {bench.setup.name}"
+        return
+    assert len(bench.committed_missing) == 6 + 3 + 1
+    assert f"{bench.setup.cell.clock}.cell_fall: no state comment (its state is unknown)" in bench.committed_missing
+    text_out, _ = charbench.report([timed(bench)], 0)
+    assert "not compared: " in text_out
+
+
+def test_table_count_with_state_comments(tmp_path):
+    """Our typ Liberty as the characterizer now writes it (a state comment in every timing
+    and internal_power group): the comments count nothing (the same as with them removed),
+    every table of the cell counts once, and as many as the committed lib/ holds for it."""
+    bench = a_bench()
+    path = committed_liberty(bench, tmp_path / "typ.lib", range(0, 3))
+    text = path.read_text()
+    assert text.count("states: one character per data pin") > 10
+    count = charbench.table_count(text, bench.setup.name)
+    assert count == charbench.table_count(re.sub(r"/\*.*?\*/", "", text, flags=re.S), bench.setup.name)
+    assert count == len(re.findall(r"^\s*values \(", liberty.excerpt(text, bench.setup.name), re.M))
+    committed = (ROOT / "lib" / f"{liberty_char.library_name('typ')}.lib").read_text()
+    assert count == charbench.table_count(committed, bench.setup.name)
+    assert charbench.project(JUNIT, domino_lib=path).domino_tables == {bench.setup.name: count}
 
 
 # ---------------------------------------------------------------- the report: 5 s per table, worst and slowest
