@@ -1,9 +1,15 @@
 """The characterization benchmark's arithmetic (elkeep.characterization.charbench), on
 made-up numbers, no simulation, no timing: the accuracy comparator against the reference
 (each side of the relative limit and of the absolute floor, one femtosecond past and
-inside; a point or table not measured fails with its cause); the comparison of a bench's
-tables from made-up measurements (a reference measurement removed or garbled, a reference
-job missing); the report's 5 s per 7x7 delay table verdict (at the limit and one float
+inside; a point or table not measured fails with its cause); the bench's one state per arc
+and check among liberty_char's jobs (CLK->Y in the evaluation state held, the seeded pin in
+its first sensitizing state, by label; on every described cell and on a variant where
+neither is the first of a list; liberty_char giving none or two: an error); the comparison
+of a bench's tables from made-up measurements in the bench's state (the other states
+absent, or present and slower on one side only; a reference measurement removed or
+garbled, a reference job missing); the committed Liberty compared only where its state
+comment names the bench's state as the largest (that state's rows first, then last; no
+comments; a garbled comment; the cell absent) and its table count with those comments; the report's 5 s per 7x7 delay table verdict (at the limit and one float
 step over, the CLK and the data arc each), its worst and slowest figures on unequal
 inputs in both orders, its error on a job untimed or an arc without a delay table, and
 main's exit 2 when the run raises (the run replaced by one that raises); the CI projection from JUnit files (the made-up stages of
