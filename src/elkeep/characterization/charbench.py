@@ -12,8 +12,9 @@ jobs (liberty_char's job builders and run_job, nothing of its own):
   hold_falling) of the same pin, the kinds dealt in turn over the cells and corners.
 
 The characterizer runs one job per state of the other data pins and writes the largest
-over the states (liberty_char.arc_jobs, check_jobs); the bench runs one state of each,
-the jobs of the same kind and cost as one table of each arc and check (Bench.states):
+over the states (liberty_char.arc_jobs, check_jobs); the bench runs one state of each
+arc and check (Bench.states), taking the characterizer's own job of that state from
+those builders by its label:
 
 - CLK->Y, every table (the rise and the fall ones): the description's evaluation state
   held (liberty_char.evaluation_levels; job clk_arc_<label>), whose transients give the
