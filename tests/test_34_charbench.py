@@ -9,8 +9,8 @@ of a bench's tables from made-up measurements in the bench's state (the other st
 absent, or present and slower on one side only; a reference measurement removed or
 garbled, a reference job missing); the committed Liberty compared only where its state
 comment names the bench's state as the largest (that state's rows first, then last; no
-comments; a garbled comment; the cell absent) and its table count with those comments; the report's 5 s per 7x7 delay table verdict (at the limit and one float
-step over, the CLK and the data arc each), its worst and slowest figures on unequal
+comments; a garbled comment; the cell absent) and its table count with those comments;
+the report's 5 s per 7x7 delay table verdict (at the limit and one float step over, the CLK and the data arc each), its worst and slowest figures on unequal
 inputs in both orders, its error on a job untimed or an arc without a delay table, and
 main's exit 2 when the run raises (the run replaced by one that raises); the CI projection from JUnit files (the made-up stages of
 tests/cases/charbench/): its arithmetic, the hour exactly and one second past (a MISS
@@ -258,7 +258,8 @@ def test_bench_without_one_job_of_its_state_cannot_run(monkeypatch):
             setup, liberty_char.evaluation_levels(setup.cell))] * 2):
         monkeypatch.setattr(liberty_char, "arc_jobs", broken)
         bench = a_bench()
-        with pytest.raises(charbench.BenchError, match=re.escape(f"are of state {bench.states()[bench.setup.cell.clock]}")):
+        label = bench.states()[bench.setup.cell.clock]
+        with pytest.raises(charbench.BenchError, match=re.escape(f"are of state {label}")):
             bench.jobs()
 
 
