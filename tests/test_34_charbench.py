@@ -1,10 +1,16 @@
 """The characterization benchmark's arithmetic (elkeep.characterization.charbench), on
 made-up numbers, no simulation, no timing: the accuracy comparator against the reference
 (each side of the relative limit and of the absolute floor, one femtosecond past and
-inside; a point or table not measured fails with its cause); the comparison of a bench's
-tables from made-up measurements (a reference measurement removed or garbled, a reference
-job missing); the report's 5 s per 7x7 delay table verdict (at the limit and one float
-step over, the CLK and the data arc each), its worst and slowest figures on unequal
+inside; a point or table not measured fails with its cause); the bench's one state per arc
+and check among liberty_char's jobs (CLK->Y in the evaluation state held, the seeded pin in
+its first sensitizing state, by label; on every described cell and on a variant where
+neither is the first of a list; liberty_char giving none or two: an error); the comparison
+of a bench's tables from made-up measurements in the bench's state (the other states
+absent, or present and slower on one side only; a reference measurement removed or
+garbled, a reference job missing); the committed Liberty compared only where its state
+comment names the bench's state as the largest (that state's rows first, then last; no
+comments; a garbled comment; the cell absent) and its table count with those comments;
+the report's 5 s per 7x7 delay table verdict (at the limit and one float step over, the CLK and the data arc each), its worst and slowest figures on unequal
 inputs in both orders, its error on a job untimed or an arc without a delay table, and
 main's exit 2 when the run raises (the run replaced by one that raises); the CI projection from JUnit files (the made-up stages of
 tests/cases/charbench/): its arithmetic, the hour exactly and one second past (a MISS
@@ -12,6 +18,7 @@ printed, exit 0), and `project` exiting 2 with the cause when an input is remove
 garbled. `make bench` prints the speed."""
 from __future__ import annotations
 
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -21,6 +28,7 @@ import pytest
 from elkeep import tech
 from elkeep.cells import descriptions
 from elkeep.characterization import charbench, liberty_char
+from elkeep.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "charbench"
@@ -150,42 +158,120 @@ def test_worst_first_in_both_orders():
 
 # ---------------------------------------------------------------- a bench from made-up measurements
 
-def a_setup() -> liberty_char.Setup:
-    tech.kit_root()  # nokit
-    cell = next(iter(descriptions().values()))
-    return liberty_char.load_setup(cell.schematic, cell, "typ")
+def arc_values(setup: liberty_char.Setup, delay: float = 50e-12, fall: float = 60e-12,
+               fall_transition: float = 30e-12) -> dict[str, float]:
+    """Made-up measurements of one arc job (every key a CLK or data arc job measures)."""
+    values = {}
+    for row in range(7):
+        for column in range(7):
+            key = f"{row}_{column}"
+            values.update({f"cr_{key}": delay, f"tr_{key}": 40e-12, f"cf_{key}": fall,
+                           f"tf_{key}": fall_transition, f"qr_{key}": -1e-14, f"qf_{key}": -1e-14,
+                           f"yhigh_{key}": setup.vdd, f"ylow_{key}": 0.0, f"ybefore_{key}": 0.0})
+    return values
+
+
+def bound_values(job: liberty_char.Job, bound: float = 20e-12) -> dict[str, float]:
+    """Made-up measurements of a check or pulse-width job (every point bracketed)."""
+    values = {}
+    for point in job.points:
+        values.update({f"sawpass_{point.key}": 1.0, f"sawfail_{point.key}": 1.0, f"bound_{point.key}": bound})
+    return values
 
 
 def measurements(bench: charbench.Bench, delay: float = 50e-12) -> dict[str, dict[str, float]]:
-    """Made-up results of every job of a bench that arc_tables and check_tables accept."""
-    setup, out = bench.setup, {}
-    for job in bench.jobs():
-        values = {}
-        if job.name == "clk_arc" or job.name.endswith("_arc"):
-            for row in range(7):
-                for column in range(7):
-                    key = f"{row}_{column}"
-                    values.update({f"cr_{key}": delay, f"tr_{key}": 40e-12, f"cf_{key}": 60e-12,
-                                   f"tf_{key}": 30e-12, f"qr_{key}": -1e-14, f"qf_{key}": -1e-14,
-                                   f"yhigh_{key}": setup.vdd, f"ylow_{key}": 0.0, f"ybefore_{key}": 0.0})
-        else:
-            row = int(re.search(r"_row(\d+)$", job.name).group(1))
-            for column in range(len(setup.check_slews)):
-                key = f"{row}_{column}"
-                values.update({f"sawpass_{key}": 1.0, f"sawfail_{key}": 1.0, f"bound_{key}": 20e-12})
-        out[job.name] = values
-    return out
+    """Made-up results of every job of a bench (and of no other) that arc_state_tables and
+    check_state_tables accept."""
+    return {job.name: arc_values(bench.setup, delay) if job.family == "arc" else bound_values(job)
+            for job in bench.jobs()}
 
 
-def a_bench() -> charbench.Bench:
-    return charbench.plan([a_setup()])[0]
+def a_bench(cell=None) -> charbench.Bench:
+    tech.kit_root()  # nokit
+    cell = cell or next(iter(descriptions().values()))
+    return charbench.plan([liberty_char.load_setup(cell.schematic, cell, "typ")])[0]
 
 
-def test_compare_a_bench_against_its_reference(tmp_path):
-    """The same made-up measurements on both sides: every table of the bench's jobs
-    compared (CLK's six, the data pin's three, the check's one), all within."""
-    bench = a_bench()
+def names(bench: charbench.Bench) -> dict[str, str]:
+    """The job names of the bench's states: clk (CLK->Y), data (the pin's arc), check (row 2)."""
+    states, pin = bench.states(), bench.pin.lower()
+    return {"clk": f"clk_arc_{states[bench.setup.cell.clock]}", "data": f"data_{pin}_arc_{states[bench.pin]}",
+            "check": f"{bench.check}_{pin}_row2_{states[bench.pin]}"}
+
+
+def variant():
+    """The described cell with the most data pins (at least 5: p0..pn) described as
+    p0&p1 | p2&p3 | p4 | ... | pn, evaluated with pn alone at 1: every pin has several
+    sensitizing states, and the evaluation state is not the first f = 1 state (a bench that
+    took the first job of a list would pick another). Its netlist is the cell's own."""
+    cell = max(descriptions().values(), key=lambda c: len(c.data_pins))
+    pins = cell.data_pins
+    assert len(pins) >= 5
+    return dataclasses.replace(cell, function=f"{pins[0]}&{pins[1]}|{pins[2]}&{pins[3]}|" + "|".join(pins[4:]),
+                               evaluation_state=(0,) * (len(pins) - 1) + (1,))
+
+
+CELL_CASES = [*descriptions(), "variant"]
+
+
+def cell_of(case: str):
+    return variant() if case == "variant" else descriptions()[case]
+
+
+@pytest.mark.parametrize("case", CELL_CASES)
+def test_bench_picks_one_state_of_each_arc_and_check(case):
+    """Of liberty_char's job builders, the bench takes exactly one job per arc and one per
+    check row: CLK->Y in the description's evaluation state held, the seeded pin's data arc
+    and check in its first sensitizing state, named by label and equal to the builders' own
+    job of that state."""
+    cell = cell_of(case)
+    bench = a_bench(cell)
+    setup, pin = bench.setup, bench.pin
+    evaluation = liberty_char.evaluation_levels(cell)
+    sensitizing = liberty_char.sensitizing_states(cell, pin)
+    clock_label = liberty_char.state_label(cell, evaluation)
+    data_label = liberty_char.state_label(cell, {**sensitizing[0], pin: 0}, arc_pin=pin)
+    assert bench.states() == {cell.clock: clock_label, pin: data_label}
+    assert len(clock_label) == len(data_label) == len(cell.data_pins) and "x" in data_label
+    arcs = bench.arcs()
+    assert list(arcs) == [f"{cell.clock}->{cell.output}", f"{pin}->{cell.output}"]
+    assert [job.name for job in arcs[f"{cell.clock}->{cell.output}"]] == [f"clk_arc_{clock_label}"]
+    assert [job.name for job in arcs[f"{pin}->{cell.output}"]] == [f"data_{pin.lower()}_arc_{data_label}"]
+    assert arcs[f"{cell.clock}->{cell.output}"] == [liberty_char.clock_arc_job(setup, evaluation)]
+    assert arcs[f"{pin}->{cell.output}"] == [liberty_char.data_arc_job(setup, pin, sensitizing[0])]
+    rows = range(len(setup.check_slews))
+    (label, jobs), = bench.checks().items()
+    assert label == f"{liberty_char.CHECK_KINDS[bench.check][0]} {pin}"
+    assert [job.name for job in jobs] == [f"{bench.check}_{pin.lower()}_row{row}_{data_label}" for row in rows]
+    assert jobs == [liberty_char.check_job(setup, pin, bench.check, row, sensitizing[0]) for row in rows]
+    assert len(bench.jobs()) == 2 + len(rows)
+    assert all(job in liberty_char.arc_jobs(setup, job_pin) for job_pin in (cell.clock, pin)
+               for job in arcs[f"{job_pin}->{cell.output}"])
+    if case == "variant":
+        # the choice is made among several: other f = 1 states and sensitizing states exist
+        assert len(sensitizing) >= 3 and liberty_char.evaluating_states(cell)[0] != evaluation
+
+
+def test_bench_without_one_job_of_its_state_cannot_run(monkeypatch):
+    """liberty_char's builders giving no job, or two, of the bench's state: BenchError named."""
+    for broken in (lambda setup, pin: [], lambda setup, pin: [liberty_char.clock_arc_job(
+            setup, liberty_char.evaluation_levels(setup.cell))] * 2):
+        monkeypatch.setattr(liberty_char, "arc_jobs", broken)
+        bench = a_bench()
+        label = bench.states()[bench.setup.cell.clock]
+        with pytest.raises(charbench.BenchError, match=re.escape(f"are of state {label}")):
+            bench.jobs()
+
+
+@pytest.mark.parametrize("case", CELL_CASES)
+def test_compare_a_bench_against_its_reference(case, tmp_path):
+    """The same made-up measurements on both sides, of the bench's jobs only (every other
+    state absent, its points NaN in liberty_char's tables over all states): every table of
+    the bench's jobs compared in the bench's state (CLK's six, the data pin's three, the
+    check's one), all within, no NaN among them."""
+    bench = a_bench(cell_of(case))
     results = measurements(bench)
+    assert len(liberty_char.arc_jobs(bench.setup, bench.setup.cell.clock)) > 1   # states the bench does not run
     charbench.compare(bench, results, measurements(bench), tmp_path)
     cell = bench.setup.cell
     assert {d.table for d in bench.found["delay"]} == {
@@ -196,7 +282,34 @@ def test_compare_a_bench_against_its_reference(tmp_path):
     assert {d.table for d in bench.found["constraint"]} == {f"{bench.check}.{bench.pin}"}
     assert [len(bench.found[kind]) for kind in ("delay", "energy", "constraint")] == [6 * 49, 3 * 49, 16]
     assert all(charbench.within(found) for found in bench.found.values())
+    assert not any(d.cause for found in bench.found.values() for d in found)
     assert bench.delay_tables == {f"{cell.clock}->{cell.output}": 2, f"{bench.pin}->{cell.output}": 1}
+
+
+def test_compare_takes_the_bench_state_not_the_largest(tmp_path):
+    """Another state's results on the timed side only, slower at every point (the OR8's
+    precharge with every input falling, a second held state, the pin's arc in another
+    sensitizing state): the comparison stays in the bench's states and passes; over every
+    state (the Liberty's largest) it would be 2x off."""
+    bench = a_bench(variant())
+    setup, cell, pin = bench.setup, bench.setup.cell, bench.pin
+    timed = measurements(bench)
+    clock_jobs = liberty_char.arc_jobs(setup, cell.clock)
+    slow = [clock_jobs[0], clock_jobs[-1], liberty_char.arc_jobs(setup, pin)[1]]
+    assert {job.name for job in slow}.isdisjoint(job.name for job in bench.jobs())
+    assert "f" in slow[1].name.split("_")[-1] and "f" not in slow[0].name.split("_")[-1]
+    for job in slow:
+        timed[job.name] = arc_values(setup, delay=100e-12, fall=120e-12)
+    for job in liberty_char.check_jobs(setup, pin, bench.check)[len(setup.check_slews):][:len(setup.check_slews)]:
+        timed[job.name] = bound_values(job, bound=40e-12)
+    per_state = liberty_char.arc_state_tables(setup, timed, tmp_path)
+    slower = slow[2].name.rsplit("_", 1)[-1]
+    assert per_state[f"{pin}.cell_rise"][slower][0][0] == pytest.approx(0.1)       # twice the bench's state
+    assert per_state[f"{pin}.cell_rise"][bench.states()[pin]][0][0] == pytest.approx(0.05)
+    charbench.compare(bench, timed, measurements(bench), tmp_path)
+    assert all(charbench.within(found) for found in bench.found.values()), [
+        found[0].text() for found in bench.found.values()]
+    assert [len(bench.found[kind]) for kind in ("delay", "energy", "constraint")] == [6 * 49, 3 * 49, 16]
 
 
 @pytest.mark.parametrize("damage", ["point garbled", "job removed", "check garbled"])
@@ -204,15 +317,16 @@ def test_compare_reference_not_measured_fails_with_its_cause(damage, tmp_path):
     """A reference point that is NaN (a measurement garbled), a reference job missing
     (its tables all NaN), a check bound garbled: the comparison fails and names it."""
     bench = a_bench()
+    job = names(bench)
     reference = measurements(bench)
     if damage == "point garbled":
-        reference["clk_arc"]["cr_3_5"] = math.nan
+        reference[job["clk"]]["cr_3_5"] = math.nan
         kind, text = "delay", f"{bench.setup.cell.clock}.cell_rise[3][5]: the reference's point is nan"
     elif damage == "job removed":
-        del reference[f"data_{bench.pin.lower()}_arc"]
+        del reference[job["data"]]
         kind, text = "delay", f"{bench.pin}.cell_rise[0][0]: the reference's point is nan"
     else:
-        reference[f"{bench.check}_{bench.pin.lower()}_row2"]["bound_2_1"] = math.nan
+        reference[job["check"]]["bound_2_1"] = math.nan
         kind, text = "constraint", f"{bench.check}.{bench.pin}[2][1]: the reference's point is nan"
     charbench.compare(bench, measurements(bench), reference, tmp_path)
     assert not charbench.within(bench.found[kind])
@@ -229,10 +343,114 @@ def test_compare_reference_measurement_removed_raises(tmp_path):
     """A measurement missing from a reference job that ran: the characterizer's error,
     naming it (main exits 2 with it)."""
     bench = a_bench()
+    job = names(bench)["clk"]
     reference = measurements(bench)
-    del reference["clk_arc"]["cf_4_2"]
-    with pytest.raises(liberty_char.CharacterizationError, match="measurement cf_4_2 failed in job clk_arc"):
+    del reference[job]["cf_4_2"]
+    with pytest.raises(liberty_char.CharacterizationError, match=f"measurement cf_4_2 failed in job {job}"):
         charbench.compare(bench, measurements(bench), reference, tmp_path)
+
+
+# ---------------------------------------------------------------- against the committed Liberty
+
+def committed_liberty(bench: charbench.Bench, path: Path, slower_rows: range) -> Path:
+    """A Liberty written by the characterizer (build_cell, library_text) from made-up
+    results of every arc, check and pulse-width job of the bench's cell (no capacitance,
+    CLK power or leakage: NaN): every state as measurements(bench) gives the bench's,
+    but CLK's precharge with the 1s falling with CLK 2x slower (cell_fall) at slower_rows,
+    0.5x at the others: the comment names a falling state as the largest at slower_rows,
+    the held evaluation state elsewhere."""
+    setup, results = bench.setup, {}
+    for job in liberty_char.all_jobs(setup):
+        if job.family == "arc":
+            results[job.name] = arc_values(setup)
+            if "f" in job.name.rsplit("_", 1)[-1]:
+                results[job.name].update({f"cf_{row}_{column}": (120e-12 if row in slower_rows else 30e-12)
+                                          for row in range(7) for column in range(7)})
+        elif job.family in ("check", "mpw"):
+            results[job.name] = bound_values(job)
+    cell = liberty_char.build_cell(setup, results, path.parent, 10.0)
+    path.write_text(liberty.library_text(liberty_char.build_library(setup.corner, [cell]), partial=True))
+    return path
+
+
+@pytest.mark.parametrize("slower_rows", [range(0, 3), range(3, 7)], ids=["first-rows", "last-rows"])
+def test_against_committed_only_where_the_bench_state_is_the_largest(slower_rows, tmp_path):
+    """The committed cell_fall is the largest over CLK's states, a falling state's at some
+    rows (first rows, then last rows), the bench's held state's at the others: only the
+    latter are compared and the former counted as not compared; a timed point moved where
+    the bench's state is the largest is the worst difference, one moved where another
+    state is the largest is not compared; every other figure equal (4 digits)."""
+    bench = a_bench()
+    clock, label = bench.setup.cell.clock, bench.states()[bench.setup.cell.clock]
+    path = committed_liberty(bench, tmp_path / "committed.lib", slower_rows)
+    recorded = liberty_char.recorded_states(path.read_text(), bench.setup.name)
+    grid = recorded[(bench.setup.cell.output, clock, "falling_edge", "cell_fall")]["largest"]
+    assert {liberty_char.state_at(grid, row, 0) == label for row in range(7)} == {True, False}
+    results = measurements(bench)
+    job = names(bench)["clk"]
+    inside, outside = next(r for r in range(7) if r not in slower_rows), slower_rows[0]
+    results[job][f"cf_{inside}_2"] = 66e-12          # 10% over the committed 60 ps
+    results[job][f"cf_{outside}_4"] = 90e-12         # under the committed 120 ps of a falling state
+    charbench.against_committed(bench, results, tmp_path, lib=path)
+    skipped = 7 * len(slower_rows)
+    assert bench.committed_skipped == {"delay": skipped}
+    assert bench.committed_missing == []
+    assert [len(bench.committed.get(kind, [])) for kind in ("delay", "energy", "constraint")] == [
+        6 * 49 - skipped, 3 * 49, 16]
+    worst = bench.committed["delay"][0]
+    assert (worst.table, worst.row, worst.column) == (f"{clock}.cell_fall in {label}", inside, 2)
+    assert (worst.reference, worst.candidate) == (0.06, 0.066) and worst.ratio > 1
+    assert all(d.candidate == d.reference for d in bench.committed["delay"][1:])
+    assert not any(d.row == outside and d.table.startswith(f"{clock}.cell_fall") for d in bench.committed["delay"])
+    assert all(d.candidate == d.reference for kind in ("energy", "constraint") for d in bench.committed[kind])
+    text, _ = charbench.report([timed(bench)], 0)
+    assert "the largest over its table's states" in text
+    assert f"{skipped} point(s) not compared (the largest at another state)" in text
+    assert f"{clock}.cell_fall in {label}[{inside}][2]: 0.066 against 0.06 ns" in text
+
+
+@pytest.mark.parametrize("damage", ["no state comments", "comment garbled", "cell removed"])
+def test_against_committed_without_its_states(damage, tmp_path):
+    """A committed Liberty whose tables carry no state comment: nothing compared, each table
+    named as such; a garbled comment: liberty_char's error (main exits 2); no such cell: noted."""
+    bench = a_bench()
+    path = committed_liberty(bench, tmp_path / "committed.lib", range(0, 3))
+    text = path.read_text()
+    if damage == "no state comments":
+        path.write_text(re.sub(r"/\*\s*states:.*?\*/", "", text, flags=re.S))
+    elif damage == "comment garbled":
+        path.write_text(text.replace("largest at:", "largest in:", 1))
+    else:
+        path.write_text(text.replace(f"cell ({bench.setup.name})", "cell (other)"))
+    if damage == "comment garbled":
+        with pytest.raises(liberty_char.CharacterizationError, match="unparsed state note"):
+            charbench.against_committed(bench, measurements(bench), tmp_path, lib=path)
+        return
+    charbench.against_committed(bench, measurements(bench), tmp_path, lib=path)
+    assert bench.committed == {} and bench.committed_skipped == {}
+    if damage == "cell removed":
+        assert bench.committed_note == f"committed.lib: no {bench.setup.name}"
+        return
+    assert len(bench.committed_missing) == 6 + 3 + 1
+    assert f"{bench.setup.cell.clock}.cell_fall: no state comment (its state is unknown)" in bench.committed_missing
+    text_out, _ = charbench.report([timed(bench)], 0)
+    assert "not compared: " in text_out
+
+
+def test_table_count_with_state_comments(tmp_path):
+    """Our typ Liberty as the characterizer now writes it (a state comment in every timing
+    and internal_power group): the comments count nothing (the same as with them removed),
+    every table of the cell counts once, and as many as the committed lib/ holds for it."""
+    bench = a_bench()
+    path = committed_liberty(bench, tmp_path / "typ.lib", range(0, 3))
+    text = path.read_text()
+    assert text.count("states: one character per data pin") > 10
+    count = charbench.table_count(text, bench.setup.name)
+    assert count == charbench.table_count(re.sub(r"/\*.*?\*/", "", text, flags=re.S), bench.setup.name)
+    assert count == len(re.findall(r"^\s*values \(", liberty.excerpt(text, bench.setup.name), re.M))
+    committed = (ROOT / "lib" / f"{liberty_char.library_name('typ')}.lib").read_text()
+    assert count == charbench.table_count(committed, bench.setup.name)
+    assert charbench.project(JUNIT, domino_lib=path).domino_tables == {bench.setup.name: count}
 
 
 # ---------------------------------------------------------------- the report: 5 s per table, worst and slowest
@@ -278,8 +496,9 @@ def test_report_cannot_run_names_its_cause(damage):
     bench = timed(a_bench())
     label = next(iter(bench.arcs()))
     if damage == "job untimed":
-        del bench.seconds["clk_arc"]
-        cause = f"{label}: no time for job(s) ['clk_arc']"
+        job = names(bench)["clk"]
+        del bench.seconds[job]
+        cause = f"{label}: no time for job(s) ['{job}']"
     else:
         bench.delay_tables[label] = 0
         cause = f"{label}: no delay table with every point measured"
@@ -493,7 +712,8 @@ def test_arc_tables_take_a_negative_delay_but_none_before_the_input_edge():
                                 ("qf", -1e-14), ("yhigh", setup.vdd), ("ylow", 0.0))}
 
     def tables(**moved: float) -> dict:
-        return liberty_char.arc_tables(setup, {"clk_arc": dict(base, **moved)}, Path("."))
+        job = f"clk_arc_{liberty_char.state_label(cell, liberty_char.evaluation_levels(cell))}"
+        return liberty_char.arc_tables(setup, {job: dict(base, **moved)}, Path("."))
 
     assert tables(cr_6_0=-0.999 * half_ramp)[f"{cell.clock}.cell_rise"][6][0] < 0
     with pytest.raises(liberty_char.CharacterizationError, match="before the input edge began"):
