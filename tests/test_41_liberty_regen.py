@@ -42,6 +42,7 @@ corner, seeded.
 from __future__ import annotations
 
 import concurrent.futures
+import math
 import random
 import re
 import shutil
@@ -292,6 +293,8 @@ def state_problems(cell, per_state: dict, source: str) -> tuple[list[str], set[s
         for label, grid in states.items():
             for row, values in enumerate(grid):
                 for column, value in enumerate(values):
+                    if math.isnan(value):
+                        continue                   # a point of a job that did not run (a check row)
                     value, written = liberty_char.rounded(value), table[row][column]
                     largest = liberty_char.state_at(named[where]["largest"], row, column)
                     if value > written:

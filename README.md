@@ -259,10 +259,14 @@ config skips Magic's stream-out and block LEF, which check nothing a block needs
 ## Characterization speed (`make bench`)
 
 `make bench` (`python -m elkeep.characterization.charbench`) is a benchmark, not a test. On
-every described cell at every corner it runs the characterizer's own jobs, one ngspice at
-a time on one core: the CLK->Y 7x7 tables (one transient a point gives cell_rise and
-cell_fall, their transitions and energies: two delay tables), a seeded data pin's 7x7
-tables and one seeded 4x4 check table. It runs the same jobs again at a fixed time step
+every described cell at every corner it runs the characterizer's own jobs of one state
+each, one ngspice at a time on one core: the CLK->Y 7x7 tables in the description's
+evaluation state held (one transient a point gives cell_rise and cell_fall, their
+transitions and energies: two delay tables), a seeded data pin's 7x7 tables and one seeded
+4x4 check table in the pin's first sensitizing state (the characterizer runs every state
+and writes the largest; the bench compares per state with the reference). Against the
+committed Liberty (printed, not judged) it compares only the points whose state comment
+names the bench's state as the largest, and counts the others. It runs the same jobs again at a fixed time step
 10x finer than the characterizer's former `tmax = min(slew/50, 2 ps)` (kept in
 `build/bench/reference` and reused: the first run takes two to three hours on two cores) and
 prints seconds per 7x7 delay table per core, seconds per 4x4 constraint table per core,
@@ -300,9 +304,10 @@ Each cell's description names the kit cells it replaces (`reference`) and its ta
 our rising delays over the reference's rising delay from its input A, at the kit's index
 points p0 (18.6 ps, 1.0 fF), p1 (96.6 ps, 23.4 fF) and p3 (329.4 ps, 64.8 fF), typ and
 slow, on the extracted netlist; the kit's gates on the kit's own (pre-layout) netlists.
-The evaluation is CLK->Y with the data at the description's `evaluation_state` (the
-slowest: for the OR8 one input at 1), the data arcs each pin rising during the
-evaluation. `reports/<cell>.md` prints every ratio with its target and every input path
+The evaluation is CLK->Y with the data at the description's `evaluation_state` (for the
+OR8 A alone at 1; the Liberty, the largest over every state, names B alone the slowest at
+some of these points, by at most 0.005%: see the filters below), the data arcs each pin
+rising during the evaluation. `reports/<cell>.md` prints every ratio with its target and every input path
 of the reference; a target not met is a row of `UNMET.md` (a test keeps the two equal).
 
 The OR8 misses its light-load targets (p0 about 1.07 for the evaluation, 0.93 for the
@@ -336,10 +341,11 @@ specification, with its reason. Rows of `UNMET.md` are the figures and parts not
 | reports and the keeper rule at typ and slow only | `reports/`, `reports/keeper.md` | the speed targets and the keeper rule name typ and slow; the Liberty, its re-check and the functional check cover fast too |
 | the independent simulation of a report at p3 and the timed input only | `tests/test_32_report.py` | p0 and p1 and the other inputs rest on the bench, and the kit gates' figures on the 3% / 7% check against the kit's Liberty |
 | 7% (not 3%) between the bench and the kit's Liberty at p0 and p1 | `compare.LIBERTY_TOLERANCE` | the kit's characterization input is not a linear ramp and lands 4-6% above one at the light points |
-| each committed Liberty figure within 1% or 0.5 ps of a regeneration: only one seeded job of each kind per cell, at one seeded corner, is rerun in CI; the rest is trusted by provenance and seal | `tests/test_41_liberty_regen.py` | a full regeneration (`make lib` after any change to the characterizer) costs about 102 minutes on 2 cores: a row of `UNMET.md`, with its measured cost |
+| each committed Liberty figure within 1% or 0.5 ps of a regeneration: only one seeded job of each kind per cell, at one seeded corner, is rerun in CI; the rest is trusted by provenance and seal | `tests/test_41_liberty_regen.py` | a full regeneration (`make lib` after any change to the characterizer) costs about 217 minutes on 2 cores: a row of `UNMET.md`, with its measured cost |
 | the regeneration comparator (`liberty_char`'s) has a 1% limit and no 0.5 ps floor, stricter than the specification for figures under 50 ps; the reproduction asks byte equality | `tests/test_41_liberty_regen.py` | the characterizer is deterministic to the 4 digits it writes |
 | a precharge whose inputs fall: simulated only with the inputs falling together with CLK's falling edge (same start and ramp) | `elkeep.characterization.liberty_char` | the held inputs and the fall with CLK are the two ends the characterizer simulates for every f = 1 state; an input falling at another time, or some inputs held and others falling, is not simulated |
 | the low pulse width starts from the description's `evaluation_state` only | `liberty_char.mpw_low_job` | the state before the pulse is not varied (for the OR8 it would be 255 more jobs per corner); the data go to each f = 0 state 200 ps before CLK falls, and that state is varied |
+| the speed targets and the reports' own figures take the evaluation in the description's `evaluation_state` (the OR8: A alone), not the slowest state | `reports/<cell>.md`, `UNMET.md` | the OR8's per-state job results that `make lib` kept in `build/char` (the characterizer of commit 1327a14, read by a one-off script that is not in the repository) put B alone over A alone at typ p0 and p1 and slow p1 and p3, by at most 0.005% (358.147 against 358.132 ps, slow p3): under the reports' 4 digits. The Liberty holds the largest over every state |
 | a table that is the largest over several states (CLK->Y and the high pulse width of the OR8): CI reruns one state's job, not the maximum | `tests/test_41_liberty_regen.py` | cost; the rerun state is one the file names the largest somewhere, and its figures must be at most the table everywhere and equal to it where named; the maximum over every state is rerun only by `make lib` |
 | the independent Liberty re-check at one seeded point per kind of entry, cell and corner | `tests/test_41_liberty_regen.py` | cost; its limits are `liberty_recheck.within` and `margin` (1% for delays, transitions, capacitance and leakage, 2% and a floor for power, 2 ps + 0.2% for constraints and pulse widths) |
 | a pulse width at its floor (one ramp) re-checked on its passing side only | `elkeep.characterization.liberty_recheck` | a pulse shorter than its own ramp cannot be simulated; the table value must then be at least one ramp |
