@@ -258,6 +258,10 @@ def test_independent_resimulation_of_every_kind(name, corner, rechecked):
     assert [str(f) for f in findings if not f.ok] == []
 
 
+# a group's state comment, if any (it sits before related_pin); never past its own end
+NOTE = r"(?:/\*(?:[^*]|\*(?!/))*\*/\s*)?"
+
+
 def damage(source: str, name: str, how: str) -> str:
     """A copy of a Liberty text with one kind of error in cell `name`."""
     cell = description(name)
@@ -275,7 +279,7 @@ def damage(source: str, name: str, how: str) -> str:
     def in_timing(timing_type: str, fn) -> str:
         def one(match: re.Match) -> str:
             return fn(match.group())
-        return re.sub(rf"timing \(\) {{\n\s*related_pin : \"{cell.clock}\";\n\s*timing_type : {timing_type};.*?\n      }}",
+        return re.sub(rf"timing \(\) {{\n\s*{NOTE}related_pin : \"{cell.clock}\";\n\s*timing_type : {timing_type};.*?\n      }}",
                       one, body, flags=re.S)
 
     if how == "delay x2":
@@ -283,11 +287,22 @@ def damage(source: str, name: str, how: str) -> str:
         body = re.sub(r"(timing_type : combinational_rise;.*?)(?=timing \(\)|internal_power)",
                       lambda m: tables(m.group(1), "cell_rise", lambda v: 2 * v), body, flags=re.S)
     elif how == "edges swapped":
-        body = in_timing("rising_edge", lambda t: t.replace("cell_rise", "cell_FALL").replace("rise_transition", "FALL_transition"))
-        body = in_timing("falling_edge", lambda t: t.replace("cell_fall", "cell_rise").replace("fall_transition", "rise_transition"))
-        body = body.replace("cell_FALL", "cell_fall").replace("FALL_transition", "fall_transition")
-        body = body.replace("timing_type : rising_edge;", "timing_type : RISING;").replace(
-            "timing_type : falling_edge;", "timing_type : rising_edge;").replace("timing_type : RISING;", "timing_type : falling_edge;")
+        # the rise tables hold the fall values and the other way round (the groups, their
+        # state comments and the indices stay where they are)
+        def rows(timing_type: str, kind: str) -> str:
+            group = re.search(rf"timing \(\) {{\n\s*{NOTE}related_pin : \"{cell.clock}\";\n\s*"
+                              rf"timing_type : {timing_type};.*?\n      }}", body, re.S)
+            return re.search(rf"{kind} \(\w+\) {{.*?values \( \\\n(.*?\);)", group.group(), re.S).group(1)
+
+        def put(text_: str, kind: str, new_rows: str) -> str:
+            return re.sub(rf"({kind} \(\w+\) {{.*?values \( \\\n)(.*?\);)", lambda m: m.group(1) + new_rows,
+                          text_, flags=re.S)
+        swapped = {("rising_edge", "cell_rise"): rows("falling_edge", "cell_fall"),
+                   ("rising_edge", "rise_transition"): rows("falling_edge", "fall_transition"),
+                   ("falling_edge", "cell_fall"): rows("rising_edge", "cell_rise"),
+                   ("falling_edge", "fall_transition"): rows("rising_edge", "rise_transition")}
+        for (timing_type, kind), new_rows in swapped.items():
+            body = in_timing(timing_type, lambda t, kind=kind, new_rows=new_rows: put(t, kind, new_rows))
     elif how == "min for max":
         body = re.sub(r"(rise|fall)_capacitance_range \(([0-9.e-]+), ([0-9.e-]+)\)",
                       lambda m: f"{m.group(1)}_capacitance_range ({m.group(3)}, {m.group(2)})", body)
@@ -328,10 +343,80 @@ def test_independent_resimulation_catches_damaged_copies(name, inputs, rechecked
         assert [f for f in findings if f.kind == kind and not f.ok], (how, [str(f) for f in findings])
 
 
+# cells with an f = 1 state other than the evaluation state (every data pin at 1 among them)
+PLANTED = [name for name in CELLS if len(liberty_recheck.StateSets(description(name)).held) > 1]
+
+
+def planted_precharge(source: str, name: str, grid: list[list[float]], label: str) -> str:
+    """A copy of a Liberty text whose cell `name` has `grid` as its CLK->Y falling_edge
+    cell_fall table and a comment naming `label` at every point of it: what a
+    characterizer that simulated the precharge in that one state would write."""
+    cell = description(name)
+    start = source.index(f"  cell ({name}) {{")
+    end = source.find("\n  cell (", start + 1)
+    end = len(source) if end < 0 else end
+    body = source[start:end]
+    pattern = (rf"timing \(\) {{\n\s*{NOTE}related_pin : \"{cell.clock}\";\n\s*timing_type : falling_edge;"
+               r".*?\n      }")
+    matches = re.findall(pattern, body, re.S)
+    assert len(matches) == 1, f"{name}: {len(matches)} falling_edge groups"
+    rows = ", \\\n".join(" " * 12 + '"' + ", ".join(f"{v:.6g}" for v in row) + '"' for row in grid) + " \\\n" + " " * 10 + ");"
+
+    def one(match: re.Match) -> str:
+        group = match.group()
+        group, count = re.subn(r"(cell_fall \(\w+\) {.*?values \( \\\n)(.*?\);)",
+                               lambda m: m.group(1) + rows, group, count=1, flags=re.S)
+        assert count == 1
+        group, count = re.subn(r"cell_fall over \d+ states, largest at: [^\n]*",
+                               f"cell_fall over 1 states, largest at: {label} (every point)", group)
+        assert count == 1
+        group, count = re.subn(r"cell_fall smallest at: [^\n]*", f"cell_fall smallest at: {label} (every point)", group)
+        assert count == 1
+        return group
+    return source[:start] + re.sub(pattern, one, body, flags=re.S) + source[end:]
+
+
+def test_precharge_table_of_one_state_is_caught(inputs, rechecked):
+    """The issue's planted case, for each cell with an f = 1 state other than its
+    evaluation state (the OR8): the characterizer's own job for the evaluation state held
+    (clk_arc_<label>) at typ gives that state's cell_fall grid; written into a copy of the
+    committed typ Liberty as the cell's CLK->Y cell_fall, its comment naming that state at
+    every point, the recheck fails at [0][0] in a state other than the named one, every
+    data pin at 1 among them (the named state agrees); the committed file passes."""
+    tech.kit_root()  # nokit
+    assert PLANTED, "no cell has an f = 1 state other than its evaluation state"
+    source = text("typ")
+    runs = []
+    for name in PLANTED:
+        item = inputs(name)
+        setup = liberty_char.load_setup(item.netlist, item.cell, "typ")
+        label = liberty_char.state_label(item.cell, liberty_char.evaluation_levels(item.cell))
+        job = [job for job in liberty_char.all_jobs(setup) if job.name == f"clk_arc_{label}"]
+        assert len(job) == 1, label
+        runs.append((setup, WORK / "planted" / name, job))
+    results = liberty_char.run_all(runs, jobs(), progress=False)
+    for (setup, folder, _), result in zip(runs, results):
+        name, cell = setup.name, setup.cell
+        label = liberty_char.state_label(cell, liberty_char.evaluation_levels(cell))
+        grid = liberty_char._round_table(
+            liberty_char.arc_state_tables(setup, result, folder)[f"{cell.clock}.cell_fall"][label])
+        planted = planted_precharge(source, name, grid, label)
+        findings, rechecker = rechecked[(name, "typ")]
+        assert [str(f) for f in findings if not f.ok] == []                  # the committed file passes
+        findings, _ = recheck(name, "typ", planted, item=inputs(name), rechecker=rechecker)
+        print(f"{name}: cell_fall of {label} alone\n" + "\n".join(str(f) for f in findings if "cell_fall" in f.where))
+        arc = f"{cell.clock}->{cell.output} cell_fall["
+        failing = [f.where for f in findings if not f.ok]
+        assert failing and all(where.startswith(arc) and " state " in where for where in failing), failing
+        assert f"{arc}0][0] state {'1' * len(cell.data_pins)}" in failing, failing
+        assert finding_at(findings, f"{arc}0][0]").ok        # the named state agrees with its own grid
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_a_rise_inside_the_forbidden_window_gives_a_runt(name, inputs):
     """Typ, fastest slews, the first topmost data pin and the last data pin (the AND2's A
-    and B; the OR8's A and H): a rise before -setup_falling gives Y full swing at Y's
+    and B; the OR8's A and H), the other data pins in the state the Liberty names largest
+    at [0][0] of both falling checks: a rise before -setup_falling gives Y full swing at Y's
     rated load (max_capacitance, and so at the smallest), a rise after +hold_falling leaves
     Y below 10% at the smallest load (and so at larger ones); in between, at the smallest
     load, Y passes through every level: a search finds a rise time that gives a runt
@@ -340,6 +425,7 @@ def test_a_rise_inside_the_forbidden_window_gives_a_runt(name, inputs):
     lib = liberty.parse(text("typ"))
     cell = item.cell
     rechecker = liberty_recheck.Rechecker(cell, "typ", item.netlist, lib, WORK / "runt" / name)
+    notes = liberty_recheck.read_states(text("typ"), cell, lib)
     group = lib.one("cell", name)
     loads = liberty.numbers(group.one("pin", cell.output).find("timing")[0].groups[0].complex["index_2"][0][0])
     rated = float(group.one("pin", cell.output).attributes["max_capacitance"])
@@ -350,10 +436,14 @@ def test_a_rise_inside_the_forbidden_window_gives_a_runt(name, inputs):
         hold = liberty.numbers(timings["hold_falling"].groups[0].complex["values"][0][0])[0] * 1e-9
         slew = liberty.numbers(timings["setup_falling"].groups[0].complex["index_1"][0][0])[0]
         margin = 3e-12
+        named = {liberty_recheck.named_states(notes, (pin, cell.clock, timing_type, "rise_constraint"), 0, 0)[0]
+                 for timing_type in ("setup_falling", "hold_falling")}
+        assert len(named) == 1, f"{pin}: setup_falling and hold_falling name different states at [0][0]: {named}"
+        levels, _ = liberty_recheck.StateSets(cell).levels(named.pop())
 
         def peak(before_fall: float, load: float) -> float:
             """Peak of Y (V) for a rise `before_fall` seconds before CLK falls."""
-            return rechecker.check_peak("setup_f", pin, before_fall, slew, slew, load)
+            return rechecker.check_peak("setup_f", pin, before_fall, slew, slew, load, levels)
 
         assert peak(setup + margin, rated) >= 0.9 * vdd
         assert peak(-(hold + margin), loads[0]) <= 0.1 * vdd
@@ -398,23 +488,30 @@ def finding_at(findings: list, where: str):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_recheck_value_limits_just_inside_and_past_both_signs(name, inputs, rechecked):
-    """The seeded CLK->Y point at typ (its simulations reused): cell_rise (a relative
-    limit, 1%) and rise_power (2% plus the floor, 1e-4 of the gross supply energy) moved
-    so that the table lies 1.1x the limit from the simulated value fail, 0.9x pass,
-    with the table above and below it."""
+    """The seeded CLK->Y point at typ (its simulations reused), in the state the Liberty
+    names largest there: cell_rise (a relative limit, 1%) and rise_power (2% plus the
+    floor, 1e-4 of the gross supply energy) moved so that the table lies 1.1x the limit
+    from the simulated value fail, 0.9x pass, with the table above and below it."""
     item, source = inputs(name), text("typ")
     findings, rechecker = rechecked[(name, "typ")]
     cell = item.cell
     where = next(f.where for f in findings if f.where.startswith(f"{cell.clock}->{cell.output} cell_rise["))
     row, column = map(int, re.findall(r"\[(\d+)\]", where))
-    y = liberty.parse(source).one("cell", name).one("pin", cell.output)
+    lib = liberty.parse(source)
+    y = lib.one("cell", name).one("pin", cell.output)
     indices, _ = liberty_recheck._table(liberty_recheck._timing(y, cell.clock, "rising_edge"), "cell_rise")
-    got = rechecker.clock_arc(indices[0][row], indices[1][column])       # cached
-    cases = (("delay", "cell_rise", r"timing_type : rising_edge;", 0.0),
-             ("power", "rise_power", rf'internal_power \(\) {{\s*related_pin : "{cell.clock}";',
-              liberty_recheck.ENERGY_FLOOR * abs(got["rise_gross"])))
-    for kind, table, anchor, floor in cases:
-        simulated, relative = got[table], liberty_recheck.RELATIVE[kind]
+    notes, sets = liberty_recheck.read_states(source, cell, lib), liberty_recheck.StateSets(cell)
+
+    def got(group: str, table: str) -> dict[str, float]:
+        """The simulated figures (cached) in the state named largest for the table."""
+        named, _ = liberty_recheck.named_states(notes, (cell.output, cell.clock, group, table), row, column)
+        return rechecker.clock_arc(indices[0][row], indices[1][column], *sets.levels(named))
+    cases = (("delay", "cell_rise", r"timing_type : rising_edge;", got("rising_edge", "cell_rise"), 0.0),
+             ("power", "rise_power", rf'internal_power \(\) {{\s*{NOTE}related_pin : "{cell.clock}";',
+              got("internal_power", "rise_power"),
+              liberty_recheck.ENERGY_FLOOR * abs(got("internal_power", "rise_power")["rise_gross"])))
+    for kind, table, anchor, figures, floor in cases:
+        simulated, relative = figures[table], liberty_recheck.RELATIVE[kind]
         assert simulated > 0, (table, simulated)
         print(f"{name} {table}[{row}][{column}]: simulated {simulated:.6g}, floor {floor:.3g} "
               f"({floor / (relative * simulated):.2f} of the relative part)")
@@ -430,8 +527,8 @@ def test_recheck_value_limits_just_inside_and_past_both_signs(name, inputs, rech
 
 
 def test_recheck_constraint_margin_just_inside_and_past_both_sides(inputs, rechecked):
-    """The first cell's seeded setup check at typ: its pass/fail boundary in the
-    rechecker's deck found to 1/256 of the margin window; a table value 1.1x the margin
+    """The first cell's seeded setup check at typ, in the state the Liberty names largest
+    there: its pass/fail boundary in the rechecker's deck found to 1/256 of the margin window; a table value 1.1x the margin
     (2 ps + 0.2%) above or below it fails, 0.9x passes."""
     name = CELLS[0]
     item, source = inputs(name), text("typ")
@@ -447,9 +544,12 @@ def test_recheck_constraint_margin_just_inside_and_past_both_sides(inputs, reche
     y = group.one("pin", cell.output)
     loads = liberty_recheck._table(liberty_recheck._timing(y, cell.clock, "rising_edge"), "cell_rise")[0][1]
     load = float(y.attributes["max_capacitance"]) if kind in liberty_recheck.SWING else min(loads)
+    named, _ = liberty_recheck.named_states(liberty_recheck.read_states(source, cell, liberty.parse(source)),
+                                            (pin, cell.clock, timing_type, table), row, column)
+    levels, _ = liberty_recheck.StateSets(cell).levels(named)
 
     def passes(offset: float) -> bool:
-        return rechecker.check_passes(kind, pin, offset, indices[0][row], indices[1][column], load)
+        return rechecker.check_passes(kind, pin, offset, indices[0][row], indices[1][column], load, levels)
 
     v = values[row][column] * 1e-9
     low, high = v - liberty_recheck.margin(v), v + liberty_recheck.margin(v)

@@ -42,7 +42,7 @@ from pathlib import Path
 import numpy as np
 
 from elkeep.cells.description import Domino
-from elkeep.characterization import ngspice
+from elkeep.characterization import liberty_char, ngspice
 from elkeep.views import liberty
 
 # Tolerances (relative to the table's value) of the value figures; a floor for the few
@@ -267,6 +267,15 @@ class Rechecker:
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
             return list(pool.map(self._run, decks))
 
+    @staticmethod
+    def _state_of(levels: dict[str, int], pins, what: str) -> dict[str, int]:
+        """levels restricted to pins; every pin must have a 0/1 level (a deck with an
+        undriven pin would float it)."""
+        missing = [pin for pin in pins if levels.get(pin) not in (0, 1)]
+        if missing:
+            raise ValueError(f"{what}: no 0/1 level for {missing} in {levels}")
+        return {pin: levels[pin] for pin in pins}
+
     def _dc(self, levels: dict[str, int]) -> dict[str, str]:
         return {pin: f"{self.vdd * level:.12g}" for pin, level in levels.items()}
 
@@ -284,14 +293,23 @@ class Rechecker:
             raise RecheckError(f"{self.cell.name} {self.corner} {what}: Y = {value:.4g} V has not settled")
 
     # -- value figures
-    def clock_arc(self, slew: float, load: float) -> dict[str, float]:
+    def clock_arc(self, slew: float, load: float, levels: dict[str, int], falling: bool = False) -> dict[str, float]:
+        """CLK rises, Y rises; after the rise's window CLK falls, Y falls; the data pins at
+        `levels` (f = 1), held, or (falling) each 1 falling with CLK's falling edge (same
+        start and ramp as CLK's fall). The evaluation is the same in both; with falling
+        the rise figures are those of the held state."""
         cell, ramp = self.cell, self.ramp(slew)
+        self._state_of(levels, cell.data_pins, "CLK->Y")
         t1 = FIRST_EDGE
         # CLK falls where the rise's energy window ends (what happens in a window depends
         # on how long the previous edge is past: inner nodes settle for nanoseconds)
         t2 = t1 + ramp + self.window(load, True)
         stop = t2 + ramp + self._settle(load)
-        drives = self._dc(dict(zip(cell.data_pins, cell.evaluation_state)))
+        drives = self._dc(levels)
+        if falling:
+            for pin, level in levels.items():
+                if level:
+                    drives[pin] = pwl(edge(t2, ramp, self.vdd, 0))
         drives[cell.clock] = pwl(edge(t1, ramp, 0, self.vdd) + [(t2, self.vdd), (t2 + ramp, 0)])
         wave = self._run(self._deck(drives, load, stop, self.step(slew)))
         self._settled(wave, t2, True, "CLK->Y before CLK falls")
@@ -310,12 +328,13 @@ class Rechecker:
             "fall_power": gross_fall, "fall_gross": gross_fall,
         }
 
-    def data_arc(self, pin: str, slew: float, load: float, clock_slew: float) -> dict[str, float]:
+    def data_arc(self, pin: str, slew: float, load: float, clock_slew: float, levels: dict[str, int]) -> dict[str, float]:
+        """CLK rises, 0.4 ns after its ramp the pin rises, the other data pins at `levels`."""
         cell, ramp = self.cell, self.ramp(slew)
         t_clock = FIRST_EDGE
         t_data = t_clock + self.ramp(clock_slew) + 0.4e-9
         stop = t_data + ramp + self._settle(load)
-        drives = self._dc(cell.sensitizing(pin))
+        drives = self._dc(self._state_of(levels, [p for p in cell.data_pins if p != pin], f"{pin}->Y"))
         drives[cell.clock] = pwl(edge(t_clock, self.ramp(clock_slew), 0, self.vdd))
         drives[pin] = pwl(edge(t_data, ramp, 0, self.vdd))
         wave = self._run(self._deck(drives, load, stop, self.step(slew)))
@@ -349,17 +368,21 @@ class Rechecker:
         return float(-wave["IDD"][0] * self.vdd * 1e12)
 
     # -- pass/fail runs
-    def check_passes(self, kind: str, pin: str, offset: float, slew_c: float, slew_r: float, load: float) -> bool:
-        """One run of a check at an offset (s): True when it passes (see liberty_char)."""
-        peak = self.check_peak(kind, pin, offset, slew_c, slew_r, load)
+    def check_passes(self, kind: str, pin: str, offset: float, slew_c: float, slew_r: float, load: float,
+                     levels: dict[str, int]) -> bool:
+        """One run of a check at an offset (s), the other data pins at `levels`: True when
+        it passes (see liberty_char)."""
+        peak = self.check_peak(kind, pin, offset, slew_c, slew_r, load, levels)
         return peak >= 0.9 * self.vdd if kind in ("setup_f", "hold_r") else peak <= 0.1 * self.vdd
 
-    def check_peak(self, kind: str, pin: str, offset: float, slew_c: float, slew_r: float, load: float) -> float:
-        """The peak of Y (V) in one run of a check at an offset (s)."""
+    def check_peak(self, kind: str, pin: str, offset: float, slew_c: float, slew_r: float, load: float,
+                   levels: dict[str, int]) -> float:
+        """The peak of Y (V) in one run of a check at an offset (s), the other data pins at
+        `levels`."""
         cell = self.cell
         ramp_c, ramp_r = self.ramp(slew_c), self.ramp(slew_r)
         tc = FIRST_EDGE + 0.1e-9 + abs(offset) + ramp_c / 2 + ramp_r / 2
-        drives = self._dc(cell.sensitizing(pin))
+        drives = self._dc(self._state_of(levels, [p for p in cell.data_pins if p != pin], f"{pin} check"))
         if kind in ("setup_r", "hold_r"):   # input falls at tc -/+ offset, CLK rises at tc
             t_in = tc - offset if kind == "setup_r" else tc + offset
             drives[pin] = pwl(edge(t_in - ramp_c / 2, ramp_c, self.vdd, 0))
@@ -379,15 +402,16 @@ class Rechecker:
         wave = self._run(self._deck(drives, load, judged + 0.3e-9, self.step(min(slew_c, slew_r))))
         return wave.peak(cell.output, judged)
 
-    def pulse_passes(self, high: bool, width: float, slew: float, load: float, state: dict[str, int] | None = None) -> bool:
-        """A CLK pulse of this width (50% to 50%): high, data at evaluation_state, passes
-        when Y reaches 90%; low, from an evaluated Y = 1 with the data moved to `state`,
-        passes when Y ends below 10%."""
+    def pulse_passes(self, high: bool, width: float, slew: float, load: float, state: dict[str, int]) -> bool:
+        """A CLK pulse of this width (50% to 50%): high, the data at `state` (f = 1),
+        passes when Y reaches 90%; low, from an evaluated Y = 1 (data at evaluation_state)
+        with the data moved to `state` (f = 0), passes when Y ends below 10%."""
         cell, ramp = self.cell, self.ramp(slew)
+        self._state_of(state, cell.data_pins, "CLK pulse")
         begin = dict(zip(cell.data_pins, cell.evaluation_state))
         if high:
             tc = FIRST_EDGE + ramp / 2
-            drives = self._dc(begin)
+            drives = self._dc(state)
             drives[cell.clock] = pwl(edge(tc - ramp / 2, ramp, 0, self.vdd)
                                      + [(tc + width - ramp / 2, self.vdd), (tc + width + ramp / 2, 0)])
             judged = tc + width + ramp / 2 + JUDGE_AFTER
@@ -406,45 +430,75 @@ class Rechecker:
         return wave.at(cell.output, judged) <= 0.1 * self.vdd
 
     # -- the seeded recheck
-    def check(self, lib: liberty.Group, seed: int) -> list[Finding]:
+    def check(self, lib: liberty.Group, seed: int, notes: dict) -> list[Finding]:
+        """Every kind of figure at seeded points (see the module docstring); `notes`: the
+        Liberty's state comments as read_states gives them (checked by it)."""
         cell, name = self.cell, self.cell.name
         group = lib.one("cell", name)
         chooser = random.Random(f"{seed}/{name}/{self.corner}")
         findings: list[Finding] = []
         y = group.one("pin", cell.output)
         clk = cell.clock
+        sets = StateSets(cell)
 
-        def value(kind: str, where: str, table: float, simulated: float, floor: float = 0.0) -> None:
-            ok, limit = within(kind, table, simulated, floor)
-            findings.append(Finding(kind, where, table, simulated, f"within {limit:.3g}", ok))
+        def drawn(labels: list[str], *what) -> str:
+            """One seeded draw of a state, its own generator per table set and point (the
+            other draws stay where they were)."""
+            return random.Random("/".join(map(str, (seed, name, self.corner) + what))).choice(labels)
 
-        # delay, transition, power: CLK->Y (rise and fall) and one data pin
+        # delay, transition, power: CLK->Y (rise and fall) at a seeded point and at [0][0]
         indices, _ = _table(_timing(y, clk, "rising_edge"), "cell_rise")
         row, column = chooser.randrange(len(indices[0])), chooser.randrange(len(indices[1]))
-        slew, load = indices[0][row], indices[1][column]
-        got = self.clock_arc(slew, load)
-        for timing_type, kinds in (("rising_edge", ("cell_rise", "rise_transition")),
-                                   ("falling_edge", ("cell_fall", "fall_transition"))):
-            timing = _timing(y, clk, timing_type)
-            for kind in kinds:
-                value("delay" if kind.startswith("cell") else "transition", f"{clk}->{cell.output} {kind}[{row}][{column}]",
-                      _table(timing, kind)[1][row][column], got[kind])
         power = _power(y, clk, None)
-        for kind in ("rise_power", "fall_power"):
-            gross = got[kind.replace("power", "gross")]
-            value("power", f"{clk}->{cell.output} {kind}[{row}][{column}]", _table(power, kind)[1][row][column],
-                  got[kind], ENERGY_FLOOR * abs(gross))
+        tables = {  # Liberty table -> (finding kind, the group holding it, key of its state note, state set)
+            "cell_rise": ("delay", _timing(y, clk, "rising_edge"), (cell.output, clk, "rising_edge"), sets.held),
+            "rise_transition": ("transition", _timing(y, clk, "rising_edge"), (cell.output, clk, "rising_edge"), sets.held),
+            "rise_power": ("power", power, (cell.output, clk, "internal_power"), sets.held),
+            "cell_fall": ("delay", _timing(y, clk, "falling_edge"), (cell.output, clk, "falling_edge"), sets.precharge),
+            "fall_transition": ("transition", _timing(y, clk, "falling_edge"), (cell.output, clk, "falling_edge"), sets.precharge),
+            "fall_power": ("power", power, (cell.output, clk, "internal_power"), sets.precharge),
+        }
+        for row, column in dict.fromkeys(((row, column), (0, 0))):
+            slew, load = indices[0][row], indices[1][column]
+            runs: dict[str, dict[str, float]] = {}
+
+            def run(label: str) -> dict[str, float]:
+                if label not in runs:
+                    levels, falling = sets.levels(label)
+                    runs[label] = self.clock_arc(slew, load, levels, falling)
+                return runs[label]
+
+            for table, (kind, holder, key, allowed) in tables.items():
+                named, smallest = named_states(notes, key + (table,), row, column)
+                # one drawn state per state set and point (the rise tables share theirs, the fall ones theirs)
+                extra = [sets.all_ones, sets.fewest_ones, drawn(allowed, clk, len(allowed), row, column)]
+                labels = list(dict.fromkeys([named, smallest] + extra))
+                floor = (lambda got: ENERGY_FLOOR * abs(got[table.replace("power", "gross")])) if kind == "power" \
+                    else (lambda got: 0.0)
+                findings += over_states(kind, f"{clk}->{cell.output} {table}[{row}][{column}]",
+                                        _table(holder, table)[1][row][column], named,
+                                        [(label, run(label)[table], floor(run(label))) for label in labels])
+
+        # one data pin: its sensitizing states (named largest, named smallest, one drawn)
         pin = chooser.choice(cell.data_pins)
         timing = _timing(y, pin, "combinational_rise")
         indices, _ = _table(timing, "cell_rise")
         row, column = chooser.randrange(len(indices[0])), chooser.randrange(len(indices[1]))
-        got = self.data_arc(pin, indices[0][row], indices[1][column], min(indices[0]))
-        for kind in ("cell_rise", "rise_transition"):
-            value("delay" if kind == "cell_rise" else "transition", f"{pin}->{cell.output} {kind}[{row}][{column}]",
-                  _table(timing, kind)[1][row][column], got[kind])
-        value("power", f"{pin}->{cell.output} rise_power[{row}][{column}]",
-              _table(_power(y, pin, None), "rise_power")[1][row][column], got["rise_power"],
-              ENERGY_FLOOR * abs(got["rise_gross"]))
+        runs = {}
+        for table, kind, holder, key in (
+                ("cell_rise", "delay", timing, (cell.output, pin, "combinational_rise")),
+                ("rise_transition", "transition", timing, (cell.output, pin, "combinational_rise")),
+                ("rise_power", "power", _power(y, pin, None), (cell.output, pin, "internal_power"))):
+            named, smallest = named_states(notes, key + (table,), row, column)
+            labels = list(dict.fromkeys([named, smallest, drawn(sets.sensitizing[pin], pin, row, column)]))
+            for label in labels:
+                if label not in runs:
+                    runs[label] = self.data_arc(pin, indices[0][row], indices[1][column], min(indices[0]),
+                                                sets.levels(label)[0])
+            floor = (lambda got: ENERGY_FLOOR * abs(got["rise_gross"])) if kind == "power" else (lambda got: 0.0)
+            findings += over_states(kind, f"{pin}->{cell.output} {table}[{row}][{column}]",
+                                    _table(holder, table)[1][row][column], named,
+                                    [(label, runs[label][table], floor(runs[label])) for label in labels])
 
         # capacitance: the range ends' states and one more
         pin = chooser.choice(cell.inputs)
@@ -489,7 +543,9 @@ class Rechecker:
             value("power", f"{clk} {kind} when {_when(state)} [{column}]", _table(power, kind)[1][0][column],
                   got[kind], ENERGY_FLOOR * 10 * abs(got[kind]) + 2e-6)
 
-        # constraints: one point of each check of one data pin
+        # constraints: one point of each check of one data pin; the state named largest
+        # there must pass after and fail before the table's value, the state named smallest
+        # and one drawn sensitizing state must pass after it
         pin = chooser.choice(cell.data_pins)
         data_pin = group.one("pin", pin)
         loads = _table(_timing(y, clk, "rising_edge"), "cell_rise")[0][1]
@@ -500,12 +556,21 @@ class Rechecker:
             v = values[row][column] * 1e-9
             step = margin(v)
             load = rated if kind in SWING else min(loads)
-            after = self.check_passes(kind, pin, v + step, indices[0][row], indices[1][column], load)
-            before = self.check_passes(kind, pin, v - step, indices[0][row], indices[1][column], load)
-            findings.append(Finding("constraint", f"{pin} {timing_type} {table}[{row}][{column}]", values[row][column],
+            named, smallest = named_states(notes, (pin, clk, timing_type, table), row, column)
+            where = f"{pin} {timing_type} {table}[{row}][{column}]"
+
+            def passes(offset: float, label: str) -> bool:
+                return self.check_passes(kind, pin, offset, indices[0][row], indices[1][column], load,
+                                         sets.levels(label)[0])
+            after, before = passes(v + step, named), passes(v - step, named)
+            findings.append(Finding("constraint", where, values[row][column],
                                     f"{'pass' if after else 'fail'} at +{step * 1e12:.1f} ps, "
                                     f"{'pass' if before else 'fail'} at -{step * 1e12:.1f} ps",
                                     "pass after, fail before", after and not before))
+            for label in dict.fromkeys([smallest, drawn(sets.sensitizing[pin], kind, pin, row, column)]):
+                if label != named:
+                    findings.append(passes_after("constraint", f"{where} state {label}", values[row][column],
+                                                 step, passes(v + step, label)))
 
         # min_pulse_width, high and low, at one CLK slew
         timing = _timing(clock_pin, clk, "min_pulse_width")
@@ -516,7 +581,12 @@ class Rechecker:
         for table, high in (("rise_constraint", True), ("fall_constraint", False)):
             v = _table(timing, table)[1][0][column] * 1e-9
             step = margin(v)
-            states = [None] if high else quiet
+            if high:    # the state named largest: pass after, fail before; the others pass after
+                named, smallest = named_states(notes, (clk, clk, "min_pulse_width", table), 0, column)
+                others = [smallest, sets.all_ones, sets.fewest_ones, drawn(sets.held, "mpw", column)]
+                states = [sets.levels(named)[0]]
+            else:       # every f = 0 state (the low width is the largest over them)
+                states = quiet
             after = in_every_state(self.pulse_passes(high, v + step, slew, rated, s) for s in states)
             if v - step > ramp:
                 before = in_every_state(self.pulse_passes(high, v - step, slew, rated, s) for s in states)
@@ -525,9 +595,172 @@ class Rechecker:
             else:       # at the floor: one ramp, the shortest pulse that reaches the rail
                 detail = f"{'pass' if after else 'fail'} at +{step * 1e12:.1f} ps; table at the floor (one ramp {ramp * 1e9:.4g} ns)"
                 ok = after and v >= ramp - step
-            findings.append(Finding("min_pulse_width", f"{clk} {'high' if high else 'low'} [{column}]",
-                                    v * 1e9, detail, "pass after, fail before", ok))
+            where = f"{clk} {'high' if high else 'low'} [{column}]"
+            findings.append(Finding("min_pulse_width", where, v * 1e9, detail, "pass after, fail before", ok))
+            if high:
+                for label in dict.fromkeys(others):
+                    if label != named:
+                        findings.append(passes_after("min_pulse_width", f"{where} state {label}", v * 1e9, step,
+                                                     self.pulse_passes(True, v + step, slew, rated,
+                                                                       sets.levels(label)[0])))
         return findings
+
+
+# ---------------------------------------------------------------------------- states
+
+class StateSets:
+    """The states in which each table's arc or check occurs, computed here from the cell's
+    logic (f), as labels of one character per data pin in pin order (liberty_char's
+    definition: 0 or 1 held, FALLING a 1 falling with CLK's falling edge, ARC_PIN the
+    arc's own pin); every list in the order of the 0/1 assignments, the first pin
+    changing fastest."""
+
+    def __init__(self, cell: Domino):
+        self.cell = cell
+        pins = cell.data_pins
+        assignments = _states(pins)
+        label = lambda state: "".join(str(state[p]) for p in pins)
+        self.held = [label(s) for s in assignments if cell.logic(s)]               # f = 1, held
+        self.quiet = [label(s) for s in assignments if not cell.logic(s)]          # f = 0
+        # the precharge: f = 1 held, and the same states with their 1s falling with CLK
+        self.precharge = self.held + [held.replace("1", liberty_char.FALLING) for held in self.held]
+        self.sensitizing = {}
+        for pin in pins:
+            self.sensitizing[pin] = [
+                "".join(liberty_char.ARC_PIN if p == pin else str(s[p]) for p in pins) for s in assignments
+                if s[pin] == 0 and not cell.logic(s) and cell.logic({**s, pin: 1})]
+            if not self.sensitizing[pin]:
+                raise RecheckError(f"{cell.name}: Y never follows {pin}")
+        if not self.held:
+            raise RecheckError(f"{cell.name}: no state evaluates Y to 1")
+        self.all_ones = "1" * len(pins)
+        if self.all_ones not in self.held:
+            raise RecheckError(f"{cell.name}: every data pin at 1 does not evaluate Y to 1")
+        # the f = 1 state with the fewest 1s, the first in state order on a tie
+        self.fewest_ones = min(self.held, key=lambda held: held.count("1"))
+
+    def levels(self, label: str) -> tuple[dict[str, int], bool]:
+        """(levels of the data pins, falling) of a label; the arc's own pin at 0."""
+        pins = self.cell.data_pins
+        if len(label) != len(pins) or set(label) - {"0", "1", liberty_char.FALLING, liberty_char.ARC_PIN}:
+            raise RecheckError(f"{self.cell.name}: {label!r} is not a state label of {len(pins)} pins")
+        levels = {pin: 0 if char in ("0", liberty_char.ARC_PIN) else 1 for pin, char in zip(pins, label)}
+        return levels, liberty_char.FALLING in label
+
+    def of(self, key: tuple[str, str, str, str]) -> list[str] | None:
+        """The state set of a table, by its state note's key (pin, related pin, timing_type
+        or 'internal_power', table); None for a table the recheck does not read."""
+        cell, group, table = self.cell, key[2], key[3]
+        if key[0] == cell.output and key[1] == cell.clock:
+            if (group, table) in (("rising_edge", "cell_rise"), ("rising_edge", "rise_transition"),
+                                  ("internal_power", "rise_power")):
+                return self.held
+            if (group, table) in (("falling_edge", "cell_fall"), ("falling_edge", "fall_transition"),
+                                  ("internal_power", "fall_power")):
+                return self.precharge
+        if key[0] == cell.output and key[1] in cell.data_pins:
+            if (group, table) in (("combinational_rise", "cell_rise"), ("combinational_rise", "rise_transition"),
+                                  ("internal_power", "rise_power")):
+                return self.sensitizing[key[1]]
+        if key[0] in cell.data_pins and key[1] == cell.clock and (group, table) in {(t, c) for _, t, c in CHECKS}:
+            return self.sensitizing[key[0]]
+        if key[:3] == (cell.clock, cell.clock, "min_pulse_width"):
+            return {"rise_constraint": self.held, "fall_constraint": self.quiet}.get(table)
+        return None
+
+
+def expected_notes(cell: Domino) -> list[tuple[str, str, str, str]]:
+    """The keys of the state notes the recheck reads (every table that is a largest over
+    states, save CLK's low pulse width, which is rechecked in every f = 0 state)."""
+    clk, y = cell.clock, cell.output
+    keys = [(y, clk, "rising_edge", "cell_rise"), (y, clk, "rising_edge", "rise_transition"),
+            (y, clk, "internal_power", "rise_power"), (y, clk, "falling_edge", "cell_fall"),
+            (y, clk, "falling_edge", "fall_transition"), (y, clk, "internal_power", "fall_power")]
+    for pin in cell.data_pins:
+        keys += [(y, pin, "combinational_rise", "cell_rise"), (y, pin, "combinational_rise", "rise_transition"),
+                 (y, pin, "internal_power", "rise_power")]
+        keys += [(pin, clk, timing_type, table) for _, timing_type, table in CHECKS]
+    return keys + [(clk, clk, "min_pulse_width", "rise_constraint")]
+
+
+def read_states(text: str, cell: Domino, lib: liberty.Group) -> dict:
+    """The state notes of a Liberty text's cell (liberty_char.recorded_states), checked:
+    every table the recheck reads has one, its grid has the table's shape, and every
+    state it names at the largest and the smallest of each point is one in which the
+    table's arc or check occurs (StateSets). Anything else raises RecheckError naming it:
+    the recheck never falls back to a state of its own choosing."""
+    try:
+        notes = liberty_char.recorded_states(text, cell.name)
+    except liberty_char.CharacterizationError as error:
+        raise RecheckError(f"{cell.name}: the Liberty's state comments cannot be read: {error}") from None
+    sets = StateSets(cell)
+    group = lib.one("cell", cell.name)
+    for key in expected_notes(cell):
+        what = f"{cell.name} pin {key[0]} related {key[1]} {key[2]} {key[3]}"
+        if key not in notes:
+            raise RecheckError(f"{what}: no state comment names its states (largest / smallest at each point)")
+        pin = group.one("pin", key[0])
+        holder = _power(pin, key[1], None) if key[2] == "internal_power" else _timing(pin, key[1], key[2])
+        values = _table(holder, key[3])[1]
+        allowed = sets.of(key)
+        for which in ("largest", "smallest"):
+            grid = notes[key][which]
+            if not isinstance(grid, str) and (len(grid) != len(values) or any(
+                    len(labels) != len(row) for labels, row in zip(grid, values))):
+                raise RecheckError(f"{what}: the comment's {which} grid is not the table's shape "
+                                   f"({len(values)} x {len(values[0])}): {grid}")
+            for row in range(len(values)):
+                for column in range(len(values[row])):
+                    label = liberty_char.state_at(grid, row, column)
+                    if label not in allowed:
+                        raise RecheckError(f"{what}: the comment names {label!r} {which} at [{row}][{column}], "
+                                           f"not one of the {len(allowed)} states in which it occurs")
+    return notes
+
+
+def named_states(notes: dict, key: tuple[str, str, str, str], row: int, column: int) -> tuple[str, str]:
+    """The states a (read_states-checked) note names at the largest and the smallest of a point."""
+    entry = notes[key]
+    return liberty_char.state_at(entry["largest"], row, column), liberty_char.state_at(entry["smallest"], row, column)
+
+
+def at_most(kind: str, table: float, simulated: float, floor: float = 0.0) -> tuple[bool, float]:
+    """An upper bound's verdict and limit: simulated at most the table's value plus the
+    limit of `within` (RELATIVE[kind] of the table plus floor)."""
+    limit = RELATIVE[kind] * abs(table) + floor
+    return simulated - table <= limit, limit
+
+
+def over_states(kind: str, where: str, table: float, named: str,
+                runs: list[tuple[str, float, float]]) -> list[Finding]:
+    """The findings of one table value, the largest over its states, against simulated
+    states: runs of (label, simulated value, floor), in any order, the first of a repeated
+    label kept. The state the Liberty names largest there must agree with the table
+    (`within`; `where` as given); every other state must come out at most the table plus
+    the same limit (`at_most`; `where` + ' state <label>')."""
+    first: dict[str, tuple[str, float, float]] = {}
+    for run in runs:
+        first.setdefault(run[0], run)
+    runs = list(first.values())
+    if named not in [label for label, _, _ in runs]:
+        raise RecheckError(f"{where}: the state named largest ({named}) was not simulated")
+    findings = []
+    for label, simulated, floor in runs:
+        if label == named:
+            ok, limit = within(kind, table, simulated, floor)
+            findings.append(Finding(kind, where, table, simulated, f"within {limit:.3g}", ok))
+        else:
+            ok, limit = at_most(kind, table, simulated, floor)
+            findings.append(Finding(kind, f"{where} state {label}", table, simulated,
+                                    f"at most the table + {limit:.3g}: an upper bound", ok))
+    return findings
+
+
+def passes_after(kind: str, where: str, table: float, step: float, passed: bool) -> Finding:
+    """A state other than the one named largest: the check or pulse must pass at the
+    table's value + margin (the table is the largest over the states)."""
+    return Finding(kind, where, table, f"{'pass' if passed else 'fail'} at +{step * 1e12:.1f} ps",
+                   "pass after: an upper bound", passed)
 
 
 def _range_states(text: str) -> dict[tuple[str, str], str]:
@@ -575,8 +808,9 @@ def recheck(text: str, cell: Domino, corner: str, netlist: Path, run_dir: Path, 
     """Recheck a Liberty text's cell at seeded points; returns the findings and the
     rechecker (pass it back to recheck a damaged copy with the same runs)."""
     lib = liberty.parse(text)
+    states = read_states(text, cell, lib)
     notes = pin_notes(text, cell.name)
     for pin in lib.one("cell", cell.name).find("pin"):
         pin.raw_notes = notes.get(pin.args[0], "")   # type: ignore[attr-defined]
     rechecker = rechecker or Rechecker(cell, corner, netlist, lib, run_dir, jobs)
-    return rechecker.check(lib, seed), rechecker
+    return rechecker.check(lib, seed, states), rechecker
