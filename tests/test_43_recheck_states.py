@@ -261,7 +261,7 @@ def bad_copies(name: str) -> dict[str, tuple[str, str]]:
     n = len(cell.data_pins)
     quiet = "0" * n
     out = {
-        "removed": (edit_note(text, name, "falling_edge", lambda note: "/* no states */"),
+        "removed": (edit_note(text, name, "falling_edge", lambda note: ""),
                     "falling_edge cell_fall: no state comment"),
         "garbled": (edit_note(text, name, "falling_edge", lambda note: note.replace("largest at:", "largest at")),
                     "cannot be read: .*unparsed state note"),

@@ -7,18 +7,47 @@ absolute PWL times (and edges placed at other times than the characterizer's), t
 waveforms written out and every figure computed here with numpy (crossings by linear
 interpolation, charges by the trapezoid rule). It shares only the definitions of the
 figures (thresholds and indices read from the Liberty under test, the ramp and time-step
-rules, the states of the cell's description, the 10% / 90% criteria, the windows, and
-which load each check uses: full swing at Y's max_capacitance as the file states it,
-glitches at the smallest load; see liberty_char's docstring) and the netlist.
+rules, the cell's description and the characters of a state label, the 10% / 90%
+criteria, the windows, and which load each check uses: full swing at Y's
+max_capacitance as the file states it, glitches at the smallest load; see liberty_char's
+docstring) and the netlist.
+
+States. Every timing table is the largest over the states of the other data pins in
+which its arc or check occurs, and its group's comment names the state at the largest and
+at the smallest of each point (liberty_char.state_notes). This module reads those
+comments (liberty_char.recorded_states, on the file under test) and computes the state
+sets itself from the cell's logic (StateSets): CLK->Y rise tables, every f = 1 state
+held; fall tables, those and the same states with their 1s falling with CLK's falling
+edge (same start and ramp); a data pin's arc and checks, its sensitizing states; the high
+pulse width, the f = 1 states. read_states refuses (RecheckError naming the cause, before
+any simulation) a Liberty whose comment for a table it reads is missing or does not
+parse, whose grid is not the table's shape, or that names at any point a state outside
+the table's set; the recheck never falls back to a state of its own. The count of states
+a comment gives is not judged.
 
 For each cell and corner, a seed picks, for every kind of entry:
-- delay and transition: one point of the CLK->Y table (rise and fall from one transient)
-  and one point of one data pin's table; internal power at the same points;
+- CLK->Y: one point of the tables, and the point [0][0] (fastest slew, smallest load;
+  once if the two coincide). At each, per table (cell_rise, rise_transition, rise_power;
+  cell_fall, fall_transition, fall_power) one transient per state (rise and fall from
+  one run; a falling state gives the fall figures): the state the comment names largest
+  there, whose figure must agree with the table (`within`), and the state named smallest,
+  every data pin at 1 (held), the f = 1 state with the fewest 1s (the first in state
+  order) and one state drawn from the table's set (one draw per set and point), each of
+  which must come out at most the table plus the same limit (`at_most`: the table is an
+  upper bound over its states; over_states judges both);
+- one point of one data pin's cell_rise, rise_transition and rise_power, in the states
+  named largest and smallest and one drawn sensitizing state, judged the same way;
 - capacitance: one input pin; the states the pin's comment names for the ends of its
   rise and fall ranges, and one more state at random (it must lie inside the ranges);
 - leakage: one input state; CLK's internal power: one f = 0 state and one slew;
 - constraints: one point of each of the four checks (setup_rising, hold_rising,
-  setup_falling, hold_falling) of one data pin; min_pulse_width high and low at one slew.
+  setup_falling, hold_falling) of one data pin: in the state named largest it must pass
+  after and fail before the table's value; in the state named smallest and one drawn
+  sensitizing state it must pass after it;
+- min_pulse_width at one slew: high, in the state named largest, pass after and fail
+  before (or the floor case below); in the state named smallest, every data pin at 1, the
+  fewest 1s and one drawn f = 1 state, pass after; low, pass after and fail before over
+  every f = 0 state.
 Value figures must agree within `within`: RELATIVE of the table's value (1% delay,
 transition, capacitance, leakage; 2% power) plus, for energies, a floor (ENERGY_FLOOR of
 the gross supply energy of the window; CLK's internal power 10 x ENERGY_FLOOR of the
@@ -26,8 +55,14 @@ simulated value plus 2e-6 pJ). A constraint or pulse width v is checked by simul
 v + margin(v) (must pass) and v - margin(v) (must fail), margin(v) = 2 ps + 0.2% of |v|:
 a boundary more than the margin away on either side fails the finding (test_41's
 damaged copies: constraints twice too large or of the wrong sense, pulse widths halved).
+"Pass after" is judged at v + margin(v), "fail before" at v - margin(v).
 Simulations are cached by deck text, so a damaged copy of a file is rechecked with the
-same runs and only the constraint runs it moves.
+same runs and only the runs it moves (a constraint moved, another state named).
+
+What it catches in tests: test_41 section 4 (a table of one state, the one-input
+precharge, where another state is slower: the finding of that state at [0][0] fails);
+test_43 (over_states on made-up numbers in every order, the states check() simulates,
+the comments it refuses).
 """
 from __future__ import annotations
 
@@ -430,8 +465,8 @@ class Rechecker:
         return wave.at(cell.output, judged) <= 0.1 * self.vdd
 
     # -- the seeded recheck
-    def check(self, lib: liberty.Group, seed: int, notes: dict) -> list[Finding]:
-        """Every kind of figure at seeded points (see the module docstring); `notes`: the
+    def check(self, lib: liberty.Group, seed: int, recorded: dict) -> list[Finding]:
+        """Every kind of figure at seeded points (see the module docstring); `recorded`: the
         Liberty's state comments as read_states gives them (checked by it)."""
         cell, name = self.cell, self.cell.name
         group = lib.one("cell", name)
@@ -440,6 +475,10 @@ class Rechecker:
         y = group.one("pin", cell.output)
         clk = cell.clock
         sets = StateSets(cell)
+
+        def value(kind: str, where: str, table: float, simulated: float, floor: float = 0.0) -> None:
+            ok, limit = within(kind, table, simulated, floor)
+            findings.append(Finding(kind, where, table, simulated, f"within {limit:.3g}", ok))
 
         def drawn(labels: list[str], *what) -> str:
             """One seeded draw of a state, its own generator per table set and point (the
@@ -469,7 +508,7 @@ class Rechecker:
                 return runs[label]
 
             for table, (kind, holder, key, allowed) in tables.items():
-                named, smallest = named_states(notes, key + (table,), row, column)
+                named, smallest = named_states(recorded, key + (table,), row, column)
                 # one drawn state per state set and point (the rise tables share theirs, the fall ones theirs)
                 extra = [sets.all_ones, sets.fewest_ones, drawn(allowed, clk, len(allowed), row, column)]
                 labels = list(dict.fromkeys([named, smallest] + extra))
@@ -489,7 +528,7 @@ class Rechecker:
                 ("cell_rise", "delay", timing, (cell.output, pin, "combinational_rise")),
                 ("rise_transition", "transition", timing, (cell.output, pin, "combinational_rise")),
                 ("rise_power", "power", _power(y, pin, None), (cell.output, pin, "internal_power"))):
-            named, smallest = named_states(notes, key + (table,), row, column)
+            named, smallest = named_states(recorded, key + (table,), row, column)
             labels = list(dict.fromkeys([named, smallest, drawn(sets.sensitizing[pin], pin, row, column)]))
             for label in labels:
                 if label not in runs:
@@ -556,7 +595,7 @@ class Rechecker:
             v = values[row][column] * 1e-9
             step = margin(v)
             load = rated if kind in SWING else min(loads)
-            named, smallest = named_states(notes, (pin, clk, timing_type, table), row, column)
+            named, smallest = named_states(recorded, (pin, clk, timing_type, table), row, column)
             where = f"{pin} {timing_type} {table}[{row}][{column}]"
 
             def passes(offset: float, label: str) -> bool:
@@ -582,7 +621,7 @@ class Rechecker:
             v = _table(timing, table)[1][0][column] * 1e-9
             step = margin(v)
             if high:    # the state named largest: pass after, fail before; the others pass after
-                named, smallest = named_states(notes, (clk, clk, "min_pulse_width", table), 0, column)
+                named, smallest = named_states(recorded, (clk, clk, "min_pulse_width", table), 0, column)
                 others = [smallest, sets.all_ones, sets.fewest_ones, drawn(sets.held, "mpw", column)]
                 states = [sets.levels(named)[0]]
             else:       # every f = 0 state (the low width is the largest over them)
