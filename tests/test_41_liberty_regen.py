@@ -19,21 +19,27 @@ committed files in four parts, each with a damaged copy it must catch:
    pass.
 4. Physics: every kind of entry (delay, transition, power, capacitance, leakage, the four
    checks, both pulse widths) is re-simulated at seeded points of every cell and corner
-   by liberty_recheck's own decks: a factor of 2, a swapped edge or sense, min for max
-   are caught. And on the extracted cells, a data rise inside the window the checks
-   forbid gives a runt on Y, outside it does not.
+   by liberty_recheck's own decks, in the state each table's comment names largest there
+   and in other states of the table (CLK->Y also at [0][0]; see liberty_recheck): a
+   factor of 2, swapped rise and fall values, a constraint's sense, min for max are
+   caught. The issue's planted case: a cell's CLK->Y cell_fall replaced by the
+   characterizer's own grid of the evaluation state alone (its comment naming that
+   state) fails at [0][0] in another state, every data pin at 1 among them. And on the
+   extracted cells, a data rise inside the window the checks forbid gives a runt on Y,
+   outside it does not.
    The recheck's limits, on its cached runs: at typ, the seeded CLK->Y cell_rise (1%)
-   and rise_power (2% plus its floor) with the table 1.1x the limit from the simulated
-   value fail and 0.9x pass, above and below; for the first cell, the seeded constraint
-   with its table 1.1x the margin from the pass/fail boundary (found by bisection in the
-   rechecker's deck) fails and 0.9x passes, on both sides. A damage (delay x2, leakage
-   x2, constraint x2) at slow alone and at fast alone fails that corner only.
+   and rise_power (2% plus its floor), in the state named largest, with the table 1.1x
+   the limit from the simulated value fail and 0.9x pass, above and below; for the first
+   cell, the seeded constraint with its table 1.1x the margin from the pass/fail boundary
+   (found by bisection in the rechecker's deck) fails and 0.9x passes, on both sides. A
+   damage (delay x2, leakage x2, constraint x2) at slow alone and at fast alone fails
+   that corner only.
 
 What CI does not do here: it regenerates one seeded job of each kind per cell at one
 seeded corner (test 3) and trusts the rest of each Liberty by provenance and seal (tests
 1 and 2); the whole of a file is regenerated only by `make lib` (`--verify` compares
-byte for byte). The recheck (test 4) re-simulates one point of each kind per cell and
-corner, seeded.
+byte for byte). The recheck (test 4) re-simulates one seeded point of each kind per cell
+and corner (CLK->Y two), in a few of each table's states, not all of them.
 """
 from __future__ import annotations
 
