@@ -331,8 +331,8 @@ class Rechecker:
     def clock_arc(self, slew: float, load: float, levels: dict[str, int], falling: bool = False) -> dict[str, float]:
         """CLK rises, Y rises; after the rise's window CLK falls, Y falls; the data pins at
         `levels` (f = 1), held, or (falling) each 1 falling with CLK's falling edge (same
-        start and ramp as CLK's fall). The evaluation is the same in both; with falling
-        the rise figures are those of the held state."""
+        start and ramp as CLK's fall). check() reads only the fall figures of a falling
+        state (its evaluation is the held state's)."""
         cell, ramp = self.cell, self.ramp(slew)
         self._state_of(levels, cell.data_pins, "CLK->Y")
         t1 = FIRST_EDGE
