@@ -382,7 +382,7 @@ def planted_precharge(source: str, name: str, grid: list[list[float]], label: st
     return source[:start] + re.sub(pattern, one, body, flags=re.S) + source[end:]
 
 
-def test_precharge_table_of_one_state_is_caught(inputs, rechecked):
+def test_recheck_catches_a_precharge_table_of_one_state(inputs, rechecked):
     """The issue's planted case, for each cell with an f = 1 state other than its
     evaluation state (the OR8): the characterizer's own job for the evaluation state held
     (clk_arc_<label>) at typ gives that state's cell_fall grid; written into a copy of the
