@@ -373,7 +373,7 @@ def planted_precharge(source: str, name: str, grid: list[list[float]], label: st
         group, count = re.subn(r"(cell_fall \(\w+\) {.*?values \( \\\n)(.*?\);)",
                                lambda m: m.group(1) + rows, group, count=1, flags=re.S)
         assert count == 1
-        group, count = re.subn(r"cell_fall over \d+ states, largest at: [^\n]*",
+        group, count = re.subn(r"cell_fall over \d+ states?, largest at: [^\n]*",
                                f"cell_fall over 1 states, largest at: {label} (every point)", group)
         assert count == 1
         group, count = re.subn(r"cell_fall smallest at: [^\n]*", f"cell_fall smallest at: {label} (every point)", group)

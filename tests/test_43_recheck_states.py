@@ -239,7 +239,7 @@ def grid_line(table: str, which: str, label_fn):
     """fn for edit_note: the `which` (largest / smallest) line of `table` with every label
     replaced by label_fn(label)."""
     def fn(note: str) -> str:
-        pattern = rf"({table} (?:over \d+ states, largest|smallest) at: )([^\n]*)"
+        pattern = rf"({table} (?:over \d+ states?, largest|smallest) at: )([^\n]*)"
         lines = []
         for line in note.split("\n"):
             match = re.search(pattern, line)
@@ -278,7 +278,7 @@ def bad_copies(name: str) -> dict[str, tuple[str, str]]:
     # a grid one label short in its first row (a point without a state)
     start, end = cell_span(text, name)
     body = text[start:end]
-    match = re.search(r"(cell_fall over \d+ states, largest at: )([^\n]*)", body)
+    match = re.search(r"(cell_fall over \d+ states?, largest at: )([^\n]*)", body)
     grid = match.group(2)
     if "(every point)" in grid:
         short = " | ".join([" ".join([grid.split()[0]] * 6)] + [" ".join([grid.split()[0]] * 7)] * 6)
@@ -292,7 +292,7 @@ def bad_copies(name: str) -> dict[str, tuple[str, str]]:
     pin = cell.data_pins[0]
     other = next(lab for lab in ("1" * n, "0" * n) if lab not in liberty_recheck.StateSets(cell).sensitizing[pin])
     check_start = body.index(f"    pin ({pin}) {{")
-    match = re.compile(r"(fall_constraint over \d+ states, largest at: )([^\n]*)").search(body, check_start)
+    match = re.compile(r"(fall_constraint over \d+ states?, largest at: )([^\n]*)").search(body, check_start)
     out["not sensitizing"] = (text[:start] + body[:match.start(2)] + f"{other} (every point)" + body[match.end(2):]
                               + text[end:], f"pin {pin} related {cell.clock} setup_rising fall_constraint: the comment "
                                             f"names '{other}' largest")
