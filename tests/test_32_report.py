@@ -636,7 +636,7 @@ def test_damage_missing_or_garbled_liberty_stops_the_report(name: str, tmp_path:
     edited = number.group(1)[:-1] + str((int(number.group(1)[-1]) + 1) % 10)
     pin = cell.data_pins[-1]
     start = re.search(rf'^\s*cell \("?{name}"?\)', text, re.M).end()
-    inside = text.index("\n", text.index("cell_rise", start)) + 1    # a line inside the cell's first table
+    inside = text.index("\n", text.index("cell_rise (", start)) + 1    # a line inside the cell's first table (not its comment)
     cases = [
         (None, "no Liberty"),
         (text[:number.start(1)] + edited + text[number.end(1):], "the seal does not match"),

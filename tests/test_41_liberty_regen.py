@@ -513,7 +513,7 @@ def planted_precharge(source: str, name: str, grid: list[list[float]], label: st
                                lambda m: m.group(1) + rows, group, count=1, flags=re.S)
         assert count == 1
         group, count = re.subn(r"cell_fall over \d+ states?, largest at: [^\n]*",
-                               f"cell_fall over 1 states, largest at: {label} (every point)", group)
+                               f"cell_fall over 1 state, largest at: {label} (every point)", group)
         assert count == 1
         group, count = re.subn(r"cell_fall smallest at: [^\n]*", f"cell_fall smallest at: {label} (every point)", group)
         assert count == 1

@@ -347,7 +347,7 @@ specification, with its reason. Rows of `UNMET.md` are the figures and parts not
 | the low pulse width starts from the description's `evaluation_state` only | `liberty_char.mpw_low_job` | the state before the pulse is not varied (for the OR8 it would be 255 more jobs per corner); the data go to each f = 0 state 200 ps before CLK falls, and that state is varied |
 | the speed targets and the reports' own figures take the evaluation in the description's `evaluation_state` (the OR8: A alone), not the slowest state | `reports/<cell>.md`, `UNMET.md` | the OR8's per-state job results that `make lib` kept in `build/char` (the characterizer of commit 1327a14, read by a one-off script that is not in the repository) put B alone over A alone at typ p0 and p1 and slow p1 and p3, by at most 0.005% (358.147 against 358.132 ps, slow p3): under the reports' 4 digits. The Liberty holds the largest over every state |
 | a table that is the largest over several states (CLK->Y and the high pulse width of the OR8): CI reruns one state's job, not the maximum | `tests/test_41_liberty_regen.py` | cost; the rerun state is one the file names the largest somewhere, and its figures must be at most the table everywhere and equal to it where named; the maximum over every state is rerun only by `make lib` |
-| the independent Liberty re-check at one seeded point per kind of entry, cell and corner | `tests/test_41_liberty_regen.py` | cost; its limits are `liberty_recheck.within` and `margin` (1% for delays, transitions, capacitance and leakage, 2% and a floor for power, 2 ps + 0.2% for constraints and pulse widths) |
+| the independent Liberty re-check at one seeded point per kind of entry, cell and corner (CLK->Y also at the fastest slew and smallest load), in a few states of each table, not all: the state the file names largest there (it must agree), the one named smallest, every data pin at 1, the f = 1 state with the fewest 1s and one seeded draw (each at most the table plus its limit) | `tests/test_41_liberty_regen.py` | cost; its limits are `liberty_recheck.within` and `margin` (1% for delays, transitions, capacitance and leakage, 2% and a floor for power, 2 ps + 0.2% for constraints and pulse widths) |
 | a pulse width at its floor (one ramp) re-checked on its passing side only | `elkeep.characterization.liberty_recheck` | a pulse shorter than its own ramp cannot be simulated; the table value must then be at least one ramp |
 | energies of `make bench` printed, not judged | `elkeep.characterization.charbench` (`JUDGED`) | the benchmark's target is delays, transitions and constraints; the Liberty re-check judges energies |
 | the CI projection over 60 minutes prints MISS and exits 0 | `.ci/run`, `charbench project` | it is a figure of `UNMET.md`; it fails when it cannot run |
