@@ -227,7 +227,7 @@ class Bench:
         cell = self.setup.cell
         levels = liberty_char.sensitizing_states(cell, self.pin)[0]
         return {cell.clock: liberty_char.state_label(cell, liberty_char.evaluation_levels(cell)),
-                self.pin: liberty_char.state_label(cell, {**levels, self.pin: 0}, arc_pin=self.pin)}
+                self.pin: liberty_char.state_label(cell, levels, arc_pin=self.pin)}
 
     def _select(self) -> tuple[dict[str, list[liberty_char.Job]], dict[str, list[liberty_char.Job]]]:
         """The jobs of the bench's states among liberty_char's own (built once)."""
@@ -414,15 +414,10 @@ def _pin_of(name: str) -> str:
 
 
 def _committed_key(cell, name: str, keys) -> tuple[str, str, str, str] | None:
-    """The committed table of a bench table name ('CLK.cell_rise', 'setup_r.A'): an arc's
-    by Y, its pin and the table (one group holds it); a check's by liberty_char.CHECK_KINDS."""
-    first, second = name.split(".")
-    if first in liberty_char.CHECK_KINDS:
-        timing_type, table = liberty_char.CHECK_KINDS[first]
-        key = (second, cell.clock, timing_type, table)
-        return key if key in keys else None
-    found = [key for key in keys if key[0] == cell.output and key[1] == first and key[3] == second]
-    return found[0] if len(found) == 1 else None
+    """The committed table of a bench table name ('CLK.cell_rise', 'setup_r.A'), where
+    liberty_char.table_place puts it; None if the Liberty has no such table."""
+    key = liberty_char.table_place(cell, name)
+    return key if key in keys else None
 
 
 def against_committed(bench: Bench, timed: dict, run_root: Path, lib: Path | None = None) -> None:

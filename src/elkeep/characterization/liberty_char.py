@@ -486,7 +486,8 @@ ARC_PIN = "x"       # in a state label: the arc's own pin
 
 def state_label(cell: Domino, levels: dict[str, int], arc_pin: str | None = None, falling: bool = False) -> str:
     """A state as one character per data pin in pin order: 0 or 1 held, `f` a 1 that
-    falls with CLK's falling edge, `x` the arc's own pin."""
+    falls with CLK's falling edge, `x` the arc's own pin (levels need not hold it: a
+    sensitizing state is one of the other pins)."""
     return "".join(ARC_PIN if pin == arc_pin else FALLING if falling and levels[pin] else str(levels[pin])
                    for pin in cell.data_pins)
 
@@ -809,7 +810,7 @@ def data_arc_job(setup: Setup, pin: str, levels: dict[str, int]) -> Job:
             ]))
     sources = (_dc_sources(levels) + drive(pin, ramp_wave("t_data", "ramp", rising=True))
                + drive(cell.clock, "{vdd}") + [f"Cload {y} 0 {{cload}}"])
-    return Job(f"data_{pin.lower()}_arc_{state_label(cell, {**levels, pin: 0}, arc_pin=pin)}", "arc",
+    return Job(f"data_{pin.lower()}_arc_{state_label(cell, levels, arc_pin=pin)}", "arc",
                sources, points, controlled=True, alter=True)
 
 
@@ -955,7 +956,7 @@ def check_job(setup: Setup, pin: str, kind: str, row: int, levels: dict[str, int
         sources = drive(pin, f"pwl(0 0 {{t_clk{sign}off-ramp_c/2}} 0 {{t_clk{sign}off+ramp_c/2}} {{vdd}})")
         sources += drive(clk, "pwl(0 {vdd} {t_clk-ramp_r/2} {vdd} {t_clk+ramp_r/2} 0)")
     sources += _dc_sources(levels) + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"]
-    label = state_label(cell, {**levels, pin: 0}, arc_pin=pin)
+    label = state_label(cell, levels, arc_pin=pin)
     return Job(f"{kind}_{n[2:]}_row{row}_{label}", "check", sources, points, controlled=True)
 
 
@@ -1257,7 +1258,7 @@ def arc_state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, d
                 table(f"{clk}.fall_power", label)[row][column] = (-g("qf") * setup.vdd) * 1e12
     for pin in cell.data_pins:
         for levels in sensitizing_states(cell, pin):
-            label = state_label(cell, {**levels, pin: 0}, arc_pin=pin)
+            label = state_label(cell, levels, arc_pin=pin)
             job = f"data_{pin.lower()}_arc_{label}"
             for row in range(rows):
                 for column, load in enumerate(setup.loads):
@@ -1297,14 +1298,15 @@ def _bound(setup: Setup, results: dict, job: str, key: str, run_root: Path, may_
 
 def check_state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, dict[str, list[list[float]]]]:
     """Check tables (ns) keyed '<kind>.<pin>', rows by constrained slew, columns by related
-    slew, each per state label of sensitizing_states."""
+    slew, each per state label of sensitizing_states (the Liberty takes the largest: a
+    larger setup or hold asks more of the data)."""
     tables: dict[str, dict[str, list[list[float]]]] = {}
     size = len(setup.check_slews)
     cell = setup.cell
     for kind in CHECK_KINDS:
         for pin in cell.data_pins:
             for levels in sensitizing_states(cell, pin):
-                label = state_label(cell, {**levels, pin: 0}, arc_pin=pin)
+                label = state_label(cell, levels, arc_pin=pin)
                 values = _grid(size, size)
                 for row in range(size):
                     for column in range(size):
@@ -1312,12 +1314,6 @@ def check_state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str,
                                                      f"{row}_{column}", run_root, False)
                 tables.setdefault(f"{kind}.{pin}", {})[label] = values
     return tables
-
-
-def check_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, list[list[float]]]:
-    """Check tables as the Liberty holds them: the largest over the states (a larger setup
-    or hold asks more of the data)."""
-    return {name: extremes(per_state).values for name, per_state in check_state_tables(setup, results, run_root).items()}
 
 
 def mpw_state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, dict[str, list[list[float]]]]:
@@ -1348,6 +1344,23 @@ def state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, dict[
     """Every arc, check and pulse-width table of the cell per state label."""
     return {**arc_state_tables(setup, results, run_root), **check_state_tables(setup, results, run_root),
             **mpw_state_tables(setup, results, run_root)}
+
+
+def table_place(cell: Domino, name: str) -> tuple[str, str, str, str]:
+    """Where a table of state_tables ('CLK.cell_fall', 'setup_r.A', 'mpw.high') sits in the
+    Liberty, as build_cell writes it: (pin, related pin, timing_type or 'internal_power',
+    table), the key recorded_states gives its states under."""
+    first, table = name.split(".")
+    if first == "mpw":
+        return cell.clock, cell.clock, "min_pulse_width", "rise_constraint" if table == "high" else "fall_constraint"
+    if first in CHECK_KINDS:
+        timing_type, kind = CHECK_KINDS[first]
+        return table, cell.clock, timing_type, kind
+    if table.endswith("_power"):
+        return cell.output, first, "internal_power", table
+    if first == cell.clock:
+        return cell.output, first, "rising_edge" if "rise" in table else "falling_edge", table
+    return cell.output, first, "combinational_rise", table
 
 
 def _grid_text(grid: list[list[str]]) -> str:
