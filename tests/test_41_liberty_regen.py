@@ -48,6 +48,7 @@ and corner (CLK->Y two), in a few of each table's states, not all of them.
 from __future__ import annotations
 
 import concurrent.futures
+import functools
 import math
 import random
 import re
@@ -184,16 +185,23 @@ def test_comparator_catches_1p1_percent_not_0p9(kind):
 
 def job_label(cell, job: str) -> str | None:
     """The state label a job's name ends with (liberty_char.state_label), None for a job
-    over no single state (capacitance, CLK power, leakage, a low pulse's quiet state)."""
+    whose name carries none (capacitance, CLK power, leakage over several states; a low
+    pulse's job, named by its quiet state's number)."""
     suffix = job.rsplit("_", 1)[-1]
     return suffix if re.fullmatch(rf"[01{liberty_char.FALLING}{liberty_char.ARC_PIN}]{{{len(cell.data_pins)}}}",
                                   suffix) else None
 
 
+@functools.lru_cache(maxsize=None)
+def recorded(name: str, corner: str) -> dict:
+    """The state comments of a cell in the committed Liberty of a corner, read once."""
+    return liberty_char.recorded_states(text(corner), name)
+
+
 def named_largest(name: str, corner: str) -> set[str]:
     """Every state label the committed Liberty names as the largest at some point."""
     out = set()
-    for entry in liberty_char.recorded_states(text(corner), name).values():
+    for entry in recorded(name, corner).values():
         grid = entry["largest"]
         out |= {grid} if isinstance(grid, str) else {label for row in grid for label in row}
     return out
@@ -250,22 +258,6 @@ def reproduced(inputs) -> dict[tuple[str, str], tuple[dict[str, float], dict]]:
     return out
 
 
-def place(cell, key: str) -> tuple[str, str, str, str]:
-    """Where a table of liberty_char.state_tables sits in the Liberty: (pin, related pin,
-    timing_type or internal_power, table), as build_cell writes it."""
-    first, table = key.split(".")
-    if first == "mpw":
-        return cell.clock, cell.clock, "min_pulse_width", "rise_constraint" if table == "high" else "fall_constraint"
-    if first in liberty_char.CHECK_KINDS:
-        timing_type, kind = liberty_char.CHECK_KINDS[first]
-        return table, cell.clock, timing_type, kind
-    if table.endswith("_power"):
-        return cell.output, first, "internal_power", table
-    if first == cell.clock:
-        return cell.output, first, "rising_edge" if "rise" in table else "falling_edge", table
-    return cell.output, first, "combinational_rise", table
-
-
 def committed_values(lib, cell, where: tuple[str, str, str, str]) -> list[list[float]]:
     pin, related, group_type, table = where
     group = lib.one("cell", cell.name).one("pin", pin)
@@ -291,7 +283,7 @@ def state_problems(cell, per_state: dict, source: str) -> tuple[list[str], set[s
     lib, named = liberty.parse(source), liberty_char.recorded_states(source, cell.name)
     problems, kinds = [], set()
     for key, states in per_state.items():
-        where = place(cell, key)
+        where = liberty_char.table_place(cell, key)
         if where not in named:
             problems.append(f"{key}: the file names no states for {where}")
             continue
@@ -341,13 +333,12 @@ def test_seeded_jobs_reproduce_byte_for_byte(name, reproduced):
 
 
 def test_state_comparison_catches_a_figure_over_the_table_and_a_wrong_name(reproduced):
-    """state_problems on a rerun state of a table over several states: the state's
-    figure one step of the fourth digit over the table fails; named the largest where it
-    is one step under the table fails; the comment naming another state there fails too
-    (the rerun figure is then only under the table: a problem only if it is over it);
-    the rerun as it is passes."""
+    """state_problems on a rerun state of a table over several states, at a point the
+    file names it the largest: the state's figure one step of the fourth digit over the
+    table fails, one step under it fails (named the largest, it must equal the table);
+    a table the file names no states for fails; the rerun as it is passes."""
     def named_points(name: str, corner: str, key: str, label: str) -> list[tuple[int, int]]:
-        entry = liberty_char.recorded_states(text(corner), name)[place(description(name), key)]
+        entry = recorded(name, corner)[liberty_char.table_place(description(name), key)]
         grid = reproduced[(name, corner)][1][key][label]
         return [(r, c) for r, row in enumerate(grid) for c, _ in enumerate(row)
                 if entry["states"] > 1 and liberty_char.state_at(entry["largest"], r, c) == label]
@@ -361,7 +352,7 @@ def test_state_comparison_catches_a_figure_over_the_table_and_a_wrong_name(repro
     per_state = reproduced[(name, corner)][1]
     grids = {key: {label: per_state[key][label]}}
     assert state_problems(cell, grids, text(corner))[0] == []
-    where = place(cell, key)
+    where = liberty_char.table_place(cell, key)
     point = named_points(name, corner, key, label)[0]
     written = committed_values(liberty.parse(text(corner)), cell, where)[point[0]][point[1]]
     for factor, cause in ((1.001, "over the table"), (0.999, "is not the table's")):

@@ -15,11 +15,11 @@ docstring) and the netlist.
 States. Every timing table is the largest over the states of the other data pins in
 which its arc or check occurs, and its group's comment names the state at the largest and
 at the smallest of each point (liberty_char.state_notes). This module reads those
-comments (liberty_char.recorded_states, on the file under test) and computes the state
-sets itself from the cell's logic (StateSets): CLK->Y rise tables, every f = 1 state
-held; fall tables, those and the same states with their 1s falling with CLK's falling
-edge (same start and ramp); a data pin's arc and checks, its sensitizing states; the high
-pulse width, the f = 1 states. read_states refuses (RecheckError naming the cause, before
+comments (liberty_char.recorded_states, on the file under test) and takes the state
+sets from liberty_char (StateSets; test_40 holds the committed files' states against the
+cell's logic): CLK->Y rise tables, every f = 1 state held; fall tables, those and the
+same states with their 1s falling with CLK's falling edge (same start and ramp); a data
+pin's arc and checks, its sensitizing states; the high pulse width, the f = 1 states. read_states refuses (RecheckError naming the cause, before
 any simulation) a Liberty whose comment for a table it reads is missing or does not
 parse, whose grid is not the table's shape, or that names at any point a state outside
 the table's set; the recheck never falls back to a state of its own. The count of states
@@ -572,7 +572,7 @@ class Rechecker:
 
         # CLK internal power while Y stays 0
         clock_pin = group.one("pin", clk)
-        quiet = [s for s in _states(cell.data_pins) if not cell.logic(s)]
+        quiet = liberty_char.quiet_states(cell)
         state = chooser.choice(quiet)
         power = _power(clock_pin, None, _when(state))
         passive_indices, _ = _table(power, "rise_power")
@@ -648,31 +648,27 @@ class Rechecker:
 # ---------------------------------------------------------------------------- states
 
 class StateSets:
-    """The states in which each table's arc or check occurs, computed here from the cell's
-    logic (f), as labels of one character per data pin in pin order (liberty_char's
-    definition: 0 or 1 held, FALLING a 1 falling with CLK's falling edge, ARC_PIN the
-    arc's own pin); every list in the order of the 0/1 assignments, the first pin
-    changing fastest."""
+    """The states in which each table's arc or check occurs, as labels of one character
+    per data pin in pin order: the characterizer's own sets and labels (liberty_char's
+    evaluating_states, clock_arc_states, quiet_states, sensitizing_states, state_label;
+    test_40 holds them against the cell's logic), every list in their order."""
 
     def __init__(self, cell: Domino):
         self.cell = cell
-        pins = cell.data_pins
-        assignments = _states(pins)
-        label = lambda state: "".join(str(state[p]) for p in pins)
-        self.held = [label(s) for s in assignments if cell.logic(s)]               # f = 1, held
-        self.quiet = [label(s) for s in assignments if not cell.logic(s)]          # f = 0
+        label = lambda levels, **kind: liberty_char.state_label(cell, levels, **kind)
+        self.held = [label(s) for s in liberty_char.evaluating_states(cell)]          # f = 1, held
+        self.quiet = [label(s) for s in liberty_char.quiet_states(cell)]              # f = 0
         # the precharge: f = 1 held, and the same states with their 1s falling with CLK
-        self.precharge = self.held + [held.replace("1", liberty_char.FALLING) for held in self.held]
+        self.precharge = [label(s, falling=falling) for s, falling in liberty_char.clock_arc_states(cell)]
         self.sensitizing = {}
-        for pin in pins:
-            self.sensitizing[pin] = [
-                "".join(liberty_char.ARC_PIN if p == pin else str(s[p]) for p in pins) for s in assignments
-                if s[pin] == 0 and not cell.logic(s) and cell.logic({**s, pin: 1})]
-            if not self.sensitizing[pin]:
-                raise RecheckError(f"{cell.name}: Y never follows {pin}")
+        for pin in cell.data_pins:
+            try:
+                self.sensitizing[pin] = [label(s, arc_pin=pin) for s in liberty_char.sensitizing_states(cell, pin)]
+            except liberty_char.CharacterizationError:
+                raise RecheckError(f"{cell.name}: Y never follows {pin}") from None
         if not self.held:
             raise RecheckError(f"{cell.name}: no state evaluates Y to 1")
-        self.all_ones = "1" * len(pins)
+        self.all_ones = "1" * len(cell.data_pins)
         if self.all_ones not in self.held:
             raise RecheckError(f"{cell.name}: every data pin at 1 does not evaluate Y to 1")
         # the f = 1 state with the fewest 1s, the first in state order on a tie
@@ -823,10 +819,6 @@ def _parse_when(when: str, pins: list[str]) -> dict[str, int]:
 
 def _when(state: dict[str, int]) -> str:
     return "&".join(name if level else f"!{name}" for name, level in state.items())
-
-
-def _states(pins: tuple[str, ...]) -> list[dict[str, int]]:
-    return [{pin: (number >> i) & 1 for i, pin in enumerate(pins)} for number in range(2 ** len(pins))]
 
 
 def pin_notes(text: str, cell: str) -> dict[str, str]:
