@@ -263,18 +263,27 @@ def test_every_table_names_the_states_of_its_largest_and_smallest(name, corner):
     assert state_note_problems(LIBS[corner].read_text(), name) == []
 
 
-def test_state_note_check_catches_a_missing_note_a_short_count_and_an_illegal_state():
+def test_state_note_check_catches_a_missing_note_a_count_off_by_one_an_illegal_state_and_a_garbled_line():
+    """On each cell's first rise-table note in the typ file: the text as it is passes; a
+    count one under and one over the number of legal states, an f = 0 state named at the
+    largest or at the smallest, a line that does not parse, and the whole comment removed
+    each fail."""
     text = LIBS["typ"].read_text()
     for name in CELLS:
         cell = description(name)
+        assert state_note_problems(text, name) == []
         quiet = "0" * len(cell.data_pins)                  # f = 0: never an evaluation state
         start = text.index(f"cell ({name})")
-        note = re.compile(r"cell_rise over (\d+) states?, largest at: (\S+)")
-        match = note.search(text, start)
-        count, first = match.group(1), match.group(2)
-        for old, new in ((match.group(0), match.group(0).replace(f"over {count} ", f"over {int(count) - 1} ")),
-                         (match.group(0), match.group(0).replace(f"largest at: {first}", f"largest at: {quiet}", 1))):
-            changed = text[:match.start()] + match.group(0).replace(old, new) + text[match.end():]
+        largest = re.compile(r"cell_rise over (\d+) states?, largest at: (\S+)").search(text, start)
+        smallest = re.compile(r"cell_rise smallest at: (\S+)").search(text, start)
+        count, first = largest.group(1), largest.group(2)
+        cases = [(largest, largest.group(0).replace(f"over {count} ", f"over {int(count) - 1} ")),
+                 (largest, largest.group(0).replace(f"over {count} ", f"over {int(count) + 1} ")),
+                 (largest, largest.group(0).replace(f"largest at: {first}", f"largest at: {quiet}", 1)),
+                 (smallest, smallest.group(0).replace(f"at: {smallest.group(1)}", f"at: {quiet}", 1)),
+                 (smallest, smallest.group(0).replace("smallest at:", "smalest at:"))]
+        for match, new in cases:
+            changed = text[:match.start()] + new + text[match.end():]
             assert changed != text
             assert state_note_problems(changed, name) != [], new
         comment = re.compile(r"/\*\s*states: .*?\*/\n", re.S).search(text, start)
