@@ -81,7 +81,10 @@ block: setup gds lef lib
 
 # CI stages in the order the guide asks: central cells, then the routed block.
 STAGES := cells block
-STAGE_cells := $(sort $(wildcard tests/test_0*.py tests/test_1*.py tests/test_2*.py tests/test_3*.py tests/test_4*.py tests/test_5*.py))
+# The cells stage runs its sign-off files (test_1*, test_2*) last: their one DRC and one LVS
+# run start when the tests are collected and go on beside the tests before them.
+STAGE_cells := $(sort $(wildcard tests/test_0*.py tests/test_3*.py tests/test_4*.py tests/test_5*.py)) \
+  $(sort $(wildcard tests/test_1*.py tests/test_2*.py))
 STAGE_block := $(sort $(wildcard tests/test_6*.py))
 
 test: setup

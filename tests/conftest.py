@@ -3,9 +3,12 @@ once per session; the routed block, run once per session; one fresh run folder p
 no test may skip."""
 from __future__ import annotations
 
+import importlib
+import json
 import os
 import re
 import shutil
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -23,20 +26,96 @@ def jobs() -> int:
     return int(os.environ.get("NPROC") or 2)
 
 
-@pytest.fixture(scope="session")
-def signoff():
-    """signoff(name) -> (gds, extracted netlist) of a cell: built from our generators into
+_signed_off: dict[str, tuple[Path, Path]] = {}
+
+
+def signed_off(name: str) -> tuple[Path, Path]:
+    """(gds, extracted netlist) of a cell: built from our generators into
     build/signoff/<name>/gds and extracted (Magic, C) against its hand schematic, once per
     session, as `make` does."""
     from elkeep.signoff import pex
-    cache: dict[str, tuple[Path, Path]] = {}
+    if name not in _signed_off:
+        folder = BUILD / "signoff" / name
+        _signed_off[name] = pex.build_and_extract(name, folder / "gds", folder / "pex")
+    return _signed_off[name]
 
-    def get(name: str) -> tuple[Path, Path]:
-        if name not in cache:
-            folder = BUILD / "signoff" / name
-            cache[name] = pex.build_and_extract(name, folder / "gds", folder / "pex")
-        return cache[name]
-    return get
+
+@pytest.fixture(scope="session")
+def signoff():
+    """signoff(name) -> (gds, extracted netlist) of a cell (signed_off)."""
+    return signed_off
+
+
+# The cells stage's sign-off: every layout its tests check goes through one run of the
+# kit's DRC, every layout-netlist pair through one of its LVS (elkeep.signoff.batch). Each
+# module here gives its items with `signoff_items()` -> (DRC items, LVS items); the
+# batch holds every module's items whichever tests are selected. The two kit runs start
+# as soon as the session's tests are collected, when one of them reads the batch, and go
+# on beside the tests that run first (the Makefile runs the sign-off files last).
+SIGNOFF_MODULES = ("test_10_pcells", "test_11_pcell_fuzz", "test_20_drc", "test_21_lvs", "test_22_sizing_fuzz")
+
+
+@dataclass
+class StageSignoff:
+    drc: "batch.DrcBatchResult"
+    lvs: "batch.LvsBatchResult"
+    drc_items: list
+    lvs_items: list
+    modules: dict[str, tuple[list[str], list[str]]]      # module -> (its DRC items, its LVS items)
+
+
+@dataclass
+class _Started:
+    drc: "batch.PendingDrc"
+    lvs: "batch.PendingLvs"
+    modules: dict[str, tuple[list[str], list[str]]]
+
+
+def _start_stage_signoff() -> _Started:
+    from elkeep.signoff import batch
+    drc_items, lvs_items, modules = [], [], {}
+    for name in SIGNOFF_MODULES:
+        drc_, lvs_ = importlib.import_module(name).signoff_items()
+        modules[name] = ([item.name for item in drc_], [item.name for item in lvs_])
+        drc_items += drc_
+        lvs_items += lvs_
+    folder = BUILD / "tests" / "signoff_batch"
+    shutil.rmtree(folder, ignore_errors=True)
+    return _Started(batch.start_drc_batch(drc_items, folder / "drc"), batch.start_lvs_batch(lvs_items, folder / "lvs"),
+                    modules)
+
+
+_started: list = []
+
+
+def pytest_collection_finish(session):
+    """Start the sign-off batches when a collected test reads them (a failure to start is
+    raised by the fixture, in the test that reads them first)."""
+    if any("stage_signoff" in getattr(item, "fixturenames", ()) for item in session.items):
+        try:
+            _started.append(_start_stage_signoff())
+        except Exception as error:          # noqa: BLE001 (raised again where it is read)
+            _started.append(error)
+
+
+@pytest.fixture(scope="session")
+def stage_signoff(record_testsuite_property) -> StageSignoff:
+    """The stage's DRC and LVS batches, each item with its verdict. The kit runs' own
+    seconds (from their start to their end, with the layouts' building) and the count of
+    items of each owner (the cell an item counts to; '' for none) go into the JUnit file
+    as the suite property `batch_seconds`: the CI's seconds per cell share them out by
+    item count (charbench)."""
+    started = _started[0] if _started else _start_stage_signoff()
+    if isinstance(started, Exception):
+        raise started
+    drc, lvs = started.drc.result(), started.lvs.result()
+    result = StageSignoff(drc, lvs, started.drc.items, started.lvs.items, started.modules)
+    owners: dict[str, int] = {}
+    for item in result.drc_items + result.lvs_items:
+        owners[item.owner or ""] = owners.get(item.owner or "", 0) + 1
+    record_testsuite_property("batch_seconds", json.dumps(
+        {"seconds": round(drc.seconds + lvs.seconds, 3), "items": owners}, sort_keys=True))
+    return result
 
 
 # The routed block, run once per session and shared by the block tests (tests/test_6*).

@@ -1,20 +1,14 @@
 """Level 1: the PCells and device functions: rule errors, geometry, DRC with ties."""
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
 from elkeep import tech
-from elkeep.cells import write_gds
 from elkeep.pcells import devices
 from elkeep.pcells.geometry import LayoutRuleError
 from elkeep.pcells.library import LIBRARY_NAME, Keeper, place, register
-from elkeep.signoff.drc import run_drc
+from elkeep.signoff.batch import DrcItem, LvsItem
 from elkeep.tech import um
 from pcell_frame import with_ties
-
-BUILD = Path(__file__).resolve().parents[1] / "build" / "tests" / "pcells"
-
 
 def test_width_under_act_a_names_the_rule():
     with pytest.raises(LayoutRuleError, match=r"Act\.a"):
@@ -61,7 +55,8 @@ def test_pcell_channels(name, params, expected):
     assert _gates(cell) == expected
 
 
-def test_pcells_drc_clean():
+def _pcells_layout() -> db.Layout:
+    """Each PCell in a tied frame, side by side."""
     register()
     layout = db.Layout()
     layout.dbu = tech.DBU
@@ -72,8 +67,11 @@ def test_pcells_drc_clean():
                          ("Precharge", {"width": 0.5}), ("Keeper", {"width": 0.15}),
                          ("Keeper", {"width": 0.4}), ("SkewedInverter", {"nmos_width": 0.3, "ratio": 4.0})]:
         x = with_ties(top, layout.create_cell(name, LIBRARY_NAME, params), x, 0).right + um(3)
-    gds = write_gds(layout, BUILD / "pcells.gds")
-    result = run_drc(gds, "pcells", BUILD / "drc")
+    return layout
+
+
+def test_pcells_drc_clean(stage_signoff):
+    result = stage_signoff.drc["pcells"]
     assert result.count == 0, result.summary()
 
 
@@ -93,24 +91,46 @@ LABELLED = [
 ]
 
 
-@pytest.mark.parametrize("name,params,devices_", LABELLED, ids=[f"{n}-{i}" for i, (n, _, _) in enumerate(LABELLED)])
-def test_pcell_labels_pass_lvs(name, params, devices_, run_dir):
-    """A device placed by hand goes through the kit's LVS by its terminal labels; the same
-    netlist with two terminals swapped does not match."""
-    from elkeep.signoff.lvs import run_lvs
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    top = layout.create_cell("device")
-    with_ties(top, place(layout, name, **params), 0, 0)
-    gds = write_gds(layout, run_dir / "device.gds")
+def _device_netlist(devices_: list[str], first: str | None = None) -> tuple[str, list[str]]:
+    """(netlist, ports) of `.SUBCKT device` with one M line per device, the first
+    replaced by `first` when given."""
     nets = sorted({net for line in devices_ for net in line.split()[:4]} - {"N1", "N2"})
     lines = [f"M{i} {line}" for i, line in enumerate(devices_)]
-    netlist = run_dir / "device.cdl"
-    netlist.write_text("\n".join([f".SUBCKT device {' '.join(nets)}", *lines, ".ENDS", ""]))
-    result = run_lvs(gds, netlist, "device", run_dir / "lvs")
+    if first is not None:
+        lines[0] = f"M0 {first}"
+    return "\n".join([f".SUBCKT device {' '.join(nets)}", *lines, ".ENDS", ""]), nets
+
+
+def _labelled_device(name: str, params: dict) -> db.Layout:
+    register()
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    with_ties(layout.create_cell("device"), place(layout, name, **params), 0, 0)
+    return layout
+
+
+def signoff_items() -> tuple[list[DrcItem], list[LvsItem]]:
+    """This module's items for the stage's runs: the PCells in their frames (DRC); each
+    labelled device against its netlist and against the netlist with its first device's
+    drain and gate swapped (LVS)."""
+    lvs_items = []
+    for number, (name, params, devices_) in enumerate(LABELLED):
+        first = devices_[0].split()
+        swapped = " ".join([first[1], first[0]] + first[2:])
+        for case, first_line in (("", None), ("_swapped", swapped)):
+            text, nets = _device_netlist(devices_, first_line)
+            lvs_items.append(LvsItem(f"device_{name}_{number}{case}", _labelled_device(name, params), "device",
+                                     text, ports=nets))
+    return [DrcItem("pcells", _pcells_layout(), "pcells")], lvs_items
+
+
+@pytest.mark.parametrize("name,params,devices_", LABELLED, ids=[f"{n}-{i}" for i, (n, _, _) in enumerate(LABELLED)])
+def test_pcell_labels_pass_lvs(name, params, devices_, stage_signoff):
+    """A device placed by hand goes through the kit's LVS by its terminal labels; the same
+    netlist with the first device's drain and gate swapped does not match (a label on the
+    wrong terminal would)."""
+    number = next(i for i, entry in enumerate(LABELLED) if entry == (name, params, devices_))
+    result = stage_signoff.lvs[f"device_{name}_{number}"]
     assert result.match, result.summary()
-    # the first device's drain and gate swapped: a label on the wrong terminal would match
-    first = devices_[0].split()
-    swapped = " ".join([first[1], first[0]] + first[2:])
-    netlist.write_text("\n".join([f".SUBCKT device {' '.join(nets)}", f"M0 {swapped}", *lines[1:], ".ENDS", ""]))
-    assert not run_lvs(gds, netlist, "device", run_dir / "lvs_swapped").match
+    swapped = stage_signoff.lvs[f"device_{name}_{number}_swapped"]
+    assert swapped.error is None and not swapped.match, swapped.summary()

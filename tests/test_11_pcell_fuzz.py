@@ -15,19 +15,16 @@ from __future__ import annotations
 import json
 import math
 import random
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from conftest import BUILD, ROOT, jobs
+from conftest import ROOT
 from elkeep import tech
-from elkeep.cells import write_gds
 from elkeep.pcells.geometry import LayoutRuleError
 from elkeep.pcells.library import LIBRARY_NAME, check, place, register
-from elkeep.signoff.drc import run_drc
+from elkeep.signoff.batch import DrcItem
 from elkeep.tech import um
 from pcell_frame import with_ties
 
@@ -35,8 +32,6 @@ SEED = 20261217
 RANDOM_SETS = 200
 CASES = ROOT / "tests" / "cases" / "pcell_cases.json"
 LONE_DEVICE_RULES = ("LU.a", "LU.b")      # a tie's distance: the frame's business
-ROW = 150.0                               # um of devices per row of the fuzz layout
-GAP = 6.0                                 # um between frames: beyond every spacing rule
 
 
 # --------------------------------------------------------------------- the oracle
@@ -198,67 +193,62 @@ def _refuse_or_place(case: Case, layout: db.Layout) -> db.Cell | None:
         return None
 
 
-def _chunk_layouts(cases: list[Case]) -> dict[str, db.Layout]:
-    """The drawn cases of one chunk, alone and in their tied frames, in rows."""
-    layouts = {}
-    for kind in ("alone", "framed"):
-        layout = db.Layout()
-        layout.dbu = tech.DBU
-        top = layout.create_cell("fuzz")
-        x = y = row_top = 0
-        for number, case in enumerate(cases):
-            device = place(layout, case.pcell, **case.params)
-            if kind == "framed":
-                framed = layout.create_cell(f"framed{number}")
-                with_ties(framed, device, 0, 0)
-                device = framed
-            extent = device.bbox()
-            top.insert(db.CellInstArray(device.cell_index(), db.Trans(x - extent.left, y - extent.bottom)))
-            frame = extent.moved(x - extent.left, y - extent.bottom)
-            case.frames[kind] = frame.to_dtype(tech.DBU)
-            row_top = max(row_top, frame.top)
-            x = frame.right + um(GAP)
-            if x > um(ROW):
-                x, y = 0, row_top + um(GAP)
-        layouts[kind] = layout
-    return layouts
+def _case_layout(case: Case, kind: str) -> db.Layout:
+    """A drawn case alone, or in its tied frame, as the top cell `fuzz`."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top = layout.create_cell("fuzz")
+    device = place(layout, case.pcell, **case.params)
+    if kind == "framed":
+        with_ties(top, device, 0, 0)
+    else:
+        top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    case.frames[kind] = top.dbbox()
+    return layout
 
 
-def _drc(job: tuple[str, Path, list[Case]]) -> None:
-    """The kit's DRC on one chunk's layout; each marker goes to the case it lies on."""
-    kind, gds, cases = job
-    result = run_drc(gds, "fuzz", gds.with_suffix(""))
-    for rule_name, where in result.markers:
-        if kind == "alone" and rule_name in LONE_DEVICE_RULES:
-            continue
-        owners = [case for case in cases if case.frames[kind].enlarged(GAP / 2, GAP / 2).touches(where)]
-        if not owners:
-            raise AssertionError(f"{gds.name}: {rule_name} at {where} belongs to no device")
-        for case in owners:
-            case.markers.setdefault(kind, []).append(f"{rule_name} at {where}")
+KINDS = ("alone", "framed")
+_cases: list[Case] = []
 
 
-def run_fuzz(cases: list[Case], folder: Path, cores: int) -> list[Case]:
-    """Refuse or draw every case; the drawn ones through the kit's DRC, alone and framed,
-    in one chunk per core (KLayout drawing stays in this thread)."""
-    register()
-    folder.mkdir(parents=True, exist_ok=True)
-    scratch = db.Layout()
-    drawn = [case for case in cases if _refuse_or_place(case, scratch) is not None]
-    count = max(1, min(cores, len(drawn)))
-    runs = []
-    for index in range(count):
-        chunk = drawn[index::count]
-        for kind, layout in _chunk_layouts(chunk).items():
-            runs.append((kind, write_gds(layout, folder / f"chunk{index}_{kind}.gds"), chunk))
-    with ThreadPoolExecutor(count) as pool:
-        list(pool.map(_drc, runs))
+def fuzz_cases() -> list[Case]:
+    """Every case refused or drawn, once per session."""
+    if not _cases:
+        register()
+        scratch = db.Layout()
+        cases = all_cases()
+        for case in cases:
+            _refuse_or_place(case, scratch)
+        _cases.extend(cases)
+    return _cases
+
+
+def signoff_items() -> tuple[list[DrcItem], list]:
+    """This module's layouts for the stage's DRC run: each drawn case alone (LU.a and LU.b
+    not its business) and in its tied frame, and the fuzz gate's two sentinels."""
+    items = []
+    for number, case in enumerate(fuzz_cases()):
+        if case.message is None and case.crash is None:
+            items += [DrcItem(f"fuzz{number}_{kind}", _case_layout(case, kind), "fuzz",
+                              LONE_DEVICE_RULES if kind == "alone" else ()) for kind in KINDS]
+    items += [DrcItem(f"sentinel_{name}", layout, "fuzz", LONE_DEVICE_RULES) for name, layout in sentinels().items()]
+    return items, []
+
+
+def charge(cases: list[Case], result) -> list[Case]:
+    """Each drawn case's markers from the stage's DRC run, by kind."""
+    for number, case in enumerate(cases):
+        if case.frames:
+            for kind in KINDS:
+                verdict = result[f"fuzz{number}_{kind}"]
+                if verdict.count:
+                    case.markers[kind] = [f"{rule} at {where}" for rule, where in verdict.markers]
     return cases
 
 
 @pytest.fixture(scope="module")
-def fuzz() -> list[Case]:
-    return run_fuzz(all_cases(), BUILD / "tests" / "test_11_pcell_fuzz", jobs())
+def fuzz(stage_signoff) -> list[Case]:
+    return charge(fuzz_cases(), stage_signoff.drc)
 
 
 def test_fuzz_tally(fuzz, capsys):
@@ -327,27 +317,34 @@ def test_refused_pcell_draws_nothing_and_reaches_a_script(fuzz):
             place(layout, case.pcell, **case.params)
 
 
-def test_fuzz_drc_pins_a_violation_on_its_device(run_dir):
-    """The fuzz's own gate: a Metal1 bar one grid step under M1.b from a device's drain
-    column is caught and charged to that device alone; the same bar at M1.b passes."""
+def sentinels() -> dict[str, db.Layout]:
+    """An NMOS stack alone (no tie: LU.a and LU.b are not its business) with a Metal1 bar
+    beside its drain column: one grid step under M1.b ('narrow') and at M1.b ('exact')."""
     register()
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    top = layout.create_cell("fuzz")
-    metal = layout.layer(*tech.LAYERS["Metal1"])
-    cases = []
-    for number, space in enumerate((tech.rule_dbu("M1.b") - tech.rule_dbu("grid"), tech.rule_dbu("M1.b"))):
-        case = Case("MosStack", {"mos": "n", "count": 2, "width": 0.5}, [])
-        wrapper = layout.create_cell(f"sentinel{number}")
-        device = place(layout, case.pcell, **case.params)
-        wrapper.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    found = {}
+    metal_spec = tech.LAYERS["Metal1"]
+    for name, space in (("narrow", tech.rule_dbu("M1.b") - tech.rule_dbu("grid")), ("exact", tech.rule_dbu("M1.b"))):
+        layout = db.Layout()
+        layout.dbu = tech.DBU
+        top = layout.create_cell("fuzz")
+        device = place(layout, "MosStack", mos="n", count=2, width=0.5)
+        top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+        metal = layout.layer(*metal_spec)
         drain = max(db.Region(device.begin_shapes_rec(metal)).each(), key=lambda p: p.bbox().right).bbox()
-        wrapper.shapes(metal).insert(db.Box(drain.right + space, drain.bottom, drain.right + space + um(0.2),
-                                            drain.bottom + um(1.0)))
-        x = number * um(20)
-        top.insert(db.CellInstArray(wrapper.cell_index(), db.Trans(x, 0)))
-        case.frames["alone"] = wrapper.bbox().moved(x, 0).to_dtype(tech.DBU)
-        cases.append(case)
-    _drc(("alone", write_gds(layout, run_dir / "sentinel.gds"), cases))
-    assert {m.split(" ")[0] for m in cases[0].markers.get("alone", [])} == {"M1.b"}, cases[0].markers
-    assert not cases[1].markers, cases[1].markers
+        top.shapes(metal).insert(db.Box(drain.right + space, drain.bottom, drain.right + space + um(0.2),
+                                        drain.bottom + um(1.0)))
+        found[name] = layout
+    return found
+
+
+def test_fuzz_drc_pins_a_violation_on_its_device(stage_signoff):
+    """The fuzz's own gate: a Metal1 bar one grid step under M1.b from a device's drain
+    column is caught and charged to that device alone; the same bar at M1.b passes; and
+    every drawn case alone, no tie within LU.a or LU.b of it, has those markers charged
+    to it (set aside as not its business): no neighbour's tie reaches across the gap."""
+    narrow, exact = stage_signoff.drc["sentinel_narrow"], stage_signoff.drc["sentinel_exact"]
+    assert set(narrow.violations) == {"M1.b"}, narrow.summary()
+    assert not exact.violations, exact.summary()
+    untied = [f"fuzz{number}_alone" for number, case in enumerate(fuzz_cases()) if case.frames
+              and not set(stage_signoff.drc[f"fuzz{number}_alone"].ignored) & set(LONE_DEVICE_RULES)]
+    assert not untied, f"no LU.a or LU.b marker on a lone device: {untied}"

@@ -1,7 +1,8 @@
 """Level 2: every cell is clean in the kit's DRC alone and in an abutment array (beside
 itself, mirrored, the other cells and kit cells, rows mirrored to share rails); its
 outline sits on the library grid; a Metal1 spacing one grid step under M1.b is caught; a
-generator sizing one grid step past what the floor plan draws is refused by its rule."""
+generator sizing one grid step past what the floor plan draws is refused by its rule.
+Every layout here is an item of the stage's one DRC run (conftest.stage_signoff)."""
 from __future__ import annotations
 
 from dataclasses import replace
@@ -10,30 +11,53 @@ import klayout.db as db
 import pytest
 
 from elkeep import cells, tech
-from elkeep.cells import write_gds
 import damage
 from elkeep.signoff import abutment
 from elkeep.pcells.geometry import LayoutRuleError
-from elkeep.signoff.drc import run_drc
 
-from conftest import BUILD, CELLS
+from conftest import CELLS, signed_off
+from elkeep.signoff.batch import DrcItem
+
+
+def _read(gds) -> db.Layout:
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout
+
+
+def _precharge_limit() -> float:
+    """The narrowest finger two joined precharge fingers allow: the link's top and the VDD
+    contact's end cap, w - 2 (Cnt.a + Cnt.c) - M1.c1 >= M1.b."""
+    return round(tech.rule("M1.b") + 2 * (tech.rule("Cnt.a") + tech.rule("Cnt.c")) + tech.rule("M1.c1"), 3)
+
+
+def signoff_items() -> tuple[list[DrcItem], list]:
+    """This module's layouts for the stage's DRC run: each cell alone (the session's
+    sign-off GDS), the abutment array, each cell with its spacing damage, and the cell
+    whose two precharge fingers are at their limit."""
+    items = [DrcItem(f"cell_{name}", _read(signed_off(name)[0]), name, owner=name) for name in CELLS]
+    items.append(DrcItem("abutment", abutment.abutment_layout([signed_off(n)[0] for n in CELLS], CELLS), "abut"))
+    items += [DrcItem(f"damage_spacing_{name}", damage.damaged_layout(name, "spacing"), name, owner=name)
+              for name in CELLS]
+    inside = _two_finger_precharge(_precharge_limit())
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    inside.draw(inside, layout)
+    items.append(DrcItem("precharge_limit", layout, inside.name))
+    return items, []
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_drc_cell_alone(name, signoff):
-    gds, _ = signoff(name)
-    result = run_drc(gds, name, BUILD / "tests" / "drc" / name)
+def test_drc_cell_alone(name, stage_signoff):
+    result = stage_signoff.drc[f"cell_{name}"]
     assert result.count == 0, result.summary()
 
 
-def test_drc_abutment_array(signoff):
-    gds = [signoff(name)[0] for name in CELLS]
-    layout = abutment.abutment_layout(gds, CELLS)
-    top = layout.cell("abut")
+def test_drc_abutment_array(stage_signoff):
+    layout = next(item.layout for item in stage_signoff.drc_items if item.name == "abutment")
     per_row = 2 * len(abutment.KIT_NEIGHBOURS) + 3 * len(CELLS)
-    assert len(list(top.each_inst())) == 3 * per_row
-    array = write_gds(layout, BUILD / "tests" / "drc" / "abut.gds")
-    result = run_drc(array, "abut", BUILD / "tests" / "drc" / "abut")
+    assert len(list(layout.cell("abut").each_inst())) == 3 * per_row
+    result = stage_signoff.drc["abutment"]
     assert result.count == 0, result.summary()
 
 
@@ -52,12 +76,17 @@ def test_outline_on_the_grid(name, signoff):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_damage_spacing_is_caught(name):
-    """Metal1 one grid step closer to its neighbour than M1.b: caught, and only there."""
-    folder = BUILD / "tests" / "drc" / f"damage_spacing_{name}"
-    gds = write_gds(damage.damaged_layout(name, "spacing"), folder / f"{name}.gds")
-    result = run_drc(gds, name, folder)
+def test_damage_spacing_is_caught(name, stage_signoff):
+    """Metal1 one grid step closer to its neighbour than M1.b: caught, and only there (one
+    M1.b marker, at the moved edge), while the same cell undamaged, an item of the same
+    run, is clean."""
+    result = stage_signoff.drc[f"damage_spacing_{name}"]
     assert set(result.violations) == {"M1.b"}, result.summary()
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    gap = damage.tightest_metal1_gap(cells.draw(name, layout)[0]).bbox().to_dtype(tech.DBU)
+    assert all(where.touches(gap) for _, where in result.markers), (gap, result.summary())
+    assert stage_signoff.drc[f"cell_{name}"].count == 0
 
 
 def _two_finger_precharge(width: float) -> cells.Domino:
@@ -67,22 +96,14 @@ def _two_finger_precharge(width: float) -> cells.Domino:
     return replace(cell, sizes=replace(cell.sizes, precharge_width=round(2 * width, 3)))
 
 
-def test_precharge_fingers_at_their_limit():
+def test_precharge_fingers_at_their_limit(stage_signoff):
     """Two precharge fingers join their DYN along their bottom contacts, M1.b under the
     VDD contact between them: a finger one grid step narrower than that allows is
     refused naming M1.b; one at the limit draws DRC-clean."""
-    step = tech.rule("grid")
-    # the link's top and the VDD contact's end cap: w - 2 (Cnt.a + Cnt.c) - M1.c1 >= M1.b
-    limit = round(tech.rule("M1.b") + 2 * (tech.rule("Cnt.a") + tech.rule("Cnt.c")) + tech.rule("M1.c1"), 3)
-    narrow = _two_finger_precharge(limit - step)
+    narrow = _two_finger_precharge(_precharge_limit() - tech.rule("grid"))
     with pytest.raises(LayoutRuleError, match=r"M1\.b"):
         narrow.draw(narrow, db.Layout())
-    inside = _two_finger_precharge(limit)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    inside.draw(inside, layout)
-    folder = BUILD / "tests" / "drc" / "precharge_limit"
-    result = run_drc(write_gds(layout, folder / f"{inside.name}.gds"), inside.name, folder)
+    result = stage_signoff.drc["precharge_limit"]
     assert result.count == 0, result.summary()
 
 

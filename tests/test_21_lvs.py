@@ -1,33 +1,84 @@
 """Level 2: every cell matches its hand schematic in the kit's LVS, port names and the
 .SUBCKT port order included; damaged layouts are caught; so are damaged copies of the
 hand schematic: two ports swapped in the .SUBCKT line (body unchanged), and one device's
-W or L one grid step over or under, for each device role of each cell. A run of the kit
-that leaves no verdict (non-zero exit, a log or .lvsdb missing or garbled) is no match."""
+W or L one grid step over or under, for each device role of each cell. Every layout and
+netlist pair here is an item of the stage's one LVS run (conftest.stage_signoff), a
+circuit of its own in one library; the kit's own run of one cell (what `make lvs` runs)
+is kept for the tests of how a run that leaves no verdict (non-zero exit, a log or
+.lvsdb missing or garbled) is read: no match."""
 from __future__ import annotations
 
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 
+import klayout.db as db
 import pytest
 
 from elkeep import cells, tech
-from elkeep.cells import write_gds
 import damage
 from elkeep.signoff import lvs
 from elkeep.signoff.lvs import run_lvs
 
-from conftest import BUILD, CELLS, jobs
+from conftest import BUILD, CELLS, signed_off
+from elkeep.signoff.batch import LvsItem
 
 LVS_DAMAGES = ("contact", "swap_inputs", "foot_swap", "inner_cut", "keeper_half")
+
+
+def _read(gds) -> db.Layout:
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout
+
+
+def pin_names_swapped(name: str) -> str:
+    """The hand schematic with two of its nets renamed into each other: a topmost input and
+    a lower one, or (where all inputs are topmost) the clock and an input."""
+    description = cells.description(name)
+    first, second = damage.uneven_pair(name) or (description.clock, description.data_pins[0])
+    swap = {first: second, second: first}
+    text = description.schematic.read_text()
+    return re.sub(r"(?<=\s)(\w+)(?=\s)", lambda m: swap.get(m.group(1), m.group(1)), text)
+
+
+def schematic_changes(name: str) -> dict[str, str]:
+    """Case -> a copy of the hand schematic changed in one place: the first two .SUBCKT
+    ports swapped with the body unchanged; for each device role, its first device line's
+    W one grid step (rule 'grid') over and one under, and its L one step over and one under."""
+    step = tech.rule("grid")
+    changes = {"ports_swapped": damage.swapped_ports(name)}
+    for role, device in damage.device_roles(name).items():
+        for parameter in ("w", "l"):
+            for sign, change in (("over", step), ("under", -step)):
+                changes[f"{role}_{device}_{parameter.upper()}_{sign}"] = damage.resized_device(
+                    name, device, parameter, change)
+    return changes
+
+
+def signoff_items() -> tuple[list, list[LvsItem]]:
+    """This module's pairs for the stage's LVS run, per cell: the layout against its hand
+    schematic, each layout damage against it, the layout against the schematic with two
+    pin names swapped, and against each schematic change."""
+    items = []
+    for name in CELLS:
+        schematic = cells.description(name).schematic.read_text()
+        items.append(LvsItem(f"exact_{name}", _read(signed_off(name)[0]), name, schematic, owner=name))
+        items += [LvsItem(f"damage_{kind}_{name}", damage.damaged_layout(name, kind), name, schematic, owner=name)
+                  for kind in LVS_DAMAGES if kind in damage.applicable(name)]
+        items.append(LvsItem(f"pin_names_{name}", _read(signed_off(name)[0]), name, pin_names_swapped(name),
+                             owner=name))
+        items += [LvsItem(f"schematic_{case}_{name}", _read(signed_off(name)[0]), name, text, owner=name)
+                  for case, text in schematic_changes(name).items()]
+    return [], items
 
 
 _exact: dict[str, lvs.LvsResult] = {}
 
 
 def exact_lvs(name: str, signoff) -> lvs.LvsResult:
-    """The kit's LVS of the cell against its hand schematic, run once per session."""
+    """The kit's own LVS run of one cell against its hand schematic (as `make lvs` runs
+    it), once per session: the run the no-verdict tests read again."""
     if name not in _exact:
         gds, _ = signoff(name)
         _exact[name] = run_lvs(gds, cells.description(name).schematic, name, BUILD / "tests" / "lvs" / name)
@@ -35,20 +86,27 @@ def exact_lvs(name: str, signoff) -> lvs.LvsResult:
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_lvs_matches_hand_schematic(name, signoff):
-    result = exact_lvs(name, signoff)
+def test_lvs_matches_hand_schematic(name, stage_signoff):
+    result = stage_signoff.lvs[f"exact_{name}"]
     assert result.match, result.summary()
     assert result.ports == "the description's order", result.summary()
-    assert result.summary().startswith(f"LVS {name}: MATCH (")
+    assert result.summary().startswith(f"LVS exact_{name}: MATCH (")
+
+
+def test_one_run_of_a_cell_matches(signoff):
+    """The kit's own run of the first cell (`make lvs`'s) matches as its batch item does."""
+    result = exact_lvs(CELLS[0], signoff)
+    assert result.match, result.summary()
+    assert result.ports == "the description's order", result.summary()
 
 
 @pytest.mark.parametrize("name,kind", [(name, kind) for name in CELLS for kind in LVS_DAMAGES
                                        if kind in damage.applicable(name)])
-def test_lvs_catches_damage(name, kind):
-    folder = BUILD / "tests" / "lvs" / f"damage_{kind}_{name}"
-    gds = write_gds(damage.damaged_layout(name, kind), folder / f"{name}.gds")
-    result = run_lvs(gds, cells.description(name).schematic, name, folder)
-    assert not result.match, f"{kind} not caught:\n{result.summary()}"
+def test_lvs_catches_damage(name, kind, stage_signoff):
+    """The damaged layout mismatches while the same cell undamaged, in the same run, matches."""
+    result = stage_signoff.lvs[f"damage_{kind}_{name}"]
+    assert result.error is None and not result.match, f"{kind} not caught:\n{result.summary()}"
+    assert stage_signoff.lvs[f"exact_{name}"].match
 
 
 def test_swapping_interchangeable_inputs_is_no_damage():
@@ -63,20 +121,12 @@ def test_swapping_interchangeable_inputs_is_no_damage():
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_lvs_reads_pin_names(name, signoff, tmp_path):
+def test_lvs_reads_pin_names(name, stage_signoff):
     """A schematic with two of its nets renamed into each other must not match: a topmost
     input and a lower one, or (where all inputs are topmost) the clock and an input."""
-    gds, _ = signoff(name)
-    description = cells.description(name)
-    first, second = damage.uneven_pair(name) or (description.clock, description.data_pins[0])
-    swap = {first: second, second: first}
-    text = description.schematic.read_text()
-    swapped = re.sub(r"(?<=\s)(\w+)(?=\s)", lambda m: swap.get(m.group(1), m.group(1)), text)
-    assert swapped != text
-    netlist = tmp_path / f"{name}.cdl"
-    netlist.write_text(swapped)
-    result = run_lvs(gds, netlist, name, BUILD / "tests" / "lvs" / f"swapped_schematic_{name}")
-    assert not result.match, result.summary()
+    assert pin_names_swapped(name) != cells.description(name).schematic.read_text()
+    result = stage_signoff.lvs[f"pin_names_{name}"]
+    assert result.error is None and not result.match, result.summary()
 
 
 def test_schematic_pins_are_the_descriptions():
@@ -93,38 +143,18 @@ def test_schematic_pins_are_the_descriptions():
 
 # --- damaged copies of the hand schematic -------------------------------------------------
 
-def _schematic_lvs(job: tuple[str, str, str, object]) -> tuple[str, lvs.LvsResult]:
-    """One LVS run of a schematic text against the cell's GDS, in a run folder of its own."""
-    case, name, text, gds = job
-    folder = BUILD / "tests" / "lvs" / "schematic_damage" / name / case
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    netlist = folder / f"{name}.cdl"
-    netlist.write_text(text)
-    return case, run_lvs(gds, netlist, name, folder / "run")
-
-
 @pytest.mark.parametrize("name", CELLS)
-def test_lvs_catches_each_schematic_change(name, signoff):
-    """Each a copy of the hand schematic changed in one place, all run in parallel (NPROC
-    workers): the first two .SUBCKT ports swapped with the body unchanged (a mismatch that
-    names the port order); for each device role, its first device line's W one grid step
-    (rule 'grid') over and one under, and its L one step over and one under (a mismatch
-    each: the kit's deck sets no MOS tolerance, so the exact size, matched by
-    test_lvs_matches_hand_schematic, is the only one inside)."""
-    gds, _ = signoff(name)
-    step = tech.rule("grid")
+def test_lvs_catches_each_schematic_change(name, stage_signoff):
+    """Each a copy of the hand schematic changed in one place (schematic_changes): the
+    first two .SUBCKT ports swapped with the body unchanged (a mismatch that names the
+    port order); for each device role, its first device line's W one grid step over and
+    one under, and its L one step over and one under (a mismatch each: the kit's deck
+    sets no MOS tolerance, so the exact size, matched by test_lvs_matches_hand_schematic,
+    is the only one inside)."""
     description = cells.description(name)
-    jobs_ = [("ports_swapped", name, damage.swapped_ports(name), gds)]
-    roles = damage.device_roles(name)
-    for role, device in roles.items():
-        for parameter in ("w", "l"):
-            for sign, change in (("over", step), ("under", -step)):
-                jobs_.append((f"{role}_{device}_{parameter.upper()}_{sign}", name,
-                              damage.resized_device(name, device, parameter, change), gds))
-    assert len(jobs_) == 1 + 4 * len(roles)
-    with ThreadPoolExecutor(max_workers=jobs()) as pool:
-        results = dict(pool.map(_schematic_lvs, jobs_))
+    changes = schematic_changes(name)
+    assert len(changes) == 1 + 4 * len(damage.device_roles(name))
+    results = {case: stage_signoff.lvs[f"schematic_{case}_{name}"] for case in changes}
     missed = []
     swapped = results.pop("ports_swapped")
     first, second = description.pins[:2]

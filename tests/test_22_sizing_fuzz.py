@@ -11,35 +11,28 @@ mostly its own, widths from under Act.a to past the row limits, on and off the g
 at most `candidates` per cell, the first `accepted` ones the generator accepts and the
 first `refused` ones it refuses are kept, so most kept sizings are drawn. Whatever the
 generator says, a sizing that breaks Act.a, the grid or NW.d by the kit's rule values
-alone must be refused. Limits are counts of sizings. The drawn ones go through the kit's
-DRC side by side, one layout per process (each alone only when its layout is not clean,
-to tell which), and the kit's LVS each in a folder of its own, jobs() at a time.
+alone must be refused. Limits are counts of sizings. The drawn ones are items of the
+stage's one DRC run and one LVS run (conftest.stage_signoff), each with its own verdict.
 """
 from __future__ import annotations
 
 import json
 import math
 import random
-import shutil
-import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields, replace
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from conftest import BUILD, CELLS, ROOT, jobs
+from conftest import CELLS, ROOT
 from elkeep import cells, tech
-from elkeep.cells import frame, write_gds
+from elkeep.cells import frame
+from elkeep.signoff.batch import DrcItem, LvsItem
 from elkeep.cells.description import Domino, DominoSizes
 from elkeep.cells.domino import DominoLayout, SizingError
 from elkeep.cells.schematic import SchematicError, resized
-from elkeep.signoff.drc import run_drc
-from elkeep.signoff.lvs import run_lvs
 
 CASES = ROOT / "tests" / "cases" / "domino_sizings.json"
-RUNS = BUILD / "tests" / "test_22_sizing_fuzz"
 WIDTHS = ("input_width", "foot_width", "precharge_width", "keeper_width", "inverter_nmos_width")
 COUNTS = ("input_fingers", "foot_fingers", "precharge_fingers", "inverter_nmos_fingers",
           "inverter_pmos_fingers")
@@ -57,7 +50,8 @@ class Sizing:
     expect: object = None           # fixed cases: "drawn" or (field, rule)
     error: Exception | None = None  # what the generator raised
     left_cells: int = 0             # cells left in the layout after a refusal
-    folder: Path | None = None
+    layout: db.Layout | None = None  # drawn
+    netlist: str = ""               # the hand schematic resized to it
     drc: str = ""                   # summary when not clean
     drc_count: int = -1
     lvs: str = ""
@@ -160,43 +154,6 @@ def kit_rules_broken(sizes: DominoSizes) -> list[str]:
 
 
 # --------------------------------------------------------------------- the run
-GAP = 5.0      # um between the cells of a DRC chunk: past every spacing rule
-
-
-def _chunk(sizings: list[Sizing], gds: Path) -> Path:
-    """The drawn sizings side by side (each cell renamed after its sizing), for one DRC run."""
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    top = layout.create_cell(gds.stem)
-    x = 0
-    for sizing in sizings:
-        description = replace(sizing.description, name=f"{sizing.cell}_{sizing.label}")
-        cell, _ = description.draw(description, layout)
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
-        x += cell.bbox().width() + tech.um(GAP)
-    return write_gds(layout, gds)
-
-
-def _drc_chunk(job: tuple[Path, list[Sizing]]) -> None:
-    """The kit's DRC on a chunk; clean, every sizing in it is clean (each alone is checked
-    only when the chunk is not, to tell which)."""
-    gds, sizings = job
-    result = run_drc(gds, gds.stem, gds.parent)
-    for sizing in sizings:
-        sizing.drc_count, sizing.drc = result.count, result.summary()
-    if result.count:
-        for sizing in sizings:
-            alone = run_drc(sizing.folder / f"{sizing.cell}.gds", sizing.cell, sizing.folder / "drc")
-            sizing.drc_count, sizing.drc = alone.count, alone.summary()
-
-
-def _lvs(sizing: Sizing) -> None:
-    """The kit's LVS of the sizing's cell against the hand schematic resized to it."""
-    name = sizing.cell
-    lvs = run_lvs(sizing.folder / f"{name}.gds", sizing.folder / f"{name}.cdl", name, sizing.folder / "lvs")
-    sizing.lvs_match, sizing.lvs = lvs.match, lvs.summary()
-
-
 def build_sizings() -> tuple[list[Sizing], dict]:
     document = json.loads(CASES.read_text())
     seed, random_sets = document["seed"], document["random"]
@@ -226,31 +183,44 @@ def build_sizings() -> tuple[list[Sizing], dict]:
                 kept[kind] += 1
                 sizings.append(sizing)
         tried[name] = len(seen)
-    shutil.rmtree(RUNS, ignore_errors=True)
-    drawn = [sizing for sizing in sizings if sizing.error is None]
-    for sizing in drawn:        # KLayout drawing stays in this thread; the tools run beside
-        sizing.folder = RUNS / sizing.cell / sizing.label
-        layout = db.Layout()
-        layout.dbu = tech.DBU
-        description = sizing.description
-        description.draw(description, layout)
-        write_gds(layout, sizing.folder / f"{sizing.cell}.gds")
-        (sizing.folder / f"{sizing.cell}.cdl").write_text(resized(description, description.sizes))
-    count = max(1, min(jobs(), len(drawn)))
-    chunks = [(_chunk(drawn[index::count], RUNS / f"chunk{index}" / f"sizings{index}.gds"),
-               drawn[index::count]) for index in range(count)]
-    start = time.monotonic()
-    with ThreadPoolExecutor(max_workers=jobs()) as pool:
-        waits = [pool.submit(_drc_chunk, chunk) for chunk in chunks]
-        waits += [pool.submit(_lvs, sizing) for sizing in drawn]
-        for wait in waits:
-            wait.result()
-    return sizings, {"seed": seed, "tried": tried, "seconds": time.monotonic() - start}
+    for sizing in sizings:
+        if sizing.error is None:
+            layout = db.Layout()
+            layout.dbu = tech.DBU
+            description = sizing.description
+            description.draw(description, layout)
+            sizing.layout, sizing.netlist = layout, resized(description, description.sizes)
+    return sizings, {"seed": seed, "tried": tried}
+
+
+_built: list = []
+
+
+def sizings_drawn() -> tuple[list[Sizing], dict]:
+    """Every sizing classified and the accepted ones drawn, once per session."""
+    if not _built:
+        _built.append(build_sizings())
+    return _built[0]
+
+
+def signoff_items() -> tuple[list[DrcItem], list[LvsItem]]:
+    """This module's items for the stage's runs: each drawn sizing (DRC), and each against
+    its hand schematic resized to it (LVS)."""
+    drawn = [s for s in sizings_drawn()[0] if s.error is None]
+    return ([DrcItem(f"sizing_{s.cell}_{s.label}", s.layout, s.cell) for s in drawn],
+            [LvsItem(f"sizing_{s.cell}_{s.label}", s.layout, s.cell, s.netlist) for s in drawn])
 
 
 @pytest.fixture(scope="module")
-def fuzz() -> tuple[list[Sizing], dict]:
-    return build_sizings()
+def fuzz(stage_signoff) -> tuple[list[Sizing], dict]:
+    sizings, run = sizings_drawn()
+    for s in sizings:
+        if s.error is None:
+            drc = stage_signoff.drc[f"sizing_{s.cell}_{s.label}"]
+            lvs = stage_signoff.lvs[f"sizing_{s.cell}_{s.label}"]
+            s.drc_count, s.drc = drc.count, drc.summary()
+            s.lvs_match, s.lvs = lvs.match, lvs.summary()
+    return sizings, run
 
 
 # --------------------------------------------------------------------- tests
@@ -286,8 +256,8 @@ def test_tally(fuzz, capsys):
     with capsys.disabled():
         print(f"\nsizing fuzz: seed {run['seed']}, {len(sizings)} sizings "
               f"({sum(1 for s in sizings if s.expect is not None)} fixed), "
-              f"{sum(1 for s in sizings if s.error is None)} drawn (DRC + LVS in {run['seconds']:.0f} s, "
-              f"{jobs()} at a time), {sum(1 for s in sizings if s.refused)} refused; random candidates "
+              f"{sum(1 for s in sizings if s.error is None)} drawn (DRC and LVS in the stage's runs), "
+              f"{sum(1 for s in sizings if s.refused)} refused; random candidates "
               f"tried per cell: {run['tried']}")
     for name in CELLS:
         own = [s for s in sizings if s.cell == name and s.expect is None]

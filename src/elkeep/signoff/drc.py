@@ -75,9 +75,9 @@ def _placements(database, cell_id: int) -> list:
     return [up * ref.trans for ref in refs for up in _placements(database, ref.parent_cell_id)]
 
 
-def run_drc(gds: Path, top: str, run_dir: Path, threads: int = 1) -> DrcResult:
-    """Run the kit deck and read its verdict (read_run); raise DrcNoVerdict if there is
-    none (a crash is not 'clean')."""
+def start(gds: Path, top: str, run_dir: Path, threads: int = 1) -> subprocess.Popen:
+    """Start the kit deck on `top` of `gds` (its output into run_dir/run_drc.out); finish()
+    reads the verdict. DrcNoVerdict when the kit is not there."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
@@ -88,10 +88,21 @@ def run_drc(gds: Path, top: str, run_dir: Path, threads: int = 1) -> DrcResult:
         raise DrcNoVerdict(f"cannot run the kit's DRC: {error}") from None
     command = [sys.executable, str(deck), f"--path={Path(gds).resolve()}",
                f"--topcell={top}", "--no_density", f"--mp={threads}", f"--run_dir={run_dir.resolve()}"]
-    proc = subprocess.run(command, capture_output=True, text=True)
-    output = proc.stdout + proc.stderr
-    (run_dir / KIT_OUTPUT).write_text(output)
-    return read_run(gds, top, run_dir, proc.returncode, output)
+    with open(run_dir / KIT_OUTPUT, "w") as output:
+        return subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, text=True)
+
+
+def finish(proc: subprocess.Popen, gds: Path, top: str, run_dir: Path) -> DrcResult:
+    """Wait for a started run and read its verdict (read_run)."""
+    returncode = proc.wait()
+    output = (Path(run_dir) / KIT_OUTPUT).read_text()
+    return read_run(gds, top, run_dir, returncode, output)
+
+
+def run_drc(gds: Path, top: str, run_dir: Path, threads: int = 1) -> DrcResult:
+    """Run the kit deck and read its verdict (read_run); raise DrcNoVerdict if there is
+    none (a crash is not 'clean')."""
+    return finish(start(gds, top, run_dir, threads), gds, top, run_dir)
 
 
 def read_run(gds: Path, top: str, run_dir: Path, returncode: int, output: str) -> DrcResult:

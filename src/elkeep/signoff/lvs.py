@@ -99,10 +99,35 @@ class NoVerdict(RuntimeError):
     """The kit's run left nothing to read a verdict from (the message names the cause)."""
 
 
-def cross_reference_problems(lvsdb: Path, top: str | None = None) -> list[str]:
-    """Everything in the .lvsdb cross-reference that is not a clean, same-named match.
-    Raises NoVerdict when the file cannot be read, holds no cross-reference, or (given
-    `top`) has no circuit pair of that name."""
+def _circuit_pair_problems(lvs: db.LayoutVsSchematic, xref, circuit) -> list[str]:
+    """What in one circuit pair of the cross-reference is not a clean, same-named match."""
+    problems = []
+    ok = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
+    cname = (_name(circuit.first()), _name(circuit.second()))
+    if circuit.status() not in ok:
+        problems.append(f"circuit {cname}: {circuit.status()}")
+    for pin in xref.each_pin_pair(circuit):
+        names = (_name(pin.first()), _name(pin.second()))
+        if pin.status() not in ok:
+            problems.append(f"pin {names}: {pin.status()}")
+        elif names[0] is None or names[1] is None:
+            problems.append(f"pin {names}: no {'layout' if names[0] is None else 'schematic'} pin")
+        elif names[0].upper() != names[1].upper():
+            problems.append(f"pin {names}: layout and schematic names differ")
+    for net in xref.each_net_pair(circuit):
+        if net.status() not in ok:
+            problems.append(f"net {(_name(net.first()), _name(net.second()))}"
+                            f"{_net_place(lvs, net.first())}: {net.status()}")
+    for device in xref.each_device_pair(circuit):
+        if device.status() not in ok:
+            layout = device.first()
+            where = "" if layout is None else \
+                f" (layout {layout.device_class().name} at {layout.trans.disp.x:.3f}, {layout.trans.disp.y:.3f} um)"
+            problems.append(f"device {(_name(layout), _name(device.second()))}{where}: {device.status()}")
+    return problems
+
+
+def _cross_reference(lvsdb: Path):
     lvs = db.LayoutVsSchematic()
     try:
         lvs.read(str(lvsdb))
@@ -111,46 +136,79 @@ def cross_reference_problems(lvsdb: Path, top: str | None = None) -> list[str]:
     xref = lvs.xref()
     if xref is None:
         raise NoVerdict(f"{lvsdb} holds no cross-reference")
-    problems = []
-    ok = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
+    return lvs, xref
+
+
+def cross_reference_problems(lvsdb: Path, top: str | None = None) -> list[str]:
+    """Everything in the .lvsdb cross-reference that is not a clean, same-named match.
+    Raises NoVerdict when the file cannot be read, holds no cross-reference, or (given
+    `top`) has no circuit pair of that name."""
+    lvs, xref = _cross_reference(lvsdb)
     circuits = list(xref.each_circuit_pair())
     if top is not None and not any((_name(side) or "").upper() == top.upper()
                                    for circuit in circuits for side in (circuit.first(), circuit.second())):
         raise NoVerdict(f"{lvsdb} has no circuit {top} in its cross-reference")
-    for circuit in circuits:
-        cname = (_name(circuit.first()), _name(circuit.second()))
-        if circuit.status() not in ok:
-            problems.append(f"circuit {cname}: {circuit.status()}")
-        for pin in xref.each_pin_pair(circuit):
-            names = (_name(pin.first()), _name(pin.second()))
-            if pin.status() not in ok:
-                problems.append(f"pin {names}: {pin.status()}")
-            elif names[0] is None or names[1] is None:
-                problems.append(f"pin {names}: no {'layout' if names[0] is None else 'schematic'} pin")
-            elif names[0].upper() != names[1].upper():
-                problems.append(f"pin {names}: layout and schematic names differ")
-        for net in xref.each_net_pair(circuit):
-            if net.status() not in ok:
-                problems.append(f"net {(_name(net.first()), _name(net.second()))}"
-                                f"{_net_place(lvs, net.first())}: {net.status()}")
-        for device in xref.each_device_pair(circuit):
-            if device.status() not in ok:
-                layout = device.first()
-                where = "" if layout is None else \
-                    f" (layout {layout.device_class().name} at {layout.trans.disp.x:.3f}, {layout.trans.disp.y:.3f} um)"
-                problems.append(f"device {(_name(layout), _name(device.second()))}{where}: {device.status()}")
-    problems += [f"comparer: {message}" for message in comparer_errors(lvsdb)]
-    return problems
+    problems = [p for circuit in circuits for p in _circuit_pair_problems(lvs, xref, circuit)]
+    return problems + [f"comparer: {message}" for message in comparer_errors(lvsdb)]
+
+
+def circuit_problems(lvsdb: Path) -> dict[str, list[str]]:
+    """Each circuit pair's problems (as cross_reference_problems, the comparer's error
+    messages of that pair's own block included), keyed by both its names in upper case:
+    the verdict of one item of a library run (elkeep.signoff.batch)."""
+    lvs, xref = _cross_reference(lvsdb)
+    messages = comparer_errors_by_circuit(lvsdb)
+    found: dict[str, list[str]] = {}
+    for circuit in xref.each_circuit_pair():
+        names = list(dict.fromkeys((_name(side) or "").upper() for side in (circuit.first(), circuit.second())))
+        names = [name for name in names if name]
+        problems = _circuit_pair_problems(lvs, xref, circuit)
+        for name in names:
+            problems += [f"comparer: {m}" for m in messages.get(name, [])]
+        for name in names:
+            found[name] = problems
+    return found
 
 
 # an error entry of the comparer's log in the .lvsdb (short form): M(E B('message'))
 _ERROR_ENTRY = re.compile(r"\bM\(E B\('((?:[^'\\]|\\.)*)'\)")
+# a circuit pair's block in the cross-reference section: ` X(<layout> <schematic> <status>`
+_PAIR = re.compile(r"^ X\((\S+) (\S+)")
 
 
 def comparer_errors(lvsdb: Path) -> list[str]:
     """The comparer's error messages (e.g. `Port mismatch 'A' vs. 'B'`): KLayout's Python
     API does not expose the log, so they are read from the file."""
     return [re.sub(r"\\(.)", r"\1", message) for message in _ERROR_ENTRY.findall(Path(lvsdb).read_text())]
+
+
+def comparer_errors_by_circuit(lvsdb: Path) -> dict[str, list[str]]:
+    """The comparer's error messages of each circuit pair's block of the cross-reference
+    (`Z(` section), keyed by both names of the pair in upper case; messages outside every
+    pair's block (the run's own log) under ''. A pair's line that does not parse is no
+    verdict (NoVerdict)."""
+    found: dict[str, list[str]] = {"": []}
+    lines = Path(lvsdb).read_text().split("\n")
+    try:
+        start = lines.index("Z(")
+    except ValueError:
+        return found
+    keys = [""]
+    for line in lines[start + 1:]:
+        pair = _PAIR.match(line)
+        if pair:
+            keys = list(dict.fromkeys(name.upper() for name in pair.groups() if name != "()"))
+            for key in keys:
+                found.setdefault(key, [])
+            continue
+        if line.startswith(" X("):
+            raise NoVerdict(f"{lvsdb}: a circuit pair line this reader does not parse: {line[:80]!r}")
+        if line.startswith(" ") and not line.startswith("  "):
+            keys = [""]         # the run's own log
+        for message in _ERROR_ENTRY.findall(line):
+            for key in keys:
+                found[key].append(re.sub(r"\\(.)", r"\1", message))
+    return found
 
 
 def subckt_ports(netlist: Path, top: str) -> list[str]:
@@ -196,9 +254,11 @@ def kit_outputs(gds: Path, run_dir: Path) -> tuple[Path, Path]:
     return Path(run_dir) / f"{stem}.log", Path(run_dir) / f"{stem}.lvsdb"
 
 
-def read_run(result: LvsResult, log: Path, lvsdb: Path, returncode: int, output: str) -> LvsResult:
+def read_run(result: LvsResult, log: Path, lvsdb: Path, returncode: int, output: str,
+             circuits: bool = True) -> LvsResult:
     """Fill `result` from a finished run of run_lvs.py: its exit code, log and .lvsdb.
-    Any of them missing, unread or non-zero sets result.error (no verdict)."""
+    Any of them missing, unread or non-zero sets result.error (no verdict). `circuits`
+    False reads the log's verdict only (a library run judges each circuit pair itself)."""
     out = result.run_dir / KIT_OUTPUT
     try:
         if returncode != 0:
@@ -212,7 +272,8 @@ def read_run(result: LvsResult, log: Path, lvsdb: Path, returncode: int, output:
             raise NoVerdict(f"{log} holds {'both' if said[0] else 'neither'} of '{MATCH_LINE}' "
                             f"and '{MISMATCH_LINE}'")
         result.log_match = said[0]
-        result.problems += cross_reference_problems(lvsdb, result.top)
+        if circuits:
+            result.problems += cross_reference_problems(lvsdb, result.top)
     except NoVerdict as error:
         result.error = str(error)
     return result
