@@ -100,21 +100,22 @@ def pytest_collection_finish(session):
 
 @pytest.fixture(scope="session")
 def stage_signoff(record_testsuite_property) -> StageSignoff:
-    """The stage's DRC and LVS batches, each item with its verdict. The kit runs' own
-    seconds (from their start to their end, with the layouts' building) and the count of
-    items of each owner (the cell an item counts to; '' for none) go into the JUnit file
-    as the suite property `batch_seconds`: the CI's seconds per cell share them out by
-    item count (charbench)."""
+    """The stage's DRC and LVS batches, each item with its verdict. Each run's own seconds
+    (from its start to its end, with its layout's building) and the count of its items of
+    each owner (the cell an item counts to; '' for none) go into the JUnit file as a suite
+    property `batch_seconds`, one per run: the CI's seconds per cell share each run out by
+    its item count (charbench)."""
     started = _started[0] if _started else _start_stage_signoff()
     if isinstance(started, Exception):
         raise started
     drc, lvs = started.drc.result(), started.lvs.result()
     result = StageSignoff(drc, lvs, started.drc.items, started.lvs.items, started.modules)
-    owners: dict[str, int] = {}
-    for item in result.drc_items + result.lvs_items:
-        owners[item.owner or ""] = owners.get(item.owner or "", 0) + 1
-    record_testsuite_property("batch_seconds", json.dumps(
-        {"seconds": round(drc.seconds + lvs.seconds, 3), "items": owners}, sort_keys=True))
+    for run, items in ((drc, result.drc_items), (lvs, result.lvs_items)):
+        owners: dict[str, int] = {}
+        for item in items:
+            owners[item.owner or ""] = owners.get(item.owner or "", 0) + 1
+        record_testsuite_property("batch_seconds", json.dumps(
+            {"seconds": round(run.seconds, 3), "items": owners}, sort_keys=True))
     return result
 
 

@@ -64,3 +64,11 @@ def with_ties(top: db.Cell, device: db.Cell, x: int, y: int = 0) -> db.Box:
         box(top, "NWell", nwell.left, nwell.bottom, nwell.right, nwell.top)
         frame += nwell
     return frame
+
+
+def static(top: db.Cell) -> db.Layout:
+    """The cell's layout with its PCell variants flattened into it: a layout a test keeps
+    must not keep a variant alive in the library, where KLayout would hand it to a later
+    create_cell of equal parameter values (2.0 for 2) instead of producing one."""
+    top.flatten(True)
+    return top.layout()

@@ -8,7 +8,7 @@ from elkeep.pcells.geometry import LayoutRuleError
 from elkeep.pcells.library import LIBRARY_NAME, Keeper, place, register
 from elkeep.signoff.batch import DrcItem, LvsItem
 from elkeep.tech import um
-from pcell_frame import with_ties
+from pcell_frame import static, with_ties
 
 def test_width_under_act_a_names_the_rule():
     with pytest.raises(LayoutRuleError, match=r"Act\.a"):
@@ -67,7 +67,7 @@ def _pcells_layout() -> db.Layout:
                          ("Precharge", {"width": 0.5}), ("Keeper", {"width": 0.15}),
                          ("Keeper", {"width": 0.4}), ("SkewedInverter", {"nmos_width": 0.3, "ratio": 4.0})]:
         x = with_ties(top, layout.create_cell(name, LIBRARY_NAME, params), x, 0).right + um(3)
-    return layout
+    return static(top)
 
 
 def test_pcells_drc_clean(stage_signoff):
@@ -105,8 +105,9 @@ def _labelled_device(name: str, params: dict) -> db.Layout:
     register()
     layout = db.Layout()
     layout.dbu = tech.DBU
-    with_ties(layout.create_cell("device"), place(layout, name, **params), 0, 0)
-    return layout
+    top = layout.create_cell("device")
+    with_ties(top, place(layout, name, **params), 0, 0)
+    return static(top)
 
 
 def signoff_items() -> tuple[list[DrcItem], list[LvsItem]]:

@@ -26,7 +26,7 @@ from elkeep.pcells.geometry import LayoutRuleError
 from elkeep.pcells.library import LIBRARY_NAME, check, place, register
 from elkeep.signoff.batch import DrcItem
 from elkeep.tech import um
-from pcell_frame import with_ties
+from pcell_frame import static, with_ties
 
 SEED = 20261217
 RANDOM_SETS = 200
@@ -194,7 +194,7 @@ def _refuse_or_place(case: Case, layout: db.Layout) -> db.Cell | None:
 
 
 def _case_layout(case: Case, kind: str) -> db.Layout:
-    """A drawn case alone, or in its tied frame, as the top cell `fuzz`."""
+    """A drawn case alone, or in its tied frame, as the top cell `fuzz` (flattened)."""
     layout = db.Layout()
     layout.dbu = tech.DBU
     top = layout.create_cell("fuzz")
@@ -204,7 +204,7 @@ def _case_layout(case: Case, kind: str) -> db.Layout:
     else:
         top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
     case.frames[kind] = top.dbbox()
-    return layout
+    return static(top)
 
 
 KINDS = ("alone", "framed")
@@ -333,7 +333,7 @@ def sentinels() -> dict[str, db.Layout]:
         drain = max(db.Region(device.begin_shapes_rec(metal)).each(), key=lambda p: p.bbox().right).bbox()
         top.shapes(metal).insert(db.Box(drain.right + space, drain.bottom, drain.right + space + um(0.2),
                                         drain.bottom + um(1.0)))
-        found[name] = layout
+        found[name] = static(top)
     return found
 
 

@@ -552,53 +552,83 @@ def test_stages_are_make_tests():
 
 
 def test_junit_attribution():
+    """Each test's seconds to the cells and corners its id names, and within a cell to its
+    module's kind; a sign-off batch's seconds to its items' owners by count; what no cell
+    is charged with is fixed."""
     stages, cases = charbench.read_junit(JUNIT)
     assert stages == {"cells": 100.0, "block": 50.0}
-    assert len(cases) == 12
+    assert len(cases) == 14 + 3
     costs = charbench.attribute(stages, cases, CELLS, CORNERS)
-    # a pair shares its seconds; a cell name inside a longer word is not the cell;
-    # suite time outside the tests is fixed
-    assert costs.cell == {"ek_fix_a_1": 12.0, "ek_fix_b_1": 22.0}
+    # a pair shares its seconds; a cell name inside a longer word is not the cell; the
+    # batch's 10 s go 2 s to ek_fix_a_1, 4 s to ek_fix_b_1 and 4 s to no cell
+    assert costs.cell == {"ek_fix_a_1": 10 + 2 + 6 + 2.0, "ek_fix_b_1": 20 + 2 + 2 + 4.0}
     assert costs.cell_corner == {("ek_fix_a_1", "typ"): 6.0, ("ek_fix_a_1", "slow"): 8.0,
                                  ("ek_fix_b_1", "typ"): 12.0, ("ek_fix_b_1", "slow"): 16.0}
+    assert costs.kinds == {("ek_fix_a_1", "sign-off"): 14.0, ("ek_fix_a_1", "simulation"): 6.0,
+                           ("ek_fix_b_1", "sign-off"): 26.0, ("ek_fix_b_1", "simulation"): 2.0}
     assert costs.corner == {"typ": 2.0, "slow": 4.0}
-    assert costs.fixed == pytest.approx(5 + 3 + 10 + 45 + 5)
+    assert costs.fixed == pytest.approx(150 - 48 - 42 - 6)
     assert costs.total == 150.0
-    assert costs.of_cell("ek_fix_a_1") == 26.0
+    assert costs.of_cell("ek_fix_a_1") == 34.0
+
+
+def _projection(cells=CELLS) -> charbench.Projection:
+    stages, cases = charbench.read_junit(JUNIT)
+    costs = charbench.attribute(stages, cases, CELLS, CORNERS)
+    tables = {name: {"ek_fix_a_1": 20, "ek_fix_b_1": 60}[name] for name in cells}
+    return charbench.Projection(costs, CORNERS, ["typ", "slow"], list(cells), tables, 60)
 
 
 def test_projection_arithmetic():
-    """Three corners from two measured (x 3/2), four flops of 60 tables against domino
-    cells of 20 and 60 (mean 40), an 8-bit column of domino cells; exactly the hour fits,
-    a second past it is a MISS."""
-    stages, cases = charbench.read_junit(JUNIT)
-    costs = charbench.attribute(stages, cases, CELLS, CORNERS)
-    projection = charbench.Projection(costs, CORNERS, ["typ", "slow"], CELLS,
-                                      {"ek_fix_a_1": 20, "ek_fix_b_1": 60}, 60)
-    assert projection.cell_cost("ek_fix_a_1") == pytest.approx(12 + 14 * 1.5)
-    assert projection.cell_cost("ek_fix_b_1") == pytest.approx(22 + 28 * 1.5)
-    assert projection.domino == pytest.approx(48.5)
-    assert projection.flop == pytest.approx(60 / 40 * 48.5)
-    assert projection.column == pytest.approx(8 * 48.5)
-    assert projection.fixed == pytest.approx(68 + 6 * 1.5)
-    assert projection.total == pytest.approx(77 + 33 + 64 + 4 * 72.75 + 388)
+    """Three corners from two measured (x 3/2); a domino gate the mean of the two cells; a
+    flop its sign-off and simulation and its Liberty x 60 tables / a mean of 40; a slice
+    its sign-off and simulation; a column its sign-off, 8 x its simulation and its
+    Liberty; exactly the hour fits, a second past it is a MISS; each target passes at its
+    value and misses a second past it."""
+    projection = _projection()
+    assert projection.cell_cost("ek_fix_a_1") == pytest.approx(20 + 14 * 1.5)
+    assert projection.cell_cost("ek_fix_b_1") == pytest.approx(28 + 28 * 1.5)
+    assert projection.cell_cost("ek_fix_a_1", "Liberty") == pytest.approx(14 * 1.5)
+    assert projection.domino == pytest.approx(55.5)
+    assert [projection.domino_kind(k) for k in charbench.KINDS] == pytest.approx([20, 4, 31.5])
+    assert projection.flop == pytest.approx(20 + 4 + 60 / 40 * 31.5)
+    assert projection.slice == pytest.approx(24)
+    assert projection.column == pytest.approx(20 + 8 * 4 + 31.5)
+    assert projection.fixed == pytest.approx(54 + 6 * 1.5)
+    assert projection.total == pytest.approx(63 + 111 + 4 * 71.25 + 2 * 24 + 2 * 83.5)
     text = projection.text()
-    assert "projected CI" in text and "853 s" in text and "fits" in text
-    projection.extra = charbench.CI_BUDGET - 853          # exactly the hour
+    assert "projected CI" in text and "674 s" in text and "fits" in text
+    projection.extra = charbench.CI_BUDGET - 674          # exactly the hour
     assert projection.fits and "fits" in projection.text()
     projection.extra += 1                                 # a second past it
     assert not projection.fits and "MISS, OVER by" in projection.text()
+    projection.extra = 0.0
+    rows = {what: (seconds, target) for what, seconds, target in projection.checks()}
+    assert rows["a column"] == (pytest.approx(83.5), charbench.TARGETS["column"])
+    assert set(rows) == {"fixed cost", "domino gate ek_fix_a_1", "domino gate ek_fix_b_1", "a flop", "a slice",
+                         "a column", "the first release"}
+    for what, (seconds, _) in rows.items():
+        for target, verdict in ((seconds + 1e-9, "PASS"), (seconds - 1, "MISS")):
+            key = {"fixed cost": "fixed", "a flop": "flop", "a slice": "slice", "a column": "column",
+                   "the first release": "release"}.get(what, "domino")
+            limits = dict(charbench.TARGETS, **{key: target})
+            original = charbench.TARGETS
+            charbench.TARGETS = limits
+            try:
+                line = next(l for l in projection.text().splitlines()
+                            if l.startswith(f"  {what}: ") and "of at most" in l)
+            finally:
+                charbench.TARGETS = original
+            assert line.endswith(verdict), (what, target, line)
 
 
 def test_projection_domino_mean_counts_every_cell_in_both_orders():
-    """The domino cell's cost is the mean over the described cells and the flop scales by
-    the mean table count: unequal cells given in either order, none dropped."""
-    stages, cases = charbench.read_junit(JUNIT)
-    costs = charbench.attribute(stages, cases, CELLS, CORNERS)
+    """The domino gate's cost and each kind's are the mean over the described cells and the
+    flop scales by the mean table count: unequal cells given in either order, none dropped."""
     for cells in (CELLS, CELLS[::-1]):
-        tables = {name: {"ek_fix_a_1": 20, "ek_fix_b_1": 60}[name] for name in cells}
-        projection = charbench.Projection(costs, CORNERS, ["typ", "slow"], cells, tables, 60)
-        assert projection.domino == pytest.approx(48.5) and projection.domino_table_mean == 40
+        projection = _projection(cells)
+        assert projection.domino == pytest.approx(55.5) and projection.domino_table_mean == 40
+        assert [projection.domino_kind(k) for k in charbench.KINDS] == pytest.approx([20, 4, 31.5])
 
 
 def run_project(capsys, *argv) -> tuple[int, str, str]:
@@ -636,6 +666,12 @@ JUNIT_DAMAGE = {
                           '</testsuites>', "test ::t: time '1,5' is not a number"),
     "case time negative": ('<testsuites><testsuite time="5"><testcase name="t" time="-1"/></testsuite>'
                            '</testsuites>', "time '-1' is not a number"),
+    "batch garbled": ('<testsuites><testsuite time="5"><properties><property name="batch_seconds" value="{10"/>'
+                      '</properties><testcase name="t" time="1"/></testsuite></testsuites>',
+                      "property batch_seconds '{10' does not parse"),
+    "batch without items": ('<testsuites><testsuite time="5"><properties><property name="batch_seconds" '
+                            'value=\'{"seconds": 1, "items": {}}\'/></properties><testcase name="t" time="1"/>'
+                            '</testsuite></testsuites>', "seconds or item counts out of range"),
 }
 
 

@@ -58,21 +58,27 @@ comment, are counted as not compared.
 
 `python -m elkeep.characterization.charbench project [junit.xml ...]` reads the JUnit
 files `make test` writes (build/test-results/<stage>.xml), gives each test's seconds to
-the described cell and the corner its id is parametrized by (the rest is fixed cost) and
-prints the measured CI seconds per stage, per cell and cell-corner, and a projection for
-the library with FLOPS flops and a COLUMN_BITS-bit column added, on these assumptions:
-corner-parametrized seconds scale with the number of corners (tech.CORNERS over the
-corners measured); a domino cell costs the mean of the described cells' projected
-seconds; a flop costs (the Liberty table count of the kit's FLOP_REFERENCE / a domino
-cell's mean table count in our typ Liberty) x a domino cell; a column costs COLUMN_BITS
-domino cells (each bit slice characterized and checked like one cell); the rest is
-fixed. A module fixture's seconds land on the test that first uses it (pytest's JUnit
-times): the per-cell split can be off, their sum is not.
+the described cell and the corner its id is parametrized by, and each sign-off batch's
+seconds (a suite property the tests' conftest writes) to the owners of its items by their
+count; what no cell is charged with is fixed cost (the stages' seconds less the cells').
+It prints the measured CI seconds per stage, per cell and cell-corner and by kind of
+check (sign-off, simulation, Liberty: kind_of_module), and a projection of the first
+release, on these assumptions: corner-parametrized seconds scale with the number of
+corners (tech.CORNERS over the corners measured); a domino gate costs the mean of the
+described cells; a flop costs a domino gate's sign-off and simulation seconds and its
+Liberty seconds times (the Liberty table count of the kit's FLOP_REFERENCE / a domino
+gate's mean table count in our typ Liberty); a slice a domino gate's sign-off and
+simulation seconds (its timing is its cells'); a column a domino gate's sign-off seconds,
+COLUMN_BITS times its simulation seconds and its Liberty seconds; the block is fixed
+cost. Each part is set against its target (TARGETS). A module fixture's seconds land on
+the test that first uses it (pytest's JUnit times); a batch's seconds overlap the tests
+that ran beside it: the per-cell split can be off, the sum is the stages'.
 
-The projection over CI_BUDGET (60 min) is a figure of UNMET.md, not a CI failure: `project`
-prints it as `MISS, OVER by ...` and exits 0 (.ci/run calls it after `make test`). It exits
+The projection over CI_BUDGET (60 min) and each target missed are figures of UNMET.md,
+not CI failures: `project` prints them as `MISS` and exits 0 (.ci/run calls it after `make test`). It exits
 2, naming the cause, when it cannot run: a JUnit file missing, empty, garbled (not XML,
-another root element, no test suite or test case, a time that is not a number), a stage of
+another root element, no test suite or test case, a time that is not a number, a sign-off
+batch property that does not parse), a stage of
 STAGES with no file or a file of no such stage, our typ Liberty or the kit's unreadable
 or without the cells' tables, `--ci-seconds` under the stages' own seconds. `make bench`
 prints the projection after its own verdict and does not judge it.
@@ -81,6 +87,7 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
+import json
 import math
 import os
 import random
@@ -582,8 +589,30 @@ def bench(names: list[str], corners: list[str], run_root: Path, core: int, jobs:
 # ------------------------------------------------------------------------ CI projection
 
 FLOP_REFERENCE = "sg13g2_dfrbp_1"   # the kit flop whose Liberty table count stands for a flop's
-FLOPS = 4                           # flops the projection adds
-COLUMN_BITS = 8                     # bits of the datapath column it adds
+# The first release (README, "Releases"): the described cells are its domino gates; these
+# parts are not built yet and are projected.
+FLOPS = 4
+SLICES = 2
+COLUMNS = 2
+COLUMN_BITS = 8                     # bits of a datapath column
+# Targets on 2 cores (the issue "CI that holds the whole first release"), seconds.
+TARGETS = {"fixed": 900.0, "domino": 120.0, "flop": 180.0, "slice": 120.0, "column": 240.0,
+           "release": 2700.0}
+# A test module's kind of check, for the parts not yet built: Liberty (characterization,
+# its views and re-checks), simulation (ngspice on the cell outside its Liberty), and
+# sign-off (every other module: layout, LVS, extraction, LEF and the other views, and the
+# sign-off batches' share).
+LIBERTY_MODULES = ("test_34_charbench", "test_40_liberty", "test_41_liberty_regen", "test_42_liberty_units",
+                   "test_42_max_capacitance", "test_43_recheck_states", "test_51_verilog")
+SIMULATION_MODULES = ("test_31_keeper", "test_32_report", "test_33_speed", "test_52_functional")
+KINDS = ("sign-off", "simulation", "Liberty")
+BATCH_PROPERTY = "batch_seconds"    # a test suite's property: a sign-off batch's seconds and owners
+
+
+def kind_of_module(name: str) -> str:
+    """The kind of a test id's module ('tests.test_41_liberty_regen::...')."""
+    module = name.split("::")[0].split(".")[-1]
+    return "Liberty" if module in LIBERTY_MODULES else "simulation" if module in SIMULATION_MODULES else "sign-off"
 
 
 @dataclass
@@ -608,13 +637,37 @@ def _seconds_of(element: ElementTree.Element, what: str) -> float:
     return value
 
 
+def _batch_cases(stage: str, suite: ElementTree.Element, path: Path) -> list[Case]:
+    """A sign-off batch's seconds (the suite property BATCH_PROPERTY, written by the tests'
+    conftest) as cases: each owner's share by its count of items, named
+    `signoff_batch::batch[<owner>]` (an owner that is no cell: fixed)."""
+    found = []
+    for prop in suite.iter("property"):
+        if prop.get("name") != BATCH_PROPERTY:
+            continue
+        try:
+            record = json.loads(prop.get("value", ""))
+            seconds, items = float(record["seconds"]), {str(k): int(v) for k, v in record["items"].items()}
+        except (ValueError, KeyError, TypeError, AttributeError) as error:
+            raise BenchError(f"{path}: property {BATCH_PROPERTY} {prop.get('value')!r} does not parse "
+                             f"({error})") from None
+        total = sum(items.values())
+        if not (math.isfinite(seconds) and seconds >= 0) or total <= 0 or min(items.values()) < 0:
+            raise BenchError(f"{path}: property {BATCH_PROPERTY} {prop.get('value')!r}: seconds or item "
+                             "counts out of range")
+        found += [Case(stage, f"tests.signoff_batch::batch[{owner}]" if owner else "tests.signoff_batch::batch",
+                       seconds * count / total) for owner, count in sorted(items.items())]
+    return found
+
+
 def read_junit(paths: list[Path], stages: tuple[str, ...] | None = STAGES) -> tuple[dict[str, float], list[Case]]:
     """Stage seconds (each file's test suites' time) and every test case of JUnit files
-    as pytest writes them (--junitxml); the stage is the file's stem. Raises BenchError
-    naming the file and cause for a file that cannot be read or parsed, another root
-    element, no test suite, no test case, a time that is missing or not a number, two
-    files of one stage, and (unless stages is None) a stage of `stages` with no file or a
-    file of no such stage."""
+    as pytest writes them (--junitxml), with each sign-off batch's seconds as cases of
+    their owners (_batch_cases); the stage is the file's stem. Raises BenchError naming
+    the file and cause for a file that cannot be read or parsed, another root element, no
+    test suite, no test case, a time that is missing or not a number, a batch property
+    that does not parse, two files of one stage, and (unless stages is None) a stage of
+    `stages` with no file or a file of no such stage."""
     stages_read: dict[str, float] = {}
     cases = []
     for path in paths:
@@ -639,6 +692,7 @@ def read_junit(paths: list[Path], stages: tuple[str, ...] | None = STAGES) -> tu
                 name = f"{case.get('classname', '')}::{case.get('name', '')}"
                 cases.append(Case(stage, name, _seconds_of(case, f"{path}: test {name}")))
                 found += 1
+            cases += _batch_cases(stage, suite, path)
         if not found:
             raise BenchError(f"{path}: no <testcase>")
     if stages is not None:
@@ -664,12 +718,15 @@ def parameters(name: str, cells: list[str], corners: list[str]) -> tuple[list[st
 
 @dataclass
 class Costs:
-    """Measured CI seconds, attributed."""
+    """Measured CI seconds, attributed. `fixed` is what no cell is charged with: the stages'
+    seconds less every cell's (so the parts add up to the stages)."""
     stages: dict[str, float]
     fixed: float = 0.0                                    # no cell, no corner (and suite overhead)
     corner: dict[str, float] = field(default_factory=dict)             # a corner, no cell
     cell: dict[str, float] = field(default_factory=dict)               # a cell, no corner
     cell_corner: dict[tuple[str, str], float] = field(default_factory=dict)
+    kinds: dict[tuple[str, str], float] = field(default_factory=dict)          # (cell, kind), no corner
+    kind_corner: dict[tuple[str, str, str], float] = field(default_factory=dict)  # (cell, kind, corner)
 
     @property
     def total(self) -> float:
@@ -681,23 +738,27 @@ class Costs:
 
 def attribute(stages: dict[str, float], cases: list[Case], cells: list[str], corners: list[str]) -> Costs:
     """Each test's seconds to the cells and corners its id names (shared equally when it
-    names several); the rest, and each stage's time outside its tests (collection,
-    session fixtures), to fixed cost."""
+    names several), and within a cell to its module's kind (kind_of_module); the rest,
+    and each stage's time outside its tests (collection, session fixtures), to fixed cost."""
     costs = Costs(dict(stages))
-    costs.fixed = sum(stages.values()) - sum(case.seconds for case in cases)
     for case in cases:
         named_cells, named_corners = parameters(case.name, cells, corners)
         share = case.seconds / (max(len(named_cells), 1) * max(len(named_corners), 1))
-        for cell in named_cells or [None]:
+        kind = kind_of_module(case.name)
+        for cell in named_cells:
             for corner in named_corners or [None]:
-                if cell and corner:
+                if corner:
                     costs.cell_corner[(cell, corner)] = costs.cell_corner.get((cell, corner), 0.0) + share
-                elif cell:
-                    costs.cell[cell] = costs.cell.get(cell, 0.0) + share
-                elif corner:
-                    costs.corner[corner] = costs.corner.get(corner, 0.0) + share
+                    key = (cell, kind, corner)
+                    costs.kind_corner[key] = costs.kind_corner.get(key, 0.0) + share
                 else:
-                    costs.fixed += share
+                    costs.cell[cell] = costs.cell.get(cell, 0.0) + share
+                    costs.kinds[(cell, kind)] = costs.kinds.get((cell, kind), 0.0) + share
+        if not named_cells:
+            for corner in named_corners:
+                costs.corner[corner] = costs.corner.get(corner, 0.0) + share
+    costs.fixed = (costs.total - sum(costs.cell.values()) - sum(costs.cell_corner.values())
+                   - sum(costs.corner.values()))
     return costs
 
 
@@ -718,6 +779,8 @@ class Projection:
     domino_tables: dict[str, int]
     flop_tables: int
     flops: int = FLOPS
+    slices: int = SLICES
+    columns: int = COLUMNS
     column_bits: int = COLUMN_BITS
     extra: float = 0.0                 # CI seconds outside the JUnit stages (set-up)
 
@@ -726,13 +789,21 @@ class Projection:
         """Corner-parametrized seconds scale by projected / measured corners."""
         return len(self.corners) / len(self.measured_corners) if self.measured_corners else 1.0
 
-    def cell_cost(self, name: str) -> float:
-        corners = sum(v for (c, _), v in self.costs.cell_corner.items() if c == name)
-        return self.costs.cell.get(name, 0.0) + corners * self.corner_scale
+    def cell_cost(self, name: str, kind: str | None = None) -> float:
+        """A described cell's seconds at every projected corner (of one kind if given)."""
+        if kind is None:
+            corners = sum(v for (c, _), v in self.costs.cell_corner.items() if c == name)
+            return self.costs.cell.get(name, 0.0) + corners * self.corner_scale
+        corners = sum(v for (c, k, _), v in self.costs.kind_corner.items() if (c, k) == (name, kind))
+        return self.costs.kinds.get((name, kind), 0.0) + corners * self.corner_scale
+
+    def domino_kind(self, kind: str) -> float:
+        """A domino gate's seconds of one kind: the mean over the described cells."""
+        return sum(self.cell_cost(c, kind) for c in self.cells) / len(self.cells)
 
     @property
     def domino(self) -> float:
-        """A domino cell's projected cost: the mean over the described cells."""
+        """A domino gate's projected cost: the mean over the described cells."""
         return sum(self.cell_cost(c) for c in self.cells) / len(self.cells)
 
     @property
@@ -741,11 +812,24 @@ class Projection:
 
     @property
     def flop(self) -> float:
-        return self.flop_tables / self.domino_table_mean * self.domino
+        """A flop: a domino gate's sign-off and simulation, its Liberty seconds scaled by
+        the kit flop's table count over a domino gate's."""
+        return (self.domino_kind("sign-off") + self.domino_kind("simulation")
+                + self.flop_tables / self.domino_table_mean * self.domino_kind("Liberty"))
+
+    @property
+    def slice(self) -> float:
+        """A slice: a domino gate's sign-off and simulation; no Liberty of its own (its
+        timing is its cells')."""
+        return self.domino_kind("sign-off") + self.domino_kind("simulation")
 
     @property
     def column(self) -> float:
-        return self.column_bits * self.domino
+        """A column: a domino gate's sign-off (one layout, one LVS item), COLUMN_BITS times
+        its simulation (a netlist of that many bits), and a domino gate's Liberty seconds
+        (its timing model, one arc of each kind re-simulated)."""
+        return (self.domino_kind("sign-off") + self.column_bits * self.domino_kind("simulation")
+                + self.domino_kind("Liberty"))
 
     @property
     def fixed(self) -> float:
@@ -753,7 +837,17 @@ class Projection:
 
     @property
     def total(self) -> float:
-        return self.fixed + sum(self.cell_cost(c) for c in self.cells) + self.flops * self.flop + self.column
+        return (self.fixed + sum(self.cell_cost(c) for c in self.cells) + self.flops * self.flop
+                + self.slices * self.slice + self.columns * self.column)
+
+    def checks(self) -> list[tuple[str, float, float]]:
+        """(what, seconds, target) of each target: the fixed cost, each described domino
+        gate, a flop, a slice, a column, the whole release."""
+        rows = [("fixed cost", self.fixed, TARGETS["fixed"])]
+        rows += [(f"domino gate {name}", self.cell_cost(name), TARGETS["domino"]) for name in self.cells]
+        rows += [("a flop", self.flop, TARGETS["flop"]), ("a slice", self.slice, TARGETS["slice"]),
+                 ("a column", self.column, TARGETS["column"]), ("the first release", self.total, TARGETS["release"])]
+        return rows
 
     @property
     def fits(self) -> bool:
@@ -768,34 +862,43 @@ class Projection:
 
     def text(self) -> str:
         c = self.costs
-        lines = ["CI as measured (JUnit, wall seconds of the run):"]
+        lines = ["CI as measured (JUnit, wall seconds of the run; a sign-off batch's seconds shared by its "
+                 "items' owners):"]
         lines += [f"  stage {stage}: {seconds:.0f} s" for stage, seconds in c.stages.items()]
         if self.extra:
             lines.append(f"  outside the stages (set-up): {self.extra:.0f} s")
         lines.append(f"  all: {c.total + self.extra:.0f} s ({(c.total + self.extra) / 60:.1f} min)")
-        lines.append(f"  fixed (no cell in the test id): {c.fixed + self.extra:.0f} s" + "".join(
+        lines.append(f"  fixed (charged to no cell): {c.fixed + self.extra:.0f} s" + "".join(
             f"; {corner} (no cell) {seconds:.0f} s" for corner, seconds in sorted(c.corner.items())))
         for name in self.cells:
             parts = [f"{corner} {c.cell_corner[(name, corner)]:.0f} s" for corner in self.measured_corners
                      if (name, corner) in c.cell_corner]
+            kinds = [f"{kind} {self.cell_cost(name, kind):.0f} s" for kind in KINDS]
             lines.append(f"  {name}: {c.of_cell(name):.0f} s (no corner {c.cell.get(name, 0.0):.0f} s"
-                         + "".join(f", {p}" for p in parts) + ")")
-        lines.append(f"Projection: {len(self.corners)} corners ({', '.join(self.corners)}), the {len(self.cells)} "
-                     f"described cells, {self.flops} flops and one {self.column_bits}-bit column:")
+                         + "".join(f", {p}" for p in parts) + "; by kind " + ", ".join(kinds) + ")")
+        lines.append(f"Projection of the first release on 2 cores: {len(self.corners)} corners "
+                     f"({', '.join(self.corners)}), the {len(self.cells)} described domino gates, {self.flops} flops, "
+                     f"{self.slices} slices, {self.columns} {self.column_bits}-bit columns, the block (fixed):")
         lines.append(f"  corners: seconds parametrized by a corner x "
                      f"{len(self.corners)}/{len(self.measured_corners) or 1}"
                      f" (measured {', '.join(self.measured_corners) or 'none'})")
-        lines.append(f"  a domino cell: {self.domino:.0f} s (the mean of "
-                     + ", ".join(f"{n} {self.cell_cost(n):.0f} s" for n in self.cells) + ")")
-        lines.append(f"  a flop: {self.flop:.0f} s = {FLOP_REFERENCE}'s {self.flop_tables} Liberty tables (kit, typ) / "
-                     f"a domino cell's {self.domino_table_mean:.0f} (" + ", ".join(
-                         f"{n} {k}" for n, k in self.domino_tables.items())
-                     + f") x a domino cell's {self.domino:.0f} s")
-        lines.append(f"  a column: {self.column:.0f} s = {self.column_bits} bit slices x a domino cell's "
-                     f"{self.domino:.0f} s")
-        lines.append(f"  projected CI: fixed {self.fixed:.0f} + cells {sum(self.cell_cost(n) for n in self.cells):.0f} "
-                     f"+ flops {self.flops * self.flop:.0f} + column {self.column:.0f} = {self.total:.0f} s "
-                     f"({self.total / 60:.1f} min) of {CI_BUDGET / 60:.0f} min on 2 cores: " + self.verdict())
+        sign_off, simulation, lib = (self.domino_kind(k) for k in KINDS)
+        lines.append(f"  a domino gate's mean by kind: sign-off {sign_off:.0f} s, simulation {simulation:.0f} s, "
+                     f"Liberty {lib:.0f} s")
+        lines.append(f"  a flop: {self.flop:.0f} s = sign-off + simulation + Liberty x {FLOP_REFERENCE}'s "
+                     f"{self.flop_tables} tables (kit, typ) / a domino gate's {self.domino_table_mean:.0f} ("
+                     + ", ".join(f"{n} {k}" for n, k in self.domino_tables.items()) + ")")
+        lines.append(f"  a slice: {self.slice:.0f} s = sign-off + simulation")
+        lines.append(f"  a column: {self.column:.0f} s = sign-off + {self.column_bits} x simulation + Liberty")
+        lines.append(f"  projected CI: fixed {self.fixed:.0f} + domino gates "
+                     f"{sum(self.cell_cost(n) for n in self.cells):.0f} + flops {self.flops * self.flop:.0f} "
+                     f"+ slices {self.slices * self.slice:.0f} + columns {self.columns * self.column:.0f} = "
+                     f"{self.total:.0f} s ({self.total / 60:.1f} min) of {CI_BUDGET / 60:.0f} min on 2 cores: "
+                     + self.verdict())
+        lines.append("Targets (a MISS is a row of UNMET.md, not a failure):")
+        for what, seconds, target in self.checks():
+            lines.append(f"  {what}: {seconds:.0f} s of at most {target:.0f} s: "
+                         + ("PASS" if seconds <= target else "MISS"))
         return "\n".join(lines)
 
 

@@ -1,29 +1,36 @@
 """Many sign-off items in one run of the kit's DRC and one of its LVS.
 
-The kit's decks cost about 20 s a run whatever the layout's size, so a CI stage puts every
-layout it checks into one layout and runs each deck once; each item keeps its own verdict.
+A run of the kit's DRC costs about 15 s before it checks anything (a run on an empty
+layout), so a CI stage puts every layout it checks into one layout and runs each deck once;
+each item keeps its own verdict. What a run costs beyond that grows with the items (the
+kit's extra rules took about 0.9 s per PCell device in its tied frame), batched or not.
 
-DRC (DrcBatch): each item's top cell is copied, with everything under it, into one layout
-under a name of its own, on rows with GAP um between the items' extents: past LU.a and
-LU.b (a tie's greatest allowed distance, the farthest a rule on the layers our items draw
-reaches), so one item's shapes can neither break nor mend a rule for another. Each marker
-of the kit's report is charged to the item whose extent, grown by half the gap, holds its
-box; a marker that no item holds, or two hold, leaves the batch without a verdict
-(BatchNoVerdict), as does a run that gives none (elkeep.signoff.drc.DrcNoVerdict).
+DRC (start_drc_batch, run_drc_batch): each item's top cell is copied, with everything
+under it, into one layout under a name of its own, on rows with gap_um() between the
+items' extents: twice LU.a and LU.b (a tie's greatest allowed distance, the farthest a
+rule on the layers our items draw reaches), so one item's shapes can neither break nor
+mend a rule for another. Each marker of the kit's report is charged to the item whose
+extent, grown by half the gap, holds its box; a marker that no item holds, or two hold,
+leaves the batch without a verdict (BatchNoVerdict), as does a run that gives none
+(elkeep.signoff.drc.DrcNoVerdict).
 
-LVS (LvsBatch): each item is a layout cell and a netlist holding one `.SUBCKT` of that
-cell; both are renamed to the item's name, so every item is a circuit of its own in the
-library layout and the library netlist, each item flattened into its one cell (as the
-kit's flat run of one cell sees it: a label inside a device's subcell names its net). The
-batch's top cell places every item and labels
-each of an item's pin labels again as `<n>_<pin>` (n: the item's number); the netlist's
-top subcircuit calls every item on nets of the same names, so each item circuit has its
-pins from above. The kit's deck runs hierarchically (`--run_mode=deep`): each item's
-verdict is its own circuit pair in the cross-reference (status, pins by name, nets,
-devices, the comparer's messages in its block) and its `.SUBCKT` port order against the
-order the item expects. The batch's own top circuit is no item and is not judged: the
-substrate is one region under every item, so it joins the items' substrate nets there
-(never inside an item's circuit). An item whose circuit pair is missing has no verdict.
+LVS (start_lvs_batch, run_lvs_batch): each item is a layout cell and a netlist holding one
+`.SUBCKT` of that cell; both are renamed to the item's name, so every item is a circuit of
+its own in the library layout and the library netlist, each item flattened into its one
+cell (as the kit's flat run of one cell sees it: a label inside a device's subcell names
+its net). The batch's top cell places every item and labels each of an item's pin labels
+again as `I<n>_<pin>` (n: the item's number); the netlist's top subcircuit calls every
+item on nets of the same names, so each item circuit has its pins from above. The kit's
+deck runs hierarchically (`--run_mode=deep`): each item's verdict is its own circuit pair
+in the cross-reference (status, pins by name, nets, devices, the comparer's messages in
+its block) and its `.SUBCKT` port order against the order the item expects. The batch's
+own top circuit is no item and is not judged: the substrate is one region under every
+item, so it joins the items' substrate nets there (never inside an item's circuit), and
+the run's log says the netlists do not match even when every item does. An item whose
+circuit pair is missing has no verdict.
+
+Both runs start (start_*) and are read later (result()), so a caller can go on beside
+them.
 """
 from __future__ import annotations
 
