@@ -2,8 +2,9 @@
 # (repair and resizing must not swap, remove or rewire them). The dont_touch flag is kept
 # in the odb, so it holds through every later step.
 source [file join [file dirname [info script]] elkeep_cells.tcl]
-# The routed block (elkeep.flow.block) holds every cell ELKEEP_COPIES times; a design that
-# uses some of the cells (examples/orfs) does not set it.
+# The routed block (elkeep.flow.block) holds every cell ELKEEP_COPIES times, which its
+# runner sets; a design that uses some of the cells (a user's copy of examples/orfs) does
+# not set it.
 if { [info exists ::env(ELKEEP_COPIES)] } {
   foreach master [elkeep_masters] {
     set count [llength [elkeep_instances_of $master]]

@@ -14,7 +14,7 @@ How a part is found in the code (the descriptions of elkeep.cells.descriptions()
   hold on D in every corner's Liberty;
 - the scan flop's D/SI damage: "swap_d_si" in tests/damage.py's DAMAGES;
 - the routed block with every cell: every cell part of the first release built and every
-  described cell instantiated in the block's Verilog (flow/elkeep_block.v).
+  described cell instantiated in the block's Verilog (examples/orfs/elkeep_block.v).
 A README part with no rule here fails the test: it cannot be judged.
 """
 from __future__ import annotations
@@ -35,7 +35,7 @@ from conftest import ROOT
 
 README = ROOT / "README.md"
 UNMET = ROOT / "UNMET.md"
-BLOCK_VERILOG = ROOT / "flow" / "elkeep_block.v"
+BLOCK_VERILOG = ROOT / "examples" / "orfs" / "elkeep_block.v"
 
 FLOP_PINS = {
     "async reset": ({"CLK", "D", "RESET_B", "Q"}, {"SET_B", "SI", "SE", "DE"}),

@@ -250,7 +250,7 @@ def test_second_make_does_nothing(tree: Path) -> None:
     # just past: one cell's schematic newer than its extraction (make's what-if, nothing touched)
     schematic = description(CELLS[-1]).schematic.relative_to(ROOT)
     assert make("-q", "-W", str(schematic)).returncode == 1
-    for path in ["lef/elkeep.lef", "verilog/elkeep.v", "flow/elkeep_block.v",
+    for path in ["lef/elkeep.lef", "verilog/elkeep.v", "examples/orfs/elkeep_block.v",
                  *[p.relative_to(ROOT) for p in LIBS.values()]]:
         same_bytes((ROOT / path).read_bytes(), (tree / path).read_bytes())
 

@@ -4,13 +4,21 @@ typ and slow, hold at fast and at typ and slow: block.SIGNOFF; every check the L
 puts on a domino data pin timed at every corner), the kit DRC and the kit LVS. Cells come
 from the descriptions (conftest CELLS); none is named here.
 
-The flow runs once per session (conftest, shared with test_61_block_spec.py) on the
+The block (examples/orfs, the example a user copies) runs through the flow once per
+session (block_stage, shared with test_61_block_spec.py and test_62_examples.py) on the
 project's views (lef/, lib/, the schematics, the GDS drawn now); the damage tests reuse its
 results. Setup has a case one least step past its limit that fails and one at the limit
 that passes; the max fanout, one fanout either side; the hold at the launching edge and
-the hold at fast, at the limit and one least step past; the DRC, a strip one grid step under the width that fails
-beside one at it that passes. An untimed check, a swapped pin in the LVS netlist and a
-missing instance each fail.
+the hold at fast, at the limit and one least step past. An untimed check and a missing
+instance each fail.
+
+The kit's DRC runs once over the stage's items (block.start_signoff): the block, a Metal1
+strip one grid step under M1.a (fails) and one at M1.a (passes), each its own item; the
+kit's LVS once over the block's CDL and the stage's cases: each cell's CDL with a data
+pin's net swapped with the clock's on one instance (mismatches), test_62's schematics. In
+each batch the damaged items fail while their clean neighbours pass; an item missing from
+a batch has no verdict; the batches hold every check the unbatched tests ran
+(tests/cases/unbatched_block_checks.json).
 
 The sign-off's reader (block.read_signoff) is tested on synthetic signoff_sta.tcl output,
 without the flow: a removed or garbled line or report section fails naming its cause;
@@ -21,34 +29,52 @@ pass.
 from __future__ import annotations
 
 import dataclasses
+import json
 import re
+import shutil
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from conftest import BLOCK_RUN_DIR, CELLS
+import block_stage
+from conftest import CELLS, ROOT
 from elkeep import tech
 from elkeep.cells import description
 from elkeep.flow import block, spec
-from damage import width_strips
+from elkeep.signoff import batch
+from elkeep.signoff import lvs as lvs_run
 
-RUN_DIR = BLOCK_RUN_DIR
+RUN_DIR = block_stage.RUN_DIR
+UNBATCHED = ROOT / "tests" / "cases" / "unbatched_block_checks.json"
 
 
-# The block runs once per session (conftest), shared with test_61_block_spec.py.
+# The block runs once per session (block_stage), shared with test_61 and test_62.
 @pytest.fixture
-def views(block_views: block.CellViews) -> block.CellViews:
-    return block_views
-
-
-@pytest.fixture
-def result(block_result: block.BlockResult) -> block.BlockResult:
-    return block_result
+def views() -> block.CellViews:
+    return block_stage.views()
 
 
 @pytest.fixture
-def results_dir(block_results_dir: Path) -> Path:
-    return block_results_dir
+def routed() -> block.Routed:
+    """The block routed, timed and counted (the sign-off batches run on beside)."""
+    return block_stage.routed()
+
+
+@pytest.fixture
+def result() -> block.BlockResult:
+    """The block's verdict: its timing, and its items' verdicts in the DRC and LVS batches."""
+    return block_stage.signoff().block
+
+
+@pytest.fixture
+def stage() -> block.Signoff:
+    return block_stage.signoff()
+
+
+@pytest.fixture
+def results_dir(routed: block.Routed) -> Path:
+    return routed.results
 
 
 def test_verilog_has_every_cell_between_flops() -> None:
@@ -89,11 +115,11 @@ def test_signoff_covers_every_corner() -> None:
     assert "hold" in block.SIGNOFF["fast"]
 
 
-def test_timing_met_at_every_corner(result: block.BlockResult) -> None:
+def test_timing_met_at_every_corner(routed: block.Routed) -> None:
     # the period the sign-off timed is the one the block's table states
-    assert spec._same(spec.stated()["clock period"], f"{result.clock_period_ns} ns"), result.clock_period_ns
-    assert set(result.sta) == set(block.CORNERS)
-    for corner, timing in result.sta.items():
+    assert spec._same(spec.stated()["clock period"], f"{routed.sta.period_ns} ns"), routed.sta.period_ns
+    assert set(routed.sta.corners) == set(block.CORNERS)
+    for corner, timing in routed.sta.corners.items():
         assert timing.signed == block.SIGNOFF[corner]
         for kind in timing.signed:
             assert getattr(timing, kind) >= 0, f"{kind} violated at {corner}: {timing}"
@@ -101,9 +127,9 @@ def test_timing_met_at_every_corner(result: block.BlockResult) -> None:
         assert timing.met
 
 
-def test_every_liberty_check_is_timed(result: block.BlockResult, views: block.CellViews) -> None:
+def test_every_liberty_check_is_timed(routed: block.Routed, views: block.CellViews) -> None:
     """Each check the Liberty defines on a data pin, on every instance, at every corner."""
-    for corner, timing in result.sta.items():
+    for corner, timing in routed.sta.corners.items():
         checks = block.liberty_checks(views.lib(corner))
         assert timing.missing == [], f"{corner}: not timed: {timing.missing[:10]}"
         expected: dict[str, int] = {}
@@ -111,37 +137,23 @@ def test_every_liberty_check_is_timed(result: block.BlockResult, views: block.Ce
             assert set(checks[name].pins) == set(description(name).data_pins)
             for types in checks[name].pins.values():
                 for timing_type in types:
-                    expected[timing_type] = expected.get(timing_type, 0) + result.cell_count[name]
+                    expected[timing_type] = expected.get(timing_type, 0) + routed.cell_count[name]
         assert expected and timing.expected == expected, (corner, timing.expected, expected)
         assert timing.checks == expected, (corner, timing.checks, expected)
         assert set(timing.check_slack) == set(expected)
-        mpw = sum(len(checks[name].min_pulse_width) * result.cell_count[name] for name in CELLS)
+        mpw = sum(len(checks[name].min_pulse_width) * routed.cell_count[name] for name in CELLS)
         assert timing.mpw_expected == mpw and timing.mpw_checks == mpw
 
 
-def test_design_rules_clean(result: block.BlockResult) -> None:
+def test_design_rules_clean(routed: block.Routed) -> None:
     """No max slew, capacitance or fanout violation (the register bits feed several gates)."""
-    assert result.design_rules == {"max_slew": 0, "max_capacitance": 0, "max_fanout": 0}
+    assert routed.sta.design_rules == {"max_slew": 0, "max_capacitance": 0, "max_fanout": 0}
 
 
-def test_drc_clean(result: block.BlockResult) -> None:
-    assert result.drc_violations == {}
-
-
-def test_lvs_match(result: block.BlockResult) -> None:
-    assert result.lvs_match, "\n".join(result.lvs_problems)
-    assert result.lvs_problems == []
-
-
-def test_every_cell_in_final_netlist(result: block.BlockResult) -> None:
-    assert set(result.cell_count) == set(CELLS)
-    for name, count in result.cell_count.items():
+def test_every_cell_in_final_netlist(routed: block.Routed) -> None:
+    assert set(routed.cell_count) == set(CELLS)
+    for name, count in routed.cell_count.items():
         assert count >= block.MIN_CELLS, f"{name}: {count} instances"
-
-
-def test_summary_written(result: block.BlockResult) -> None:
-    assert (RUN_DIR / "summary.json").is_file()
-    assert result.clean
 
 
 # --- damage: each check must catch its damage ------------------------------------------
@@ -156,15 +168,15 @@ STEP_NS = 0.0001          # the least step of a slack signoff_sta.tcl prints (%.
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["past", "at_limit"])
-def test_setup_one_step_past_fails(result: block.BlockResult, results_dir: Path, views: block.CellViews,
+def test_setup_one_step_past_fails(routed: block.Routed, results_dir: Path, views: block.CellViews,
                                    past: bool) -> None:
     """The setup uncertainty raised by the worst setup slack of the corners that sign off
     setup (every setup slack falls by exactly that: a shorter period would take half of a
     cut from half-period paths and all of it from full-period ones) passes at the limit;
     raised one least step more, it fails. Hold is unchanged."""
     signing = [corner for corner, kinds in block.SIGNOFF.items() if "setup" in kinds]
-    worst = min(result.sta[corner].setup for corner in signing)
-    assert worst > 0, result.sta
+    worst = min(routed.sta.corners[corner].setup for corner in signing)
+    assert worst > 0, routed.sta.corners
     extra = round(worst + (STEP_NS if past else 0), 4)
     sdc = (results_dir / "6_final.sdc").read_text()
     found = re.findall(r"^set_clock_uncertainty (\S+) clk$", sdc, re.M)
@@ -174,7 +186,7 @@ def test_setup_one_step_past_fails(result: block.BlockResult, results_dir: Path,
     damaged.write_text(sdc + f"\nset_clock_uncertainty -setup {float(found[0]) + extra:.4f} [get_clocks clk]\n")
     sta = block.signoff_sta(results_dir, views, folder / "sta.log", sdc=damaged)
     for corner in block.CORNERS:
-        before, after = result.sta[corner], sta.corners[corner]
+        before, after = routed.sta.corners[corner], sta.corners[corner]
         assert after.setup == pytest.approx(before.setup - extra, abs=1.5 * STEP_NS), (corner, before, after)
         assert after.hold == pytest.approx(before.hold, abs=1.5 * STEP_NS), (corner, before, after)
         for timing_type, slack in before.check_slack.items():
@@ -189,7 +201,7 @@ def check_kind(timing_type: str) -> str:
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
-def test_damage_lower_max_fanout(result: block.BlockResult, results_dir: Path, views: block.CellViews,
+def test_damage_lower_max_fanout(routed: block.Routed, results_dir: Path, views: block.CellViews,
                                  past: bool) -> None:
     """A max_fanout just under the register's largest fanout fails; equal to it passes."""
     fanout = max(register_fanout(block.VERILOG.read_text()).values())
@@ -202,7 +214,7 @@ def test_damage_lower_max_fanout(result: block.BlockResult, results_dir: Path, v
     assert sta.met != past
 
 
-def test_damage_untimed_check_is_caught(result: block.BlockResult, results_dir: Path,
+def test_damage_untimed_check_is_caught(routed: block.Routed, results_dir: Path,
                                         views: block.CellViews) -> None:
     """A data pin whose checks OpenSTA drops (here by a false path) is reported, not passed."""
     name = CELLS[0]
@@ -257,13 +269,13 @@ def _late_hold_sta(views: block.CellViews, results_dir: Path, extra_ns: float, n
     return block.signoff_sta(results_dir, views.with_libs(damaged), folder / "sta.log")
 
 
-def test_damage_late_domino_hold_is_caught(result: block.BlockResult, results_dir: Path,
+def test_damage_late_domino_hold_is_caught(routed: block.Routed, results_dir: Path,
                                            views: block.CellViews) -> None:
     """The hold at the launching (falling) edge raised by its worst slack (at the limit)
     passes; one least step (STEP_NS) more fails. (A non_seq hold is one OpenSTA alone would
     time half a period early and pass: the sign-off moves it to its edge.)"""
     signing = [corner for corner, kinds in block.SIGNOFF.items() if "hold" in kinds]
-    slacks = [slack for corner in signing for timing_type, slack in result.sta[corner].check_slack.items()
+    slacks = [slack for corner in signing for timing_type, slack in routed.sta.corners[corner].check_slack.items()
               if LAUNCH_HOLD.fullmatch(timing_type)]
     assert slacks, "the Liberty has no hold check at the falling edge"
     worst = min(slacks)
@@ -279,13 +291,13 @@ HOLD = re.compile(r"(non_seq_)?hold_(rising|falling)")
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["past", "at_limit"])
-def test_damage_hold_only_at_fast_is_caught(result: block.BlockResult, results_dir: Path,
+def test_damage_hold_only_at_fast_is_caught(routed: block.Routed, results_dir: Path,
                                             views: block.CellViews, past: bool) -> None:
     """Hold at fast is signed off on its own: our fast Liberty alone with every hold check
     later by the worst hold-check slack at fast plus one least step (STEP_NS) fails hold
     at fast, while typ and slow (read unchanged) time as before; later by the worst slack
     itself (at the limit) passes."""
-    fast = result.sta["fast"]
+    fast = routed.sta.corners["fast"]
     worst = min(slack for timing_type, slack in fast.check_slack.items() if HOLD.fullmatch(timing_type))
     assert worst > 0, fast.check_slack
     extra = round(worst + STEP_NS if past else worst, 4)
@@ -294,7 +306,7 @@ def test_damage_hold_only_at_fast_is_caught(result: block.BlockResult, results_d
     assert min(s for t, s in sta.corners["fast"].check_slack.items() if HOLD.fullmatch(t)) == \
         pytest.approx(-STEP_NS if past else 0.0, abs=1.5 * STEP_NS)
     for corner in set(block.CORNERS) - {"fast"}:
-        before, after = result.sta[corner], sta.corners[corner]
+        before, after = routed.sta.corners[corner], sta.corners[corner]
         assert (after.setup, after.hold) == pytest.approx((before.setup, before.hold), abs=2e-4)
         assert after.met
     assert sta.met != past
@@ -320,7 +332,7 @@ def _without_command(sdc: str, command: str) -> str:
     return "".join(out + current)
 
 
-def test_non_seq_checks_are_timed_at_their_edges(result: block.BlockResult, results_dir: Path,
+def test_non_seq_checks_are_timed_at_their_edges(routed: block.Routed, results_dir: Path,
                                                  views: block.CellViews) -> None:
     """The same checks written as non_seq_* (which OpenSTA times against time 0, without
     cycle accounting) or as sequential ones (which it places itself) sign off alike: the
@@ -344,16 +356,19 @@ def test_non_seq_checks_are_timed_at_their_edges(result: block.BlockResult, resu
             assert non_seq.check_slack[f"non_seq_{timing_type}"] == pytest.approx(slack, abs=2e-4)
         assert (non_seq.setup, non_seq.hold) == pytest.approx((sequential.setup, sequential.hold), abs=2e-4)
         # and both as the project's own Liberty signs off
-        own = result.sta[corner]
+        own = routed.sta.corners[corner]
         assert (own.setup, own.hold) == pytest.approx((sequential.setup, sequential.hold), abs=2e-4)
 
 
-def test_damage_narrow_metal_fails_drc(result: block.BlockResult, results_dir: Path) -> None:
-    """Two Metal1 strips beside the block in one run: one a grid step under the minimum width
-    (caught), one at the minimum width (passes): exactly one M1.a violation."""
-    damaged = _damage_dir("narrow_metal") / "6_final.gds"
-    width_strips(results_dir / "6_final.gds", block.DESIGN_NAME, damaged)
-    assert block.run_drc(damaged, block.DESIGN_NAME, damaged.parent / "drc").violations == {"M1.a": 1}
+# --- the kit's DRC and LVS: one batch run each for the stage ---------------------------
+
+def strip(width: int) -> db.Layout:
+    """A Metal1 strip alone, `width` dbu wide and 2 um long, in a cell of its own."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("strip")
+    cell.shapes(layout.layer(*tech.LAYERS["Metal1"])).insert(db.Box(0, 0, width, tech.um(2)))
+    return layout
 
 
 def _swap_nets(netlist: str, cell: str, first: str, second: str) -> str:
@@ -378,22 +393,135 @@ def _swap_nets(netlist: str, cell: str, first: str, second: str) -> str:
     raise AssertionError(f"no {cell} instance in the block CDL")
 
 
+def block_signoff_items(routed: block.Routed) -> tuple[list[batch.DrcItem], list[block.LvsCase]]:
+    """This module's items of the stage's batches (the block itself is start_signoff's):
+    two Metal1 strips, one a grid step (the kit's `grid` rule) under M1.a, one exactly
+    M1.a wide; each cell's CDL with a data pin's net swapped with the clock's on the
+    first instance of the cell."""
+    minimum = tech.rule_dbu("M1.a")
+    drc = [batch.DrcItem("narrow_strip", strip(minimum - tech.rule_dbu("grid")), "strip"),
+           batch.DrcItem("exact_strip", strip(minimum), "strip")]
+    netlist = routed.cdl.read_text()
+    lvs = []
+    for name in CELLS:
+        cell = description(name)
+        swapped = _swap_nets(netlist, name, cell.data_pins[0], cell.clock)
+        assert swapped != netlist
+        lvs.append(block.LvsCase(f"swapped_pins_{name}", swapped))
+    return drc, lvs
+
+
+def test_drc_clean(result: block.BlockResult) -> None:
+    assert result.drc_violations == {}
+
+
+def test_lvs_match(result: block.BlockResult) -> None:
+    assert result.lvs_match, "\n".join(result.lvs_problems)
+    assert result.lvs_problems == []
+
+
+def test_summary_written(result: block.BlockResult) -> None:
+    assert (RUN_DIR / "summary.json").is_file()
+    assert result.clean
+
+
+def test_damage_narrow_metal_fails_drc(stage: block.Signoff) -> None:
+    """In the one DRC run: the strip one grid step under M1.a has exactly one M1.a
+    violation; its neighbours, the strip at M1.a and the block, have none."""
+    assert stage.drc["narrow_strip"].violations == {"M1.a": 1}, stage.drc["narrow_strip"].summary()
+    assert stage.drc["exact_strip"].violations == {}, stage.drc["exact_strip"].summary()
+    assert stage.drc[block.DESIGN_NAME].violations == {}, stage.drc[block.DESIGN_NAME].summary()
+
+
 @pytest.mark.parametrize("name", CELLS)
-def test_damage_swapped_pins_fail_lvs(result: block.BlockResult, results_dir: Path, name: str) -> None:
+def test_damage_swapped_pins_fail_lvs(stage: block.Signoff, name: str) -> None:
     """A data pin's net exchanged with the clock's on one instance of the cell."""
-    cell = description(name)
-    netlist = (RUN_DIR / "lvs" / f"{block.DESIGN_NAME}.cdl").read_text()
-    swapped = _swap_nets(netlist, name, cell.data_pins[0], cell.clock)
-    assert swapped != netlist
-    folder = _damage_dir(f"swapped_pins_{name}")
-    damaged = folder / "block.cdl"
-    damaged.write_text(swapped)
-    verdict = block.run_lvs(results_dir / "6_final.gds", damaged, block.DESIGN_NAME, folder / "lvs", deep=True)
+    verdict = stage.lvs[f"swapped_pins_{name}"]
+    assert verdict.error is None, verdict.error
     assert not verdict.match, verdict.summary()
 
 
+# the items whose damage must fail; every other item must pass
+FAILING = {"narrow_strip", *(f"swapped_pins_{name}" for name in CELLS), "schematic_damaged"}
+
+
+def expected_items() -> tuple[set[str], set[str]]:
+    """The DRC items and LVS cases the stage's tests ask for, enumerated here from the
+    cells (not from the modules' block_signoff_items)."""
+    drc = {block.DESIGN_NAME, "narrow_strip", "exact_strip"}
+    lvs = {block.DESIGN_NAME, *(f"swapped_pins_{name}" for name in CELLS), "schematic_damaged",
+           "schematic_equivalent"}
+    return drc, lvs
+
+
+def test_the_batches_hold_every_check_made_before_and_no_other(stage: block.Signoff) -> None:
+    """Every kit run the unbatched tests made (the committed list, each run named by the
+    items that stand for it) is in its batch, and the batches hold exactly the items the
+    tests ask for; each module gave items. One item removed from a batch's list fails,
+    with its name."""
+    before = json.loads(UNBATCHED.read_text())
+    drc, lvs = expected_items()
+    have = {"drc": set(stage.drc.items), "lvs": set(stage.lvs.items)}
+    for kind, expected in (("drc", drc), ("lvs", lvs)):
+        wanted = {item for items in before[kind].values() for item in items}
+        missing = sorted(wanted - have[kind])
+        assert not missing, f"{kind}: checks the unbatched tests ran are not in the batch: {missing}"
+        assert have[kind] == expected, (sorted(expected - have[kind]), sorted(have[kind] - expected))
+    first = sorted(have["lvs"])[0]
+    wanted = {item for items in before["lvs"].values() for item in items}
+    assert sorted(wanted - (have["lvs"] - {first})) == [first]
+    assert all(drc_ or lvs_ for drc_, lvs_ in block_stage.modules().values()), block_stage.modules()
+
+
+def test_in_each_batch_the_damaged_items_fail_and_only_they(stage: block.Signoff) -> None:
+    """DRC: the narrow strip has violations, the block and the exact strip none. LVS: every
+    damaged netlist mismatches (each with a verdict), the block's CDL and the equivalent
+    schematic match."""
+    dirty = {name for name, verdict in stage.drc.items.items() if verdict.count}
+    assert dirty == FAILING & set(stage.drc.items), sorted(dirty ^ (FAILING & set(stage.drc.items)))
+    errors = {name: verdict.error for name, verdict in stage.lvs.items.items() if verdict.error}
+    assert not errors, errors
+    mismatched = {name for name, verdict in stage.lvs.items.items() if not verdict.match}
+    assert mismatched == FAILING & set(stage.lvs.items), sorted(mismatched ^ (FAILING & set(stage.lvs.items)))
+
+
+def test_an_item_missing_from_a_batch_has_no_verdict(stage: block.Signoff) -> None:
+    for run in (stage.drc, stage.lvs):
+        with pytest.raises(batch.BatchNoVerdict, match="not_an_item is not in the"):
+            run["not_an_item"]
+
+
+def _reread(stage: block.Signoff, change, where: str) -> dict[str, lvs_run.LvsResult]:
+    """The LVS batch's kit folder copied, its .lvsdb changed by `change(text)`, read again."""
+    kit = stage.lvs.run_dir / "run"
+    folder = RUN_DIR / "damage" / "lvs_batch" / where
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(kit, folder)
+    log, lvsdb = lvs_run.kit_outputs(folder / f"{block.TOP_LVS}.gds", folder)
+    lvsdb.write_text(change(lvsdb.read_text()))
+    output = (folder / lvs_run.KIT_OUTPUT).read_text()
+    circuits = block_stage.signoff_circuits()
+    return block.read_lvs(circuits, folder, log, lvsdb, 0, output)
+
+
+def test_a_case_missing_from_the_cross_reference_has_no_verdict(stage: block.Signoff) -> None:
+    """The block's circuit renamed in the .lvsdb: that case has no verdict, every other
+    case keeps the verdict of the run as it is; the .lvsdb cut in half leaves the batch
+    without one."""
+    name = block.DESIGN_NAME
+    verdicts = _reread(stage, lambda text: re.sub(rf"\b{name}\b", "renamed_case", text, flags=re.I), "renamed")
+    assert verdicts[name].error and "has no circuit" in verdicts[name].error and not verdicts[name].match
+    for other, verdict in verdicts.items():
+        if other != name:
+            assert verdict.match == stage.lvs[other].match, other
+    as_run = _reread(stage, lambda text: text, "as_run")
+    assert {n: v.match for n, v in as_run.items()} == {n: v.match for n, v in stage.lvs.items.items()}
+    with pytest.raises(batch.BatchNoVerdict, match="cannot read"):
+        _reread(stage, lambda text: text[:len(text) // 2], "halved")
+
+
 @pytest.mark.parametrize("name", CELLS)
-def test_damage_missing_cells_are_counted(result: block.BlockResult, results_dir: Path, name: str,
+def test_damage_missing_cells_are_counted(routed: block.Routed, results_dir: Path, name: str,
                                           tmp_path: Path) -> None:
     netlist = (results_dir / "6_final.v").read_text()
     fewer = re.sub(rf"^(\s*){name}(\s)", r"\1sg13g2_and2_1\2", netlist, count=1, flags=re.M)
@@ -401,8 +529,8 @@ def test_damage_missing_cells_are_counted(result: block.BlockResult, results_dir
     damaged = tmp_path / "fewer.v"
     damaged.write_text(fewer)
     counts = block.count_cells(damaged)
-    assert counts[name] == result.cell_count[name] - 1
-    assert all(counts[other] == result.cell_count[other] for other in CELLS if other != name)
+    assert counts[name] == routed.cell_count[name] - 1
+    assert all(counts[other] == routed.cell_count[other] for other in CELLS if other != name)
 
 
 # --- bad input: a clear error that names the cause -------------------------------------

@@ -4,7 +4,7 @@ apply equal the tables of flow/README.md (elkeep.flow.spec). A copy of the SDC, 
 flow's configuration, the sign-off or a Liberty file with one value moved by one least
 step fails, naming that value; the unchanged copy passes.
 
-On the routed block (run once per session, shared with test_60_block.py): the SDC the
+On the routed block (run once per session, block_stage, shared with test_60 and test_62): the SDC the
 flow signed off with is the stated one; a max slew limit or a max load limit one least
 step under the block's worst fails the sign-off alone (the other at its worst), and both
 at their worst pass. The worst slew and load are the largest of report_constraints.tcl's
@@ -18,6 +18,7 @@ from pathlib import Path
 
 import pytest
 
+import block_stage
 from conftest import BUILD
 from elkeep.flow import block, spec
 
@@ -76,7 +77,7 @@ def _append(line: str):
 
 def _replace(old: str, new: str):
     def change(sdc: str) -> str:
-        assert sdc.count(old) == 1, f"flow/constraint.sdc no longer holds {old!r}: update this case"
+        assert sdc.count(old) == 1, f"examples/orfs/constraint.sdc no longer holds {old!r}: update this case"
         return sdc.replace(old, new)
     return change
 
@@ -112,7 +113,7 @@ def test_sdc_applies_the_table(table: dict[str, str], settings: spec.FlowSetting
     (`unchanged`: a verbatim copy); each copy with one value moved by a least step fails,
     naming that value."""
     sdc = Path(settings.variables["SDC_FILE"])
-    assert sdc == block.FLOW_DIR / "constraint.sdc"
+    assert sdc == block.DESIGN_DIR / "constraint.sdc"
     text = sdc.read_text()
     copy = run_dir / sdc.name
     copy.write_text(text if case == "unchanged" else SDC_CASES[case][1](text))
@@ -123,9 +124,9 @@ def test_sdc_applies_the_table(table: dict[str, str], settings: spec.FlowSetting
 # --- the flow's corners, Liberty and RC -------------------------------------------------
 
 def _wrapper(folder: Path, lines: list[str]) -> Path:
-    """A configuration that is flow/config.mk with `lines` after it."""
+    """A configuration that is the block's config.mk (examples/orfs) with `lines` after it."""
     config = folder / "config.mk"
-    config.write_text("\n".join([f"include {block.FLOW_DIR / 'config.mk'}", *lines, ""]))
+    config.write_text("\n".join([f"include {block.BLOCK.config}", *lines, ""]))
     return config
 
 
@@ -145,7 +146,7 @@ FLOW_CASES = ["unchanged", "corner_dropped", "liberty_swapped", "rc_swapped", "r
 @pytest.mark.parametrize("case", FLOW_CASES)
 def test_flow_applies_the_table(table: dict[str, str], settings: spec.FlowSettings, run_dir: Path,
                                 case: str) -> None:
-    """flow/config.mk, as OpenROAD-flow-scripts resolves it, has the stated corners, each
+    """examples/orfs/config.mk, as OpenROAD-flow-scripts resolves it, has the stated corners, each
     with its Liberty files and RC (`unchanged`: a configuration that only includes it); a
     copy with one corner, Liberty, RC file or derate changed fails, naming it. (The
     platform sets RCX_RULES after the design's configuration: only make's command line,
@@ -226,6 +227,17 @@ def test_liberty_limit_moved_fails(table: dict[str, str], settings: spec.FlowSet
 
 
 # --- the routed block -------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def block_results_dir() -> Path:
+    """The flow's results folder of the block (6_final.odb, .spef, .sdc ...)."""
+    return block_stage.routed().results
+
+
+@pytest.fixture(scope="module")
+def block_views() -> block.CellViews:
+    return block_stage.views()
+
 
 @pytest.fixture(scope="module")
 def routed(block_results_dir: Path, settings: spec.FlowSettings) -> spec.Applied:

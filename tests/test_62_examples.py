@@ -1,18 +1,21 @@
 """Using the cells in a block (README): the two examples a user copies, run as a user runs
 them, each signed off by its flow's own checks.
 
-- examples/orfs through OpenROAD-flow-scripts, by elkeep.flow.block's runner (EXAMPLE):
-  OpenSTA at every corner (block.SIGNOFF), the kit's KLayout DRC and LVS, every domino
-  instance of its Verilog kept;
+- examples/orfs through OpenROAD-flow-scripts, by elkeep.flow.block's runner: it is the
+  routed block (block.BLOCK), run once per session for the whole stage (block_stage, with
+  test_60 and test_61): OpenSTA at every corner (block.SIGNOFF), the kit's KLayout DRC
+  and LVS (one batch run each for the stage), every domino instance of its Verilog kept;
 - examples/librelane through LibreLane 3.0.12's Classic flow (its own venv, `make setup`):
-  Magic and KLayout DRC, Netgen LVS with our cells as transistors, timing at every corner.
+  three domino gates between kit flops (its own Verilog and SDC), Magic and KLayout DRC,
+  Netgen LVS with our cells as transistors, timing at every corner.
 
-Each flow runs once per module on the project's views (lef/, lib/, spice/ and the
-schematics, the GDS drawn now); the damage cases reuse the runs: a schematic with one
-gate moved fails both LVS and an equivalent one (its devices reordered) passes; a Metal1
-strip a grid step under M1.a fails LibreLane's two DRCs and one at M1.a passes; a pin moved in
-the LEF stops either example before its flow. The ORFS runner's own damage cases (setup
-one step past, a late hold, a narrow strip in its DRC) are the block's, test_60.
+Each flow runs once on the project's views (lef/, lib/, spice/ and the schematics, the
+GDS drawn now); the damage cases reuse the runs: a schematic with one gate moved fails
+both LVS and an equivalent one (its devices reordered) passes (for ORFS, two cases of the
+stage's one LVS run); a Metal1 strip a grid step under M1.a fails LibreLane's two DRCs and
+one at M1.a passes; a pin moved in the LEF stops either example before its flow. The ORFS
+runner's own damage cases (setup one step past, a late hold, a narrow strip in its DRC)
+are the block's, test_60.
 LibreLane's timing verdict is tested on synthetic metrics: each corner's setup and hold
 slack one least step under zero fails alone, at zero passes; a missing, non-numeric or
 unbounded slack fails.
@@ -27,6 +30,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import block_stage
 from conftest import CELLS
 from elkeep import tech
 from elkeep.cells import description
@@ -39,14 +43,20 @@ CORES = int(os.environ.get("NPROC", os.cpu_count()))
 
 
 @pytest.fixture(scope="module")
-def views(block_views: block.CellViews) -> block.CellViews:
-    """The project's views, the GDS drawn now (conftest, shared with the block)."""
-    return block_views
+def views() -> block.CellViews:
+    """The project's views, the GDS drawn now (block_stage, shared with the block)."""
+    return block_stage.views()
 
 
 @pytest.fixture(scope="module")
-def orfs(views: block.CellViews) -> block.BlockResult:
-    return block.run(views, RUN_DIR / "orfs", cores=CORES, design=block.EXAMPLE)
+def orfs() -> block.BlockResult:
+    """examples/orfs routed and signed off: the block (block_stage)."""
+    return block_stage.signoff().block
+
+
+@pytest.fixture(scope="module")
+def stage() -> block.Signoff:
+    return block_stage.signoff()
 
 
 @pytest.fixture(scope="module")
@@ -56,22 +66,28 @@ def lane(views: block.CellViews) -> librelane.LibreLaneResult:
 
 def test_example_instantiates_described_cells() -> None:
     """Every cell the example instantiates is ours (a described one, with its pins) or the
-    kit's; the flops come from synthesis."""
+    kit's (its flops and clock inverter): the ORFS example, which is the block, and the
+    LibreLane example."""
+    for verilog in (block.BLOCK.verilog, librelane.VERILOG):
+        _instantiates_described_cells(verilog)
+
+
+def _instantiates_described_cells(verilog: Path) -> None:
     kit_cells = set(lef.read_lef_macros(tech.kit_path(tech.KIT_LEF).read_text()))
     found = [(cell, re.findall(r"\.(\w+)\(", pins)) for cell, pins in
-             re.findall(r"^\s*(\w+)\s+\w+\s*\((.*?)\);", block.EXAMPLE.verilog.read_text(), re.M | re.S)
+             re.findall(r"^\s*(\w+)\s+\w+\s*\((.*?)\);", verilog.read_text(), re.M | re.S)
              if cell != "module"]
     ours = [(cell, pins) for cell, pins in found if cell not in kit_cells]
     assert ours and {cell for cell, _ in ours} <= set(CELLS), ours
     for cell, pins in ours:
         assert sorted(pins) == sorted(p for p in description(cell).pins if p not in ("VDD", "VSS")), cell
-    assert block.count_cells(block.EXAMPLE.verilog) == {name: sum(c == name for c, _ in ours) for name in CELLS}
+    assert block.count_cells(verilog) == {name: sum(c == name for c, _ in ours) for name in CELLS}
 
 
 def test_orfs_config_sets_what_the_readme_says() -> None:
     """ADDITIONAL_* for the LEF, GDS and the three corners' Liberty, DONT_USE_CELLS, fill
     cells only, the dont_touch and CTS hooks."""
-    text = block.EXAMPLE.config.read_text()
+    text = block.BLOCK.config.read_text()
     settings = dict(re.findall(r"^export\s+(\w+)\s*:?=\s*(.*)$", text, re.M))
     for corner in block.CORNERS:
         assert settings[f"ADDITIONAL_{corner.upper()}_LIBS"] == f"$(ELKEEP_{corner.upper()}_LIB)"
@@ -106,7 +122,7 @@ def test_orfs_example_is_clean(orfs: block.BlockResult) -> None:
     for corner, timing in orfs.sta.items():
         assert timing.met and not timing.missing, (corner, timing)
     assert orfs.design_rules == {"max_slew": 0, "max_capacitance": 0, "max_fanout": 0}
-    assert orfs.cell_count == block.count_cells(block.EXAMPLE.verilog)
+    assert orfs.cell_count == block.count_cells(block.BLOCK.verilog)
     assert orfs.clean
     print(f"\nORFS example seconds: {orfs.seconds}")
 
@@ -132,16 +148,27 @@ def schematic_variants(name: str, folder: Path) -> tuple[Path, Path]:
     return folder / "damaged" / f"{name}.cdl", folder / "equivalent" / f"{name}.cdl"
 
 
-def test_orfs_example_lvs_catches_a_damaged_schematic(orfs: block.BlockResult, views: block.CellViews) -> None:
+def block_signoff_items(routed: block.Routed) -> tuple[list, list[block.LvsCase]]:
+    """This module's cases of the stage's LVS batch: the example's CDL (write_block_cdl, as
+    the runner writes it) with the first cell's hand schematic damaged, and with it
+    equivalent (schematic_variants)."""
     name = CELLS[0]
     folder = RUN_DIR / "orfs_damage"
-    results = block.results_dir(RUN_DIR.resolve() / "orfs", block.EXAMPLE)
-    for schematic, matches in zip(schematic_variants(name, folder), (False, True)):
-        changed = dataclasses.replace(views, cdl={**views.cdl, name: schematic})
+    cases = []
+    for schematic in schematic_variants(name, folder):
+        changed = dataclasses.replace(routed.views, cdl={**routed.views.cdl, name: schematic})
         case = schematic.parent.name
-        netlist = block.write_block_cdl(results, changed, folder / case / "lvs" / "example.cdl")
-        verdict = block.run_lvs(results / "6_final.gds", netlist, block.EXAMPLE.name, folder / case / "lvs" / "run",
-                                deep=True)
+        netlist = block.write_block_cdl(routed.results, changed, folder / case / "lvs" / "example.cdl")
+        cases.append(block.LvsCase(f"schematic_{case}", netlist.read_text()))
+    return [], cases
+
+
+def test_orfs_example_lvs_catches_a_damaged_schematic(stage: block.Signoff) -> None:
+    """In the stage's one LVS run: the damaged schematic mismatches, the equivalent one
+    matches (each with a verdict)."""
+    for case, matches in (("damaged", False), ("equivalent", True)):
+        verdict = stage.lvs[f"schematic_{case}"]
+        assert verdict.error is None, verdict.error
         assert verdict.match == matches, (case, verdict.summary())
 
 
@@ -162,11 +189,11 @@ def moved_pin_views(views: block.CellViews, folder: Path) -> block.CellViews:
 def test_a_moved_pin_stops_both_examples(views: block.CellViews) -> None:
     """The LEF is checked against the GDS before either flow starts: a pin moved off its
     shape stops the run and is named; the LEF as it is passes."""
-    block.check_inputs(views, block.EXAMPLE)
+    block.check_inputs(views, block.BLOCK)
     moved = moved_pin_views(views, RUN_DIR / "moved_pin")
     pin = f"{CELLS[0]}/{description(CELLS[0]).data_pins[0]}"
     with pytest.raises(block.BlockError, match=re.escape(pin)):
-        block.run_flow(moved, RUN_DIR / "moved_pin" / "orfs", 1, block.EXAMPLE)
+        block.run_flow(moved, RUN_DIR / "moved_pin" / "orfs", 1, block.BLOCK)
     with pytest.raises(block.BlockError, match=re.escape(pin)):
         librelane.run(moved, RUN_DIR / "moved_pin" / "librelane", 1)
     assert not (RUN_DIR / "moved_pin" / "orfs" / "orfs").exists()

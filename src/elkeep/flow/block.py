@@ -16,27 +16,34 @@ OpenROAD-flow-scripts on ihp-sg13g2, then signed off:
 - the kit's KLayout LVS (`run_lvs.py --run_mode=deep`) of the merged GDS against
   `write_cdl -include_fillers` + the kit CDL + our hand schematics; the verdict is read
   from its log and .lvsdb (it exits 0 on a mismatch), port mismatches count;
-  both through elkeep.signoff's runners, as for the cells;
 - at least COPIES instances of every domino cell in the final netlist.
 
-No cell is named here. The block's Verilog (flow/elkeep_block.v, committed) is written
-from the descriptions by `python -m elkeep.flow.block verilog`: one register of kit flops
-clocked on the falling clock edge, read by COPIES gates of each cell, gate k of a cell
-with n data pins reading n consecutive bits from the cell's offset + k around the register
-(a sliding window, as a rotator's taps), each gate's Y captured by a kit flop. The
-register is as wide as the widest cell's windows need: the cells share it, so the block
-has no more flops than it needs; the offsets keep each bit's fanout within the kit's
-max_fanout. The gates and their input nets are dont_touch in the flow (no resizing, no
-buffering that would rewire a gate). The flow's Tcl hooks and the SDC find the domino
-instances through ELKEEP_CELLS, which the runner sets from the descriptions
+The sign-off is two steps: route() runs the flow, the STA, write_cdl and the count;
+start_signoff() then runs the kit's DRC once over a batch of layouts
+(elkeep.signoff.batch: the routed block and any other items given, each with its own
+verdict) and the kit's LVS once over a batch of netlists against the routed layout
+(LvsCase: the block's CDL and any other cases given, each its own circuit of one
+hierarchical run, read_block_lvs). `run` is both with the block alone; a CI stage gives
+its own items to the same start_signoff, so they share the runs.
+
+No cell is named here. The block's Verilog (examples/orfs/elkeep_block.v, committed) is
+written from the descriptions by `python -m elkeep.flow.block verilog`: one register of
+kit flops clocked on the falling clock edge, read by COPIES gates of each cell, gate k of
+a cell with n data pins reading n consecutive bits from the cell's offset + k around the
+register (a sliding window, as a rotator's taps), each gate's Y captured by a kit flop.
+The register is as wide as the widest cell's windows need: the cells share it, so the
+block has no more flops than it needs; the offsets keep each bit's fanout within the
+kit's max_fanout. The gates and their input nets are dont_touch in the flow (no
+resizing, no buffering that would rewire a gate). The flow's Tcl hooks and the SDC find
+the domino instances through ELKEEP_CELLS, which the runner sets from the descriptions
 (flow/elkeep_cells.tcl is the one place that reads it).
 
-Design files live in flow/ (config.mk, elkeep_block.v, constraint.sdc, Tcl hooks).
-Everything generated goes under build/flow/. `--example` takes the example a user copies
-(examples/orfs/: a few gates, its own config.mk, Verilog and SDC, the same hooks) through
-the same flow and sign-off.
+The design is the example a user copies: examples/orfs/ (config.mk, elkeep_block.v,
+constraint.sdc), which runs as its config.mk says with OpenROAD-flow-scripts alone; the
+hooks, the sign-off's Tcl and the stated constraints (flow/README.md) stay in flow/.
+Everything generated goes under build/flow/.
 
-    python -m elkeep.flow.block run [--views DIR] [--cores 2] [--run-dir build/flow/block] [--example]
+    python -m elkeep.flow.block run [--views DIR] [--cores 2] [--run-dir build/flow/block]
     python -m elkeep.flow.block verilog [--check]
 
 `--views DIR` runs against a stand-in (DIR holds elkeep.lef, <cell>.gds and <cell>.cdl of
@@ -59,17 +66,20 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 from typing import Any, Callable, Sequence
 
+import klayout.db as db
+
 from elkeep import tech
 from elkeep.cells import description, descriptions
 from elkeep.cells.description import Domino
 from elkeep.files import write_text_atomic
-from elkeep.signoff.drc import run_drc
-from elkeep.signoff.lvs import run_lvs
+from elkeep.signoff import batch
+from elkeep.signoff import lvs as lvs_run
 from elkeep.views import lef, liberty
 
 REPO = Path(__file__).resolve().parents[3]
-FLOW_DIR = REPO / "flow"
-VERILOG = FLOW_DIR / "elkeep_block.v"
+FLOW_DIR = REPO / "flow"                     # hooks, sign-off Tcl, the stated constraints
+DESIGN_DIR = REPO / "examples" / "orfs"      # the design, the example a user copies
+VERILOG = DESIGN_DIR / "elkeep_block.v"
 DESIGN_NAME = "elkeep_block"
 COPIES = 8                  # instances of every domino cell (issue 5: at least eight)
 MIN_CELLS = COPIES
@@ -274,13 +284,14 @@ def gate_name(cell: str, k: int) -> str:
 
 
 def block_verilog(cells: Sequence[Domino] | None = None, copies: int = COPIES) -> str:
-    """flow/elkeep_block.v: `copies` gates of every cell between kit flops."""
+    """examples/orfs/elkeep_block.v: `copies` gates of every cell between kit flops."""
     cells = list(cells) if cells is not None else domino_cells()
     bits = window_bits(cells, copies)
     offsets = window_offsets(cells, copies)
     lines = [
         "// Routed test block: every Elkeep domino cell, " + str(copies) + " times between kit flops.",
-        "// Written by `python -m elkeep.flow.block verilog` from the cell descriptions; do not edit.",
+        "// Written by `python -m elkeep.flow.block verilog` from the cell descriptions; do not edit",
+        "// it here. It is also the example a user copies (examples/orfs): a copy is the user's to adapt.",
         "//",
         f"// One register r[{bits - 1}:0] of kit flops; gate k of a cell with n data pins reads",
         "// n consecutive bits from the cell's offset + k, around the register (a sliding",
@@ -385,20 +396,19 @@ class Design:
     copies: int | None = None
 
 
-BLOCK = Design(FLOW_DIR / "config.mk", DESIGN_NAME, VERILOG, COPIES)
-# The example a user copies (examples/orfs/, README "Using the cells in a block").
-EXAMPLE = Design(REPO / "examples" / "orfs" / "config.mk", "elkeep_example",
-                 REPO / "examples" / "orfs" / "elkeep_example.v")
+# The block: the example a user copies (examples/orfs/, README "Using the cells in a block").
+BLOCK = Design(DESIGN_DIR / "config.mk", DESIGN_NAME, VERILOG, COPIES)
 
 
 def results_dir(run_dir: Path, design: Design = BLOCK) -> Path:
     return run_dir / "orfs" / "results" / PLATFORM / design.name / "base"
 
 
-def check_inputs(views: CellViews, design: Design = BLOCK) -> dict[str, dict[str, CellChecks]]:
+def check_inputs(views: CellViews, design: Design | None = BLOCK) -> dict[str, dict[str, CellChecks]]:
     """Every view present, the LEF true to the GDS (elkeep.views.lef.check_lef: pins,
-    antenna figures, no slivers), the block's committed Verilog up to date, every cell's
-    checks in every corner's Liberty; returns the checks by corner."""
+    antenna figures, no slivers), the block's committed Verilog up to date (`design` the
+    block; None for another flow's design), every cell's checks in every corner's
+    Liberty; returns the checks by corner."""
     views.check()
     problems = lef.check_lef(views.lef, list(views.gds.values()), list(views.gds))
     if problems:
@@ -695,8 +705,26 @@ class BlockResult:
                 and all(count >= self.expected_cells.get(cell, MIN_CELLS) for cell, count in self.cell_count.items()))
 
 
-def run(views: CellViews | None = None, run_dir: Path = DEFAULT_RUN_DIR, cores: int = 2, drc_mp: int = 1,
-        design: Design = BLOCK) -> BlockResult:
+@dataclass
+class Routed:
+    """A design through the flow, timed and counted: what route() gives start_signoff()."""
+    design: Design
+    views: CellViews
+    run_dir: Path
+    results: Path                       # the flow's results folder (6_final.*)
+    sta: Timing
+    cdl: Path                           # the design's LVS netlist (write_block_cdl)
+    cell_count: dict[str, int]          # by domino cell, in the final netlist
+    seconds: dict[str, float]
+
+    @property
+    def gds(self) -> Path:
+        return self.results / "6_final.gds"
+
+
+def route(views: CellViews | None = None, run_dir: Path = DEFAULT_RUN_DIR, cores: int = 2,
+          design: Design = BLOCK) -> Routed:
+    """The flow from scratch, the sign-off STA, the LVS netlist and the instance count."""
     views = views or project_views()
     tech.kit_root()
     run_dir = Path(run_dir).resolve()
@@ -711,17 +739,318 @@ def run(views: CellViews | None = None, run_dir: Path = DEFAULT_RUN_DIR, cores: 
 
     results = timed("flow", lambda: run_flow(views, run_dir, cores, design))
     sta = timed("sta", lambda: signoff_sta(results, views, run_dir / "sta.log"))
-    drc = timed("drc", lambda: run_drc(results / "6_final.gds", design.name, run_dir / "drc", drc_mp))
     cdl = timed("cdl", lambda: write_block_cdl(results, views, run_dir / "lvs" / f"{design.name}.cdl"))
-    lvs = timed("lvs", lambda: run_lvs(results / "6_final.gds", cdl, design.name, run_dir / "lvs" / "run",
-                                       deep=True))
-    cells = count_cells(results / "6_final.v")
-    seconds["total"] = round(sum(seconds.values()), 1)
-    result = BlockResult(sta.period_ns, sta.corners, sta.design_rules, drc.violations, lvs.match, lvs.problems, cells,
-                         seconds, count_cells(design.verilog))
-    summary = asdict(result) | {"views": asdict(views), "clean": result.clean}
-    write_text_atomic(run_dir / "summary.json", json.dumps(summary, indent=2, default=str) + "\n")
-    return result
+    return Routed(design, views, run_dir, results, sta, cdl, count_cells(results / "6_final.v"), seconds)
+
+
+def own_drc_item(routed: Routed) -> batch.DrcItem:
+    """The routed design's GDS, as an item of the DRC batch (named after the design)."""
+    layout = db.Layout()
+    layout.read(str(routed.gds))
+    return batch.DrcItem(routed.design.name, layout, routed.design.name)
+
+
+def own_lvs_case(routed: Routed) -> "LvsCase":
+    """The routed design's CDL, as a case of the LVS batch (named after the design)."""
+    return LvsCase(routed.design.name, routed.cdl.read_text())
+
+
+@dataclass
+class Signoff:
+    """The design's verdict, and the two batch runs it came from (every item's verdict)."""
+    block: BlockResult
+    drc: batch.DrcBatchResult
+    lvs: batch.LvsBatchResult
+
+
+@dataclass
+class PendingSignoff:
+    """The kit's DRC and LVS batches started on a routed design; result() waits and reads."""
+    routed: Routed
+    drc: batch.PendingDrc
+    lvs: "PendingLvs"
+
+    def result(self) -> Signoff:
+        routed, name = self.routed, self.routed.design.name
+        drc, lvs = self.drc.result(), self.lvs.result()
+        own_drc, own_lvs = drc[name], lvs[name]
+        if own_lvs.error is not None:
+            raise BlockError(f"the kit's LVS gave {name} no verdict: {own_lvs.error}")
+        seconds = {**routed.seconds, "drc": round(drc.seconds, 1), "lvs": round(lvs.seconds, 1)}
+        seconds["total"] = round(sum(seconds.values()), 1)
+        result = BlockResult(routed.sta.period_ns, routed.sta.corners, routed.sta.design_rules, own_drc.violations,
+                             own_lvs.match, own_lvs.problems, routed.cell_count, seconds,
+                             count_cells(routed.design.verilog))
+        summary = asdict(result) | {"views": asdict(routed.views), "clean": result.clean,
+                                    "drc_batch": sorted(drc.items), "lvs_batch": sorted(lvs.items)}
+        write_text_atomic(routed.run_dir / "summary.json", json.dumps(summary, indent=2, default=str) + "\n")
+        return Signoff(result, drc, lvs)
+
+
+def start_signoff(routed: Routed, drc_items: Sequence[batch.DrcItem] = (), lvs_cases: Sequence["LvsCase"] = (),
+                  drc_mp: int = 1) -> PendingSignoff:
+    """One run of the kit's DRC over the routed design and `drc_items`, one of its LVS over
+    the design's CDL and `lvs_cases` (each against the routed layout), both started now."""
+    for folder in ("drc", "lvs"):
+        shutil.rmtree(routed.run_dir / folder / "batch", ignore_errors=True)
+    drc = batch.start_drc_batch([own_drc_item(routed), *drc_items], routed.run_dir / "drc" / "batch", drc_mp)
+    lvs = start_lvs(routed.gds, routed.design.name, [own_lvs_case(routed), *lvs_cases],
+                    routed.run_dir / "lvs" / "batch")
+    return PendingSignoff(routed, drc, lvs)
+
+
+def run(views: CellViews | None = None, run_dir: Path = DEFAULT_RUN_DIR, cores: int = 2, drc_mp: int = 1,
+        design: Design = BLOCK) -> BlockResult:
+    """The design routed and signed off alone (route, then start_signoff with no other item)."""
+    return start_signoff(route(views, run_dir, cores, design), drc_mp=drc_mp).result().block
+
+
+# ---------------------------------------------------------------------------------------
+# LVS of several netlists against the routed layout in one hierarchical run
+
+@dataclass
+class LvsCase:
+    """A netlist to compare with the routed layout: `netlist` is the whole CDL (library
+    subcircuits and the design's top, as write_block_cdl writes it), named `name` in the
+    batch (letters, digits and _)."""
+    name: str
+    netlist: str
+    owner: str | None = None
+
+
+TOP_LVS = "block_lvs_batch"
+
+
+def _subckts(text: str, where: str) -> tuple[list[str], dict[str, list[str]]]:
+    """(lines outside any subcircuit, each subcircuit's lines by its name in upper case) of
+    a CDL text, continuations joined and comments dropped."""
+    from elkeep.signoff.pex import joined_lines
+    outside: list[str] = []
+    found: dict[str, list[str]] = {}
+    current: list[str] | None = None
+    for line in joined_lines(text):
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            if current is not None or len(line.split()) < 2:
+                raise BlockError(f"{where}: a .SUBCKT line inside another or without a name: {line[:80]!r}")
+            name = line.split()[1].upper()
+            if name in found:
+                raise BlockError(f"{where}: .SUBCKT {line.split()[1]} twice")
+            current = found[name] = [line]
+        elif word == ".ends":
+            if current is None:
+                raise BlockError(f"{where}: .ENDS outside a subcircuit")
+            current.append(line)
+            current = None
+        elif current is not None:
+            current.append(line)
+        else:
+            outside.append(line)
+    if current is not None:
+        raise BlockError(f"{where}: .SUBCKT {current[0].split()[1]} has no .ENDS")
+    return outside, found
+
+
+def _called(line: str) -> int | None:
+    """Index of the subcircuit name among an X line's words (the last that is no
+    parameter), else None."""
+    words = line.split()
+    if not words or words[0][:1].upper() != "X":
+        return None
+    named = [i for i, word in enumerate(words) if i and "=" not in word and word != "/"]
+    return named[-1] if named else None
+
+
+def _calls(lines: list[str]) -> set[str]:
+    return {line.split()[i].upper() for line in lines if (i := _called(line)) is not None}
+
+
+def _renamed(lines: list[str], name: str, names: dict[str, str]) -> list[str]:
+    """A subcircuit under `name`, its calls of the subcircuits in `names` (upper-case old
+    name -> new name) renamed."""
+    out = []
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            words[1] = name
+        elif head == ".ends":
+            words = [".ENDS", name]
+        elif (i := _called(line)) is not None and words[i].upper() in names:
+            words[i] = names[words[i].upper()]
+        out.append(" ".join(words))
+    return out
+
+
+def _own(design: str, case: dict[str, list[str]], shared: dict[str, list[str]]) -> set[str]:
+    """The subcircuits of a case (the design's top aside) that differ from the shared
+    library's, or that call one that does: each becomes a circuit of the case's own."""
+    own = {name for name, lines in case.items()
+           if name != design.upper() and [line.upper() for line in lines] != [l.upper() for l in shared.get(name, [])]}
+    while True:
+        more = {name for name, lines in case.items() if name != design.upper() and name not in own
+                and _calls(lines) & own}
+        if not more:
+            return own
+        own |= more
+
+
+@dataclass
+class PendingLvs:
+    """A started LVS batch of the routed layout; result() waits for it and reads it."""
+    cases: list[LvsCase]
+    circuits: dict[str, tuple[set[str], set[str]]]      # case -> (its own circuits, the shared ones it uses)
+    kit: Path
+    log: Path
+    lvsdb: Path
+    run_dir: Path
+    running: batch._Running
+    built: float
+
+    def result(self) -> batch.LvsBatchResult:
+        returncode = self.running.wait()
+        output = (self.kit / lvs_run.KIT_OUTPUT).read_text()
+        verdicts = read_lvs(self.circuits, self.kit, self.log, self.lvsdb, returncode, output)
+        return batch.LvsBatchResult(self.run_dir, verdicts, self.built + self.running.seconds,
+                                    {case.name: case.owner for case in self.cases})
+
+
+def _used(top: str, library: dict[str, list[str]]) -> set[str]:
+    """The subcircuits `top` calls, and those they call (upper-case names)."""
+    found: set[str] = set()
+    todo = [top.upper()]
+    while todo:
+        for name in _calls(library.get(todo.pop(), [])) - found:
+            found.add(name)
+            todo.append(name)
+    return found
+
+
+def start_lvs(gds: Path, top: str, cases: Sequence[LvsCase], run_dir: Path) -> PendingLvs:
+    """One hierarchical run of the kit's LVS (`--run_mode=deep`) holding every case: the
+    layout's top cell `top` copied once per case under the case's name (its instances of
+    the library cells shared), the case's CDL top renamed alike. Library subcircuits equal
+    in every case are given once; one a case changes (e.g. a damaged cell schematic, a
+    different circuit of the same name) is renamed `<case>__<cell>` in its netlist and in
+    a copy of that layout cell, so each case keeps its own circuits. A top cell places
+    every copy and labels each of the copy's top-level labels again as `I<n>_<label>`;
+    the netlist's top subcircuit calls every case on nets of those names, so each case's
+    circuit has its pins from above. Each case's verdict: its own circuit pairs and the
+    shared ones it uses (read_lvs)."""
+    run_dir = Path(run_dir)
+    start = time.monotonic()
+    if not cases:
+        raise BlockError("an LVS batch of no case")
+    layout = db.Layout()
+    layout.read(str(gds))
+    source = layout.cell(top)
+    if source is None:
+        raise BlockError(f"{gds} has no cell {top}")
+    source.name = f"{top}__routed"          # unplaced: each case places a copy under its own name
+    base_outside, library = _subckts(cases[0].netlist, cases[0].name)
+    if top.upper() not in library:
+        raise BlockError(f"case {cases[0].name}: its netlist has no .SUBCKT {top}")
+    shared = {name: lines for name, lines in library.items() if name != top.upper()}
+    texts = [*base_outside, *(line for lines in shared.values() for line in lines)]
+    frame = layout.create_cell(TOP_LVS)
+    gap = tech.um(batch.gap_um())
+    circuits: dict[str, tuple[set[str], set[str]]] = {}
+    calls, nets = [], []
+    x = 0
+    for number, case in enumerate(cases):
+        if not batch._NAME.match(case.name) or case.name.upper() in circuits or \
+                case.name.upper() in {TOP_LVS.upper(), *shared} or layout.cell(case.name) is not None:
+            raise BlockError(f"case {case.name!r}: a name of its own of letters, digits and _ that starts with a letter")
+        outside, subckts = _subckts(case.netlist, case.name)
+        if top.upper() not in subckts:
+            raise BlockError(f"case {case.name}: its netlist has no .SUBCKT {top}")
+        if [line.upper() for line in outside] != [line.upper() for line in base_outside]:
+            raise BlockError(f"case {case.name}: its lines outside the subcircuits differ from {cases[0].name}'s")
+        own = _own(top, subckts, shared)
+        names = {name: f"{case.name}__{subckts[name][0].split()[1]}" for name in own}
+        # the layout: the top cell once more, its instances of an own cell on a copy of that cell
+        copies = {}
+        for name in own:
+            original = next((cell for cell in layout.each_cell() if cell.name.upper() == name), None)
+            if original is None:
+                raise BlockError(f"case {case.name}: its netlist changes {name}, which {gds} has no cell of")
+            copy = layout.create_cell(names[name])
+            copy.copy_shapes(original)
+            for instance in original.each_inst():
+                copy.insert(instance.cell_inst)
+            copies[original.cell_index()] = copy.cell_index()
+        cell = layout.create_cell(case.name)
+        cell.copy_shapes(source)
+        for instance in source.each_inst():
+            placed = instance.cell_inst.dup()
+            placed.cell_index = copies.get(placed.cell_index, placed.cell_index)
+            cell.insert(placed)
+        extent = cell.bbox()
+        move = db.Trans(x - extent.left, -extent.bottom)
+        frame.insert(db.CellInstArray(cell.cell_index(), move))
+        x += extent.width() + gap
+        for index in layout.layer_indexes():
+            for shape in source.shapes(index).each(db.Shapes.STexts):
+                text = shape.text
+                frame.shapes(index).insert(db.Text(f"I{number}_{text.string}", move * text.trans))
+        # the netlist: the case's top and own subcircuits under their new names
+        texts += [line for name in sorted(own) for line in _renamed(subckts[name], names[name], names)]
+        texts += _renamed(subckts[top.upper()], case.name, names)
+        ports = [word for word in subckts[top.upper()][0].split()[2:] if "=" not in word]
+        calls.append(f"X{number} " + " ".join(f"I{number}_{port}" for port in ports) + f" {case.name}")
+        nets += [f"I{number}_{port}" for port in ports]
+        used = _used(top, subckts)
+        circuits[case.name.upper()] = ({case.name.upper(), *(names[n].upper() for n in own)}, used - own)
+    texts += [f".SUBCKT {TOP_LVS} " + " ".join(nets), *calls, ".ENDS", ""]
+    run_dir.mkdir(parents=True, exist_ok=True)
+    gds_out, netlist = run_dir / f"{TOP_LVS}.gds", run_dir / f"{TOP_LVS}.cdl"
+    part = gds_out.with_name(gds_out.name + ".part.gds")
+    layout.write(str(part), db.SaveLayoutOptions())
+    part.replace(gds_out)
+    write_text_atomic(netlist, "\n".join(texts))
+    kit = run_dir / "run"
+    kit.mkdir(parents=True, exist_ok=True)
+    log, lvsdb = lvs_run.kit_outputs(gds_out, kit)
+    for old in (log, lvsdb):
+        old.unlink(missing_ok=True)
+    try:
+        deck = tech.kit_path(tech.RUN_LVS)
+    except tech.NoKitError as error:
+        raise BlockError(f"cannot run the kit's LVS: {error}") from None
+    command = [sys.executable, str(deck), f"--layout={gds_out.resolve()}", f"--netlist={netlist.resolve()}",
+               f"--topcell={TOP_LVS}", f"--run_dir={kit.resolve()}", "--run_mode=deep"]
+    built = time.monotonic() - start
+    with open(kit / lvs_run.KIT_OUTPUT, "w") as output:
+        proc = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, text=True)
+    return PendingLvs(list(cases), {case.name: circuits[case.name.upper()] for case in cases}, kit, log, lvsdb,
+                      run_dir, batch._Running(proc), built)
+
+
+def read_lvs(circuits: dict[str, tuple[set[str], set[str]]], kit: Path, log: Path, lvsdb: Path, returncode: int,
+             output: str) -> dict[str, lvs_run.LvsResult]:
+    """Each case's verdict from a finished batch run: every problem of its own circuit
+    pairs (each must be in the cross-reference: else that case has no verdict) and of the
+    shared library circuits it uses that the cross-reference pairs (a library circuit
+    that pairs badly fails every case using it). BatchNoVerdict when the run gave none.
+    The batch's own top circuit is no case and is not judged."""
+    whole = lvs_run.read_run(lvs_run.LvsResult(TOP_LVS, kit), log, lvsdb, returncode, output, circuits=False)
+    if whole.error is not None:
+        raise batch.BatchNoVerdict(whole.error)
+    try:
+        pairs = lvs_run.circuit_problems(lvsdb)
+    except lvs_run.NoVerdict as error:
+        raise batch.BatchNoVerdict(str(error)) from None
+    verdicts = {}
+    for name, (own, shared) in circuits.items():
+        result = lvs_run.LvsResult(name, kit, log_match=True)
+        missing = sorted(own - set(pairs))
+        if missing:
+            result.error = f"{lvsdb} has no circuit {', '.join(missing)} in its cross-reference"
+        else:
+            for circuit in sorted(own) + sorted(shared & set(pairs)):
+                result.problems += [p for p in pairs[circuit] if p not in result.problems]
+        verdicts[name] = result
+    return verdicts
 
 
 def report(result: BlockResult) -> str:
@@ -754,8 +1083,6 @@ def main(argv: list[str] | None = None) -> int:
     run_parser.add_argument("--cores", type=int, default=2, help="NUM_CORES of the flow")
     run_parser.add_argument("--drc-mp", type=int, default=1, help="--mp of the kit DRC")
     run_parser.add_argument("--run-dir", type=Path, default=DEFAULT_RUN_DIR)
-    run_parser.add_argument("--example", action="store_true",
-                            help=f"the example a user copies ({EXAMPLE.config.parent.relative_to(REPO)}), not the block")
     verilog_parser = sub.add_parser("verilog", help=f"write {VERILOG.relative_to(REPO)} from the descriptions")
     verilog_parser.add_argument("--check", action="store_true", help="only say whether the file is up to date")
     args = parser.parse_args(argv)
@@ -766,8 +1093,7 @@ def main(argv: list[str] | None = None) -> int:
             return 0 if current else 1
         print(write_verilog())
         return 0
-    return command(lambda: run(cli_views(args.views), args.run_dir, args.cores, args.drc_mp,
-                               EXAMPLE if args.example else BLOCK), report)
+    return command(lambda: run(cli_views(args.views), args.run_dir, args.cores, args.drc_mp), report)
 
 
 def cli_views(folder: Path | None) -> CellViews:

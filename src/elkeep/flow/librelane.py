@@ -1,6 +1,6 @@
-"""The LibreLane example (examples/librelane/config.yaml): the three domino gates of
-examples/orfs between kit flops, through LibreLane's Classic flow on ihp-sg13g2, signed
-off by LibreLane's own checks: Magic and KLayout DRC, Netgen LVS (Magic's extraction of
+"""The LibreLane example (examples/librelane/config.yaml): three domino gates between kit
+flops (its own elkeep_example.v and constraint.sdc), through LibreLane's Classic flow on
+ihp-sg13g2, signed off by LibreLane's own checks: Magic and KLayout DRC, Netgen LVS (Magic's extraction of
 the GDS, our cells as transistors, against the kit's SPICE and ours), timing at every
 corner (setup and hold worst slack >= 0), no max slew / capacitance violation.
 
@@ -32,14 +32,16 @@ from elkeep.flow import block
 from elkeep.views import schematic_spice
 
 REPO = block.REPO
-DESIGN_NAME = block.EXAMPLE.name            # the config's DESIGN_NAME: the same design
+DESIGN_NAME = "elkeep_example"              # the config's DESIGN_NAME and the Verilog's top
+EXAMPLE_DIR = REPO / "examples" / "librelane"
+VERILOG = EXAMPLE_DIR / "elkeep_example.v"
 LIBRELANE_VERSION = "3.0.12"
 VENV = REPO / "build" / "librelane" / "venv"
 DEFAULT_RUN_DIR = REPO / "build" / "flow" / "librelane"
 RUN_TAG = "elkeep"
 # What the example's own files are, relative to a checkout (the config's dir:: paths).
-EXAMPLE_FILES = ("examples/librelane/config.yaml", "examples/orfs/elkeep_example.v",
-                 "examples/orfs/constraint.sdc", "verilog/elkeep.v")
+EXAMPLE_FILES = ("examples/librelane/config.yaml", "examples/librelane/elkeep_example.v",
+                 "examples/librelane/constraint.sdc", "verilog/elkeep.v")
 # LibreLane's metrics the sign-off reads (final/metrics.json); each must be 0.
 ZERO_METRICS = ("magic__drc_error__count", "klayout__drc_error__count", "design__lvs_error__count",
                 "magic__illegal_overlap__count", "route__drc_errors", "design__max_slew_violation__count",
@@ -139,7 +141,7 @@ def _result(config: Path, tag: str, returncode: int, seconds: float) -> LibreLan
 def run(views: block.CellViews | None = None, run_dir: Path = DEFAULT_RUN_DIR, cores: int = 2) -> LibreLaneResult:
     """The example from scratch on `views` (default: the project's)."""
     views = views or block.project_views()
-    block.check_inputs(views, block.EXAMPLE)        # views present, the LEF true to the GDS
+    block.check_inputs(views, None)        # views present, the LEF true to the GDS
     config = design_tree(views, Path(run_dir).resolve() / "design")
     start = time.monotonic()
     code = _librelane(config, RUN_TAG, Path(run_dir).resolve() / "librelane.log", cores, "--overwrite")

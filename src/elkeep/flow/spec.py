@@ -3,7 +3,7 @@ against the values the tools apply, so that a silent change of the SDC, the dera
 limits or a corner's Liberty or RC fails, naming the value.
 
 - stated(): the README's tables, name -> value (every value a code span);
-- flow_settings(): what OpenROAD-flow-scripts resolves from flow/config.mk (its own
+- flow_settings(): what OpenROAD-flow-scripts resolves from examples/orfs/config.mk (its own
   `make print-VAR`): the corners, each corner's Liberty files, the RC of the flow and of
   the sign-off extraction, the LEFs, the netlist and the SDC;
 - signoff_values(): the Liberty files the sign-off (block.py) reads and what it holds each
@@ -199,7 +199,7 @@ def _print_variables(config: Path, names: list[str], overrides: dict[str, str], 
     return found
 
 
-def flow_settings(config: Path = block.FLOW_DIR / "config.mk", overrides: dict[str, str] | None = None,
+def flow_settings(config: Path = block.BLOCK.config, overrides: dict[str, str] | None = None,
                   run_dir: Path = DEFAULT_RUN_DIR) -> FlowSettings:
     """The flow's variables as its own Makefile resolves them from `config` (and make
     `overrides`, as block.run_flow passes its views)."""
@@ -430,7 +430,7 @@ def check(table: dict[str, str], settings: FlowSettings, run_dir: Path, sdc: Pat
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m elkeep.flow.spec", description=__doc__.split("\n\n")[0])
-    parser.add_argument("--sdc", type=Path, help="an SDC instead of the flow's (flow/constraint.sdc)")
+    parser.add_argument("--sdc", type=Path, help="an SDC instead of the flow's (examples/orfs/constraint.sdc)")
     parser.add_argument("--run-dir", type=Path, default=DEFAULT_RUN_DIR)
     args = parser.parse_args(argv)
     try:

@@ -1,5 +1,6 @@
 // Routed test block: every Elkeep domino cell, 8 times between kit flops.
-// Written by `python -m elkeep.flow.block verilog` from the cell descriptions; do not edit.
+// Written by `python -m elkeep.flow.block verilog` from the cell descriptions; do not edit
+// it here. It is also the example a user copies (examples/orfs): a copy is the user's to adapt.
 //
 // One register r[14:0] of kit flops; gate k of a cell with n data pins reads
 // n consecutive bits from the cell's offset + k, around the register (a sliding

@@ -1,7 +1,10 @@
 # The routed block's constraints
 
 The block (`python -m elkeep.flow.block run`, see `src/elkeep/flow/block.py`) is timed
-against the values below, and only these. `tests/test_61_block_spec.py` reads what the
+against the values below, and only these. The block is the example a user copies: its
+`config.mk`, `constraint.sdc` and `elkeep_block.v` are in `examples/orfs/`; this folder
+holds the flow's hooks and the sign-off's Tcl, which the design's `config.mk` and SDC
+read from here. `tests/test_61_block_spec.py` reads what the
 tools apply and compares it with these tables value by value; any difference fails and
 names the value. So a changed constraint is changed here as well, on purpose.
 
