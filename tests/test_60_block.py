@@ -79,7 +79,7 @@ def results_dir(routed: block.Routed) -> Path:
 
 def test_verilog_has_every_cell_between_flops() -> None:
     text = block.VERILOG.read_text()
-    assert text == block.block_verilog(), "flow/elkeep_block.v is stale: python -m elkeep.flow.block verilog"
+    assert text == block.block_verilog(), "examples/orfs/elkeep_block.v is stale: python -m elkeep.flow.block verilog"
     cells = [description(name) for name in CELLS]
     bits = block.window_bits(cells)
     offsets = block.window_offsets(cells)
