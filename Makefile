@@ -72,8 +72,8 @@ $(REPORTS): reports/%.md: build/gds/%.gds build/pex/%.pex.spice $(LIBS) $(SOURCE
 reports/keeper.md: $(PEX) $(SOURCES_keeper)
 	$(PY) -m elkeep.characterization.keeper report --cell all --build build --run-dir build/keeper --out $@
 
-block-verilog: flow/elkeep_block.v
-flow/elkeep_block.v: $(SOURCES_block) $(CELL_SOURCES)
+block-verilog: examples/orfs/elkeep_block.v
+examples/orfs/elkeep_block.v: $(SOURCES_block) $(CELL_SOURCES)
 	$(PY) -m elkeep.flow.block verilog
 
 block: setup gds lef lib

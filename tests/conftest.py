@@ -1,6 +1,7 @@
 """Shared fixtures: every cell of the library (from its description), built and extracted
-once per session; the routed block, run once per session; one fresh run folder per test;
-no test may skip."""
+once per session; the cells stage's sign-off batches, started once the tests are
+collected; one fresh run folder per test; no test may skip. (The block stage's routed
+design and its batches: tests/block_stage.py.)"""
 from __future__ import annotations
 
 import importlib
@@ -13,8 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from elkeep.cells import build_gds, descriptions
-from elkeep.flow import block
+from elkeep.cells import descriptions
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -117,32 +117,6 @@ def stage_signoff(record_testsuite_property) -> StageSignoff:
         record_testsuite_property("batch_seconds", json.dumps(
             {"seconds": round(run.seconds, 3), "items": owners}, sort_keys=True))
     return result
-
-
-# The routed block, run once per session and shared by the block tests (tests/test_6*).
-BLOCK_RUN_DIR = BUILD / "flow" / "test_block"
-
-
-@pytest.fixture(scope="session")
-def block_views() -> block.CellViews:
-    """The project's views, with every cell's GDS drawn now into the block's run folder."""
-    gds_dir = BLOCK_RUN_DIR / "gds"
-    for name in CELLS:
-        build_gds(name, gds_dir)
-    return block.project_views(gds_dir=gds_dir)
-
-
-@pytest.fixture(scope="session")
-def block_result(block_views: block.CellViews) -> block.BlockResult:
-    """The block placed, routed and signed off (elkeep.flow.block.run) on every core this
-    run was given (make exports NPROC)."""
-    return block.run(block_views, BLOCK_RUN_DIR, cores=int(os.environ.get("NPROC", os.cpu_count())))
-
-
-@pytest.fixture(scope="session")
-def block_results_dir(block_result: block.BlockResult) -> Path:
-    """The flow's results folder of the block (6_final.odb, .spef, .sdc ...)."""
-    return block.results_dir(BLOCK_RUN_DIR.resolve())
 
 
 @pytest.fixture

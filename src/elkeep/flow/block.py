@@ -904,7 +904,7 @@ class PendingLvs:
     log: Path
     lvsdb: Path
     run_dir: Path
-    running: batch._Running
+    running: batch.Running
     built: float
 
     def result(self) -> batch.LvsBatchResult:
@@ -958,7 +958,7 @@ def start_lvs(gds: Path, top: str, cases: Sequence[LvsCase], run_dir: Path) -> P
     calls, nets = [], []
     x = 0
     for number, case in enumerate(cases):
-        if not batch._NAME.match(case.name) or case.name.upper() in circuits or \
+        if not batch.ITEM_NAME.match(case.name) or case.name.upper() in circuits or \
                 case.name.upper() in {TOP_LVS.upper(), *shared} or layout.cell(case.name) is not None:
             raise BlockError(f"case {case.name!r}: a name of its own of letters, digits and _ that starts with a letter")
         outside, subckts = _subckts(case.netlist, case.name)
@@ -1023,7 +1023,7 @@ def start_lvs(gds: Path, top: str, cases: Sequence[LvsCase], run_dir: Path) -> P
     with open(kit / lvs_run.KIT_OUTPUT, "w") as output:
         proc = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, text=True)
     return PendingLvs(list(cases), {case.name: circuits[case.name.upper()] for case in cases}, kit, log, lvsdb,
-                      run_dir, batch._Running(proc), built)
+                      run_dir, batch.Running(proc), built)
 
 
 def read_lvs(circuits: dict[str, tuple[set[str], set[str]]], kit: Path, log: Path, lvsdb: Path, returncode: int,

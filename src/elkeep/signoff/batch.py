@@ -65,7 +65,7 @@ def gap_um() -> float:
 
 
 ROW_UM = 800.0        # um of items per row before a new row starts
-_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+ITEM_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 
 def _copy_in(target: db.Layout, source: db.Layout, top: str, name: str) -> db.Cell:
@@ -92,7 +92,7 @@ def _layout(items, top: str, flat: bool = False) -> tuple[db.Layout, db.Cell, di
     extents: dict[str, db.Box] = {}
     x = y = row_top = 0
     for item in items:
-        if not _NAME.match(item.name) or item.name.lower() == top.lower():
+        if not ITEM_NAME.match(item.name) or item.name.lower() == top.lower():
             raise BatchError(f"item {item.name!r}: a name of letters, digits and _ that starts with a letter, "
                              f"not the batch's top {top}")
         cell = _copy_in(layout, item.layout, item.top, item.name)
@@ -181,7 +181,7 @@ def charge(markers: list[tuple[str, db.DBox]], extents: dict[str, db.DBox], marg
     return owned
 
 
-class _Running:
+class Running:
     """A kit run started now; `ended` stamped by a waiting thread when the process exits
     (the run's own seconds, whenever its verdict is read)."""
 
@@ -211,7 +211,7 @@ class PendingDrc:
     boxes: dict[str, db.DBox]
     gds: Path
     run_dir: Path
-    running: _Running
+    running: Running
     built: float                # seconds to build and write the layout
 
     def result(self) -> DrcBatchResult:
@@ -243,7 +243,7 @@ def start_drc_batch(items: Sequence[DrcItem], run_dir: Path, threads: int = 1) -
     _write(layout, gds)
     boxes = {name: box.to_dtype(layout.dbu) for name, box in extents.items()}
     built = time.monotonic() - start
-    return PendingDrc(list(items), boxes, gds, run_dir, _Running(drc_run.start(gds, TOP_DRC, run_dir / "run", threads)),
+    return PendingDrc(list(items), boxes, gds, run_dir, Running(drc_run.start(gds, TOP_DRC, run_dir / "run", threads)),
                       built)
 
 
@@ -331,7 +331,7 @@ class PendingLvs:
     log: Path
     lvsdb: Path
     run_dir: Path
-    running: _Running
+    running: Running
     built: float
 
     def result(self) -> LvsBatchResult:
@@ -377,7 +377,7 @@ def start_lvs_batch(items: Sequence[LvsItem], run_dir: Path) -> PendingLvs:
     built = time.monotonic() - start
     with open(kit / lvs_run.KIT_OUTPUT, "w") as output:
         proc = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, text=True)
-    return PendingLvs(list(items), kit, log, lvsdb, run_dir, _Running(proc), built)
+    return PendingLvs(list(items), kit, log, lvsdb, run_dir, Running(proc), built)
 
 
 def run_lvs_batch(items: Sequence[LvsItem], run_dir: Path) -> LvsBatchResult:

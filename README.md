@@ -38,7 +38,72 @@ simulations, nothing characterized; it leaves `git status` clean.
 Set-up makes `build/venv` on `$PYTHON_EXE` (which carries klayout) and installs pytest.
 `make gds` builds only the GDS. Everything generated goes under `build/`; GDS and
 extraction output are never committed. `bash .ci/run` prints `UNMET.md`, runs `make test`
-and prints the time of each stage.
+and prints the time of each stage, the seconds of each cell and corner, the fixed cost and
+the projection of the first release ("CI and what it costs" below).
+
+## CI and what it costs
+
+`make test` runs two stages, each one pytest session writing `build/test-results/<stage>.xml`:
+
+1. `cells`, the central cells: levels 0 and 3 to 5 first (`tests/test_0*`, `test_3*` to
+   `test_5*`: extraction, keeper, reports, Liberty, views, function, rebuild), then the
+   sign-off levels 1 and 2 (`tests/test_1*`, `test_2*`: PCells, fuzzes, GUI, DRC, LVS,
+   the sign-off commands);
+2. `block`, the routed block and the examples (`tests/test_6*`).
+
+**One DRC and one LVS run per stage.** Every layout the cells stage checks in the kit's
+DRC is an item of one layout and one run (`elkeep.signoff.batch`): each cell alone, the
+abutment array, each cell's spacing damage, the precharge at its limit, the PCells in
+their frames, every drawn PCell fuzz case alone and framed with the fuzz's two sentinels,
+and every drawn sizing. Items lie twice `LU.a`/`LU.b` (40 um) apart, farther than any rule
+on the layers they draw reaches, and each marker of the kit's report is charged to the
+item whose place holds it; a marker in no item's place leaves the run without a verdict.
+Every layout-netlist pair the stage checks in the kit's LVS is a circuit of its own in one
+library layout and one library netlist, run once hierarchically (`--run_mode=deep`): each
+cell against its hand schematic, each layout damage, the pin names swapped, the `.SUBCKT`
+ports swapped and each device role's W and L one grid step over and under, each labelled
+PCell device and its swapped netlist, and every drawn sizing against its resized
+schematic. Each item's verdict is its own circuit pair of the cross-reference and its
+`.SUBCKT` port order. Both runs start as soon as pytest has collected the stage's tests
+(`tests/conftest.py`) and run beside levels 0 and 3 to 5; the sign-off files read their
+verdicts last. `tests/test_29_signoff_batch.py` holds the two runs against the checks the
+tests made one kit run each before (`tests/cases/unbatched_signoff_checks.json`, written
+from the tests of commit 60c9c7c: 346 DRC and 100 LVS checks) and against the items the
+tests ask for now, and plants its cases: in each run the damaged items fail while every
+clean neighbour passes, an item missing from a run, a marker in no item's place, a circuit
+pair missing from the cross-reference and a cross-reference line that does not parse
+each leave no verdict. The kit's own run of one cell (what `make drc|lvs CELL=` runs)
+stays where the product's command is under test: `tests/test_23_signoff_cli.py`, and one
+LVS run of the first cell whose output `tests/test_21_lvs.py` reads again damaged.
+
+BLOCK_STAGE_TEXT
+
+**Seconds per cell and the projection.** After `make test`, `.ci/run` runs
+`python -m elkeep.characterization.charbench project`: it gives each test's JUnit seconds
+to the cells and corners its id names, each sign-off run's seconds to the owners of its
+items by their count, and what no cell is charged with to the fixed cost (the stages'
+seconds less the cells', with the set-up outside the stages). It prints the seconds of
+each cell, of each cell and corner and of each kind of check (sign-off: layout, LVS,
+extraction, LEF and the other views, the batch's share; simulation: `tests/test_31`,
+`32`, `33`, `52`; Liberty: `tests/test_34`, `40` to `43`, `51`), and projects the first
+release: its two domino gates as measured, and the parts not built yet on these
+assumptions, each from the mean domino gate:
+
+| part | projected as | target on 2 cores |
+|---|---|---|
+| fixed cost (PCells, fuzzes, GUI, sign-off batches' share of no cell, block, examples, set-up) | measured | 15 min |
+| a domino gate, three corners, every check | measured | 120 s |
+| a flop | sign-off + simulation + Liberty x 61/47 (the kit's `sg13g2_dfrbp_1` has 61 tables, our domino gates 47 on average) | 180 s |
+| a one-bit slice | sign-off + simulation (its timing is its cells') | 120 s |
+| an 8-bit column | sign-off + 8 x simulation (eight bits in one netlist) + Liberty (its timing model, one arc of each kind re-simulated) | 240 s |
+| the first release: 2 domino gates, 4 flops, 2 slices, 2 columns and the fixed cost | the sum | 45 min |
+
+Corner-parametrized seconds scale by three over the corners measured. A fixture's seconds
+land in the first test that uses it, and the sign-off runs overlap the tests beside them,
+so the split between cells can be off; the parts add up to the stages. A target missed is
+printed as `MISS` and is a row of `UNMET.md`; the command fails only when it cannot run.
+
+CI_FIGURES
 
 ## Library grid (fixed numbers, `src/elkeep/tech.py`)
 
@@ -191,10 +256,14 @@ typ and slow.
 ## Using the cells in a block
 
 Copy `examples/orfs/` (OpenROAD-flow-scripts) or `examples/librelane/` (LibreLane
-3.0.12): three domino gates between kit flops (`examples/orfs/elkeep_example.v` and its
-`constraint.sdc`, which the LibreLane config reads too). Build the views first (`make`:
-`build/gds/`; `lef/`, `lib/`, `verilog/`, `spice/` are committed). `tests/test_62_examples.py`
-runs both in CI, each with its flow's sign-off.
+3.0.12). `examples/orfs/` is the routed block itself (`elkeep_block.v`, every domino cell
+eight times between kit flops, written by `python -m elkeep.flow.block verilog`; its
+`constraint.sdc` holds the values `flow/README.md` states); `examples/librelane/` is three
+domino gates between kit flops (`elkeep_example.v` and its `constraint.sdc`). Build the
+views first (`make`: `build/gds/`; `lef/`, `lib/`, `verilog/`, `spice/` are committed).
+CI runs the ORFS design once (`tests/block_stage.py`: the block's tests, `tests/test_60`
+and `test_61`, and the example's, `tests/test_62_examples.py`, read that one run) and the
+LibreLane example once, each with its flow's sign-off.
 
 | view | file | OpenROAD-flow-scripts | LibreLane |
 |---|---|---|---|
@@ -202,7 +271,7 @@ runs both in CI, each with its flow's sign-off.
 | layouts | `build/gds/<cell>.gds` | `ADDITIONAL_GDS` | `EXTRA_GDS` |
 | timing | `lib/elkeep_<corner>.lib` | `ADDITIONAL_TYP_LIBS`, `_SLOW_LIBS`, `_FAST_LIBS`, `CORNERS = typ slow fast` (`ADDITIONAL_LIBS` alone is never read) | `LIB`: the kit's corner map again, ours added per corner (`EXTRA_LIBS` reads one file at every corner) |
 | models | `verilog/elkeep.v` | - | `EXTRA_VERILOG_MODELS`, for the linter; its `/// sta-blackbox` line keeps STA on the Liberty |
-| LVS netlists | `schematics/<cell>.cdl` | `write_cdl -masters` with the kit's CDL, the kit's `run_lvs.py` (`python -m elkeep.flow.block run --example`) | `EXTRA_SPICE_MODELS: spice/elkeep.spice` (the schematics with `X` device lines, as Magic extracts them; `make schematic-spice`) and `MAGIC_EXT_USE_GDS: true`, so Netgen compares our cells' transistors, not black boxes |
+| LVS netlists | `schematics/<cell>.cdl` | `write_cdl -masters` with the kit's CDL, the kit's `run_lvs.py` (`python -m elkeep.flow.block run`) | `EXTRA_SPICE_MODELS: spice/elkeep.spice` (the schematics with `X` device lines, as Magic extracts them; `make schematic-spice`) and `MAGIC_EXT_USE_GDS: true`, so Netgen compares our cells' transistors, not black boxes |
 
 The LEF gives every signal pin the kit LEF's antenna data, counted as the kit counts it
 (the same count on the kit's GDS gives the kit LEF's figures): `ANTENNAGATEAREA`, the gate
@@ -244,17 +313,15 @@ setup and hold at all three. The platform's power grid wants a core of about 55 
 more and about 18 um around it (a figure the README has carried since commit 7c76a49;
 the runs that found it are not recorded, and it is not re-measured).
 
-**Running.** `python -m elkeep.flow.block run --example` (the flow, then OpenSTA at every
+**Running.** `python -m elkeep.flow.block run` (`make block`: the flow, then OpenSTA at every
 corner, the kit's DRC and LVS) and `python -m elkeep.flow.librelane` (LibreLane's Classic
 flow with its Magic and KLayout DRC and Netgen LVS, from `build/librelane/venv`, which
 `make setup` installs) run the examples from a folder laid out like a checkout under
 `build/flow/`. By hand: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/config.mk` in a
 copy of `examples/orfs/` (set `ELKEEP_ROOT` to the checkout), and
 `librelane --manual-pdk --pdk-root $PDK_ROOT --pdk ihp-sg13g2 config.yaml` in
-`examples/librelane/`. On 2 cores the ORFS example took 101 s with its sign-off,
-LibreLane 51 s (JUnit seconds of `tests/test_62_examples.py` in
-`CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 2858e9d; LibreLane's
-config skips Magic's stream-out and block LEF, which check nothing a block needs).
+`examples/librelane/`. LibreLane's config skips Magic's stream-out and block LEF, which
+check nothing a block needs. The seconds of both in CI: "CI and what it costs" above.
 
 ## Characterization speed (`make bench`)
 
@@ -368,10 +435,10 @@ specification, with its reason. Rows of `UNMET.md` are the figures and parts not
 | `src/elkeep/signoff/` | DRC, LVS (with the `.SUBCKT` port order), extraction (Magic), abutment arrays, not-a-kit-cell check |
 | `src/elkeep/characterization/` | ngspice runner, keeper noise rule, Liberty characterizer and its independent re-check, functional check, the report bench (`bench.py`), the kit's gates as references (`references.py`), cell reports (`compare.py`), `make`'s Liberty update (`liberty_update.py`: keeps cells by their provenance, characterizes the rest) |
 | `src/elkeep/views/` | LEF, Liberty and Verilog writers |
-| `src/elkeep/flow/`, `flow/` | the routed block (OpenROAD-flow-scripts): its Verilog is written from the descriptions (`python -m elkeep.flow.block verilog`); its constraints, limits and corners are one table, `flow/README.md`, which `python -m elkeep.flow.spec` compares with what the tools apply |
+| `src/elkeep/flow/`, `flow/` | the routed block (OpenROAD-flow-scripts; its design, `config.mk`, `constraint.sdc` and `elkeep_block.v`, is `examples/orfs/`, `flow/` holds the hooks and the sign-off's Tcl): its Verilog is written from the descriptions (`python -m elkeep.flow.block verilog`); its constraints, limits and corners are one table, `flow/README.md`, which `python -m elkeep.flow.spec` compares with what the tools apply |
 | `lef/`, `lib/`, `verilog/`, `reports/` | the committed views and reports |
 | `spice/` | the schematics as SPICE for Netgen (LibreLane's LVS), written by `python -m elkeep.views.schematic_spice` |
-| `examples/` | the examples a user copies: `orfs/` (OpenROAD-flow-scripts, run by `python -m elkeep.flow.block run --example`), `librelane/` (LibreLane, run by `python -m elkeep.flow.librelane`); "Using the cells in a block" above |
+| `examples/` | the examples a user copies: `orfs/` (the routed block for OpenROAD-flow-scripts, run by `python -m elkeep.flow.block run`), `librelane/` (three gates for LibreLane, run by `python -m elkeep.flow.librelane`); "Using the cells in a block" above |
 | `tests/` | tests numbered by level, parametrized over every described cell; the damaged copies they check (`tests/damage.py`: nothing in `src/` exists to make a fault); `tests/cases/` our own inputs (among them stand-in kit decks that fail or say nothing, for the no-verdict cases), `tests/fixtures/` inputs from elsewhere |
 
 Sign-off of one cell: `make drc CELL=<cell>` and `make lvs CELL=<cell>` (the same as
