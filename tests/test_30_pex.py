@@ -1,6 +1,10 @@
-"""Extraction with Magic: pins in schematic order, devices, parasitic C; ngspice runs it."""
+"""Extraction with Magic: pins in schematic order, devices, parasitic C; ngspice runs it.
+The extraction cache: the same inputs extract once, any changed input again."""
 from __future__ import annotations
 
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -90,3 +94,123 @@ def test_domino_cell_extracts(name, signoff) -> None:
         drawn = sum(model in l for l in devices)
         assert drawn == sum(l.startswith("M") and model in l for l in schematic), model
     assert any(l.startswith("C") for l in text.splitlines()), "no parasitic capacitance"
+
+
+# ---------------------------------------------------------------- the extraction cache
+
+FAKE_NETLIST = ".subckt {cell} Y A VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n{extra}.ends\n"
+
+
+def _gds(path: Path, cell: str, box: tuple[int, int, int, int]) -> Path:
+    import klayout.db as db
+    layout = db.Layout()
+    layout.create_cell(cell).shapes(layout.layer(1, 0)).insert(db.Box(*box))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path
+
+
+def _redated(gds: Path, out: Path) -> Path:
+    """The same GDS records with other dates in BGNLIB and BGNSTR (a later build)."""
+    data, at = bytearray(gds.read_bytes()), 0
+    while at < len(data):
+        length = int.from_bytes(data[at:at + 2], "big")
+        if int.from_bytes(data[at + 2:at + 4], "big") in (0x0102, 0x0502):
+            data[at + 4:at + 6] = (int.from_bytes(data[at + 4:at + 6], "big") + 1).to_bytes(2, "big")
+        at += length
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_bytes(bytes(data))
+    assert out.read_bytes() != gds.read_bytes()
+    return out
+
+
+def test_extraction_cache_extracts_again_when_an_input_changes(tmp_path: Path, monkeypatch) -> None:
+    """Magic replaced by a stand-in that writes a netlist and counts its runs. The same
+    inputs, a GDS of the same layout written at another date, and a copy of the kit's
+    Magic folder elsewhere: no new run, the kept netlist. A changed layout, schematic,
+    cell, extraction script, file of the kit's Magic folder, Magic version or R+C: a new
+    run each. A kept netlist that fails check_netlist: extracted again. Without a cache
+    folder: a run each time."""
+    runs: list[str] = []
+
+    def magic(magicrc: Path, script: Path, work: Path):
+        text = script.read_text()
+        cell = re.search(r"^load (\S+)", text, re.M).group(1)
+        out = re.search(r"^ext2spice -o \{(.*)\}$", text, re.M).group(1)
+        Path(out).write_text(FAKE_NETLIST.format(cell=cell, extra=f"C0 Y VSS {len(runs) + 1}f\n"))
+        runs.append(cell)
+        return subprocess.CompletedProcess([], 0, "", "")
+
+    monkeypatch.setattr(pex, "_run_magic", magic)
+    cache = tmp_path / "cache"
+    gds = _gds(tmp_path / "a" / "c.gds", "c", (0, 0, 100, 100))
+    schematic = tmp_path / "c.cdl"
+    schematic.write_text(".subckt c Y A VDD VSS\nM0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends\n")
+    count = iter(range(1000))
+
+    def extracted(gds_path: Path = gds, schematic_path: Path = schematic, cell: str = "c",
+                  **options) -> str:
+        return pex.extract(gds_path, cell, schematic_path, tmp_path / "out" / str(next(count)),
+                           cache=options.pop("cache", cache), **options).read_text()
+
+    first = extracted()
+    assert len(runs) == 1
+    assert extracted() == first and len(runs) == 1                                   # the same inputs
+    assert extracted(_redated(gds, tmp_path / "b" / "c.gds")) == first and len(runs) == 1   # another date
+    assert pex.layout_digest(gds) == pex.layout_digest(tmp_path / "b" / "c.gds")
+    kit_magic = pex.magicrc_path().parent
+    copy = tmp_path / "kit_magic"
+    shutil.copytree(kit_magic, copy)
+    monkeypatch.setattr(pex, "magicrc_path", lambda: copy / Path(tech.MAGICRC).name)
+    assert extracted() == first and len(runs) == 1                                   # the same kit files
+    expected = 1
+    changes = {
+        "layout": lambda: extracted(_gds(tmp_path / "moved" / "c.gds", "c", (0, 0, 100, 101))),
+        "schematic": lambda: extracted(schematic_path=_write(tmp_path / "wider.cdl",
+                                                            schematic.read_text().replace("0.5u", "0.6u", 1))),
+        "cell": lambda: extracted(_gds(tmp_path / "d" / "d.gds", "d", (0, 0, 100, 100)),
+                                  _write(tmp_path / "d.cdl", schematic.read_text().replace(" c ", " d ", 1)), "d"),
+        "script": lambda: (monkeypatch.setattr(pex, "SCRIPT_C", pex.SCRIPT_C.replace("cthresh 0", "cthresh 0.01")),
+                           extracted())[1],
+        "kit's Magic folder": lambda: (_append(next(copy.glob("*.tech")), "\n# changed\n"), extracted())[1],
+        "Magic version": lambda: (monkeypatch.setattr(pex, "magic_version", lambda: "8.3.999"), extracted())[1],
+        "R+C": lambda: extracted(resistance=True),
+    }
+    for what, change in changes.items():
+        text = change()
+        expected += 1
+        assert len(runs) == expected, what
+        assert text != first, what
+    # the latest inputs again: kept
+    assert extracted(resistance=True) == text and len(runs) == expected
+    # a kept netlist that is no netlist of the cell: extracted again, and kept anew
+    for kept in cache.glob("c/*.pex.spice"):
+        kept.write_text("garbled\n")
+    again = extracted(resistance=True)
+    assert len(runs) == expected + 1 and again.startswith(".subckt c ")
+    assert extracted(resistance=True) == again and len(runs) == expected + 1
+    # no cache folder: Magic every time
+    extracted(cache=None)
+    extracted(cache=None)
+    assert len(runs) == expected + 3
+
+
+def _write(path: Path, text: str) -> Path:
+    path.write_text(text)
+    return path
+
+
+def _append(path: Path, text: str) -> None:
+    path.write_text(path.read_text() + text)
+
+
+def test_sign_off_extraction_goes_through_the_cache(tmp_path: Path, monkeypatch) -> None:
+    """build_and_extract keeps Magic's netlist in cache_dir() ($ELKEEP_PEX_CACHE): a second
+    build and extraction of the same cell runs no Magic and gives the same netlist."""
+    monkeypatch.setenv(pex.CACHE_ENV, str(tmp_path / "cache"))
+    name = CELLS[0]
+    _, first = pex.build_and_extract(name, tmp_path / "1" / "gds", tmp_path / "1" / "pex")
+    assert list((tmp_path / "cache" / name).glob("*.pex.spice"))
+    monkeypatch.setattr(pex, "_run_magic", lambda *args: pytest.fail("Magic ran for a kept extraction"))
+    _, second = pex.build_and_extract(name, tmp_path / "2" / "gds", tmp_path / "2" / "pex")
+    assert second.read_text() == first.read_text()

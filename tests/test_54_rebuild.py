@@ -37,6 +37,7 @@ from conftest import BUILD, CELLS, jobs
 from elkeep import cells, makerules, tech
 from elkeep.cells import description
 from elkeep.characterization import compare, keeper, liberty_char, liberty_update
+from elkeep.signoff import pex
 from elkeep.views import lef, liberty, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -195,10 +196,12 @@ def test_keeper_report_written_again_is_the_committed_file(signoff, run_dir: Pat
 
 def make(*args: str) -> subprocess.CompletedProcess:
     """make in the copy: the project venv (set-up is not remade there), the copy's sources
-    first on the path, jobs() processes; the calling make's flags left out."""
+    first on the path, jobs() processes, the extraction cache of this session's tree (the
+    same inputs extract once per CI: elkeep.signoff.pex); the calling make's flags left out."""
     env = {key: value for key, value in os.environ.items()
            if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     env.update(PYTHONPATH=str(TREE / "src"), NPROC=str(jobs()))
+    env.setdefault(pex.CACHE_ENV, str(pex.cache_dir()))
     return subprocess.run(["make", f"VENV={VENV}", "-o", f"{VENV}/.done", "-o", "setup", *args],
                           cwd=TREE, env=env, capture_output=True, text=True)
 
