@@ -4,7 +4,10 @@ committed verilog/elkeep.v at every corner (typ, slow, fast); pending cells on t
 schematic against a model from a test Liberty. Damaged netlists are caught: inputs
 swapped (cells whose pins sit at different stack depths; at every corner), and at typ an
 inner node cut, the foot's gate swapped with an input, an input's only contact removed
-(its gate floating, or tied off).
+(its gate floating, or tied off). A cell's checks run in two groups, each on the first
+use by one of that cell's tests (functional.check_many: their ngspice runs share the
+cores, jobs() at a time, and their seconds land in that cell's tests): the clean netlists
+(extracted at every corner, hand schematic at typ) and the damaged ones.
 
 The verdict (functional.corner_result) on made-up ngspice measurements, no simulation:
 one corner failing while the others pass, for each corner and each term (a 1 under 90%
@@ -15,12 +18,14 @@ x failing where the model is x too. Bad input (files, corners, vectors) names it
 from __future__ import annotations
 
 import re
+import shutil
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
 import liberty_fixture
-from conftest import CELLS, jobs
+from conftest import BUILD, CELLS, jobs
 from elkeep import tech
 from elkeep.cells.description import Domino
 from elkeep.characterization import functional, keeper, ngspice
@@ -117,12 +122,78 @@ def case(request: pytest.FixtureRequest, signoff, pending_model: Path):
     return cell, signoff(name)[1], MODEL
 
 
-def _check(cell: Domino, netlist: Path, model: Path, run_dir: Path, text: str | None = None,
-           corners: tuple[str, ...] = ("typ",)) -> functional.FunctionalResult:
-    if text is not None:
-        netlist = run_dir / "damaged.spice"
-        netlist.write_text(text)
-    return functional.check(netlist, model, run_dir / "check", cell, corners, jobs=jobs())
+GROUPS = BUILD / "tests" / "test_52_functional"
+
+
+@dataclass
+class Checked:
+    """One check of a group: its run folder, the netlist text it checked if damaged, what
+    the damage touched, and its result (or the FunctionalError that stopped it)."""
+    folder: Path
+    text: str | None
+    touched: list[str]
+    outcome: functional.FunctionalResult | functional.FunctionalError
+
+    @property
+    def result(self) -> functional.FunctionalResult:
+        if isinstance(self.outcome, functional.FunctionalError):
+            raise self.outcome
+        return self.outcome
+
+
+def _group(name: str, group: str, signoff, pending_model: Path) -> dict[str, Checked]:
+    """A cell's checks of one group, run together (functional.check_many, jobs() runs at a
+    time). 'clean': a drawn cell's extracted netlist at every corner against the committed
+    model and every cell's hand schematic at typ (against the committed model, or a pending
+    cell's against the test Liberty's); 'damage': on the case's netlist (test `case`), at
+    typ an inner node cut, the foot swapped with the topmost input, the last data pin's
+    contact removed (floating, tied off), and at every corner, for a cell whose pins sit at
+    different stack depths, a topmost and a deeper input swapped."""
+    cell = any_cell(name)
+    drawn = name in CELLS
+    folder = GROUPS / f"{name}-{group}"
+    shutil.rmtree(folder, ignore_errors=True)
+    jobs_: dict[str, tuple[Path, str | None, list[str], tuple[str, ...], Path]] = {}
+    if group == "clean":
+        if drawn:
+            jobs_["extracted"] = (signoff(name)[1], None, [], tuple(tech.CORNERS), MODEL)
+        jobs_["hand"] = (cell.schematic, None, [], ("typ",), MODEL if drawn else pending_model)
+    else:
+        netlist, model = (signoff(name)[1], MODEL) if drawn else (cell.schematic, pending_model)
+        text = netlist.read_text()
+        pin = cell.data_pins[-1]
+        cut, nodes = cut_inner_node(text, cell)
+        jobs_["cut"] = (netlist, cut, nodes, ("typ",), model)
+        jobs_["foot"] = (netlist, swap_gates(text, cell.clock, cell.topmost[0]), [], ("typ",), model)
+        jobs_["floats"] = (netlist, open_input(text, pin, None), [], ("typ",), model)
+        jobs_["tied off"] = (netlist, open_input(text, pin, cell.supplies[1]), [], ("typ",), model)
+        if set(cell.topmost) != set(cell.data_pins):
+            deeper = next(p for p in cell.data_pins if p not in cell.topmost)
+            jobs_["swapped"] = (netlist, swap_gates(text, cell.topmost[0], deeper), [], tuple(tech.CORNERS), model)
+    requests = []
+    for key, (netlist, text, _, corners, model) in jobs_.items():
+        where = folder / re.sub(r"\W", "_", key)
+        where.mkdir(parents=True)
+        if text is not None:
+            netlist = where / "damaged.spice"
+            netlist.write_text(text)
+            where = where / "check"
+        requests.append(functional.Request(netlist, model, where, cell, corners))
+    outcomes = functional.check_many(requests, jobs())
+    return {key: Checked(Path(request.run_dir), text, touched, outcome)
+            for (key, (_, text, touched, _, _)), request, outcome in zip(jobs_.items(), requests, outcomes)}
+
+
+@pytest.fixture(scope="module")
+def checks(signoff, pending_model: Path):
+    """checks(name, group) -> {check: Checked}: the group run on its first use (_group)."""
+    done: dict[tuple[str, str], dict[str, Checked]] = {}
+
+    def get(name: str, group: str) -> dict[str, Checked]:
+        if (name, group) not in done:
+            done[(name, group)] = _group(name, group, signoff, pending_model)
+        return done[(name, group)]
+    return get
 
 
 # ---------------------------------------------------------------- vectors
@@ -160,10 +231,11 @@ def test_de_bruijn_walk_covers_every_pair() -> None:
 # ---------------------------------------------------------------- the check passes
 
 @pytest.mark.parametrize("name", CELLS)
-def test_extracted_netlist_matches_the_model(name: str, signoff, run_dir: Path) -> None:
+def test_extracted_netlist_matches_the_model(name: str, checks) -> None:
     """Drawn cells: the extracted netlist against verilog/elkeep.v at every corner."""
     cell = any_cell(name)
-    result = functional.check(signoff(name)[1], MODEL, run_dir, cell, jobs=jobs())
+    checked = checks(name, "clean")["extracted"]
+    result, run_dir = checked.result, checked.folder
     assert result.passed, result.mismatches
     assert [corner.corner for corner in result.corners] == list(tech.CORNERS)
     for corner in result.corners:
@@ -175,12 +247,11 @@ def test_extracted_netlist_matches_the_model(name: str, signoff, run_dir: Path) 
 
 
 @pytest.mark.parametrize("name", [name for name, _ in CASES])
-def test_hand_schematic_matches_the_model(name: str, pending_model: Path, run_dir: Path) -> None:
+def test_hand_schematic_matches_the_model(name: str, checks) -> None:
     """Every cell's hand schematic at typ (a pending cell's only netlist), against the
     committed model (drawn cells) or the test Liberty's (pending ones)."""
-    cell = any_cell(name)
-    model = MODEL if name in CELLS else pending_model
-    result = functional.check(cell.schematic, model, run_dir, cell, ("typ",))
+    result = checks(name, "clean")["hand"].result
+    assert [corner.corner for corner in result.corners] == ["typ"]
     assert result.passed, result.mismatches
 
 
@@ -191,48 +262,89 @@ ASYMMETRIC = [(name, source) for name, source in CASES
 
 
 @pytest.mark.parametrize("asymmetric", ASYMMETRIC, ids=[f"{n}-{s}" for n, s in ASYMMETRIC])
-def test_damage_inputs_swapped_is_caught(asymmetric, signoff, pending_model: Path, run_dir: Path) -> None:
+def test_damage_inputs_swapped_is_caught(asymmetric, checks) -> None:
     """A topmost input and a deeper one exchanged: same logic, the arrival order flips."""
-    name, source = asymmetric
-    cell = any_cell(name)
-    netlist, model = (cell.schematic, pending_model) if source == HAND else (signoff(name)[1], MODEL)
-    deeper = next(pin for pin in cell.data_pins if pin not in cell.topmost)
-    text = swap_gates(netlist.read_text(), cell.topmost[0], deeper)
-    result = _check(cell, netlist, model, run_dir, text, tuple(tech.CORNERS))
+    name, _ = asymmetric
+    result = checks(name, "damage")["swapped"].result
+    assert [corner.corner for corner in result.corners] == list(tech.CORNERS)
     for corner in result.corners:
         assert any(m.startswith("arrival order:") for m in corner.mismatches), corner
 
 
-def test_damage_inner_node_cut_is_caught(case, run_dir: Path) -> None:
-    cell, netlist, model = case
-    text, nodes = cut_inner_node(netlist.read_text(), cell)
-    assert all(f"{node}_cut" in text for node in nodes)
-    result = _check(cell, netlist, model, run_dir, text)
+def test_damage_inner_node_cut_is_caught(case, checks) -> None:
+    cell, _, _ = case
+    checked = checks(cell.name, "damage")["cut"]
+    text, nodes, result = checked.text, checked.touched, checked.result
+    assert nodes and all(f"{node}_cut" in text for node in nodes)
     assert any("evaluate" in m and "netlist Y=0" in m and "model Y=1" in m for m in result.mismatches), \
         result.mismatches
 
 
-def test_damage_foot_swapped_with_an_input_is_caught(case, run_dir: Path) -> None:
+def test_damage_foot_swapped_with_an_input_is_caught(case, checks) -> None:
     """The foot's gate and the topmost input's gates exchanged."""
-    cell, netlist, model = case
+    cell, _, _ = case
     pin = cell.topmost[0]
-    text = swap_gates(netlist.read_text(), cell.clock, pin)
-    result = _check(cell, netlist, model, run_dir, text)
+    result = checks(cell.name, "damage")["foot"].result
     assert f"netlist: stack: topmost input {pin}'s NMOS" in "\n".join(result.mismatches), result.mismatches
     assert any(m.startswith(f"netlist: stack: {cell.clock} NMOS") for m in result.mismatches), result.mismatches
 
 
 @pytest.mark.parametrize("tie", ["floats", "tied off"])
-def test_damage_input_contact_removed_is_caught(case, tie: str, run_dir: Path) -> None:
+def test_damage_input_contact_removed_is_caught(case, tie: str, checks) -> None:
     """The last data pin's gates lose their contact: floating, or tied to VSS."""
-    cell, netlist, model = case
+    cell, _, _ = case
     pin = cell.data_pins[-1]
-    text = open_input(netlist.read_text(), pin, None if tie == "floats" else cell.supplies[1])
-    result = _check(cell, netlist, model, run_dir, text)
+    result = checks(cell.name, "damage")[tie].result
     assert any("evaluate" in m and "model Y=1" in m and "netlist Y=1" not in m for m in result.mismatches), \
         result.mismatches
     assert any(m.endswith(f"after the late {pin}") for m in result.mismatches), result.mismatches
     assert f"netlist: stack: no NMOS gate on {pin}" in result.mismatches
+
+
+def test_check_many_keeps_each_request_apart(monkeypatch, run_dir: Path) -> None:
+    """Several requests in one pool (ngspice planted: each run answers the model's levels,
+    95% and 5% of VDD, and its late-arrival delays): one whose run fails and one whose
+    netlist is missing give their FunctionalError in their places, the others their
+    results, each with its own corners, in the requests' order; check() of a failing
+    request raises."""
+    name = NAMES[0]
+    cell = any_cell(name)
+    model = MODEL if name in CELLS else liberty_fixture_model(run_dir)
+    asked: list[tuple[str, str]] = []
+
+    def planted(prepared, corner: str) -> dict[str, float]:
+        asked.append((prepared.request.run_dir.name, corner))
+        if prepared.request.run_dir.name == "broken":
+            raise functional.FunctionalError(f"planted: ngspice failed at {corner}")
+        vdd = tech.CORNERS[corner]["vdd"]
+        out = {f"y_{cycle}_{phase}": (0.95 if level == "1" else 0.05) * vdd
+               for (cycle, phase), level in prepared.model_run.samples.items()}
+        out.update({f"late_{cycle}": prepared.model_late[vector.late] * 1e-9
+                    for cycle, vector in enumerate(prepared.vectors) if vector.late != "-"})
+        return out
+
+    monkeypatch.setattr(functional, "_simulate", planted)
+    requests = [functional.Request(cell.schematic, model, run_dir / "first", cell, ("typ", "slow")),
+                functional.Request(cell.schematic, model, run_dir / "broken", cell, ("typ",)),
+                functional.Request(run_dir / "none.spice", model, run_dir / "missing", cell),
+                functional.Request(cell.schematic, model, run_dir / "last", cell, ("fast",))]
+    first, broken, missing, last = functional.check_many(requests, jobs=2)
+    assert isinstance(first, functional.FunctionalResult) and first.passed
+    assert [c.corner for c in first.corners] == ["typ", "slow"]
+    assert isinstance(broken, functional.FunctionalError) and "planted: ngspice failed at typ" in str(broken)
+    assert isinstance(missing, functional.FunctionalError) and "does not exist" in str(missing)
+    assert isinstance(last, functional.FunctionalResult) and last.passed and [c.corner for c in last.corners] == ["fast"]
+    assert sorted(asked) == sorted([("first", "typ"), ("first", "slow"), ("broken", "typ"), ("last", "fast")])
+    with pytest.raises(functional.FunctionalError, match="planted"):
+        functional.check(cell.schematic, model, run_dir / "broken", cell, ("typ",))
+
+
+def liberty_fixture_model(run_dir: Path) -> Path:
+    """The pending cells' model (a pending cell is not in the committed Verilog)."""
+    from pending_cells import pending
+    cells = list(pending().values())
+    lib = liberty_fixture.write(cells, run_dir / "pending.lib")
+    return verilog.write_verilog([lib], run_dir / "pending.v", cells={c.name: c for c in cells})
 
 
 # ---------------------------------------------------------------- the verdict on made-up measurements

@@ -477,12 +477,31 @@ def stack_problems(netlist_text: str, cell: Domino) -> list[str]:
     return problems
 
 
-def check(netlist: Path, model: Path, run_dir: Path, cell: Domino,
-          corners: tuple[str, ...] = tuple(tech.CORNERS), vectors: list[Vector] | None = None,
-          jobs: int = 1) -> FunctionalResult:
-    """ngspice on `netlist` (a .subckt of the cell; CDL M lines are accepted) against the
-    Verilog `model`, on one vector file, at each corner (`jobs` corners at a time)."""
-    netlist, model, run_dir = Path(netlist), Path(model), Path(run_dir)
+@dataclass
+class Request:
+    """One functional check: `netlist` against `model` at `corners`, in `run_dir`."""
+    netlist: Path
+    model: Path
+    run_dir: Path
+    cell: Domino
+    corners: tuple[str, ...] = tuple(tech.CORNERS)
+    vectors: list[Vector] | None = None
+
+
+@dataclass
+class _Prepared:
+    request: Request
+    netlist_text: str
+    vectors: list[Vector]
+    model_run: ModelRun
+    model_late: dict[str, float]
+    pairs: list[tuple[str, str]]
+
+
+def _prepare(request: Request) -> _Prepared:
+    """The inputs checked, the vector file written and the model run (Icarus)."""
+    netlist, model, run_dir, cell = Path(request.netlist), Path(request.model), Path(request.run_dir), request.cell
+    corners = request.corners
     unknown = [corner for corner in corners if corner not in tech.CORNERS]
     if not corners or unknown:
         raise FunctionalError(f"corners {list(corners)}: {'unknown ' + str(unknown) if unknown else 'none'} "
@@ -494,28 +513,79 @@ def check(netlist: Path, model: Path, run_dir: Path, cell: Domino,
     instance_line(netlist_text, cell)                # the pins, before any simulator runs
     if not re.search(rf"^\s*module\s+{re.escape(cell.name)}\b", model.read_text(), re.M):
         raise FunctionalError(f"{model} has no module {cell.name}")
-    vectors_path = write_vectors(vectors or vector_sequence(cell), run_dir / "vectors.txt")
+    vectors_path = write_vectors(request.vectors or vector_sequence(cell), run_dir / "vectors.txt")
     vectors = read_vectors(vectors_path, cell)       # both simulators read this one file
     model_run = run_icarus(model, vectors_path, run_dir / "icarus", cell)
     model_late = {vectors[cycle].late: delay
                   for cycle, delay in model_late_delays(model_run, vectors).items()}
-    pairs = ordered_pairs(cell, model_late)
+    return _Prepared(request, netlist_text, vectors, model_run, model_late, ordered_pairs(cell, model_late))
 
-    def simulate(corner: str) -> dict[str, float]:
-        deck = spice_deck(netlist_text, cell, vectors, corner, verilog_view.SPECIFY_SLEW_NS,
-                          verilog_view.SPECIFY_LOAD_PF)
+
+def _simulate(prepared: _Prepared, corner: str) -> dict[str, float]:
+    request = prepared.request
+    deck = spice_deck(prepared.netlist_text, request.cell, prepared.vectors, corner,
+                      verilog_view.SPECIFY_SLEW_NS, verilog_view.SPECIFY_LOAD_PF)
+    try:
+        return ngspice.run(deck, Path(request.run_dir) / f"ngspice_{corner}", "functional")
+    except RuntimeError as error:
+        raise FunctionalError(str(error)) from None
+
+
+def check_many(requests: list[Request], jobs: int = 1) -> list[FunctionalResult | FunctionalError]:
+    """check() of each request, every ngspice run of all of them (one per request and
+    corner) in one pool, `jobs` at a time: a cell's damaged netlists side by side. In the
+    requests' places: the FunctionalResult, or the FunctionalError that stopped that
+    request (its inputs, the model or one of its runs); the others go on."""
+    outcomes: list[FunctionalResult | FunctionalError | _Prepared] = []
+    for request in requests:
         try:
-            return ngspice.run(deck, run_dir / f"ngspice_{corner}", "functional")
-        except RuntimeError as error:
-            raise FunctionalError(str(error)) from None
+            outcomes.append(_prepare(request))
+        except FunctionalError as error:
+            outcomes.append(error)
+    runs = [(number, corner) for number, outcome in enumerate(outcomes) if isinstance(outcome, _Prepared)
+            for corner in outcome.request.corners]
+
+    def simulate(run: tuple[int, str]) -> dict[str, float] | FunctionalError:
+        try:
+            return _simulate(outcomes[run[0]], run[1])
+        except FunctionalError as error:
+            return error
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        runs = list(pool.map(simulate, corners))
-    results = [corner_result(corner, vectors, measured, model_run.samples, model_late, pairs,
-                             f"see {run_dir / f'ngspice_{corner}'}")
-               for corner, measured in zip(corners, runs)]
-    return FunctionalResult(cell.name, len(vectors), results, model_late, pairs,
-                            stack_problems(netlist_text, cell))
+        measured = dict(zip(runs, pool.map(simulate, runs)))
+    results: list[FunctionalResult | FunctionalError] = []
+    for number, prepared in enumerate(outcomes):
+        if not isinstance(prepared, _Prepared):
+            results.append(prepared)
+            continue
+        request = prepared.request
+        try:
+            corners = []
+            for corner in request.corners:
+                values = measured[(number, corner)]
+                if isinstance(values, FunctionalError):
+                    raise values
+                corners.append(corner_result(corner, prepared.vectors, values, prepared.model_run.samples,
+                                             prepared.model_late, prepared.pairs,
+                                             f"see {Path(request.run_dir) / f'ngspice_{corner}'}"))
+        except FunctionalError as error:
+            results.append(error)
+            continue
+        results.append(FunctionalResult(request.cell.name, len(prepared.vectors), corners, prepared.model_late,
+                                        prepared.pairs, stack_problems(prepared.netlist_text, request.cell)))
+    return results
+
+
+def check(netlist: Path, model: Path, run_dir: Path, cell: Domino,
+          corners: tuple[str, ...] = tuple(tech.CORNERS), vectors: list[Vector] | None = None,
+          jobs: int = 1) -> FunctionalResult:
+    """ngspice on `netlist` (a .subckt of the cell; CDL M lines are accepted) against the
+    Verilog `model`, on one vector file, at each corner (`jobs` corners at a time)."""
+    result = check_many([Request(Path(netlist), Path(model), Path(run_dir), cell, tuple(corners), vectors)],
+                        jobs)[0]
+    if isinstance(result, FunctionalError):
+        raise result
+    return result
 
 
 def corner_result(corner: str, vectors: list[Vector], measured: dict[str, float],
