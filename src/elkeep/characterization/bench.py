@@ -10,6 +10,12 @@ output sits at the rail it leaves (within SETTLED_FRACTION of VDD), so a settle 
 short for a slow corner is an error, not a wrong figure; a run whose last crossing falls
 after its end is repeated with a longer end (`run_arcs` tries), and one that ngspice stops
 with "timestep too small" with a slightly smaller step (STEP_RETRIES), fixed counts both.
+A delay run stops (ngspice `stop when`) at the first time point after its last edge's
+start at which the output is past that edge's far slew threshold: every crossing it
+measures lies before that point (an earlier edge's output edge ends before the next edge
+starts, or that edge's settled check fails), and ngspice's time steps up to it are those
+of the run to its end (the maximum step is given, not derived from the end time), so
+every figure is the one the whole run gives.
 `average_power` runs a clocked pattern and returns supply power, input drive power and
 the output swing.
 
@@ -210,7 +216,8 @@ def cell_inputs(text: str, cell: str, output: str) -> list[str]:
 
 
 def _deck(text: str, cell: str, output: str, stimulus: Stimulus, cond: Conditions,
-          stop: float, control: list[str], netlist_name: str, options: str = "") -> str:
+          stop: float, control: list[str], netlist_name: str, options: str = "",
+          stop_when: str = "") -> str:
     try:
         pins = subckt_pins(text, cell)
     except KeyError:
@@ -228,7 +235,8 @@ def _deck(text: str, cell: str, output: str, stimulus: Stimulus, cond: Condition
         initial, edges = stimulus[pin]
         deck += (f"v{pin} {pin}_drv 0 {_pwl(initial, edges, cond.vdd, cond.ramp)}\n"
                  f"r{pin}_drv {pin}_drv {pin} {DRIVER_OHMS:g}\n")
-    lines = [".control"] + ([options] if options else []) + [f"tran 1p {stop:.9g} 0 {TIME_STEP_TAG}"]
+    lines = [".control"] + ([options] if options else []) + ([stop_when] if stop_when else []) + \
+        [f"tran 1p {stop:.9g} 0 {TIME_STEP_TAG}"]
     return deck + "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
@@ -273,10 +281,26 @@ def _edge_lines(edge: Edge, output: str, cond: Conditions, index: int) -> list[s
     ]
 
 
+def stop_condition(edges: list[Edge], output: str, cond: Conditions) -> str:
+    """`stop when` the output is past the far slew threshold of the edge that starts last,
+    after its start; '' (the run goes to its end) if two edges start last together."""
+    last = max(edge.start for edge in edges)
+    ends = [edge for edge in edges if edge.start == last]
+    if len(ends) != 1:
+        return ""
+    edge = ends[0]
+    if edge.target == "rise":
+        relation, level = ">", cond.slew_upper * cond.vdd
+    else:
+        relation, level = "<", cond.slew_lower * cond.vdd
+    return f"stop when time > {edge.start:.9g} when v({output}) {relation} {level:.6g}"
+
+
 def run_arcs(text: str, cell: str, output: str, stimulus: Stimulus, edges: list[Edge],
              cond: Conditions, stop: float, run_dir: Path, name: str,
              tries: int = 1) -> dict[str, Arc]:
-    """One transient of `stimulus` up to `stop`; every Edge measured, by its name. With
+    """One transient of `stimulus` up to `stop` (or its stop_condition); every Edge
+    measured, by its name. With
     `tries` > 1, a run in which a crossing is missing is repeated with the time after the
     last edge doubled, up to that many runs (a slow corner outlasting the window)."""
     if not edges:
@@ -285,8 +309,9 @@ def run_arcs(text: str, cell: str, output: str, stimulus: Stimulus, edges: list[
     for index, edge in enumerate(edges):
         control += _edge_lines(edge, output, cond, index)
     last = max(edge.start for edge in edges)
+    stop_when = stop_condition(edges, output, cond)
     for _ in range(tries):
-        deck = _deck(text, cell, output, stimulus, cond, stop, control, f"{name}.spice")
+        deck = _deck(text, cell, output, stimulus, cond, stop, control, f"{name}.spice", stop_when=stop_when)
         results = _run(text, run_dir, name, deck, cond)
         if all(f"{kind}{index}" in results for kind in "dts" for index in range(len(edges))):
             break
