@@ -16,6 +16,7 @@ The measured figures come from compare.measure on the extracted netlist (conftes
 signoff), cached for the session: tests/test_33_speed.py reads the same runs."""
 from __future__ import annotations
 
+import concurrent.futures
 import copy
 import functools
 import re
@@ -174,9 +175,13 @@ def _pwl(initial: int, changes: list[float], vdd: float, ramp: float) -> str:
 
 
 def _simulate(netlist: str, instance: str, output: str, drives: dict[str, tuple[int, list[float]]],
-              cond: bench.Conditions, stop: float, folder: Path, name: str, options: str = "") -> dict[str, np.ndarray]:
+              cond: bench.Conditions, stop: float, folder: Path, name: str, options: str = "",
+              stop_after: tuple[float, bool] | None = None) -> dict[str, np.ndarray]:
     """Waveforms of one transient: time, v(out), i(vdd), and per driven net v and i;
-    `options` a control line before the transient (the power runs' tolerances)."""
+    `options` a control line before the transient (the power runs' tolerances);
+    stop_after = (time, rising): the run stops (ngspice `stop when`) at the first point
+    after that time with the output past 90% of VDD (rising) or under 10%: the waveform
+    up to there is the whole run's (the maximum step is given, not derived from the end)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.lib.spice").write_text(netlist)
     ramp = cond.slew_ns * 1e-9 / 0.6
@@ -187,7 +192,10 @@ def _simulate(netlist: str, instance: str, output: str, drives: dict[str, tuple[
     vectors = [f"v({output})", "i(vdd)"] + [f"v({net})" for net in nets] + [f"i(v_{net})" for net in nets]
     step = min(cond.slew_ns * 1e-9 / 50, 2e-12)
     for scale in (0.997, 0.993, 0.989):           # ngspice's step-grid stall: another step
-        text = "\n".join(deck + [".control", "set wr_singlescale"] + ([options] if options else [])
+        halt = [] if stop_after is None else [
+            f"stop when time > {stop_after[0]:.9g} when v({output}) "
+            + (f"> {0.9 * cond.vdd:.6g}" if stop_after[1] else f"< {0.1 * cond.vdd:.6g}")]
+        text = "\n".join(deck + [".control", "set wr_singlescale"] + ([options] if options else []) + halt
                          + [f"tran 1p {stop:.9g} 0 {step * scale:.6g}",
                                  f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end"]) + "\n"
         try:
@@ -255,8 +263,11 @@ def _kit_instances(ref: StaticReference) -> str:
     return "\n".join(lines)
 
 
-def _independent(cell: Domino, netlist: str, corner: str, index: int, folder: Path) -> dict[tuple[str, str, str], float]:
-    """{(table, row, column): value in report units} of the figures this simulation covers."""
+def _independent(cell: Domino, netlist: str, corner: str, index: int, folder: Path,
+                 pool: concurrent.futures.Executor | None = None) -> Callable[[], dict[tuple[str, str, str], float]]:
+    """The runs of this simulation at a corner and point, started in `pool` (or run here);
+    returns a callable giving {(table, row, column): value in report units} of the figures
+    it covers once they are done."""
     cond = bench.point(corner, index)
     vdd, ramp = cond.vdd, cond.slew_ns * 1e-9 / 0.6
     clock, out = cell.clock, cell.output
@@ -264,80 +275,103 @@ def _independent(cell: Domino, netlist: str, corner: str, index: int, folder: Pa
     pins = [pin for pin in re.search(rf"^\.subckt\s+{cell.name}\s+(.*)$", text, re.M | re.I).group(1).split()
             if "=" not in pin]
     ours = f"xdut {' '.join('0' if pin == 'VSS' else pin for pin in pins)} {cell.name}"
-    expected: dict[tuple[str, str, str], float] = {}
     column = f"{cell.name} {corner}"
+    runs: dict[str, concurrent.futures.Future] = {}
+
+    def simulate(tag: str, *args, **options) -> None:
+        if pool is not None:
+            runs[tag] = pool.submit(_simulate, *args, **options)
+        else:
+            done: concurrent.futures.Future = concurrent.futures.Future()
+            done.set_result(_simulate(*args, **options))
+            runs[tag] = done
 
     def state(levels: dict[str, int], changes: dict[str, list[float]]) -> dict[str, tuple[int, list[float]]]:
         return {pin: (levels[pin], changes.get(pin, [])) for pin in levels}
 
+    # Each delay run stops once its output is past 90% (rise) or 10% (fall) after its last
+    # edge: every crossing read from it lies before (see _simulate).
     # evaluation and precharge, the evaluation state (and every data pin at 1: not slower)
     evaluation = dict(zip(cell.data_pins, cell.evaluation_state))
     fall_at = FIRST + ramp + WAIT
-    t_e = {}
     ones = {pin: 1 for pin in cell.data_pins}
     for tag, levels in (("eval", evaluation), ("ones", ones)):
         if tag == "ones" and levels == evaluation:
-            t_e[tag] = t_e["eval"]
             continue
-        wave = _simulate(text, ours, out, state({**levels, clock: 0}, {clock: [FIRST, fall_at]}), cond,
-                         fall_at + ramp + PRECHARGE_WAIT, folder, f"{tag}_{corner}")
-        t_e[tag] = _arc(wave, clock, FIRST, True, True, vdd)
-        if tag == "eval":
-            precharge = _arc(wave, clock, fall_at, False, False, vdd)
-    assert t_e["ones"][0] <= t_e["eval"][0] * (1 + INDEPENDENT_TOLERANCE), \
-        f"{cell.name} {corner}: the evaluation state is not the slowest ({t_e})"
-    data = {}
+        last = (fall_at, False) if tag == "eval" else (FIRST, True)
+        simulate(tag, text, ours, out, state({**levels, clock: 0}, {clock: [FIRST, fall_at]}), cond,
+                 fall_at + ramp + PRECHARGE_WAIT, folder, f"{tag}_{corner}", stop_after=last)
     for pin in cell.data_pins:
         edge = FIRST + ramp + compare.DATA_AFTER_CLOCK
         levels = {**cell.sensitizing(pin), pin: 0, clock: 0}
-        wave = _simulate(text, ours, out, state(levels, {clock: [FIRST], pin: [edge]}), cond, edge + ramp + WAIT,
-                         folder, f"data_{pin}_{corner}")
-        data[pin] = _arc(wave, pin, edge, True, True, vdd)[0]
-        expected[("arc", f"{cell.name} {compare.data_arc(cell, pin)}", f"{corner} p{index}")] = data[pin] * 1e12
-    expected[("figure", f"evaluation t_E: {clock}->{out} rise (ps)", column)] = t_e["eval"][0] * 1e12
-    expected[("arc", f"{cell.name} {compare.eval_arc(cell)} (t_E)", f"{corner} p{index}")] = t_e["eval"][0] * 1e12
-    expected[("figure", "rise: slowest data pin (ours), timed input (kit) (ps)", column)] = max(data.values()) * 1e12
-    rows_fall = f"precharge {clock}->{out} fall (ours), timed input fall (kit) (ps)"
-    expected[("figure", rows_fall, column)] = precharge[0] * 1e12
-    expected[("arc", f"{cell.name} {clock}->{out} fall (precharge)", f"{corner} p{index}")] = precharge[0] * 1e12
-    expected[("figure", "output rise transition 20-80% (ps)", column)] = t_e["eval"][1] * 1e12
-    expected[("figure", "output fall transition 20-80% (ps)", column)] = precharge[1] * 1e12
+        simulate(f"data_{pin}", text, ours, out, state(levels, {clock: [FIRST], pin: [edge]}), cond,
+                 edge + ramp + WAIT, folder, f"data_{pin}_{corner}", stop_after=(edge, True))
     # power at 500 MHz: toggling (evaluation state), held at 0 (the first pin at 1 off)
     first = next(pin for pin in cell.data_pins if evaluation[pin])
     held = {**cell.sensitizing(first), first: 0}
     for tag, levels in (("toggle", evaluation), ("held", held)):
         drives = {pin: (level, []) for pin, level in levels.items()} | {clock: _square()}
-        wave = _simulate(text, ours, out, drives, cond, CYCLES * PERIOD, folder, f"power_{tag}_{corner}",
-                         bench.POWER_OPTIONS)
-        _store_power(expected, column, tag, _power(wave, vdd))
+        simulate(f"power_{tag}", text, ours, out, drives, cond, CYCLES * PERIOD, folder, f"power_{tag}_{corner}",
+                 bench.POWER_OPTIONS)
     # the kit gates: timed rise and fall, power
-    for ref in (cell.reference, *cell.beside):
+    refs = (cell.reference, *cell.beside)
+    for ref in refs:
         instance = _kit_instances(ref)
         kit = f".include {tech.kit_path(references.KIT_SPICE)}\n"
         driven = [net for net in ref.inputs if any(net in gate.pins.values() for gate in ref.gates)]
         quiet = {net: ref.non_controlling for net in driven if net != ref.timed}
-        ref_column = f"{ref.label} {corner}"
-        wave = _simulate(kit, instance, ref.output, state(quiet | {ref.timed: 0}, {ref.timed: [FIRST, fall_at]}),
-                         cond, fall_at + ramp + WAIT, folder, f"ref_{_safe(ref.label)}_{corner}")
-        rise = _arc(wave, ref.timed, FIRST, True, True, vdd)
-        fall = _arc(wave, ref.timed, fall_at, False, False, vdd)
-        expected[("figure", "rise: slowest data pin (ours), timed input (kit) (ps)", ref_column)] = rise[0] * 1e12
-        expected[("figure", rows_fall, ref_column)] = fall[0] * 1e12
-        expected[("figure", "output rise transition 20-80% (ps)", ref_column)] = rise[1] * 1e12
-        expected[("figure", "output fall transition 20-80% (ps)", ref_column)] = fall[1] * 1e12
-        expected[("arc", f"{ref.label} {ref.timed}->{ref.output} rise (timed)", f"{corner} p{index}")] = rise[0] * 1e12
-        if ref is cell.reference:
-            expected[("arc, corner", f"{compare.eval_arc(cell)}, {corner}", f"p{index}")] = t_e["eval"][0] / rise[0]
-            for pin in cell.data_pins:
-                expected[("arc, corner", f"{compare.data_arc(cell, pin)}, {corner}", f"p{index}")] = data[pin] / rise[0]
+        simulate(f"ref_{ref.label}", kit, instance, ref.output,
+                 state(quiet | {ref.timed: 0}, {ref.timed: [FIRST, fall_at]}), cond, fall_at + ramp + WAIT, folder,
+                 f"ref_{_safe(ref.label)}_{corner}", stop_after=(fall_at, False))
         for tag, levels in (("toggle", quiet), ("held", quiet | {ref.timed: 0})):
             drives = {net: (level, []) for net, level in levels.items()}
             if tag == "toggle":
                 drives[ref.timed] = _square()
-            wave = _simulate(kit, instance, ref.output, drives, cond, CYCLES * PERIOD, folder,
-                             f"ref_{_safe(ref.label)}_power_{tag}_{corner}", bench.POWER_OPTIONS)
-            _store_power(expected, ref_column, tag, _power(wave, vdd))
-    return expected
+            simulate(f"ref_{ref.label}_power_{tag}", kit, instance, ref.output, drives, cond, CYCLES * PERIOD,
+                     folder, f"ref_{_safe(ref.label)}_power_{tag}_{corner}", bench.POWER_OPTIONS)
+
+    def figures() -> dict[tuple[str, str, str], float]:
+        wave = {tag: run.result() for tag, run in runs.items()}
+        expected: dict[tuple[str, str, str], float] = {}
+        t_e = {"eval": _arc(wave["eval"], clock, FIRST, True, True, vdd)}
+        precharge = _arc(wave["eval"], clock, fall_at, False, False, vdd)
+        t_e["ones"] = _arc(wave["ones"], clock, FIRST, True, True, vdd) if "ones" in wave else t_e["eval"]
+        assert t_e["ones"][0] <= t_e["eval"][0] * (1 + INDEPENDENT_TOLERANCE), \
+            f"{cell.name} {corner}: the evaluation state is not the slowest ({t_e})"
+        data = {}
+        for pin in cell.data_pins:
+            edge = FIRST + ramp + compare.DATA_AFTER_CLOCK
+            data[pin] = _arc(wave[f"data_{pin}"], pin, edge, True, True, vdd)[0]
+            expected[("arc", f"{cell.name} {compare.data_arc(cell, pin)}", f"{corner} p{index}")] = data[pin] * 1e12
+        expected[("figure", f"evaluation t_E: {clock}->{out} rise (ps)", column)] = t_e["eval"][0] * 1e12
+        expected[("arc", f"{cell.name} {compare.eval_arc(cell)} (t_E)", f"{corner} p{index}")] = t_e["eval"][0] * 1e12
+        expected[("figure", "rise: slowest data pin (ours), timed input (kit) (ps)", column)] = max(data.values()) * 1e12
+        rows_fall = f"precharge {clock}->{out} fall (ours), timed input fall (kit) (ps)"
+        expected[("figure", rows_fall, column)] = precharge[0] * 1e12
+        expected[("arc", f"{cell.name} {clock}->{out} fall (precharge)", f"{corner} p{index}")] = precharge[0] * 1e12
+        expected[("figure", "output rise transition 20-80% (ps)", column)] = t_e["eval"][1] * 1e12
+        expected[("figure", "output fall transition 20-80% (ps)", column)] = precharge[1] * 1e12
+        for tag in ("toggle", "held"):
+            _store_power(expected, column, tag, _power(wave[f"power_{tag}"], vdd))
+        for ref in refs:
+            ref_column = f"{ref.label} {corner}"
+            rise = _arc(wave[f"ref_{ref.label}"], ref.timed, FIRST, True, True, vdd)
+            fall = _arc(wave[f"ref_{ref.label}"], ref.timed, fall_at, False, False, vdd)
+            expected[("figure", "rise: slowest data pin (ours), timed input (kit) (ps)", ref_column)] = rise[0] * 1e12
+            expected[("figure", rows_fall, ref_column)] = fall[0] * 1e12
+            expected[("figure", "output rise transition 20-80% (ps)", ref_column)] = rise[1] * 1e12
+            expected[("figure", "output fall transition 20-80% (ps)", ref_column)] = fall[1] * 1e12
+            expected[("arc", f"{ref.label} {ref.timed}->{ref.output} rise (timed)", f"{corner} p{index}")] = \
+                rise[0] * 1e12
+            if ref is cell.reference:
+                expected[("arc, corner", f"{compare.eval_arc(cell)}, {corner}", f"p{index}")] = t_e["eval"][0] / rise[0]
+                for pin in cell.data_pins:
+                    expected[("arc, corner", f"{compare.data_arc(cell, pin)}, {corner}", f"p{index}")] = \
+                        data[pin] / rise[0]
+            for tag in ("toggle", "held"):
+                _store_power(expected, ref_column, tag, _power(wave[f"ref_{ref.label}_power_{tag}"], vdd))
+        return expected
+    return figures
 
 
 def _safe(label: str) -> str:
@@ -377,8 +411,10 @@ def test_figures_agree_with_an_independent_simulation(name: str, measured, signo
     fig, text = measured(name)
     netlist = signoff(name)[1].read_text()
     expected = {}
-    for corner in fig.corners:
-        expected |= _independent(description(name), netlist, corner, fig.main, run_dir)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:     # its runs jobs() at a time
+        figures = [_independent(description(name), netlist, corner, fig.main, run_dir, pool) for corner in fig.corners]
+        for corner_figures in figures:
+            expected |= corner_figures()
     problems = independent_problems(expected, compare.report_figures(text))
     assert not problems, "\n".join(problems)
 
