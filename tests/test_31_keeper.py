@@ -10,7 +10,9 @@ today's netlists.
 On planted measurement values (noise_check replaced): the search rejects a width where one
 corner's DC or transient Y alone is one step past 0.12 V, takes the first width passing at
 every corner, and keeps its first and last width; the worst Y is the greatest of four
-unequal values wherever it stands. On planted ngspice output (a fake `ngspice` on PATH): a
+unequal values wherever it stands. A drawn cell's search and keeper-less checks are those
+of keeper.measure, whose runs reports/keeper.md's regeneration (tests/test_54_rebuild.py)
+reads too. On planted ngspice output (a fake `ngspice` on PATH): a
 missing, garbled or repeated measurement, a crash, an ignored .nodeset and a delay the bench
 could not measure each fail naming the cause."""
 from __future__ import annotations
@@ -25,7 +27,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CELLS
+from conftest import BUILD, CELLS, jobs
 from elkeep import tech
 from elkeep.characterization import keeper
 from pending_cells import CASE_IDS, CASES, HAND, any_cell
@@ -86,9 +88,24 @@ def case(request: pytest.FixtureRequest, signoff):
     return cell, cell.schematic if source == HAND else signoff(name)[1]
 
 
+KEEPER_RUNS = BUILD / "tests" / "keeper"
+
+
+def measured(cell, netlist: Path) -> keeper.CellKeeper | None:
+    """A drawn cell's keeper.measure on its extracted netlist (cached for the session: the
+    report's regeneration, tests/test_54_rebuild.py, reads the same runs), jobs() runs at a
+    time; None for a pending cell (no report: its checks run here alone)."""
+    if cell.name not in CELLS:
+        return None
+    return keeper.measure(cell, netlist, KEEPER_RUNS / cell.name, jobs=jobs())
+
+
 def test_drawn_keeper_is_narrowest_passing(case, run_dir: Path) -> None:
+    """keeper.narrowest_keeper on the netlist (for a drawn cell, the search of its
+    keeper.measure: the same call)."""
     cell, netlist = case
-    result = keeper.narrowest_keeper(netlist, cell, run_dir)
+    whole = measured(cell, netlist)
+    result = whole.search if whole else keeper.narrowest_keeper(netlist, cell, run_dir)
     assert result.found, f"{cell.name}: no keeper width passes the noise rule"
     drawn = keeper.drawn_keeper_width(netlist)
     assert drawn >= tech.rule("Act.a")
@@ -113,10 +130,14 @@ def test_damage_half_keeper_is_caught(case, run_dir: Path) -> None:
 
 
 def test_damage_no_keeper_fails_the_rule(case, run_dir: Path) -> None:
+    """The netlist without its keeper fails the rule at each corner (for a drawn cell, the
+    keeper-less checks of its keeper.measure: the same runs)."""
     cell, netlist = case
     text = keeper.with_keeper_width(netlist.read_text(), None)
+    whole = measured(cell, netlist)
     for corner in keeper.RULE_CORNERS:
-        check = keeper.noise_check(text, cell, corner, run_dir, f"none_{corner}")
+        check = whole.no_keeper[corner] if whole else keeper.noise_check(text, cell, corner, run_dir, f"none_{corner}")
+        assert check.corner == corner
         assert not check.passed, f"{cell.name}: no keeper passes at {corner}: {check}"
 
 

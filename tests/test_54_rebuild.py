@@ -13,7 +13,8 @@ for byte.
      for byte);
    - reports: each cell's report written from the session's measurement
      (compare.measure, cached: test_32 ran it) is the committed file; reports/keeper.md
-     written again from the extracted netlists is the committed file.
+     written again from the extracted netlists (keeper.measure, cached: test_31 ran it)
+     is the committed file.
 2. make's graph, in a copy of the tree (no build/; the project venv, the copy's sources
    first on the path): after `make` (the reports, which simulate, marked done with
    `make -t`; the Liberty kept by its provenance check, never characterized: part 1
@@ -23,7 +24,6 @@ for byte.
 """
 from __future__ import annotations
 
-import concurrent.futures
 import inspect
 import os
 import re
@@ -182,13 +182,11 @@ def test_report_written_from_the_measurement_is_the_committed_file(name: str, si
     same_bytes((ROOT / "reports" / f"{name}.md").read_bytes(), compare.report_text(fig).encode())
 
 
-def test_keeper_report_written_again_is_the_committed_file(signoff, run_dir: Path) -> None:
-    """reports/keeper.md from every cell's extracted netlist, as `make` writes it (the
-    cells measured side by side, jobs() at a time)."""
-    netlists = {name: signoff(name)[1] for name in CELLS}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
-        results = list(pool.map(lambda name: keeper.measure(description(name), netlists[name], run_dir / name),
-                                CELLS))
+def test_keeper_report_written_again_is_the_committed_file(signoff) -> None:
+    """reports/keeper.md from every cell's extracted netlist, as `make` writes it (each
+    cell's keeper.measure, jobs() runs at a time, cached: test_31 ran it in the cell's tests)."""
+    results = [keeper.measure(description(name), signoff(name)[1], BUILD / "tests" / "keeper" / name, jobs=jobs())
+               for name in CELLS]
     same_bytes((ROOT / "reports" / "keeper.md").read_bytes(), keeper.report_text(results).encode())
 
 

@@ -32,6 +32,8 @@ one level) that lifts Y to 0.12 V, the evaluation time and the average power.
 from __future__ import annotations
 
 import argparse
+import concurrent.futures
+import hashlib
 import math
 import re
 import sys
@@ -494,33 +496,53 @@ class CellKeeper:
         return max(checks[0][corner].worst for corner in RULE_CORNERS)
 
 
+_CELLS_MEASURED: dict[tuple, CellKeeper] = {}
+
+
 def measure(cell: Domino, netlist: Path, run_dir: Path,
-            widths: tuple[float, ...] = REPORT_WIDTHS, progress: bool = False) -> CellKeeper:
+            widths: tuple[float, ...] = REPORT_WIDTHS, progress: bool = False, jobs: int = 1) -> CellKeeper:
     """The search, the keeper-less check and the curve of one cell; progress: a line per
-    step (the search, each width of the curve)."""
+    step (the search, each width of the curve). `jobs` runs at a time (one ngspice thread
+    each): the search (its widths one after another), each corner's keeper-less check and
+    each run of the curve. Cached for the life of the process per description, netlist
+    text and widths (the tests of the rule and the report's regeneration share the runs)."""
     netlist, run_dir = Path(netlist), Path(run_dir)
     began = time.monotonic()
     text = netlist_text(netlist)
+    key = (repr(cell), hashlib.sha256(text.encode()).hexdigest(), tuple(widths))
+    if key in _CELLS_MEASURED:
+        return replace(_CELLS_MEASURED[key], netlist=netlist)
     drawn = drawn_keeper_width(netlist, cell.output, cell.supplies[0])
-    search = narrowest_keeper(netlist, cell, run_dir / "search")
     none = with_keeper_width(text, None, cell.output, cell.supplies[0])
-    no_keeper = {corner: noise_check(none, cell, corner, run_dir / "search", f"noise_none_{corner}")
-                 for corner in RULE_CORNERS}
-    if progress:
-        print(f"{cell.name}: search done, {len(search.tried)} widths tried "
-              f"({time.monotonic() - began:.0f} s)", flush=True)
-    curve = []
-    for number, width in enumerate(widths, start=1):
-        trial = with_keeper_width(text, width, cell.output, cell.supplies[0])
-        tag = f"{width:.3f}"
-        lifting = {corner: lifting_input_level(trial, cell, corner, run_dir / "curve", f"lift_{tag}_{corner}")
-                   for corner in RULE_CORNERS}
-        curve.append(CurvePoint(width, lifting,
-                                evaluation_time(trial, cell, "typ", run_dir / "curve", f"eval_{tag}"),
-                                average_power(trial, cell, "typ", run_dir / "curve", f"power_{tag}")))
+    trials = {width: with_keeper_width(text, width, cell.output, cell.supplies[0]) for width in widths}
+    curve_dir = run_dir / "curve"
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        # the longest runs first: the search, then the power runs (ten clock cycles each)
+        search = pool.submit(narrowest_keeper, netlist, cell, run_dir / "search")
+        power = {width: pool.submit(average_power, trial, cell, "typ", curve_dir, f"power_{width:.3f}")
+                 for width, trial in trials.items()}
+        no_keeper = {corner: pool.submit(noise_check, none, cell, corner, run_dir / "search", f"noise_none_{corner}")
+                     for corner in RULE_CORNERS}
+        lifting = {(width, corner): pool.submit(lifting_input_level, trial, cell, corner, curve_dir,
+                                                f"lift_{width:.3f}_{corner}")
+                   for width, trial in trials.items() for corner in RULE_CORNERS}
+        evaluation = {width: pool.submit(evaluation_time, trial, cell, "typ", curve_dir, f"eval_{width:.3f}")
+                      for width, trial in trials.items()}
+        found = search.result()
         if progress:
-            print(f"{cell.name}: curve {number}/{len(widths)} widths ({time.monotonic() - began:.0f} s)", flush=True)
-    return CellKeeper(cell, netlist, drawn, search, no_keeper, curve)
+            print(f"{cell.name}: search done, {len(found.tried)} widths tried "
+                  f"({time.monotonic() - began:.0f} s)", flush=True)
+        curve = []
+        for number, width in enumerate(widths, start=1):
+            curve.append(CurvePoint(width, {corner: lifting[(width, corner)].result() for corner in RULE_CORNERS},
+                                    evaluation[width].result(), power[width].result()))
+            if progress:
+                print(f"{cell.name}: curve {number}/{len(widths)} widths ({time.monotonic() - began:.0f} s)",
+                      flush=True)
+        result = CellKeeper(cell, netlist, drawn, found, {corner: no_keeper[corner].result() for corner in RULE_CORNERS},
+                            curve)
+    _CELLS_MEASURED[key] = result
+    return result
 
 
 def _volts(volts: float) -> str:
@@ -682,6 +704,7 @@ def main(argv: list[str]) -> int:
                                                    "pex/<cell>.pex.spice (default: built and extracted anew)")
         if command == "report":
             one.add_argument("--out", type=Path, required=True)
+            one.add_argument("--jobs", type=int, default=1, help="runs of a cell at a time (one ngspice thread each)")
     args = parser.parse_args(argv)
     try:
         cells = list(descriptions().values()) if args.cell == "all" else [description(args.cell)]
@@ -707,7 +730,7 @@ def main(argv: list[str]) -> int:
     results = []
     for number, cell in enumerate(cells, start=1):
         print(f"keeper {number}/{len(cells)}: {cell.name}", flush=True)
-        results.append(measure(cell, netlists[cell.name], args.run_dir / cell.name, progress=True))
+        results.append(measure(cell, netlists[cell.name], args.run_dir / cell.name, progress=True, jobs=args.jobs))
     write_text_atomic(args.out, report_text(results))
     print(args.out)
     return 0 if all(result.equal for result in results) else 1
