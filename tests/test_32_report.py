@@ -453,6 +453,29 @@ def test_arc_equals_keeper_evaluation_time(name: str, signoff, run_dir: Path) ->
     assert theirs is not None and abs(ours - theirs) <= 0.005 * theirs, (ours, theirs)
 
 
+def test_stopped_delay_run_gives_the_whole_runs_figures(signoff, run_dir: Path, monkeypatch) -> None:
+    """bench.run_arcs stops a delay run once its output is past the last edge's far slew
+    threshold (bench.stop_condition): the first cell's evaluation-then-precharge run and
+    its last data pin's run at typ p0 give the same figures, to every printed digit, as
+    the same runs to their end, and they did stop (ngspice met the condition)."""
+    name = CELLS[0]
+    cell = description(name)
+    text = signoff(name)[1].read_text()
+    cond = bench.point("typ", 0)
+    runs = {run[0]: run for run in compare.domino_runs(cell, cond)}
+    chosen = [runs["eval"], runs[f"data_{cell.data_pins[-1]}"]]
+    stopped = {}
+    for run_name, stimulus, edges, stop in chosen:
+        stopped[run_name] = bench.run_arcs(text, name, cell.output, stimulus, edges, cond, stop,
+                                           run_dir / "stopped", run_name)
+        assert "condition met" in (run_dir / "stopped" / f"{run_name}.out").read_text()
+    monkeypatch.setattr(bench, "stop_condition", lambda *args: "")
+    for run_name, stimulus, edges, stop in chosen:
+        whole = bench.run_arcs(text, name, cell.output, stimulus, edges, cond, stop, run_dir / "whole", run_name)
+        assert "condition met" not in (run_dir / "whole" / f"{run_name}.out").read_text()
+        assert whole == stopped[run_name], (run_name, whole, stopped[run_name])
+
+
 # ------------------------------------------------------------------ references (no simulation)
 
 @pytest.mark.parametrize("label", sorted(REFERENCES))
