@@ -332,8 +332,12 @@ def measure(cell: Domino, netlist: Path, gds: Path | None, run_dir: Path,
         return result
 
     if jobs > 1:
+        # the power runs (ten clock cycles, the longest) start first, so that no long run
+        # is left alone at the end; the results keep the tasks' order
         with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-            results = list(pool.map(run, tasks))
+            started = {number: pool.submit(run, tasks[number])
+                       for number in sorted(range(len(tasks)), key=lambda n: tasks[n][0][0] != "power")}
+            results = [started[number].result() for number in range(len(tasks))]
     else:
         results = [run(task) for task in tasks]
     powers: dict[tuple[str, str], dict[str, Power]] = {}
