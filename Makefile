@@ -70,7 +70,7 @@ $(REPORTS): reports/%.md: build/gds/%.gds build/pex/%.pex.spice $(LIBS) $(SOURCE
 	@echo "== report $* ($(INDEX_$*)/$(words $(CELLS)))"
 	$(PY) -m elkeep.characterization.compare report --cell $* --jobs $(NPROC) --build build --out-dir reports
 reports/keeper.md: $(PEX) $(SOURCES_keeper)
-	$(PY) -m elkeep.characterization.keeper report --cell all --build build --run-dir build/keeper --out $@
+	$(PY) -m elkeep.characterization.keeper report --cell all --build build --run-dir build/keeper --jobs $(NPROC) --out $@
 
 block-verilog: examples/orfs/elkeep_block.v
 examples/orfs/elkeep_block.v: $(SOURCES_block) $(CELL_SOURCES)

@@ -36,6 +36,10 @@ the keeper's search and curve widths done of the total. On a fresh clone of comm
 simulations, nothing characterized; it leaves `git status` clean.
 
 Set-up makes `build/venv` on `$PYTHON_EXE` (which carries klayout) and installs pytest.
+Magic's extraction of a cell is kept in `build/pex_cache` (or `$ELKEEP_PEX_CACHE`), keyed
+by what goes into Magic (the layout with the GDS dates zeroed, the cell, its schematic,
+the script, every file of the kit's Magic folder and Magic's version): the same inputs are
+extracted once, a changed one again.
 `make gds` builds only the GDS. Everything generated goes under `build/`; GDS and
 extraction output are never committed. `bash .ci/run` prints `UNMET.md`, runs `make test`
 and prints the time of each stage, the seconds of each cell and corner, the fixed cost and
@@ -76,7 +80,19 @@ each leave no verdict. The kit's own run of one cell (what `make drc|lvs CELL=` 
 stays where the product's command is under test: `tests/test_23_signoff_cli.py`, and one
 LVS run of the first cell whose output `tests/test_21_lvs.py` reads again damaged.
 
-BLOCK_STAGE_TEXT
+The block stage routes one design once (`tests/block_stage.py`): `examples/orfs/`, the
+routed block a user copies, read by the block's tests and the ORFS example's. Its sign-off
+is one run of the kit's DRC over the routed block and `tests/test_60_block.py`'s two
+Metal1 strips beside it (one a grid step under `M1.a`, caught; one at `M1.a`, passing), and
+one hierarchical run of the kit's LVS over five cases: the block against its CDL, a data
+pin's net swapped with the clock's on one instance of each cell, and the first cell's
+damaged and equivalent schematic (each case a copy of the block's top cell under its own
+name over the shared library cells; a library cell a case changes is a renamed copy in
+both the layout and the netlist). `make block` (`elkeep.flow.block.run`) signs off the
+block alone through the same functions (`block.route`, `block.start_signoff`).
+`tests/cases/unbatched_block_checks.json` lists the kit runs the block stage made before
+and the items that stand for each. LibreLane's own DRC and LVS (Magic, KLayout, Netgen)
+stay LibreLane's steps.
 
 **Seconds per cell and the projection.** After `make test`, `.ci/run` runs
 `python -m elkeep.characterization.charbench project`: it gives each test's JUnit seconds
