@@ -119,12 +119,15 @@ def test_over_states_needs_the_named_state_and_keeps_one_run_per_state():
 # -------------------------------------------------------------------- which states check() simulates
 
 class Fake(liberty_recheck.Rechecker):
-    """A rechecker whose deck methods give made-up figures: every value figure from the
-    table (CLK->Y cell_fall at [0][0] in the slow state `slow` 23% over), every check and
-    pulse passing after and failing before the table's value."""
+    """A rechecker whose deck methods give made-up figures: every value figure of the
+    arcs from the table (CLK->Y cell_fall at [0][0] in the slow state `slow` 23% over);
+    every other run (capacitance, leakage, CLK power, checks, pulses) stops check() where
+    it is judged (the first of them: the capacitance)."""
 
     def __init__(self, cell, lib, slow: str | None):     # no netlist, no run folder
         self.cell, self.corner, self.lib, self.slow, self.made = cell, "typ", lib, slow, []
+        pct = lambda name: float(lib.attributes[name]) / 100.0
+        self.ramp_factor = 1.0 / (pct("slew_upper_threshold_pct_rise") - pct("slew_lower_threshold_pct_rise"))
         y = lib.one("cell", cell.name).one("pin", cell.output)
         indices = liberty_recheck._table(liberty_recheck._timing(y, cell.clock, "rising_edge"), "cell_rise")[0]
         self._first, self._smallest = indices[0][0], indices[1][0]
@@ -161,8 +164,14 @@ class Fake(liberty_recheck.Rechecker):
     def pulse(self, pin, state, slew, load, window):
         raise _Stop
 
+    def leakage(self, state):
+        raise _Stop
+
     def check_passes(self, kind, pin, offset, slew_c, slew_r, load, levels):
-        raise AssertionError("not reached")
+        raise _Stop
+
+    def pulse_passes(self, high, width, slew, load, state):
+        raise _Stop
 
 
 class _Stop(Exception):

@@ -57,7 +57,14 @@ a boundary more than the margin away on either side fails the finding (test_41's
 damaged copies: constraints twice too large or of the wrong sense, pulse widths halved).
 "Pass after" is judged at v + margin(v), "fail before" at v - margin(v).
 Simulations are cached by deck text, so a damaged copy of a file is rechecked with the
-same runs and only the runs it moves (a constraint moved, another state named).
+same runs and only the runs it moves (a constraint moved, another state named); a deck
+asked for while it runs is waited for, never run twice. check() hands its runs to a pool
+of `jobs` threads (or to the executor it is given, shared with other work) and judges
+them in its own order. Transients end where their last figure is read: a check or a
+pulse's peak and level at its judging time, and a pass/fail run as soon as Y crosses the
+level that decides it (a swing check or a high pulse that reaches 90% passes, a glitch
+check that passes 10% fails): the points up to there are the same as in a longer run
+(the maximum step is given, not derived from the stop time).
 
 What it catches in tests: test_41 section 4 (a table of one state, the one-input
 precharge, where another state is slower: the finding of that state at [0][0] fails);
@@ -71,6 +78,7 @@ import hashlib
 import math
 import random
 import re
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -219,11 +227,15 @@ def edge(start: float, ramp: float, v0: float, v1: float) -> list[tuple[float, f
 # ---------------------------------------------------------------------------- the rechecker
 
 class Rechecker:
-    """Re-simulates the figures of one cell at one corner from its netlist."""
+    """Re-simulates the figures of one cell at one corner from its netlist. check() runs
+    its simulations in `pool` (an executor shared with other work; never call check()
+    from one of its own threads) or, without one, in a pool of `jobs` threads of its own."""
+    jobs: int = 1
+    pool: concurrent.futures.Executor | None = None
 
     def __init__(self, cell: Domino, corner: str, netlist: Path, lib: liberty.Group, run_dir: Path,
-                 jobs: int = 1):
-        self.cell, self.corner, self.run_dir, self.jobs = cell, corner, Path(run_dir), jobs
+                 jobs: int = 1, pool: concurrent.futures.Executor | None = None):
+        self.cell, self.corner, self.run_dir, self.jobs, self.pool = cell, corner, Path(run_dir), jobs, pool
         self.netlist = ngspice.subckt_from_cdl(Path(netlist).read_text())
         self.vdd = float(lib.one("operating_conditions", lib.attributes["default_operating_conditions"])
                          .attributes["voltage"])
@@ -231,7 +243,8 @@ class Rechecker:
         self.vin, self.vout = pct("input_threshold_pct_rise") * self.vdd, pct("output_threshold_pct_rise") * self.vdd
         self.low, self.high = pct("slew_lower_threshold_pct_rise") * self.vdd, pct("slew_upper_threshold_pct_rise") * self.vdd
         self.ramp_factor = 1.0 / (pct("slew_upper_threshold_pct_rise") - pct("slew_lower_threshold_pct_rise"))
-        self.cache: dict[str, Wave] = {}
+        self.cache: dict[str, concurrent.futures.Future] = {}     # deck hash -> its Wave (or its run)
+        self._lock = threading.Lock()
 
     # -- decks
     def ramp(self, slew_ns: float) -> float:
@@ -241,7 +254,9 @@ class Rechecker:
     def step(slew_ns: float) -> float:
         return min(slew_ns * 1e-9 / 50, 2e-12)
 
-    def _deck(self, drives: dict[str, str], load_pf: float, stop: float, step: float, op: bool = False) -> str:
+    def _deck(self, drives: dict[str, str], load_pf: float, stop: float, step: float, op: bool = False,
+              stop_above: float | None = None) -> str:
+        """stop_above: the transient ends at the first point where Y is above this level."""
         cell = self.cell
         nodes = {pin: f"w_{pin.lower()}" for pin in cell.pins}
         lines = [f"* recheck {cell.name} {self.corner}", ngspice.corner_header(self.corner).rstrip(),
@@ -256,13 +271,29 @@ class Rechecker:
         if op:
             lines += ["op", f"wrdata wave.txt {' '.join(saved)}"]
         else:
+            if stop_above is not None:
+                lines.append(f"stop when v({nodes[cell.output]}) > {stop_above:.12g}")
             lines += [f"tran {step:.12g} {stop + 10 * step:.12g} 0 {step:.12g}", f"wrdata wave.txt {' '.join(saved)}"]
         return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
     def _run(self, deck: str) -> Wave:
         key = hashlib.sha256(deck.encode()).hexdigest()[:16]
-        if key in self.cache:
-            return self.cache[key]
+        with self._lock:
+            known = self.cache.get(key)
+            if known is None:
+                self.cache[key] = concurrent.futures.Future()
+        if known is not None:       # run before, or running in another thread now
+            return known.result()
+        try:
+            wave = self._simulate(deck, key)
+        except BaseException as error:
+            with self._lock:
+                self.cache.pop(key).set_exception(error)
+            raise
+        self.cache[key].set_result(wave)
+        return wave
+
+    def _simulate(self, deck: str, key: str) -> Wave:
         folder = self.run_dir / key
         try:
             ngspice.run(deck, folder, "recheck")
@@ -282,9 +313,7 @@ class Rechecker:
         columns = {}
         for number, name in enumerate(header[1:], start=1):
             columns[self._column_name(name)] = data[:, number]
-        wave = Wave(data[:, 0], columns)
-        self.cache[key] = wave
-        return wave
+        return Wave(data[:, 0], columns)
 
     def _column_name(self, name: str) -> str:
         """'v(w_y)' -> 'Y', 'i(vsup)' -> 'IDD', 'i(vs_a)' -> 'I:A'."""
@@ -299,6 +328,8 @@ class Rechecker:
         return name
 
     def run_many(self, decks: list[str]) -> list[Wave]:
+        if self.pool is not None:
+            return list(self.pool.map(self._run, decks))
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
             return list(pool.map(self._run, decks))
 
@@ -406,14 +437,17 @@ class Rechecker:
     def check_passes(self, kind: str, pin: str, offset: float, slew_c: float, slew_r: float, load: float,
                      levels: dict[str, int]) -> bool:
         """One run of a check at an offset (s), the other data pins at `levels`: True when
-        it passes (see liberty_char)."""
-        peak = self.check_peak(kind, pin, offset, slew_c, slew_r, load, levels)
-        return peak >= 0.9 * self.vdd if kind in ("setup_f", "hold_r") else peak <= 0.1 * self.vdd
+        it passes (see liberty_char). The run ends once Y is above the level that decides
+        it (90% of a swing check: a pass; 10% of a glitch check: a fail)."""
+        level = (0.9 if kind in SWING else 0.1) * self.vdd
+        peak = self.check_peak(kind, pin, offset, slew_c, slew_r, load, levels, stop_above=level)
+        return peak >= level if kind in SWING else peak <= level
 
     def check_peak(self, kind: str, pin: str, offset: float, slew_c: float, slew_r: float, load: float,
-                   levels: dict[str, int]) -> float:
+                   levels: dict[str, int], stop_above: float | None = None) -> float:
         """The peak of Y (V) in one run of a check at an offset (s), the other data pins at
-        `levels`."""
+        `levels`, until the check is judged; with `stop_above`, the run ends at the first
+        point above that level (the peak returned is then that point's, above the level)."""
         cell = self.cell
         ramp_c, ramp_r = self.ramp(slew_c), self.ramp(slew_r)
         tc = FIRST_EDGE + 0.1e-9 + abs(offset) + ramp_c / 2 + ramp_r / 2
@@ -434,7 +468,7 @@ class Rechecker:
             raise ValueError(kind)
         last = max(tc + ramp_r / 2, t_in + ramp_c / 2)
         judged = last + (self.window(load, True) if kind == "hold_r" else JUDGE_AFTER)
-        wave = self._run(self._deck(drives, load, judged + 0.3e-9, self.step(min(slew_c, slew_r))))
+        wave = self._run(self._deck(drives, load, judged, self.step(min(slew_c, slew_r)), stop_above=stop_above))
         return wave.peak(cell.output, judged)
 
     def pulse_passes(self, high: bool, width: float, slew: float, load: float, state: dict[str, int]) -> bool:
@@ -450,7 +484,6 @@ class Rechecker:
             drives[cell.clock] = pwl(edge(tc - ramp / 2, ramp, 0, self.vdd)
                                      + [(tc + width - ramp / 2, self.vdd), (tc + width + ramp / 2, 0)])
             judged = tc + width + ramp / 2 + JUDGE_AFTER
-            stop = judged + 0.3e-9
         else:
             tc = FIRST_EDGE + ramp + 0.3e-9 + ramp / 2
             drives = {pin: pwl(edge(FIRST_EDGE, ramp, self.vdd * begin[pin], self.vdd * state[pin]))
@@ -458,8 +491,9 @@ class Rechecker:
             drives[cell.clock] = pwl(edge(tc - ramp / 2, ramp, self.vdd, 0)
                                      + [(tc + width - ramp / 2, 0), (tc + width + ramp / 2, self.vdd)])
             judged = tc + width + ramp / 2 + self.window(load, False)
-            stop = judged + 0.3e-9
-        wave = self._run(self._deck(drives, load, stop, self.step(slew)))
+        # a high pulse passes once Y is above 90% (the run ends there); a low one is
+        # judged by Y's level at `judged`
+        wave = self._run(self._deck(drives, load, judged, self.step(slew), stop_above=0.9 * self.vdd if high else None))
         if high:
             return wave.peak(cell.output, judged) >= 0.9 * self.vdd
         return wave.at(cell.output, judged) <= 0.1 * self.vdd
@@ -467,18 +501,33 @@ class Rechecker:
     # -- the seeded recheck
     def check(self, lib: liberty.Group, seed: int, recorded: dict) -> list[Finding]:
         """Every kind of figure at seeded points (see the module docstring); `recorded`: the
-        Liberty's state comments as read_states gives them (checked by it)."""
+        Liberty's state comments as read_states gives them (checked by it). Every run is
+        handed to the pool first (the seeded draws in their order), then the findings are
+        judged in that order."""
+        if self.pool is not None:
+            return self._check(lib, seed, recorded, self.pool)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            try:
+                return self._check(lib, seed, recorded, pool)
+            finally:
+                pool.shutdown(wait=True, cancel_futures=True)
+
+    def _check(self, lib: liberty.Group, seed: int, recorded: dict,
+               pool: concurrent.futures.Executor) -> list[Finding]:
         cell, name = self.cell, self.cell.name
         group = lib.one("cell", name)
         chooser = random.Random(f"{seed}/{name}/{self.corner}")
-        findings: list[Finding] = []
+        judges: list = []          # in the findings' order: each gives its findings once its runs are in
         y = group.one("pin", cell.output)
         clk = cell.clock
         sets = StateSets(cell)
 
-        def value(kind: str, where: str, table: float, simulated: float, floor: float = 0.0) -> None:
+        def later(fn, *args) -> concurrent.futures.Future:
+            return pool.submit(fn, *args)
+
+        def value(kind: str, where: str, table: float, simulated: float, floor: float = 0.0) -> list[Finding]:
             ok, limit = within(kind, table, simulated, floor)
-            findings.append(Finding(kind, where, table, simulated, f"within {limit:.3g}", ok))
+            return [Finding(kind, where, table, simulated, f"within {limit:.3g}", ok)]
 
         def drawn(labels: list[str], *what) -> str:
             """One seeded draw of a state, its own generator per table set and point (the
@@ -499,24 +548,26 @@ class Rechecker:
         }
         for row, column in dict.fromkeys(((row, column), (0, 0))):
             slew, load = indices[0][row], indices[1][column]
-            runs: dict[str, dict[str, float]] = {}
-
-            def run(label: str) -> dict[str, float]:
-                if label not in runs:
-                    levels, falling = sets.levels(label)
-                    runs[label] = self.clock_arc(slew, load, levels, falling)
-                return runs[label]
-
+            runs: dict[str, concurrent.futures.Future] = {}
             for table, (kind, holder, key, allowed) in tables.items():
                 named, smallest = named_states(recorded, key + (table,), row, column)
                 # one drawn state per state set and point (the rise tables share theirs, the fall ones theirs)
                 extra = [sets.all_ones, sets.fewest_ones, drawn(allowed, clk, len(allowed), row, column)]
                 labels = list(dict.fromkeys([named, smallest] + extra))
-                floor = (lambda got: ENERGY_FLOOR * abs(got[table.replace("power", "gross")])) if kind == "power" \
-                    else (lambda got: 0.0)
-                findings += over_states(kind, f"{clk}->{cell.output} {table}[{row}][{column}]",
-                                        _table(holder, table)[1][row][column], named,
-                                        [(label, run(label)[table], floor(run(label))) for label in labels])
+                for label in labels:
+                    if label not in runs:
+                        levels, falling = sets.levels(label)
+                        runs[label] = later(self.clock_arc, slew, load, levels, falling)
+
+                def judge(kind=kind, table=table, holder=holder, named=named, labels=labels, runs=runs,
+                          row=row, column=column) -> list[Finding]:
+                    floor = (lambda got: ENERGY_FLOOR * abs(got[table.replace("power", "gross")])) \
+                        if kind == "power" else (lambda got: 0.0)
+                    got = {label: runs[label].result() for label in labels}
+                    return over_states(kind, f"{clk}->{cell.output} {table}[{row}][{column}]",
+                                       _table(holder, table)[1][row][column], named,
+                                       [(label, got[label][table], floor(got[label])) for label in labels])
+                judges.append(judge)
 
         # one data pin: its sensitizing states (named largest, named smallest, one drawn)
         pin = chooser.choice(cell.data_pins)
@@ -532,12 +583,17 @@ class Rechecker:
             labels = list(dict.fromkeys([named, smallest, drawn(sets.sensitizing[pin], pin, row, column)]))
             for label in labels:
                 if label not in runs:
-                    runs[label] = self.data_arc(pin, indices[0][row], indices[1][column], min(indices[0]),
-                                                sets.levels(label)[0])
-            floor = (lambda got: ENERGY_FLOOR * abs(got["rise_gross"])) if kind == "power" else (lambda got: 0.0)
-            findings += over_states(kind, f"{pin}->{cell.output} {table}[{row}][{column}]",
-                                    _table(holder, table)[1][row][column], named,
-                                    [(label, runs[label][table], floor(runs[label])) for label in labels])
+                    runs[label] = later(self.data_arc, pin, indices[0][row], indices[1][column], min(indices[0]),
+                                        sets.levels(label)[0])
+
+            def judge(kind=kind, table=table, holder=holder, named=named, labels=labels, runs=runs,
+                      pin=pin, row=row, column=column) -> list[Finding]:
+                floor = (lambda got: ENERGY_FLOOR * abs(got["rise_gross"])) if kind == "power" else (lambda got: 0.0)
+                got = {label: runs[label].result() for label in labels}
+                return over_states(kind, f"{pin}->{cell.output} {table}[{row}][{column}]",
+                                   _table(holder, table)[1][row][column], named,
+                                   [(label, got[label][table], floor(got[label])) for label in labels])
+            judges.append(judge)
 
         # capacitance: the range ends' states and one more
         pin = chooser.choice(cell.inputs)
@@ -550,17 +606,20 @@ class Rechecker:
             low, high = (liberty.numbers(v)[0] for v in group_pin.complex[f"{edge_kind}_capacitance_range"][0])
             for end, table_value in (("min", low), ("max", high)):
                 state = _parse_when(notes[(edge_kind, end)], others)
-                got = self.pulse(pin, state, cap_slew, load, CAP_WINDOW)
-                value("capacitance", f"{pin} {edge_kind}_capacitance_range {end} when {notes[(edge_kind, end)]}",
-                      table_value, got[f"{edge_kind}_capacitance"])
+                run = later(self.pulse, pin, state, cap_slew, load, CAP_WINDOW)
+                judges.append(lambda run=run, edge_kind=edge_kind, end=end, table_value=table_value, pin=pin: value(
+                    "capacitance", f"{pin} {edge_kind}_capacitance_range {end} when {notes[(edge_kind, end)]}",
+                    table_value, run.result()[f"{edge_kind}_capacitance"]))
         state = {p: chooser.randrange(2) for p in others}
-        got = self.pulse(pin, state, cap_slew, load, CAP_WINDOW)
+        run = later(self.pulse, pin, state, cap_slew, load, CAP_WINDOW)
         for edge_kind in ("rise", "fall"):
-            low, high = (liberty.numbers(v)[0] for v in group_pin.complex[f"{edge_kind}_capacitance_range"][0])
-            simulated = got[f"{edge_kind}_capacitance"]
-            inside = low * (1 - RELATIVE["capacitance"]) <= simulated <= high * (1 + RELATIVE["capacitance"])
-            findings.append(Finding("capacitance", f"{pin} {edge_kind} when {_when(state)} inside the range",
-                                    high, simulated, f"in [{low:.4g}, {high:.4g}] +/- 1%", inside))
+            def judge(edge_kind=edge_kind, run=run, state=state, pin=pin) -> list[Finding]:
+                low, high = (liberty.numbers(v)[0] for v in group_pin.complex[f"{edge_kind}_capacitance_range"][0])
+                simulated = run.result()[f"{edge_kind}_capacitance"]
+                inside = low * (1 - RELATIVE["capacitance"]) <= simulated <= high * (1 + RELATIVE["capacitance"])
+                return [Finding("capacitance", f"{pin} {edge_kind} when {_when(state)} inside the range",
+                                high, simulated, f"in [{low:.4g}, {high:.4g}] +/- 1%", inside)]
+            judges.append(judge)
 
         # leakage
         state = {p: chooser.randrange(2) for p in cell.inputs}
@@ -568,7 +627,9 @@ class Rechecker:
         leak = [g for g in group.find("leakage_power") if g.attributes.get("when") == when]
         if len(leak) != 1:
             raise RecheckError(f"{name}: no leakage_power when {when}")
-        value("leakage", f"when {when}", float(leak[0].attributes["value"]), self.leakage(state))
+        run = later(self.leakage, state)
+        judges.append(lambda run=run, when=when, leak=leak: value(
+            "leakage", f"when {when}", float(leak[0].attributes["value"]), run.result()))
 
         # CLK internal power while Y stays 0
         clock_pin = group.one("pin", clk)
@@ -577,10 +638,15 @@ class Rechecker:
         power = _power(clock_pin, None, _when(state))
         passive_indices, _ = _table(power, "rise_power")
         column = chooser.randrange(len(passive_indices[0]))
-        got = self.pulse(clk, state, passive_indices[0][column], load, WINDOW)
-        for kind in ("rise_power", "fall_power"):
-            value("power", f"{clk} {kind} when {_when(state)} [{column}]", _table(power, kind)[1][0][column],
-                  got[kind], ENERGY_FLOOR * 10 * abs(got[kind]) + 2e-6)
+        run = later(self.pulse, clk, state, passive_indices[0][column], load, WINDOW)
+
+        def judge(run=run, state=state, power=power, column=column) -> list[Finding]:
+            got, out = run.result(), []
+            for kind in ("rise_power", "fall_power"):
+                out += value("power", f"{clk} {kind} when {_when(state)} [{column}]", _table(power, kind)[1][0][column],
+                             got[kind], ENERGY_FLOOR * 10 * abs(got[kind]) + 2e-6)
+            return out
+        judges.append(judge)
 
         # constraints: one point of each check of one data pin; the state named largest
         # there must pass after and fail before the table's value, the state named smallest
@@ -598,18 +664,25 @@ class Rechecker:
             named, smallest = named_states(recorded, (pin, clk, timing_type, table), row, column)
             where = f"{pin} {timing_type} {table}[{row}][{column}]"
 
-            def passes(offset: float, label: str) -> bool:
-                return self.check_passes(kind, pin, offset, indices[0][row], indices[1][column], load,
-                                         sets.levels(label)[0])
+            def passes(offset: float, label: str, kind=kind, row=row, column=column, indices=indices,
+                       load=load) -> concurrent.futures.Future:
+                return later(self.check_passes, kind, pin, offset, indices[0][row], indices[1][column], load,
+                             sets.levels(label)[0])
             after, before = passes(v + step, named), passes(v - step, named)
-            findings.append(Finding("constraint", where, values[row][column],
-                                    f"{'pass' if after else 'fail'} at +{step * 1e12:.1f} ps, "
-                                    f"{'pass' if before else 'fail'} at -{step * 1e12:.1f} ps",
-                                    "pass after, fail before", after and not before))
-            for label in dict.fromkeys([smallest, drawn(sets.sensitizing[pin], kind, pin, row, column)]):
-                if label != named:
-                    findings.append(passes_after("constraint", f"{where} state {label}", values[row][column],
-                                                 step, passes(v + step, label)))
+            others = [(label, passes(v + step, label))
+                      for label in dict.fromkeys([smallest, drawn(sets.sensitizing[pin], kind, pin, row, column)])
+                      if label != named]
+
+            def judge(after=after, before=before, others=others, where=where, table_value=values[row][column],
+                      step=step) -> list[Finding]:
+                after, before = after.result(), before.result()
+                out = [Finding("constraint", where, table_value,
+                               f"{'pass' if after else 'fail'} at +{step * 1e12:.1f} ps, "
+                               f"{'pass' if before else 'fail'} at -{step * 1e12:.1f} ps",
+                               "pass after, fail before", after and not before)]
+                return out + [passes_after("constraint", f"{where} state {label}", table_value, step, run.result())
+                              for label, run in others]
+            judges.append(judge)
 
         # min_pulse_width, high and low, at one CLK slew
         timing = _timing(clock_pin, clk, "min_pulse_width")
@@ -620,28 +693,42 @@ class Rechecker:
         for table, high in (("rise_constraint", True), ("fall_constraint", False)):
             v = _table(timing, table)[1][0][column] * 1e-9
             step = margin(v)
+            others = []
             if high:    # the state named largest: pass after, fail before; the others pass after
                 named, smallest = named_states(recorded, (clk, clk, "min_pulse_width", table), 0, column)
                 others = [smallest, sets.all_ones, sets.fewest_ones, drawn(sets.held, "mpw", column)]
                 states = [sets.levels(named)[0]]
+                others = [(label, later(self.pulse_passes, True, v + step, slew, rated, sets.levels(label)[0]))
+                          for label in dict.fromkeys(others) if label != named]
             else:       # every f = 0 state (the low width is the largest over them)
                 states = quiet
-            after = in_every_state(self.pulse_passes(high, v + step, slew, rated, s) for s in states)
-            if v - step > ramp:
-                before = in_every_state(self.pulse_passes(high, v - step, slew, rated, s) for s in states)
-                detail = f"{'pass' if after else 'fail'} at +{step * 1e12:.1f} ps, {'pass' if before else 'fail'} at -{step * 1e12:.1f} ps"
-                ok = after and not before
-            else:       # at the floor: one ramp, the shortest pulse that reaches the rail
-                detail = f"{'pass' if after else 'fail'} at +{step * 1e12:.1f} ps; table at the floor (one ramp {ramp * 1e9:.4g} ns)"
-                ok = after and v >= ramp - step
-            where = f"{clk} {'high' if high else 'low'} [{column}]"
-            findings.append(Finding("min_pulse_width", where, v * 1e9, detail, "pass after, fail before", ok))
-            if high:
-                for label in dict.fromkeys(others):
-                    if label != named:
-                        findings.append(passes_after("min_pulse_width", f"{where} state {label}", v * 1e9, step,
-                                                     self.pulse_passes(True, v + step, slew, rated,
-                                                                       sets.levels(label)[0])))
+
+            def over(width: float, high=high, states=states, slew=slew) -> concurrent.futures.Future:
+                # the states one after the other in one task: the runs stop at the first fail
+                return later(lambda: in_every_state(self.pulse_passes(high, width, slew, rated, s) for s in states))
+            after = over(v + step)
+            before = over(v - step) if v - step > ramp else None
+
+            def judge(after=after, before=before, v=v, step=step, high=high, others=others, column=column,
+                      ramp=ramp) -> list[Finding]:
+                after = after.result()
+                if before is not None:
+                    before = before.result()
+                    detail = (f"{'pass' if after else 'fail'} at +{step * 1e12:.1f} ps, "
+                              f"{'pass' if before else 'fail'} at -{step * 1e12:.1f} ps")
+                    ok = after and not before
+                else:       # at the floor: one ramp, the shortest pulse that reaches the rail
+                    detail = f"{'pass' if after else 'fail'} at +{step * 1e12:.1f} ps; table at the floor (one ramp {ramp * 1e9:.4g} ns)"
+                    ok = after and v >= ramp - step
+                where = f"{clk} {'high' if high else 'low'} [{column}]"
+                return [Finding("min_pulse_width", where, v * 1e9, detail, "pass after, fail before", ok)] + [
+                    passes_after("min_pulse_width", f"{where} state {label}", v * 1e9, step, run.result())
+                    for label, run in others]
+            judges.append(judge)
+
+        findings: list[Finding] = []
+        for judge in judges:
+            findings += judge()
         return findings
 
 
@@ -835,13 +922,15 @@ def pin_notes(text: str, cell: str) -> dict[str, str]:
 
 
 def recheck(text: str, cell: Domino, corner: str, netlist: Path, run_dir: Path, seed: int,
-            jobs: int = 1, rechecker: Rechecker | None = None) -> tuple[list[Finding], Rechecker]:
+            jobs: int = 1, rechecker: Rechecker | None = None,
+            pool: concurrent.futures.Executor | None = None) -> tuple[list[Finding], Rechecker]:
     """Recheck a Liberty text's cell at seeded points; returns the findings and the
-    rechecker (pass it back to recheck a damaged copy with the same runs)."""
+    rechecker (pass it back to recheck a damaged copy with the same runs). A new
+    rechecker runs its simulations in `pool` if given (see Rechecker), else `jobs` at a time."""
     lib = liberty.parse(text)
     states = read_states(text, cell, lib)
     notes = pin_notes(text, cell.name)
     for pin in lib.one("cell", cell.name).find("pin"):
         pin.raw_notes = notes.get(pin.args[0], "")   # type: ignore[attr-defined]
-    rechecker = rechecker or Rechecker(cell, corner, netlist, lib, run_dir, jobs)
+    rechecker = rechecker or Rechecker(cell, corner, netlist, lib, run_dir, jobs, pool)
     return rechecker.check(lib, seed, states), rechecker
