@@ -13,7 +13,7 @@ committed files in four parts, each with a damaged copy it must catch:
    figure (a delay halved, a figure 0.9% off) breaks it.
 3. Reproduction: one seeded job of each kind (an arc in one state, a check row, a
    pulse-width job, a pin's capacitance states, CLK's power, a leakage chunk) of every
-   cell, each at a seeded corner, is rerun by the characterizer itself (one pool for all);
+   cell, each at a seeded corner, is rerun by the characterizer itself;
    its figures must equal the committed ones byte for byte (the figures are rounded to 4
    digits: determinism), and the comparator used for it catches a figure 1.1% off and
    lets 0.9% pass. A table that is the largest over several states (CLK->Y of the OR8,
@@ -44,6 +44,12 @@ seeded corner (test 3) and trusts the rest of each Liberty by provenance and sea
 1 and 2); the whole of a file is regenerated only by `make lib` (`--verify` compares
 byte for byte). The recheck (test 4) re-simulates one seeded point of each kind per cell
 and corner (CLK->Y two), in a few of each table's states, not all of them.
+
+Where the seconds go: every simulation of a cell that tests 3 and 4 read (its
+reproduction jobs, its recheck at every corner, the damaged copies' and the searches'
+runs) goes through one pool of jobs() processes when a test of that cell first needs
+them (simulate_cell): the cell's heaviest job (the OR8's capacitance job, one looped deck)
+runs beside the rest, and the seconds land in that cell's test.
 """
 from __future__ import annotations
 
@@ -53,7 +59,9 @@ import math
 import random
 import re
 import shutil
+import threading
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -207,55 +215,172 @@ def named_largest(name: str, corner: str) -> set[str]:
     return out
 
 
-def reproduction_plan(setups: dict[tuple[str, str], liberty_char.Setup]) -> dict[tuple[str, str], list[str]]:
-    """Jobs to rerun by (cell, corner): of each cell, each kind of job once, at a seeded
-    corner: every kind of every cell, half the cost of every corner. A job of one state
-    is chosen among the states the committed file names as the largest somewhere (its
-    figures are then the table's there, not only under it)."""
-    plan: dict[tuple[str, str], list[str]] = {key: [] for key in setups}
-    for name in CELLS:
-        for corner in CORNERS:
-            named = named_largest(name, corner)
-            families: dict[str, list[str]] = {}
-            for job in liberty_char.all_jobs(setups[(name, corner)]):
-                label = job_label(setups[(name, corner)].cell, job.name)
-                if label is None or label in named:
-                    families.setdefault(job.family, []).append(job.name)
-            for family in sorted(families):
-                if random.Random(f"{SEED}/{name}/{family}").choice(CORNERS) == corner:
-                    plan[(name, corner)].append(
-                        random.Random(f"{SEED}/{name}/{corner}/{family}").choice(families[family]))
+def reproduction_plan(name: str, setups: dict[str, liberty_char.Setup]) -> dict[str, list[str]]:
+    """Jobs of a cell to rerun by corner: each kind of job once, at a seeded corner: every
+    kind of the cell, half the cost of every corner. A job of one state is chosen among
+    the states the committed file names as the largest somewhere (its figures are then
+    the table's there, not only under it)."""
+    plan: dict[str, list[str]] = {corner: [] for corner in setups}
+    for corner in CORNERS:
+        named = named_largest(name, corner)
+        families: dict[str, list[str]] = {}
+        for job in liberty_char.all_jobs(setups[corner]):
+            label = job_label(setups[corner].cell, job.name)
+            if label is None or label in named:
+                families.setdefault(job.family, []).append(job.name)
+        for family in sorted(families):
+            if random.Random(f"{SEED}/{name}/{family}").choice(CORNERS) == corner:
+                plan[corner].append(random.Random(f"{SEED}/{name}/{corner}/{family}").choice(families[family]))
     return plan
 
 
 @pytest.fixture(scope="module")
-def reproduced(inputs) -> dict[tuple[str, str], tuple[dict[str, float], dict]]:
-    """The planned jobs rerun by the characterizer (looped decks, as `make lib`), all in
-    one pool of jobs() processes; by (cell, corner) the figures of the tables whose every
-    state ran, and every table per state (liberty_char.state_tables) of the states that ran."""
+def pool():
+    """The module's ngspice processes: one pool of jobs() threads through which every run
+    of the per-cell work goes (the characterizer's jobs and the rechecker's decks alike)."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as executor:
+        yield executor
+
+
+@dataclass
+class CellRuns:
+    """The simulations of one cell that sections 3 and 4 read, each its result or the
+    error it raised (raised where a test reads it)."""
+    reproduced: dict[str, concurrent.futures.Future]       # corner -> (figures, per state)
+    planted: concurrent.futures.Future | None             # (setup, folder, {job: results})
+    rechecked: dict[str, concurrent.futures.Future]        # corner -> (findings, rechecker)
+    runt: liberty_recheck.Rechecker                        # typ, the runt test's runs cached
+
+
+def in_background(fn, *args) -> concurrent.futures.Future:
+    """fn(*args) in a thread of its own (it waits on runs it hands to the pool)."""
+    future: concurrent.futures.Future = concurrent.futures.Future()
+
+    def body() -> None:
+        try:
+            future.set_result(fn(*args))
+        except BaseException as error:      # noqa: BLE001 (raised where it is read)
+            future.set_exception(error)
+    threading.Thread(target=body, daemon=True).start()
+    return future
+
+
+def simulate_cell(name: str, item, pool) -> CellRuns:
+    """Every simulation of a cell that sections 3 and 4 read, through `pool`: the
+    reproduction plan's jobs at each corner and the planted case's job (the
+    characterizer's looped decks, heaviest first), the recheck of the committed file at
+    each corner, then the rechecks of the damaged copies of the tests
+    test_independent_resimulation_catches_damaged_copies,
+    test_recheck_catches_a_damage_at_one_corner_alone and
+    test_recheck_catches_a_precharge_table_of_one_state (only their runs are kept: the
+    tests recheck the same copies with the same rechecker, from its cache), and the runt
+    test's search (runt_search) and the margin test's (margin_cases), cached the same
+    way. Returns when all are done."""
     tech.kit_root()  # nokit
-    items = {name: inputs(name) for name in CELLS}
-    setups = {(name, corner): liberty_char.load_setup(items[name].netlist, items[name].cell, corner)
-              for name, corner in CELL_CORNERS}
-    plan = reproduction_plan(setups)
-    runs = []
-    for key, setup in setups.items():
-        every = {job.name: job for job in liberty_char.all_jobs(setup)}
-        runs.append((setup, WORK / "regen" / key[0] / key[1], [every[n] for n in plan[key]]))
-    cost = liberty_char.Cost()
-    results = liberty_char.run_all(runs, jobs(), progress=False, cost=cost)
-    print(f"\nreproduction: {plan}\n{cost.report()}")
-    out = {}
-    for (setup, folder, _), result in zip(runs, results):
-        cell = liberty_char.build_cell(setup, result, folder, liberty_char._area(items[setup.name]))
-        text_ = liberty.library_text(liberty_char.build_library(setup.corner, [cell]), partial=True)
+    start = time.monotonic()
+    setups = {corner: liberty_char.load_setup(item.netlist, item.cell, corner) for corner in CORNERS}
+    plan = reproduction_plan(name, setups)
+    wanted: dict[tuple[str, str], tuple[liberty_char.Setup, Path, liberty_char.Job]] = {}
+    for corner in CORNERS:
+        every = {job.name: job for job in liberty_char.all_jobs(setups[corner])}
+        for job in plan[corner]:
+            wanted[(corner, job)] = (setups[corner], WORK / "regen" / name / corner, every[job])
+    planted_key = None
+    if name in PLANTED:
+        label = liberty_char.state_label(item.cell, liberty_char.evaluation_levels(item.cell))
+        job = [job for job in liberty_char.all_jobs(setups["typ"]) if job.name == f"clk_arc_{label}"]
+        assert len(job) == 1, label
+        planted_key = ("typ", job[0].name)
+        wanted.setdefault(planted_key, (setups["typ"], WORK / "planted" / name, job[0]))   # once if planned too
+    cost = liberty_char.Cost(jobs=jobs())
+
+    def one(setup: liberty_char.Setup, folder: Path, job: liberty_char.Job) -> dict[str, float]:
+        begin = time.monotonic()
+        result = liberty_char.run_job(setup, job, folder)
+        cost.add(setup.name, setup.corner, job.family, time.monotonic() - begin)
+        cost.wall = max(cost.wall, time.monotonic() - start)     # until the last of them ends
+        return result
+    done = {key: pool.submit(one, *wanted[key]) for key in sorted(wanted, key=lambda k: -wanted[k][2].weight)}
+
+    rechecked = {corner: in_background(recheck, name, corner, text(corner), item, None, pool) for corner in CORNERS}
+
+    def damaged_copies(corner: str) -> None:
+        _, rechecker = rechecked[corner].result()
+        extra = []
+        copies = [damage(text(corner), name, how) for how in ONE_CORNER] if corner in ("slow", "fast") else []
+        copies += [damage(text(corner), name, how) for how in DAMAGES] if corner == "typ" else []
+        if corner == "typ" and name == CELLS[0]:    # the margin test's search and copies
+            extra.append(in_background(margin_cases, name, item, rechecked[corner].result()[0], rechecker))
+        if corner == "typ" and planted_key:     # the planted case's copy (its job first)
+            setup, folder, job = wanted[planted_key]
+            copies.append(planted_copy(text(corner), setup, folder, {job.name: done[planted_key].result()})[1])
+        for future in [in_background(recheck, name, corner, copy, item, rechecker) for copy in copies] + extra:
+            future.exception()
+    prefetch = [in_background(damaged_copies, corner) for corner in CORNERS]
+    runt = liberty_recheck.Rechecker(item.cell, "typ", item.netlist, liberty.parse(text("typ")), WORK / "runt" / name,
+                                     pool=pool)
+    prefetch += [in_background(runt_search, name, pin, runt) for pin in runt_pins(item.cell)]
+
+    def results(corner: str) -> dict[str, dict[str, float]]:
+        return {job: done[(corner, job)].result() for job in plan[corner]}
+
+    def reproduction(corner: str) -> tuple[dict[str, float], dict]:
+        setup, folder = setups[corner], WORK / "regen" / name / corner
+        result = results(corner)
+        cell = liberty_char.build_cell(setup, result, folder, liberty_char._area(item))
+        text_ = liberty.library_text(liberty_char.build_library(corner, [cell]), partial=True)
         figures = {key: value for key, value in liberty.figures(liberty.parse(text_)).items()
-                   if f"/cell({setup.name})/" in key and value == value}
+                   if f"/cell({name})/" in key and value == value}
         per_state = {key: {label: grid for label, grid in states.items()
                            if any(v == v for row in grid for v in row)}
                      for key, states in liberty_char.state_tables(setup, result, folder).items()}
-        out[(setup.name, setup.corner)] = (figures, {key: states for key, states in per_state.items() if states})
-    return out
+        return figures, {key: states for key, states in per_state.items() if states}
+    reproduced = {corner: in_background(reproduction, corner) for corner in CORNERS}
+    planted = None
+    if planted_key:
+        setup, folder, job = wanted[planted_key]
+        planted = in_background(lambda: (setup, folder, {job.name: done[planted_key].result()}))
+    every = list(done.values()) + list(rechecked.values()) + prefetch + list(reproduced.values())
+    concurrent.futures.wait(every + ([planted] if planted else []))
+    decks = {corner: len(future.result()[1].cache) for corner, future in rechecked.items() if not future.exception()}
+    print(f"\n{name}: reproduction {plan}\n{cost.report()}\n{name}: recheck decks by corner {decks}, "
+          f"runt {len(runt.cache)}; every run of sections 3 and 4 in {time.monotonic() - start:.0f} s "
+          f"with {jobs()} processes")
+    return CellRuns(reproduced, planted, rechecked, runt)
+
+
+@pytest.fixture(scope="module")
+def cell_runs(inputs, pool):
+    """cell_runs(name) -> CellRuns of a cell (simulate_cell), simulated when a test of that
+    cell first asks for it: its seconds are that cell's."""
+    made: dict[str, CellRuns] = {}
+
+    def get(name: str) -> CellRuns:
+        if name not in made:
+            made[name] = simulate_cell(name, inputs(name), pool)
+        return made[name]
+    return get
+
+
+class ByCellCorner:
+    """[(cell, corner)] -> one corner's result of CellRuns.<field> (the cell simulated on
+    first use)."""
+
+    def __init__(self, cell_runs, field: str):
+        self.cell_runs, self.field = cell_runs, field
+
+    def __getitem__(self, key: tuple[str, str]):
+        name, corner = key
+        return getattr(self.cell_runs(name), self.field)[corner].result()
+
+
+@pytest.fixture(scope="module")
+def reproduced(cell_runs) -> ByCellCorner:
+    """[(cell, corner)]: the planned jobs rerun by the characterizer (looped decks, as
+    `make lib`, jobs() processes at a time; simulate_cell): the figures of the tables whose
+    every state ran, and every table per state (liberty_char.state_tables) of the states
+    that ran."""
+    return ByCellCorner(cell_runs, "reproduced")
 
 
 def committed_values(lib, cell, where: tuple[str, str, str, str]) -> list[list[float]]:
@@ -366,23 +491,18 @@ def test_state_comparison_catches_a_figure_over_the_table_and_a_wrong_name(repro
 
 # -------------------------------------------------------------------- 4. physics
 
-def recheck(name: str, corner: str, source: str, item, rechecker=None):
+def recheck(name: str, corner: str, source: str, item, rechecker=None, pool=None):
+    """A Liberty text's cell rechecked at a corner (a new rechecker runs its decks in
+    `pool`; pass a rechecker back to reuse its runs)."""
     return liberty_recheck.recheck(source, item.cell, corner, item.netlist, WORK / "recheck" / name / corner,
-                                   SEED, 1, rechecker)
+                                   SEED, 1, rechecker, pool)
 
 
 @pytest.fixture(scope="module")
-def rechecked(inputs) -> dict[tuple[str, str], tuple[list, liberty_recheck.Rechecker]]:
-    """The committed files rechecked at every cell and corner, jobs() at a time."""
-    tech.kit_root()  # nokit
-    start = time.monotonic()
-    items = {name: inputs(name) for name in CELLS}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
-        futures = {(name, corner): pool.submit(recheck, name, corner, text(corner), items[name])
-                   for name, corner in CELL_CORNERS}
-        out = {key: future.result() for key, future in futures.items()}
-    print(f"\nrecheck of {len(out)} cells x corners in {time.monotonic() - start:.0f} s with {jobs()} processes")
-    return out
+def rechecked(cell_runs) -> ByCellCorner:
+    """[(cell, corner)]: the committed file rechecked (findings, rechecker); every corner
+    of a cell in simulate_cell, jobs() processes at a time."""
+    return ByCellCorner(cell_runs, "rechecked")
 
 
 @pytest.mark.parametrize("name,corner", CELL_CORNERS)
@@ -512,7 +632,16 @@ def planted_precharge(source: str, name: str, grid: list[list[float]], label: st
     return source[:start] + re.sub(pattern, one, body, flags=re.S) + source[end:]
 
 
-def test_recheck_catches_a_precharge_table_of_one_state(inputs, rechecked):
+def planted_copy(source: str, setup: liberty_char.Setup, folder: Path, result: dict) -> tuple[str, str]:
+    """(label, copy): the evaluation state's label and planted_precharge of the source with
+    that state's cell_fall grid from the clk_arc_<label> job's result."""
+    cell = setup.cell
+    label = liberty_char.state_label(cell, liberty_char.evaluation_levels(cell))
+    grid = liberty_char._round_table(liberty_char.arc_state_tables(setup, result, folder)[f"{cell.clock}.cell_fall"][label])
+    return label, planted_precharge(source, cell.name, grid, label)
+
+
+def test_recheck_catches_a_precharge_table_of_one_state(inputs, rechecked, cell_runs):
     """The issue's planted case, for each cell with an f = 1 state other than its
     evaluation state (the OR8): the characterizer's own job for the evaluation state held
     (clk_arc_<label>) at typ gives that state's cell_fall grid; written into a copy of the
@@ -522,21 +651,12 @@ def test_recheck_catches_a_precharge_table_of_one_state(inputs, rechecked):
     tech.kit_root()  # nokit
     assert PLANTED, "no cell has an f = 1 state other than its evaluation state"
     source = text("typ")
-    runs = []
     for name in PLANTED:
         item = inputs(name)
-        setup = liberty_char.load_setup(item.netlist, item.cell, "typ")
-        label = liberty_char.state_label(item.cell, liberty_char.evaluation_levels(item.cell))
-        job = [job for job in liberty_char.all_jobs(setup) if job.name == f"clk_arc_{label}"]
-        assert len(job) == 1, label
-        runs.append((setup, WORK / "planted" / name, job))
-    results = liberty_char.run_all(runs, jobs(), progress=False)
-    for (setup, folder, _), result in zip(runs, results):
-        name, cell = setup.name, setup.cell
-        label = liberty_char.state_label(cell, liberty_char.evaluation_levels(cell))
-        grid = liberty_char._round_table(
-            liberty_char.arc_state_tables(setup, result, folder)[f"{cell.clock}.cell_fall"][label])
-        planted = planted_precharge(source, name, grid, label)
+        setup, folder, result = cell_runs(name).planted.result()     # the job, run in simulate_cell
+        cell = setup.cell
+        label, planted = planted_copy(source, setup, folder, result)
+        assert list(result) == [f"clk_arc_{label}"]
         findings, rechecker = rechecked[(name, "typ")]
         assert [str(f) for f in findings if not f.ok] == []                  # the committed file passes
         findings, _ = recheck(name, "typ", planted, item=inputs(name), rechecker=rechecker)
@@ -548,50 +668,71 @@ def test_recheck_catches_a_precharge_table_of_one_state(inputs, rechecked):
         assert finding_at(findings, f"{arc}0][0]").ok        # the named state agrees with its own grid
 
 
+def runt_pins(cell) -> list[str]:
+    """The data pins of the runt test: the first topmost and the last."""
+    return list(dict.fromkeys((cell.topmost[0], cell.data_pins[-1])))
+
+
+def runt_search(name: str, pin: str, rechecker) -> dict:
+    """The runs of test_a_rise_inside_the_forbidden_window_gives_a_runt for one pin (its
+    docstring), each through the rechecker's pool: setup_falling and hold_falling at
+    [0][0] (s), Y's peak (V) for a rise just before -setup at the rated load ('full') and
+    just after +hold at the smallest ('none'), and, when those two are full swing and no
+    swing, the search's runt (rise time before CLK falls, Y's peak) or None."""
+    lib = liberty.parse(text("typ"))
+    cell = rechecker.cell
+    notes = liberty_recheck.read_states(text("typ"), cell, lib)
+    group = lib.one("cell", name)
+    loads = liberty.numbers(group.one("pin", cell.output).find("timing")[0].groups[0].complex["index_2"][0][0])
+    rated = float(group.one("pin", cell.output).attributes["max_capacitance"])
+    vdd = rechecker.vdd
+    timings = {t.attributes["timing_type"]: t for t in group.one("pin", pin).find("timing")}
+    setup = liberty.numbers(timings["setup_falling"].groups[0].complex["values"][0][0])[0] * 1e-9
+    hold = liberty.numbers(timings["hold_falling"].groups[0].complex["values"][0][0])[0] * 1e-9
+    slew = liberty.numbers(timings["setup_falling"].groups[0].complex["index_1"][0][0])[0]
+    margin = 3e-12
+    named = {liberty_recheck.named_states(notes, (pin, cell.clock, timing_type, "rise_constraint"), 0, 0)[0]
+             for timing_type in ("setup_falling", "hold_falling")}
+    assert len(named) == 1, f"{pin}: setup_falling and hold_falling name different states at [0][0]: {named}"
+    levels, _ = liberty_recheck.StateSets(cell).levels(named.pop())
+
+    def peak(before_fall: float, load: float) -> float:
+        """Peak of Y (V) for a rise `before_fall` seconds before CLK falls."""
+        return rechecker.pool.submit(rechecker.check_peak, "setup_f", pin, before_fall, slew, slew, load,
+                                     levels).result()
+
+    found = {"setup": setup, "hold": hold, "full": peak(setup + margin, rated), "none": peak(-(hold + margin), loads[0]),
+             "runt": None}
+    if found["full"] < 0.9 * vdd or found["none"] > 0.1 * vdd:
+        return found
+    early, late = setup + margin, -(hold + margin)        # full swing .. no swing at the smallest load
+    for _ in range(12):
+        middle = (early + late) / 2
+        value = peak(middle, loads[0])
+        if 0.1 * vdd < value < 0.9 * vdd:
+            found["runt"] = (middle, value)
+            break
+        early, late = (middle, late) if value >= 0.9 * vdd else (early, middle)
+    return found
+
+
 @pytest.mark.parametrize("name", CELLS)
-def test_a_rise_inside_the_forbidden_window_gives_a_runt(name, inputs):
+def test_a_rise_inside_the_forbidden_window_gives_a_runt(name, cell_runs):
     """Typ, fastest slews, the first topmost data pin and the last data pin (the AND2's A
     and B; the OR8's A and H), the other data pins in the state the Liberty names largest
     at [0][0] of both falling checks: a rise before -setup_falling gives Y full swing at Y's
     rated load (max_capacitance, and so at the smallest), a rise after +hold_falling leaves
     Y below 10% at the smallest load (and so at larger ones); in between, at the smallest
     load, Y passes through every level: a search finds a rise time that gives a runt
-    (Y peaks between 10% and 90%) - the window the two checks forbid."""
-    item = inputs(name)
-    lib = liberty.parse(text("typ"))
-    cell = item.cell
-    rechecker = liberty_recheck.Rechecker(cell, "typ", item.netlist, lib, WORK / "runt" / name)
-    notes = liberty_recheck.read_states(text("typ"), cell, lib)
-    group = lib.one("cell", name)
-    loads = liberty.numbers(group.one("pin", cell.output).find("timing")[0].groups[0].complex["index_2"][0][0])
-    rated = float(group.one("pin", cell.output).attributes["max_capacitance"])
+    (Y peaks between 10% and 90%) - the window the two checks forbid (runt_search; its
+    runs made in simulate_cell, read here from the rechecker's cache)."""
+    rechecker = cell_runs(name).runt
     vdd = rechecker.vdd
-    for pin in dict.fromkeys((cell.topmost[0], cell.data_pins[-1])):
-        timings = {t.attributes["timing_type"]: t for t in group.one("pin", pin).find("timing")}
-        setup = liberty.numbers(timings["setup_falling"].groups[0].complex["values"][0][0])[0] * 1e-9
-        hold = liberty.numbers(timings["hold_falling"].groups[0].complex["values"][0][0])[0] * 1e-9
-        slew = liberty.numbers(timings["setup_falling"].groups[0].complex["index_1"][0][0])[0]
-        margin = 3e-12
-        named = {liberty_recheck.named_states(notes, (pin, cell.clock, timing_type, "rise_constraint"), 0, 0)[0]
-                 for timing_type in ("setup_falling", "hold_falling")}
-        assert len(named) == 1, f"{pin}: setup_falling and hold_falling name different states at [0][0]: {named}"
-        levels, _ = liberty_recheck.StateSets(cell).levels(named.pop())
-
-        def peak(before_fall: float, load: float) -> float:
-            """Peak of Y (V) for a rise `before_fall` seconds before CLK falls."""
-            return rechecker.check_peak("setup_f", pin, before_fall, slew, slew, load, levels)
-
-        assert peak(setup + margin, rated) >= 0.9 * vdd
-        assert peak(-(hold + margin), loads[0]) <= 0.1 * vdd
-        early, late = setup + margin, -(hold + margin)        # full swing .. no swing at the smallest load
-        runt = None
-        for _ in range(12):
-            middle = (early + late) / 2
-            value = peak(middle, loads[0])
-            if 0.1 * vdd < value < 0.9 * vdd:
-                runt = (middle, value)
-                break
-            early, late = (middle, late) if value >= 0.9 * vdd else (early, middle)
+    for pin in runt_pins(rechecker.cell):
+        found = runt_search(name, pin, rechecker)
+        setup, hold, runt = found["setup"], found["hold"], found["runt"]
+        assert found["full"] >= 0.9 * vdd
+        assert found["none"] <= 0.1 * vdd
         assert runt, f"{pin}: no runt between {setup * 1e12:.1f} ps before and {hold * 1e12:.1f} ps after CLK falls"
         assert -hold < runt[0] < setup
         print(f"{name} {pin}: rise {runt[0] * 1e12:.1f} ps before CLK falls -> Y peaks at {runt[1]:.3f} V "
@@ -662,13 +803,12 @@ def test_recheck_value_limits_just_inside_and_past_both_signs(name, inputs, rech
                 assert found.ok is ok, (sign, factor, str(found))
 
 
-def test_recheck_constraint_margin_just_inside_and_past_both_sides(inputs, rechecked):
-    """The first cell's seeded setup check at typ, in the state the Liberty names largest
-    there: its pass/fail boundary in the rechecker's deck found to 1/256 of the margin window; a table value 1.1x the margin
-    (2 ps + 0.2%) above or below it fails, 0.9x passes."""
-    name = CELLS[0]
-    item, source = inputs(name), text("typ")
-    findings, rechecker = rechecked[(name, "typ")]
+def margin_cases(name: str, item, findings: list, rechecker) -> dict:
+    """The runs of test_recheck_constraint_margin_just_inside_and_past_both_sides (its
+    docstring), each through the rechecker's pool: the seeded check's finding, whether it
+    passes at the table's value + and - its margin, and when it passes and fails there, the
+    boundary and the damaged copies' findings by (sign, factor)."""
+    source = text("typ")
     cell = item.cell
     found = next(f for f in findings if f.kind == "constraint")
     pin, timing_type, rest = found.where.split(" ")
@@ -685,23 +825,41 @@ def test_recheck_constraint_margin_just_inside_and_past_both_sides(inputs, reche
     levels, _ = liberty_recheck.StateSets(cell).levels(named)
 
     def passes(offset: float) -> bool:
-        return rechecker.check_passes(kind, pin, offset, indices[0][row], indices[1][column], load, levels)
+        return rechecker.pool.submit(rechecker.check_passes, kind, pin, offset, indices[0][row], indices[1][column],
+                                     load, levels).result()
 
     v = values[row][column] * 1e-9
     low, high = v - liberty_recheck.margin(v), v + liberty_recheck.margin(v)
-    assert passes(high) and not passes(low)          # the committed value passes (cached runs)
+    out = {"found": found, "after": passes(high), "before": passes(low), "copies": {}}
+    if not out["after"] or out["before"]:
+        return out
     for _ in range(8):
         middle = (low + high) / 2
         low, high = (low, middle) if passes(middle) else (middle, high)
-    boundary = (low + high) / 2
+    out["boundary"] = boundary = (low + high) / 2
     for sign in (1, -1):
-        for factor, ok in ((0.9, True), (1.1, False)):
+        for factor in (0.9, 1.1):
             value = boundary
             for _ in range(5):       # value = boundary + sign * factor * margin(value)
                 value = boundary + sign * factor * liberty_recheck.margin(value)
             damaged = set_entry(source, name, pin, rf"timing_type : {timing_type};", table, row, column, value * 1e9)
-            result = finding_at(recheck(name, "typ", damaged, item, rechecker)[0], found.where)
-            assert result.ok is ok, (sign, factor, boundary, str(result))
+            out["copies"][(sign, factor)] = finding_at(recheck(name, "typ", damaged, item, rechecker)[0], found.where)
+    return out
+
+
+def test_recheck_constraint_margin_just_inside_and_past_both_sides(inputs, rechecked):
+    """The first cell's seeded setup check at typ, in the state the Liberty names largest
+    there: its pass/fail boundary in the rechecker's deck found to 1/256 of the margin window; a table value 1.1x the margin
+    (2 ps + 0.2%) above or below it fails, 0.9x passes (margin_cases; its runs made in
+    simulate_cell, read here from the rechecker's cache)."""
+    name = CELLS[0]
+    findings, rechecker = rechecked[(name, "typ")]
+    cases = margin_cases(name, inputs(name), findings, rechecker)
+    assert cases["after"] and not cases["before"]          # the committed value passes (cached runs)
+    for sign in (1, -1):
+        for factor, ok in ((0.9, True), (1.1, False)):
+            result = cases["copies"][(sign, factor)]
+            assert result.ok is ok, (sign, factor, cases["boundary"], str(result))
 
 
 ONE_CORNER = {"delay x2": "delay", "leakage x2": "leakage", "constraint x2": "constraint"}
@@ -722,7 +880,8 @@ def test_recheck_catches_a_damage_at_one_corner_alone(name, inputs, rechecked):
             out[other] = sorted({f.kind for f in findings if not f.ok})
         return out
 
-    # the damaged corner's new runs, slow and fast side by side (each its own rechecker)
+    # slow and fast side by side, each corner its own rechecker (the new runs of the
+    # damaged copies made in simulate_cell; here read from the rechecker's cache)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
         futures = {(corner, how): pool.submit(failing_kinds, corner, how)
                    for how in ONE_CORNER for corner in ("slow", "fast")}

@@ -15,6 +15,9 @@ falls are legal, and the precharge then recharges the stack's inner nodes throug
 well); one state where the two are the same. Each load is judged at every slew and state
 (4 or 8 transients per cell).
 
+The transient ends ten steps after its last measurement (the maximum step is given, so
+the points up to there do not depend on where it ends); the runs go jobs() at a time.
+
 - At the rated load every run (each slew and state) passes.
 - At the kit's next load index above it, at least one of its runs fails; otherwise
   the rated load is not the largest, and UNMET.md must hold the row `rated_load_row`
@@ -23,13 +26,14 @@ well); one state where the two are the same. Each load is judged at every slew a
 """
 from __future__ import annotations
 
+import concurrent.futures
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from conftest import CELLS
+from conftest import CELLS, jobs
 from elkeep import tech
 from elkeep.cells import description
 from elkeep.characterization import ngspice
@@ -99,7 +103,7 @@ def deck(netlist: str, name: str, slew: float, load: float, vdd: float, ramp_fac
              f"Vclock clock_drv 0 {clock}", f"Rclock clock_drv {nodes[cell.clock]} {DRIVER_OHMS:g}"]
     lines += [f"Vdata_{pin.lower()} {nodes[pin]} 0 {vdd * level:.12g}"
               for pin, level in zip(cell.data_pins, state, strict=True)]
-    lines += [".control", f"tran {step:.12g} {T0 + 2 * HALF_PERIOD + 0.2e-9:.12g} 0 {step:.12g}",
+    lines += [".control", f"tran {step:.12g} {T0 + 2 * HALF_PERIOD + 10 * step:.12g} 0 {step:.12g}",
               f"meas tran evaluated find v({y}) at={T0 + HALF_PERIOD:.12g}",
               f"meas tran precharged find v({y}) at={T0 + 2 * HALF_PERIOD:.12g}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -110,15 +114,16 @@ def swings(name: str, netlist: Path, loads: list[float], run_dir: Path) -> list[
     header = liberty.kit_header(tech.kit_liberty(CORNER))
     ramp_factor = 100 / (header.pct("slew_upper_threshold_pct_rise") - header.pct("slew_lower_threshold_pct_rise"))
     text = ngspice.subckt_from_cdl(netlist.read_text())
-    out = []
     slews, _ = kit_indices()
-    for load in loads:
-        for label, state in data_states(name).items():
-            for slew in slews:
-                folder = run_dir / f"{slew:g}ns_{load:g}pF_{label}"
-                results = ngspice.run(deck(text, name, slew, load, vdd, ramp_factor, state), folder, "swing")
-                out.append(Swing(slew, load, label, results["evaluated"] / vdd, results["precharged"] / vdd))
-    return out
+    runs = [(slew, load, label, state) for load in loads for label, state in data_states(name).items()
+            for slew in slews]
+
+    def one(slew: float, load: float, label: str, state: tuple[int, ...]) -> Swing:
+        folder = run_dir / f"{slew:g}ns_{load:g}pF_{label}"
+        results = ngspice.run(deck(text, name, slew, load, vdd, ramp_factor, state), folder, "swing")
+        return Swing(slew, load, label, results["evaluated"] / vdd, results["precharged"] / vdd)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
+        return list(pool.map(lambda run: one(*run), runs))
 
 
 def rated_load_row(name: str, next_load: float, found: list[Swing]) -> str:
@@ -149,8 +154,9 @@ def test_rated_load_swings_fully_within_a_half_period_and_the_next_index_does_no
     assert cell.max_load in loads, f"max_load {cell.max_load} is not a kit load index {loads}"
     following = [load for load in loads if load > cell.max_load]
     assert following, f"{name}: max_load is the kit's largest load index; nothing above it to fail"
-    rated = swings(name, netlist, [cell.max_load], run_dir)
-    above = swings(name, netlist, [following[0]], run_dir)
+    found = swings(name, netlist, [cell.max_load, following[0]], run_dir)
+    rated = [s for s in found if s.load == cell.max_load]
+    above = [s for s in found if s.load == following[0]]
     print("\n".join(f"{name} {s} {'pass' if s.passed else 'FAIL'}" for s in rated + above))
     assert all(s.passed for s in rated), [str(s) for s in rated if not s.passed]
     rows = unmet_rows(name)
