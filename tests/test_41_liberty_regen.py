@@ -292,13 +292,14 @@ def simulate_cell(name: str, item, pool) -> CellRuns:
         assert len(job) == 1, label
         planted_key = ("typ", job[0].name)
         wanted.setdefault(planted_key, (setups["typ"], WORK / "planted" / name, job[0]))   # once if planned too
-    cost = liberty_char.Cost(jobs=jobs())
+    cost, lock = liberty_char.Cost(jobs=jobs()), threading.Lock()
 
     def one(setup: liberty_char.Setup, folder: Path, job: liberty_char.Job) -> dict[str, float]:
         begin = time.monotonic()
         result = liberty_char.run_job(setup, job, folder)
-        cost.add(setup.name, setup.corner, job.family, time.monotonic() - begin)
-        cost.wall = max(cost.wall, time.monotonic() - start)     # until the last of them ends
+        with lock:
+            cost.add(setup.name, setup.corner, job.family, time.monotonic() - begin)
+            cost.wall = max(cost.wall, time.monotonic() - start)     # until the last of them ends
         return result
     done = {key: pool.submit(one, *wanted[key]) for key in sorted(wanted, key=lambda k: -wanted[k][2].weight)}
 
