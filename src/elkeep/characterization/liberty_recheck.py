@@ -60,8 +60,8 @@ Simulations are cached by deck text, so a damaged copy of a file is rechecked wi
 same runs and only the runs it moves (a constraint moved, another state named); a deck
 asked for while it runs is waited for, never run twice. check() hands its runs to a pool
 of `jobs` threads (or to the executor it is given, shared with other work) and judges
-them in its own order. Transients end where their last figure is read: a check or a
-pulse's peak and level at its judging time, and a pass/fail run as soon as Y crosses the
+them in its own order. Transients end where their last figure is read (ten steps on): a
+check or a pulse's peak and level at its judging time, and a pass/fail run as soon as Y crosses the
 level that decides it (a swing check or a high pulse that reaches 90% passes, a glitch
 check that passes 10% fails): the points up to there are the same as in a longer run
 (the maximum step is given, not derived from the stop time).
