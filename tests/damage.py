@@ -187,3 +187,17 @@ def resized_device(name: str, device: str, parameter: str, change: float) -> str
     changed = round(float(values[0]) + change, 6)
     lines[index[0]] = pattern.sub(f"{parameter}={width_text(changed)}u", lines[index[0]])
     return "\n".join(lines)
+
+
+# --- damaged copies of a run's output -----------------------------------------------------
+
+def lvsdb_copy(kit: Path, folder: Path, top: str, change) -> tuple[Path, Path, str]:
+    """A copy of a kit LVS run folder (`kit`, its layout's top `top`) in `folder` with its
+    .lvsdb changed by `change(text)`: (log, lvsdb, the run's output) to read again."""
+    import shutil
+    from elkeep.signoff import lvs
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(kit, folder)
+    log, lvsdb = lvs.kit_outputs(Path(folder) / f"{top}.gds", folder)
+    lvsdb.write_text(change(lvsdb.read_text()))
+    return log, lvsdb, (Path(folder) / lvs.KIT_OUTPUT).read_text()

@@ -14,13 +14,12 @@ from __future__ import annotations
 
 import json
 import re
-import shutil
 
 import klayout.db as db
 import pytest
 
 from conftest import BUILD, CELLS, ROOT, SIGNOFF_MODULES
-from elkeep import cells, tech
+from elkeep import tech
 from elkeep.signoff import batch, lvs
 import damage
 
@@ -123,13 +122,8 @@ def test_the_gap_is_past_the_farthest_rule():
 
 def _doctored(stage_signoff, change, where: str):
     """The LVS batch's run folder copied and its .lvsdb changed by `change(text)`."""
-    kit = stage_signoff.lvs.run_dir / "run"
     folder = BUILD / "tests" / "test_29_signoff_batch" / where
-    shutil.rmtree(folder, ignore_errors=True)
-    shutil.copytree(kit, folder)
-    log, lvsdb = lvs.kit_outputs(folder / f"{batch.TOP_LVS}.gds", folder)
-    lvsdb.write_text(change(lvsdb.read_text()))
-    output = (folder / lvs.KIT_OUTPUT).read_text()
+    log, lvsdb, output = damage.lvsdb_copy(stage_signoff.lvs.run_dir / "run", folder, batch.TOP_LVS, change)
     return batch.read_lvs_batch(stage_signoff.lvs_items, folder, log, lvsdb, 0, output)
 
 

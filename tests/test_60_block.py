@@ -31,13 +31,13 @@ from __future__ import annotations
 import dataclasses
 import json
 import re
-import shutil
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 import block_stage
+import damage
 from conftest import CELLS, ROOT
 from elkeep import tech
 from elkeep.cells import description
@@ -493,13 +493,8 @@ def test_an_item_missing_from_a_batch_has_no_verdict(stage: block.Signoff) -> No
 
 def _reread(stage: block.Signoff, change, where: str) -> dict[str, lvs_run.LvsResult]:
     """The LVS batch's kit folder copied, its .lvsdb changed by `change(text)`, read again."""
-    kit = stage.lvs.run_dir / "run"
     folder = RUN_DIR / "damage" / "lvs_batch" / where
-    shutil.rmtree(folder, ignore_errors=True)
-    shutil.copytree(kit, folder)
-    log, lvsdb = lvs_run.kit_outputs(folder / f"{block.TOP_LVS}.gds", folder)
-    lvsdb.write_text(change(lvsdb.read_text()))
-    output = (folder / lvs_run.KIT_OUTPUT).read_text()
+    log, lvsdb, output = damage.lvsdb_copy(stage.lvs.run_dir / "run", folder, block.TOP_LVS, change)
     circuits = block_stage.signoff_circuits()
     return block.read_lvs(circuits, folder, log, lvsdb, 0, output)
 

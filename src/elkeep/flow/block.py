@@ -1002,28 +1002,12 @@ def start_lvs(gds: Path, top: str, cases: Sequence[LvsCase], run_dir: Path) -> P
         used = _used(top, subckts)
         circuits[case.name.upper()] = ({case.name.upper(), *(names[n].upper() for n in own)}, used - own)
     texts += [f".SUBCKT {TOP_LVS} " + " ".join(nets), *calls, ".ENDS", ""]
-    run_dir.mkdir(parents=True, exist_ok=True)
-    gds_out, netlist = run_dir / f"{TOP_LVS}.gds", run_dir / f"{TOP_LVS}.cdl"
-    part = gds_out.with_name(gds_out.name + ".part.gds")
-    layout.write(str(part), db.SaveLayoutOptions())
-    part.replace(gds_out)
-    write_text_atomic(netlist, "\n".join(texts))
-    kit = run_dir / "run"
-    kit.mkdir(parents=True, exist_ok=True)
-    log, lvsdb = lvs_run.kit_outputs(gds_out, kit)
-    for old in (log, lvsdb):
-        old.unlink(missing_ok=True)
     try:
-        deck = tech.kit_path(tech.RUN_LVS)
-    except tech.NoKitError as error:
-        raise BlockError(f"cannot run the kit's LVS: {error}") from None
-    command = [sys.executable, str(deck), f"--layout={gds_out.resolve()}", f"--netlist={netlist.resolve()}",
-               f"--topcell={TOP_LVS}", f"--run_dir={kit.resolve()}", "--run_mode=deep"]
-    built = time.monotonic() - start
-    with open(kit / lvs_run.KIT_OUTPUT, "w") as output:
-        proc = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, text=True)
+        kit, log, lvsdb, running = batch.start_library_lvs(layout, "\n".join(texts), run_dir, TOP_LVS)
+    except batch.BatchNoVerdict as error:
+        raise BlockError(str(error)) from None
     return PendingLvs(list(cases), {case.name: circuits[case.name.upper()] for case in cases}, kit, log, lvsdb,
-                      run_dir, batch.Running(proc), built)
+                      run_dir, running, time.monotonic() - start)
 
 
 def read_lvs(circuits: dict[str, tuple[set[str], set[str]]], kit: Path, log: Path, lvsdb: Path, returncode: int,

@@ -359,10 +359,20 @@ def start_lvs_batch(items: Sequence[LvsItem], run_dir: Path) -> PendingLvs:
         calls.append(f"X{number} " + " ".join(f"I{number}_{port}" for port in ports) + f" {item.name}")
         nets += [f"I{number}_{port}" for port in ports]
     texts.append("\n".join([f".SUBCKT {TOP_LVS} " + " ".join(nets), *calls, ".ENDS", ""]))
+    kit, log, lvsdb, running = start_library_lvs(layout, "\n".join(texts), run_dir)
+    return PendingLvs(list(items), kit, log, lvsdb, run_dir, running, time.monotonic() - start)
+
+
+def start_library_lvs(layout: db.Layout, netlist_text: str, run_dir: Path,
+                      top: str = TOP_LVS) -> tuple[Path, Path, Path, Running]:
+    """Write the library layout (top cell `top`) and netlist into run_dir and start one
+    hierarchical run of the kit's LVS on them: (the kit's run folder, its log, its .lvsdb,
+    the running process). BatchNoVerdict when the kit is not there."""
+    run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    gds, netlist = run_dir / f"{TOP_LVS}.gds", run_dir / f"{TOP_LVS}.cdl"
+    gds, netlist = run_dir / f"{top}.gds", run_dir / f"{top}.cdl"
     _write(layout, gds)
-    write_text_atomic(netlist, "\n".join(texts))
+    write_text_atomic(netlist, netlist_text)
     kit = run_dir / "run"
     kit.mkdir(parents=True, exist_ok=True)
     log, lvsdb = lvs_run.kit_outputs(gds, kit)
@@ -373,11 +383,10 @@ def start_lvs_batch(items: Sequence[LvsItem], run_dir: Path) -> PendingLvs:
     except tech.NoKitError as error:
         raise BatchNoVerdict(f"cannot run the kit's LVS: {error}") from None
     command = [sys.executable, str(deck), f"--layout={gds.resolve()}", f"--netlist={netlist.resolve()}",
-               f"--topcell={TOP_LVS}", f"--run_dir={kit.resolve()}", "--run_mode=deep"]
-    built = time.monotonic() - start
+               f"--topcell={top}", f"--run_dir={kit.resolve()}", "--run_mode=deep"]
     with open(kit / lvs_run.KIT_OUTPUT, "w") as output:
         proc = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, text=True)
-    return PendingLvs(list(items), kit, log, lvsdb, run_dir, Running(proc), built)
+    return kit, log, lvsdb, Running(proc)
 
 
 def run_lvs_batch(items: Sequence[LvsItem], run_dir: Path) -> LvsBatchResult:
