@@ -557,17 +557,18 @@ def test_junit_attribution():
     is charged with is fixed."""
     stages, cases = charbench.read_junit(JUNIT)
     assert stages == {"cells": 100.0, "block": 50.0}
-    assert len(cases) == 14 + 3
+    assert len(cases) == 15 + 3
     costs = charbench.attribute(stages, cases, CELLS, CORNERS)
     # a pair shares its seconds; a cell name inside a longer word is not the cell; the
     # batch's 10 s go 2 s to ek_fix_a_1, 4 s to ek_fix_b_1 and 4 s to no cell
-    assert costs.cell == {"ek_fix_a_1": 10 + 2 + 6 + 2.0, "ek_fix_b_1": 20 + 2 + 2 + 4.0}
+    assert costs.cell == {"ek_fix_a_1": 10 + 2 + 6 + 2.0, "ek_fix_b_1": 20 + 2 + 2 + 2 + 4.0}
     assert costs.cell_corner == {("ek_fix_a_1", "typ"): 6.0, ("ek_fix_a_1", "slow"): 8.0,
                                  ("ek_fix_b_1", "typ"): 12.0, ("ek_fix_b_1", "slow"): 16.0}
-    assert costs.kinds == {("ek_fix_a_1", "sign-off"): 14.0, ("ek_fix_a_1", "simulation"): 6.0,
-                           ("ek_fix_b_1", "sign-off"): 26.0, ("ek_fix_b_1", "simulation"): 2.0}
+    assert costs.kinds == {("ek_fix_a_1", "sign-off"): 14.0, ("ek_fix_a_1", "function"): 6.0,
+                           ("ek_fix_b_1", "sign-off"): 26.0, ("ek_fix_b_1", "function"): 2.0,
+                           ("ek_fix_b_1", "reports"): 2.0}
     assert costs.corner == {"typ": 2.0, "slow": 4.0}
-    assert costs.fixed == pytest.approx(150 - 48 - 42 - 6)
+    assert costs.fixed == pytest.approx(150 - 50 - 42 - 6)
     assert costs.total == 150.0
     assert costs.of_cell("ek_fix_a_1") == 34.0
 
@@ -581,30 +582,30 @@ def _projection(cells=CELLS) -> charbench.Projection:
 
 def test_projection_arithmetic():
     """Three corners from two measured (x 3/2); a domino gate the mean of the two cells; a
-    flop its sign-off and simulation and its Liberty x 60 tables / a mean of 40; a slice
-    its sign-off and simulation; a column its sign-off, 8 x its simulation and its
-    Liberty; exactly the hour fits, a second past it is a MISS; each target passes at its
+    flop its sign-off, function and reports and its Liberty x 60 tables / a mean of 40; a
+    slice its sign-off, function and reports; a column its sign-off, 8 x its function, its
+    reports and its Liberty; exactly the hour fits, a second past it is a MISS; each target passes at its
     value and misses a second past it."""
     projection = _projection()
     assert projection.cell_cost("ek_fix_a_1") == pytest.approx(20 + 14 * 1.5)
-    assert projection.cell_cost("ek_fix_b_1") == pytest.approx(28 + 28 * 1.5)
+    assert projection.cell_cost("ek_fix_b_1") == pytest.approx(30 + 28 * 1.5)
     assert projection.cell_cost("ek_fix_a_1", "Liberty") == pytest.approx(14 * 1.5)
-    assert projection.domino == pytest.approx(55.5)
-    assert [projection.domino_kind(k) for k in charbench.KINDS] == pytest.approx([20, 4, 31.5])
-    assert projection.flop == pytest.approx(20 + 4 + 60 / 40 * 31.5)
-    assert projection.slice == pytest.approx(24)
-    assert projection.column == pytest.approx(20 + 8 * 4 + 31.5)
-    assert projection.fixed == pytest.approx(54 + 6 * 1.5)
-    assert projection.total == pytest.approx(63 + 111 + 4 * 71.25 + 2 * 24 + 2 * 83.5)
+    assert projection.domino == pytest.approx(56.5)
+    assert [projection.domino_kind(k) for k in charbench.KINDS] == pytest.approx([20, 4, 1, 31.5])
+    assert projection.flop == pytest.approx(20 + 4 + 1 + 60 / 40 * 31.5)
+    assert projection.slice == pytest.approx(25)
+    assert projection.column == pytest.approx(20 + 8 * 4 + 1 + 31.5)
+    assert projection.fixed == pytest.approx(52 + 6 * 1.5)
+    assert projection.total == pytest.approx(61 + 113 + 4 * 72.25 + 2 * 25 + 2 * 84.5)
     text = projection.text()
-    assert "projected CI" in text and "674 s" in text and "fits" in text
-    projection.extra = charbench.CI_BUDGET - 674          # exactly the hour
+    assert "projected CI" in text and "682 s" in text and "fits" in text
+    projection.extra = charbench.CI_BUDGET - 682          # exactly the hour
     assert projection.fits and "fits" in projection.text()
     projection.extra += 1                                 # a second past it
     assert not projection.fits and "MISS, OVER by" in projection.text()
     projection.extra = 0.0
     rows = {what: (seconds, target) for what, seconds, target in projection.checks()}
-    assert rows["a column"] == (pytest.approx(83.5), charbench.TARGETS["column"])
+    assert rows["a column"] == (pytest.approx(84.5), charbench.TARGETS["column"])
     assert set(rows) == {"fixed cost", "domino gate ek_fix_a_1", "domino gate ek_fix_b_1", "a flop", "a slice",
                          "a column", "the first release"}
     for what, (seconds, _) in rows.items():
@@ -627,8 +628,8 @@ def test_projection_domino_mean_counts_every_cell_in_both_orders():
     flop scales by the mean table count: unequal cells given in either order, none dropped."""
     for cells in (CELLS, CELLS[::-1]):
         projection = _projection(cells)
-        assert projection.domino == pytest.approx(55.5) and projection.domino_table_mean == 40
-        assert [projection.domino_kind(k) for k in charbench.KINDS] == pytest.approx([20, 4, 31.5])
+        assert projection.domino == pytest.approx(56.5) and projection.domino_table_mean == 40
+        assert [projection.domino_kind(k) for k in charbench.KINDS] == pytest.approx([20, 4, 1, 31.5])
 
 
 def run_project(capsys, *argv) -> tuple[int, str, str]:

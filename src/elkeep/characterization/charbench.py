@@ -62,14 +62,14 @@ the described cell and the corner its id is parametrized by, and each sign-off b
 seconds (a suite property the tests' conftest writes) to the owners of its items by their
 count; what no cell is charged with is fixed cost (the stages' seconds less the cells').
 It prints the measured CI seconds per stage, per cell and cell-corner and by kind of
-check (sign-off, simulation, Liberty: kind_of_module), and a projection of the first
-release, on these assumptions: corner-parametrized seconds scale with the number of
+check (sign-off, function, reports, Liberty: kind_of_module), and a projection of the
+first release, on these assumptions: corner-parametrized seconds scale with the number of
 corners (tech.CORNERS over the corners measured); a domino gate costs the mean of the
-described cells; a flop costs a domino gate's sign-off and simulation seconds and its
-Liberty seconds times (the Liberty table count of the kit's FLOP_REFERENCE / a domino
-gate's mean table count in our typ Liberty); a slice a domino gate's sign-off and
-simulation seconds (its timing is its cells'); a column a domino gate's sign-off seconds,
-COLUMN_BITS times its simulation seconds and its Liberty seconds; the block is fixed
+described cells; a flop costs a domino gate's sign-off, function and reports seconds and
+its Liberty seconds times (the Liberty table count of the kit's FLOP_REFERENCE / a domino
+gate's mean table count in our typ Liberty); a slice a domino gate's sign-off, function
+and reports seconds (its timing is its cells'); a column a domino gate's sign-off,
+COLUMN_BITS times its function, its reports and its Liberty seconds; the block is fixed
 cost. Each part is set against its target (TARGETS). A module fixture's seconds land on
 the test that first uses it (pytest's JUnit times); a batch's seconds overlap the tests
 that ran beside it: the per-cell split can be off, the sum is the stages'.
@@ -599,20 +599,24 @@ COLUMN_BITS = 8                     # bits of a datapath column
 TARGETS = {"fixed": 900.0, "domino": 120.0, "flop": 180.0, "slice": 120.0, "column": 240.0,
            "release": 2700.0}
 # A test module's kind of check, for the parts not yet built: Liberty (characterization,
-# its views and re-checks), simulation (ngspice on the cell outside its Liberty), and
-# sign-off (every other module: layout, LVS, extraction, LEF and the other views, and the
-# sign-off batches' share).
+# its views and re-checks), function (ngspice on the cell against its logic), reports
+# (the keeper rule and the speed and power reports), and sign-off (every other module:
+# layout, LVS, extraction, LEF and the other views, and the sign-off batches' share).
 LIBERTY_MODULES = ("test_34_charbench", "test_40_liberty", "test_41_liberty_regen", "test_42_liberty_units",
                    "test_42_max_capacitance", "test_43_recheck_states", "test_51_verilog")
-SIMULATION_MODULES = ("test_31_keeper", "test_32_report", "test_33_speed", "test_52_functional")
-KINDS = ("sign-off", "simulation", "Liberty")
+FUNCTION_MODULES = ("test_52_functional",)
+REPORT_MODULES = ("test_31_keeper", "test_32_report", "test_33_speed")
+KINDS = ("sign-off", "function", "reports", "Liberty")
 BATCH_PROPERTY = "batch_seconds"    # a test suite's property: a sign-off batch's seconds and owners
 
 
 def kind_of_module(name: str) -> str:
     """The kind of a test id's module ('tests.test_41_liberty_regen::...')."""
     module = name.split("::")[0].split(".")[-1]
-    return "Liberty" if module in LIBERTY_MODULES else "simulation" if module in SIMULATION_MODULES else "sign-off"
+    for kind, modules in (("Liberty", LIBERTY_MODULES), ("function", FUNCTION_MODULES), ("reports", REPORT_MODULES)):
+        if module in modules:
+            return kind
+    return "sign-off"
 
 
 @dataclass
@@ -812,24 +816,24 @@ class Projection:
 
     @property
     def flop(self) -> float:
-        """A flop: a domino gate's sign-off and simulation, its Liberty seconds scaled by
-        the kit flop's table count over a domino gate's."""
-        return (self.domino_kind("sign-off") + self.domino_kind("simulation")
+        """A flop: a domino gate's sign-off, function and reports, its Liberty seconds
+        scaled by the kit flop's table count over a domino gate's."""
+        return (self.domino_kind("sign-off") + self.domino_kind("function") + self.domino_kind("reports")
                 + self.flop_tables / self.domino_table_mean * self.domino_kind("Liberty"))
 
     @property
     def slice(self) -> float:
-        """A slice: a domino gate's sign-off and simulation; no Liberty of its own (its
-        timing is its cells')."""
-        return self.domino_kind("sign-off") + self.domino_kind("simulation")
+        """A slice: a domino gate's sign-off, function and reports; no Liberty of its own
+        (its timing is its cells')."""
+        return self.domino_kind("sign-off") + self.domino_kind("function") + self.domino_kind("reports")
 
     @property
     def column(self) -> float:
         """A column: a domino gate's sign-off (one layout, one LVS item), COLUMN_BITS times
-        its simulation (a netlist of that many bits), and a domino gate's Liberty seconds
-        (its timing model, one arc of each kind re-simulated)."""
-        return (self.domino_kind("sign-off") + self.column_bits * self.domino_kind("simulation")
-                + self.domino_kind("Liberty"))
+        its function (a netlist of that many bits), its reports, and its Liberty seconds
+        (the column's timing model, one arc of each kind re-simulated)."""
+        return (self.domino_kind("sign-off") + self.column_bits * self.domino_kind("function")
+                + self.domino_kind("reports") + self.domino_kind("Liberty"))
 
     @property
     def fixed(self) -> float:
@@ -882,14 +886,13 @@ class Projection:
         lines.append(f"  corners: seconds parametrized by a corner x "
                      f"{len(self.corners)}/{len(self.measured_corners) or 1}"
                      f" (measured {', '.join(self.measured_corners) or 'none'})")
-        sign_off, simulation, lib = (self.domino_kind(k) for k in KINDS)
-        lines.append(f"  a domino gate's mean by kind: sign-off {sign_off:.0f} s, simulation {simulation:.0f} s, "
-                     f"Liberty {lib:.0f} s")
-        lines.append(f"  a flop: {self.flop:.0f} s = sign-off + simulation + Liberty x {FLOP_REFERENCE}'s "
+        lines.append("  a domino gate's mean by kind: " + ", ".join(
+            f"{kind} {self.domino_kind(kind):.0f} s" for kind in KINDS))
+        lines.append(f"  a flop: {self.flop:.0f} s = sign-off + function + reports + Liberty x {FLOP_REFERENCE}'s "
                      f"{self.flop_tables} tables (kit, typ) / a domino gate's {self.domino_table_mean:.0f} ("
                      + ", ".join(f"{n} {k}" for n, k in self.domino_tables.items()) + ")")
-        lines.append(f"  a slice: {self.slice:.0f} s = sign-off + simulation")
-        lines.append(f"  a column: {self.column:.0f} s = sign-off + {self.column_bits} x simulation + Liberty")
+        lines.append(f"  a slice: {self.slice:.0f} s = sign-off + function + reports")
+        lines.append(f"  a column: {self.column:.0f} s = sign-off + {self.column_bits} x function + reports + Liberty")
         lines.append(f"  projected CI: fixed {self.fixed:.0f} + domino gates "
                      f"{sum(self.cell_cost(n) for n in self.cells):.0f} + flops {self.flops * self.flop:.0f} "
                      f"+ slices {self.slices * self.slice:.0f} + columns {self.columns * self.column:.0f} = "

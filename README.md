@@ -100,18 +100,18 @@ to the cells and corners its id names, each sign-off run's seconds to the owners
 items by their count, and what no cell is charged with to the fixed cost (the stages'
 seconds less the cells', with the set-up outside the stages). It prints the seconds of
 each cell, of each cell and corner and of each kind of check (sign-off: layout, LVS,
-extraction, LEF and the other views, the batch's share; simulation: `tests/test_31`,
-`32`, `33`, `52`; Liberty: `tests/test_34`, `40` to `43`, `51`), and projects the first
-release: its two domino gates as measured, and the parts not built yet on these
-assumptions, each from the mean domino gate:
+extraction, LEF and the other views, the batches' share; function: `tests/test_52`;
+reports: `tests/test_31`, `32`, `33`; Liberty: `tests/test_34`, `40` to `43`, `51`), and
+projects the first release: its two domino gates as measured, and the parts not built yet
+on these assumptions, each from the mean domino gate:
 
 | part | projected as | target on 2 cores |
 |---|---|---|
 | fixed cost (PCells, fuzzes, GUI, sign-off batches' share of no cell, block, examples, set-up) | measured | 15 min |
 | a domino gate, three corners, every check | measured | 120 s |
-| a flop | sign-off + simulation + Liberty x 61/47 (the kit's `sg13g2_dfrbp_1` has 61 tables, our domino gates 47 on average) | 180 s |
-| a one-bit slice | sign-off + simulation (its timing is its cells') | 120 s |
-| an 8-bit column | sign-off + 8 x simulation (eight bits in one netlist) + Liberty (its timing model, one arc of each kind re-simulated) | 240 s |
+| a flop | sign-off + function + reports + Liberty x 61/47 (the kit's `sg13g2_dfrbp_1` has 61 tables, our domino gates 47 on average) | 180 s |
+| a one-bit slice | sign-off + function + reports (its timing is its cells') | 120 s |
+| an 8-bit column | sign-off + 8 x function (eight bits in one netlist) + reports + Liberty (its timing model, one arc of each kind re-simulated) | 240 s |
 | the first release: 2 domino gates, 4 flops, 2 slices, 2 columns and the fixed cost | the sum | 45 min |
 
 Corner-parametrized seconds scale by three over the corners measured. A fixture's seconds
