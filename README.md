@@ -357,13 +357,11 @@ the largest differences from that reference (table, point, relative and absolute
 PASS or MISS against the target: at most 5 s per 7x7 delay table per core, every delay and
 transition within 1% or 0.5 ps of the reference (whichever is larger), every constraint
 within the same plus one bisection bracket (1 ps). After `make test` it also prints the CI
-projection (`python -m elkeep.characterization.charbench project [build/test-results/*.xml]`):
-seconds per stage, per cell and cell-corner, and the CI with four flops (each counted as
-its Liberty table count, the kit's `sg13g2_dfrbp_1`, over a domino cell's, times a domino
-cell's seconds) and an 8-bit column (8 domino cells' seconds) added, against 60 minutes.
-Over the hour it prints a MISS (a row of `UNMET.md`) and exits 0; it fails (exit 2, the
-cause named) when the projection cannot run: a stage's JUnit file missing, empty or
-garbled, a file of no stage, a time missing or negative.
+projection (`python -m elkeep.characterization.charbench project [build/test-results/*.xml]`;
+"CI and what it costs" above). A target missed prints a MISS (a row of `UNMET.md`) and
+exits 0; it fails (exit 2, the cause named) when the projection cannot run: a stage's
+JUnit file missing, empty or garbled, a file of no stage, a time missing or negative, a
+sign-off batch's record that does not parse.
 
 The characterizer runs its arc, check and pulse-width transients under ngspice's
 truncation-error control (`.option chgtol=1e-18 trtol=0.1`, tmax 100 ps; at the default
@@ -434,7 +432,7 @@ specification, with its reason. Rows of `UNMET.md` are the figures and parts not
 | the independent Liberty re-check at one seeded point per kind of entry, cell and corner (CLK->Y also at the fastest slew and smallest load), in a few states of each table, not all: the state the file names largest there (it must agree), the one named smallest, every data pin at 1, the f = 1 state with the fewest 1s and one seeded draw (each at most the table plus its limit) | `tests/test_41_liberty_regen.py` | cost; its limits are `liberty_recheck.within` and `margin` (1% for delays, transitions, capacitance and leakage, 2% and a floor for power, 2 ps + 0.2% for constraints and pulse widths) |
 | a pulse width at its floor (one ramp) re-checked on its passing side only | `elkeep.characterization.liberty_recheck` | a pulse shorter than its own ramp cannot be simulated; the table value must then be at least one ramp |
 | energies of `make bench` printed, not judged | `elkeep.characterization.charbench` (`JUDGED`) | the benchmark's target is delays, transitions and constraints; the Liberty re-check judges energies |
-| the CI projection over 60 minutes prints MISS and exits 0 | `.ci/run`, `charbench project` | it is a figure of `UNMET.md`; it fails when it cannot run |
+| the CI projection over its targets (a domino gate, a flop, a slice, a column, the fixed cost, the first release) prints MISS and exits 0 | `.ci/run`, `charbench project` | each is a figure of `UNMET.md`; it fails when it cannot run |
 | keeper: one grid step narrower than the narrowest passing keeper is shown at slow with raised inputs, and at typ alone on planted values | `tests/test_31_keeper.py` | every drawn keeper is at `Act.a` (0.150 um) and holds Y at about 2 uV at the rule's 0.24 V: the rule's width limit lies under the narrowest drawable keeper. The test raises the topmost inputs to a level between the lifting levels of 0.300 and 0.295 um keepers at slow (one level for both corners, so slow binds first and a real typ-alone case cannot be drawn) |
 | setup at fast reported, not signed off; hold signed off at every corner | `elkeep.flow.block.SIGNOFF` | the corners' roles in the specification (`flow/README.md`) |
 
