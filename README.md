@@ -94,6 +94,25 @@ block alone through the same functions (`block.route`, `block.start_signoff`).
 and the items that stand for each. LibreLane's own DRC and LVS (Magic, KLayout, Netgen)
 stay LibreLane's steps.
 
+**Work done once.** A cell is extracted once per CI for the same inputs (the extraction
+cache above, shared by both stages and `tests/test_54_rebuild.py`'s copy of the tree). A
+transient ends once its last figure is read: the report bench's delay runs and
+`tests/test_32_report.py`'s independent runs stop (ngspice `stop when`) once the output is
+past its last threshold, the Liberty re-check's check and pulse runs end at their judging
+time and its pass/fail runs once Y crosses the level that decides them, and
+`tests/test_42_max_capacitance.py`'s runs ten steps after their last measurement. Each
+keeps the maximum time step it had, so the steps up to there are the same and so is every
+figure: the committed reports regenerate byte for byte. The characterizer's own decks are
+unchanged (the committed Liberty's provenance). A cell's runs go through one pool of
+`NPROC` processes when its first test needs them: `tests/test_41_liberty_regen.py` (its
+reproduced jobs, the re-check at every corner, the damaged copies' and the searches'
+runs, so a test of that cell reads them back; its seconds are the cell's, not a corner's),
+`tests/test_52_functional.py` (the clean checks, the damaged netlists), and the keeper
+measurement (`tests/test_31_keeper.py`, read again by `reports/keeper.md`'s
+regeneration). The OR8's four damaged netlists in one ngspice deck took longer on one core
+than the four runs two at a time (the steps are the same and each costs more in a larger
+circuit), so they stay separate runs.
+
 **Seconds per cell and the projection.** After `make test`, `.ci/run` runs
 `python -m elkeep.characterization.charbench project`: it gives each test's JUnit seconds
 to the cells and corners its id names, each sign-off run's seconds to the owners of its
