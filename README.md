@@ -109,9 +109,10 @@ reproduced jobs, the re-check at every corner, the damaged copies' and the searc
 runs, so a test of that cell reads them back; its seconds are the cell's, not a corner's),
 `tests/test_52_functional.py` (the clean checks, the damaged netlists), and the keeper
 measurement (`tests/test_31_keeper.py`, read again by `reports/keeper.md`'s
-regeneration). The OR8's four damaged netlists in one ngspice deck took longer on one core
-than the four runs two at a time (the steps are the same and each costs more in a larger
-circuit), so they stay separate runs.
+regeneration). The OR8's four damaged netlists in one ngspice deck took about as long on one
+core as the four runs one after another (the steps are the same and each costs more in a
+larger circuit), so one deck would only give up running two at a time: they stay
+separate runs.
 
 **Seconds per cell and the projection.** After `make test`, `.ci/run` runs
 `python -m elkeep.characterization.charbench project`: it gives each test's JUnit seconds
