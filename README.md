@@ -146,7 +146,7 @@ on a clean clone of commit c24dfc6 (every change to the checks of issue 17 in): 
 874 s, block 289 s, set-up 26 s, 19.8 min. By test file, cells stage, before -> after
 (JUnit s): Liberty regeneration and re-check (`test_41`) 708 -> 470, LVS (`test_21`) 197 -> 4,
 functional 158 -> 88, reports 151 -> 126, PCell fuzz 148 -> 0 (its DRC in the batch),
-DRC 95 -> 0, PCells 76 -> 0, sizing fuzz 75 -> 0, rebuild 60 -> 7, keeper 21 -> 73 (it now
+DRC 95 -> 0, PCells 76 -> 1, sizing fuzz 75 -> 0, rebuild 60 -> 7, keeper 21 -> 73 (it now
 runs the keeper measurement that the rebuild test ran), the sign-off commands 55 -> 49;
 the DRC batch ran 325 s and the LVS batch 21 s beside the other tests. Read by this
 commit's `charbench project`: fixed cost 392 s (target 15 min: met); `ek_dand2_r4_1` 208 s
