@@ -24,6 +24,7 @@ not yet built. `.ci/run` prints this file. No release is cut while a row remains
 | 17 | CI seconds of a one-bit slice (projected: a domino gate's sign-off, function and reports), at most 120 s | 155 s (the CI run `CI=true HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run` on a clean clone of commit c24dfc6 (cells 874 s, block 289 s, set-up 26 s: 19.8 min), its JUnit files read by the `charbench project` of the commit that wrote this row) |
 | 17 | CI seconds of an 8-bit column (projected: a domino gate's sign-off, 8 x its function, its reports and Liberty), at most 240 s | 707 s (the CI run `CI=true HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run` on a clean clone of commit c24dfc6 (cells 874 s, block 289 s, set-up 26 s: 19.8 min), its JUnit files read by the `charbench project` of the commit that wrote this row) |
 | 17 | CI of the first release on 2 cores (projected: the fixed cost, two domino gates, four flops, two slices, two columns), at most 45 min | 80.0 min (fixed cost 392 s, within its 15 min; the CI run `CI=true HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run` on a clean clone of commit c24dfc6 (cells 874 s, block 289 s, set-up 26 s: 19.8 min), its JUnit files read by the `charbench project` of the commit that wrote this row) |
+| 17 | a PCell set the PCells refuse (`MosStack` with `count` 2.0, not an integer) draws nothing whatever else is open | KLayout's variant cache compares 2.0 equal to 2: `layout.create_cell("MosStack", "Elkeep", {"count": 2.0, ...})` draws nothing while no count-2 variant of the same other values is alive, and is that variant's drawing while one is (found when the sign-off batch kept the fuzz's layouts alive: tests/test_11_pcell_fuzz.py's refusal test then failed; the layouts the tests keep are now flattened, `pcell_frame.static`, so the test runs as before, in a library with no such variant) |
 
 ## Parts of a release not yet built
 
