@@ -141,20 +141,19 @@ printed as `MISS` and is a row of `UNMET.md`; the command fails only when it can
 
 **Measured.** `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of
 commit 60c9c7c, before this CI's batches (the machine's other cores busy): cells stage
-1807 s, block stage 563 s, set-up 29 s, 40.0 min in all. The same command on cores 4 and 5
-on a clean clone of commit c24dfc6 (every change to the checks of issue 17 in): cells
-874 s, block 289 s, set-up 26 s, 19.8 min. By test file, cells stage, before -> after
-(JUnit s): Liberty regeneration and re-check (`test_41`) 708 -> 470, LVS (`test_21`) 197 -> 4,
-functional 158 -> 88, reports 151 -> 126, PCell fuzz 148 -> 0 (its DRC in the batch),
-DRC 95 -> 0, PCells 76 -> 1, sizing fuzz 75 -> 0, rebuild 60 -> 7, keeper 21 -> 73 (it now
-runs the keeper measurement that the rebuild test ran), the sign-off commands 55 -> 49;
-the DRC batch ran 325 s and the LVS batch 21 s beside the other tests. Read by this
-commit's `charbench project`: fixed cost 392 s (target 15 min: met); `ek_dand2_r4_1` 208 s
-and `ek_dor8_r4_1` 591 s (target 120 s each: missed); a flop 472 s, a slice 155 s, a
-column 707 s (missed); the first release 80.0 min (target 45 min: missed). The rows of
-`UNMET.md` hold each one missed. The OR8's floor is `test_41`'s reproduction of its seeded
-pin-capacitance job, one characterizer deck of about 270 s over every state of the other
-inputs.
+1807 s, block stage 563 s, set-up 29 s, 40.0 min in all. The same command on a clean clone
+of commit 97ef2f5: cells 828 s, block 287 s, set-up 26 s, 19.0 min. By test file, cells
+stage, before -> after (JUnit s): Liberty regeneration and re-check (`test_41`) 708 -> 440,
+LVS (`test_21`) 197 -> 4, functional 158 -> 87, reports 151 -> 115, PCell fuzz 148 -> 0
+(its DRC in the batch), DRC 95 -> 0, PCells 76 -> 1, sizing fuzz 75 -> 0, rebuild
+60 -> 8, keeper 21 -> 70 (it now runs the keeper measurement that the rebuild test ran),
+the sign-off commands 55 -> 50; the DRC batch ran 306 s and the LVS batch 17 s beside the
+other tests. Its `charbench project`: fixed cost 392 s (target 15 min: met);
+`ek_dand2_r4_1` 193 s and `ek_dor8_r4_1` 556 s (target 120 s each: missed); a flop 443 s,
+a slice 146 s, a column 680 s (missed); the first release 76.1 min (target 45 min:
+missed). The rows of `UNMET.md` hold each one missed. The OR8's floor is `test_41`'s
+reproduction of its seeded pin-capacitance job, one characterizer deck of about 270 s over
+every state of the other inputs.
 
 ## Library grid (fixed numbers, `src/elkeep/tech.py`)
 

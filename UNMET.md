@@ -16,14 +16,14 @@ not yet built. `.ci/run` prints this file. No release is cut while a row remains
 | 5 | ek_dor8_r4_1 A/B/C/D/E/F/G/H->Y rise (worst) / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, typ p0, at most 0.90 | 0.929 |
 | 5 | ek_dor8_r4_1 A/B/C/D/E/F/G/H->Y rise (worst) / sg13g2_nor2_1 x4 + sg13g2_nand4_1 A rise, slow p0, at most 0.90 | 0.943 |
 | 6 | characterization speed (`make bench`): ek_dor8_r4_1 seconds per 7x7 delay table per core, at most 5 s | 7.3 s (typ CLK->Y; 5.1-6.0 s at slow and fast, data arcs 5.1-5.9 s) |
-| 6 | CI on 2 cores with three corners plus four flops and an 8-bit column, at most 60 min (the projection `.ci/run` prints; since issue 17 it projects the whole first release: two 8-bit columns and two slices as well) | 80.0 min projected for the first release (the CI run `CI=true HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run` on a clean clone of commit c24dfc6 (cells 874 s, block 289 s, set-up 26 s: 19.8 min), its JUnit files read by the `charbench project` of the commit that wrote this row) |
+| 6 | CI on 2 cores with three corners plus four flops and an 8-bit column, at most 60 min (the projection `.ci/run` prints; since issue 17 it projects the whole first release: two 8-bit columns and two slices as well) | 76.1 min projected for the first release (the CI run `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 97ef2f5 (cells 828 s, block 287 s, set-up 26 s: 19.0 min) and the projection it printed) |
 | 15 | ek_dor8_r4_1 max_capacitance 0.0234 pF is the largest kit load index with full swing within a 500 MHz half period at slow (tests/test_42_max_capacitance.py) | 0.039 pF also passes: data 11111111, slew 0.3294 ns, load 0.039 pF: Y 1.000 VDD at the CLK fall, 0.086 VDD at the next rise |
-| 15 | every committed Liberty figure within 1% or 0.5 ps of a full regeneration, checked in CI | CI reruns one seeded job of each kind per cell, at one seeded corner (tests/test_41_liberty_regen.py with the independent re-check; 470 s on 2 cores in the CI run of commit c24dfc6: the AND2's runs 112 s, the OR8's 349 s) and trusts the rest by provenance and seal. A full regeneration (`make lib` after a change to the characterizer) with every table the largest over its states (issue 16: 2883 jobs, the OR8 916 per corner) took 3719 s with 7 ngspice processes, 25,987 ngspice seconds (about 217 min on 2 cores), run by `python -m elkeep.characterization.liberty_update --jobs 7` on the characterizer of commit 1327a14 (the decks of the committed files: later commits changed only comments and the state notes' words, and `make lib` took every job's result again by its deck's hash); it does not fit the CI budget. Before issue 16: 591 jobs, 12,215 core-seconds at bd8febf |
-| 17 | CI seconds of a domino gate at three corners, every check included, on 2 cores, at most 120 s | ek_dand2_r4_1 208 s (Liberty 118, reports 53, function 22, sign-off 14), ek_dor8_r4_1 591 s (Liberty 371, reports 142, function 65, sign-off 13); the OR8's floor is test_41's reproduction of its seeded capacitance job of pin E, one characterizer deck over the other inputs' states of about 270 s, which only a change to the characterizer's decks (and a full regeneration) could shorten (the CI run `CI=true HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run` on a clean clone of commit c24dfc6 (cells 874 s, block 289 s, set-up 26 s: 19.8 min), its JUnit files read by the `charbench project` of the commit that wrote this row) |
-| 17 | CI seconds of a flop (projected: a domino gate's sign-off, function and reports, its Liberty x 61/47), at most 180 s | 472 s (the CI run `CI=true HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run` on a clean clone of commit c24dfc6 (cells 874 s, block 289 s, set-up 26 s: 19.8 min), its JUnit files read by the `charbench project` of the commit that wrote this row) |
-| 17 | CI seconds of a one-bit slice (projected: a domino gate's sign-off, function and reports), at most 120 s | 155 s (the CI run `CI=true HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run` on a clean clone of commit c24dfc6 (cells 874 s, block 289 s, set-up 26 s: 19.8 min), its JUnit files read by the `charbench project` of the commit that wrote this row) |
-| 17 | CI seconds of an 8-bit column (projected: a domino gate's sign-off, 8 x its function, its reports and Liberty), at most 240 s | 707 s (the CI run `CI=true HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run` on a clean clone of commit c24dfc6 (cells 874 s, block 289 s, set-up 26 s: 19.8 min), its JUnit files read by the `charbench project` of the commit that wrote this row) |
-| 17 | CI of the first release on 2 cores (projected: the fixed cost, two domino gates, four flops, two slices, two columns), at most 45 min | 80.0 min (fixed cost 392 s, within its 15 min; the CI run `CI=true HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run` on a clean clone of commit c24dfc6 (cells 874 s, block 289 s, set-up 26 s: 19.8 min), its JUnit files read by the `charbench project` of the commit that wrote this row) |
+| 15 | every committed Liberty figure within 1% or 0.5 ps of a full regeneration, checked in CI | CI reruns one seeded job of each kind per cell, at one seeded corner (tests/test_41_liberty_regen.py with the independent re-check; 440 s on 2 cores in the CI run of commit 97ef2f5: the AND2's tests 106 s, the OR8's 333 s) and trusts the rest by provenance and seal. A full regeneration (`make lib` after a change to the characterizer) with every table the largest over its states (issue 16: 2883 jobs, the OR8 916 per corner) took 3719 s with 7 ngspice processes, 25,987 ngspice seconds (about 217 min on 2 cores), run by `python -m elkeep.characterization.liberty_update --jobs 7` on the characterizer of commit 1327a14 (the decks of the committed files: later commits changed only comments and the state notes' words, and `make lib` took every job's result again by its deck's hash); it does not fit the CI budget. Before issue 16: 591 jobs, 12,215 core-seconds at bd8febf |
+| 17 | CI seconds of a domino gate at three corners, every check included, on 2 cores, at most 120 s | ek_dand2_r4_1 193 s (Liberty 110, reports 49, function 22, sign-off 13), ek_dor8_r4_1 556 s (Liberty 347, reports 132, function 65, sign-off 12); the OR8's floor is test_41's reproduction of its seeded capacitance job of pin E, one characterizer deck over the other inputs' states of about 270 s, which only a change to the characterizer's decks (and a full regeneration) could shorten (the CI run `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 97ef2f5 (cells 828 s, block 287 s, set-up 26 s: 19.0 min) and the projection it printed) |
+| 17 | CI seconds of a flop (projected: a domino gate's sign-off, function and reports, its Liberty x 61/47), at most 180 s | 443 s (the CI run `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 97ef2f5 (cells 828 s, block 287 s, set-up 26 s: 19.0 min) and the projection it printed) |
+| 17 | CI seconds of a one-bit slice (projected: a domino gate's sign-off, function and reports), at most 120 s | 146 s (the CI run `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 97ef2f5 (cells 828 s, block 287 s, set-up 26 s: 19.0 min) and the projection it printed) |
+| 17 | CI seconds of an 8-bit column (projected: a domino gate's sign-off, 8 x its function, its reports and Liberty), at most 240 s | 680 s (the CI run `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 97ef2f5 (cells 828 s, block 287 s, set-up 26 s: 19.0 min) and the projection it printed) |
+| 17 | CI of the first release on 2 cores (projected: the fixed cost, two domino gates, four flops, two slices, two columns), at most 45 min | 76.1 min (fixed cost 392 s, within its 15 min; the CI run `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 97ef2f5 (cells 828 s, block 287 s, set-up 26 s: 19.0 min) and the projection it printed) |
 | 17 | a PCell set the PCells refuse (`MosStack` with `count` 2.0, not an integer) draws nothing whatever else is open | KLayout's variant cache compares 2.0 equal to 2: `layout.create_cell("MosStack", "Elkeep", {"count": 2.0, ...})` draws nothing while no count-2 variant of the same other values is alive, and is that variant's drawing while one is (found when the sign-off batch kept the fuzz's layouts alive: tests/test_11_pcell_fuzz.py's refusal test then failed; the layouts the tests keep are now flattened, `pcell_frame.static`, so the test runs as before, in a library with no such variant) |
 
 ## Parts of a release not yet built
