@@ -140,6 +140,12 @@ def pytest_runtest_logreport(report):
 
 
 def pytest_sessionfinish(session, exitstatus):
+    # a session that stops before reading the batches leaves no kit run behind it
+    for started in _started:
+        if isinstance(started, _Started):
+            for pending in (started.drc, started.lvs):
+                if pending.running.proc.poll() is None:
+                    pending.running.proc.kill()
     if _not_run:
         print("\nSkipped or xfailed tests are not allowed:\n  " + "\n  ".join(_not_run))
         session.exitstatus = 1
