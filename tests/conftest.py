@@ -9,6 +9,7 @@ import json
 import os
 import re
 import shutil
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -141,11 +142,12 @@ def pytest_runtest_logreport(report):
 
 def pytest_sessionfinish(session, exitstatus):
     # a session that stops before reading the batches leaves no kit run behind it
-    for started in _started:
-        if isinstance(started, _Started):
-            for pending in (started.drc, started.lvs):
-                if pending.running.proc.poll() is None:
-                    pending.running.proc.kill()
+    runs = [pending for started in _started if isinstance(started, _Started) for pending in (started.drc, started.lvs)]
+    block_stage = sys.modules.get("block_stage")
+    if block_stage is not None and "pending" in block_stage._done:
+        runs += [block_stage._done["pending"].drc, block_stage._done["pending"].lvs]
+    for pending in runs:
+        pending.running.stop()
     if _not_run:
         print("\nSkipped or xfailed tests are not allowed:\n  " + "\n  ".join(_not_run))
         session.exitstatus = 1

@@ -34,7 +34,9 @@ them.
 """
 from __future__ import annotations
 
+import os
 import re
+import signal
 import subprocess
 import sys
 import threading
@@ -182,8 +184,8 @@ def charge(markers: list[tuple[str, db.DBox]], extents: dict[str, db.DBox], marg
 
 
 class Running:
-    """A kit run started now; `ended` stamped by a waiting thread when the process exits
-    (the run's own seconds, whenever its verdict is read)."""
+    """A kit run started now, in a process group of its own; `ended` stamped by a waiting
+    thread when the process exits (the run's own seconds, whenever its verdict is read)."""
 
     def __init__(self, proc: subprocess.Popen) -> None:
         self.proc, self.started, self.ended = proc, time.monotonic(), None
@@ -202,6 +204,14 @@ class Running:
     @property
     def seconds(self) -> float:
         return (self.ended or time.monotonic()) - self.started
+
+    def stop(self) -> None:
+        """Kill the run and every process it started (it runs in a group of its own)."""
+        if self.proc.poll() is None:
+            try:
+                os.killpg(self.proc.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
 
 
 @dataclass
@@ -243,8 +253,8 @@ def start_drc_batch(items: Sequence[DrcItem], run_dir: Path, threads: int = 1) -
     _write(layout, gds)
     boxes = {name: box.to_dtype(layout.dbu) for name, box in extents.items()}
     built = time.monotonic() - start
-    return PendingDrc(list(items), boxes, gds, run_dir, Running(drc_run.start(gds, TOP_DRC, run_dir / "run", threads)),
-                      built)
+    return PendingDrc(list(items), boxes, gds, run_dir,
+                      Running(drc_run.start(gds, TOP_DRC, run_dir / "run", threads, own_group=True)), built)
 
 
 def run_drc_batch(items: Sequence[DrcItem], run_dir: Path, threads: int = 1) -> DrcBatchResult:
@@ -385,7 +395,7 @@ def start_library_lvs(layout: db.Layout, netlist_text: str, run_dir: Path,
     command = [sys.executable, str(deck), f"--layout={gds.resolve()}", f"--netlist={netlist.resolve()}",
                f"--topcell={top}", f"--run_dir={kit.resolve()}", "--run_mode=deep"]
     with open(kit / lvs_run.KIT_OUTPUT, "w") as output:
-        proc = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, text=True)
+        proc = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, text=True, start_new_session=True)
     return kit, log, lvsdb, Running(proc)
 
 

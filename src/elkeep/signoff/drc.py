@@ -75,9 +75,10 @@ def _placements(database, cell_id: int) -> list:
     return [up * ref.trans for ref in refs for up in _placements(database, ref.parent_cell_id)]
 
 
-def start(gds: Path, top: str, run_dir: Path, threads: int = 1) -> subprocess.Popen:
+def start(gds: Path, top: str, run_dir: Path, threads: int = 1, own_group: bool = False) -> subprocess.Popen:
     """Start the kit deck on `top` of `gds` (its output into run_dir/run_drc.out); finish()
-    reads the verdict. DrcNoVerdict when the kit is not there."""
+    reads the verdict. DrcNoVerdict when the kit is not there. `own_group`: the run and
+    the KLayout processes it starts in a process group of their own (one kill stops all)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
@@ -89,7 +90,8 @@ def start(gds: Path, top: str, run_dir: Path, threads: int = 1) -> subprocess.Po
     command = [sys.executable, str(deck), f"--path={Path(gds).resolve()}",
                f"--topcell={top}", "--no_density", f"--mp={threads}", f"--run_dir={run_dir.resolve()}"]
     with open(run_dir / KIT_OUTPUT, "w") as output:
-        return subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, text=True)
+        return subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, text=True,
+                                start_new_session=own_group)
 
 
 def finish(proc: subprocess.Popen, gds: Path, top: str, run_dir: Path) -> DrcResult:
