@@ -1015,15 +1015,9 @@ def read_lvs(circuits: dict[str, tuple[set[str], set[str]]], kit: Path, log: Pat
     """Each case's verdict from a finished batch run: every problem of its own circuit
     pairs (each must be in the cross-reference: else that case has no verdict) and of the
     shared library circuits it uses that the cross-reference pairs (a library circuit
-    that pairs badly fails every case using it). BatchNoVerdict when the run gave none.
-    The batch's own top circuit is no case and is not judged."""
-    whole = lvs_run.read_run(lvs_run.LvsResult(TOP_LVS, kit), log, lvsdb, returncode, output, circuits=False)
-    if whole.error is not None:
-        raise batch.BatchNoVerdict(whole.error)
-    try:
-        pairs = lvs_run.circuit_problems(lvsdb)
-    except lvs_run.NoVerdict as error:
-        raise batch.BatchNoVerdict(str(error)) from None
+    that pairs badly fails every case using it). BatchNoVerdict when the run gave none
+    (batch.library_problems). The batch's own top circuit is no case and is not judged."""
+    pairs = batch.library_problems(kit, log, lvsdb, returncode, output, TOP_LVS)
     verdicts = {}
     for name, (own, shared) in circuits.items():
         result = lvs_run.LvsResult(name, kit, log_match=True)

@@ -404,17 +404,25 @@ def run_lvs_batch(items: Sequence[LvsItem], run_dir: Path) -> LvsBatchResult:
     return start_lvs_batch(items, run_dir).result()
 
 
-def read_lvs_batch(items: Sequence[LvsItem], kit: Path, log: Path, lvsdb: Path, returncode: int,
-                   output: str) -> dict[str, lvs_run.LvsResult]:
-    """Each item's verdict from a finished library run: BatchNoVerdict when the run gave
-    none (lvs.read_run's causes); an item whose circuit pair is missing has an error."""
-    whole = lvs_run.read_run(lvs_run.LvsResult(TOP_LVS, kit), log, lvsdb, returncode, output, circuits=False)
+def library_problems(kit: Path, log: Path, lvsdb: Path, returncode: int, output: str,
+                     top: str = TOP_LVS) -> dict[str, list[str]]:
+    """Each circuit pair's problems (lvs.circuit_problems) of a finished library run;
+    BatchNoVerdict when the run gave none (lvs.read_run's causes, an unreadable
+    cross-reference). The log's verdict line is only required, not judged (the module)."""
+    whole = lvs_run.read_run(lvs_run.LvsResult(top, kit), log, lvsdb, returncode, output, circuits=False)
     if whole.error is not None:
         raise BatchNoVerdict(whole.error)
     try:
-        per_circuit = lvs_run.circuit_problems(lvsdb)
+        return lvs_run.circuit_problems(lvsdb)
     except lvs_run.NoVerdict as error:
         raise BatchNoVerdict(str(error)) from None
+
+
+def read_lvs_batch(items: Sequence[LvsItem], kit: Path, log: Path, lvsdb: Path, returncode: int,
+                   output: str) -> dict[str, lvs_run.LvsResult]:
+    """Each item's verdict from a finished library run: BatchNoVerdict when the run gave
+    none (library_problems); an item whose circuit pair is missing has an error."""
+    per_circuit = library_problems(kit, log, lvsdb, returncode, output)
     verdicts = {}
     for item in items:
         result = lvs_run.LvsResult(item.name, kit, log_match=True)
