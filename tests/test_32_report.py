@@ -264,10 +264,10 @@ def _kit_instances(ref: StaticReference) -> str:
 
 
 def _independent(cell: Domino, netlist: str, corner: str, index: int, folder: Path,
-                 pool: concurrent.futures.Executor | None = None) -> Callable[[], dict[tuple[str, str, str], float]]:
-    """The runs of this simulation at a corner and point, started in `pool` (or run here);
-    returns a callable giving {(table, row, column): value in report units} of the figures
-    it covers once they are done."""
+                 pool: concurrent.futures.Executor) -> Callable[[], dict[tuple[str, str, str], float]]:
+    """The runs of this simulation at a corner and point, started in `pool`; returns a
+    callable giving {(table, row, column): value in report units} of the figures it covers
+    once they are done."""
     cond = bench.point(corner, index)
     vdd, ramp = cond.vdd, cond.slew_ns * 1e-9 / 0.6
     clock, out = cell.clock, cell.output
@@ -279,12 +279,7 @@ def _independent(cell: Domino, netlist: str, corner: str, index: int, folder: Pa
     runs: dict[str, concurrent.futures.Future] = {}
 
     def simulate(tag: str, *args, **options) -> None:
-        if pool is not None:
-            runs[tag] = pool.submit(_simulate, *args, **options)
-        else:
-            done: concurrent.futures.Future = concurrent.futures.Future()
-            done.set_result(_simulate(*args, **options))
-            runs[tag] = done
+        runs[tag] = pool.submit(_simulate, *args, **options)
 
     def state(levels: dict[str, int], changes: dict[str, list[float]]) -> dict[str, tuple[int, list[float]]]:
         return {pin: (levels[pin], changes.get(pin, [])) for pin in levels}
@@ -474,6 +469,22 @@ def test_stopped_delay_run_gives_the_whole_runs_figures(signoff, run_dir: Path, 
         whole = bench.run_arcs(text, name, cell.output, stimulus, edges, cond, stop, run_dir / "whole", run_name)
         assert "condition met" not in (run_dir / "whole" / f"{run_name}.out").read_text()
         assert whole == stopped[run_name], (run_name, whole, stopped[run_name])
+
+
+def test_stop_condition_is_the_last_edges_far_threshold() -> None:
+    """bench.stop_condition: after the edge that starts last, a rise stops past the upper
+    slew threshold and a fall under the lower one, whichever order the edges come in; two
+    edges starting last together leave the run to its end (no condition)."""
+    cond = bench.point("typ", 0)
+    first = bench.Edge("a", "CLK", "rise", 1e-9, "rise")
+    last = bench.Edge("b", "CLK", "fall", 3e-9, "fall")
+    for edges in ([first, last], [last, first]):
+        assert bench.stop_condition(edges, "Y", cond) == \
+            f"stop when time > {3e-9:.9g} when v(Y) < {cond.slew_lower * cond.vdd:.6g}"
+    rising = replace(last, edge="rise", target="rise")
+    assert bench.stop_condition([first, rising], "Y", cond) == \
+        f"stop when time > {3e-9:.9g} when v(Y) > {cond.slew_upper * cond.vdd:.6g}"
+    assert bench.stop_condition([first, last, replace(last, name="c")], "Y", cond) == ""
 
 
 # ------------------------------------------------------------------ references (no simulation)
