@@ -101,8 +101,9 @@ def test_an_item_missing_from_a_batch_has_no_verdict(stage_signoff):
 
 
 def test_a_marker_in_no_item_or_two_leaves_the_batch_without_a_verdict():
-    """charge(): markers inside an item's grown extent go to it; one beyond every extent, or
-    on two items' grown extents, is no verdict."""
+    """charge(): markers inside an item's grown extent go to it, up to its edge; one a
+    database unit beyond, beyond every extent, or on two items' grown extents, is no
+    verdict."""
     extents = {"a": db.DBox(0, 0, 10, 10), "b": db.DBox(50, 0, 60, 10)}
     owned = batch.charge([("M1.b", db.DBox(1, 1, 2, 2)), ("M1.a", db.DBox(59, 9, 69, 11))], extents, 10.0)
     assert {name: [rule for rule, _ in found] for name, found in owned.items()} == {"a": ["M1.b"], "b": ["M1.a"]}
@@ -112,6 +113,11 @@ def test_a_marker_in_no_item_or_two_leaves_the_batch_without_a_verdict():
             batch.charge([("M1.b", where)], extents, 10.0)
     with pytest.raises(batch.BatchNoVerdict, match="2 items"):
         batch.charge([("M1.b", db.DBox(30, 1, 30, 2))], extents, 20.0)
+    # at the grown extent's edge the marker is the item's; one database unit past, no item's
+    step = tech.DBU
+    assert batch.charge([("M1.b", db.DBox(19, 1, 20, 2))], extents, 10.0)["a"]
+    with pytest.raises(batch.BatchNoVerdict, match="0 items"):
+        batch.charge([("M1.b", db.DBox(19, 1, 20 + step, 2))], extents, 10.0)
 
 
 def test_the_gap_is_past_the_farthest_rule():

@@ -338,6 +338,39 @@ def test_worst_y_needs_every_corner_at_the_narrowest_width() -> None:
         result.worst
 
 
+def test_measure_runs_again_for_any_other_input(monkeypatch: pytest.MonkeyPatch, tmp_path: Path) -> None:
+    """keeper.measure keeps its runs per description, netlist text and widths (simulations
+    replaced by stand-ins that count their calls): the same call again runs nothing; a
+    netlist of another keeper width, other widths or another description run again."""
+    calls: list[str] = []
+
+    def counted(name, value):
+        def stand_in(*args, **kwargs):
+            calls.append(name)
+            return value
+        return stand_in
+    for name, value in (("narrowest_keeper", "search"), ("noise_check", "noise"), ("lifting_input_level", 0.5),
+                        ("evaluation_time", 1e-11), ("average_power", 1e-6)):
+        monkeypatch.setattr(keeper, name, counted(name, value))
+    monkeypatch.setattr(keeper, "_CELLS_MEASURED", {})
+    cell = any_cell(CELLS[0])
+    netlist = cell.schematic
+    wider = tmp_path / "wider.cdl"
+    wider.write_text(keeper.with_keeper_width(keeper.netlist_text(netlist), 0.3, cell.output, cell.supplies[0]))
+
+    def runs(*args, **kwargs) -> int:
+        before = len(calls)
+        keeper.measure(*args, **kwargs)
+        return len(calls) - before
+    first = runs(cell, netlist, tmp_path / "a", widths=(0.15, 0.2))
+    assert first == 1 + len(keeper.RULE_CORNERS) + 2 * (len(keeper.RULE_CORNERS) + 2)
+    assert runs(cell, netlist, tmp_path / "b", widths=(0.15, 0.2)) == 0
+    assert runs(cell, wider, tmp_path / "c", widths=(0.15, 0.2)) == first
+    assert runs(cell, netlist, tmp_path / "d", widths=(0.15,)) > 0
+    other = replace(cell, sizes=replace(cell.sizes, keeper_width=0.3))
+    assert runs(other, netlist, tmp_path / "e", widths=(0.15, 0.2)) == first
+
+
 # ------------------------------------------------ checks that cannot run
 
 FAKE_NGSPICE = """#!{python}

@@ -580,12 +580,13 @@ def _projection(cells=CELLS) -> charbench.Projection:
     return charbench.Projection(costs, CORNERS, ["typ", "slow"], list(cells), tables, 60)
 
 
-def test_projection_arithmetic():
+def test_projection_arithmetic(monkeypatch):
     """Three corners from two measured (x 3/2); a domino gate the mean of the two cells; a
     flop its sign-off, function and reports and its Liberty x 60 tables / a mean of 40; a
     slice its sign-off, function and reports; a column its sign-off, 8 x its function, its
-    reports and its Liberty; exactly the hour fits, a second past it is a MISS; each target passes at its
-    value and misses a second past it."""
+    reports and its Liberty; exactly the hour fits, a second past it is a MISS; each target
+    passes at its row's value and misses a second under it, and then the rows over it are
+    the only misses (the larger domino gate alone over a target between the two)."""
     projection = _projection()
     assert projection.cell_cost("ek_fix_a_1") == pytest.approx(20 + 14 * 1.5)
     assert projection.cell_cost("ek_fix_b_1") == pytest.approx(30 + 28 * 1.5)
@@ -608,19 +609,23 @@ def test_projection_arithmetic():
     assert rows["a column"] == (pytest.approx(84.5), charbench.TARGETS["column"])
     assert set(rows) == {"fixed cost", "domino gate ek_fix_a_1", "domino gate ek_fix_b_1", "a flop", "a slice",
                          "a column", "the first release"}
+    defaults = dict(charbench.TARGETS)
+    keys = {what: {"fixed cost": "fixed", "a flop": "flop", "a slice": "slice", "a column": "column",
+                   "the first release": "release"}.get(what, "domino") for what in rows}
     for what, (seconds, _) in rows.items():
-        for target, verdict in ((seconds + 1e-9, "PASS"), (seconds - 1, "MISS")):
-            key = {"fixed cost": "fixed", "a flop": "flop", "a slice": "slice", "a column": "column",
-                   "the first release": "release"}.get(what, "domino")
-            limits = dict(charbench.TARGETS, **{key: target})
-            original = charbench.TARGETS
-            charbench.TARGETS = limits
-            try:
-                line = next(l for l in projection.text().splitlines()
-                            if l.startswith(f"  {what}: ") and "of at most" in l)
-            finally:
-                charbench.TARGETS = original
-            assert line.endswith(verdict), (what, target, line)
+        # one target at a row's seconds and a second under them, the others as they are
+        # (every row passes them): the rows under that target miss, and only they
+        for target in (seconds + 1e-9, seconds - 1):
+            limits = dict(defaults, **{keys[what]: target})
+            monkeypatch.setattr(charbench, "TARGETS", limits)
+            verdicts = {line.split(": ")[0].strip(): line.rsplit(": ", 1)[1]
+                        for line in projection.text().splitlines() if "of at most" in line}
+            expected = {row: "MISS" if value > limits[keys[row]] else "PASS" for row, (value, _) in rows.items()}
+            assert verdicts == expected, (what, target, verdicts)
+            assert verdicts[what] == ("PASS" if target >= seconds else "MISS")
+    monkeypatch.setattr(charbench, "TARGETS", dict(defaults, domino=rows["domino gate ek_fix_b_1"][0] - 1))
+    verdicts = [line.rsplit(": ", 1)[1] for line in projection.text().splitlines() if "of at most" in line]
+    assert verdicts.count("MISS") == 1, verdicts      # the larger gate alone over its target
 
 
 def test_projection_domino_mean_counts_every_cell_in_both_orders():
