@@ -815,7 +815,6 @@ class LvsCase:
     batch (letters, digits and _)."""
     name: str
     netlist: str
-    owner: str | None = None
 
 
 TOP_LVS = "block_lvs_batch"
@@ -911,8 +910,7 @@ class PendingLvs:
         returncode = self.running.wait()
         output = (self.kit / lvs_run.KIT_OUTPUT).read_text()
         verdicts = read_lvs(self.circuits, self.kit, self.log, self.lvsdb, returncode, output)
-        return batch.LvsBatchResult(self.run_dir, verdicts, self.built + self.running.seconds,
-                                    {case.name: case.owner for case in self.cases})
+        return batch.LvsBatchResult(self.run_dir, verdicts, self.built + self.running.seconds)
 
 
 def _used(top: str, library: dict[str, list[str]]) -> set[str]:

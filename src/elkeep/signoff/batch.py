@@ -157,7 +157,6 @@ class DrcBatchResult:
     run_dir: Path
     items: dict[str, ItemDrc]
     seconds: float
-    owners: dict[str, str | None]
 
     def __getitem__(self, name: str) -> ItemDrc:
         if name not in self.items:
@@ -239,8 +238,7 @@ class PendingDrc:
                 verdict.violations[rule] = verdict.violations.get(rule, 0) + 1
                 verdict.markers.append((rule, where.moved(-origin)))
             verdicts[item.name] = verdict
-        return DrcBatchResult(self.run_dir, verdicts, self.built + self.running.seconds,
-                              {i.name: i.owner for i in self.items})
+        return DrcBatchResult(self.run_dir, verdicts, self.built + self.running.seconds)
 
 
 def start_drc_batch(items: Sequence[DrcItem], run_dir: Path, threads: int = 1) -> PendingDrc:
@@ -324,7 +322,6 @@ class LvsBatchResult:
     run_dir: Path
     items: dict[str, lvs_run.LvsResult]
     seconds: float
-    owners: dict[str, str | None]
 
     def __getitem__(self, name: str) -> lvs_run.LvsResult:
         if name not in self.items:
@@ -348,8 +345,7 @@ class PendingLvs:
         returncode = self.running.wait()
         output = (self.kit / lvs_run.KIT_OUTPUT).read_text()
         verdicts = read_lvs_batch(self.items, self.kit, self.log, self.lvsdb, returncode, output)
-        return LvsBatchResult(self.run_dir, verdicts, self.built + self.running.seconds,
-                              {i.name: i.owner for i in self.items})
+        return LvsBatchResult(self.run_dir, verdicts, self.built + self.running.seconds)
 
 
 def start_lvs_batch(items: Sequence[LvsItem], run_dir: Path) -> PendingLvs:
