@@ -10,11 +10,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from elkeep.cells.description import Domino
+from elkeep.cells.description import Domino, Flop
 from elkeep.files import replacing
 
 # modules of this package that hold no cells
-_NOT_CELLS = {"description", "frame", "domino", "schematic", "__main__"}
+_NOT_CELLS = {"description", "frame", "domino", "schematic", "columns", "__main__"}
 
 
 @functools.lru_cache(maxsize=None)
@@ -29,6 +29,27 @@ def descriptions() -> dict[str, Domino]:
                 raise ValueError(f"cell {cell.name} is described twice")
             found[cell.name] = cell
     return dict(sorted(found.items()))
+
+
+@functools.lru_cache(maxsize=None)
+def flops() -> dict[str, Flop]:
+    """Every flop of the library by name (module-level FLOPS of this package's modules)."""
+    found: dict[str, Flop] = {}
+    for module in pkgutil.iter_modules(__path__):
+        if module.name in _NOT_CELLS:
+            continue
+        for cell in getattr(importlib.import_module(f"{__name__}.{module.name}"), "FLOPS", ()):
+            if cell.name in found or cell.name in descriptions():
+                raise ValueError(f"cell {cell.name} is described twice")
+            found[cell.name] = cell
+    return dict(sorted(found.items()))
+
+
+def flop(name: str) -> Flop:
+    cells = flops()
+    if name not in cells:
+        raise KeyError(f"unknown flop {name!r}; Elkeep has {sorted(cells)}")
+    return cells[name]
 
 
 def description(name: str) -> Domino:

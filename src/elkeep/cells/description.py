@@ -211,3 +211,84 @@ class Domino:
     @property
     def keeper_width(self) -> float:
         return self.sizes.keeper_width
+
+
+@dataclass(frozen=True)
+class KitFlop:
+    """A kit flop the reports set a flop beside (area, transistors)."""
+    cell: str
+    pins: dict[str, str]            # our pin -> the kit cell's pin
+
+
+@dataclass(frozen=True)
+class Flop:
+    """An edge-triggered D flop: what every view and check of a flop reads.
+
+    `next_state` and `clear` / `preset` are Liberty expressions over the input pins (the ff
+    group's); `outputs` maps each output pin to IQ or IQN. The plan (an
+    elkeep.cells.columns.ColumnPlan) is the layout, drawn by `draw`."""
+    name: str
+    clock: str
+    inputs: tuple[str, ...]          # the other inputs, schematic order
+    outputs: dict[str, str]          # output pin -> "IQ" / "IQN", schematic order
+    next_state: str                  # Liberty, e.g. "D"
+    plan: object                     # elkeep.cells.columns.ColumnPlan
+    draw: Callable                   # draw(description, layout) -> (cell, anchors)
+    clear: str = ""                  # Liberty, e.g. "!RESET_B" (asynchronous, to IQ = 0)
+    preset: str = ""                 # asynchronous, to IQ = 1
+    clock_edge: str = "rising"
+    kit_flops: tuple[KitFlop, ...] = ()   # the reports' comparison
+    max_area: float | None = None    # um2
+    footprint: str = ""
+    supplies: tuple[str, str] = ("VDD", "VSS")
+    # the hand schematic's nets the damage tests cut (master and slave storage)
+    storage: tuple[str, ...] = ()
+    notes: str = ""
+
+    def __post_init__(self) -> None:
+        if len(set(self.pins)) != len(self.pins):
+            raise DescriptionError(f"{self.name}: a pin name repeats in {self.pins}")
+        if self.clock_edge not in ("rising", "falling"):
+            raise DescriptionError(f"{self.name}: clock_edge {self.clock_edge!r} is not rising or falling")
+        if not self.outputs or set(self.outputs.values()) - {"IQ", "IQN"}:
+            raise DescriptionError(f"{self.name}: outputs {self.outputs} must map to IQ or IQN")
+        for field_name in ("next_state", "clear", "preset"):
+            used = set(re.findall(r"[A-Za-z_]\w*", getattr(self, field_name)))
+            if used - set(self.inputs):
+                raise DescriptionError(f"{self.name}: {field_name} {getattr(self, field_name)!r} uses "
+                                       f"{sorted(used - set(self.inputs))}, not inputs {list(self.inputs)}")
+        if not self.next_state:
+            raise DescriptionError(f"{self.name}: no next_state")
+
+    @property
+    def pins(self) -> tuple[str, ...]:
+        """Every pin in schematic (.SUBCKT) order: clock, inputs, outputs, supplies."""
+        return (self.clock,) + self.inputs + tuple(self.outputs) + self.supplies
+
+    @property
+    def directions(self) -> dict[str, str]:
+        out = {pin: "input" for pin in (self.clock,) + self.inputs}
+        out.update({pin: "output" for pin in self.outputs})
+        out.update({pin: "inout" for pin in self.supplies})
+        return out
+
+    def _value(self, expression: str, levels: dict[str, int]) -> int:
+        text = re.sub(r"!", " not ", expression.replace("&", " and ").replace("|", " or "))
+        return int(bool(eval(text, {"__builtins__": {}},  # noqa: S307 (pins and operators only)
+                             {pin: bool(levels[pin]) for pin in self.inputs})))
+
+    def step(self, state: int, levels: dict[str, int], edge: bool) -> int:
+        """IQ after these input levels (and a clock edge if `edge`): clear wins, then
+        preset, then the next state on an edge."""
+        if self.clear and self._value(self.clear, levels):
+            return 0
+        if self.preset and self._value(self.preset, levels):
+            return 1
+        return self._value(self.next_state, levels) if edge else state
+
+    def output_levels(self, state: int) -> dict[str, int]:
+        return {pin: state if kind == "IQ" else 1 - state for pin, kind in self.outputs.items()}
+
+    @property
+    def schematic(self) -> Path:
+        return SCHEMATICS / f"{self.name}.cdl"
