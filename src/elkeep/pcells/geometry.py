@@ -40,6 +40,7 @@ class Region:
     length: float | None = None        # um; None = the rule minimum
     contact_span: tuple[float, float] | None = None  # um, y-window for contacts
     contact_at: tuple[float, ...] | None = None       # um, the bottoms of its contacts
+    contact_offset: float | None = None  # um, from the region's left end to its contacts' left edge
 
 
 @dataclass
@@ -249,6 +250,11 @@ def draw_strip(cell: db.Cell, x0: int, y_edge: int, align: str, mos: str,
                 cx = x + length - off_right - cnt_a
             else:
                 cx = x + off_left
+            if region.contact_offset is not None:
+                cx = x + tech.um(region.contact_offset)
+                if not off_left <= cx - x <= length - off_right - cnt_a:
+                    raise LayoutRuleError(f"region {region.net}: a contact {region.contact_offset:g} um into "
+                                          f"it leaves {plan.rule} to its gates")
             window = (y0, y1)
             if region.contact_span is not None:
                 window = (max(y0, tech.um(region.contact_span[0])), min(y1, tech.um(region.contact_span[1])))

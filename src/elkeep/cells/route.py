@@ -1,0 +1,416 @@
+"""The column plans' router: every net of a plan joined on a grid of the band between the
+rows, in Metal1, the gates' own poly and (at a cost, counted) Metal2.
+
+The grid: slots left to right (a region, a gate, a region, ...; one more slot at each
+diffusion break) by tracks (elkeep.cells.columns.place). Its rules are the kit's, read
+at the grid's pitches:
+  - Metal1 of two nets never in one cell, nor in neighbouring slots of one track (a gate
+    contact's pad, Cnt.a + 2 M1.c1 wide, and the next region's line are closer than M1.b)
+    unless one of the two slots is a region drawn wide for it; tracks are M1.a + M1.b apart.
+  - A diffusion contact's line enters the band at its region's slot, from the top track
+    (P row) or the bottom one (N row).
+  - A gate is reached by a contact on its poly (a pad) at a track its column allows (Cnt.e
+    from every Activ near it); a straight column's poly is the net at every track, a split
+    column's P stub above its split and N stub below (Gat.b between the stubs' pads), a
+    jog joins a P stub to its neighbour's N stub. Poly carries a net up and down its column.
+  - Metal2 (Mn.a, Mn.b: a track's neighbours kept) through Via1 (its landings keep their
+    neighbours' Metal1), costed ten times Metal1 so it is used only where Metal1 is not.
+Nets are routed one by one, each as a tree grown by A* from its first terminal to the
+nearest one not yet joined; a net that finds no path moves to the front of the order and
+all are routed again, at most `rounds` times (a count: the result never depends on the
+machine).
+"""
+from __future__ import annotations
+
+import heapq
+import random
+from dataclasses import dataclass, field
+
+from elkeep import tech
+from elkeep.cells.columns import ColumnPlan, PlanError, Rows, SUPPLIES, contacted, pad_tracks, parse, place
+
+M1, M2, POLY = "m1", "m2", "poly"
+COST = {M1: 1.0, M2: 10.0, POLY: 0.5, "pad": 2.0, "via": 20.0}
+PRESSURE_START, PRESSURE_GROWTH, PRESSURE_CAP, HISTORY_STEP = 0.5, 1.1, 100.0, 1.0
+EDGE_TRACK = 3.0
+
+
+@dataclass
+class Routed:
+    """Per net: its Metal1, Metal2 and poly-contact (pad) cells, its Via1 cells."""
+    m1: dict[str, set] = field(default_factory=dict)
+    m2: dict[str, set] = field(default_factory=dict)
+    pads: dict[str, set] = field(default_factory=dict)
+    vias: dict[str, set] = field(default_factory=dict)
+    links: dict[str, set] = field(default_factory=dict)     # poly in wide regions
+    pins: dict[str, set] = field(default_factory=dict)      # each pin's Via1 landing cell
+    order: list[str] = field(default_factory=list)
+    rounds: int = 0
+
+    def metal2_cells(self) -> int:
+        return sum(len(cells) for cells in self.m2.values())
+
+
+class Board:
+    def __init__(self, plan: ColumnPlan, rows: Rows, placement, allowed_pads: dict[int, set[int]]):
+        tracks = len(placement.track_y)
+        self.plan, self.rows, self.T = plan, rows, tracks
+        self.region_slot, self.gate_slot = {}, {}
+        slot = 0
+        for group, (first, last) in enumerate(rows.groups):
+            if group:
+                slot += 1
+            self.region_slot[rows.left_region[first]] = slot
+            for column in range(first, last + 1):
+                self.gate_slot[column] = slot + 1
+                self.region_slot[rows.right_region(column)] = slot + 2
+                slot += 2
+            slot += 1
+        self.S = slot
+        self.column_at = {s: c for c, s in self.gate_slot.items()}
+        # x (dbu) of each slot: a region's contact centre, a gate's centre, a break's middle
+        half = round(tech.rule("Gat.a") * 1000) // 2
+        self.x = [0] * slot
+        for region, s in self.region_slot.items():
+            self.x[s] = placement.region_x[region]
+        for column, s in self.gate_slot.items():
+            self.x[s] = placement.gate_x[column] + half
+        for s in range(slot):
+            if s not in self.column_at and s not in self.region_slot.values():
+                self.x[s] = (self.x[s - 1] + self.x[s + 1]) // 2
+        jogged = {rows.right_region(j.top) if j.top < j.bottom else rows.left_region[j.top] for j in plan.jogs}
+        self.wide = {self.region_slot[r] for r in set(plan.wide) | jogged | set(plan.links)}
+        self.allowed_pads = allowed_pads
+        # poly: (slot, track) -> net, for each gate column's stubs
+        self.poly: dict[tuple[int, int], str] = {}
+        mid = tracks // 2
+        jog_top = {j.top: j for j in plan.jogs}
+        jog_bottom = {j.bottom: j for j in plan.jogs}
+        self.poly_links: dict[tuple[int, int], list[tuple[int, int]]] = {}
+        for column in rows.columns:
+            s = self.gate_slot[column.index]
+            if not column.split:
+                for t in range(tracks):
+                    self.poly[(s, t)] = column.p
+                continue
+            p_low = jog_top[column.index].top_track if column.index in jog_top else mid + 1
+            n_high = jog_bottom[column.index].bottom_track if column.index in jog_bottom else mid - 1
+            if column.index in jog_bottom:
+                p_low = max(p_low, n_high + 2)
+            if column.index in jog_top:
+                n_high = min(n_high, p_low - 2)
+            for t in range(p_low, tracks):
+                self.poly[(s, t)] = column.p
+            for t in range(0, n_high + 1):
+                self.poly[(s, t)] = column.n
+        for jog in plan.jogs:
+            a = (self.gate_slot[jog.top], jog.top_track)
+            b = (self.gate_slot[jog.bottom], jog.bottom_track)
+            self.poly_links.setdefault(a, []).append(b)
+            self.poly_links.setdefault(b, []).append(a)
+        self.use1: dict[tuple[int, int], list[str]] = {}    # the nets in each Metal1 cell
+        self.use2: dict[tuple[int, int], list[str]] = {}
+        self.keepers: dict[tuple[int, int], list[str]] = {}  # Via1 landings' surroundings
+        self.reserved: dict[tuple[int, int], str] = {}     # where diffusion contacts enter
+        self.history: dict[tuple[str, int, int], float] = {}
+        self.usep: dict[tuple[int, int], list[str]] = {}       # poly links in wide regions
+        self.polypads: dict[tuple[int, int], list[str]] = {}   # poly contacts (gates' and links')
+        self.region_slots = set(self.region_slot.values())
+        self.pressure = 0.5
+
+    def pad_ok(self, net: str, s: int, t: int) -> bool:
+        column = self.column_at.get(s)
+        return column is not None and self.poly.get((s, t)) == net and t in self.allowed_pads[column]
+
+
+def terminals(board: Board) -> dict[str, list[list[tuple]]]:
+    """Per net, its terminals: each a list of grid states any of which joins it."""
+    rows, found = board.rows, {}
+    for region, net in enumerate(rows.p_regions):
+        if net not in SUPPLIES and contacted(rows, "P", region):
+            found.setdefault(net, []).append([(M1, board.region_slot[region], board.T - 1)])
+    for region, net in enumerate(rows.n_regions):
+        if net not in SUPPLIES and contacted(rows, "N", region):
+            found.setdefault(net, []).append([(M1, board.region_slot[region], 0)])
+    for column in rows.columns:
+        s = board.gate_slot[column.index]
+        for net in dict.fromkeys((column.p, column.n)):
+            cells = sorted((POLY, s, t) for (s2, t), n in board.poly.items() if s2 == s and n == net)
+            if cells:
+                found.setdefault(net, []).append(cells)
+    # a jog joins its two stubs: one terminal
+    for jog in board.plan.jogs:
+        top = [term for term in found[jog.net] if term and term[0][0] == POLY
+               and term[0][1] == board.gate_slot[jog.top]]
+        bottom = [term for term in found[jog.net] if term and term[0][0] == POLY
+                  and term[0][1] == board.gate_slot[jog.bottom]]
+        if top and bottom:
+            found[jog.net].remove(top[0])
+            found[jog.net].remove(bottom[0])
+            found[jog.net].append(top[0] + bottom[0])
+    return found
+
+
+def _m1_conflicts(board: Board, net: str, s: int, t: int) -> int:
+    """Other nets' Metal1 this cell would break a rule with (the cell, its neighbours on the
+    track unless a wide region stands between, a Via1's surroundings)."""
+    count = 0
+    for ds in (-1, 0, 1):
+        if ds and (s in board.wide or s + ds in board.wide):
+            continue
+        users = board.use1.get((s + ds, t), ())
+        count += sum(1 for other in users if other != net)
+    count += sum(1 for other in board.keepers.get((s, t), ()) if other != net)
+    return count
+
+
+def _link_conflicts(board: Board, net: str, s: int, t: int) -> int:
+    """A poly link in a wide region: another net's link in the cell or the next track
+    (their pads, Cnt.a + 2 Cnt.d, closer than Gat.b)."""
+    return sum(1 for dt in (-1, 0, 1) for other in board.usep.get((s, t + dt), ()) if other != net)
+
+
+def _pad_cost(board: Board, net: str, s: int, t: int) -> float:
+    return COST["pad"] * (1.0 + board.history.get(("pad", s, t), 0.0)) \
+        * (1.0 + board.pressure * _pad_conflicts(board, net, s, t))
+
+
+def _pad_conflicts(board: Board, net: str, s: int, t: int) -> int:
+    """A poly contact beside another net's poly contact one slot away on its track (a link's
+    pad in a wide region and a gate's pad: Gat.b)."""
+    return sum(1 for ds in (-1, 1) for other in board.polypads.get((s + ds, t), ()) if other != net)
+
+
+def _m2_conflicts(board: Board, net: str, s: int, t: int) -> int:
+    return sum(1 for ds, dt in ((0, 0), (-1, 0), (1, 0), (0, -1), (0, 1))
+               for other in board.use2.get((s + ds, t + dt), ()) if other != net)
+
+
+def _enter(board: Board, net: str, layer: str, s: int, t: int) -> float | None:
+    """The cost of one more cell of `net` (None: never: off the grid, a diffusion contact's
+    entry of another net); other nets' cells cost by how often the cell was fought over."""
+    if not (0 <= s < board.S and 0 <= t < board.T):
+        return None
+    if layer == M1:
+        if board.reserved.get((s, t), net) != net:
+            return None
+        for ds in (-1, 1):
+            if not (s in board.wide or s + ds in board.wide) and board.reserved.get((s + ds, t), net) != net:
+                return None
+        conflicts = _m1_conflicts(board, net, s, t)
+    elif layer == M2:
+        conflicts = _m2_conflicts(board, net, s, t)
+    elif s in board.column_at:
+        conflicts = 0
+    else:
+        if s not in board.wide or s not in board.region_slots:
+            return None
+        conflicts = _link_conflicts(board, net, s, t)
+    history = board.history.get((layer, s, t), 0.0)
+    return COST[layer] * (1.0 + history) * (1.0 + board.pressure * conflicts)
+
+
+def _neighbours(board: Board, net: str, state):
+    layer, s, t = state
+    if layer in (M1, M2):
+        for ds, dt in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            step = _enter(board, net, layer, s + ds, t + dt)
+            if step is not None:
+                # along the outer tracks the rows' contacts enter the band: dearer
+                if ds and layer == M1 and t in (0, board.T - 1):
+                    step *= EDGE_TRACK
+                yield (layer, s + ds, t + dt), step
+        other = M2 if layer == M1 else M1
+        step = _enter(board, net, other, s, t)
+        if step is not None:
+            yield (other, s, t), step + COST["via"]
+        if layer == M1 and board.pad_ok(net, s, t):
+            yield (POLY, s, t), _pad_cost(board, net, s, t)
+        if layer == M1 and s in board.wide and s in board.region_slots:
+            step = _enter(board, net, POLY, s, t)
+            if step is not None:
+                yield (POLY, s, t), step + _pad_cost(board, net, s, t)
+    elif s not in board.column_at:                 # a link in a wide region
+        for dt in (1, -1):
+            step = _enter(board, net, POLY, s, t + dt)
+            if step is not None:
+                yield (POLY, s, t + dt), step
+        step = _enter(board, net, M1, s, t)
+        if step is not None:
+            yield (M1, s, t), step + _pad_cost(board, net, s, t)
+    else:
+        for dt in (1, -1):
+            if board.poly.get((s, t + dt)) == net:
+                yield (POLY, s, t + dt), COST[POLY]
+        for other in board.poly_links.get((s, t), ()):
+            yield (POLY, *other), COST[POLY]
+        if board.pad_ok(net, s, t):
+            step = _enter(board, net, M1, s, t)
+            if step is not None:
+                yield (M1, s, t), step + _pad_cost(board, net, s, t)
+
+
+def _path(board: Board, net: str, sources: set, targets: set):
+    goal_cells = {(s, t) for _, s, t in targets}
+
+    def estimate(state):
+        return min(abs(state[1] - s) + abs(state[2] - t) for s, t in goal_cells)
+
+    queue = [(estimate(state), 0.0, state) for state in sorted(sources)]
+    heapq.heapify(queue)
+    cost = {state: 0.0 for state in sources}
+    came: dict = {}
+    while queue:
+        _, spent, state = heapq.heappop(queue)
+        if state in targets:
+            path = [state]
+            while path[-1] in came:
+                path.append(came[path[-1]])
+            return path[::-1]
+        if spent > cost.get(state, float("inf")):
+            continue
+        for nxt, step in _neighbours(board, net, state):
+            total = spent + step
+            if total < cost.get(nxt, float("inf")):
+                cost[nxt] = total
+                came[nxt] = state
+                heapq.heappush(queue, (total + estimate(nxt), total, nxt))
+    return None
+
+
+def _route_net(board: Board, net: str, terms: list, pin_terminal=None) -> tuple[set, set, set] | None:
+    """The net's tree: its cells (layer, slot, track), pads and vias; None if a terminal
+    cannot be reached at any cost."""
+    pending = list(terms)
+    first = pending.pop(0)
+    pin_term = pin_terminal
+    tree, pads, vias = set(first), set(), set()
+    while pending:
+        targets = {state for term in pending for state in term}
+        path = _path(board, net, tree, targets)
+        if path is None:
+            return None
+        for before, state in zip(path, path[1:]):
+            if {before[0], state[0]} == {M1, POLY}:
+                pads.add(state[1:])
+            if {before[0], state[0]} == {M1, M2}:
+                vias.add(state[1:])
+        tree |= set(path)
+        reached = next(term for term in pending if path[-1] in term)
+        pending.remove(reached)
+        if reached is pin_term:
+            vias.add(("pin",) + path[-1][1:])
+        else:
+            tree |= set(reached)
+    return tree, pads, vias
+
+
+def _occupy(board: Board, net: str, tree: set, vias: set, sign: int, pads: set = frozenset()) -> None:
+    for s, t in pads:
+        users = board.polypads.setdefault((s, t), [])
+        users.append(net) if sign > 0 else users.remove(net)
+    for layer, s, t in tree:
+        table = board.use1 if layer == M1 else board.use2 if layer == M2 else \
+            board.usep if s not in board.column_at else None
+        if table is not None:
+            users = table.setdefault((s, t), [])
+            users.append(net) if sign > 0 else users.remove(net)
+    for *_, s, t in vias:
+        for ds in (-1, 0, 1):
+            for dt in (-1, 0, 1):
+                if ds and (s in board.wide or s + ds in board.wide):
+                    continue
+                users = board.keepers.setdefault((s + ds, t + dt), [])
+                users.append(net) if sign > 0 else users.remove(net)
+
+
+def _overused(board: Board) -> list[tuple[str, int, int]]:
+    """Cells where two nets break a rule: the negotiation's remaining conflicts."""
+    found = []
+    for (s, t), users in board.use1.items():
+        for net in set(users):
+            if _m1_conflicts(board, net, s, t):
+                found.append((M1, s, t))
+                break
+    for (s, t), users in board.use2.items():
+        for net in set(users):
+            if _m2_conflicts(board, net, s, t):
+                found.append((M2, s, t))
+                break
+    for (s, t), users in board.usep.items():
+        for net in set(users):
+            if _link_conflicts(board, net, s, t):
+                found.append((POLY, s, t))
+                break
+    for (s, t), users in board.polypads.items():
+        for net in set(users):
+            if _pad_conflicts(board, net, s, t):
+                found.append(("pad", s, t))
+                break
+    return sorted(found)
+
+
+PIN_SLACK = 100     # dbu: a pin cell's line within this of a Metal2 track (x = k * SITE_WIDTH)
+
+
+def pin_cells(board: Board) -> list[tuple]:
+    """Metal1 cells whose line lies within PIN_SLACK of a Metal2 track: where a pin's Via1
+    landing (V1.a + 2 V1.c1 along the track) can sit on it."""
+    site = round(tech.SITE_WIDTH * 1000)
+    near = [s for s in range(board.S)
+            if abs(board.x[s] - round(board.x[s] / site) * site) <= PIN_SLACK]
+    return [(M1, s, t) for s in near for t in range(board.T)]
+
+
+def route(plan: ColumnPlan, rounds: int = 600, seed: int = 1, pins: tuple[str, ...] = ()) -> Routed:
+    """Negotiated routing: every net routed, its cells shared at a price; after each round
+    the cells still fought over cost more (history) and sharing costs more (pressure),
+    until no two nets break a rule or `rounds` rounds have run."""
+    rows = parse(plan)
+    placement = place(rows, plan)
+    allowed = pad_tracks(rows, placement)
+    board = Board(plan, rows, placement, allowed)
+    terms = terminals(board)
+    for net, found in terms.items():
+        for term in found:
+            if term[0][0] == M1:
+                board.reserved[term[0][1:]] = net
+    landing = pin_cells(board)
+    for net in pins:
+        if net not in terms:
+            raise PlanError(f"pin {net} reaches no device of the plan")
+        terms[net].append(landing)              # the last terminal: reached by a path's end
+    nets = sorted(net for net, found in terms.items() if len(found) > 1)
+    trees: dict[str, tuple] = {}
+    conflicts: list = []
+    shuffle = random.Random(seed)
+    for number in range(rounds):
+        board.pressure = min(PRESSURE_START * PRESSURE_GROWTH ** number, PRESSURE_CAP)
+        order = list(nets)
+        shuffle.shuffle(order)
+        for net in order:
+            if net in trees:
+                _occupy(board, net, trees[net][0], trees[net][2], -1, trees[net][1])
+            found = _route_net(board, net, terms[net], terms[net][-1] if net in pins else None)
+            if found is None:
+                raise PlanError(f"net {net} cannot reach all its terminals (its gates' pads, "
+                                "Cnt.e from Activ, or its contacts' lines)")
+            trees[net] = found
+            _occupy(board, net, found[0], found[2], +1, found[1])
+        conflicts = _overused(board)
+        if not conflicts:
+            routed = Routed(order=nets, rounds=number + 1)
+            for net, (tree, pads, vias) in trees.items():
+                routed.m1[net] = {(s, t) for layer, s, t in tree if layer == M1}
+                routed.m2[net] = {(s, t) for layer, s, t in tree if layer == M2}
+                routed.pads[net] = pads
+                routed.vias[net] = {v for v in vias if v[0] != "pin"}
+                routed.pins[net] = {v[1:] for v in vias if v[0] == "pin"}
+                routed.links[net] = {(s, t) for layer, s, t in tree if layer == POLY and s not in board.column_at}
+            return routed
+        for cell in conflicts:
+            board.history[cell] = board.history.get(cell, 0.0) + HISTORY_STEP
+    where = ", ".join(f"{layer} slot {s} track {t} ({'/'.join(sorted(set(board.use1.get((s, t), []) if layer == M1 else board.use2.get((s, t), []))))})"
+                      for layer, s, t in conflicts[:4])
+    raise PlanError(f"no routing in {rounds} rounds: {len(conflicts)} cells still shared, e.g. {where} "
+                    "(M1.b between nets' Metal1; Mn.b between Metal2)")

@@ -1,0 +1,100 @@
+"""Level 1: the column-plan generator's parts that exist: the plan notation read (a plan
+that contradicts itself refused, naming the group or token), the placement (on the site
+grid; a jog's region and a wide region long enough for their rules), the track search
+(a plan it can route gets tracks; one it cannot is refused naming the net; the step
+limit is a count), and a strip's contact placed where a region asks (just inside its
+rule drawn, one grid step past refused naming the rule). The flop's drawing is not
+written yet (UNMET.md): drawing it is refused naming the net the search could not place."""
+from __future__ import annotations
+
+import klayout.db as db
+import pytest
+
+from elkeep import cells, tech
+from elkeep.cells import columns
+from elkeep.cells.columns import ColumnPlan, Jog, PlanError
+from elkeep.pcells.geometry import Gate, LayoutRuleError, Region, draw_strip, plan_region
+
+# a NAND2: Y joins both rows at the left end and the P row again at the right
+NAND2 = ColumnPlan(p="Y [A] VDD [B] Y", n="Y [A] a [B] VSS")
+
+
+def test_rows_read():
+    rows = NAND2.rows()
+    assert [(c.p, c.n) for c in rows.columns] == [("A", "A"), ("B", "B")]
+    assert rows.p_regions == ["Y", "VDD", "Y"] and rows.n_regions == ["Y", "a", "VSS"]
+    assert not columns.contacted(rows, "N", 1)          # the stack's inner node
+    assert columns.contacted(rows, "P", 1)
+
+
+@pytest.mark.parametrize("p,n,message", [
+    ("Y [A] VDD || VDD [B] Z", "Y [A] VSS", "the P row has 2 groups, the N row 1"),
+    ("Y [A] VDD [B] Y", "Y [A] VSS", "group 0: 2 P gates over 1 N gates"),
+    ("Y A VDD", "Y [A] VSS", "'A' is not a gate"),
+    ("Y [A] VDD [B]", "Y [A] a [B] VSS", "not `net [gate] net ... net`"),
+])
+def test_a_plan_that_contradicts_itself_is_refused(p, n, message):
+    with pytest.raises(PlanError, match=message.replace("[", r"\[").replace("]", r"\]")):
+        ColumnPlan(p=p, n=n).rows()
+
+
+def test_placement_on_the_grid_and_regions_long_enough():
+    plan = ColumnPlan(p="x [cp] m [cn] y", n="x [cn] m [cp] y", jogs=(Jog("cp", 0, 1, 4, 0),))
+    rows = plan.rows()
+    placed = columns.place(rows, plan)
+    assert placed.width % tech.um(tech.SITE_WIDTH) == 0
+    jog_region = placed.region_span[1]
+    # each neighbour's contact pad Gat.b from the jog's poly in the middle
+    assert jog_region[1] - jog_region[0] >= 2 * (columns.pad_reach() + tech.rule_dbu("Gat.b"))
+    plain = columns.place(rows, ColumnPlan(p=plan.p, n=plan.n)).region_span[1]
+    wide = columns.place(rows, ColumnPlan(p=plan.p, n=plan.n, wide=(1,))).region_span[1]
+    assert wide[1] - wide[0] > plain[1] - plain[0]
+
+
+def test_the_search_routes_a_plan_it_can():
+    found = columns.solve(NAND2)
+    assert set(found) == {"Y"}
+    (trunk,) = found["Y"]
+    assert set(trunk.pins) == {"P0", "N0", "P2"} and trunk.layer == columns.METAL1
+    assert columns.solve(NAND2) == found                  # no draw decides it
+
+
+def test_a_plan_without_tracks_is_refused_naming_the_net():
+    # rows so wide that no track fits between them
+    with pytest.raises(PlanError, match="no tracks for net Y"):
+        columns.solve(ColumnPlan(p=NAND2.p, n=NAND2.n, p_width=1.4, n_width=1.2))
+
+
+def test_the_step_limit_is_a_count():
+    # a and b cross: each joins its rows at opposite ends, a wall the other cannot pass
+    crossed = ColumnPlan(p="a [g] VDD [h] b", n="b [g] VSS [h] a")
+    with pytest.raises(PlanError, match="no tracks for net b beside a on 0 .*every option tried"):
+        columns.solve(crossed)
+    with pytest.raises(PlanError, match="the step limit tried, 3 steps"):
+        columns.solve(crossed, limit=1)
+
+
+@pytest.mark.parametrize("name", sorted(cells.flops()))
+def test_drawing_a_flop_is_refused_naming_the_net(name):
+    flop = cells.flop(name)
+    with pytest.raises(PlanError, match=f"{name}: no tracks for net "):
+        flop.draw(flop, db.Layout())
+
+
+def _strip(offset: float) -> None:
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    draw_strip(layout.create_cell("s"), 0, 0, "bottom", "n",
+               [Region("a"), Gate("g", 0.42, 0.13), Region("b", length=0.8, contact_offset=offset),
+                Gate("h", 0.42, 0.13), Region("c")])
+
+
+def test_a_region_contact_where_asked():
+    least = plan_region(Region("b"), 420, 420)
+    _strip(least.off_left / 1000)                                   # just inside: Cnt.f
+    _strip((800 - least.off_right - tech.rule_dbu("Cnt.a")) / 1000)
+    step = tech.rule("grid")
+    with pytest.raises(LayoutRuleError, match="Cnt.f"):
+        _strip(least.off_left / 1000 - step)                        # one grid step past
+    with pytest.raises(LayoutRuleError, match="Cnt.f"):
+        _strip((800 - least.off_right - tech.rule_dbu("Cnt.a")) / 1000 + step)
