@@ -61,7 +61,7 @@ $(LIBS) &: $(GDS) $(PEX) $(SOURCES_lib)
 	$(PY) -m elkeep.characterization.liberty_update --jobs $(NPROC) --out lib --build build
 
 verilog: verilog/elkeep.v
-verilog/elkeep.v: $(TYP_LIB) $(SOURCES_verilog) $(CELL_SOURCES)
+verilog/elkeep.v: $(TYP_LIB) $(SOURCES_verilog) $(CELL_SOURCES) $(FLOP_SOURCES)
 	$(PY) -m elkeep.views.verilog --lib $(TYP_LIB) --out $@
 
 reports: $(REPORTS) reports/keeper.md

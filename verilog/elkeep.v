@@ -29,6 +29,24 @@ endmodule
 `endcelldefine
 
 `celldefine
+// ek_dfrbp_1: D flop, IQ <= D on the rising edge of CLK; asynchronous clear (IQ = 0) while !RESET_B.
+// Q = IQ, Q_N = !IQ. No delays: the flop's Liberty comes in a later issue (no specify block yet).
+// Transmission-gate master and slave, clocked keepers; RESET_B clears both through the master's pull-up and the slave's NAND.
+module ek_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
+  output Q, Q_N;
+  input CLK, D, RESET_B;
+  reg IQ;
+
+  always @(posedge CLK or negedge RESET_B)
+    if (~RESET_B) IQ <= 1'b0;
+    else IQ <= D;
+
+  assign Q = IQ;
+  assign Q_N = ~IQ;
+endmodule
+`endcelldefine
+
+`celldefine
 // ek_dor8_r4_1: footed domino, Y = CLK & (A | B | C | D | E | F | G | H); Y = 0 while CLK = 0 (precharge).
 // While CLK = 1 the inputs may rise but not fall (domino); topmost input(s): A, B, C, D, E, F, G, H.
 // All eight inputs sit at the dynamic node over one CLK foot.

@@ -18,6 +18,8 @@ writes
 - SOURCES_<STEP> for each STEP=MODULE argument: the source files of that module and
   the elkeep modules it imports, plus the kit files the step reads;
 - CELL_SOURCES: every cell's GDS sources (what a step reading the descriptions reads);
+- FLOP_SOURCES: the source files of each flop's module (elkeep.cells.flops(), with what
+  it imports), which the Verilog models read;
 - an empty rule per source file, so a deleted module makes its dependants stale
   instead of stopping make.
 
@@ -105,7 +107,7 @@ def kit_files(step: str) -> str:
 
 
 def rules(steps: dict[str, str]) -> str:
-    from elkeep.cells import descriptions
+    from elkeep.cells import descriptions, flops
     from elkeep.characterization.liberty_char import library_name
     cells = descriptions()
     libs = {corner: f"lib/{library_name(corner)}.lib" for corner in tech.CORNERS}
@@ -128,6 +130,9 @@ def rules(steps: dict[str, str]) -> str:
                   f"build/pex/{name}.pex.spice: {cell.schematic.relative_to(REPO)}", ""]
     every |= cell_sources
     lines.append(f"CELL_SOURCES := {' '.join(map(str, sorted(cell_sources)))}")
+    flop_sources = {path for flop in flops().values() for path in sources(flop.draw.__module__)}
+    every |= flop_sources
+    lines.append(f"FLOP_SOURCES := {' '.join(map(str, sorted(flop_sources)))}")
     for step, module in steps.items():
         found = sources(module)
         every |= set(found)

@@ -31,6 +31,11 @@ class DescriptionError(ValueError):
     """A cell description that contradicts itself (unknown pin, bad function, ...)."""
 
 
+def verilog_of(expression: str) -> str:
+    """A Liberty expression over pins (!, &, |, parentheses) in Verilog."""
+    return expression.replace("&", " & ").replace("|", " | ").replace("!", "~")
+
+
 @dataclass(frozen=True)
 class DominoSizes:
     """Device sizes in um. Widths are totals; `*_fingers` says how many parallel gates
@@ -201,7 +206,7 @@ class Domino:
 
     @property
     def verilog_expression(self) -> str:
-        return f"{self.clock} & ({self.function.replace('&', ' & ').replace('|', ' | ').replace('!', '~')})"
+        return f"{self.clock} & ({verilog_of(self.function)})"
 
     # ------------------------------------------------------------ files
     @property

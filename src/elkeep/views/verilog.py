@@ -14,6 +14,11 @@ Arcs -> paths:  rising_edge / falling_edge         -> (posedge|negedge REL => (Y
 Arcs of any number of data pins. Constraint arcs (setup, hold, non_seq_*, min_pulse_width,
 minimum_period, ...) carry no delay and are not written.
 Icarus needs `-gspecify` to apply the specify block.
+
+Flops (elkeep.cells.flops()) get a module each from their description alone (flop_module):
+pins in schematic order, one `always @(<clock edge> or <clear edge> or <preset edge>)` block
+(clear first, then preset, then the next state), the outputs from IQ. They have no delays
+yet: a flop's Liberty is not written yet, so its module has no specify block.
 """
 from __future__ import annotations
 
@@ -23,7 +28,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from elkeep.cells.description import Domino
+from elkeep.cells.description import DescriptionError, Domino, Flop, verilog_of
 from elkeep.files import write_text_atomic
 from elkeep.views.liberty import Group, LibertyError, read
 
@@ -188,6 +193,14 @@ def model_comment(cell: Domino) -> list[str]:
     return lines
 
 
+def _head(name: str, comment: list[str], inputs: tuple[str, ...], outputs: tuple[str, ...]) -> list[str]:
+    """A module's first lines: its comment, its ports (inputs, then outputs), their directions."""
+    return ["`celldefine", *(f"// {line}" for line in comment),
+            f"module {name} ({', '.join(inputs + outputs)});",
+            f"  output {', '.join(outputs)};",
+            f"  input {', '.join(inputs)};"]
+
+
 def _ns(value: float) -> str:
     return f"{value:.4f}"
 
@@ -211,12 +224,8 @@ def module_text(library: Group, cell: Group, slew_ns: float, load_pf: float,
     if stray:
         raise LibertyError(f"Liberty cell {name} has arcs from {', '.join(stray)}, not an input "
                            "of its description")
-    lines = ["`celldefine"]
-    lines += [f"// {line}" for line in model_comment(model)]
-    lines += [f"module {name} ({', '.join(ports)});",
-              f"  output {model.output};",
-              f"  input {', '.join(model.inputs)};", "",
-              f"  assign {model.output} = {model.verilog_expression};",
+    lines = _head(name, model_comment(model), model.inputs, (model.output,))
+    lines += ["", f"  assign {model.output} = {model.verilog_expression};",
               "", "  specify"]
     for path in paths:
         for kind, value in sorted(path.delays.items(), key=lambda item: item[0] != "rise"):
@@ -239,10 +248,69 @@ def module_text(library: Group, cell: Group, slew_ns: float, load_pf: float,
     return "\n".join(lines)
 
 
+# ---------------------------------------------------------------- flop models
+
+def _edge(flop: Flop, field_name: str) -> tuple[str, str]:
+    """(sensitivity, condition) of an asynchronous clear or preset: a pin or its
+    negation, as Verilog's edge-sensitive `always` needs (`!RESET_B` -> negedge RESET_B)."""
+    expression = getattr(flop, field_name)
+    match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", expression)
+    if not match:
+        raise DescriptionError(f"{flop.name}: {field_name} {expression!r} is not a pin or !pin: "
+                               "no edge-sensitive Verilog form for it here")
+    return f"{'negedge' if match.group(1) else 'posedge'} {match.group(2)}", verilog_of(expression.strip())
+
+
+def flop_comment(flop: Flop) -> list[str]:
+    """The flop module's comment lines, from the description."""
+    kinds = {"IQ": "IQ", "IQN": "!IQ"}
+    actions = [f"asynchronous clear (IQ = 0) while {flop.clear}"] if flop.clear else []
+    actions += [f"asynchronous preset (IQ = 1) while {flop.preset}"] if flop.preset else []
+    lines = [f"{flop.name}: D flop, IQ <= {flop.next_state} on the {flop.clock_edge} edge of {flop.clock}"
+             + "".join(f"; {action}" for action in actions) + ".",
+             ", ".join(f"{pin} = {kinds[kind]}" for pin, kind in flop.outputs.items())
+             + ". No delays: the flop's Liberty comes in a later issue (no specify block yet)."]
+    if flop.clear and flop.preset:
+        lines.append("Clear wins over preset.")
+    if flop.notes:
+        lines.append(flop.notes)
+    return lines
+
+
+def flop_module(flop: Flop) -> str:
+    """One flop's module from its description: pins in schematic order (no supplies)."""
+    taken = [pin for pin in flop.pins if pin in ("IQ", "IQN")]
+    if taken:
+        raise DescriptionError(f"{flop.name}: pin {taken[0]} is the name of the module's state")
+    edges = [f"{'posedge' if flop.clock_edge == 'rising' else 'negedge'} {flop.clock}"]
+    body = []
+    for field_name, value in (("clear", "1'b0"), ("preset", "1'b1")):
+        if getattr(flop, field_name):
+            sensitivity, condition = _edge(flop, field_name)
+            edges.append(sensitivity)
+            body.append(f"if ({condition}) IQ <= {value};")
+    body.append(f"IQ <= {verilog_of(flop.next_state)};")
+    body = [body[0]] + [f"else {line}" for line in body[1:]]
+    inputs = (flop.clock,) + flop.inputs
+    lines = _head(flop.name, flop_comment(flop), inputs, tuple(flop.outputs))
+    lines += ["  reg IQ;", "",
+              f"  always @({' or '.join(edges)})"]
+    lines += [f"    {line}" for line in body]
+    lines.append("")
+    lines += [f"  assign {pin} = {'IQ' if kind == 'IQ' else '~IQ'};" for pin, kind in flop.outputs.items()]
+    lines += ["endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
 def verilog_text(lib_paths: list[Path], slew_ns: float = SPECIFY_SLEW_NS,
-                 load_pf: float = SPECIFY_LOAD_PF, cells: dict[str, Domino] | None = None) -> str:
-    """Verilog of every cell of the Liberty file(s) (cells sorted by name). `cells` gives
-    the descriptions by name (default: elkeep.cells.descriptions())."""
+                 load_pf: float = SPECIFY_LOAD_PF, cells: dict[str, Domino] | None = None,
+                 flops: dict[str, Flop] | None = None) -> str:
+    """Verilog of every cell of the Liberty file(s) and of every flop (modules sorted by
+    name). `cells` gives the domino descriptions by name (default:
+    elkeep.cells.descriptions()), `flops` the flops' (default: elkeep.cells.flops())."""
+    if flops is None:
+        from elkeep.cells import flops as library_flops
+        flops = library_flops()
     modules = {}
     sources = []
     for lib_path in lib_paths:
@@ -259,6 +327,10 @@ def verilog_text(lib_paths: list[Path], slew_ns: float = SPECIFY_SLEW_NS,
                                         None if cells is None else cells[name])
     if not modules:
         raise LibertyError(f"no cell in {', '.join(str(p) for p in lib_paths)}")
+    for name, flop in flops.items():
+        if name in modules:
+            raise LibertyError(f"{name} is a Liberty cell and a flop: no model for a flop's Liberty yet")
+        modules[name] = flop_module(flop)
     header = [
         "// Elkeep cell models, written by elkeep.views.verilog. Do not edit.",
         "// Behaviour from each cell's description (elkeep.cells); specify delays (ns) are",
@@ -275,9 +347,10 @@ def verilog_text(lib_paths: list[Path], slew_ns: float = SPECIFY_SLEW_NS,
 
 
 def write_verilog(lib_paths: list[Path], out: Path, slew_ns: float = SPECIFY_SLEW_NS,
-                  load_pf: float = SPECIFY_LOAD_PF, cells: dict[str, Domino] | None = None) -> Path:
+                  load_pf: float = SPECIFY_LOAD_PF, cells: dict[str, Domino] | None = None,
+                  flops: dict[str, Flop] | None = None) -> Path:
     out = Path(out)
-    text = verilog_text([Path(p) for p in lib_paths], slew_ns, load_pf, cells)
+    text = verilog_text([Path(p) for p in lib_paths], slew_ns, load_pf, cells, flops)
     return write_text_atomic(out, text)
 
 
@@ -295,7 +368,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         write_verilog(args.lib, args.out)
-    except (LibertyError, FileNotFoundError) as error:
+    except (LibertyError, DescriptionError, FileNotFoundError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
