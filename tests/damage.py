@@ -3,6 +3,7 @@ catches its damage. The cell's layout class names key shapes (anchors) while dra
 what is broken is read from the cell's description, so every cell gets every damage."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -11,6 +12,21 @@ from elkeep import cells, tech
 from elkeep.tech import rule_dbu
 
 DAMAGES = ("spacing", "contact", "swap_inputs", "foot_swap", "inner_cut", "keeper_half")
+
+
+def rewrite_mos(text: str, change, model: str = r"sg13_(lv|hv)_[np]mos") -> str:
+    """A netlist with change(words) applied to every MOS line (a CDL M line or an X call:
+    name, drain, gate, source, bulk, model, ...) whose model matches `model`; change returns
+    the new words or None (the line unchanged)."""
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "MmXx" and re.fullmatch(model, words[5]):
+            new = change(list(words))
+            if new is not None:
+                line = " ".join(new)
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def _layer(layout: db.Layout, name: str) -> int:

@@ -2,18 +2,24 @@
 delays are the tables' entries at the stated point, a changed table value changes its
 delay, Icarus applies the delays and the logic (a damaged model is caught), the committed
 file is current, bad input names its cause. Every drawn cell (conftest.CELLS) and every
-pending one, on a Liberty the test writes from the descriptions (tests/liberty_fixture.py)."""
+pending one, on a Liberty the test writes from the descriptions (tests/liberty_fixture.py).
+Every flop (elkeep.cells.flops()): its module in the committed file follows its
+description's pins and edges, Icarus compiles it and, on the sequential check's events,
+gives the description's outputs; a copy without an asynchronous action does not."""
 from __future__ import annotations
 
+import dataclasses
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
 import liberty_fixture
 from conftest import CELLS
-from elkeep.cells.description import Domino
-from elkeep.characterization import functional
+from elkeep import cells
+from elkeep.cells.description import DescriptionError, Domino
+from elkeep.characterization import functional, sequential
 from elkeep.views import liberty, verilog
 from pending_cells import CASES, any_cell
 
@@ -197,3 +203,71 @@ def test_bad_liberty_names_its_cause(run_dir: Path) -> None:
     with pytest.raises(liberty.LibertyError, match="has two fall arcs CLK_Y"):
         verilog.write_verilog([both], run_dir / "x.v", cells=cells)
     assert verilog.main(["--lib", str(unknown), "--out", str(run_dir / "x.v")]) == 1
+
+
+# ---------------------------------------------------------------- flops (elkeep.cells.flops())
+
+FLOPS = list(cells.flops())
+
+
+def flop_edges(flop) -> str:
+    """The always block's sensitivity as the description gives it."""
+    edges = [f"{'posedge' if flop.clock_edge == 'rising' else 'negedge'} {flop.clock}"]
+    for expression in (flop.clear, flop.preset):
+        if expression:
+            pin = expression.strip().lstrip("!").strip()
+            edges.append(f"{'negedge' if expression.strip().startswith('!') else 'posedge'} {pin}")
+    return " or ".join(edges)
+
+
+@pytest.mark.parametrize("name", FLOPS)
+def test_committed_flop_module_matches_its_description(name: str) -> None:
+    """The flop's module in verilog/elkeep.v: the description's pins in schematic order (no
+    supplies), the edges of its clock and asynchronous actions, each output from IQ, no
+    specify block (no Liberty yet, as its comment says)."""
+    flop = cells.flop(name)
+    text = COMMITTED.read_text()
+    module = verilog.flop_module(flop)
+    assert module in text
+    ports = [pin for pin in flop.pins if pin not in flop.supplies]
+    assert f"module {name} ({', '.join(ports)});" in module
+    assert f"  output {', '.join(flop.outputs)};" in module
+    assert f"  input {', '.join((flop.clock,) + flop.inputs)};" in module
+    assert f"  always @({flop_edges(flop)})" in module
+    for pin, kind in flop.outputs.items():
+        assert f"  assign {pin} = {'IQ' if kind == 'IQ' else '~IQ'};" in module
+    assert "endspecify" not in module and "Liberty comes in a later issue" in module
+
+
+@pytest.mark.parametrize("name", FLOPS)
+def test_icarus_runs_the_flop_module_as_described(name: str, run_dir: Path) -> None:
+    """iverilog compiles verilog/elkeep.v alone; on the sequential check's events the flop's
+    module gives the description's outputs (Flop.step) at every sample; a copy without
+    each asynchronous action does not."""
+    flop = cells.flop(name)
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(run_dir / "elkeep.vvp"), str(COMMITTED)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    events = sequential.sequence(flop)
+    expected = {(s.index, pin): str(level) for s in events.samples for pin, level in s.expected.items()}
+    assert sequential.run_model(COMMITTED, flop, events, run_dir / "committed") == expected
+    for action, _ in sequential.actions(flop):
+        damaged = run_dir / f"without_{action}.v"
+        damaged.write_text("// DELIBERATE TEST BUG (tests/test_51_verilog.py): the flop's "
+                           f"{action} removed; the test wants it caught.\n`timescale 1ns/1ps\n"
+                           + verilog.flop_module(dataclasses.replace(flop, **{action: ""})))
+        assert sequential.run_model(damaged, flop, events, run_dir / action) != expected
+
+
+def test_flop_module_bad_description_names_its_cause(run_dir: Path) -> None:
+    """A clear that is no pin or !pin, a pin named IQ, a flop that is also a Liberty cell."""
+    flop = cells.flop(FLOPS[0])
+    with pytest.raises(DescriptionError, match="clear .* is not a pin or !pin"):
+        verilog.flop_module(dataclasses.replace(flop, clear=f"!{flop.inputs[-1]} & {flop.inputs[0]}"))
+    with pytest.raises(DescriptionError, match="pin IQ is the name of the module's state"):
+        verilog.flop_module(dataclasses.replace(flop, outputs={"IQ": "IQ"}))
+    domino = any_cell(NAMES[0])
+    lib, _ = _model(domino, run_dir)
+    with pytest.raises(liberty.LibertyError, match=f"{domino.name} is a Liberty cell and a flop"):
+        verilog.write_verilog([lib], run_dir / "x.v", cells={domino.name: domino},
+                              flops={domino.name: dataclasses.replace(flop, name=domino.name)})

@@ -24,6 +24,7 @@ from pathlib import Path
 
 import pytest
 
+import damage
 import liberty_fixture
 from conftest import BUILD, CELLS, jobs
 from elkeep import tech
@@ -47,15 +48,7 @@ def _devices(text: str) -> list[list[str]]:
 def _rewrite(text: str, change) -> str:
     """The netlist (CDL M lines as X calls) with change(words) applied to every NMOS call;
     change returns the new words or None (unchanged)."""
-    out = []
-    for line in ngspice.subckt_from_cdl(text).splitlines():
-        words = line.split()
-        if line[:1] in "Xx" and len(words) > 5 and words[5] == "sg13_lv_nmos":
-            new = change(list(words))
-            if new is not None:
-                line = " ".join(new)
-        out.append(line)
-    return "\n".join(out) + "\n"
+    return damage.rewrite_mos(ngspice.subckt_from_cdl(text), change, "sg13_lv_nmos")
 
 
 def swap_gates(text: str, first: str, second: str) -> str:

@@ -329,22 +329,33 @@ class ModelRun:
     edges: list[tuple[float, str]]               # (time ns, new Y)
 
 
-def run_icarus(model: Path, vectors_path: Path, run_dir: Path, cell: Domino) -> ModelRun:
+def run_bench(model: Path, bench_text: str, run_dir: Path, stem: str) -> str:
+    """The model and a testbench (written to run_dir/<stem>.v) compiled by Icarus
+    (`iverilog -gspecify`) and run (vvp) in run_dir; its output. FunctionalError naming the
+    cause: a tool not found, iverilog failing, vvp failing or printing ERROR."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    bench = run_dir / "functional_tb.v"
-    bench.write_text(testbench(cell, Path(vectors_path).resolve().as_posix()))
-    binary = run_dir / "functional_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(Path(model).resolve()),
-                               str(bench)], capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise FunctionalError(f"iverilog failed on {model}: {compiled.stderr.strip()}")
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=run_dir)
-    (run_dir / "functional_tb.log").write_text(ran.stdout + ran.stderr)
+    bench = run_dir / f"{stem}.v"
+    bench.write_text(bench_text)
+    binary = run_dir / f"{stem}.vvp"
+    try:
+        compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(Path(model).resolve()),
+                                   str(bench)], capture_output=True, text=True)
+        if compiled.returncode != 0:
+            raise FunctionalError(f"iverilog failed on {model}: {compiled.stderr.strip()}")
+        ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=run_dir)
+    except FileNotFoundError as error:
+        raise FunctionalError(f"Icarus: {error.filename} not found ({error.strerror})") from None
+    (run_dir / f"{stem}.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0 or "ERROR" in ran.stdout:
-        raise FunctionalError(f"vvp failed: see {run_dir / 'functional_tb.log'}")
+        raise FunctionalError(f"vvp failed: see {run_dir / f'{stem}.log'}")
+    return ran.stdout
+
+
+def run_icarus(model: Path, vectors_path: Path, run_dir: Path, cell: Domino) -> ModelRun:
+    stdout = run_bench(model, testbench(cell, Path(vectors_path).resolve().as_posix()), run_dir, "functional_tb")
     samples, edges = {}, []
-    for line in ran.stdout.splitlines():
+    for line in stdout.splitlines():
         words = line.split()
         if words[:1] == ["S"]:
             samples[(int(words[1]), words[2])] = words[3].lower()
@@ -498,21 +509,28 @@ class _Prepared:
     pairs: list[tuple[str, str]]
 
 
-def _prepare(request: Request) -> _Prepared:
-    """The inputs checked, the vector file written and the model run (Icarus)."""
-    netlist, model, run_dir, cell = Path(request.netlist), Path(request.model), Path(request.run_dir), request.cell
-    corners = request.corners
+def read_inputs(netlist: Path, model: Path, cell, corners: tuple[str, ...]) -> str:
+    """The netlist's text, once the corners are known ones, both files exist, the netlist
+    has the cell's .subckt with the description's pins and the model its module (before any
+    simulator runs); FunctionalError naming what is not so. `cell`: a Domino or a Flop."""
     unknown = [corner for corner in corners if corner not in tech.CORNERS]
     if not corners or unknown:
         raise FunctionalError(f"corners {list(corners)}: {'unknown ' + str(unknown) if unknown else 'none'} "
                               f"(known: {list(tech.CORNERS)})")
     for path in (netlist, model):
-        if not path.is_file():
+        if not Path(path).is_file():
             raise FunctionalError(f"{path} does not exist")
-    netlist_text = netlist.read_text()
-    instance_line(netlist_text, cell)                # the pins, before any simulator runs
-    if not re.search(rf"^\s*module\s+{re.escape(cell.name)}\b", model.read_text(), re.M):
+    netlist_text = Path(netlist).read_text()
+    instance_line(netlist_text, cell)
+    if not re.search(rf"^\s*module\s+{re.escape(cell.name)}\b", Path(model).read_text(), re.M):
         raise FunctionalError(f"{model} has no module {cell.name}")
+    return netlist_text
+
+
+def _prepare(request: Request) -> _Prepared:
+    """The inputs checked, the vector file written and the model run (Icarus)."""
+    netlist, model, run_dir, cell = Path(request.netlist), Path(request.model), Path(request.run_dir), request.cell
+    netlist_text = read_inputs(netlist, model, cell, request.corners)
     vectors_path = write_vectors(request.vectors or vector_sequence(cell), run_dir / "vectors.txt")
     vectors = read_vectors(vectors_path, cell)       # both simulators read this one file
     model_run = run_icarus(model, vectors_path, run_dir / "icarus", cell)
@@ -531,49 +549,60 @@ def _simulate(prepared: _Prepared, corner: str) -> dict[str, float]:
         raise FunctionalError(str(error)) from None
 
 
-def check_many(requests: list[Request], jobs: int = 1) -> list[FunctionalResult | FunctionalError]:
-    """check() of each request, every ngspice run of all of them (one per request and
-    corner) in one pool, `jobs` at a time: a cell's damaged netlists side by side. In the
-    requests' places: the FunctionalResult, or the FunctionalError that stopped that
-    request (its inputs, the model or one of its runs); the others go on."""
-    outcomes: list[FunctionalResult | FunctionalError | _Prepared] = []
+def pooled(requests: list, prepare, simulate, verdict, jobs: int = 1) -> list:
+    """Checks of several requests (each with its `corners`), their simulations in one pool:
+    prepare(request) of each (inputs, the model's run), then simulate(prepared, corner) of
+    every request and corner, `jobs` at a time, then verdict(prepared, {corner: simulated}).
+    In the requests' places: the verdict, or the FunctionalError that stopped that request
+    (its preparation, one of its runs or its verdict); the others go on."""
+    outcomes = []
     for request in requests:
         try:
-            outcomes.append(_prepare(request))
+            outcomes.append(prepare(request))
         except FunctionalError as error:
             outcomes.append(error)
-    runs = [(number, corner) for number, outcome in enumerate(outcomes) if isinstance(outcome, _Prepared)
-            for corner in outcome.request.corners]
+    runs = [(number, corner) for number, outcome in enumerate(outcomes)
+            if not isinstance(outcome, FunctionalError) for corner in requests[number].corners]
 
-    def simulate(run: tuple[int, str]) -> dict[str, float] | FunctionalError:
+    def run(item: tuple[int, str]):
         try:
-            return _simulate(outcomes[run[0]], run[1])
+            return simulate(outcomes[item[0]], item[1])
         except FunctionalError as error:
             return error
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        measured = dict(zip(runs, pool.map(simulate, runs)))
-    results: list[FunctionalResult | FunctionalError] = []
+        simulated = dict(zip(runs, pool.map(run, runs)))
+    results = []
     for number, prepared in enumerate(outcomes):
-        if not isinstance(prepared, _Prepared):
-            results.append(prepared)
-            continue
-        request = prepared.request
         try:
-            corners = []
-            for corner in request.corners:
-                values = measured[(number, corner)]
-                if isinstance(values, FunctionalError):
-                    raise values
-                corners.append(corner_result(corner, prepared.vectors, values, prepared.model_run.samples,
-                                             prepared.model_late, prepared.pairs,
-                                             f"see {Path(request.run_dir) / f'ngspice_{corner}'}"))
+            if isinstance(prepared, FunctionalError):
+                raise prepared
+            failed = [simulated[(number, corner)] for corner in requests[number].corners
+                      if isinstance(simulated[(number, corner)], FunctionalError)]
+            if failed:
+                raise failed[0]
+            results.append(verdict(prepared, {corner: simulated[(number, corner)]
+                                              for corner in requests[number].corners}))
         except FunctionalError as error:
             results.append(error)
-            continue
-        results.append(FunctionalResult(request.cell.name, len(prepared.vectors), corners, prepared.model_late,
-                                        prepared.pairs, stack_problems(prepared.netlist_text, request.cell)))
     return results
+
+
+def check_many(requests: list[Request], jobs: int = 1) -> list[FunctionalResult | FunctionalError]:
+    """check() of each request, every ngspice run of all of them (one per request and
+    corner) in one pool, `jobs` at a time (pooled): a cell's damaged netlists side by side.
+    In the requests' places: the FunctionalResult, or the FunctionalError that stopped that
+    request (its inputs, the model or one of its runs); the others go on."""
+    def verdict(prepared: _Prepared, measured: dict[str, dict[str, float]]) -> FunctionalResult:
+        request = prepared.request
+        corners = [corner_result(corner, prepared.vectors, values, prepared.model_run.samples,
+                                 prepared.model_late, prepared.pairs,
+                                 f"see {Path(request.run_dir) / f'ngspice_{corner}'}")
+                   for corner, values in measured.items()]
+        return FunctionalResult(request.cell.name, len(prepared.vectors), corners, prepared.model_late,
+                                prepared.pairs, stack_problems(prepared.netlist_text, request.cell))
+
+    return pooled(requests, _prepare, lambda prepared, corner: _simulate(prepared, corner), verdict, jobs)
 
 
 def check(netlist: Path, model: Path, run_dir: Path, cell: Domino,
@@ -630,11 +659,13 @@ def corner_result(corner: str, vectors: list[Vector], measured: dict[str, float]
     return result
 
 
-def main(argv: list[str] | None = None) -> int:
-    from elkeep.cells import description
-    parser = argparse.ArgumentParser(prog="python -m elkeep.characterization.functional",
-                                     description=__doc__.splitlines()[0])
-    parser.add_argument("--cell", required=True, help="a cell of elkeep.cells.descriptions()")
+def cli_main(argv: list[str] | None, module: str, doc: str, cells: str, find, check_fn, report) -> int:
+    """The command line of a check of a netlist against a Verilog model (this module's and
+    elkeep.characterization.sequential's): the cell find(name) (an unknown one refused),
+    check_fn on the files and corners given, report(cell, result)'s lines printed and the
+    mismatches on stderr. Exit 0 pass, 1 fail, 2 a check that could not run (its cause)."""
+    parser = argparse.ArgumentParser(prog=f"python -m {module}", description=doc.splitlines()[0])
+    parser.add_argument("--cell", required=True, help=cells)
     parser.add_argument("--netlist", required=True, type=Path)
     parser.add_argument("--verilog", required=True, type=Path)
     parser.add_argument("--run-dir", required=True, type=Path)
@@ -642,23 +673,36 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--jobs", type=int, default=1, help="corners simulated at a time (one ngspice thread each)")
     args = parser.parse_args(argv)
     try:
-        cell = description(args.cell)
+        cell = find(args.cell)
     except KeyError as error:
         parser.error(str(error))
-    print(f"{cell.name}: vectors: {vector_note(cell)}")
     try:
-        result = check(args.netlist, args.verilog, args.run_dir, cell, tuple(args.corners), jobs=args.jobs)
+        result = check_fn(args.netlist, args.verilog, args.run_dir, cell, tuple(args.corners), jobs=args.jobs)
     except FunctionalError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    order = ", ".join(f"{a} before {b}" for a, b in result.ordered_pairs) or "none (symmetric)"
-    print(f"{result.vectors} cycles at {1e3 / PERIOD_NS:.0f} MHz; model arrival order: {order}")
-    for corner in result.corners:
-        delays = ", ".join(f"{pin}->Y {value * 1e3:.1f} ps" for pin, value in corner.late_delays_ns.items())
-        print(f"{corner.corner}: {'pass' if not corner.mismatches else 'FAIL'}; late arrival {delays}")
+    for line in report(cell, result):
+        print(line)
     for mismatch in result.mismatches:
         print(f"mismatch: {mismatch}", file=sys.stderr)
     return 0 if result.passed else 1
+
+
+def report_lines(cell: Domino, result: FunctionalResult) -> list[str]:
+    """What the command line prints of a result: the vectors, the arrival order, each corner."""
+    order = ", ".join(f"{a} before {b}" for a, b in result.ordered_pairs) or "none (symmetric)"
+    lines = [f"{cell.name}: vectors: {vector_note(cell)}",
+             f"{result.vectors} cycles at {1e3 / PERIOD_NS:.0f} MHz; model arrival order: {order}"]
+    for corner in result.corners:
+        delays = ", ".join(f"{pin}->Y {value * 1e3:.1f} ps" for pin, value in corner.late_delays_ns.items())
+        lines.append(f"{corner.corner}: {'pass' if not corner.mismatches else 'FAIL'}; late arrival {delays}")
+    return lines
+
+
+def main(argv: list[str] | None = None) -> int:
+    from elkeep.cells import description
+    return cli_main(argv, "elkeep.characterization.functional", __doc__, "a cell of elkeep.cells.descriptions()",
+                    description, check, report_lines)
 
 
 if __name__ == "__main__":
