@@ -36,6 +36,7 @@ KIT_TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 RUN_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
+MAXIMAL_DRC = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
 RUN_LVS = "libs.tech/klayout/tech/lvs/run_lvs.py"
 MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
@@ -47,13 +48,28 @@ def _drc_rules() -> dict:
         return json.load(handle)["drc_rules"]
 
 
+@functools.lru_cache(maxsize=None)
+def _deck_rules() -> dict:
+    """Rules the kit's DRC deck (its extra rules, sg13g2_maximal.drc) states with their value
+    in the message it writes, `output("M2.c1", "... = 0.05")`, by DRM name."""
+    import re
+    text = kit_path(MAXIMAL_DRC).read_text()
+    return {name.replace(".", "_"): float(value) for name, value in
+            re.findall(r'output\("([A-Za-z0-9]+\.[A-Za-z0-9]+)",\s*"[^"]*=\s*([0-9.]+)"\)', text)}
+
+
 def rule(name: str) -> float:
-    """A rule value in um by its DRM name, 'Act.a' or 'Act_a'."""
+    """A rule value in um by its DRM name, 'Act.a' or 'Act_a': from the PyCells' rule table,
+    else from the message the kit's DRC deck writes for that rule (rules the table lacks,
+    such as M2.c1)."""
     key = name.replace(".", "_")
     rules = _drc_rules()
-    if key not in rules:
-        raise KeyError(f"rule {name} is not in the kit's {TECH_JSON}")
-    return float(rules[key])
+    if key in rules:
+        return float(rules[key])
+    deck = _deck_rules()
+    if key in deck:
+        return deck[key]
+    raise KeyError(f"rule {name} is not in the kit's {TECH_JSON} nor its {MAXIMAL_DRC}")
 
 
 def rule_dbu(name: str) -> int:

@@ -39,6 +39,10 @@ from elkeep.pcells.geometry import Gate, LayoutRuleError, Region, contact_column
 from elkeep.tech import um
 
 SUPPLIES = ("VDD", "VSS")
+# how far (dbu) a pin's cell may lie from a Metal2 track (x = k * SITE_WIDTH), its landing
+# centred on the track: at a region (its neighbours a gate pitch away beyond the landing's
+# kept cells) or at a gate (a wide region beside it leaves room for this much more)
+PIN_SLACK = {"region": 100, "gate": 30}
 METAL1, METAL2 = "Metal1", "Metal2"
 
 
@@ -86,6 +90,7 @@ class ColumnPlan:
     # passes between them
     links: tuple[int, ...] = ()
     metal2: tuple[str, ...] = ()     # nets the search may put on Metal2 (counted)
+    seed: int = 1                    # the router's fixed seed (its order of nets each round)
 
     def rows(self) -> "Rows":
         return parse(self)
@@ -210,10 +215,12 @@ def region_length(rows: Rows, region: int, jogged: set[int], wide: set[int] = fr
         if contact:
             room_left, room_right = max(room_left, plan.off_left), max(room_right, plan.off_right)
     gate_side = 0
-    if region in jogged:
-        gate_side = pad_reach() + r("Gat.b") - cnt // 2
-    if region in wide:
-        gate_side = max(gate_side, cnt // 2 + r("M1.c1") + r("M1.b") + cnt // 2 - L // 2 - cnt // 2)
+    if region in jogged or region in wide:
+        # the widest Metal1 on a gate (a Via1 landing, V1.a + 2 V1.c1) M1.b from this
+        # region's line, and a poly pad here (a jog's or a link's) Gat.b from the gate's poly
+        landing = (r("V1.a") + 2 * r("V1.c1")) // 2
+        gate_side = max(landing + PIN_SLACK["gate"] + r("M1.b") + cnt // 2 - L // 2 - cnt // 2,
+                        pad_reach() + r("Gat.b") - cnt // 2)
     if left and right:
         side = max(room_left, room_right, gate_side)
         length = max(minimum, 2 * side + cnt, 2 * pad_reach() + r("Gat.b") - L)
@@ -637,3 +644,178 @@ def same_circuit(plan: ColumnPlan, name: str, pins: tuple[str, ...], schematic: 
         if not comparer.compare(*netlists) and not problems:
             problems.append("the netlists differ")
     return problems
+
+
+# --------------------------------------------------------------------------- drawing
+def _cells_to_boxes(cells: set, xs: list[int], ys: list[int], width: int) -> list[db.Box]:
+    """Lines `width` wide through the centres of grid cells, joined where cells touch."""
+    half = width // 2
+    boxes = []
+    for s, t in cells:
+        boxes.append(db.Box(xs[s] - half, ys[t] - half, xs[s] + half, ys[t] + half))
+        if (s + 1, t) in cells:
+            boxes.append(db.Box(xs[s] - half, ys[t] - half, xs[s + 1] + half, ys[t] + half))
+        if (s, t + 1) in cells:
+            boxes.append(db.Box(xs[s] - half, ys[t] - half, xs[s] + half, ys[t + 1] + half))
+    return boxes
+
+
+@dataclass
+class Drawn:
+    cell: db.Cell
+    anchors: dict[str, db.Box]
+    metal2_boxes: int
+    pins: dict[str, db.Box]
+
+
+def draw_plan(plan: ColumnPlan, routed, layout: db.Layout, name: str, pin_nets: tuple[str, ...]) -> Drawn:
+    """Draw a routed plan (elkeep.cells.route.route) as cell `name`: the rows' strips, each
+    column's poly across the band or its stubs, jogs and links, every net's Metal1, Metal2
+    and Via1, the diffusion contacts' lines to their track or rail, pins with their Via1
+    landing on a Metal2 track, and the frame (outline, rails, ties, wells, implants)."""
+    from elkeep.cells.route import Board
+    rows = parse(plan)
+    placement = place(rows, plan)
+    board = Board(plan, rows, placement, pad_tracks(rows, placement))
+    xs, ys = board.x, placement.track_y
+    cell = layout.create_cell(name)
+    canvas = Canvas(cell)
+    metal: dict[tuple[str, str], db.Region] = {}
+
+    def add(layer: str, net: str, x0: int, y0: int, x1: int, y1: int) -> None:
+        metal.setdefault((layer, net), db.Region()).insert(db.Box(x0, y0, x1, y1))
+    L = um(tech.rule("Gat.a"))
+    cnt, cnt_c = r("Cnt.a"), r("Cnt.c")
+    band = cnt + 2 * cnt_c                         # one contact's Activ, at the row's outer edge
+    p_window = ((placement.p_top - band) / 1000, placement.p_top / 1000)
+    n_window = (placement.n_bottom / 1000, (placement.n_bottom + band) / 1000)
+    strips = {}
+    for group, (first, last) in enumerate(rows.groups):
+        regions = [rows.left_region[first]] + [rows.right_region(c) for c in range(first, last + 1)]
+        x0 = placement.region_span[regions[0]][0]
+        for row, nets, align, y, window, attr in (
+                ("P", rows.p_regions, "top", placement.p_top, p_window, "wp"),
+                ("N", rows.n_regions, "bottom", placement.n_bottom, n_window, "wn")):
+            segments = []
+            for k, region in enumerate(regions):
+                span = placement.region_span[region]
+                is_contacted = contacted(rows, row, region)
+                segments.append(Region(nets[region], contact=is_contacted, length=(span[1] - span[0]) / 1000,
+                                       contact_span=window if is_contacted else None,
+                                       contact_offset=placement.contact_offset[region] / 1000 if is_contacted else None))
+                if k < len(regions) - 1:
+                    column = rows.columns[first + k]
+                    segments.append(Gate(column.p if row == "P" else column.n, getattr(column, attr),
+                                         tech.rule("Gat.a")))
+            strips[(group, row)] = draw_strip(cell, x0, y, align, row.lower(), segments, metal=False)
+    # poly across the band: straight columns whole, split stubs to their lowest / highest use
+    gate_top_n = {}
+    gate_bottom_p = {}
+    for (group, row), geo in strips.items():
+        first = rows.groups[group][0]
+        for k, (gy0, gy1) in enumerate(geo.gate_y):
+            if row == "N":
+                gate_top_n[first + k] = gy1 + r("Gat.c")
+            else:
+                gate_bottom_p[first + k] = gy0 - r("Gat.c")
+    used: dict[tuple[int, str], list[int]] = {}
+    for net, pads in routed.pads.items():
+        for s, t in pads:
+            if s in board.column_at:
+                column = rows.columns[board.column_at[s]]
+                part = "S" if not column.split else "P" if net == column.p else "N"
+                used.setdefault((column.index, part), []).append(ys[t])
+    for jog in plan.jogs:
+        used.setdefault((jog.top, "P"), []).append(ys[jog.top_track])
+        used.setdefault((jog.bottom, "N"), []).append(ys[jog.bottom_track])
+    half_pad = pad_reach()
+    for column in rows.columns:
+        x = placement.gate_x[column.index]
+        if not column.split:
+            canvas.poly(x, gate_top_n[column.index] - r("Gat.c"), x + L, gate_bottom_p[column.index] + r("Gat.c"))
+            continue
+        p_uses, n_uses = used.get((column.index, "P"), []), used.get((column.index, "N"), [])
+        if not p_uses or not n_uses:
+            raise PlanError(f"{name}: column {column.index}'s {'P' if not p_uses else 'N'} stub joins nothing")
+        canvas.poly(x, min(p_uses) - L // 2, x + L, gate_bottom_p[column.index] + r("Gat.c"))
+        canvas.poly(x, gate_top_n[column.index] - r("Gat.c"), x + L, max(n_uses) + L // 2)
+    for jog in plan.jogs:
+        top_x = placement.gate_x[jog.top] + L // 2
+        bottom_x = placement.gate_x[jog.bottom] + L // 2
+        middle = board.x[board.region_slot[rows.right_region(min(jog.top, jog.bottom))]]
+        y_top, y_bottom = ys[jog.top_track], ys[jog.bottom_track]
+        canvas.poly(min(top_x, middle) - L // 2, y_top - L // 2, max(top_x, middle) + L // 2, y_top + L // 2)
+        canvas.poly(middle - L // 2, y_bottom - L // 2, middle + L // 2, y_top + L // 2)
+        canvas.poly(min(bottom_x, middle) - L // 2, y_bottom - L // 2, max(bottom_x, middle) + L // 2,
+                    y_bottom + L // 2)
+    for net, cells in routed.links.items():
+        for box in _cells_to_boxes(cells, xs, ys, L):
+            canvas.poly(box.left, box.bottom, box.right, box.top)
+    # poly contacts (gates' and links') with their Metal1
+    end = r("M1.c1")
+    for net, pads in routed.pads.items():
+        for s, t in pads:
+            canvas.poly_contact(xs[s] - cnt // 2, ys[t] - cnt // 2)
+            add("Metal1", net, xs[s] - cnt // 2 - end, ys[t] - cnt // 2, xs[s] + cnt // 2 + end, ys[t] + cnt // 2)
+    # every net's Metal1 on the grid
+    line = r("M1.a")
+    for net, cells in routed.m1.items():
+        for box in _cells_to_boxes(cells, xs, ys, line):
+            add("Metal1", net, box.left, box.bottom, box.right, box.top)
+    # diffusion contacts: a line from the contact to its track (signal) or to its rail (supply)
+    rail = um(tech.RAIL_WIDTH) // 2
+    height = um(tech.CELL_HEIGHT)
+    for (group, row), geo in strips.items():
+        regions = [rows.left_region[rows.groups[group][0]]] + [rows.right_region(c) for c in
+                                                              range(rows.groups[group][0], rows.groups[group][1] + 1)]
+        for k, region in enumerate(regions):
+            if geo.contact_x[k] is None:
+                continue
+            cx, bottoms = geo.contact_x[k], geo.contact_y[k]
+            net = (rows.p_regions if row == "P" else rows.n_regions)[region]
+            low, high = bottoms[0] - end, bottoms[-1] + cnt + end
+            if net == "VDD":
+                add("Metal1", net, cx, low, cx + cnt, height - rail)
+            elif net == "VSS":
+                add("Metal1", net, cx, rail, cx + cnt, high)
+            elif row == "P":
+                add("Metal1", net, cx, ys[-1] - line // 2, cx + cnt, high)
+            else:
+                add("Metal1", net, cx, low, cx + cnt, ys[0] + line // 2)
+    # Metal2 and Via1
+    m2_width = r("Mn.a")
+    via = r("V1.a")
+    landing1 = via + 2 * r("V1.c1")
+    # a landing alone keeps M1.d: as tall as the area wants over its width
+    tall1 = max(landing1, 2 * grid_up(tech.rule("M1.d") * 1e6 / landing1 / 2))
+    landing2 = via + 2 * r("M2.c1")
+    m2_boxes = 0
+    for net, cells in routed.m2.items():
+        for box in _cells_to_boxes(cells, xs, ys, m2_width):
+            add("Metal2", net, box.left, box.bottom, box.right, box.top)
+            m2_boxes += 1
+    for net, vias in routed.vias.items():
+        for s, t in vias:
+            x, y = xs[s], ys[t]
+            canvas.box("Via1", x - via // 2, y - via // 2, x + via // 2, y + via // 2)
+            add("Metal1", net, x - landing1 // 2, y - tall1 // 2, x + landing1 // 2, y + tall1 // 2)
+            add("Metal2", net, x - landing2 // 2, y - landing2 // 2, x + landing2 // 2, y + landing2 // 2)
+    # pins: a Via1 landing (V1.a + 2 V1.c1 along the Metal2 track, V1.a + 2 V1.c across)
+    # centred on the nearest Metal2 track to the pin's cell
+    site = um(tech.SITE_WIDTH)
+    pin_boxes = {}
+    for net in pin_nets:
+        (s, t), = routed.pins[net]
+        x = round(xs[s] / site) * site
+        shape = db.Box(x - landing1 // 2, ys[t] - tall1 // 2, x + landing1 // 2, ys[t] + tall1 // 2)
+        add("Metal1", net, shape.left, shape.bottom, shape.right, shape.top)
+        pin_boxes[net] = shape
+    # each net's metal as one shape, its notches under the spacing rule filled (M1.b, Mn.b)
+    for (layer, net), region in sorted(metal.items()):
+        gap = (r("M1.b") if layer == "Metal1" else r("Mn.b")) // 2
+        cell.shapes(layout.layer(*tech.LAYERS[layer])).insert(region.merged().sized(gap).sized(-gap))
+    frame.draw_frame(cell, placement.width)
+    frame.rails_and_labels(cell, placement.width)
+    for net, shape in pin_boxes.items():
+        frame.label(cell, net, shape)
+    return Drawn(cell, {}, m2_boxes, pin_boxes)

@@ -24,7 +24,8 @@ PLAN = ColumnPlan(
        "VSS [m] mb [cp] s [cn] k5 [sn] VSS [RESET_B] a2 [s] sn || "
        "Q [Q_N:0.74] VSS [s:0.74] Q_N"),
     jogs=(Jog("cp", 4, 5, 4, 0), Jog("cp", 10, 9, 4, 0)),
-    wide=(0, 2, 5, 11, 17),
+    wide=(0, 2, 3, 5, 9, 11, 16, 17),
+    seed=4,
 )
 
 

@@ -80,6 +80,17 @@ class Board:
                 self.x[s] = (self.x[s - 1] + self.x[s + 1]) // 2
         jogged = {rows.right_region(j.top) if j.top < j.bottom else rows.left_region[j.top] for j in plan.jogs}
         self.wide = {self.region_slot[r] for r in set(plan.wide) | jogged | set(plan.links)}
+        # poly links: wide regions without a jog, at tracks whose contact keeps Cnt.e from the
+        # region's own Activ (as tall as its taller neighbour in each row)
+        self.link_tracks: dict[int, set[int]] = {}
+        half = round(tech.rule("Cnt.a") * 1000) // 2
+        cnt_e = round(tech.rule("Cnt.e") * 1000)
+        for region in set(plan.wide) - jogged:
+            near = [c for c in rows.columns if region in (rows.left_region[c.index], rows.right_region(c.index))]
+            n_top = placement.n_bottom + max(round(c.wn * 1000) for c in near)
+            p_bottom = placement.p_top - max(round(c.wp * 1000) for c in near)
+            self.link_tracks[self.region_slot[region]] = {
+                t for t, y in enumerate(placement.track_y) if y - half >= n_top + cnt_e and y + half <= p_bottom - cnt_e}
         self.allowed_pads = allowed_pads
         # poly: (slot, track) -> net, for each gate column's stubs
         self.poly: dict[tuple[int, int], str] = {}
@@ -117,6 +128,10 @@ class Board:
         self.polypads: dict[tuple[int, int], list[str]] = {}   # poly contacts (gates' and links')
         self.region_slots = set(self.region_slot.values())
         self.pressure = 0.5
+
+    def apart(self, a: int, b: int) -> bool:
+        """Neighbouring slots a wide region keeps M1.b apart: the region and a gate beside it."""
+        return (a in self.wide and b in self.column_at) or (b in self.wide and a in self.column_at)
 
     def pad_ok(self, net: str, s: int, t: int) -> bool:
         column = self.column_at.get(s)
@@ -156,7 +171,7 @@ def _m1_conflicts(board: Board, net: str, s: int, t: int) -> int:
     track unless a wide region stands between, a Via1's surroundings)."""
     count = 0
     for ds in (-1, 0, 1):
-        if ds and (s in board.wide or s + ds in board.wide):
+        if ds and board.apart(s, s + ds):
             continue
         users = board.use1.get((s + ds, t), ())
         count += sum(1 for other in users if other != net)
@@ -178,7 +193,8 @@ def _pad_cost(board: Board, net: str, s: int, t: int) -> float:
 def _pad_conflicts(board: Board, net: str, s: int, t: int) -> int:
     """A poly contact beside another net's poly contact one slot away on its track (a link's
     pad in a wide region and a gate's pad: Gat.b)."""
-    return sum(1 for ds in (-1, 1) for other in board.polypads.get((s + ds, t), ()) if other != net)
+    return sum(1 for ds in (-1, 1) for dt in (-1, 0, 1) for other in board.polypads.get((s + ds, t + dt), ())
+               if other != net)
 
 
 def _m2_conflicts(board: Board, net: str, s: int, t: int) -> int:
@@ -195,7 +211,7 @@ def _enter(board: Board, net: str, layer: str, s: int, t: int) -> float | None:
         if board.reserved.get((s, t), net) != net:
             return None
         for ds in (-1, 1):
-            if not (s in board.wide or s + ds in board.wide) and board.reserved.get((s + ds, t), net) != net:
+            if not board.apart(s, s + ds) and board.reserved.get((s + ds, t), net) != net:
                 return None
         conflicts = _m1_conflicts(board, net, s, t)
     elif layer == M2:
@@ -203,7 +219,7 @@ def _enter(board: Board, net: str, layer: str, s: int, t: int) -> float | None:
     elif s in board.column_at:
         conflicts = 0
     else:
-        if s not in board.wide or s not in board.region_slots:
+        if t not in board.link_tracks.get(s, ()):
             return None
         conflicts = _link_conflicts(board, net, s, t)
     history = board.history.get((layer, s, t), 0.0)
@@ -221,12 +237,12 @@ def _neighbours(board: Board, net: str, state):
                     step *= EDGE_TRACK
                 yield (layer, s + ds, t + dt), step
         other = M2 if layer == M1 else M1
-        step = _enter(board, net, other, s, t)
+        step = _enter(board, net, other, s, t) if s not in board.wide else None
         if step is not None:
             yield (other, s, t), step + COST["via"]
         if layer == M1 and board.pad_ok(net, s, t):
             yield (POLY, s, t), _pad_cost(board, net, s, t)
-        if layer == M1 and s in board.wide and s in board.region_slots:
+        if layer == M1 and s in board.link_tracks:
             step = _enter(board, net, POLY, s, t)
             if step is not None:
                 yield (POLY, s, t), step + _pad_cost(board, net, s, t)
@@ -318,7 +334,7 @@ def _occupy(board: Board, net: str, tree: set, vias: set, sign: int, pads: set =
     for *_, s, t in vias:
         for ds in (-1, 0, 1):
             for dt in (-1, 0, 1):
-                if ds and (s in board.wide or s + ds in board.wide):
+                if ds and board.apart(s, s + ds):
                     continue
                 users = board.keepers.setdefault((s + ds, t + dt), [])
                 users.append(net) if sign > 0 else users.remove(net)
@@ -350,15 +366,19 @@ def _overused(board: Board) -> list[tuple[str, int, int]]:
     return sorted(found)
 
 
-PIN_SLACK = 100     # dbu: a pin cell's line within this of a Metal2 track (x = k * SITE_WIDTH)
+# how far (dbu) a pin's cell may lie from a Metal2 track (x = k * SITE_WIDTH), its landing
+# centred on the track: at a region (its neighbours a gate pitch away beyond the landing's
+# kept cells) or at a gate (the next region's line half a pitch away)
+from elkeep.cells.columns import PIN_SLACK  # noqa: E402 (the placement keeps room for it)
 
 
 def pin_cells(board: Board) -> list[tuple]:
     """Metal1 cells whose line lies within PIN_SLACK of a Metal2 track: where a pin's Via1
     landing (V1.a + 2 V1.c1 along the track) can sit on it."""
     site = round(tech.SITE_WIDTH * 1000)
-    near = [s for s in range(board.S)
-            if abs(board.x[s] - round(board.x[s] / site) * site) <= PIN_SLACK]
+    near = [s for s in range(board.S) if s not in board.wide
+            and abs(board.x[s] - round(board.x[s] / site) * site)
+            <= PIN_SLACK["gate" if s in board.column_at else "region"]]
     return [(M1, s, t) for s in near for t in range(board.T)]
 
 
