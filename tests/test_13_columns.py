@@ -1,22 +1,31 @@
-"""Level 1: the column-plan generator's parts that exist: the plan notation read (a plan
-that contradicts itself refused, naming the group or token), the placement (on the site
-grid; a jog's region and a wide region long enough for their rules), the track search
-(a plan it can route gets tracks; one it cannot is refused naming the net; the step
-limit is a count), and a strip's contact placed where a region asks (just inside its
-rule drawn, one grid step past refused naming the rule). The flop's drawing is not
-written yet (UNMET.md): drawing it is refused naming the net the search could not place."""
+"""Level 1: the column-plan generator: the plan notation read (a plan that contradicts
+itself refused, naming the group or token), the plan compared with a hand schematic, the
+placement (on the site grid; a jog's and a wide region long enough for their rules), the
+router (a plan it can route gets every net joined; one it cannot is refused naming the
+net; the rounds are a count) and a strip's contact placed where a region asks (just
+inside its rule drawn, one grid step past refused naming the rule). The flops drawn from
+their plans are signed off in tests/test_24_flop_signoff.py."""
 from __future__ import annotations
+
+from dataclasses import replace
 
 import klayout.db as db
 import pytest
 
 from elkeep import cells, tech
-from elkeep.cells import columns
+from elkeep.cells import columns, route
 from elkeep.cells.columns import ColumnPlan, Jog, PlanError
 from elkeep.pcells.geometry import Gate, LayoutRuleError, Region, draw_strip, plan_region
 
 # a NAND2: Y joins both rows at the left end and the P row again at the right
 NAND2 = ColumnPlan(p="Y [A] VDD [B] Y", n="Y [A] a [B] VSS")
+NAND2_CDL = """.SUBCKT nand2 A B Y VDD VSS
+MP1 Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MP2 Y B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN1 Y A a VSS sg13_lv_nmos w=0.42u l=0.13u
+MN2 a B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+.ENDS
+"""
 
 
 def test_rows_read():
@@ -38,6 +47,15 @@ def test_a_plan_that_contradicts_itself_is_refused(p, n, message):
         ColumnPlan(p=p, n=n).rows()
 
 
+def test_the_plan_is_compared_with_the_schematic():
+    pins = ("A", "B", "Y", "VDD", "VSS")
+    assert columns.same_circuit(NAND2, "nand2", pins, NAND2_CDL) == []
+    # one gate net changed, or one width one grid step off: not the same circuit
+    assert columns.same_circuit(replace(NAND2, p="Y [A] VDD [A] Y"), "nand2", pins, NAND2_CDL)
+    assert columns.same_circuit(NAND2, "nand2", pins, NAND2_CDL.replace("w=0.42u l=0.13u\nMP2",
+                                                                          "w=0.425u l=0.13u\nMP2"))
+
+
 def test_placement_on_the_grid_and_regions_long_enough():
     plan = ColumnPlan(p="x [cp] m [cn] y", n="x [cn] m [cp] y", jogs=(Jog("cp", 0, 1, 4, 0),))
     rows = plan.rows()
@@ -51,34 +69,35 @@ def test_placement_on_the_grid_and_regions_long_enough():
     assert wide[1] - wide[0] > plain[1] - plain[0]
 
 
-def test_the_search_routes_a_plan_it_can():
-    found = columns.solve(NAND2)
-    assert set(found) == {"Y"}
-    (trunk,) = found["Y"]
-    assert set(trunk.pins) == {"P0", "N0", "P2"} and trunk.layer == columns.METAL1
-    assert columns.solve(NAND2) == found                  # no draw decides it
+def test_the_router_joins_a_plan_it_can():
+    routed = route.route(NAND2)
+    assert set(routed.m1) == {"Y"} and routed.metal2_cells() == 0
+    again = route.route(NAND2)
+    assert again.m1 == routed.m1 and again.pads == routed.pads      # a fixed seed, no clock
+    # this small plan has no slot within reach of a Metal2 track: its pins are refused
+    with pytest.raises(PlanError, match="no pin landing for A"):
+        route.route(NAND2, pins=("A",))
 
 
-def test_a_plan_without_tracks_is_refused_naming_the_net():
-    # rows so wide that no track fits between them
-    with pytest.raises(PlanError, match="no tracks for net Y"):
-        columns.solve(ColumnPlan(p=NAND2.p, n=NAND2.n, p_width=1.4, n_width=1.2))
+def test_a_plan_without_room_is_refused_naming_the_net():
+    # rows so wide that no gate contact keeps Cnt.e between them
+    with pytest.raises(PlanError, match="net Y cannot reach all its terminals"):
+        route.route(ColumnPlan(p=NAND2.p, n=NAND2.n, p_width=1.4, n_width=1.2))
 
 
-def test_the_step_limit_is_a_count():
-    # a and b cross: each joins its rows at opposite ends, a wall the other cannot pass
+def test_the_rounds_are_a_count():
+    # a and b cross: each joins its rows at opposite ends, a wall the other cannot pass in Metal1
     crossed = ColumnPlan(p="a [g] VDD [h] b", n="b [g] VSS [h] a")
-    with pytest.raises(PlanError, match="no tracks for net b beside a on 0 .*every option tried"):
-        columns.solve(crossed)
-    with pytest.raises(PlanError, match="the step limit tried, 3 steps"):
-        columns.solve(crossed, limit=1)
+    with pytest.raises(PlanError, match="no routing in 1 rounds"):
+        route.route(crossed, rounds=1)
 
 
 @pytest.mark.parametrize("name", sorted(cells.flops()))
-def test_drawing_a_flop_is_refused_naming_the_net(name):
+def test_a_flop_plan_differing_from_its_schematic_is_refused(name):
     flop = cells.flop(name)
-    with pytest.raises(PlanError, match=f"{name}: no tracks for net "):
-        flop.draw(flop, db.Layout())
+    changed = replace(flop, plan=replace(flop.plan, p=flop.plan.p.replace("[RESET_B]", "[D]", 1)))
+    with pytest.raises(PlanError, match=f"{name}: the plan's devices are not the hand schematic's"):
+        changed.draw(changed, db.Layout())
 
 
 def _strip(offset: float) -> None:

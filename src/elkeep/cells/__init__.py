@@ -85,9 +85,9 @@ def any_description(name: str) -> Domino:
 
 
 def draw(name: str, layout: db.Layout) -> tuple[db.Cell, dict[str, db.Box]]:
-    """Draw a cell into layout; returns it and its anchors (named shapes, dbu) that the
-    damage tests break."""
-    cell = description(name)
+    """Draw a cell (a domino gate or a flop) into layout; returns it and its anchors (named
+    shapes, dbu) that the damage tests break."""
+    cell = flops()[name] if name in flops() else description(name)
     return cell.draw(cell, layout)
 
 

@@ -6,24 +6,16 @@ width, `[D:0.64]` (um; else the row's default). The P and N rows have the same g
 group, so gate k of the P row and gate k of the N row share a column: a straight poly
 column where their nets agree, two collinear stubs (a split column) where they differ.
 
-Routing is the plan's too, on horizontal tracks in the band between the rows (track 0 the
-lowest, `TRACK_PITCH` = M1.a + M1.b apart):
-    Trunk(net, track, pins, layer)   a horizontal line joining `pins`: `P3` / `N3` the P /
-                                     N diffusion region 3 (regions are numbered left to
-                                     right over the whole row), `G5` gate column 5 (a
-                                     contact on its poly at the track; for a split column
-                                     the stub of that net). A diffusion pin reaches the
-                                     track by a vertical line from its contact column.
-                                     Layer Metal1 (or Metal2 through Via1, counted).
-    Jog(net, top, bottom, ...)       the P stub of split column `top` joined in poly to the
-                                     N stub of its neighbour `bottom` under the region
-                                     between them (which is drawn long enough).
-    Port(net, track)                 the pin: a Via1-sized pad on that track centred on a
-                                     Metal2 track (x = k * SITE_WIDTH).
-Supply regions go straight to their rail. `solve` finds tracks for a plan's nets (a
-search in a grid model of the rules); `draw_plan` draws, then checks every net against
-every other on each layer (`check_nets`): a plan that cannot be drawn raises PlanError
-naming the nets and the rule.
+The plan also says what routing may use: `jogs` (the P stub of split column `top` joined
+in poly to the N stub of its neighbour `bottom` under the region between them, drawn long
+enough for it), `wide` regions (drawn long enough that a gate's Metal1 beside them keeps
+M1.b from their contact's line, and a poly link in them Gat.b from the gate: a net's P
+and N contacts there may be joined through poly under other nets' Metal1), and the
+router's fixed `seed`. Where each net runs is the router's (elkeep.cells.route), on
+horizontal tracks M1.a + M1.b apart in the band between the rows, in Metal1, the gates'
+poly and, at a cost and counted, Metal2; every coordinate comes from the kit's rules by
+name. Supply regions go straight to their rail. `draw_plan` draws the routed plan; a plan
+that cannot be drawn raises PlanError naming the net and the rule.
 """
 from __future__ import annotations
 
@@ -35,7 +27,7 @@ import klayout.db as db
 from elkeep import tech
 from elkeep.cells import frame
 from elkeep.cells.domino import Canvas, margin, r, site_width
-from elkeep.pcells.geometry import Gate, LayoutRuleError, Region, contact_column, draw_strip, grid_up, plan_region
+from elkeep.pcells.geometry import Gate, LayoutRuleError, Region, draw_strip, grid_up, plan_region
 from elkeep.tech import um
 
 SUPPLIES = ("VDD", "VSS")
@@ -43,19 +35,10 @@ SUPPLIES = ("VDD", "VSS")
 # centred on the track: at a region (its neighbours a gate pitch away beyond the landing's
 # kept cells) or at a gate (a wide region beside it leaves room for this much more)
 PIN_SLACK = {"region": 100, "gate": 30}
-METAL1, METAL2 = "Metal1", "Metal2"
 
 
 class PlanError(LayoutRuleError):
     """A column plan that cannot be drawn: names the net(s) and the kit rule."""
-
-
-@dataclass(frozen=True)
-class Trunk:
-    net: str
-    track: int
-    pins: tuple[str, ...]
-    layer: str = METAL1
 
 
 @dataclass(frozen=True)
@@ -68,20 +51,12 @@ class Jog:
 
 
 @dataclass(frozen=True)
-class Port:
-    net: str
-    track: int
-
-
-@dataclass(frozen=True)
 class ColumnPlan:
     p: str
     n: str
     p_width: float = 0.42
     n_width: float = 0.42
-    trunks: tuple[Trunk, ...] = ()
     jogs: tuple[Jog, ...] = ()
-    ports: tuple[Port, ...] = ()
     # regions drawn long enough that their contact's line keeps M1.b from a gate contact's
     # pad on either neighbour (a line through the band beside a gate that has a pad)
     wide: tuple[int, ...] = ()
@@ -254,7 +229,7 @@ def contacted(rows: Rows, row: str, region: int) -> bool:
     return nets[region] not in _uncontacted(rows, nets, region)
 
 
-def place(rows: Rows, plan: ColumnPlan, ports: set[str] = frozenset()) -> Placement:
+def place(rows: Rows, plan: ColumnPlan) -> Placement:
     L = um(tech.rule("Gat.a"))
     jogged = {rows.right_region(j.top) if j.top < j.bottom else rows.left_region[j.top] for j in plan.jogs}
     jogged |= set(plan.links)
@@ -285,80 +260,6 @@ def place(rows: Rows, plan: ColumnPlan, ports: set[str] = frozenset()) -> Placem
     return Placement(gate_x, region_x, spans, width, n_bottom, p_top, tracks, offsets)
 
 
-# --------------------------------------------------------------------------- the track search
-@dataclass(frozen=True)
-class Pin:
-    kind: str           # "P", "N" (diffusion), "G" (straight column), "GP", "GN" (a split stub), "J" (a jog)
-    index: int          # region, column, or jog number
-
-    @property
-    def text(self) -> str:
-        return {"P": "P", "N": "N", "G": "G", "GP": "G", "GN": "G", "J": "J", "L": "L"}[self.kind] + str(self.index)
-
-
-class Grid:
-    """The search's model of the band: slots left to right (region, gate, region, ...; a
-    blocked slot at each diffusion break) by tracks. Metal1 of two nets may not share a
-    slot or stand in neighbouring slots on one track (a gate's contact pad and the next
-    region's line are M1.b apart only one slot further); tracks are M1.a + M1.b apart;
-    Metal2 and a Via1's landing keep the next track too."""
-
-    def __init__(self, rows: Rows, tracks: int, plan: ColumnPlan):
-        self.rows, self.tracks = rows, tracks
-        self.slot_of_region: dict[int, int] = {}
-        self.slot_of_gate: dict[int, int] = {}
-        slot = 0
-        for group, (first, last) in enumerate(rows.groups):
-            if group:
-                slot += 1                                   # the break
-            self.slot_of_region[rows.left_region[first]] = slot
-            for column in range(first, last + 1):
-                self.slot_of_gate[column] = slot + 1
-                self.slot_of_region[rows.right_region(column)] = slot + 2
-                slot += 2
-            slot += 1
-        self.slots = slot
-        self.m1: dict[tuple[int, int], str] = {}
-        self.m2: dict[tuple[int, int], str] = {}
-        self.keep: dict[tuple[int, int], str] = {}         # Via1 landings' surroundings
-        self.stub_low: dict[int, int] = {}                 # split column -> lowest P pad track
-        self.stub_high: dict[int, int] = {}                # split column -> highest N pad track
-        self.jogs = plan.jogs
-        jogged = {rows.right_region(j.top) if j.top < j.bottom else rows.left_region[j.top] for j in plan.jogs}
-        self.wide_slots = {self.slot_of_region[region] for region in set(plan.wide) | jogged}
-
-    def slot(self, pin: Pin) -> int:
-        if pin.kind in ("P", "N", "L"):
-            return self.slot_of_region[pin.index]
-        return self.slot_of_gate[pin.index]
-
-
-def net_pins(rows: Rows, plan: ColumnPlan) -> dict[str, list[Pin]]:
-    pins: dict[str, list[Pin]] = {}
-    jogged = {}
-    for number, jog in enumerate(plan.jogs):
-        jogged[("GP", jog.top)] = number
-        jogged[("GN", jog.bottom)] = number
-    for region, net in enumerate(rows.p_regions):
-        if net not in SUPPLIES and contacted(rows, "P", region):
-            pins.setdefault(net, []).append(Pin("P", region))
-    for region, net in enumerate(rows.n_regions):
-        if net not in SUPPLIES and contacted(rows, "N", region):
-            pins.setdefault(net, []).append(Pin("N", region))
-    for column in rows.columns:
-        if not column.split:
-            pins.setdefault(column.p, []).append(Pin("G", column.index))
-            continue
-        for kind, net in (("GP", column.p), ("GN", column.n)):
-            if (kind, column.index) in jogged:
-                jog = Pin("J", jogged[(kind, column.index)])
-                if jog not in pins.setdefault(net, []):
-                    pins[net].append(jog)
-            else:
-                pins.setdefault(net, []).append(Pin(kind, column.index))
-    return pins
-
-
 def pad_tracks(rows: Rows, placement: Placement) -> dict[int, set[int]]:
     """Column -> tracks where a contact on its poly keeps Cnt.e from every Activ nearby (its
     own rows and its neighbours', which a wider neighbour makes taller)."""
@@ -374,231 +275,24 @@ def pad_tracks(rows: Rows, placement: Placement) -> dict[int, set[int]]:
     return allowed
 
 
-class Search:
-    """Tracks for every net's trunks: a depth-first search over each net's options (one
-    Metal1 trunk; for a net of both rows with a straight gate, a trunk over each row's pins
-    joined by that gate's poly; one Metal2 trunk), in that order, nets with the widest span
-    first; at most `limit` steps (a count, so the result never depends on the machine)."""
-
-    def __init__(self, rows: Rows, plan: ColumnPlan, placement: Placement, limit: int = 200000):
-        self.rows, self.plan = rows, plan
-        self.T = len(placement.track_y)
-        self.grid = Grid(rows, self.T, plan)
-        self.pads = pad_tracks(rows, placement)
-        self.pins = net_pins(rows, plan)
-        self.limit, self.steps = limit, 0
-        self.ports = {port.net: port.track for port in plan.ports}
-        for jog in plan.jogs:
-            self.grid.stub_low[jog.top] = jog.top_track
-            self.grid.stub_high[jog.bottom] = jog.bottom_track
-
-    # one trunk's cells and conditions
-    def trunk_cells(self, net: str, trunk: Trunk):
-        g, T = self.grid, self.T
-        t = trunk.track
-        cells = []          # (layer, slot, track)
-        keep = []           # cells other nets' Metal1 may not use
-        stubs = []          # (column, "low"/"high", track)
-        pins = [self._pin(text, net) for text in trunk.pins]
-        slots = [g.slot(p) if p.kind != "J" else g.slot_of_gate[self._jog_column(p, t)] for p in pins]
-        if any(s is None for s in slots):
-            return None
-        lo, hi = min(slots), max(slots)
-        layer = "m2" if trunk.layer == METAL2 else "m1"
-        for s in range(lo, hi + 1):
-            cells.append((layer, s, t))
-            if layer == "m2":
-                cells += [("m2", s, k) for k in (t - 1, t + 1) if 0 <= k < T]
-        for pin, s in zip(pins, slots):
-            if pin.kind == "P":
-                cells += [("m1", s, k) for k in range(t, T)]
-            elif pin.kind == "N":
-                cells += [("m1", s, k) for k in range(0, t + 1)]
-            elif pin.kind == "L":
-                cells.append(("m1", s, t))
-            else:
-                column = self._column_of(pin, t)
-                if t not in self.pads[column]:
-                    return None
-                cells.append(("m1", s, t))
-                kind = pin.kind if pin.kind != "J" else ("GP" if column == self.plan.jogs[pin.index].top else "GN")
-                if kind == "GP":
-                    stubs.append((column, "low", t))
-                elif kind == "GN":
-                    stubs.append((column, "high", t))
-            if layer == "m2":
-                keep += [(s + ds, t + dt) for ds in (-1, 0, 1) for dt in (-1, 0, 1)
-                         if 0 <= t + dt < T and (not ds or not ({s, s + ds} & g.wide_slots))]
-        return cells, keep, stubs
-
-    def _pin(self, text: str, net: str) -> Pin:
-        kind, index = text[0], int(text[1:])
-        if kind == "G":
-            column = self.rows.columns[index]
-            if not column.split:
-                return Pin("G", index)
-            return Pin("GP" if column.p == net else "GN", index)
-        return Pin(kind, index)
-
-    def _jog_column(self, pin: Pin, track: int) -> int:
-        jog = self.plan.jogs[pin.index]
-        return jog.top if track >= jog.top_track else jog.bottom
-
-    def _column_of(self, pin: Pin, track: int) -> int:
-        return self._jog_column(pin, track) if pin.kind == "J" else pin.index
-
-    def fits(self, net: str, cells, keep, stubs) -> bool:
-        g = self.grid
-        for layer, s, t in cells:
-            if not 0 <= t < self.T:
-                return False
-            table = g.m1 if layer == "m1" else g.m2
-            for ds in (-1, 0, 1):
-                if ds and layer == "m1" and (s in g.wide_slots or s + ds in g.wide_slots):
-                    continue
-                other = table.get((s + ds, t))
-                if other is not None and other != net:
-                    return False
-            if layer == "m1" and g.keep.get((s, t), net) != net:
-                return False
-        for s, t in keep:
-            if g.m1.get((s, t), net) != net:
-                return False
-        for column, side, t in stubs:
-            low = min([t] + [v for k, v in [(column, g.stub_low.get(column))] if v is not None]) if side == "low" \
-                else g.stub_low.get(column)
-            high = max([t] + [v for v in [g.stub_high.get(column)] if v is not None]) if side == "high" \
-                else g.stub_high.get(column)
-            if low is not None and high is not None and low - high < 2:
-                return False
-        return True
-
-    def put(self, net, cells, keep, stubs) -> list:
-        g, undo = self.grid, []
-        for layer, s, t in cells:
-            table = g.m1 if layer == "m1" else g.m2
-            if (s, t) not in table:
-                table[(s, t)] = net
-                undo.append((table, (s, t)))
-        for s, t in keep:
-            if (s, t) not in g.keep:
-                g.keep[(s, t)] = net
-                undo.append((g.keep, (s, t)))
-        for column, side, t in stubs:
-            table = g.stub_low if side == "low" else g.stub_high
-            old = table.get(column)
-            new = t if old is None else (min(old, t) if side == "low" else max(old, t))
-            undo.append(("stub", table, column, old))
-            table[column] = new
-        return undo
-
-    @staticmethod
-    def take_back(undo: list) -> None:
-        for entry in reversed(undo):
-            if entry[0] == "stub":
-                _, table, column, old = entry
-                if old is None:
-                    table.pop(column, None)
-                else:
-                    table[column] = old
-            else:
-                table, key = entry
-                del table[key]
-
-    @staticmethod
-    def _text(pin: Pin) -> str:
-        return f"G{pin.index}" if pin.kind in ("GP", "GN") else pin.text
-
-    def options(self, net: str) -> list[tuple[Trunk, ...]]:
-        pins = self.pins[net]
-        texts = [self._text(p) for p in pins]
-        tracks = [self.ports[net]] if net in self.ports else list(range(self.T))
-        found = [(Trunk(net, t, tuple(texts)),) for t in tracks]
-        p_side = [p for p in pins if p.kind == "P"]
-        n_side = [p for p in pins if p.kind == "N"]
-        joints = [p for p in pins if p.kind in ("G", "J")]
-        joints += [Pin("L", p.index) for p in p_side if p.index in self.plan.links
-                   and Pin("N", p.index) in n_side]
-        if p_side and n_side and joints:
-            for joint in joints:
-                high = tuple(self._text(p) for p in pins if p.kind in ("P", "G", "GP", "J")) \
-                    + ((joint.text,) if joint.kind == "L" else ())
-                low = tuple(self._text(p) for p in pins if p.kind in ("N", "GN")) + (joint.text,)
-                for t1 in range(self.T):
-                    for t2 in range(t1):
-                        found.append((Trunk(net, t1, high), Trunk(net, t2, low)))
-        if net in self.plan.metal2:
-            found += [(Trunk(net, t, tuple(texts), METAL2),) for t in tracks]
-        return found
-
-    def run(self) -> dict[str, tuple[Trunk, ...]] | None:
-        nets = [n for n in self.pins if len(self.pins[n]) > 1 or n in self.ports]
-        span = {n: max(self.grid.slot(p) if p.kind != "J" else self.grid.slot_of_gate[self.plan.jogs[p.index].top]
-                       for p in self.pins[n])
-                - min(self.grid.slot(p) if p.kind != "J" else self.grid.slot_of_gate[self.plan.jogs[p.index].top]
-                      for p in self.pins[n]) for n in nets}
-        order = sorted(nets, key=lambda n: (-span[n], n))
-        chosen: dict[str, tuple[Trunk, ...]] = {}
-        self.order, self.deepest, self.at_deepest = order, 0, {}
-
-        def step(k: int) -> bool:
-            if k > self.deepest:
-                self.deepest, self.at_deepest = k, dict(chosen)
-            if k == len(order):
-                return True
-            net = order[k]
-            for option in self.options(net):
-                self.steps += 1
-                if self.steps > self.limit:
-                    return False
-                undo, ok = [], True
-                for trunk in option:
-                    laid = self.trunk_cells(net, trunk)
-                    if laid is None or not self.fits(net, *laid):
-                        ok = False
-                        break
-                    undo += self.put(net, *laid)
-                if ok:
-                    chosen[net] = option
-                    if step(k + 1):
-                        return True
-                    del chosen[net]
-                self.take_back(undo)
-            return False
-
-        return chosen if step(0) else None
-
-
-def solve(plan: ColumnPlan, limit: int = 200000) -> dict[str, tuple[Trunk, ...]]:
-    """Tracks for every routed net of `plan` (Search), or PlanError naming the first net the
-    search could not place beside the ones before it, and the rule its model keeps (M1.b
-    between two nets' Metal1 on a track; a Via1's landing; Gat.b between a split column's
-    stubs)."""
-    rows = parse(plan)
-    search = Search(rows, plan, place(rows, plan), limit)
-    found = search.run()
-    if found is None:
-        stuck = search.order[search.deepest] if search.deepest < len(search.order) else "?"
-        placed = ", ".join(f"{net} on {'/'.join(str(t.track) for t in trunks)}"
-                           for net, trunks in search.at_deepest.items())
-        reason = "the step limit" if search.steps > limit else "every option"
-        raise PlanError(f"no tracks for net {stuck} beside {placed or 'no other net'} "
-                        f"({search.T} tracks, M1.b between nets, Gat.b "
-                        f"between a split column's stubs; {reason} tried, {search.steps} steps)")
-    return found
-
-
 def draw_flop(cell, layout: db.Layout):
-    """A flop's layout from its plan: the track search's result drawn. The drawing steps
-    (strips, lines, pads, jogs, pins) are not written yet; a plan without tracks for every
-    net is refused here, naming the net."""
+    """A flop's layout from its plan: the plan compared with the hand schematic (refused
+    naming how they differ), routed (elkeep.cells.route, the plan's fixed seed) and drawn.
+    Returns the cell and its anchors (the damage tests' named shapes)."""
+    from elkeep.cells import route
     if cell.plan is None:
         raise PlanError(f"{cell.name}: no column plan")
+    differences = same_circuit(cell.plan, cell.name, cell.pins, cell.schematic.read_text())
+    if differences:
+        raise PlanError(f"{cell.name}: the plan's devices are not the hand schematic's: "
+                        f"{'; '.join(differences[:4])}")
+    pins = tuple(pin for pin in cell.pins if pin not in cell.supplies)
     try:
-        solve(cell.plan)
+        routed = route.route(cell.plan, seed=cell.plan.seed, pins=pins)
     except PlanError as error:
         raise PlanError(f"{cell.name}: {error}") from None
-    raise PlanError(f"{cell.name}: the column-plan drawing steps are not written yet")
+    drawn = draw_plan(cell.plan, routed, layout, cell.name, pins)
+    return drawn.cell, drawn.anchors
 
 
 def plan_netlist(plan: ColumnPlan, name: str, pins: tuple[str, ...]) -> str:

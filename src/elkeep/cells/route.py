@@ -396,11 +396,17 @@ def route(plan: ColumnPlan, rounds: int = 600, seed: int = 1, pins: tuple[str, .
             if term[0][0] == M1:
                 board.reserved[term[0][1:]] = net
     landing = pin_cells(board)
+    if pins and not landing:
+        raise PlanError(f"no slot of the band lies within {PIN_SLACK} dbu of a Metal2 track "
+                        f"(x = k * {tech.SITE_WIDTH} um): no pin landing for {', '.join(pins)}")
     for net in pins:
         if net not in terms:
             raise PlanError(f"pin {net} reaches no device of the plan")
         terms[net].append(landing)              # the last terminal: reached by a path's end
     nets = sorted(net for net, found in terms.items() if len(found) > 1)
+    for net in nets:
+        if any(not term for term in terms[net]):
+            raise PlanError(f"net {net} has a terminal with no cell in the band (a stub with no track)")
     trees: dict[str, tuple] = {}
     conflicts: list = []
     shuffle = random.Random(seed)
