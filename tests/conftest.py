@@ -55,7 +55,8 @@ def signoff():
 # batch holds every module's items whichever tests are selected. The two kit runs start
 # as soon as the session's tests are collected, when one of them reads the batch, and go
 # on beside the tests that run first (the Makefile runs the sign-off files last).
-SIGNOFF_MODULES = ("test_10_pcells", "test_11_pcell_fuzz", "test_20_drc", "test_21_lvs", "test_22_sizing_fuzz")
+SIGNOFF_MODULES = ("test_10_pcells", "test_11_pcell_fuzz", "test_20_drc", "test_21_lvs", "test_22_sizing_fuzz",
+                   "test_24_flop_signoff")
 
 
 @dataclass

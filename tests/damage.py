@@ -145,6 +145,86 @@ def damaged_layout(name: str, damage: str) -> db.Layout:
     return layout
 
 
+# --- damaged flops ---------------------------------------------------------------------
+
+FLOP_DAMAGES = ("spacing", "contact", "swap_inputs", "inner_cut_master", "inner_cut_slave", "keeper_half")
+
+
+def _drawn_flop(name: str) -> tuple[db.Layout, db.Cell, dict]:
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell, anchors = cells.draw(name, layout)
+    return layout, cell, anchors
+
+
+def _cut_across(cell: db.Cell, layer: int, line: db.Box) -> None:
+    """Metal1 cut across a vertical line at its middle, M1.b wide: the two ends apart."""
+    middle = line.center().y
+    gap = db.Box(line.left - rule_dbu("M1.b"), middle - rule_dbu("M1.b") // 2,
+                 line.right + rule_dbu("M1.b"), middle + rule_dbu("M1.b") // 2)
+    _replace(cell, layer, db.Region(cell.begin_shapes_rec(layer)) - db.Region(gap))
+
+
+def damaged_flop(name: str, damage: str) -> db.Layout:
+    """A deliberate test bug: the flop `name` drawn as usual, then broken by `damage`:
+    spacing           one Metal1 edge exactly M1.b from its neighbour moved one grid step closer
+    contact           the only contact of the first input (clock, then the others) that has one
+                      poly contact, removed: that input reaches no gate
+    swap_inputs       the labels of its first two non-clock inputs swapped (D and RESET_B)
+    inner_cut_master  the master storage node's (description.storage[0]) line from its first
+                      PMOS contact cut: that diffusion leaves the node
+    inner_cut_slave   the same for the slave storage node (storage[1])
+    keeper_half       the first keeper PMOS (gate description.keeper_gates[0]): the lower half
+                      of its channel's Activ removed
+    """
+    flop = cells.flop(name)
+    if damage not in FLOP_DAMAGES:
+        raise ValueError(f"unknown flop damage {damage!r}; known: {FLOP_DAMAGES}")
+    layout, cell, anchors = _drawn_flop(name)
+    step = rule_dbu("grid")
+    if damage == "spacing":
+        pair = tightest_metal1_gap(cell)
+        edge = pair.first
+        grow = db.Box(edge.p1, edge.p2).enlarged(step if edge.dx() == 0 else 0, step if edge.dy() == 0 else 0)
+        cell.shapes(_layer(layout, "Metal1")).insert(grow & pair.bbox())
+    elif damage == "contact":
+        lone = [pin for pin in (flop.clock,) + flop.inputs
+                if [key for key in anchors if key.startswith(f"contact_{pin}_")] == [f"contact_{pin}_0"]]
+        if not lone:
+            raise ValueError(f"{name}: no input has a lone poly contact")
+        layer = _layer(layout, "Cont")
+        _replace(cell, layer, db.Region(cell.shapes(layer)) - db.Region(anchors[f"contact_{lone[0]}_0"]))
+    elif damage == "swap_inputs":
+        _swap_labels(cell, *flop.inputs[:2])
+    elif damage in ("inner_cut_master", "inner_cut_slave"):
+        node = flop.storage[0 if damage == "inner_cut_master" else 1]
+        stubs = sorted(key for key in anchors if key.startswith(f"stub_{node}_P"))
+        _cut_across(cell, _layer(layout, "Metal1"), anchors[stubs[0]])
+    elif damage == "keeper_half":
+        rows = flop.plan.rows()
+        column = next(c.index for c in rows.columns if c.p == flop.keeper_gates[0])
+        channel = anchors[f"channel_P{column}"]
+        # PMOS are top-aligned: the lower half of the channel's Activ removed
+        cut = db.Box(channel.left, channel.bottom, channel.right, channel.top - channel.height() // 2)
+        layer = _layer(layout, "Activ")
+        _replace(cell, layer, db.Region(cell.shapes(layer)) - db.Region(cut))
+    return layout
+
+
+def flop_device_lines(name: str) -> list[str]:
+    """The device names of a flop's hand schematic whose W and L the LVS tests change: its
+    first PMOS and first NMOS line, and the first device of each keeper gate."""
+    lines = [line.split() for line in cells.flop(name).schematic.read_text().splitlines()]
+    devices = [words for words in lines if words and words[0][0] in "Mm" and len(words) > 5]
+    flop = cells.flop(name)
+    chosen = [next(w[0] for w in devices if w[5].endswith("pmos")), next(w[0] for w in devices if w[5].endswith("nmos"))]
+    for gate in flop.keeper_gates:
+        first = next(w[0] for w in devices if w[2] == gate)
+        if first not in chosen:
+            chosen.append(first)
+    return chosen
+
+
 # --- damaged copies of a hand schematic (the layout unchanged) ---------------------------
 
 def swapped_ports(name: str) -> str:
@@ -197,7 +277,8 @@ def resized_device(name: str, device: str, parameter: str, change: float) -> str
     from elkeep.cells.schematic import width_text
     if parameter not in ("w", "l"):
         raise ValueError(f"parameter {parameter!r}: 'w' or 'l'")
-    lines = cells.description(name).schematic.read_text().split("\n")
+    described = cells.flops()[name] if name in cells.flops() else cells.description(name)
+    lines = described.schematic.read_text().split("\n")
     index = [i for i, line in enumerate(lines) if line.split()[:1] == [device]]
     if len(index) != 1:
         raise ValueError(f"{name}: {len(index)} device lines named {device}, not one")

@@ -3,7 +3,8 @@ part of the first and the next release; each part's row here says, from the code
 it is built. A part not built is a row of UNMET.md ("Parts of a release not yet built"); a
 built part has none. The README's state of each part is what the code says.
 
-How a part is found in the code (the descriptions of elkeep.cells.descriptions()):
+How a part is found in the code (the descriptions of elkeep.cells.descriptions() and
+elkeep.cells.flops()):
 - a domino gate: a description with `data_pins` and `logic` whose truth table is the
   gate's (AND or OR of n pins), with `sizes.inverter_ratio` where the part names a ratio;
 - a flop: a description (not a slice or column) whose pins hold the flop's pins and none
@@ -231,7 +232,8 @@ def release_problems(readme: dict, unmet: dict, built: dict[str, bool]) -> list[
 
 
 def the_code() -> dict[str, bool]:
-    return built_parts(list(cells.descriptions().values()), tuple(damage.DAMAGES), BLOCK_VERILOG.read_text())
+    described = list(cells.descriptions().values()) + list(cells.flops().values())
+    return built_parts(described, tuple(damage.DAMAGES), BLOCK_VERILOG.read_text())
 
 
 # ------------------------------------------------------------------ tests
@@ -242,11 +244,12 @@ def test_release_tables_agree_with_the_code():
 
 
 def test_the_built_cells_are_found():
-    """The two gates of today are built, by their truth tables and ratio; nothing else is."""
+    """The two gates of today are built, by their truth tables and ratio, and the flop with
+    async reset, by its pins; nothing else is."""
     built = the_code()
     assert built["domino AND2, 4:1 inverter"] and built["domino OR8, 4:1 inverter"]
     assert [part for part, is_built in built.items() if is_built] == [
-        "domino AND2, 4:1 inverter", "domino OR8, 4:1 inverter"]
+        "domino AND2, 4:1 inverter", "domino OR8, 4:1 inverter", "D flop with async reset"]
 
 
 def _agreeing() -> tuple[dict, dict, dict]:

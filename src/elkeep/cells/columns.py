@@ -19,6 +19,7 @@ that cannot be drawn raises PlanError naming the net and the rule.
 """
 from __future__ import annotations
 
+import functools
 import re
 from dataclasses import dataclass, field
 
@@ -275,11 +276,18 @@ def pad_tracks(rows: Rows, placement: Placement) -> dict[int, set[int]]:
     return allowed
 
 
+@functools.lru_cache(maxsize=None)
+def _routed(plan: ColumnPlan, pins: tuple[str, ...]):
+    """A plan's routing, once per process: the router is deterministic (its fixed seed and
+    count of rounds) and takes seconds; every drawing of the plan reads the same result."""
+    from elkeep.cells import route
+    return route.route(plan, seed=plan.seed, pins=pins)
+
+
 def draw_flop(cell, layout: db.Layout):
     """A flop's layout from its plan: the plan compared with the hand schematic (refused
     naming how they differ), routed (elkeep.cells.route, the plan's fixed seed) and drawn.
     Returns the cell and its anchors (the damage tests' named shapes)."""
-    from elkeep.cells import route
     if cell.plan is None:
         raise PlanError(f"{cell.name}: no column plan")
     differences = same_circuit(cell.plan, cell.name, cell.pins, cell.schematic.read_text())
@@ -288,7 +296,7 @@ def draw_flop(cell, layout: db.Layout):
                         f"{'; '.join(differences[:4])}")
     pins = tuple(pin for pin in cell.pins if pin not in cell.supplies)
     try:
-        routed = route.route(cell.plan, seed=cell.plan.seed, pins=pins)
+        routed = _routed(cell.plan, pins)
     except PlanError as error:
         raise PlanError(f"{cell.name}: {error}") from None
     drawn = draw_plan(cell.plan, routed, layout, cell.name, pins)
@@ -375,6 +383,7 @@ def draw_plan(plan: ColumnPlan, routed, layout: db.Layout, name: str, pin_nets: 
     cell = layout.create_cell(name)
     canvas = Canvas(cell)
     metal: dict[tuple[str, str], db.Region] = {}
+    anchors: dict[str, db.Box] = {}      # named shapes the damage tests break
 
     def add(layer: str, net: str, x0: int, y0: int, x1: int, y1: int) -> None:
         metal.setdefault((layer, net), db.Region()).insert(db.Box(x0, y0, x1, y1))
@@ -401,7 +410,9 @@ def draw_plan(plan: ColumnPlan, routed, layout: db.Layout, name: str, pin_nets: 
                     column = rows.columns[first + k]
                     segments.append(Gate(column.p if row == "P" else column.n, getattr(column, attr),
                                          tech.rule("Gat.a")))
-            strips[(group, row)] = draw_strip(cell, x0, y, align, row.lower(), segments, metal=False)
+            geo = strips[(group, row)] = draw_strip(cell, x0, y, align, row.lower(), segments, metal=False)
+            for k, (gx, (gy0, gy1)) in enumerate(zip(geo.gate_x, geo.gate_y)):
+                anchors[f"channel_{row}{first + k}"] = db.Box(gx, gy0, gx + L, gy1)
     # poly across the band: straight columns whole, split stubs to their lowest / highest use
     gate_top_n = {}
     gate_bottom_p = {}
@@ -445,11 +456,13 @@ def draw_plan(plan: ColumnPlan, routed, layout: db.Layout, name: str, pin_nets: 
     for net, cells in routed.links.items():
         for box in _cells_to_boxes(cells, xs, ys, L):
             canvas.poly(box.left, box.bottom, box.right, box.top)
-    # poly contacts (gates' and links') with their Metal1
+    # poly contacts (gates' and links') with their Metal1; each named for the damage tests
     end = r("M1.c1")
-    for net, pads in routed.pads.items():
-        for s, t in pads:
+    for net, pads in sorted(routed.pads.items()):
+        for number, (s, t) in enumerate(sorted(pads)):
             canvas.poly_contact(xs[s] - cnt // 2, ys[t] - cnt // 2)
+            anchors[f"contact_{net}_{number}"] = db.Box(xs[s] - cnt // 2, ys[t] - cnt // 2,
+                                                        xs[s] + cnt // 2, ys[t] + cnt // 2)
             add("Metal1", net, xs[s] - cnt // 2 - end, ys[t] - cnt // 2, xs[s] + cnt // 2 + end, ys[t] + cnt // 2)
     # every net's Metal1 on the grid
     line = r("M1.a")
@@ -474,8 +487,10 @@ def draw_plan(plan: ColumnPlan, routed, layout: db.Layout, name: str, pin_nets: 
                 add("Metal1", net, cx, rail, cx + cnt, high)
             elif row == "P":
                 add("Metal1", net, cx, ys[-1] - line // 2, cx + cnt, high)
+                anchors[f"stub_{net}_P{region}"] = db.Box(cx, ys[-1] - line // 2, cx + cnt, high)
             else:
                 add("Metal1", net, cx, low, cx + cnt, ys[0] + line // 2)
+                anchors[f"stub_{net}_N{region}"] = db.Box(cx, low, cx + cnt, ys[0] + line // 2)
     # Metal2 and Via1
     m2_width = r("Mn.a")
     via = r("V1.a")
@@ -512,4 +527,4 @@ def draw_plan(plan: ColumnPlan, routed, layout: db.Layout, name: str, pin_nets: 
     frame.rails_and_labels(cell, placement.width)
     for net, shape in pin_boxes.items():
         frame.label(cell, net, shape)
-    return Drawn(cell, {}, m2_boxes, pin_boxes)
+    return Drawn(cell, anchors, m2_boxes, pin_boxes)

@@ -246,8 +246,10 @@ class Flop:
     max_area: float | None = None    # um2
     footprint: str = ""
     supplies: tuple[str, str] = ("VDD", "VSS")
-    # the hand schematic's nets the damage tests cut (master and slave storage)
+    # the hand schematic's nets the damage tests cut (master and slave storage), and the gate
+    # nets of the keepers that hold them (the damage tests halve one)
     storage: tuple[str, ...] = ()
+    keeper_gates: tuple[str, ...] = ()
     notes: str = ""
 
     def __post_init__(self) -> None:

@@ -345,7 +345,7 @@ def expected_ports(top: str, ports: Sequence[str] | None) -> tuple[list[str] | N
     if ports is not None:
         return list(ports), "the given order"
     from elkeep import cells
-    described = cells.descriptions()
+    described = cells.descriptions() | cells.flops()
     if top in described:
         return list(described[top].pins), "the description's order"
     return None, ""

@@ -41,7 +41,7 @@ def resolve(what: str, topcell: str | None, run_dir: Path | None, check: str) ->
     or `topcell`. Raises BadInput naming the cause."""
     from elkeep import cells
     from elkeep.cells.description import REPO
-    described = cells.descriptions()
+    described = cells.descriptions() | cells.flops()
     if what in described and not Path(what).exists():
         if topcell not in (None, what):
             raise BadInput(f"--topcell {topcell}: a cell built from its description has top cell {what}")

@@ -185,6 +185,7 @@ Rule values are read from the kit's `sg13g2_tech_mod.json` by DRM name
 |---|---|---|---|
 | `ek_dand2_r4_1` | footed domino AND2, `Y = CLK & A & B` | 12 | A topmost (at the dynamic node), B below, 4 CLK foot fingers; inverter P:N = 4:1; keeper gated by Y |
 | `ek_dor8_r4_1` | footed domino OR8, `Y = CLK & (A\|B\|...\|H)` | 30 | all eight inputs topmost over one CLK foot (8 fingers); precharge in two fingers; inverter P:N = 4:1; keeper gated by Y |
+| `ek_dfrbp_1` | D flop, rising edge, active-low asynchronous reset: `CLK D RESET_B Q Q_N` | 27 | 32 transistors; transmission-gate master and slave with clocked keepers; `Q_N = !s`, `Q = !Q_N`; Metal2 inside (see "Flops and column plans"); no Liberty yet |
 
 `Y = 0` while `CLK = 0` (precharge); names are function, P:N ratio and drive. Sizes,
 speed against the kit's static gates and the figures not yet met: `reports/<cell>.md`,
@@ -203,7 +204,7 @@ row of `UNMET.md` remains.
 |---|---|---|---|
 | domino AND2, 4:1 inverter | first | cell | built |
 | domino OR8, 4:1 inverter | first | cell | built |
-| D flop with async reset | first | cell | not built |
+| D flop with async reset | first | cell | built |
 | D flop with async set and reset | first | cell | not built |
 | D flop with enable | first | cell | not built |
 | scan flop with async reset | first | cell | not built |
@@ -217,6 +218,31 @@ row of `UNMET.md` remains.
 | domino gates with an 8:1 inverter | next | cell | not built |
 | domino OR wider than 8 inputs | next | cell | not built |
 | 16-bit columns | next | cell | not built |
+
+### Flops and column plans
+
+A flop is one `Flop` (`src/elkeep/cells/description.py`) in its module's `FLOPS`
+(`src/elkeep/cells/dfrbp.py`): clock and its edge, inputs, outputs (each `IQ` or `IQN`),
+next state, clear and preset (Liberty expressions), the storage nodes and keeper gates
+the damage tests break, the kit flops it is set beside, its area bound and its column
+plan. `elkeep.cells.flops()` lists them (`descriptions()` holds the domino cells).
+
+A column plan (`src/elkeep/cells/columns.py`) writes the cell as its PMOS and NMOS rows
+left to right, `net [gate] net ... || ...` with widths (`[CLK:0.64]`), the poly jogs that
+join a split column's P stub to its neighbour's N stub, the regions drawn wide, and the
+router's fixed seed. Before drawing, the plan's devices are compared with the hand
+schematic (KLayout's netlist comparer, W and L included); then every net is routed on a
+grid of the band between the rows (`src/elkeep/cells/route.py`: Metal1, the gates' own
+poly, poly links in wide regions, and Metal2 at ten times Metal1's cost, negotiated
+round by round from a fixed seed), and drawn with every coordinate from the kit's rules
+by name; each pin is a Via1 landing centred on a Metal2 track (x = k * 0.48 um). A plan
+that cannot be routed is refused naming the net and the rules it could not keep.
+
+`ek_dfrbp_1` is 27 sites, 48.99 um2 (sg13g2_dfrbp_1: 29 sites, 52.62 um2; the issue's aim
+of 0.9x, 47.4 um2, is not met: `UNMET.md`). Its router uses Metal2 inside the cell: 5
+merged shapes, 5.07 um2, with 13 Via1 (counted from the GDS built by
+`cells.build_gds('ek_dfrbp_1', ...)` at the commit that adds this text); the LEF carries
+them as OBS. No plan in Metal1 and poly alone was found for it (`UNMET.md`).
 
 ### One description per cell
 
