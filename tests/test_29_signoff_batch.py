@@ -57,6 +57,11 @@ def expected_items() -> tuple[set[str], set[str]]:
     lvs_ |= {f"damage_{kind}_{c}" for c in CELLS for kind in LVS_DAMAGES if kind in damage.applicable(c)}
     lvs_ |= {f"schematic_{case}_{c}" for c in CELLS for case in schematic_changes(c)}
     lvs_ |= {f"device_{name}_{n}{case}" for n, (name, _, _) in enumerate(LABELLED) for case in ("", "_swapped")}
+    from test_24_flop_signoff import FLOPS, LVS_DAMAGES as FLOP_LVS_DAMAGES, schematic_changes as flop_changes
+    drc |= {f"flop_{f}" for f in FLOPS} | {f"flop_damage_spacing_{f}" for f in FLOPS} | ({"flop_abutment"} if FLOPS else set())
+    lvs_ |= {f"flop_exact_{f}" for f in FLOPS}
+    lvs_ |= {f"flop_damage_{kind}_{f}" for f in FLOPS for kind in FLOP_LVS_DAMAGES}
+    lvs_ |= {f"flop_schematic_{case}_{f}" for f in FLOPS for case in flop_changes(f)}
     return drc, lvs_ | sized
 
 
@@ -83,7 +88,8 @@ def test_each_module_gives_its_items(stage_signoff):
 
 
 def _failing_by_design(names) -> set[str]:
-    return {name for name in names if name.startswith(("damage_", "pin_names_", "schematic_", "sentinel_narrow"))
+    return {name for name in names if name.startswith(("damage_", "pin_names_", "schematic_", "sentinel_narrow",
+                                                        "flop_damage_", "flop_schematic_"))
             or re.match(r"device_\w+_swapped$", name)}
 
 

@@ -38,8 +38,10 @@ module ek_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
   reg IQ;
 
   always @(posedge CLK or negedge RESET_B)
-    if (~RESET_B) IQ <= 1'b0;
-    else IQ <= D;
+    if (~RESET_B)
+      IQ <= 1'b0;
+    else
+      IQ <= D;
 
   assign Q = IQ;
   assign Q_N = ~IQ;

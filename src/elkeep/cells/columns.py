@@ -61,11 +61,6 @@ class ColumnPlan:
     # regions drawn long enough that their contact's line keeps M1.b from a gate contact's
     # pad on either neighbour (a line through the band beside a gate that has a pad)
     wide: tuple[int, ...] = ()
-    # regions whose P and N contacts of one net are joined by a poly link under the band's
-    # middle (drawn long enough for its pads, like a jog's region), so other nets' Metal1
-    # passes between them
-    links: tuple[int, ...] = ()
-    metal2: tuple[str, ...] = ()     # nets the search may put on Metal2 (counted)
     seed: int = 1                    # the router's fixed seed (its order of nets each round)
 
     def rows(self) -> "Rows":
@@ -143,9 +138,6 @@ def parse(plan: ColumnPlan) -> Rows:
 
 
 # --------------------------------------------------------------------------- geometry
-TRACK_PITCH_RULES = ("M1.a", "M1.b")
-
-
 def track_pitch() -> int:
     return r("M1.a") + r("M1.b")
 
@@ -175,8 +167,9 @@ def region_length(rows: Rows, region: int, jogged: set[int], wide: set[int] = fr
     the least room either side of the contact; an inner region's contact is centred, so
     the band's grid sees it midway between its gates. Room for both neighbours' poly pads
     Gat.b apart; with a jog or link under it, each pad Gat.b from that poly (pad_reach +
-    Gat.b from the middle); a wide region keeps a gate's contact pad (Cnt.a + 2 M1.c1)
-    M1.b from the contact's line."""
+    Gat.b from the middle); a wide region keeps the widest Metal1 on a gate beside it (a
+    Via1 landing, a pin's off its gate by up to PIN_SLACK) M1.b from the contact's line, and
+    a link's poly pad Gat.b from the gate."""
     lefts = [c for c in rows.columns if rows.right_region(c.index) == region]
     rights = [c for c in rows.columns if rows.left_region[c.index] == region]
     left, right = (lefts[0] if lefts else None), (rights[0] if rights else None)
@@ -195,7 +188,7 @@ def region_length(rows: Rows, region: int, jogged: set[int], wide: set[int] = fr
         # the widest Metal1 on a gate (a Via1 landing, V1.a + 2 V1.c1) M1.b from this
         # region's line, and a poly pad here (a jog's or a link's) Gat.b from the gate's poly
         landing = (r("V1.a") + 2 * r("V1.c1")) // 2
-        gate_side = max(landing + PIN_SLACK["gate"] + r("M1.b") + cnt // 2 - L // 2 - cnt // 2,
+        gate_side = max(landing + PIN_SLACK["gate"] + r("M1.b") - L // 2,
                         pad_reach() + r("Gat.b") - cnt // 2)
     if left and right:
         side = max(room_left, room_right, gate_side)
@@ -233,7 +226,6 @@ def contacted(rows: Rows, row: str, region: int) -> bool:
 def place(rows: Rows, plan: ColumnPlan) -> Placement:
     L = um(tech.rule("Gat.a"))
     jogged = {rows.right_region(j.top) if j.top < j.bottom else rows.left_region[j.top] for j in plan.jogs}
-    jogged |= set(plan.links)
     x = margin()
     gate_x, region_x, spans, offsets = [], [], [], []
     for group, (first, last) in enumerate(rows.groups):

@@ -13,12 +13,19 @@ at the grid's pitches:
     from every Activ near it); a straight column's poly is the net at every track, a split
     column's P stub above its split and N stub below (Gat.b between the stubs' pads), a
     jog joins a P stub to its neighbour's N stub. Poly carries a net up and down its column.
-  - Metal2 (Mn.a, Mn.b: a track's neighbours kept) through Via1 (its landings keep their
-    neighbours' Metal1), costed ten times Metal1 so it is used only where Metal1 is not.
-Nets are routed one by one, each as a tree grown by A* from its first terminal to the
-nearest one not yet joined; a net that finds no path moves to the front of the order and
-all are routed again, at most `rounds` times (a count: the result never depends on the
-machine).
+  - A wide region without a jog may carry a poly link (a contact at each end, Gat.b from
+    the gates beside it and from another net's link), so other nets' Metal1 passes between
+    a net's P and N contacts there.
+  - Metal2 (Mn.a, Mn.b: a track's neighbours kept) through Via1 (its landings, V1.a +
+    2 V1.c1, keep their neighbours' Metal1; none in a wide region), costed ten times
+    Metal1 so it is used only where Metal1 is not; a pin is a Via1 landing on a Metal2
+    track (x = k * SITE_WIDTH), reached like a terminal.
+Negotiated routing (as FPGA routers do): every round routes every net, in an order
+shuffled from the fixed seed, each as a tree grown by A* from its first terminal to the
+nearest one not yet joined, other nets' cells shared at a price; after each round the
+cells still fought over cost more (history) and sharing costs more (pressure), until no
+two nets break a rule or `rounds` rounds have run (a count: the result never depends on
+the machine).
 """
 from __future__ import annotations
 
@@ -79,7 +86,7 @@ class Board:
             if s not in self.column_at and s not in self.region_slot.values():
                 self.x[s] = (self.x[s - 1] + self.x[s + 1]) // 2
         jogged = {rows.right_region(j.top) if j.top < j.bottom else rows.left_region[j.top] for j in plan.jogs}
-        self.wide = {self.region_slot[r] for r in set(plan.wide) | jogged | set(plan.links)}
+        self.wide = {self.region_slot[r] for r in set(plan.wide) | jogged}
         # poly links: wide regions without a jog, at tracks whose contact keeps Cnt.e from the
         # region's own Activ (as tall as its taller neighbour in each row)
         self.link_tracks: dict[int, set[int]] = {}

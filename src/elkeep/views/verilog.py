@@ -283,14 +283,22 @@ def flop_module(flop: Flop) -> str:
     if taken:
         raise DescriptionError(f"{flop.name}: pin {taken[0]} is the name of the module's state")
     edges = [f"{'posedge' if flop.clock_edge == 'rising' else 'negedge'} {flop.clock}"]
-    body = []
+    # each condition on a line of its own, its assignment on the next: LibreLane's linter
+    # model drops any line of the form `word (...) ... ;` (a primitive's instance) first
+    branches = []
     for field_name, value in (("clear", "1'b0"), ("preset", "1'b1")):
         if getattr(flop, field_name):
             sensitivity, condition = _edge(flop, field_name)
             edges.append(sensitivity)
-            body.append(f"if ({condition}) IQ <= {value};")
-    body.append(f"IQ <= {verilog_of(flop.next_state)};")
-    body = [body[0]] + [f"else {line}" for line in body[1:]]
+            branches.append((f"if ({condition})", f"IQ <= {value};"))
+    branches.append(("", f"IQ <= {verilog_of(flop.next_state)};"))
+    body = []
+    for number, (condition, assignment) in enumerate(branches):
+        head = " ".join(word for word in ("else" if number else "", condition) if word)
+        if head:
+            body += [head, f"  {assignment}"]
+        else:
+            body.append(assignment)
     inputs = (flop.clock,) + flop.inputs
     lines = _head(flop.name, flop_comment(flop), inputs, tuple(flop.outputs))
     lines += ["  reg IQ;", "",

@@ -507,6 +507,8 @@ specification, with its reason. Rows of `UNMET.md` are the figures and parts not
 | the CI projection over its targets (a domino gate, a flop, a slice, a column, the fixed cost, the first release) prints MISS and exits 0 | `.ci/run`, `charbench project` | each is a figure of `UNMET.md`; it fails when it cannot run |
 | keeper: one grid step narrower than the narrowest passing keeper is shown at slow with raised inputs, and at typ alone on planted values | `tests/test_31_keeper.py` | every drawn keeper is at `Act.a` (0.150 um) and holds Y at about 2 uV at the rule's 0.24 V: the rule's width limit lies under the narrowest drawable keeper. The test raises the topmost inputs to a level between the lifting levels of 0.300 and 0.295 um keepers at slow (one level for both corners, so slow binds first and a real typ-alone case cannot be drawn) |
 | setup at fast reported, not signed off; hold signed off at every corner | `elkeep.flow.block.SIGNOFF` | the corners' roles in the specification (`flow/README.md`) |
+| a flop's abutment array: each flop beside the domino cells and the kit's `sg13g2_inv_1` and `sg13g2_dfrbp_1` only | `tests/test_24_flop_signoff.py` | as the domino cells' array (`elkeep.signoff.abutment`); other neighbours and orders are not run |
+| a flop's LVS schematic changes: W and L of four devices (the first PMOS and NMOS lines and each keeper gate's first device), not all 32 | `tests/test_24_flop_signoff.py` (`damage.flop_device_lines`) | cost of the stage's LVS run; the exact match (`test_flop_lvs_matches_hand_schematic`) holds every device's W and L, since the kit's deck sets no MOS tolerance |
 
 ## Where things live
 
