@@ -13,14 +13,16 @@ export OMP_NUM_THREADS := 1
 all: setup gds pex spice lef lib verilog reports block-verilog
 
 # What is built from what comes from the package (python -m elkeep.makerules): the cells
-# (elkeep.cells.descriptions()), each cell's GDS prerequisites (the modules that draw it,
-# so a change to one cell's module rebuilds that cell only), the corners (tech.CORNERS)
-# and the sources of each step. build/rules.mk is remade, and make restarted, when a
-# source changes; it sets CELLS GDS PEX SCHEMATICS REPORTS CORNERS LIBS TYP_LIB
-# CELL_SOURCES and SOURCES_<step>. A second `make` finds every file up to date and does nothing.
+# (elkeep.cells.descriptions()) and the flops (elkeep.cells.flops()), each one's GDS
+# prerequisites (the modules that draw it, so a change to one cell's module rebuilds that
+# cell only), the corners (tech.CORNERS) and the sources of each step. build/rules.mk is
+# remade, and make restarted, when a source changes; it sets CELLS FLOPS GDS PEX SCHEMATICS
+# REPORTS FLOP_REPORTS CORNERS LIBS TYP_LIB CELL_SOURCES FLOP_SOURCES and SOURCES_<step>.
+# A second `make` finds every file up to date and does nothing.
 RULES := build/rules.mk
 STEPS := pex=elkeep.signoff.pex lef=elkeep.views.lef lib=elkeep.characterization.liberty_update \
   verilog=elkeep.views.verilog report=elkeep.characterization.compare \
+  flop_report=elkeep.characterization.compare \
   keeper=elkeep.characterization.keeper block=elkeep.flow.block \
   schematic_spice=elkeep.views.schematic_spice extracted=elkeep.views.extracted
 ifeq ($(filter clean,$(MAKECMDGOALS)),)
@@ -38,10 +40,10 @@ $(VENV)/.done: pyproject.toml
 	$(PY) -c 'import site,sys; open(site.getsitepackages()[0]+"/elkeep.pth","w").write(sys.argv[1]+"\n")' $(CURDIR)/src
 	touch $@
 
-# Progress: each cell's steps say which cell of how many.
+# Progress: each cell's steps say which cell of how many (GDS: the domino cells, then the flops).
 gds: $(GDS)
 build/gds/%.gds:
-	@echo "== gds $* ($(INDEX_$*)/$(words $(CELLS)))"
+	@echo "== gds $* ($(INDEX_$*)/$(words $(GDS)))"
 	$(PY) -m elkeep.cells build --out build/gds $*
 
 pex: $(PEX)
@@ -64,11 +66,16 @@ verilog: verilog/elkeep.v
 verilog/elkeep.v: $(TYP_LIB) $(SOURCES_verilog) $(CELL_SOURCES) $(FLOP_SOURCES)
 	$(PY) -m elkeep.views.verilog --lib $(TYP_LIB) --out $@
 
-reports: $(REPORTS) reports/keeper.md
+reports: $(REPORTS) $(FLOP_REPORTS) reports/keeper.md
 # (a report sets our Liberty's figures beside the kit's: it reads every corner's file)
 $(REPORTS): reports/%.md: build/gds/%.gds build/pex/%.pex.spice $(LIBS) $(SOURCES_report)
 	@echo "== report $* ($(INDEX_$*)/$(words $(CELLS)))"
 	$(PY) -m elkeep.characterization.compare report --cell $* --jobs $(NPROC) --build build --out-dir reports
+# A flop's report: area, transistors (the hand schematic's and those the kit's LVS extracts
+# from the GDS) and Metal2 next to the kit flops its description names (no simulation).
+$(FLOP_REPORTS): reports/%.md: build/gds/%.gds $(SOURCES_flop_report)
+	@echo "== report $*"
+	$(PY) -m elkeep.characterization.compare flop-report --cell $* --build build --out-dir reports
 reports/keeper.md: $(PEX) $(SOURCES_keeper)
 	$(PY) -m elkeep.characterization.keeper report --cell all --build build --run-dir build/keeper --jobs $(NPROC) --out $@
 

@@ -1,10 +1,14 @@
-"""LEF from the GDS: kit cells' pins and antenna figures equal the kit LEF; ours reads in
-OpenROAD beside the kit's LEF (no second CoreSite) and in KLayout; its antenna figures
-equal an independent count; no RECT is a sliver; the committed file is the regenerated
-one, its pins in the schematic's order; a pin moved off its shape, a wrong antenna
-figure and a sliver are caught."""
+"""LEF from the GDS, for every cell with a layout (the domino cells and the flops): kit
+cells' pins and antenna figures equal the kit LEF; ours reads in OpenROAD beside the kit's
+LEF (no second CoreSite) and in KLayout; its antenna figures equal an independent count;
+its directions are the hand schematic's *.PININFO; no RECT is a sliver; OBS is the GDS's
+Metal1 outside the pins, Via1 and Metal2; every signal pin holds a Via1 (a flop's on a
+Metal2 track); the committed file is the regenerated one, its pins in the schematic's
+order; a pin moved off its shape, a wrong antenna figure, a sliver, an OBS RECT moved and
+a pin landing one grid step short are caught. A flop's Metal2 is counted in its report."""
 from __future__ import annotations
 
+import functools
 import re
 import subprocess
 from pathlib import Path
@@ -13,20 +17,36 @@ import klayout.db as db
 import pytest
 
 from elkeep import cells, tech
+from elkeep.cells.description import Flop
+from elkeep.characterization import compare
 from elkeep.views import lef
-
-from conftest import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "lef" / "elkeep.lef"
 KIT_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+DRAWN = list(cells.drawn())           # the domino cells and the flops: what the LEF holds
+FLOPS = list(cells.flops())
+
+
+@functools.lru_cache(maxsize=None)
+def drawn_gds() -> tuple[Path, ...]:
+    """Every cell's GDS, built once for this module from the generators, as `make gds` does
+    (the tests damage LEF copies only, never the GDS)."""
+    folder = ROOT / "build" / "tests" / "test_50_lef" / "gds"
+    return tuple(cells.build_gds(name, folder) for name in DRAWN)
 
 
 def our_lef(run_dir: Path) -> tuple[Path, list[Path]]:
     """The library's LEF written from freshly built GDS of every cell, as `make lef` does."""
-    gds = [cells.build_gds(name, run_dir / "gds") for name in CELLS]
-    directions = {name: lef.description_directions(name) for name in CELLS}
-    return lef.write_lef(gds, CELLS, directions, run_dir / "elkeep.lef"), gds
+    gds = list(drawn_gds())
+    directions = {name: lef.description_directions(name) for name in DRAWN}
+    return lef.write_lef(gds, DRAWN, directions, run_dir / "elkeep.lef"), gds
+
+
+def first_pin(name: str, direction: str) -> str:
+    """The cell's first pin of that direction in schematic order, the clock left out."""
+    cell = cells.drawn_description(name)
+    return next(pin for pin, found in cell.directions.items() if found == direction and pin != cell.clock)
 
 
 def kit_directions() -> dict[str, dict[str, str]]:
@@ -47,16 +67,20 @@ def test_kit_cells_pins_equal_the_kit_lef(run_dir: Path) -> None:
         for pin in kit[cell].pins:
             difference = lef.lef_pin_region(ours[cell], pin) ^ lef.lef_pin_region(kit[cell], pin)
             assert difference.is_empty(), f"{cell}/{pin}: {difference}"
-    # the kit's own LEF passes the check against the kit GDS, so the check is no stricter than the kit
-    assert lef.check_lef(tech.kit_path(tech.KIT_LEF), tech.kit_path(tech.KIT_GDS), KIT_CELLS) == []
+    # the kit's own LEF passes the check against the kit GDS, so the check is no stricter than the kit:
+    # also on the kit flops our flops are set beside, whose LEF has OBS on Metal1
+    kit_flops = sorted({kit.cell for flop in cells.flops().values() for kit in flop.kit_flops})
+    assert kit_flops and all(lef.read_lef_macros(tech.kit_path(tech.KIT_LEF).read_text())[c].obstructions
+                             for c in kit_flops)
+    assert lef.check_lef(tech.kit_path(tech.KIT_LEF), tech.kit_path(tech.KIT_GDS), KIT_CELLS + kit_flops) == []
 
 
 def test_directions_and_uses_come_from_the_description(run_dir: Path) -> None:
     text, _ = our_lef(run_dir)
     macros = text.read_text()
-    for name in CELLS:
+    for name in DRAWN:
         macro = re.search(rf"MACRO {name}\n(.*?)END {name}\n", macros, re.S).group(1)
-        for pin, direction in cells.description(name).directions.items():
+        for pin, direction in cells.drawn_description(name).directions.items():
             use = {"VDD": "POWER", "VSS": "GROUND"}.get(pin, "SIGNAL")
             block = re.search(rf"  PIN {pin}\n(.*?)  END {pin}\n", macro, re.S)
             assert block, (name, pin)
@@ -74,8 +98,8 @@ def test_lef_pin_order_is_the_schematics() -> None:
     reads the same order from each view)."""
     from elkeep.signoff.pex import subckt_pins
     macros = lef.read_lef_macros(COMMITTED.read_text())
-    for name in CELLS:
-        description = cells.description(name)
+    for name in DRAWN:
+        description = cells.drawn_description(name)
         assert list(macros[name].pins) == list(description.pins), name
         assert subckt_pins(description.schematic.read_text(), name) == list(description.pins), name
 
@@ -87,13 +111,13 @@ def test_committed_lef_equals_regenerated(run_dir: Path) -> None:
     assert lef.check_lef(COMMITTED, gds) == []
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", DRAWN)
 def test_check_catches_a_pin_moved_off_its_shape(name: str, run_dir: Path) -> None:
     """The first data pin's first RECT moved 0.5 um right: off its shape, and its shape
     left uncovered; both caught."""
     written, gds = our_lef(run_dir)
     text = written.read_text()
-    pin = cells.description(name).data_pins[0]
+    pin = first_pin(name, "input")
     macro_start = text.index(f"MACRO {name}\n")
     block = re.search(rf"  PIN {pin}\n.*?  END {pin}\n", text[macro_start:], re.S)
     start, end = macro_start + block.start(), macro_start + block.end()
@@ -137,12 +161,12 @@ def test_openroad_reads_it_beside_the_kit_lef(run_dir: Path) -> None:
     assert not re.search(r"\[(ERROR|WARNING)", output), output
     assert "Duplicate site" not in output, output
     assert not re.search(r"^SITE\s", written.read_text(), re.M)     # a macro names the kit's
-    for name in CELLS:
+    for name in DRAWN:
         assert re.search(rf"MASTER {name} \d+ {tech.um(tech.CELL_HEIGHT)} CoreSite", output), output
         terms = {(pin, io, sig) for master, pin, io, sig in re.findall(r"TERM (\S+) (\S+) (\S+) (\S+)", output)
                  if master == name}
         assert terms == {(pin, lef.LEF_DIRECTION[direction], {"VDD": "POWER", "VSS": "GROUND"}.get(pin, "SIGNAL"))
-                         for pin, direction in cells.description(name).directions.items()}
+                         for pin, direction in cells.drawn_description(name).directions.items()}
 
 
 def test_openroad_names_a_second_site_and_a_missing_one(run_dir: Path) -> None:
@@ -164,23 +188,27 @@ def test_openroad_names_a_second_site_and_a_missing_one(run_dir: Path) -> None:
 def device_antenna(gds: Path, name: str) -> dict[str, dict[str, float]]:
     """An independent count: KLayout's MOS device extraction (not the writer's net
     shapes): per net, sum of W x L of the devices it gates and of the AS / AD of the
-    source / drain regions it reaches (shared diffusion split between devices), um2."""
+    source / drain regions it reaches (shared diffusion split between devices), um2. Nets
+    run through Metal1, Via1 and Metal2 (a flop's router joins some in Metal2)."""
     layout = db.Layout()
     layout.read(str(gds))
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.cell(name), []))
-    activ, poly, cont, metal1, nwell, psd = (l2n.make_layer(layout.layer(*tech.LAYERS[layer]), layer)
-                                             for layer in ("Activ", "GatPoly", "Cont", "Metal1", "NWell", "pSD"))
+    activ, poly, cont, metal1, via1, metal2, nwell, psd = (
+        l2n.make_layer(layout.layer(*tech.LAYERS[layer]), layer)
+        for layer in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "NWell", "pSD"))
     labels = l2n.make_text_layer(layout.layer(*tech.LAYERS["Metal1.text"]), "labels")
     p_diff = (activ - poly) & nwell & psd
     n_diff = (activ - poly) - (nwell & psd)
     for kind, diff, gate in (("P", p_diff, (activ & poly) & nwell & psd), ("N", n_diff, (activ & poly) - (nwell & psd))):
         l2n.extract_devices(db.DeviceExtractorMOS3Transistor(kind),
                             {"SD": diff, "G": gate, "P": poly, "tS": diff, "tD": diff, "tG": poly})
-    for layer in (poly, p_diff, n_diff, cont, metal1):
+    for layer in (poly, p_diff, n_diff, cont, metal1, via1, metal2):
         l2n.connect(layer)
     for layer in (poly, p_diff, n_diff):
         l2n.connect(layer, cont)
     l2n.connect(cont, metal1)
+    l2n.connect(metal1, via1)
+    l2n.connect(via1, metal2)
     l2n.connect(metal1, labels)
     l2n.extract_netlist()
     found: dict[str, dict[str, float]] = {}
@@ -204,7 +232,7 @@ def schematic_gate_area(name: str) -> dict[str, float]:
     return area
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", DRAWN)
 def test_antenna_figures_equal_an_independent_count(name: str, run_dir: Path) -> None:
     """Every signal pin: ANTENNAGATEAREA and ANTENNADIFFAREA as KLayout's device
     extraction counts them; the gate area also as the hand schematic's W x L; each input
@@ -213,7 +241,7 @@ def test_antenna_figures_equal_an_independent_count(name: str, run_dir: Path) ->
     macro = lef.read_lef_macros(written.read_text())[name]
     devices = device_antenna(next(path for path in gds if path.stem == name), name)
     schematic = schematic_gate_area(name)
-    cell = cells.description(name)
+    cell = cells.drawn_description(name)
     for pin, direction in cell.directions.items():
         figures = macro.antenna.get(pin, {})
         if pin in lef.SUPPLY_USE:
@@ -255,13 +283,13 @@ def _pin_block(text: str, name: str, pin: str) -> tuple[int, int]:
     return start + block.start(), start + block.end()
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", DRAWN)
 def test_check_catches_a_wrong_antenna_figure(name: str, run_dir: Path) -> None:
     """The first data pin's gate area halved, or moved just past the tolerance, or left
     out, is caught; moved just inside the tolerance it passes."""
     written, gds = our_lef(run_dir)
     text = written.read_text()
-    pin = cells.description(name).data_pins[0]
+    pin = first_pin(name, "input")
     start, end = _pin_block(text, name, pin)
     line = re.search(r"ANTENNAGATEAREA ([\d.]+) LAYER", text[start:end])
     value = float(line.group(1))
@@ -281,7 +309,7 @@ def test_check_catches_a_wrong_antenna_figure(name: str, run_dir: Path) -> None:
         assert len(problems) == len(caught), problems
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", DRAWN)
 def test_no_sliver_and_a_sliver_is_caught(name: str, run_dir: Path) -> None:
     """No RECT of any pin (or OBS) is narrower than its layer's minimum width; a RECT
     added on a pin's own Metal1 5 nm under M1.a is caught, one exactly M1.a wide passes."""
@@ -290,10 +318,10 @@ def test_no_sliver_and_a_sliver_is_caught(name: str, run_dir: Path) -> None:
     macro = lef.read_lef_macros(text)[name]
     assert lef.slivers(macro) == []
     minimum = tech.rule("M1.a")
-    for pin in cells.description(name).pins:
+    for pin in cells.drawn_description(name).pins:
         for layer, (x1, y1, x2, y2) in macro.pins[pin]:
             assert min(tech.um(x2) - tech.um(x1), tech.um(y2) - tech.um(y1)) >= tech.rule_dbu("M1.a"), (pin, (x1, y1, x2, y2))
-    pin = cells.description(name).output
+    pin = first_pin(name, "output")
     start, end = _pin_block(text, name, pin)
     rect = re.search(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", text[start:end])
     x1, y1, x2, y2 = (float(v) for v in rect.groups())
@@ -307,7 +335,7 @@ def test_no_sliver_and_a_sliver_is_caught(name: str, run_dir: Path) -> None:
             problems
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", DRAWN)
 def test_klayout_reads_it_back(name: str, run_dir: Path) -> None:
     written, gds = our_lef(run_dir)
     layout = db.Layout()
@@ -329,7 +357,7 @@ def test_klayout_reads_it_back(name: str, run_dir: Path) -> None:
     for region in truth.pins.values():
         expected += region
     assert (pins.merged() ^ expected.merged()).is_empty()
-    assert names == set(cells.description(name).pins)
+    assert names == set(cells.drawn_description(name).pins)
 
 
 def test_bad_input_names_its_cause(run_dir: Path) -> None:
@@ -346,3 +374,183 @@ def test_bad_input_names_its_cause(run_dir: Path) -> None:
         lef.write_lef([gds], ["stray_label"], {"stray_label": {"A": "INPUT"}}, run_dir / "x.lef")
     with pytest.raises(lef.LefError, match="no \\*.PININFO"):
         lef.pin_directions_from_cdl(".SUBCKT c A\nM1 a b c d n\n.ENDS\n", "c")
+
+
+# --- directions, OBS, Via1 landings ----------------------------------------------------
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_directions_are_the_schematics_pininfo(name: str) -> None:
+    """The LEF's DIRECTION of every pin (from the description) is the hand schematic's
+    *.PININFO, in the same order."""
+    cell = cells.drawn_description(name)
+    assert lef.description_directions(name) == lef.pin_directions_from_cdl(cell.schematic.read_text(), name)
+
+
+def _obs_rect(text: str, name: str, layer: str) -> tuple[int, int, re.Match]:
+    """(start, end) of the macro's OBS block and its first RECT on `layer`."""
+    start = text.index(f"MACRO {name}\n")
+    block = re.search(r"  OBS\n.*?\n  END\n", text[start:], re.S)
+    assert block, f"{name}: no OBS"
+    on_layer = re.search(rf"    LAYER {layer} ;\n((?:      RECT [^\n]*\n)+)", block.group(0))
+    assert on_layer, f"{name}: no OBS on {layer}"
+    rect = re.search(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", on_layer.group(1))
+    return start + block.start(), start + block.end(), rect
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_obs_is_the_gds_outside_the_pins(name: str, run_dir: Path) -> None:
+    """OBS on Metal1, Via1 and Metal2 covers exactly the GDS's Metal1 outside the pins and
+    its Via1 and Metal2, recomputed here from the GDS; a flop has Metal2 and Via1 (its
+    router's), and its OBS Metal2 area equals the GDS's."""
+    written, gds = our_lef(run_dir)
+    macro = lef.read_lef_macros(written.read_text())[name]
+    layout = db.Layout()
+    layout.read(str(next(path for path in gds if path.stem == name)))
+    cell = layout.cell(name)
+
+    def gds_region(layer: str) -> db.Region:
+        return db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[layer]))).merged()
+    pins = db.Region()
+    for pin in cells.drawn_description(name).pins:
+        pins += lef.lef_pin_region(macro, pin)
+    expected = {"Metal1": gds_region("Metal1") - pins, "Via1": gds_region("Via1"), "Metal2": gds_region("Metal2")}
+    for layer, region in expected.items():
+        assert (lef.lef_obstruction_region(macro, layer) ^ region).is_empty(), layer
+    assert {layer for layer, _ in macro.obstructions} <= set(lef.OBS_LAYERS)
+    if name in FLOPS:
+        assert not expected["Metal2"].is_empty() and not expected["Via1"].is_empty()
+        assert lef.lef_obstruction_region(macro, "Metal2").area() == expected["Metal2"].area()
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_check_catches_an_obs_rect_moved(name: str, run_dir: Path) -> None:
+    """The first OBS RECT of each layer the cell has, moved 0.5 um right alone (every
+    other layer as written): caught on that layer only, both as extra and as missing OBS;
+    as written, no problem."""
+    written, gds = our_lef(run_dir)
+    text = written.read_text()
+    assert lef.check_lef(written, gds, [name]) == []
+    macro = lef.read_lef_macros(text)[name]
+    layers = [layer for layer in lef.OBS_LAYERS if not lef.lef_obstruction_region(macro, layer).is_empty()]
+    if name in FLOPS:
+        assert layers == list(lef.OBS_LAYERS), layers
+    assert layers
+    for layer in layers:
+        start, end, rect = _obs_rect(text, name, layer)
+        x1, y1, x2, y2 = (float(v) for v in rect.groups())
+        moved = text[start:end].replace(rect.group(0), f"RECT {x1 + 0.5:.3f} {y1} {x2 + 0.5:.3f} {y2} ;", 1)
+        damaged = run_dir / f"obs_{layer}.lef"
+        damaged.write_text(text[:start] + moved + text[end:])
+        problems = lef.check_lef(damaged, gds, [name])
+        assert problems and all(p.startswith(f"{name}: OBS on {layer} ") for p in problems), (layer, problems)
+        assert any("where the GDS has none" in p for p in problems), problems
+        assert any("missing where the GDS has it" in p for p in problems), problems
+
+
+# A Via1 on a pin: V1.a square, Metal1 around it V1.c on every side and V1.c1 on two
+# opposite sides (the kit's rules, by name), one way or the other.
+def via1_landings() -> tuple[tuple[int, int], ...]:
+    via, side, end = (tech.rule_dbu(rule) for rule in ("V1.a", "V1.c", "V1.c1"))
+    return ((via + 2 * end, via + 2 * side), (via + 2 * side, via + 2 * end))
+
+
+def metal2_tracks() -> tuple[int, int]:
+    """(pitch, offset) of the kit tech LEF's Metal2, dbu: its tracks are x = offset + k x pitch."""
+    text = tech.kit_path(tech.KIT_TECH_LEF).read_text()
+    layer = re.search(r"^LAYER Metal2\b(.*?)^END Metal2\b", text, re.S | re.M)
+    assert layer, "the kit tech LEF has no LAYER Metal2"
+    pitch = re.search(r"^\s*PITCH\s+([\d.]+)\s*;", layer.group(1), re.M)
+    offset = re.search(r"^\s*OFFSET\s+([\d.]+)\s*;", layer.group(1), re.M)
+    assert pitch and offset, "the kit tech LEF's Metal2 has no PITCH or OFFSET"
+    return tech.um(float(pitch.group(1))), tech.um(float(offset.group(1)))
+
+
+def landing(region: db.Region, on_track: bool) -> db.Box | None:
+    """A Via1 landing (via1_landings) inside the pin's region: centred on a Metal2 track if
+    `on_track`, anywhere otherwise; None if none fits. A landing that fits can slide left
+    and down until it meets the region's edges (or, on a track, down alone), so only those
+    places are tried."""
+    region = region.merged()
+    bound = region.bbox()
+    xs = sorted({point.x for polygon in region.each() for point in polygon.each_point_hull()})
+    ys = sorted({point.y for polygon in region.each() for point in polygon.each_point_hull()})
+    pitch, offset = metal2_tracks()
+    for width, height in via1_landings():
+        if on_track:
+            first = -(-(bound.left + width // 2 - offset) // pitch)
+            lefts = [offset + k * pitch - width // 2 for k in range(first, (bound.right - offset) // pitch + 1)]
+        else:
+            lefts = xs
+        for left in lefts:
+            for bottom in ys:
+                box = db.Box(left, bottom, left + width, bottom + height)
+                if (db.Region(box) - region).is_empty():
+                    return box
+    return None
+
+
+def landing_problems(macro: lef.LefMacro, on_track: bool) -> list[str]:
+    """Signal pins of the macro with no Via1 landing (on a Metal2 track if `on_track`)."""
+    return [f"{macro.name}/{pin}: no Via1 landing" + " on a Metal2 track" * on_track
+            for pin in macro.pins if pin not in lef.SUPPLY_USE
+            and landing(lef.lef_pin_region(macro, pin), on_track) is None]
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_every_signal_pin_holds_a_via1(name: str, run_dir: Path) -> None:
+    """Each signal pin of the LEF holds a Via1 with the kit's Metal1 enclosures; a flop's
+    (the column-plan router's pins) centred on a Metal2 track of the kit tech LEF. The
+    domino cells' pins are drawn to hold a Via1, not on a track (README): on_track is
+    asked of flops only."""
+    written, _ = our_lef(run_dir)
+    macro = lef.read_lef_macros(written.read_text())[name]
+    on_track = isinstance(cells.drawn_description(name), Flop)
+    assert landing_problems(macro, on_track) == []
+    # and the landing found lies on the pin's own Metal1 in the GDS (the LEF equals it)
+    assert lef.check_lef(written, list(drawn_gds()), [name]) == []
+
+
+@pytest.mark.parametrize("name", FLOPS)
+def test_a_pin_one_step_short_of_a_landing_is_caught(name: str) -> None:
+    """Each signal pin in turn replaced by exactly the landing found on its track passes;
+    one grid step shorter, or one step narrower, or moved one step off the track, it
+    fails, that pin alone, the others passing (moved, it still holds a Via1 off the track)."""
+    macro = lef.read_lef_macros(COMMITTED.read_text())[name]
+    step = tech.rule_dbu("grid")
+    signal = [pin for pin in macro.pins if pin not in lef.SUPPLY_USE]
+    for pin in signal:
+        box = landing(lef.lef_pin_region(macro, pin), on_track=True)
+        assert box is not None, pin
+
+        def with_pin(shape: db.Box) -> lef.LefMacro:
+            changed = lef.LefMacro(macro.name, macro.size, dict(macro.pins), macro.obstructions, macro.antenna)
+            changed.pins[pin] = [(lef.PIN_LAYER, tuple(v * tech.DBU for v in (shape.left, shape.bottom,
+                                                                             shape.right, shape.top)))]
+            return changed
+        assert landing_problems(with_pin(box), True) == [], pin
+        for short in (db.Box(box.left, box.bottom, box.right, box.top - step),
+                      db.Box(box.left + step, box.bottom, box.right, box.top)):
+            assert landing_problems(with_pin(short), True) == [f"{name}/{pin}: no Via1 landing on a Metal2 track"], \
+                (pin, short)
+        moved = db.Box(box.left + step, box.bottom, box.right + step, box.top)
+        assert landing_problems(with_pin(moved), True) == [f"{name}/{pin}: no Via1 landing on a Metal2 track"], pin
+        assert landing_problems(with_pin(moved), False) == [], pin
+
+
+@pytest.mark.parametrize("name", FLOPS)
+def test_flop_metal2_is_counted_in_its_report(name: str, run_dir: Path) -> None:
+    """The flop's report gives the Metal2 of its GDS (merged shapes, um2) and its Via1
+    cuts as this test counts them on a fresh build; the LEF's OBS Metal2 has the same area."""
+    written, gds = our_lef(run_dir)
+    layout = db.Layout()
+    layout.read(str(next(path for path in gds if path.stem == name)))
+    cell = layout.cell(name)
+    metal2 = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["Metal2"]))).merged()
+    via1 = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["Via1"]))).merged()
+    figures = compare.report_figures((ROOT / "reports" / f"{name}.md").read_text())
+    assert figures[("figure", "Metal2 shapes in the cell", name)] == metal2.count() > 0
+    assert figures[("figure", "Metal2 area in the cell (um2)", name)] == pytest.approx(metal2.area() * tech.DBU ** 2,
+                                                                                      abs=1e-9)
+    assert figures[("figure", "Via1 cuts in the cell", name)] == via1.count() > 0
+    macro = lef.read_lef_macros(written.read_text())[name]
+    assert lef.lef_obstruction_region(macro, "Metal2").area() == metal2.area()

@@ -1,7 +1,9 @@
-"""Not a kit cell: XOR of Activ, GatPoly, Metal1 against every kit cell finds no equal;
-the check does find a kit cell equal to itself, also moved and mirrored; a copy that
-differs from the kit cell on one of the three layers alone (the other two equal) is not
-equal, for each layer."""
+"""Not a kit cell: XOR of Activ, GatPoly, Metal1 against every kit cell finds no equal,
+for the domino cells and the flops (each flop also against each kit flop its description
+sets it beside, in every orientation, layer by layer); the check does find a kit cell
+equal to itself, also moved and mirrored, and a kit flop copied under a flop's name; a
+copy that differs from the kit cell on one of the three layers alone (the other two equal)
+is not equal, for each layer."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -9,10 +11,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from elkeep import tech
+from elkeep import cells, tech
 from elkeep.signoff import notkit
 
 from conftest import CELLS
+
+FLOPS = list(cells.flops())
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -30,13 +34,13 @@ def free_spot(region: db.Region, inside: db.Box, size: int = 160) -> db.Box:
 
 
 def kit_copy(run_dir: Path, name: str, trans: db.Trans, edit_metal1: bool = False,
-             edit: str | None = None) -> Path:
+             edit: str | None = None, kit_cell: str = "sg13g2_inv_1") -> Path:
     """A flat copy of a kit cell (read from the kit at test time) under a new name,
     transformed; `edit` a compared layer: one square added on that layer alone, where
     the cell has none of it."""
     kit = db.Layout()
     kit.read(str(tech.kit_path(tech.KIT_GDS)))
-    source = kit.cell("sg13g2_inv_1")
+    source = kit.cell(kit_cell)
     layout = db.Layout()
     layout.dbu = kit.dbu
     copy = layout.create_cell(name)
@@ -62,6 +66,32 @@ def kit_copy(run_dir: Path, name: str, trans: db.Trans, edit_metal1: bool = Fals
 def test_our_cell_equals_no_kit_cell(name, signoff) -> None:
     gds, _ = signoff(name)
     assert notkit.equal_kit_cells(gds, name) == []
+
+
+@pytest.mark.parametrize("name", FLOPS)
+def test_our_flop_equals_no_kit_cell(name: str, run_dir: Path) -> None:
+    """The flop drawn now: no kit cell equal; against each kit flop of its description, in
+    each of the eight orientations, at least one layer's XOR is not empty."""
+    gds = cells.build_gds(name, run_dir)
+    assert notkit.equal_kit_cells(gds, name) == []
+    ours = notkit.at_origin(notkit.read_cell(gds, name))
+    kit_flops = [kit.cell for kit in cells.flop(name).kit_flops]
+    assert kit_flops, f"{name}: its description names no kit flop"
+    for kit_cell in kit_flops:
+        theirs = notkit.read_cell(tech.kit_path(tech.KIT_GDS), kit_cell)
+        for orientation in notkit.ORIENTATIONS:
+            turned = notkit.at_origin(theirs, orientation)
+            differing = [layer for layer in notkit.COMPARED_LAYERS if not (ours[layer] ^ turned[layer]).is_empty()]
+            assert differing, (kit_cell, orientation)
+
+
+@pytest.mark.parametrize("name", FLOPS)
+def test_a_kit_flop_copied_under_a_flops_name_is_caught(name: str, run_dir: Path) -> None:
+    """Each kit flop of the description, copied flat under our flop's name and mirrored:
+    found equal to that kit flop."""
+    for kit_cell in [kit.cell for kit in cells.flop(name).kit_flops]:
+        gds = kit_copy(run_dir, name, db.Trans(db.Trans.M90, 0, 0), kit_cell=kit_cell)
+        assert f"{kit_cell} m90" in notkit.equal_kit_cells(gds, name), kit_cell
 
 
 def test_a_kit_cell_is_reported_equal_to_itself() -> None:

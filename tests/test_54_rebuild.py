@@ -2,8 +2,8 @@
 for byte.
 
 1. Byte for byte (a copy one byte off is caught in each):
-   - LEF: written (as `make` does) from two builds of every cell's GDS into two folders:
-     the same file, and the committed one;
+   - LEF: written (as `make` does) from two builds of every cell's GDS (the domino cells
+     and the flops) into two folders: the same file, and the committed one;
    - Verilog: written twice from the committed typ Liberty: the same file, the committed one;
    - Liberty: every committed cell of every corner is kept by `make`'s update
      (elkeep.characterization.liberty_update: its provenance and area are those of the
@@ -73,7 +73,7 @@ def same_bytes(expected: bytes, found: bytes) -> None:
 def test_lef_of_two_gds_builds_is_the_committed_file(run_dir: Path) -> None:
     written = []
     for build in ("first", "second"):
-        gds = [cells.build_gds(name, run_dir / build / "gds") for name in CELLS]
+        gds = [cells.build_gds(name, run_dir / build / "gds") for name in cells.drawn()]
         out = run_dir / build / "elkeep.lef"
         assert lef.main(["--gds", *map(str, gds), "--out", str(out)]) == 0
         written.append(out.read_bytes())

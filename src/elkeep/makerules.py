@@ -4,8 +4,11 @@ the Makefile names no cell, no corner and no source file.
     python -m elkeep.makerules --out build/rules.mk [STEP=MODULE ...]
 
 writes
-- CELLS (elkeep.cells.descriptions()), GDS, PEX, SCHEMATICS (the hand schematics),
-  REPORTS: one file per cell;
+- CELLS (elkeep.cells.descriptions()), PEX, SCHEMATICS (the hand schematics), REPORTS:
+  one file per domino cell; FLOPS (elkeep.cells.flops()) and FLOP_REPORTS (their
+  reports: area, transistors and Metal2 next to the kit's flops), one file per flop;
+  GDS: one file per cell with a layout, the domino cells then the flops (the LEF holds
+  them all);
 - CORNERS (tech.CORNERS), LIBS (lib/elkeep_<corner>.lib of each, named by
   liberty_char.library_name) and TYP_LIB;
 - each cell's GDS prerequisites: the source files of the module that draws it
@@ -14,7 +17,8 @@ writes
   kit's rule file; a module that only another cell imports is not among them, so a
   change to one cell's module rebuilds that cell alone, a change to a shared module
   (domino, frame, pcells, tech) every cell;
-- each cell's extraction prerequisites beyond its GDS: its hand schematic;
+- each cell's extraction prerequisites beyond its GDS: its hand schematic; each flop's
+  report prerequisites beyond its GDS: its hand schematic;
 - SOURCES_<STEP> for each STEP=MODULE argument: the source files of that module and
   the elkeep modules it imports, plus the kit files the step reads;
 - CELL_SOURCES: every cell's GDS sources (what a step reading the descriptions reads);
@@ -96,11 +100,15 @@ def sources(*modules: str) -> list[Path]:
 def kit_files(step: str) -> str:
     """The kit files a step reads, by path (a kit update rebuilds what depends on them):
     the drawing's rule values, Magic's technology, ngspice's set-up and the kit Liberty of
-    each corner. None without a kit (the step then fails with the kit's own error)."""
+    each corner, the kit LEF, CDL and LVS deck a flop's report reads. None without a kit
+    (the step then fails with the kit's own error)."""
     try:
         simulation = [tech.kit_path(tech.SPICEINIT)] + [tech.kit_liberty(corner) for corner in tech.CORNERS]
+        kit_views = [tech.kit_path(tech.KIT_LEF), tech.kit_path(tech.KIT_CDL), tech.kit_path(tech.RUN_LVS),
+                     tech.kit_path(tech.RUN_LVS).with_name("sg13g2.lvs")]
         files = {"gds": [tech.kit_path(tech.TECH_JSON)], "pex": [tech.kit_path(tech.MAGICRC)],
-                 "lib": simulation, "report": simulation, "keeper": simulation}.get(step, [])
+                 "lib": simulation, "report": simulation, "keeper": simulation,
+                 "flop_report": kit_views}.get(step, [])
     except tech.NoKitError:
         return ""
     return " ".join(map(str, files))
@@ -110,27 +118,32 @@ def rules(steps: dict[str, str]) -> str:
     from elkeep.cells import descriptions, flops
     from elkeep.characterization.liberty_char import library_name
     cells = descriptions()
+    flop_cells = flops()
     libs = {corner: f"lib/{library_name(corner)}.lib" for corner in tech.CORNERS}
     lines = ["# Written by `python -m elkeep.makerules`; remade by make when a source changes.",
              f"CELLS := {' '.join(cells)}",
-             f"GDS := {' '.join(f'build/gds/{name}.gds' for name in cells)}",
+             f"FLOPS := {' '.join(flop_cells)}",
+             f"GDS := {' '.join(f'build/gds/{name}.gds' for name in [*cells, *flop_cells])}",
              f"PEX := {' '.join(f'build/pex/{name}.pex.spice' for name in cells)}",
              f"SCHEMATICS := {' '.join(str(cell.schematic.relative_to(REPO)) for cell in cells.values())}",
              f"REPORTS := {' '.join(f'reports/{name}.md' for name in cells)}",
+             f"FLOP_REPORTS := {' '.join(f'reports/{name}.md' for name in flop_cells)}",
              f"CORNERS := {' '.join(tech.CORNERS)}",
              f"LIBS := {' '.join(libs.values())}",
              f"TYP_LIB := {libs['typ']}", ""]
     every: set[Path] = set()
     cell_sources: set[Path] = set()
-    for number, (name, cell) in enumerate(cells.items(), start=1):
+    for number, (name, cell) in enumerate([*cells.items(), *flop_cells.items()], start=1):
         drawn = sources(cell.draw.__module__, "elkeep.cells.__main__")
-        cell_sources |= set(drawn)
+        # a domino cell is extracted; a flop's report reads its hand schematic
+        after_gds = "build/pex/{}.pex.spice" if name in cells else "reports/{}.md"
+        (cell_sources if name in cells else every).update(drawn)
         lines += [f"INDEX_{name} := {number}",
                   f"build/gds/{name}.gds: {' '.join(map(str, drawn))} {kit_files('gds')}".rstrip(),
-                  f"build/pex/{name}.pex.spice: {cell.schematic.relative_to(REPO)}", ""]
+                  f"{after_gds.format(name)}: {cell.schematic.relative_to(REPO)}", ""]
     every |= cell_sources
     lines.append(f"CELL_SOURCES := {' '.join(map(str, sorted(cell_sources)))}")
-    flop_sources = {path for flop in flops().values() for path in sources(flop.draw.__module__)}
+    flop_sources = {path for flop in flop_cells.values() for path in sources(flop.draw.__module__)}
     every |= flop_sources
     lines.append(f"FLOP_SOURCES := {' '.join(map(str, sorted(flop_sources)))}")
     for step, module in steps.items():

@@ -1,6 +1,8 @@
 """Elkeep cells. Each module of this package that draws cells lists their descriptions
-(elkeep.cells.description.Domino) in a module-level CELLS; `descriptions()` collects them,
-so shared code finds a cell by name and never names one itself."""
+(elkeep.cells.description.Domino) in a module-level CELLS and its flops
+(elkeep.cells.description.Flop) in FLOPS; `descriptions()` and `flops()` collect them, and
+`drawn()` gives both (every cell with a layout), so shared code finds a cell by name and
+never names one itself."""
 from __future__ import annotations
 
 import functools
@@ -84,10 +86,24 @@ def any_description(name: str) -> Domino:
     return cells[name]
 
 
+def drawn() -> dict[str, Domino | Flop]:
+    """Every cell with a layout (the domino cells and the flops) by name, sorted by name:
+    what the GDS and the LEF hold."""
+    return dict(sorted((descriptions() | flops()).items()))
+
+
+def drawn_description(name: str) -> Domino | Flop:
+    """The description of a cell with a layout, a domino cell or a flop."""
+    cells = drawn()
+    if name not in cells:
+        raise KeyError(f"unknown cell {name!r}; Elkeep draws {sorted(cells)}")
+    return cells[name]
+
+
 def draw(name: str, layout: db.Layout) -> tuple[db.Cell, dict[str, db.Box]]:
     """Draw a cell (a domino gate or a flop) into layout; returns it and its anchors (named
     shapes, dbu) that the damage tests break."""
-    cell = flops()[name] if name in flops() else description(name)
+    cell = drawn_description(name)
     return cell.draw(cell, layout)
 
 

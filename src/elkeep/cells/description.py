@@ -244,6 +244,9 @@ class Flop:
     clock_edge: str = "rising"
     kit_flops: tuple[KitFlop, ...] = ()   # the reports' comparison
     max_area: float | None = None    # um2
+    # the area aimed at, as a fraction of the first kit flop's area (its kit LEF SIZE); the
+    # report judges it beside max_area
+    area_aim_ratio: float | None = None
     footprint: str = ""
     supplies: tuple[str, str] = ("VDD", "VSS")
     # the hand schematic's nets the damage tests cut (master and slave storage)

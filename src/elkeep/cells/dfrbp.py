@@ -37,7 +37,7 @@ FLOPS = (
         next_state="D", clear="!RESET_B", plan=PLAN, draw=draw,
         kit_flops=(KitFlop("sg13g2_dfrbp_1", KIT_PINS),
                    KitFlop("sg13g2_dfrbpq_1", {k: v for k, v in KIT_PINS.items() if k != "Q_N"})),
-        max_area=52.62, footprint="ek_dfrbp", storage=("m", "s"),
+        max_area=52.62, area_aim_ratio=0.9, footprint="ek_dfrbp", storage=("m", "s"),
         notes="Transmission-gate master and slave, clocked keepers; RESET_B clears both "
               "through the master's pull-up and the slave's NAND."),
 )

@@ -1,9 +1,14 @@
 """Cell reports and speed targets: each domino cell next to the kit's static gates its
-description names (reference and beside), on one bench (elkeep.characterization.bench).
+description names (reference and beside), on one bench (elkeep.characterization.bench);
+each flop next to the kit's flops its description names (area, transistors, Metal2).
 
     python -m elkeep.characterization.compare report [--cell NAME ...] [--out-dir reports] [--jobs N]
     python -m elkeep.characterization.compare check [--cell NAME ...] [--reports reports]
     python -m elkeep.characterization.compare states [--cell NAME ...] [--jobs N] [--build build] [--out F]
+    python -m elkeep.characterization.compare flop-report [--cell NAME ...] [--build build] [--out-dir reports]
+
+`flop-report` (`make reports`) writes a flop's report: its area, transistors and Metal2 next
+to the kit flops its description names (flop_figures, flop_report_text); nothing simulated.
 
 `states` (`make states`) measures the evaluation on the same bench in the description's
 evaluation_state and in the state the committed Liberty names the slowest at each report
@@ -61,9 +66,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
+import klayout.db as db
+
 from elkeep import tech
-from elkeep.cells import description, descriptions
-from elkeep.cells.description import Domino, SpeedTargets, StaticReference
+from elkeep.cells import description, descriptions, flops
+from elkeep.cells.description import Domino, Flop, SpeedTargets, StaticReference
 from elkeep.characterization import ngspice, references
 from elkeep.characterization.bench import (  # noqa: F401  (keeper and tests use these through compare)
     CLOCK_PERIOD, DELAY_TEMPLATE, FIRST_EDGE, POWER_CYCLES, SETTLE, WARMUP_CYCLES, Arc,
@@ -71,7 +78,7 @@ from elkeep.characterization.bench import (  # noqa: F401  (keeper and tests use
     arcs_deck, kit_conditions, middle_index, point, run_arcs)
 from elkeep.files import write_text_atomic
 from elkeep.views import liberty
-from elkeep.views.lef import outline_area
+from elkeep.views.lef import area_um2, outline, outline_area
 
 REPO = Path(__file__).resolve().parents[3]
 DATA_AFTER_CLOCK = 0.3e-9                    # CLK ramp done -> data edge starts (data arcs)
@@ -1289,6 +1296,224 @@ def states_sum_problems(name: str, recorded: dict[str, str], current: dict[str, 
             for key in STATES_SUMS if recorded.get(key) != current[key]]
 
 
+# ------------------------------------------------------------------ flops
+
+# A flop's report sets its area, transistors and Metal2 beside the kit flops its description
+# names; nothing is simulated. Ours: the GDS `make` builds (prBoundary, the Metal2 and Via1
+# the router drew), the hand schematic's devices and those the kit's LVS (run_lvs.py)
+# extracts from the GDS, which must be as many. The kit's: its LEF SIZE, its CDL's devices,
+# its GDS's Metal2 and Via1.
+
+FLOP_REPORT_COMMAND = "python -m elkeep.characterization.compare flop-report --cell {name} --build build --out-dir reports"
+SITES_ROW = f"sites ({tech.SITE_NAME}, {tech.SITE_WIDTH} um wide)"
+MOS_MODEL = re.compile(r"^sg13_(lv|hv)_[np]mos$", re.I)
+
+
+@dataclass(frozen=True)
+class FlopSubject:
+    """One flop's figures: ours or a kit flop."""
+    label: str
+    area: float                # um2 (prBoundary, the LEF SIZE)
+    sites: int
+    transistors: int           # MOS devices of the hand schematic (ours) or the kit CDL
+    metal2_shapes: int         # Metal2 polygons in the cell, merged
+    metal2_area: int           # dbu2
+    via1: int                  # Via1 cuts
+
+
+@dataclass(frozen=True)
+class FlopFigures:
+    """Everything a flop's report reads."""
+    cell: Flop
+    ours: FlopSubject
+    kits: tuple[FlopSubject, ...]
+    extracted: int             # MOS devices the kit's LVS extracts from our GDS
+    lvs: str                   # its verdict against the hand schematic
+    aim: float | None          # um2: area_aim_ratio x the first kit flop's area
+
+    def area_entries(self) -> list[Entry]:
+        """The area against the description's max_area and against the aim (each one
+        that is set)."""
+        entries = []
+        if self.cell.max_area is not None:
+            entries.append(Entry("at most (the description's max_area)", "", -1, self.ours.area, self.cell.max_area))
+        if self.aim is not None:
+            entries.append(Entry(f"aim: {self.cell.area_aim_ratio:g} x {self.kits[0].label}", "", -1,
+                                 self.ours.area, self.aim))
+        return entries
+
+
+def cdl_transistors(text: str, cell: str) -> int:
+    """MOS devices (M lines of the kit's MOS models, times m=) in a CDL's `.SUBCKT cell`;
+    another element there is an error."""
+    from elkeep.signoff.pex import joined_lines
+    count, inside = 0, False
+    for line in joined_lines(text):
+        words = line.split()
+        if words[0].upper() == ".SUBCKT":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if words[0].upper() == ".ENDS":
+            inside = False
+            continue
+        if inside and words[0][0] not in "*.":
+            # any other element (a subcircuit call, a resistor) would go uncounted
+            if words[0][0] not in "Mm" or len(words) < 6 or not MOS_MODEL.match(words[5]):
+                raise CompareError(f".SUBCKT {cell}: device {words[0]} is no MOS of the kit: {line!r}")
+            multiplier = re.search(r"\bm=(\d+)\b", line)
+            count += int(multiplier.group(1)) if multiplier else 1
+    if not count:
+        raise CompareError(f"no MOS device in a .SUBCKT {cell}")
+    return count
+
+
+def _flop_layers(layout, cell) -> tuple[int, int, int]:
+    """(merged Metal2 polygons, their area in dbu2, Via1 cuts) of a cell."""
+    def region(name: str) -> db.Region:
+        index = layout.find_layer(*tech.LAYERS[name])
+        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+    metal2, via1 = region("Metal2"), region("Via1")
+    return metal2.count(), metal2.area(), via1.count()
+
+
+def _sites(width_um: float, label: str) -> int:
+    sites = tech.um(width_um) / tech.um(tech.SITE_WIDTH)
+    if sites != int(sites):
+        raise CompareError(f"{label}: width {width_um} um is not a whole number of {tech.SITE_NAME} sites")
+    return int(sites)
+
+
+def kit_flop_subject(cell: str) -> FlopSubject:
+    """A kit flop from the kit's LEF (SIZE), CDL (devices) and GDS (Metal2, Via1)."""
+    width, height = references.kit_lef_size(cell)
+    layout = db.Layout()
+    layout.read(str(tech.kit_path(tech.KIT_GDS)))
+    if not layout.has_cell(cell):
+        raise CompareError(f"the kit GDS has no cell {cell}")
+    shapes, area, cuts = _flop_layers(layout, layout.cell(cell))
+    return FlopSubject(cell, width * height, _sites(width, cell),
+                       cdl_transistors(tech.kit_path(tech.KIT_CDL).read_text(), cell), shapes, area, cuts)
+
+
+def lvs_devices(lvsdb: Path, cell: str) -> int:
+    """MOS devices of the cell's layout netlist in a kit LVS database (.lvsdb)."""
+    if not Path(lvsdb).is_file():
+        raise CompareError(f"no LVS database {lvsdb}")
+    lvs = db.LayoutVsSchematic()
+    try:
+        lvs.read(str(lvsdb))
+    except RuntimeError as error:
+        raise CompareError(f"{lvsdb} cannot be read: {error}") from None
+    circuit = lvs.netlist().circuit_by_name(cell) if lvs.netlist() else None
+    if circuit is None:
+        raise CompareError(f"{lvsdb} holds no layout circuit {cell}")
+    return sum(1 for device in circuit.each_device() if MOS_MODEL.match(device.device_class().name))
+
+
+def flop_figures(cell: Flop, gds: Path, run_dir: Path) -> FlopFigures:
+    """A flop's figures: ours from its GDS (the kit's LVS of it against the hand schematic
+    runs in run_dir) and hand schematic, each kit flop's from the kit. The schematic's
+    devices and the extracted ones must be as many."""
+    from elkeep.signoff import lvs
+    if not Path(gds).is_file():
+        raise CompareError(f"{cell.name}: no GDS {gds} (`make gds`)")
+    layout = db.Layout()
+    layout.read(str(gds))
+    if not layout.has_cell(cell.name):
+        raise CompareError(f"{gds} has no cell {cell.name}")
+    box = outline(layout, layout.cell(cell.name))
+    shapes, metal2, cuts = _flop_layers(layout, layout.cell(cell.name))
+    ours = FlopSubject(cell.name, box.width() * layout.dbu * box.height() * layout.dbu,
+                       _sites(box.width() * layout.dbu, cell.name),
+                       cdl_transistors(cell.schematic.read_text(), cell.name), shapes, metal2, cuts)
+    result = lvs.run_lvs(Path(gds), cell.schematic, cell.name, Path(run_dir), ports=cell.pins)
+    if result.error is not None:
+        raise CompareError(f"{cell.name}: the kit's LVS gave no verdict: {result.error}")
+    extracted = lvs_devices(lvs.kit_outputs(Path(gds), Path(run_dir))[1], cell.name)
+    if extracted != ours.transistors:
+        raise CompareError(f"{cell.name}: the kit's LVS extracts {extracted} transistors from {gds}, the hand "
+                           f"schematic has {ours.transistors}")
+    if not cell.kit_flops:
+        raise CompareError(f"{cell.name}: the description names no kit flop to set it beside")
+    kits = tuple(kit_flop_subject(kit.cell) for kit in cell.kit_flops)
+    aim = None if cell.area_aim_ratio is None else cell.area_aim_ratio * kits[0].area
+    return FlopFigures(cell, ours, kits, extracted, result.verdict, aim)
+
+
+def flop_report_text(fig: FlopFigures, commit: str) -> str:
+    """The report: the figure table (ours and each kit flop), the area targets, what the
+    numbers show; `commit` names the commit whose sources made it (head_commit)."""
+    cell, ours = fig.cell, fig.ours
+    subjects = (ours, *fig.kits)
+    command = FLOP_REPORT_COMMAND.format(name=cell.name)
+
+    def row(label: str, getter, ours_only: bool = False) -> str:
+        return f"| {label} | " + " | ".join(MISSING if ours_only and s is not ours else getter(s)
+                                            for s in subjects) + " |"
+    kit_names = ", ".join(kit.label for kit in fig.kits)
+    out = [f"# {cell.name} next to the kit's flops", "",
+           f"Made by `make reports`, which runs `{command}`, at commit {commit}. Nothing is simulated. "
+           "tests/test_37_flop_report.py draws the cell, runs the kit's LVS and reads the kit "
+           "again and fails on any table entry that differs. Do not edit.", "",
+           f"- Ours: the GDS `make` builds (build/gds/{cell.name}.gds, drawn by the column-plan "
+           "generator and its router): area and sites from its prBoundary (the LEF SIZE), Metal2 "
+           "and Via1 as the GDS holds them (the router's; Metal2 merged, each shape counted once). "
+           f"Transistors: the hand schematic's MOS devices (schematics/{cell.name}.cdl), and the "
+           "MOS devices the kit's LVS (run_lvs.py) extracts from the GDS, with its verdict "
+           "against that schematic; the two counts must be equal or no report is written.",
+           f"- Kit flops ({kit_names}): area and sites from the kit LEF's SIZE, transistors from the "
+           "kit CDL's MOS devices, Metal2 and Via1 from the kit GDS.",
+           f"- `{MISSING}` stands where a row is ours alone: the kit's LVS is not run on the kit's flops.", "",
+           "## Figures", "",
+           "| figure | " + " | ".join(s.label for s in subjects) + " |",
+           "|---|" + "---|" * len(subjects),
+           row("area (um2)", lambda s: f"{s.area:.2f}"),
+           row(SITES_ROW, lambda s: str(s.sites)),
+           row("transistors (ours: hand schematic; kit: CDL)", lambda s: str(s.transistors)),
+           row("transistors the kit's LVS extracts from the GDS", lambda s: str(fig.extracted), ours_only=True),
+           row("the kit's LVS of the GDS against the hand schematic", lambda s: fig.lvs, ours_only=True),
+           row("Metal2 shapes in the cell", lambda s: str(s.metal2_shapes)),
+           row("Metal2 area in the cell (um2)", lambda s: area_um2(s.metal2_area)),
+           row("Via1 cuts in the cell", lambda s: str(s.via1)),
+           "", "## Area targets", "",
+           f"| area target | limit (um2) | {cell.name} (um2) | verdict |", "|---|---|---|---|"]
+    entries = fig.area_entries()
+    for entry in entries:
+        out.append(f"| {entry.figure} | {entry.limit:.2f} | {entry.value:.2f} | {MET if entry.met else MISSED} |")
+    if not entries:
+        out.append(f"| none set | {MISSING} | {ours.area:.2f} | no limit |")
+    out += ["", "## What the numbers show", ""]
+    for kit in fig.kits:
+        out.append(f"- Ours takes {ours.area / kit.area:.3f}x the area of {kit.label} ({ours.sites} sites "
+                   f"against {kit.sites}) with {ours.transistors} transistors against {kit.transistors}.")
+    for entry in entries:
+        out.append(f"- Area target {entry.figure}: ours {entry.value:.2f} um2, the limit {entry.limit:.2f} um2: "
+                   + ("met." if entry.met else f"not met, {entry.value - entry.limit:.2f} um2 over."))
+    out.append(f"- Metal2 inside the cell: {ours.metal2_shapes} shapes, {area_um2(ours.metal2_area)} um2, "
+               f"through {ours.via1} Via1 cuts; the kit flops: "
+               + ", ".join(f"{kit.label} {kit.metal2_shapes} shapes" for kit in fig.kits) + ".")
+    return "\n".join(out) + "\n"
+
+
+def flop_report_main(args: argparse.Namespace) -> int:
+    """`flop-report`: each flop's report written to --out-dir (its unmet area targets
+    printed); 2 with the cause when a figure cannot be made."""
+    for name in args.cell or list(flops()):
+        cell = flops()[name]
+        gds = Path(args.build) / "gds" / f"{name}.gds"
+        try:
+            fig = flop_figures(cell, gds, args.run_dir / name)
+        except CompareError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        path = write_text_atomic(args.out_dir / f"{name}.md", flop_report_text(fig, head_commit()))
+        missed = [entry for entry in fig.area_entries() if not entry.met]
+        print(f"{path}; {len(missed)} area targets missed")
+        for entry in missed:
+            print(f"  {name}: area {entry.value:.2f} um2, {entry.figure} {entry.limit:.2f} um2: {MISSED}")
+    return 0
+
+
 # ------------------------------------------------------------------ command line
 
 def main(argv: list[str]) -> int:
@@ -1305,6 +1530,15 @@ def main(argv: list[str]) -> int:
                                                    "netlist from there (default: built and extracted anew)")
         one.add_argument("--out-dir" if command == "report" else "--reports", type=Path,
                          default=REPO / "reports")
+    one = sub.add_parser("flop-report", help="a flop's area, transistors and Metal2 next to the kit flops "
+                                              "its description names (flop_figures; no simulation)")
+    one.add_argument("--cell", action="append", choices=list(flops()),
+                     help="a flop of the library (repeatable; default every flop)")
+    one.add_argument("--run-dir", type=Path, default=REPO / "build" / "flop_report",
+                     help="the kit LVS runs, one folder per flop")
+    one.add_argument("--build", type=Path, default=REPO / "build", help="make's build folder: the flop's GDS "
+                                                                        "from gds/ there")
+    one.add_argument("--out-dir", type=Path, default=REPO / "reports")
     one = sub.add_parser("states", help="the evaluation in the evaluation_state and in the states the "
                                         "committed Liberty names the largest (state_delays)")
     one.add_argument("--cell", action="append", choices=list(descriptions()),
@@ -1319,6 +1553,8 @@ def main(argv: list[str]) -> int:
     args = parser.parse_args(argv)
     if args.command == "states":
         return states_main(args)
+    if args.command == "flop-report":
+        return flop_report_main(args)
     failed = 0
     for cell in args.cell or list(descriptions()):
         began = time.monotonic()

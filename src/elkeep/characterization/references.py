@@ -106,12 +106,18 @@ def netlist(reference: StaticReference) -> tuple[str, str]:
     return text, name
 
 
-def kit_lef_area(cell: str) -> float:
-    """um2 from SIZE of the kit LEF macro."""
+def kit_lef_size(cell: str) -> tuple[float, float]:
+    """(width, height) in um from SIZE of the kit LEF macro."""
     macro = _kit_macros().get(cell)
     if macro is None or macro.size is None:
         raise CompareError(f"the kit LEF has no SIZE for {cell}")
-    return macro.size[0] * macro.size[1]
+    return macro.size
+
+
+def kit_lef_area(cell: str) -> float:
+    """um2 from SIZE of the kit LEF macro."""
+    width, height = kit_lef_size(cell)
+    return width * height
 
 
 @functools.lru_cache(maxsize=None)

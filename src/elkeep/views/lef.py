@@ -295,7 +295,7 @@ def _rect_lines(region: db.Region, indent: str) -> list[str]:
             for b in rects(region)]
 
 
-def _area(dbu2: int) -> str:
+def area_um2(dbu2: int) -> str:
     """dbu2 as um2, exact (6 decimals at most), no trailing zeros."""
     return f"{dbu2 * tech.DBU * tech.DBU:.6f}".rstrip("0").rstrip(".")
 
@@ -304,10 +304,10 @@ def antenna_lines(antenna: Antenna) -> list[str]:
     """A signal pin's antenna statements, as the kit LEF writes them."""
     lines = []
     if antenna.diff:
-        lines.append(f"    ANTENNADIFFAREA {_area(antenna.diff)} LAYER {ANTENNA_LAYER} ;")
+        lines.append(f"    ANTENNADIFFAREA {area_um2(antenna.diff)} LAYER {ANTENNA_LAYER} ;")
     if antenna.gate:
         lines += [f"    ANTENNAMODEL {ANTENNA_MODEL} ;",
-                  f"      ANTENNAGATEAREA {_area(antenna.gate)} LAYER {ANTENNA_LAYER} ;"]
+                  f"      ANTENNAGATEAREA {area_um2(antenna.gate)} LAYER {ANTENNA_LAYER} ;"]
     return lines
 
 
@@ -460,12 +460,39 @@ def read_lef_macros(text: str) -> dict[str, LefMacro]:
     return macros
 
 
-def lef_pin_region(macro: LefMacro, pin: str, layer: str = PIN_LAYER) -> db.Region:
+def _rects_region(rects: list[tuple[str, tuple[float, float, float, float]]], layer: str) -> db.Region:
     region = db.Region()
-    for rect_layer, (x1, y1, x2, y2) in macro.pins.get(pin, []):
+    for rect_layer, (x1, y1, x2, y2) in rects:
         if rect_layer == layer:
             region.insert(db.Box(tech.um(x1), tech.um(y1), tech.um(x2), tech.um(y2)))
     return region.merged()
+
+
+def lef_pin_region(macro: LefMacro, pin: str, layer: str = PIN_LAYER) -> db.Region:
+    return _rects_region(macro.pins.get(pin, []), layer)
+
+
+def lef_obstruction_region(macro: LefMacro, layer: str) -> db.Region:
+    return _rects_region(macro.obstructions, layer)
+
+
+def obstruction_problems(name: str, macro: LefMacro, truth: Abstract) -> list[str]:
+    """OBS against the GDS, layer by layer: on each of OBS_LAYERS the OBS RECTs cover
+    exactly the GDS's shapes that are no pin (Metal1 outside the pins, all Via1 and
+    Metal2); OBS on another layer is one the GDS abstract does not carry."""
+    problems = [f"{name}: OBS on {layer}, a layer the abstract does not carry (only {', '.join(OBS_LAYERS)})"
+                for layer in sorted({layer for layer, _ in macro.obstructions} - set(OBS_LAYERS))]
+    for layer in OBS_LAYERS:
+        written = lef_obstruction_region(macro, layer)
+        actual = truth.obstructions.get(layer, db.Region()).merged()
+        for extra, where in ((written - actual, "where the GDS has none"),
+                             (actual - written, "missing where the GDS has it")):
+            if not extra.is_empty():
+                box = extra.bbox()
+                problems.append(f"{name}: OBS on {layer} {where}: ({box.left * tech.DBU:.3f}, "
+                                f"{box.bottom * tech.DBU:.3f}) - ({box.right * tech.DBU:.3f}, "
+                                f"{box.top * tech.DBU:.3f})")
+    return problems
 
 
 def slivers(macro: LefMacro) -> list[str]:
@@ -505,8 +532,9 @@ def check_lef(lef: Path, gds: Path | list[Path], cells: list[str] | None = None)
     """Problems of a LEF against its GDS (empty list = consistent).
 
     Every pin RECT must lie on Metal1 of the GDS, on shapes labelled with the pin's
-    name; every labelled shape must be covered by its pin; SIZE must equal prBoundary;
-    no pin or OBS RECT may be a sliver (narrower than its layer's minimum width); every
+    name; every labelled shape must be covered by its pin; OBS must cover exactly the rest
+    of the GDS's Metal1 and its Via1 and Metal2 (obstruction_problems); SIZE must equal
+    prBoundary; no pin or OBS RECT may be a sliver (narrower than its layer's minimum width); every
     signal pin's ANTENNAGATEAREA / ANTENNADIFFAREA must equal the GDS's (none on supply
     pins). `cells` limits the check to those macros (for a library LEF like the kit's).
     """
@@ -542,6 +570,7 @@ def check_lef(lef: Path, gds: Path | list[Path], cells: list[str] | None = None)
                                 f"{uncovered.bbox()}")
         for pin in sorted(set(truth.pins) - set(macro.pins)):
             problems.append(f"{name}: labelled net {pin} has no PIN")
+        problems += obstruction_problems(name, macro, truth)
         problems += slivers(macro)
         problems += antenna_problems(name, macro, truth)
     return problems
@@ -553,9 +582,10 @@ LEF_DIRECTION = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 
 
 def description_directions(cell: str) -> dict[str, str]:
-    """Pin -> LEF DIRECTION of one of our cells, from its description (schematic order)."""
-    from elkeep.cells import description
-    return {pin: LEF_DIRECTION[direction] for pin, direction in description(cell).directions.items()}
+    """Pin -> LEF DIRECTION of one of our cells (a domino cell or a flop), from its
+    description (schematic order)."""
+    from elkeep.cells import drawn_description
+    return {pin: LEF_DIRECTION[direction] for pin, direction in drawn_description(cell).directions.items()}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -338,7 +338,11 @@ LibreLane example once, each with its flow's sign-off.
 The LEF gives every signal pin the kit LEF's antenna data, counted as the kit counts it
 (the same count on the kit's GDS gives the kit LEF's figures): `ANTENNAGATEAREA`, the gate
 poly over Activ on the pin's net, `ANTENNADIFFAREA`, the diffusion on it. Pin shapes are
-overlapping maximal rectangles, none narrower than `M1.a`. It defines no site: `CoreSite`
+overlapping maximal rectangles, none narrower than `M1.a`; OBS is the rest of the GDS's
+Metal1 and all its Via1 and Metal2 (`check_lef` compares both with the GDS). It holds the
+flops' macros too (`elkeep.cells.flops()`: their router's Metal2 and Via1 in OBS, each
+signal pin holding a Via1 on a Metal2 track of the kit tech LEF); the flops have no
+Liberty yet, so no block instantiates them. It defines no site: `CoreSite`
 is the kit's, so read the kit's `sg13g2_stdcell.lef` first (every flow does; a second
 definition makes OpenROAD say `Duplicate site CoreSite`).
 
