@@ -426,7 +426,7 @@ def test_obs_is_the_gds_outside_the_pins(name: str, run_dir: Path) -> None:
 def test_check_catches_an_obs_rect_moved(name: str, run_dir: Path) -> None:
     """The first OBS RECT of each layer the cell has, moved 0.5 um right alone (every
     other layer as written): caught on that layer only, both as extra and as missing OBS;
-    as written, no problem."""
+    moved one grid step, caught on that layer only; as written, no problem."""
     written, gds = our_lef(run_dir)
     text = written.read_text()
     assert lef.check_lef(written, gds, [name]) == []
@@ -445,6 +445,11 @@ def test_check_catches_an_obs_rect_moved(name: str, run_dir: Path) -> None:
         assert problems and all(p.startswith(f"{name}: OBS on {layer} ") for p in problems), (layer, problems)
         assert any("where the GDS has none" in p for p in problems), problems
         assert any("missing where the GDS has it" in p for p in problems), problems
+        step = tech.rule("grid")
+        nudged = text[start:end].replace(rect.group(0), f"RECT {x1 + step:.3f} {y1} {x2 + step:.3f} {y2} ;", 1)
+        damaged.write_text(text[:start] + nudged + text[end:])
+        problems = lef.check_lef(damaged, gds, [name])
+        assert problems and all(p.startswith(f"{name}: OBS on {layer} ") for p in problems), (layer, problems)
 
 
 # A Via1 on a pin: V1.a square, Metal1 around it V1.c on every side and V1.c1 on two

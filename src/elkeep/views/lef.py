@@ -534,9 +534,9 @@ def check_lef(lef: Path, gds: Path | list[Path], cells: list[str] | None = None)
     Every pin RECT must lie on Metal1 of the GDS, on shapes labelled with the pin's
     name; every labelled shape must be covered by its pin; OBS must cover exactly the rest
     of the GDS's Metal1 and its Via1 and Metal2 (obstruction_problems); SIZE must equal
-    prBoundary; no pin or OBS RECT may be a sliver (narrower than its layer's minimum width); every
-    signal pin's ANTENNAGATEAREA / ANTENNADIFFAREA must equal the GDS's (none on supply
-    pins). `cells` limits the check to those macros (for a library LEF like the kit's).
+    prBoundary; no pin or OBS RECT may be a sliver (narrower than its layer's minimum
+    width); every signal pin's ANTENNAGATEAREA / ANTENNADIFFAREA must equal the GDS's
+    (none on supply pins). `cells` limits the check to those macros (for a library LEF like the kit's).
     """
     macros = read_lef_macros(Path(lef).read_text())
     names = sorted(macros) if cells is None else cells
