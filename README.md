@@ -238,11 +238,12 @@ round by round from a fixed seed), and drawn with every coordinate from the kit'
 by name; each pin is a Via1 landing centred on a Metal2 track (x = k * 0.48 um). A plan
 that cannot be routed is refused naming the net and the rules it could not keep.
 
-`ek_dfrbp_1` is 27 sites, 48.99 um2 (sg13g2_dfrbp_1: 29 sites, 52.62 um2; the issue's aim
-of 0.9x, 47.4 um2, is not met: `UNMET.md`). Its router uses Metal2 inside the cell: 5
-merged shapes, 5.07 um2, with 13 Via1 (counted from the GDS built by
-`cells.build_gds('ek_dfrbp_1', ...)` at the commit that adds this text); the LEF carries
-them as OBS. No plan in Metal1 and poly alone was found for it (`UNMET.md`).
+`ek_dfrbp_1` is 27 sites, 48.99 um2, 32 transistors (sg13g2_dfrbp_1: 29 sites, 52.62 um2,
+34 transistors; the aim of 0.9x, 47.36 um2, is not met: `UNMET.md`). Its router uses
+Metal2 inside the cell: 5 shapes, 5.07 um2, with 13 Via1; the LEF carries them as OBS. No
+plan in Metal1 and poly alone was found for it (`UNMET.md`). Figures: `reports/ek_dfrbp_1.md`
+(`make reports` at commit 3ca06da). Its Verilog model has no delays yet and no Liberty
+exists for it: no block instantiates it.
 
 ### One description per cell
 
