@@ -70,6 +70,16 @@ def width_strips(gds: Path, top: str, out: Path) -> db.Box:
     return strips[0]
 
 
+def _narrow_the_tightest_gap(cell: db.Cell) -> None:
+    """Grow the first edge of the tightest Metal1 gap's shape one grid step toward the
+    other edge (between the two): the gap one step under M1.b."""
+    step = rule_dbu("grid")
+    pair = tightest_metal1_gap(cell)
+    edge = pair.first
+    grow = db.Box(edge.p1, edge.p2).enlarged(step if edge.dx() == 0 else 0, step if edge.dy() == 0 else 0)
+    cell.shapes(_layer(cell.layout(), "Metal1")).insert(grow & pair.bbox())
+
+
 def _swap_labels(cell: db.Cell, first: str, second: str) -> None:
     layer = _layer(cell.layout(), "Metal1.text")
     names = {first: second, second: first}
@@ -111,13 +121,8 @@ def damaged_layout(name: str, damage: str) -> db.Layout:
     layout = db.Layout()
     layout.dbu = tech.DBU
     cell, anchors = cells.draw(name, layout)
-    step = rule_dbu("grid")
     if damage == "spacing":
-        pair = tightest_metal1_gap(cell)
-        edge = pair.first
-        # grow the first edge's shape one grid step toward the other edge (between the two)
-        grow = db.Box(edge.p1, edge.p2).enlarged(step if edge.dx() == 0 else 0, step if edge.dy() == 0 else 0)
-        cell.shapes(_layer(layout, "Metal1")).insert(grow & pair.bbox())
+        _narrow_the_tightest_gap(cell)
     elif damage == "contact":
         layer = _layer(layout, "Cont")
         contact = anchors[f"contact_{description.data_pins[-1]}"]
@@ -181,12 +186,8 @@ def damaged_flop(name: str, damage: str) -> db.Layout:
     if damage not in FLOP_DAMAGES:
         raise ValueError(f"unknown flop damage {damage!r}; known: {FLOP_DAMAGES}")
     layout, cell, anchors = _drawn_flop(name)
-    step = rule_dbu("grid")
     if damage == "spacing":
-        pair = tightest_metal1_gap(cell)
-        edge = pair.first
-        grow = db.Box(edge.p1, edge.p2).enlarged(step if edge.dx() == 0 else 0, step if edge.dy() == 0 else 0)
-        cell.shapes(_layer(layout, "Metal1")).insert(grow & pair.bbox())
+        _narrow_the_tightest_gap(cell)
     elif damage == "contact":
         lone = [pin for pin in (flop.clock,) + flop.inputs
                 if [key for key in anchors if key.startswith(f"contact_{pin}_")] == [f"contact_{pin}_0"]]

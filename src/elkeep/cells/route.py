@@ -350,26 +350,10 @@ def _occupy(board: Board, net: str, tree: set, vias: set, sign: int, pads: set =
 def _overused(board: Board) -> list[tuple[str, int, int]]:
     """Cells where two nets break a rule: the negotiation's remaining conflicts."""
     found = []
-    for (s, t), users in board.use1.items():
-        for net in set(users):
-            if _m1_conflicts(board, net, s, t):
-                found.append((M1, s, t))
-                break
-    for (s, t), users in board.use2.items():
-        for net in set(users):
-            if _m2_conflicts(board, net, s, t):
-                found.append((M2, s, t))
-                break
-    for (s, t), users in board.usep.items():
-        for net in set(users):
-            if _link_conflicts(board, net, s, t):
-                found.append((POLY, s, t))
-                break
-    for (s, t), users in board.polypads.items():
-        for net in set(users):
-            if _pad_conflicts(board, net, s, t):
-                found.append(("pad", s, t))
-                break
+    for label, table, breaks in ((M1, board.use1, _m1_conflicts), (M2, board.use2, _m2_conflicts),
+                                 (POLY, board.usep, _link_conflicts), ("pad", board.polypads, _pad_conflicts)):
+        found += [(label, s, t) for (s, t), users in table.items()
+                  if any(breaks(board, net, s, t) for net in set(users))]
     return sorted(found)
 
 
