@@ -431,3 +431,33 @@ def route(plan: ColumnPlan, rounds: int = 600, seed: int = 1, pins: tuple[str, .
                       for layer, s, t in conflicts[:4])
     raise PlanError(f"no routing in {rounds} rounds: {len(conflicts)} cells still shared, e.g. {where} "
                     "(M1.b between nets' Metal1; Mn.b between Metal2)")
+
+
+def main(argv: list[str] | None = None) -> int:
+    """Route a flop's plan and print the outcome per seed: what `UNMET.md` cites for a plan in
+    Metal1 and poly alone (Metal2 and Via1 priced out with --metal2-cost)."""
+    import argparse
+    from elkeep import cells
+    parser = argparse.ArgumentParser(prog="python -m elkeep.cells.route", description=main.__doc__)
+    parser.add_argument("--cell", required=True, help="a flop of the library")
+    parser.add_argument("--metal2-cost", type=float, default=COST[M2],
+                        help=f"the cost of a Metal2 cell and of a Via1 against Metal1's {COST[M1]:g}")
+    parser.add_argument("--seeds", type=int, default=1, help="seeds 1 to this count (default: 1)")
+    parser.add_argument("--rounds", type=int, default=600)
+    args = parser.parse_args(argv)
+    if args.cell not in cells.flops():
+        parser.error(f"unknown flop {args.cell!r}; Elkeep has {sorted(cells.flops())}")
+    flop = cells.flop(args.cell)
+    COST[M2] = COST["via"] = args.metal2_cost
+    pins = tuple(pin for pin in flop.pins if pin not in flop.supplies)
+    for seed in range(1, args.seeds + 1):
+        try:
+            routed = route(flop.plan, rounds=args.rounds, seed=seed, pins=pins)
+            print(f"seed {seed}: routed in {routed.rounds} rounds, {routed.metal2_cells()} Metal2 cells")
+        except PlanError as error:
+            print(f"seed {seed}: {error}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
