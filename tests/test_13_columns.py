@@ -117,3 +117,17 @@ def test_a_region_contact_where_asked():
         _strip(least.off_left / 1000 - step)                        # one grid step past
     with pytest.raises(LayoutRuleError, match="Cnt.f"):
         _strip((800 - least.off_right - tech.rule_dbu("Cnt.a")) / 1000 + step)
+
+
+def test_the_route_command(capsys):
+    """`python -m elkeep.cells.route`: an unknown cell is refused naming it; for a flop it
+    prints one line per seed (here one round: no routing, said as such) and leaves the
+    router's costs as they were."""
+    before = dict(route.COST)
+    with pytest.raises(SystemExit) as stopped:
+        route.main(["--cell", "nokit_cell"])
+    assert stopped.value.code == 2 and "unknown flop 'nokit_cell'" in capsys.readouterr().err
+    for name in sorted(cells.flops()):
+        assert route.main(["--cell", name, "--seeds", "1", "--rounds", "1"]) == 0
+        assert capsys.readouterr().out.startswith("seed 1: no routing in 1 rounds")
+    assert route.COST == before

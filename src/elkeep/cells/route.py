@@ -448,14 +448,18 @@ def main(argv: list[str] | None = None) -> int:
     if args.cell not in cells.flops():
         parser.error(f"unknown flop {args.cell!r}; Elkeep has {sorted(cells.flops())}")
     flop = cells.flop(args.cell)
+    saved = dict(COST)
     COST[M2] = COST["via"] = args.metal2_cost
     pins = tuple(pin for pin in flop.pins if pin not in flop.supplies)
-    for seed in range(1, args.seeds + 1):
-        try:
-            routed = route(flop.plan, rounds=args.rounds, seed=seed, pins=pins)
-            print(f"seed {seed}: routed in {routed.rounds} rounds, {routed.metal2_cells()} Metal2 cells")
-        except PlanError as error:
-            print(f"seed {seed}: {error}")
+    try:
+        for seed in range(1, args.seeds + 1):
+            try:
+                routed = route(flop.plan, rounds=args.rounds, seed=seed, pins=pins)
+                print(f"seed {seed}: routed in {routed.rounds} rounds, {routed.metal2_cells()} Metal2 cells")
+            except PlanError as error:
+                print(f"seed {seed}: {error}")
+    finally:
+        COST.update(saved)
     return 0
 
 
