@@ -31,11 +31,11 @@ _signed_off: dict[str, tuple[Path, Path]] = {}
 
 
 def signed_off(name: str) -> tuple[Path, Path]:
-    """(gds, extracted netlist) of a cell: built from our generators into
-    build/signoff/<name>/gds and extracted (Magic, C) against its hand schematic, once per
-    session, as `make` does; Magic runs once per CI for the same inputs (the extraction
-    cache, elkeep.signoff.pex, in build/pex_cache, shared by the stages and test_54's
-    tree copy)."""
+    """(gds, extracted netlist) of a cell, a domino gate or a flop (elkeep.cells.cell):
+    built from our generators into build/signoff/<name>/gds and extracted (Magic, C)
+    against its hand schematic, once per session, as `make` does; Magic runs once per CI
+    for the same inputs (the extraction cache, elkeep.signoff.pex, in build/pex_cache,
+    shared by the stages and test_54's tree copy)."""
     from elkeep.signoff import pex
     if name not in _signed_off:
         folder = BUILD / "signoff" / name

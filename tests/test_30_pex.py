@@ -1,21 +1,29 @@
 """Extraction with Magic: pins in schematic order, devices, parasitic C; ngspice runs it.
-The extraction cache: the same inputs extract once, any changed input again."""
+The flops (elkeep.cells.flops()) through the same sign-off extraction: pins in the hand
+schematic's order, devices equal by model, W and L, every net paired with the
+schematic's, Metal2 and Via1 read by Magic. The extraction cache: the same inputs
+extract once, any changed input again."""
 from __future__ import annotations
 
 import re
 import shutil
 import subprocess
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from elkeep import tech
+import damage
+from elkeep import cells, tech
 from elkeep.characterization import ngspice
+from elkeep.characterization.keeper import mos_devices, spice_number
 from elkeep.signoff import pex
+from elkeep.views import extracted
 
 from conftest import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
+FLOPS = list(cells.flops())
 
 
 def kit_subckt(cell: str, out: Path) -> Path:
@@ -94,6 +102,60 @@ def test_domino_cell_extracts(name, signoff) -> None:
         drawn = sum(model in l for l in devices)
         assert drawn == sum(l.startswith("M") and model in l for l in schematic), model
     assert any(l.startswith("C") for l in text.splitlines()), "no parasitic capacitance"
+
+
+def device_sizes(text: str) -> Counter:
+    """(model, W nm, L nm) -> count of the MOS devices of a netlist (CDL M lines or X calls)."""
+    return Counter((mos.model, round(spice_number(mos.params["w"]) * 1e9), round(spice_number(mos.params["l"]) * 1e9))
+                   for mos in mos_devices(text))
+
+
+@pytest.mark.parametrize("name", FLOPS)
+def test_flop_extracts(name, signoff) -> None:
+    """A flop through the sign-off extraction (conftest.signed_off): the .subckt's pins in
+    the hand schematic's order (its description's); the devices counted by model, W and L
+    equal to the schematic's; every net paired with a schematic net by KLayout's comparer
+    (the nets joined through Metal2 and Via1 among them); parasitic C."""
+    flop = cells.flop(name)
+    _, netlist = signoff(name)
+    text, schematic = netlist.read_text(), flop.schematic.read_text()
+    assert pex.subckt_pins(text, name) == pex.subckt_pins(schematic, name) == list(flop.pins)
+    sizes = device_sizes(text)
+    assert sizes == device_sizes(schematic) and sum(sizes.values()) == len(mos_devices(schematic)) > 0
+    names = extracted.cross_reference(text, schematic, name)
+    assert set(names.mapping.values()) == set(extracted.nets_of(ngspice.subckt_from_cdl(schematic)))
+    assert any(line.startswith("C") for line in text.splitlines()), "no parasitic capacitance"
+    # one device one grid step (5 nm) wider: the count by size and the comparer both see it
+    first = mos_devices(text)[0]
+    wider = f"w={(spice_number(first.params['w']) * 1e9 + 5) / 1e3:g}u"
+    damaged = damage.rewrite_mos(text, lambda words: [wider if word.startswith("w=") else word for word in words]
+                                 if words[0] == first.name else None)
+    assert device_sizes(damaged) - sizes == Counter({(first.model, round(spice_number(wider[2:]) * 1e9),
+                                                      round(spice_number(first.params["l"]) * 1e9)): 1})
+    with pytest.raises(extracted.ExtractedViewError, match="does not match"):
+        extracted.cross_reference(damaged, schematic, name)
+
+
+@pytest.mark.parametrize("layer", ["Metal2", "Via1"])
+@pytest.mark.parametrize("name", FLOPS)
+def test_flop_metal2_and_via1_join_nets(name: str, layer: str, signoff, tmp_path: Path) -> None:
+    """Magic's ihp-sg13g2 technology reads Metal2 and Via1: the drawn flop, which uses both,
+    matches its schematic (test_flop_extracts), and a copy of its GDS without the layer's
+    shapes extracts to a netlist that does not (the nets the layer joins come apart)."""
+    import klayout.db as db
+    gds, _ = signoff(name)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    shapes = top.shapes(layout.layer(*tech.LAYERS[layer]))
+    assert shapes.size() > 0, f"{name} draws no {layer}"
+    shapes.clear()
+    copy = tmp_path / f"{name}.gds"
+    layout.write(str(copy))
+    schematic = cells.flop(name).schematic
+    netlist = pex.extract(copy, name, schematic, tmp_path / "pex")
+    with pytest.raises(extracted.ExtractedViewError, match="does not match"):
+        extracted.cross_reference(netlist.read_text(), schematic.read_text(), name)
 
 
 # ---------------------------------------------------------------- the extraction cache

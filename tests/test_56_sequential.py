@@ -1,9 +1,13 @@
 """Sequential functional check (elkeep.characterization.sequential) of every flop
-(elkeep.cells.flops()): ngspice on the hand schematic against the committed
-verilog/elkeep.v passes at typ, slow and fast; planted faults on copies fail at typ (the
-data and asynchronous pins swapped, each storage node cut, the transmission gates' clock
-phases swapped, the model without each asynchronous action). A flop's simulations run
-together on the first use by one of its tests (sequential.check_many, jobs() at a time).
+(elkeep.cells.flops()): ngspice on the hand schematic and on the flop's extracted netlist
+(drawn from its description and extracted with Magic, C, as the sign-off does:
+conftest.signed_off) against the committed verilog/elkeep.v passes at typ, slow and fast;
+planted faults on copies of each netlist fail at typ (the data and asynchronous pins
+swapped, each storage node cut, the transmission gates' clock phases swapped), as does
+the model without each asynchronous action. On the extracted netlist the storage nodes
+are found by KLayout's comparer against the schematic (elkeep.views.extracted), Magic
+naming them by place. A flop's simulations run together on the first use by one of its
+tests (sequential.check_many, jobs() at a time).
 
 The event sequence is read against the description without simulating (captures of 0
 and 1, holds in both clock phases, each action asserted and released in both phases a
@@ -22,11 +26,11 @@ from pathlib import Path
 import pytest
 
 import damage
-from conftest import BUILD, jobs
+from conftest import BUILD, jobs, signed_off
 from elkeep import cells, tech
 from elkeep.cells.description import Flop
 from elkeep.characterization import ngspice, sequential
-from elkeep.views import verilog
+from elkeep.views import extracted, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "verilog" / "elkeep.v"
@@ -94,15 +98,21 @@ def first_pin(flop: Flop, expression: str) -> str:
     return next(pin for pin in flop.inputs if re.search(rf"\b{pin}\b", expression))
 
 
-def netlist_faults(flop: Flop) -> dict[str, tuple[str, str]]:
-    """name -> (what, damaged hand schematic text) of every planted netlist fault."""
-    text = flop.schematic.read_text()
+def netlist_faults(flop: Flop, text: str | None = None, nets: dict[str, str] | None = None
+                   ) -> dict[str, tuple[str, str]]:
+    """name -> (what, damaged text) of every planted netlist fault on `text` (the hand
+    schematic's unless given); `nets` gives the text's name of each of the schematic's
+    storage nets (an extracted netlist's), the same names without it."""
+    text = flop.schematic.read_text() if text is None else text
+    nets = nets or {}
     data = first_pin(flop, flop.next_state)
     action = first_pin(flop, flop.clear or flop.preset)
     out = {"pins swapped": (f"{data} and {action} exchanged inside the cell",
                             pins_swapped(text, data, action))}
     for kind, net in zip(("master", "slave"), flop.storage):
-        out[f"{kind} cut"] = (f"{kind} storage node {net} cut from the gates it drives", node_cut(text, net))
+        there = nets.get(net, net)
+        out[f"{kind} cut"] = (f"{kind} storage node {net} ({there} here) cut from the gates it drives",
+                              node_cut(text, there))
     out["clock phases swapped"] = ("the transmission gates' clock gates exchanged",
                                    clock_phases_swapped(text, flop.supplies))
     return out
@@ -121,13 +131,27 @@ def model_without(flop: Flop, action: str) -> str:
 # ---------------------------------------------------------------- the simulations of a flop
 
 GROUPS = BUILD / "tests" / "test_56_sequential"
+NETLISTS = {"hand schematic": "", "extracted": "extracted "}     # netlist -> the prefix of its checks' keys
+
+
+def fault_copy(name: str, netlist: str, fault: str) -> Path:
+    """Where the check of `fault` on a copy of `netlist` keeps that copy."""
+    suffix = ".cdl" if netlist == "hand schematic" else ".pex.spice"
+    return GROUPS / name / re.sub(r"\W", "_", NETLISTS[netlist] + fault) / f"{name}{suffix}"
+
+
+def storage_in_extraction(flop: Flop, text: str) -> dict[str, str]:
+    """Schematic storage net -> the extracted netlist's name of it (KLayout's comparer)."""
+    pairs = extracted.cross_reference(text, flop.schematic.read_text(), flop.name).mapping
+    theirs = {schematic: ours for ours, schematic in pairs.items()}
+    return {net: theirs[net] for net in flop.storage}
 
 
 @pytest.fixture(scope="module")
 def checks():
     """checks(name) -> {check: result or SequentialError}, the flop's runs made on first use:
-    the hand schematic against the committed model at every corner, each netlist fault and
-    each model fault at typ."""
+    the hand schematic and the extracted netlist against the committed model at every
+    corner, each netlist fault on a copy of each of them and each model fault at typ."""
     done: dict[str, dict] = {}
 
     def get(name: str) -> dict:
@@ -136,13 +160,18 @@ def checks():
         flop = cells.flop(name)
         folder = GROUPS / name
         shutil.rmtree(folder, ignore_errors=True)
-        requests = {"clean": sequential.Request(flop.schematic, MODEL, folder / "clean", flop)}
-        for key, (what, text) in netlist_faults(flop).items():
-            where = folder / re.sub(r"\W", "_", key)
-            where.mkdir(parents=True)
-            copy = where / f"{name}.cdl"
-            copy.write_text(_bug_header(what) + text)
-            requests[key] = sequential.Request(copy, MODEL, where / "check", flop, ("typ",))
+        _, pex_netlist = signed_off(name)
+        pex_text = pex_netlist.read_text()
+        requests = {"clean": sequential.Request(flop.schematic, MODEL, folder / "clean", flop),
+                    "extracted clean": sequential.Request(pex_netlist, MODEL, folder / "extracted_clean", flop)}
+        faults = {"hand schematic": netlist_faults(flop),
+                  "extracted": netlist_faults(flop, pex_text, storage_in_extraction(flop, pex_text))}
+        for netlist, prefix in NETLISTS.items():
+            for fault, (what, text) in faults[netlist].items():
+                copy = fault_copy(name, netlist, fault)
+                copy.parent.mkdir(parents=True)
+                copy.write_text(_bug_header(what) + text)
+                requests[prefix + fault] = sequential.Request(copy, MODEL, copy.parent / "check", flop, ("typ",))
         for action, _ in sequential.actions(flop):
             where = folder / f"model_without_{action}"
             where.mkdir(parents=True)
@@ -170,12 +199,27 @@ def test_hand_schematic_passes_at_every_corner(name: str, checks) -> None:
     assert result.samples == len(sequential.sequence(cells.flop(name)).samples) > 0
 
 
+@pytest.mark.parametrize("name", FLOPS)
+def test_extracted_netlist_passes_at_every_corner(name: str, checks, record_property) -> None:
+    """The flop's extracted netlist (Magic's, as signed off: X calls of the kit's MOS and
+    parasitic C) passes at every corner; each corner's ngspice seconds are recorded."""
+    result = _result(checks(name)["extracted clean"])
+    text = signed_off(name)[1].read_text()
+    assert any(line.startswith("C") for line in text.splitlines()) and not re.search(r"(?m)^M", text)
+    assert [corner.corner for corner in result.corners] == list(tech.CORNERS)
+    assert result.passed, result.mismatches
+    assert result.samples == len(sequential.sequence(cells.flop(name)).samples) > 0
+    record_property("ngspice_seconds", {corner.corner: round(corner.seconds, 1) for corner in result.corners})
+
+
+@pytest.mark.parametrize("netlist", list(NETLISTS))
 @pytest.mark.parametrize("fault", ["pins swapped", "master cut", "slave cut", "clock phases swapped"])
 @pytest.mark.parametrize("name", FLOPS)
-def test_netlist_fault_fails(name: str, fault: str, checks) -> None:
-    """Each planted fault on a copy of the hand schematic fails at typ (a mismatch, not an error)."""
-    copy = GROUPS / name / re.sub(r"\W", "_", fault) / f"{name}.cdl"
-    result = _result(checks(name)[fault])
+def test_netlist_fault_fails(name: str, fault: str, netlist: str, checks) -> None:
+    """Each planted fault on a copy of the hand schematic and on a copy of the extracted
+    netlist fails at typ (a mismatch, not an error)."""
+    copy = fault_copy(name, netlist, fault)
+    result = _result(checks(name)[NETLISTS[netlist] + fault])
     assert copy.read_text().startswith("* DELIBERATE TEST BUG")
     assert [corner.corner for corner in result.corners] == ["typ"]
     assert not result.passed and result.mismatches

@@ -59,6 +59,16 @@ def description(name: str) -> Domino:
     return cells[name]
 
 
+def cell(name: str) -> Domino | Flop:
+    """A drawn cell's description by name, a domino gate (descriptions()) or a flop
+    (flops()): for the steps that take either (drawing, extraction)."""
+    if name in flops():
+        return flops()[name]
+    if name not in descriptions():
+        raise KeyError(f"unknown cell {name!r}; Elkeep has {sorted(descriptions())} and flops {sorted(flops())}")
+    return descriptions()[name]
+
+
 @functools.lru_cache(maxsize=None)
 def pending() -> dict[str, Domino]:
     """Cells described but not yet drawn, by name: a module of this package may list
@@ -87,8 +97,8 @@ def any_description(name: str) -> Domino:
 def draw(name: str, layout: db.Layout) -> tuple[db.Cell, dict[str, db.Box]]:
     """Draw a cell (a domino gate or a flop) into layout; returns it and its anchors (named
     shapes, dbu) that the damage tests break."""
-    cell = flops()[name] if name in flops() else description(name)
-    return cell.draw(cell, layout)
+    drawn = cell(name)
+    return drawn.draw(drawn, layout)
 
 
 def layout_of(name: str) -> db.Layout:

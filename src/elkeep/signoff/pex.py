@@ -248,12 +248,13 @@ def extract(gds: Path, cell: str, schematic: Path, out_dir: Path,
 
 def build_and_extract(cell: str, gds_dir: Path, pex_dir: Path,
                       cache: Path | None = None) -> tuple[Path, Path]:
-    """The sign-off netlist: the cell built from our generators into gds_dir, extracted
-    into pex_dir against its hand schematic, through the extraction cache (`cache`, else
-    cache_dir()). Returns (gds, netlist)."""
-    from elkeep.cells import build_gds, description
-    gds = build_gds(cell, gds_dir)
-    return gds, extract(gds, cell, description(cell).schematic, pex_dir, cache=cache or cache_dir())
+    """The sign-off netlist: the cell (a domino gate or a flop, elkeep.cells.cell) built
+    from our generators into gds_dir, extracted into pex_dir against its hand schematic,
+    through the extraction cache (`cache`, else cache_dir()). Returns (gds, netlist)."""
+    from elkeep import cells
+    schematic = cells.cell(cell).schematic
+    gds = cells.build_gds(cell, gds_dir)
+    return gds, extract(gds, cell, schematic, pex_dir, cache=cache or cache_dir())
 
 
 def main(argv: list[str]) -> int:
