@@ -17,7 +17,7 @@ all: setup gds pex spice lef lib verilog reports block-verilog
 # so a change to one cell's module rebuilds that cell only), the corners (tech.CORNERS)
 # and the sources of each step. build/rules.mk is remade, and make restarted, when a
 # source changes; it sets CELLS GDS PEX SCHEMATICS REPORTS CORNERS LIBS TYP_LIB
-# CELL_SOURCES and SOURCES_<step>. A second `make` finds every file up to date and does nothing.
+# CELL_SOURCES FLOP_PEX and SOURCES_<step>. A second `make` finds every file up to date and does nothing.
 RULES := build/rules.mk
 STEPS := pex=elkeep.signoff.pex lef=elkeep.views.lef lib=elkeep.characterization.liberty_update \
   verilog=elkeep.views.verilog report=elkeep.characterization.compare \
@@ -44,7 +44,7 @@ build/gds/%.gds:
 	@echo "== gds $* ($(INDEX_$*)/$(words $(CELLS)))"
 	$(PY) -m elkeep.cells build --out build/gds $*
 
-pex: $(PEX)
+pex: $(PEX) $(FLOP_PEX)
 build/pex/%.pex.spice: build/gds/%.gds $(SOURCES_pex)
 	@echo "== pex $* ($(INDEX_$*)/$(words $(CELLS)))"
 	$(PY) -m elkeep.signoff.pex $< $* $(filter %.cdl,$^) build/pex

@@ -20,6 +20,8 @@ writes
 - CELL_SOURCES: every cell's GDS sources (what a step reading the descriptions reads);
 - FLOP_SOURCES: the source files of each flop's module (elkeep.cells.flops(), with what
   it imports), which the Verilog models read;
+- FLOP_PEX: each flop's extraction, build/pex/<flop>.pex.spice, with its GDS and its
+  hand schematic as prerequisites;
 - an empty rule per source file, so a deleted module makes its dependants stale
   instead of stopping make.
 
@@ -133,6 +135,10 @@ def rules(steps: dict[str, str]) -> str:
     flop_sources = {path for flop in flops().values() for path in sources(flop.draw.__module__)}
     every |= flop_sources
     lines.append(f"FLOP_SOURCES := {' '.join(map(str, sorted(flop_sources)))}")
+    lines.append(f"FLOP_PEX := {' '.join(f'build/pex/{name}.pex.spice' for name in flops())}")
+    # the GDS named here too: make would otherwise delete it as an intermediate file
+    lines += [f"build/pex/{name}.pex.spice: build/gds/{name}.gds {flop.schematic.relative_to(REPO)}"
+              for name, flop in flops().items()]
     for step, module in steps.items():
         found = sources(module)
         every |= set(found)
