@@ -162,12 +162,14 @@ def checks():
         shutil.rmtree(folder, ignore_errors=True)
         _, pex_netlist = signed_off(name)
         pex_text = pex_netlist.read_text()
-        requests = {"clean": sequential.Request(flop.schematic, MODEL, folder / "clean", flop),
-                    "extracted clean": sequential.Request(pex_netlist, MODEL, folder / "extracted_clean", flop)}
-        faults = {"hand schematic": netlist_faults(flop),
-                  "extracted": netlist_faults(flop, pex_text, storage_in_extraction(flop, pex_text))}
+        netlists = {"hand schematic": (flop.schematic, netlist_faults(flop)),
+                    "extracted": (pex_netlist, netlist_faults(flop, pex_text, storage_in_extraction(flop, pex_text)))}
+        requests = {}
         for netlist, prefix in NETLISTS.items():
-            for fault, (what, text) in faults[netlist].items():
+            path, faults = netlists[netlist]
+            requests[prefix + "clean"] = sequential.Request(path, MODEL, folder / re.sub(r"\W", "_", prefix + "clean"),
+                                                            flop)
+            for fault, (what, text) in faults.items():
                 copy = fault_copy(name, netlist, fault)
                 copy.parent.mkdir(parents=True)
                 copy.write_text(_bug_header(what) + text)
@@ -191,25 +193,20 @@ def _result(outcome) -> sequential.SequentialResult:
     return outcome
 
 
+@pytest.mark.parametrize("netlist", list(NETLISTS))
 @pytest.mark.parametrize("name", FLOPS)
-def test_hand_schematic_passes_at_every_corner(name: str, checks) -> None:
-    result = _result(checks(name)["clean"])
+def test_netlist_passes_at_every_corner(name: str, netlist: str, checks) -> None:
+    """The hand schematic and the flop's extracted netlist (Magic's, as signed off: X calls
+    of the kit's MOS and parasitic C) pass at every corner; each corner's ngspice seconds
+    are printed (-rA)."""
+    result = _result(checks(name)[NETLISTS[netlist] + "clean"])
+    if netlist == "extracted":
+        text = signed_off(name)[1].read_text()
+        assert any(line.startswith("C") for line in text.splitlines()) and not re.search(r"(?m)^M", text)
     assert [corner.corner for corner in result.corners] == list(tech.CORNERS)
     assert result.passed, result.mismatches
     assert result.samples == len(sequential.sequence(cells.flop(name)).samples) > 0
-
-
-@pytest.mark.parametrize("name", FLOPS)
-def test_extracted_netlist_passes_at_every_corner(name: str, checks, record_property) -> None:
-    """The flop's extracted netlist (Magic's, as signed off: X calls of the kit's MOS and
-    parasitic C) passes at every corner; each corner's ngspice seconds are recorded."""
-    result = _result(checks(name)["extracted clean"])
-    text = signed_off(name)[1].read_text()
-    assert any(line.startswith("C") for line in text.splitlines()) and not re.search(r"(?m)^M", text)
-    assert [corner.corner for corner in result.corners] == list(tech.CORNERS)
-    assert result.passed, result.mismatches
-    assert result.samples == len(sequential.sequence(cells.flop(name)).samples) > 0
-    record_property("ngspice_seconds", {corner.corner: round(corner.seconds, 1) for corner in result.corners})
+    print("\n".join(sequential.report_lines(cells.flop(name), result)))
 
 
 @pytest.mark.parametrize("netlist", list(NETLISTS))

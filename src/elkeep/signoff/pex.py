@@ -13,6 +13,13 @@ only, where the C-only netlist has its couplings to Y and CLK, which a domino ga
 timing depends on. That comparison was read from one run of this module on one cell with
 and without --rc; no test holds it.
 
+The flops (elkeep.cells.flops()) are extracted the same way, C only. On the first flop at
+typ (5 fF on each output), the resistances moved CLK->Q and CLK->Q_N by 1.6 to 2.5 ps of
+277 to 341 ps (its --rc netlist against a copy with every resistor set to 1 mOhm), the
+couplings --rc drops by 20 to 25 ps (C only against --rc); its --rc netlist passes the
+sequential check at typ. Read from one ad hoc run (a CLK->Q deck outside the repository)
+at commit fa62e4f; no test holds it.
+
 Extraction cache. `build_and_extract` and the command line keep each netlist Magic wrote
 in a cache folder ($ELKEEP_PEX_CACHE, else build/pex_cache of the repository), keyed by
 what goes into Magic: the layout (the GDS records with the library's and the cells'
