@@ -1,8 +1,8 @@
 """Extraction with Magic: pins in schematic order, devices, parasitic C; ngspice runs it.
-The flops (elkeep.cells.flops()) through the same sign-off extraction: pins in the hand
-schematic's order, devices equal by model, W and L, every net paired with the
-schematic's, Metal2 and Via1 read by Magic. The extraction cache: the same inputs
-extract once, any changed input again."""
+The cells and the flops (elkeep.cells.flops()) through the sign-off extraction: pins in
+the hand schematic's order, devices equal by model, W and L, every net paired with the
+schematic's; Metal2 and Via1, which the flops use, read by Magic; a name that is neither
+refused. The extraction cache: the same inputs extract once, any changed input again."""
 from __future__ import annotations
 
 import re
@@ -87,39 +87,23 @@ def test_damage_netlist_checks() -> None:
         pex.check_netlist(good, "c", ["Y", "A", "VDD", "VSS"])
 
 
-@pytest.mark.parametrize("name", CELLS)
-def test_domino_cell_extracts(name, signoff) -> None:
-    """Pins in the description's order; one MOS per device line of the hand schematic,
-    NMOS and PMOS counted apart; parasitic C."""
-    from elkeep import cells
-    _, netlist = signoff(name)
-    text = netlist.read_text()
-    description = cells.description(name)
-    assert pex.subckt_pins(text, name) == list(description.pins)
-    devices = [l for l in text.splitlines() if l.startswith("X")]
-    schematic = description.schematic.read_text().splitlines()
-    for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-        drawn = sum(model in l for l in devices)
-        assert drawn == sum(l.startswith("M") and model in l for l in schematic), model
-    assert any(l.startswith("C") for l in text.splitlines()), "no parasitic capacitance"
-
-
 def device_sizes(text: str) -> Counter:
     """(model, W nm, L nm) -> count of the MOS devices of a netlist (CDL M lines or X calls)."""
     return Counter((mos.model, round(spice_number(mos.params["w"]) * 1e9), round(spice_number(mos.params["l"]) * 1e9))
                    for mos in mos_devices(text))
 
 
-@pytest.mark.parametrize("name", FLOPS)
-def test_flop_extracts(name, signoff) -> None:
-    """A flop through the sign-off extraction (conftest.signed_off): the .subckt's pins in
-    the hand schematic's order (its description's); the devices counted by model, W and L
-    equal to the schematic's; every net paired with a schematic net by KLayout's comparer
-    (the nets joined through Metal2 and Via1 among them); parasitic C."""
-    flop = cells.flop(name)
+@pytest.mark.parametrize("name", CELLS + FLOPS)
+def test_cell_extracts(name, signoff) -> None:
+    """A domino gate or a flop through the sign-off extraction (conftest.signed_off): the
+    .subckt's pins in the hand schematic's order (its description's); the devices counted
+    by model, W and L equal to the schematic's; every net paired with a schematic net by
+    KLayout's comparer (a flop's nets joined through Metal2 and Via1 among them);
+    parasitic C."""
+    description = cells.cell(name)
     _, netlist = signoff(name)
-    text, schematic = netlist.read_text(), flop.schematic.read_text()
-    assert pex.subckt_pins(text, name) == pex.subckt_pins(schematic, name) == list(flop.pins)
+    text, schematic = netlist.read_text(), description.schematic.read_text()
+    assert pex.subckt_pins(text, name) == pex.subckt_pins(schematic, name) == list(description.pins)
     sizes = device_sizes(text)
     assert sizes == device_sizes(schematic) and sum(sizes.values()) == len(mos_devices(schematic)) > 0
     names = extracted.cross_reference(text, schematic, name)
@@ -136,11 +120,29 @@ def test_flop_extracts(name, signoff) -> None:
         extracted.cross_reference(damaged, schematic, name)
 
 
+def test_make_extracts_each_flop() -> None:
+    """make's rules (elkeep.makerules) list each flop's extraction in FLOP_PEX (`make pex`
+    builds it), with its GDS and its hand schematic as prerequisites."""
+    from elkeep import makerules
+    lines = makerules.rules({}).splitlines()
+    assert f"FLOP_PEX := {' '.join(f'build/pex/{name}.pex.spice' for name in FLOPS)}" in lines
+    for name in FLOPS:
+        schematic = cells.flop(name).schematic.relative_to(ROOT)
+        assert f"build/pex/{name}.pex.spice: build/gds/{name}.gds {schematic}" in lines
+    assert "pex: $(PEX) $(FLOP_PEX)" in (ROOT / "Makefile").read_text().splitlines()
+
+
+def test_sign_off_extraction_of_an_unknown_cell_is_an_error(tmp_path: Path) -> None:
+    with pytest.raises(KeyError, match=r"unknown cell 'ek_nothing'.*flops"):
+        pex.build_and_extract("ek_nothing", tmp_path / "gds", tmp_path / "pex")
+    assert not (tmp_path / "gds").exists()
+
+
 @pytest.mark.parametrize("layer", ["Metal2", "Via1"])
 @pytest.mark.parametrize("name", FLOPS)
 def test_flop_metal2_and_via1_join_nets(name: str, layer: str, signoff, tmp_path: Path) -> None:
     """Magic's ihp-sg13g2 technology reads Metal2 and Via1: the drawn flop, which uses both,
-    matches its schematic (test_flop_extracts), and a copy of its GDS without the layer's
+    matches its schematic (test_cell_extracts), and a copy of its GDS without the layer's
     shapes extracts to a netlist that does not (the nets the layer joins come apart)."""
     import klayout.db as db
     gds, _ = signoff(name)

@@ -111,8 +111,8 @@ def netlist_faults(flop: Flop, text: str | None = None, nets: dict[str, str] | N
                             pins_swapped(text, data, action))}
     for kind, net in zip(("master", "slave"), flop.storage):
         there = nets.get(net, net)
-        out[f"{kind} cut"] = (f"{kind} storage node {net} ({there} here) cut from the gates it drives",
-                              node_cut(text, there))
+        named = f" ({there} in this netlist)" if there != net else ""
+        out[f"{kind} cut"] = (f"{kind} storage node {net}{named} cut from the gates it drives", node_cut(text, there))
     out["clock phases swapped"] = ("the transmission gates' clock gates exchanged",
                                    clock_phases_swapped(text, flop.supplies))
     return out
