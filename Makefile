@@ -17,7 +17,8 @@ all: setup gds pex spice lef lib verilog reports block-verilog
 # prerequisites (the modules that draw it, so a change to one cell's module rebuilds that
 # cell only), the corners (tech.CORNERS) and the sources of each step. build/rules.mk is
 # remade, and make restarted, when a source changes; it sets CELLS FLOPS GDS PEX SCHEMATICS
-# REPORTS FLOP_REPORTS CORNERS LIBS TYP_LIB CELL_SOURCES FLOP_SOURCES and SOURCES_<step>.
+# REPORTS FLOP_REPORTS FLOP_PEX CORNERS LIBS TYP_LIB CELL_SOURCES FLOP_SOURCES and
+# SOURCES_<step>.
 # A second `make` finds every file up to date and does nothing.
 RULES := build/rules.mk
 STEPS := pex=elkeep.signoff.pex lef=elkeep.views.lef lib=elkeep.characterization.liberty_update \
@@ -46,7 +47,7 @@ build/gds/%.gds:
 	@echo "== gds $* ($(INDEX_$*)/$(words $(GDS)))"
 	$(PY) -m elkeep.cells build --out build/gds $*
 
-pex: $(PEX)
+pex: $(PEX) $(FLOP_PEX)
 build/pex/%.pex.spice: build/gds/%.gds $(SOURCES_pex)
 	@echo "== pex $* ($(INDEX_$*)/$(words $(CELLS)))"
 	$(PY) -m elkeep.signoff.pex $< $* $(filter %.cdl,$^) build/pex
