@@ -425,7 +425,6 @@ def draw_plan(plan: ColumnPlan, routed, layout: db.Layout, name: str, pin_nets: 
     for jog in plan.jogs:
         used.setdefault((jog.top, "P"), []).append(ys[jog.top_track])
         used.setdefault((jog.bottom, "N"), []).append(ys[jog.bottom_track])
-    half_pad = pad_reach()
     for column in rows.columns:
         x = placement.gate_x[column.index]
         if not column.split:
