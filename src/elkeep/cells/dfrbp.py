@@ -14,8 +14,10 @@ def draw(cell: Flop, layout):
 # The plan of ../shared/KIT-NOTES.md "Flop column plans" (DFF-R, Q and Q_N) with the hand
 # schematic's widths: local clock, NAND(D, RESET_B) into the master transmission gate, the
 # master's clocked keeper, mb, the slave transmission gate and keeper, sn = NAND(s,
-# RESET_B), q1, Q, Q_N. Each transmission gate and its keeper share a split pair of
-# columns (cp over cn, then cn over cp); a poly jog carries cp across each pair.
+# RESET_B); then Q_N = !s and Q = !Q_N, one output inverter fewer than the notes' q1, Q,
+# Q_N. Each transmission gate and its keeper share a split pair of columns (cp over cn,
+# then cn over cp); a poly jog carries cp across each pair. The wide regions and the seed
+# are the first the router joined every net with (tried over seeds and wide sets).
 PLAN = ColumnPlan(
     p=("cn [CLK:0.64] VDD [cn:0.64] cp || Db [RESET_B] VDD [D] Db [cp] m [cn] k1 [mb] VDD [RESET_B] m || "
        "VDD [m] mb [cn] s [cp] k4 [sn] VDD [RESET_B] sn [s] VDD || "

@@ -245,6 +245,21 @@ plan in Metal1 and poly alone was found for it (`UNMET.md`). Figures: `reports/e
 (`make reports` at commit 3ca06da). Its Verilog model has no delays yet and no Liberty
 exists for it: no block instantiates it.
 
+A flop's function is checked by `python -m elkeep.characterization.sequential --cell NAME
+--netlist N --verilog V --run-dir D`: ngspice on the hand schematic or the extracted
+netlist, at typ, slow and fast, against its Verilog model in Icarus, on one fixed event
+sequence built from the description (8 ns cycles; inputs change a quarter period from
+every clock edge): captures of 0 and 1, the data changing in each clock phase without an
+edge (the output must not follow), and each asynchronous action asserted and released in
+both phases, once released while the clock is active with the data at the other value
+(the value must hold until the next edge). Every output (load 0.0234 pF, input slew
+0.0966 ns) is sampled late in each half and 1 ns after each change; a level is 1 above
+90% of VDD and 0 under 10%, anything between fails, and each must equal the model's. A
+sample not measured, a tool missing or an output line not parsed is an error.
+`tests/test_56_sequential.py` runs it on both netlists, with planted faults (data and
+reset pins swapped, the master or slave storage node cut, the clock phases swapped on the
+transmission gates, a model without its clear) that must fail.
+
 ### One description per cell
 
 A cell is one `Domino` (`src/elkeep/cells/description.py`) in its module's `CELLS`
