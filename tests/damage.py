@@ -118,9 +118,7 @@ def damaged_layout(name: str, damage: str) -> db.Layout:
     if damage not in DAMAGES:
         raise ValueError(f"unknown damage {damage!r}; known: {DAMAGES}")
     description = cells.description(name)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    cell, anchors = cells.draw(name, layout)
+    layout, cell, anchors = _drawn(name)
     if damage == "spacing":
         _narrow_the_tightest_gap(cell)
     elif damage == "contact":
@@ -155,7 +153,8 @@ def damaged_layout(name: str, damage: str) -> db.Layout:
 FLOP_DAMAGES = ("spacing", "contact", "swap_inputs", "inner_cut_master", "inner_cut_slave", "keeper_half")
 
 
-def _drawn_flop(name: str) -> tuple[db.Layout, db.Cell, dict]:
+def _drawn(name: str) -> tuple[db.Layout, db.Cell, dict]:
+    """A cell (a domino gate or a flop) drawn from its description: its layout, cell and anchors."""
     layout = db.Layout()
     layout.dbu = tech.DBU
     cell, anchors = cells.draw(name, layout)
@@ -185,7 +184,7 @@ def damaged_flop(name: str, damage: str) -> db.Layout:
     flop = cells.flop(name)
     if damage not in FLOP_DAMAGES:
         raise ValueError(f"unknown flop damage {damage!r}; known: {FLOP_DAMAGES}")
-    layout, cell, anchors = _drawn_flop(name)
+    layout, cell, anchors = _drawn(name)
     if damage == "spacing":
         _narrow_the_tightest_gap(cell)
     elif damage == "contact":

@@ -52,8 +52,9 @@ def test_the_plan_is_compared_with_the_schematic():
     assert columns.same_circuit(NAND2, "nand2", pins, NAND2_CDL) == []
     # one gate net changed, or one width one grid step off: not the same circuit
     assert columns.same_circuit(replace(NAND2, p="Y [A] VDD [A] Y"), "nand2", pins, NAND2_CDL)
-    assert columns.same_circuit(NAND2, "nand2", pins, NAND2_CDL.replace("w=0.42u l=0.13u\nMP2",
-                                                                          "w=0.425u l=0.13u\nMP2"))
+    for width in ("0.425u", "0.415u"):                        # one grid step over and under
+        assert columns.same_circuit(NAND2, "nand2", pins, NAND2_CDL.replace("w=0.42u l=0.13u\nMP2",
+                                                                              f"w={width} l=0.13u\nMP2"))
 
 
 def test_placement_on_the_grid_and_regions_long_enough():

@@ -225,7 +225,7 @@ def contacted(rows: Rows, row: str, region: int) -> bool:
 
 def place(rows: Rows, plan: ColumnPlan) -> Placement:
     L = um(tech.rule("Gat.a"))
-    jogged = {rows.right_region(j.top) if j.top < j.bottom else rows.left_region[j.top] for j in plan.jogs}
+    jogged = jog_regions(rows, plan)
     x = margin()
     gate_x, region_x, spans, offsets = [], [], [], []
     for group, (first, last) in enumerate(rows.groups):
@@ -253,19 +253,28 @@ def place(rows: Rows, plan: ColumnPlan) -> Placement:
     return Placement(gate_x, region_x, spans, width, n_bottom, p_top, tracks, offsets)
 
 
+def jog_regions(rows: Rows, plan: ColumnPlan) -> set[int]:
+    """The region under each jog: between its two columns."""
+    return {rows.right_region(min(jog.top, jog.bottom)) for jog in plan.jogs}
+
+
+def contact_tracks(placement: Placement, near: list[Column]) -> set[int]:
+    """Tracks where a poly contact keeps Cnt.e from the Activ of these columns' devices (as
+    tall as the widest of them in each row)."""
+    half = r("Cnt.a") // 2
+    n_top = placement.n_bottom + max(um(c.wn) for c in near)
+    p_bottom = placement.p_top - max(um(c.wp) for c in near)
+    return {t for t, y in enumerate(placement.track_y)
+            if y - half >= n_top + r("Cnt.e") and y + half <= p_bottom - r("Cnt.e")}
+
+
 def pad_tracks(rows: Rows, placement: Placement) -> dict[int, set[int]]:
     """Column -> tracks where a contact on its poly keeps Cnt.e from every Activ nearby (its
     own rows and its neighbours', which a wider neighbour makes taller)."""
-    allowed = {}
-    half = r("Cnt.a") // 2
-    for column in rows.columns:
-        near = [c for c in rows.columns if abs(c.index - column.index) <= 1
-                and rows.group_of_region[rows.left_region[c.index]] == rows.group_of_region[rows.left_region[column.index]]]
-        n_top = placement.n_bottom + max(um(c.wn) for c in near)
-        p_bottom = placement.p_top - max(um(c.wp) for c in near)
-        allowed[column.index] = {t for t, y in enumerate(placement.track_y)
-                                 if y - half >= n_top + r("Cnt.e") and y + half <= p_bottom - r("Cnt.e")}
-    return allowed
+    return {column.index: contact_tracks(placement, [
+        c for c in rows.columns if abs(c.index - column.index) <= 1
+        and rows.group_of_region[rows.left_region[c.index]] == rows.group_of_region[rows.left_region[column.index]]])
+        for column in rows.columns}
 
 
 @functools.lru_cache(maxsize=None)

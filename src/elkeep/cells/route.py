@@ -34,7 +34,8 @@ import random
 from dataclasses import dataclass, field
 
 from elkeep import tech
-from elkeep.cells.columns import ColumnPlan, PlanError, Rows, SUPPLIES, contacted, pad_tracks, parse, place
+from elkeep.cells.columns import (ColumnPlan, PlanError, Rows, SUPPLIES, contact_tracks, contacted, jog_regions,
+                                  pad_tracks, parse, place)
 
 M1, M2, POLY = "m1", "m2", "poly"
 COST = {M1: 1.0, M2: 10.0, POLY: 0.5, "pad": 2.0, "via": 20.0}
@@ -85,19 +86,14 @@ class Board:
         for s in range(slot):
             if s not in self.column_at and s not in self.region_slot.values():
                 self.x[s] = (self.x[s - 1] + self.x[s + 1]) // 2
-        jogged = {rows.right_region(j.top) if j.top < j.bottom else rows.left_region[j.top] for j in plan.jogs}
+        jogged = jog_regions(rows, plan)
         self.wide = {self.region_slot[r] for r in set(plan.wide) | jogged}
         # poly links: wide regions without a jog, at tracks whose contact keeps Cnt.e from the
         # region's own Activ (as tall as its taller neighbour in each row)
-        self.link_tracks: dict[int, set[int]] = {}
-        half = round(tech.rule("Cnt.a") * 1000) // 2
-        cnt_e = round(tech.rule("Cnt.e") * 1000)
-        for region in set(plan.wide) - jogged:
-            near = [c for c in rows.columns if region in (rows.left_region[c.index], rows.right_region(c.index))]
-            n_top = placement.n_bottom + max(round(c.wn * 1000) for c in near)
-            p_bottom = placement.p_top - max(round(c.wp * 1000) for c in near)
-            self.link_tracks[self.region_slot[region]] = {
-                t for t, y in enumerate(placement.track_y) if y - half >= n_top + cnt_e and y + half <= p_bottom - cnt_e}
+        self.link_tracks: dict[int, set[int]] = {
+            self.region_slot[region]: contact_tracks(placement, [
+                c for c in rows.columns if region in (rows.left_region[c.index], rows.right_region(c.index))])
+            for region in set(plan.wide) - jogged}
         self.allowed_pads = allowed_pads
         # poly: (slot, track) -> net, for each gate column's stubs
         self.poly: dict[tuple[int, int], str] = {}

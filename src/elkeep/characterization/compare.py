@@ -1383,11 +1383,9 @@ def _sites(width_um: float, label: str) -> int:
     return int(sites)
 
 
-def kit_flop_subject(cell: str) -> FlopSubject:
-    """A kit flop from the kit's LEF (SIZE), CDL (devices) and GDS (Metal2, Via1)."""
+def kit_flop_subject(cell: str, layout: db.Layout) -> FlopSubject:
+    """A kit flop from the kit's LEF (SIZE), CDL (devices) and GDS (`layout`: Metal2, Via1)."""
     width, height = references.kit_lef_size(cell)
-    layout = db.Layout()
-    layout.read(str(tech.kit_path(tech.KIT_GDS)))
     if not layout.has_cell(cell):
         raise CompareError(f"the kit GDS has no cell {cell}")
     shapes, area, cuts = _flop_layers(layout, layout.cell(cell))
@@ -1435,7 +1433,9 @@ def flop_figures(cell: Flop, gds: Path, run_dir: Path) -> FlopFigures:
                            f"schematic has {ours.transistors}")
     if not cell.kit_flops:
         raise CompareError(f"{cell.name}: the description names no kit flop to set it beside")
-    kits = tuple(kit_flop_subject(kit.cell) for kit in cell.kit_flops)
+    kit_gds = db.Layout()
+    kit_gds.read(str(tech.kit_path(tech.KIT_GDS)))
+    kits = tuple(kit_flop_subject(kit.cell, kit_gds) for kit in cell.kit_flops)
     aim = None if cell.area_aim_ratio is None else cell.area_aim_ratio * kits[0].area
     return FlopFigures(cell, ours, kits, extracted, result.verdict, aim)
 

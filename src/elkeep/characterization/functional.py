@@ -602,7 +602,7 @@ def check_many(requests: list[Request], jobs: int = 1) -> list[FunctionalResult 
         return FunctionalResult(request.cell.name, len(prepared.vectors), corners, prepared.model_late,
                                 prepared.pairs, stack_problems(prepared.netlist_text, request.cell))
 
-    return pooled(requests, _prepare, lambda prepared, corner: _simulate(prepared, corner), verdict, jobs)
+    return pooled(requests, _prepare, _simulate, verdict, jobs)
 
 
 def check(netlist: Path, model: Path, run_dir: Path, cell: Domino,

@@ -424,7 +424,7 @@ def check_many(requests: list[Request], jobs: int = 1) -> list[SequentialResult 
             corners[-1].seconds = seconds
         return SequentialResult(request.cell.name, len(prepared.events.samples), corners)
 
-    return functional.pooled(requests, _prepare, lambda prepared, corner: _simulate(prepared, corner), verdict, jobs)
+    return functional.pooled(requests, _prepare, _simulate, verdict, jobs)
 
 
 def check(netlist: Path, model: Path, run_dir: Path, cell: Flop,
