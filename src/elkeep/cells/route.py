@@ -429,6 +429,72 @@ def route(plan: ColumnPlan, rounds: int = 600, seed: int = 1, pins: tuple[str, .
                     "(M1.b between nets' Metal1; Mn.b between Metal2)")
 
 
+# ---------------------------------------------------------------- a search kept as a record
+# A search over seeds costs minutes (each seed up to `rounds` rounds); `main --out` keeps its
+# outcome with the sums of what it ran on: the plan, the router's grid (the rules read into
+# slots, tracks, pads, links and the diffusion contacts' entries) and the router's settings.
+# tests/test_14_route_record.py recomputes the sums and routes one seed again.
+
+SEARCH_SUMS = ("plan", "grid", "settings")
+
+
+def outcome(plan: ColumnPlan, seed: int, rounds: int, pins: tuple[str, ...]) -> str:
+    """One seed's line: routed (rounds, Metal2 cells) or the router's refusal."""
+    try:
+        routed = route(plan, rounds=rounds, seed=seed, pins=pins)
+        return f"seed {seed}: routed in {routed.rounds} rounds, {routed.metal2_cells()} Metal2 cells"
+    except PlanError as error:
+        return f"seed {seed}: {error}"
+
+
+def search_sums(plan: ColumnPlan, rounds: int, pins: tuple[str, ...], metal2_cost: float) -> dict[str, str]:
+    """sha256 of the plan, of the grid the router searches (Board and terminals) and of its
+    settings (costs, pressure, history, pin slack, rounds, pins)."""
+    import hashlib
+    rows = parse(plan)
+    placement = place(rows, plan)
+    board = Board(plan, rows, placement, pad_tracks(rows, placement))
+    grid = repr((board.S, board.T, board.x, sorted(board.wide), sorted(board.poly.items()),
+                 sorted((k, sorted(v)) for k, v in board.allowed_pads.items()),
+                 sorted((k, sorted(v)) for k, v in board.link_tracks.items()),
+                 sorted(board.poly_links.items()), placement.track_y, terminals(board)))
+    costs = dict(COST, **{M2: metal2_cost, "via": metal2_cost})
+    settings = repr((sorted(costs.items()), PRESSURE_START, PRESSURE_GROWTH, PRESSURE_CAP, HISTORY_STEP,
+                     EDGE_TRACK, sorted(PIN_SLACK.items()), rounds, pins))
+    return {key: hashlib.sha256(text.encode()).hexdigest()
+            for key, text in (("plan", repr(plan)), ("grid", grid), ("settings", settings))}
+
+
+def record_text(command: str, sums: dict[str, str], lines: list[str]) -> str:
+    return "\n".join(["# A routing search kept with the sums of what it ran on", "",
+                      f"Written by `{command}`. tests/test_14_route_record.py recomputes the sums (a changed",
+                      "one fails: run the command again) and routes seed 1 again, whose line must be the same.",
+                      "", *[f"{key} sha256 {sums[key]}" for key in SEARCH_SUMS], "", *lines, ""])
+
+
+def read_record(path) -> tuple[str, dict[str, str], list[str]]:
+    """(command, sums, seed lines) of a record; PlanError naming what is missing or garbled."""
+    import re
+    from pathlib import Path
+    path = Path(path)
+    if not path.is_file():
+        raise PlanError(f"no search record {path}")
+    text = path.read_text()
+    command = re.search(r"^Written by `([^`]+)`", text, re.M)
+    sums = dict(re.findall(r"^(plan|grid|settings) sha256 ([0-9a-f]{64})$", text, re.M))
+    lines = re.findall(r"^seed \d+: .+$", text, re.M)
+    if not command or set(sums) != set(SEARCH_SUMS) or not lines:
+        raise PlanError(f"{path}: no command, not the sums {list(SEARCH_SUMS)} or no seed line")
+    return command[1], sums, lines
+
+
+def sum_problems(recorded: dict[str, str], current: dict[str, str], command: str) -> list[str]:
+    """Each sum of a record that differs from the one computed now, named with the command
+    that writes the record again."""
+    return [f"the {key} sum is {recorded.get(key)}, now {current[key]}: the search ran on another {key} "
+            f"(`{command}` writes it again)" for key in SEARCH_SUMS if recorded.get(key) != current[key]]
+
+
 def main(argv: list[str] | None = None) -> int:
     """Route a flop's plan and print the outcome per seed: what `UNMET.md` cites for a plan in
     Metal1 and poly alone (Metal2 and Via1 priced out with --metal2-cost)."""
@@ -440,6 +506,7 @@ def main(argv: list[str] | None = None) -> int:
                         help=f"the cost of a Metal2 cell and of a Via1 against Metal1's {COST[M1]:g}")
     parser.add_argument("--seeds", type=int, default=1, help="seeds 1 to this count (default: 1)")
     parser.add_argument("--rounds", type=int, default=600)
+    parser.add_argument("--out", help="write the outcome with its sums (the record a test proves)")
     args = parser.parse_args(argv)
     if args.cell not in cells.flops():
         parser.error(f"unknown flop {args.cell!r}; Elkeep has {sorted(cells.flops())}")
@@ -448,12 +515,15 @@ def main(argv: list[str] | None = None) -> int:
     COST[M2] = COST["via"] = args.metal2_cost
     pins = tuple(pin for pin in flop.pins if pin not in flop.supplies)
     try:
+        lines = []
         for seed in range(1, args.seeds + 1):
-            try:
-                routed = route(flop.plan, rounds=args.rounds, seed=seed, pins=pins)
-                print(f"seed {seed}: routed in {routed.rounds} rounds, {routed.metal2_cells()} Metal2 cells")
-            except PlanError as error:
-                print(f"seed {seed}: {error}")
+            lines.append(outcome(flop.plan, seed, args.rounds, pins))
+            print(lines[-1])
+        if args.out:
+            from elkeep.files import write_text_atomic
+            command = (f"python -m elkeep.cells.route --cell {args.cell} --metal2-cost {args.metal2_cost:g} "
+                       f"--seeds {args.seeds} --rounds {args.rounds} --out {args.out}")
+            write_text_atomic(args.out, record_text(command, search_sums(flop.plan, args.rounds, pins, args.metal2_cost), lines))
     finally:
         COST.update(saved)
     return 0

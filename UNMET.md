@@ -26,7 +26,7 @@ not yet built. `.ci/run` prints this file. No release is cut while a row remains
 | 17 | CI of the first release on 2 cores (projected: the fixed cost, two domino gates, four flops, two slices, two columns), at most 45 min | 76.1 min (fixed cost 392 s, within its 15 min; the CI run `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 97ef2f5 (cells 828 s, block 287 s, set-up 26 s: 19.0 min) and the projection it printed) |
 | 17 | a PCell set the PCells refuse (`MosStack` with `count` 2.0, not an integer) draws nothing whatever else is open | KLayout's variant cache compares 2.0 equal to 2: `layout.create_cell("MosStack", "Elkeep", {"count": 2.0, ...})` draws nothing while no count-2 variant of the same other values is alive, and is that variant's drawing while one is (found when the sign-off batch kept the fuzz's layouts alive: tests/test_11_pcell_fuzz.py's refusal test then failed; the layouts the tests keep are now flattened, `pcell_frame.static`, so the test runs as before, in a library with no such variant) |
 | 18 | ek_dfrbp_1 area at most 0.9 x sg13g2_dfrbp_1's (47.36 um2), the issue's aim | 48.99 um2, 27 sites, 0.931 x; within the bound of 52.62 um2 (reports/ek_dfrbp_1.md, `make reports` at commit 3ca06da) |
-| 18 | Metal2 inside a flop only where no plan in Metal1 and poly exists | ek_dfrbp_1's router uses Metal2: 5 shapes, 5.07 um2, 13 Via1 (reports/ek_dfrbp_1.md, `make reports` at commit 3ca06da). With Metal2 and Via1 priced at 1000 times Metal1 its plan found no routing: 3 to 27 cells still shared after 600 rounds at each seed 1 to 8 (`python -m elkeep.cells.route --cell ek_dfrbp_1 --metal2-cost 1000 --seeds 8` at commit 84daad9). The kit's sg13g2_dfrbp_1 shows that a plan in Metal1 and poly exists |
+| 18 | Metal2 inside a flop only where no plan in Metal1 and poly exists | ek_dfrbp_1's router uses Metal2: 5 shapes, 5.07 um2, 13 Via1 (reports/ek_dfrbp_1.md, `make reports` at commit 3ca06da). With Metal2 and Via1 priced at 1000 times Metal1 its plan found no routing: 3 to 27 cells still shared after 600 rounds at each seed 1 to 8 (reports/route_ek_dfrbp_1.md: `python -m elkeep.cells.route --cell ek_dfrbp_1 --metal2-cost 1000 --seeds 8 --rounds 600 --out reports/route_ek_dfrbp_1.md`, with the sums of the plan, grid and settings it ran on; tests/test_14_route_record.py recomputes them and routes seed 1 again). The kit's sg13g2_dfrbp_1 shows that a plan in Metal1 and poly exists |
 | 18 | a Q-only variant of the flop with async reset if it wins area in the block | not evaluated: no Q-only flop is described |
 | 20 | a flop's pins reached by the block's router | not run: the flop is in no block yet. Its pins hold a Via1 on Metal2 tracks at x = k * 0.48 um (the kit tech LEF's Metal2 pitch, as the issue asks), while OpenROAD-flow-scripts' ihp-sg13g2 `make_tracks.tcl` lays Metal2 tracks at a 0.42 um x pitch (read by a helper of issue 18, not run) |
 
