@@ -16,35 +16,33 @@ from elkeep.cells.description import Domino, Flop
 from elkeep.files import replacing
 
 # modules of this package that hold no cells
-_NOT_CELLS = {"description", "frame", "domino", "schematic", "columns", "__main__"}
+_NOT_CELLS = {"description", "frame", "domino", "schematic", "columns", "route", "__main__"}
+
+
+def _listed(attribute: str, taken: dict | None = None) -> dict:
+    """The descriptions this package's modules list in `attribute`, by name, sorted; a name
+    listed twice, or already in `taken`, is an error."""
+    found: dict = {}
+    for module in pkgutil.iter_modules(__path__):
+        if module.name in _NOT_CELLS:
+            continue
+        for cell in getattr(importlib.import_module(f"{__name__}.{module.name}"), attribute, ()):
+            if cell.name in found or cell.name in (taken or {}):
+                raise ValueError(f"cell {cell.name} is described twice")
+            found[cell.name] = cell
+    return dict(sorted(found.items()))
 
 
 @functools.lru_cache(maxsize=None)
 def descriptions() -> dict[str, Domino]:
     """Every cell of the library by name, sorted by name."""
-    found: dict[str, Domino] = {}
-    for module in pkgutil.iter_modules(__path__):
-        if module.name in _NOT_CELLS:
-            continue
-        for cell in getattr(importlib.import_module(f"{__name__}.{module.name}"), "CELLS", ()):
-            if cell.name in found:
-                raise ValueError(f"cell {cell.name} is described twice")
-            found[cell.name] = cell
-    return dict(sorted(found.items()))
+    return _listed("CELLS")
 
 
 @functools.lru_cache(maxsize=None)
 def flops() -> dict[str, Flop]:
     """Every flop of the library by name (module-level FLOPS of this package's modules)."""
-    found: dict[str, Flop] = {}
-    for module in pkgutil.iter_modules(__path__):
-        if module.name in _NOT_CELLS:
-            continue
-        for cell in getattr(importlib.import_module(f"{__name__}.{module.name}"), "FLOPS", ()):
-            if cell.name in found or cell.name in descriptions():
-                raise ValueError(f"cell {cell.name} is described twice")
-            found[cell.name] = cell
-    return dict(sorted(found.items()))
+    return _listed("FLOPS", descriptions())
 
 
 def flop(name: str) -> Flop:
