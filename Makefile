@@ -56,8 +56,8 @@ lef: lef/elkeep.lef
 lef/elkeep.lef: $(GDS) $(SOURCES_lef)
 	$(PY) -m elkeep.views.lef --gds $(GDS) --out $@
 
-# Every corner's Liberty: a cell whose committed figures come from these netlists, this
-# characterizer, kit and simulator (its recorded provenance) is kept, the others are
+# Every corner's Liberty: a cell whose committed figures come from these netlists, decks,
+# table code, kit and simulator (its recorded provenance) is kept, the others are
 # characterized, resuming jobs already run (elkeep.characterization.liberty_update).
 lib: $(LIBS)
 $(LIBS) &: $(GDS) $(PEX) $(SOURCES_lib)

@@ -935,15 +935,15 @@ def test_states_named_by_the_committed_liberty(name: str) -> None:
     the committed Liberty's comment names the largest at that point of the table (slew
     index = load index = the point), an f = 1 state held; the description's
     evaluation_state is one of the f = 1 states."""
-    from elkeep.characterization import liberty_char
+    from elkeep.characterization import liberty_char, liberty_tables
     cell = description(name)
     evaluation = "".join(map(str, cell.evaluation_state))
     assert cell.logic(dict(zip(cell.data_pins, cell.evaluation_state)))
     for corner in compare.REPORT_CORNERS:
         named = compare.largest_states(cell, corner, compare.figure_points(cell))
         text = (compare.LIBERTY_DIR / f"elkeep_{tech.CORNERS[corner]['lib']}.lib").read_text()
-        grid = liberty_char.recorded_states(text, name)[("Y", "CLK", "rising_edge", "cell_rise")]["largest"]
-        assert named == {i: liberty_char.state_at(grid, i, i) for i in compare.figure_points(cell)}, named
+        grid = liberty_tables.recorded_states(text, name)[("Y", "CLK", "rising_edge", "cell_rise")]["largest"]
+        assert named == {i: liberty_tables.state_at(grid, i, i) for i in compare.figure_points(cell)}, named
         for label in named.values():
             assert len(label) == len(cell.data_pins) and cell.logic(dict(zip(cell.data_pins, map(int, label))))
         if len(cell.data_pins) == 2:

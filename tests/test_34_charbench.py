@@ -27,7 +27,7 @@ import pytest
 
 from elkeep import tech
 from elkeep.cells import descriptions
-from elkeep.characterization import charbench, liberty_char
+from elkeep.characterization import charbench, liberty_char, liberty_tables
 from elkeep.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -302,7 +302,7 @@ def test_compare_takes_the_bench_state_not_the_largest(tmp_path):
         timed[job.name] = arc_values(setup, delay=100e-12, fall=120e-12)
     for job in liberty_char.check_jobs(setup, pin, bench.check)[len(setup.check_slews):][:len(setup.check_slews)]:
         timed[job.name] = bound_values(job, bound=40e-12)
-    per_state = liberty_char.arc_state_tables(setup, timed, tmp_path)
+    per_state = liberty_tables.arc_state_tables(setup, timed, tmp_path)
     slower = slow[2].name.rsplit("_", 1)[-1]
     assert per_state[f"{pin}.cell_rise"][slower][0][0] == pytest.approx(0.1)       # twice the bench's state
     assert per_state[f"{pin}.cell_rise"][bench.states()[pin]][0][0] == pytest.approx(0.05)
@@ -368,8 +368,8 @@ def committed_liberty(bench: charbench.Bench, path: Path, slower_rows: range) ->
                                           for row in range(7) for column in range(7)})
         elif job.family in ("check", "mpw"):
             results[job.name] = bound_values(job)
-    cell = liberty_char.build_cell(setup, results, path.parent, 10.0)
-    path.write_text(liberty.library_text(liberty_char.build_library(setup.corner, [cell]), partial=True))
+    cell = liberty_tables.build_cell(setup, results, path.parent, 10.0)
+    path.write_text(liberty.library_text(liberty_tables.build_library(setup.corner, [cell]), partial=True))
     return path
 
 
@@ -383,9 +383,9 @@ def test_against_committed_only_where_the_bench_state_is_the_largest(slower_rows
     bench = a_bench()
     clock, label = bench.setup.cell.clock, bench.states()[bench.setup.cell.clock]
     path = committed_liberty(bench, tmp_path / "committed.lib", slower_rows)
-    recorded = liberty_char.recorded_states(path.read_text(), bench.setup.name)
+    recorded = liberty_tables.recorded_states(path.read_text(), bench.setup.name)
     grid = recorded[(bench.setup.cell.output, clock, "falling_edge", "cell_fall")]["largest"]
-    assert {liberty_char.state_at(grid, row, 0) == label for row in range(7)} == {True, False}
+    assert {liberty_tables.state_at(grid, row, 0) == label for row in range(7)} == {True, False}
     results = measurements(bench)
     job = names(bench)["clk"]
     inside, outside = next(r for r in range(7) if r not in slower_rows), slower_rows[0]
@@ -755,7 +755,7 @@ def test_arc_tables_take_a_negative_delay_but_none_before_the_input_edge():
 
     def tables(**moved: float) -> dict:
         job = f"clk_arc_{liberty_char.state_label(cell, liberty_char.evaluation_levels(cell))}"
-        return liberty_char.arc_tables(setup, {job: dict(base, **moved)}, Path("."))
+        return liberty_tables.arc_tables(setup, {job: dict(base, **moved)}, Path("."))
 
     assert tables(cr_6_0=-0.999 * half_ramp)[f"{cell.clock}.cell_rise"][6][0] < 0
     with pytest.raises(liberty_char.CharacterizationError, match="before the input edge began"):

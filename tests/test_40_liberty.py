@@ -16,7 +16,7 @@ import pytest
 from conftest import CELLS
 from elkeep import tech
 from elkeep.cells import any_description, description
-from elkeep.characterization import liberty_char
+from elkeep.characterization import liberty_char, liberty_tables
 from elkeep.views import liberty
 
 REPO = Path(__file__).resolve().parents[1]
@@ -238,7 +238,7 @@ def state_note_problems(text: str, name: str) -> list[str]:
     one, a count that is not the number of legal states, a point naming a state that is
     not one of them (empty: none)."""
     try:
-        recorded = liberty_char.recorded_states(text, name)
+        recorded = liberty_tables.recorded_states(text, name)
     except liberty_char.CharacterizationError as error:
         return [str(error)]
     problems = []

@@ -69,7 +69,7 @@ import pytest
 from conftest import BUILD, CELLS, jobs
 from elkeep import tech
 from elkeep.cells import description
-from elkeep.characterization import liberty_char, liberty_recheck
+from elkeep.characterization import liberty_char, liberty_recheck, liberty_tables
 from elkeep.views import liberty
 
 REPO = Path(__file__).resolve().parents[1]
@@ -203,7 +203,7 @@ def job_label(cell, job: str) -> str | None:
 @functools.lru_cache(maxsize=None)
 def recorded(name: str, corner: str) -> dict:
     """The state comments of a cell in the committed Liberty of a corner, read once."""
-    return liberty_char.recorded_states(text(corner), name)
+    return liberty_tables.recorded_states(text(corner), name)
 
 
 def named_largest(name: str, corner: str) -> set[str]:
@@ -328,13 +328,13 @@ def simulate_cell(name: str, item, pool) -> CellRuns:
     def reproduction(corner: str) -> tuple[dict[str, float], dict]:
         setup, folder = setups[corner], WORK / "regen" / name / corner
         result = results(corner)
-        cell = liberty_char.build_cell(setup, result, folder, liberty_char._area(item))
-        text_ = liberty.library_text(liberty_char.build_library(corner, [cell]), partial=True)
+        cell = liberty_tables.build_cell(setup, result, folder, liberty_char._area(item))
+        text_ = liberty.library_text(liberty_tables.build_library(corner, [cell]), partial=True)
         figures = {key: value for key, value in liberty.figures(liberty.parse(text_)).items()
                    if f"/cell({name})/" in key and value == value}
         per_state = {key: {label: grid for label, grid in states.items()
                            if any(v == v for row in grid for v in row)}
-                     for key, states in liberty_char.state_tables(setup, result, folder).items()}
+                     for key, states in liberty_tables.state_tables(setup, result, folder).items()}
         return figures, {key: states for key, states in per_state.items() if states}
     reproduced = {corner: in_background(reproduction, corner) for corner in CORNERS}
     planted = None
@@ -379,7 +379,7 @@ class ByCellCorner:
 def reproduced(cell_runs) -> ByCellCorner:
     """[(cell, corner)]: the planned jobs rerun by the characterizer (looped decks, as
     `make lib`, jobs() processes at a time; simulate_cell): the figures of the tables whose
-    every state ran, and every table per state (liberty_char.state_tables) of the states
+    every state ran, and every table per state (liberty_tables.state_tables) of the states
     that ran."""
     return ByCellCorner(cell_runs, "reproduced")
 
@@ -402,14 +402,14 @@ def kind_of(key: str) -> str:
 
 
 def state_problems(cell, per_state: dict, source: str) -> tuple[list[str], set[str]]:
-    """Rerun states' tables (liberty_char.state_tables of the states that ran) against a
+    """Rerun states' tables (liberty_tables.state_tables of the states that ran) against a
     Liberty text: at each point the state's figure (rounded as written) at most the table,
     and equal to it where the comment names that state the largest. Returns the problems
     and the kinds of entry compared where the state is the named largest."""
-    lib, named = liberty.parse(source), liberty_char.recorded_states(source, cell.name)
+    lib, named = liberty.parse(source), liberty_tables.recorded_states(source, cell.name)
     problems, kinds = [], set()
     for key, states in per_state.items():
-        where = liberty_char.table_place(cell, key)
+        where = liberty_tables.table_place(cell, key)
         if where not in named:
             problems.append(f"{key}: the file names no states for {where}")
             continue
@@ -419,8 +419,8 @@ def state_problems(cell, per_state: dict, source: str) -> tuple[list[str], set[s
                 for column, value in enumerate(values):
                     if math.isnan(value):
                         continue                   # a point of a job that did not run (a check row)
-                    value, written = liberty_char.rounded(value), table[row][column]
-                    largest = liberty_char.state_at(named[where]["largest"], row, column)
+                    value, written = liberty_tables.rounded(value), table[row][column]
+                    largest = liberty_tables.state_at(named[where]["largest"], row, column)
                     if value > written:
                         problems.append(f"{key}[{row}][{column}] {label}: {value} over the table's {written}")
                     elif largest == label and value != written:
@@ -464,10 +464,10 @@ def test_state_comparison_catches_a_figure_over_the_table_and_a_wrong_name(repro
     table fails, one step under it fails (named the largest, it must equal the table);
     a table the file names no states for fails; the rerun as it is passes."""
     def named_points(name: str, corner: str, key: str, label: str) -> list[tuple[int, int]]:
-        entry = recorded(name, corner)[liberty_char.table_place(description(name), key)]
+        entry = recorded(name, corner)[liberty_tables.table_place(description(name), key)]
         grid = reproduced[(name, corner)][1][key][label]
         return [(r, c) for r, row in enumerate(grid) for c, _ in enumerate(row)
-                if entry["states"] > 1 and liberty_char.state_at(entry["largest"], r, c) == label]
+                if entry["states"] > 1 and liberty_tables.state_at(entry["largest"], r, c) == label]
 
     found = [(name, corner, key, label) for name in CELLS for corner in CORNERS
              for key, states in reproduced[(name, corner)][1].items() for label in states
@@ -478,7 +478,7 @@ def test_state_comparison_catches_a_figure_over_the_table_and_a_wrong_name(repro
     per_state = reproduced[(name, corner)][1]
     grids = {key: {label: per_state[key][label]}}
     assert state_problems(cell, grids, text(corner))[0] == []
-    where = liberty_char.table_place(cell, key)
+    where = liberty_tables.table_place(cell, key)
     point = named_points(name, corner, key, label)[0]
     written = committed_values(liberty.parse(text(corner)), cell, where)[point[0]][point[1]]
     for factor, cause in ((1.001, "over the table"), (0.999, "is not the table's")):
@@ -638,7 +638,7 @@ def planted_copy(source: str, setup: liberty_char.Setup, folder: Path, result: d
     that state's cell_fall grid from the clk_arc_<label> job's result."""
     cell = setup.cell
     label = liberty_char.state_label(cell, liberty_char.evaluation_levels(cell))
-    grid = liberty_char._round_table(liberty_char.arc_state_tables(setup, result, folder)[f"{cell.clock}.cell_fall"][label])
+    grid = liberty_tables._round_table(liberty_tables.arc_state_tables(setup, result, folder)[f"{cell.clock}.cell_fall"][label])
     return label, planted_precharge(source, cell.name, grid, label)
 
 

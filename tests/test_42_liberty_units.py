@@ -34,7 +34,7 @@ import pytest
 from conftest import CELLS
 from elkeep import tech
 from elkeep.cells import description
-from elkeep.characterization import liberty_char, liberty_recheck, ngspice
+from elkeep.characterization import liberty_char, liberty_recheck, liberty_tables, ngspice
 from elkeep.views import liberty
 
 CELL = description(CELLS[0])
@@ -193,15 +193,15 @@ def test_range_ends_min_and_max_in_every_order():
     values = [0.00111, 0.00153, 0.00127, 0.00142]
     for order in orders(values):
         states = [f"s{i}" for i in range(len(order))]
-        low, high, low_at, high_at = liberty_char._range_ends(order, states)
+        low, high, low_at, high_at = liberty_tables._range_ends(order, states)
         assert (low, high) == (min(values), max(values)), order
         assert low_at == states[order.index(min(values))] and high_at == states[order.index(max(values))], order
     # rounded to four digits first; of two equal ends the first state is named
-    assert liberty_char._range_ends([1.00001, 2.0, 0.99999], ["a", "b", "c"]) == (1.0, 2.0, "a", "b")
+    assert liberty_tables._range_ends([1.00001, 2.0, 0.99999], ["a", "b", "c"]) == (1.0, 2.0, "a", "b")
 
 
-def capacitances(rise: list[float], fall: list[float]) -> liberty_char.PinCapacitance:
-    return liberty_char.PinCapacitance([f"s{i}" for i in range(len(rise))], rise, fall)
+def capacitances(rise: list[float], fall: list[float]) -> liberty_tables.PinCapacitance:
+    return liberty_tables.PinCapacitance([f"s{i}" for i in range(len(rise))], rise, fall)
 
 
 def test_pin_capacitance_maxima_over_states_and_of_rise_and_fall():
@@ -209,7 +209,7 @@ def test_pin_capacitance_maxima_over_states_and_of_rise_and_fall():
     rise_values, fall_values = [0.0021, 0.0034, 0.0027], [0.0019, 0.0029, 0.0025]
     for rise in orders(rise_values):
         for fall in orders(fall_values):
-            pin = liberty_char.input_pin("A", capacitances(rise, fall), slews)
+            pin = liberty_tables.input_pin("A", capacitances(rise, fall), slews)
             attributes = pin_attributes(pin)
             assert attributes["rise_capacitance"] == max(rise_values) and attributes["fall_capacitance"] == max(fall_values)
             assert attributes["rise_capacitance_range"] == (min(rise_values), max(rise_values))
@@ -217,7 +217,7 @@ def test_pin_capacitance_maxima_over_states_and_of_rise_and_fall():
             assert attributes["capacitance"] == max(rise_values)           # rise is the larger here
     # the larger of rise and fall, whichever it is
     for rise, fall in (([0.002, 0.004, 0.003], [0.001, 0.005, 0.002]), ([0.001, 0.005, 0.002], [0.002, 0.004, 0.003])):
-        assert pin_attributes(liberty_char.input_pin("A", capacitances(rise, fall), slews))["capacitance"] == 0.005
+        assert pin_attributes(liberty_tables.input_pin("A", capacitances(rise, fall), slews))["capacitance"] == 0.005
 
 
 def pin_attributes(pin: liberty.Pin) -> dict:
@@ -229,10 +229,10 @@ def pin_attributes(pin: liberty.Pin) -> dict:
 def test_max_transition_is_the_largest_slew_and_min_capacitance_the_smallest_load():
     slews, loads = [0.0186, 0.0966, 0.6408, 2.5074], [0.001, 0.0234, 0.108, 0.3]
     for order in orders(slews):
-        assert liberty_char.input_pin("A", None, order).max_transition == 2.5074, order
-        assert liberty_char.input_pin("A", capacitances([1e-3] * 3, [1e-3] * 3), order).max_transition == 2.5074
+        assert liberty_tables.input_pin("A", None, order).max_transition == 2.5074, order
+        assert liberty_tables.input_pin("A", capacitances([1e-3] * 3, [1e-3] * 3), order).max_transition == 2.5074
     for order in orders(loads):
-        y = liberty_char.output_pin(CELL, order)
+        y = liberty_tables.output_pin(CELL, order)
         assert (y.min_capacitance, y.max_capacitance) == (0.001, CELL.max_load), order
 
 
@@ -263,7 +263,7 @@ def test_low_pulse_width_is_the_largest_over_the_quiet_states(name, tmp_path):
     for shift in range(max(states, 1)):
         lows = [[base[(n + shift + column) % states] for column in range(4)] for n in range(states)]
         for order in (lows, lows[::-1]):
-            widths = liberty_char.mpw_tables(setup, mpw_results(cell, high, order), tmp_path)
+            widths = liberty_tables.mpw_tables(setup, mpw_results(cell, high, order), tmp_path)
             assert widths["high"] == pytest.approx(high)
             assert widths["low"] == pytest.approx([max(row[c] for row in order) for c in range(4)]), order
             if states > 1:
@@ -272,7 +272,7 @@ def test_low_pulse_width_is_the_largest_over_the_quiet_states(name, tmp_path):
         # a state's job missing (a partial regeneration): NaN, not the largest of the others
         partial = mpw_results(cell, high, [[0.3] * 4 for _ in range(states)])
         del partial[f"mpw_low{states - 1}"]
-        assert all(math.isnan(v) for v in liberty_char.mpw_tables(setup, partial, tmp_path)["low"])
+        assert all(math.isnan(v) for v in liberty_tables.mpw_tables(setup, partial, tmp_path)["low"])
 
 
 # -------------------------------------------------------------------- the largest over the states
@@ -282,16 +282,16 @@ def test_extremes_largest_and_smallest_in_every_order():
     smallest, whatever order the states come in (the extreme first, inside, last)."""
     grids = {"s0": [[1.0, 7.0]], "s1": [[4.0, 2.0]], "s2": [[9.0, 3.0]], "s3": [[2.5, 5.0]]}
     for order in itertools.permutations(grids):
-        found = liberty_char.extremes({label: grids[label] for label in order})
+        found = liberty_tables.extremes({label: grids[label] for label in order})
         assert found.values == [[9.0, 7.0]], order
         assert found.largest == [["s2", "s0"]] and found.smallest == [["s0", "s1"]], order
         assert found.states == list(order)
     # a state whose job did not run (NaN): the point is NaN, not the largest of the others
-    partial = liberty_char.extremes({"s0": [[1.0, math.nan]], "s1": [[2.0, 3.0]]})
+    partial = liberty_tables.extremes({"s0": [[1.0, math.nan]], "s1": [[2.0, 3.0]]})
     assert partial.values[0][0] == 2.0 and math.isnan(partial.values[0][1])
     assert partial.largest == [["s1", "-"]]
     with pytest.raises(liberty_char.CharacterizationError, match="no state"):
-        liberty_char.extremes({})
+        liberty_tables.extremes({})
 
 
 def clock_arc_results(cell, fall_of, rise_of, points: int = 2) -> dict[str, dict[str, float]]:
@@ -334,21 +334,21 @@ def test_clock_arc_tables_are_the_largest_over_the_states(name, tmp_path):
                 continue
             fall = lambda label: 300.0 if label == slowest else 100.0 if label == fastest else 200.0
             rise = lambda label: 80.0 if label == slowest else 20.0 if label == fastest else 50.0
-            per_state = liberty_char.arc_state_tables(setup, clock_arc_results(cell, fall, rise), tmp_path)
+            per_state = liberty_tables.arc_state_tables(setup, clock_arc_results(cell, fall, rise), tmp_path)
             assert set(per_state[f"{cell.clock}.cell_fall"]) == set(labels)
             assert set(per_state[f"{cell.clock}.cell_rise"]) == set(held)      # a falling state has no rise
-            found = liberty_char.extremes(per_state[f"{cell.clock}.cell_fall"])
+            found = liberty_tables.extremes(per_state[f"{cell.clock}.cell_fall"])
             assert found.values == [[0.3, 0.3], [0.3, 0.3]], (slowest, fastest)
             assert found.largest == [[slowest] * 2] * 2 and found.smallest == [[fastest] * 2] * 2
-            rise_found = liberty_char.extremes(per_state[f"{cell.clock}.cell_rise"])
+            rise_found = liberty_tables.extremes(per_state[f"{cell.clock}.cell_rise"])
             expected = max(rise(label) for label in held) / 1e3
             assert rise_found.values == [[expected] * 2] * 2, (slowest, fastest)
-            assert liberty_char.arc_tables(setup, clock_arc_results(cell, fall, rise), tmp_path)[
+            assert liberty_tables.arc_tables(setup, clock_arc_results(cell, fall, rise), tmp_path)[
                 f"{cell.clock}.cell_fall"] == found.values
     # one state's job missing: every point of the precharge is NaN (never the largest of the rest)
     partial = clock_arc_results(cell, lambda label: 100.0, lambda label: 50.0)
     del partial[f"clk_arc_{labels[-1]}"]
-    tables = liberty_char.arc_tables(setup, partial, tmp_path)
+    tables = liberty_tables.arc_tables(setup, partial, tmp_path)
     assert all(math.isnan(v) for row in tables[f"{cell.clock}.cell_fall"] for v in row)
 
 
@@ -361,9 +361,9 @@ def test_high_pulse_width_is_the_largest_over_the_evaluating_states(name, tmp_pa
     for slowest in dict.fromkeys((labels[0], labels[-1])):
         results = mpw_results(cell, [0.1, 0.1, 0.1, 0.1], lows)
         results[f"mpw_high_{slowest}"].update({"bound_2": 0.25e-9})
-        widths = liberty_char.mpw_tables(setup, results, tmp_path)
+        widths = liberty_tables.mpw_tables(setup, results, tmp_path)
         assert widths["high"] == pytest.approx([0.1, 0.1, 0.25, 0.1]), slowest
-        found = liberty_char.extremes(liberty_char.mpw_state_tables(setup, results, tmp_path)["mpw.high"])
+        found = liberty_tables.extremes(liberty_tables.mpw_state_tables(setup, results, tmp_path)["mpw.high"])
         assert found.largest[0][2] == slowest
 
 
@@ -384,7 +384,7 @@ NOTED = """library (x) {
 
 def noted(cell, kinds) -> str:
     lines = []
-    for note in liberty_char.state_notes(cell, kinds):
+    for note in liberty_tables.state_notes(cell, kinds):
         lines += liberty._comment(note, "        ")
     return NOTED % "\n".join(lines)
 
@@ -394,22 +394,22 @@ def test_state_notes_read_back_and_a_garbled_note_is_an_error():
     (a grid, or one label for every point); a comment line that does not parse, or a
     table with its largest but not its smallest, is an error naming it."""
     cell = description(CELLS[0])
-    grid = liberty_char.Extremes([[1.0, 2.0], [3.0, 4.0]], [["a1", "a2"], ["a3", "a4"]], [["b1"] * 2] * 2,
+    grid = liberty_tables.Extremes([[1.0, 2.0], [3.0, 4.0]], [["a1", "a2"], ["a3", "a4"]], [["b1"] * 2] * 2,
                                  ["a1", "a2", "a3", "a4", "b1"])
     text = noted(cell, {"cell_fall": grid})
-    found = liberty_char.recorded_states(text, "ek_x")[("Y", "CLK", "falling_edge", "cell_fall")]
+    found = liberty_tables.recorded_states(text, "ek_x")[("Y", "CLK", "falling_edge", "cell_fall")]
     assert found["states"] == 5
-    assert [liberty_char.state_at(found["largest"], r, c) for r in (0, 1) for c in (0, 1)] == ["a1", "a2", "a3", "a4"]
-    assert liberty_char.state_at(found["smallest"], 1, 0) == "b1"
+    assert [liberty_tables.state_at(found["largest"], r, c) for r in (0, 1) for c in (0, 1)] == ["a1", "a2", "a3", "a4"]
+    assert liberty_tables.state_at(found["smallest"], 1, 0) == "b1"
     assert liberty.parse(text).one("cell", "ek_x")        # still Liberty
     garbled = text.replace("smallest at:", "smalest at:")
     with pytest.raises(liberty_char.CharacterizationError, match="unparsed state note"):
-        liberty_char.recorded_states(garbled, "ek_x")
+        liberty_tables.recorded_states(garbled, "ek_x")
     cut = "\n".join(line for line in text.splitlines() if "smallest at:" not in line)
     with pytest.raises(liberty_char.CharacterizationError, match="incomplete state note"):
-        liberty_char.recorded_states(cut, "ek_x")
+        liberty_tables.recorded_states(cut, "ek_x")
     with pytest.raises(liberty_char.CharacterizationError, match="no cell ek_y"):
-        liberty_char.recorded_states(text, "ek_y")
+        liberty_tables.recorded_states(text, "ek_y")
 
 
 # -------------------------------------------------------------------- the rechecker's limits

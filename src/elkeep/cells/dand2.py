@@ -150,6 +150,6 @@ CELLS = (
               "PMOS: VDD [inv] Y [inv] VDD [keeper] DYN [precharge] VDD"),
         draw=draw, reference=AND2,
         targets=SpeedTargets(evaluation=(0.90, 0.80, 0.75), data=0.90), max_area=21.8,
-        footprint="ek_dand2", evaluation_state=(1, 1),
+        footprint="ek_dand2", evaluation_state=(1, 1), interchangeable=(("A", "B"),),
         notes="A is the topmost input (at the dynamic node), B the middle, CLK the foot."),
 )

@@ -16,6 +16,7 @@ elkeep.cells.schematic.resized gives the hand schematic with the same sizes for 
 """
 from __future__ import annotations
 
+import functools
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,6 +30,13 @@ SCHEMATICS = REPO / "schematics"
 
 class DescriptionError(ValueError):
     """A cell description that contradicts itself (unknown pin, bad function, ...)."""
+
+
+@functools.lru_cache(maxsize=None)
+def _compiled(function: str):
+    """A Liberty function of pins as Python code (compiled once: a wide gate's states are
+    evaluated tens of thousands of times)."""
+    return compile(re.sub(r"!", " not ", function.replace("&", " and ").replace("|", " or ")), function, "eval")
 
 
 def verilog_of(expression: str) -> str:
@@ -126,6 +134,12 @@ class Domino:
     # data levels (f = 1) of the reports' evaluation, the keeper rule and the low pulse
     # width's start; the Liberty's tables are the largest over every state (liberty_char)
     evaluation_state: tuple[int, ...] = ()
+    # groups of data pins the pull-down network treats alike (an OR's parallel inputs, an
+    # AND's series inputs): f depends on a group only through how many of its pins are at
+    # 1 (checked below), so the characterizer simulates each count at the group's first
+    # and last positions and a seeded sample of the others (liberty_char.structure_states);
+    # a pin in no group takes both levels in every state
+    interchangeable: tuple[tuple[str, ...], ...] = ()
     clock: str = "CLK"
     output: str = "Y"
     supplies: tuple[str, str] = ("VDD", "VSS")
@@ -145,6 +159,17 @@ class Domino:
                                       or not self.logic(dict(zip(self.data_pins, self.evaluation_state)))):
             raise DescriptionError(f"{self.name}: evaluation_state {self.evaluation_state} "
                                    "must set f = 1")
+        grouped = [pin for group in self.interchangeable for pin in group]
+        if len(set(grouped)) != len(grouped) or set(grouped) - set(self.data_pins) or \
+                any(len(group) < 2 for group in self.interchangeable):
+            raise DescriptionError(f"{self.name}: interchangeable groups {self.interchangeable} must be "
+                                   "disjoint groups of at least two data pins")
+        for group in self.interchangeable:
+            asymmetric = self.asymmetric_state(group)
+            if asymmetric is not None:
+                raise DescriptionError(f"{self.name}: {self.function!r} is not symmetric in {group}: "
+                                       f"it differs between {asymmetric} and the same count of 1s "
+                                       "at the group's first positions")
         if len(self.reference.inputs) != len(self.data_pins):
             raise DescriptionError(f"{self.name}: reference {self.reference.label} has "
                                    f"{len(self.reference.inputs)} inputs, the cell {len(self.data_pins)}")
@@ -173,9 +198,19 @@ class Domino:
         missing = [pin for pin in self.data_pins if pin not in levels]
         if missing:
             raise DescriptionError(f"{self.name}: no level for {missing}")
-        expression = re.sub(r"!", " not ", self.function.replace("&", " and ").replace("|", " or "))
-        return int(bool(eval(expression, {"__builtins__": {}},  # noqa: S307 (pins and operators only)
+        return int(bool(eval(_compiled(self.function), {"__builtins__": {}},  # noqa: S307 (pins and operators only)
                              {pin: bool(levels[pin]) for pin in self.data_pins})))
+
+    def asymmetric_state(self, group: tuple[str, ...]) -> dict[str, int] | None:
+        """A state of the data pins where f differs from f with the group's 1s moved to its
+        first positions (None: f depends on the group only through its count of 1s)."""
+        for number in range(2 ** len(self.data_pins)):
+            levels = {pin: (number >> i) & 1 for i, pin in enumerate(self.data_pins)}
+            count = sum(levels[pin] for pin in group)
+            packed = {**levels, **{pin: int(n < count) for n, pin in enumerate(group)}}
+            if self.logic(levels) != self.logic(packed):
+                return levels
+        return None
 
     def output_level(self, levels: dict[str, int]) -> int:
         """Y at these levels of the data pins and CLK: CLK & f."""

@@ -143,6 +143,6 @@ CELLS = (
               "PMOS: VDD [inv] Y [inv] VDD [keeper] DYN [precharge] VDD [precharge] DYN"),
         draw=draw, reference=STATIC_OR8, beside=(OR4,),
         targets=SpeedTargets(evaluation=(0.90, 0.75, 0.70), data=0.90), max_area=55.9,
-        footprint="ek_dor8", evaluation_state=(1, 0, 0, 0, 0, 0, 0, 0),
+        footprint="ek_dor8", evaluation_state=(1, 0, 0, 0, 0, 0, 0, 0), interchangeable=(INPUTS,),
         notes="All eight inputs sit at the dynamic node over one CLK foot."),
 )

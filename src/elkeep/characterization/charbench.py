@@ -24,7 +24,7 @@ those builders by its label:
   (liberty_char.sensitizing_states(cell, pin)[0]; jobs data_<p>_arc_<label> and
   <kind>_<p>_row<r>_<label>, one per row).
 
-Both runs are compared per state (liberty_char.arc_state_tables, check_state_tables, at
+Both runs are compared per state (liberty_tables.arc_state_tables, check_state_tables, at
 the bench's labels), so a state the bench did not run never reaches the comparison.
 
 Each job runs alone on one core (the process pinned; one ngspice at a time), so its
@@ -52,7 +52,7 @@ liberty_char's builders without exactly one job of the bench's state per arc and
 
 It also prints, not judged, the timed tables against the committed Liberty of the corner
 (lib/): a committed value is the largest over its table's states, so a point is compared
-only where the Liberty's comment (liberty_char.recorded_states) names the bench's state as
+only where the Liberty's comment (liberty_tables.recorded_states) names the bench's state as
 the largest there; the points whose largest is another state, and the tables without a
 comment, are counted as not compared.
 
@@ -99,7 +99,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from elkeep import tech
-from elkeep.characterization import liberty_char
+from elkeep.characterization import liberty_char, liberty_tables
 from elkeep.views import liberty
 
 REPO = liberty_char.REPO
@@ -261,14 +261,14 @@ class Bench:
         return [job for group in (self.arcs(), self.checks()) for jobs in group.values() for job in jobs]
 
     def arc_tables(self, per_state: dict[str, dict[str, list[list[float]]]]) -> dict[str, list[list[float]]]:
-        """Of liberty_char.arc_state_tables: the tables of the bench's two arcs, each in
+        """Of liberty_tables.arc_state_tables: the tables of the bench's two arcs, each in
         its state (a table whose state is absent is left out: differences names it)."""
         states = self.states()
         return {name: grids[states[_pin_of(name)]] for name, grids in per_state.items()
                 if _pin_of(name) in states and states[_pin_of(name)] in grids}
 
     def check_tables(self, per_state: dict[str, dict[str, list[list[float]]]]) -> dict[str, list[list[float]]]:
-        """Of liberty_char.check_state_tables: the bench's check table in its state."""
+        """Of liberty_tables.check_state_tables: the bench's check table in its state."""
         name, label = f"{self.check}.{self.pin}", self.states()[self.pin]
         return {name: per_state[name][label]} if label in per_state.get(name, {}) else {}
 
@@ -369,20 +369,20 @@ def compare(bench: Bench, timed: dict, reference: dict, run_root: Path) -> None:
     raises liberty_char's CharacterizationError naming it."""
     setup, folder = bench.setup, run_root / "timed" / bench.setup.name / bench.setup.corner
     reference_folder = run_root / "reference" / setup.name / setup.corner
-    ours = bench.arc_tables(liberty_char.arc_state_tables(setup, timed, folder))
-    theirs = bench.arc_tables(liberty_char.arc_state_tables(setup, reference, reference_folder))
+    ours = bench.arc_tables(liberty_tables.arc_state_tables(setup, timed, folder))
+    theirs = bench.arc_tables(liberty_tables.arc_state_tables(setup, reference, reference_folder))
     delays, energies = _split(ours)
     reference_delays, reference_energies = _split(theirs)
     both = lambda *sides: sorted({name for side in sides for name in side})
     bench.found["delay"] = differences(reference_delays, delays, DELAY, both(delays, reference_delays))
     bench.found["energy"] = differences(reference_energies, energies, ENERGY, both(energies, reference_energies))
     bench.found["constraint"] = differences(
-        bench.check_tables(liberty_char.check_state_tables(setup, reference, reference_folder)),
-        bench.check_tables(liberty_char.check_state_tables(setup, timed, folder)), CONSTRAINT,
+        bench.check_tables(liberty_tables.check_state_tables(setup, reference, reference_folder)),
+        bench.check_tables(liberty_tables.check_state_tables(setup, timed, folder)), CONSTRAINT,
         [f"{bench.check}.{bench.pin}"])
     for label, jobs in bench.arcs().items():
         names = {job.name for job in jobs}
-        alone = bench.arc_tables(liberty_char.arc_state_tables(
+        alone = bench.arc_tables(liberty_tables.arc_state_tables(
             setup, {name: timed[name] for name in names if name in timed}, folder))
         pin = label.split("->")[0]
         bench.delay_tables[label] = sum(1 for name, values in alone.items()
@@ -400,7 +400,7 @@ def _kind_of(name: str) -> str:
 
 def committed_tables(text: str, cell: str) -> dict[tuple[str, str, str, str], dict[tuple[int, int], float]]:
     """The timing and internal_power tables with a related pin of a cell in a Liberty
-    text, keyed as liberty_char.recorded_states keys them (pin, related pin, timing_type or
+    text, keyed as liberty_tables.recorded_states keys them (pin, related pin, timing_type or
     'internal_power', table): {(row, column): value}."""
     place = re.compile(rf"^library\([^)]*\)/cell\({re.escape(cell)}\)/pin\((\w+)\)/(timing|internal_power)"
                        r"\(related_pin=(\w+)(?:,timing_type=(\w+))?\)/(\w+)\([^)]*\)/values\[(\d+)\]\[(\d+)\]$")
@@ -422,8 +422,8 @@ def _pin_of(name: str) -> str:
 
 def _committed_key(cell, name: str, keys) -> tuple[str, str, str, str] | None:
     """The committed table of a bench table name ('CLK.cell_rise', 'setup_r.A'), where
-    liberty_char.table_place puts it; None if the Liberty has no such table."""
-    key = liberty_char.table_place(cell, name)
+    liberty_tables.table_place puts it; None if the Liberty has no such table."""
+    key = liberty_tables.table_place(cell, name)
     return key if key in keys else None
 
 
@@ -431,7 +431,7 @@ def against_committed(bench: Bench, timed: dict, run_root: Path, lib: Path | Non
     """bench.committed: the timed tables against the committed Liberty of the corner
     (default lib/; 4 digits, written by the characterizer of its provenance), per kind;
     printed, not judged. A committed value is the largest over its table's states: a
-    point is compared only where the Liberty's comment (liberty_char.recorded_states)
+    point is compared only where the Liberty's comment (liberty_tables.recorded_states)
     names the bench's state as the largest there; the others are counted per kind in
     bench.committed_skipped, a table without a comment or absent in bench.committed_missing."""
     setup = bench.setup
@@ -440,11 +440,11 @@ def against_committed(bench: Bench, timed: dict, run_root: Path, lib: Path | Non
     if not re.search(rf"^\s*cell \({re.escape(setup.name)}\)", text, re.M):
         bench.committed_note = f"{path.name}: no {setup.name}"
         return
-    recorded = liberty_char.recorded_states(text, setup.name)
+    recorded = liberty_tables.recorded_states(text, setup.name)
     theirs = committed_tables(text, setup.name)
     folder = run_root / "timed" / setup.name / setup.corner
-    ours = {**bench.arc_tables(liberty_char.arc_state_tables(setup, timed, folder)),
-            **bench.check_tables(liberty_char.check_state_tables(setup, timed, folder))}
+    ours = {**bench.arc_tables(liberty_tables.arc_state_tables(setup, timed, folder)),
+            **bench.check_tables(liberty_tables.check_state_tables(setup, timed, folder))}
     states = bench.states()
     for name, values in sorted(ours.items()):
         kind, rule = _kind_of(name), CRITERIA[_kind_of(name)]
@@ -460,11 +460,11 @@ def against_committed(bench: Bench, timed: dict, run_root: Path, lib: Path | Non
                 if not math.isfinite(committed):
                     bench.committed_missing.append(f"{name}[{row}][{column}]: no such point")
                     continue
-                if liberty_char.state_at(recorded[key]["largest"], row, column) != label:
+                if liberty_tables.state_at(recorded[key]["largest"], row, column) != label:
                     bench.committed_skipped[kind] = bench.committed_skipped.get(kind, 0) + 1
                     continue
                 bench.committed.setdefault(kind, []).append(Difference(
-                    f"{name} in {label}", row, column, committed, liberty_char.rounded(value), rule.limit(committed)))
+                    f"{name} in {label}", row, column, committed, liberty_tables.rounded(value), rule.limit(committed)))
     bench.committed = {kind: worst_first(found) for kind, found in bench.committed.items()}
     recorded_provenance = liberty_char.recorded_provenance(text, setup.name)
     same = recorded_provenance["netlist"] == setup.provenance["netlist"]

@@ -962,7 +962,7 @@ def regenerate(cell: str, run_dir: Path, corners: tuple[str, ...] = REPORT_CORNE
 
 # The reports and the speed targets take the evaluation (CLK->Y rise) in the description's
 # evaluation_state; the Liberty's CLK->Y cell_rise is the largest over every f = 1 state,
-# and its comment names the state of the largest at each point (liberty_char.state_notes).
+# and its comment names the state of the largest at each point (liberty_tables.state_notes).
 # `states` measures the evaluation on the report's bench in both and prints how far the
 # named state is over the evaluation state: printed, not judged.
 
@@ -1007,16 +1007,16 @@ def _state_levels(cell: Domino, label: str, where: str) -> dict[str, int]:
 def largest_states(cell: Domino, corner: str, points: tuple[int, ...],
                    lib_dir: Path = LIBERTY_DIR) -> dict[int, str]:
     """{point: the state the committed Liberty's comment names the largest of CLK->Y
-    cell_rise there} at a corner (<lib_dir>/elkeep_<corner>.lib, liberty_char.recorded_states).
+    cell_rise there} at a corner (<lib_dir>/elkeep_<corner>.lib, liberty_tables.recorded_states).
     A file missing, edited after its seal or unparsed, a cell, table or state comment it
     lacks or garbles, a table whose index does not hold the point: an error naming it."""
-    from elkeep.characterization import liberty_char
+    from elkeep.characterization import liberty_char, liberty_tables
     path, text, lib, group = _our_liberty_cell(cell, corner, lib_dir, "the evaluation's states")
     try:
-        recorded = liberty_char.recorded_states(text, cell.name)
+        recorded = liberty_tables.recorded_states(text, cell.name)
     except liberty_char.CharacterizationError as error:
         raise CompareError(f"{cell.name}: Liberty {path}: {error}") from None
-    key = liberty_char.table_place(cell, f"{cell.clock}.cell_rise")
+    key = liberty_tables.table_place(cell, f"{cell.clock}.cell_rise")
     table = references.liberty_table(lib, group, cell.output, cell.clock, (key[2],), key[3])
     if table is None or key not in recorded:
         raise CompareError(f"{cell.name}: Liberty {path}: " + ("no" if table is None else "no state comment of the")
@@ -1037,7 +1037,7 @@ def largest_states(cell: Domino, corner: str, points: tuple[int, ...],
             raise CompareError(f"{cell.name}: Liberty {path}: the {key[3]} table from {cell.clock} holds no "
                                f"point {at} at slew {cond.slew_ns} ns and load {cond.load_pf} pF (p{index})")
         try:
-            label = liberty_char.state_at(recorded[key]["largest"], *at)
+            label = liberty_tables.state_at(recorded[key]["largest"], *at)
         except IndexError:
             raise CompareError(f"{cell.name}: Liberty {path}: the state comment of {key[3]} from {cell.clock} "
                                f"has no point {at}") from None

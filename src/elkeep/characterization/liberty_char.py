@@ -203,7 +203,6 @@ MPW_TEMPLATE = "mpw_CONSTRAINT_4x4"
 PASSIVE_POWER_TEMPLATE = "passive_POWER_7x1ds1"
 TEMPLATES = (DELAY_TEMPLATE, POWER_TEMPLATE, CONSTRAINT_TEMPLATE, MPW_TEMPLATE, PASSIVE_POWER_TEMPLATE)
 
-SIGNIFICANT_DIGITS = 4      # every figure is rounded to this many (see the docstring)
 MAX_STEP = 2e-12            # tmax cap (KIT-NOTES)
 STEPS_PER_SLEW = 50         # tmax = slew / 50
 BISECTION_STEPS = 10        # at least this many halvings (a count, not a tolerance) ...
@@ -221,7 +220,6 @@ CONTROLLED_STEPS = 400      # about so many steps a transient under step control
 CAP_SLEW_INDEX = 1          # capacitance edges: the kit's slew index 1 (0.0966 ns)
 CAP_SETTLE = 2e-9           # after each capacitance edge (Y settled, checked; see the docstring)
 START = 50e-12              # first edge; t = 0 is the DC operating point
-CLOCK_SETTLE = 200e-12      # after the data edges that set a low pulse's state, before CLK falls
 CHECK_SETTLE = 0.5e-9       # after the last edge of a timing-check run (Y peaks within ~0.1 ns)
 # Y must have settled before the next edge: 1 ns plus so much per pF of load (the
 # high-skew inverter falls slower than it rises). Each point checks Y reached its rail
@@ -231,9 +229,12 @@ SETTLE_BASE = 1e-9
 SETTLE_RISE_PER_FARAD = 15e-9 / 1e-12
 SETTLE_FALL_PER_FARAD = 25e-9 / 1e-12
 CHECK_MARGIN = 0.5e-9       # bisection window beyond the two half ramps
-SETTLED_FRACTION = 0.02     # Y within 2% of its rail before the next edge
-END_FRACTION = 0.10         # and past the lower slew threshold at the end of a run
 LEAKAGE_CHUNK = 128         # operating points per leakage job
+# States from the gate's structure (see the docstring): beside each count of an
+# interchangeable group's pins at 1, at the group's first and last positions, so many
+# other states drawn with a fixed seed.
+SAMPLE_STATES = 4
+STATE_SEED = 31
 # A run ends so many time steps after its last judged instant. ngspice-45 now and then
 # aborts a transient ("Timestep too small" on the VSS source's branch), at its stop time
 # or in the middle, and then goes on: the measures that follow read a cut waveform (a
@@ -251,18 +252,13 @@ ABORT = "Timestep too small"
 # to each other, and a loop of ideal sources and capacitors stalled ngspice at a PWL corner
 # ("timestep too small"). 1 ohm times a few fF is femtoseconds: no measurable delay.
 DRIVER_OHMS = 1.0
-# Sources whose text is part of the characterizer (their hash goes into the provenance).
-SOURCES = ("src/elkeep/characterization/liberty_char.py", "src/elkeep/views/liberty.py",
-           "src/elkeep/characterization/ngspice.py")
+# The code that turns measurements into tables and writes them: the sum of its syntax
+# (comments and docstrings left out) is the provenance's `tables sha256`.
+TABLE_SOURCES = ("src/elkeep/characterization/liberty_tables.py", "src/elkeep/views/liberty.py")
 
 
 class CharacterizationError(RuntimeError):
     """A measurement failed or its result is not physical."""
-
-
-def rounded(value: float) -> float:
-    """A figure as written: SIGNIFICANT_DIGITS significant digits."""
-    return float(f"{value:.{SIGNIFICANT_DIGITS - 1}e}")
 
 
 # ------------------------------------------------------------------------ cells and netlists
@@ -340,12 +336,36 @@ def kit_fingerprint(corner: str) -> str:
     return digest.hexdigest()
 
 
-def characterizer_fingerprint(cell: Domino, corner: str) -> str:
+def code_sum(text: str) -> str:
+    """SHA-256 of a Python module's syntax tree with its docstrings dropped: a comment or
+    a docstring does not move it, a changed line of code does."""
+    tree = ast.parse(text)
+    for node_ in ast.walk(tree):
+        body = getattr(node_, "body", None)
+        if (isinstance(node_, (ast.Module, ast.FunctionDef, ast.AsyncFunctionDef, ast.ClassDef)) and body
+                and isinstance(body[0], ast.Expr) and isinstance(body[0].value, ast.Constant)
+                and isinstance(body[0].value.value, str)):
+            node_.body = body[1:] or [ast.Pass()]
+    return _sha(ast.dump(tree))
+
+
+def tables_fingerprint(cell: Domino) -> str:
+    """The provenance's `tables sha256`: the code of TABLE_SOURCES (code_sum) and the
+    description's fields the characterizer reads."""
     digest = hashlib.sha256()
-    for source in SOURCES:
-        digest.update(source.encode() + b"\0" + (REPO / source).read_bytes() + b"\0")
+    for source in TABLE_SOURCES:
+        digest.update(source.encode() + b"\0" + code_sum((REPO / source).read_text()).encode() + b"\0")
     digest.update(json.dumps(description_fields(cell), sort_keys=True).encode())
-    digest.update(json.dumps(tech.CORNERS[corner], sort_keys=True).encode())
+    return digest.hexdigest()
+
+
+def decks_fingerprint(setup: "Setup") -> str:
+    """The provenance's `decks sha256`: every job's name and deck text (the netlist, the
+    corner's models and supply, sources, measures and searches), in name order: what
+    ngspice is given, made again without simulating."""
+    digest = hashlib.sha256()
+    for job in sorted(all_jobs(setup), key=lambda job: job.name):
+        digest.update(job.name.encode() + b"\0" + deck_text(setup, job).encode() + b"\0")
     return digest.hexdigest()
 
 
@@ -360,7 +380,6 @@ class Setup:
     netlist_text: str          # canonical subckt text (ngspice-ready)
     netlist_label: str         # the netlist's file name
     kit: liberty.KitHeader
-    provenance: dict[str, str] = field(default_factory=dict)   # the sums, read at the start
 
     @property
     def name(self) -> str:
@@ -396,10 +415,12 @@ class Setup:
     def level(self, name: str) -> float:
         return self.kit.pct(name) / 100.0 * self.vdd
 
-    def __post_init__(self) -> None:
-        self.provenance = {"netlist": _sha(self.netlist_text),
-                           "characterizer": characterizer_fingerprint(self.cell, self.corner),
-                           "kit": kit_fingerprint(self.corner), "simulator": ngspice_version()}
+    @functools.cached_property
+    def provenance(self) -> dict[str, str]:
+        """The sums a Liberty records for the cell at this corner (provenance_comment)."""
+        return {"netlist": _sha(self.netlist_text), "decks": decks_fingerprint(self),
+                "tables": tables_fingerprint(self.cell), "kit": kit_fingerprint(self.corner),
+                "simulator": ngspice_version()}
 
 
 def load_setup(netlist: Path, cell: Domino, corner: str) -> Setup:
@@ -458,22 +479,83 @@ def all_states(pins: list[str] | tuple[str, ...]) -> list[dict[str, int]]:
     return [{pin: (number >> i) & 1 for i, pin in enumerate(pins)} for number in range(2 ** len(pins))]
 
 
+def state_number(state: dict[str, int], pins: list[str] | tuple[str, ...]) -> int:
+    """A state's place in all_states(pins) (the first pin is bit 0)."""
+    return sum(state[pin] << i for i, pin in enumerate(pins))
+
+
+@functools.lru_cache(maxsize=None)
+def group_choices(group: tuple[str, ...]) -> list[frozenset[str]]:
+    """The pins at 1 of the states the rule simulates for a group of interchangeable pins:
+    each count at the group's first and at its last positions, and SAMPLE_STATES others
+    drawn with a fixed seed (STATE_SEED and the group's pins)."""
+    m = len(group)
+    ends = []
+    for count in range(m + 1):
+        for ones in (group[:count], group[m - count:]):
+            if frozenset(ones) not in ends:
+                ends.append(frozenset(ones))
+    rest = [ones for number in range(2 ** m)
+            if (ones := frozenset(pin for i, pin in enumerate(group) if number >> i & 1)) not in ends]
+    drawn = random.Random(f"{STATE_SEED}/{' '.join(group)}").sample(rest, min(SAMPLE_STATES, len(rest)))
+    return ends + drawn
+
+
+def structure_states(cell: Domino, pins: list[str] | tuple[str, ...]) -> list[dict[str, int]]:
+    """The states of `pins` the characterizer simulates, in all_states order: each group of
+    the description's interchangeable pins (its pins among `pins`, at least two) at
+    group_choices, every other pin at both levels. A cell with no such group: every state."""
+    groups = [g for g in (tuple(p for p in group if p in pins) for group in cell.interchangeable) if len(g) > 1]
+    grouped = {pin for group in groups for pin in group}
+    options = [group_choices(group) for group in groups]
+    options += [[frozenset(), frozenset([pin])] for pin in pins if pin not in grouped]
+    states = [frozenset()]
+    for choices in options:
+        states = [ones | choice for ones in states for choice in choices]
+    full = [{pin: int(pin in ones) for pin in pins} for ones in states]
+    return sorted(full, key=lambda state: state_number(state, pins))
+
+
+def count_class(cell: Domino, state: dict[str, int]) -> tuple:
+    """What the rule holds equal between two states of the same pins: the count of 1s of
+    each interchangeable group and the level of every other pin."""
+    grouped = {pin for group in cell.interchangeable for pin in group}
+    return (tuple(sum(state.get(pin, 0) for pin in group) for group in cell.interchangeable),
+            tuple((pin, level) for pin, level in state.items() if pin not in grouped))
+
+
 def quiet_states(cell: Domino) -> list[dict[str, int]]:
-    """States of the data pins where f = 0 (Y stays 0 whatever CLK does)."""
-    return [state for state in all_states(cell.data_pins) if not cell.logic(state)]
+    """States of the data pins where f = 0 (Y stays 0 whatever CLK does), of the rule's set."""
+    return [state for state in structure_states(cell, cell.data_pins) if not cell.logic(state)]
 
 
 def evaluating_states(cell: Domino) -> list[dict[str, int]]:
-    """States of the data pins where f = 1: CLK's rising_edge arc occurs in each (and the
-    precharge after it, the inputs held or falling)."""
-    return [state for state in all_states(cell.data_pins) if cell.logic(state)]
+    """States of the data pins where f = 1, of the rule's set and the description's
+    evaluation_state: CLK's rising_edge arc occurs in each (and the precharge after it,
+    the inputs held or falling)."""
+    states = [state for state in structure_states(cell, cell.data_pins) if cell.logic(state)]
+    if cell.evaluation_state and evaluation_levels(cell) not in states:
+        states.append(evaluation_levels(cell))
+        states.sort(key=lambda state: state_number(state, cell.data_pins))
+    return states
+
+
+def low_pulse_states(cell: Domino) -> list[dict[str, int]]:
+    """The evaluations a low pulse starts from: of evaluating_states, the first of each
+    count_class (for an OR8: one state per count of inputs at 1, its first positions)."""
+    out, seen = [], set()
+    for state in evaluating_states(cell):
+        if count_class(cell, state) not in seen:
+            seen.add(count_class(cell, state))
+            out.append(state)
+    return out
 
 
 def sensitizing_states(cell: Domino, pin: str) -> list[dict[str, int]]:
     """States of the other data pins under which Y follows `pin` (f(pin=0) = 0, f(pin=1)
-    = 1): the data arc of the pin and its checks occur in each."""
+    = 1), of the rule's set: the data arc of the pin and its checks occur in each."""
     others = [p for p in cell.data_pins if p != pin]
-    out = [state for state in all_states(others)
+    out = [state for state in structure_states(cell, others)
            if not cell.logic({**state, pin: 0}) and cell.logic({**state, pin: 1})]
     if not out:
         raise CharacterizationError(f"{cell.name}: Y never follows {pin}")
@@ -497,12 +579,13 @@ def evaluation_levels(cell: Domino) -> dict[str, int]:
 
 
 def cap_states(cell: Domino, pin: str) -> list[dict[str, int]]:
-    """Every state of the inputs other than pin (data and CLK), in pin order."""
-    return all_states([p for p in cell.inputs if p != pin])
+    """The states of the inputs other than pin (data and CLK) of the rule's set, in pin order."""
+    return structure_states(cell, [p for p in cell.inputs if p != pin])
 
 
 def leakage_states(cell: Domino) -> list[dict[str, int]]:
-    return all_states(cell.inputs)
+    """The states of every input of the rule's set."""
+    return structure_states(cell, cell.inputs)
 
 
 def expected_after(cell: Domino, pin: str, state: dict[str, int]) -> tuple[int, int]:
@@ -740,11 +823,15 @@ def _dc_sources(levels: dict[str, int]) -> list[str]:
 
 
 # --- CLK->Y: evaluate (rise) and precharge (fall) in one transient per point, one job per state.
-def clock_arc_job(setup: Setup, levels: dict[str, int], falling: bool = False) -> Job:
+HELD, FALLS = "", "f"        # point key prefixes of a CLK->Y job: the 1s held, or falling with CLK
+
+
+def clock_arc_job(setup: Setup, levels: dict[str, int]) -> Job:
     """The CLK->Y tables in one state of the data pins (f = 1): CLK rises, Y rises; after Y
-    settles CLK falls, Y falls. falling: the pins at 1 fall with CLK's falling edge (same
-    start and ramp; the fastest the input discipline lets a previous stage precharge them)
-    and only the precharge is measured (the evaluation is the held state's)."""
+    settles CLK falls, Y falls. Each point twice: the 1s held (keys `<row>_<column>`), and
+    the 1s falling with CLK's falling edge (same start and ramp; the fastest the input
+    discipline lets a previous stage precharge them; keys `f<row>_<column>`), where only
+    the precharge is measured (the evaluation is the held one's)."""
     cell = setup.cell
     clk, y = node(cell.clock), node(cell.output)
     vin, vout = setup.level("input_threshold_pct_rise"), setup.level("output_threshold_pct_rise")
@@ -752,37 +839,38 @@ def clock_arc_job(setup: Setup, levels: dict[str, int], falling: bool = False) -
     vin_f, vout_f = setup.level("input_threshold_pct_fall"), setup.level("output_threshold_pct_fall")
     low_f, high_f = setup.level("slew_lower_threshold_pct_fall"), setup.level("slew_upper_threshold_pct_fall")
     points = []
-    for row, slew in enumerate(setup.slews):
-        ramp = setup.ramp(slew)
-        for column, load in enumerate(setup.loads):
-            key = f"{row}_{column}"
-            rise_at = START
-            fall_at = rise_at + ramp + settle_time(load, rising=True)
-            stop = fall_at + ramp + settle_time(load, rising=False)
-            evaluation = [] if falling else [
-                f"meas tran cr_{key} trig v({clk}) val={_value(vin)} rise=1 targ v({y}) val={_value(vout)} rise=1",
-                f"meas tran tr_{key} trig v({y}) val={_value(low)} rise=1 targ v({y}) val={_value(high)} rise=1",
-                f"meas tran qr_{key} integ i(vdd) from={_value(rise_at)} to={_value(fall_at)}"]
-            points.append(Point(key, {"ramp": ramp, "cload": load * 1e-12, "t_rise": rise_at, "t_fall": fall_at},
-                                stop, time_step(slew), evaluation + [
-                f"meas tran cf_{key} trig v({clk}) val={_value(vin_f)} fall=1 targ v({y}) val={_value(vout_f)} fall=1",
-                f"meas tran tf_{key} trig v({y}) val={_value(high_f)} fall=1 targ v({y}) val={_value(low_f)} fall=1",
-                f"meas tran qf_{key} integ i(vdd) from={_value(fall_at)} to={_value(stop)}",
-                f"meas tran yhigh_{key} find v({y}) at={_value(fall_at)}",
-                f"meas tran ylow_{key} find v({y}) at={_value(stop)}",
-            ]))
+    for prefix in (HELD, FALLS):
+        for row, slew in enumerate(setup.slews):
+            ramp = setup.ramp(slew)
+            for column, load in enumerate(setup.loads):
+                key = f"{prefix}{row}_{column}"
+                rise_at = START
+                fall_at = rise_at + ramp + settle_time(load, rising=True)
+                stop = fall_at + ramp + settle_time(load, rising=False)
+                evaluation = [] if prefix == FALLS else [
+                    f"meas tran cr_{key} trig v({clk}) val={_value(vin)} rise=1 targ v({y}) val={_value(vout)} rise=1",
+                    f"meas tran tr_{key} trig v({y}) val={_value(low)} rise=1 targ v({y}) val={_value(high)} rise=1",
+                    f"meas tran qr_{key} integ i(vdd) from={_value(rise_at)} to={_value(fall_at)}"]
+                points.append(Point(key, {"ramp": ramp, "cload": load * 1e-12, "t_rise": rise_at, "t_fall": fall_at,
+                                          "drop": float(prefix == FALLS)}, stop, time_step(slew), evaluation + [
+                    f"meas tran cf_{key} trig v({clk}) val={_value(vin_f)} fall=1 targ v({y}) val={_value(vout_f)} fall=1",
+                    f"meas tran tf_{key} trig v({y}) val={_value(high_f)} fall=1 targ v({y}) val={_value(low_f)} fall=1",
+                    f"meas tran qf_{key} integ i(vdd) from={_value(fall_at)} to={_value(stop)}",
+                    f"meas tran yhigh_{key} find v({y}) at={_value(fall_at)}",
+                    f"meas tran ylow_{key} find v({y}) at={_value(stop)}",
+                ]))
     sources = []
     for pin, level in levels.items():
-        wave = "pwl(0 {vdd} {t_fall} {vdd} {t_fall+ramp} 0)" if falling and level else level_of(level)
+        # a 1 ends at VDD (held, drop = 0) or at 0 (falling, drop = 1)
+        wave = "pwl(0 {vdd} {t_fall} {vdd} {t_fall+ramp} {vdd-drop*vdd})" if level else level_of(level)
         sources += drive(pin, wave)
     sources += drive(cell.clock, pulse_wave("t_rise", "t_fall", "ramp")) + [f"Cload {y} 0 {{cload}}"]
-    return Job(f"clk_arc_{state_label(cell, levels, falling=falling)}", "arc", sources, points,
-               controlled=True, alter=True)
+    return Job(f"clk_arc_{state_label(cell, levels)}", "arc", sources, points, controlled=True, alter=True)
 
 
 def clock_arc_states(cell: Domino) -> list[tuple[dict[str, int], bool]]:
-    """(levels, falling) of every CLK->Y job: each f = 1 state held, then each with its
-    1s falling with CLK."""
+    """(levels, falling) of every CLK->Y table state: each f = 1 state of the rule's set
+    held, then each with its 1s falling with CLK (both in the state's one job)."""
     states = evaluating_states(cell)
     return [(levels, False) for levels in states] + [(levels, True) for levels in states]
 
@@ -899,9 +987,10 @@ CHECK_KINDS = {
 SWING_CHECKS = ("hold_r", "setup_f")                     # judged on full swing at the largest load
 
 
-def check_job(setup: Setup, pin: str, kind: str, row: int, levels: dict[str, int]) -> Job:
-    """One row (constrained slew) of a check table with the other data pins at `levels`
-    (a state of sensitizing_states), see CHECK_KINDS and the docstring.
+def check_job(setup: Setup, pin: str, kind: str, levels: dict[str, int]) -> Job:
+    """A check table (rows by constrained slew, columns by related slew) with the other
+    data pins at `levels` (a state of sensitizing_states), see CHECK_KINDS and the
+    docstring.
 
     Each run starts just before its earlier edge, so a run lasts |offset| + the ramps +
     CHECK_SETTLE instead of the whole window.
@@ -910,12 +999,13 @@ def check_job(setup: Setup, pin: str, kind: str, row: int, levels: dict[str, int
         raise ValueError(f"unknown check kind {kind!r}")
     cell = setup.cell
     n, clk = node(pin), cell.clock
-    constrained_slew = setup.check_slews[row]
-    ramp_c = setup.ramp(constrained_slew)
     load = setup.swing_load if kind in SWING_CHECKS else setup.loads[0]
     points = []
     first = _value(START)
-    for column, related_slew in enumerate(setup.check_slews):
+    for row, column in ((row, column) for row in range(len(setup.check_slews))
+                        for column in range(len(setup.check_slews))):
+        ramp_c = setup.ramp(setup.check_slews[row])
+        related_slew = setup.check_slews[column]
         key = f"{row}_{column}"
         ramp_r = setup.ramp(related_slew)
         half_c, half_r = _value(ramp_c / 2), _value(ramp_r / 2)
@@ -957,7 +1047,7 @@ def check_job(setup: Setup, pin: str, kind: str, row: int, levels: dict[str, int
         sources += drive(clk, "pwl(0 {vdd} {t_clk-ramp_r/2} {vdd} {t_clk+ramp_r/2} 0)")
     sources += _dc_sources(levels) + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"]
     label = state_label(cell, levels, arc_pin=pin)
-    return Job(f"{kind}_{n[2:]}_row{row}_{label}", "check", sources, points, controlled=True)
+    return Job(f"{kind}_{n[2:]}_{label}", "check", sources, points, controlled=True)
 
 
 def mpw_high_job(setup: Setup, levels: dict[str, int]) -> Job:
@@ -980,37 +1070,56 @@ def mpw_high_job(setup: Setup, levels: dict[str, int]) -> Job:
                sources + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"], points, controlled=True)
 
 
-def mpw_low_job(setup: Setup, state_number: int) -> Job:
-    """CLK low pulses: from an evaluated Y = 1 the data go to an f = 0 state (the
-    state_number-th of quiet_states) while CLK is still high; after the low pulse Y must
-    end below 10% VDD (rated load)."""
+LOW_PULSE_ENDS = (("f", False), ("h", True))    # point key prefix, the 1s held until CLK rises
+
+
+def low_pulse_label(cell: Domino, before: dict[str, int], held: bool, after: dict[str, int]) -> str:
+    """A low pulse's state: the evaluation before it (its 1s `f` when they fall with CLK's
+    falling edge, 1 when they are held until its rising edge), `>`, the f = 0 state after."""
+    return f"{state_label(cell, before, falling=not held)}>{state_label(cell, after)}"
+
+
+def low_pulse_width_after(load_pf: float) -> float:
+    """How long after the end of CLK's rising edge a low pulse is judged (Y must then be
+    under GLITCH_FRACTION VDD): the settling window of a falling Y at this load."""
+    return settle_time(load_pf, rising=False)
+
+
+def mpw_low_job(setup: Setup, before: dict[str, int]) -> Job:
+    """CLK low pulses after an evaluation at `before` (f = 1: CLK high from t = 0, Y = 1 at
+    the operating point): the data go to each f = 0 state of quiet_states, either with
+    CLK's falling edge (same start and ramp) or held through the pulse, their ramp (CLK's)
+    ending where CLK's rising edge begins (the latest a 0 can arrive without the foot and
+    the input conducting together); after the pulse Y must be under 10% VDD
+    low_pulse_width_after(rated load) after CLK's rise ends. Points
+    `<f|h><quiet state>_<slew>`."""
     cell = setup.cell
     load = setup.swing_load
-    begin = evaluation_levels(cell)
-    state = quiet_states(cell)[state_number]
     points = []
-    for column, slew in enumerate(setup.mpw_slews):
-        ramp = setup.ramp(slew)
-        # the data edges take the CLK's ramp (they only set the state: the dynamic
-        # node is low and stays so)
-        t_clk = START + ramp + CLOCK_SETTLE + ramp / 2
-        timing = [f"let tclk = {_value(t_clk)}",
-                  f"let stop = tclk + mid + {_value(ramp / 2)} + {_value(settle_time(load, rising=False))}",
-                  "let from = 0"]
-        search = Bisection(ramp, ramp + 2 * CHECK_MARGIN, timing, GLITCH_FRACTION * setup.vdd,
-                           above=False, end=True, may_pass_low=True)
-        params = {"ramp_r": ramp, "t_clk": t_clk, "off": 2 * ramp}
-        params.update({f"l_{pin.lower()}": level * setup.vdd for pin, level in state.items()})
-        points.append(Point(f"{state_number}_{column}", params, 0.0, CHECK_STEP, [], search))
+    for prefix, held in LOW_PULSE_ENDS:
+        for number, after in enumerate(quiet_states(cell)):
+            for column, slew in enumerate(setup.mpw_slews):
+                ramp = setup.ramp(slew)
+                t_clk = START + ramp / 2
+                timing = [f"let tclk = {_value(t_clk)}",
+                          f"let stop = tclk + mid + {_value(ramp / 2)} + {_value(low_pulse_width_after(load))}",
+                          "let from = 0"]
+                search = Bisection(ramp, ramp + 2 * CHECK_MARGIN, timing, GLITCH_FRACTION * setup.vdd,
+                                   above=False, end=True, may_pass_low=True)
+                params = {"ramp_r": ramp, "t_clk": t_clk, "off": 2 * ramp, "held": float(held)}
+                params.update({f"l_{pin.lower()}": level * setup.vdd for pin, level in after.items()})
+                points.append(Point(f"{prefix}{number}_{column}", params, 0.0, CHECK_STEP, [], search))
     sources = []
     for pin in cell.data_pins:
-        # from its evaluation level to the state's level (a param) at START
-        sources += drive(pin, f"pwl(0 {level_of(begin[pin])} {_value(START)} {level_of(begin[pin])} "
-                              f"{{{_value(START)}+ramp_r}} {{l_{pin.lower()}}})")
+        # from its level before to its level after: with CLK's fall (held = 0), or ending as
+        # CLK's rise begins (held = 1; at the shortest pulse, off = one ramp, the two agree)
+        start = "t_clk+held*(off-ramp_r)-ramp_r/2"
+        sources += drive(pin, f"pwl(0 {level_of(before[pin])} {{{start}}} {level_of(before[pin])} "
+                              f"{{{start}+ramp_r}} {{l_{pin.lower()}}})")
     sources += drive(cell.clock, "pwl(0 {vdd} {t_clk-ramp_r/2} {vdd} {t_clk+ramp_r/2} 0 "
                                  "{t_clk+off-ramp_r/2} 0 {t_clk+off+ramp_r/2} {vdd})")
-    job = Job(f"mpw_low{state_number}", "mpw", sources + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"], points,
-              controlled=True)
+    job = Job(f"mpw_low_{state_label(cell, before)}", "mpw",
+              sources + [f"Cload {node(cell.output)} 0 {_value(load * 1e-12)}"], points, controlled=True)
     job.params = {f"l_{pin.lower()}": 0.0 for pin in cell.data_pins}
     return job
 
@@ -1021,14 +1130,13 @@ def arc_jobs(setup: Setup, pin: str) -> list[Job]:
     sensitizing_states)."""
     cell = setup.cell
     if pin == cell.clock:
-        return [clock_arc_job(setup, levels, falling) for levels, falling in clock_arc_states(cell)]
+        return [clock_arc_job(setup, levels) for levels in evaluating_states(cell)]
     return [data_arc_job(setup, pin, levels) for levels in sensitizing_states(cell, pin)]
 
 
 def check_jobs(setup: Setup, pin: str, kind: str) -> list[Job]:
-    """The jobs (rows x states of sensitizing_states) of one 4x4 check table of a data pin."""
-    return [check_job(setup, pin, kind, row, levels) for levels in sensitizing_states(setup.cell, pin)
-            for row in range(len(setup.check_slews))]
+    """The jobs (one per state of sensitizing_states) of one 4x4 check table of a data pin."""
+    return [check_job(setup, pin, kind, levels) for levels in sensitizing_states(setup.cell, pin)]
 
 
 def all_jobs(setup: Setup) -> list[Job]:
@@ -1039,7 +1147,7 @@ def all_jobs(setup: Setup) -> list[Job]:
         for pin in cell.data_pins:
             jobs += check_jobs(setup, pin, kind)
     jobs += [mpw_high_job(setup, levels) for levels in evaluating_states(cell)]
-    jobs += [mpw_low_job(setup, number) for number in range(len(quiet_states(cell)))]
+    jobs += [mpw_low_job(setup, before) for before in low_pulse_states(cell)]
     for pin in (cell.clock, *cell.data_pins):
         jobs += arc_jobs(setup, pin)
     for pin in cell.inputs:
@@ -1170,375 +1278,19 @@ def run_all(runs: list[tuple[Setup, Path, list[Job]]], jobs: int, progress: bool
     return results
 
 
-def _get(results: dict[str, dict[str, float]], job: str, name: str, run_root: Path) -> float:
-    """A measurement of a job; NaN if the job did not run (a partial regeneration)."""
-    if job not in results:
-        return math.nan
-    if name not in results[job]:
-        raise CharacterizationError(
-            f"measurement {name} failed in job {job}: see {Path(run_root) / job / (job + '.out')}")
-    return results[job][name]
-
-
-# ------------------------------------------------------------------------ assembling
-
-def _settled(setup: Setup, value: float, high: bool, what: str,
-             fraction: float = SETTLED_FRACTION) -> None:
-    limit = fraction * setup.vdd
-    if math.isnan(value):
-        return
-    if (high and value < setup.vdd - limit) or (not high and value > limit):
-        raise CharacterizationError(f"{setup.name} {setup.corner} {what}: Y = {value:.4g} V has not settled to its rail")
-
-
-def _grid(rows: int, columns: int) -> list[list[float]]:
-    return [[math.nan] * columns for _ in range(rows)]
-
-
-@dataclass
-class Extremes:
-    """A table over states, point by point: the largest (what the Liberty holds), the
-    state at the largest and at the smallest (first in state order on a tie)."""
-    values: list[list[float]]      # NaN where a state's job did not run (a partial regeneration)
-    largest: list[list[str]]       # state labels; "-" where values is NaN
-    smallest: list[list[str]]
-    states: list[str]              # every state label, in order
-
-
-def extremes(per_state: dict[str, list[list[float]]]) -> Extremes:
-    """The largest of every point over the states of per_state ({state label: grid})."""
-    labels = list(per_state)
-    if not labels:
-        raise CharacterizationError("a table over no state")
-    grids = [per_state[label] for label in labels]
-    values, largest, smallest = [], [], []
-    for row in range(len(grids[0])):
-        values.append([]), largest.append([]), smallest.append([])
-        for column in range(len(grids[0][row])):
-            column_values = [grid[row][column] for grid in grids]
-            if any(math.isnan(v) for v in column_values):
-                values[-1].append(math.nan), largest[-1].append("-"), smallest[-1].append("-")
-                continue
-            high, low = max(column_values), min(column_values)
-            values[-1].append(high)
-            largest[-1].append(labels[column_values.index(high)])
-            smallest[-1].append(labels[column_values.index(low)])
-    return Extremes(values, largest, smallest, labels)
-
-
-def arc_state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, dict[str, list[list[float]]]]:
-    """Delay, transition and energy tables (ns, pJ) keyed 'CLK.cell_rise', 'A.rise_power' ...,
-    each per state label (clock_arc_states, sensitizing_states): rise tables of CLK from the
-    held states, fall tables from the held and the falling ones."""
-    cell = setup.cell
-    rows, columns = len(setup.slews), len(setup.loads)
-    tables: dict[str, dict[str, list[list[float]]]] = {}
-
-    def table(name: str, label: str) -> list[list[float]]:
-        return tables.setdefault(name, {}).setdefault(label, _grid(rows, columns))
-
-    v2 = setup.vdd ** 2
-    clk = cell.clock
-    for levels, falling in clock_arc_states(cell):
-        label = state_label(cell, levels, falling=falling)
-        job = f"clk_arc_{label}"
-        for row in range(rows):
-            for column, load in enumerate(setup.loads):
-                key = f"{row}_{column}"
-                g = lambda name: _get(results, job, f"{name}_{key}", run_root)
-                _settled(setup, g("yhigh"), True, f"{job} point {key} after CLK rise")
-                _settled(setup, g("ylow"), False, f"{job} point {key} after CLK fall", END_FRACTION)
-                if not falling:
-                    table(f"{clk}.cell_rise", label)[row][column] = g("cr") * 1e9
-                    table(f"{clk}.rise_transition", label)[row][column] = g("tr") * 1e9
-                    # -integral of i(vdd) is the charge the supply delivers; energy in pJ.
-                    table(f"{clk}.rise_power", label)[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
-                table(f"{clk}.cell_fall", label)[row][column] = g("cf") * 1e9
-                table(f"{clk}.fall_transition", label)[row][column] = g("tf") * 1e9
-                table(f"{clk}.fall_power", label)[row][column] = (-g("qf") * setup.vdd) * 1e12
-    for pin in cell.data_pins:
-        for levels in sensitizing_states(cell, pin):
-            label = state_label(cell, levels, arc_pin=pin)
-            job = f"data_{pin.lower()}_arc_{label}"
-            for row in range(rows):
-                for column, load in enumerate(setup.loads):
-                    key = f"{row}_{column}"
-                    g = lambda name: _get(results, job, f"{name}_{key}", run_root)
-                    _settled(setup, g("ybefore"), False, f"{job} point {key} before the input edge")
-                    _settled(setup, g("yhigh"), True, f"{job} point {key} after the input edge", END_FRACTION)
-                    table(f"{pin}.cell_rise", label)[row][column] = g("cr") * 1e9
-                    table(f"{pin}.rise_transition", label)[row][column] = g("tr") * 1e9
-                    table(f"{pin}.rise_power", label)[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
-    for name, per_state in tables.items():
-        for label, values in per_state.items():
-            if name.endswith("transition") and any(value <= 0 for row in values for value in row):
-                raise CharacterizationError(f"{setup.name} {name} {label}: a transition is not positive: {values}")
-            # a delay may be negative: on a slow ramp the high-skew inverter can switch before
-            # the input's 50% point (CLK->Y, fast corner, 2.5 ns, 1 fF: -60 ps), but Y never
-            # moves before the input starts to
-            if name.endswith(("cell_rise", "cell_fall")) and any(
-                    value <= -setup.ramp(slew) * 1e9 / 2 for slew, row in zip(setup.slews, values) for value in row):
-                raise CharacterizationError(f"{setup.name} {name} {label}: a delay before the input edge began: {values}")
-    return tables
-
-
-def arc_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, list[list[float]]]:
-    """The arc tables as the Liberty holds them: the largest over the states at each point."""
-    return {name: extremes(per_state).values for name, per_state in arc_state_tables(setup, results, run_root).items()}
-
-
-def _bound(setup: Setup, results: dict, job: str, key: str, run_root: Path, may_pass_low: bool) -> float:
-    sawpass = _get(results, job, f"sawpass_{key}", run_root)
-    sawfail = _get(results, job, f"sawfail_{key}", run_root)
-    if not math.isnan(sawpass) and (sawpass != 1 or (sawfail != 1 and not may_pass_low)):
-        raise CharacterizationError(f"{setup.name} {setup.corner} {job} point {key}: the search window "
-                                    "did not bracket pass and fail")
-    return _get(results, job, f"bound_{key}", run_root) * 1e9
-
-
-def check_state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, dict[str, list[list[float]]]]:
-    """Check tables (ns) keyed '<kind>.<pin>', rows by constrained slew, columns by related
-    slew, each per state label of sensitizing_states (the Liberty takes the largest: a
-    larger setup or hold asks more of the data)."""
-    tables: dict[str, dict[str, list[list[float]]]] = {}
-    size = len(setup.check_slews)
-    cell = setup.cell
-    for kind in CHECK_KINDS:
-        for pin in cell.data_pins:
-            for levels in sensitizing_states(cell, pin):
-                label = state_label(cell, levels, arc_pin=pin)
-                values = _grid(size, size)
-                for row in range(size):
-                    for column in range(size):
-                        values[row][column] = _bound(setup, results, f"{kind}_{pin.lower()}_row{row}_{label}",
-                                                     f"{row}_{column}", run_root, False)
-                tables.setdefault(f"{kind}.{pin}", {})[label] = values
-    return tables
-
-
-def mpw_state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, dict[str, list[list[float]]]]:
-    """Minimum pulse widths (ns) by CLK slew, one row per state label: 'mpw.high' over the
-    f = 1 states, 'mpw.low' over the f = 0 states (quiet_states)."""
-    size = len(setup.mpw_slews)
-    cell = setup.cell
-    high = {}
-    for levels in evaluating_states(cell):
-        label = state_label(cell, levels)
-        high[label] = [[_bound(setup, results, f"mpw_high_{label}", str(column), run_root, True)
-                        for column in range(size)]]
-    low = {}
-    for number, levels in enumerate(quiet_states(cell)):
-        low[state_label(cell, levels)] = [[_bound(setup, results, f"mpw_low{number}", f"{number}_{column}",
-                                                  run_root, True) for column in range(size)]]
-    return {"mpw.high": high, "mpw.low": low}
-
-
-def mpw_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, list[float]]:
-    """Minimum pulse widths (ns) by CLK slew as the Liberty holds them: 'high' and 'low',
-    each the largest over its states."""
-    tables = mpw_state_tables(setup, results, run_root)
-    return {"high": extremes(tables["mpw.high"]).values[0], "low": extremes(tables["mpw.low"]).values[0]}
-
-
-def state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, dict[str, list[list[float]]]]:
-    """Every arc, check and pulse-width table of the cell per state label."""
-    return {**arc_state_tables(setup, results, run_root), **check_state_tables(setup, results, run_root),
-            **mpw_state_tables(setup, results, run_root)}
-
-
-def table_place(cell: Domino, name: str) -> tuple[str, str, str, str]:
-    """Where a table of state_tables ('CLK.cell_fall', 'setup_r.A', 'mpw.high') sits in the
-    Liberty, as build_cell writes it: (pin, related pin, timing_type or 'internal_power',
-    table), the key recorded_states gives its states under."""
-    first, table = name.split(".")
-    if first == "mpw":
-        return cell.clock, cell.clock, "min_pulse_width", "rise_constraint" if table == "high" else "fall_constraint"
-    if first in CHECK_KINDS:
-        timing_type, kind = CHECK_KINDS[first]
-        return table, cell.clock, timing_type, kind
-    if table.endswith("_power"):
-        return cell.output, first, "internal_power", table
-    if first == cell.clock:
-        return cell.output, first, "rising_edge" if "rise" in table else "falling_edge", table
-    return cell.output, first, "combinational_rise", table
-
-
-def _grid_text(grid: list[list[str]]) -> str:
-    labels = {label for row in grid for label in row}
-    if len(labels) == 1:
-        return f"{labels.pop()} (every point)"
-    return " | ".join(" ".join(row) for row in grid)
-
-
-def state_notes(cell: Domino, kinds: dict[str, Extremes], arc_pin: str | None = None) -> list[str]:
-    """The comment of a timing or internal_power group: per table, how many states its
-    values are the largest over, and the state at the largest and the smallest of each
-    point (rows by index_1 split by |)."""
-    lines = [f"states: one character per data pin {' '.join(cell.data_pins)}: 0 or 1 held"
-             + (f", {FALLING} a 1 falling with {cell.clock}" if any(FALLING in label for e in kinds.values()
-                                                                    for label in e.states) else "")
-             + (f", {ARC_PIN} this arc's pin" if arc_pin else "")
-             + "; each value is the largest over the table's states"]
-    for kind, found in kinds.items():
-        count = len(found.states)
-        lines.append(f"{kind} over {count} state{'' if count == 1 else 's'}, largest at: {_grid_text(found.largest)}")
-        lines.append(f"{kind} smallest at: {_grid_text(found.smallest)}")
-    return ["\n".join(lines)]
-
-
-def recorded_states(text: str, cell: str) -> dict[tuple[str, str, str, str], dict]:
-    """The states a Liberty text's cell names for its tables (state_notes): keyed (pin,
-    related pin, timing_type or 'internal_power', table) -> {'states': count, 'largest':
-    grid, 'smallest': grid}: a grid is rows of labels, or one label for every point (state_at)."""
-    start = re.search(rf"^\s*cell \({re.escape(cell)}\) {{", text, re.M)
-    if not start:
-        raise CharacterizationError(f"the Liberty has no cell {cell}")
-    following = re.search(r"^\s*cell \(", text[start.end():], re.M)
-    body = text[start.end(): start.end() + following.start() if following else len(text)]
-    out: dict[tuple[str, str, str, str], dict] = {}
-    pins = list(re.finditer(r"^\s*pin \((\w+)\) {", body, re.M))
-    for number, pin_match in enumerate(pins):
-        end = pins[number + 1].start() if number + 1 < len(pins) else len(body)
-        span = body[pin_match.end():end]
-        for group in re.finditer(r"(timing|internal_power) \(\) {\s*/\*(.*?)\*/\s*related_pin : \"(\w+)\";"
-                                 r"(?:\s*timing_sense : \w+;)?(?:\s*timing_type : (\w+);)?", span, re.S):
-            kind_of_group = group.group(4) if group.group(1) == "timing" else "internal_power"
-            if not kind_of_group:
-                raise CharacterizationError(f"{cell} pin {pin_match.group(1)}: a timing group without timing_type")
-            lines = [line.strip() for line in group.group(2).splitlines() if line.strip()]
-            for line in lines:
-                largest = re.fullmatch(r"(\w+) over (\d+) states?, largest at: (.*)", line)
-                smallest = re.fullmatch(r"(\w+) smallest at: (.*)", line)
-                if largest:
-                    entry = out.setdefault((pin_match.group(1), group.group(3), kind_of_group, largest.group(1)), {})
-                    entry["states"] = int(largest.group(2))
-                    entry["largest"] = _parse_grid(largest.group(3))
-                elif smallest:
-                    entry = out.setdefault((pin_match.group(1), group.group(3), kind_of_group, smallest.group(1)), {})
-                    entry["smallest"] = _parse_grid(smallest.group(2))
-                elif not line.startswith("states: "):
-                    raise CharacterizationError(f"{cell} pin {pin_match.group(1)}: unparsed state note {line!r}")
-    for key, entry in out.items():
-        if set(entry) != {"states", "largest", "smallest"}:
-            raise CharacterizationError(f"{cell} {key}: incomplete state note {entry}")
-    return out
-
-
-def _parse_grid(text: str) -> list[list[str]] | str:
-    every = re.fullmatch(r"(\S+) \(every point\)", text.strip())
-    if every:
-        return every.group(1)
-    return [row.split() for row in text.split("|")]
-
-
-def state_at(grid: list[list[str]] | str, row: int, column: int) -> str:
-    """The label of a point in a recorded grid (one label: every point)."""
-    return grid if isinstance(grid, str) else grid[row][column]
-
-
-@dataclass
-class PinCapacitance:
-    """Rise and fall capacitance (pF) per state of the other inputs, and the states' names."""
-    states: list[str]
-    rise: list[float]
-    fall: list[float]
-
-
-def pin_capacitance(setup: Setup, pin: str, results: dict, run_root: Path) -> PinCapacitance:
-    """A pin's rise and fall capacitance in every state of the other inputs."""
-    cell = setup.cell
-    job = f"cap_{pin.lower()}"
-    states = cap_states(cell, pin)
-    rises, falls = [], []
-    for number, state in enumerate(states):
-        key = f"{number}_0"
-        after_rise, after_fall = expected_after(cell, pin, state)
-        what = f"{job} state {when_text(state)}"
-        _settled(setup, _get(results, job, f"yr_{key}", run_root), bool(after_rise), what + " after the rise")
-        _settled(setup, _get(results, job, f"yf_{key}", run_root), bool(after_fall), what + " after the fall")
-        rises.append(-_get(results, job, f"qin_r_{key}", run_root) / setup.vdd * 1e12)
-        falls.append(_get(results, job, f"qin_f_{key}", run_root) / setup.vdd * 1e12)
-    if any(value <= 0 for value in rises + falls):
-        raise CharacterizationError(f"{setup.name} pin {pin}: a capacitance is not positive: {rises} {falls}")
-    return PinCapacitance([when_text(state) for state in states], rises, falls)
-
-
-def clock_pin_power(setup: Setup, results: dict, run_root: Path) -> list[tuple[str, list[float], list[float]]]:
-    """(when, rise energies, fall energies) of CLK toggling while Y stays 0, pJ per slew."""
-    job = "clk_power"
-    out = []
-    for number, state in enumerate(quiet_states(setup.cell)):
-        rises, falls = [], []
-        for slew_number in range(len(setup.slews)):
-            key = f"{number}_{slew_number}"
-            if _get(results, job, f"ypeak_{key}", run_root) > GLITCH_FRACTION * setup.vdd:
-                raise CharacterizationError(f"{setup.name} {job} {key}: Y switched in a quiet state")
-            rises.append(-_get(results, job, f"qr_{key}", run_root) * setup.vdd * 1e12)
-            falls.append(-_get(results, job, f"qf_{key}", run_root) * setup.vdd * 1e12)
-        out.append((when_text(state), rises, falls))
-    return out
-
-
-def leakage(setup: Setup, results: dict, run_root: Path) -> list[tuple[str, float]]:
-    """(when, pW) per input state (NaN where the job did not run)."""
-    cell = setup.cell
-    out = []
-    for number, state in enumerate(leakage_states(cell)):
-        job = f"leakage{number // LEAKAGE_CHUNK}"
-        y = _get(results, job, f"yop_{number}", run_root)
-        _settled(setup, y, bool(cell.output_level(state)), f"leakage state {when_text(state)}")
-        out.append((when_text(state), -_get(results, job, f"ivdd_{number}", run_root) * setup.vdd * 1e12))
-    return out
-
-
-def _round_table(values: list[list[float]]) -> list[list[float]]:
-    return [[rounded(v) if math.isfinite(v) else v for v in row] for row in values]
-
-
-def _range_ends(values: list[float], states: list[str]) -> tuple[float, float, str, str]:
-    """min, max (rounded) and the first state reaching each."""
-    values = [rounded(v) for v in values]
-    low, high = min(values), max(values)
-    return low, high, states[values.index(low)], states[values.index(high)]
-
-
-def input_pin(name: str, measured: PinCapacitance | None, slews: list[float]) -> liberty.Pin:
-    """An input pin's capacitances from its states (NaN when its job did not run): the
-    ranges min..max over the states, rise_ and fall_capacitance their maxima,
-    capacitance the larger of the two; max_transition the largest of the kit's slews."""
-    max_slew = max(slews)
-    if measured is None:
-        nan = math.nan
-        return liberty.Pin(name, "input", capacitance=nan, rise_capacitance=nan, fall_capacitance=nan,
-                           rise_capacitance_range=(nan, nan), fall_capacitance_range=(nan, nan),
-                           max_transition=max_slew)
-    rise_low, rise_high, rise_low_at, rise_high_at = _range_ends(measured.rise, measured.states)
-    fall_low, fall_high, fall_low_at, fall_high_at = _range_ends(measured.fall, measured.states)
-    notes = [f'rise_capacitance_range: min when "{rise_low_at}", max when "{rise_high_at}" '
-             f"({len(measured.states)} states)",
-             f'fall_capacitance_range: min when "{fall_low_at}", max when "{fall_high_at}" '
-             f"({len(measured.states)} states)"]
-    return liberty.Pin(name, "input", capacitance=max(rise_high, fall_high), rise_capacitance=rise_high,
-                       fall_capacitance=fall_high, rise_capacitance_range=(rise_low, rise_high),
-                       fall_capacitance_range=(fall_low, fall_high), max_transition=max_slew, notes=notes)
-
-
-def output_pin(cell: Domino, loads: list[float]) -> liberty.Pin:
-    """Y without its arcs: min_capacitance the smallest of the kit's loads,
-    max_capacitance Y's rated load (description.max_load)."""
-    return liberty.Pin(cell.output, "output", function=cell.liberty_function,
-                       min_capacitance=min(loads), max_capacitance=cell.max_load)
+PROVENANCE_SUMS = {
+    "netlist": "canonical: elements sorted, instance names dropped",
+    "decks": "every job's deck: the netlist, the corner's models, sources, measures, searches",
+    "tables": "the code that turns measurements into tables and writes them, the description's fields",
+    "kit": "model files, .spiceinit, the kit Liberty's header",
+}
 
 
 def provenance_comment(setup: Setup) -> str:
     sums = setup.provenance
-    return "\n".join([
-        f"characterized by elkeep.characterization.liberty_char from {setup.netlist_label}",
-        f"netlist sha256 {sums['netlist']} (canonical: elements sorted, instance names dropped)",
-        f"characterizer sha256 {sums['characterizer']}",
-        f"kit sha256 {sums['kit']}",
-        f"simulator {sums['simulator']}",
-    ])
+    return "\n".join([f"characterized by elkeep.characterization.liberty_char from {setup.netlist_label}"]
+                     + [f"{key} sha256 {sums[key]} ({what})" for key, what in PROVENANCE_SUMS.items()]
+                     + [f"simulator {sums['simulator']}"])
 
 
 def recorded_provenance(text: str, cell: str) -> dict[str, str]:
@@ -1547,119 +1299,27 @@ def recorded_provenance(text: str, cell: str) -> dict[str, str]:
     if not start:
         raise CharacterizationError(f"the Liberty has no cell {cell} with a provenance comment")
     body = start.group(1)
-    out = {key: value for key, value in re.findall(r"(\w+) sha256 ([0-9a-f]{64})", body)}
+    out = {}
+    for key in PROVENANCE_SUMS:
+        found = re.findall(rf"^\s*{key} sha256 (\S+)", body, re.M)
+        if len(found) != 1 or not re.fullmatch(r"[0-9a-f]{64}", found[0]):
+            raise CharacterizationError(f"cell {cell}: the provenance comment has "
+                                        + (f"no `{key} sha256` line" if not found else
+                                           f"{len(found)} `{key} sha256` lines" if len(found) > 1 else
+                                           f"a `{key} sha256` line that is no SHA-256: {found[0]!r}"))
+        out[key] = found[0]
     label = re.search(r"characterized by \S+ from (\S+)", body)
     simulator = re.search(r"simulator (\S+)", body)
-    if not label or not simulator or set(out) != {"netlist", "characterizer", "kit"}:
-        raise CharacterizationError(f"cell {cell}: incomplete provenance comment: {body!r}")
+    if not label or not simulator:
+        raise CharacterizationError(f"cell {cell}: the provenance comment has no "
+                                    + ("`characterized by ... from` line" if not label else "`simulator` line"))
     out["netlist_label"] = label.group(1)
     out["simulator"] = simulator.group(1)
     return out
 
 
-def build_cell(setup: Setup, results: dict, run_root: Path, area: float | None) -> liberty.Cell:
-    """The Liberty cell from the results of every job (a partial regeneration leaves NaN
-    where a job did not run)."""
-    cell, kit = setup.cell, setup.kit
-    delay, power = kit.template(DELAY_TEMPLATE), kit.template(POWER_TEMPLATE)
-    constraint, passive = kit.template(CONSTRAINT_TEMPLATE), kit.template(PASSIVE_POWER_TEMPLATE)
-    mpw = kit.template(MPW_TEMPLATE)
-    if power.indices != delay.indices or passive.indices[0] != delay.indices[0]:
-        raise CharacterizationError("the kit's power templates do not share the delay template's indices")
-    if constraint.variables != ["constrained_pin_transition", "related_pin_transition"]:
-        raise CharacterizationError(f"unexpected variables of {CONSTRAINT_TEMPLATE}: {constraint.variables}")
-    if mpw.variables != ["constrained_pin_transition"]:
-        raise CharacterizationError(f"unexpected variables of {MPW_TEMPLATE}: {mpw.variables}")
-    # every table is the largest over the states in which its arc or check occurs, the
-    # states at the largest and the smallest of each point in the group's comment
-    found = {k: extremes(v) for k, v in state_tables(setup, results, run_root).items()}
-    values = {k: _round_table(v.values) for k, v in found.items()}
-    caps = {pin: pin_capacitance(setup, pin, results, run_root) for pin in cell.inputs
-            if f"cap_{pin.lower()}" in results}
-
-    def t(name: str) -> liberty.Table:
-        return liberty.Table(DELAY_TEMPLATE, delay.indices, values[name])
-
-    def p(name: str) -> liberty.Table:
-        return liberty.Table(POWER_TEMPLATE, power.indices, values[name])
-
-    def notes(kinds: dict[str, str], arc_pin: str | None = None) -> list[str]:
-        return state_notes(cell, {kind: found[name] for kind, name in kinds.items()}, arc_pin)
-
-    clk = cell.clock
-    y = output_pin(cell, setup.loads)
-    y.timings.append(liberty.Timing(clk, "rising_edge", None, {
-        "cell_rise": t(f"{clk}.cell_rise"), "rise_transition": t(f"{clk}.rise_transition")},
-        notes({"cell_rise": f"{clk}.cell_rise", "rise_transition": f"{clk}.rise_transition"})))
-    y.timings.append(liberty.Timing(clk, "falling_edge", None, {
-        "cell_fall": t(f"{clk}.cell_fall"), "fall_transition": t(f"{clk}.fall_transition")},
-        notes({"cell_fall": f"{clk}.cell_fall", "fall_transition": f"{clk}.fall_transition"})))
-    for pin in cell.data_pins:
-        y.timings.append(liberty.Timing(pin, "combinational_rise", "positive_unate", {
-            "cell_rise": t(f"{pin}.cell_rise"), "rise_transition": t(f"{pin}.rise_transition")},
-            notes({"cell_rise": f"{pin}.cell_rise", "rise_transition": f"{pin}.rise_transition"}, pin)))
-    y.powers.append(liberty.InternalPower(clk, None, {
-        "rise_power": p(f"{clk}.rise_power"), "fall_power": p(f"{clk}.fall_power")},
-        notes({"rise_power": f"{clk}.rise_power", "fall_power": f"{clk}.fall_power"})))
-    for pin in cell.data_pins:
-        y.powers.append(liberty.InternalPower(pin, None, {"rise_power": p(f"{pin}.rise_power")},
-                                              notes({"rise_power": f"{pin}.rise_power"}, pin)))
-
-    pins = []
-    for name in cell.data_pins:
-        pin = input_pin(name, caps.get(name), setup.slews)
-        for kind, (timing_type, table) in CHECK_KINDS.items():
-            pin.timings.append(liberty.Timing(clk, timing_type, None, {
-                table: liberty.Table(CONSTRAINT_TEMPLATE, constraint.indices, values[f"{kind}.{name}"])},
-                notes({table: f"{kind}.{name}"}, name)))
-        pins.append(pin)
-    clock = input_pin(clk, caps.get(clk), setup.slews)
-    clock.clock = True
-    clock.timings.append(liberty.Timing(clk, "min_pulse_width", None, {
-        "rise_constraint": liberty.Table(MPW_TEMPLATE, mpw.indices, values["mpw.high"]),
-        "fall_constraint": liberty.Table(MPW_TEMPLATE, mpw.indices, values["mpw.low"])},
-        notes({"rise_constraint": "mpw.high", "fall_constraint": "mpw.low"})))
-    for when, rises, falls in clock_pin_power(setup, results, run_root):
-        clock.powers.append(liberty.InternalPower(None, when, {
-            "rise_power": liberty.Table(PASSIVE_POWER_TEMPLATE, passive.indices, _round_table([rises])),
-            "fall_power": liberty.Table(PASSIVE_POWER_TEMPLATE, passive.indices, _round_table([falls]))}))
-    pins.append(clock)
-    pins.append(y)
-    leak = [(when, rounded(value) if math.isfinite(value) else value)
-            for when, value in leakage(setup, results, run_root)]
-    if not cell.footprint:
-        raise CharacterizationError(f"{cell.name}: the description has no footprint (cell_footprint)")
-    # the area is geometry (sites x height), exact: not rounded
-    return liberty.Cell(cell.name, area, leak, pins, provenance_comment(setup),
-                        footprint=cell.footprint, dont_use=True)
-
-
 def library_name(corner: str) -> str:
     return f"elkeep_{tech.CORNERS[corner]['lib']}"
-
-
-def build_library(corner: str, cells: list[liberty.Cell]) -> liberty.Library:
-    kit = liberty.kit_header(tech.kit_liberty(corner))
-    name = library_name(corner)
-    # nominal conditions are ours (equal to the kit's corner, checked in load_setup)
-    process, voltage, temperature = kit.operating_conditions[1:]
-    comment = (f"Elkeep domino cells, corner {corner}: {tech.CORNERS[corner]['model']} "
-               f"{voltage:g} V {temperature:g} C.\n"
-               "Generated by `python -m elkeep.characterization.liberty_char`; do not edit (the seal\n"
-               "on the last line breaks).\n"
-               "Units, thresholds and table indices are the kit's (sg13g2_stdcell "
-               f"{tech.CORNERS[corner]['lib']}).\n"
-               "Domino cells are dont_use: instantiate them; synthesis must not map static logic on them.\n"
-               "Checks on each data pin, relative to CLK (the input discipline): setup_rising (a 0\n"
-               "valid before CLK rises), hold_rising (a 1 kept until Y reaches 90% VDD),\n"
-               "setup_falling (a rise during the evaluation early enough for Y to reach 90% VDD),\n"
-               "hold_falling (a rise after CLK falls late enough to leave Y below 10% VDD); full\n"
-               "swing at Y's max_capacitance, glitches at the smallest load. CLK carries\n"
-               "min_pulse_width.")
-    templates = [kit.template(n) for n in TEMPLATES]
-    return liberty.Library(name, list(kit.attributes.items()), list(kit.complex_attributes.items()),
-                           (name, process, voltage, temperature), templates,
-                           sorted(cells, key=lambda c: c.name), comment)
 
 
 # ------------------------------------------------------------------------ API
@@ -1701,12 +1361,14 @@ def characterize(inputs: list[CellInput], outs: dict[str, Path], jobs: int, run_
         for corner in outs:
             setup = load_setup(item.netlist, item.cell, corner)
             runs.append((setup, base / item.cell.name / corner, all_jobs(setup)))
+    from elkeep.characterization import liberty_tables    # it imports this module
     results = run_all(runs, jobs, progress, cost, reuse)
     areas = {item.cell.name: _area(item) for item in inputs}
     cells: dict[str, list[liberty.Cell]] = {corner: [] for corner in outs}
     for (setup, folder, _), result in zip(runs, results):
-        cells[setup.corner].append(build_cell(setup, result, folder, areas[setup.name]))
-    return {corner: liberty.write(build_library(corner, cells[corner]), out) for corner, out in outs.items()}
+        cells[setup.corner].append(liberty_tables.build_cell(setup, result, folder, areas[setup.name]))
+    return {corner: liberty.write(liberty_tables.build_library(corner, cells[corner]), out)
+            for corner, out in outs.items()}
 
 
 def seeded_jobs(setup: Setup, seed: int) -> list[str]:
@@ -1730,8 +1392,9 @@ def regenerate(item: CellInput, corner: str, names: list[str], jobs: int, run_ro
         raise KeyError(f"{item.cell.name}: no jobs {unknown}")
     folder = Path(run_root) / item.cell.name / corner
     results = run_all([(setup, folder, [every[name] for name in names])], jobs, progress, cost)[0]
-    cell = build_cell(setup, results, folder, _area(item))
-    text = liberty.library_text(build_library(corner, [cell]), partial=True)
+    from elkeep.characterization import liberty_tables    # it imports this module
+    cell = liberty_tables.build_cell(setup, results, folder, _area(item))
+    text = liberty.library_text(liberty_tables.build_library(corner, [cell]), partial=True)
     return {key: value for key, value in liberty.figures(liberty.parse(text)).items() if not math.isnan(value)}
 
 

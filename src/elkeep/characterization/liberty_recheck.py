@@ -14,8 +14,8 @@ docstring) and the netlist.
 
 States. Every timing table is the largest over the states of the other data pins in
 which its arc or check occurs, and its group's comment names the state at the largest and
-at the smallest of each point (liberty_char.state_notes). This module reads those
-comments (liberty_char.recorded_states, on the file under test) and takes the state
+at the smallest of each point (liberty_tables.state_notes). This module reads those
+comments (liberty_tables.recorded_states, on the file under test) and takes the state
 sets from liberty_char (StateSets; test_40 holds the committed files' states against the
 cell's logic): CLK->Y rise tables, every f = 1 state held; fall tables, those and the
 same states with their 1s falling with CLK's falling edge (same start and ramp); a data
@@ -85,7 +85,7 @@ from pathlib import Path
 import numpy as np
 
 from elkeep.cells.description import Domino
-from elkeep.characterization import liberty_char, ngspice
+from elkeep.characterization import liberty_char, liberty_tables, ngspice
 from elkeep.views import liberty
 
 # Tolerances (relative to the table's value) of the value figures; a floor for the few
@@ -806,13 +806,13 @@ def expected_notes(cell: Domino) -> list[tuple[str, str, str, str]]:
 
 
 def read_states(text: str, cell: Domino, lib: liberty.Group) -> dict:
-    """The state notes of a Liberty text's cell (liberty_char.recorded_states), checked:
+    """The state notes of a Liberty text's cell (liberty_tables.recorded_states), checked:
     every table the recheck reads has one, its grid has the table's shape, and every
     state it names at the largest and the smallest of each point is one in which the
     table's arc or check occurs (StateSets). Anything else raises RecheckError naming it:
     the recheck never falls back to a state of its own choosing."""
     try:
-        notes = liberty_char.recorded_states(text, cell.name)
+        notes = liberty_tables.recorded_states(text, cell.name)
     except liberty_char.CharacterizationError as error:
         raise RecheckError(f"{cell.name}: the Liberty's state comments cannot be read: {error}") from None
     sets = StateSets(cell)
@@ -833,7 +833,7 @@ def read_states(text: str, cell: Domino, lib: liberty.Group) -> dict:
                                    f"({len(values)} x {len(values[0])}): {grid}")
             for row in range(len(values)):
                 for column in range(len(values[row])):
-                    label = liberty_char.state_at(grid, row, column)
+                    label = liberty_tables.state_at(grid, row, column)
                     if label not in allowed:
                         raise RecheckError(f"{what}: the comment names {label!r} {which} at [{row}][{column}], "
                                            f"not one of the {len(allowed)} states in which it occurs")
@@ -843,7 +843,7 @@ def read_states(text: str, cell: Domino, lib: liberty.Group) -> dict:
 def named_states(notes: dict, key: tuple[str, str, str, str], row: int, column: int) -> tuple[str, str]:
     """The states a (read_states-checked) note names at the largest and the smallest of a point."""
     entry = notes[key]
-    return liberty_char.state_at(entry["largest"], row, column), liberty_char.state_at(entry["smallest"], row, column)
+    return liberty_tables.state_at(entry["largest"], row, column), liberty_tables.state_at(entry["smallest"], row, column)
 
 
 def at_most(kind: str, table: float, simulated: float, floor: float = 0.0) -> tuple[bool, float]:

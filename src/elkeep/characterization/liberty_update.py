@@ -6,20 +6,24 @@ For each corner of tech.CORNERS and each cell of elkeep.cells.descriptions(), wi
 cell's netlist and GDS from `make` (build/pex/<cell>.pex.spice, build/gds/<cell>.gds):
 
 - kept: the file's seal holds, its cell records the provenance liberty_char writes (the
-  SHA-256 of the canonical netlist, of the characterizer, of the kit inputs, and the
-  simulator) and all of it equals what these inputs give now (liberty_char.stale), and
-  its area equals the GDS outline's. Its figures are then what a characterization would
-  write again: the characterizer is deterministic to the 4 digits it writes
-  (tests/test_41_liberty_regen.py reruns seeded jobs byte for byte). Nothing is run.
-- characterized: every other cell (its layout, schematic, description, the
-  characterizer, the kit or the simulator changed; a new cell; every cell of a missing
+  SHA-256 of the canonical netlist, of every job's deck, of the code that turns the
+  measurements into tables and writes them with the description's fields, of the kit
+  inputs, and the simulator) and all of it equals what these inputs give now
+  (liberty_char.stale: the decks are made again, nothing is simulated), and its area
+  equals the GDS outline's. Its figures are then what a characterization would write
+  again: the characterizer is deterministic to the 4 digits it writes
+  (tests/test_41_liberty_regen.py reruns seeded jobs byte for byte). Nothing is run. A
+  change to the characterizer that leaves every deck and the table code as they were
+  keeps the cell.
+- characterized: every other cell (its layout, schematic, description, a deck, the
+  table code, the kit or the simulator changed; a new cell; every cell of a missing
   or edited file), all of them in one pool of --jobs ngspice processes with reuse (as
   liberty_char --resume: a job already run with the same deck is not run again). Its
   text replaces the cell's in the file. A cell no longer described is dropped.
 
 The library's header does not depend on the cells, and a change to what writes it
-(characterizer, kit) makes every cell stale, so a file of kept and new cells is the file
-a full characterization writes. A file with nothing to do is only touched (its time is
+(the table code, the kit) makes every cell stale, so a file of kept and new cells is the
+file a full characterization writes. A file with nothing to do is only touched (its time is
 the build's); the result is checked against the inputs once more before it is written.
 """
 from __future__ import annotations

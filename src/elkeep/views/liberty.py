@@ -258,9 +258,12 @@ class Cell:
     comment: str = ""                  # may hold several lines
     footprint: str | None = None       # cell_footprint
     dont_use: bool = False
+    leakage_mean: float | None = None  # cell_leakage_power when `leakage` holds only some states
 
     @property
     def cell_leakage_power(self) -> float:
+        if self.leakage_mean is not None:
+            return self.leakage_mean
         return sum(value for _, value in self.leakage) / len(self.leakage)
 
 
