@@ -24,9 +24,13 @@ committed files in four parts, each with a damaged copy it must catch:
 4. Physics: every kind of entry (delay, transition, power, capacitance, leakage, the four
    checks, both pulse widths) is re-simulated at seeded points of every cell and corner
    by liberty_recheck's own decks, in the state each table's comment names largest there
-   and in other states of the table (CLK->Y also at [0][0]; see liberty_recheck): a
-   factor of 2, swapped rise and fall values, a constraint's sense, min for max are
-   caught. The issue's planted case: a cell's CLK->Y cell_fall replaced by the
+   and in other states (CLK->Y also at [0][0]; see liberty_recheck): among them one drawn
+   with the fixed seed from the states in which the arc or check occurs that the rule's
+   reduced set leaves out (the OR8's; the AND2's set is every state, its draw one of
+   them), at most the table plus its limit; a capacitance and a leakage state drawn
+   outside the simulated ones inside the pin's range, and the range of the leakage of its
+   count class, plus the limit. A factor of 2, swapped rise and fall values, a
+   constraint's sense, min for max are caught. The issue's planted case: a cell's CLK->Y cell_fall replaced by the
    characterizer's own grid of the evaluation state alone (its comment naming that
    state) fails at [0][0] in another state, every data pin at 1 among them. And on the
    extracted cells, a data rise inside the window the checks forbid gives a runt on Y,

@@ -17,8 +17,7 @@ measure.
   load), the low min_pulse_width (the largest over the f = 0 states).
 - liberty_recheck's limits on made-up numbers: a value figure 1.1x its limit off fails and
   0.9x passes, above and below, with a relative limit alone and with a floor that is most
-  of the limit; the constraint margin's absolute and relative parts; a pulse width over
-  the f = 0 states fails when any one state fails (first, inside, last).
+  of the limit; the constraint margin's absolute and relative parts.
 """
 from __future__ import annotations
 
@@ -434,18 +433,3 @@ def test_recheck_margin_absolute_and_relative_parts():
     assert liberty_recheck.margin(0.0) == liberty_recheck.MARGIN_ABS == 2e-12
     for value in (1e-9, -1e-9, 5e-9):
         assert liberty_recheck.margin(value) == pytest.approx(2e-12 + 0.002 * abs(value))
-
-
-def test_recheck_pulse_width_over_states_fails_when_any_one_state_fails():
-    """The low pulse width over the f = 0 states: one failing state, first, inside or last,
-    fails it; all passing passes; runs after the first fail are not made."""
-    assert liberty_recheck.in_every_state([True, True, True])
-    for failing in range(3):
-        assert not liberty_recheck.in_every_state([n != failing for n in range(3)]), failing
-    made = []
-
-    def runs():
-        for n in range(3):
-            made.append(n)
-            yield n != 0
-    assert not liberty_recheck.in_every_state(runs()) and made == [0]

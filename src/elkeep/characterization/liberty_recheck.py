@@ -13,17 +13,30 @@ max_capacitance as the file states it, glitches at the smallest load; see libert
 docstring) and the netlist.
 
 States. Every timing table is the largest over the states of the other data pins in
-which its arc or check occurs, and its group's comment names the state at the largest and
-at the smallest of each point (liberty_tables.state_notes). This module reads those
-comments (liberty_tables.recorded_states, on the file under test) and takes the state
-sets from liberty_char (StateSets; test_40 holds the committed files' states against the
-cell's logic): CLK->Y rise tables, every f = 1 state held; fall tables, those and the
-same states with their 1s falling with CLK's falling edge (same start and ramp); a data
-pin's arc and checks, its sensitizing states; the high pulse width, the f = 1 states. read_states refuses (RecheckError naming the cause, before
-any simulation) a Liberty whose comment for a table it reads is missing or does not
-parse, whose grid is not the table's shape, or that names at any point a state outside
-the table's set; the recheck never falls back to a state of its own. The count of states
-a comment gives is not judged.
+which its arc or check occurs that the characterizer simulates: the rule's reduced set
+(liberty_char.structure_states: each count of an interchangeable group's pins at 1 at the
+group's first and last positions and a seeded sample of the others, every other pin at
+both levels; every state where each group has at most three pins). Its group's comment
+names the state at the largest and at the smallest of each point
+(liberty_tables.state_notes). This module reads those comments
+(liberty_tables.recorded_states, on the file under test) and takes the sets from
+liberty_char (StateSets; test_43 holds them against the characterizer's jobs): CLK->Y
+rise tables, the f = 1 states held; fall tables, those and the same states with their 1s
+falling with CLK's falling edge (same start and ramp); a data pin's arc and checks, its
+sensitizing states; the high pulse width, the f = 1 states; the low pulse width, each
+evaluation of low_pulse_states (one per count, first positions), its 1s falling with
+CLK or held through the pulse, to each f = 0 state. read_states refuses (RecheckError
+naming the cause, before any simulation) a Liberty whose comment for a table it reads is
+missing or does not parse, whose grid is not the table's shape, or that names at any
+point a state outside the table's reduced set; the recheck never falls back to a state
+of its own. The count of states a comment gives is not judged.
+
+The rule's claim (a state it leaves out is no larger than the table) is checked by
+drawing: each "drawn" state below is a seeded draw (one generator per set and point)
+among the states of the pins that the rule leaves out and in which the arc or check
+occurs (StateSets.outside; for the low pulse an evaluation of the same count at other
+positions, falling or held, to an f = 0 state of the set); where the rule leaves none
+out (a cell whose every state is simulated), among the set's own states.
 
 For each cell and corner, a seed picks, for every kind of entry:
 - CLK->Y: one point of the tables, and the point [0][0] (fastest slew, smallest load;
@@ -32,22 +45,31 @@ For each cell and corner, a seed picks, for every kind of entry:
   one run; a falling state gives the fall figures): the state the comment names largest
   there, whose figure must agree with the table (`within`), and the state named smallest,
   every data pin at 1 (held), the f = 1 state with the fewest 1s (the first in state
-  order) and one state drawn from the table's set (one draw per set and point), each of
-  which must come out at most the table plus the same limit (`at_most`: the table is an
-  upper bound over its states; over_states judges both);
+  order) and one drawn state (one draw per set and point: the rise tables share theirs,
+  the fall ones theirs), each of which must come out at most the table plus the same
+  limit (`at_most`: the table is an upper bound over its states; over_states judges
+  both);
 - one point of one data pin's cell_rise, rise_transition and rise_power, in the states
   named largest and smallest and one drawn sensitizing state, judged the same way;
 - capacitance: one input pin; the states the pin's comment names for the ends of its
-  rise and fall ranges, and one more state at random (it must lie inside the ranges);
-- leakage: one input state; CLK's internal power: one f = 0 state and one slew;
+  rise and fall ranges (each within `within` of its end), and one state drawn outside
+  liberty_char.cap_states, which must lie inside the ranges widened by the limit;
+- leakage: one state of liberty_char.leakage_states, within `within` of its `when`
+  group; one drawn outside them (it has no `when` group), inside the range of the values
+  written for the states of its count_class (liberty_char.count_class) widened by the
+  limit (class_range);
+- CLK's internal power: one f = 0 state and one slew;
 - constraints: one point of each of the four checks (setup_rising, hold_rising,
   setup_falling, hold_falling) of one data pin: in the state named largest it must pass
   after and fail before the table's value; in the state named smallest and one drawn
   sensitizing state it must pass after it;
 - min_pulse_width at one slew: high, in the state named largest, pass after and fail
   before (or the floor case below); in the state named smallest, every data pin at 1, the
-  fewest 1s and one drawn f = 1 state, pass after; low, pass after and fail before over
-  every f = 0 state.
+  fewest 1s and one drawn f = 1 state, pass after; low (its own deck: CLK high from t = 0
+  with the data at the evaluation before, the data going to the state after with CLK's
+  falling edge or held until its rising edge begins, Y judged under 10% VDD the falling
+  window after CLK's rise ends), in the state named largest, pass after and fail before
+  (or the floor case); in the state named smallest and one drawn state, pass after.
 Value figures must agree within `within`: RELATIVE of the table's value (1% delay,
 transition, capacitance, leakage; 2% power) plus, for energies, a floor (ENERGY_FLOOR of
 the gross supply energy of the window; CLK's internal power 10 x ENERGY_FLOOR of the
@@ -68,8 +90,9 @@ check that passes 10% fails): the points up to there are the same as in a longer
 
 What it catches in tests: test_41 section 4 (a table of one state, the one-input
 precharge, where another state is slower: the finding of that state at [0][0] fails);
-test_43 (over_states on made-up numbers in every order, the states check() simulates,
-the comments it refuses).
+test_43 (over_states on made-up numbers in every order, the states check() simulates and
+draws, a drawn state over its table at one corner alone, class_range and in_range on
+made-up numbers, the comments it refuses).
 """
 from __future__ import annotations
 
@@ -129,12 +152,6 @@ def margin(value: float) -> float:
     """How far (s) on each side of a constraint or pulse width v the pass/fail runs go:
     MARGIN_ABS + MARGIN_REL * |v|; v + margin must pass, v - margin must fail."""
     return MARGIN_ABS + MARGIN_REL * abs(value)
-
-
-def in_every_state(passes) -> bool:
-    """A pulse width over the f = 0 states (the Liberty's low width is the largest over
-    them): it passes only when it passes in every state; the runs stop at the first fail."""
-    return all(passes)
 
 
 class RecheckError(RuntimeError):
@@ -471,31 +488,38 @@ class Rechecker:
         wave = self._run(self._deck(drives, load, judged, self.step(min(slew_c, slew_r)), stop_above=stop_above))
         return wave.peak(cell.output, judged)
 
-    def pulse_passes(self, high: bool, width: float, slew: float, load: float, state: dict[str, int]) -> bool:
-        """A CLK pulse of this width (50% to 50%): high, the data at `state` (f = 1),
-        passes when Y reaches 90%; low, from an evaluated Y = 1 (data at evaluation_state)
-        with the data moved to `state` (f = 0), passes when Y ends below 10%."""
+    def high_pulse_passes(self, width: float, slew: float, load: float, state: dict[str, int]) -> bool:
+        """A CLK high pulse of this width (50% to 50%), the data at `state` (f = 1): passes
+        when Y reaches 90% VDD (the run ends there)."""
         cell, ramp = self.cell, self.ramp(slew)
-        self._state_of(state, cell.data_pins, "CLK pulse")
-        begin = dict(zip(cell.data_pins, cell.evaluation_state))
-        if high:
-            tc = FIRST_EDGE + ramp / 2
-            drives = self._dc(state)
-            drives[cell.clock] = pwl(edge(tc - ramp / 2, ramp, 0, self.vdd)
-                                     + [(tc + width - ramp / 2, self.vdd), (tc + width + ramp / 2, 0)])
-            judged = tc + width + ramp / 2 + JUDGE_AFTER
-        else:
-            tc = FIRST_EDGE + ramp + 0.3e-9 + ramp / 2
-            drives = {pin: pwl(edge(FIRST_EDGE, ramp, self.vdd * begin[pin], self.vdd * state[pin]))
-                      for pin in cell.data_pins}
-            drives[cell.clock] = pwl(edge(tc - ramp / 2, ramp, self.vdd, 0)
-                                     + [(tc + width - ramp / 2, 0), (tc + width + ramp / 2, self.vdd)])
-            judged = tc + width + ramp / 2 + self.window(load, False)
-        # a high pulse passes once Y is above 90% (the run ends there); a low one is
-        # judged by Y's level at `judged`
-        wave = self._run(self._deck(drives, load, judged, self.step(slew), stop_above=0.9 * self.vdd if high else None))
-        if high:
-            return wave.peak(cell.output, judged) >= 0.9 * self.vdd
+        drives = self._dc(self._state_of(state, cell.data_pins, "CLK high pulse"))
+        tc = FIRST_EDGE + ramp / 2
+        drives[cell.clock] = pwl(edge(tc - ramp / 2, ramp, 0, self.vdd)
+                                 + [(tc + width - ramp / 2, self.vdd), (tc + width + ramp / 2, 0)])
+        judged = tc + width + ramp / 2 + JUDGE_AFTER
+        wave = self._run(self._deck(drives, load, judged, self.step(slew), stop_above=0.9 * self.vdd))
+        return wave.peak(cell.output, judged) >= 0.9 * self.vdd
+
+    def low_pulse_passes(self, width: float, slew: float, load: float, before: dict[str, int], held: bool,
+                         after: dict[str, int]) -> bool:
+        """A CLK low pulse of this width (50% to 50%) after an evaluation: CLK high from
+        t = 0 with the data at `before` (f = 1: Y = 1 at the operating point, checked
+        before CLK falls); the data go to `after` (f = 0) with CLK's falling edge (same
+        start and ramp) or, `held`, through the pulse, their ramp ending where CLK's rising
+        edge begins. Passes when Y is under 10% VDD the falling window after CLK's rise
+        ends (window(load, False))."""
+        cell, ramp = self.cell, self.ramp(slew)
+        before = self._state_of(before, cell.data_pins, "CLK low pulse (before)")
+        after = self._state_of(after, cell.data_pins, "CLK low pulse (after)")
+        fall = FIRST_EDGE               # CLK's falling edge starts here, its rising edge at rise
+        rise = fall + width
+        moves = rise - ramp if held else fall
+        drives = {pin: pwl(edge(moves, ramp, self.vdd * before[pin], self.vdd * after[pin]))
+                  if before[pin] != after[pin] else f"{self.vdd * before[pin]:.12g}" for pin in cell.data_pins}
+        drives[cell.clock] = pwl(edge(fall, ramp, self.vdd, 0) + [(rise, 0), (rise + ramp, self.vdd)])
+        judged = rise + ramp + self.window(load, False)
+        wave = self._run(self._deck(drives, load, judged, self.step(slew)))
+        self._settled(wave, fall, True, "CLK low pulse: the evaluation before it")
         return wave.at(cell.output, judged) <= 0.1 * self.vdd
 
     # -- the seeded recheck
@@ -521,6 +545,7 @@ class Rechecker:
         y = group.one("pin", cell.output)
         clk = cell.clock
         sets = StateSets(cell)
+        written = leakage_written(group, cell)      # read before any run is handed out
 
         def later(fn, *args) -> concurrent.futures.Future:
             return pool.submit(fn, *args)
@@ -529,30 +554,31 @@ class Rechecker:
             ok, limit = within(kind, table, simulated, floor)
             return [Finding(kind, where, table, simulated, f"within {limit:.3g}", ok)]
 
-        def drawn(labels: list[str], *what) -> str:
+        def drawn(choices: list, *what):
             """One seeded draw of a state, its own generator per table set and point (the
             other draws stay where they were)."""
-            return random.Random("/".join(map(str, (seed, name, self.corner) + what))).choice(labels)
+            return random.Random("/".join(map(str, (seed, name, self.corner) + what))).choice(choices)
 
         # delay, transition, power: CLK->Y (rise and fall) at a seeded point and at [0][0]
         indices, _ = _table(_timing(y, clk, "rising_edge"), "cell_rise")
         row, column = chooser.randrange(len(indices[0])), chooser.randrange(len(indices[1]))
         power = _power(y, clk, None)
         tables = {  # Liberty table -> (finding kind, the group holding it, key of its state note, state set)
-            "cell_rise": ("delay", _timing(y, clk, "rising_edge"), (cell.output, clk, "rising_edge"), sets.held),
-            "rise_transition": ("transition", _timing(y, clk, "rising_edge"), (cell.output, clk, "rising_edge"), sets.held),
-            "rise_power": ("power", power, (cell.output, clk, "internal_power"), sets.held),
-            "cell_fall": ("delay", _timing(y, clk, "falling_edge"), (cell.output, clk, "falling_edge"), sets.precharge),
-            "fall_transition": ("transition", _timing(y, clk, "falling_edge"), (cell.output, clk, "falling_edge"), sets.precharge),
-            "fall_power": ("power", power, (cell.output, clk, "internal_power"), sets.precharge),
+            "cell_rise": ("delay", _timing(y, clk, "rising_edge"), (cell.output, clk, "rising_edge"), "held"),
+            "rise_transition": ("transition", _timing(y, clk, "rising_edge"), (cell.output, clk, "rising_edge"), "held"),
+            "rise_power": ("power", power, (cell.output, clk, "internal_power"), "held"),
+            "cell_fall": ("delay", _timing(y, clk, "falling_edge"), (cell.output, clk, "falling_edge"), "precharge"),
+            "fall_transition": ("transition", _timing(y, clk, "falling_edge"), (cell.output, clk, "falling_edge"), "precharge"),
+            "fall_power": ("power", power, (cell.output, clk, "internal_power"), "precharge"),
         }
         for row, column in dict.fromkeys(((row, column), (0, 0))):
             slew, load = indices[0][row], indices[1][column]
             runs: dict[str, concurrent.futures.Future] = {}
-            for table, (kind, holder, key, allowed) in tables.items():
+            for table, (kind, holder, key, set_name) in tables.items():
                 named, smallest = named_states(recorded, key + (table,), row, column)
-                # one drawn state per state set and point (the rise tables share theirs, the fall ones theirs)
-                extra = [sets.all_ones, sets.fewest_ones, drawn(allowed, clk, len(allowed), row, column)]
+                # one drawn state per state set and point (the rise tables share theirs, the
+                # fall ones theirs), outside the rule's set where the set leaves any out
+                extra = [sets.all_ones, sets.fewest_ones, drawn(sets.draws(set_name), clk, set_name, row, column)]
                 labels = list(dict.fromkeys([named, smallest] + extra))
                 for label in labels:
                     if label not in runs:
@@ -569,7 +595,8 @@ class Rechecker:
                                        [(label, got[label][table], floor(got[label])) for label in labels])
                 judges.append(judge)
 
-        # one data pin: its sensitizing states (named largest, named smallest, one drawn)
+        # one data pin: its sensitizing states (named largest, named smallest, one drawn
+        # outside the rule's set where it leaves any out)
         pin = chooser.choice(cell.data_pins)
         timing = _timing(y, pin, "combinational_rise")
         indices, _ = _table(timing, "cell_rise")
@@ -580,7 +607,7 @@ class Rechecker:
                 ("rise_transition", "transition", timing, (cell.output, pin, "combinational_rise")),
                 ("rise_power", "power", _power(y, pin, None), (cell.output, pin, "internal_power"))):
             named, smallest = named_states(recorded, key + (table,), row, column)
-            labels = list(dict.fromkeys([named, smallest, drawn(sets.sensitizing[pin], pin, row, column)]))
+            labels = list(dict.fromkeys([named, smallest, drawn(sets.draws(pin), pin, row, column)]))
             for label in labels:
                 if label not in runs:
                     runs[label] = later(self.data_arc, pin, indices[0][row], indices[1][column], min(indices[0]),
@@ -595,7 +622,8 @@ class Rechecker:
                                    [(label, got[label][table], floor(got[label])) for label in labels])
             judges.append(judge)
 
-        # capacitance: the range ends' states and one more
+        # capacitance: the range ends' states and one more, drawn outside the rule's set
+        # (cap_states) where it leaves any out
         pin = chooser.choice(cell.inputs)
         group_pin = group.one("pin", pin)
         others = [p for p in cell.inputs if p != pin]
@@ -610,31 +638,36 @@ class Rechecker:
                 judges.append(lambda run=run, edge_kind=edge_kind, end=end, table_value=table_value, pin=pin: value(
                     "capacitance", f"{pin} {edge_kind}_capacitance_range {end} when {notes[(edge_kind, end)]}",
                     table_value, run.result()[f"{edge_kind}_capacitance"]))
-        state = {p: chooser.randrange(2) for p in others}
+        simulated = liberty_char.cap_states(cell, pin)
+        state = drawn(outside(simulated, others) or simulated, "capacitance", pin)
         run = later(self.pulse, pin, state, cap_slew, load, CAP_WINDOW)
         for edge_kind in ("rise", "fall"):
             def judge(edge_kind=edge_kind, run=run, state=state, pin=pin) -> list[Finding]:
                 low, high = (liberty.numbers(v)[0] for v in group_pin.complex[f"{edge_kind}_capacitance_range"][0])
-                simulated = run.result()[f"{edge_kind}_capacitance"]
-                inside = low * (1 - RELATIVE["capacitance"]) <= simulated <= high * (1 + RELATIVE["capacitance"])
-                return [Finding("capacitance", f"{pin} {edge_kind} when {_when(state)} inside the range",
-                                high, simulated, f"in [{low:.4g}, {high:.4g}] +/- 1%", inside)]
+                return [in_range("capacitance", f"{pin} {edge_kind} when {_when(state)} inside the range", low, high,
+                                 run.result()[f"{edge_kind}_capacitance"])]
             judges.append(judge)
 
-        # leakage
-        state = {p: chooser.randrange(2) for p in cell.inputs}
+        # leakage: one simulated state (leakage_states), against its `when` group; one
+        # drawn outside them (no `when`), inside the range of its count_class's written
+        # values (where every state is simulated, the draw is one of them)
+        simulated = liberty_char.leakage_states(cell)
+        state = chooser.choice(simulated)
         when = _when(state)
-        leak = [g for g in group.find("leakage_power") if g.attributes.get("when") == when]
-        if len(leak) != 1:
+        if when not in written:
             raise RecheckError(f"{name}: no leakage_power when {when}")
         run = later(self.leakage, state)
-        judges.append(lambda run=run, when=when, leak=leak: value(
-            "leakage", f"when {when}", float(leak[0].attributes["value"]), run.result()))
+        judges.append(lambda run=run, when=when: value("leakage", f"when {when}", written[when], run.result()))
+        state = drawn(outside(simulated, cell.inputs) or simulated, "leakage")
+        low, high, members = class_range(cell, written, state)
+        run = later(self.leakage, state)
+        judges.append(lambda run=run, state=state, low=low, high=high, members=members: [in_range(
+            "leakage", f"when {_when(state)} inside its count class's range ({len(members)} states)", low, high,
+            run.result())])
 
         # CLK internal power while Y stays 0
         clock_pin = group.one("pin", clk)
-        quiet = liberty_char.quiet_states(cell)
-        state = chooser.choice(quiet)
+        state = chooser.choice(liberty_char.quiet_states(cell))
         power = _power(clock_pin, None, _when(state))
         passive_indices, _ = _table(power, "rise_power")
         column = chooser.randrange(len(passive_indices[0]))
@@ -650,7 +683,8 @@ class Rechecker:
 
         # constraints: one point of each check of one data pin; the state named largest
         # there must pass after and fail before the table's value, the state named smallest
-        # and one drawn sensitizing state must pass after it
+        # and one drawn sensitizing state (outside the rule's set where it leaves any out)
+        # must pass after it
         pin = chooser.choice(cell.data_pins)
         data_pin = group.one("pin", pin)
         loads = _table(_timing(y, clk, "rising_edge"), "cell_rise")[0][1]
@@ -670,7 +704,7 @@ class Rechecker:
                              sets.levels(label)[0])
             after, before = passes(v + step, named), passes(v - step, named)
             others = [(label, passes(v + step, label))
-                      for label in dict.fromkeys([smallest, drawn(sets.sensitizing[pin], kind, pin, row, column)])
+                      for label in dict.fromkeys([smallest, drawn(sets.draws(pin), kind, pin, row, column)])
                       if label != named]
 
             def judge(after=after, before=before, others=others, where=where, table_value=values[row][column],
@@ -684,30 +718,28 @@ class Rechecker:
                               for label, run in others]
             judges.append(judge)
 
-        # min_pulse_width, high and low, at one CLK slew
+        # min_pulse_width at one CLK slew, high (the f = 1 states) and low (the low pulse
+        # states): the state named largest must pass after and fail before the table's
+        # value (or, at the floor, pass after), the others pass after it
         timing = _timing(clock_pin, clk, "min_pulse_width")
         indices, _ = _table(timing, "rise_constraint")
         column = chooser.randrange(len(indices[0]))
         slew = indices[0][column]
         ramp = self.ramp(slew)
-        for table, high in (("rise_constraint", True), ("fall_constraint", False)):
+        for table, high, set_name in (("rise_constraint", True, "held"), ("fall_constraint", False, "low_pulse")):
             v = _table(timing, table)[1][0][column] * 1e-9
             step = margin(v)
-            others = []
-            if high:    # the state named largest: pass after, fail before; the others pass after
-                named, smallest = named_states(recorded, (clk, clk, "min_pulse_width", table), 0, column)
-                others = [smallest, sets.all_ones, sets.fewest_ones, drawn(sets.held, "mpw", column)]
-                states = [sets.levels(named)[0]]
-                others = [(label, later(self.pulse_passes, True, v + step, slew, rated, sets.levels(label)[0]))
-                          for label in dict.fromkeys(others) if label != named]
-            else:       # every f = 0 state (the low width is the largest over them)
-                states = quiet
+            named, smallest = named_states(recorded, (clk, clk, "min_pulse_width", table), 0, column)
+            labels = [smallest] + ([sets.all_ones, sets.fewest_ones] if high else []) + [
+                drawn(sets.draws(set_name), "mpw", set_name, column)]
 
-            def over(width: float, high=high, states=states, slew=slew) -> concurrent.futures.Future:
-                # the states one after the other in one task: the runs stop at the first fail
-                return later(lambda: in_every_state(self.pulse_passes(high, width, slew, rated, s) for s in states))
-            after = over(v + step)
-            before = over(v - step) if v - step > ramp else None
+            def passes(width: float, label: str, high=high, slew=slew) -> concurrent.futures.Future:
+                if high:
+                    return later(self.high_pulse_passes, width, slew, rated, sets.levels(label)[0])
+                return later(self.low_pulse_passes, width, slew, rated, *sets.low_pulse_levels(label))
+            after = passes(v + step, named)
+            before = passes(v - step, named) if v - step > ramp else None
+            others = [(label, passes(v + step, label)) for label in dict.fromkeys(labels) if label != named]
 
             def judge(after=after, before=before, v=v, step=step, high=high, others=others, column=column,
                       ramp=ramp) -> list[Finding]:
@@ -736,30 +768,68 @@ class Rechecker:
 
 class StateSets:
     """The states in which each table's arc or check occurs, as labels of one character
-    per data pin in pin order: the characterizer's own sets and labels (liberty_char's
-    evaluating_states, clock_arc_states, quiet_states, sensitizing_states, state_label;
-    test_40 holds them against the cell's logic), every list in their order."""
+    per data pin in pin order (a low pulse's: the evaluation before it, `>`, the state
+    after, liberty_char.low_pulse_label).
+
+    The rule's sets, the characterizer's own (liberty_char's evaluating_states,
+    clock_arc_states, quiet_states, sensitizing_states, low_pulse_states; test_43 holds
+    them against its jobs), every list in their order: `held` (f = 1), `quiet` (f = 0),
+    `precharge` (held, then falling), `sensitizing[pin]`, `low_pulse` (each evaluation of
+    low_pulse_states, its 1s falling with CLK then held, to each f = 0 state of
+    quiet_states). A Liberty names only these (read_states).
+
+    `outside[name]` ('held', 'precharge', 'low_pulse' or a data pin): the states of the
+    data pins that the rule leaves out and in which the same arc or check occurs; for the
+    low pulse, each evaluation outside low_pulse_states (the same count of 1s as one of
+    them at other positions: they cover every count_class), its 1s falling or held, to
+    each f = 0 state of quiet_states. `draws(name)` is what a seeded draw takes from."""
 
     def __init__(self, cell: Domino):
         self.cell = cell
         label = lambda levels, **kind: liberty_char.state_label(cell, levels, **kind)
-        self.held = [label(s) for s in liberty_char.evaluating_states(cell)]          # f = 1, held
-        self.quiet = [label(s) for s in liberty_char.quiet_states(cell)]              # f = 0
+        evaluating = liberty_char.evaluating_states(cell)
+        quiet = liberty_char.quiet_states(cell)
+        self.held = [label(s) for s in evaluating]                                    # f = 1, held
+        self.quiet = [label(s) for s in quiet]                                        # f = 0
         # the precharge: f = 1 held, and the same states with their 1s falling with CLK
         self.precharge = [label(s, falling=falling) for s, falling in liberty_char.clock_arc_states(cell)]
+        befores = liberty_char.low_pulse_states(cell)
+        self.low_pulse = self._low_pulse(befores, quiet)
+        pins = cell.data_pins
+        more = [s for s in outside(evaluating, pins) if cell.logic(s)]               # f = 1, not simulated
+        self.outside = {"held": [label(s) for s in more],
+                        "precharge": [label(s, falling=falling) for falling in (False, True) for s in more],
+                        "low_pulse": self._low_pulse([s for s in outside(befores, pins) if cell.logic(s)], quiet)}
         self.sensitizing = {}
-        for pin in cell.data_pins:
+        for pin in pins:
+            others = [p for p in pins if p != pin]
             try:
-                self.sensitizing[pin] = [label(s, arc_pin=pin) for s in liberty_char.sensitizing_states(cell, pin)]
+                states = liberty_char.sensitizing_states(cell, pin)
             except liberty_char.CharacterizationError:
                 raise RecheckError(f"{cell.name}: Y never follows {pin}") from None
+            self.sensitizing[pin] = [label(s, arc_pin=pin) for s in states]
+            self.outside[pin] = [label(s, arc_pin=pin) for s in outside(states, others)
+                                 if not cell.logic({**s, pin: 0}) and cell.logic({**s, pin: 1})]
         if not self.held:
             raise RecheckError(f"{cell.name}: no state evaluates Y to 1")
-        self.all_ones = "1" * len(cell.data_pins)
+        self.all_ones = "1" * len(pins)
         if self.all_ones not in self.held:
             raise RecheckError(f"{cell.name}: every data pin at 1 does not evaluate Y to 1")
         # the f = 1 state with the fewest 1s, the first in state order on a tie
         self.fewest_ones = min(self.held, key=lambda held: held.count("1"))
+
+    def _low_pulse(self, befores: list[dict[str, int]], afters: list[dict[str, int]]) -> list[str]:
+        """Low pulse labels in mpw_low_job's order: per evaluation, its 1s falling then held, each state after."""
+        return [liberty_char.low_pulse_label(self.cell, before, held, after)
+                for before in befores for _, held in liberty_char.LOW_PULSE_ENDS for after in afters]
+
+    def draws(self, name: str) -> list[str]:
+        """What the seeded draw of a set takes from ('held', 'precharge', 'low_pulse' or a
+        data pin's sensitizing states): the states outside the rule's set in which its arc
+        or check occurs; the set itself when none lies outside (a cell whose every state
+        the rule simulates)."""
+        reduced = {"held": self.held, "precharge": self.precharge, "low_pulse": self.low_pulse}.get(name)
+        return self.outside[name] or (self.sensitizing[name] if reduced is None else reduced)
 
     def levels(self, label: str) -> tuple[dict[str, int], bool]:
         """(levels of the data pins, falling) of a label; the arc's own pin at 0."""
@@ -768,6 +838,17 @@ class StateSets:
             raise RecheckError(f"{self.cell.name}: {label!r} is not a state label of {len(pins)} pins")
         levels = {pin: 0 if char in ("0", liberty_char.ARC_PIN) else 1 for pin, char in zip(pins, label)}
         return levels, liberty_char.FALLING in label
+
+    def low_pulse_levels(self, label: str) -> tuple[dict[str, int], bool, dict[str, int]]:
+        """(levels before, held, levels after) of a low pulse label (liberty_char.low_pulse_label)."""
+        parts = label.split(">")
+        if len(parts) != 2 or liberty_char.ARC_PIN in label:
+            raise RecheckError(f"{self.cell.name}: {label!r} is not a low pulse label (before>after)")
+        before, falling = self.levels(parts[0])
+        after, after_falling = self.levels(parts[1])
+        if after_falling:
+            raise RecheckError(f"{self.cell.name}: {label!r}: the state after a low pulse has no falling pin")
+        return before, not falling, after
 
     def of(self, key: tuple[str, str, str, str]) -> list[str] | None:
         """The state set of a table, by its state note's key (pin, related pin, timing_type
@@ -787,13 +868,19 @@ class StateSets:
         if key[0] in cell.data_pins and key[1] == cell.clock and (group, table) in {(t, c) for _, t, c in CHECKS}:
             return self.sensitizing[key[0]]
         if key[:3] == (cell.clock, cell.clock, "min_pulse_width"):
-            return {"rise_constraint": self.held, "fall_constraint": self.quiet}.get(table)
+            return {"rise_constraint": self.held, "fall_constraint": self.low_pulse}.get(table)
         return None
+
+
+def outside(states: list[dict[str, int]], pins: list[str] | tuple[str, ...]) -> list[dict[str, int]]:
+    """Every state of pins (liberty_char.all_states order) that is not one of `states`."""
+    simulated = {liberty_char.state_number(state, pins) for state in states}
+    return [state for state in liberty_char.all_states(pins) if liberty_char.state_number(state, pins) not in simulated]
 
 
 def expected_notes(cell: Domino) -> list[tuple[str, str, str, str]]:
     """The keys of the state notes the recheck reads (every table that is a largest over
-    states, save CLK's low pulse width, which is rechecked in every f = 0 state)."""
+    states)."""
     clk, y = cell.clock, cell.output
     keys = [(y, clk, "rising_edge", "cell_rise"), (y, clk, "rising_edge", "rise_transition"),
             (y, clk, "internal_power", "rise_power"), (y, clk, "falling_edge", "cell_fall"),
@@ -802,7 +889,7 @@ def expected_notes(cell: Domino) -> list[tuple[str, str, str, str]]:
         keys += [(y, pin, "combinational_rise", "cell_rise"), (y, pin, "combinational_rise", "rise_transition"),
                  (y, pin, "internal_power", "rise_power")]
         keys += [(pin, clk, timing_type, table) for _, timing_type, table in CHECKS]
-    return keys + [(clk, clk, "min_pulse_width", "rise_constraint")]
+    return keys + [(clk, clk, "min_pulse_width", "rise_constraint"), (clk, clk, "min_pulse_width", "fall_constraint")]
 
 
 def read_states(text: str, cell: Domino, lib: liberty.Group) -> dict:
@@ -883,6 +970,41 @@ def passes_after(kind: str, where: str, table: float, step: float, passed: bool)
     table's value + margin (the table is the largest over the states)."""
     return Finding(kind, where, table, f"{'pass' if passed else 'fail'} at +{step * 1e12:.1f} ps",
                    "pass after: an upper bound", passed)
+
+
+def in_range(kind: str, where: str, low: float, high: float, simulated: float) -> Finding:
+    """A figure of a state that is neither range end: inside [low, high] widened on each
+    side by RELATIVE[kind] of that end."""
+    relative = RELATIVE[kind]
+    ok = low - relative * abs(low) <= simulated <= high + relative * abs(high)
+    return Finding(kind, where, high, simulated, f"in [{low:.4g}, {high:.4g}] +/- {relative:.0%}", ok)
+
+
+def leakage_written(group: liberty.Group, cell: Domino) -> dict[str, float]:
+    """The leakage_power values (pW) of a cell group by `when`; RecheckError for a group
+    without a `when` over exactly the inputs, or a `when` written twice."""
+    out: dict[str, float] = {}
+    for leak in group.find("leakage_power"):
+        when = leak.attributes.get("when")
+        if when is None:
+            raise RecheckError(f"{cell.name}: a leakage_power group without `when`")
+        _parse_when(when, list(cell.inputs))
+        if when in out:
+            raise RecheckError(f"{cell.name}: leakage_power when {when} written twice")
+        out[when] = float(leak.attributes["value"])
+    return out
+
+
+def class_range(cell: Domino, written: dict[str, float], state: dict[str, int]) -> tuple[float, float, list[str]]:
+    """The least and the greatest leakage written (leakage_written) for the states of
+    state's count_class (liberty_char.count_class), and those states' `when`s;
+    RecheckError when the file holds none of them."""
+    wanted = liberty_char.count_class(cell, state)
+    members = [when for when in written if liberty_char.count_class(cell, _parse_when(when, list(cell.inputs))) == wanted]
+    if not members:
+        raise RecheckError(f"{cell.name}: no leakage_power of a state of the count class of {_when(state)}")
+    values = [written[when] for when in members]
+    return min(values), max(values), members
 
 
 def _range_states(text: str) -> dict[tuple[str, str], str]:
