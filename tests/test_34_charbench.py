@@ -160,14 +160,15 @@ def test_worst_first_in_both_orders():
 
 def arc_values(setup: liberty_char.Setup, delay: float = 50e-12, fall: float = 60e-12,
                fall_transition: float = 30e-12) -> dict[str, float]:
-    """Made-up measurements of one arc job (every key a CLK or data arc job measures)."""
+    """Made-up measurements of one arc job (every key a CLK or data arc job measures, the
+    CLK->Y job's falling points among them)."""
     values = {}
-    for row in range(7):
-        for column in range(7):
-            key = f"{row}_{column}"
-            values.update({f"cr_{key}": delay, f"tr_{key}": 40e-12, f"cf_{key}": fall,
-                           f"tf_{key}": fall_transition, f"qr_{key}": -1e-14, f"qf_{key}": -1e-14,
-                           f"yhigh_{key}": setup.vdd, f"ylow_{key}": 0.0, f"ybefore_{key}": 0.0})
+    for row, column, prefix in ((row, column, prefix) for row in range(7) for column in range(7)
+                                for prefix in (liberty_char.HELD, liberty_char.FALLS)):
+        key = f"{prefix}{row}_{column}"
+        values.update({f"cr_{key}": delay, f"tr_{key}": 40e-12, f"cf_{key}": fall,
+                       f"tf_{key}": fall_transition, f"qr_{key}": -1e-14, f"qf_{key}": -1e-14,
+                       f"yhigh_{key}": setup.vdd, f"ylow_{key}": 0.0, f"ybefore_{key}": 0.0})
     return values
 
 
@@ -193,10 +194,10 @@ def a_bench(cell=None) -> charbench.Bench:
 
 
 def names(bench: charbench.Bench) -> dict[str, str]:
-    """The job names of the bench's states: clk (CLK->Y), data (the pin's arc), check (row 2)."""
+    """The job names of the bench's states: clk (CLK->Y), data (the pin's arc), check."""
     states, pin = bench.states(), bench.pin.lower()
     return {"clk": f"clk_arc_{states[bench.setup.cell.clock]}", "data": f"data_{pin}_arc_{states[bench.pin]}",
-            "check": f"{bench.check}_{pin}_row2_{states[bench.pin]}"}
+            "check": f"{bench.check}_{pin}_{states[bench.pin]}"}
 
 
 def variant():
@@ -207,8 +208,9 @@ def variant():
     cell = max(descriptions().values(), key=lambda c: len(c.data_pins))
     pins = cell.data_pins
     assert len(pins) >= 5
+    # no interchangeable group: the function is symmetric in none of the cell's
     return dataclasses.replace(cell, function=f"{pins[0]}&{pins[1]}|{pins[2]}&{pins[3]}|" + "|".join(pins[4:]),
-                               evaluation_state=(0,) * (len(pins) - 1) + (1,))
+                               evaluation_state=(0,) * (len(pins) - 1) + (1,), interchangeable=())
 
 
 CELL_CASES = [*descriptions(), "variant"]
@@ -221,7 +223,7 @@ def cell_of(case: str):
 @pytest.mark.parametrize("case", CELL_CASES)
 def test_bench_picks_one_state_of_each_arc_and_check(case):
     """Of liberty_char's job builders, the bench takes exactly one job per arc and one per
-    check row: CLK->Y in the description's evaluation state held, the seeded pin's data arc
+    check table: CLK->Y in the description's evaluation state, the seeded pin's data arc
     and check in its first sensitizing state, named by label and equal to the builders' own
     job of that state."""
     cell = cell_of(case)
@@ -239,12 +241,12 @@ def test_bench_picks_one_state_of_each_arc_and_check(case):
     assert [job.name for job in arcs[f"{pin}->{cell.output}"]] == [f"data_{pin.lower()}_arc_{data_label}"]
     assert arcs[f"{cell.clock}->{cell.output}"] == [liberty_char.clock_arc_job(setup, evaluation)]
     assert arcs[f"{pin}->{cell.output}"] == [liberty_char.data_arc_job(setup, pin, sensitizing[0])]
-    rows = range(len(setup.check_slews))
     (label, jobs), = bench.checks().items()
     assert label == f"{liberty_char.CHECK_KINDS[bench.check][0]} {pin}"
-    assert [job.name for job in jobs] == [f"{bench.check}_{pin.lower()}_row{row}_{data_label}" for row in rows]
-    assert jobs == [liberty_char.check_job(setup, pin, bench.check, row, sensitizing[0]) for row in rows]
-    assert len(bench.jobs()) == 2 + len(rows)
+    assert [job.name for job in jobs] == [f"{bench.check}_{pin.lower()}_{data_label}"]
+    assert jobs == [liberty_char.check_job(setup, pin, bench.check, sensitizing[0])]
+    assert len(jobs[0].points) == len(setup.check_slews) ** 2
+    assert len(bench.jobs()) == 3
     assert all(job in liberty_char.arc_jobs(setup, job_pin) for job_pin in (cell.clock, pin)
                for job in arcs[f"{job_pin}->{cell.output}"])
     if case == "variant":
@@ -271,7 +273,8 @@ def test_compare_a_bench_against_its_reference(case, tmp_path):
     check's one), all within, no NaN among them."""
     bench = a_bench(cell_of(case))
     results = measurements(bench)
-    assert len(liberty_char.arc_jobs(bench.setup, bench.setup.cell.clock)) > 1   # states the bench does not run
+    # states the bench does not compare: its CLK->Y job's falling precharge, other f = 1 states
+    assert len(liberty_char.clock_arc_states(bench.setup.cell)) > 1
     charbench.compare(bench, results, measurements(bench), tmp_path)
     cell = bench.setup.cell
     assert {d.table for d in bench.found["delay"]} == {
@@ -283,24 +286,24 @@ def test_compare_a_bench_against_its_reference(case, tmp_path):
     assert [len(bench.found[kind]) for kind in ("delay", "energy", "constraint")] == [6 * 49, 3 * 49, 16]
     assert all(charbench.within(found) for found in bench.found.values())
     assert not any(d.cause for found in bench.found.values() for d in found)
-    assert bench.delay_tables == {f"{cell.clock}->{cell.output}": 2, f"{bench.pin}->{cell.output}": 1}
+    # CLK->Y: cell_rise, cell_fall held and cell_fall with the 1s falling, in one job
+    assert bench.delay_tables == {f"{cell.clock}->{cell.output}": 3, f"{bench.pin}->{cell.output}": 1}
 
 
 def test_compare_takes_the_bench_state_not_the_largest(tmp_path):
-    """Another state's results on the timed side only, slower at every point (the OR8's
-    precharge with every input falling, a second held state, the pin's arc in another
-    sensitizing state): the comparison stays in the bench's states and passes; over every
-    state (the Liberty's largest) it would be 2x off."""
+    """Other states' results on the timed side only, slower at every point (two other
+    held and falling states of CLK->Y, the pin's arc and check in another sensitizing
+    state): the comparison stays in the bench's states and passes; over every state (the
+    Liberty's largest) it would be 2x off."""
     bench = a_bench(variant())
     setup, cell, pin = bench.setup, bench.setup.cell, bench.pin
     timed = measurements(bench)
     clock_jobs = liberty_char.arc_jobs(setup, cell.clock)
     slow = [clock_jobs[0], clock_jobs[-1], liberty_char.arc_jobs(setup, pin)[1]]
     assert {job.name for job in slow}.isdisjoint(job.name for job in bench.jobs())
-    assert "f" in slow[1].name.split("_")[-1] and "f" not in slow[0].name.split("_")[-1]
     for job in slow:
         timed[job.name] = arc_values(setup, delay=100e-12, fall=120e-12)
-    for job in liberty_char.check_jobs(setup, pin, bench.check)[len(setup.check_slews):][:len(setup.check_slews)]:
+    for job in liberty_char.check_jobs(setup, pin, bench.check)[1:2]:
         timed[job.name] = bound_values(job, bound=40e-12)
     per_state = liberty_tables.arc_state_tables(setup, timed, tmp_path)
     slower = slow[2].name.rsplit("_", 1)[-1]
@@ -363,8 +366,9 @@ def committed_liberty(bench: charbench.Bench, path: Path, slower_rows: range) ->
     for job in liberty_char.all_jobs(setup):
         if job.family == "arc":
             results[job.name] = arc_values(setup)
-            if "f" in job.name.rsplit("_", 1)[-1]:
-                results[job.name].update({f"cf_{row}_{column}": (120e-12 if row in slower_rows else 30e-12)
+            if job.name.startswith("clk_arc_"):
+                falls = liberty_char.FALLS
+                results[job.name].update({f"cf_{falls}{row}_{column}": (120e-12 if row in slower_rows else 30e-12)
                                           for row in range(7) for column in range(7)})
         elif job.family in ("check", "mpw"):
             results[job.name] = bound_values(job)
@@ -749,7 +753,8 @@ def test_arc_tables_take_a_negative_delay_but_none_before_the_input_edge():
     cell = next(iter(descriptions().values()))
     setup = liberty_char.load_setup(cell.schematic, cell, "typ")
     half_ramp = setup.ramp(setup.slews[6]) / 2
-    base = {f"{name}_{row}_{column}": value for row in range(7) for column in range(7)
+    base = {f"{name}_{prefix}{row}_{column}": value for row in range(7) for column in range(7)
+            for prefix in (liberty_char.HELD, liberty_char.FALLS)
             for name, value in (("cr", 50e-12), ("tr", 40e-12), ("cf", 60e-12), ("tf", 30e-12), ("qr", -1e-14),
                                 ("qf", -1e-14), ("yhigh", setup.vdd), ("ylow", 0.0))}
 

@@ -1,7 +1,8 @@
 """Liberty views (lib/elkeep_<corner>.lib), read without simulating: OpenSTA reads every
 corner without a warning; the header is the kit's; every cell of the library has its
 domino arcs, its four checks on each data pin, CLK's minimum pulse widths, capacitance
-ranges over every state, leakage in every state; OpenSTA times them (Y is not a clock,
+ranges over the states the characterizer simulates, leakage in each of those states and
+cell_leakage_power their mean over every state (liberty_tables.leakage_mean); OpenSTA times them (Y is not a clock,
 paths through every data pin are timed, each check against the right CLK edge, the pulse
 widths); domino cells are dont_use with their own footprint, so yosys never maps static
 logic on them. Each check has a damaged copy that it must catch."""
@@ -175,10 +176,12 @@ def structure_problems(lib: liberty.Group, name: str) -> list[str]:
                 or not 0 < fall[0] <= fall[1]):
             problems.append(f"{pin} capacitance {attributes} {rise} {fall}")
     leakages = {g.attributes["when"]: float(g.attributes["value"]) for g in group.find("leakage_power")}
-    if set(leakages) != {liberty_char.when_text(s) for s in liberty_char.all_states(cell.inputs)}:
+    states = [liberty_char.when_text(s) for s in liberty_char.leakage_states(cell)]
+    if set(leakages) != set(states):
         problems.append(f"leakage states {sorted(leakages)}")
-    elif abs(float(group.attributes["cell_leakage_power"]) - sum(leakages.values()) / len(leakages)) > 1e-4 * max(leakages.values()):
-        problems.append("cell_leakage_power is not the mean of the states")
+    elif abs(float(group.attributes["cell_leakage_power"]) - liberty_tables.leakage_mean(
+            cell, [leakages[when] for when in states])) > 1e-4 * max(leakages.values()):
+        problems.append("cell_leakage_power is not the mean of the states over every state")
     return problems
 
 
@@ -207,26 +210,24 @@ def test_structure_check_catches_missing_and_wrong_entries():
 # -------------------------------------------------------------------- the states of each table
 
 def expected_states(name: str) -> dict[tuple[str, str, str, str], set[str]]:
-    """Every table's legal states (labels), from the description alone: CLK's rise tables
-    over the f = 1 states held, its fall tables over them held and with their 1s falling
-    with CLK; a data pin's arc and checks over the states of the others under which Y
-    follows it; the high pulse width over the f = 1 states, the low over the f = 0 ones."""
+    """Every table's legal states (labels), the rule's sets (liberty_char: its states from
+    the gate's structure, held to their definition by tests/test_44_reduced_states.py):
+    CLK's rise tables over the f = 1 states held, its fall tables over them held and with
+    their 1s falling with CLK; a data pin's arc and checks over the states of the others
+    under which Y follows it; the high pulse width over the f = 1 states, the low over the
+    evaluations before it (held or falling) and the f = 0 states after it."""
     cell = description(name)
     clk, y = cell.clock, cell.output
-    ones = [s for s in liberty_char.all_states(cell.data_pins) if cell.logic(s)]
-    held = {"".join(str(s[p]) for p in cell.data_pins) for s in ones}
+    held = {liberty_char.state_label(cell, s) for s in liberty_char.evaluating_states(cell)}
     falling = {label.replace("1", liberty_char.FALLING) for label in held}
-    quiet = {"".join(str(s[p]) for p in cell.data_pins) for s in liberty_char.all_states(cell.data_pins)
-             if not cell.logic(s)}
+    low = {liberty_char.low_pulse_label(cell, before, held_, after) for before in liberty_char.low_pulse_states(cell)
+           for held_ in (False, True) for after in liberty_char.quiet_states(cell)}
     out = {(y, clk, "rising_edge", t): held for t in ("cell_rise", "rise_transition")}
     out |= {(y, clk, "falling_edge", t): held | falling for t in ("cell_fall", "fall_transition")}
     out |= {(y, clk, "internal_power", "rise_power"): held, (y, clk, "internal_power", "fall_power"): held | falling}
-    out |= {(clk, clk, "min_pulse_width", "rise_constraint"): held, (clk, clk, "min_pulse_width", "fall_constraint"): quiet}
+    out |= {(clk, clk, "min_pulse_width", "rise_constraint"): held, (clk, clk, "min_pulse_width", "fall_constraint"): low}
     for pin in cell.data_pins:
-        others = [p for p in cell.data_pins if p != pin]
-        follows = {"".join(liberty_char.ARC_PIN if p == pin else str(s[p]) for p in cell.data_pins)
-                   for s in liberty_char.all_states(others)
-                   if not cell.logic({**s, pin: 0}) and cell.logic({**s, pin: 1})}
+        follows = {liberty_char.state_label(cell, s, arc_pin=pin) for s in liberty_char.sensitizing_states(cell, pin)}
         out |= {(y, pin, "combinational_rise", t): follows for t in ("cell_rise", "rise_transition")}
         out[(y, pin, "internal_power", "rise_power")] = follows
         out |= {(pin, clk, timing_type, table): follows for timing_type, table in liberty_char.CHECK_KINDS.values()}

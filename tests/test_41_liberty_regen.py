@@ -1,14 +1,17 @@
 """Regeneration check of the committed Liberty, affordable in CI.
 
 A full characterization of every cell at every corner costs tens of minutes on 8 cores
-(the OR8 alone loops 256 states per pin and 128 check rows per corner), so CI checks the
-committed files in four parts, each with a damaged copy it must catch:
+(the OR8 alone has 109 jobs per corner, 32 of them check tables of 16 searches each), so
+CI checks the committed files in four parts, each with a damaged copy it must catch:
 
 1. Provenance: each cell records the SHA-256 of the canonical netlist it came from, of
-   the characterizer (sources, the description fields it reads, the corner) and of the
-   kit inputs, and the simulator. CI re-extracts the layout and recomputes them: a
-   layout, schematic, extraction, characterizer, kit or simulator change since the file
-   was written makes it stale (`make lib`). Magic's element order does not.
+   every job's deck (made again without simulating), of the code that turns measurements
+   into tables and writes them (its syntax, comments and docstrings left out, with the
+   description fields it reads) and of the kit inputs, and the simulator. CI re-extracts
+   the layout and recomputes them: a layout, schematic, extraction, deck, table code, kit
+   or simulator change since the file was written makes it stale (`make lib`), each sum
+   named alone; Magic's element order, or a comment in the characterizer, does not. A
+   provenance line missing, repeated or garbled fails with its cause.
 2. Seal: the file's last line holds the SHA-256 of the text above it: any edit of any
    figure (a delay halved, a figure 0.9% off) breaks it.
 3. Reproduction: one seeded job of each kind (an arc in one state, a check row, a
@@ -132,18 +135,72 @@ def test_staleness_check_catches_changes_but_not_the_element_order(name, inputs,
     changed[capacitor] = " ".join(words)
     copy.write_text("\n".join(changed) + "\n")
     problems = liberty_char.stale(text("typ"), liberty_char.CellInput(item.cell, copy), "typ")
-    assert [p for p in problems if "netlist was" in p] and len(problems) == 1, problems
-    # past it: the characterizer's source changed by one comment
-    sources = run_dir / "repo"
-    for source in liberty_char.SOURCES:
-        (sources / source).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(REPO / source, sources / source)
-    monkeypatch.setattr(liberty_char, "REPO", sources)
-    assert liberty_char.stale(text("typ"), item, "typ") == []
-    path = sources / liberty_char.SOURCES[0]
-    path.write_text(path.read_text() + "# changed\n")
-    problems = liberty_char.stale(text("typ"), item, "typ")
-    assert len(problems) == 1 and "characterizer was" in problems[0], problems
+    # the netlist is part of every deck: both sums move, nothing else
+    assert sorted(p.split(": ")[1].split(" was")[0] for p in problems) == ["decks", "netlist"], problems
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_a_changed_deck_or_table_code_makes_the_cell_stale_a_comment_does_not(name, inputs, run_dir, monkeypatch):
+    """Provenance by what was simulated: one character of one deck changed names `decks`
+    alone; one line of the table code changed names `tables` alone; a comment or a
+    docstring added to the table code, or to the characterizer's deck code, keeps the cell
+    (nothing it simulates or writes changed)."""
+    tech.kit_root()  # nokit
+    item = inputs(name)
+    repo = run_dir / "repo"
+    for source in liberty_char.TABLE_SOURCES:
+        (repo / source).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(REPO / source, repo / source)
+    monkeypatch.setattr(liberty_char, "REPO", repo)
+    moved = lambda: sorted(p.split(": ")[1].split(" was")[0] for p in liberty_char.stale(text("typ"), item, "typ"))
+    assert moved() == []
+    tables = repo / liberty_char.TABLE_SOURCES[0]
+    original = tables.read_text()
+    # just inside: a comment and a docstring line
+    tables.write_text(original.replace('"""Liberty tables from', '"""(a docstring edited) Liberty tables from', 1)
+                      + "# a comment\n")
+    assert moved() == []
+    # past it: one line of code
+    assert "SIGNIFICANT_DIGITS = 4" in original
+    tables.write_text(original.replace("SIGNIFICANT_DIGITS = 4", "SIGNIFICANT_DIGITS = 5", 1))
+    assert moved() == ["tables"]
+    tables.write_text(original)
+    # the deck code: a comment in it changes no deck; one character of one deck does
+    deck_text = liberty_char.deck_text
+    assert moved() == []
+    first = sorted(job.name for job in liberty_char.all_jobs(liberty_char.load_setup(item.netlist, item.cell, "typ")))[0]
+
+    def one_character(setup, job, *args, **kwargs):
+        deck = deck_text(setup, job, *args, **kwargs)
+        return deck.replace("set numdgt=12", "set numdgt=13", 1) if job.name == first else deck
+    monkeypatch.setattr(liberty_char, "deck_text", one_character)
+    assert moved() == ["decks"]
+
+
+@pytest.mark.parametrize("cause", ["no decks line", "two tables lines", "garbled netlist sum", "no simulator line"])
+def test_a_missing_or_garbled_provenance_line_fails_with_its_cause(cause, inputs):
+    """A provenance line removed, repeated or garbled: stale() (what `make lib` and this
+    module's first test call) raises, naming the line; nothing is taken as fresh."""
+    tech.kit_root()  # nokit
+    name = CELLS[0]
+    source = text("typ")
+    start = source.index(f"cell ({name})")
+    line = {key: re.compile(rf"^\s*{key} sha256 \S+.*\n", re.M).search(source, start)
+            for key in ("decks", "tables", "netlist")}
+    simulator = re.compile(r"^\s*simulator \S+\n", re.M).search(source, start)
+    if cause == "no decks line":
+        damaged, match = source[:line["decks"].start()] + source[line["decks"].end():], "no `decks sha256` line"
+    elif cause == "two tables lines":
+        damaged = source[:line["tables"].end()] + line["tables"].group() + source[line["tables"].end():]
+        match = "2 `tables sha256` lines"
+    elif cause == "garbled netlist sum":
+        found = line["netlist"]
+        damaged = source[:found.start()] + found.group().replace(" sha256 ", " sha256 z", 1) + source[found.end():]
+        match = "`netlist sha256` line that is no SHA-256"
+    else:
+        damaged, match = source[:simulator.start()] + source[simulator.end():], "no `simulator` line"
+    with pytest.raises(liberty_char.CharacterizationError, match=re.escape(match)):
+        liberty_char.stale(damaged, inputs(name), "typ")
 
 
 # -------------------------------------------------------------------- 2. seal
@@ -191,13 +248,21 @@ def test_comparator_catches_1p1_percent_not_0p9(kind):
         assert not caught or (len(problems) == 1 and problems[0].startswith(key))
 
 
-def job_label(cell, job: str) -> str | None:
-    """The state label a job's name ends with (liberty_char.state_label), None for a job
-    whose name carries none (capacitance, CLK power, leakage over several states; a low
-    pulse's job, named by its quiet state's number)."""
+def job_labels(cell, job: str) -> set[str] | None:
+    """The state labels of the tables a job's figures go into (liberty_char.state_label,
+    low_pulse_label), read from its name; None for a job whose name carries none
+    (capacitance, CLK power, leakage over several states). A CLK->Y job holds its state
+    held and falling; a low pulse job every label after its evaluation."""
     suffix = job.rsplit("_", 1)[-1]
-    return suffix if re.fullmatch(rf"[01{liberty_char.FALLING}{liberty_char.ARC_PIN}]{{{len(cell.data_pins)}}}",
-                                  suffix) else None
+    if not re.fullmatch(rf"[01{liberty_char.FALLING}{liberty_char.ARC_PIN}]{{{len(cell.data_pins)}}}", suffix):
+        return None
+    if job.startswith("clk_arc_"):
+        return {suffix, suffix.replace("1", liberty_char.FALLING)}
+    if job.startswith("mpw_low_"):
+        before = dict(zip(cell.data_pins, map(int, suffix)))
+        return {liberty_char.low_pulse_label(cell, before, held, after) for held in (False, True)
+                for after in liberty_char.quiet_states(cell)}
+    return {suffix}
 
 
 @functools.lru_cache(maxsize=None)
@@ -225,8 +290,8 @@ def reproduction_plan(name: str, setups: dict[str, liberty_char.Setup]) -> dict[
         named = named_largest(name, corner)
         families: dict[str, list[str]] = {}
         for job in liberty_char.all_jobs(setups[corner]):
-            label = job_label(setups[corner].cell, job.name)
-            if label is None or label in named:
+            labels = job_labels(setups[corner].cell, job.name)
+            if labels is None or labels & named:
                 families.setdefault(job.family, []).append(job.name)
         for family in sorted(families):
             if random.Random(f"{SEED}/{name}/{family}").choice(CORNERS) == corner:

@@ -17,12 +17,12 @@ arc and check (Bench.states), taking the characterizer's own job of that state f
 those builders by its label:
 
 - CLK->Y, every table (the rise and the fall ones): the description's evaluation state
-  held (liberty_char.evaluation_levels; job clk_arc_<label>), whose transients give the
-  rising_edge and the falling_edge tables; the states with the 1s falling with CLK and the
-  other f = 1 states are not run;
+  (liberty_char.evaluation_levels; job clk_arc_<label>), whose transients give the
+  rising_edge and the falling_edge tables with the 1s held, and the falling_edge tables
+  with the 1s falling with CLK (the job holds both); the other f = 1 states are not run;
 - the data arc of the seeded pin and its check: the pin's first sensitizing state
   (liberty_char.sensitizing_states(cell, pin)[0]; jobs data_<p>_arc_<label> and
-  <kind>_<p>_row<r>_<label>, one per row).
+  <kind>_<p>_<label>, one per table).
 
 Both runs are compared per state (liberty_tables.arc_state_tables, check_state_tables, at
 the bench's labels), so a state the bench did not run never reaches the comparison.
@@ -33,7 +33,7 @@ seconds are per core. The same jobs run again with every transient at a fixed ti
 CHECK_STEP / 10) and no step-control options: the reference, kept under
 <run-dir>/reference and reused while its decks stay the same (the first run costs two to
 three hours on two cores). It prints seconds per 7x7 delay table per core (a CLK->Y job counts as
-its two delay tables), seconds per 4x4 constraint table per core, the largest differences
+its three delay tables: cell_rise, cell_fall held and cell_fall falling), seconds per 4x4 constraint table per core, the largest differences
 from the reference (which table and point) and PASS or MISS against the target:
 
 - at most TARGET_SECONDS (5 s) per 7x7 delay table per core;
@@ -245,7 +245,7 @@ class Bench:
                     for pin in (cell.clock, self.pin)}
             name = f"{liberty_char.CHECK_KINDS[self.check][0]} {self.pin}"
             checks = {name: _of_state(liberty_char.check_jobs(self.setup, self.pin, self.check), states[self.pin],
-                                      len(self.setup.check_slews), f"{self.setup.name} {name}")}
+                                      1, f"{self.setup.name} {name}")}
             self._chosen = (arcs, checks)
         return self._chosen
 
@@ -254,7 +254,7 @@ class Bench:
         return self._select()[0]
 
     def checks(self) -> dict[str, list[liberty_char.Job]]:
-        """'<timing_type> <pin>': the check's jobs (one per row) in the bench's state."""
+        """'<timing_type> <pin>': the check's job (the whole table) in the bench's state."""
         return self._select()[1]
 
     def jobs(self) -> list[liberty_char.Job]:
@@ -382,12 +382,14 @@ def compare(bench: Bench, timed: dict, reference: dict, run_root: Path) -> None:
         [f"{bench.check}.{bench.pin}"])
     for label, jobs in bench.arcs().items():
         names = {job.name for job in jobs}
-        alone = bench.arc_tables(liberty_tables.arc_state_tables(
-            setup, {name: timed[name] for name in names if name in timed}, folder))
+        alone = liberty_tables.arc_state_tables(setup, {name: timed[name] for name in names if name in timed}, folder)
         pin = label.split("->")[0]
-        bench.delay_tables[label] = sum(1 for name, values in alone.items()
+        # every delay table the job measured, in each state it holds (CLK->Y: the held and
+        # the falling precharge); the comparison above takes the bench's state
+        bench.delay_tables[label] = sum(1 for name, grids in alone.items()
                                         if name.split(".")[0] == pin and name.endswith(DELAY_KINDS)
-                                        and all(math.isfinite(v) for row in values for v in row))
+                                        for values in grids.values()
+                                        if all(math.isfinite(v) for row in values for v in row))
 
 
 def _kind_of(name: str) -> str:

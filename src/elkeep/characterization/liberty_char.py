@@ -487,14 +487,16 @@ def state_number(state: dict[str, int], pins: list[str] | tuple[str, ...]) -> in
 @functools.lru_cache(maxsize=None)
 def group_choices(group: tuple[str, ...]) -> list[frozenset[str]]:
     """The pins at 1 of the states the rule simulates for a group of interchangeable pins:
-    each count at the group's first and at its last positions, and SAMPLE_STATES others
-    drawn with a fixed seed (STATE_SEED and the group's pins)."""
+    each count at the group's first and at its last positions, each pin alone (with one
+    input on, that input's own device and wiring decide: the OR8's exhaustive tables name
+    A, B or H alone the largest), and SAMPLE_STATES others drawn with a fixed seed
+    (STATE_SEED and the group's pins)."""
     m = len(group)
     ends = []
-    for count in range(m + 1):
-        for ones in (group[:count], group[m - count:]):
-            if frozenset(ones) not in ends:
-                ends.append(frozenset(ones))
+    for ones in [group[:count] for count in range(m + 1)] + [group[m - count:] for count in range(m + 1)] \
+            + [(pin,) for pin in group]:
+        if frozenset(ones) not in ends:
+            ends.append(frozenset(ones))
     rest = [ones for number in range(2 ** m)
             if (ones := frozenset(pin for i, pin in enumerate(group) if number >> i & 1)) not in ends]
     drawn = random.Random(f"{STATE_SEED}/{' '.join(group)}").sample(rest, min(SAMPLE_STATES, len(rest)))
