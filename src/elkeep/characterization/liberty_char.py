@@ -8,28 +8,44 @@ of the same corner. Output: one Liberty per corner holding every cell asked for.
 
 What the description gives: the pins and their order, the clock, the output, the data
 pins, the Liberty function (`liberty_function`; the states below follow from it), the
-evaluation state the low pulse width starts from (`evaluation_state`), `max_load` (Y's
-rated load: its max_capacitance and the load of every check that asks for full swing)
-and `footprint`. The area is the GDS outline's.
+groups of interchangeable data pins (`interchangeable`), the evaluation state the reports
+and the keeper rule use (`evaluation_state`, always among the simulated f = 1 states),
+`max_load` (Y's rated load: its max_capacitance and the load of every check that asks for
+full swing) and `footprint`. The area is the GDS outline's.
 
-States (issue 16). Every arc, check and pulse-width table is the largest, point by point,
-over every state of the other pins in which it occurs, each state its own job:
-- CLK->Y rising_edge (the evaluation): every state of the data pins with f = 1
+States from the gate's structure (issue 31). Every arc, check and pulse-width table is the
+largest, point by point, over the states of the other pins in which it occurs that the
+rule simulates (structure_states). For a group of interchangeable data pins (an OR's
+parallel inputs, an AND's series inputs: the description checks that f depends on the
+group only through its count of 1s) they are: each count of the group's pins at 1 at the
+group's first and at its last positions, each pin alone, and SAMPLE_STATES more drawn with
+a fixed seed (STATE_SEED); a pin in no group takes both levels; a cell with no group keeps
+every state. Why it holds: the pins of a group drive the same kind of device in the same
+place of the network, so the count decides a table and the position moves it only by the
+wiring of each pin's own device; that wiring differs most with one input on (its own
+device alone conducts, hence every pin alone), and the group's ends bound the positions
+of the others. tests/test_44_reduced_states.py holds every table of the OR8 so made
+against the run over every state (within one printed digit or 0.1%). The sets:
+- CLK->Y rising_edge (the evaluation): the rule's f = 1 states of the data pins
   (evaluating_states), held;
-- CLK->Y falling_edge (the precharge): every f = 1 state at the end of the evaluation,
-  its inputs held through the precharge, and the same state with its 1s falling with
-  CLK's falling edge (same start and ramp: the earliest a previous stage's precharge
-  brings them down). An input falling at another time is not simulated. Held is the slow
-  case: the inputs that stay on connect the stack's inner nodes to the dynamic node,
-  which the precharge must then charge too (each table's comment names the state of
-  its largest and smallest value at every point);
-- data->Y: every state of the other data pins under which Y follows the pin
+- CLK->Y falling_edge (the precharge): each of them at the end of the evaluation, its
+  inputs held through the precharge, and the same state with its 1s falling with CLK's
+  falling edge (same start and ramp: the earliest a previous stage's precharge brings them
+  down), both in the state's one job. An input falling at another time is not simulated.
+  Held is the slow case: the inputs that stay on connect the stack's inner nodes to the
+  dynamic node, which the precharge must then charge too;
+- data->Y: the rule's states of the other data pins under which Y follows the pin
   (sensitizing_states; one for an AND or an OR); the checks of a pin the same;
-- min_pulse_width: high over the f = 1 states, low over the f = 0 states.
+- min_pulse_width: high over the f = 1 states; low after an evaluation of each count
+  (low_pulse_states: the first of each count_class), its 1s falling with CLK's falling
+  edge or held through the pulse, into each f = 0 state of the rule's set (mpw_low_job);
+- pin capacitance over the rule's states of the other inputs (cap_states), leakage over
+  the rule's states of every input (leakage_states).
 Rise tables and energies of CLK come from the held states, fall tables from held and
 falling ones. Each timing and internal_power group's comment names, per table and point,
-the state at the largest and at the smallest (state_notes; a state is one character per
-data pin: 0 or 1 held, f a 1 falling with CLK, x the arc's own pin; recorded_states reads
+the state at the largest and at the smallest (liberty_tables.state_notes; a state is one
+character per data pin: 0 or 1 held, f a 1 falling with CLK, x the arc's own pin; a low
+pulse's state is the evaluation before it, `>`, the state after; recorded_states reads
 them back).
 
 Measurement recipes. Input edges are linear ramps of full-swing time slew / (upper - lower
@@ -63,15 +79,16 @@ first step, the unit of END_PADS, and what the reference divides by 10.
 - Internal energy per arc point: supply energy over the event window, minus C_load*VDD^2
   when Y rises (that part charges the load: the 1/2 C V^2 per toggle that STA counts as
   switching power, twice per cycle); a falling Y draws no load charge from VDD.
-- CLK pin internal energy in every state of the data pins where Y stays 0 (f = 0).
+- CLK pin internal energy in every state of the rule's set where Y stays 0 (f = 0).
 - Pin capacitance (fix a): for each input pin, the charge its source delivers over a
-  whole rising (falling) edge, divided by VDD, in EVERY state of the other inputs (data
-  and CLK), including the states where the edge switches Y (the Miller charge of the
+  whole rising (falling) edge, divided by VDD, in every state of the other inputs (data
+  and CLK) of the rule's set (cap_states), including the states where the edge switches Y (the Miller charge of the
   dynamic node is then counted). rise_capacitance_range / fall_capacitance_range are
   min..max over the states; rise_capacitance and fall_capacitance are the MAXIMA (a tool
   that ignores the ranges never under-counts a load); capacitance = the larger of the two.
   The pin's comment names the states of each range end. One ngspice process per pin
-  loops the states (2^(inputs-1): 256 for a pin of the OR8) with alterparam. The charge
+  loops the states (46 for a data pin of the OR8, 2^(inputs-1) = 256 before issue 31) with
+  alterparam. The charge
   is integrated from the start of the edge to CAP_SETTLE (2 ns) after its end, edges of
   the kit's slew index 1 (0.0966 ns), 1 fF on Y. The window is part of the figure: the
   stack's inner nodes go on charging through subthreshold conduction for nanoseconds,
@@ -79,7 +96,9 @@ first step, the unit of END_PADS, and what the reference divides by 10.
   1: up to 1.5%, extracted AND2, slow corner). 2 ns holds the whole Miller charge of an
   edge that switches Y: each state checks that Y has settled (2%) at its end (the OR8's
   precharge with two inputs on takes more than 1 ns at the slow corner).
-- Leakage: DC operating point in every state of the inputs, VDD * I(VDD). The dynamic node
+- Leakage: DC operating point in every state of the inputs of the rule's set
+  (leakage_states), VDD * I(VDD); cell_leakage_power the mean over every state, each
+  state not simulated taking the mean of its class (liberty_tables.leakage_mean). The dynamic node
   is bistable when CLK = 1 and f = 0; `.nodeset v(y)=0` selects the precharged branch
   (the state a real cycle reaches), checked from Y.
 - Timing checks on each data pin relative to CLK, the other data pins at one sensitizing
@@ -110,11 +129,15 @@ first step, the unit of END_PADS, and what the reference divides by 10.
   widths between the 50% points, at Y's rated load):
   * rise_constraint (high pulse): data at one f = 1 state, CLK pulses high; the pulse
     passes when Y reaches 90% VDD (full swing of the evaluation). The largest over them.
-  * fall_constraint (low pulse): evaluated (Y = 1, data at evaluation_state: the state
-    before the pulse is not varied), data then go to a state with f = 0,
-    CLK pulses low; the pulse passes when Y ends below 10% VDD in the next evaluation
-    (the precharge brought the dynamic node back above the inverter's trip, so the
-    keeper restores it). The largest over every f = 0 state.
+  * fall_constraint (low pulse): evaluated (CLK high from t = 0, Y = 1, the data at a
+    state of low_pulse_states), the data go to an f = 0 state either with CLK's falling
+    edge (same start and ramp) or held through the pulse, their ramp ending where CLK's
+    rising edge begins; CLK pulses low; the pulse passes when Y is below 10% VDD
+    low_pulse_width_after(max_load) after CLK's rising edge ends (1 ns + 25 ns/pF of
+    load: the precharge brought the dynamic node back above the inverter's trip, so the
+    keeper restores it). Held is the slow case: the inputs still on through the
+    precharge, their fall at its end couples the dynamic node down with the precharge
+    device turning off. The largest over every state.
   A width is at least one ramp (the pulse reaches the rail); the search starts there.
 - Every check is a bisection of a fixed number of steps (at least BISECTION_STEPS, more
   for wide windows so the resolution is at most RESOLUTION); the reported value is the
@@ -143,16 +166,20 @@ most 7e-5 relative, the grid moved as above by at most 3e-4 (a last digit flippe
 of 441 figures, the AND2's arcs at fast): another machine's floating point may now and
 then flip a last digit.
 
-Provenance (for the regeneration check): each cell's comment records the SHA-256 of the
-canonical netlist (elements sorted, instance names dropped: Magic orders its elements
-differently from run to run), of the characterizer (the sources of this module, the
-Liberty writer and the ngspice runner, the cell's description fields it reads, the corner
-spec), of the kit inputs (model files, .spiceinit, the kit Liberty's header) and the
-ngspice version, all read when the run starts. The file ends with a seal
+Provenance by what was simulated (for the regeneration check): each cell's comment
+records the SHA-256 of the canonical netlist (elements sorted, instance names dropped:
+Magic orders its elements differently from run to run), of every job's deck (name and
+text: the netlist, the corner's models and supply, sources, measures and searches;
+decks_fingerprint), of the code that turns the measurements into tables and writes them
+(liberty_tables and the Liberty writer, their syntax without comments or docstrings, and
+the description's fields it reads; tables_fingerprint), of the kit inputs (model files,
+.spiceinit, the kit Liberty's header) and the ngspice version. The decks are made again,
+not simulated, to compare: a change to this module that leaves every deck as it was, or
+a comment anywhere, keeps a cell's figures. The file ends with a seal
 (elkeep.views.liberty).
 
-Running: one ngspice process per job (an arc's whole 7x7 table, a check row, a pin's
-capacitance states, ...), looping its points. An arc job alters its sources and load in
+Running: one ngspice process per job (a CLK->Y state's tables held and falling, a data
+arc's 7x7 tables, a check table, a pin's capacitance states, ...), looping its points. An arc job alters its sources and load in
 place (`alter`, Job.alter) and drops each point's plot: a `reset` re-parses the deck with
 the kit's model library (about 0.05 s a point); the other jobs move .param values with
 alterparam/reset. Every job of every cell and

@@ -26,7 +26,7 @@ rewrites the files that hold every cell (LEF, Verilog, `reports/keeper.md`, the 
 Verilog) and checks the Liberty; a change to a module every cell imports (`domino.py`,
 `pcells/`, `tech.py`) rebuilds every cell. The Liberty step
 (`python -m elkeep.characterization.liberty_update`) keeps each cell whose recorded
-provenance (canonical netlist, characterizer, kit, simulator) and area equal what was
+provenance (canonical netlist, every deck, the table code, kit, simulator) and area equal what was
 just built, and characterizes only the others, resuming jobs already run, into the file;
 the reports record no provenance and are simulated again whenever an input changes. Long
 steps print progress: `== gds|pex|report <cell> (i/n)`, the characterizer's
@@ -334,102 +334,50 @@ low long enough for the precharge. Every domino cell is `dont_use` with its own
 that captures Y samples before CLK falls (the end of the evaluation) and holds past the
 precharge delay (`falling_edge` arc). `flow/` shows the constraints in a routed block.
 
-Every table of the Liberty is the largest, point by point, over every state of the other
-pins in which its arc or check occurs, each state simulated on its own: the evaluation
-(`rising_edge`) over every data state with f = 1; the precharge (`falling_edge`) over
-every such state with its inputs held through the precharge, and with its inputs at 1
-falling with CLK's falling edge; a data pin's arc and its four checks over every state of
-the other inputs under which Y follows it; the high pulse width over the f = 1 states, the
-low over the f = 0 states. The slowest precharge is the one with inputs still high: an
-input that stays on connects the stack's inner nodes to the dynamic node, which the
-precharge then charges as well, so the OR8's precharge is slowest with all eight inputs at
-1 while its evaluation is slowest with one. Each timing and `internal_power` group's
-comment names, for every point of each table, the state at its largest and at its
-smallest value (one character per data pin: `0`/`1` held, `f` a 1 falling with CLK, `x`
-the arc's own pin).
+Every table of the Liberty is the largest, point by point, over the states of the other
+pins in which its arc or check occurs that the characterizer simulates, each state on its
+own. The states come from the gate's structure: a description names its groups of
+interchangeable data pins (the OR8's eight parallel inputs, the AND2's two series ones),
+and for each group the characterizer simulates each count of inputs at 1 at the group's
+first and at its last positions, each input alone, and four more states drawn with a fixed
+seed; a pin in no group takes both levels, and a gate with no group keeps every state.
+The sets: the evaluation (`rising_edge`) over those states with f = 1; the precharge
+(`falling_edge`) over each of them with its inputs held through the precharge, and with
+its inputs at 1 falling with CLK's falling edge; a data pin's arc and its four checks over
+the states of the other inputs under which Y follows it; the high pulse width over the
+f = 1 states; pin capacitance over the states of the other inputs, leakage over the states
+of every input (`cell_leakage_power` is the mean over every state, each state not
+simulated taking the mean of the simulated states with its counts: the figure OpenSTA uses
+for the states no `when` names).
 
-The routed block (`python -m elkeep.flow.block run`) is repaired by the flow and timed
-at all three corners, and signs off (`SIGNOFF` in `src/elkeep/flow/block.py`) setup at
-typ and slow and hold at fast, where the flops and a gate's precharge are quickest and
-so race their capture flops and the gates' hold checks hardest (the block's tightest
-hold is at fast); hold stays signed off at typ and slow as well, and setup at fast is
-reported only. The Liberty, its independent re-check and the functional check on the
-extracted netlist cover all three corners; the keeper rule and the cell reports stay at
-typ and slow.
+Why the rule holds: f depends on a group only through its count of 1s (the description is
+refused otherwise), and the pins of a group drive the same device in the same place of the
+pull-down network, so the count decides a table and the position moves it only through the
+wiring of each input's own device. That wiring matters most with one input on (its device
+alone conducts: every input alone is simulated), and the group's two ends bound where the
+others sit. It is proven on the OR8: every table at every corner, its capacitances, the
+leakage of each simulated state and `cell_leakage_power` lie within one printed digit or
+0.1% of the run over every state of the same netlist (kept in
+`tests/cases/exhaustive_states/`; `tests/test_44_reduced_states.py`, which also shows that
+the set without the state named largest fails). In that run the OR8's evaluation is largest
+with one input (A, B or H) or all eight, its precharge delay (`cell_fall`) with all eight held: the count
+decides, the position barely. The 16-input OR of the next release needs at most twice the
+OR8's jobs (a test counts them from its description).
 
-## Using the cells in a block
-
-Copy `examples/orfs/` (OpenROAD-flow-scripts) or `examples/librelane/` (LibreLane
-3.0.12). `examples/orfs/` is the routed block itself (`elkeep_block.v`, every domino cell
-eight times between kit flops, written by `python -m elkeep.flow.block verilog`; its
-`constraint.sdc` holds the values `flow/README.md` states); `examples/librelane/` is three
-domino gates between kit flops (`elkeep_example.v` and its `constraint.sdc`). Build the
-views first (`make`: `build/gds/`; `lef/`, `lib/`, `verilog/`, `spice/` are committed).
-CI runs the ORFS design once (`tests/block_stage.py`: the block's tests, `tests/test_60`
-and `test_61`, and the example's, `tests/test_62_examples.py`, read that one run) and the
-LibreLane example once, each with its flow's sign-off.
-
-| view | file | OpenROAD-flow-scripts | LibreLane |
-|---|---|---|---|
-| abstracts | `lef/elkeep.lef` | `ADDITIONAL_LEFS` | `EXTRA_LEFS` |
-| layouts | `build/gds/<cell>.gds` | `ADDITIONAL_GDS` | `EXTRA_GDS` |
-| timing | `lib/elkeep_<corner>.lib` | `ADDITIONAL_TYP_LIBS`, `_SLOW_LIBS`, `_FAST_LIBS`, `CORNERS = typ slow fast` (`ADDITIONAL_LIBS` alone is never read) | `LIB`: the kit's corner map again, ours added per corner (`EXTRA_LIBS` reads one file at every corner) |
-| models | `verilog/elkeep.v` | - | `EXTRA_VERILOG_MODELS`, for the linter; its `/// sta-blackbox` line keeps STA on the Liberty |
-| LVS netlists | `schematics/<cell>.cdl` | `write_cdl -masters` with the kit's CDL, the kit's `run_lvs.py` (`python -m elkeep.flow.block run`) | `EXTRA_SPICE_MODELS: spice/elkeep.spice` (the schematics with `X` device lines, as Magic extracts them; `make schematic-spice`) and `MAGIC_EXT_USE_GDS: true`, so Netgen compares our cells' transistors, not black boxes |
-
-The LEF gives every signal pin the kit LEF's antenna data, counted as the kit counts it
-(the same count on the kit's GDS gives the kit LEF's figures): `ANTENNAGATEAREA`, the gate
-poly over Activ on the pin's net, `ANTENNADIFFAREA`, the diffusion on it. Pin shapes are
-overlapping maximal rectangles, none narrower than `M1.a`; OBS is the rest of the GDS's
-Metal1 and all its Via1 and Metal2 (`check_lef` compares both with the GDS). It holds the
-flops' macros too (`elkeep.cells.flops()`: their router's Metal2 and Via1 in OBS, each
-signal pin holding a Via1 on a Metal2 track of the kit tech LEF); the flops have no
-Liberty yet, so no block instantiates them. It defines no site: `CoreSite`
-is the kit's, so read the kit's `sg13g2_stdcell.lef` first (every flow does; a second
-definition makes OpenROAD say `Duplicate site CoreSite`).
-
-**Don't use, don't touch.** Instantiate the domino cells: they are `dont_use` in their
-Liberty with footprints of their own, and the examples exclude them by name as well
-(`DONT_USE_CELLS = $(ELKEEP_CELLS)`; LibreLane `EXTRA_EXCLUDED_CELLS: ["ek_*"]`). In
-OpenROAD-flow-scripts, `flow/dont_touch.tcl` (`PRE_FLOORPLAN_TCL`) ties our instances'
-VDD/VSS (`global_connect` skips dont_touch instances) and makes them and their input nets
-`dont_touch`: the resizer would otherwise buffer a register bit by rewiring a gate's pin.
-`flow/cts_clock_pins.tcl` (`PRE_CTS_TCL`) lifts the flag for `clock_tree_synthesis` alone,
-which must reconnect the CLK pins, and sets it again before any repair. The hooks and the
-SDC find our cells through `ELKEEP_CELLS`, which the example's `config.mk` reads from the
-LEF's macros. Its `CTS_ARGS` adds `-dont_use_dummy_load`: a dummy load's output floats,
-and the kit's LVS then finds that pin in the schematic only.
-
-**Clocking.** The gates evaluate while `clk = 1`; the flops that feed them and capture Y
-fire on the falling edge (kit flops on `clk_n`), and inputs and outputs are timed from
-that edge. The Liberty's data-pin checks are sequential (`setup_*`, `hold_*`): OpenSTA
-times each at its own CLK edge and no multicycle is needed. A Liberty with `non_seq_*`
-checks instead needs two fixes, because OpenSTA times a non_seq check against the clock
-edge at time 0 with no cycle accounting. `elkeep_nonseq_multicycle` (`flow/elkeep_cells.tcl`,
-called by both SDCs where the flow gives Elkeep's Tcl) sets `-setup 2`, moving the
-setups to the next rise T (half a period pessimistic for `setup_falling`), and `-hold 1`,
-keeping the holds at 0. The hold at the launching fall belongs at T/2, so at 0 it would
-pass half a period early: the block's sign-off (`flow/signoff_sta.tcl`) finds the edge
-OpenSTA used for every check and moves it to its own, T/2 for that hold. LibreLane has
-neither fix, so there use a Liberty with sequential checks (the test checks that ours is).
-
-**Fill and corners.** Fill cells only (`FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2`;
-LibreLane also `DECAP_CELLS: []`): the kit's decap cells next to ours break `M1.b`. Both
-flows repair and time typ (1.20 V, 25 C), slow (1.08 V, 125 C) and fast (1.32 V, -40 C);
-the ORFS runner signs off setup at typ and slow and hold at all three, LibreLane checks
-setup and hold at all three. The platform's power grid wants a core of about 55 um or
-more and about 18 um around it (a figure the README has carried since commit 7c76a49;
-the runs that found it are not recorded, and it is not re-measured).
-
-**Running.** `python -m elkeep.flow.block run` (`make block`: the flow, then OpenSTA at every
-corner, the kit's DRC and LVS) and `python -m elkeep.flow.librelane` (LibreLane's Classic
-flow with its Magic and KLayout DRC and Netgen LVS, from `build/librelane/venv`, which
-`make setup` installs) run the examples from a folder laid out like a checkout under
-`build/flow/`. By hand: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/config.mk` in a
-copy of `examples/orfs/` (set `ELKEEP_ROOT` to the checkout), and
-`librelane --manual-pdk --pdk-root $PDK_ROOT --pdk ihp-sg13g2 config.yaml` in
-`examples/librelane/`. LibreLane's config skips Magic's stream-out and block LEF, which
-check nothing a block needs. The seconds of both in CI: "CI and what it costs" above.
+The low pulse width is judged after an evaluation at each count of inputs at 1 (the
+group's first positions), its 1s either falling with CLK's falling edge or held through the
+pulse and reaching 0 as CLK's rising edge begins (a 0 that arrives with setup 0 at the
+edge's start), into each f = 0 state: the pulse passes when Y is under 10 % VDD 1 ns plus
+25 ns/pF of Y's rated load after CLK's rising edge ends (1.585 ns at 23.4 fF). Held is the
+slow case: the inputs still on through the precharge fall at its end, coupling the
+dynamic node down as the precharge device turns off. The slowest precharge is the one with
+inputs still high: an input that stays on connects the stack's inner nodes to the dynamic
+node, which the precharge then charges as well, so the OR8's precharge is slowest with all
+eight inputs at 1 while its evaluation is slowest with one. Each timing and
+`internal_power` group's comment names, for every point of each table, the state at its
+largest and at its smallest value (one character per data pin: `0`/`1` held, `f` a 1
+falling with CLK, `x` the arc's own pin; a low pulse's state is the evaluation before it,
+`>`, the state after).
 
 ## Characterization speed (`make bench`)
 
@@ -518,7 +466,7 @@ specification, with its reason. Rows of `UNMET.md` are the figures and parts not
 | each committed Liberty figure within 1% or 0.5 ps of a regeneration: only one seeded job of each kind per cell, at one seeded corner, is rerun in CI; the rest is trusted by provenance and seal | `tests/test_41_liberty_regen.py` | a full regeneration (`make lib` after any change to the characterizer) costs about 217 minutes on 2 cores: a row of `UNMET.md`, with its measured cost |
 | the regeneration comparator (`liberty_char`'s) has a 1% limit and no 0.5 ps floor, stricter than the specification for figures under 50 ps; the reproduction asks byte equality | `tests/test_41_liberty_regen.py` | the characterizer is deterministic to the 4 digits it writes |
 | a precharge whose inputs fall: simulated only with the inputs falling together with CLK's falling edge (same start and ramp) | `elkeep.characterization.liberty_char` | the held inputs and the fall with CLK are the two ends the characterizer simulates for every f = 1 state; an input falling at another time, or some inputs held and others falling, is not simulated |
-| the low pulse width starts from the description's `evaluation_state` only | `liberty_char.mpw_low_job` | the state before the pulse is not varied (for the OR8 it would be 255 more jobs per corner); the data go to each f = 0 state 200 ps before CLK falls, and that state is varied |
+| a table's states: the characterizer's rule (each count of a group's inputs at 1 at the group's first and last positions, each input alone, four drawn states), not every state; the low pulse after one evaluation per count (the group's first positions) | `liberty_char.structure_states`, `low_pulse_states` | cost: the OR8 took 916 jobs per corner over every state, 109 under the rule; the rule is held against the run over every state of the OR8 (`tests/test_44_reduced_states.py`), and the independent re-check draws states outside it |
 | the speed targets and the reports' own figures take the evaluation in the description's `evaluation_state` (the OR8: A alone), not the slowest state | `reports/<cell>.md`, `UNMET.md` | the committed Liberty names B alone the slowest CLK->Y rise at typ p0 and p1 and slow p1 and p3 (A alone at typ p3 and slow p0). `make states` (`python -m elkeep.characterization.compare states`) measures the evaluation on the reports' bench and extracted netlist in both and keeps the figures with the sums of what made them in `reports/states.md` (`tests/test_36_states_record.py` recomputes the sums in CI and reruns one seeded corner and point). As written at commit bc79c32: at those four points B alone came out 0.0001 to 0.0002 ps under A alone, its largest relative excess -0.00003% (-0.0001 ps: 01000000 358.1337 against 10000000 358.1338 ps, slow p3), the two the same in the reports' 4 digits at every point. The Liberty (its characterizer's decks, not this bench) names B alone; it holds the largest over every state |
 | a table that is the largest over several states (CLK->Y and the high pulse width of the OR8): CI reruns one state's job, not the maximum | `tests/test_41_liberty_regen.py` | cost; the rerun state is one the file names the largest somewhere, and its figures must be at most the table everywhere and equal to it where named; the maximum over every state is rerun only by `make lib` |
 | the independent Liberty re-check at one seeded point per kind of entry, cell and corner (CLK->Y also at the fastest slew and smallest load), in a few states of each table, not all: the state the file names largest there (it must agree), the one named smallest, every data pin at 1, the f = 1 state with the fewest 1s and one seeded draw (each at most the table plus its limit) | `tests/test_41_liberty_regen.py` | cost; its limits are `liberty_recheck.within` and `margin` (1% for delays, transitions, capacitance and leakage, 2% and a floor for power, 2 ps + 0.2% for constraints and pulse widths) |
