@@ -236,26 +236,35 @@ def test_max_transition_is_the_largest_slew_and_min_capacitance_the_smallest_loa
         assert (y.min_capacitance, y.max_capacitance) == (0.001, CELL.max_load), order
 
 
+def low_pulse_points(cell) -> list[tuple[str, str]]:
+    """(job, point key prefix) of every low pulse state, in the order mpw_state_tables
+    reads them: each evaluation before it, its 1s falling or held, each f = 0 state after."""
+    return [(f"mpw_low_{liberty_char.state_label(cell, before)}", f"{prefix}{number}")
+            for before in liberty_char.low_pulse_states(cell) for prefix, _ in liberty_char.LOW_PULSE_ENDS
+            for number in range(len(liberty_char.quiet_states(cell)))]
+
+
 def mpw_results(cell, high: list[float], lows: list[list[float]]) -> dict[str, dict[str, float]]:
     """Fake results of the mpw_high_<label> jobs (every f = 1 state: `high` per slew column,
-    the same in each) and of the mpw_low<state> jobs: bound (s) per slew column."""
+    the same in each) and of the mpw_low_<label> jobs: one row of `lows` per low pulse
+    state (low_pulse_points), bound (s) per slew column."""
     results = {}
     for levels in liberty_char.evaluating_states(cell):
         job = results.setdefault(f"mpw_high_{liberty_char.state_label(cell, levels)}", {})
         for column, value in enumerate(high):
             job.update({f"bound_{column}": value * 1e-9, f"sawpass_{column}": 1, f"sawfail_{column}": 1})
-    for number, row in enumerate(lows):
-        job = results.setdefault(f"mpw_low{number}", {})
+    for (name, prefix), row in zip(low_pulse_points(cell), lows, strict=True):
+        job = results.setdefault(name, {})
         for column, value in enumerate(row):
-            key = f"{number}_{column}"
+            key = f"{prefix}_{column}"
             job.update({f"bound_{key}": value * 1e-9, f"sawpass_{key}": 1, f"sawfail_{key}": 0})
     return results
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_low_pulse_width_is_the_largest_over_the_quiet_states(name, tmp_path):
+def test_low_pulse_width_is_the_largest_over_its_states(name, tmp_path):
     cell = description(name)
-    states = len(liberty_char.quiet_states(cell))
+    states = len(low_pulse_points(cell))
     setup = SimpleNamespace(cell=cell, corner="typ", name=name, mpw_slews=[0.0186, 0.0966, 0.174, 0.3294])
     high = [0.11, 0.12, 0.13, 0.14]
     # per slew column, unequal widths over the states; the largest moves through every state
@@ -271,7 +280,7 @@ def test_low_pulse_width_is_the_largest_over_the_quiet_states(name, tmp_path):
     if states > 1:
         # a state's job missing (a partial regeneration): NaN, not the largest of the others
         partial = mpw_results(cell, high, [[0.3] * 4 for _ in range(states)])
-        del partial[f"mpw_low{states - 1}"]
+        del partial[low_pulse_points(cell)[-1][0]]
         assert all(math.isnan(v) for v in liberty_tables.mpw_tables(setup, partial, tmp_path)["low"])
 
 
@@ -300,10 +309,11 @@ def clock_arc_results(cell, fall_of, rise_of, points: int = 2) -> dict[str, dict
     results = {}
     for levels, falling in liberty_char.clock_arc_states(cell):
         label = liberty_char.state_label(cell, levels, falling=falling)
-        job = results.setdefault(f"clk_arc_{label}", {})
+        # one job per state holds its held and its falling points
+        job = results.setdefault(f"clk_arc_{liberty_char.state_label(cell, levels)}", {})
         for row in range(points):
             for column in range(points):
-                key = f"{row}_{column}"
+                key = f"{liberty_char.FALLS if falling else liberty_char.HELD}{row}_{column}"
                 job.update({f"cf_{key}": fall_of(label) * 1e-12, f"tf_{key}": 20e-12, f"qf_{key}": -1e-15,
                             f"yhigh_{key}": 1.2, f"ylow_{key}": 0.0})
                 if not falling:
@@ -347,7 +357,7 @@ def test_clock_arc_tables_are_the_largest_over_the_states(name, tmp_path):
                 f"{cell.clock}.cell_fall"] == found.values
     # one state's job missing: every point of the precharge is NaN (never the largest of the rest)
     partial = clock_arc_results(cell, lambda label: 100.0, lambda label: 50.0)
-    del partial[f"clk_arc_{labels[-1]}"]
+    del partial[f"clk_arc_{held[-1]}"]
     tables = liberty_tables.arc_tables(setup, partial, tmp_path)
     assert all(math.isnan(v) for row in tables[f"{cell.clock}.cell_fall"] for v in row)
 
@@ -357,7 +367,7 @@ def test_high_pulse_width_is_the_largest_over_the_evaluating_states(name, tmp_pa
     cell = description(name)
     setup = SimpleNamespace(cell=cell, corner="typ", name=name, mpw_slews=[0.0186, 0.0966, 0.174, 0.3294])
     labels = [liberty_char.state_label(cell, levels) for levels in liberty_char.evaluating_states(cell)]
-    lows = [[0.3] * 4 for _ in liberty_char.quiet_states(cell)]
+    lows = [[0.3] * 4 for _ in low_pulse_points(cell)]
     for slowest in dict.fromkeys((labels[0], labels[-1])):
         results = mpw_results(cell, [0.1, 0.1, 0.1, 0.1], lows)
         results[f"mpw_high_{slowest}"].update({"bound_2": 0.25e-9})
