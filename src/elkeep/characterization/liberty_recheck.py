@@ -15,8 +15,8 @@ docstring) and the netlist.
 States. Every timing table is the largest over the states of the other data pins in
 which its arc or check occurs that the characterizer simulates: the rule's reduced set
 (liberty_char.structure_states: each count of an interchangeable group's pins at 1 at the
-group's first and last positions and a seeded sample of the others, every other pin at
-both levels; every state where each group has at most three pins). Its group's comment
+group's first and last positions, each pin alone and a seeded sample of the others, every
+other pin at both levels; every state where each group has at most three pins). Its group's comment
 names the state at the largest and at the smallest of each point
 (liberty_tables.state_notes). This module reads those comments
 (liberty_tables.recorded_states, on the file under test) and takes the sets from
