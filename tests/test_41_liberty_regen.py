@@ -33,11 +33,11 @@ CI checks the committed files in four parts, each with a damaged copy it must ca
    them), at most the table plus its limit; a capacitance and a leakage state drawn
    outside the simulated ones inside the pin's range, and the range of the leakage of its
    count class, plus the limit. A factor of 2, swapped rise and fall values, a
-   constraint's sense, min for max are caught. The issue's planted case: a cell's CLK->Y cell_fall replaced by the
-   characterizer's own grid of the evaluation state alone (its comment naming that
-   state) fails at [0][0] in another state, every data pin at 1 among them. And on the
-   extracted cells, a data rise inside the window the checks forbid gives a runt on Y,
-   outside it does not.
+   constraint's sense, min for max are caught. The issue's planted case: a cell's CLK->Y
+   cell_fall replaced by the characterizer's own grid of the evaluation state alone (its
+   comment naming that state) fails at [0][0] in another state, every data pin at 1
+   among them. And on the extracted cells, a data rise inside the window the checks
+   forbid gives a runt on Y, outside it does not.
    The recheck's limits, on its cached runs: at typ, the seeded CLK->Y cell_rise (1%)
    and rise_power (2% plus its floor), in the state named largest, with the table 1.1x
    the limit from the simulated value fail and 0.9x pass, above and below; for the first
