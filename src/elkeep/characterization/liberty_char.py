@@ -442,6 +442,12 @@ class Setup:
     def level(self, name: str) -> float:
         return self.kit.pct(name) / 100.0 * self.vdd
 
+    def levels(self, edge: str) -> tuple[float, float, float, float]:
+        """V of the kit's input and output delay thresholds and lower and upper slew
+        thresholds of a `rise` or `fall` edge."""
+        return tuple(self.level(f"{name}_pct_{edge}") for name in (
+            "input_threshold", "output_threshold", "slew_lower_threshold", "slew_upper_threshold"))
+
     @functools.cached_property
     def provenance(self) -> dict[str, str]:
         """The sums a Liberty records for the cell at this corner (provenance_comment)."""
@@ -863,10 +869,8 @@ def clock_arc_job(setup: Setup, levels: dict[str, int]) -> Job:
     the precharge is measured (the evaluation is the held one's)."""
     cell = setup.cell
     clk, y = node(cell.clock), node(cell.output)
-    vin, vout = setup.level("input_threshold_pct_rise"), setup.level("output_threshold_pct_rise")
-    low, high = setup.level("slew_lower_threshold_pct_rise"), setup.level("slew_upper_threshold_pct_rise")
-    vin_f, vout_f = setup.level("input_threshold_pct_fall"), setup.level("output_threshold_pct_fall")
-    low_f, high_f = setup.level("slew_lower_threshold_pct_fall"), setup.level("slew_upper_threshold_pct_fall")
+    vin, vout, low, high = setup.levels("rise")
+    vin_f, vout_f, low_f, high_f = setup.levels("fall")
     points = []
     for prefix in (HELD, FALLS):
         for row, slew in enumerate(setup.slews):
@@ -907,8 +911,7 @@ def clock_arc_states(cell: Domino) -> list[tuple[dict[str, int], bool]]:
 def data_arc_job(setup: Setup, pin: str, levels: dict[str, int]) -> Job:
     """The pin's rise with the other data pins at `levels` (Y follows the pin), CLK high."""
     cell = setup.cell
-    vin, vout = setup.level("input_threshold_pct_rise"), setup.level("output_threshold_pct_rise")
-    low, high = setup.level("slew_lower_threshold_pct_rise"), setup.level("slew_upper_threshold_pct_rise")
+    vin, vout, low, high = setup.levels("rise")
     n, y = node(pin), node(cell.output)
     points = []
     for row, slew in enumerate(setup.slews):

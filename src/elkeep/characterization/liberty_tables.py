@@ -111,6 +111,14 @@ def arc_state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, d
 
     v2 = setup.vdd ** 2
     clk = cell.clock
+
+    def rise(pin: str, label: str, row: int, column: int, load: float, g) -> None:
+        """An arc's rise tables at a point: delay, transition, and the supply's energy
+        (-integral of i(vdd) is the charge it delivers; pJ) less the load's C VDD^2."""
+        table(f"{pin}.cell_rise", label)[row][column] = g("cr") * 1e9
+        table(f"{pin}.rise_transition", label)[row][column] = g("tr") * 1e9
+        table(f"{pin}.rise_power", label)[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
+
     for levels, falling in ((levels, prefix == FALLS) for prefix in (HELD, FALLS) for levels in evaluating_states(cell)):
         label = state_label(cell, levels, falling=falling)
         job = f"clk_arc_{state_label(cell, levels)}"
@@ -121,10 +129,7 @@ def arc_state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, d
                 _settled(setup, g("yhigh"), True, f"{job} point {key} after CLK rise")
                 _settled(setup, g("ylow"), False, f"{job} point {key} after CLK fall", END_FRACTION)
                 if not falling:
-                    table(f"{clk}.cell_rise", label)[row][column] = g("cr") * 1e9
-                    table(f"{clk}.rise_transition", label)[row][column] = g("tr") * 1e9
-                    # -integral of i(vdd) is the charge the supply delivers; energy in pJ.
-                    table(f"{clk}.rise_power", label)[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
+                    rise(clk, label, row, column, load, g)
                 table(f"{clk}.cell_fall", label)[row][column] = g("cf") * 1e9
                 table(f"{clk}.fall_transition", label)[row][column] = g("tf") * 1e9
                 table(f"{clk}.fall_power", label)[row][column] = (-g("qf") * setup.vdd) * 1e12
@@ -138,9 +143,7 @@ def arc_state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, d
                     g = lambda name: _get(results, job, f"{name}_{key}", run_root)
                     _settled(setup, g("ybefore"), False, f"{job} point {key} before the input edge")
                     _settled(setup, g("yhigh"), True, f"{job} point {key} after the input edge", END_FRACTION)
-                    table(f"{pin}.cell_rise", label)[row][column] = g("cr") * 1e9
-                    table(f"{pin}.rise_transition", label)[row][column] = g("tr") * 1e9
-                    table(f"{pin}.rise_power", label)[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
+                    rise(pin, label, row, column, load, g)
     for name, per_state in tables.items():
         for label, values in per_state.items():
             if name.endswith("transition") and any(value <= 0 for row in values for value in row):

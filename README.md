@@ -467,8 +467,8 @@ specification, with its reason. Rows of `UNMET.md` are the figures and parts not
 | the regeneration comparator (`liberty_char`'s) has a 1% limit and no 0.5 ps floor, stricter than the specification for figures under 50 ps; the reproduction asks byte equality | `tests/test_41_liberty_regen.py` | the characterizer is deterministic to the 4 digits it writes |
 | a precharge whose inputs fall: simulated only with the inputs falling together with CLK's falling edge (same start and ramp) | `elkeep.characterization.liberty_char` | the held inputs and the fall with CLK are the two ends the characterizer simulates for every f = 1 state; an input falling at another time, or some inputs held and others falling, is not simulated |
 | a table's states: the characterizer's rule (each count of a group's inputs at 1 at the group's first and last positions, each input alone, four drawn states), not every state; the low pulse after one evaluation per count (the group's first positions) | `liberty_char.structure_states`, `low_pulse_states` | cost: the OR8 took 916 jobs per corner over every state, 109 under the rule; the rule is held against the run over every state of the OR8 (`tests/test_44_reduced_states.py`), and the independent re-check draws states outside it |
-| the speed targets and the reports' own figures take the evaluation in the description's `evaluation_state` (the OR8: A alone), not the slowest state | `reports/<cell>.md`, `UNMET.md` | the committed Liberty names B alone the slowest CLK->Y rise at typ p0 and p1 and slow p1 and p3 (A alone at typ p3 and slow p0). `make states` (`python -m elkeep.characterization.compare states`) measures the evaluation on the reports' bench and extracted netlist in both and keeps the figures with the sums of what made them in `reports/states.md` (`tests/test_36_states_record.py` recomputes the sums in CI and reruns one seeded corner and point). As written at commit bc79c32: at those four points B alone came out 0.0001 to 0.0002 ps under A alone, its largest relative excess -0.00003% (-0.0001 ps: 01000000 358.1337 against 10000000 358.1338 ps, slow p3), the two the same in the reports' 4 digits at every point. The Liberty (its characterizer's decks, not this bench) names B alone; it holds the largest over every state |
-| a table that is the largest over several states (CLK->Y and the high pulse width of the OR8): CI reruns one state's job, not the maximum | `tests/test_41_liberty_regen.py` | cost; the rerun state is one the file names the largest somewhere, and its figures must be at most the table everywhere and equal to it where named; the maximum over every state is rerun only by `make lib` |
+| the speed targets and the reports' own figures take the evaluation in the description's `evaluation_state` (the OR8: A alone), not the slowest state | `reports/<cell>.md`, `UNMET.md` | the committed Liberty names B alone the slowest CLK->Y rise at typ p0 and p1 and slow p1 and p3 (A alone at typ p3 and slow p0). `make states` (`python -m elkeep.characterization.compare states`) measures the evaluation on the reports' bench and extracted netlist in both and keeps the figures with the sums of what made them in `reports/states.md` (`tests/test_36_states_record.py` recomputes the sums in CI and reruns one seeded corner and point). As written at commit bc79c32: at those four points B alone came out 0.0001 to 0.0002 ps under A alone, its largest relative excess -0.00003% (-0.0001 ps: 01000000 358.1337 against 10000000 358.1338 ps, slow p3), the two the same in the reports' 4 digits at every point. The Liberty (its characterizer's decks, not this bench) names B alone; it holds the largest over the rule's states, B alone among them |
+| a table that is the largest over several states (CLK->Y and the high pulse width of the OR8, the low pulse width of both cells): CI reruns one state's job, not the maximum | `tests/test_41_liberty_regen.py` | cost; the rerun state is one the file names the largest somewhere, and its figures must be at most the table everywhere and equal to it where named; the maximum over the rule's states is rerun only by `make lib` |
 | the independent Liberty re-check at one seeded point per kind of entry, cell and corner (CLK->Y also at the fastest slew and smallest load), in a few states of each table, not all: the state the file names largest there (it must agree), the one named smallest, every data pin at 1, the f = 1 state with the fewest 1s and one seeded draw among the states the characterizer's rule leaves out (each at most the table plus its limit; where the rule leaves none out, as for the AND2, the draw is one of the simulated states); one capacitance and one leakage state drawn outside the simulated ones (inside the pin's range, the leakage inside its count class's range, plus the limit) | `tests/test_41_liberty_regen.py` | cost; its limits are `liberty_recheck.within` and `margin` (1% for delays, transitions, capacitance and leakage, 2% and a floor for power, 2 ps + 0.2% for constraints and pulse widths) |
 | a pulse width at its floor (one ramp) re-checked on its passing side only | `elkeep.characterization.liberty_recheck` | a pulse shorter than its own ramp cannot be simulated; the table value must then be at least one ramp |
 | energies of `make bench` printed, not judged | `elkeep.characterization.charbench` (`JUDGED`) | the benchmark's target is delays, transitions and constraints; the Liberty re-check judges energies |
