@@ -426,6 +426,25 @@ other cores ran other work: 6.74 s per 7x7 delay table at typ (CLK->Y), 4.89 s a
 transition within 0.71% (0.654 ps) of the reference, every constraint within 0.968 ps: the
 5 s is still missed at typ and fast.
 
+The bench's CLK->Y job now also holds the precharge with the 1s falling (three delay tables
+per job, one per characterizer state since issue 31); its decks changed, so the next `make
+bench` runs its reference again. The figures above are of the former jobs.
+
+**Characterization cost.** A full characterization of the library (every job of both
+domino cells at the three corners, nothing reused) under the rule of states from the
+gate's structure: `python -m elkeep.characterization.liberty_char --jobs 8 --run-dir
+/tmp/fullregen --verify`, on 8 cores (`taskset -c 0-7`; a test run of 4 processes shared the
+machine for part of it), on the decks of commit 7b0c0bf: 7974 ngspice seconds in 999 s
+wall, every figure byte for byte as committed. Per corner, the OR8 109 jobs (from 916 over
+every state) and 2391 to 2500 ngspice seconds (7359 s for three corners, 3943 s of it its
+32 check tables of 16 searches each, which the rule does not reduce: a data pin's checks
+occur in one state), the AND2 18 jobs and 196 to 212 s. Before the rule (issue 16's
+exhaustive states, 2883 jobs) the library took 25,987 ngspice seconds and 3719 s wall with
+7 processes. The 16-input OR of the next release, described (not drawn), has 213 jobs per
+corner, under twice the OR8's 109 (`tests/test_44_reduced_states.py` counts them). The
+issue's targets for the OR8, at most 100 jobs per corner and at most an eighth of the
+former ngspice seconds, are missed: rows of `UNMET.md`.
+
 ## Speed against the kit's static gates
 
 Each cell's description names the kit cells it replaces (`reference`) and its targets:
