@@ -131,13 +131,14 @@ class Domino:
     # swing.
     max_load: float = 0.0234
     footprint: str = ""              # Liberty cell_footprint (never a kit footprint)
-    # data levels (f = 1) of the reports' evaluation, the keeper rule and the low pulse
-    # width's start; the Liberty's tables are the largest over every state (liberty_char)
+    # data levels (f = 1) of the reports' evaluation and the keeper rule; the Liberty's
+    # tables are the largest over the states liberty_char simulates, this one among them
     evaluation_state: tuple[int, ...] = ()
     # groups of data pins the pull-down network treats alike (an OR's parallel inputs, an
     # AND's series inputs): f depends on a group only through how many of its pins are at
     # 1 (checked below), so the characterizer simulates each count at the group's first
-    # and last positions and a seeded sample of the others (liberty_char.structure_states);
+    # and last positions, each pin alone and a seeded sample of the others
+    # (liberty_char.structure_states);
     # a pin in no group takes both levels in every state
     interchangeable: tuple[tuple[str, ...], ...] = ()
     clock: str = "CLK"

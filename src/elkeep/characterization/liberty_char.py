@@ -258,8 +258,8 @@ SETTLE_FALL_PER_FARAD = 25e-9 / 1e-12
 CHECK_MARGIN = 0.5e-9       # bisection window beyond the two half ramps
 LEAKAGE_CHUNK = 128         # operating points per leakage job
 # States from the gate's structure (see the docstring): beside each count of an
-# interchangeable group's pins at 1, at the group's first and last positions, so many
-# other states drawn with a fixed seed.
+# interchangeable group's pins at 1 at the group's first and last positions and each pin
+# alone, so many other states drawn with a fixed seed.
 SAMPLE_STATES = 4
 STATE_SEED = 31
 # A run ends so many time steps after its last judged instant. ngspice-45 now and then
