@@ -161,9 +161,16 @@ the sign-off commands 55 -> 50; the DRC batch ran 306 s and the LVS batch 17 s b
 other tests. Its `charbench project`: fixed cost 392 s (target 15 min: met);
 `ek_dand2_r4_1` 193 s and `ek_dor8_r4_1` 556 s (target 120 s each: missed); a flop 443 s,
 a slice 146 s, a column 680 s (missed); the first release 76.1 min (target 45 min:
-missed). The rows of `UNMET.md` hold each one missed. The OR8's floor is `test_41`'s
-reproduction of its seeded pin-capacitance job, one characterizer deck of about 270 s over
-every state of the other inputs.
+missed). The same command on a clean clone of commit 7630f5d, with the characterizer's
+states from the gate's structure (issue 31; a run on the other six cores shared the machine
+for its first 6 to 7 minutes): 905 tests green, cells 694 s, block 184 s, set-up 19 s, 15.0 min; the
+Liberty regeneration and re-check (`test_41`) 262 s (from 440: the OR8's capacitance job
+loops 46 states, not 256), reports 97 s, sequential check 69 s, functional 59 s, keeper 55
+s, the rule's test against every state (`test_44`) 20 s. Its `charbench project`: fixed
+cost 397 s (met); `ek_dand2_r4_1` 134 s and `ek_dor8_r4_1` 366 s (Liberty 202, reports 111,
+function 43, sign-off 10; missed, as is issue 31's 250 s for the OR8); a flop 290 s, a
+column 456 s (missed), a slice 114 s (met); the first release 53.3 min (the 45 min target
+missed, the 60 min budget met). The rows of `UNMET.md` hold each one missed.
 
 ## Library grid (fixed numbers, `src/elkeep/tech.py`)
 
