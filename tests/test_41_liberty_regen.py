@@ -146,9 +146,9 @@ def test_staleness_check_catches_changes_but_not_the_element_order(name, inputs,
 @pytest.mark.parametrize("name", CELLS)
 def test_a_changed_deck_or_table_code_makes_the_cell_stale_a_comment_does_not(name, inputs, run_dir, monkeypatch):
     """Provenance by what was simulated: one character of one deck changed names `decks`
-    alone; one line of the table code changed names `tables` alone; a comment or a
-    docstring added to the table code, or to the characterizer's deck code, keeps the cell
-    (nothing it simulates or writes changed)."""
+    alone; one line of the table code changed names `tables` alone; a comment and a
+    docstring added to the table code keep the cell (nothing it writes changed). The
+    decks sum is of the deck text the deck code makes, so a comment there cannot move it."""
     tech.kit_root()  # nokit
     item = inputs(name)
     repo = run_dir / "repo"
@@ -169,7 +169,7 @@ def test_a_changed_deck_or_table_code_makes_the_cell_stale_a_comment_does_not(na
     tables.write_text(original.replace("SIGNIFICANT_DIGITS = 4", "SIGNIFICANT_DIGITS = 5", 1))
     assert moved() == ["tables"]
     tables.write_text(original)
-    # the deck code: a comment in it changes no deck; one character of one deck does
+    # one character of one deck
     deck_text = liberty_char.deck_text
     assert moved() == []
     first = sorted(job.name for job in liberty_char.all_jobs(liberty_char.load_setup(item.netlist, item.cell, "typ")))[0]

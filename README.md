@@ -368,8 +368,7 @@ leakage of each simulated state and `cell_leakage_power` lie within one printed 
 `tests/cases/exhaustive_states/`; `tests/test_44_reduced_states.py`, which also shows that
 the set without the state named largest fails). In that run the OR8's evaluation is largest
 with one input (A, B or H) or all eight, its precharge delay (`cell_fall`) with all eight held: the count
-decides, the position barely. The 16-input OR of the next release needs at most twice the
-OR8's jobs (a test counts them from its description).
+decides, the position barely.
 
 The low pulse width is judged after an evaluation at each count of inputs at 1 (the
 group's first positions), its 1s either falling with CLK's falling edge or held through the
@@ -385,6 +384,89 @@ eight inputs at 1 while its evaluation is slowest with one. Each timing and
 largest and at its smallest value (one character per data pin: `0`/`1` held, `f` a 1
 falling with CLK, `x` the arc's own pin; a low pulse's state is the evaluation before it,
 `>`, the state after).
+
+The routed block (`python -m elkeep.flow.block run`) is repaired by the flow and timed
+at all three corners, and signs off (`SIGNOFF` in `src/elkeep/flow/block.py`) setup at
+typ and slow and hold at fast, where the flops and a gate's precharge are quickest and
+so race their capture flops and the gates' hold checks hardest (the block's tightest
+hold is at fast); hold stays signed off at typ and slow as well, and setup at fast is
+reported only. The Liberty, its independent re-check and the functional check on the
+extracted netlist cover all three corners; the keeper rule and the cell reports stay at
+typ and slow.
+
+## Using the cells in a block
+
+Copy `examples/orfs/` (OpenROAD-flow-scripts) or `examples/librelane/` (LibreLane
+3.0.12). `examples/orfs/` is the routed block itself (`elkeep_block.v`, every domino cell
+eight times between kit flops, written by `python -m elkeep.flow.block verilog`; its
+`constraint.sdc` holds the values `flow/README.md` states); `examples/librelane/` is three
+domino gates between kit flops (`elkeep_example.v` and its `constraint.sdc`). Build the
+views first (`make`: `build/gds/`; `lef/`, `lib/`, `verilog/`, `spice/` are committed).
+CI runs the ORFS design once (`tests/block_stage.py`: the block's tests, `tests/test_60`
+and `test_61`, and the example's, `tests/test_62_examples.py`, read that one run) and the
+LibreLane example once, each with its flow's sign-off.
+
+| view | file | OpenROAD-flow-scripts | LibreLane |
+|---|---|---|---|
+| abstracts | `lef/elkeep.lef` | `ADDITIONAL_LEFS` | `EXTRA_LEFS` |
+| layouts | `build/gds/<cell>.gds` | `ADDITIONAL_GDS` | `EXTRA_GDS` |
+| timing | `lib/elkeep_<corner>.lib` | `ADDITIONAL_TYP_LIBS`, `_SLOW_LIBS`, `_FAST_LIBS`, `CORNERS = typ slow fast` (`ADDITIONAL_LIBS` alone is never read) | `LIB`: the kit's corner map again, ours added per corner (`EXTRA_LIBS` reads one file at every corner) |
+| models | `verilog/elkeep.v` | - | `EXTRA_VERILOG_MODELS`, for the linter; its `/// sta-blackbox` line keeps STA on the Liberty |
+| LVS netlists | `schematics/<cell>.cdl` | `write_cdl -masters` with the kit's CDL, the kit's `run_lvs.py` (`python -m elkeep.flow.block run`) | `EXTRA_SPICE_MODELS: spice/elkeep.spice` (the schematics with `X` device lines, as Magic extracts them; `make schematic-spice`) and `MAGIC_EXT_USE_GDS: true`, so Netgen compares our cells' transistors, not black boxes |
+
+The LEF gives every signal pin the kit LEF's antenna data, counted as the kit counts it
+(the same count on the kit's GDS gives the kit LEF's figures): `ANTENNAGATEAREA`, the gate
+poly over Activ on the pin's net, `ANTENNADIFFAREA`, the diffusion on it. Pin shapes are
+overlapping maximal rectangles, none narrower than `M1.a`; OBS is the rest of the GDS's
+Metal1 and all its Via1 and Metal2 (`check_lef` compares both with the GDS). It holds the
+flops' macros too (`elkeep.cells.flops()`: their router's Metal2 and Via1 in OBS, each
+signal pin holding a Via1 on a Metal2 track of the kit tech LEF); the flops have no
+Liberty yet, so no block instantiates them. It defines no site: `CoreSite`
+is the kit's, so read the kit's `sg13g2_stdcell.lef` first (every flow does; a second
+definition makes OpenROAD say `Duplicate site CoreSite`).
+
+**Don't use, don't touch.** Instantiate the domino cells: they are `dont_use` in their
+Liberty with footprints of their own, and the examples exclude them by name as well
+(`DONT_USE_CELLS = $(ELKEEP_CELLS)`; LibreLane `EXTRA_EXCLUDED_CELLS: ["ek_*"]`). In
+OpenROAD-flow-scripts, `flow/dont_touch.tcl` (`PRE_FLOORPLAN_TCL`) ties our instances'
+VDD/VSS (`global_connect` skips dont_touch instances) and makes them and their input nets
+`dont_touch`: the resizer would otherwise buffer a register bit by rewiring a gate's pin.
+`flow/cts_clock_pins.tcl` (`PRE_CTS_TCL`) lifts the flag for `clock_tree_synthesis` alone,
+which must reconnect the CLK pins, and sets it again before any repair. The hooks and the
+SDC find our cells through `ELKEEP_CELLS`, which the example's `config.mk` reads from the
+LEF's macros. Its `CTS_ARGS` adds `-dont_use_dummy_load`: a dummy load's output floats,
+and the kit's LVS then finds that pin in the schematic only.
+
+**Clocking.** The gates evaluate while `clk = 1`; the flops that feed them and capture Y
+fire on the falling edge (kit flops on `clk_n`), and inputs and outputs are timed from
+that edge. The Liberty's data-pin checks are sequential (`setup_*`, `hold_*`): OpenSTA
+times each at its own CLK edge and no multicycle is needed. A Liberty with `non_seq_*`
+checks instead needs two fixes, because OpenSTA times a non_seq check against the clock
+edge at time 0 with no cycle accounting. `elkeep_nonseq_multicycle` (`flow/elkeep_cells.tcl`,
+called by both SDCs where the flow gives Elkeep's Tcl) sets `-setup 2`, moving the
+setups to the next rise T (half a period pessimistic for `setup_falling`), and `-hold 1`,
+keeping the holds at 0. The hold at the launching fall belongs at T/2, so at 0 it would
+pass half a period early: the block's sign-off (`flow/signoff_sta.tcl`) finds the edge
+OpenSTA used for every check and moves it to its own, T/2 for that hold. LibreLane has
+neither fix, so there use a Liberty with sequential checks (the test checks that ours is).
+
+**Fill and corners.** Fill cells only (`FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2`;
+LibreLane also `DECAP_CELLS: []`): the kit's decap cells next to ours break `M1.b`. Both
+flows repair and time typ (1.20 V, 25 C), slow (1.08 V, 125 C) and fast (1.32 V, -40 C);
+the ORFS runner signs off setup at typ and slow and hold at all three, LibreLane checks
+setup and hold at all three. The platform's power grid wants a core of about 55 um or
+more and about 18 um around it (a figure the README has carried since commit 7c76a49;
+the runs that found it are not recorded, and it is not re-measured).
+
+**Running.** `python -m elkeep.flow.block run` (`make block`: the flow, then OpenSTA at every
+corner, the kit's DRC and LVS) and `python -m elkeep.flow.librelane` (LibreLane's Classic
+flow with its Magic and KLayout DRC and Netgen LVS, from `build/librelane/venv`, which
+`make setup` installs) run the examples from a folder laid out like a checkout under
+`build/flow/`. By hand: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/config.mk` in a
+copy of `examples/orfs/` (set `ELKEEP_ROOT` to the checkout), and
+`librelane --manual-pdk --pdk-root $PDK_ROOT --pdk ihp-sg13g2 config.yaml` in
+`examples/librelane/`. LibreLane's config skips Magic's stream-out and block LEF, which
+check nothing a block needs. The seconds of both in CI: "CI and what it costs" above.
 
 ## Characterization speed (`make bench`)
 
