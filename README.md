@@ -169,8 +169,9 @@ loops 46 states, not 256), reports 97 s, sequential check 69 s, functional 59 s,
 s, the rule's test against every state (`test_44`) 20 s. Its `charbench project`: fixed
 cost 397 s (met); `ek_dand2_r4_1` 134 s and `ek_dor8_r4_1` 366 s (Liberty 202, reports 111,
 function 43, sign-off 10; missed, as is issue 31's 250 s for the OR8); a flop 290 s, a
-column 456 s (missed), a slice 114 s (met); the first release 53.3 min (the 45 min target
-missed, the 60 min budget met). The rows of `UNMET.md` hold each one missed.
+column 456 s (missed), a slice 114 s (met here; 121 s, missed, in the same command's run
+of commit 3c76c96, 15.0 min); the first release 53.3 min (53.6 min in that run: the 45 min
+target missed, the 60 min budget met). The rows of `UNMET.md` hold each one missed.
 
 ## Library grid (fixed numbers, `src/elkeep/tech.py`)
 
