@@ -199,6 +199,7 @@ import ast
 import concurrent.futures
 import functools
 import hashlib
+import itertools
 import json
 import math
 import operator
@@ -1034,8 +1035,7 @@ def check_job(setup: Setup, pin: str, kind: str, levels: dict[str, int]) -> Job:
     load = setup.swing_load if kind in SWING_CHECKS else setup.loads[0]
     points = []
     first = _value(START)
-    for row, column in ((row, column) for row in range(len(setup.check_slews))
-                        for column in range(len(setup.check_slews))):
+    for row, column in itertools.product(range(len(setup.check_slews)), repeat=2):
         ramp_c = setup.ramp(setup.check_slews[row])
         related_slew = setup.check_slews[column]
         key = f"{row}_{column}"

@@ -27,9 +27,9 @@ from elkeep.cells.description import Domino
 from elkeep.characterization.liberty_char import (
     ARC_PIN, CHECK_KINDS, CONSTRAINT_TEMPLATE, DELAY_TEMPLATE, FALLING, FALLS, GLITCH_FRACTION, HELD,
     LEAKAGE_CHUNK, LOW_PULSE_ENDS, MPW_TEMPLATE, PASSIVE_POWER_TEMPLATE, POWER_TEMPLATE, TEMPLATES,
-    CharacterizationError, Setup, cap_states, count_class, evaluating_states, expected_after, leakage_states,
-    library_name, low_pulse_label, low_pulse_states, provenance_comment, quiet_states, sensitizing_states,
-    state_label, when_text)
+    CharacterizationError, Setup, cap_states, clock_arc_states, count_class, evaluating_states, expected_after,
+    leakage_states, library_name, low_pulse_label, low_pulse_states, provenance_comment, quiet_states,
+    sensitizing_states, state_label, when_text)
 from elkeep.views import liberty
 
 SIGNIFICANT_DIGITS = 4      # every figure is rounded to this many (liberty_char's docstring)
@@ -119,31 +119,32 @@ def arc_state_tables(setup: Setup, results: dict, run_root: Path) -> dict[str, d
         table(f"{pin}.rise_transition", label)[row][column] = g("tr") * 1e9
         table(f"{pin}.rise_power", label)[row][column] = (-g("qr") * setup.vdd - load * 1e-12 * v2) * 1e12
 
-    for levels, falling in ((levels, prefix == FALLS) for prefix in (HELD, FALLS) for levels in evaluating_states(cell)):
-        label = state_label(cell, levels, falling=falling)
-        job = f"clk_arc_{state_label(cell, levels)}"
+    def points(job: str, prefix: str = HELD):
+        """(row, column, load, key, g) of every point of a 7x7 job, g(name) its measurement."""
         for row in range(rows):
             for column, load in enumerate(setup.loads):
-                key = f"{FALLS if falling else HELD}{row}_{column}"
-                g = lambda name: _get(results, job, f"{name}_{key}", run_root)
-                _settled(setup, g("yhigh"), True, f"{job} point {key} after CLK rise")
-                _settled(setup, g("ylow"), False, f"{job} point {key} after CLK fall", END_FRACTION)
-                if not falling:
-                    rise(clk, label, row, column, load, g)
-                table(f"{clk}.cell_fall", label)[row][column] = g("cf") * 1e9
-                table(f"{clk}.fall_transition", label)[row][column] = g("tf") * 1e9
-                table(f"{clk}.fall_power", label)[row][column] = (-g("qf") * setup.vdd) * 1e12
+                key = f"{prefix}{row}_{column}"
+                yield row, column, load, key, lambda name, key=key: _get(results, job, f"{name}_{key}", run_root)
+
+    for levels, falling in clock_arc_states(cell):
+        label = state_label(cell, levels, falling=falling)
+        job = f"clk_arc_{state_label(cell, levels)}"
+        for row, column, load, key, g in points(job, FALLS if falling else HELD):
+            _settled(setup, g("yhigh"), True, f"{job} point {key} after CLK rise")
+            _settled(setup, g("ylow"), False, f"{job} point {key} after CLK fall", END_FRACTION)
+            if not falling:
+                rise(clk, label, row, column, load, g)
+            table(f"{clk}.cell_fall", label)[row][column] = g("cf") * 1e9
+            table(f"{clk}.fall_transition", label)[row][column] = g("tf") * 1e9
+            table(f"{clk}.fall_power", label)[row][column] = (-g("qf") * setup.vdd) * 1e12
     for pin in cell.data_pins:
         for levels in sensitizing_states(cell, pin):
             label = state_label(cell, levels, arc_pin=pin)
             job = f"data_{pin.lower()}_arc_{label}"
-            for row in range(rows):
-                for column, load in enumerate(setup.loads):
-                    key = f"{row}_{column}"
-                    g = lambda name: _get(results, job, f"{name}_{key}", run_root)
-                    _settled(setup, g("ybefore"), False, f"{job} point {key} before the input edge")
-                    _settled(setup, g("yhigh"), True, f"{job} point {key} after the input edge", END_FRACTION)
-                    rise(pin, label, row, column, load, g)
+            for row, column, load, key, g in points(job):
+                _settled(setup, g("ybefore"), False, f"{job} point {key} before the input edge")
+                _settled(setup, g("yhigh"), True, f"{job} point {key} after the input edge", END_FRACTION)
+                rise(pin, label, row, column, load, g)
     for name, per_state in tables.items():
         for label, values in per_state.items():
             if name.endswith("transition") and any(value <= 0 for row in values for value in row):
