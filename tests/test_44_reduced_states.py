@@ -16,10 +16,15 @@ states drawn with a fixed seed; a cell without such a group keeps every state.
   larger of one unit of the last printed digit and 0.1%; so do the pin capacitances and
   their ranges, the leakage of every state simulated and cell_leakage_power. The low pulse
   width is held only to be at least the exhaustive one (its states grew: the evaluation
-  before it is varied now).
+  before it is varied now). A point 0.2% off at one corner fails that corner alone (0.09%
+  passes), the low pulse one printed digit under fails (at it passes); the fixture missing,
+  not JSON, without a corner or a kind of figure, without a table, or of another netlist
+  fails with its cause.
 - A planted case: the CLK->Y job of every state of the rule's set rerun at typ at the
   first point ([0][0], held and falling); the largest over them equals the committed
-  tables there; the same largest with the state the Liberty names largest left out (in
+  tables there, and the state the exhaustive run names largest there equals the fixture
+  (a fixed sample of the exhaustive run, run again: its figures stand by that sample and
+  its netlist sum); the same largest with the state the Liberty names largest left out (in
   the table where that changes the value most) is apart from the exhaustive value, and
   the comparison fails there alone.
 - Costs from the descriptions: a 16-input OR described (not drawn) has at most twice the
@@ -32,6 +37,7 @@ from __future__ import annotations
 import dataclasses
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -56,9 +62,37 @@ CORNERS = sorted(tech.CORNERS)
 WORK = BUILD / "tests" / "test_44_reduced_states"
 
 
-def fixture() -> dict:
-    assert FIXTURE.is_file(), f"{FIXTURE} is not committed"
-    return json.loads(FIXTURE.read_text())
+FIXTURE_KEYS = {"tables", "largest", "capacitance", "leakage", "cell_leakage_power", "netlist_sha256"}
+
+
+def fixture(path: Path = FIXTURE) -> dict:
+    """The exhaustive run's figures; ValueError naming the cause for a file that is
+    missing, not JSON, or without every corner and every kind of figure."""
+    if not path.is_file():
+        raise ValueError(f"{path} is missing (tests/exhaustive_fixture.py writes it)")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path} is not JSON: {error}") from None
+    corners = data.get("corners") if isinstance(data, dict) else None
+    if not isinstance(corners, dict) or set(corners) != set(CORNERS):
+        raise ValueError(f"{path}: corners {sorted(corners) if isinstance(corners, dict) else corners}, "
+                         f"not {CORNERS}")
+    for corner, entry in corners.items():
+        missing = FIXTURE_KEYS - set(entry)
+        if missing:
+            raise ValueError(f"{path}: corner {corner} has no {sorted(missing)}")
+    return data
+
+
+def fixture_problems(text: str, exhaustive: dict) -> list[str]:
+    """Why the OR8 of a Liberty text is not the exhaustive run's (one corner): a netlist
+    sum other than the fixture's (the comparison would be of two netlists), then
+    differences()."""
+    recorded = liberty_char.recorded_provenance(text, OR8)["netlist"]
+    if recorded != exhaustive["netlist_sha256"]:
+        return [f"netlist sha256 {recorded}, the exhaustive run's {exhaustive['netlist_sha256']}"]
+    return differences(exhaustive, cell_figures(text, OR8))
 
 
 def committed(corner: str) -> str:
@@ -160,12 +194,64 @@ def differences(exhaustive: dict, reduced: dict) -> list[str]:
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_every_table_of_the_reduced_run_equals_the_exhaustive_one(corner):
-    text = committed(corner)
-    exhaustive = fixture()["corners"][corner]
-    assert liberty_char.recorded_provenance(text, OR8)["netlist"] == exhaustive["netlist_sha256"], \
-        "the OR8's netlist changed since the exhaustive run: the comparison is of two netlists"
-    problems = differences(exhaustive, cell_figures(text, OR8))
+    problems = fixture_problems(committed(corner), fixture()["corners"][corner])
     assert problems == [], "\n".join(problems)
+
+
+@pytest.mark.parametrize("damaged", CORNERS)
+def test_a_point_moved_at_one_corner_fails_there_alone(damaged):
+    """The committed figures with one CLK->Y point 0.2% over the exhaustive value at one
+    corner (0.09% passes): that corner alone fails, naming the point; the low pulse,
+    judged one way only, fails one printed digit under the exhaustive value and passes at it."""
+    data = fixture()
+    key = "Y/CLK/falling_edge/cell_fall"
+    for corner in CORNERS:
+        exhaustive = data["corners"][corner]
+        reduced = cell_figures(committed(corner), OR8)
+        if corner == damaged:
+            old = exhaustive["tables"][key][3][2]
+            for factor, fails in ((1.002, True), (1.0009, False)):
+                moved = json.loads(json.dumps(reduced))
+                moved["tables"][key][3][2] = old * factor
+                problems = differences(exhaustive, moved)
+                assert bool(problems) == fails and (not fails or problems[0].startswith(f"{key}[3][2]:")), problems
+            old = exhaustive["tables"][LOW_PULSE][0][0]
+            unit = 10 ** (math.floor(math.log10(old)) - 3)
+            for value, fails in ((old - unit, True), (old, False)):
+                moved = json.loads(json.dumps(reduced))
+                moved["tables"][LOW_PULSE][0][0] = value
+                problems = differences(exhaustive, moved)
+                assert bool(problems) == fails and (not fails or problems[0].startswith(f"{LOW_PULSE}[0][0]:")), problems
+        else:
+            assert differences(exhaustive, reduced) == [], corner
+
+
+@pytest.mark.parametrize("how", ["missing", "not JSON", "a corner missing", "no leakage", "a table removed",
+                                 "another netlist"])
+def test_a_missing_or_garbled_fixture_fails_with_its_cause(how, tmp_path):
+    data = fixture()
+    path = tmp_path / "fixture.json"
+    if how == "not JSON":
+        path.write_text(FIXTURE.read_text()[:-200])
+    elif how == "a corner missing":
+        del data["corners"]["slow"]
+    elif how == "no leakage":
+        del data["corners"]["fast"]["leakage"]
+    elif how == "a table removed":
+        del data["corners"]["typ"]["tables"]["A/CLK/setup_rising/fall_constraint"]
+    elif how == "another netlist":
+        data["corners"]["typ"]["netlist_sha256"] = "0" * 64
+    if how not in ("missing", "not JSON"):
+        path.write_text(json.dumps(data))
+    cause = {"missing": "is missing", "not JSON": "is not JSON", "a corner missing": "corners",
+             "no leakage": "has no ['leakage']"}.get(how)
+    if cause:
+        with pytest.raises(ValueError, match=re.escape(cause)):
+            fixture(path)
+        return
+    problems = fixture_problems(committed("typ"), fixture(path)["corners"]["typ"])
+    expected = "tables ['A/CLK/setup_rising/fall_constraint']" if how == "a table removed" else "netlist sha256"
+    assert len(problems) == 1 and problems[0].startswith(expected), problems
 
 
 def test_apart_is_one_digit_or_a_tenth_of_a_percent():
@@ -205,10 +291,21 @@ def first_point(signoff) -> dict[str, dict[str, float]]:
 
 
 def test_the_first_point_of_every_state_reproduces_the_committed_largest(first_point):
+    """The largest over the rerun states equals the committed table at [0][0]; where the
+    exhaustive run names a state of the rule's set the largest there, that state's rerun
+    equals the fixture's value (a fixed sample of the exhaustive run, run again)."""
     text = committed("typ")
     reduced = cell_figures(text, OR8)["tables"]
+    exhaustive = fixture()["corners"]["typ"]
+    sampled = 0
     for name, values in first_point.items():
-        assert max(values.values()) == reduced[CLOCK_TABLES[name]][0][0], (name, values)
+        key = CLOCK_TABLES[name]
+        assert max(values.values()) == reduced[key][0][0], (name, values)
+        label = liberty_tables.state_at(exhaustive["largest"][key], 0, 0)
+        if label in values:
+            assert values[label] == exhaustive["tables"][key][0][0], (name, label, values[label])
+            sampled += 1
+    assert sampled == len(first_point), sampled
 
 
 def test_leaving_out_the_largest_state_fails_at_that_point_alone(first_point):
