@@ -355,9 +355,16 @@ def jobs_per_corner(cell) -> int:
     return len(liberty_char.all_jobs(setup))
 
 
+def twice_problems(wide: str, jobs: int, narrow: str, base: int) -> list[str]:
+    return [] if jobs <= 2 * base else [f"{wide}: {jobs} jobs per corner, over twice {narrow}'s {base}"]
+
+
 def budget_problems(wide, narrow) -> list[str]:
-    jobs, base = jobs_per_corner(wide), jobs_per_corner(narrow)
-    return [] if jobs <= 2 * base else [f"{wide.name}: {jobs} jobs per corner, over twice {narrow.name}'s {base}"]
+    return twice_problems(wide.name, jobs_per_corner(wide), narrow.name, jobs_per_corner(narrow))
+
+
+def test_twice_is_the_limit():
+    assert twice_problems("w", 218, "n", 109) == [] and twice_problems("w", 219, "n", 109) != []
 
 
 def test_a_16_input_or_costs_at_most_twice_the_or8():
@@ -394,3 +401,7 @@ def test_leakage_mean_gives_an_unsimulated_state_its_class_mean():
         expected = 54.0 + math.comb(8, 2) * (class_mean - 2.0) / 2 ** len(cell.inputs)
         assert class_mean != 2.0
         assert liberty_tables.leakage_mean(cell, moved) == pytest.approx(expected, rel=1e-12)
+    # a value missing (the list one short) or one too many: no mean
+    for garbled in (values[:-1], values + [0.0]):
+        with pytest.raises(ValueError):
+            liberty_tables.leakage_mean(cell, garbled)
